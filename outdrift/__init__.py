@@ -1,0 +1,1 @@
+"""Outdriftslice benches, measurements and model."""

@@ -1,0 +1,48 @@
+"""Run a plain block deck at one corner outside signoff, the way signoff lays it out."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from outdrift import corners
+
+ROOT = corners.ROOT
+
+
+def cell_netlist():
+    return "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+
+
+def run(deck, corner, folder=None):
+    deck = Path(deck).resolve()
+    folder = Path(folder or ROOT / "build" / "blocks" / deck.stem / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corners.header(corner))
+    (folder / "cells.spice").write_text(cell_netlist())
+    title, _, body = deck.read_text().partition("\n")
+    run_deck = folder / deck.name
+    run_deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
+    result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    return result, folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    result, folder = run(args.deck, args.corner)
+    figures = [line for line in result.stdout.splitlines()
+               if " = " in line and not line.startswith(("Reference", "Note", "Doing"))]
+    print("\n".join(figures))
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        print(f"ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
