@@ -1,11 +1,13 @@
 """Run a plain block deck at one corner outside signoff, the way signoff lays it out."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 from outdrift import corners
+from outdrift.spice import SPICEINIT
 
 ROOT = corners.ROOT
 
@@ -19,9 +21,11 @@ def run(deck, corner, folder=None):
     folder = Path(folder or ROOT / "build" / "blocks" / deck.stem / corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "cells.spice").write_text(cell_netlist())
     title, _, body = deck.read_text().partition("\n")
     run_deck = folder / deck.name
+    body = body.replace("$ROOT", str(ROOT))
     run_deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
     result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder,
                             capture_output=True, text=True)
@@ -38,7 +42,7 @@ def main():
     figures = [line for line in result.stdout.splitlines()
                if " = " in line and not line.startswith(("Reference", "Note", "Doing"))]
     print("\n".join(figures))
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
         print(f"ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,172 @@
+"""Write cells/sdl.spice, the strobe delay line with its coarse taps and switched-capacitor fine sections."""
+
+from pathlib import Path
+
+OUTPUT = Path(__file__).resolve().parent / "sdl.spice"
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+TAPS = 8
+SELECT_BITS = 3
+UNITS = 255
+FINE_STAGES = 24
+
+# Each section is (name, select prefix, thermometer prefix, output). A third section is one more row.
+SECTIONS = [
+    ("data", "seld", "fd", "outd"),
+    ("edge", "sele", "fe", "oute"),
+]
+
+# SIZES (um)
+COARSE_WN = 0.42
+COARSE_WP = 1.0
+BALANCE_SIDE = 1.6
+PASS_WN = 0.6
+PASS_WP = 1.2
+FINE_WN = 1.5
+FINE_WP = 4.5
+UNIT_SIDE = 1.0
+SWITCH_W = 0.42
+
+
+def mos(name, drain, gate, source, kind, w, l=0.15, comment=None):
+    device, bulk = (NFET, "vss") if kind == "n" else (PFET, "vdd")
+    area = round(w * 0.29, 4)
+    perimeter = round(2 * (w + 0.29), 4)
+    line = (f"X{name} {drain} {gate} {source} {bulk} {device} w={w:g} l={l:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    return line + (f" $ {comment}" if comment else "")
+
+
+def inverter(name, a, y, wn, wp, l=0.15, comment=None):
+    return [mos(f"N{name}", y, a, "vss", "n", wn, l, comment),
+            mos(f"P{name}", y, a, "vdd", "p", wp, l)]
+
+
+def transmission_gate(name, a, y, on, off):
+    return [mos(f"N{name}", y, on, a, "n", PASS_WN),
+            mos(f"P{name}", y, off, a, "p", PASS_WP)]
+
+
+def wrap(head, names, tail=""):
+    lines, line = [], head
+    for item in names:
+        if len(line) + len(item) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + item
+    if tail:
+        line += " " + tail
+    lines.append(line)
+    return lines
+
+
+def mux8():
+    taps = [f"t{index}" for index in range(TAPS)]
+    selects = [f"s{bit}" for bit in range(SELECT_BITS)]
+    lines = wrap(".subckt sdl_mux8", taps + selects + ["y", "vdd", "vss"])
+    lines += ["", "* SELECT COMPLEMENTS"]
+    for bit in range(SELECT_BITS):
+        lines += inverter(f"s{bit}", f"s{bit}", f"s{bit}b", 0.42, 0.84)
+    lines += ["", "* PASS GATE TREE",
+              "* An inverter after each of the first two levels keeps every pass gate on a short node.",
+              "* Every tap passes the same gates, so the select adds no tap-dependent delay."]
+    level = taps
+    for bit in range(SELECT_BITS):
+        merged = []
+        for pair in range(len(level) // 2):
+            node = "y" if len(level) == 2 else f"m{bit}_{pair}"
+            lines += transmission_gate(f"{bit}_{pair}a", level[2 * pair], node, f"s{bit}b", f"s{bit}")
+            lines += transmission_gate(f"{bit}_{pair}b", level[2 * pair + 1], node, f"s{bit}", f"s{bit}b")
+            if node != "y":
+                lines += inverter(f"r{bit}_{pair}", node, f"r{bit}_{pair}", 0.6, 1.6)
+                node = f"r{bit}_{pair}"
+            merged.append(node)
+        level = merged
+    lines += [".ends sdl_mux8", ""]
+    return lines
+
+
+def fine():
+    codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
+    lines = wrap(".subckt sdl_fine", ["a", "y", "vdd", "vss"] + codes)
+    lines += ["", "* INPUT BUFFER"]
+    lines += inverter("in", "a", "n0", 0.6, 1.6, comment="isolates the pass gate tree from the first stage")
+    lines += ["", "* DELAY STAGES",
+              f"* {FINE_WN:g}/{FINE_WP:g} sets the unit step near 3 ps at ff_hot and under 10 ps at ss_cold.",
+              "* The wide pull-up is deliberate. With the usual ratio the low pulse shrinks at every stage",
+              "* at ss_cold with all units on, and the strobe dies before the last node."]
+    for stage in range(1, FINE_STAGES + 1):
+        lines += inverter(f"s{stage}", f"n{stage - 1}", f"n{stage}", FINE_WN, FINE_WP)
+    lines.append("* Row wires across the unit array")
+    for stage in range(1, FINE_STAGES + 1):
+        lines.append(f"Cw_n{stage} n{stage} vss 5f")
+    lines += ["", "* OUTPUT DRIVER"]
+    lines += inverter("pre", f"n{FINE_STAGES}", "p", 0.6, 1.6)
+    lines += inverter("out", "p", "y", 1.0, 2.7, comment="phase generator clock input and 20 fF wire")
+    lines += ["", "* UNIT ARRAY",
+              f"* Unit k sits on node n((k-1) mod {FINE_STAGES} + 1), so neighbouring codes load nodes of",
+              "* opposite polarity and rising and falling edges gain the same delay. Off units float",
+              "* their bottom plate on a minimum switch, which keeps the fixed load near 0.5 fF each."]
+    for unit in range(1, UNITS + 1):
+        node = f"n{(unit - 1) % FINE_STAGES + 1}"
+        lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}")
+        lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W))
+    lines += [".ends sdl_fine", ""]
+    return lines
+
+
+def top():
+    ports = ["in"]
+    for _, select, _, _ in SECTIONS:
+        ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
+    for _, _, code, _ in SECTIONS:
+        ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
+    ports += [output for _, _, _, output in SECTIONS] + ["vdd", "vss"]
+    lines = wrap(".subckt sdl", ports)
+    lines += ["", "* COARSE CHAIN",
+              "* Every cell is two equal inverters with equal loads, so the P/N skew of one cancels",
+              "* in the other at every corner. The MIM capacitor on the inner node stands in for the",
+              "* tap buffer and wire on the tap. The first cell is the input buffer and makes t0."]
+    for tap in range(TAPS):
+        source = "in" if tap == 0 else f"t{tap - 1}"
+        lines += inverter(f"c{tap}a", source, f"c{tap}", COARSE_WN, COARSE_WP)
+        lines += inverter(f"c{tap}b", f"c{tap}", f"t{tap}", COARSE_WN, COARSE_WP)
+        lines.append(f"XCc{tap} c{tap} vss {MIM} w={BALANCE_SIDE:g} l={BALANCE_SIDE:g}")
+    lines.append("* The last tap drives a dummy stage so that it sees the same load as the others.")
+    lines += inverter("dummy", f"t{TAPS - 1}", "dummy", COARSE_WN, COARSE_WP)
+    lines.append("* Tap wires")
+    for tap in range(TAPS):
+        lines.append(f"Cw_t{tap} t{tap} vss 3f")
+
+    lines += ["", "* TAP BUFFERS",
+              "* The pass gates hang on these, not on the chain. A selected gate loads its tap",
+              "* more than an idle one, which would otherwise make the coarse steps alternate."]
+    for tap in range(TAPS):
+        comment = "one pass gate per section" if tap == 0 else None
+        lines += inverter(f"tb{tap}", f"t{tap}", f"tb{tap}", 0.6, 1.6, comment=comment)
+    taps = " ".join(f"tb{tap}" for tap in range(TAPS))
+    lines += ["", "* TAP SELECT"]
+    for name, select, _, _ in SECTIONS:
+        selects = " ".join(f"{select}{bit}" for bit in range(SELECT_BITS))
+        lines.append(f"Xmux_{name} {taps} {selects} tap_{name} vdd vss sdl_mux8")
+        lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
+    lines += ["", "* FINE SECTIONS"]
+    for name, _, code, output in SECTIONS:
+        codes = [f"{code}{unit}" for unit in range(1, UNITS + 1)]
+        lines += wrap(f"Xfine_{name} tap_{name} {output} vdd vss", codes, "sdl_fine")
+    lines += [".ends sdl", ""]
+    return lines
+
+
+def main():
+    lines = ["* Generated by cells/sdl_gen.py, not edited by hand.",
+             "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
+    lines += mux8() + fine() + top()
+    OUTPUT.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+"""Eye measurements on a simulated waveform with the bits that it carries."""
+
+import numpy as np
+
+
+def scan(time, volts, bits, ui, start, stop, threshold, points=400):
+    """Sampling margins for bit k taken at t0 + k * ui, for t0 on a grid from start to stop.
+
+    Returns (t0 grid, opening, margin). The opening is the lowest '1' minus the highest '0'; the
+    margin is the smaller distance of either class from the threshold, negative where a bit falls
+    on the wrong side.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    bits = np.asarray(bits)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise ValueError("time and volts must be equal one-dimensional arrays")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise ValueError("the bits must hold both ones and zeros")
+    if not stop > start or ui <= 0:
+        raise ValueError("empty phase window")
+    grid = np.linspace(start, stop, points)
+    offsets = np.arange(len(bits)) * ui
+    if grid[0] + offsets[0] < time[0] or grid[-1] + offsets[-1] > time[-1]:
+        raise ValueError("the waveform does not cover every bit at every phase")
+    samples = np.interp(grid[:, None] + offsets[None, :], time, volts)
+    ones = samples[:, bits == 1]
+    zeros = samples[:, bits == 0]
+    opening = ones.min(axis=1) - zeros.max(axis=1)
+    margin = np.minimum(ones.min(axis=1) - threshold, threshold - zeros.max(axis=1))
+    return grid, opening, margin
+
+
+def width(grid, margin):
+    """Length of the longest run of grid points with a positive margin.
+
+    A run that touches either end of the grid is not enclosed, so the window was too small and the
+    width is unknown: that is an error.
+    """
+    open_points = np.asarray(margin) > 0
+    if not open_points.any():
+        return 0.0
+    best_length = 0
+    best_span = None
+    run_start = None
+    for index, is_open in enumerate(np.append(open_points, False)):
+        if is_open and run_start is None:
+            run_start = index
+        elif not is_open and run_start is not None:
+            if index - run_start > best_length:
+                best_length = index - run_start
+                best_span = (run_start, index - 1)
+            run_start = None
+    first, last = best_span
+    if first == 0 or last == len(open_points) - 1:
+        raise ValueError("the open eye reaches the end of the phase window")
+    step = grid[1] - grid[0]
+    return best_length * step
+
+
+def first_rise(time, volts, threshold, after):
+    """Time of the first upward crossing of threshold after `after`, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    above = volts > threshold
+    candidates = np.nonzero((~above[:-1]) & above[1:] & (time[1:] > after))[0]
+    if not len(candidates):
+        raise ValueError("no rising crossing after the given time")
+    index = candidates[0]
+    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure(time, volts, bits, ui, after, threshold, points=400):
+    """Eye of a burst whose bits start after `after`; returns (height, width in seconds).
+
+    The first rising crossing after `after` is taken as the leading edge of the first '1', which
+    places the phase window; the window spans 1.5 UI around the expected bit centre.
+    """
+    bits = np.asarray(bits)
+    ones = np.nonzero(bits == 1)[0]
+    if not len(ones):
+        raise ValueError("the bits hold no one")
+    edge = first_rise(time, volts, threshold, after) - ones[0] * ui
+    grid, opening, margin = scan(time, volts, bits, ui, edge - 0.25 * ui, edge + 1.25 * ui,
+                                 threshold, points)
+    return float(opening.max()), float(width(grid, margin))

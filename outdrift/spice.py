@@ -1,0 +1,67 @@
+"""Small helpers for the project's ngspice runs."""
+
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+
+# ngspice expands the kit's device subcircuits in time that grows with the square of their number;
+# these two settings cut the set-up of a whole lane from minutes to seconds and leave results unchanged.
+SPICEINIT = "set skywaterpdk\nset ngbehavior=hsa\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def ports(netlist, name):
+    """Port names of subcircuit `name` in a netlist text, with continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise SimulationError(f"no subcircuit {name} in the netlist")
+
+
+def instance(label, cell, netlist, connections, default=None):
+    """An X line that connects a cell's ports by name; every port must be given or defaulted."""
+    nodes = []
+    for port in ports(netlist, cell):
+        if port in connections:
+            nodes.append(connections[port])
+        elif default is not None:
+            nodes.append(default(port))
+        else:
+            raise SimulationError(f"port {port} of {cell} is not connected")
+    lines, line = [], f"X{label}"
+    for node in nodes + [cell]:
+        if len(line) + len(node) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + node
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def run(deck, folder, name):
+    """Run ngspice on a deck text in folder; returns CPU seconds. Any error is raised."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|singular|timestep too small|could not find", line, re.I)
+           and "no error" not in line.lower()]
+    if result.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed in {name}: {reason}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), log
