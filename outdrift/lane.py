@@ -23,6 +23,7 @@ DATA_BYTES = 17            # 136 bits, so at least 127 survive the deserialiser'
 TAIL_BYTES = 2
 MIN_BITS = 127
 TRAIN_BYTES = 5
+STEP_GAP = 6e-9             # between input edges of the step measurement, past the longest delay
 RX_LATENCY = 8e-9            # tx_d to the samplers, generously; training skips this much of the burst
 SAMPLER_PHASES = ("ckd0", "ckd1", "ckd2", "ckd3", "cke0", "cke1", "cke2", "cke3")
 
@@ -235,14 +236,15 @@ def measure_midswing(setting):
 
 def measure_step(setting):
     """Delay per fine code: one sdl at tap 0 with its data section at code 0 and its identical
-    edge section at full code. Input and output transitions are paired in order from a quiet
-    start, so a delay longer than the clock period does not alias, and the first cycles are
-    skipped because off units' floating plates settle during them."""
+    edge section at full code, driven by slow pulses. Each input edge is 6 ns from the next, longer
+    than the longest delay at any corner, so every output edge belongs to the input edge before it.
+    The first pulse only lets the off units' floating plates settle; the next rise and fall are
+    measured and averaged."""
     supply = {"vdd": "vdd_ip", "vss": "0"}
     deck = [setting.preamble("sdl step")]
     deck.append("Vip vdd_ip 0 {vdd}\nVcodehi code_hi 0 {vdd}\nVcodelo code_lo 0 0\n")
-    deck.append(source("clk", "clk_in", f"PULSE(0 {{vdd}} 1e-9 {EDGE:.3e} {EDGE:.3e} "
-                                        f"{0.5e-9 - EDGE:.4e} 1e-9)"))
+    pulses = pwl([0, 1, 0, 1, 0], 0.0, STEP_GAP, "{vdd}")
+    deck.append(source("clk", "clk_in", pulses))
     deck.append("XMdrvp clk clk_in vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 w=4 l=0.15 "
                 "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
                 "XMdrvn clk clk_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
@@ -257,15 +259,15 @@ def measure_step(setting):
                     "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
                     f"Cw{out} {out} 0 20f\n")
     saves = ["v(clk)", "v(outd)", "v(oute)"]
-    deck.append(".save " + " ".join(saves) + "\n.tran 5p 10e-9 0 10p\n.control\n"
+    deck.append(".save " + " ".join(saves) + f"\n.tran 10p {5 * STEP_GAP:.4e} 0 20p\n.control\n"
                 "set wr_singlescale\nset wr_vecnames\noption numdgt=8\nrun\n"
                 f"wrdata step.txt {' '.join(saves)}\n.endc\n.end\n")
     spice.run("".join(deck), setting.folder, "step")
     waves = spicedata.read(setting.folder / "step.txt", ["clk", "outd", "oute"])
     half = setting.vdd / 2
     time = waves["scale"]
-    delay_zero = settled_delay(time, waves["clk"], waves["outd"], half)
-    delay_full = settled_delay(time, waves["clk"], waves["oute"], half)
+    delay_zero = isolated_delay(time, waves["clk"], waves["outd"], half)
+    delay_full = isolated_delay(time, waves["clk"], waves["oute"], half)
     step = (delay_full - delay_zero) / FINE_UNITS
     if not step > 0:
         raise spice.SimulationError(f"the fine code does not add delay ({step * 1e12:.2f} ps)")
@@ -293,16 +295,32 @@ def first_edge(time, volts, threshold, after):
     return float(edges[0])
 
 
-def settled_delay(time, source, delayed, threshold, skip=6):
-    """Median delay from the k-th transition of source to the k-th of delayed, past the first few."""
+def isolated_delay(time, source, delayed, threshold, skip=2):
+    """Mean delay from each input transition past the first `skip` to the first output transition
+    of the same direction after it. The path must not invert, and each output edge must come
+    before the next input edge, so that no edge pairs with the wrong one."""
     def transitions(volts):
-        edges = np.concatenate([crossings(time, volts, threshold, rising) for rising in (True, False)])
-        return np.sort(edges[edges > 0.5e-9])
-    before, after = transitions(source), transitions(delayed)
-    count = min(len(before), len(after))
-    if count <= skip + 2:
-        raise spice.SimulationError("too few transitions to measure a settled delay")
-    return float(np.median(after[skip:count] - before[skip:count]))
+        rising = crossings(time, volts, threshold, True)
+        falling = crossings(time, volts, threshold, False)
+        edges = np.concatenate((rising, falling))
+        directions = np.concatenate((np.ones(len(rising)), -np.ones(len(falling))))
+        order = np.argsort(edges)
+        return edges[order], directions[order]
+    inputs, input_directions = transitions(source)
+    outputs, output_directions = transitions(delayed)
+    delays = []
+    for index in range(skip, len(inputs)):
+        following = np.nonzero(outputs > inputs[index])[0]
+        if not len(following):
+            raise spice.SimulationError("an input edge reached no output edge")
+        first = following[0]
+        late = index + 1 < len(inputs) and outputs[first] > inputs[index + 1]
+        if late or output_directions[first] != input_directions[index]:
+            raise spice.SimulationError("an output edge does not follow its input edge")
+        delays.append(outputs[first] - inputs[index])
+    if len(delays) < 2:
+        raise spice.SimulationError("too few edges to measure a delay")
+    return float(np.mean(delays))
 
 
 def phase(times):

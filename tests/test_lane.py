@@ -71,16 +71,26 @@ def test_instance_needs_every_port():
         spice.ports(netlist, "other")
 
 
-def test_settled_delay_longer_than_a_period():
-    time = np.arange(0, 12e-9, 2e-12)
-    period, start = 1e-9, 1e-9
+def test_isolated_delay_rise_and_fall():
+    time = np.arange(0, 30e-9, 2e-12)
+    edges = [6e-9, 12e-9, 18e-9, 24e-9]
 
-    def clock(offset):
-        phase = (time - start - offset) % period
-        return np.where((time >= start + offset) & (phase < period / 2), 1.8, 0.0)
-    delay = lane.settled_delay(time, clock(0), clock(1.7e-9), 0.9)
-    assert delay == pytest.approx(1.7e-9, abs=3e-12)
-    early = lane.settled_delay(time, clock(0), clock(0.3e-9), 0.9)
-    assert early == pytest.approx(0.3e-9, abs=3e-12)
+    def wave(rise_delay, fall_delay):
+        volts = np.zeros_like(time)
+        for index, edge in enumerate(edges):
+            delay = rise_delay if index % 2 == 0 else fall_delay
+            level = 1.8 if index % 2 == 0 else 0.0
+            volts[time >= edge + delay] = level
+        return volts
+    source = wave(0, 0)
+    # unequal rise and fall delays average; either order gives the same mean
+    assert lane.isolated_delay(time, source, wave(2.0e-9, 3.0e-9), 0.9) == pytest.approx(
+        2.5e-9, abs=3e-12)
+    assert lane.isolated_delay(time, source, wave(3.0e-9, 2.0e-9), 0.9) == pytest.approx(
+        2.5e-9, abs=3e-12)
+    assert lane.isolated_delay(time, source, wave(0.4e-9, 0.4e-9), 0.9) == pytest.approx(
+        0.4e-9, abs=3e-12)
     with pytest.raises(spice.SimulationError):
-        lane.settled_delay(time, clock(0), np.zeros_like(time), 0.9)
+        lane.isolated_delay(time, source, wave(7e-9, 7e-9), 0.9)
+    with pytest.raises(spice.SimulationError):
+        lane.isolated_delay(time, source, np.zeros_like(time), 0.9)
