@@ -38,7 +38,7 @@ def main():
     ones = np.nonzero(data == 1)[0]
     pad_start = eye.first_rise(time, waves["dq_pad_rx"], 0.14, after) - ones[0] * lane.UI
     rx_start = eye.first_rise(time, waves["dq_rxp"], 0.9, after) - ones[0] * lane.UI
-    figure, axes = pyplot.subplots(1, 2, figsize=(7.5, 3.0), dpi=100)
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.5, 3.0), dpi=80)
     fold(axes[0], time, waves["dq_pad_rx"], pad_start, len(data), "DQ receiver pad", 1e3, "mV")
     fold(axes[1], time, waves["dq_rxp"], rx_start, len(data), "DQ receiver output", 1.0, "V")
     figure.tight_layout()

@@ -21,13 +21,20 @@ layout and the tracking loop come later and are listed in `signoff/pending`.
 
 ## Results
 
-| Figure | Value | Corner | Source | Bits simulated | Run |
+| Figure | Value | Corner | Source | Bits | Run |
 |---|---|---|---|---|---|
-| bit errors | see datasheet | tt | schematic | see datasheet | `make lane` |
+| PRBS7 bit errors | 0 | tt | schematic | 131 compared | CI, bench `lane` |
+| PRBS7 bit errors | 3 / 1 / 0 | ss_cold / ss_hot / ff_hot | schematic | 131 / 133 / 131 compared | CI, bench `lane` |
+| eye height at the DQ receiver pad | 182.1 mV | tt | schematic | 136 | CI, bench `lane` |
+| eye width at the DQ receiver output | 0.853 UI | tt | schematic | 136 | CI, bench `lane` |
+| energy, both supplies, every block of both paths | 10.74 pJ/bit | tt | schematic | 136 | CI, bench `lane` |
+| DQ line loss at 1 GHz | 4.09 dB | none | channel model | | CI, bench `channel` |
+| channel pulse against inverse FFT of S21 | 0.88% | none | channel model | | CI, bench `channel` |
 
-Each figure's run, corner and source is given in [doc/datasheet.md](doc/datasheet.md). Only the
-rows that `signoff run` prints as met are met; the rest stand in `signoff/pending` with their
-reason.
+The slow-corner errors come from the DQ path stretching ones there. Every corner's figures, and the
+rows that each one meets, are in [doc/datasheet.md](doc/datasheet.md). A short transient run proves
+no low error rate, and ngspice's devices carry no noise in transient. Rows that are not met stand in
+`signoff/pending` with their reason.
 
 ## Layout of the repository
 

@@ -10,14 +10,46 @@ A two-step deserialiser retimes their outputs to rclk (250 MHz).
 Every figure here comes from schematic simulation in ngspice on the SKY130 kit's device models.
 Nothing is extracted yet, and no figure comes from a model.
 
-## Lane at tt
+## Lane
 
-Run: `make lane` (`python3 -m outdrift.lane --corner tt`), the same script that `signoff run` calls
-as bench `lane`. One burst carries an eight-edge preamble with DQ low, 136 PRBS7 bits and an
-eight-edge postamble. The strobe codes were placed by the bench from a 40-bit training burst (see
-below), not by the logic, which is not built yet.
+Run: bench `lane` of `signoff run signoff/outdriftslice.toml` in `.ci/run` on a fresh clone, which
+calls `python3 -m outdrift.lane` at each corner; `make lane` runs the same script at tt. Source: schematic, every block of the data path as transistors. One burst
+carries an eight-edge preamble with DQ low, 136 PRBS7 bits and an eight-edge postamble; the bits
+compared are those read from the deserialiser after its pipeline has filled. The strobe codes were
+placed by the bench from a 40-bit training burst at each corner (see below), not by the logic, which
+is not built yet.
 
-LANE_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| bit errors | 0 | 3 | 1 | 0 |  |
+| bits compared | 131 | 131 | 133 | 131 |  |
+| eye height at the DQ receiver pad | 182.1 | 172.4 | 164.8 | 186.2 | mV |
+| eye width at the DQ receiver output | 0.853 | 0.673 | 0.816 | 0.763 | UI |
+| energy | 10.74 | 9.33 | 9.52 | 12.82 | pJ/bit |
+| VREF (measured mid-swing) | 142 | 135 | 128 | 144 | mV |
+| delay per fine code, measured by the bench | 4.73 | 8.25 | 7.96 | 2.77 | ps |
+| strobe data fine code (tap 0) | 99 | 113 | 112 | 78 |  |
+| strobe edge fine code (tap 0) | 152 | 143 | 143 | 169 |  |
+| DQ line fine code (tap 0) | 128 | 128 | 128 | 128 |  |
+| UIs simulated in the lane run | 184 | 184 | 184 | 184 |  |
+| CPU seconds per simulated UI | 6.7 | 6.11 | 5.84 | 6.4 | s |
+| bench wall time (measurements, training, lane) | 1838 | 1686 | 1626 | 1792 | s |
+
+| Row | Limit | Status |
+|---|---|---|
+| prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 131 |
+| prbs | 0 errors at every corner | not met: 3 at ss_cold, 1 at ss_hot, listed in `signoff/pending` |
+| prbs_bits | at least 127 bits at every corner | met |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.4 and 164.8 mV on the schematic; the sdl is not drawn yet |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.673 and 0.816 UI on the schematic; the sdl is not drawn yet |
+| energy | at most 30 pJ/bit at tt | met: 10.74 pJ/bit |
+
+At ss_cold the failing bits are lone zeros after runs of ones, and at ss_hot a lone one after a run
+of zeros. The DQ path stretches ones at the slow corners (see `doc/notes/ss-cold-duty.md`).
+
+![Eye at tt](plots/eye_tt.png)
+
+The eyes above are folded from the tt run over the 136 data bits (`doc/plots/plot_eye.py`).
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
@@ -35,7 +67,8 @@ The bench measures, at the corner:
 
 1. the DC pad levels of the terminated link, whose middle is VREF (scaled with VDDQ);
 2. the delay per fine code, from one sdl at tap 0 with its data section at code 0 and its edge
-   section at code 255;
+   section at code 255, driven by pulses whose edges lie 6 ns apart so that every output edge
+   pairs with its own input edge after the off units' floating plates have settled;
 3. a training burst with the strobe at the DQ line's own code, from which the circular mean of the
    dq − dqb zero crossings at the samplers and of the data and edge clock edges give the code shifts
    that put the data clocks half a UI from the crossings and the edge clocks on them.
@@ -103,4 +136,7 @@ not built yet; the figures above come from codes 0, 1, 2, 127, 128, 129, 254 and
 
 ## Run times
 
-RUN_TIMES
+`.ci/run` took CI_WALL s of wall time as a whole on 8 cores, with the four lane corners run side by
+side by signoff. One lane corner takes 27 to 31 minutes of
+one core: the block measurements and the training burst take about 8 minutes, the 92 ns lane run the
+rest, at about 6 CPU seconds per simulated UI with about 3200 MOSFETs and 1000 MIM units.
