@@ -13,8 +13,8 @@ Nothing is extracted yet, and no figure comes from a model.
 ## Lane
 
 Run: bench `lane` of `signoff run signoff/outdriftslice.toml` in `.ci/run` on a fresh clone, which
-calls `python3 -m outdrift.lane` at each corner; `make lane` runs the same script at tt. Source: schematic, every block of the data path as transistors. One burst
-carries an eight-edge preamble with DQ low, 136 PRBS7 bits and an eight-edge postamble; the bits
+calls `python3 -m outdrift.lane` at each corner; `make lane` runs the same script at tt. Source:
+schematic, every block of the data path as transistors. One burst carries an eight-edge preamble with DQ low, 136 PRBS7 bits and an eight-edge postamble; the bits
 compared are those read from the deserialiser after its pipeline has filled. The strobe codes were
 placed by the bench from a 40-bit training burst at each corner (see below), not by the logic, which
 is not built yet.
@@ -32,8 +32,8 @@ is not built yet.
 | strobe edge fine code (tap 0) | 152 | 143 | 143 | 169 |  |
 | DQ line fine code (tap 0) | 128 | 128 | 128 | 128 |  |
 | UIs simulated in the lane run | 184 | 184 | 184 | 184 |  |
-| CPU seconds per simulated UI | 6.7 | 6.11 | 5.84 | 6.4 | s |
-| bench wall time (measurements, training, lane) | 1838 | 1686 | 1626 | 1792 | s |
+| CPU seconds per simulated UI | 8.05 | 6.97 | 6.69 | 7.74 | s |
+| bench wall time (measurements, training, lane) | 2002 | 1755 | 1693 | 1964 | s |
 
 | Row | Limit | Status |
 |---|---|---|
@@ -53,8 +53,8 @@ The eyes above are folded from the tt run over the 136 data bits (`doc/plots/plo
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
-every bit is on its right side. Energy is the charge drawn from the IP's 1.8 V and 0.6 V supplies
-during the 136 data bits, divided by 136. It counts both serialisers, both drivers with their
+every bit is on its right side. Energy is the integral of the power drawn from the IP's 1.8 V and
+0.6 V supplies over the 136 data bits, divided by 136. It counts both serialisers, both drivers with their
 termination, both receivers, both delay lines, the phase generator, the samplers and the
 deserialiser, and excludes the bench sources and the channel.
 
@@ -121,6 +121,11 @@ are not signoff rows.
 | sampler clock-to-q, 50 mV input (ps) | 236 | 299 | 312 | 205 | within 1 ns |
 | deser read-back of 64 bits | pass | pass | pass | pass | |
 
+The phgen figures at ss_cold, ss_hot and ff_hot were taken before the data copy got its own output
+stage (`phgen_dqout`, see `doc/notes/phgen-dq-enable.md`); the tt deck was run again after that
+change and gave 319 and 364 ps for the ckd to ckd0 and dqin to dq delays, against 319 and 363 ps
+before.
+
 The sdl step and range rows bind only through the sdl_sweep bench, which steps every code and is
 not built yet; the figures above come from codes 0, 1, 2, 127, 128, 129, 254 and 255.
 
@@ -131,12 +136,13 @@ not built yet; the figures above come from codes 0, 1, 2, 127, 128, 129, 254 and
   on the corner.
 - The NMOS-input sampler does not resolve 50 mV below about 0.7 V of common mode at ss_cold. The
   lane's samplers see full-swing dq and dqb, so the lane does not rely on it.
-- The lane at ss_cold, ss_hot and ff_hot runs in CI with the same bench-picked codes; those rows
-  stand in `signoff/pending` until the logic trains on the model.
+- The lane makes 3 errors at ss_cold and 1 at ss_hot (row prbs, pending), because the DQ path
+  stretches ones at the slow corners. At every corner the codes are placed by the bench, not yet by
+  the logic trained on the model.
 
 ## Run times
 
-`.ci/run` took CI_WALL s of wall time as a whole on 8 cores, with the four lane corners run side by
-side by signoff. One lane corner takes 27 to 31 minutes of
-one core: the block measurements and the training burst take about 8 minutes, the 92 ns lane run the
-rest, at about 6 CPU seconds per simulated UI with about 3200 MOSFETs and 1000 MIM units.
+`.ci/run` took 2009 s of wall time as a whole on 8 cores, with the four lane corners run side by
+side by signoff. One lane corner takes 28 to 34 minutes of one core when all four run together: the block
+measurements and the training burst take about 8 minutes, the 92 ns lane run the rest, at 6.7 to
+8 CPU seconds per simulated UI with about 3200 MOSFETs and 1000 MIM units.
