@@ -60,17 +60,26 @@ def width(grid, margin):
     return best_length * step
 
 
-def first_rise(time, volts, threshold, after):
-    """Time of the first upward crossing of threshold after `after`, linearly interpolated."""
+def crossings(time, volts, threshold, rising):
+    """Times at which volts crosses threshold in one direction, linearly interpolated."""
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
     above = volts > threshold
-    candidates = np.nonzero((~above[:-1]) & above[1:] & (time[1:] > after))[0]
-    if not len(candidates):
-        raise ValueError("no rising crossing after the given time")
-    index = candidates[0]
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_rise(time, volts, threshold, after):
+    """Time of the first upward crossing of threshold after `after`."""
+    edges = crossings(time, volts, threshold, rising=True)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise ValueError("no rising crossing after the given time")
+    return float(edges[0])
 
 
 def measure(time, volts, bits, ui, after, threshold, points=400):

@@ -90,7 +90,7 @@ def pwl(levels, start, period, high):
     return f"PWL({text})"
 
 
-def sdl_ports(prefix, codes, parked_edge=False):
+def sdl_ports(codes, parked_edge=False):
     """Connections of an sdl instance's code inputs: thermometer fine lines and binary taps."""
     table = {}
     for bit in range(3):
@@ -173,7 +173,7 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, title):
                     f"Cw_{lane}_rxn {lane}_rxn 0 20f\n")
 
     text.append("* DELAY LINES\n")
-    dq_line = sdl_ports("dq", Codes(0, DQ_FINE, 0, 0), parked_edge=True)
+    dq_line = sdl_ports(Codes(0, DQ_FINE, 0, 0), parked_edge=True)
     dq_line.update({"in": "dq_rxp", "outd": "dq_dly", "oute": "dq_dly_e", **supply})
     text.append(spice.instance("sdl_dq", "sdl", cells, dq_line) + "\n")
     text.append("* parked edge output of the DQ line, loaded like the phase generator input\n"
@@ -181,7 +181,7 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, title):
                 "w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
                 "XMparkn dq_dly_e_load dq_dly_e 0 0 sky130_fd_pr__nfet_01v8 "
                 "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\nCw_dq_dly_e dq_dly_e 0 20f\n")
-    strobe = sdl_ports("dqs", codes)
+    strobe = sdl_ports(codes)
     strobe.update({"in": "dqs_rxp", "outd": "ckd", "oute": "cke", **supply})
     text.append(spice.instance("sdl_dqs", "sdl", cells, strobe) + "\n")
 
@@ -249,7 +249,7 @@ def measure_step(setting):
                 "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
                 "XMdrvn clk clk_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
                 "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
-    ports = sdl_ports("step", Codes(0, 0, 0, FINE_UNITS))
+    ports = sdl_ports(Codes(0, 0, 0, FINE_UNITS))
     ports.update({"in": "clk", "outd": "outd", "oute": "oute", **supply})
     deck.append(spice.instance("sdl", "sdl", setting.cells, ports) + "\n")
     for out in ("outd", "oute"):
@@ -276,32 +276,13 @@ def measure_step(setting):
 
 # WAVEFORM HELPERS
 
-def crossings(time, volts, threshold, rising):
-    above = volts > threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def first_edge(time, volts, threshold, after):
-    """First crossing of threshold, either way, after a given time."""
-    edges = np.concatenate([crossings(time, volts, threshold, rising) for rising in (True, False)])
-    edges = np.sort(edges[edges > after])
-    if not len(edges):
-        raise spice.SimulationError("no edge where one was expected")
-    return float(edges[0])
-
-
 def isolated_delay(time, source, delayed, threshold, skip=2):
     """Mean delay from each input transition past the first `skip` to the first output transition
     of the same direction after it. The path must not invert, and each output edge must come
     before the next input edge, so that no edge pairs with the wrong one."""
     def transitions(volts):
-        rising = crossings(time, volts, threshold, True)
-        falling = crossings(time, volts, threshold, False)
+        rising = eye.crossings(time, volts, threshold, True)
+        falling = eye.crossings(time, volts, threshold, False)
         edges = np.concatenate((rising, falling))
         directions = np.concatenate((np.ones(len(rising)), -np.ones(len(falling))))
         order = np.argsort(edges)
@@ -349,11 +330,11 @@ def calibrate(setting, vref_ratio, step):
     time = waves["scale"]
 
     def rising_after(names):
-        edges = np.concatenate([crossings(time, waves[name], half, True) for name in names])
+        edges = np.concatenate([eye.crossings(time, waves[name], half, True) for name in names])
         return edges[edges > data_start]
     # the samplers decide on dq - dqb, so its zero crossings bound the eye
     difference = waves["dq"] - waves["dqb"]
-    crossing = np.concatenate([crossings(time, difference, 0.0, rising)
+    crossing = np.concatenate([eye.crossings(time, difference, 0.0, rising)
                                for rising in (True, False)])
     crossing = crossing[crossing > data_start]
     data_edges = rising_after(SAMPLER_PHASES[:4])
@@ -396,7 +377,7 @@ def run_lane(setting, codes, vref_ratio):
     preamble_start = FIRST_EDGE + IDLE_BYTES * BYTE
 
     # bits read at each rclk falling edge, the middle of the deserialiser's output word
-    reads = crossings(time, waves["rclk"], half, rising=False)
+    reads = eye.crossings(time, waves["rclk"], half, rising=False)
     received = []
     for moment in reads:
         for index in range(8):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from outdrift import lane, prbs, spice
+from outdrift import eye, lane, prbs, spice
 
 UI = lane.UI
 
@@ -9,13 +9,13 @@ UI = lane.UI
 def test_crossings_both_ways():
     time = np.linspace(0, 4e-9, 401)
     volts = np.where((time > 1e-9) & (time < 3e-9), 1.8, 0.0)
-    rising = lane.crossings(time, volts, 0.9, rising=True)
-    falling = lane.crossings(time, volts, 0.9, rising=False)
+    rising = eye.crossings(time, volts, 0.9, rising=True)
+    falling = eye.crossings(time, volts, 0.9, rising=False)
     assert rising == pytest.approx([1.005e-9], abs=1e-12)
     assert falling == pytest.approx([2.995e-9], abs=1e-12)
-    assert lane.first_edge(time, volts, 0.9, 2e-9) == pytest.approx(2.995e-9, abs=1e-12)
-    with pytest.raises(spice.SimulationError):
-        lane.first_edge(time, volts, 0.9, 3.5e-9)
+    assert eye.first_rise(time, volts, 0.9, 0.5e-9) == pytest.approx(1.005e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        eye.first_rise(time, volts, 0.9, 1.5e-9)
 
 
 def test_phase_and_wrap():
