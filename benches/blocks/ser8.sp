@@ -1,5 +1,6 @@
 ser8 bit order, clock-to-out per phase, latency and supply current
 .option num_threads=1
+.option klu
 
 * SUPPLIES
 Vdd_ser vdd_ser 0 {vdd}
