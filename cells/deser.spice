@@ -1,4 +1,4 @@
-.subckt deser s0 s1 s2 s3 s4 s5 s6 s7 ckd0 ckd1 cke3 rclk rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1 re2 re3 re4 re5 re6 re7 vdd vss
+.subckt deser s0 s1 s2 s3 s4 s5 s6 s7 ckd0 ckd1 cke3 rclk rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 re0 re1 re2 re3 re4 re5 re6 re7 rtog vdd vss
 
 * CLOCK BUFFERS
 * Every clock input sees the same small inverter, which keeps the phase generator loads equal.
@@ -12,7 +12,7 @@ Xbo1 rclk ck_ob vdd vss deser_inv wn=0.5 wp=1
 Xbo2 ck_ob ck_o vdd vss deser_inv wn=2 wp=4
 Xbh1 ck_o ck_h vdd vss deser_inv wn=1.5 wp=3 $ rises on the rclk falling edge
 Cw_ck_r ck_r vss 10f $ across the eight step 1 flops
-Cw_ck_o ck_o vss 20f $ across the sixteen output flops
+Cw_ck_o ck_o vss 21f $ across the seventeen output flops
 Cw_ck_h ck_h vss 10f
 Cw_ck_l ck_l vss 3f
 Cw_ck_e ck_e vss 2f
@@ -69,6 +69,13 @@ Xoe4 r4 ck_o re4 vdd vss deser_dff
 Xoe5 r5 ck_o re5 vdd vss deser_dff
 Xoe6 r6 ck_o re6 vdd vss deser_dff
 Xoe7 r7 ck_o re7 vdd vss deser_dff
+
+* TOGGLE BIT
+* rtog turns on every rclk rising edge, with the sixteen bits. rclk runs only on strobe edges and a
+* burst is whole bytes, so every rise brings the two frames taken since the one before; the first
+* rise of a burst brings the last two frames of the burst before.
+Xot tog_d ck_o rtog vdd vss deser_dff
+Xti rtog tog_d vdd vss deser_inv wn=0.42 wp=0.42 $ minimum, adds about 1 fF to rtog
 .ends
 
 * Static master-slave flop, rising edge
