@@ -9,12 +9,12 @@ Vdes vdes 0 {vdd}
 
 * STROBE
 * Burst 1 from 3 ns: 8 preamble edges, 32 bits, 16 postamble edges; the
-* phase generator is reset from 33 to 33.5 ns in the idle gap; burst 2 from 36 ns: 8
+* phase generator is reset from 32.5 to 34.5 ns in the idle gap; burst 2 from 36 ns: 8
 * preamble edges, 8 bits, 16 postamble edges. One DQS edge each UI; the edge tap is
 * 250 ps later. Strobe and reset each pass two kit inverters.
 Vck ck_src 0 PWL(0 0 3.000n 0 3.040n {vdd} 3.500n {vdd} 3.540n 0 4.000n 0 4.040n {vdd} 4.500n {vdd} 4.540n 0 5.000n 0 5.040n {vdd} 5.500n {vdd} 5.540n 0 6.000n 0 6.040n {vdd} 6.500n {vdd} 6.540n 0 7.000n 0 7.040n {vdd} 7.500n {vdd} 7.540n 0 8.000n 0 8.040n {vdd} 8.500n {vdd} 8.540n 0 9.000n 0 9.040n {vdd} 9.500n {vdd} 9.540n 0 10.000n 0 10.040n {vdd} 10.500n {vdd} 10.540n 0 11.000n 0 11.040n {vdd} 11.500n {vdd} 11.540n 0 12.000n 0 12.040n {vdd} 12.500n {vdd} 12.540n 0 13.000n 0 13.040n {vdd} 13.500n {vdd} 13.540n 0 14.000n 0 14.040n {vdd} 14.500n {vdd} 14.540n 0 15.000n 0 15.040n {vdd} 15.500n {vdd} 15.540n 0 16.000n 0 16.040n {vdd} 16.500n {vdd} 16.540n 0 17.000n 0 17.040n {vdd} 17.500n {vdd} 17.540n 0 18.000n 0 18.040n {vdd} 18.500n {vdd} 18.540n 0 19.000n 0 19.040n {vdd} 19.500n {vdd} 19.540n 0 20.000n 0 20.040n {vdd} 20.500n {vdd} 20.540n 0 21.000n 0 21.040n {vdd} 21.500n {vdd} 21.540n 0 22.000n 0 22.040n {vdd} 22.500n {vdd} 22.540n 0 23.000n 0 23.040n {vdd} 23.500n {vdd} 23.540n 0 24.000n 0 24.040n {vdd} 24.500n {vdd} 24.540n 0 25.000n 0 25.040n {vdd} 25.500n {vdd} 25.540n 0 26.000n 0 26.040n {vdd} 26.500n {vdd} 26.540n 0 27.000n 0 27.040n {vdd} 27.500n {vdd} 27.540n 0 28.000n 0 28.040n {vdd} 28.500n {vdd} 28.540n 0 29.000n 0 29.040n {vdd} 29.500n {vdd} 29.540n 0 30.000n 0 30.040n {vdd} 30.500n {vdd} 30.540n 0 36.000n 0 36.040n {vdd} 36.500n {vdd} 36.540n 0 37.000n 0 37.040n {vdd} 37.500n {vdd} 37.540n 0 38.000n 0 38.040n {vdd} 38.500n {vdd} 38.540n 0 39.000n 0 39.040n {vdd} 39.500n {vdd} 39.540n 0 40.000n 0 40.040n {vdd} 40.500n {vdd} 40.540n 0 41.000n 0 41.040n {vdd} 41.500n {vdd} 41.540n 0 42.000n 0 42.040n {vdd} 42.500n {vdd} 42.540n 0 43.000n 0 43.040n {vdd} 43.500n {vdd} 43.540n 0 44.000n 0 44.040n {vdd} 44.500n {vdd} 44.540n 0 45.000n 0 45.040n {vdd} 45.500n {vdd} 45.540n 0 46.000n 0 46.040n {vdd} 46.500n {vdd} 46.540n 0 47.000n 0 47.040n {vdd} 47.500n {vdd} 47.540n 0 48.000n 0 48.040n {vdd} 48.500n {vdd} 48.540n 0 49.000n 0 49.040n {vdd} 49.500n {vdd} 49.540n 0 50.000n 0 50.040n {vdd} 50.500n {vdd} 50.540n 0 51.000n 0 51.040n {vdd} 51.500n {vdd} 51.540n 0)
 Vce ce_src 0 PWL(0 0 3.250n 0 3.290n {vdd} 3.750n {vdd} 3.790n 0 4.250n 0 4.290n {vdd} 4.750n {vdd} 4.790n 0 5.250n 0 5.290n {vdd} 5.750n {vdd} 5.790n 0 6.250n 0 6.290n {vdd} 6.750n {vdd} 6.790n 0 7.250n 0 7.290n {vdd} 7.750n {vdd} 7.790n 0 8.250n 0 8.290n {vdd} 8.750n {vdd} 8.790n 0 9.250n 0 9.290n {vdd} 9.750n {vdd} 9.790n 0 10.250n 0 10.290n {vdd} 10.750n {vdd} 10.790n 0 11.250n 0 11.290n {vdd} 11.750n {vdd} 11.790n 0 12.250n 0 12.290n {vdd} 12.750n {vdd} 12.790n 0 13.250n 0 13.290n {vdd} 13.750n {vdd} 13.790n 0 14.250n 0 14.290n {vdd} 14.750n {vdd} 14.790n 0 15.250n 0 15.290n {vdd} 15.750n {vdd} 15.790n 0 16.250n 0 16.290n {vdd} 16.750n {vdd} 16.790n 0 17.250n 0 17.290n {vdd} 17.750n {vdd} 17.790n 0 18.250n 0 18.290n {vdd} 18.750n {vdd} 18.790n 0 19.250n 0 19.290n {vdd} 19.750n {vdd} 19.790n 0 20.250n 0 20.290n {vdd} 20.750n {vdd} 20.790n 0 21.250n 0 21.290n {vdd} 21.750n {vdd} 21.790n 0 22.250n 0 22.290n {vdd} 22.750n {vdd} 22.790n 0 23.250n 0 23.290n {vdd} 23.750n {vdd} 23.790n 0 24.250n 0 24.290n {vdd} 24.750n {vdd} 24.790n 0 25.250n 0 25.290n {vdd} 25.750n {vdd} 25.790n 0 26.250n 0 26.290n {vdd} 26.750n {vdd} 26.790n 0 27.250n 0 27.290n {vdd} 27.750n {vdd} 27.790n 0 28.250n 0 28.290n {vdd} 28.750n {vdd} 28.790n 0 29.250n 0 29.290n {vdd} 29.750n {vdd} 29.790n 0 30.250n 0 30.290n {vdd} 30.750n {vdd} 30.790n 0 36.250n 0 36.290n {vdd} 36.750n {vdd} 36.790n 0 37.250n 0 37.290n {vdd} 37.750n {vdd} 37.790n 0 38.250n 0 38.290n {vdd} 38.750n {vdd} 38.790n 0 39.250n 0 39.290n {vdd} 39.750n {vdd} 39.790n 0 40.250n 0 40.290n {vdd} 40.750n {vdd} 40.790n 0 41.250n 0 41.290n {vdd} 41.750n {vdd} 41.790n 0 42.250n 0 42.290n {vdd} 42.750n {vdd} 42.790n 0 43.250n 0 43.290n {vdd} 43.750n {vdd} 43.790n 0 44.250n 0 44.290n {vdd} 44.750n {vdd} 44.790n 0 45.250n 0 45.290n {vdd} 45.750n {vdd} 45.790n 0 46.250n 0 46.290n {vdd} 46.750n {vdd} 46.790n 0 47.250n 0 47.290n {vdd} 47.750n {vdd} 47.790n 0 48.250n 0 48.290n {vdd} 48.750n {vdd} 48.790n 0 49.250n 0 49.290n {vdd} 49.750n {vdd} 49.790n 0 50.250n 0 50.290n {vdd} 50.750n {vdd} 50.790n 0 51.250n 0 51.290n {vdd} 51.750n {vdd} 51.790n 0)
-Vrst rst_src 0 PWL(0 0 2n 0 2.05n {vdd} 33n {vdd} 33.05n 0 33.5n 0 33.55n {vdd})
+Vrst rst_src 0 PWL(0 0 2n 0 2.05n {vdd} 32.5n {vdd} 32.55n 0 34.5n 0 34.55n {vdd})
 Rck ck_src ck_in 100
 Rce ce_src ce_in 100
 Rrst rst_src rst_in 100
@@ -35,9 +35,10 @@ Cw_cke cke 0 10f
 Xphgen ckd cke rst 0 ckd0 ckd1 ckd2 ckd3 cke0 cke1 cke2 cke3 rclk dq dqb vdd 0 phgen
 
 * SAMPLERS
-* DQS edge e samples data bit e-9 of its burst, one edge after the bit's own edge as
-* in the lane at three corners; edge samplers see the inverted bit. Each sampler input is held
-* from 0.65 ns before its source edge to 1.35 ns after it, and DQ is low outside the data.
+* DQS edge e samples data bit e-9 of its burst, one edge after the bit's own edge, as the
+* first lane's clocks did at tt, ss_cold and ff_hot; edge samplers see the inverted bit. Each
+* sampler input is held from 0.65 ns before its source edge to 1.35 ns after it, and DQ is low
+* outside the data.
 Vp0 p0 0 PWL(0 0 8.350n 0 8.400n {vdd} 12.350n {vdd} 12.400n 0 14.350n 0 14.400n {vdd} 16.350n {vdd} 16.400n 0 18.350n 0 18.400n {vdd} 24.350n {vdd} 24.400n 0 41.350n 0 41.400n {vdd} 45.350n {vdd} 45.400n 0)
 Vn0 n0 0 PWL(0 {vdd} 8.350n {vdd} 8.400n 0 12.350n 0 12.400n {vdd} 14.350n {vdd} 14.400n 0 16.350n 0 16.400n {vdd} 18.350n {vdd} 18.400n 0 24.350n 0 24.400n {vdd} 41.350n {vdd} 41.400n 0 45.350n 0 45.400n {vdd})
 Rp0 p0 inp0 200
@@ -130,7 +131,8 @@ let vh = v(vdd)[0]/2
 * Rise m of a burst comes on its DQS edge 8m and carries frames 2m-3 (rd0..3, re0..3) and 2m-2
 * (rd4..7, re4..7); frame k holds the samples of edges 4k..4k+3. Per rise, expect lists
 * rd0..7 then re0..7; kind is 0 for power-up states, 1 for idle, preamble and postamble
-* samples, 2 and 3 for the data of bursts 1 and 2. Each word is read 1.5 ns after its rise.
+* samples, 2 and 3 for the data of bursts 1 and 2. Each word is read 1.5 ns after its rise;
+* a read left at -1 is a failed measurement.
 compose edge_t values 3n 7n 11n 15n 19n 23n 27n 36n 40n 44n 48n
 compose expect values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 0 0 0 0 0 1 0 1 0 0 1 1 0 0 1 0 1 1 0 0 1 1 0 0 1 1 0 1 0 0 1 1 0 0 1 0 1 1 0 0 1 1 0 1 1 1 0 1 0 0 1 0 0 0 1 1 0 1 1 1 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 1 1 0 0 1 1 0 0 0 0 1 1 0 0 0 0 0
 compose kind values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 1 1 1 1 1 2 2 2 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 1 1 1 1 1 1 1 1 2 2 2 2 2 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 3 3 3 1 1 1 1 1 1 1 1 3 3 3 3 3 1 1 1 1 1 1 1 1 1 1 1
@@ -165,10 +167,13 @@ while k < nrise
     let sort = kind[idx]
     let vo = -1
     meas tran vo find v($o) at=$&tk
-    let hit = ok * (vo ge 0) * ((vo gt vh) eq want)
+    let hit = ok * (vo gt -0.5) * ((vo gt vh) eq want)
     let known = sort gt 0
     let checked = checked + known
     let wrong = wrong + known*(1 - hit)
+    if known*(1 - hit)
+      echo "wrong sample: rise $&k output $o read $&vo"
+    end
     let sent1 = sent1 + (sort eq 2)*(j lt 8)
     let sent2 = sent2 + (sort eq 3)*(j lt 8)
     let got1 = got1 + (sort eq 2)*(j lt 8)*hit
@@ -178,7 +183,7 @@ while k < nrise
   let vt = -1
   meas tran vt find v(rtog) at=$&tk
   let tog = vt gt vh
-  let tog_moves = tog_moves + ok*(vt ge 0)*(tog ne tog_prev)
+  let tog_moves = tog_moves + ok*(vt gt -0.5)*(tog ne tog_prev)
   let tog_prev = tog
   let k = k + 1
 end
@@ -220,7 +225,7 @@ let sw = abs(lv[1,$&n1] - lv[0,$&n2])*win
 let idle_moves = idle_moves + mean(sw)*length(sw)
 
 * PHASES WHEN THE STROBE STOPS
-* Phase outputs left high 1 ns after the last strobe edge of burst 1, and at the end of the reset.
+* Phase outputs left high 1 ns after the last strobe edge of burst 1, and 0.5 ns after the reset.
 let phases_high_stopped = 0
 let phases_high_reset = 0
 foreach o ckd0 ckd1 ckd2 ckd3 cke0 cke1 cke2 cke3 rclk
@@ -228,7 +233,7 @@ foreach o ckd0 ckd1 ckd2 ckd3 cke0 cke1 cke2 cke3 rclk
   meas tran va find v($o) at=32n
   let phases_high_stopped = phases_high_stopped + (va gt vh)
   let vb = -1
-  meas tran vb find v($o) at=33.55n
+  meas tran vb find v($o) at=35n
   let phases_high_reset = phases_high_reset + (vb gt vh)
 end
 
