@@ -20,8 +20,9 @@ Fix: a postamble of 16 strobe edges (two bytes of DQS toggles with DQ low). A cl
 to 1.3 ns after the strobe edge gives d from -2 up to 4 for any DQ delay up to 2 ns more than the
 clocks', so 16 edges hold at every corner whether or not DQ is matched. The deser deck sends 32
 bits with d = 1 and 16 postamble edges at all four corners; every bit comes out in order, the last
-one on the rise of postamble edge 9. The same deck with an eight-edge postamble gives 27 of 32 at
-tt, and the five missing bits come out in the next burst's first word.
+one on the rise of postamble edge 9. Moved to d = -3 and d = 4, it still delivers all 40 bits at
+ss_cold. With an eight-edge postamble it gives 27 of 32 at tt, and the five missing bits come out
+in the next burst's first word.
 
 No flush is possible inside deser: after the last rise of a burst there are always seven more
 strobe edges, which take two more frames (postamble samples) that no rclk rise follows. They come
