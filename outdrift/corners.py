@@ -14,6 +14,25 @@ RESCAP = {
 }
 
 
+# CROSSED CORNERS
+# Combinations inside the specification's process, supply, temperature and passive ranges that the
+# locked corners do not hold. Block decks are run at them outside CI (make crossed).
+CROSSED = {
+    "x_ss_cold_high_vdd": {"process": "ss", "vdd": 1.89, "vddq": 0.63, "temp": -40.0,
+                           "res": "high", "cap": "high"},
+    "x_ff_hot_low_vdd": {"process": "ff", "vdd": 1.71, "vddq": 0.57, "temp": 105.0,
+                         "res": "low", "cap": "low"},
+    "x_ss_cold_low_rc": {"process": "ss", "vdd": 1.71, "vddq": 0.57, "temp": -40.0,
+                         "res": "low", "cap": "low"},
+    "x_ff_hot_high_rc": {"process": "ff", "vdd": 1.89, "vddq": 0.63, "temp": 105.0,
+                         "res": "high", "cap": "high"},
+    "x_sf_cold": {"process": "sf", "vdd": 1.71, "vddq": 0.57, "temp": -40.0,
+                  "res": "typical", "cap": "typical"},
+    "x_fs_cold": {"process": "fs", "vdd": 1.71, "vddq": 0.57, "temp": -40.0,
+                  "res": "typical", "cap": "typical"},
+}
+
+
 def load():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -32,7 +51,7 @@ def load():
 
 def header(name):
     """SPICE header for a plain ngspice run at one corner, outside signoff."""
-    corner = load()[name]
+    corner = {**load(), **CROSSED}[name]
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     combined = kit / "libs.tech" / "combined"
     rescap = RESCAP[(corner["res"], corner["cap"])]
