@@ -58,5 +58,6 @@ def header(name):
         f".temp {corner['temp']:g}",
         f".param vdd={corner['vdd']:g}",
         f".param vddq={corner['vddq']:g}",
+        ".option klu",
     ]
     return "\n".join(lines) + "\n"

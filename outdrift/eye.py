@@ -96,3 +96,43 @@ def measure(time, volts, bits, ui, after, threshold, points=400):
     grid, opening, margin = scan(time, volts, bits, ui, edge - 0.25 * ui, edge + 1.25 * ui,
                                  threshold, points)
     return float(opening.max()), float(width(grid, margin))
+
+
+# PHASES MODULO ONE UI
+
+def phase(times, ui):
+    """Circular mean of times modulo one UI, in [0, ui)."""
+    times = np.asarray(times, dtype=float)
+    if not len(times):
+        raise ValueError("no times to average")
+    angles = 2 * np.pi * times / ui
+    mean = np.mean(np.exp(1j * angles))
+    if abs(mean) < 1e-6:
+        raise ValueError("the times spread evenly over the UI and have no mean phase")
+    return float(np.angle(mean) / (2 * np.pi) * ui) % ui
+
+
+def wrap(delta, ui):
+    """A time difference folded into [-ui/2, ui/2)."""
+    return (np.asarray(delta) + ui / 2) % ui - ui / 2
+
+
+def crossing_spread(crossing_times, ui):
+    """Spread of crossing times modulo one UI and the phase of the eye's centre between them.
+
+    Returns (spread, centre): the crossings are folded around their circular mean, the spread is
+    the latest minus the earliest, and the centre lies half a UI from the middle of that range.
+    """
+    crossing_times = np.asarray(crossing_times, dtype=float)
+    if crossing_times.ndim != 1 or len(crossing_times) < 4:
+        raise ValueError("too few crossings to measure their spread")
+    mean = phase(crossing_times, ui)
+    folded = wrap(crossing_times - mean, ui)
+    spread = float(folded.max() - folded.min())
+    centre = (mean + (folded.max() + folded.min()) / 2 + ui / 2) % ui
+    return spread, float(centre)
+
+
+def clock_offset(clock_times, centre, ui):
+    """How late clock edges sit after an eye centre, folded into half a UI either way."""
+    return float(wrap(phase(clock_times, ui) - centre, ui))

@@ -1,4 +1,4 @@
-"""PRBS7 generation and the bit compare of a received stream against the bits sent."""
+"""PRBS7 generation and the compare of a delivered stream against the bits sent, by position."""
 
 import numpy as np
 
@@ -16,26 +16,28 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
-def compare(received, sent, min_bits):
-    """Best alignment of `sent` inside `received`; returns (errors, bits_compared, offset).
+def compare(received, sent):
+    """Every sent bit against the delivered stream at one alignment for the whole burst.
 
-    Every offset that leaves at least `min_bits` of overlap is tried, and the one with the fewest
-    errors wins (the longer overlap on a tie). Too short a stream is an error, never a pass.
+    The alignment places sent bit 0 at some position of the received stream (before its start or
+    anywhere in it) and is the one with the fewest errors, a sent bit that falls outside the
+    stream counting as an error; on a tie, the most bits delivered, then the earliest position.
+    Returns (errors, bits_delivered, position).
     """
     received = np.asarray(received, dtype=np.int64)
     sent = np.asarray(sent, dtype=np.int64)
-    if received.ndim != 1 or sent.ndim != 1 or not len(sent):
+    if received.ndim != 1 or sent.ndim != 1 or not len(sent) or not len(received):
         raise ValueError("bit streams must be one-dimensional and non-empty")
     if np.any((received != 0) & (received != 1)) or np.any((sent != 0) & (sent != 1)):
         raise ValueError("bit streams hold only 0 and 1")
     best = None
-    for offset in range(len(received)):
-        overlap = min(len(sent), len(received) - offset)
-        if overlap < min_bits:
-            break
-        errors = int(np.count_nonzero(received[offset:offset + overlap] != sent[:overlap]))
-        if best is None or (errors, -overlap) < (best[0], -best[1]):
-            best = (errors, overlap, offset)
-    if best is None:
-        raise ValueError(f"received {len(received)} bits, fewer than the {min_bits} to compare")
+    for position in range(-len(sent) + 1, len(received)):
+        first = max(0, -position)
+        last = min(len(sent), len(received) - position)
+        delivered = last - first
+        wrong = int(np.count_nonzero(received[first + position:last + position]
+                                     != sent[first:last]))
+        errors = wrong + len(sent) - delivered
+        if best is None or (errors, -delivered) < (best[0], -best[1]):
+            best = (errors, delivered, position)
     return best

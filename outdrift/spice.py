@@ -9,6 +9,23 @@ from pathlib import Path
 # ngspice expands the kit's device subcircuits in time that grows with the square of their number;
 # these two settings cut the set-up of a whole lane from minutes to seconds and leave results unchanged.
 SPICEINIT = "set skywaterpdk\nset ngbehavior=hsa\n"
+OPTIONS = ".option num_threads=1\n.option klu\n"
+
+# ngspice's rusage lines and the names the benches print them under
+RUSAGE = {
+    "Transient timepoints": "timepoints",
+    "Accepted timepoints": "accepted",
+    "Rejected timepoints": "rejected",
+    "Transient iterations": "iterations",
+    "Circuit Equations": "equations",
+    "Transient analysis time": "tran_s",
+    "Transient load time": "load_s",
+    "Transient factor time": "factor_s",
+    "Transient solve time": "solve_s",
+    "Transient trunc time": "trunc_s",
+    "Subckt and Param expansion time": "expand_s",
+    "Netlist parsing time": "parse_s",
+}
 
 
 class SimulationError(RuntimeError):
@@ -43,6 +60,30 @@ def instance(label, cell, netlist, connections, default=None):
         line += " " + node
     lines.append(line)
     return "\n".join(lines)
+
+
+def transient(saves, stop, ceiling, table):
+    """Analysis lines: a transient to stop with a step ceiling, its CPU figures and a wrdata table."""
+    return (".save " + " ".join(saves) + "\n"
+            f".tran 10p {stop:.4e} 0 {ceiling:.3e}\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\nrun\nrusage all\n"
+            f"wrdata {table} {' '.join(saves)}\n.endc\n.end\n")
+
+
+def rusage(log):
+    """Figures of ngspice's `rusage all` report in a run log; every one must be there."""
+    figures = {}
+    for line in log.splitlines():
+        label, equals, value = line.partition("=")
+        if equals and label.strip() in RUSAGE:
+            try:
+                figures[RUSAGE[label.strip()]] = float(value)
+            except ValueError:
+                raise SimulationError(f"unreadable rusage line: {line.strip()}") from None
+    missing = sorted(set(RUSAGE.values()) - set(figures))
+    if missing:
+        raise SimulationError(f"the run log lacks rusage figures {', '.join(missing)}")
+    return figures
 
 
 def run(deck, folder, name):

@@ -1,69 +1,50 @@
 import numpy as np
 import pytest
 
-from outdrift import eye, lane, prbs, spice
+from outdrift import eye, lane, lanedeck, prbs, spice
 
-UI = lane.UI
-
-
-def test_crossings_both_ways():
-    time = np.linspace(0, 4e-9, 401)
-    volts = np.where((time > 1e-9) & (time < 3e-9), 1.8, 0.0)
-    rising = eye.crossings(time, volts, 0.9, rising=True)
-    falling = eye.crossings(time, volts, 0.9, rising=False)
-    assert rising == pytest.approx([1.005e-9], abs=1e-12)
-    assert falling == pytest.approx([2.995e-9], abs=1e-12)
-    assert eye.first_rise(time, volts, 0.9, 0.5e-9) == pytest.approx(1.005e-9, abs=1e-12)
-    with pytest.raises(ValueError):
-        eye.first_rise(time, volts, 0.9, 1.5e-9)
+UI = lanedeck.UI
 
 
-def test_phase_and_wrap():
-    grid = 7e-9 + np.arange(20) * UI
-    assert lane.phase(grid + 120e-12) == pytest.approx(120e-12, abs=1e-15)
-    # edges scattered across the UI boundary average to the boundary, not to half a UI
-    assert lane.wrap(lane.phase(np.concatenate((grid + 20e-12, grid - 20e-12)))) == pytest.approx(
-        0.0, abs=1e-15)
-    assert lane.wrap(300e-12) == pytest.approx(-200e-12)
-    assert lane.wrap(-300e-12) == pytest.approx(200e-12)
-    assert lane.wrap(100e-12) == pytest.approx(100e-12)
-
-
-def test_shift_direction_and_range():
-    step = 5e-12
-    # clocks late by 50 ps need ten codes less
-    assert lane.shift(128, 50e-12, step) == 118
-    assert lane.shift(128, -50e-12, step) == 138
-    # out of range moves one UI (100 codes) the other way
-    assert lane.shift(20, 150e-12, step) == 20 - 30 + 100
-    assert lane.shift(240, -150e-12, step) == 240 + 30 - 100
-
+# DECK PIECES
 
 def test_burst_format():
     data = prbs.prbs7(16)
-    dq, dqs = lane.burst(data)
-    assert len(dq) == len(dqs) == lane.IDLE_BYTES + 2 + 2 + lane.TAIL_BYTES
-    preamble = lane.IDLE_BYTES
-    assert dq[preamble] == [0] * 8
-    assert dqs[preamble] == [1, 0] * 4
-    assert dq[preamble + 1] == list(data[:8])
-    assert dqs[preamble + 3] == [1, 0] * 4
-    assert dq[preamble + 3] == [0] * 8
-    assert all(byte == [0] * 8 for byte in dqs[:preamble] + dqs[preamble + 4:])
+    dq, dqs = lanedeck.burst(data)
+    dq_bits = [bit for byte in dq for bit in byte]
+    dqs_bits = [bit for byte in dqs for bit in byte]
+    idle = 8 * lanedeck.IDLE_BYTES
+    first = idle + lanedeck.PREAMBLE_EDGES
+    assert len(dq_bits) == len(dqs_bits) and len(dq_bits) % 8 == 0
+    assert dqs_bits[:idle] == [0] * idle and dq_bits[:first] == [0] * first
+    assert dqs_bits[idle:idle + 2] == [1, 0]
+    assert dq_bits[first:first + 16] == list(data)
+    assert all(bit == 0 for bit in dq_bits[first + 16:])
+    edges = sum(1 for a, b in zip([0] + dqs_bits, dqs_bits + [0]) if a != b)
+    assert edges == lanedeck.PREAMBLE_EDGES + 16 + lanedeck.POSTAMBLE_EDGES
+    # the postamble's last edge ends the strobe, and the last byte is idle
+    last = max(index for index, bit in enumerate(dqs_bits) if bit)
+    assert last + 2 == first + 16 + lanedeck.POSTAMBLE_EDGES
+    assert dq[-1] == dqs[-1] == [0] * 8
+    assert lanedeck.burst_end(dqs) == pytest.approx(
+        lanedeck.FIRST_EDGE + lanedeck.LAUNCH + (len(dqs) - 1) * lanedeck.BYTE)
+    with pytest.raises(spice.SimulationError):
+        lanedeck.burst(data[:12])
 
 
 def test_pwl_switches_at_byte_edges():
-    wave = lane.pwl([0, 1, 1, 0], 1e-9, 4e-9, "1.8")
+    wave = lanedeck.pwl([0, 1, 1, 0], 1e-9, 4e-9, "1.8")
     numbers = wave[4:-1].split()
     times = [float(value) for value in numbers[0::2]]
-    assert times == pytest.approx([0, 5e-9, 5e-9 + lane.EDGE, 13e-9, 13e-9 + lane.EDGE])
+    assert times == pytest.approx([0, 5e-9, 5e-9 + lanedeck.EDGE, 13e-9, 13e-9 + lanedeck.EDGE])
     assert numbers[1::2] == ["0", "0", "1.8", "1.8", "0"]
 
 
 def test_instance_needs_every_port():
     netlist = ".subckt blk a b\n+ c vdd\n.ends\n"
     assert spice.ports(netlist, "blk") == ["a", "b", "c", "vdd"]
-    line = spice.instance("1", "blk", netlist, {"a": "n1", "b": "n2", "c": "n3", "vdd": "v"})
+    line = spice.instance("1", "blk", netlist, {"a": "n1", "b": "n2", "c": "n3", "vdd": "v",
+                                                "extra": "unused"})
     assert line.split() == ["X1", "n1", "n2", "n3", "v", "blk"]
     with pytest.raises(spice.SimulationError):
         spice.instance("1", "blk", netlist, {"a": "n1"})
@@ -71,26 +52,141 @@ def test_instance_needs_every_port():
         spice.ports(netlist, "other")
 
 
-def test_isolated_delay_rise_and_fall():
-    time = np.arange(0, 30e-9, 2e-12)
-    edges = [6e-9, 12e-9, 18e-9, 24e-9]
+def test_sdl_ports_thermometer_and_master():
+    table = lanedeck.sdl_ports(lanedeck.Codes(5, 3, 2, 200, 103))
+    assert [table[f"seld{bit}"] for bit in range(3)] == ["code_hi", "code_lo", "code_hi"]
+    assert [table[f"sele{bit}"] for bit in range(3)] == ["code_lo", "code_hi", "code_lo"]
+    assert table["fd3"] == "code_hi" and table["fd4"] == "code_lo"
+    assert table["fe200"] == "code_hi" and table["fe201"] == "code_lo"
+    assert table["fm103"] == "code_hi" and table["fm104"] == "code_lo"
+    parked = lanedeck.sdl_ports(lanedeck.Codes(0, 128, 0, 200, 0), parked_edge=True)
+    assert all(parked[f"fe{unit}"] == "code_lo" and parked[f"fm{unit}"] == "code_lo"
+               for unit in range(1, 256))
+    with pytest.raises(spice.SimulationError):
+        lanedeck.Codes(0, 10, 0, 10, 256).check()
+    with pytest.raises(spice.SimulationError):
+        lanedeck.Codes(8, 10, 0, 10, 0).check()
 
-    def wave(rise_delay, fall_delay):
-        volts = np.zeros_like(time)
-        for index, edge in enumerate(edges):
-            delay = rise_delay if index % 2 == 0 else fall_delay
-            level = 1.8 if index % 2 == 0 else 0.0
-            volts[time >= edge + delay] = level
-        return volts
-    source = wave(0, 0)
-    # unequal rise and fall delays average; either order gives the same mean
-    assert lane.isolated_delay(time, source, wave(2.0e-9, 3.0e-9), 0.9) == pytest.approx(
-        2.5e-9, abs=3e-12)
-    assert lane.isolated_delay(time, source, wave(3.0e-9, 2.0e-9), 0.9) == pytest.approx(
-        2.5e-9, abs=3e-12)
-    assert lane.isolated_delay(time, source, wave(0.4e-9, 0.4e-9), 0.9) == pytest.approx(
-        0.4e-9, abs=3e-12)
+
+def test_line_skew_from_channel_model():
+    text = (".subckt line_dq a b\nXloss a mid channel_ladder\nT1 mid 0 b 0 z0=40 td=320p rel=10\n"
+            ".ends line_dq\n.subckt line_dqs a b\nXloss a mid channel_ladder\n"
+            "T1 mid 0 b 0 z0=40 td=250p rel=10\n.ends line_dqs\n")
+    assert lanedeck.line_skew(text) == pytest.approx(70e-12)
+    swapped = text.replace("320p", "X").replace("250p", "320p").replace("X", "250p")
+    assert lanedeck.line_skew(swapped) == pytest.approx(-70e-12)
     with pytest.raises(spice.SimulationError):
-        lane.isolated_delay(time, source, wave(7e-9, 7e-9), 0.9)
+        lanedeck.line_skew(text.replace(" td=250p", ""))
+
+
+def test_rusage_figures():
+    names = ["Transient timepoints = 1537", "Accepted timepoints = 1535",
+             "Rejected timepoints = 2", "Transient iterations = 5100", "Circuit Equations = 4464",
+             "Transient analysis time = 9.5", "Transient load time = 6.5",
+             "Transient factor time = 0.96", "Transient solve time = 0.32",
+             "Transient trunc time = 0.29", "Subckt and Param expansion time = 1.39",
+             "Netlist parsing time = 0.52"]
+    figures = spice.rusage("noise\n" + "\n".join(names) + "\n")
+    assert figures["timepoints"] == 1537 and figures["rejected"] == 2
+    assert figures["load_s"] == 6.5 and figures["factor_s"] == 0.96
     with pytest.raises(spice.SimulationError):
-        lane.isolated_delay(time, source, np.zeros_like(time), 0.9)
+        spice.rusage("\n".join(names[1:]))
+    with pytest.raises(spice.SimulationError):
+        spice.rusage("\n".join(names + ["Transient load time = many"]))
+
+
+# DESERIALISER READOUT
+
+def test_received_bits_read_on_rclk_falling_edges():
+    time = np.linspace(0, 8e-9, 801)
+    rclk = np.where((time % 4e-9) < 2e-9, 1.8, 0.0)
+    # a word of 0b00000101 before 3 ns, then 0b11111010
+    words = [np.where(time < 3e-9, 1.8 * (index in (0, 2)), 1.8 * (index not in (0, 2)))
+             for index in range(8)]
+    bits, reads = lane.received_bits(time, rclk, words, 0.9)
+    assert reads == pytest.approx([2e-9, 6e-9], abs=2e-11)
+    assert bits == [1, 0, 1, 0, 0, 0, 0, 0] + [0, 1, 0, 1, 1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        lane.received_bits(time, np.zeros_like(time), words, 0.9)
+
+
+def test_check_reads_catches_a_short_run():
+    stop = 90e-9
+    reads = 10e-9 + np.arange(19) * lane.RCLK_PERIOD
+    lane.check_reads(reads, 152, stop)
+    # two reads missing while rclk still ran near the end: the run was cut short
+    with pytest.raises(spice.SimulationError):
+        lane.check_reads(reads[:17] + 14e-9, 152, stop)
+    # two reads missing long before the end: the lane lost them, and the compare counts them
+    lane.check_reads(reads[:17], 152, stop)
+
+
+# SAMPLER EYE
+
+def nrz_difference(bits, start, rise, threshold_share):
+    """dq - dqb where dq ramps 0..1 over `rise` and dqb sits at threshold_share: the difference
+    crosses zero at that share of each ramp, so ones stretch when the share is below a half."""
+    time = np.arange(0.0, start + (len(bits) + 3) * UI, 2e-12)
+    levels = np.concatenate(([0], bits, [0])).astype(float)
+    volts = np.zeros_like(time)
+    for index in range(len(levels) - 1):
+        volts += (levels[index + 1] - levels[index]) * np.clip(
+            (time - start - index * UI) / rise, 0.0, 1.0)
+    return time, volts, np.full_like(time, threshold_share)
+
+
+def test_sampler_figures_duty_distortion_and_clock_offset():
+    bits = prbs.prbs7(127)
+    start = 2.05e-9
+    time, dq, dqb = nrz_difference(bits, start, 200e-12, 0.35)
+    # rising crossings 70 ps and falling ones 130 ps into their ramps: 60 ps of spread, and the
+    # eye's centre half a UI after the 100 ps midpoint
+    centre = start + 100e-12 + UI / 2
+    decision = 15e-12
+    for late in (40e-12, -40e-12):
+        clocks = centre + late - decision + np.arange(len(bits)) * UI
+        width, spread, offset = lane.sampler_figures(time, dq, dqb, clocks, bits, 1e-9, decision)
+        assert width == pytest.approx(UI - 60e-12, abs=4e-12)
+        assert spread == pytest.approx(60e-12, abs=1e-12)
+        assert offset == pytest.approx(late, abs=1e-12)
+    # a centred threshold: no spread, a whole UI
+    time, dq, dqb = nrz_difference(bits, start, 200e-12, 0.5)
+    width, spread, _ = lane.sampler_figures(time, dq, dqb, clocks, bits, 1e-9, decision)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+    assert width == pytest.approx(UI, abs=4e-12)
+
+
+def test_sampler_figures_flat_input_fails():
+    bits = prbs.prbs7(127)
+    time, dq, dqb = nrz_difference(bits, 2.05e-9, 200e-12, 0.35)
+    clocks = 3e-9 + np.arange(127) * UI
+    with pytest.raises(ValueError):
+        lane.sampler_figures(time, dqb, dqb, clocks, bits, 1e-9, 0.0)
+
+
+def test_crossing_spread_and_centre():
+    grid = np.arange(40) * UI
+    for offsets in ((-30e-12, 50e-12), (50e-12, -30e-12)):
+        crossings = grid + np.where(np.arange(40) % 2, offsets[0], offsets[1])
+        spread, centre = eye.crossing_spread(crossings, UI)
+        assert spread == pytest.approx(80e-12, abs=1e-15)
+        assert centre == pytest.approx(10e-12 + UI / 2, abs=1e-15)
+    # crossings either side of the UI boundary fold together
+    spread, centre = eye.crossing_spread(np.concatenate((grid + 20e-12, grid + UI - 20e-12)), UI)
+    assert spread == pytest.approx(40e-12, abs=1e-15)
+    assert centre == pytest.approx(UI / 2, abs=1e-15)
+    with pytest.raises(ValueError):
+        eye.crossing_spread(grid[:3], UI)
+
+
+def test_phase_wrap_and_clock_offset():
+    grid = 7e-9 + np.arange(20) * UI
+    assert eye.phase(grid + 120e-12, UI) == pytest.approx(120e-12, abs=1e-15)
+    assert eye.wrap(300e-12, UI) == pytest.approx(-200e-12)
+    assert eye.wrap(-300e-12, UI) == pytest.approx(200e-12)
+    assert eye.clock_offset(grid + 300e-12, 260e-12, UI) == pytest.approx(40e-12, abs=1e-15)
+    assert eye.clock_offset(grid + 220e-12, 260e-12, UI) == pytest.approx(-40e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        eye.phase(np.concatenate((grid, grid + UI / 2)), UI)
+    with pytest.raises(ValueError):
+        eye.phase([], UI)

@@ -37,28 +37,43 @@ def test_prbs7_longest_run():
     assert max(runs) == 7
 
 
-def test_compare_finds_offset_and_counts_errors():
-    sent = prbs.prbs7(136)
+def test_compare_every_bit_by_position():
+    sent = prbs.prbs7(128)
     received = np.concatenate((np.zeros(11, dtype=int), sent, np.zeros(5, dtype=int)))
-    assert prbs.compare(received, sent, 127) == (0, 136, 11)
+    assert prbs.compare(received, sent) == (0, 128, 11)
     received[11 + 40] ^= 1
     received[11 + 90] ^= 1
-    assert prbs.compare(received, sent, 127)[:2] == (2, 136)
+    assert prbs.compare(received, sent) == (2, 128, 11)
 
 
-def test_compare_inverted_stream_is_all_errors():
-    sent = prbs.prbs7(130)
-    errors, count, _ = prbs.compare(1 - sent, sent, 127)
-    assert count >= 127
+def test_compare_counts_bits_not_delivered():
+    sent = prbs.prbs7(128)
+    # the last five never come out
+    tail = np.concatenate((np.zeros(11, dtype=int), sent[:123]))
+    assert prbs.compare(tail, sent) == (5, 123, 11)
+    # the first byte is lost
+    head = np.concatenate((sent[8:], np.zeros(4, dtype=int)))
+    assert prbs.compare(head, sent) == (8, 120, -8)
+    # lost bits and a wrong bit add up
+    tail[11 + 3] ^= 1
+    assert prbs.compare(tail, sent) == (6, 123, 11)
+
+
+def test_compare_inverted_stream_is_mostly_errors():
+    sent = prbs.prbs7(128)
+    errors, delivered, _ = prbs.compare(1 - sent, sent)
     assert errors > 40
+    assert delivered <= 128
 
 
-def test_compare_short_or_garbled_stream_fails():
-    sent = prbs.prbs7(130)
+def test_compare_empty_or_garbled_stream_fails():
+    sent = prbs.prbs7(128)
     with pytest.raises(ValueError):
-        prbs.compare(sent[:100], sent, 127)
+        prbs.compare(np.array([], dtype=int), sent)
     with pytest.raises(ValueError):
-        prbs.compare(np.full(140, 2), sent, 127)
+        prbs.compare(np.full(140, 2), sent)
+    with pytest.raises(ValueError):
+        prbs.compare(sent, np.full(128, 3))
 
 
 # EYE

@@ -1,0 +1,251 @@
+import os
+import re
+from pathlib import Path
+
+from outdrift import corners, spice
+
+UI = 500e-12
+BYTE = 8 * UI
+FIRST_EDGE = 2e-9          # first ck250 rising edge
+LAUNCH = 300e-12           # tx_d changes this long after ck250 rises
+EDGE = 40e-12              # bench source edges
+SOURCE_OHMS = 100          # bench source impedance
+FINE_UNITS = 255
+TAPS = 8
+DQ_FINE = 128              # fixed code of the DQ delay line, mid-range so the strobe can go either way
+IDLE_BYTES = 1
+PREAMBLE_EDGES = 8
+POSTAMBLE_EDGES = 16       # the strobe edges deser needs after the last data bit to deliver it
+DATA_BYTES = 16            # 128 bits, every one compared by position
+DRAIN = 3.5e-9             # after the last strobe byte, with the strobe line's delay, to empty the lane
+STEP_CEILING = 20e-12      # largest transient time step
+LOAD_FF = 13               # a logic flop and its wire
+SAMPLER_PHASES = ("ckd0", "ckd1", "ckd2", "ckd3", "cke0", "cke1", "cke2", "cke3")
+SUPPLY = {"vdd": "vdd_ip", "vss": "0", "vddq": "vddq_ip"}
+
+
+# SETTINGS
+
+class Setting:
+    """Corner, supplies, folders and netlists, from signoff's environment or built for a plain run."""
+
+    def __init__(self, corner=None):
+        corner_name = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        table = corners.load()
+        if corner_name not in table:
+            raise spice.SimulationError(f"no corner {corner_name} in the limits file")
+        self.corner = corner_name
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", table[corner_name]["vdd"]))
+        self.vddq = float(os.environ.get("SIGNOFF_VDDQ", table[corner_name]["vddq"]))
+        folder = os.environ.get("SIGNOFF_DIR")
+        self.folder = Path(folder) if folder else corners.ROOT / "build" / "lane" / corner_name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            self.header, self.netlist = Path(header), Path(netlist)
+        elif header or netlist:
+            raise spice.SimulationError("only one of SIGNOFF_HEADER and SIGNOFF_NETLIST is set")
+        else:
+            self.header = self.folder / "header.spice"
+            self.header.write_text(corners.header(corner_name))
+            self.netlist = self.folder / "cells.spice"
+            cells = sorted((corners.ROOT / "cells").glob("*.spice"))
+            self.netlist.write_text("".join(path.read_text() for path in cells))
+        self.cells = self.netlist.read_text()
+        self.channel = corners.ROOT / "benches" / "lib" / "channel.spice"
+        if not self.channel.exists():
+            raise spice.SimulationError(f"missing channel model {self.channel}")
+        self.line_skew = line_skew(self.channel.read_text())
+
+    def preamble(self, title):
+        return (f"{title} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {self.channel}\n{spice.OPTIONS}")
+
+    def has_port(self, cell, port):
+        return port in spice.ports(self.cells, cell)
+
+
+def line_skew(channel_text):
+    """How much later DQ arrives than DQS: the difference of the two lines' bulk delays."""
+    delays = {}
+    for line in ("line_dq", "line_dqs"):
+        body = re.search(rf"^\.subckt {line}\b(.*?)^\.ends", channel_text, re.M | re.S | re.I)
+        found = body and re.findall(r"\btd=([0-9.eE+-]+)(p|n)?\b", body.group(1))
+        if not found or len(found) != 1:
+            raise spice.SimulationError(f"no single bulk delay in {line} of the channel model")
+        number, unit = found[0]
+        delays[line] = float(number) * {"p": 1e-12, "n": 1e-9, "": 1.0}[unit]
+    return delays["line_dq"] - delays["line_dqs"]
+
+
+class Codes:
+    """Strobe delay codes: tap and fine code of the data and edge sections, master fine code."""
+
+    def __init__(self, sel_d=0, fine_d=DQ_FINE, sel_e=0, fine_e=DQ_FINE, fine_m=0):
+        self.sel_d, self.fine_d, self.sel_e, self.fine_e = sel_d, fine_d, sel_e, fine_e
+        self.fine_m = fine_m
+
+    def check(self):
+        for value in (self.fine_d, self.fine_e, self.fine_m):
+            if not 0 <= value <= FINE_UNITS:
+                raise spice.SimulationError(f"fine code {value} is outside 0..{FINE_UNITS}")
+        for value in (self.sel_d, self.sel_e):
+            if not 0 <= value < TAPS:
+                raise spice.SimulationError(f"tap {value} is outside 0..{TAPS - 1}")
+
+
+# NETLIST PIECES
+
+def source(name, node, wave):
+    """A bench source behind its source impedance."""
+    return f"V{name} {node}_src 0 {wave}\nR{name} {node}_src {node} {SOURCE_OHMS}\n"
+
+
+def pwl(levels, start, period, high):
+    """PWL of one level a period, switching at start + k * period with bench edges."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            edge = start + index * period
+            points += [(edge, levels[index - 1]), (edge + EDGE, levels[index])]
+    text = " ".join(f"{t:.4e} {high if level else 0}" for t, level in points)
+    return f"PWL({text})"
+
+
+def sdl_ports(codes, parked_edge=False):
+    """Connections of an sdl instance's code inputs: thermometer fine lines and binary taps.
+    The master lines are there for a cell that has them; spice.instance skips unknown ports."""
+    table = {}
+    for bit in range(3):
+        table[f"seld{bit}"] = "code_hi" if codes.sel_d >> bit & 1 else "code_lo"
+        table[f"sele{bit}"] = "code_hi" if codes.sel_e >> bit & 1 else "code_lo"
+    for unit in range(1, FINE_UNITS + 1):
+        table[f"fd{unit}"] = "code_hi" if unit <= codes.fine_d else "code_lo"
+        edge_on = not parked_edge and unit <= codes.fine_e
+        table[f"fe{unit}"] = "code_hi" if edge_on else "code_lo"
+        table[f"fm{unit}"] = "code_hi" if unit <= codes.fine_m else "code_lo"
+    return table
+
+
+def inverter_load(node):
+    """A 2/1 um inverter and 20 fF of wire, the load of a phase generator clock input."""
+    return (f"XM{node}_lp {node}_load {node} vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
+            "w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+            f"XM{node}_ln {node}_load {node} 0 0 sky130_fd_pr__nfet_01v8 "
+            "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            f"Cw_{node} {node} 0 20f\n")
+
+
+def burst(data_bits):
+    """Bits a UI at the two serialisers: idle, preamble, data, postamble, idle, in bytes. The
+    last byte is idle so that the strobe stops."""
+    if len(data_bits) % 8 or PREAMBLE_EDGES % 8 or POSTAMBLE_EDGES % 2:
+        raise spice.SimulationError("bursts are whole bytes and strobe edges come in pairs")
+    data = [int(bit) for bit in data_bits]
+    post_bits = -(-POSTAMBLE_EDGES // 8) * 8 + 8
+    dq = [0] * (8 * IDLE_BYTES + PREAMBLE_EDGES) + data + [0] * post_bits
+    dqs = ([0] * 8 * IDLE_BYTES + [1, 0] * ((PREAMBLE_EDGES + len(data)) // 2)
+           + [1, 0] * (POSTAMBLE_EDGES // 2) + [0] * (post_bits - POSTAMBLE_EDGES))
+    return ([dq[index:index + 8] for index in range(0, len(dq), 8)],
+            [dqs[index:index + 8] for index in range(0, len(dqs), 8)])
+
+
+def burst_end(dqs_bytes):
+    """When the serialiser inputs take the byte after the last one with strobe edges."""
+    toggling = [index for index, byte in enumerate(dqs_bytes) if any(byte)]
+    return FIRST_EDGE + LAUNCH + (toggling[-1] + 1) * BYTE
+
+
+def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title):
+    """The whole lane at one corner with fixed codes; returns the deck text and its stop time,
+    which leaves the last strobe byte DRAIN and the strobe line's delay to come out."""
+    codes.check()
+    cells = setting.cells
+    dq_bytes, dqs_bytes = burst(data_bits)
+    stop = burst_end(dqs_bytes) + DRAIN + strobe_delay
+    text = [setting.preamble(title)]
+
+    text.append("* SUPPLIES\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n")
+    text.append(f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
+                "Cref vref 0 10p\n")
+    text.append("Vcodehi code_hi_src 0 {vdd}\nRcodehi code_hi_src code_hi 100\n"
+                "Vcodelo code_lo_src 0 0\nRcodelo code_lo_src code_lo 100\n")
+
+    text.append("* TRANSMIT CLOCKS\n")
+    half = 2e-9
+    text.append(source("ck250", "ck250", f"PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} "
+                                         f"{EDGE:.3e} {EDGE:.3e} {half - EDGE:.4e} 4e-9)"))
+    for index, phase in enumerate(("ckq0", "ckq90", "ckq180", "ckq270")):
+        delay = FIRST_EDGE + index * UI - EDGE / 2
+        text.append(source(phase, phase, f"PULSE(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                                         f"{1e-9 - EDGE:.4e} 2e-9)"))
+    text.append("* RESET OF THE PHASE GENERATOR, RELEASED IN THE IDLE GAP\n")
+    release = FIRST_EDGE + BYTE / 2
+    text.append(source("rst", "pg_rst", f"PWL(0 {{vdd}} {release:.4e} {{vdd}} "
+                                        f"{release + EDGE:.4e} 0)"))
+
+    text.append("* TRANSMIT DATA\n")
+    for lane, schedule in (("dq", dq_bytes), ("dqs", dqs_bytes)):
+        for bit in range(8):
+            levels = [byte[bit] for byte in schedule]
+            text.append(source(f"{lane}d{bit}", f"{lane}_d{bit}",
+                               pwl(levels, FIRST_EDGE + LAUNCH, BYTE, "{vdd}")))
+
+    for lane in ("dq", "dqs"):
+        text.append(f"* {lane.upper()} LINK\n")
+        ser = {f"d{bit}": f"{lane}_d{bit}" for bit in range(8)}
+        ser.update(ck250="ck250", ckq0="ckq0", ckq90="ckq90", ckq180="ckq180",
+                   ckq270="ckq270", dout=f"{lane}_ser", **SUPPLY)
+        text.append(spice.instance(f"ser_{lane}", "ser8", cells, ser) + "\n")
+        text.append(spice.instance(f"drv_{lane}", "txdrv", cells,
+                                   dict(din=f"{lane}_ser", pad=f"{lane}_pad_tx", **SUPPLY)) + "\n")
+        text.append(f"Xpadtx_{lane} {lane}_pad_tx pad\n"
+                    f"Xline_{lane} {lane}_pad_tx {lane}_pad_rx line_{lane}\n"
+                    f"Xpadrx_{lane} {lane}_pad_rx pad\n")
+        text.append(spice.instance(f"odt_{lane}", "odt", cells,
+                                   dict(pad=f"{lane}_pad_rx", **SUPPLY)) + "\n")
+        text.append(spice.instance(f"rx_{lane}", "rx", cells,
+                                   {"in": f"{lane}_pad_rx", "vref": "vref", "outp": f"{lane}_rxp",
+                                    "outn": f"{lane}_rxn", **SUPPLY}) + "\n")
+        text.append("* unused receiver output\n" + inverter_load(f"{lane}_rxn"))
+
+    text.append("* DELAY LINES\n")
+    dq_line = sdl_ports(Codes(0, DQ_FINE, 0, 0, 0), parked_edge=True)
+    dq_line.update({"in": "dq_rxp", "outd": "dq_dly", "oute": "dq_dly_e", "mpd": "dq_mpd",
+                    **SUPPLY})
+    text.append(spice.instance("sdl_dq", "sdl", cells, dq_line) + "\n")
+    text.append("* parked edge output of the DQ line, loaded like the phase generator input\n"
+                + inverter_load("dq_dly_e"))
+    strobe = sdl_ports(codes)
+    strobe.update({"in": "dqs_rxp", "outd": "ckd", "oute": "cke", "mpd": "mpd", **SUPPLY})
+    text.append(spice.instance("sdl_dqs", "sdl", cells, strobe) + "\n")
+    if setting.has_port("sdl", "mpd"):
+        text.append(f"* master phase detector outputs, logic flop and wire\n"
+                    f"Cmpd mpd 0 {LOAD_FF}f\nCmpd_dq dq_mpd 0 {LOAD_FF}f\n")
+
+    text.append("* PHASE GENERATOR, SAMPLERS, DESERIALISER\n")
+    phases = {name: name for name in SAMPLER_PHASES}
+    text.append(spice.instance("pg", "phgen", cells,
+                               dict(ckd="ckd", cke="cke", rst="pg_rst", dqin="dq_dly", rclk="rclk",
+                                    dq="dq", dqb="dqb", **phases, **SUPPLY)) + "\n")
+    for index, phase in enumerate(SAMPLER_PHASES):
+        text.append(spice.instance(f"smp{index}", "sampler", cells,
+                                   dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
+                                        qb=f"sb{index}", **SUPPLY)) + "\n")
+        text.append(f"Cqb{index} sb{index} 0 8f\n")
+    deser = {f"s{index}": f"s{index}" for index in range(8)}
+    deser.update(phases, rclk="rclk", rtog="rtog", **SUPPLY)
+    for index in range(8):
+        deser[f"rd{index}"] = f"rd{index}"
+        deser[f"re{index}"] = f"re{index}"
+    text.append(spice.instance("des", "deser", cells, deser) + "\n")
+    text.append("* logic flops and wire on each deserialiser output\n")
+    for index in range(8):
+        text.append(f"Crd{index} rd{index} 0 {LOAD_FF}f\nCre{index} re{index} 0 {LOAD_FF}f\n")
+    if setting.has_port("deser", "rtog"):
+        text.append(f"Crtog rtog 0 {LOAD_FF}f\n")
+
+    text.append("* ANALYSIS\n")
+    text.append(spice.transient(saves, stop, STEP_CEILING, "lane.txt"))
+    return "".join(text), stop

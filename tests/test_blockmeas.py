@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from outdrift import blockmeas, spice
+from outdrift.blockmeas import Backend, Line
+
+UI = blockmeas.UI
+
+
+# CODE PLACEMENT
+
+def decision_time(line, codes, skew, backend, edge=False):
+    """Where a sampler decides against the DQ eye, both at the sdl outputs, modulo one UI: the
+    strobe leads by the tap and code difference less the skew, and reads lag earlier."""
+    tap = line.taps[codes.sel_e if edge else codes.sel_d]
+    fine = codes.fine_e if edge else codes.fine_d
+    lag = backend.lag_e if edge else backend.lag_d
+    return (tap + (fine - blockmeas.DQ_FINE) * line.step - skew - lag) % UI
+
+
+def test_backend_lags():
+    backend = Backend(300e-12, 310e-12, 400e-12, 20e-12, 25e-12)
+    assert backend.lag_d == pytest.approx(80e-12)
+    assert backend.lag_e == pytest.approx(65e-12)
+    assert Backend(450e-12, 0, 400e-12, 20e-12, 0).lag_d == pytest.approx(430e-12)
+
+
+def test_place_centres_data_and_edge_clocks():
+    line = Line(5e-12, 1.6e-9, [tap * 60e-12 for tap in range(8)])
+    backend = Backend(300e-12, 300e-12, 400e-12, 20e-12, 20e-12)
+    codes = blockmeas.place(line, backend, 70e-12)
+    # 128 + (70 + 80 + 250) / 5 = 208, less one UI of 100 codes leaves the master within range
+    assert (codes.sel_d, codes.fine_d, codes.fine_m) == (0, 108, 208)
+    assert (codes.sel_e, codes.fine_e) == (0, 58)
+    assert decision_time(line, codes, 70e-12, backend) == pytest.approx(UI / 2, abs=2.5e-12)
+    assert decision_time(line, codes, 70e-12, backend, edge=True) % UI == pytest.approx(
+        0.0, abs=2.5e-12)
+    # the skew the other way and a step twice as large move the codes
+    other = blockmeas.place(line, backend, -70e-12)
+    assert other.fine_d == 80
+    assert decision_time(line, other, -70e-12, backend) == pytest.approx(UI / 2, abs=2.5e-12)
+    double = blockmeas.place(Line(10e-12, 1.6e-9, line.taps), backend, 70e-12)
+    assert (double.fine_d, double.fine_m) == (118, 168)
+
+
+def test_place_takes_a_tap_to_keep_the_master_in_range():
+    # 200 codes a UI leave data codes 0..55; tap 0 would need 88
+    line = Line(2.5e-12, 1.0e-9, [0.0, 150e-12, 300e-12, 450e-12, 600e-12, 750e-12, 900e-12,
+                                  1050e-12])
+    backend = Backend(0.0, 0.0, 80e-12, 0.0, 0.0)
+    codes = blockmeas.place(line, backend, 70e-12)
+    assert (codes.sel_d, codes.fine_d, codes.fine_m) == (1, 28, 228)
+    assert (codes.sel_e, codes.fine_e) == (1, 128)
+    assert decision_time(line, codes, 70e-12, backend) == pytest.approx(UI / 2, abs=1.5e-12)
+
+
+def test_place_caps_the_master_when_no_tap_fits():
+    line = Line(1.5e-12, 1.0e-9, [tap * 20e-12 for tap in range(8)])
+    codes = blockmeas.place(line, Backend(0.0, 0.0, 80e-12, 0.0, 0.0), 70e-12)
+    assert codes.fine_m == 255
+    assert decision_time(line, codes, 70e-12, Backend(0.0, 0.0, 80e-12, 0.0, 0.0)) == \
+        pytest.approx(UI / 2, abs=1e-12)
+
+
+# DELAY LINE
+
+def test_sdl_from_delays_step_and_taps():
+    taps = [0, 130, 325, 455, 650, 780, 975, 1105]
+    data = [1657e-12 + tap * 1e-12 + sign * 6e-12 for tap in taps for sign in (1, -1)]
+    full = [1657e-12 + 255 * 4.7e-12 + sign * 9e-12 for _ in taps for sign in (-1, 1)]
+    line = blockmeas.sdl_from_delays(data, full)
+    assert line.step == pytest.approx(4.7e-12, rel=1e-6)
+    assert line.delay_zero == pytest.approx(1657e-12)
+    assert np.array(line.taps) == pytest.approx(np.array(taps) * 1e-12, abs=1e-16)
+    assert line.per_ui() == pytest.approx(500 / 4.7)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.sdl_from_delays(data[:-2], full[:-2])
+    with pytest.raises(spice.SimulationError):
+        blockmeas.sdl_from_delays(data[2:4] + data[:2] + data[4:], full)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.sdl_from_delays(data, [1000e-12] * len(full))
+
+
+def test_edge_delays_pairs_each_edge():
+    time = np.arange(0, 30e-9, 2e-12)
+    edges = [6e-9, 12e-9, 18e-9, 24e-9]
+
+    def wave(rise_delay, fall_delay):
+        volts = np.zeros_like(time)
+        for index, edge in enumerate(edges):
+            delay = rise_delay if index % 2 == 0 else fall_delay
+            volts[time >= edge + delay] = 1.8 if index % 2 == 0 else 0.0
+        return volts
+    source = wave(0, 0)
+    delays = blockmeas.edge_delays(time, source, wave(2.0e-9, 3.0e-9), 0.9)
+    assert delays == pytest.approx([2.0e-9, 3.0e-9, 2.0e-9, 3.0e-9], abs=3e-12)
+    delays = blockmeas.edge_delays(time, source, wave(3.0e-9, 2.0e-9), 0.9, skip=2)
+    assert delays == pytest.approx([3.0e-9, 2.0e-9], abs=3e-12)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.edge_delays(time, source, wave(7e-9, 7e-9), 0.9)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.edge_delays(time, source, 1.8 - source, 0.9)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.edge_delays(time, source, np.zeros_like(time), 0.9)
+
+
+# PHASE GENERATOR AND SAMPLERS
+
+def drifting_data(count=104, drift=5e-12):
+    return 4.1e-9 + np.arange(count) * (UI + drift)
+
+
+def decisions(lag, data_edges, inverted=False):
+    clocks = 3e-9 + np.arange(200) * UI
+    levels = np.searchsorted(data_edges, clocks - lag) % 2
+    return clocks, (1 - levels) if inverted else levels
+
+
+def test_decision_lag_known_answers():
+    data = drifting_data()
+    for lag in (330e-12, 170e-12, 610e-12):
+        clocks, bits = decisions(lag, data)
+        assert blockmeas.decision_lag(clocks, bits, data, 0, near=350e-12) == pytest.approx(
+            lag, abs=3e-12)
+    # an inverted sampler reads as a lag one data bit away
+    clocks, bits = decisions(330e-12, data, inverted=True)
+    found = blockmeas.decision_lag(clocks, bits, data, 0, near=350e-12)
+    assert abs(abs(found - 330e-12) - UI) < 10e-12
+
+
+def test_decision_lag_garbled_or_short_input_fails():
+    data = drifting_data()
+    clocks, _ = decisions(330e-12, data)
+    noise = np.random.default_rng(7).integers(0, 2, len(clocks))
+    with pytest.raises(spice.SimulationError):
+        blockmeas.decision_lag(clocks, noise, data, 0, near=350e-12)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.decision_lag(clocks[:10], noise[:10], data, 0, near=350e-12)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.decision_lag(clocks, noise[:-1], data, 0, near=350e-12)
+
+
+def test_paired_and_circular_delays():
+    inputs = 4e-9 + np.arange(50) * (UI + 5e-12)
+    assert blockmeas.paired_delay(inputs, inputs + 700e-12) == pytest.approx(700e-12)
+    assert blockmeas.paired_delay(inputs, np.concatenate(([1e-9], inputs + 120e-12))) == \
+        pytest.approx(120e-12)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.paired_delay(inputs, inputs[:10])
+    clocks = 2e-9 + np.arange(40) * UI
+    assert blockmeas.circular_delay(clocks, clocks + 620e-12) == pytest.approx(120e-12)
+    assert blockmeas.circular_delay(clocks + 620e-12, clocks) == pytest.approx(380e-12)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.circular_delay(clocks[:2], clocks[:2])
