@@ -306,22 +306,24 @@ def decision_lag(clock_edges, bits, data_edges, level_before, near, resolution=0
 
 def place(line, backend, skew):
     """Codes that put the data samplers' decisions at the centre of the DQ eye and the edge
-    samplers' half a UI away.
+    samplers' half a UI after them.
 
     At the sdl outputs a strobe edge leads to a decision that reads the DQ line's output lag
-    earlier, and the strobe and DQ paths differ by the line skew, the tap and the fine codes:
+    earlier, and the strobe and DQ paths differ by the line skew, the tap and the fine code:
         tap_d + (fine_d - DQ_FINE) * step = skew + lag_d + UI / 2   (modulo one UI)
-        tap_e + (fine_e - DQ_FINE) * step = skew + lag_e             (modulo one UI)
-    Of the solutions, the lowest tap whose data code leaves the master code (one UI above) within
-    range wins, with the data code nearest the middle of that range and the edge code nearest the
-    data code. Without such a tap, the data code is nearest the middle of the whole range and the
-    master code is capped.
+    The edge samplers decide half a UI after the data samplers, never before, because deser's
+    holding latch for the first data sample closes on an edge clock:
+        tap_e + fine_e * step = tap_d + fine_d * step + UI / 2 + lag_e - lag_d
+    The lowest tap with a data code that leaves the master code (one UI above) within range wins,
+    with the data code nearest the middle of that range, and the edge section takes the same tap
+    or the next one that holds its code. Without such a tap, the data code is nearest the middle
+    of the whole range and the master code is capped.
     """
     per_ui = line.per_ui()
     master_room = FINE_UNITS - round(per_ui)
 
-    def solutions(target, tap):
-        base = DQ_FINE + ((target - line.taps[tap]) % UI) / line.step
+    def data_codes(tap):
+        base = DQ_FINE + ((skew + backend.lag_d + UI / 2 - line.taps[tap]) % UI) / line.step
         found = []
         turn = int(np.floor(-base / per_ui))
         while base + turn * per_ui <= FINE_UNITS + 0.5:
@@ -331,14 +333,22 @@ def place(line, backend, skew):
             turn += 1
         return found
 
+    def edge_codes(tap, fine_d):
+        target = line.taps[tap] + fine_d * line.step + UI / 2 + backend.lag_e - backend.lag_d
+        for sel_e in range(tap, len(line.taps)):
+            fine_e = round((target - line.taps[sel_e]) / line.step)
+            if 0 <= fine_e <= FINE_UNITS:
+                return sel_e, fine_e
+        return None
+
     def choose(limit):
         for tap in range(len(line.taps)):
-            data = [code for code in solutions(skew + backend.lag_d + UI / 2, tap) if code <= limit]
-            edge = solutions(skew + backend.lag_e, tap)
-            if data and edge:
-                fine_d = min(data, key=lambda code: abs(code - limit / 2))
-                fine_e = min(edge, key=lambda code: abs(code - fine_d))
-                return Codes(tap, fine_d, tap, fine_e, min(fine_d + round(per_ui), FINE_UNITS))
+            data = [code for code in data_codes(tap) if code <= limit]
+            for fine_d in sorted(data, key=lambda code: abs(code - limit / 2)):
+                edge = edge_codes(tap, fine_d)
+                if edge:
+                    return Codes(tap, fine_d, edge[0], edge[1],
+                                 min(fine_d + round(per_ui), FINE_UNITS))
         return None
 
     codes = choose(master_room) if master_room >= 0 else None

@@ -1,7 +1,6 @@
 """Lane bench: PRBS7 through the whole DQ and DQS link on transistors at one corner."""
 
 import argparse
-import os
 import sys
 import time as clock
 

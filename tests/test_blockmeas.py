@@ -31,13 +31,14 @@ def test_place_centres_data_and_edge_clocks():
     codes = blockmeas.place(line, backend, 70e-12)
     # 128 + (70 + 80 + 250) / 5 = 208, less one UI of 100 codes leaves the master within range
     assert (codes.sel_d, codes.fine_d, codes.fine_m) == (0, 108, 208)
-    assert (codes.sel_e, codes.fine_e) == (0, 58)
+    # the edge clocks half a UI after the data clocks, not before
+    assert (codes.sel_e, codes.fine_e) == (0, 158)
     assert decision_time(line, codes, 70e-12, backend) == pytest.approx(UI / 2, abs=2.5e-12)
     assert decision_time(line, codes, 70e-12, backend, edge=True) % UI == pytest.approx(
         0.0, abs=2.5e-12)
     # the skew the other way and a step twice as large move the codes
     other = blockmeas.place(line, backend, -70e-12)
-    assert other.fine_d == 80
+    assert (other.fine_d, other.fine_e) == (80, 130)
     assert decision_time(line, other, -70e-12, backend) == pytest.approx(UI / 2, abs=2.5e-12)
     double = blockmeas.place(Line(10e-12, 1.6e-9, line.taps), backend, 70e-12)
     assert (double.fine_d, double.fine_m) == (118, 168)
@@ -54,10 +55,20 @@ def test_place_takes_a_tap_to_keep_the_master_in_range():
     assert decision_time(line, codes, 70e-12, backend) == pytest.approx(UI / 2, abs=1.5e-12)
 
 
+def test_place_edge_follows_data_by_half_a_ui_with_its_lag():
+    line = Line(5e-12, 1.6e-9, [tap * 60e-12 for tap in range(8)])
+    for lag_e, fine_e in ((110e-12, 164), (50e-12, 152)):
+        backend = Backend(300e-12, 300e-12 - (lag_e - 80e-12), 400e-12, 20e-12, 20e-12)
+        codes = blockmeas.place(line, backend, 70e-12)
+        assert codes.fine_d == 108 and codes.fine_e == fine_e
+        assert decision_time(line, codes, 70e-12, backend, edge=True) % UI == pytest.approx(
+            0.0, abs=2.5e-12)
+
+
 def test_place_caps_the_master_when_no_tap_fits():
     line = Line(1.5e-12, 1.0e-9, [tap * 20e-12 for tap in range(8)])
     codes = blockmeas.place(line, Backend(0.0, 0.0, 80e-12, 0.0, 0.0), 70e-12)
-    assert codes.fine_m == 255
+    assert (codes.fine_d, codes.fine_e, codes.fine_m) == (61, 228, 255)
     assert decision_time(line, codes, 70e-12, Backend(0.0, 0.0, 80e-12, 0.0, 0.0)) == \
         pytest.approx(UI / 2, abs=1e-12)
 
