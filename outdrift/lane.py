@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from outdrift import blockmeas, energy, eye, prbs, spice, spicedata
-from outdrift.lanedeck import (DATA_BYTES, FIRST_EDGE, IDLE_BYTES, POSTAMBLE_EDGES,
+from outdrift.lanedeck import (BYTE, DATA_BYTES, FIRST_EDGE, IDLE_BYTES, POSTAMBLE_EDGES,
                                PREAMBLE_EDGES, SAMPLER_PHASES, UI, Setting, lane_deck)
 
 RCLK_BITS = 8               # deser delivers eight bits on each rclk falling edge
@@ -60,7 +60,7 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay):
     if time[-1] < 0.99 * stop:
         raise spice.SimulationError(f"the lane run stopped at {time[-1]:.3e} s")
     half = setting.vdd / 2
-    preamble_start = FIRST_EDGE + IDLE_BYTES * 8 * UI
+    preamble_start = FIRST_EDGE + IDLE_BYTES * BYTE
 
     words = [waves[f"rd{index}"] for index in range(8)]
     received, reads = received_bits(time, waves["rclk"], words, half)
