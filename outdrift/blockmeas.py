@@ -38,7 +38,7 @@ def measure_midswing(setting):
 def sdl_deck(setting):
     """One sdl driven by slow pulses. The edge section sits at tap 0 and full code throughout;
     the data section sits at code 0 and steps through the taps, one pulse a tap, its select
-    changing while the input is low. The first pulse only lets the off units settle."""
+    changing while the input rests. The first pulse only lets the off units settle."""
     pulses = 1 + TAPS
     levels = [0] + [1, 0] * pulses
     deck = [setting.preamble("sdl delays")]
@@ -48,7 +48,7 @@ def sdl_deck(setting):
     deck.append("* TAP SELECT OF THE DATA SECTION\n")
     tap_of_pulse = [0] + list(range(TAPS))
     for bit in range(3):
-        # a select changes half a gap before the rising edge of its pulse, with every tap low
+        # a select changes half a gap before its pulse, with every tap settled
         bits = [tap >> bit & 1 for tap in tap_of_pulse]
         levels_bit = [bits[0]] + [value for value in bits for _ in range(2)]
         deck.append(source(f"seld{bit}", f"seld{bit}",
@@ -88,7 +88,7 @@ class Line:
 
 
 def measure_sdl(setting):
-    cpu, log = spice.run(sdl_deck(setting), setting.folder, "sdl")
+    cpu, _ = spice.run(sdl_deck(setting), setting.folder, "sdl")
     waves = spicedata.read(setting.folder / "sdl.txt", ["clk", "outd", "oute"])
     time = waves["scale"]
     half = setting.vdd / 2
@@ -146,7 +146,7 @@ def backend_deck(setting):
                     f"XMdrv_{name}p {name} {name}_src vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
                     "w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98\n"
                     f"Cw_{name} {name} 0 20f\n")
-    deck.append("* PHASE GENERATOR, SAMPLERS, DESERIALISER\n")
+    deck.append("* PHASE GENERATOR AND SAMPLERS\n")
     phases = {name: name for name in _phases()}
     deck.append(spice.instance("pg", "phgen", setting.cells,
                                dict(ckd="ckd", cke="cke", rst="pg_rst", dqin="dqin", rclk="rclk",
