@@ -185,8 +185,9 @@ def data_edges():
 
 class Backend:
     """Delays of the phase generator and the samplers' decision points, from the back-end deck.
-    lag_d and lag_e: how long before a ckd or cke edge at the phase generator a dqin transition
-    must come for the data or edge samplers to see it, modulo one UI."""
+    The clock delays are known modulo one UI and taken nearest the data delay. lag_d and lag_e:
+    how long before a ckd or cke edge at the phase generator a dqin transition must come for the
+    data or edge samplers to see it, modulo one UI."""
 
     def __init__(self, clock_d, clock_e, data, decision_d, decision_e):
         self.clock_d, self.clock_e, self.data = clock_d, clock_e, data
@@ -233,7 +234,8 @@ def backend_from_waves(waves, half):
         bits = np.concatenate(bits)
         outputs = np.concatenate([eye.crossings(time, waves[name], half, True) for name in names])
         outputs = outputs[outputs > inputs[0]]
-        clocks[group] = circular_delay(inputs, outputs)
+        # the phase generator's data copy matches its clock path well within half a UI
+        clocks[group] = data + float(eye.wrap(circular_delay(inputs, outputs) - data, UI))
         lag = decision_lag(edges, bits, data_in, level_before=0, near=data)
         decisions[group] = data - lag
         if abs(decisions[group]) > UI / 2:
