@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells test lane channel blocks venv clean
+.PHONY: all cells test lane channel blocks crossed venv clean
 
 all: cells test
 
@@ -36,6 +36,15 @@ channel:
 
 blocks: cells $(ENV)
 	for deck in benches/blocks/*.sp; do $(PYTHON) -m outdrift.run_block $$deck --corner $(CORNER) || exit 1; done
+
+# block decks at the crossed corners of outdrift/corners.py, outside CI; fails if any deck fails
+CROSSED := x_ss_cold_high_vdd x_ff_hot_low_vdd x_ss_cold_low_rc x_ff_hot_high_rc x_sf_cold x_fs_cold
+crossed: cells $(ENV)
+	mkdir -p build/crossed
+	status=0; for corner in $(CROSSED); do for deck in benches/blocks/*.sp; do \
+	  log=build/crossed/$$(basename $$deck .sp).$$corner.txt; \
+	  $(PYTHON) -m outdrift.run_block $$deck --corner $$corner > $$log 2>&1 || { echo "failed: $$log"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
