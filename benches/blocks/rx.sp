@@ -1,97 +1,182 @@
-rx receiver: delay, duty error, supply current and small-signal gain
+rx receiver on the lane's pad waveform: delay, rise-fall difference, eye, gain, bandwidth, current
 .option num_threads=1
+.option klu
+.include $ROOT/benches/lib/channel.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
+Vddq vddq 0 {vddq}
+Vrx vdd_rx 0 {vdd}
 Vdd_ac vdd_ac 0 {vdd}
-Vref vref 0 {vddq/4}
+Vref vref 0 0.14
 
-* PAD PATTERN
-* 0011010111001000 at 2 Gb/s, 100 ps edges, repeated every 8 ns
-Vpat pattern 0 PWL(0 0 950p 0 1050p {vddq/2} 1950p {vddq/2} 2050p 0 2450p 0 2550p {vddq/2}
-+ 2950p {vddq/2} 3050p 0 3450p 0 3550p {vddq/2} 4950p {vddq/2} 5050p 0 5950p 0 6050p {vddq/2}
-+ 6450p {vddq/2} 6550p 0 8000p 0) r=0
-Rsource pattern in 40
+* DRIVER INPUT
+* 4 idle zeros, 136 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F, as in the lane) from 2 ns, 4 zeros;
+* 40 ps edges behind 100 ohm, like the lane's bench sources
+Vdin din_src 0 PWL(0p 0 7000p 0 7040p {vdd} 7500p {vdd} 7540p 0 10000p 0 10040p {vdd}
++ 11000p {vdd} 11040p 0 13000p 0 13040p {vdd} 13500p {vdd} 13540p 0 14000p 0 14040p {vdd}
++ 14500p {vdd} 14540p 0 16000p 0 16040p {vdd} 18000p {vdd} 18040p 0 19000p 0 19040p {vdd}
++ 19500p {vdd} 19540p 0 21000p 0 21040p {vdd} 21500p {vdd} 21540p 0 22000p 0 22040p {vdd}
++ 23000p {vdd} 23040p 0 24000p 0 24040p {vdd} 25500p {vdd} 25540p 0 26000p 0 26040p {vdd}
++ 26500p {vdd} 26540p 0 27000p 0 27040p {vdd} 27500p {vdd} 27540p 0 28500p 0 28540p {vdd}
++ 31000p {vdd} 31040p 0 31500p 0 31540p {vdd} 32000p {vdd} 32040p 0 34000p 0 34040p {vdd}
++ 35500p {vdd} 35540p 0 37000p 0 37040p {vdd} 37500p {vdd} 37540p 0 38500p 0 38540p {vdd}
++ 39000p {vdd} 39040p 0 40000p 0 40040p {vdd} 41000p {vdd} 41040p 0 41500p 0 41540p {vdd}
++ 42500p {vdd} 42540p 0 43000p 0 43040p {vdd} 43500p {vdd} 43540p 0 44000p 0 44040p {vdd}
++ 45000p {vdd} 45040p 0 45500p 0 45540p {vdd} 47500p {vdd} 47540p 0 48000p 0 48040p {vdd}
++ 49000p {vdd} 49040p 0 50500p 0 50540p {vdd} 51500p {vdd} 51540p 0 52000p 0 52040p {vdd}
++ 52500p {vdd} 52540p 0 53500p 0 53540p {vdd} 54000p {vdd} 54040p 0 54500p 0 54540p {vdd}
++ 56000p {vdd} 56040p 0 56500p 0 56540p {vdd} 58000p {vdd} 58040p 0 59000p 0 59040p {vdd}
++ 60000p {vdd} 60040p 0 61000p 0 61040p {vdd} 61500p {vdd} 61540p 0 62000p 0 62040p {vdd}
++ 62500p {vdd} 62540p 0 63000p 0 63040p {vdd} 63500p {vdd} 63540p 0 64000p 0 64040p {vdd}
++ 67500p {vdd} 67540p 0 70500p 0 70540p {vdd} 71000p {vdd} 71040p 0)
+Rdin din_src din 100
+
+* DRIVER, LINE, PADS AND TERMINATION
+Xdrv din pad_tx vddq vdd 0 txdrv
+Xpadtx pad_tx pad
+Xline pad_tx pad_rx line_dq
+Xpadrx pad_rx pad
+Xodt pad_rx 0 odt
 
 * RECEIVER UNDER TEST
-Xrx in vref outp outn vdd 0 rx
+Xrx pad_rx vref outp outn vdd_rx 0 rx
 
-* STROBE DELAY LINE INPUT AND ITS DUMMY
-XLPN lp outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLPP lp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* STROBE DELAY LINE INPUT
+XLPN lp outp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLPP lp outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Cw_outp outp 0 20f
+
+* DUMMY LOAD ON OUTN
 XLNN ln outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLNP ln outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_outp outp 0 20f
 Cw_outn outn 0 20f
 
 * SMALL-SIGNAL COPY
-* A second receiver, held at vref by its input, carries the ac stimulus on its own supply.
-Vin_ac in_ac 0 dc {vddq/4} ac 1
+* A second receiver at its balance point, the ac stimulus on top of vref, on its own supply.
+Vin_ac in_ac vref dc 0 ac 1
 Xrx_ac in_ac vref acp acn vdd_ac 0 rx
-XAPN ap acp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAPP ap acp vdd_ac vdd_ac sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAPN ap acp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XAPP ap acp vdd_ac vdd_ac sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Cw_acp acp 0 20f
 XANN an acn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XANP an acn vdd_ac vdd_ac sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_acp acp 0 20f
 Cw_acn acn 0 20f
 
 .control
-tran 5p 17n
-let half = v(vdd)[0]/2
-let mid = v(vref)[0]
-let rise_sum = 0
-let fall_sum = 0
-let rise_max = 0
-let rise_min = 1
-let fall_max = 0
-let fall_min = 1
-let skew_max = 0
-let k = 2
-while k <= 8
-  meas tran dr trig v(in) val=$&mid rise=$&k targ v(outp) val=$&half rise=$&k
-  meas tran df trig v(in) val=$&mid fall=$&k targ v(outp) val=$&half fall=$&k
-  meas tran dn trig v(in) val=$&mid rise=$&k targ v(outn) val=$&half fall=$&k
-  let rise_sum = rise_sum + dr
-  let fall_sum = fall_sum + df
-  let rise_max = max(rise_max, dr)
-  let rise_min = min(rise_min, dr)
-  let fall_max = max(fall_max, df)
-  let fall_min = min(fall_min, df)
-  let skew_max = max(skew_max, abs(dn - dr))
+* MID-SWING
+* The pad levels of the terminated link at DC; vref goes to their middle, as in the lane.
+op
+let vdd_v = v(vdd)
+let half = vdd_v / 2
+set vddv = "$&vdd_v"
+set halfv = "$&half"
+dc Vdin 0 $vddv $vddv
+let mid = (v(pad_rx)[0] + v(pad_rx)[1]) / 2
+let vref_mv = mid * 1e3
+let swing_mv = (v(pad_rx)[1] - v(pad_rx)[0]) * 1e3
+alter @vref[dc] = $&mid
+set midv = "$&mid"
+echo "vref_mv = $&vref_mv"
+echo "pad_swing_mv = $&swing_mv"
+
+* PRBS RUN
+* Pad crossing k of vref pairs with output crossing k of VDD/2. The eye width is one UI less
+* the spread of the output crossings about the bit grid.
+tran 5p 74n 0 10p
+let ui = 500p
+let n = 66
+let rsum = 0
+let fsum = 0
+let rmax = 0
+let rmin = 1
+let fmax = 0
+let fmin = 1
+let omax = -1
+let omin = 1
+let pmax = -1
+let pmin = 1
+let bad = 0
+let tp_old = 0
+let tq_old = 0
+let rising = 1
+let k = 1
+while k <= n
+  meas tran tp when v(pad_rx)=$midv cross=$&k from=2n
+  meas tran tq when v(outp)=$halfv cross=$&k from=2n
+  if k = 1
+    let tp0 = tp
+    let tq0 = tq
+  end
+  let d = tq - tp
+  if tp <= tp_old | tq <= tq_old | d <= 0 | d >= ui
+    let bad = bad + 1
+  end
+  let tp_old = tp
+  let tq_old = tq
+  if rising = 1
+    let rsum = rsum + d
+    let rmax = max(rmax, d)
+    let rmin = min(rmin, d)
+  else
+    let fsum = fsum + d
+    let fmax = max(fmax, d)
+    let fmin = min(fmin, d)
+  end
+  let rising = 1 - rising
+  let po = tq - tq0 - ui * floor((tq - tq0) / ui + 0.5)
+  let pp = tp - tp0 - ui * floor((tp - tp0) / ui + 0.5)
+  let omax = max(omax, po)
+  let omin = min(omin, po)
+  let pmax = max(pmax, pp)
+  let pmin = min(pmin, pp)
   let k = k + 1
 end
-let delay_rise_ps = rise_sum / 7 * 1e12
-let delay_fall_ps = fall_sum / 7 * 1e12
-let duty_error_ps = delay_rise_ps - delay_fall_ps
-let pattern_jitter_ps = (max(rise_max, fall_max) - min(rise_min, fall_min)) * 1e12
-let outn_skew_ps = skew_max * 1e12
-meas tran idd avg i(Vdd) from=8n to=16n
-let idd_ma = -idd * 1e3
-let power_mw = idd_ma * v(vdd)[0]
+* every crossing paired, none left over
+meas tran tp_last when v(pad_rx)=$midv cross=last
+meas tran tq_last when v(outp)=$halfv cross=last
+if tp_last > tp | tq_last > tq
+  let bad = bad + 1
+end
+if bad > 0
+  echo "error: $&bad pad and output crossings do not pair"
+end
+meas tran irx avg i(Vrx) from=5n to=72n
+let idd_ma = -irx * 1e3
+let power_mw = idd_ma * $vddv
+let delay_rise_ps = rsum / (n / 2) * 1e12
+let delay_fall_ps = fsum / (n / 2) * 1e12
+let rise_fall_ps = delay_rise_ps - delay_fall_ps
+let delay_spread_ps = (max(rmax, fmax) - min(rmin, fmin)) * 1e12
+let eye_width_ui = 1 - (omax - omin) / ui
+let pad_eye_width_ui = 1 - (pmax - pmin) / ui
+echo "edges = $&n"
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
-echo "duty_error_ps = $&duty_error_ps"
-echo "pattern_jitter_ps = $&pattern_jitter_ps"
-echo "outn_skew_ps = $&outn_skew_ps"
+echo "rise_fall_ps = $&rise_fall_ps"
+echo "delay_spread_ps = $&delay_spread_ps"
+echo "eye_width_ui = $&eye_width_ui"
+echo "pad_eye_width_ui = $&pad_eye_width_ui"
 echo "idd_ma = $&idd_ma"
 echo "power_mw = $&power_mw"
 
-* Gain to the converter output, the first high-gain node on the outp side, and between the
-* two converter outputs.
+* GAIN AND BANDWIDTH
+* From the pad to the two self-biased inverter outputs, the end of the linear chain, and to
+* the input pair's drains, the first pole.
 ac dec 40 1e6 50e9
-let gain = db(v(xrx_ac.xb))
-let gain_diff = db(v(xrx_ac.xb) - v(xrx_ac.xa))
+let gain = db(v(xrx_ac.yp) - v(xrx_ac.yn))
+let gain1 = db(v(xrx_ac.d2) - v(xrx_ac.d1))
 let gain_db = gain[0]
-let gain_diff_db = gain_diff[0]
+let gain1_db = gain1[0]
 let edge3 = gain_db - 3
-let edge3_diff = gain_diff_db - 3
+let edge3_1 = gain1_db - 3
 meas ac f3 when gain=$&edge3 fall=1
-meas ac f3_diff when gain_diff=$&edge3_diff fall=1
+meas ac f3_1 when gain1=$&edge3_1 fall=1
 let f3db_ghz = f3 / 1e9
-let f3db_diff_ghz = f3_diff / 1e9
+let f3db_pair_ghz = f3_1 / 1e9
 echo "gain_db = $&gain_db"
 echo "f3db_ghz = $&f3db_ghz"
-echo "gain_diff_db = $&gain_diff_db"
-echo "f3db_diff_ghz = $&f3db_diff_ghz"
+echo "gain_pair_db = $&gain1_db"
+echo "f3db_pair_ghz = $&f3db_pair_ghz"
 .endc
 .end
