@@ -12,3 +12,7 @@ The mirror amplifiers rise about 60 ps slower than they fall. Weak cross-coupled
 the two middle nodes and an NMOS-heavy first inverter brought the rise-fall difference at tt to
 6 ps. It is still 23 ps at ss_cold and 11 ps at ff_hot (benches/blocks/rx.sp), above the 10 ps
 target.
+
+On the lane's pad waveform the mirror amplifiers gave far more distortion than this deck showed, and
+the receiver was rebuilt around one pair (design note "Receiver pulse-width distortion on the pad
+waveform").
