@@ -4,37 +4,51 @@
 * The reference is (vdd - vsg) over a poly resistor, with no bias port.
 XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 100 uA
 XRB bias vss sky130_fd_pr__res_generic_po w=1 l=180
-Cw_bias bias vss 5f $ bias line to the tail
+Cw_bias bias vss 5f $ bias line to both tails
 
-* INPUT PAIR
-* The pad and vref see one pair, so the decision is differential from the first stage on.
-XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4x reference, 350 uA at tt
-XM1 d1 in tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard threshold keeps it saturated with gates near ground
-XM2 d2 vref tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Diode loads with a weaker cross-coupled pair: the differential load is 1/(gm3 - gm3x), about
-* three times the common-mode one. The cross pair stays below half the diodes at every corner,
-* so the stage has no hysteresis.
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3x d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.7 of the diode
-XM4x d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* PREAMPLIFIER
+* Poly loads carry almost none of the offset that diode loads would; the wide pair holds its
+* own offset to about 2 mV per device.
+XMT0 tail0 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 490 uA at tt
+XM01 a1 in tail0 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ standard threshold, saturated with gates near ground
+XM02 a2 vref tail0 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XRa1 a1 vss vss sky130_fd_pr__res_high_po w=2 l=8 $ about 1.5 kohm: gain about 2.7 (8.7 dB at tt), outputs near 0.36 V
+XRa2 a2 vss vss sky130_fd_pr__res_high_po w=2 l=8
 Cw_in in vss 5f $ pad to the pair
 Cw_vref vref vss 5f
+Cw_tail0 tail0 vss 3f
+Cw_a1 a1 vss 2f
+Cw_a2 a2 vss 2f
+
+* SECOND PAIR
+* The preamplifier outputs sit low enough for a second PMOS pair. Its inputs are crossed, so
+* d1 falls when the pad rises.
+XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 370 uA at tt
+XM1 d1 a2 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 d2 a1 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Diode loads with a weak cross-coupled pair (0.3 of the diode), at twice the minimum length so
+* their offset stays small behind the preamplifier's gain.
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3x d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.3 ad=0.348 as=0.348 pd=3.58 ps=3.58
+XM4x d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.3 ad=0.348 as=0.348 pd=3.58 ps=3.58
 Cw_tail tail vss 3f
 Cw_d1 d1 vss 3f
 Cw_d2 d2 vss 3f
 
 * CONVERTER
 * Each output node sinks a copy of one side and sources a copy of the other, so both nodes
-* carry equal currents exactly when the pad crosses vref, at every corner.
-XN5 xp d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2x the diode current at balance
-XN6 xn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN7 p2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN8 p1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP7 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 mirror, low-impedance node
-XP8 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP5 xp p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP6 xn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* carry equal currents exactly when the pad crosses vref, at every corner. Minimum length keeps
+* the d nodes fast; the copy ratio then moves with the corner (0.8 at tt, 0.5 at ss_cold), the
+* same for all four copies.
+XN5 xp d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 150 uA at tt
+XN6 xn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XN7 p2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XN8 p1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XP7 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 1:1 mirror; a smaller one slows the pull-up and skews the edges
+XP8 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XP5 xp p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XP6 xn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 Cw_p1 p1 vss 2f
 Cw_p2 p2 vss 2f
 Cw_xp xp vss 2f
@@ -45,26 +59,20 @@ Cw_xn xn vss 2f
 * current balance at the pad crossing is what flips the inverter, whatever the corner.
 Xta xp yn vdd vss rx_inverter wn=2 wp=4
 Xtb xn yp vdd vss rx_inverter wn=2 wp=4
-XRfa yn xp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 9 kohm, swing at xp within a few hundred mV of threshold
+XRfa yn xp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm
 XRfb yp xn vss sky130_fd_pr__res_high_po w=0.35 l=10
 Cw_yp yp vss 2f
 Cw_yn yn vss 2f
 
-* EDGE ALIGNMENT
-* Weak cross-coupled inverters make the two complementary paths cross together.
-Xka yp yn vdd vss rx_inverter wn=0.42 wp=0.84
-Xkb yn yp vdd vss rx_inverter wn=0.42 wp=0.84
-
 * OUTPUT BUFFERS
 * Two inverters at about equal fan-out after each self-biased one, so the P/N skew of one
-* cancels in the other across corners. The first has a narrow NMOS; it balances the
-* slower rise of the self-biased stage.
-Xia yp za vdd vss rx_inverter wn=1.3 wp=3.2
-Xib yn zb vdd vss rx_inverter wn=1.3 wp=3.2
+* cancels in the other across corners. The narrow NMOS of the first balances the slower rise
+* of the self-biased stage. The two paths are not cross-coupled: keepers slowed ss_hot more
+* than they evened ff_hot.
+Xia yp za vdd vss rx_inverter wn=1.15 wp=3.2
+Xib yn zb vdd vss rx_inverter wn=1.15 wp=3.2
 Xoa za outp vdd vss rx_inverter wn=3 wp=6 $ drives the sdl input and 20 fF of wire
 Xob zb outn vdd vss rx_inverter wn=3 wp=6
-Xkc outp outn vdd vss rx_inverter wn=0.42 wp=0.84
-Xkd outn outp vdd vss rx_inverter wn=0.42 wp=0.84
 Cw_za za vss 1f
 Cw_zb zb vss 1f
 .ends rx

@@ -162,10 +162,10 @@ echo "power_mw = $&power_mw"
 
 * GAIN AND BANDWIDTH
 * From the pad to the two self-biased inverter outputs, the end of the linear chain, and to
-* the input pair's drains, the first pole.
+* the preamplifier outputs, the first pole.
 ac dec 40 1e6 50e9
 let gain = db(v(xrx_ac.yp) - v(xrx_ac.yn))
-let gain1 = db(v(xrx_ac.d2) - v(xrx_ac.d1))
+let gain1 = db(v(xrx_ac.a2) - v(xrx_ac.a1))
 let gain_db = gain[0]
 let gain1_db = gain1[0]
 let edge3 = gain_db - 3
@@ -176,7 +176,7 @@ let f3db_ghz = f3 / 1e9
 let f3db_pair_ghz = f3_1 / 1e9
 echo "gain_db = $&gain_db"
 echo "f3db_ghz = $&f3db_ghz"
-echo "gain_pair_db = $&gain1_db"
-echo "f3db_pair_ghz = $&f3db_pair_ghz"
+echo "gain_pre_db = $&gain1_db"
+echo "f3db_pre_ghz = $&f3db_pair_ghz"
 .endc
 .end
