@@ -2,14 +2,14 @@
 
 * BIAS
 * The reference is (vdd - vsg) over a poly resistor, with no bias port.
-XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 100 uA
-XRB bias vss sky130_fd_pr__res_generic_po w=1 l=180
+XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 32 uA, a small share of the supply current
+XRB bias vss sky130_fd_pr__res_generic_po w=1 l=540 $ about 26 kohm
 Cw_bias bias vss 5f $ bias line to both tails
 
 * PREAMPLIFIER
 * Poly loads carry almost none of the offset that diode loads would; the wide pair holds its
 * own offset to about 2 mV per device.
-XMT0 tail0 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 490 uA at tt
+XMT0 tail0 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 17.5x reference, about 510 uA at tt
 XM01 a1 in tail0 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ standard threshold, saturated with gates near ground
 XM02 a2 vref tail0 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 XRa1 a1 vss vss sky130_fd_pr__res_high_po w=2 l=8 $ about 1.5 kohm: gain about 2.7 (8.7 dB at tt), outputs near 0.36 V
@@ -23,7 +23,7 @@ Cw_a2 a2 vss 2f
 * SECOND PAIR
 * The preamplifier outputs sit low enough for a second PMOS pair. Its inputs are crossed, so
 * d1 falls when the pad rises.
-XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 370 uA at tt
+XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15x reference, about 370 uA at tt
 XM1 d1 a2 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2 d2 a1 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Diode loads with a weak cross-coupled pair (0.3 of the diode), at twice the minimum length so
