@@ -3,7 +3,7 @@
 * BIAS
 * The reference is (vdd - vsg) over a poly resistor, with no bias port.
 XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 32 uA, a small share of the supply current
-XRB bias vss sky130_fd_pr__res_generic_po w=1 l=540 $ about 26 kohm
+XRB bias vss vss sky130_fd_pr__res_high_po w=1 l=83 $ about 27 kohm; high-resistance poly keeps it short
 Cw_bias bias vss 5f $ bias line to both tails
 
 * PREAMPLIFIER
