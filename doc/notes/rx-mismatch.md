@@ -1,27 +1,28 @@
 # Receiver pair mismatch
 
 Bench `rx_pair` (`signoff sim signoff/outdriftslice.toml rx_pair --corner tt --samples 50`, the
-kit's mismatch, schematic, 5 rising and 5 falling pad edges per sample) gives for the symmetric
-receiver a worst DQ-to-DQS delay difference of 58.3 ps, 19 of 50 samples over the 25 ps row. The
-first receiver gave 73.2 ps, 29 of 50 over.
+kit's mismatch, schematic, 5 rising and 5 falling pad edges per sample) first gave 58.3 ps worst
+for the symmetric receiver, 19 of 50 samples over the 25 ps row; the first receiver gave 73.2 ps,
+29 of 50 over.
 
-Cause: the rising and falling differences of one sample are anti-correlated (−0.94 over the 50
+Cause: the rising and falling differences of a sample were anti-correlated (−0.94 over the 50
 samples; sigma 22.6 ps of their half difference, 4.3 ps of their mean), so what differs between
-the two receivers is an input offset, which the pad's slow crossing of vref turns into time. By
-the kit's coefficients (pfet 5.9, nfet_01v8_lvt 5.5, nfet_01v8 3.4 mV·um) the minimum-length diode
-loads, cross pair and mirrors give about 7 to 10 mV each, referred to the input, and the 16 um
-pair about 4 mV.
+the two receivers is an input offset, which the pad's slow crossing of vref turns into time at
+about 1.6 ps per mV, the same for a fast or a slow receiver. A 10 mV step in series with each gate
+in turn, one at a time, with the kit's Pelgrom coefficients (pfet 5.9, nfet_01v8_lvt 5.5 mV·um)
+gave each device's share: the minimum-size diode loads and cross pair of the input stage, with
+gm close to the pair's, 8 to 12 ps each, the pair 6 ps each, the mirrors 1 to 3 ps.
 
-Sizing tried, each against the same 50 samples:
+Upsizing that stage alone did not help: twice W and L on its loads and mirrors gave 49.5 ps worst,
+a 48/0.3 pair 54.6 ps, and both slowed the receiver by 100 ps or more.
 
-| Change | Area of the pair, loads and mirrors | Worst mismatch | ss_cold delay |
-|---|---|---|---|
-| as built (pair 16/0.15, loads 2/0.15, mirrors 4/0.15 and 8/0.15) | about 13 um² of gate | 58.3 ps | 345 ps |
-| pair 32/0.15, loads, cross pair and mirrors at twice W and L | about 43 um² (3.3x) | 49.5 ps | 491 ps |
-| pair 48/0.3, the rest as built | about 37 um² (2.8x) | 54.6 ps | 454 ps |
+Fix: a preamplifier with poly loads (res_high_po, 2/8 um, about 1.5 kohm) and a 64/0.15 um pair
+in four fingers takes the pad and vref, with a gain of about 2.7. The former input stage follows
+it with its loads at 4/0.3 and 1.2/0.3 um. Each device's share is now at most 2.9 ps (the
+preamplifier pair), 6.9 ps per receiver in all, 9.8 ps for the difference of two. rx_pair gives
+21.3 ps worst (sample 40), all 50 samples within 25 ps.
 
-Upsizing slows the receiver as fast as it shrinks the offset, since a slower receiver turns each
-millivolt into more time, so Pelgrom sizing alone does not close the row at this current. Fix, not
-made yet: a faster first stage (more current in the pair and a lower-capacitance converter) so the
-offset-to-time slope falls, then the loads and mirrors at about 4x area; or a one-time trim of the
-offset, which the row excludes (untrimmed).
+Area: the gate area of the pairs, loads and mirrors went from about 13 um² to 32 um², the whole
+cell's transistors from 28 um² to 65 um² (the two tails are 33 um² of it), and two 2/8 um poly
+loads were added. The receiver's supply current at tt stayed at 1.63 mA (2.93 mW) by shrinking the
+bias reference from 100 to 32 uA.
