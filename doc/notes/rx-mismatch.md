@@ -11,7 +11,7 @@ the two receivers is an input offset, which the pad's slow crossing of vref turn
 about 1.6 ps per mV, the same for a fast or a slow receiver. A 10 mV step in series with each gate
 in turn, one at a time, with the kit's Pelgrom coefficients (pfet 5.9, nfet_01v8_lvt 5.5 mV·um)
 gave each device's share: the minimum-size diode loads and cross pair of the input stage, with
-gm close to the pair's, 8 to 12 ps each, the pair 6 ps each, the mirrors 1 to 3 ps.
+gm close to the pair's, 7 to 9 ps each, the pair 6 ps each, the mirrors 1 to 3.5 ps.
 
 Upsizing that stage alone did not help: twice W and L on its loads and mirrors gave 49.5 ps worst,
 a 48/0.3 pair 54.6 ps, and both slowed the receiver by 100 ps or more.
@@ -24,5 +24,5 @@ preamplifier pair), 6.9 ps per receiver in all, 9.8 ps for the difference of two
 
 Area: the gate area of the pairs, loads and mirrors went from about 13 um² to 32 um², the whole
 cell's transistors from 28 um² to 65 um² (the two tails are 33 um² of it), and two 2/8 um poly
-loads were added. The receiver's supply current at tt stayed at 1.63 mA (2.93 mW) by shrinking the
-bias reference from 100 to 32 uA.
+loads were added. The receiver draws 1.63 mA (2.93 mW) at tt, within its 3 mW share, after the bias
+reference shrank from 100 to 32 uA.

@@ -28,7 +28,7 @@ each other's P/N skew, which moves opposite ways at ss_cold and ff_hot.
 
 What is left: the converter's pull-up goes through one more mirror than its pull-down, and the
 pad drives only one side of the pair, so each single-ended node rises and falls a little
-differently. The self-biased inverter's P/N ratio moves the result by about 15 ps per micrometre of
+differently. The self-biased inverter's P/N ratio moves the result by 15 to 18 ps per micrometre of
 PMOS, and the first output inverter's narrow NMOS (1.15 um) sets it; what stays is a spread of
 about 17 ps between ss_hot and ff_hot, inside ±10 ps at all four corners. Cross-coupled keepers on
-the two paths evened ff_hot but cost ss_hot about 0.02 UI of eye and were removed.
+the two paths evened ff_hot but cost ss_hot about 0.015 UI of eye and were removed.

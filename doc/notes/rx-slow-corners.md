@@ -17,6 +17,6 @@ output, and the eye at the slow corners fell to 0.79 UI. The supply current at t
 3 mW share, so more bias current is not free.
 
 Fix, not made yet: a bias that holds the tail currents at the slow corners (the reference,
-(VDD − VSG) over poly, gives the preamplifier 370 uA at ss_cold against 520 uA at tt), or a
+(VDD − VSG) over poly, gives the preamplifier 350 uA at ss_cold against 520 uA at tt), or a
 second stage that converts the preamplifier's voltage to the converter's currents without its own
 pole.
