@@ -24,7 +24,7 @@ Cw_a2 a2 vss 2f
 * The preamplifier outputs sit low enough for a second PMOS pair. Its inputs are crossed, so
 * d1 falls when the pad rises.
 XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15x reference, about 370 uA at tt
-XM1 d1 a2 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1 d1 a2 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of the preamplifier pair, whose gain divides its offset
 XM2 d2 a1 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Diode loads with a weak cross-coupled pair (0.3 of the diode), at twice the minimum length so
 * their offset stays small behind the preamplifier's gain.
@@ -57,9 +57,9 @@ Cw_xn xn vss 2f
 * SELF-BIASED INVERTERS
 * The feedback resistor holds each converter node at its own inverter's threshold, so the
 * current balance at the pad crossing is what flips the inverter, whatever the corner.
-Xta xp yn vdd vss rx_inverter wn=2 wp=4
+Xta xp yn vdd vss rx_inverter wn=2 wp=4 $ its P/N ratio sets the rise-fall balance, about 15 ps per um of PMOS
 Xtb xn yp vdd vss rx_inverter wn=2 wp=4
-XRfa yn xp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm
+XRfa yn xp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, the converter node within a few hundred mV of threshold
 XRfb yp xn vss sky130_fd_pr__res_high_po w=0.35 l=10
 Cw_yp yp vss 2f
 Cw_yn yn vss 2f

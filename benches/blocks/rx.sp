@@ -11,7 +11,7 @@ Vdd_ac vdd_ac 0 {vdd}
 Vref vref 0 0.14
 
 * DRIVER INPUT
-* 4 idle zeros, 136 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F, as in the lane) from 2 ns, 4 zeros;
+* From 2 ns: 4 zeros, 136 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F, as in the lane), 4 zeros;
 * 40 ps edges behind 100 ohm, like the lane's bench sources
 Vdin din_src 0 PWL(0p 0 7000p 0 7040p {vdd} 7500p {vdd} 7540p 0 10000p 0 10040p {vdd}
 + 11000p {vdd} 11040p 0 13000p 0 13040p {vdd} 13500p {vdd} 13540p 0 14000p 0 14040p {vdd}
