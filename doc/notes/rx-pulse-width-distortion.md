@@ -32,3 +32,20 @@ differently. The self-biased inverter's P/N ratio moves the result by 15 to 18 p
 PMOS, and the first output inverter's narrow NMOS (1.15 um) sets it; what stays is a spread of
 about 17 ps between ss_hot and ff_hot, inside ±10 ps at all four corners. Cross-coupled keepers on
 the two paths evened ff_hot but cost ss_hot about 0.015 UI of eye and were removed.
+
+In the whole lane (`python3 -m outdrift.lane`, schematic, 136 PRBS7 bits, receiver output at
+VDD/2 against the pad's vref crossing, data edges after 15 ns):
+
+| Corner | bit errors | rx output eye (UI) | rx rise − fall from the pad (ps) | pad rise − fall (ps) |
+|---|---|---|---|---|
+| ss_cold, first receiver (datasheet) | 3 of 131 | 0.673 | −84 | |
+| ss_cold, present receiver | 0 of 131 | 0.827 | −4.6 | +18.5 |
+| ss_hot, first receiver | 1 of 133 | 0.816 | −17.5 | −15.7 |
+| ss_hot, present receiver | 1 of 133 | 0.789 | +4.1 | −15.7 |
+
+The pad itself shortens ones by about 16 ps at ss_hot in the lane (serialiser and driver; with a
+clean bench source into the same driver, as in the block deck, it is +5 ps). The first receiver's
+own −17.5 ps happened to cancel it; the present one leaves it, so the lane's receiver-output eye at
+ss_hot is 0.789 UI, below the 0.82 UI the block deck shows. Replaying the lane's ss_hot pad waveform
+into both receivers with the block deck's loads gives 0.786 UI for the present receiver and 0.808
+UI for the first. The ss_hot error is the first one after fourteen zeros, with either receiver.
