@@ -7,8 +7,8 @@ import time as clock
 import numpy as np
 
 from outdrift import blockmeas, energy, eye, prbs, spice, spicedata
-from outdrift.lanedeck import (BYTE, DATA_BYTES, FIRST_EDGE, IDLE_BYTES, POSTAMBLE_EDGES,
-                               PREAMBLE_EDGES, SAMPLER_PHASES, UI, Setting, lane_deck)
+from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, POSTAMBLE_EDGES, PREAMBLE_EDGES,
+                               SAMPLER_PHASES, UI, Codes, Setting, lane_deck, preamble_at_pad)
 
 RCLK_BITS = 8               # deser delivers eight bits on each rclk falling edge
 RCLK_PERIOD = RCLK_BITS * UI
@@ -46,7 +46,7 @@ def check_reads(reads, strobe_edges, stop):
                                     "at the end: the lane run stops too soon")
 
 
-def run_lane(setting, codes, vref_ratio, decision, strobe_delay):
+def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay):
     data = prbs.prbs7(DATA_BYTES * 8)
     saves = (["v(dq_pad_tx)", "v(dq_pad_rx)", "v(dq_rxp)", "v(dq)", "v(dqb)", "v(rclk)"]
              + [f"v({name})" for name in SAMPLER_PHASES[:4]]
@@ -60,7 +60,8 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay):
     if time[-1] < 0.99 * stop:
         raise spice.SimulationError(f"the lane run stopped at {time[-1]:.3e} s")
     half = setting.vdd / 2
-    preamble_start = FIRST_EDGE + IDLE_BYTES * BYTE
+    # windows open a nanosecond before the preamble, after the transmitter's power-up pulse
+    quiet = preamble_at_pad() - 1e-9
 
     words = [waves[f"rd{index}"] for index in range(8)]
     received, reads = received_bits(time, waves["rclk"], words, half)
@@ -68,15 +69,15 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay):
     errors, delivered, _ = prbs.compare(received, data)
 
     vref = vref_ratio * setting.vddq
-    height, _ = eye.measure(time, waves["dq_pad_rx"], data, UI, preamble_start, vref)
-    _, width = eye.measure(time, waves["dq_rxp"], data, UI, preamble_start, half)
+    height, _ = eye.measure(time, waves["dq_pad_rx"], data, UI, quiet, vref)
+    _, width = eye.measure(time, waves["dq_rxp"], data, UI, quiet, half)
     clocks = np.concatenate([eye.crossings(time, waves[name], half, True)
                              for name in SAMPLER_PHASES[:4]])
     sampler_width, spread, offset = sampler_figures(time, waves["dq"], waves["dqb"], clocks, data,
-                                                    preamble_start, decision)
+                                                    quiet + dq_delay, decision)
 
     ones = np.nonzero(data == 1)[0]
-    start = eye.first_rise(time, waves["dq_pad_tx"], vref, preamble_start) - ones[0] * UI
+    start = eye.first_rise(time, waves["dq_pad_tx"], vref, quiet) - ones[0] * UI
     power = energy.supply_power([setting.vdd, setting.vddq],
                                 [waves["vip#branch"], waves["viq#branch"]])
     joules = energy.integrate(time, power, start, start + len(data) * UI)
@@ -116,7 +117,9 @@ def main():
         line, cpu_sdl = blockmeas.measure_sdl(setting)
         backend, cpu_backend = blockmeas.measure_backend(setting)
         codes = blockmeas.place(line, backend, setting.line_skew)
-        figures = run_lane(setting, codes, vref_ratio, backend.decision_d, line.delay(codes))
+        dq_delay = line.delay(Codes(0, DQ_FINE)) + backend.data
+        figures = run_lane(setting, codes, vref_ratio, backend.decision_d, line.delay(codes),
+                           dq_delay)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,9 @@ DATA_BYTES = 16            # 128 bits, every one compared by position
 DRAIN = 5.5e-9             # after the last strobe byte, with the strobe line's delay, to empty the lane
 STEP_CEILING = 20e-12      # largest transient time step
 LOAD_FF = 13               # a logic flop and its wire
+SER8_LATENCY = 3.45e-9     # ck250 rise to the serialiser's first bit, ser8 deck at every corner
+RX_PATH = 0.6e-9           # line and receiver, about, at every corner
+RESET_LEAD = 1.5e-9        # phase generator reset released this long before the preamble arrives
 SAMPLER_PHASES = ("ckd0", "ckd1", "ckd2", "ckd3", "cke0", "cke1", "cke2", "cke3")
 SUPPLY = {"vdd": "vdd_ip", "vss": "0", "vddq": "vddq_ip"}
 
@@ -151,6 +154,20 @@ def burst(data_bits):
             [dqs[index:index + 8] for index in range(0, len(dqs), 8)])
 
 
+def preamble_at_pad():
+    """When the first preamble bit leaves the transmit pad.
+
+    The serialisers' registers power up in any state, so the transmitter sends about one byte of
+    stray bits some 2.5 ns after its clocks start. Everything measured or reset is placed after
+    that pulse has passed and before the preamble arrives."""
+    return FIRST_EDGE + IDLE_BYTES * BYTE + LAUNCH + SER8_LATENCY
+
+
+def reset_release(strobe_delay):
+    """Phase generator reset, released in the idle gap before the preamble reaches the dividers."""
+    return preamble_at_pad() + RX_PATH + strobe_delay - RESET_LEAD
+
+
 def burst_end(dqs_bytes):
     """When the serialiser inputs take the byte after the last one with strobe edges."""
     toggling = [index for index, byte in enumerate(dqs_bytes) if any(byte)]
@@ -181,7 +198,7 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
         text.append(source(phase, phase, f"PULSE(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
                                          f"{1e-9 - EDGE:.4e} 2e-9)"))
     text.append("* RESET OF THE PHASE GENERATOR, RELEASED IN THE IDLE GAP\n")
-    release = FIRST_EDGE + BYTE / 2
+    release = reset_release(strobe_delay)
     text.append(source("rst", "pg_rst", f"PWL(0 {{vdd}} {release:.4e} {{vdd}} "
                                         f"{release + EDGE:.4e} 0)"))
 
