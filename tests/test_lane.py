@@ -32,6 +32,16 @@ def test_burst_format():
         lanedeck.burst(data[:12])
 
 
+def test_reset_released_between_power_up_pulse_and_preamble():
+    # the stray power-up byte leaves the transmit pad by FIRST_EDGE + 3.5 ns
+    pulse_end = lanedeck.FIRST_EDGE + 3.5e-9
+    for strobe_delay in (1e-9, 4e-9):
+        release = lanedeck.reset_release(strobe_delay)
+        arrival = lanedeck.preamble_at_pad() + lanedeck.RX_PATH + strobe_delay
+        assert pulse_end + lanedeck.RX_PATH + strobe_delay + 1e-9 < release < arrival - 1e-9
+    assert lanedeck.reset_release(4e-9) - lanedeck.reset_release(1e-9) == pytest.approx(3e-9)
+
+
 def test_pwl_switches_at_byte_edges():
     wave = lanedeck.pwl([0, 1, 1, 0], 1e-9, 4e-9, "1.8")
     numbers = wave[4:-1].split()
