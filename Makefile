@@ -37,14 +37,16 @@ channel:
 blocks: cells $(ENV)
 	for deck in benches/blocks/*.sp; do $(PYTHON) -m outdrift.run_block $$deck --corner $(CORNER) || exit 1; done
 
-# block decks at the crossed corners of outdrift/corners.py, outside CI; fails if any deck fails
+# each block's own deck at the crossed corners of outdrift/corners.py, outside CI, JOBS at once;
+# fails if any run fails
 CROSSED := x_ss_cold_high_vdd x_ff_hot_low_vdd x_ss_cold_low_rc x_ff_hot_high_rc x_sf_cold x_fs_cold
+BLOCK_DECKS := $(patsubst cells/%.spice,benches/blocks/%.sp,$(wildcard cells/*.spice))
+JOBS ?= 4
 crossed: cells $(ENV)
 	mkdir -p build/crossed
-	status=0; for corner in $(CROSSED); do for deck in benches/blocks/*.sp; do \
-	  log=build/crossed/$$(basename $$deck .sp).$$corner.txt; \
-	  $(PYTHON) -m outdrift.run_block $$deck --corner $$corner > $$log 2>&1 || { echo "failed: $$log"; status=1; }; \
-	done; done; exit $$status
+	for corner in $(CROSSED); do for deck in $(BLOCK_DECKS); do echo "$$deck $$corner"; done; done \
+	  | xargs -P $(JOBS) -n 2 sh -c '$(PYTHON) -m outdrift.run_block "$$0" --corner "$$1" \
+	      > build/crossed/$$(basename "$$0" .sp).$$1.txt 2>&1 || { echo "failed: $$0 at $$1"; exit 1; }'
 
 clean:
 	rm -rf build
