@@ -200,6 +200,21 @@ let tdq_rise_ps = 1e12*(p1-q1)
 let tdq_fall_ps = 1e12*(p2-q2)
 let dq_dqb_skew_ps = 1e12*max(abs(n1-p1), abs(n2-p2))
 let clk_data_ps = tckd_ps-tdq_ps
+* rise-fall differences: rising minus falling port-to-crossing delay of the data path and of the
+* differential clock at each divider input
+let tdq_rf_ps = 1e12*((x1-q1)-(x2-q2))
+let u1 = -1
+let u2 = -1
+let w1 = -1
+let w2 = -1
+meas tran u1 when v(xnom.xphgen.ck_d)=v(xnom.xphgen.ckb_d) rise=1 td=13n
+meas tran u2 when v(xnom.xphgen.ck_d)=v(xnom.xphgen.ckb_d) fall=1 td=13.5n
+meas tran w1 when v(xnom.xphgen.ck_e)=v(xnom.xphgen.ckb_e) rise=1 td=13.25n
+meas tran w2 when v(xnom.xphgen.ck_e)=v(xnom.xphgen.ckb_e) fall=1 td=13.75n
+let div_d_rf_ps = 1e12*((u1-r11)-(u2-f11))
+let div_e_rf_ps = 1e12*((w1-g11)-(w2-h11))
+let ok_meas = ok_meas * (u1 gt r11) * (u2 gt f11) * (w1 gt g11) * (w2 gt h11)
+let ok_meas = ok_meas * (u1 lt f11) * (u2 lt r12) * (w1 lt h11) * (w2 lt g12)
 
 * first edge after reset
 let e0 = -1
@@ -274,6 +289,9 @@ echo "tdq_rise_ps = $&tdq_rise_ps"
 echo "tdq_fall_ps = $&tdq_fall_ps"
 echo "dq_dqb_skew_ps = $&dq_dqb_skew_ps"
 echo "clock_minus_data_ps = $&clk_data_ps"
+echo "tdq_rf_ps = $&tdq_rf_ps"
+echo "div_d_rf_ps = $&div_d_rf_ps"
+echo "div_e_rf_ps = $&div_e_rf_ps"
 echo "duty_pct = $&duty_pct"
 echo "rclk_duty_pct = $&rclk_duty_pct"
 echo "rclk_period_ns = $&rclk_period_ns"
