@@ -17,10 +17,10 @@ Xsplit_q dqin dq_t dq_c vdd vss phgen_split
 Xcopy dq_q dq_qb vdd vdd dq_t dq_c vss vdd vss phgen_latch
 * Pull-ups driven from the splitter give the copy a fast rise on both sides, so the dq and dqb
 * crossing follows the pulled-down side the way a clock phase does.
-XMup_q dq_q dq_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMup_qb dq_qb dq_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdummy_t dq_t vdd vss phgen_gate w=4 $ counter latch on the divider clock
-Xdummy_c dq_c vdd vss phgen_gate w=4
+XMup_q dq_q dq_c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles within a bit at ss_cold
+XMup_qb dq_qb dq_t vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdummy_t dq_t vdd vss phgen_gate w=3 $ counter latch on the divider clock, less the wider pull-up
+Xdummy_c dq_c vdd vss phgen_gate w=3
 Xdummy_q dq_q vdd vss phgen_gate w=4 $ latch fanout in the divider
 Xdummy_qb dq_qb vdd vss phgen_gate w=4
 Xout_p dq_qb rst dq vdd vss phgen_dqout wn=3 wp=6
@@ -95,13 +95,20 @@ XMnq q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 XMnqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
-* Single-ended to differential: two inverters against a pass gate and one inverter, pulled
-* into step by a cross-coupled pair at the outputs.
+* Single-ended to differential: an input pair, then two inverters against a pass gate and one
+* inverter, pulled into step by a cross-coupled pair at the outputs.
+* The input pair keeps the delay line's output edges off the split. Driven directly, the pass gate
+* hung the third inverter's gate on the delay line output, whose slow rise then showed up as
+* rise-fall difference in the clocks and the data copy.
 .subckt phgen_split in t c vdd vss
-Xi1 in nt vdd vss phgen_inv wn=0.84 wp=1.68
+Xa in na vdd vss phgen_inv wn=1 wp=2 $ the 1/2 um input that the delay line is sized for
+Xb na nb vdd vss phgen_inv wn=2 wp=4 $ drives the split, its twin cancels the input inverter's skew
+Cw_na na vss 1f
+Cw_nb nb vss 2f
+Xi1 nb nt vdd vss phgen_inv wn=0.84 wp=1.68
 Xi2 nt t vdd vss phgen_inv wn=3 wp=6 $ four latch clocks
-XMtn in vdd nc vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sized to match the two paths
-XMtp in vss nc vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMtn nb vdd nc vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sized to match the two paths
+XMtp nb vss nc vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xi3 nc c vdd vss phgen_inv wn=3 wp=6
 Xk1 t c vdd vss phgen_inv wn=1 wp=2
 Xk2 c t vdd vss phgen_inv wn=1 wp=2

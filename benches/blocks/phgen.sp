@@ -8,7 +8,8 @@ Vddl vddl 0 {0.95*vdd}
 
 * STIMULUS
 * Strobe idle low until 3 ns, reset released at 2 ns. The strobe and data pass two kit inverters,
-* which keeps the duty cycle of the stimulus near 50 % at every corner.
+* the second one a copy of the delay line's output stage with its 20 fF route, so the phase
+* generator sees the edges that it gets in the lane.
 Vck ck_src 0 PULSE(0 {vdd} 3n 40p 40p 460p 1n)
 Vce ce_src 0 PULSE(0 {vdd} 3.25n 40p 40p 460p 1n)
 Vdq dq_src 0 PULSE(0 {vdd} 3.1n 40p 40p 1460p 3n)
@@ -22,21 +23,21 @@ Rdq dq_src dq_in 100
 Rrst rst_src rst_in 100
 XNck1 ck_b ck_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPck1 ck_b ck_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNck2 ckd ck_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPck2 ckd ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNck2 ckd ck_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPck2 ckd ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XNce1 ce_b ce_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPce1 ce_b ce_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNce2 cke ce_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPce2 cke ce_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNce2 cke ce_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPce2 cke ce_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XNdq1 dq_b dq_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdq1 dq_b dq_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdq2 dqin dq_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdq2 dqin dq_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNdq2 dqin dq_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPdq2 dqin dq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XNrst rst rst_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPrst rst rst_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_ckd ckd 0 10f
-Cw_cke cke 0 10f
-Cw_dqin dqin 0 10f
+Cw_ckd ckd 0 20f
+Cw_cke cke 0 20f
+Cw_dqin dqin 0 20f
 
 Xphgen ckd cke rst dqin ckd0 ckd1 ckd2 ckd3 cke0 cke1 cke2 cke3 rclk dq dqb vdd 0 phgen
 
