@@ -1,16 +1,20 @@
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from outdrift import corners, eye, prbs, spicedata
+from outdrift import corners, eye, prbs, spice, spicedata
 from outdrift.spice import SPICEINIT, SimulationError
 
 ROOT = corners.ROOT
 DECK = ROOT / "benches" / "blocks" / "dqpath.sp"
 TABLE = "dqpath.txt"
+SDL_INCLUDE = "dqpath_sdl.spice"
+DQ_CODE = 128                   # fixed fine code of the DQ line, tap 0
+FINE_UNITS = 255
 
 # PATTERN OF THE DECK
 UI = 500e-12
@@ -213,6 +217,44 @@ def measure(table, vdd):
     return figures
 
 
+# DELAY LINE INSTANCES
+
+def sdl_port(port, line):
+    """Node of one sdl port in the deck: `line` is "dq" or "dqs"."""
+    fixed = {"in": f"{line}_rxp", "vdd": "vdd", "vss": "0"}
+    outputs = {"dq": {"outd": "dq_dly", "oute": "dq_dly_e", "mpd": "dq_mpd"},
+               "dqs": {"outd": "ckd", "oute": "cke", "mpd": "dqs_mpd"}}[line]
+    if port in fixed:
+        return fixed[port]
+    if port in outputs:
+        return outputs[port]
+    if re.fullmatch(r"sel[de][0-2]", port):
+        return "code_lo"
+    for prefix in ("fd", "fe", "fm"):
+        if port.startswith(prefix) and port[2:].isdigit():
+            unit = int(port[2:])
+            if not 1 <= unit <= FINE_UNITS:
+                raise SimulationError(f"sdl port {port} is outside the fine section")
+            if prefix == "fm":
+                return "code_lo"
+            if line == "dq":
+                return "code_hi" if prefix == "fd" and unit <= DQ_CODE else "code_lo"
+            return f"s{prefix}{unit}"
+    raise SimulationError(f"sdl port {port} has no connection in the dqpath deck")
+
+
+def sdl_instances(netlist):
+    """Both sdl instances of the deck, every port connected by name."""
+    ports = spice.ports(netlist, "sdl")
+    text = []
+    for line in ("dq", "dqs"):
+        connections = {port: sdl_port(port, line) for port in ports}
+        text.append(spice.instance(f"sdl_{line}", "sdl", netlist, connections))
+        if "mpd" in ports:
+            text.append(f"Cw_{line}_mpd {line}_mpd 0 2f")
+    return "\n".join(text) + "\n"
+
+
 # RUN
 
 def run(corner, cells, folder):
@@ -222,7 +264,9 @@ def run(corner, cells, folder):
     cell_files = sorted(Path(cells).glob("*.spice"))
     if not cell_files:
         raise SimulationError(f"no cells in {cells}")
-    (folder / "cells.spice").write_text("".join(path.read_text() for path in cell_files))
+    netlist = "".join(path.read_text() for path in cell_files)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / SDL_INCLUDE).write_text(sdl_instances(netlist))
     title, _, body = DECK.read_text().partition("\n")
     (folder / DECK.name).write_text(f"{title}\n.include header.spice\n.include cells.spice\n"
                                     + body.replace("$ROOT", str(ROOT)))

@@ -198,3 +198,46 @@ def test_deck_pattern_matches_the_stream():
     start = float(strobe[2].rstrip("p")) * 1e-12 + float(strobe[3].rstrip("p")) * 1e-12 / 2
     assert start == pytest.approx(path.STROBE_START)
     assert "num_threads=1" in text and ".option klu" in text
+
+
+# DELAY LINE INSTANCES
+
+CASES = path.ROOT / "tests" / "cases"
+
+
+def instance_nodes(text, label):
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(line for line in joined.splitlines() if line.startswith(label + " "))
+    return line.split()[1:-1]
+
+
+@pytest.mark.parametrize("case", ["sdl_ports_first.spice", "sdl_ports_master.spice"])
+def test_sdl_instances_connect_by_name(case):
+    netlist = (CASES / case).read_text()
+    text = path.sdl_instances(netlist)
+    ports = path.spice.ports(netlist, "sdl")
+    dq = dict(zip(ports, instance_nodes(text, "Xsdl_dq")))
+    dqs = dict(zip(ports, instance_nodes(text, "Xsdl_dqs")))
+    assert dq["in"] == "dq_rxp" and dq["outd"] == "dq_dly" and dq["oute"] == "dq_dly_e"
+    assert dqs["in"] == "dqs_rxp" and dqs["outd"] == "ckd" and dqs["oute"] == "cke"
+    assert dq["vss"] == "0" and dq["vdd"] == "vdd"
+    on = [port for port, node in dq.items() if node == "code_hi"]
+    assert sorted(on) == sorted(f"fd{unit}" for unit in range(1, 129))
+    assert dq["fd129"] == "code_lo" and dq["fe1"] == "code_lo" and dq["seld0"] == "code_lo"
+    assert dqs["fd200"] == "sfd200" and dqs["fe7"] == "sfe7"
+    if "mpd" in ports:
+        assert dq["fm1"] == "code_lo" and dqs["fm255"] == "code_lo"
+        assert "Cw_dq_mpd dq_mpd 0" in text and "Cw_dqs_mpd dqs_mpd 0" in text
+    else:
+        assert "mpd" not in text
+
+
+def test_sdl_instances_unknown_port_fails():
+    netlist = (CASES / "sdl_ports_master.spice").read_text().replace(" mpd ", " lock ")
+    with pytest.raises(path.SimulationError):
+        path.sdl_instances(netlist)
+
+
+def test_sdl_instances_missing_cell_fails():
+    with pytest.raises(path.SimulationError):
+        path.sdl_instances(".subckt rx in vref outp outn vdd vss\n.ends\n")

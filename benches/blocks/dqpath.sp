@@ -73,95 +73,21 @@ Cw_dqs_rxn dqs_rxn 0 20f
 Xload_dq_rxn dq_rxn vdd dqpath_inv_load
 Xload_dqs_rxn dqs_rxn vdd dqpath_inv_load
 
+* DELAY LINES
+* Both sdl instances come from dqpath_sdl.spice, which outdrift.path writes from the cell's own
+* port list, connecting every port by name, so the deck follows the cell when its ports change.
+.include dqpath_sdl.spice
+
 * DQ DELAY LINE
-* Data section at code 128 on tap 0, edge section parked.
-Xsdl_dq dq_rxp code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
-+ code_hi code_hi code_hi code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_lo code_lo dq_dly dq_dly_e vdd 0 sdl
-Cw_dq_dly dq_dly 0 10f $ delay line to phase generator route
+* Data section at code 128 on tap 0, edge and master sections parked.
+Cw_dq_dly dq_dly 0 20f $ delay line to phase generator route
 Xload_dq_dly_e dq_dly_e vdd dqpath_inv_load
 Cw_dq_dly_e dq_dly_e 0 20f
 
 * DQS DELAY LINE
-Xsdl_dqs dqs_rxp code_lo code_lo code_lo code_lo code_lo code_lo sfd1 sfd2 sfd3 sfd4 sfd5 sfd6 sfd7
-+ sfd8 sfd9 sfd10 sfd11 sfd12 sfd13 sfd14 sfd15 sfd16 sfd17 sfd18 sfd19 sfd20 sfd21 sfd22 sfd23
-+ sfd24 sfd25 sfd26 sfd27 sfd28 sfd29 sfd30 sfd31 sfd32 sfd33 sfd34 sfd35 sfd36 sfd37 sfd38 sfd39
-+ sfd40 sfd41 sfd42 sfd43 sfd44 sfd45 sfd46 sfd47 sfd48 sfd49 sfd50 sfd51 sfd52 sfd53 sfd54 sfd55
-+ sfd56 sfd57 sfd58 sfd59 sfd60 sfd61 sfd62 sfd63 sfd64 sfd65 sfd66 sfd67 sfd68 sfd69 sfd70 sfd71
-+ sfd72 sfd73 sfd74 sfd75 sfd76 sfd77 sfd78 sfd79 sfd80 sfd81 sfd82 sfd83 sfd84 sfd85 sfd86 sfd87
-+ sfd88 sfd89 sfd90 sfd91 sfd92 sfd93 sfd94 sfd95 sfd96 sfd97 sfd98 sfd99 sfd100 sfd101 sfd102
-+ sfd103 sfd104 sfd105 sfd106 sfd107 sfd108 sfd109 sfd110 sfd111 sfd112 sfd113 sfd114 sfd115 sfd116
-+ sfd117 sfd118 sfd119 sfd120 sfd121 sfd122 sfd123 sfd124 sfd125 sfd126 sfd127 sfd128 sfd129 sfd130
-+ sfd131 sfd132 sfd133 sfd134 sfd135 sfd136 sfd137 sfd138 sfd139 sfd140 sfd141 sfd142 sfd143 sfd144
-+ sfd145 sfd146 sfd147 sfd148 sfd149 sfd150 sfd151 sfd152 sfd153 sfd154 sfd155 sfd156 sfd157 sfd158
-+ sfd159 sfd160 sfd161 sfd162 sfd163 sfd164 sfd165 sfd166 sfd167 sfd168 sfd169 sfd170 sfd171 sfd172
-+ sfd173 sfd174 sfd175 sfd176 sfd177 sfd178 sfd179 sfd180 sfd181 sfd182 sfd183 sfd184 sfd185 sfd186
-+ sfd187 sfd188 sfd189 sfd190 sfd191 sfd192 sfd193 sfd194 sfd195 sfd196 sfd197 sfd198 sfd199 sfd200
-+ sfd201 sfd202 sfd203 sfd204 sfd205 sfd206 sfd207 sfd208 sfd209 sfd210 sfd211 sfd212 sfd213 sfd214
-+ sfd215 sfd216 sfd217 sfd218 sfd219 sfd220 sfd221 sfd222 sfd223 sfd224 sfd225 sfd226 sfd227 sfd228
-+ sfd229 sfd230 sfd231 sfd232 sfd233 sfd234 sfd235 sfd236 sfd237 sfd238 sfd239 sfd240 sfd241 sfd242
-+ sfd243 sfd244 sfd245 sfd246 sfd247 sfd248 sfd249 sfd250 sfd251 sfd252 sfd253 sfd254 sfd255 sfe1
-+ sfe2 sfe3 sfe4 sfe5 sfe6 sfe7 sfe8 sfe9 sfe10 sfe11 sfe12 sfe13 sfe14 sfe15 sfe16 sfe17 sfe18
-+ sfe19 sfe20 sfe21 sfe22 sfe23 sfe24 sfe25 sfe26 sfe27 sfe28 sfe29 sfe30 sfe31 sfe32 sfe33 sfe34
-+ sfe35 sfe36 sfe37 sfe38 sfe39 sfe40 sfe41 sfe42 sfe43 sfe44 sfe45 sfe46 sfe47 sfe48 sfe49 sfe50
-+ sfe51 sfe52 sfe53 sfe54 sfe55 sfe56 sfe57 sfe58 sfe59 sfe60 sfe61 sfe62 sfe63 sfe64 sfe65 sfe66
-+ sfe67 sfe68 sfe69 sfe70 sfe71 sfe72 sfe73 sfe74 sfe75 sfe76 sfe77 sfe78 sfe79 sfe80 sfe81 sfe82
-+ sfe83 sfe84 sfe85 sfe86 sfe87 sfe88 sfe89 sfe90 sfe91 sfe92 sfe93 sfe94 sfe95 sfe96 sfe97 sfe98
-+ sfe99 sfe100 sfe101 sfe102 sfe103 sfe104 sfe105 sfe106 sfe107 sfe108 sfe109 sfe110 sfe111 sfe112
-+ sfe113 sfe114 sfe115 sfe116 sfe117 sfe118 sfe119 sfe120 sfe121 sfe122 sfe123 sfe124 sfe125 sfe126
-+ sfe127 sfe128 sfe129 sfe130 sfe131 sfe132 sfe133 sfe134 sfe135 sfe136 sfe137 sfe138 sfe139 sfe140
-+ sfe141 sfe142 sfe143 sfe144 sfe145 sfe146 sfe147 sfe148 sfe149 sfe150 sfe151 sfe152 sfe153 sfe154
-+ sfe155 sfe156 sfe157 sfe158 sfe159 sfe160 sfe161 sfe162 sfe163 sfe164 sfe165 sfe166 sfe167 sfe168
-+ sfe169 sfe170 sfe171 sfe172 sfe173 sfe174 sfe175 sfe176 sfe177 sfe178 sfe179 sfe180 sfe181 sfe182
-+ sfe183 sfe184 sfe185 sfe186 sfe187 sfe188 sfe189 sfe190 sfe191 sfe192 sfe193 sfe194 sfe195 sfe196
-+ sfe197 sfe198 sfe199 sfe200 sfe201 sfe202 sfe203 sfe204 sfe205 sfe206 sfe207 sfe208 sfe209 sfe210
-+ sfe211 sfe212 sfe213 sfe214 sfe215 sfe216 sfe217 sfe218 sfe219 sfe220 sfe221 sfe222 sfe223 sfe224
-+ sfe225 sfe226 sfe227 sfe228 sfe229 sfe230 sfe231 sfe232 sfe233 sfe234 sfe235 sfe236 sfe237 sfe238
-+ sfe239 sfe240 sfe241 sfe242 sfe243 sfe244 sfe245 sfe246 sfe247 sfe248 sfe249 sfe250 sfe251 sfe252
-+ sfe253 sfe254 sfe255 ckd cke vdd 0 sdl
-Cw_ckd ckd 0 10f $ delay line to phase generator route
-Cw_cke cke 0 10f
+* Data and edge sections on the lines below, master section parked.
+Cw_ckd ckd 0 20f $ delay line to phase generator route
+Cw_cke cke 0 20f
 Vfd1 sfd1 0 {(1 <= coded) ? vdd : 0}
 Vfd2 sfd2 0 {(2 <= coded) ? vdd : 0}
 Vfd3 sfd3 0 {(3 <= coded) ? vdd : 0}
