@@ -102,7 +102,7 @@ XMnqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * rise-fall difference in the clocks and the data copy.
 .subckt phgen_split in t c vdd vss
 Xa in na vdd vss phgen_inv wn=1 wp=2 $ the 1/2 um input that the delay line is sized for
-Xb na nb vdd vss phgen_inv wn=2 wp=4 $ drives the split, its twin cancels the input inverter's skew
+Xb na nb vdd vss phgen_inv wn=2 wp=4 $ drives the split; ratio and fanout of the input inverter, so their skews cancel
 Cw_na na vss 1f
 Cw_nb nb vss 2f
 Xi1 nb nt vdd vss phgen_inv wn=0.84 wp=1.68
