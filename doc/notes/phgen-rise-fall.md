@@ -39,3 +39,19 @@ is +8.5 ps at ss_hot in the split-alone deck, with a 0.6/1.6 um driver and 30 fF
 ss_cold. The input inverter's switching threshold sits 60 to 70 mV below mid-supply at ss_cold for
 any P/N ratio of the standard devices (both thresholds take most of the 1.71 V), so slow input
 edges there always read early on the rise and late on the fall.
+
+Delays in the same deck (ps), ckd to ckd0 / dqin to dq (crossing of dq and dqb), and their growth
+for a 5 % lower supply:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| delays, before | 339 / 388 | 436 / 497 | 450 / 502 | 283 / 327 |
+| delays, after | 404 / 419 | 516 / 529 | 534 / 540 | 338 / 359 |
+| growth at 0.95 VDD, before | 34.0 / 36.4 | 64.8 / 67.1 | 47.6 / 47.2 | 20.9 / 22.5 |
+| growth at 0.95 VDD, after | 39.4 / 37.9 | 74.2 / 69.7 | 54.8 / 50.1 | 24.2 / 23.6 |
+
+The input pair adds 65 to 80 ps to both paths alike. The data copy now follows the clock path
+within 5 to 21 ps instead of 44 to 61 ps; for a 5 % supply step the two delays move apart by up to
+4.6 ps at the slow corners, against 2.4 ps before, because the wider pull-ups put more of the data
+crossing on PMOS edges that the clock phases do not use. Supply power of the phase generator with
+the eight samplers rose from 3.01 to 3.16 mW at tt.
