@@ -18,10 +18,10 @@ FINE_UNITS = 255
 
 # PATTERN OF THE DECK
 UI = 500e-12
-LEAD = (0, 1, 1, 1, 0, 0, 0, 0)  # slow settling pulse, then idle zeros
+PREFIX = (0, 1, 1, 1, 0, 0, 0, 0)  # slow settling pulse, then idle zeros
 DATA_BITS = 144
 TAIL = (0,) * 6
-FIRST_DATA = len(LEAD)
+FIRST_DATA = len(PREFIX)
 STROBE_START = 2e-9             # first DQS rising edge at the source
 STROBE_SETTLE = 10e-9           # strobe edges before this are left out
 MAX_LATENCY_UI = 20             # pad to samplers, far above any corner
@@ -46,7 +46,7 @@ PHASES = ("ckd0", "ckd1", "ckd2", "ckd3")
 
 def stream():
     """Bits at the DQ source, bit k from k * UI."""
-    return np.concatenate((LEAD, prbs.prbs7(DATA_BITS), TAIL)).astype(int)
+    return np.concatenate((PREFIX, prbs.prbs7(DATA_BITS), TAIL)).astype(int)
 
 
 # EDGES

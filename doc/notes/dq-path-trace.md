@@ -87,6 +87,38 @@ in the strobe path its data tap goes from 30.5 to 39.3 ps of duty error at ss_co
 share above is therefore the one under its design load. At ss_cold the total at the samplers is
 6 ps worse and the eye 0.008 UI wider.
 
+## With the newer receiver and delay line
+
+Same deck and phase generator, the cells copied from the receiver branch (commit ab627fc) and the
+delay line branch, first at its master-section commit (a814a28), then at its latest (bf9dcae:
+paired tap buffers, 32 fine stages, output stage 1.5/6 um without a pre-driver). Eye widths in UI,
+added PWD in ps. "–": not run.
+
+| Point | Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| rx output | eye | 0.856 | 0.831 | 0.811 | 0.909 |
+| | rx added PWD | +4.9 | +9.9 | +9.8 | −8.0 |
+| sdl output, a814a28 | eye | 0.864 | 0.784 | 0.686 | 0.904 |
+| | sdl added PWD | −8.9 | −39.6 | +10.0 | −3.5 |
+| samplers, a814a28 | eye | 0.864 | 0.779 | 0.676 | 0.899 |
+| | phgen added PWD | −1.8 | −1.6 | +2.8 | −0.8 |
+| DQS duty, data / edge divider input, a814a28 | | 2.2 / 2.2 | 32.3 / 35.2 | −23.0 / −26.2 | 11.1 / 11.2 |
+| sdl output, bf9dcae | eye | – | 0.764 | 0.654 | – |
+| | sdl added PWD | – | +14.0 | +17.4 | – |
+| samplers, bf9dcae | eye | – | 0.784 | 0.651 | – |
+| | phgen added PWD | – | −11.3 | −3.2 | – |
+| DQS duty, data / edge divider input, bf9dcae | | – | −15.8 / −17.0 | −27.5 / −29.1 | – |
+| phgen share at the divider inputs, bf9dcae | | – | 11.4 / 11.6 | 4.2 / 3.6 | – |
+
+The new receiver meets its 10 ps at both slow corners (9.9 and 9.8 ps) and its eye at ss_cold
+(0.831 UI), and misses the eye at ss_hot by 0.009 UI. After the latest delay line the eye is 0.764
+and 0.654 UI at the slow corners (0.79 needed); its rise-fall difference is +14 and +17 ps, and at
+ss_hot a fall after a lone one comes up to 55 ps early in the a814a28 line. At the samplers the
+eye is 0.784 UI at ss_cold (0.76 needed) and 0.651 UI at ss_hot.
+
+With the latest delay line the phase generator misses its 5 ps at ss_cold: −11.3 ps on the data
+path and 11.4 and 11.6 ps at the divider inputs (see `phgen-rise-fall.md`).
+
 ## Against the lane's 391 ps
 
 This deck gives 200 ps of spread at the samplers at ss_cold, where the first lane's training burst

@@ -55,3 +55,17 @@ within 5 to 21 ps instead of 44 to 61 ps; for a 5 % supply step the two delays m
 4.6 ps at the slow corners, against 2.4 ps before, because the wider pull-ups put more of the data
 crossing on PMOS edges that the clock phases do not use. Supply power of the phase generator with
 the eight samplers rose from 3.01 to 3.16 mW at tt.
+
+## Still open: the latest delay line's output stage
+
+With the delay line at bf9dcae (output stage 1.5/6 um, no pre-driver, edges of 58 and 62 ps at
+ss_cold where the first lane's gave 101 and 75 ps), the DQ path deck gives the phase generator
+−11.3 ps on the data path and 11.4 and 11.6 ps at the divider inputs at ss_cold, and −3.2, 4.2 and
+3.6 ps at ss_hot. The split-alone deck with a copy of that stage gives −11, −8, −4 and −7 ps at
+ss_cold, tt, ss_hot and ff_hot. The first lane's slow rises had hidden a skew of about −5 to −8 ps
+that the split shows with even edges; the input inverter's low threshold at ss_cold adds the rest.
+Raising the input pair's P/N ratio together (1/2.5 and 2/5 um) changes nothing, since the pair
+cancels its own skew; a 2/4 um second inverter behind a 1/2.5 um input moves the split by about
++12 ps at every corner (+1, +1, +7, +1 ps with the new stage, +11, +8, +15, +7 with the old). A
+split whose delay does not depend on the driver's edges, or a retune once the delay line's output
+stage is final, is still to be done.
