@@ -103,12 +103,12 @@ added PWD in ps. "–": not run.
 | samplers, a814a28 | eye | 0.864 | 0.779 | 0.676 | 0.899 |
 | | phgen added PWD | −1.8 | −1.6 | +2.8 | −0.8 |
 | DQS duty, data / edge divider input, a814a28 | | 2.2 / 2.2 | 32.3 / 35.2 | −23.0 / −26.2 | 11.1 / 11.2 |
-| sdl output, bf9dcae | eye | – | 0.764 | 0.654 | – |
-| | sdl added PWD | – | +14.0 | +17.4 | – |
-| samplers, bf9dcae | eye | – | 0.784 | 0.651 | – |
-| | phgen added PWD | – | −11.3 | −3.2 | – |
-| DQS duty, data / edge divider input, bf9dcae | | – | −15.8 / −17.0 | −27.5 / −29.1 | – |
-| phgen share at the divider inputs, bf9dcae | | – | 11.4 / 11.6 | 4.2 / 3.6 | – |
+| sdl output, bf9dcae | eye | – | 0.764 | 0.654 | 0.907 |
+| | sdl added PWD | – | +14.0 | +17.4 | −3.4 |
+| samplers, bf9dcae | eye | – | 0.784 | 0.651 | 0.892 |
+| | phgen added PWD | – | −11.3 | −3.2 | −6.2 |
+| DQS duty, data / edge divider input, bf9dcae | | – | −15.8 / −17.0 | −27.5 / −29.1 | 16.3 / 18.0 |
+| phgen share at the divider inputs, bf9dcae | | – | 11.4 / 11.6 | 4.2 / 3.6 | 6.8 / 6.7 |
 
 The new receiver meets its 10 ps at both slow corners (9.9 and 9.8 ps) and its eye at ss_cold
 (0.831 UI), and misses the eye at ss_hot by 0.009 UI. After the latest delay line the eye is 0.764
@@ -116,8 +116,9 @@ and 0.654 UI at the slow corners (0.79 needed); its rise-fall difference is +14 
 ss_hot a fall after a lone one comes up to 55 ps early in the a814a28 line. At the samplers the
 eye is 0.784 UI at ss_cold (0.76 needed) and 0.651 UI at ss_hot.
 
-With the latest delay line the phase generator misses its 5 ps at ss_cold: −11.3 ps on the data
-path and 11.4 and 11.6 ps at the divider inputs (see `phgen-rise-fall.md`).
+With the latest delay line the phase generator misses its 5 ps at ss_cold (−11.3 ps on the data
+path, 11.4 and 11.6 ps at the divider inputs) and at ff_hot (−6.2, 6.8 and 6.7 ps); see
+`phgen-rise-fall.md`. The latest delay line was not run at tt.
 
 ## Against the lane's 391 ps
 

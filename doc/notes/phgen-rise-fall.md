@@ -60,8 +60,8 @@ the eight samplers rose from 3.01 to 3.16 mW at tt.
 
 With the delay line at bf9dcae (output stage 1.5/6 um, no pre-driver, edges of 58 and 62 ps at
 ss_cold where the first lane's gave 101 and 75 ps), the DQ path deck gives the phase generator
-−11.3 ps on the data path and 11.4 and 11.6 ps at the divider inputs at ss_cold, and −3.2, 4.2 and
-3.6 ps at ss_hot. The split-alone deck with a copy of that stage gives −11, −8, −4 and −7 ps at
+−11.3 ps on the data path and 11.4 and 11.6 ps at the divider inputs at ss_cold, −3.2, 4.2 and
+3.6 ps at ss_hot, and −6.2, 6.8 and 6.7 ps at ff_hot. The split-alone deck with a copy of that stage gives −11, −8, −4 and −7 ps at
 ss_cold, tt, ss_hot and ff_hot. The first lane's slow rises had hidden a skew of about −5 to −8 ps
 that the split shows with even edges; the input inverter's low threshold at ss_cold adds the rest.
 Raising the input pair's P/N ratio together (1/2.5 and 2/5 um) changes nothing, since the pair
