@@ -13,11 +13,13 @@ SELECT_BITS = 3
 UNITS = 255
 FINE_STAGES = 24
 
-# Each section is (name, select prefix, thermometer prefix, output). A third section is one more row.
+# Each section is (name, tap it is fed from, thermometer prefix, output).
 SECTIONS = [
-    ("data", "seld", "fd", "outd"),
-    ("edge", "sele", "fe", "oute"),
+    ("data", "data", "fd", "outd"),
+    ("edge", "edge", "fe", "oute"),
+    ("master", "data", "fm", "outm"),
 ]
+SELECTORS = [("data", "seld"), ("edge", "sele")]
 
 # SIZES (um)
 COARSE_WN = 0.42
@@ -29,6 +31,7 @@ FINE_WN = 1.5
 FINE_WP = 4.5
 UNIT_SIDE = 1.0
 SWITCH_W = 0.42
+SHORT_W = 0.42
 
 
 def mos(name, drain, gate, source, kind, w, l=0.15, comment=None):
@@ -45,9 +48,9 @@ def inverter(name, a, y, wn, wp, l=0.15, comment=None):
             mos(f"P{name}", y, a, "vdd", "p", wp, l)]
 
 
-def transmission_gate(name, a, y, on, off):
-    return [mos(f"N{name}", y, on, a, "n", PASS_WN),
-            mos(f"P{name}", y, off, a, "p", PASS_WP)]
+def transmission_gate(name, a, y, on, off, wn=PASS_WN, wp=PASS_WP):
+    return [mos(f"N{name}", y, on, a, "n", wn),
+            mos(f"P{name}", y, off, a, "p", wp)]
 
 
 def wrap(head, names, tail=""):
@@ -108,23 +111,50 @@ def fine():
     lines += inverter("out", "p", "y", 1.0, 2.7, comment="phase generator clock input and 20 fF wire")
     lines += ["", "* UNIT ARRAY",
               f"* Unit k sits on node n((k-1) mod {FINE_STAGES} + 1), so neighbouring codes load nodes of",
-              "* opposite polarity and rising and falling edges gain the same delay. Off units float",
-              "* their bottom plate on a minimum switch, which keeps the fixed load near 0.5 fF each."]
+              "* opposite polarity and rising and falling edges gain the same delay.",
+              "* An off unit's plates are shorted by a PMOS whose gate is the same line, so the bottom",
+              "* plate follows its node inside the rails and holds no charge over a quiet spell."]
     for unit in range(1, UNITS + 1):
         node = f"n{(unit - 1) % FINE_STAGES + 1}"
-        lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}")
-        lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W))
+        first = unit == 1
+        lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
+                     + (" $ one code step" if first else ""))
+        lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W,
+                         comment="minimum switch, on when the line is high" if first else None))
+        lines.append(mos(f"H{unit}", f"u{unit}", f"f{unit}", node, "p", SHORT_W,
+                         comment="minimum short across the off unit" if first else None))
     lines += [".ends sdl_fine", ""]
+    return lines
+
+
+def flop():
+    lines = [".subckt sdl_flop d ck q vdd vss"]
+    lines += ["", "* CLOCK PHASES"]
+    lines += inverter("ckb", "ck", "ckb", 0.42, 1.0, comment="the same load as the dummy on oute")
+    lines += inverter("ckp", "ckb", "ckp", 0.42, 1.0)
+    lines += ["", "* MASTER LATCH, OPEN WHILE THE CLOCK IS LOW"]
+    lines += transmission_gate("tma", "d", "ma", "ckb", "ckp", 0.42, 0.84)
+    lines += inverter("ma", "ma", "mx", 0.42, 1.0)
+    lines += inverter("mf", "mx", "mf", 0.42, 0.42, l=0.5, comment="weak keeper")
+    lines += transmission_gate("tmf", "mf", "ma", "ckp", "ckb", 0.42, 0.42)
+    lines += ["", "* SLAVE LATCH, OPEN WHILE THE CLOCK IS HIGH"]
+    lines += transmission_gate("tsa", "mx", "sa", "ckp", "ckb", 0.42, 0.84)
+    lines += inverter("sa", "sa", "sx", 0.42, 1.0)
+    lines += inverter("sf", "sx", "sf", 0.42, 0.42, l=0.5, comment="weak keeper")
+    lines += transmission_gate("tsf", "sf", "sa", "ckb", "ckp", 0.42, 0.42)
+    lines += ["", "* OUTPUT"]
+    lines += inverter("q", "sa", "q", 0.42, 1.0, comment="drives the logic's input flop")
+    lines += [".ends sdl_flop", ""]
     return lines
 
 
 def top():
     ports = ["in"]
-    for _, select, _, _ in SECTIONS:
+    for _, select in SELECTORS:
         ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
+    ports += ["outd", "oute", "mpd", "vdd", "vss"]
     for _, _, code, _ in SECTIONS:
         ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-    ports += [output for _, _, _, output in SECTIONS] + ["vdd", "vss"]
     lines = wrap(".subckt sdl", ports)
     lines += ["", "* COARSE CHAIN",
               "* Every cell is two equal inverters with equal loads, so the P/N skew of one cancels",
@@ -145,18 +175,39 @@ def top():
               "* The pass gates hang on these, not on the chain. A selected gate loads its tap",
               "* more than an idle one, which would otherwise make the coarse steps alternate."]
     for tap in range(TAPS):
-        comment = "one pass gate per section" if tap == 0 else None
+        comment = "one pass gate per selector" if tap == 0 else None
         lines += inverter(f"tb{tap}", f"t{tap}", f"tb{tap}", 0.6, 1.6, comment=comment)
     taps = " ".join(f"tb{tap}" for tap in range(TAPS))
     lines += ["", "* TAP SELECT"]
-    for name, select, _, _ in SECTIONS:
+    for name, select in SELECTORS:
         selects = " ".join(f"{select}{bit}" for bit in range(SELECT_BITS))
         lines.append(f"Xmux_{name} {taps} {selects} tap_{name} vdd vss sdl_mux8")
         lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
+    lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
+    lines.append("* edge tap gives it the same load.")
+    lines += inverter("tapdummy", "tap_edge", "tapdummy", 0.6, 1.6, comment="as the fine input buffer")
+
     lines += ["", "* FINE SECTIONS"]
-    for name, _, code, output in SECTIONS:
+    for name, tap, code, output in SECTIONS:
         codes = [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-        lines += wrap(f"Xfine_{name} tap_{name} {output} vdd vss", codes, "sdl_fine")
+        lines += wrap(f"Xfine_{name} tap_{tap} {output} vdd vss", codes, "sdl_fine")
+
+    lines += ["", "* MASTER OUTPUT LOAD",
+              "* The same load as outd and oute see in the lane: a phase generator input and its wire."]
+    lines += inverter("mload", "outm", "mload", 1.0, 2.0, comment="as the phase generator clock input")
+    lines.append("Cw_outm outm vss 20f")
+
+    lines += ["", "* MASTER PHASE DETECTOR",
+              "* D is the master output, clocked by the rising edge of outd. The loop holds the master",
+              "* one UI after the data section, where the master's falling edge meets that clock edge.",
+              "* mpd high: the master is late (more than one UI after the data section).",
+              "* mpd low: the master is early.",
+              "* The master's D buffer and the dummy on oute load outm and oute like the clock input",
+              "* of the flop loads outd."]
+    lines += inverter("md", "outm", "mdb", 0.42, 1.0, comment="as the flop clock input")
+    lines += inverter("mdd", "mdb", "md", 0.42, 1.0)
+    lines.append("Xmpd md outd mpd vdd vss sdl_flop")
+    lines += inverter("edummy", "oute", "edummy", 0.42, 1.0, comment="as the flop clock input")
     lines += [".ends sdl", ""]
     return lines
 
@@ -164,7 +215,7 @@ def top():
 def main():
     lines = ["* Generated by cells/sdl_gen.py, not edited by hand.",
              "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
-    lines += mux8() + fine() + top()
+    lines += mux8() + fine() + flop() + top()
     OUTPUT.write_text("\n".join(lines))
 
 
