@@ -11,7 +11,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 TAPS = 8
 SELECT_BITS = 3
 UNITS = 255
-FINE_STAGES = 24
+FINE_STAGES = 32
 
 # Each section is (name, tap it is fed from, thermometer prefix, output).
 SECTIONS = [
@@ -24,12 +24,17 @@ SELECTORS = [("data", "seld"), ("edge", "sele")]
 # SIZES (um)
 COARSE_WN = 0.42
 COARSE_WP = 1.0
-BALANCE_SIDE = 1.6
+BALANCE_SIDE = 1.8
+TAP_BUF = (0.6, 1.5)
+TAP_BALANCE_SIDE = 2.2
+MUX_BUF = [(0.8, 2.2), (1.2, 3.2)]
 PASS_WN = 0.6
-PASS_WP = 1.2
+PASS_WP = 1.6
+FINE_IN = (0.78, 2.4)
+OUT = (1.5, 6.0)
 FINE_WN = 1.5
-FINE_WP = 4.5
-UNIT_SIDE = 1.0
+FINE_WP = 6.3
+UNIT_SIDE = 1.27
 SWITCH_W = 0.42
 SHORT_W = 0.42
 
@@ -84,7 +89,7 @@ def mux8():
             lines += transmission_gate(f"{bit}_{pair}a", level[2 * pair], node, f"s{bit}b", f"s{bit}")
             lines += transmission_gate(f"{bit}_{pair}b", level[2 * pair + 1], node, f"s{bit}", f"s{bit}b")
             if node != "y":
-                lines += inverter(f"r{bit}_{pair}", node, f"r{bit}_{pair}", 0.6, 1.6)
+                lines += inverter(f"r{bit}_{pair}", node, f"r{bit}_{pair}", *MUX_BUF[bit])
                 node = f"r{bit}_{pair}"
             merged.append(node)
         level = merged
@@ -96,19 +101,22 @@ def fine():
     codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
     lines = wrap(".subckt sdl_fine", ["a", "y", "vdd", "vss"] + codes)
     lines += ["", "* INPUT BUFFER"]
-    lines += inverter("in", "a", "n0", 0.6, 1.6, comment="isolates the pass gate tree from the first stage")
+    lines += inverter("in", "a", "n0", *FINE_IN, comment="isolates the pass gate tree from the first stage")
     lines += ["", "* DELAY STAGES",
-              f"* {FINE_WN:g}/{FINE_WP:g} sets the unit step near 3 ps at ff_hot and under 10 ps at ss_cold.",
-              "* The wide pull-up is deliberate. With the usual ratio the low pulse shrinks at every stage",
-              "* at ss_cold with all units on, and the strobe dies before the last node."]
+              f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3 ps a code at ff_hot and 10 ps at ss_cold.",
+              "* With 24 stages the heavier nodes made the delay grow faster than the code at",
+              "* ss_cold, up to 17 ps a code near full code.",
+              "* The pull-up is 4.2 times the pull-down. At the slow corners with most units on,",
+              "* a node does not settle within half a period, and any rise-fall imbalance of the",
+              "* stage then grows along the chain; this ratio balances it there."]
     for stage in range(1, FINE_STAGES + 1):
         lines += inverter(f"s{stage}", f"n{stage - 1}", f"n{stage}", FINE_WN, FINE_WP)
     lines.append("* Row wires across the unit array")
     for stage in range(1, FINE_STAGES + 1):
         lines.append(f"Cw_n{stage} n{stage} vss 5f")
     lines += ["", "* OUTPUT DRIVER"]
-    lines += inverter("pre", f"n{FINE_STAGES}", "p", 0.6, 1.6)
-    lines += inverter("out", "p", "y", 1.0, 2.7, comment="phase generator clock input and 20 fF wire")
+    lines += inverter("out", f"n{FINE_STAGES}", "y", *OUT,
+                      comment="a delay stage's size, so the last node is loaded like the others")
     lines += ["", "* UNIT ARRAY",
               f"* Unit k sits on node n((k-1) mod {FINE_STAGES} + 1), so neighbouring codes load nodes of",
               "* opposite polarity and rising and falling edges gain the same delay.",
@@ -118,7 +126,7 @@ def fine():
         node = f"n{(unit - 1) % FINE_STAGES + 1}"
         first = unit == 1
         lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
-                     + (" $ one code step" if first else ""))
+                     + (" $ one code step; 255 span about 800 ps at ff_hot" if first else ""))
         lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W,
                          comment="minimum switch, on when the line is high" if first else None))
         lines.append(mos(f"H{unit}", f"u{unit}", f"f{unit}", node, "p", SHORT_W,
@@ -173,10 +181,17 @@ def top():
 
     lines += ["", "* TAP BUFFERS",
               "* The pass gates hang on these, not on the chain. A selected gate loads its tap",
-              "* more than an idle one, which would otherwise make the coarse steps alternate."]
+              "* more than an idle one, which would otherwise make the coarse steps alternate.",
+              "* Each buffer is two equal inverters with equal loads, like a chain cell, so the",
+              "* threshold skew that the slow tap edge gives the first cancels in the second."]
     for tap in range(TAPS):
-        comment = "one pass gate per selector" if tap == 0 else None
-        lines += inverter(f"tb{tap}", f"t{tap}", f"tb{tap}", 0.6, 1.6, comment=comment)
+        first = tap == 0
+        lines += inverter(f"tb{tap}a", f"t{tap}", f"tb{tap}i", *TAP_BUF,
+                          comment="reads the slow chain edge" if first else None)
+        lines += inverter(f"tb{tap}b", f"tb{tap}i", f"tb{tap}", *TAP_BUF,
+                          comment="one pass gate per selector" if first else None)
+        lines.append(f"XCtb{tap} tb{tap}i vss {MIM} w={TAP_BALANCE_SIDE:g} l={TAP_BALANCE_SIDE:g}"
+                     + (" $ stands in for the pass gates on the output" if first else ""))
     taps = " ".join(f"tb{tap}" for tap in range(TAPS))
     lines += ["", "* TAP SELECT"]
     for name, select in SELECTORS:
@@ -185,7 +200,7 @@ def top():
         lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
     lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
     lines.append("* edge tap gives it the same load.")
-    lines += inverter("tapdummy", "tap_edge", "tapdummy", 0.6, 1.6, comment="as the fine input buffer")
+    lines += inverter("tapdummy", "tap_edge", "tapdummy", *FINE_IN, comment="as the fine input buffer")
 
     lines += ["", "* FINE SECTIONS"]
     for name, tap, code, output in SECTIONS:

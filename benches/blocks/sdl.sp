@@ -148,7 +148,7 @@ foreach code 0 1 2 127 128 129 254 255
   alterparam codee = $code
   alterparam codem = $code
   reset
-  tran 5p 10n
+  tran 10p 12n
   let half = v(vdd)[0] / 2
   meas tran in_r when v(in)=$&half rise=4
   meas tran in_f when v(in)=$&half fall=5
@@ -175,7 +175,7 @@ end
 let edge_max = 0
 let low = 0.4 * half
 let high = 1.6 * half
-foreach node n1 n2 n12 n13 n23 n24
+foreach node n1 n2 n16 n17 n31 n32
   meas tran edge_r trig v(xsdl.xfine_data.$node) val=$&low rise=4 targ v(xsdl.xfine_data.$node) val=$&high rise=4
   meas tran edge_f trig v(xsdl.xfine_data.$node) val=$&high fall=4 targ v(xsdl.xfine_data.$node) val=$&low fall=4
   if edge_r > edge_max
@@ -201,9 +201,9 @@ alterparam codee = 0
 foreach code $&code_early $&code_late
   alterparam codem = $code
   reset
-  tran 5p 10n
+  tran 10p 12n
   let half = v(vdd)[0] / 2
-  meas tran level avg v(mpd) from=8n to=9.9n
+  meas tran level avg v(mpd) from=10n to=11.9n
   let const.mpd[index] = level / (2 * half)
   let index = index + 1
 end

@@ -5,7 +5,7 @@ from pathlib import Path
 OUTPUT = Path(__file__).resolve().parent / "therm.spice"
 
 UNITS = 255
-FINE_STAGES = 24
+FINE_STAGES = 32
 LINE_R = 100
 EDGE = "2e-11"
 

@@ -1,0 +1,23 @@
+# Rise-fall difference of the strobe delay line
+
+The first cut's rise-fall delay difference was 65 ps at ss_cold and 39 ps at ss_hot. Traced
+node by node at tap 0 (delay from the input's rising edge minus that from its falling edge, per
+stage), three causes stood out.
+
+- The tap buffer, one inverter, read the coarse chain's slow edge. The chain's own cells cancel
+  their threshold skew in pairs, but the tap buffer had no partner: its switching threshold lies
+  off mid-supply by a corner-dependent amount, and with a slow input edge that gave −19 ps at
+  ss_cold and +2 ps at tt, or +19 ps at tt with a wider PMOS. No single P/N ratio serves both.
+  Fix: each tap buffer is two equal inverters with equal loads, like a chain cell (a MIM
+  capacitor on the inner node stands in for the pass gates on the output), and the pre-driver of
+  the output was removed to keep the number of inversions even.
+- At the slow corners with most units on, the fine nodes do not settle within half a period, and
+  any rise-fall imbalance of the stage grows along the chain: with a 1.5/4.5 stage the chain
+  alone added about +20 ps at code 255 against −2 ps at code 0 (ss_cold and ss_hot alike).
+  Fix: a 1.5/6 stage, whose pull-up balances its pull-down at the slow corners; at tt and ff_hot
+  the nodes settle and the ratio matters little.
+- The output inverter and the fine input buffer set the remaining offset; the input buffer's
+  pull-down shifts every corner alike and was used to centre the spread.
+
+With 32 stages (see sdl-span.md), the data path at tap 0 has −8 to +8 ps at codes 0 and 255
+over the four corners; sdl_sweep gives the largest value over every code and tap.
