@@ -163,6 +163,18 @@ set noaskquit
 * The third input edge at code 0 and with every line high gives the delay to the fine input
 * node and the delay per fine stage, from which the lines' schedule follows. Each node's
 * crossing is the first after the previous node's, since a stage is faster than half a period.
+* Only the nodes measured are kept, which keeps the run's memory small.
+save v(vdd) v(in) v(outd) v(oute) v(xsdl.outm) v(xsdl.t0) v(xsdl.tb0) v(xsdl.xmux_data.m0_0)
+save v(xsdl.xmux_data.r0_0) v(xsdl.xmux_data.m1_0) v(xsdl.xmux_data.r1_0) v(xsdl.tap_data)
+save v(xsdl.xfine_data.n0) v(xsdl.xfine_data.n1) v(xsdl.xfine_data.n2) v(xsdl.xfine_data.n3)
+save v(xsdl.xfine_data.n4) v(xsdl.xfine_data.n5) v(xsdl.xfine_data.n6) v(xsdl.xfine_data.n7)
+save v(xsdl.xfine_data.n8) v(xsdl.xfine_data.n9) v(xsdl.xfine_data.n10) v(xsdl.xfine_data.n11)
+save v(xsdl.xfine_data.n12) v(xsdl.xfine_data.n13) v(xsdl.xfine_data.n14) v(xsdl.xfine_data.n15)
+save v(xsdl.xfine_data.n16) v(xsdl.xfine_data.n17) v(xsdl.xfine_data.n18) v(xsdl.xfine_data.n19)
+save v(xsdl.xfine_data.n20) v(xsdl.xfine_data.n21) v(xsdl.xfine_data.n22) v(xsdl.xfine_data.n23)
+save v(xsdl.xfine_data.n24) v(xsdl.xfine_data.n25) v(xsdl.xfine_data.n26) v(xsdl.xfine_data.n27)
+save v(xsdl.xfine_data.n28) v(xsdl.xfine_data.n29) v(xsdl.xfine_data.n30) v(xsdl.xfine_data.n31)
+save v(xsdl.xfine_data.n32)
 let slopes = vector(2)
 let lead = 0
 let first = 0
@@ -220,7 +232,8 @@ foreach level 0 1
 end
 setplot const
 alterparam all = 0
-alterparam t0 = $&first + 3e-9
+let tstart = first + 3e-9
+alterparam t0 = $&tstart
 alterparam lead = $&lead
 let slope = slopes[0]
 alterparam slope0 = $&slope
@@ -458,14 +471,22 @@ let rise_fall = rise_fall * 1e12
 echo "range_ps = $&range"
 echo "rise_fall_max_ps = $&rise_fall"
 let tap_mean = (tr + tf) / 2 * 1e12
-echo "tap0_ps = $&tap_mean[0]"
-echo "tap1_ps = $&tap_mean[1]"
-echo "tap2_ps = $&tap_mean[2]"
-echo "tap3_ps = $&tap_mean[3]"
-echo "tap4_ps = $&tap_mean[4]"
-echo "tap5_ps = $&tap_mean[5]"
-echo "tap6_ps = $&tap_mean[6]"
-echo "tap7_ps = $&tap_mean[7]"
+let value = tap_mean[0]
+echo "tap0_ps = $&value"
+let value = tap_mean[1]
+echo "tap1_ps = $&value"
+let value = tap_mean[2]
+echo "tap2_ps = $&value"
+let value = tap_mean[3]
+echo "tap3_ps = $&value"
+let value = tap_mean[4]
+echo "tap4_ps = $&value"
+let value = tap_mean[5]
+echo "tap5_ps = $&value"
+let value = tap_mean[6]
+echo "tap6_ps = $&value"
+let value = tap_mean[7]
+echo "tap7_ps = $&value"
 let mismatch = vecmax(abs(ter - tr)) * 1e12
 echo "tap_edge_data_mismatch_ps = $&mismatch"
 .endc

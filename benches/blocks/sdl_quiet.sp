@@ -289,6 +289,7 @@ XPlm mpd_b s_mpd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 set noaskquit
 * The maximum step of 5 ns lets the quiet spells pass in few steps; the edges are still
 * resolved by the truncation error control, as in the settled edges they are compared with.
+save v(vdd) v(s_in) v(q_in) v(s_outd) v(s_oute) v(xs.outm) v(q_outd)
 tran 10p 101.03u 0 5n
 let half = v(vdd)[0] / 2
 * Edge 12 is settled, 13 the first after 1 us; 24 settled, 25 the first after 100 us.
