@@ -24,7 +24,7 @@ SELECTORS = [("data", "seld"), ("edge", "sele")]
 # SIZES (um)
 COARSE_WN = 0.42
 COARSE_WP = 1.0
-BALANCE_SIDE = 1.8
+BALANCE_SIDE = 1.58
 TAP_BUF = (0.6, 1.5)
 TAP_BALANCE_SIDE = 2.2
 MUX_BUF = [(0.8, 2.2), (1.2, 3.2)]

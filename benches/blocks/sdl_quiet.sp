@@ -5,14 +5,17 @@ sdl_quiet: first strobe edge after 1 us and 100 us without strobe against a sett
 .include $ROOT/benches/lib/therm.spice
 
 * STIMULUS
-* Twelve periods at 1 GHz settle the line, 1 us without strobe, twelve more periods, 100 us
-* without strobe, three periods. The input rests low while idle. An inverter drives each in,
-* so in rises where clk falls.
+* Twelve periods at 1 GHz settle the line; then 20 ns, 1 us and 100 us without strobe, each
+* followed by twelve periods (three after the last). The first edge after the 20 ns gap shows
+* what the restart of the time step alone does to a first edge, so that the longer gaps can be
+* read against it. The input rests low while idle. An inverter drives each in, so in rises
+* where clk falls.
 Vdd vdd 0 {vdd}
 Vsdl vdd_sdl 0 {vdd}
 Vc1 clk1 0 pulse({vdd} 0 1n 50p 50p 450p 1n 12)
-Vc2 clk2 clk1 pulse(0 {-vdd} 1012.5n 50p 50p 450p 1n 12)
-Vc3 clk clk2 pulse(0 {-vdd} 101024.5n 50p 50p 450p 1n 3)
+Vc2 clk2 clk1 pulse(0 {-vdd} 32.5n 50p 50p 450p 1n 12)
+Vc3 clk3 clk2 pulse(0 {-vdd} 1044.5n 50p 50p 450p 1n 12)
+Vc4 clk clk3 pulse(0 {-vdd} 101056.5n 50p 50p 450p 1n 3)
 Rclk clk clk_r 100
 XNdrs s_in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdrs s_in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -290,75 +293,86 @@ set noaskquit
 * The maximum step of 5 ns lets the quiet spells pass in few steps; the edges are still
 * resolved by the truncation error control, as in the settled edges they are compared with.
 save v(vdd) v(s_in) v(q_in) v(s_outd) v(s_oute) v(xs.outm) v(q_outd)
-tran 10p 101.03u 0 5n
+tran 10p 101.066u 0 5n
 let half = v(vdd)[0] / 2
-* Edge 12 is settled, 13 the first after 1 us; 24 settled, 25 the first after 100 us.
-foreach edge 12 13 24 25
-  meas tran in_r$edge when v(s_in)=$&half rise=$edge
-  meas tran in_f$edge when v(s_in)=$&half fall=$edge
-end
+* Edges 12, 24 and 36 are settled; 13, 25 and 37 the first after 20 ns, 1 us and 100 us.
+* Each delay is measured as one interval: times near 100 us carry too few digits to subtract.
 
 * DATA
-foreach edge 12 13 24 25
-  meas tran o_r$edge when v(s_outd)=$&half rise=$edge
-  meas tran o_f$edge when v(s_outd)=$&half fall=$edge
+foreach edge 12 13 24 25 36 37
+  meas tran r$edge trig v(s_in) val=$&half rise=$edge targ v(s_outd) val=$&half rise=$edge
+  meas tran f$edge trig v(s_in) val=$&half fall=$edge targ v(s_outd) val=$&half fall=$edge
 end
-let r1 = (o_r13 - in_r13 - o_r12 + in_r12) * 1e12
-let f1 = (o_f13 - in_f13 - o_f12 + in_f12) * 1e12
-let r100 = (o_r25 - in_r25 - o_r24 + in_r24) * 1e12
-let f100 = (o_f25 - in_f25 - o_f24 + in_f24) * 1e12
-let settled = (o_r24 - in_r24 + o_f24 - in_f24) / 2 * 1e12
+let r0 = (r13 - r12) * 1e12
+let f0 = (f13 - f12) * 1e12
+let r1 = (r25 - r24) * 1e12
+let f1 = (f25 - f24) * 1e12
+let r100 = (r37 - r36) * 1e12
+let f100 = (f37 - f36) * 1e12
+let settled = (r36 + f36) / 2 * 1e12
 echo "data_delay_settled_ps = $&settled"
+echo "data_first_rise_20ns_ps = $&r0"
+echo "data_first_fall_20ns_ps = $&f0"
 echo "data_first_rise_1us_ps = $&r1"
 echo "data_first_fall_1us_ps = $&f1"
 echo "data_first_rise_100us_ps = $&r100"
 echo "data_first_fall_100us_ps = $&f100"
 
 * EDGE
-foreach edge 12 13 24 25
-  meas tran o_r$edge when v(s_oute)=$&half rise=$edge
-  meas tran o_f$edge when v(s_oute)=$&half fall=$edge
+foreach edge 12 13 24 25 36 37
+  meas tran r$edge trig v(s_in) val=$&half rise=$edge targ v(s_oute) val=$&half rise=$edge
+  meas tran f$edge trig v(s_in) val=$&half fall=$edge targ v(s_oute) val=$&half fall=$edge
 end
-let r1 = (o_r13 - in_r13 - o_r12 + in_r12) * 1e12
-let f1 = (o_f13 - in_f13 - o_f12 + in_f12) * 1e12
-let r100 = (o_r25 - in_r25 - o_r24 + in_r24) * 1e12
-let f100 = (o_f25 - in_f25 - o_f24 + in_f24) * 1e12
-let settled = (o_r24 - in_r24 + o_f24 - in_f24) / 2 * 1e12
+let r0 = (r13 - r12) * 1e12
+let f0 = (f13 - f12) * 1e12
+let r1 = (r25 - r24) * 1e12
+let f1 = (f25 - f24) * 1e12
+let r100 = (r37 - r36) * 1e12
+let f100 = (f37 - f36) * 1e12
+let settled = (r36 + f36) / 2 * 1e12
 echo "edge_delay_settled_ps = $&settled"
+echo "edge_first_rise_20ns_ps = $&r0"
+echo "edge_first_fall_20ns_ps = $&f0"
 echo "edge_first_rise_1us_ps = $&r1"
 echo "edge_first_fall_1us_ps = $&f1"
 echo "edge_first_rise_100us_ps = $&r100"
 echo "edge_first_fall_100us_ps = $&f100"
 
 * MASTER
-foreach edge 12 13 24 25
-  meas tran o_r$edge when v(xs.outm)=$&half rise=$edge
-  meas tran o_f$edge when v(xs.outm)=$&half fall=$edge
+foreach edge 12 13 24 25 36 37
+  meas tran r$edge trig v(s_in) val=$&half rise=$edge targ v(xs.outm) val=$&half rise=$edge
+  meas tran f$edge trig v(s_in) val=$&half fall=$edge targ v(xs.outm) val=$&half fall=$edge
 end
-let r1 = (o_r13 - in_r13 - o_r12 + in_r12) * 1e12
-let f1 = (o_f13 - in_f13 - o_f12 + in_f12) * 1e12
-let r100 = (o_r25 - in_r25 - o_r24 + in_r24) * 1e12
-let f100 = (o_f25 - in_f25 - o_f24 + in_f24) * 1e12
-let settled = (o_r24 - in_r24 + o_f24 - in_f24) / 2 * 1e12
+let r0 = (r13 - r12) * 1e12
+let f0 = (f13 - f12) * 1e12
+let r1 = (r25 - r24) * 1e12
+let f1 = (f25 - f24) * 1e12
+let r100 = (r37 - r36) * 1e12
+let f100 = (f37 - f36) * 1e12
+let settled = (r36 + f36) / 2 * 1e12
 echo "master_delay_settled_ps = $&settled"
+echo "master_first_rise_20ns_ps = $&r0"
+echo "master_first_fall_20ns_ps = $&f0"
 echo "master_first_rise_1us_ps = $&r1"
 echo "master_first_fall_1us_ps = $&f1"
 echo "master_first_rise_100us_ps = $&r100"
 echo "master_first_fall_100us_ps = $&f100"
 
 * DQ
-foreach edge 12 13 24 25
-  meas tran in_r$edge when v(q_in)=$&half rise=$edge
-  meas tran in_f$edge when v(q_in)=$&half fall=$edge
-  meas tran o_r$edge when v(q_outd)=$&half rise=$edge
-  meas tran o_f$edge when v(q_outd)=$&half fall=$edge
+foreach edge 12 13 24 25 36 37
+  meas tran r$edge trig v(q_in) val=$&half rise=$edge targ v(q_outd) val=$&half rise=$edge
+  meas tran f$edge trig v(q_in) val=$&half fall=$edge targ v(q_outd) val=$&half fall=$edge
 end
-let r1 = (o_r13 - in_r13 - o_r12 + in_r12) * 1e12
-let f1 = (o_f13 - in_f13 - o_f12 + in_f12) * 1e12
-let r100 = (o_r25 - in_r25 - o_r24 + in_r24) * 1e12
-let f100 = (o_f25 - in_f25 - o_f24 + in_f24) * 1e12
-let settled = (o_r24 - in_r24 + o_f24 - in_f24) / 2 * 1e12
+let r0 = (r13 - r12) * 1e12
+let f0 = (f13 - f12) * 1e12
+let r1 = (r25 - r24) * 1e12
+let f1 = (f25 - f24) * 1e12
+let r100 = (r37 - r36) * 1e12
+let f100 = (f37 - f36) * 1e12
+let settled = (r36 + f36) / 2 * 1e12
 echo "dq_delay_settled_ps = $&settled"
+echo "dq_first_rise_20ns_ps = $&r0"
+echo "dq_first_fall_20ns_ps = $&f0"
 echo "dq_first_rise_1us_ps = $&r1"
 echo "dq_first_fall_1us_ps = $&f1"
 echo "dq_first_rise_100us_ps = $&r100"

@@ -37,15 +37,16 @@ def step():
     lines = ports(".subckt therm_step")
     lines[-1] += " start=1 period=1n lead=0 slope0=0 slope1=0 off=1 all=0"
     lines += [
-        "* Line k turns on a quarter period before the rising input edge of code k reaches the",
-        "* unit's node, when the node rests between the falling edge of code k-1 and that edge.",
+        "* Line k turns on a third of a period before the rising input edge of code k reaches the",
+        "* unit's node, when the node rests between the falling edge of code k-1 and that edge;",
+        "* earlier than midway, since a unit turning on at a high node pulls it down for a while.",
         "* lead is the delay from the input edge to the fine input node n0; slope0 and slope1 are",
         "* the delays per fine stage at codes 0 and 255. Every line turns off again at off.",
         "* all=1 holds every line high.",
     ]
     for unit in range(1, UNITS + 1):
         node = (unit - 1) % FINE_STAGES + 1
-        on = (f"start + {unit}*period - period/4 + lead"
+        on = (f"start + {unit}*period - period/3 + lead"
               f" + {node}*(slope0 + (slope1 - slope0)*{unit}/{UNITS})")
         lines.append(f"V{unit} s{unit} 0 pwl(0 {{all*vdd}} {{{on}}} {{all*vdd}} "
                      f"{{{on} + {EDGE}}} {{vdd}} {{max(off, {on} + 2*{EDGE})}} {{vdd}} "

@@ -19,5 +19,10 @@ stage), three causes stood out.
 - The output inverter and the fine input buffer set the remaining offset; the input buffer's
   pull-down shifts every corner alike and was used to centre the spread.
 
-With 32 stages (see sdl-span.md), the data path at tap 0 has −8 to +8 ps at codes 0 and 255
-over the four corners; sdl_sweep gives the largest value over every code and tap.
+- After the tap buffer change, each coarse cell gave −7 to −8 ps at ss_cold, so tap 7 was
+  about 50 ps worse than tap 0 (77 ps on the master at code 255). The MIM capacitor on each
+  cell's inner node still stood in for the old, larger tap buffer, so the first inverter of the
+  cell carried about 2 fF more than the second. Fix: the capacitor is 1.58 µm, not 1.8 µm.
+
+At tap 0 the block deck gives 4 to 12 ps at ss_cold (the largest at code 254) and −6 to −9 ps
+at ff_hot over codes 0, 1, 2, 127, 128, 129, 254 and 255.
