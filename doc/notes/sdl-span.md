@@ -9,4 +9,6 @@ linearly with the load when its input edge is slow as well.
 
 Fix: 32 stages, so a node carries at most 8 units. With the same units, the first-edge delay
 at ss_cold is 3005, 4229 and 5503 ps at codes 0, 128 and 255 (9.6 and 10.0 ps a code in the two
-halves), and the span at ff_hot is 797 ps.
+halves), and the span at ff_hot is 797 ps. With the pull-up at 6.3 µm, sdl_sweep gives a span
+of 783 ps at ff_hot (3.07 ps a code on average, 4.0 at most) and 2418 ps at ss_cold (9.48 on
+average, 12.9 at most).

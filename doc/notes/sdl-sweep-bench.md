@@ -17,3 +17,7 @@
   that turns on while its node is high pulls the node down by about Cunit/Cnode of the supply,
   and at ss_cold with most units on the node has not recovered when the next edge arrives a
   quarter period later. The lines now turn on a third of a period before the edge.
+  The steps at ss_cold are then 6.2 to 12.9 ps, but the sweep's rise-fall difference over the
+  fine codes rose from −1 to 11 ps to 12 to 22 ps there: a line now turns on about 170 ps after
+  the previous edge has crossed its node, while that edge may still be settling. The block deck,
+  whose codes are static, is the better measure of the rise-fall difference at ss_cold.
