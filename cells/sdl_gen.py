@@ -11,24 +11,32 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 TAPS = 8
 SELECT_BITS = 3
 UNITS = 255
-FINE_STAGES = 24
+FINE_STAGES = 32
 
-# Each section is (name, select prefix, thermometer prefix, output). A third section is one more row.
+# Each section is (name, tap it is fed from, thermometer prefix, output).
 SECTIONS = [
-    ("data", "seld", "fd", "outd"),
-    ("edge", "sele", "fe", "oute"),
+    ("data", "data", "fd", "outd"),
+    ("edge", "edge", "fe", "oute"),
+    ("master", "data", "fm", "outm"),
 ]
+SELECTORS = [("data", "seld"), ("edge", "sele")]
 
 # SIZES (um)
 COARSE_WN = 0.42
 COARSE_WP = 1.0
-BALANCE_SIDE = 1.6
+BALANCE_SIDE = 1.58
+TAP_BUF = (0.6, 1.5)
+TAP_BALANCE_SIDE = 2.2
+MUX_BUF = [(0.8, 2.2), (1.2, 3.2)]
 PASS_WN = 0.6
-PASS_WP = 1.2
+PASS_WP = 1.6
+FINE_IN = (0.78, 2.4)
+OUT = (1.5, 6.0)
 FINE_WN = 1.5
-FINE_WP = 4.5
-UNIT_SIDE = 1.0
+FINE_WP = 6.3
+UNIT_SIDE = 1.27
 SWITCH_W = 0.42
+SHORT_W = 0.42
 
 
 def mos(name, drain, gate, source, kind, w, l=0.15, comment=None):
@@ -45,9 +53,9 @@ def inverter(name, a, y, wn, wp, l=0.15, comment=None):
             mos(f"P{name}", y, a, "vdd", "p", wp, l)]
 
 
-def transmission_gate(name, a, y, on, off):
-    return [mos(f"N{name}", y, on, a, "n", PASS_WN),
-            mos(f"P{name}", y, off, a, "p", PASS_WP)]
+def transmission_gate(name, a, y, on, off, wn=PASS_WN, wp=PASS_WP):
+    return [mos(f"N{name}", y, on, a, "n", wn),
+            mos(f"P{name}", y, off, a, "p", wp)]
 
 
 def wrap(head, names, tail=""):
@@ -81,7 +89,7 @@ def mux8():
             lines += transmission_gate(f"{bit}_{pair}a", level[2 * pair], node, f"s{bit}b", f"s{bit}")
             lines += transmission_gate(f"{bit}_{pair}b", level[2 * pair + 1], node, f"s{bit}", f"s{bit}b")
             if node != "y":
-                lines += inverter(f"r{bit}_{pair}", node, f"r{bit}_{pair}", 0.6, 1.6)
+                lines += inverter(f"r{bit}_{pair}", node, f"r{bit}_{pair}", *MUX_BUF[bit])
                 node = f"r{bit}_{pair}"
             merged.append(node)
         level = merged
@@ -93,38 +101,68 @@ def fine():
     codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
     lines = wrap(".subckt sdl_fine", ["a", "y", "vdd", "vss"] + codes)
     lines += ["", "* INPUT BUFFER"]
-    lines += inverter("in", "a", "n0", 0.6, 1.6, comment="isolates the pass gate tree from the first stage")
+    lines += inverter("in", "a", "n0", *FINE_IN, comment="isolates the pass gate tree from the first stage")
     lines += ["", "* DELAY STAGES",
-              f"* {FINE_WN:g}/{FINE_WP:g} sets the unit step near 3 ps at ff_hot and under 10 ps at ss_cold.",
-              "* The wide pull-up is deliberate. With the usual ratio the low pulse shrinks at every stage",
-              "* at ss_cold with all units on, and the strobe dies before the last node."]
+              f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3 ps a code at ff_hot and 10 ps at ss_cold.",
+              "* With 24 stages the heavier nodes made the delay grow faster than the code at",
+              "* ss_cold, up to 17 ps a code near full code.",
+              "* The pull-up is 4.2 times the pull-down. At the slow corners with most units on,",
+              "* a node does not settle within half a period, and any rise-fall imbalance of the",
+              "* stage then grows along the chain; this ratio balances it there."]
     for stage in range(1, FINE_STAGES + 1):
         lines += inverter(f"s{stage}", f"n{stage - 1}", f"n{stage}", FINE_WN, FINE_WP)
     lines.append("* Row wires across the unit array")
     for stage in range(1, FINE_STAGES + 1):
         lines.append(f"Cw_n{stage} n{stage} vss 5f")
     lines += ["", "* OUTPUT DRIVER"]
-    lines += inverter("pre", f"n{FINE_STAGES}", "p", 0.6, 1.6)
-    lines += inverter("out", "p", "y", 1.0, 2.7, comment="phase generator clock input and 20 fF wire")
+    lines += inverter("out", f"n{FINE_STAGES}", "y", *OUT,
+                      comment="a delay stage's size, so the last node is loaded like the others")
     lines += ["", "* UNIT ARRAY",
               f"* Unit k sits on node n((k-1) mod {FINE_STAGES} + 1), so neighbouring codes load nodes of",
-              "* opposite polarity and rising and falling edges gain the same delay. Off units float",
-              "* their bottom plate on a minimum switch, which keeps the fixed load near 0.5 fF each."]
+              "* opposite polarity and rising and falling edges gain the same delay.",
+              "* An off unit's plates are shorted by a PMOS whose gate is the same line, so the bottom",
+              "* plate follows its node inside the rails and holds no charge over a quiet spell."]
     for unit in range(1, UNITS + 1):
         node = f"n{(unit - 1) % FINE_STAGES + 1}"
-        lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}")
-        lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W))
+        first = unit == 1
+        lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
+                     + (" $ one code step; 255 span about 800 ps at ff_hot" if first else ""))
+        lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W,
+                         comment="minimum switch, on when the line is high" if first else None))
+        lines.append(mos(f"H{unit}", f"u{unit}", f"f{unit}", node, "p", SHORT_W,
+                         comment="minimum short across the off unit" if first else None))
     lines += [".ends sdl_fine", ""]
+    return lines
+
+
+def flop():
+    lines = [".subckt sdl_flop d ck q vdd vss"]
+    lines += ["", "* CLOCK PHASES"]
+    lines += inverter("ckb", "ck", "ckb", 0.42, 1.0, comment="the same load as the dummy on oute")
+    lines += inverter("ckp", "ckb", "ckp", 0.42, 1.0)
+    lines += ["", "* MASTER LATCH, OPEN WHILE THE CLOCK IS LOW"]
+    lines += transmission_gate("tma", "d", "ma", "ckb", "ckp", 0.42, 0.84)
+    lines += inverter("ma", "ma", "mx", 0.42, 1.0)
+    lines += inverter("mf", "mx", "mf", 0.42, 0.42, l=0.5, comment="weak keeper")
+    lines += transmission_gate("tmf", "mf", "ma", "ckp", "ckb", 0.42, 0.42)
+    lines += ["", "* SLAVE LATCH, OPEN WHILE THE CLOCK IS HIGH"]
+    lines += transmission_gate("tsa", "mx", "sa", "ckp", "ckb", 0.42, 0.84)
+    lines += inverter("sa", "sa", "sx", 0.42, 1.0)
+    lines += inverter("sf", "sx", "sf", 0.42, 0.42, l=0.5, comment="weak keeper")
+    lines += transmission_gate("tsf", "sf", "sa", "ckb", "ckp", 0.42, 0.42)
+    lines += ["", "* OUTPUT"]
+    lines += inverter("q", "sa", "q", 0.42, 1.0, comment="drives the logic's input flop")
+    lines += [".ends sdl_flop", ""]
     return lines
 
 
 def top():
     ports = ["in"]
-    for _, select, _, _ in SECTIONS:
+    for _, select in SELECTORS:
         ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
+    ports += ["outd", "oute", "mpd", "vdd", "vss"]
     for _, _, code, _ in SECTIONS:
         ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-    ports += [output for _, _, _, output in SECTIONS] + ["vdd", "vss"]
     lines = wrap(".subckt sdl", ports)
     lines += ["", "* COARSE CHAIN",
               "* Every cell is two equal inverters with equal loads, so the P/N skew of one cancels",
@@ -143,20 +181,48 @@ def top():
 
     lines += ["", "* TAP BUFFERS",
               "* The pass gates hang on these, not on the chain. A selected gate loads its tap",
-              "* more than an idle one, which would otherwise make the coarse steps alternate."]
+              "* more than an idle one, which would otherwise make the coarse steps alternate.",
+              "* Each buffer is two equal inverters with equal loads, like a chain cell, so the",
+              "* threshold skew that the slow tap edge gives the first cancels in the second."]
     for tap in range(TAPS):
-        comment = "one pass gate per section" if tap == 0 else None
-        lines += inverter(f"tb{tap}", f"t{tap}", f"tb{tap}", 0.6, 1.6, comment=comment)
+        first = tap == 0
+        lines += inverter(f"tb{tap}a", f"t{tap}", f"tb{tap}i", *TAP_BUF,
+                          comment="reads the slow chain edge" if first else None)
+        lines += inverter(f"tb{tap}b", f"tb{tap}i", f"tb{tap}", *TAP_BUF,
+                          comment="one pass gate per selector" if first else None)
+        lines.append(f"XCtb{tap} tb{tap}i vss {MIM} w={TAP_BALANCE_SIDE:g} l={TAP_BALANCE_SIDE:g}"
+                     + (" $ stands in for the pass gates on the output" if first else ""))
     taps = " ".join(f"tb{tap}" for tap in range(TAPS))
     lines += ["", "* TAP SELECT"]
-    for name, select, _, _ in SECTIONS:
+    for name, select in SELECTORS:
         selects = " ".join(f"{select}{bit}" for bit in range(SELECT_BITS))
         lines.append(f"Xmux_{name} {taps} {selects} tap_{name} vdd vss sdl_mux8")
         lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
+    lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
+    lines.append("* edge tap gives it the same load.")
+    lines += inverter("tapdummy", "tap_edge", "tapdummy", *FINE_IN, comment="as the fine input buffer")
+
     lines += ["", "* FINE SECTIONS"]
-    for name, _, code, output in SECTIONS:
+    for name, tap, code, output in SECTIONS:
         codes = [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-        lines += wrap(f"Xfine_{name} tap_{name} {output} vdd vss", codes, "sdl_fine")
+        lines += wrap(f"Xfine_{name} tap_{tap} {output} vdd vss", codes, "sdl_fine")
+
+    lines += ["", "* MASTER OUTPUT LOAD",
+              "* The same load as outd and oute see in the lane: a phase generator input and its wire."]
+    lines += inverter("mload", "outm", "mload", 1.0, 2.0, comment="as the phase generator clock input")
+    lines.append("Cw_outm outm vss 20f")
+
+    lines += ["", "* MASTER PHASE DETECTOR",
+              "* D is the master output, clocked by the rising edge of outd. The loop holds the master",
+              "* one UI after the data section, where the master's falling edge meets that clock edge.",
+              "* mpd high: the master is late (more than one UI after the data section).",
+              "* mpd low: the master is early.",
+              "* The master's D buffer and the dummy on oute load outm and oute like the clock input",
+              "* of the flop loads outd."]
+    lines += inverter("md", "outm", "mdb", 0.42, 1.0, comment="as the flop clock input")
+    lines += inverter("mdd", "mdb", "md", 0.42, 1.0)
+    lines.append("Xmpd md outd mpd vdd vss sdl_flop")
+    lines += inverter("edummy", "oute", "edummy", 0.42, 1.0, comment="as the flop clock input")
     lines += [".ends sdl", ""]
     return lines
 
@@ -164,7 +230,7 @@ def top():
 def main():
     lines = ["* Generated by cells/sdl_gen.py, not edited by hand.",
              "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
-    lines += mux8() + fine() + top()
+    lines += mux8() + fine() + flop() + top()
     OUTPUT.write_text("\n".join(lines))
 
 
