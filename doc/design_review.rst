@@ -139,3 +139,102 @@ that its part must follow.
      - The extracted sdl netlist is used for both instances in the lane bench and in the model's
        sdl measurements, the bench fails when it is missing, and the CPU time is estimated again.
      - Later: pending item sdl_extracted_in_lane, with the sdl layout.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a design review: every cell netlist, the lane bench, the block decks,
+the datasheet and the design notes, with the lane's waveforms measured again by independent code.
+Each finding below gives its failing case, the fix now built or the reason it is not, and the run
+that covers it. "Later" marks a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold the dq − dqb crossings at the samplers spread over 391 ps, ones stretched about
+       170 ps; 3 errors in 131 bits at ss_cold and 1 in 133 at ss_hot. The receiver on the real
+       pad waveform distorted far more than its clean-edge deck showed.
+     - blocks prbs
+     - Traced block by block with the DQ path deck (``doc/notes/dq-path-trace.md``): the
+       receiver added −48 ps of pulse-width distortion at ss_cold and +41 ps at ff_hot (a
+       single-ended converter resting off the inverter threshold), the sdl −28 ps (a tap buffer
+       without a partner and an unbalanced fine stage at the slow corners), the phase generator
+       −4 to −6 ps. The receiver is now symmetric with self-biased inverters, the sdl's tap
+       buffers are pairs and its fine stage balanced at the slow corners, and the phase
+       generator's split has a small input stage and stronger data pull-ups.
+     - Block decks ``rx.sp``, ``sdl.sp``, ``phgen.sp`` and ``dqpath.sp`` at four corners; the
+       lane's sampler eye and crossing spread; row prbs at every corner (CI, bench ``lane``).
+   * - L2
+     - The lane cost 28 to 34 CPU minutes a corner under SPARSE, a third of it a training burst.
+     - blocks CI
+     - Every project deck and signoff's headers solve with KLU; the training burst is gone and
+       the codes come from short block decks; ``rusage all`` figures are printed.
+     - The datasheet's run table, from the CI log.
+   * - L3
+     - The plan gave 8-bit fine code ports; the cell takes 255 thermometer lines a section.
+     - minor
+     - The architecture's port tables say that the logic decodes each code to its lines.
+     - Later: the logic bench and the flow.
+   * - L4
+     - ``ser8.spice`` wrote twelve gates out device by device; the sdl deck repeated 255 sources
+       a section; ``lane.py`` mixed deck writing, measurements and the lane run.
+     - minor
+     - ``ser8`` built from small subcircuits (the ser8 deck gives the same figures at four
+       corners); thermometer lines from ``benches/lib/therm.spice``, written by its generator;
+       the lane split into ``lanedeck.py``, ``blockmeas.py`` and ``lane.py``.
+     - Reading at the next review.
+   * - L5
+     - The samplers' eye was not measured, so the eye rows hid the errors at ss_cold.
+     - blocks prbs
+     - The lane prints the eye width of dq − dqb at the samplers, the spread of its crossings
+       and the data clocks' offset from its centre.
+     - The lane's figures at every corner (CI); later the model at the same point.
+   * - L6
+     - The phase detector steers nothing yet; every lane's codes come from the bench.
+     - blocks the mission
+     - Not built here: the logic and the model come next.
+     - Later: pending items ``logic``, ``model``, ``lane_codes_from_logic``.
+   * - L7
+     - An eight-edge postamble left the last five bits inside deser; they would have come out as
+       a stale byte of the next burst.
+     - blocks idle_burst
+     - A 16-edge postamble, worked out from the circuit (``doc/notes/deser-end-of-burst.md``);
+       deser's toggle bit ``rtog`` moves on every rclk rise that hands out new samples and stops
+       with rclk; the lane compares every bit sent by position and prints bits sent and
+       delivered. deser has no reset, so a burst's first word (the previous postamble's samples)
+       is marked new too and must be dropped by the logic with the preamble.
+     - The deser deck at four corners and six crossed corners (every bit delivered in order);
+       the lane's bits sent and delivered (CI). Later: the logic bench's one-word bursts.
+   * - L8
+     - Off units' plates floated, so the first edges after a quiet spell were late or lost.
+     - blocks idle_burst and prbs
+     - Each unit has a minimum PMOS across it, gated by its own line, so an off unit is shorted
+       and holds no charge.
+     - The quiet-spell deck ``benches/blocks/sdl_quiet.sp``. Its first run at ss_cold read
+       +11 to +18 ps on rising and −12 to −33 ps on falling first edges after 1 µs, against the
+       2 ps aimed at, and it could not yet tell the circuit from the solver's restart; the
+       100 µs and ss_hot cases are not measured (see the datasheet). Later: row idle_burst.
+   * - L9
+     - The eye budget from pad to samplers did not close at ss_cold.
+     - blocks drift_margin at ss_cold
+     - The repairs of L1, and the DQ path deck that measures the eye at the receiver output,
+       after the DQ sdl and at the samplers.
+     - ``dqpath.sp`` at four corners; the lane's sampler eye (CI). The budget is not yet met
+       everywhere (see the datasheet).
+   * - L10
+     - The lane alone would use up the CPU budget.
+     - blocks CI
+     - KLU, lean block measurements, no training burst; only ``sdl_sweep`` steps every code.
+     - The datasheet's run table, from the CI log, with the miss stated.
+   * - L11
+     - The master code walks during idle, since the flop holds its last sample.
+     - blocks idle_burst and drift_margin
+     - Not built here: the master loop rules are the logic's.
+     - Later: the logic bench's idle case.
