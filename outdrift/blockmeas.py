@@ -365,15 +365,8 @@ def edge_delays(time, source, delayed, threshold, skip=0):
     """Delay from each input transition past the first `skip` to the first output transition of
     the same direction after it. The path must not invert, and each output edge must come before
     the next input edge, so that no edge pairs with the wrong one."""
-    def transitions(volts):
-        rising = eye.crossings(time, volts, threshold, True)
-        falling = eye.crossings(time, volts, threshold, False)
-        edges = np.concatenate((rising, falling))
-        directions = np.concatenate((np.ones(len(rising)), -np.ones(len(falling))))
-        order = np.argsort(edges)
-        return edges[order], directions[order]
-    inputs, input_directions = transitions(source)
-    outputs, output_directions = transitions(delayed)
+    inputs, input_directions = eye.edges(time, source, threshold)
+    outputs, output_directions = eye.edges(time, delayed, threshold)
     delays = []
     for index in range(skip, len(inputs)):
         following = np.nonzero(outputs > inputs[index])[0]

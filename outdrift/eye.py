@@ -73,6 +73,16 @@ def crossings(time, volts, threshold, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def edges(time, volts, threshold):
+    """Crossing times of both directions in time order, with +1 for rising and -1 for falling."""
+    rising = crossings(time, volts, threshold, True)
+    falling = crossings(time, volts, threshold, False)
+    times = np.concatenate((rising, falling))
+    directions = np.concatenate((np.ones(len(rising)), -np.ones(len(falling))))
+    order = np.argsort(times)
+    return times[order], directions[order]
+
+
 def first_rise(time, volts, threshold, after):
     """Time of the first upward crossing of threshold after `after`."""
     edges = crossings(time, volts, threshold, rising=True)

@@ -51,16 +51,6 @@ def stream():
 
 # EDGES
 
-def edges(time, volts, threshold):
-    """Crossing times of both directions in time order, with +1 for rising and -1 for falling."""
-    rising = eye.crossings(time, volts, threshold, True)
-    falling = eye.crossings(time, volts, threshold, False)
-    times = np.concatenate((rising, falling))
-    directions = np.concatenate((np.ones(len(rising)), -np.ones(len(falling))))
-    order = np.argsort(times)
-    return times[order], directions[order]
-
-
 def transitions(bits, first):
     """Indices k >= first where bit k differs from bit k - 1, and +1 or -1 for the new level."""
     bits = np.asarray(bits)
@@ -145,7 +135,7 @@ def eye_width(time, volts, bits, ui, start, delay, threshold, first, last):
 
 def duty_error(time, volts, threshold, after):
     """Half the difference of the mean high and mean low times after `after`; positive: high longer."""
-    times, directions = edges(time, volts, threshold)
+    times, directions = eye.edges(time, volts, threshold)
     keep = times > after
     times, directions = times[keep], directions[keep]
     if len(times) < 9:
@@ -191,7 +181,7 @@ def measure(table, vdd):
     previous = None
     for label, node, reference in DQ_POINTS:
         volts, threshold = point_wave(waves, node, reference, vdd)
-        times, directions = edges(time, volts, threshold)
+        times, directions = eye.edges(time, volts, threshold)
         delays, signs, _ = align(times, directions, bits, UI, 0.0, FIRST_DATA, stop)
         pwd = pulse_width_distortion(delays, signs)
         last = min(len(bits), FIRST_DATA + DATA_BITS + 1)

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from outdrift import path
+from outdrift import eye, path
 
 UI = path.UI
 
@@ -33,7 +33,7 @@ def clock(high_time, low_time, count=30, edge=40e-12, step=2e-12, delay=0.3e-9):
 
 
 def measure_wave(time, volts, bits):
-    times, directions = path.edges(time, volts, 0.5)
+    times, directions = eye.edges(time, volts, 0.5)
     return path.align(times, directions, bits, UI, 0.0, path.FIRST_DATA, time[-1])
 
 
