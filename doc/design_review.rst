@@ -217,17 +217,17 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
      - blocks idle_burst and prbs
      - Each unit has a minimum PMOS across it, gated by its own line, so an off unit is shorted
        and holds no charge.
-     - The quiet-spell deck ``benches/blocks/sdl_quiet.sp``. Its first run at ss_cold read
-       +11 to +18 ps on rising and −12 to −33 ps on falling first edges after 1 µs, against the
-       2 ps aimed at, and it could not yet tell the circuit from the solver's restart; the
-       100 µs and ss_hot cases are not measured (see the datasheet). Later: row idle_burst.
+     - The quiet-spell deck ``benches/blocks/sdl_quiet.sp`` at ss_cold: no edge lost, and the
+       first edge after 20 ns, 1 µs and 100 µs differs from a settled edge by up to 13 ps alike,
+       against the 2 ps aimed at; the ss_hot case was not run (see the datasheet). Later: row
+       idle_burst.
    * - L9
      - The eye budget from pad to samplers did not close at ss_cold.
      - blocks drift_margin at ss_cold
      - The repairs of L1, and the DQ path deck that measures the eye at the receiver output,
        after the DQ sdl and at the samplers.
-     - ``dqpath.sp`` at four corners; the lane's sampler eye (CI). The budget is not yet met
-       everywhere (see the datasheet).
+     - ``dqpath.sp`` at both slow corners on the final cells; the lane's sampler eye (CI). The
+       budget is met at ss_cold except after the DQ sdl and missed at ss_hot (see the datasheet).
    * - L10
      - The lane alone would use up the CPU budget.
      - blocks CI

@@ -6,45 +6,71 @@ LPDDR4X-style ground-terminated low-swing signalling. One DQ bit and its strobe 
 quarter rate, and a bang-bang (Alexander) phase detector in the logic steers a strobe delay line so
 that sampling stays centred while supply and temperature drift, without stopping traffic.
 
-This release holds the first lane: every block of the data path as first-cut transistors, carrying
-a PRBS7 burst through pads and channel at the typical corner. The logic, the model, the delay line
-layout and the tracking loop come later and are listed in `signoff/pending`.
+This release holds the lane with every block of the data path as transistors, clean at every
+corner of the specification: a PRBS7 burst through pads and channel is recovered without error at
+tt, ss_cold, ss_hot and ff_hot. The strobe delay line has its master section, and deser its toggle
+bit, for the logic to use. The codes are still placed by the bench from short block decks; the
+logic, the model, the delay line layout and the tracking loop come later and are listed in
+`signoff/pending`.
 
 ```
  tx_d ─► ser8 ─► txdrv ─► pad ═ DQ line ═ pad ─┬─ odt
  8 bits  8:1      N/N     200f  +70 ps   200f  └─ rx ─► sdl (fixed code) ─► phgen DQ path ─► 8 samplers
                                                                                                   ▲ 4 data + 4 edge clocks
  10101010 ─► ser8 ─► txdrv ─► pad ═ DQS line ═ pad ─┬─ odt                                          │
-                                                    └─ rx ─► sdl (data, edge) ─► phgen dividers ────┘─► rclk
- samplers ─► deser (two-step retime to rclk) ─► rd[7:0], re[7:0]
+                                                    └─ rx ─► sdl (data, edge, master) ─► phgen ─────┘─► rclk
+ samplers ─► deser (two-step retime to rclk) ─► rd[7:0], re[7:0], rtog          sdl master ─► mpd
 ```
+
+## Blocks
+
+| Block | Function | Ports (besides vdd, vss) |
+|---|---|---|
+| ser8 | 8:1 CMOS serialiser, 2:1 at 250 MHz then 4:1 on quarter-rate clocks | d0..d7, ck250, ckq0, ckq90, ckq180, ckq270, dout |
+| txdrv | pre-driver and N-over-N driver on VDDQ | din, pad, vddq |
+| odt | 40 Ω to ground in res_generic_po | pad |
+| rx | PMOS-input receiver against VREF, symmetric converter, complementary CMOS outputs | in, vref, outp, outn |
+| sdl | coarse chain with 8 taps, two 3-bit tap selectors, data, edge and master fine sections of 255 switched cap_mim_m3_1 units each, and the master's phase detector flop | in, seld0..2, sele0..2, outd, oute, mpd, fd1..fd255, fe1..fe255, fm1..fm255 |
+| phgen | divide-by-two for data and edge taps, clock buffers, matched DQ path | ckd, cke, rst, dqin, ckd0..3, cke0..3, rclk, dq, dqb |
+| sampler | StrongARM sampler with SR latch | inp, inn, clk, q, qb |
+| deser | two-step retiming of the eight samples to rclk, with a toggle bit | s0..s7, ckd0, ckd1, cke3, rclk, rd0..7, re0..7, rtog |
+
+The fine codes reach the sdl as thermometer lines, one a unit: line k high switches unit k in. The
+logic decodes each 8-bit code to its 255 lines, so a code step switches exactly one unit. An off
+unit is shorted by a PMOS on its own line, so its plate holds no charge over a quiet spell. The
+master section runs from the data tap; `mpd` is high when the master lags more than one UI behind the
+data section and low when it lags less. `rtog` changes on every rclk rise that hands out new samples.
 
 ## Results
 
 | Figure | Value | Corner | Source | Bits | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | tt | schematic | 131 compared | CI, bench `lane` |
-| PRBS7 bit errors | 3 / 1 / 0 | ss_cold / ss_hot / ff_hot | schematic | 131 / 133 / 131 compared | CI, bench `lane` |
-| eye height at the DQ receiver pad | 182.1 mV | tt | schematic | 136 | CI, bench `lane` |
-| eye width at the DQ receiver output | 0.853 UI | tt | schematic | 136 | CI, bench `lane` |
-| energy, both supplies, every block of both paths | 10.74 pJ/bit | tt | schematic | 136 | CI, bench `lane` |
+| PRBS7 bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | CI, bench `lane` |
+| eye height at the DQ receiver pad | 172.8 / 164.8 mV | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
+| eye width at the DQ receiver output | 0.831 / 0.789 UI | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
+| eye width at the samplers (dq − dqb) | 0.850 / 0.812 / 0.583 / 0.898 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | CI, bench `lane` |
+| energy, both supplies, every block of both paths | 18.16 pJ/bit | tt | schematic | 128 | CI, bench `lane` |
+| largest delay step of the strobe delay line | 6.64 / 12.9 / no value / 3.92 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| delay range of the strobe delay line | 1603 ps | ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| DQ-to-DQS receiver delay mismatch, worst of 50 samples | 21.3 ps | tt | schematic | 10 edges a sample | CI, bench `rx_pair` |
 | DQ line loss at 1 GHz | 4.09 dB | none | channel model | | CI, bench `channel` |
 | channel pulse against inverse FFT of S21 | 0.88% | none | channel model | | CI, bench `channel` |
 
-The slow-corner errors come from the DQ path stretching ones there. Every corner's figures, and the
-rows that each one meets, are in [doc/datasheet.md](doc/datasheet.md). A short transient run proves
-no low error rate, and ngspice's devices carry no noise in transient. Rows that are not met stand in
-`signoff/pending` with their reason.
+Every corner's figures, and the rows that each one meets, are in [doc/datasheet.md](doc/datasheet.md).
+A short transient run proves no low error rate, and ngspice's devices carry no noise in transient.
+Rows that are not met stand in `signoff/pending` with their reason.
+
+![Eyes at tt and ss_cold](doc/plots/eyes.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits on the kit's devices (`sdl.spice` is written by `sdl_gen.py`) |
-| `benches/` | the channel deck, the line models in `lib/`, and a plain deck for each block in `blocks/` |
-| `outdrift/` | the lane bench, its measurements (PRBS compare, eye, energy), the channel pulse check |
+| `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models and thermometer-line drivers in `lib/`, and plain decks for each block in `blocks/` |
+| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `blockmeas.py` places the codes, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the DQ path deck's measurements, the channel pulse check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests of the measurement code, their cases in `cases/`, and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
 
 ## Use
@@ -56,11 +82,15 @@ make lane      # the main job: the whole lane at tt, printing errors, eye, energ
 make test      # the tests that CI runs
 ```
 
-`make lane CORNER=ss_cold` runs another corner of the table in `signoff/outdriftslice.limits.toml`,
-and `make blocks` runs every block deck at `CORNER`. The runs write into `build/`.
+Both build the project's Python environment in `build/venv` from `requirements.txt` when it is
+missing. `make lane CORNER=ss_cold` runs another corner of the table in
+`signoff/outdriftslice.limits.toml`, `make blocks` runs every block deck at `CORNER`, and `make
+crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`. The runs write
+into `build/`.
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off tool. CI (`.ci/run`) installs the Python packages into its own
-environment, runs `make test`, then runs `signoff run` on each configuration in `signoff/`. The last
+The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`,
+the project's sign-off tool. CI (`.ci/run`) installs the Python packages into `build/venv`, runs
+`make test`, then runs `signoff run` on each configuration in `signoff/`, with as many benches at
+once as memory holds (a lane run takes about 5 GB). The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.

@@ -5,7 +5,9 @@ terminated to ground. The transmit half (serialiser and N-over-N driver) stands 
 is part of every lane run. On the receive side, identical receivers and identical strobe delay lines
 (sdl) carry DQ and DQS, so that common drift cancels. The DQS line's data and edge taps clock a
 divide-by-two phase generator, whose four data and four edge clocks drive eight StrongARM samplers.
-A two-step deserialiser retimes their outputs to rclk (250 MHz).
+A two-step deserialiser retimes their outputs to rclk (250 MHz) and marks each new word with its
+toggle bit. The strobe line's master section, locked one UI after its data section by the logic
+through the `mpd` flop, will give the codes per UI while supply and temperature drift.
 
 Every figure here comes from schematic simulation in ngspice on the SKY130 kit's device models.
 Nothing is extracted yet, and no figure comes from a model.
@@ -14,64 +16,145 @@ Nothing is extracted yet, and no figure comes from a model.
 
 Run: bench `lane` of `signoff run signoff/outdriftslice.toml` in `.ci/run` on a fresh clone, which
 calls `python3 -m outdrift.lane` at each corner; `make lane` runs the same script at tt. Source:
-schematic, every block of the data path as transistors. One burst carries an eight-edge preamble with DQ low, 136 PRBS7 bits and an eight-edge postamble; the bits
-compared are those read from the deserialiser after its pipeline has filled. The strobe codes were
-placed by the bench from a 40-bit training burst at each corner (see below), not by the logic, which
-is not built yet.
+schematic, every block of the data path as transistors. One burst carries an eight-edge preamble
+with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent is compared by
+position with the bits that deser hands out, and a bit not handed out counts as an error. The
+strobe codes are placed by the bench from short block decks at each corner (see below), not by the
+logic, which is not built yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| bit errors | 0 | 3 | 1 | 0 |  |
-| bits compared | 131 | 131 | 133 | 131 |  |
-| eye height at the DQ receiver pad | 182.1 | 172.4 | 164.8 | 186.2 | mV |
-| eye width at the DQ receiver output | 0.853 | 0.673 | 0.816 | 0.763 | UI |
-| energy | 10.74 | 9.33 | 9.52 | 12.82 | pJ/bit |
-| VREF (measured mid-swing) | 142 | 135 | 128 | 144 | mV |
-| delay per fine code, measured by the bench | 4.73 | 8.25 | 7.96 | 2.77 | ps |
-| strobe data fine code (tap 0) | 99 | 113 | 112 | 78 |  |
-| strobe edge fine code (tap 0) | 152 | 143 | 143 | 169 |  |
+| bit errors | 0 | 0 | 0 | 0 |  |
+| bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
+| eye height at the DQ receiver pad | 182.2 | 172.8 | 164.8 | 185.9 | mV |
+| eye width at the DQ receiver output | 0.865 | 0.831 | 0.789 | 0.906 | UI |
+| eye width at the samplers (dq − dqb) | 0.850 | 0.812 | 0.583 | 0.898 | UI |
+| crossing spread at the samplers | 75.9 | 94.1 | 209.6 | 51.1 | ps |
+| data clocks from the samplers' eye centre | −15.5 | −17.7 | +19.6 | −13.8 | ps |
+| energy | 18.16 | 15.85 | 16.49 | 21.68 | pJ/bit |
+| VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
+| delay per fine code, lane's sdl deck | 5.30 | 9.42 | 8.82 | 2.98 | ps |
+| strobe data / edge / master fine code (tap 0) | 87 / 136 / 181 | 103 / 130 / 156 | 100 / 129 / 157 | 59 / 144 / 227 |  |
 | DQ line fine code (tap 0) | 128 | 128 | 128 | 128 |  |
-| UIs simulated in the lane run | 184 | 184 | 184 | 184 |  |
-| CPU seconds per simulated UI | 8.05 | 6.97 | 6.69 | 7.74 | s |
-| bench wall time (measurements, training, lane) | 2002 | 1755 | 1693 | 1964 | s |
+| UIs simulated in the lane run | 181 | 184 | 184 | 180 |  |
+| CPU, block decks / lane run | 298 / 1513 | 305 / 1359 | 296 / 1321 | 294 / 1518 | s |
+| lane run CPU per simulated UI | 8.35 | 7.41 | 7.19 | 8.44 | s |
 
 | Row | Limit | Status |
 |---|---|---|
-| prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 131 |
-| prbs | 0 errors at every corner | not met: 3 at ss_cold, 1 at ss_hot, listed in `signoff/pending` |
-| prbs_bits | at least 127 bits at every corner | met |
-| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.4 and 164.8 mV on the schematic; the sdl is not drawn yet |
-| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.673 and 0.816 UI on the schematic; the sdl is not drawn yet |
-| energy | at most 30 pJ/bit at tt | met: 10.74 pJ/bit |
-
-At ss_cold the failing bits are lone zeros after runs of ones, and at ss_hot a lone one after a run
-of zeros. The DQ path stretches ones at the slow corners (see `doc/notes/ss-cold-duty.md`).
-
-![Eye at tt](plots/eye_tt.png)
-
-The eyes above are folded from the tt run over the 136 data bits (`doc/plots/plot_eye.py`).
+| prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 128 |
+| prbs, prbs_bits | 0 errors in at least 127 bits at every corner | met: 0 in 128 at each corner |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.8 mV on the schematic; the sdl is not drawn yet |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.831 and 0.789 UI on the schematic; the sdl is not drawn yet |
+| energy | at most 30 pJ/bit at tt | met: 18.16 pJ/bit |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
-every bit is on its right side. Energy is the integral of the power drawn from the IP's 1.8 V and
-0.6 V supplies over the 136 data bits, divided by 136. It counts both serialisers, both drivers with their
-termination, both receivers, both delay lines, the phase generator, the samplers and the
-deserialiser, and excludes the bench sources and the channel.
+every bit is on its right side. The samplers' eye is the same measure on dq − dqb (threshold 0),
+and the crossing spread is the range of its zero crossings folded into one UI. The data clock
+offset is how far the data samplers decide from the centre of that eye (their clock edges plus the
+decision lag that the block decks measure). Energy is the integral of the power drawn from the
+IP's 1.8 V and 0.6 V supplies over the 128 data bits, divided by 128. It counts both serialisers,
+both drivers with their termination, both receivers, both delay lines with their three sections,
+the phase generator, the samplers and the deserialiser, and excludes the bench sources and the
+channel.
 
 A transient simulation proves no low error rate, and ngspice's devices carry no noise in transient.
 The bit count is what was compared.
 
+![Eyes at tt and ss_cold](plots/eyes.png)
+
+The eyes are folded over the 128 data bits of the tt and ss_cold lane runs outside signoff
+(`python3 -m outdrift.lane --corner CORNER`, the same script and cells as CI), by
+`doc/plots/plot_eye.py`.
+
 ### Placing the codes
 
-The bench measures, at the corner:
+The bench measures, at the corner, with short block decks:
 
 1. the DC pad levels of the terminated link, whose middle is VREF (scaled with VDDQ);
-2. the delay per fine code, from one sdl at tap 0 with its data section at code 0 and its edge
-   section at code 255, driven by pulses whose edges lie 6 ns apart so that every output edge
-   pairs with its own input edge after the off units' floating plates have settled;
-3. a training burst with the strobe at the DQ line's own code, from which the circular mean of the
-   dq − dqb zero crossings at the samplers and of the data and edge clock edges give the code shifts
-   that put the data clocks half a UI from the crossings and the edge clocks on them.
+2. the delay per fine code and the coarse taps, from one sdl driven by pulses whose edges lie far
+   apart, so every output edge pairs with its own input edge;
+3. the phase generator's clock and data delays and the samplers' decision lag after their clock
+   edge, from a deck of the phase generator and the eight samplers with the data drifting across
+   one UI.
+
+From these and the 70 ps line skew, the data code puts the data samplers' decisions at the centre
+of the DQ eye, and the edge code puts the edge samplers half a UI after them. The master code is
+the data code plus the codes per UI, capped at 255. The transmitter's registers power up in any
+state and send about one byte of stray bits some 2.5 ns after the clocks start, so the phase
+generator's reset is released after that pulse has passed the receive path and 1.5 ns before the
+preamble arrives, and every eye window opens after it.
+
+## Budgets
+
+### Eye along the DQ path
+
+The architecture holds the eye at both slow corners to 0.82 UI at the receiver output, 0.79 UI
+after the DQ sdl and 0.76 UI at the samplers.
+
+| Point | Budget | ss_cold, lane | ss_hot, lane | ss_cold, DQ path deck | ss_hot, DQ path deck |
+|---|---|---|---|---|---|
+| receiver output | 0.82 UI | 0.831 | 0.789 | 0.831 | 0.811 |
+| DQ sdl output at code 128 | 0.79 UI | | | 0.754 | 0.671 |
+| samplers' input, dq − dqb | 0.76 UI | 0.812 | 0.583 | 0.774 | 0.669 |
+
+The lane figures are from CI's bench `lane` (128 bits). The DQ path deck (`benches/blocks/dqpath.sp`
+through `python3 -m outdrift.path --corner CORNER`, 144 PRBS7 bits from a bench source behind 40 Ω
+through the DQ line, pads and termination, run outside CI on the final cells) measures the point
+after the DQ sdl, which the lane does not save. The budget is met at ss_cold at the receiver
+output and the samplers and missed after the DQ sdl by 0.036 UI. At ss_hot it is missed at every
+point: by 0.031 UI (lane) at the receiver output, by 0.119 UI after the DQ sdl and by 0.177 UI
+(lane) at the samplers. The DQ sdl's data-dependent delay is the largest share: a short low pulse
+is shortened again in the fine chain at the slow corners, and the crossing spread grows from 93 to
+164 ps in the sdl at ss_hot (`doc/notes/dq-path-trace.md`). The lane carries every bit at ss_hot
+regardless, with its data clocks 19.6 ps from the samplers' eye centre.
+
+### Rise-fall delay difference
+
+Rise-fall delay difference (pulse-width distortion), in ps. The block decks run each block on its
+own stimulus; the DQ path deck runs the receiver, the DQ sdl at code 128 and the phase generator's
+data copy in series on the pad waveform, and the strobe through its own receiver and sdl into the
+dividers, on the final cells, and gives each block's added share.
+
+| Block | Budget | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| rx | 10 | +2.3 | +4.3 | +7.1 | −9.6 | `rx.sp` |
+| rx, added in the DQ path | 10 | | +9.9 | +9.8 | | `dqpath.sp` |
+| sdl, largest over its codes | 10 | 3.1 | **23.2** | 9.5 | 7.1 | `sdl.sp` |
+| DQ sdl at code 128, added in the DQ path | 10 | | +18.8 | +13.6 | | `dqpath.sp` |
+| phgen data path | 5 | −0.9 | −0.9 | +2.7 | −0.6 | `phgen.sp` |
+| phgen data copy, added in the DQ path | 5 | | −11.3 | −3.3 | | `dqpath.sp` |
+| phgen divider inputs, data / edge | 5 | −2.0 / −2.0 | −0.7 / −0.6 | +2.5 / +2.5 | −1.5 / −1.5 | `phgen.sp` |
+| whole DQ path to the samplers | 25 | | 21.1 | 23.8 | | `dqpath.sp` |
+| DQS duty error at the divider input, data / edge | 10 | | −23.6 / −24.9 | −23.5 / −24.5 | | `dqpath.sp` |
+
+The whole DQ path is within its 25 ps at both slow corners. The sdl's own deck misses its 10 ps at
+ss_cold by 13 ps (+14 ps at code 0, +21.6 ps at code 255), a miss that the last change of its
+coarse-cell balance capacitor did not mend. In series on the real waveform, the
+DQ sdl and the phase generator's data copy miss their shares at ss_cold, and the DQS duty error at
+the divider inputs is about 24 ps against 10 at both slow corners: the strobe receiver gives
+−13 ps and the strobe sdl doubles it. The first lane's figures were 84 ps for the whole DQ path
+and 80 ps of DQS duty error at ss_cold.
+
+### CPU
+
+The architecture's budget is at most 15 CPU minutes a lane corner with its block measurements, and
+a whole CI run within 30 minutes on 8 cores and 200 CPU minutes in all. Neither is met.
+
+- A lane corner costs 27 to 30 CPU minutes in CI: 4.9 to 5.1 for its block decks and 22 to 25 for
+  the lane run, 7.2 to 8.4 CPU s per simulated UI. That is 1.8 to 2.0 times the budget. KLU halved
+  the first lane's cost per UI (4.2 s against 8.05 s at tt on the first lane's cells), but the lane
+  now holds 5864 MOSFETs and 1562 MIM capacitors, and the two sdl instances hold 3848 of the
+  MOSFETs: the PMOS that shorts each off unit (1530 in the lane), 32 fine stages instead of 24,
+  and the master sections. Device load is 78% of the transient (1069 of 1368 s at tt, 9303 time
+  points), and ngspice's set-up of the kit's device subcircuits takes about 4 minutes of elapsed
+  time under load. The block decks cost more than planned because the sdl deck runs 114 ns of
+  isolated edges at a 20 ps step ceiling (about 4.2 CPU minutes).
+- `sdl_sweep` costs 29 to 30 (wall time of its one-core run in the CI log, 1738 to 1828 s) CPU minutes a corner, and the circuit fault reruns it at every
+  corner.
+- The CI run is bound by memory as well as cores: a lane run holds 4.9 GB, so signoff runs four
+  benches at once on this 24 GB machine (`doc/notes/ci-memory.md`).
 
 ## Channel
 
@@ -92,10 +175,15 @@ an ideal T line for the bulk delay (250 ps for DQS, 320 ps for DQ, so DQ is 70 p
 ## Blocks
 
 Each figure below comes from the block's own deck, `python3 -m outdrift.run_block
-benches/blocks/NAME.sp --corner CORNER`, on the schematic. These decks are first-cut checks and
-are not signoff rows.
+benches/blocks/NAME.sp --corner CORNER`, on the schematic, unless it names a signoff bench. These
+decks are first-cut checks and are not signoff rows, except `sdl_sweep` and `rx_pair`.
 
 ### Transmit
+
+The serialiser, driver and termination are unchanged since the first lane except for the
+serialiser's netlist, now built from small subcircuits with the same devices. The txdrv and odt
+figures are from the first lane's runs of their decks; the ser8 deck was run again at all four
+corners after the change and gave the same figures to the last printed digit.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|
@@ -105,44 +193,196 @@ are not signoff rows.
 | ser8 clock-to-out, spread over phases (ps) | 0.09 | 0.12 | 0.09 | 0.13 | 10 |
 | ser8 latency, ck250 to the middle of d0 (ps) | 3452 | 3506 | 3510 | 3423 | |
 
-### Receive
+### Receiver
+
+Deck `benches/blocks/rx.sp`: a bench source drives the lane's driver, the DQ line, both pads and
+the termination with 136 PRBS7 bits, VREF is the mid-swing from a DC run of the same link, and the
+outputs carry the lane's loads. Delays run from the pad's VREF crossing to the output's VDD/2
+crossing, over 66 edges.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|
-| rx delay rise / fall (ps) | 191 / 197 | 228 / 251 | 256 / 264 | 184 / 174 | under 300 |
-| rx gain, differential, and bandwidth (dB, GHz) | 18.3, 2.35 | 21.4, 1.62 | 19.2, 1.50 | 13.3, 3.78 | 20 dB, 1.4 GHz at ss |
-| sdl fine step mean / max (ps) | 4.75 / 5.11 | 8.20 / 8.69 | 7.89 / 8.82 | 2.80 / 3.07 | at most 15 |
-| sdl fine span (ps) | 1212 | 2090 | 2012 | 715 | about 750 at ff_hot |
-| sdl range (ps) | 2352 | 3778 | 3672 | 1550 | at least 500 at ff_hot |
-| sdl rise − fall, largest (ps) | 6.7 | 65.1 | 39.2 | 8.2 | 10 |
-| phgen quadrature error (ps) | 2.8 | 3.5 | 5.7 | 3.8 | under 10 |
-| phgen ckd to ckd0 / dqin to dq (ps) | 319 / 363 | 406 / 461 | 424 / 469 | 267 / 310 | |
-| phgen change of those for 5% lower VDD (ps) | 30.8 / 33.0 | 57.9 / 60.0 | 43.0 / 42.7 | 19.0 / 20.6 | tracking |
-| sampler clock-to-q, 50 mV input (ps) | 236 | 299 | 312 | 205 | within 1 ns |
-| deser read-back of 64 bits | pass | pass | pass | pass | |
+| delay rise / fall (ps) | 271 / 269 | 355 / 351 | 356 / 349 | 211 / 220 | under 300 |
+| rise − fall (ps) | +2.3 | +4.3 | +7.1 | −9.6 | at most 10 |
+| output eye (UI) | 0.873 | 0.851 | 0.824 | 0.884 | 0.82 at ss |
+| gain, pad to the self-biased outputs (dB) | 34.4 | 29.4 | 34.7 | 30.6 | 20 at ss |
+| −3 dB bandwidth of the whole chain (GHz) | 2.65 | 1.50 | 2.00 | 3.24 | 1.4 at ss |
+| supply current (mA) | 1.63 | 1.11 | 1.32 | 2.53 | 3 mW at tt |
 
-The phgen figures at ss_cold, ss_hot and ff_hot were taken before the data copy got its own output
-stage (`phgen_dqout`, see `doc/notes/phgen-dq-enable.md`); the tt deck was run again after that
-change and gave 319 and 364 ps for the ckd to ckd0 and dqin to dq delays, against 319 and 363 ps
-before.
+The first receiver gave −9.7, −58.9, −15.6 and +38.3 ps of rise − fall on the same deck. The delay
+misses its 300 ps target at both slow corners by about 56 ps (`doc/notes/rx-slow-corners.md`).
 
-The sdl step and range rows bind only through the sdl_sweep bench, which steps every code and is
-not built yet; the figures above come from codes 0, 1, 2, 127, 128, 129, 254 and 255.
+Bench `rx_pair` (`benches/rx_pair.sp`, signoff, 50 fixed-seed mismatch samples at tt, both
+receivers on one pad node, 5 rising and 5 falling edges a sample): 21.3 ps worst DQ-to-DQS
+delay difference, untrimmed, against the row's 25 ps (`doc/notes/rx-mismatch.md`).
+
+### Strobe delay line
+
+Bench `sdl_sweep` (`benches/sdl_sweep.sp`, signoff): one transient steps every fine code of the
+data, edge and master sections together, one code a DQS period, then every coarse tap in idle gaps.
+The step is the largest change of delay between neighbouring codes of any section, on either edge,
+and between neighbouring taps net of the fine span; the range is the longest delay less the
+shortest.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| largest step, any section, either edge (ps) | 6.64 | 12.9 | no value | 3.92 | 15 (row delay_step) |
+| largest fine step / smallest fine step (ps) | 6.64 / 3.96 | 12.9 / 6.2 | 12.9 / 4.9 | 3.92 / 2.07 | |
+| mean step, data section (ps) | 5.40 | 9.48 | 8.80 | 3.07 | |
+| fine span, each section (ps) | 1376 | 2418 | 2244 | 783 | about 750 at ff_hot |
+| range (ps) | 2494 | 4081 | no value | 1603 | 500 at ff_hot (row delay_range) |
+| tap 0 to tap 7 (ps) | 2354 to 3472 | 2975 to 4638 | 3177 to 4821 | | |
+
+Run: CI's `signoff run` of commit dce2793, every code of all three sections and every tap. At
+ss_hot the master output gave fewer edges than the schedule in the tap part, so the run gave no
+value and row delay_step stands in `signoff/pending` (`doc/notes/sdl-sweep-ss-hot.md`); its fine
+steps, which the row bounds, read 12.9 ps at most there. The sweep's rise-fall figure is disturbed
+by its own line switching (`doc/notes/sdl-sweep-bench.md`), so the block deck below gives the
+rise-fall difference. The circuit fault `sdl_unit_size` (`tests/faults/sdl_unit_size.patch`, unit
+200 of every section drawn at twice the side) gave 27.7 ps at ss_cold against 12.9 ps clean when
+it was planted by hand in a copy; in CI it cannot be shown caught while row delay_step gives no
+value at ss_hot, and stands in `signoff/pending`.
+
+Deck `benches/blocks/sdl.sp`, codes 0, 1, 2, 127, 128, 129, 254 and 255 at tap 0:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
+|---|---|---|---|---|---|
+| delay at code 0, rise / fall (ps) | | 2982 / 2968 | 3181 / 3173 | | |
+| fine span (ps) | 1376 | 2418 | 2243 | 783 | about 750 at ff_hot |
+| largest step of the codes run (ps) | 6.3 | 10.4 | 10.6 | 3.5 | 13 at ss_cold |
+| rise − fall, largest (ps) | 3.1 | **23.2** | 9.5 | 7.1 | 10 |
+| slowest fine-stage edge, 20 to 80%, all units on (ps) | 98 | 123 | 157 | 80 | 350 at ss_cold |
+| three sections at code 128 (mW) | 15.1 | 14.5 | 15.0 | 16.0 | |
+| mpd with the master early / late | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | |
+
+Run outside CI on the final cells (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
+CORNER`).
+
+One sdl instance holds 1924 MOSFETs and 781 MIM capacitors: 16 balance the coarse cells and tap
+buffers, and each of the three sections has 255 units. Each unit is a 1.27 µm
+cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a minimum PMOS across the unit that
+shorts it while its line is low.
+
+Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge:
+
+Run outside CI at ss_cold on the final cells: the first edge after a spell without strobe, less a
+settled edge, on each section and on the DQ instance's configuration (data at code 128, the others
+parked). The ss_hot run was not made.
+
+| Section | after 20 ns, rise / fall (ps) | after 1 µs | after 100 µs |
+|---|---|---|---|
+| data | +10.1 / −5.1 | +12.9 / −6.6 | +9.2 / −0.1 |
+| edge | +9.4 / −11.5 | +7.0 / −6.0 | +10.4 / −9.1 |
+| master | +7.6 / −10.3 | +3.9 / −8.6 | +5.3 / −13.3 |
+| DQ instance | +7.1 / −11.0 | +6.5 / −5.4 | +11.0 / −10.3 |
+
+No edge is lost, and the difference does not grow from 20 ns to 100 µs, so the shorted units hold
+no charge over a spell. It misses the 2 ps aimed at by up to 13 ps at every spell length, which
+points at the chain's own memory of the previous edge at ss_cold (its nodes do not settle within
+half a period while the strobe runs) rather than at the plates; it is listed in `signoff/pending`.
+
+### Phase generator
+
+Deck `benches/blocks/phgen.sp`, inputs through a copy of the sdl's output stage with a 20 fF
+route, one rising and one falling data edge:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
+|---|---|---|---|---|---|
+| quadrature error (ps) | 6.7 | 8.2 | 4.3 | 3.6 | under 10 |
+| ckd to ckd0 / dqin to dq (ps) | 404 / 419 | 516 / 529 | 534 / 540 | 338 / 359 | matched |
+| change of those for 5% lower VDD (ps) | 39.4 / 37.9 | 74.2 / 69.7 | 54.8 / 50.1 | 24.2 / 23.6 | tracking |
+| data path rise − fall (ps) | −0.9 | −0.9 | 2.7 | −0.6 | at most 5 |
+| data / edge divider input rise − fall (ps) | −2.0 / −2.0 | −0.7 / −0.6 | 2.5 / 2.5 | −1.5 / −1.5 | at most 5 |
+| power (mW) | 3.16 | 2.74 | 2.93 | 3.73 | |
+
+### Samplers and deserialiser
+
+The sampler is unchanged since the first lane: clock-to-q with 50 mV of input 236, 299, 312 and
+205 ps at tt, ss_cold, ss_hot and ff_hot (first lane's run of `benches/blocks/sampler.sp`).
+
+Deck `benches/blocks/deser.sp` runs the real phase generator and samplers through two bursts (an
+eight-edge preamble, 32 bits and a 16-edge postamble; then idle with a 2 ns phase generator reset,
+and a burst of 8 bits) and checks 152 known samples, the toggle bit and the idle windows.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| bits delivered in order | 40 of 40 | 40 of 40 | 40 of 40 | 40 of 40 |
+| known samples wrong | 0 of 152 | 0 of 152 | 0 of 152 | 0 of 152 |
+| rtog moves on rclk rises / in all | 11 / 11 | 11 / 11 | 11 / 11 | 11 / 11 |
+| rclk to the 17 outputs (ps) | 369 to 409 | 494 to 549 | 477 to 537 | 299 to 331 |
+| power (mW) | 0.69 | 0.61 | 0.64 | 0.84 |
+
+The last bit of a burst leaves deser on the ninth strobe edge after its own, at every corner, so
+the postamble is 16 edges (`doc/notes/deser-end-of-burst.md`).
+
+## Crossed corners
+
+Each block's own deck was run once, outside CI, at six crossings that the specification's ranges
+allow and the locked corners do not hold (`make crossed`, table in `outdrift/corners.py`): slow
+and cold at high supply (ss, 1.89/0.63 V, −40 °C, R and C high), fast and hot at low supply (ff,
+1.71/0.57 V, 105 °C, R and C low), passives against transistors (ss at −40 °C with R and C low, ff
+at 105 °C with R and C high) and the skewed processes cold at low supply (sf and fs, 1.71/0.57 V,
+−40 °C). The locked corners stay as they are.
+
+| Block and figure | ss −40 °C 1.89 V, RC high | ff 105 °C 1.71 V, RC low | ss −40 °C 1.71 V, RC low | ff 105 °C 1.89 V, RC high | sf −40 °C 1.71 V | fs −40 °C 1.71 V | Target |
+|---|---|---|---|---|---|---|---|
+| rx delay rise / fall (ps) | 297 / 288 | 232 / 257 | 337 / 331 | 233 / 234 | 307 / 303 | 281 / 281 | under 300 |
+| rx rise − fall (ps) | +8.8 | **−25.1** | +5.8 | −1.1 | +4.1 | −0.1 | at most 10 |
+| rx output eye (UI) | 0.889 | 0.851 | 0.857 | 0.870 | 0.847 | 0.870 | |
+| rx gain (dB) / bandwidth (GHz) | 37.0 / 2.26 | 29.0 / 2.98 | 25.3 / 1.76 | 33.4 / 2.77 | 29.1 / 1.95 | 31.9 / 2.20 | 20 / 1.4 |
+| txdrv pull-up / pull-down (Ω) | 37.0 / 34.7 | 46.1 / 47.2 | 44.5 / 39.7 | 40.6 / 42.9 | 36.2 / 33.6 | 42.2 / 37.6 | 30 to 65 |
+| txdrv rise − fall delay (ps) | 2.1 | 0.3 | 6.6 | −3.9 | −4.0 | **11.7** | about 10 |
+| odt resistance (Ω) | 43.5 | 37.5 | **33.0** | 49.4 | 37.8 | 37.8 | 36 to 50 |
+| sampler clock-to-q, 50 mV (ps) | 255 | 233 | 299 | 204 | 245 | 264 | resolves |
+| deser: bits delivered, samples wrong, rtog | all, 0, right | all, 0, right | all, 0, right | all, 0, right | all, 0, right | all, 0, right | |
+| ser8 phase spread (ps), wrong bits at the pad | 0.10, 0 | 0.11, 0 | 0.12, 0 | 0.13, 0 | 0.13, 0 | 0.11, 0 | 10 |
+
+Runs: `python3 -m outdrift.run_block benches/blocks/NAME.sp --corner x_...` on the final receiver,
+serialiser, deserialiser and the unchanged driver, termination and sampler. The delay line and the
+phase generator were not run at the crossed corners. Three first-cut targets are missed (bold): the
+receiver's rise-fall difference at ff, 105 °C, 1.71 V, the termination at ss, −40 °C with low
+resistance (poly's temperature coefficient and the low R corner together), and the driver's skew at
+fs, −40 °C. Every block still works at every crossing. The misses stand in `signoff/pending` as
+`crossed_corners`.
 
 ## Known weaknesses
 
-- The sdl turns up to 65 ps of rise-fall difference into DQS duty error at ss_cold (tap buffer and
-  pass gates with a weak PMOS), and the rx up to 23 ps. The data clocks' quadrature then depends
-  on the corner.
+- The lane costs 27 to 30 CPU minutes a corner against the 15 of the architecture's budget, and
+  the whole CI run misses its 30 minutes and 200 CPU minutes (see Run times).
+- At ss_hot the samplers' eye is 0.583 UI against the 0.76 UI budget: the DQ sdl shortens a short
+  pulse again at the slow corners (a rise after a lone zero comes early), so the spread grows from
+  the receiver output to the samplers. The lane still carries every bit there, with the data
+  clocks 19.6 ps from the eye's centre.
+- The sdl's rise-fall difference is about 12 ps at ss_cold at tap 0, over its 10 ps budget, and
+  the phase generator's data path, driven by the final sdl output stage in the DQ path deck, adds
+  more than its 5 ps at ss_cold (see Budgets).
+- The first edge after a quiet spell differs from a settled edge by more than the 2 ps aimed at
+  (see the strobe delay line's quiet-spell figures).
+- The receiver's delay is about 355 ps at the slow corners against the 300 ps first-cut target, and
+  its rise-fall difference is −25 ps at ff, 105 °C and 1.71 V, a crossed corner.
 - The NMOS-input sampler does not resolve 50 mV below about 0.7 V of common mode at ss_cold. The
   lane's samplers see full-swing dq and dqb, so the lane does not rely on it.
-- The lane makes 3 errors at ss_cold and 1 at ss_hot (row prbs, pending), because the DQ path
-  stretches ones at the slow corners. At every corner the codes are placed by the bench, not yet by
-  the logic trained on the model.
+- deser has no reset and cannot tell idle from a pause, so the first word of a burst (the previous
+  postamble's samples) is marked new too; the logic must drop it with the preamble.
+- At every corner the codes are placed by the bench from block decks, not yet by the logic trained
+  on the model.
 
 ## Run times
 
-`.ci/run` took 2009 s of wall time as a whole on 8 cores, with the four lane corners run side by
-side by signoff. One lane corner takes 28 to 34 minutes of one core when all four run together: the block
-measurements and the training burst take about 8 minutes, the 92 ns lane run the rest, at 6.7 to
-8 CPU seconds per simulated UI with about 3200 MOSFETs and 1000 MIM units.
+`.ci/run` on a fresh clone of commit dce2793 (with `../shared` beside it, an empty HOME and
+CI=true), with signoff running four benches at once on 8 cores and 24 GB. Every figure below is the
+wall time of a one-core run from the CI run's logs, or the CPU time that the lane prints.
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
+|---|---|---|---|---|---|
+| lane, block decks (CPU s) | 298 | 305 | 296 | 294 | 1193 |
+| lane, lane run (CPU s) | 1513 | 1359 | 1321 | 1518 | 5711 |
+| sdl_sweep (one core, s) | 1738 | 1767 | 1817 | 1828 | 7150 |
+| rx_pair, 50 samples at tt (one core, s) | 132 | | | | 132 |
+| channel (one core, s) | under 1 | | | | under 1 |
+
+The spec check took 3644 s of wall time and about 237 CPU minutes. The faults check, which plants
+`sdl_unit_size` and runs `sdl_sweep` again at every corner (about 120 CPU minutes more), was not
+seen to its end: the run was stopped after the spec check had failed on row delay_step at ss_hot,
+which then went into `signoff/pending`. The whole run is estimated at about 95 minutes of wall time
+and 360 CPU minutes, against 30 minutes and 200 CPU minutes.
