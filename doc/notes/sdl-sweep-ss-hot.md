@@ -9,10 +9,10 @@ period apart after the missing one.
 
 Cause: not traced yet. In the tap part the run's log pairs the master's edges with input edges
 4.1 to 6.4 ns earlier up to tap 4 and then 14.9 and 16.1 ns earlier, so the master lost pulses
-near one tap change while the data and edge outputs kept every pulse. At ss_hot the master's
-delay at tap 7 and code 255 (about 7.1 ns) plus the three pulses of a tap step passes the 9 ns
-tap step (`tseg`), so one likely cause is a tap change that reaches the selector while the last
-pulses of the step before are still in the coarse chain; the lane never changes a tap while the
-strobe runs and does not meet it. A longer tap step is the first thing to try, with the run at
-ss_hot to confirm it. Row delay_step and the circuit fault stand in
+near one tap change while the data and edge outputs kept every pulse. The pulses of a tap step
+have passed the selector about 5.7 ns after the step starts at ss_hot, well inside its 9 ns, so a
+cut at the selector is not the obvious cause; a pulse dying in the master's fully loaded chain at
+ss_hot, or a pairing that the pilot schedule gets wrong there, are not excluded. The lane never
+changes a tap while the strobe runs and keeps its master near code 157. The next step is the ss_hot
+sweep with the master's output and its chain's last nodes saved around taps 4 to 7. Row delay_step and the circuit fault stand in
 `signoff/pending` until the run measures every edge.
