@@ -333,16 +333,24 @@ at 105 °C with R and C high) and the skewed processes cold at low supply (sf an
 | txdrv pull-up / pull-down (Ω) | 37.0 / 34.7 | 46.1 / 47.2 | 44.5 / 39.7 | 40.6 / 42.9 | 36.2 / 33.6 | 42.2 / 37.6 | 30 to 65 |
 | txdrv rise − fall delay (ps) | 2.1 | 0.3 | 6.6 | −3.9 | −4.0 | **11.7** | about 10 |
 | odt resistance (Ω) | 43.5 | 37.5 | **33.0** | 49.4 | 37.8 | 37.8 | 36 to 50 |
+| sdl largest step of the codes run (ps) | 9.1 | 4.0 | 5.8 | 6.7 | 7.2 | 6.9 | 15 |
+| sdl fine span (ps) | 1939 | 911 | 1340 | 1449 | 1675 | 1489 | |
+| sdl rise − fall, largest (ps) | 3.9 | 3.9 | **24.5** | **11.2** | **15.7** | 7.5 | 10 |
+| sdl slowest fine-stage edge (ps), mpd early / late | 108, 0 / 1 | 88, 0 / 1 | 89, 0 / 1 | 109, 0 / 1 | 94, 0 / 1 | 99, 0 / 1 | 350 |
+| phgen quadrature error (ps) | 9.8 | 2.8 | 8.2 | 3.6 | **15.0** | 2.6 | under 10 |
+| phgen data path / divider input rise − fall (ps) | −3.6 / −4.3 | 1.6 / 0.5 | −0.9 / −0.7 | −0.6 / −1.5 | **−9.7 / −11.0** | 4.9 / 4.6 | at most 5 |
 | sampler clock-to-q, 50 mV (ps) | 255 | 233 | 299 | 204 | 245 | 264 | resolves |
 | deser: bits delivered, samples wrong, rtog | all, 0, right | all, 0, right | all, 0, right | all, 0, right | all, 0, right | all, 0, right | |
 | ser8 phase spread (ps), wrong bits at the pad | 0.10, 0 | 0.11, 0 | 0.12, 0 | 0.13, 0 | 0.13, 0 | 0.11, 0 | 10 |
 
-Runs: `python3 -m outdrift.run_block benches/blocks/NAME.sp --corner x_...` on the final receiver,
-serialiser, deserialiser and the unchanged driver, termination and sampler. The delay line and the
-phase generator were not run at the crossed corners. Three first-cut targets are missed (bold): the
-receiver's rise-fall difference at ff, 105 °C, 1.71 V, the termination at ss, −40 °C with low
-resistance (poly's temperature coefficient and the low R corner together), and the driver's skew at
-fs, −40 °C. Every block still works at every crossing. The misses stand in `signoff/pending` as
+Runs: `python3 -m outdrift.run_block benches/blocks/NAME.sp --corner x_...` on the final cells,
+outside CI. Every block still works at every crossing: every bit and sample is right, no strobe
+edge is lost and `mpd` reads right. First-cut targets are missed (bold): the receiver's rise-fall
+difference at ff, 105 °C, 1.71 V; the termination at ss, −40 °C with low resistance (poly's
+temperature coefficient and the low R corner together); the driver's skew at fs, −40 °C; the
+delay line's rise-fall difference with its passives against its transistors and at sf, −40 °C;
+and the phase generator's quadrature and rise-fall difference at sf, −40 °C, where the slow NMOS
+and fast PMOS move the split's threshold. The misses stand in `signoff/pending` as
 `crossed_corners`.
 
 ## Known weaknesses
