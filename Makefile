@@ -20,10 +20,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-cells: cells/sdl.spice
+cells: cells/sdl.spice benches/lib/therm.spice
 
 cells/sdl.spice: cells/sdl_gen.py | $(ENV)
 	$(PYTHON) cells/sdl_gen.py
+
+# the sweep's line schedule follows the sdl's stage count
+benches/lib/therm.spice: benches/lib/therm_gen.py cells/sdl_gen.py | $(ENV)
+	$(PYTHON) benches/lib/therm_gen.py
 
 test: cells $(ENV)
 	$(PYTHON) -m pytest -q tests

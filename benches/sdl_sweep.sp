@@ -8,10 +8,11 @@ sdl_sweep: every fine code of the data, edge and master sections and every coars
 * of code c is the (c+4)-th and its falling edge follows half a period later. Each line turns
 * on while its unit's node rests between the edges of two codes (see therm_step), so both
 * edges of code c see exactly units 1 to c. The pilot runs measure the schedule at the corner.
-* Then data and edge lines turn off and the taps are stepped in idle gaps, with the data
-* and edge sections at code 0 and the master at code 255, both on the data tap.
+* Then data and edge lines turn off at toff, once code 255's last edge has left the line (6.6 ns
+* after its input edge at ss_hot), and the taps are stepped in idle gaps, with the data and
+* edge sections at code 0 and the master at code 255, both on the data tap.
 .param tclk=1n t0=1 lead=0 slope0=0 slope1=0 all=0
-.param nfine=259 toff={tclk + 265n} ttaps={tclk + 268n} tseg=9n
+.param nfine=259 toff={tclk + 267.5n} ttaps={tclk + 268n} tseg=9n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -174,7 +175,15 @@ save v(xsdl.xfine_data.n16) v(xsdl.xfine_data.n17) v(xsdl.xfine_data.n18) v(xsdl
 save v(xsdl.xfine_data.n20) v(xsdl.xfine_data.n21) v(xsdl.xfine_data.n22) v(xsdl.xfine_data.n23)
 save v(xsdl.xfine_data.n24) v(xsdl.xfine_data.n25) v(xsdl.xfine_data.n26) v(xsdl.xfine_data.n27)
 save v(xsdl.xfine_data.n28) v(xsdl.xfine_data.n29) v(xsdl.xfine_data.n30) v(xsdl.xfine_data.n31)
-save v(xsdl.xfine_data.n32)
+save v(xsdl.xfine_data.n32) v(xsdl.xfine_data.n33) v(xsdl.xfine_data.n34) v(xsdl.xfine_data.n35)
+save v(xsdl.xfine_data.n36) v(xsdl.xfine_data.n37) v(xsdl.xfine_data.n38) v(xsdl.xfine_data.n39)
+save v(xsdl.xfine_data.n40) v(xsdl.xfine_data.n41) v(xsdl.xfine_data.n42) v(xsdl.xfine_data.n43)
+save v(xsdl.xfine_data.n44) v(xsdl.xfine_data.n45) v(xsdl.xfine_data.n46) v(xsdl.xfine_data.n47)
+save v(xsdl.xfine_data.n48) v(xsdl.xfine_data.n49) v(xsdl.xfine_data.n50) v(xsdl.xfine_data.n51)
+save v(xsdl.xfine_data.n52) v(xsdl.xfine_data.n53) v(xsdl.xfine_data.n54) v(xsdl.xfine_data.n55)
+save v(xsdl.xfine_data.n56) v(xsdl.xfine_data.n57) v(xsdl.xfine_data.n58) v(xsdl.xfine_data.n59)
+save v(xsdl.xfine_data.n60) v(xsdl.xfine_data.n61) v(xsdl.xfine_data.n62) v(xsdl.xfine_data.n63)
+save v(xsdl.xfine_data.n64)
 let slopes = vector(2)
 let lead = 0
 let first = 0
@@ -182,7 +191,7 @@ let index = 0
 foreach level 0 1
   alterparam all = $level
   reset
-  tran 10p 10n
+  tran 10p 14n
   let half = v(vdd)[0] / 2
   meas tran pin when v(in)=$&half rise=3
   meas tran q0 when v(xsdl.t0)=$&half cross=1 td=$&pin
@@ -225,7 +234,39 @@ foreach level 0 1
   meas tran p30 when v(xsdl.xfine_data.n30)=$&half cross=1 td=$&p29
   meas tran p31 when v(xsdl.xfine_data.n31)=$&half cross=1 td=$&p30
   meas tran p32 when v(xsdl.xfine_data.n32)=$&half cross=1 td=$&p31
-  let const.slopes[index] = (p32 - p0) / 32
+  meas tran p33 when v(xsdl.xfine_data.n33)=$&half cross=1 td=$&p32
+  meas tran p34 when v(xsdl.xfine_data.n34)=$&half cross=1 td=$&p33
+  meas tran p35 when v(xsdl.xfine_data.n35)=$&half cross=1 td=$&p34
+  meas tran p36 when v(xsdl.xfine_data.n36)=$&half cross=1 td=$&p35
+  meas tran p37 when v(xsdl.xfine_data.n37)=$&half cross=1 td=$&p36
+  meas tran p38 when v(xsdl.xfine_data.n38)=$&half cross=1 td=$&p37
+  meas tran p39 when v(xsdl.xfine_data.n39)=$&half cross=1 td=$&p38
+  meas tran p40 when v(xsdl.xfine_data.n40)=$&half cross=1 td=$&p39
+  meas tran p41 when v(xsdl.xfine_data.n41)=$&half cross=1 td=$&p40
+  meas tran p42 when v(xsdl.xfine_data.n42)=$&half cross=1 td=$&p41
+  meas tran p43 when v(xsdl.xfine_data.n43)=$&half cross=1 td=$&p42
+  meas tran p44 when v(xsdl.xfine_data.n44)=$&half cross=1 td=$&p43
+  meas tran p45 when v(xsdl.xfine_data.n45)=$&half cross=1 td=$&p44
+  meas tran p46 when v(xsdl.xfine_data.n46)=$&half cross=1 td=$&p45
+  meas tran p47 when v(xsdl.xfine_data.n47)=$&half cross=1 td=$&p46
+  meas tran p48 when v(xsdl.xfine_data.n48)=$&half cross=1 td=$&p47
+  meas tran p49 when v(xsdl.xfine_data.n49)=$&half cross=1 td=$&p48
+  meas tran p50 when v(xsdl.xfine_data.n50)=$&half cross=1 td=$&p49
+  meas tran p51 when v(xsdl.xfine_data.n51)=$&half cross=1 td=$&p50
+  meas tran p52 when v(xsdl.xfine_data.n52)=$&half cross=1 td=$&p51
+  meas tran p53 when v(xsdl.xfine_data.n53)=$&half cross=1 td=$&p52
+  meas tran p54 when v(xsdl.xfine_data.n54)=$&half cross=1 td=$&p53
+  meas tran p55 when v(xsdl.xfine_data.n55)=$&half cross=1 td=$&p54
+  meas tran p56 when v(xsdl.xfine_data.n56)=$&half cross=1 td=$&p55
+  meas tran p57 when v(xsdl.xfine_data.n57)=$&half cross=1 td=$&p56
+  meas tran p58 when v(xsdl.xfine_data.n58)=$&half cross=1 td=$&p57
+  meas tran p59 when v(xsdl.xfine_data.n59)=$&half cross=1 td=$&p58
+  meas tran p60 when v(xsdl.xfine_data.n60)=$&half cross=1 td=$&p59
+  meas tran p61 when v(xsdl.xfine_data.n61)=$&half cross=1 td=$&p60
+  meas tran p62 when v(xsdl.xfine_data.n62)=$&half cross=1 td=$&p61
+  meas tran p63 when v(xsdl.xfine_data.n63)=$&half cross=1 td=$&p62
+  meas tran p64 when v(xsdl.xfine_data.n64)=$&half cross=1 td=$&p63
+  let const.slopes[index] = (p64 - p0) / 64
   let const.lead = p0 - pin
   let const.first = pin - 2e-9
   let const.index = const.index + 1

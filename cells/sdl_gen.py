@@ -11,7 +11,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 TAPS = 8
 SELECT_BITS = 3
 UNITS = 255
-FINE_STAGES = 32
+FINE_STAGES = 64
 
 # Each section is (name, tap it is fed from, thermometer prefix, output).
 SECTIONS = [
@@ -22,19 +22,21 @@ SECTIONS = [
 SELECTORS = [("data", "seld"), ("edge", "sele")]
 
 # SIZES (um)
+# The tap path (tap buffer, selector, fine input buffer) passes rising edges through two pass
+# gates and falling edges through one, so its rise-fall difference cannot cancel by symmetry.
+# TAP_BUF, MUX_BUF, PASS and FINE_IN are sized together for the tap path's rise-fall balance
+# over the four corners and the six crossed corners (sdl-fine-stages.md gives the figures).
 COARSE_WN = 0.42
 COARSE_WP = 1.0
-BALANCE_SIDE = 1.58
-TAP_BUF = (0.6, 1.5)
-TAP_BALANCE_SIDE = 2.2
-MUX_BUF = [(0.8, 2.2), (1.2, 3.2)]
-PASS_WN = 0.6
-PASS_WP = 1.6
-FINE_IN = (0.78, 2.4)
+TAP_BUF = (1.12, 3.34)
+MUX_BUF = [(1.05, 3.18), (1.22, 2.4)]
+PASS = [(0.42, 1.04), (1.13, 1.29), (0.42, 1.45)]
+FINE_IN = (0.78, 2.62)
+TAPDUMMY_SIDE = 2.1
 OUT = (1.5, 6.0)
 FINE_WN = 1.5
-FINE_WP = 6.3
-UNIT_SIDE = 1.27
+FINE_WP = 5.0
+UNIT_SIDE = 1.22
 SWITCH_W = 0.42
 SHORT_W = 0.42
 
@@ -53,7 +55,7 @@ def inverter(name, a, y, wn, wp, l=0.15, comment=None):
             mos(f"P{name}", y, a, "vdd", "p", wp, l)]
 
 
-def transmission_gate(name, a, y, on, off, wn=PASS_WN, wp=PASS_WP):
+def transmission_gate(name, a, y, on, off, wn, wp):
     return [mos(f"N{name}", y, on, a, "n", wn),
             mos(f"P{name}", y, off, a, "p", wp)]
 
@@ -86,8 +88,10 @@ def mux8():
         merged = []
         for pair in range(len(level) // 2):
             node = "y" if len(level) == 2 else f"m{bit}_{pair}"
-            lines += transmission_gate(f"{bit}_{pair}a", level[2 * pair], node, f"s{bit}b", f"s{bit}")
-            lines += transmission_gate(f"{bit}_{pair}b", level[2 * pair + 1], node, f"s{bit}", f"s{bit}b")
+            lines += transmission_gate(f"{bit}_{pair}a", level[2 * pair], node, f"s{bit}b", f"s{bit}",
+                                       *PASS[bit])
+            lines += transmission_gate(f"{bit}_{pair}b", level[2 * pair + 1], node, f"s{bit}", f"s{bit}b",
+                                       *PASS[bit])
             if node != "y":
                 lines += inverter(f"r{bit}_{pair}", node, f"r{bit}_{pair}", *MUX_BUF[bit])
                 node = f"r{bit}_{pair}"
@@ -104,16 +108,17 @@ def fine():
     lines += inverter("in", "a", "n0", *FINE_IN, comment="isolates the pass gate tree from the first stage")
     lines += ["", "* DELAY STAGES",
               f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3 ps a code at ff_hot and 10 ps at ss_cold.",
-              "* With 24 stages the heavier nodes made the delay grow faster than the code at",
-              "* ss_cold, up to 17 ps a code near full code.",
-              "* The pull-up is 4.2 times the pull-down. At the slow corners with most units on,",
-              "* a node does not settle within half a period, and any rise-fall imbalance of the",
-              "* stage then grows along the chain; this ratio balances it there."]
+              "* A node carries at most 4 units, so with every unit on it settles well within half",
+              "* a period at ss_hot. With 32 stages and 8 units a node it did not: a pulse after a",
+              "* quiet spell shrank at every stage and died in the master at full code, a first edge",
+              "* came late, and the chain amplified the duty error at its input (sdl-fine-stages.md).",
+              "* The pull-up of 3.3 times the pull-down keeps the full-code rise-fall difference of",
+              "* the chain within a few ps from ff_hot to ss_cold."]
     for stage in range(1, FINE_STAGES + 1):
         lines += inverter(f"s{stage}", f"n{stage - 1}", f"n{stage}", FINE_WN, FINE_WP)
-    lines.append("* Row wires across the unit array")
+    lines.append("* Row wires across the unit array: four units at about 3 um pitch")
     for stage in range(1, FINE_STAGES + 1):
-        lines.append(f"Cw_n{stage} n{stage} vss 5f")
+        lines.append(f"Cw_n{stage} n{stage} vss 3f")
     lines += ["", "* OUTPUT DRIVER"]
     lines += inverter("out", f"n{FINE_STAGES}", "y", *OUT,
                       comment="a delay stage's size, so the last node is loaded like the others")
@@ -126,7 +131,7 @@ def fine():
         node = f"n{(unit - 1) % FINE_STAGES + 1}"
         first = unit == 1
         lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
-                     + (" $ one code step; 255 span about 800 ps at ff_hot" if first else ""))
+                     + (" $ one code step; 255 span about 750 ps at ff_hot" if first else ""))
         lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W,
                          comment="minimum switch, on when the line is high" if first else None))
         lines.append(mos(f"H{unit}", f"u{unit}", f"f{unit}", node, "p", SHORT_W,
@@ -165,33 +170,33 @@ def top():
         ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
     lines = wrap(".subckt sdl", ports)
     lines += ["", "* COARSE CHAIN",
-              "* Every cell is two equal inverters with equal loads, so the P/N skew of one cancels",
-              "* in the other at every corner. The MIM capacitor on the inner node stands in for the",
-              "* tap buffer and wire on the tap. The first cell is the input buffer and makes t0."]
+              "* Every cell is two equal inverters. The tap buffer reads the inner node and an equal",
+              "* dummy the outer node, so both inverters of a cell drive the same gates and wire at",
+              "* every corner and the rise-fall difference does not grow with the tap. A MIM stand-in",
+              "* for the tap buffer's gate tracked neither temperature nor the cap corner.",
+              "* The first cell is the input buffer."]
     for tap in range(TAPS):
         source = "in" if tap == 0 else f"t{tap - 1}"
-        lines += inverter(f"c{tap}a", source, f"c{tap}", COARSE_WN, COARSE_WP)
+        lines += inverter(f"c{tap}a", source, f"c{tap}", COARSE_WN, COARSE_WP,
+                          comment="coarse step about 265 ps at ss_cold" if tap == 0 else None)
         lines += inverter(f"c{tap}b", f"c{tap}", f"t{tap}", COARSE_WN, COARSE_WP)
-        lines.append(f"XCc{tap} c{tap} vss {MIM} w={BALANCE_SIDE:g} l={BALANCE_SIDE:g}")
-    lines.append("* The last tap drives a dummy stage so that it sees the same load as the others.")
+    lines.append("* The last cell drives a dummy stage so that it sees the same load as the others.")
     lines += inverter("dummy", f"t{TAPS - 1}", "dummy", COARSE_WN, COARSE_WP)
-    lines.append("* Tap wires")
+    lines.append("* Wires to the tap buffers and dummies")
     for tap in range(TAPS):
+        lines.append(f"Cw_c{tap} c{tap} vss 3f")
         lines.append(f"Cw_t{tap} t{tap} vss 3f")
 
     lines += ["", "* TAP BUFFERS",
               "* The pass gates hang on these, not on the chain. A selected gate loads its tap",
               "* more than an idle one, which would otherwise make the coarse steps alternate.",
-              "* Each buffer is two equal inverters with equal loads, like a chain cell, so the",
-              "* threshold skew that the slow tap edge gives the first cancels in the second."]
+              "* A buffer reads the inverted inner node, so the tap keeps the polarity of t."]
     for tap in range(TAPS):
         first = tap == 0
-        lines += inverter(f"tb{tap}a", f"t{tap}", f"tb{tap}i", *TAP_BUF,
-                          comment="reads the slow chain edge" if first else None)
-        lines += inverter(f"tb{tap}b", f"tb{tap}i", f"tb{tap}", *TAP_BUF,
-                          comment="one pass gate per selector" if first else None)
-        lines.append(f"XCtb{tap} tb{tap}i vss {MIM} w={TAP_BALANCE_SIDE:g} l={TAP_BALANCE_SIDE:g}"
-                     + (" $ stands in for the pass gates on the output" if first else ""))
+        lines += inverter(f"tb{tap}", f"c{tap}", f"tb{tap}", *TAP_BUF,
+                          comment="drives a pass gate of each selector" if first else None)
+        lines += inverter(f"tm{tap}", f"t{tap}", f"tm{tap}", *TAP_BUF,
+                          comment="dummy, the tap buffer's load on the outer node" if first else None)
     taps = " ".join(f"tb{tap}" for tap in range(TAPS))
     lines += ["", "* TAP SELECT"]
     for name, select in SELECTORS:
@@ -201,6 +206,9 @@ def top():
     lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
     lines.append("* edge tap gives it the same load.")
     lines += inverter("tapdummy", "tap_edge", "tapdummy", *FINE_IN, comment="as the fine input buffer")
+    if TAPDUMMY_SIDE:
+        lines.append(f"XCtapdummy tapdummy vss {MIM} w={TAPDUMMY_SIDE:g} l={TAPDUMMY_SIDE:g}"
+                     " $ stands in for the first fine stage's gate")
 
     lines += ["", "* FINE SECTIONS"]
     for name, tap, code, output in SECTIONS:

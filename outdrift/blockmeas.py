@@ -4,7 +4,7 @@ from outdrift import eye, spice, spicedata
 from outdrift.lanedeck import (DQ_FINE, TRACK_ROOM, EDGE, FINE_UNITS, SOURCE_OHMS, STEP_CEILING, SUPPLY, TAPS,
                                UI, Codes, inverter_load, pwl, sdl_ports, source)
 
-STEP_GAP = 6e-9            # between input edges of the sdl deck, past the longest delay
+STEP_GAP = 8e-9            # between input edges of the sdl deck, past the longest delay (6.6 ns)
 DRIFT = 5e-12              # per UI, the data against the clocks in the back-end deck
 DRIFT_UIS = 104            # a whole UI of drift and the first edges
 BACKEND_START = 2e-9       # first clock and data edges of the back-end deck

@@ -165,7 +165,7 @@ foreach code 0 1 2 127 128 129 254 255
     let const.mismatch = pairs
   end
   if $code = 128
-    meas tran supply avg i(Vsdl) from=4n to=8n
+    meas tran supply avg i(Vsdl) from=7n to=11n
     let const.power = -2 * half * supply
   end
   let index = index + 1
@@ -175,7 +175,7 @@ end
 let edge_max = 0
 let low = 0.4 * half
 let high = 1.6 * half
-foreach node n1 n2 n16 n17 n31 n32
+foreach node n1 n2 n32 n33 n63 n64
   meas tran edge_r trig v(xsdl.xfine_data.$node) val=$&low rise=4 targ v(xsdl.xfine_data.$node) val=$&high rise=4
   meas tran edge_f trig v(xsdl.xfine_data.$node) val=$&high fall=4 targ v(xsdl.xfine_data.$node) val=$&low fall=4
   if edge_r > edge_max

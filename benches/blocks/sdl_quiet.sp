@@ -7,8 +7,8 @@ sdl_quiet: first strobe edge after 1 us and 100 us without strobe against a sett
 * STIMULUS
 * Twelve periods at 1 GHz settle the line; then 20 ns, 1 us and 100 us without strobe, each
 * followed by twelve periods (three after the last). The first edge after the 20 ns gap shows
-* what the restart of the time step alone does to a first edge, so that the longer gaps can be
-* read against it. The input rests low while idle. An inverter drives each in, so in rises
+* what the time step's restart alone does to a first edge, so that the longer gaps can be read
+* against it. The input rests low while idle. An inverter drives each in, so in rises
 * where clk falls.
 Vdd vdd 0 {vdd}
 Vsdl vdd_sdl 0 {vdd}
@@ -17,13 +17,28 @@ Vc2 clk2 clk1 pulse(0 {-vdd} 32.5n 50p 50p 450p 1n 12)
 Vc3 clk3 clk2 pulse(0 {-vdd} 1044.5n 50p 50p 450p 1n 12)
 Vc4 clk clk3 pulse(0 {-vdd} 101056.5n 50p 50p 450p 1n 3)
 Rclk clk clk_r 100
+
+* TIME STEP
+* Each source below sits on its own resistor and drives nothing else. Its corners, 1 to 4 ps apart,
+* are breakpoints, so the time step stays at 4 ps or less from just before each group of
+* periods until its last edge has left the line. With only the 5 ns ceiling of the quiet spells
+* and the truncation error control, the first edge after 20 ns came out 10 ps off a settled
+* edge at ss_cold, where a 5 ps ceiling throughout gave 1 ps (doc/notes/sdl-fine-stages.md).
+Vbp1 bp1 0 pulse(0 1 0.5n 4p 4p 1p 10p 2000)
+Rbp1 bp1 0 1k
+Vbp2 bp2 0 pulse(0 1 32n 4p 4p 1p 10p 2100)
+Rbp2 bp2 0 1k
+Vbp3 bp3 0 pulse(0 1 1044n 4p 4p 1p 10p 2100)
+Rbp3 bp3 0 1k
+Vbp4 bp4 0 pulse(0 1 101056n 4p 4p 1p 10p 1200)
+Rbp4 bp4 0 1k
 XNdrs s_in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdrs s_in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNdrq q_in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdrq q_in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vsel sel 0 0
 
-* STROBE INSTANCE (data, edge and master at three codes) AND DQ INSTANCE (data at 128, parked)
+* STROBE INSTANCE (data, edge and master at three codes) AND DQ INSTANCE (data at the lane's code 32, the others parked)
 Xs s_in sel sel sel sel sel sel s_outd s_oute s_mpd vdd_sdl 0 s_fd1 s_fd2 s_fd3 s_fd4 s_fd5 s_fd6
 + s_fd7 s_fd8 s_fd9 s_fd10 s_fd11 s_fd12 s_fd13 s_fd14 s_fd15 s_fd16 s_fd17 s_fd18 s_fd19 s_fd20
 + s_fd21 s_fd22 s_fd23 s_fd24 s_fd25 s_fd26 s_fd27 s_fd28 s_fd29 s_fd30 s_fd31 s_fd32 s_fd33 s_fd34
@@ -231,7 +246,7 @@ Xthqfd q_fd1 q_fd2 q_fd3 q_fd4 q_fd5 q_fd6 q_fd7 q_fd8 q_fd9 q_fd10 q_fd11 q_fd1
 + q_fd219 q_fd220 q_fd221 q_fd222 q_fd223 q_fd224 q_fd225 q_fd226 q_fd227 q_fd228 q_fd229 q_fd230
 + q_fd231 q_fd232 q_fd233 q_fd234 q_fd235 q_fd236 q_fd237 q_fd238 q_fd239 q_fd240 q_fd241 q_fd242
 + q_fd243 q_fd244 q_fd245 q_fd246 q_fd247 q_fd248 q_fd249 q_fd250 q_fd251 q_fd252 q_fd253 q_fd254
-+ q_fd255 therm_static code=128
++ q_fd255 therm_static code=32
 Xthqfe q_fe1 q_fe2 q_fe3 q_fe4 q_fe5 q_fe6 q_fe7 q_fe8 q_fe9 q_fe10 q_fe11 q_fe12 q_fe13 q_fe14
 + q_fe15 q_fe16 q_fe17 q_fe18 q_fe19 q_fe20 q_fe21 q_fe22 q_fe23 q_fe24 q_fe25 q_fe26 q_fe27 q_fe28
 + q_fe29 q_fe30 q_fe31 q_fe32 q_fe33 q_fe34 q_fe35 q_fe36 q_fe37 q_fe38 q_fe39 q_fe40 q_fe41 q_fe42
@@ -290,10 +305,10 @@ XPlm mpd_b s_mpd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 
 .control
 set noaskquit
-* The maximum step of 5 ns lets the quiet spells pass in few steps; the edges are still
-* resolved by the truncation error control, as in the settled edges they are compared with.
+* The maximum step of 5 ns lets the quiet spells pass in few steps; the sources Vbp1 to Vbp4
+* hold the step at 5 ps while the edges are measured.
 save v(vdd) v(s_in) v(q_in) v(s_outd) v(s_oute) v(xs.outm) v(q_outd)
-tran 10p 101.066u 0 5n
+tran 10p 101.068u 0 5n
 let half = v(vdd)[0] / 2
 * Edges 12, 24 and 36 are settled; 13, 25 and 37 the first after 20 ns, 1 us and 100 us.
 * Each delay is measured as one interval: times near 100 us carry too few digits to subtract.

@@ -1,11 +1,22 @@
 """Write benches/lib/therm.spice, bench drivers for the sdl's 255 thermometer lines a section."""
 
+import importlib.util
 from pathlib import Path
 
 OUTPUT = Path(__file__).resolve().parent / "therm.spice"
+CELL_GENERATOR = Path(__file__).resolve().parents[2] / "cells" / "sdl_gen.py"
 
-UNITS = 255
-FINE_STAGES = 32
+
+def cell_constants():
+    """The sdl generator's own module, so that the schedule follows its stage count."""
+    spec = importlib.util.spec_from_file_location("sdl_gen", CELL_GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+UNITS = cell_constants().UNITS
+FINE_STAGES = cell_constants().FINE_STAGES
 LINE_R = 100
 EDGE = "2e-11"
 
