@@ -8,8 +8,9 @@ Vddl vddl 0 {0.95*vdd}
 
 * STIMULUS
 * Strobe idle low until 3 ns, reset released at 2 ns. The strobe and data pass two kit inverters,
-* the second one a copy of the delay line's output stage with its 20 fF route, so the phase
-* generator sees the edges that it gets in the lane.
+* copies of the delay line's last fine stage (1.5/5 um, its node's wire and parked units as 12 fF)
+* and output stage (1.5/6 um) with its 20 fF route, so the phase generator sees the edges that it
+* gets in the lane: the split's rise-fall difference depends on them.
 Vck ck_src 0 PULSE(0 {vdd} 3n 40p 40p 460p 1n)
 Vce ce_src 0 PULSE(0 {vdd} 3.25n 40p 40p 460p 1n)
 Vdq dq_src 0 PULSE(0 {vdd} 3.1n 40p 40p 1460p 3n)
@@ -21,18 +22,21 @@ Rck ck_src ck_in 100
 Rce ce_src ce_in 100
 Rdq dq_src dq_in 100
 Rrst rst_src rst_in 100
-XNck1 ck_b ck_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPck1 ck_b ck_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNck2 ckd ck_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPck2 ckd ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XNce1 ce_b ce_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPce1 ce_b ce_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNce2 cke ce_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPce2 cke ce_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XNdq1 dq_b dq_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPdq1 dq_b dq_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdq2 dqin dq_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPdq2 dqin dq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XNck1 ck_b ck_in 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPck1 ck_b ck_in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cw_ck_b ck_b 0 12f
+XNck2 ckd ck_b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPck2 ckd ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNce1 ce_b ce_in 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPce1 ce_b ce_in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cw_ce_b ce_b 0 12f
+XNce2 cke ce_b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPce2 cke ce_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNdq1 dq_b dq_in 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPdq1 dq_b dq_in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cw_dq_b dq_b 0 12f
+XNdq2 dqin dq_b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPdq2 dqin dq_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNrst rst rst_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPrst rst rst_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ckd ckd 0 20f
