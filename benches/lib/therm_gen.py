@@ -52,13 +52,16 @@ def step():
         "* unit's node, when the node rests between the falling edge of code k-1 and that edge;",
         "* earlier than midway, since a unit turning on at a high node pulls it down for a while.",
         "* lead is the delay from the input edge to the fine input node n0; slope0 and slope1 are",
-        "* the delays per fine stage at codes 0 and 255. Every line turns off again at off.",
-        "* all=1 holds every line high.",
+        "* the delays per fine stage at codes 0 and 255. The edge of code k reaches node j after j",
+        "* stages at slope0 and, for each unit of code k on nodes 1 to j, the delay that one unit",
+        "* adds; the average stage of code k would misplace it by up to 140 ps at ss_hot.",
+        "* Every line turns off again at off. all=1 holds every line high.",
     ]
     for unit in range(1, UNITS + 1):
         node = (unit - 1) % FINE_STAGES + 1
-        on = (f"start + {unit}*period - period/3 + lead"
-              f" + {node}*(slope0 + (slope1 - slope0)*{unit}/{UNITS})")
+        upstream = sum(1 for other in range(1, unit + 1) if (other - 1) % FINE_STAGES + 1 <= node)
+        on = (f"start + {unit}*period - period/3 + lead + {node}*slope0"
+              f" + {upstream}*(slope1 - slope0)*{FINE_STAGES}/{UNITS}")
         lines.append(f"V{unit} s{unit} 0 pwl(0 {{all*vdd}} {{{on}}} {{all*vdd}} "
                      f"{{{on} + {EDGE}}} {{vdd}} {{max(off, {on} + 2*{EDGE})}} {{vdd}} "
                      f"{{max(off, {on} + 2*{EDGE}) + {EDGE}}} {{all*vdd}})")

@@ -269,21 +269,23 @@ Deck `benches/blocks/sdl.sp`, codes 0, 1, 2, 127, 128, 129, 254 and 255 at tap 0
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|
-| delay at code 0, rise / fall (ps) | | 2982 / 2968 | 3181 / 3173 | | |
-| fine span (ps) | 1376 | 2418 | 2243 | 783 | about 750 at ff_hot |
-| largest step of the codes run (ps) | 6.3 | 10.4 | 10.6 | 3.5 | 13 at ss_cold |
-| rise − fall, largest (ps) | 3.1 | **23.2** | 9.5 | 7.1 | 10 |
-| slowest fine-stage edge, 20 to 80%, all units on (ps) | 98 | 123 | 157 | 80 | 350 at ss_cold |
-| three sections at code 128 (mW) | 15.1 | 14.5 | 15.0 | 16.0 | |
+| delay at code 0, rise / fall (ps) | 3092 / 3092 | 3855 / 3851 | 4108 / 4102 | 2598 / 2598 | |
+| fine span (ps) | 1366 | 2472 | 2233 | 750 | about 750 at ff_hot |
+| largest step of the codes run (ps) | 5.8 | 10.1 | 10.2 | 3.2 | 13 at ss_cold |
+| rise − fall, largest (ps) | 1.3 | 5.2 | 5.4 | 0.8 | 10 |
+| slowest fine-stage edge, 20 to 80%, all units on (ps) | 59 | 77 | 92 | 49 | 350 at ss_cold |
+| three sections at code 128 (mW) | 18.3 | 17.3 | 18.1 | 20.0 | |
 | mpd with the master early / late | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | |
 
-Run outside CI on the final cells (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
-CORNER`).
+Run outside CI on the present cells (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
+CORNER`), 64 fine stages. The edge row of these runs and of the first four crossed corners was
+read on nodes 1, 2, 16, 17, 31 and 32, before the deck moved to nodes 1, 2, 32, 33, 63 and 64. The 32-stage line before it gave 3.1 / 23.2 / 9.5 / 7.1 ps of rise − fall
+and 15.1 mW at tt on the same deck (`doc/notes/sdl-fine-stages.md`).
 
-One sdl instance holds 1924 MOSFETs and 781 MIM capacitors: 16 balance the coarse cells and tap
-buffers, and each of the three sections has 255 units. Each unit is a 1.27 µm
-cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a minimum PMOS across the unit that
-shorts it while its line is low.
+One sdl instance holds 2116 MOSFETs and 766 MIM capacitors: one stands in for a fine stage's gate
+on the edge tap's dummy, and each of the three sections has 255 units on 64 stages, at most four
+a node. Each unit is a 1.22 µm cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a
+minimum PMOS across the unit that shorts it while its line is low.
 
 Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge:
 
@@ -305,17 +307,25 @@ half a period while the strobe runs) rather than at the plates; it is listed in 
 
 ### Phase generator
 
-Deck `benches/blocks/phgen.sp`, inputs through a copy of the sdl's output stage with a 20 fF
-route, one rising and one falling data edge:
+Deck `benches/blocks/phgen.sp`, inputs through copies of the sdl's last fine stage (1.5/5 µm, 12 fF)
+and output stage (1.5/6 µm) with a 20 fF route, one rising and one falling data edge, present
+cells, schematic, outside CI:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|
-| quadrature error (ps) | 6.7 | 8.2 | 4.3 | 3.6 | under 10 |
-| ckd to ckd0 / dqin to dq (ps) | 404 / 419 | 516 / 529 | 534 / 540 | 338 / 359 | matched |
-| change of those for 5% lower VDD (ps) | 39.4 / 37.9 | 74.2 / 69.7 | 54.8 / 50.1 | 24.2 / 23.6 | tracking |
-| data path rise − fall (ps) | −0.9 | −0.9 | 2.7 | −0.6 | at most 5 |
-| data / edge divider input rise − fall (ps) | −2.0 / −2.0 | −0.7 / −0.6 | 2.5 / 2.5 | −1.5 / −1.5 | at most 5 |
-| power (mW) | 3.16 | 2.74 | 2.93 | 3.73 | |
+| quadrature error (ps) | **12.8** | **17.2** | **11.6** | 9.4 | under 10 |
+| ckd to ckd0 / dqin to dq (ps) | 389 / 407 | 494 / 511 | 516 / 525 | 327 / 351 | matched |
+| change of those for 5% lower VDD (ps) | 36.9 / 36.0 | 70.7 / 66.2 | 51.8 / 47.7 | 22.8 / 22.6 | tracking |
+| data path rise − fall (ps) | **−6.8** | **−10.4** | −4.2 | **−6.3** | at most 5 |
+| data / edge divider input rise − fall (ps) | **−7.9 / −7.9** | **−10.2 / −10.2** | −4.4 / −4.4 | **−7.2 / −7.2** | at most 5 |
+| power (mW), earlier stimulus | 3.16 | 2.74 | 2.93 | 3.73 | |
+
+The deck's stimulus used to be a copy of the first lane's output stage, whose slow rise hid the
+split's own rise-fall difference; with it the same cells read −0.9 / −0.9 / +2.7 / −0.6 ps on
+the data path and 6.7 / 8.2 / 4.3 / 3.6 ps of quadrature error. The split's inverters rise slower
+than they fall, and the delay line's present output stage hands them even edges
+(`doc/notes/phgen-rise-fall.md`, which also records a wider input on the data copy that meets its
+5 ps at every corner but narrows the samplers' eye by 0.015 to 0.020 UI; it is not in the cells).
 
 ### Samplers and deserialiser
 
@@ -356,27 +366,32 @@ at 105 °C with R and C high) and the skewed processes cold at low supply (sf an
 | txdrv pull-up / pull-down (Ω) | 37.0 / 34.7 | 46.1 / 47.2 | 44.5 / 39.7 | 40.6 / 42.9 | 36.2 / 33.6 | 42.2 / 37.6 | 30 to 65 |
 | txdrv rise − fall delay (ps) | 2.1 | 0.3 | 6.6 | −3.9 | −4.0 | **11.7** | about 10 |
 | odt resistance (Ω) | 43.5 | 37.5 | **33.0** | 49.4 | 37.8 | 37.8 | 36 to 50 |
-| sdl largest step of the codes run (ps) | 9.1 | 4.0 | 5.8 | 6.7 | 7.2 | 6.9 | 15 |
-| sdl fine span (ps) | 1939 | 911 | 1340 | 1449 | 1675 | 1489 | |
-| sdl rise − fall, largest (ps) | 3.9 | 3.9 | **24.5** | **11.2** | **15.7** | 7.5 | 10 |
-| sdl slowest fine-stage edge (ps), mpd early / late | 108, 0 / 1 | 88, 0 / 1 | 89, 0 / 1 | 109, 0 / 1 | 94, 0 / 1 | 99, 0 / 1 | 350 |
-| phgen quadrature error (ps) | 9.8 | 2.8 | 8.2 | 3.6 | **15.0** | 2.6 | under 10 |
-| phgen data path / divider input rise − fall (ps) | −3.6 / −4.3 | 1.6 / 0.5 | −0.9 / −0.7 | −0.6 / −1.5 | **−9.7 / −11.0** | 4.9 / 4.6 | at most 5 |
+| sdl largest step of the codes run (ps) | 10.6 | 4.0 | 6.5 | 6.5 | 7.6 | 6.4 | 15 |
+| sdl fine span (ps) | 1948 | 882 | 1348 | 1396 | 1725 | 1484 | |
+| sdl rise − fall, largest (ps) | 5.9 | 1.9 | 3.4 | 1.2 | 1.1 | 7.4 | 10 |
+| sdl slowest fine-stage edge (ps), mpd early / late | 65, 0 / 1 | 54, 0 / 1 | 59, 0 / 1 | 64, 0 / 1 | 67, 0 / 1 | 59, 0 / 1 | 350 |
+| phgen quadrature error (ps) | **15.7** | **10.4** | **17.2** | 9.4 | **22.7** | **10.4** | under 10 |
+| phgen data path / divider input rise − fall (ps) | not run / **−10.3** | not run / **−6.9** | **−10.4 / −10.2** | **−6.3 / −7.2** | **−17.8 / −19.2** | not run / −3.3 | at most 5 |
 | sampler clock-to-q, 50 mV (ps) | 255 | 233 | 299 | 204 | 245 | 264 | resolves |
 | deser: bits delivered, samples wrong, rtog | all, 0, right | all, 0, right | all, 0, right | all, 0, right | all, 0, right | all, 0, right | |
 | ser8 phase spread (ps), wrong bits at the pad | 0.10, 0 | 0.11, 0 | 0.12, 0 | 0.13, 0 | 0.13, 0 | 0.11, 0 | 10 |
 
-Runs: `python3 -m outdrift.run_block benches/blocks/NAME.sp --corner x_...` on the final cells,
-outside CI; the rx rows are from the present receiver cell (deck `rx.sp`, schematic), the other
-blocks' rows from the run before it. Every block still works at every crossing: every bit and
-sample is right, no strobe edge is lost and `mpd` reads right. The receiver meets its first-cut
-targets at every crossing; the receiver before it gave −25.1 ps of rise − fall at ff, 105 °C,
-1.71 V. First-cut targets are missed (bold): the termination at ss, −40 °C with low resistance (poly's
-temperature coefficient and the low R corner together); the driver's skew at fs, −40 °C; the
-delay line's rise-fall difference with its passives against its transistors and at sf, −40 °C;
-and the phase generator's quadrature and rise-fall difference at sf, −40 °C, where the slow NMOS
-and fast PMOS move the split's threshold. The misses stand in `signoff/pending` as
-`crossed_corners`.
+Runs: `python3 -m outdrift.run_block benches/blocks/NAME.sp --corner x_...`, schematic, outside CI.
+The sdl rows are from the present 64-stage cell, the rx rows from the present receiver cell; the
+phgen rows are from its deck with the stimulus through copies of the delay line's output stage:
+x_sf_cold on the present cells, the ss and ff rows with low or high RC equal to the ss_cold and
+ff_hot runs (the phase generator holds no kit resistor or capacitor), and the divider and
+quadrature figures at the other three crossings from runs of the data-copy trial
+(`doc/notes/phgen-rise-fall.md`), whose clock path is the present one; the data path there was
+not run on the present cells. The other blocks' rows are from the runs before. Every block still
+works at every crossing: every bit and sample is right, no strobe edge is lost and `mpd` reads
+right. The receiver and the delay line meet their first-cut targets at every crossing; the
+32-stage delay line before gave 24.5, 11.2 and 15.7 ps of rise − fall with its passives against
+its transistors and at sf, −40 °C. First-cut targets are missed (bold): the termination at ss,
+−40 °C with low resistance (poly's temperature coefficient and the low R corner together); the
+driver's skew at fs, −40 °C; and the phase generator's quadrature and rise-fall difference, worst
+at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. The misses stand in
+`signoff/pending` as `crossed_corners`.
 
 ## Known weaknesses
 

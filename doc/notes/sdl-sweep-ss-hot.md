@@ -37,10 +37,19 @@ first edge after a spell at ss_cold.
 
 ## Fix
 
-Not made yet. The line must keep a 435 ps pulse through a fully loaded section after a quiet
-spell at the slow corners: the coarse cells and the selector's pass gates and buffers must not
-narrow a pulse (rise-fall balance at ss_hot), and the fine stages must settle within half a
-period at full code. Row delay_step stands in `signoff/pending` until the run
-measures every edge. The lane never changes a tap while the strobe runs; in CI's run of commit
-947fdf3 its master sat at code 113 and 118 on tap 0 at the slow corners and 219 on tap 2 at
-ff_hot, and every bit came through.
+The fine sections now have 64 stages of at most four units and the tap path was resized for its
+rise-fall balance (sdl-fine-stages.md): a node settles within half a period at full code, so a
+pulse after a quiet spell keeps its width. The sweep's line schedule had to follow: the lines
+are timed from each unit's node, so `benches/lib/therm_gen.py` takes the stage count from the cell
+generator and places each unit's turn-on from the units of its code on the nodes before it, and
+the pilot measures all 64 nodes.
+
+With the old schedule on the new cells (units mapped to 32 nodes) the ss_hot run gave steps of
+−8.8 to 33 ps; with the stage count right but the arrival taken from the average stage of the
+code, 0.04 to 17.8 ps, since a unit near the middle of the chain then turned on while the previous
+code's edge was still on its node. With the schedule above, `signoff sim ... sdl_sweep --corner
+ss_hot` measured every edge: largest step 10.5 ps, range 4216 ps; at ss_cold 11.03 ps and
+4435 ps (schematic, outside CI). The rising step from code 0 to code 1 reads −0.04 ps at ss_hot
+and −0.09 ps at ss_cold, where every other step is 6.8 ps or more; the block deck `sdl.sp`, with
+settled edges, gives +7.0 ps for that step at ss_hot. That points at the sweep's code-0 edge, the
+fourth after the start, rather than at the line; it was not traced further.
