@@ -48,10 +48,10 @@ data section and low when it lags less. `rtog` changes on every rclk rise that h
 | PRBS7 bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | CI, bench `lane` |
 | eye height at the DQ receiver pad | 172.8 / 164.8 mV | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
 | eye width at the DQ receiver output | 0.865 / 0.823 UI | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
-| eye width at the samplers (dq − dqb) | 0.868 / 0.850 / 0.733 / 0.902 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | CI, bench `lane` |
-| energy, both supplies, every block of both paths | 17.90 pJ/bit | tt | schematic | 128 | CI, bench `lane` |
-| largest delay step of the strobe delay line | 6.64 / 12.9 / no value / 3.94 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
-| delay range of the strobe delay line | 1603 ps | ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| eye width at the samplers (dq − dqb) | 0.861 / 0.865 / 0.759 / 0.895 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | CI, bench `lane` |
+| energy, both supplies, every block of both paths | 20.39 pJ/bit | tt | schematic | 128 | CI, bench `lane` |
+| largest delay step of the strobe delay line | 6.30 / 11.03 / 10.50 / 3.93 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| delay range of the strobe delay line | 1924 ps | ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
 | DQ-to-DQS receiver delay mismatch, worst of 50 samples | 21.4 ps | tt | schematic | 10 edges a sample | CI, bench `rx_pair` |
 | DQ line loss at 1 GHz | 4.09 dB | none | channel model | | CI, bench `channel` |
 | channel pulse against inverse FFT of S21 | 0.88% | none | channel model | | CI, bench `channel` |

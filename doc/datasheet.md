@@ -20,7 +20,7 @@ schematic, every block of the data path as transistors. One burst carries an eig
 with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent is compared by
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
 strobe codes are placed by the bench from short block decks at each corner (see below), not by the
-logic, which is not built yet. The figures are from CI's run of commit 947fdf3 (`.ci/run` on a
+logic, which is not built yet. The figures are from CI's run of commit b744661 (`.ci/run` on a
 fresh clone).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
@@ -28,19 +28,19 @@ fresh clone).
 | bit errors | 0 | 0 | 0 | 0 |  |
 | bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
 | eye height at the DQ receiver pad | 182.0 | 172.8 | 164.8 | 186.0 | mV |
-| eye width at the DQ receiver output | 0.880 | 0.865 | 0.823 | 0.910 | UI |
-| eye width at the samplers (dq − dqb) | 0.868 | 0.850 | 0.733 | 0.902 | UI |
-| crossing spread at the samplers | 64.9 | 74.8 | 132.9 | 48.6 | ps |
-| data clocks from the samplers' eye centre | −19.2 | −23.7 | −15.7 | −16.1 | ps |
-| energy | 17.90 | 14.87 | 15.59 | 21.46 | pJ/bit |
+| eye width at the DQ receiver output | 0.876 | 0.865 | 0.823 | 0.914 | UI |
+| eye width at the samplers (dq − dqb) | 0.861 | 0.865 | **0.759** | 0.895 | UI |
+| crossing spread at the samplers | 68.9 | 67.7 | 119.9 | 52.4 | ps |
+| data clocks from the samplers' eye centre | −20.6 | −28.9 | −37.1 | −13.0 | ps |
+| energy | 20.39 | 16.93 | 17.81 | 24.17 | pJ/bit |
 | VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
-| delay per fine code, lane's sdl deck | 5.30 | 9.42 | 8.82 | 2.98 | ps |
-| strobe data / edge / master fine code | 85 / 134 / 179 | 60 / 87 / 113 | 61 / 90 / 118 | 51 / 136 / 219 |  |
+| delay per fine code, lane's sdl deck | 5.26 | 9.63 | 8.66 | 2.85 | ps |
+| strobe data / edge / master fine code | 86 / 135 / 181 | 60 / 87 / 112 | 61 / 90 / 119 | 16 / 105 / 191 |  |
 | strobe data / edge tap | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 2 |  |
 | DQ line fine code (tap 0) | 32 | 32 | 32 | 32 |  |
-| UIs simulated in the lane run | 181 | 183 | 183 | 180 |  |
-| CPU, block decks / lane run | 229 / 1239 | 225 / 1137 | 229 / 1119 | 216 / 1232 | s |
-| lane run CPU per simulated UI | 6.84 | 6.23 | 6.11 | 6.83 | s |
+| UIs simulated in the lane run | 183 | 184 | 185 | 182 |  |
+| CPU, block decks / lane run | 362 / 1270 | 368 / 1176 | 362 / 1132 | 355 / 1264 | s |
+| lane run CPU per simulated UI | 6.95 | 6.37 | 6.12 | 6.96 | s |
 
 | Row | Limit | Status |
 |---|---|---|
@@ -48,7 +48,7 @@ fresh clone).
 | prbs, prbs_bits | 0 errors in at least 127 bits at every corner | met: 0 in 128 at each corner |
 | eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.8 mV on the schematic; the sdl is not drawn yet |
 | eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.865 and 0.823 UI on the schematic; the sdl is not drawn yet |
-| energy | at most 30 pJ/bit at tt | met: 17.90 pJ/bit |
+| energy | at most 30 pJ/bit at tt | met: 20.39 pJ/bit |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
@@ -98,20 +98,25 @@ after the DQ sdl and 0.76 UI at the samplers.
 | Point | Budget | ss_cold, lane | ss_hot, lane | ss_cold, DQ path deck | ss_hot, DQ path deck | ss_cold / ss_hot, `rx.sp` |
 |---|---|---|---|---|---|---|
 | receiver output | 0.82 UI | 0.865 | 0.823 | 0.839 | 0.854 | 0.863 / 0.866 |
-| DQ sdl output at code 32 | 0.79 UI | | | 0.794 | 0.816 | |
-| samplers' input, dq − dqb | 0.76 UI | 0.850 | **0.733** | 0.814 | 0.821 | |
+| DQ sdl output at code 32 | 0.79 UI | | | 0.821 | 0.836 | |
+| samplers' input, dq − dqb | 0.76 UI | 0.865 | **0.759** | 0.844 | 0.844 | |
 
 The lane figures are from CI's bench `lane` (128 bits) on the present cells. The DQ path deck
 (`benches/blocks/dqpath.sp` through `python3 -m outdrift.path --corner CORNER`, 144 PRBS7 bits
 from a bench source behind 40 Ω through the DQ line, pads and termination, run outside CI on the
 present cells with the DQ sdl at the lane's code 32, schematic) measures the point after the DQ
 sdl, which the lane does not save. It meets every point of the budget at both slow corners. With
-the DQ sdl at code 128 it gave 0.781 and 0.784 UI after the DQ sdl (`doc/notes/dq-sdl-code.md`),
-and with the receiver before the present one 0.754 and 0.671 UI there: that receiver's
-pattern-dependent delay (`doc/notes/rx-second-stage-memory.md`) fed the DQ sdl short pulses that
-its fine chain shortens again at the slow corners (`doc/notes/dq-path-trace.md`). In the lane the
-samplers' eye at ss_hot stays below the deck's: the lane's transmitter shortens pulses at ss_hot
-(driver skew 10.5 ps, `doc/notes/txdrv-skew.md`) where the deck's bench source does not.
+the 32-stage delay line it gave 0.794 and 0.816 UI after the DQ sdl and 0.814 and 0.821 UI at the
+samplers; with the DQ sdl at code 128, 0.781 and 0.784 UI after it (`doc/notes/dq-sdl-code.md`);
+with the receiver before the present one, 0.754 and 0.671 UI (`doc/notes/dq-path-trace.md`).
+
+In the lane the samplers' eye at ss_hot stays below the deck's. The lane's transmitter shortens the
+ones at ss_hot (driver skew 10.5 ps, `doc/notes/txdrv-skew.md`) where the deck's bench source does
+not, and between the receiver output and the samplers the lane shortens them further than the
+deck does: in a lane run at ss_hot on the present cells outside CI (`signoff sim ... lane --corner
+ss_hot`, 128 bits), the mean rising and falling crossings, folded into one UI, lie 17.1 ps apart
+at the transmit pad, 15.7 ps at the receiver output and 38.8 ps at dq − dqb, where the deck's DQ
+sdl and data copy add +3.2 and −5.2 ps. The difference is not traced yet.
 
 ### Rise-fall delay difference
 
@@ -123,43 +128,49 @@ dividers, on the final cells, and gives each block's added share.
 | Block | Budget | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | rx | 10 | −0.2 | +8.1 | −0.7 | −7.2 | `rx.sp` |
-| rx, added in the DQ path | 10 | | **+12.9** | +3.0 | | `dqpath.sp` |
-| sdl, largest over its codes | 10 | 3.1 | **23.2** | 9.5 | 7.1 | `sdl.sp` |
-| DQ sdl at code 32, added in the DQ path | 10 | | **+10.6** | +2.2 | | `dqpath.sp` |
-| phgen data path | 5 | −0.9 | −0.9 | +2.7 | −0.6 | `phgen.sp` |
-| phgen data copy, added in the DQ path | 5 | | **−11.4** | −4.5 | | `dqpath.sp` |
-| phgen divider inputs, data / edge | 5 | −2.0 / −2.0 | −0.7 / −0.6 | +2.5 / +2.5 | −1.5 / −1.5 | `phgen.sp` |
-| whole DQ path to the samplers | 25 | | 15.9 | 4.2 | | `dqpath.sp` |
-| DQS duty error at the divider input, data / edge | 10 | | **−15.9 / −16.6** | −1.5 / −0.9 | | `dqpath.sp` |
+| rx, added in the DQ path | 10 | +2.2 | **+12.9** | +3.0 | −5.6 | `dqpath.sp` |
+| sdl, largest over its codes | 10 | 1.3 | 5.2 | 5.4 | 0.8 | `sdl.sp` |
+| DQ sdl at code 32, added in the DQ path | 10 | −0.7 | +3.5 | +3.2 | −0.3 | `dqpath.sp` |
+| phgen data path | 5 | **−6.8** | **−10.4** | −4.2 | **−6.3** | `phgen.sp` |
+| phgen data copy, added in the DQ path | 5 | **−8.2** | **−11.1** | **−5.2** | **−7.2** | `dqpath.sp` |
+| phgen divider inputs, data / edge | 5 | **−7.9 / −7.9** | **−10.2 / −10.2** | −4.4 / −4.4 | **−7.2 / −7.2** | `phgen.sp` |
+| whole DQ path to the samplers | 25 | −2.9 | 9.3 | 4.5 | −9.8 | `dqpath.sp` |
+| DQS duty error at the divider input, data / edge | 10 | 7.3 / 6.8 | −5.2 / −5.8 | 1.9 / 1.5 | **13.8 / 14.0** | `dqpath.sp` |
 
-The `rx.sp` row and the DQ path deck rows are from the present cells (schematic, runs outside CI,
-DQ sdl at code 32); with the DQ sdl at code 128 the same deck gave +11.8 ps for the DQ sdl and
-−11.3 ps for the phase generator's data copy at ss_cold, and with the receiver before the present
-one +9.9 / +9.8 ps for the receiver, +18.8 / +13.6 ps for the DQ sdl and about −24 ps of DQS duty
-error at ss_cold / ss_hot. The whole DQ path is within its 25 ps at both slow corners. The sdl's
-own deck misses its 10 ps at ss_cold by 13 ps (+14 ps at code 0, +21.6 ps at code 255). In series
-on the real waveform at ss_cold the receiver adds +12.9 ps against its 10 (+8.1 ps on its own deck,
-whose pad waveform comes from the lane's driver), the DQ sdl +10.6 ps and the phase generator's
-data copy −11.4 ps, and the DQS duty error at the divider inputs is about 16 ps against 10: the
-strobe receiver gives −12.4 ps of it. At ss_hot every share is met. The first lane's figures were
-84 ps for the whole DQ path and 80 ps of DQS duty error at ss_cold.
+Every row is from the present cells, schematic, outside CI (the DQ path deck with the DQ sdl at
+code 32; `phgen.sp` with its stimulus through copies of the delay line's output stage). With the
+32-stage delay line the sdl's own deck gave 23.2 ps at ss_cold, the DQ sdl added +10.6 ps in the
+DQ path at ss_cold, and the DQS duty error at the divider inputs was about −16 ps there: the
+64-stage line meets its share at every corner (`doc/notes/sdl-fine-stages.md`). Still over: the
+receiver's +12.9 ps at ss_cold on the real waveform (+8.1 ps on its own deck, whose pad waveform
+comes from the lane's driver); the phase generator's split, whose inverters rise slower than they
+fall and which the delay line's present output stage no longer covers with a slow rise of its
+own, on the data copy and at the divider inputs (`doc/notes/phgen-rise-fall.md`); and the DQS
+duty error of 14 ps at ff_hot, where the split adds about 8 ps to the strobe's 6 ps. The whole
+DQ path is within its 25 ps at every corner. At ss_cold the split's error offsets part of the
+receiver's, which is why a data-copy-only fix tried there narrowed the samplers' eye and was not
+taken. The first lane's figures were 84 ps for the whole DQ path and 80 ps of DQS duty error at
+ss_cold.
 
 ### CPU
 
 The architecture's budget is at most 15 CPU minutes a lane corner with its block measurements, and
-a whole CI run within 30 minutes on 8 cores and 200 CPU minutes in all. The CPU total is met, the
-lane corner and the wall time are not (CI's run of commit 947fdf3, see Run times).
+a whole CI run within 30 minutes on 8 cores and 200 CPU minutes in all. None of the three is met
+in CI's run of commit b744661: 25 to 27 CPU minutes a lane corner, 52 minutes of wall time and
+about 204 CPU minutes (see Run times).
 
-- A lane corner costs 22 to 25 CPU minutes in CI: 3.6 to 3.8 for its block decks and 18.6 to 20.7
-  for the lane run, 6.1 to 6.8 CPU s per simulated UI; it was 27 to 30 before ngspice's device
-  bypass (`doc/notes/ngspice-bypass.md`). The lane holds about 5900 MOSFETs and 1562 MIM
-  capacitors, 3848 of the MOSFETs in the two sdl instances (the unit switches and the PMOS that
-  shorts each off unit are 3060 of them). Device load is 73 to 75% of the transient, and about 100
-  CPU s of every run go to loading the kit's models, which the kit's fet subcircuits copy for
-  every instance.
-- `sdl_sweep` takes 21 to 22 minutes a corner (it was 29 to 30), and no fault reruns it any more:
-  the circuit fault is aimed at `rx_pair`.
-- The CI run is bound by memory as well as cores: a lane run holds 4.9 GB, so signoff runs four
+- A lane corner costs 25 to 27 CPU minutes in CI: 5.9 to 6.1 for its block decks and 18.9 to 21.2
+  for the lane run, 6.1 to 7.0 CPU s per simulated UI. With 64 fine stages the delay line's block
+  deck needs 8 ns between its edges instead of 6 and costs 322 to 341 CPU s instead of about 190;
+  the lane run itself costs about what it did with 32 stages (18.6 to 20.7 minutes). The lane
+  holds about 6300 MOSFETs and 1532 MIM capacitors, 4232 of the MOSFETs in the two sdl instances
+  (the unit switches and the PMOS that shorts each off unit are 3060 of them). Device load is most
+  of the transient, and about 100 CPU s of every run go to loading the kit's models, which the
+  kit's fet subcircuits copy for every instance.
+- `sdl_sweep` takes 24 minutes a corner (21 to 22 with 32 stages): its transient is longer
+  and its pilot runs twice as many nodes. No fault reruns it: the circuit fault is aimed at
+  `rx_pair`.
+- The CI run is bound by memory as well as cores: a lane run holds 5.2 GB, so signoff runs four
   benches at once on this 24 GB machine (`doc/notes/ci-memory.md`).
 
 ## Channel
@@ -242,28 +253,29 @@ shortest.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| largest step, any section, either edge (ps) | 6.64 | 12.9 | no value | 3.94 | 15 (row delay_step) |
-| largest fine step / smallest fine step (ps) | 6.64 / 3.96 | 12.9 / 6.2 | 13.1 / 4.7 | 3.94 / 2.05 | |
-| mean step, data section (ps) | 5.40 | 9.48 | 8.80 | 3.07 | |
-| fine span, each section (ps) | 1376 | 2418 | 2244 | 783 | about 750 at ff_hot |
-| range (ps) | 2494 | 4081 | no value | 1603 | 500 at ff_hot (row delay_range) |
-| tap 0 to tap 7 (ps) | 2354 to 3472 | 2975 to 4638 | 3177 to 4821 | | |
+| largest step, any section, either edge (ps) | 6.30 | 11.03 | 10.50 | 3.93 | 15 (row delay_step) |
+| smallest fine step, rising edge from code 0 to 1 (ps) | −0.13 | −0.09 | −0.04 | −0.14 | |
+| mean step, data section (ps) | 5.35 | 9.67 | 8.74 | 2.94 | |
+| fine span, data section (ps) | 1363 | 2467 | 2229 | 749 | about 750 at ff_hot |
+| range (ps) | 2829 | 4435 | 4216 | 1924 | 500 at ff_hot (row delay_range) |
+| tap 0 to tap 7 (ps) | 3093 to 4555 | 3854 to 5815 | 4105 to 6087 | 2598 to 3772 | |
 
-Run: CI's `signoff run` of commit 947fdf3, every code of all three sections and every tap. At
-ss_hot the master output gave fewer edges than the schedule in the tap part, so the run gave no
-value and row delay_step stands in `signoff/pending`; its fine steps, which the row bounds, read
-13.1 ps at most there. A rerun at ss_hot with every node written out traced the lost edge: after
-each tap change the first 500 ps pulse reaches the master section narrowed by the coarse chain
-(about 6 ps a tap) and the selector (18 to 29 ps), and with all 255 units on, a pulse that follows
-a quiet spell keeps shrinking along the section until, from tap 5 on, it dies in the last eight
-stages (`doc/notes/sdl-sweep-ss-hot.md`). The sweep's rise-fall figure is disturbed by its own line
-switching (`doc/notes/sdl-sweep-bench.md`), so the block deck below gives the rise-fall difference.
+Run: CI's `signoff run` of commit b744661, every code of all three sections and every tap. The
+32-stage line before gave no value at ss_hot, where the first pulse after each tap change died in
+the fully loaded master section (`doc/notes/sdl-sweep-ss-hot.md`); with 64 stages every edge is
+measured at every corner. The sweep's line schedule follows the cell's stage count and places
+each unit's turn-on from the units of its code on the nodes before it. The rising step from code
+0 to code 1 reads about zero at every corner, where every other step at the slow corners is 6.8 ps
+or more and the block deck below gives +7.0 ps for it at ss_hot with settled edges; it was not
+traced further. The
+sweep's rise-fall figure is disturbed by its own line switching (`doc/notes/sdl-sweep-bench.md`),
+so the block deck below gives the rise-fall difference.
 
 The circuit fault is `rx_pair_width` (`tests/faults/rx_pair_width.patch`, the receiver's
 preamplifier pair drawn 6.4 um wide instead of 64 um), aimed at bench `rx_pair`: planted in a copy
 and run with `signoff sim ... rx_pair --corner tt`, it gave 44.4 ps of worst mismatch against the
-row's 25 ps. It replaces the earlier fault on the delay line's unit size, which reran the 30-minute
-code sweep at every corner and could not be shown caught while the sweep gives no value at ss_hot.
+row's 25 ps. It replaces an earlier fault on the delay line's unit size, which reran the code
+sweep at every corner.
 
 Deck `benches/blocks/sdl.sp`, codes 0, 1, 2, 127, 128, 129, 254 and 255 at tap 0:
 
@@ -287,23 +299,19 @@ on the edge tap's dummy, and each of the three sections has 255 units on 64 stag
 a node. Each unit is a 1.22 µm cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a
 minimum PMOS across the unit that shorts it while its line is low.
 
-Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge:
+Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge, on
+each section of the strobe instance (codes 32, 128 and 224) and on the DQ instance's configuration
+(data at the lane's code 32, the others parked), after 20 ns, 1 µs and 100 µs without strobe.
 
-Run outside CI at ss_cold on the final cells: the first edge after a spell without strobe, less a
-settled edge, on each section and on the DQ instance's configuration (data at code 128, the others
-parked). The ss_hot run was not made.
-
-| Section | after 20 ns, rise / fall (ps) | after 1 µs | after 100 µs |
-|---|---|---|---|
-| data | +10.1 / −5.1 | +12.9 / −6.6 | +9.2 / −0.1 |
-| edge | +9.4 / −11.5 | +7.0 / −6.0 | +10.4 / −9.1 |
-| master | +7.6 / −10.3 | +3.9 / −8.6 | +5.3 / −13.3 |
-| DQ instance | +7.1 / −11.0 | +6.5 / −5.4 | +11.0 / −10.3 |
-
-No edge is lost, and the difference does not grow from 20 ns to 100 µs, so the shorted units hold
-no charge over a spell. It misses the 2 ps aimed at by up to 13 ps at every spell length, which
-points at the chain's own memory of the previous edge at ss_cold (its nodes do not settle within
-half a period while the strobe runs) rather than at the plates; it is listed in `signoff/pending`.
+The deck's earlier run on the 32-stage line at ss_cold gave up to 13 ps at every spell length,
+with a 5 ns time step ceiling and the edges left to the truncation error control. Cut to its
+first 20 ns spell and rerun with a 5 ps ceiling throughout, the same cells gave −1.1 / +0.4 ps
+(rise / fall) on the data section where the full deck had printed +10.1 / −5.1, and the 64-stage
+line before its tap path change gave at most 1.3 ps on every section: most of those 13 ps were
+the deck's time step. The deck now holds the step at 4 ps or less while its edges pass, through sources that
+only set breakpoints. Its run on the present cells at ss_cold and ss_hot did not finish within
+the 105 minutes it was given outside CI and was stopped, so the first edge after 1 µs and 100 µs
+is not shown on the present cells; `signoff/pending` lists it (`sdl_first_edge`).
 
 ### Phase generator
 
@@ -395,21 +403,19 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 
 ## Known weaknesses
 
-- The lane costs 22 to 25 CPU minutes a corner in CI against the 15 of the architecture's budget,
+- The lane costs 25 to 27 CPU minutes a corner in CI against the 15 of the architecture's budget,
   and the whole CI run misses its 30 minutes (see Run times).
-- In the lane the samplers' eye at ss_hot is 0.733 UI against the 0.76 UI budget, though the DQ
-  path deck meets every point of the eye budget at both slow corners (0.821 UI at the samplers at
-  ss_hot): the lane's own transmitter shortens pulses at ss_hot, and the DQ sdl and the phase
-  generator's data copy shorten them again (see Budgets).
-- The sdl's rise-fall difference is 14 to 23 ps at ss_cold over its codes, against its 10 ps
-  budget, and in the DQ path deck at ss_cold the receiver (+12.9 ps), the DQ sdl (+10.6 ps) and the
-  phase generator's data copy (−11.4 ps) each add more than their shares; the DQS duty error at
-  the divider inputs is about 16 ps there against 10.
-- The first edge after a quiet spell differs from a settled edge by more than the 2 ps aimed at
-  (see the strobe delay line's quiet-spell figures), and at ss_hot with every unit of a section on
-  and a tap above 4, the first pulse after a quiet gap dies in the section, so `sdl_sweep` gives
-  no value there (`doc/notes/sdl-sweep-ss-hot.md`). The lane keeps its master at code 113 to 219
-  and its taps at 0 to 2, and never changes a tap while the strobe runs.
+- In the lane the samplers' eye at ss_hot is 0.759 UI against the 0.76 UI budget, though the DQ
+  path deck meets every point of the eye budget at both slow corners (0.844 UI at the samplers at
+  ss_hot): the lane's own transmitter shortens pulses at ss_hot, and between the receiver and the
+  samplers the lane shortens them by about 23 ps more than the deck, not traced yet (see Budgets).
+- Rise-fall shares over budget (see Budgets): the receiver's +12.9 ps in the DQ path at ss_cold;
+  the phase generator's split, −4.2 to −10.4 ps on the data copy and at the divider inputs at the
+  four corners against 5, with a quadrature error of 9.4 to 17.2 ps against 10 on its own deck
+  and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
+  against 10.
+- The first edge after 1 µs and 100 µs without strobe is not shown on the present cells: the
+  quiet-spell deck with its corrected time step did not finish (see the strobe delay line).
 - The receiver's delay at ss_hot is 292 ps, 8 ps inside its 300 ps first-cut target, and its
   rise-fall difference at ss_cold is +8.1 ps against 10 (deck `rx.sp`, schematic).
 - The NMOS-input sampler does not resolve 50 mV below about 0.7 V of common mode at ss_cold. The
@@ -421,22 +427,23 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 
 ## Run times
 
-`.ci/run` on a fresh clone of commit 947fdf3 (with `../shared` beside it, an empty HOME and
-CI=true), with signoff running four benches at once on 8 cores and 24 GB: 46 minutes of wall time
-from start to verdict (SIGNOFF OPEN, exit 0). The spec check took 2744 s and the faults check 21 s.
-Every figure below is the wall time of a one-core run from the CI run's files, or the CPU time
-that the lane prints.
+`.ci/run` on a fresh clone of commit b744661 (with `../shared` beside it, an empty HOME and
+CI=true), with signoff running four benches at once on 8 cores and 24 GB: 52 minutes of wall time
+from start to verdict (SIGNOFF OPEN, exit 0) and 204 CPU minutes (user and system time of the
+whole run). The spec check took 3066 s and the faults check 23 s. Every figure below is the wall
+time of a one-core run from the CI run's files, or the CPU time that the lane prints.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
 |---|---|---|---|---|---|
-| lane, block decks (CPU s) | 229 | 225 | 229 | 216 | 899 |
-| lane, lane run (CPU s) | 1239 | 1137 | 1119 | 1232 | 4727 |
-| lane, whole bench (one core, wall s) | 1471 | 1367 | 1352 | 1452 | 5642 |
-| sdl_sweep (one core, wall s) | 1292 | 1290 | 1292 | 1258 | 5132 |
-| rx_pair, 50 samples at tt (wall s, samples in parallel) | 50 | | | | 50 |
+| lane, block decks (CPU s) | 362 | 368 | 362 | 355 | 1447 |
+| lane, lane run (CPU s) | 1270 | 1176 | 1132 | 1264 | 4842 |
+| lane, whole bench (one core, wall s) | 1635 | 1548 | 1497 | 1624 | 6304 |
+| sdl_sweep (one core, wall s) | 1437 | 1428 | 1437 | 1430 | 5732 |
+| rx_pair, 50 samples at tt (wall s, samples in parallel) | 67 | | | | 67 |
 | channel (one core, s) | about 1 | | | | about 1 |
-| fault `rx_pair_width`, rx_pair at tt (wall s) | 21 | | | | 21 |
+| fault `rx_pair_width`, rx_pair at tt (wall s) | 23 | | | | 23 |
 
-The sum of the one-core runs is about 180 CPU minutes, inside the 200 of the architecture's
-budget; the wall time misses its 30 minutes, because four lane runs and then four sweeps of 21 to
-25 minutes each fill the four slots that memory allows.
+The sum of the one-core runs is about 201 CPU minutes, and the whole run 204 with the set-up and
+tests: 4 over the 200 of the architecture's budget, after 180 with the 32-stage delay line, whose
+lane block deck and sweep were shorter. The wall time misses its 30 minutes by 22, because four
+lane runs and then four sweeps of 24 to 27 minutes each fill the four slots that memory allows.

@@ -31,7 +31,8 @@ same gate load and no MIM stand-in is left in the chain.
 
 The cost: the code-0 delay grows by about 1.5 ns at the slow corners (both instances alike, so it
 cancels between DQ and DQS), the three sections draw 18.3 mW at code 128 at tt instead of 15.1,
-and each fine section has 64 more MOSFETs. The lane's sdl deck needs 8 ns between its input
+and each fine section has 64 more MOSFETs. In CI's run of commit b744661 the lane's energy at tt
+was 20.39 pJ/bit (17.90 with 32 stages, 30 the limit). The lane's sdl deck needs 8 ns between its input
 edges instead of 6, since the edge section's full-code delay reaches 6.6 ns at ss_hot.
 
 ## Figures, `sdl.sp` at tap 0, schematic, codes 0, 1, 2, 127, 128, 129, 254, 255
