@@ -22,10 +22,11 @@ SECTIONS = [
 SELECTORS = [("data", "seld"), ("edge", "sele")]
 
 # SIZES (um)
-# The tap path (tap buffer, selector, fine input buffer) passes rising edges through two pass
-# gates and falling edges through one, so its rise-fall difference cannot cancel by symmetry.
-# TAP_BUF, MUX_BUF, PASS and FINE_IN are sized together for the tap path's rise-fall balance
-# over the four corners and the six crossed corners (sdl-fine-stages.md gives the figures).
+# The selector's buffers invert between its three pass gate levels, so a rising input edge
+# rises through two levels and falls through one, and the pass gates' PMOS and NMOS sides do not
+# cancel by symmetry. TAP_BUF, MUX_BUF, PASS and FINE_IN are sized together for the tap path's
+# rise-fall balance; sdl.sp then gives at most 5.4 ps at the four corners and 7.4 ps at the six
+# crossed corners (sdl-fine-stages.md).
 COARSE_WN = 0.42
 COARSE_WP = 1.0
 TAP_BUF = (1.12, 3.34)
@@ -112,8 +113,9 @@ def fine():
               "* a period at ss_hot. With 32 stages and 8 units a node it did not: a pulse after a",
               "* quiet spell shrank at every stage and died in the master at full code, a first edge",
               "* came late, and the chain amplified the duty error at its input (sdl-fine-stages.md).",
-              "* The pull-up of 3.3 times the pull-down keeps the full-code rise-fall difference of",
-              "* the chain within a few ps from ff_hot to ss_cold."]
+              "* The pull-up of 3.3 times the pull-down spread the chain's rise-fall difference over",
+              "* 10 ps over the four corners and codes 0, 128 and 255 in a deck of one section, 4.0 um",
+              "* over 13 ps (sdl-fine-stages.md)."]
     for stage in range(1, FINE_STAGES + 1):
         lines += inverter(f"s{stage}", f"n{stage - 1}", f"n{stage}", FINE_WN, FINE_WP)
     lines.append("* Row wires across the unit array: four units at about 3 um pitch")
@@ -178,7 +180,7 @@ def top():
     for tap in range(TAPS):
         source = "in" if tap == 0 else f"t{tap - 1}"
         lines += inverter(f"c{tap}a", source, f"c{tap}", COARSE_WN, COARSE_WP,
-                          comment="coarse step about 265 ps at ss_cold" if tap == 0 else None)
+                          comment="coarse step about 280 ps at ss_cold" if tap == 0 else None)
         lines += inverter(f"c{tap}b", f"c{tap}", f"t{tap}", COARSE_WN, COARSE_WP)
     lines.append("* The last cell drives a dummy stage so that it sees the same load as the others.")
     lines += inverter("dummy", f"t{TAPS - 1}", "dummy", COARSE_WN, COARSE_WP)
@@ -206,9 +208,8 @@ def top():
     lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
     lines.append("* edge tap gives it the same load.")
     lines += inverter("tapdummy", "tap_edge", "tapdummy", *FINE_IN, comment="as the fine input buffer")
-    if TAPDUMMY_SIDE:
-        lines.append(f"XCtapdummy tapdummy vss {MIM} w={TAPDUMMY_SIDE:g} l={TAPDUMMY_SIDE:g}"
-                     " $ stands in for the first fine stage's gate")
+    lines.append(f"XCtapdummy tapdummy vss {MIM} w={TAPDUMMY_SIDE:g} l={TAPDUMMY_SIDE:g}"
+                 " $ stands in for the first fine stage's gate")
 
     lines += ["", "* FINE SECTIONS"]
     for name, tap, code, output in SECTIONS:

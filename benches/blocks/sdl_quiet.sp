@@ -38,7 +38,8 @@ XNdrq q_in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XPdrq q_in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vsel sel 0 0
 
-* STROBE INSTANCE (data, edge and master at three codes) AND DQ INSTANCE (data at the lane's code 32, the others parked)
+* STROBE INSTANCE (data, edge and master at three codes) AND DQ INSTANCE (data at the lane's
+* code 32, the others parked)
 Xs s_in sel sel sel sel sel sel s_outd s_oute s_mpd vdd_sdl 0 s_fd1 s_fd2 s_fd3 s_fd4 s_fd5 s_fd6
 + s_fd7 s_fd8 s_fd9 s_fd10 s_fd11 s_fd12 s_fd13 s_fd14 s_fd15 s_fd16 s_fd17 s_fd18 s_fd19 s_fd20
 + s_fd21 s_fd22 s_fd23 s_fd24 s_fd25 s_fd26 s_fd27 s_fd28 s_fd29 s_fd30 s_fd31 s_fd32 s_fd33 s_fd34
@@ -306,7 +307,7 @@ XPlm mpd_b s_mpd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 .control
 set noaskquit
 * The maximum step of 5 ns lets the quiet spells pass in few steps; the sources Vbp1 to Vbp4
-* hold the step at 5 ps while the edges are measured.
+* hold the step at 4 ps or less while the edges are measured.
 save v(vdd) v(s_in) v(q_in) v(s_outd) v(s_oute) v(xs.outm) v(q_outd)
 tran 10p 101.068u 0 5n
 let half = v(vdd)[0] / 2

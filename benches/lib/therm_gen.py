@@ -15,8 +15,9 @@ def cell_constants():
     return module
 
 
-UNITS = cell_constants().UNITS
-FINE_STAGES = cell_constants().FINE_STAGES
+CELL = cell_constants()
+UNITS = CELL.UNITS
+FINE_STAGES = CELL.FINE_STAGES
 LINE_R = 100
 EDGE = "2e-11"
 

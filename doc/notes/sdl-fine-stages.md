@@ -48,6 +48,11 @@ edges instead of 6, since the edge section's full-code delay reaches 6.6 ns at s
 Before (32 stages, CI-era cells): rise − fall 3.1 / 23.2 / 9.5 / 7.1 ps, span 1376 / 2418 /
 2243 / 783 ps.
 
+At the six crossed corners of `outdrift/corners.py` the same deck gives a largest rise − fall of
+5.9, 1.9, 3.4, 1.2, 1.1 and 7.4 ps (ss −40 °C 1.89 V RC high, ff 105 °C 1.71 V RC low, ss −40 °C
+1.71 V RC low, ff 105 °C 1.89 V RC high, sf −40 °C, fs −40 °C), where the 32-stage line gave up to
+24.5 ps.
+
 ## The quiet-spell deck's own error
 
 `sdl_quiet.sp` ran with a 5 ns time step ceiling, so that its 100 µs spell passes in few steps,
