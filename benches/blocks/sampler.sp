@@ -1,5 +1,6 @@
 sampler: clock-to-q, 50 mV resolution and input capacitance
 .option num_threads=1
+.include $ROOT/benches/lib/routes.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -12,7 +13,7 @@ XCN1 clk_mid clk_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XCP1 clk_mid clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCN2 clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCP2 clk clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_clk clk 0 10f
+Cw_clk clk 0 {route_clock}
 
 * FULL-SWING DATA
 * dq toggles every period in the precharge phase, through two kit inverters
@@ -21,8 +22,8 @@ XDN1 dqb data_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XDP1 dqb data_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN2 dq dqb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP2 dq dqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_dq dq 0 20f
-Cw_dqb dqb 0 20f
+Cw_dq dq 0 {route_dq_smp}
+Cw_dqb dqb 0 {route_dq_smp}
 Xfull dq dqb clk q qb vdd 0 sampler
 
 * SMALL DIFFERENTIAL
@@ -33,7 +34,7 @@ Rsp sp_src small_p 100
 Rsn sn_src small_n 100
 Xsmall small_p small_n clk qs qsb vdd 0 sampler
 
-* FLOP LOADS
+* DESERIALISER INPUTS AND ROUTES
 XQN1 lq1 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQP1 lq1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQN2 lq2 qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,10 +43,10 @@ XQN3 lq3 qs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XQP3 lq3 qs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQN4 lq4 qsb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQP4 lq4 qsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Cw_q q 0 5f
-Cw_qb qb 0 5f
-Cw_qs qs 0 5f
-Cw_qsb qsb 0 5f
+Cw_q q 0 {route_logic}
+Cw_qb qb 0 {route_logic}
+Cw_qs qs 0 {route_logic}
+Cw_qsb qsb 0 {route_logic}
 
 * INPUT CAPACITANCE COPIES
 * One copy held in precharge, one held in evaluation with a 100 mV decision, each on its own supply.
