@@ -97,7 +97,7 @@ def deck_text(offset_ps):
     text = DECK.read_text()
     if len(PARAM.findall(text)) != 1:
         raise SimulationError(f"{DECK.name} has no single '.param edge_offset=250p' line")
-    return PARAM.sub(f".param edge_offset={offset_ps:.4f}p", text)
+    return PARAM.sub(f".param edge_offset={offset_ps:.10g}p", text)
 
 
 def folder_for(corner, offset_ps):

@@ -74,7 +74,7 @@ def test_passing_run():
 
 def test_failing_run():
     found = deserwin.figures((CASES / "deser_fail.txt").read_text())
-    assert deserwin.verdict(found, 40.0) is False
+    assert deserwin.verdict(found, -55.0) is False
 
 
 def test_offset_not_applied_fails():
@@ -126,7 +126,8 @@ def test_run_writes_the_offset(monkeypatch, tmp_path):
     ok, found = deserwin.run(250.0, "tt", tmp_path / "run")
     assert ok and found["bits_ok"] == 1.0
     deck = (tmp_path / "run" / deserwin.DECK.name).read_text()
-    assert ".param edge_offset=250.0000p" in deck and "$ROOT" not in deck
+    assert ".param edge_offset=250p" in deck and "$ROOT" not in deck
+    assert ".param edge_offset=-12.5p" in deserwin.deck_text(-12.5)
 
 
 def test_run_with_garbled_output_fails(monkeypatch, tmp_path):
