@@ -51,7 +51,8 @@ the 250 ps start point. Their margins at 250 ps, which the ends follow one for o
 | s5 after the frame register's clock (lower end) | 274 | 271 | 293 | 276 |
 | s0 after the `cke3` latch closes (upper end) | 370 | 398 | 418 | 352 |
 
-With the same overrun past zero as at tt, the lower end would sit near −50 ps at ss_cold and −70
+With the same overrun past zero as at tt (26 ps below, at least 55 ps above), the lower end
+would sit near −45 ps at ss_cold and −70
 ps at ss_hot and −50 ps at ff_hot, and the upper end above 700 ps at ss_cold, 720 ps at ss_hot
 and 655 ps at ff_hot. These are estimates, not runs. At tt the edge code, N/2 (about 250 ps) above
 the data code, keeps 300 ps to the lower end and more than 425 ps to the upper one.
