@@ -29,21 +29,22 @@ still open when s0 changes and passes the next frame's sample. The last edge sam
 Both paths keep working past a zero margin, because the register and the latch close a little
 after their clocks cross mid-supply. At tt the register still took the old s5 with the new one
 arriving 21 ps before its clock (offset −50 ps), and the latch still held the old s0 with the new
-one arriving 34 ps before it closed (offset 660 ps). At −55 ps the run failed on s5 alone: three
-edge samples wrong (`re5` on rise 4, `re1` on rises 6 and 10), every data bit right.
+one arriving 34 ps before it closed (offset 660 ps), and more at 675 ps. At −55 ps the run failed on s5 alone: three
+edge samples wrong (`re5` on rise 4, `re1` on rises 6 and 10), every data bit right. At 682.5 ps it
+failed on s0 alone (`rd4` on rises 2 and 9, `rd0` on rises 4 and 5).
 
 ## Ends
 
 | Corner | lower end (ps, UI) | upper end (ps, UI) | runs |
 |---|---|---|---|
-| tt | −50 (−0.10), −55 fails | at least 675 (1.35), no failing run yet | 19 |
+| tt | −50 (−0.10), −55 fails | 675 (1.35), 682.5 fails | 20 |
 | ss_cold | not bisected | not bisected | 1 (at 250 ps, passes) |
 | ss_hot | not bisected | not bisected | 1 (at 250 ps, passes) |
 | ff_hot | not bisected | not bisected | 1 (at 250 ps, passes) |
 
 The window at tt is about 0.1 UI wider below and 0.2 UI wider above than the netlist reading gave:
-−0.10 to at least 1.35 UI. The lower end at tt is found to 5 ps. The upper end is not found yet:
-every run up to 675 ps passed (a run takes about 8 minutes here). The other corners were run only at
+−0.10 to 1.35 UI. The lower end at tt is found to 5 ps, the upper end to 7.5 ps (the run at
+678.75 ps was stopped unfinished; a run takes about 8 minutes here). The other corners were run only at
 the 250 ps start point. Their margins at 250 ps, which the ends follow one for one:
 
 | Margin at 250 ps (ps) | tt | ss_cold | ss_hot | ff_hot |
@@ -51,18 +52,18 @@ the 250 ps start point. Their margins at 250 ps, which the ends follow one for o
 | s5 after the frame register's clock (lower end) | 274 | 271 | 293 | 276 |
 | s0 after the `cke3` latch closes (upper end) | 370 | 398 | 418 | 352 |
 
-With the same overrun past zero as at tt (26 ps below, at least 55 ps above), the lower end
+With the same overrun past zero as at tt (26 ps below, 55 ps above), the lower end
 would sit near −45 ps at ss_cold and −70
 ps at ss_hot and −50 ps at ff_hot, and the upper end above 700 ps at ss_cold, 720 ps at ss_hot
 and 655 ps at ff_hot. These are estimates, not runs. At tt the edge code, N/2 (about 250 ps) above
-the data code, keeps 300 ps to the lower end and more than 425 ps to the upper one.
+the data code, keeps 300 ps to the lower end and 425 ps to the upper one.
 
 ## Runs
 
 At tt, `build/venv/bin/python -m outdrift.deserwin --corner tt --low 30 -10 --high 565 605`,
-stopped after two rounds, then `--low -5 -25 --high 600 630`, stopped at 682.5 ps. Its 250 ps run is
+stopped after two rounds, then `--low -5 -25 --high 600 630`, stopped during its run at 678.75 ps. Its 250 ps run is
 the deck's plain run (`outdrift.run_block`) with the same inputs, read again by the driver. Offsets
 run at tt (ps): 250, 10, 0, −15, −20, −25, −35, −40, −45, −50 pass, −55 fails; 585, 595, 615,
-622.5, 626.25, 630, 645, 652.5, 656.25, 660, 675 pass. The 250 ps runs at ss_cold, ss_hot and
+622.5, 626.25, 630, 645, 652.5, 656.25, 660, 675 pass, 682.5 fails. The 250 ps runs at ss_cold, ss_hot and
 ff_hot are `deserwin.run` calls into the driver's folders. Deck `benches/blocks/deser.sp` with the
 route table's loads, schematic, both bursts at every run.
