@@ -14,13 +14,15 @@ Rclk clk clk_r 100
 XNdrv in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdrv in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* TAP SELECTS AT TAP 0
-Vsel0 seld0 0 0
-Rsel1 seld1 seld0 1
-Rsel2 seld2 seld0 1
+* TAP SELECTS
+* Both selectors at tap, its bit k on select line k
+.param tap=0
+Vsel0 seld0 0 {vdd * (tap - 2 * floor(tap / 2))}
+Vsel1 seld1 0 {vdd * (floor(tap / 2) - 2 * floor(tap / 4))}
+Vsel2 seld2 0 {vdd * floor(tap / 4)}
 Rsel3 sele0 seld0 1
-Rsel4 sele1 seld0 1
-Rsel5 sele2 seld0 1
+Rsel4 sele1 seld1 1
+Rsel5 sele2 seld2 1
 
 * DELAY LINE
 Xsdl in seld0 seld1 seld2 sele0 sele1 sele2 outd oute mpd vdd_sdl 0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8
@@ -138,6 +140,8 @@ XPlm mpd_b mpd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 set noaskquit
 let dr = vector(8)
 let df = vector(8)
+let mr = vector(8)
+let mf = vector(8)
 let mismatch = 0
 let power = 0
 let edge = 0
@@ -160,6 +164,8 @@ foreach code 0 1 2 127 128 129 254 255
   meas tran m_f when v(xsdl.outm)=$&half fall=5
   let const.dr[index] = d_r - in_r
   let const.df[index] = d_f - in_f
+  let const.mr[index] = m_r - d_r
+  let const.mf[index] = m_f - d_f
   let pairs = abs(e_r - d_r) + abs(e_f - d_f) + abs(m_r - d_r) + abs(m_f - d_f)
   if pairs > const.mismatch
     let const.mismatch = pairs
@@ -186,6 +192,30 @@ foreach node n1 n2 n32 n33 n63 n64
   end
 end
 let const.edge = edge_max
+
+* COARSE TAPS
+* The data section at code 0 through taps 1 to 7, both edges; tap 0 is code 0 above.
+setplot const
+let tap_r = vector(8)
+let tap_f = vector(8)
+let tap_r[0] = dr[0]
+let tap_f[0] = df[0]
+alterparam coded = 0
+alterparam codee = 0
+alterparam codem = 0
+foreach tap 1 2 3 4 5 6 7
+  alterparam tap = $tap
+  reset
+  tran 10p 12n
+  let half = v(vdd)[0] / 2
+  meas tran in_r when v(in)=$&half rise=4
+  meas tran in_f when v(in)=$&half fall=5
+  meas tran d_r when v(outd)=$&half rise=4
+  meas tran d_f when v(outd)=$&half fall=5
+  let const.tap_r[$tap] = d_r - in_r
+  let const.tap_f[$tap] = d_f - in_f
+end
+alterparam tap = 0
 
 * MASTER DETECTOR
 * With the data section at code 0, the master 0.7 UI after it must read early (mpd low)
@@ -239,6 +269,42 @@ let step_max = step_max * 1e12
 echo "step_max_ps = $&step_max"
 let skew = vecmax(abs(dr - df)) * 1e12
 echo "rise_fall_max_ps = $&skew"
+
+* REACH
+* N codes per UI from the mean step; the data code keeps 14 codes of drift room below and,
+* with the master N codes above it, 14 below 255. The coarse step is the largest difference
+* between neighbouring taps at code 0 on either edge.
+let codes_per_ui = 500 / step_mean
+let window = 255 - codes_per_ui - 28
+let coarse_max = vecmax(tap_r[1,7] - tap_r[0,6])
+if vecmax(tap_f[1,7] - tap_f[0,6]) > coarse_max
+  let coarse_max = vecmax(tap_f[1,7] - tap_f[0,6])
+end
+let coarse_max = coarse_max * 1e12
+let coarse_codes = coarse_max / step_mean
+let ratio = window / coarse_codes
+echo "codes_per_ui = $&codes_per_ui"
+echo "reach_window_codes = $&window"
+echo "coarse_step_max_ps = $&coarse_max"
+echo "coarse_step_codes = $&coarse_codes"
+echo "reach_ratio = $&ratio"
+let value = (tap_r[0] + tap_f[0]) / 2 * 1e12
+echo "tap0_c0_ps = $&value"
+let value = (tap_r[7] + tap_f[7]) / 2 * 1e12
+echo "tap7_c0_ps = $&value"
+* Master output minus data output at equal codes, the largest of either sign over the codes run
+let value = vecmax(mr)
+if -vecmin(mr) > value
+  let value = vecmin(mr)
+end
+let value = value * 1e12
+echo "master_minus_data_rise_ps = $&value"
+let value = vecmax(mf)
+if -vecmin(mf) > value
+  let value = vecmin(mf)
+end
+let value = value * 1e12
+echo "master_minus_data_fall_ps = $&value"
 let mismatch = mismatch * 1e12
 echo "section_mismatch_sum_ps = $&mismatch"
 let edge = edge * 1e12
