@@ -27,8 +27,8 @@ SELECTORS = [("data", "seld"), ("edge", "sele")]
 # cancel by symmetry. TAP_BUF, MUX_BUF, PASS and FINE_IN are sized together for the tap path's
 # rise-fall balance; sdl.sp then gives at most 5.4 ps at the four corners and 7.4 ps at the six
 # crossed corners (sdl-fine-stages.md).
-COARSE_WN = 0.42
-COARSE_WP = 1.0
+COARSE_WN = 0.6
+COARSE_WP = 1.43
 TAP_BUF = (1.12, 3.34)
 MUX_BUF = [(1.05, 3.18), (1.22, 2.4)]
 PASS = [(0.42, 1.04), (1.13, 1.29), (0.42, 1.45)]
@@ -37,7 +37,7 @@ TAPDUMMY_SIDE = 2.1
 OUT = (1.5, 6.0)
 FINE_WN = 1.5
 FINE_WP = 5.0
-UNIT_SIDE = 1.22
+UNIT_SIDE = 1.28
 SWITCH_W = 0.42
 SHORT_W = 0.42
 

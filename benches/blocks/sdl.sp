@@ -292,6 +292,8 @@ let value = (tap_r[0] + tap_f[0]) / 2 * 1e12
 echo "tap0_c0_ps = $&value"
 let value = (tap_r[7] + tap_f[7]) / 2 * 1e12
 echo "tap7_c0_ps = $&value"
+let value = vecmax(abs(tap_r - tap_f)) * 1e12
+echo "tap_rise_fall_max_ps = $&value"
 * Master output minus data output at equal codes, the largest of either sign over the codes run
 let value = vecmax(mr)
 if -vecmin(mr) > value
