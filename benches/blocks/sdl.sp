@@ -274,6 +274,9 @@ echo "rise_fall_max_ps = $&skew"
 * N codes per UI from the mean step; the data code keeps 14 codes of drift room below and,
 * with the master N codes above it, 14 below 255. The coarse step is the largest difference
 * between neighbouring taps at code 0 on either edge.
+if length(tap_r) <> 8 or length(tap_f) <> 8
+  echo "error: the coarse taps gave no eight delays an edge"
+end
 let codes_per_ui = 500 / step_mean
 let window = 255 - codes_per_ui - 28
 let coarse_max = vecmax(tap_r[1,7] - tap_r[0,6])
@@ -307,6 +310,7 @@ if -vecmin(mf) > value
 end
 let value = value * 1e12
 echo "master_minus_data_fall_ps = $&value"
+
 let mismatch = mismatch * 1e12
 echo "section_mismatch_sum_ps = $&mismatch"
 let edge = edge * 1e12
