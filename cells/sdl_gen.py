@@ -27,6 +27,11 @@ SELECTORS = [("data", "seld"), ("edge", "sele")]
 # cancel by symmetry. TAP_BUF, MUX_BUF, PASS and FINE_IN are sized together for the tap path's
 # rise-fall balance; sdl.sp then gives at most 5.4 ps at the four corners and 7.4 ps at the six
 # crossed corners (sdl-fine-stages.md).
+# The unit and the coarse cell set the reach. With N codes per UI and 14 codes of drift room on
+# each side, the data code's window of 255 - N - 28 codes must be a third wider than one coarse
+# step in codes at every corner. The 1.22 um unit and a 0.42/1.0 cell gave 57 codes against a
+# 172 ps step of 59 codes at ff_hot; the 1.28 um unit and the 0.6/1.43 cell give 76 codes
+# against 134 ps or 41 codes (sdl-reach.md).
 COARSE_WN = 0.6
 COARSE_WP = 1.43
 TAP_BUF = (1.12, 3.34)
@@ -108,7 +113,7 @@ def fine():
     lines += ["", "* INPUT BUFFER"]
     lines += inverter("in", "a", "n0", *FINE_IN, comment="isolates the pass gate tree from the first stage")
     lines += ["", "* DELAY STAGES",
-              f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3 ps a code at ff_hot and 10 ps at ss_cold.",
+              f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3.3 ps a code at ff_hot and 10.6 ps at ss_cold.",
               "* A node carries at most 4 units, so with every unit on it settles well within half",
               "* a period at ss_hot. With 32 stages and 8 units a node it did not: a pulse after a",
               "* quiet spell shrank at every stage and died in the master at full code, a first edge",
@@ -133,7 +138,7 @@ def fine():
         node = f"n{(unit - 1) % FINE_STAGES + 1}"
         first = unit == 1
         lines.append(f"XC{unit} {node} u{unit} {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
-                     + (" $ one code step; 255 span about 750 ps at ff_hot" if first else ""))
+                     + (" $ one code step; 255 span about 850 ps at ff_hot" if first else ""))
         lines.append(mos(f"S{unit}", f"u{unit}", f"f{unit}", "vss", "n", SWITCH_W,
                          comment="minimum switch, on when the line is high" if first else None))
         lines.append(mos(f"H{unit}", f"u{unit}", f"f{unit}", node, "p", SHORT_W,
@@ -180,7 +185,7 @@ def top():
     for tap in range(TAPS):
         source = "in" if tap == 0 else f"t{tap - 1}"
         lines += inverter(f"c{tap}a", source, f"c{tap}", COARSE_WN, COARSE_WP,
-                          comment="coarse step about 280 ps at ss_cold" if tap == 0 else None)
+                          comment="coarse step about 134 ps at ff_hot" if tap == 0 else None)
         lines += inverter(f"c{tap}b", f"c{tap}", f"t{tap}", COARSE_WN, COARSE_WP)
     lines.append("* The last cell drives a dummy stage so that it sees the same load as the others.")
     lines += inverter("dummy", f"t{TAPS - 1}", "dummy", COARSE_WN, COARSE_WP)

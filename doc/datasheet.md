@@ -296,7 +296,7 @@ and 15.1 mW at tt on the same deck (`doc/notes/sdl-fine-stages.md`).
 
 One sdl instance holds 2116 MOSFETs and 766 MIM capacitors: one stands in for a fine stage's gate
 on the edge tap's dummy, and each of the three sections has 255 units on 64 stages, at most four
-a node. Each unit is a 1.22 µm cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a
+a node. Each unit is a 1.28 µm cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a
 minimum PMOS across the unit that shorts it while its line is low.
 
 Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge, on
