@@ -25,8 +25,8 @@ SELECTORS = [("data", "seld"), ("edge", "sele")]
 # The selector's buffers invert between its three pass gate levels, so a rising input edge
 # rises through two levels and falls through one, and the pass gates' PMOS and NMOS sides do not
 # cancel by symmetry. TAP_BUF, MUX_BUF, PASS and FINE_IN are sized together for the tap path's
-# rise-fall balance; sdl.sp then gives at most 5.4 ps at the four corners and 7.4 ps at the six
-# crossed corners (sdl-fine-stages.md).
+# rise-fall balance; sdl.sp then gives at most 7.0 ps at tap 0 at the four corners (sdl-reach.md).
+# The six crossed corners gave 7.4 ps with the 1.22 um unit and 0.42/1.0 cell and were not rerun.
 # The unit and the coarse cell set the reach. With N codes per UI and 14 codes of drift room on
 # each side, the data code's window of 255 - N - 28 codes must be a third wider than one coarse
 # step in codes at every corner. The 1.22 um unit and a 0.42/1.0 cell gave 57 codes against a

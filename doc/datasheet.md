@@ -277,22 +277,35 @@ and run with `signoff sim ... rx_pair --corner tt`, it gave 44.4 ps of worst mis
 row's 25 ps. It replaces an earlier fault on the delay line's unit size, which reran the code
 sweep at every corner.
 
-Deck `benches/blocks/sdl.sp`, codes 0, 1, 2, 127, 128, 129, 254 and 255 at tap 0:
+Deck `benches/blocks/sdl.sp`, codes 0, 1, 2, 127, 128, 129, 254 and 255 at tap 0, then the
+data section at code 0 through taps 1 to 7:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|
-| delay at code 0, rise / fall (ps) | 3092 / 3092 | 3855 / 3851 | 4108 / 4102 | 2598 / 2598 | |
-| fine span (ps) | 1366 | 2472 | 2233 | 750 | about 750 at ff_hot |
-| largest step of the codes run (ps) | 5.8 | 10.1 | 10.2 | 3.2 | 13 at ss_cold |
-| rise − fall, largest (ps) | 1.3 | 5.2 | 5.4 | 0.8 | 10 |
-| slowest fine-stage edge, 20 to 80%, all units on (ps) | 59 | 77 | 92 | 49 | 350 at ss_cold |
-| three sections at code 128 (mW) | 18.3 | 17.3 | 18.1 | 20.0 | |
+| delay at code 0, rise / fall (ps) | 3077 / 3074 | 3828 / 3825 | 4077 / 4082 | 2589 / 2584 | |
+| fine span (ps) | 1514 | 2709 | 2449 | 846 | |
+| largest step of the codes run (ps) | 6.5 | 11.2 | 11.3 | 3.6 | 13 at ss_cold |
+| rise − fall at tap 0, largest (ps) | 2.7 | 4.5 | −7.0 | 5.7 | 10 |
+| rise − fall at code 0, largest over the taps (ps) | 11.2 | 13.5 | −13.1 | 7.0 | 10 |
+| slowest fine-stage edge, 20 to 80%, all units on (ps) | 62 | 81 | 97 | 51 | 350 at ss_cold |
+| three sections at code 128 (mW) | 18.8 | 17.8 | 18.6 | 20.4 | |
+| codes per UI, N | 84.2 | 47.1 | 52.1 | 150.8 | |
+| window of data codes, 255 − N − 28 | 142.8 | 179.9 | 174.9 | 76.2 | |
+| coarse step, largest (ps / codes) | 166 / 28.0 | 212 / 20.0 | 215 / 22.4 | 134 / 40.6 | |
+| window over coarse step | 5.09 | 9.01 | 7.82 | 1.88 | at least 1.33 |
+| code-0 delay at tap 7 (ps) | 4197 | 5253 | 5537 | 3519 | |
+| master minus data at equal codes, rise / fall (ps) | −0.01 / 0.00 | −0.03 / −0.01 | −0.02 / 0.01 | 0.01 / 0.01 | |
 | mpd with the master early / late | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | |
 
 Run outside CI on the present cells (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
-CORNER`), 64 fine stages. The edge row of these runs and of the first four crossed corners was
-read on nodes 1, 2, 16, 17, 31 and 32, before the deck moved to nodes 1, 2, 32, 33, 63 and 64. The 32-stage line before it gave 3.1 / 23.2 / 9.5 / 7.1 ps of rise − fall
-and 15.1 mW at tt on the same deck (`doc/notes/sdl-fine-stages.md`).
+CORNER`), 64 fine stages, 1.28 µm units and a 0.6/1.43 µm coarse cell. With 1.22 µm units and a
+0.42/1.0 µm cell the same deck gave a window of 57 codes against a coarse step of 59 codes at
+ff_hot, too narrow for some start phases (`doc/notes/sdl-reach.md`). The rise − fall difference
+over the taps comes from the unselected taps' edges in the selector tree and was 16.4 ps at
+ss_cold before that change as well. The 32-stage line before it gave 3.1 / 23.2 / 9.5 / 7.1 ps
+of rise − fall and 15.1 mW at tt on the same deck (`doc/notes/sdl-fine-stages.md`).
+`signoff sim signoff/outdriftslice.toml sdl_sweep --corner ss_hot` on these cells gave a largest
+step of 11.5 ps and a range of 3907 ps; the sweep table above is CI's run of the cells before.
 
 One sdl instance holds 2116 MOSFETs and 766 MIM capacitors: one stands in for a fine stage's gate
 on the edge tap's dummy, and each of the three sections has 255 units on 64 stages, at most four
