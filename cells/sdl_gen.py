@@ -13,11 +13,11 @@ SELECT_BITS = 3
 UNITS = 255
 FINE_STAGES = 64
 
-# Each section is (name, tap it is fed from, thermometer prefix, output).
+# Each section is (name, tap it is fed from, thermometer prefix, output, enable).
 SECTIONS = [
-    ("data", "data", "fd", "outd"),
-    ("edge", "edge", "fe", "oute"),
-    ("master", "data", "fm", "outm"),
+    ("data", "data", "fd", "outd", "en_d"),
+    ("edge", "edge", "fe", "oute", "en_e"),
+    ("master", "data", "fm", "outm", "en_m"),
 ]
 SELECTORS = [("data", "seld"), ("edge", "sele")]
 
@@ -33,6 +33,13 @@ TAP_BUF = (1.12, 3.34)
 MUX_BUF = [(1.05, 3.18), (1.22, 2.4)]
 PASS = [(0.42, 1.04), (1.13, 1.29), (0.42, 1.45)]
 FINE_IN = (0.78, 2.62)
+# The fine input NAND2 (tap NMOS, enable NMOS, PMOS). The tap NMOS stays near FINE_IN's, since
+# each extra um on it slows the tap's fall through the selector's last NMOS pass gate by about
+# 25 ps at tt. The enable NMOS is wide so that the series pair pulls down almost as FINE_IN's
+# single NMOS did, and the tap NMOS's last 0.06 um makes up the rest. The pull-up is FINE_IN's.
+# With 1.56 um on both series NMOS the fall came 23 ps late at tt in sdl.sp.
+FINE_NAND = (0.84, 4.68, FINE_IN[1])
+ENABLE_WP = 0.42
 TAPDUMMY_SIDE = 2.1
 OUT = (1.5, 6.0)
 FINE_WN = 1.5
@@ -104,9 +111,20 @@ def mux8():
 
 def fine():
     codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
-    lines = wrap(".subckt sdl_fine", ["a", "y", "vdd", "vss"] + codes)
-    lines += ["", "* INPUT BUFFER"]
-    lines += inverter("in", "a", "n0", *FINE_IN, comment="isolates the pass gate tree from the first stage")
+    lines = wrap(".subckt sdl_fine", ["a", "en", "y", "vdd", "vss"] + codes)
+    lines += ["", "* INPUT GATE AND ENABLE",
+              "* A NAND2 of the tap and the enable isolates the pass gate tree from the first stage.",
+              "* With en low n0 rests high, every stage rests and y rests low, while the tap still",
+              "* sees the same gate. The tap drives the NMOS next to n0, so the inner node rests low",
+              "* and shares no charge with n0. The sizes keep the chain's rise-fall balance of the",
+              "* inverter that the NAND2 replaced (FINE_NAND)."]
+    lines.append(mos("Nain", "n0", "a", "xin", "n", FINE_NAND[0],
+                     comment="tap side, near FINE_IN's so the tap's load stays"))
+    lines.append(mos("Nbin", "xin", "en", "vss", "n", FINE_NAND[1],
+                     comment="enable side, wide so the pair pulls down as FINE_IN's NMOS"))
+    lines.append(mos("Pain", "n0", "a", "vdd", "p", FINE_NAND[2], comment="FINE_IN's pull-up"))
+    lines.append(mos("Pbin", "n0", "en", "vdd", "p", ENABLE_WP,
+                     comment="minimum, holds n0 high while parked and adds least drain to n0"))
     lines += ["", "* DELAY STAGES",
               f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3 ps a code at ff_hot and 10 ps at ss_cold.",
               "* A node carries at most 4 units, so with every unit on it settles well within half",
@@ -167,8 +185,9 @@ def top():
     ports = ["in"]
     for _, select in SELECTORS:
         ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
-    ports += ["outd", "oute", "mpd", "vdd", "vss"]
-    for _, _, code, _ in SECTIONS:
+    ports += [enable for *_, enable in SECTIONS]
+    ports += ["outd", "oute", "mpd_r", "mpd_f", "vdd", "vss"]
+    for _, _, code, _, _ in SECTIONS:
         ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
     lines = wrap(".subckt sdl", ports)
     lines += ["", "* COARSE CHAIN",
@@ -205,33 +224,39 @@ def top():
         selects = " ".join(f"{select}{bit}" for bit in range(SELECT_BITS))
         lines.append(f"Xmux_{name} {taps} {selects} tap_{name} vdd vss sdl_mux8")
         lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
-    lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
-    lines.append("* edge tap gives it the same load.")
-    lines += inverter("tapdummy", "tap_edge", "tapdummy", *FINE_IN, comment="as the fine input buffer")
+    lines.append("* The data tap feeds the data and master sections; a dummy input gate on the")
+    lines.append("* edge tap gives it the same load, parked with the edge section.")
+    lines.append(mos("Natapdummy", "tapdummy", "tap_edge", "xtapdummy", "n", FINE_NAND[0],
+                     comment="as the fine input NAND2"))
+    lines.append(mos("Nbtapdummy", "xtapdummy", "en_e", "vss", "n", FINE_NAND[1]))
+    lines.append(mos("Patapdummy", "tapdummy", "tap_edge", "vdd", "p", FINE_NAND[2]))
+    lines.append(mos("Pbtapdummy", "tapdummy", "en_e", "vdd", "p", ENABLE_WP))
     lines.append(f"XCtapdummy tapdummy vss {MIM} w={TAPDUMMY_SIDE:g} l={TAPDUMMY_SIDE:g}"
                  " $ stands in for the first fine stage's gate")
 
     lines += ["", "* FINE SECTIONS"]
-    for name, tap, code, output in SECTIONS:
+    for name, tap, code, output, enable in SECTIONS:
         codes = [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-        lines += wrap(f"Xfine_{name} tap_{tap} {output} vdd vss", codes, "sdl_fine")
+        lines += wrap(f"Xfine_{name} tap_{tap} {enable} {output} vdd vss", codes, "sdl_fine")
 
     lines += ["", "* MASTER OUTPUT LOAD",
               "* The same load as outd and oute see in the lane: a phase generator input and its wire."]
     lines += inverter("mload", "outm", "mload", 1.0, 2.0, comment="as the phase generator clock input")
     lines.append("Cw_outm outm vss 20f")
 
-    lines += ["", "* MASTER PHASE DETECTOR",
-              "* D is the master output, clocked by the rising edge of outd. The loop holds the master",
-              "* one UI after the data section, where the master's falling edge meets that clock edge.",
-              "* mpd high: the master is late (more than one UI after the data section).",
-              "* mpd low: the master is early.",
-              "* The master's D buffer and the dummy on oute load outm and oute like the clock input",
-              "* of the flop loads outd."]
+    lines += ["", "* MASTER PHASE DETECTORS",
+              "* D is the master output. mpd_r takes it on the rise of outd and reads 1 when the",
+              "* master is late (more than one UI after the data section). mpd_f takes it on the",
+              "* fall of outd and reads 1 when the master is early.",
+              "* outm, outd and oute each drive two gates of the flop clock input's size."]
     lines += inverter("md", "outm", "mdb", 0.42, 1.0, comment="as the flop clock input")
     lines += inverter("mdd", "mdb", "md", 0.42, 1.0)
-    lines.append("Xmpd md outd mpd vdd vss sdl_flop")
+    lines += inverter("mdummy", "outm", "mdummy", 0.42, 1.0, comment="as the falling clock inverter")
+    lines.append("Xmpd_r md outd mpd_r vdd vss sdl_flop")
+    lines += inverter("ckf", "outd", "outd_b", 0.42, 1.0, comment="as the flop clock input")
+    lines.append("Xmpd_f md outd_b mpd_f vdd vss sdl_flop")
     lines += inverter("edummy", "oute", "edummy", 0.42, 1.0, comment="as the flop clock input")
+    lines += inverter("edummy2", "oute", "edummy2", 0.42, 1.0, comment="as the falling clock inverter")
     lines += [".ends sdl", ""]
     return lines
 

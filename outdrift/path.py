@@ -210,15 +210,26 @@ def measure(table, vdd):
 
 # DELAY LINE INSTANCES
 
+# Ports the deck needs on the sdl; an older cell without its section enables would run the DQ
+# instance's parked sections with the data.
+SDL_REQUIRED = ("in", "outd", "oute", "mpd_r", "mpd_f", "en_d", "en_e", "en_m", "vdd", "vss")
+# Sections that run in each instance
+SDL_ENABLED = {"dq": ("en_d",), "dqs": ("en_d", "en_e", "en_m")}
+
+
 def sdl_port(port, line):
     """Node of one sdl port in the deck: `line` is "dq" or "dqs"."""
     fixed = {"in": f"{line}_rxp", "vdd": "vdd", "vss": "0"}
-    outputs = {"dq": {"outd": "dq_dly", "oute": "dq_dly_e", "mpd": "dq_mpd"},
-               "dqs": {"outd": "ckd", "oute": "cke", "mpd": "dqs_mpd"}}[line]
+    outputs = {"dq": {"outd": "dq_dly", "oute": "dq_dly_e"},
+               "dqs": {"outd": "ckd", "oute": "cke"}}[line]
     if port in fixed:
         return fixed[port]
     if port in outputs:
         return outputs[port]
+    if port in ("mpd_r", "mpd_f"):
+        return f"{line}_{port}"
+    if port in ("en_d", "en_e", "en_m"):
+        return "code_hi" if port in SDL_ENABLED[line] else "code_lo"
     if re.fullmatch(r"sel[de][0-2]", port):
         return "code_lo"
     for prefix in ("fd", "fe", "fm"):
@@ -235,14 +246,20 @@ def sdl_port(port, line):
 
 
 def sdl_instances(netlist):
-    """Both sdl instances of the deck, every port connected by name."""
+    """Both sdl instances of the deck, every port connected by name.
+
+    The DQ instance runs its data section only, the DQS instance all three.
+    """
     ports = spice.ports(netlist, "sdl")
+    missing = [port for port in SDL_REQUIRED if port not in ports]
+    if missing:
+        raise SimulationError(f"the sdl has no port {', '.join(missing)}")
     text = []
     for line in ("dq", "dqs"):
         connections = {port: sdl_port(port, line) for port in ports}
         text.append(spice.instance(f"sdl_{line}", "sdl", netlist, connections))
-        if "mpd" in ports:
-            text.append(f"Cw_{line}_mpd {line}_mpd 0 2f")
+        for flop in ("mpd_r", "mpd_f"):
+            text.append(f"Cw_{line}_{flop} {line}_{flop} 0 2f")
     return "\n".join(text) + "\n"
 
 

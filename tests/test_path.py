@@ -211,11 +211,12 @@ def instance_nodes(text, label):
     return line.split()[1:-1]
 
 
-@pytest.mark.parametrize("case", ["sdl_ports_first.spice", "sdl_ports_master.spice"])
-def test_sdl_instances_connect_by_name(case):
-    netlist = (CASES / case).read_text()
+def test_sdl_instances_connect_by_name():
+    netlist = (CASES / "sdl_ports_enables.spice").read_text()
     text = path.sdl_instances(netlist)
     ports = path.spice.ports(netlist, "sdl")
+    assert ports[7:14] == ["en_d", "en_e", "en_m", "outd", "oute", "mpd_r", "mpd_f"]
+    assert path.spice.ports((path.ROOT / "cells" / "sdl.spice").read_text(), "sdl") == ports
     dq = dict(zip(ports, instance_nodes(text, "Xsdl_dq")))
     dqs = dict(zip(ports, instance_nodes(text, "Xsdl_dqs")))
     assert dq["in"] == "dq_rxp" and dq["outd"] == "dq_dly" and dq["oute"] == "dq_dly_e"
@@ -223,18 +224,27 @@ def test_sdl_instances_connect_by_name(case):
     assert dq["vss"] == "0" and dq["vdd"] == "vdd"
     on = [port for port, node in dq.items() if node == "code_hi"]
     assert path.DQ_CODE == 32
-    assert sorted(on) == sorted(f"fd{unit}" for unit in range(1, 33))
+    assert sorted(on) == sorted(["en_d"] + [f"fd{unit}" for unit in range(1, 33)])
     assert dq["fd33"] == "code_lo" and dq["fe1"] == "code_lo" and dq["seld0"] == "code_lo"
+    assert dq["en_e"] == "code_lo" and dq["en_m"] == "code_lo"
+    assert dqs["en_d"] == dqs["en_e"] == dqs["en_m"] == "code_hi"
     assert dqs["fd200"] == "sfd200" and dqs["fe7"] == "sfe7"
-    if "mpd" in ports:
-        assert dq["fm1"] == "code_lo" and dqs["fm255"] == "code_lo"
-        assert "Cw_dq_mpd dq_mpd 0" in text and "Cw_dqs_mpd dqs_mpd 0" in text
-    else:
-        assert "mpd" not in text
+    assert dq["fm1"] == "code_lo" and dqs["fm255"] == "code_lo"
+    assert dq["mpd_r"] == "dq_mpd_r" and dqs["mpd_f"] == "dqs_mpd_f"
+    for node in ("dq_mpd_r", "dq_mpd_f", "dqs_mpd_r", "dqs_mpd_f"):
+        assert f"Cw_{node} {node} 0" in text
 
 
 def test_sdl_instances_unknown_port_fails():
-    netlist = (CASES / "sdl_ports_master.spice").read_text().replace(" mpd ", " lock ")
+    netlist = (CASES / "sdl_ports_enables.spice").read_text().replace(" mpd_r ", " lock ")
+    with pytest.raises(path.SimulationError):
+        path.sdl_instances(netlist)
+
+
+def test_sdl_instances_without_enables_fail():
+    # the port list before the section enables: one detector, no enables
+    netlist = (CASES / "sdl_ports_enables.spice").read_text()
+    netlist = netlist.replace(" en_d en_e en_m", "").replace(" mpd_r mpd_f", " mpd")
     with pytest.raises(path.SimulationError):
         path.sdl_instances(netlist)
 

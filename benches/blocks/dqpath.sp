@@ -79,13 +79,13 @@ Xload_dqs_rxn dqs_rxn vdd dqpath_inv_load
 .include dqpath_sdl.spice
 
 * DQ DELAY LINE
-* Data section at the lane's fixed code (DQ_FINE) on tap 0, edge and master sections parked.
+* Data section at the lane's fixed code (DQ_FINE) on tap 0, edge and master sections disabled.
 Cw_dq_dly dq_dly 0 20f $ delay line to phase generator route
 Xload_dq_dly_e dq_dly_e vdd dqpath_inv_load
 Cw_dq_dly_e dq_dly_e 0 20f
 
 * DQS DELAY LINE
-* Data and edge sections on the lines below, master section parked.
+* Data and edge sections on the lines below, master section running at code 0.
 Cw_ckd ckd 0 20f $ delay line to phase generator route
 Cw_cke cke 0 20f
 Vfd1 sfd1 0 {(1 <= coded) ? vdd : 0}

@@ -30,16 +30,18 @@ logic, the model, the delay line layout and the tracking loop come later and are
 | txdrv | pre-driver and N-over-N driver on VDDQ | din, pad, vddq |
 | odt | 40 Ω to ground in res_generic_po | pad |
 | rx | PMOS-input receiver against VREF, symmetric converter, complementary CMOS outputs | in, vref, outp, outn |
-| sdl | coarse chain with 8 taps, two 3-bit tap selectors, data, edge and master fine sections of 255 switched cap_mim_m3_1 units each, and the master's phase detector flop | in, seld0..2, sele0..2, outd, oute, mpd, fd1..fd255, fe1..fe255, fm1..fm255 |
+| sdl | coarse chain with 8 taps, two 3-bit tap selectors, data, edge and master fine sections of 255 switched cap_mim_m3_1 units each with an enable, and the master's two phase detector flops | in, seld0..2, sele0..2, en_d, en_e, en_m, outd, oute, mpd_r, mpd_f, fd1..fd255, fe1..fe255, fm1..fm255 |
 | phgen | divide-by-two for data and edge taps, clock buffers, matched DQ path | ckd, cke, rst, dqin, ckd0..3, cke0..3, rclk, dq, dqb |
 | sampler | StrongARM sampler with SR latch | inp, inn, clk, q, qb |
 | deser | two-step retiming of the eight samples to rclk, with a toggle bit | s0..s7, ckd0, ckd1, cke3, rclk, rd0..7, re0..7, rtog |
 
 The fine codes reach the sdl as thermometer lines, one a unit: line k high switches unit k in. The
 logic decodes each 8-bit code to its 255 lines, so a code step switches exactly one unit. An off
-unit is shorted by a PMOS on its own line, so its plate holds no charge over a quiet spell. The
-master section runs from the data tap; `mpd` is high when the master lags more than one UI behind the
-data section and low when it lags less. `rtog` changes on every rclk rise that hands out new samples.
+unit is shorted by a PMOS on its own line, so its plate holds no charge over a quiet spell. A
+section runs while its enable is high and rests with its output low while it is low. The master
+section runs from the data tap; `mpd_r` takes the master on the rise of `outd` and `mpd_f` on its
+fall, and `mpd_r` reads 0 and `mpd_f` reads 1 while the master lags less than one UI behind the
+data section. `rtog` changes on every rclk rise that hands out new samples.
 
 ## Results
 
