@@ -47,6 +47,14 @@ FINE_WP = 5.0
 UNIT_SIDE = 1.22
 SWITCH_W = 0.42
 SHORT_W = 0.42
+# MASTER DETECTOR
+# PD_IN is every inverter that the master and outd pass on their way to a flop's decision, all
+# alike. PD_N is the decision stage's series NMOS: wide, so that ma falls within the short overlap
+# of db and ckb and the capture point sits at the clock edge. PD_P is its pull-up, minimum, so that
+# it loads db least and fights the pull-down least while db rises.
+PD_IN = (0.42, 1.0)
+PD_N = 3.0
+PD_P = 0.42
 
 
 def mos(name, drain, gate, source, kind, w, l=0.15, comment=None):
@@ -160,24 +168,38 @@ def fine():
     return lines
 
 
-def flop():
-    lines = [".subckt sdl_flop d ck q vdd vss"]
-    lines += ["", "* CLOCK PHASES"]
-    lines += inverter("ckb", "ck", "ckb", 0.42, 1.0, comment="the same load as the dummy on oute")
-    lines += inverter("ckp", "ckb", "ckp", 0.42, 1.0)
-    lines += ["", "* MASTER LATCH, OPEN WHILE THE CLOCK IS LOW"]
-    lines += transmission_gate("tma", "d", "ma", "ckb", "ckp", 0.42, 0.84)
-    lines += inverter("ma", "ma", "mx", 0.42, 1.0)
+def detector():
+    lines = [".subckt sdl_pd d ck q vdd vss"]
+    lines += ["", "* INPUT INVERTERS",
+              "* D and the clock enter equal inverters that drive equal gates, so that the",
+              "* decision is a race of two like edges, and each input carries two of them."]
+    lines += inverter("di", "d", "db", *PD_IN, comment="as ci")
+    lines += inverter("ci", "ck", "ckb", *PD_IN, comment="as di")
+    lines += inverter("dl", "d", "dl", *PD_IN, comment="dummy, as cl")
+    lines += inverter("cl", "ck", "ckl", *PD_IN, comment="clock phases of the latches")
+    lines += inverter("cp", "ckl", "ckp", *PD_IN)
+    lines += ["", "* DECISION STAGE",
+              "* A clocked inverter, open while ck is low. When D falls before ck rises, db rises",
+              "* while ckb is still high and both series NMOS pull ma low. When D falls after ck",
+              "* rises, ckb has turned the lower NMOS off and ma stays high. ckb drives the lower",
+              "* NMOS, so the inner node rests low and holds no charge."]
+    lines.append(mos("Ndt", "ma", "db", "xn", "n", PD_N, comment="D side of the race"))
+    lines.append(mos("Ndb", "xn", "ckb", "vss", "n", PD_N, comment="clock side, as the D side"))
+    lines.append(mos("Pdt", "ma", "db", "xp", "p", PD_P, comment="pull-up while D is high"))
+    lines.append(mos("Pde", "xp", "ckp", "vdd", "p", PD_P, comment="off while ck is high"))
+    lines.append(mos("Pcd", "vdd", "ckb", "vdd", "p", PD_P, comment="dummy, ckb loaded as db"))
+    lines += ["", "* MASTER LATCH, HOLDS WHILE THE CLOCK IS HIGH"]
+    lines += inverter("mx", "ma", "mx", 0.42, 1.0)
     lines += inverter("mf", "mx", "mf", 0.42, 0.42, l=0.5, comment="weak keeper")
-    lines += transmission_gate("tmf", "mf", "ma", "ckp", "ckb", 0.42, 0.42)
+    lines += transmission_gate("tmf", "mf", "ma", "ckp", "ckl", 0.42, 0.42)
     lines += ["", "* SLAVE LATCH, OPEN WHILE THE CLOCK IS HIGH"]
-    lines += transmission_gate("tsa", "mx", "sa", "ckp", "ckb", 0.42, 0.84)
+    lines += transmission_gate("tsa", "mx", "sa", "ckp", "ckl", 0.42, 0.84)
     lines += inverter("sa", "sa", "sx", 0.42, 1.0)
     lines += inverter("sf", "sx", "sf", 0.42, 0.42, l=0.5, comment="weak keeper")
-    lines += transmission_gate("tsf", "sf", "sa", "ckb", "ckp", 0.42, 0.42)
+    lines += transmission_gate("tsf", "sf", "sa", "ckl", "ckp", 0.42, 0.42)
     lines += ["", "* OUTPUT"]
     lines += inverter("q", "sa", "q", 0.42, 1.0, comment="drives the logic's input flop")
-    lines += [".ends sdl_flop", ""]
+    lines += [".ends sdl_pd", ""]
     return lines
 
 
@@ -245,18 +267,23 @@ def top():
     lines.append("Cw_outm outm vss 20f")
 
     lines += ["", "* MASTER PHASE DETECTORS",
-              "* D is the master output. mpd_r takes it on the rise of outd and reads 1 when the",
-              "* master is late (more than one UI after the data section). mpd_f takes it on the",
-              "* fall of outd and reads 1 when the master is early.",
-              "* outm, outd and oute each drive two gates of the flop clock input's size."]
-    lines += inverter("md", "outm", "mdb", 0.42, 1.0, comment="as the flop clock input")
-    lines += inverter("mdd", "mdb", "md", 0.42, 1.0)
-    lines += inverter("mdummy", "outm", "mdummy", 0.42, 1.0, comment="as the falling clock inverter")
-    lines.append("Xmpd_r md outd mpd_r vdd vss sdl_flop")
-    lines += inverter("ckf", "outd", "outd_b", 0.42, 1.0, comment="as the flop clock input")
-    lines.append("Xmpd_f md outd_b mpd_f vdd vss sdl_flop")
-    lines += inverter("edummy", "oute", "edummy", 0.42, 1.0, comment="as the flop clock input")
-    lines += inverter("edummy2", "oute", "edummy2", 0.42, 1.0, comment="as the falling clock inverter")
+              "* mpd_r takes the master on the rise of outd and reads 1 when the master is late",
+              "* (more than one UI after the data section). mpd_f takes it on the fall of outd and",
+              "* reads 1 when the master is early. Both flops are the same circuit, which captures",
+              "* a falling D at the rising clock edge. The master and outd reach each flop through",
+              "* the same inverters: mpd_f's flop one (its sense is set by an inverter after it),",
+              "* mpd_r's two. outm, outd and oute each drive one inverter, and every inverter",
+              "* on the way drives two flop inputs or one flop input and one inverter."]
+    lines += inverter("fm", "outm", "outm_b", *PD_IN, comment="as fd")
+    lines += inverter("fd", "outd", "outd_b", *PD_IN, comment="as fm")
+    lines += inverter("fe", "oute", "oute_b", *PD_IN, comment="dummy, oute loaded as outd")
+    lines += inverter("rm", "outm_b", "outm_p", *PD_IN, comment="as rd")
+    lines += inverter("rd", "outd_b", "outd_p", *PD_IN, comment="as rm")
+    lines += inverter("lm", "outm_p", "outm_l", *PD_IN, comment="dummy, rm loaded as fm")
+    lines += inverter("ld", "outd_p", "outd_l", *PD_IN, comment="dummy, rd loaded as fd")
+    lines.append("Xmpd_r outm_p outd_p mpd_r vdd vss sdl_pd")
+    lines.append("Xmpd_f outm_b outd_b qf vdd vss sdl_pd")
+    lines += inverter("qf", "qf", "mpd_f", 0.42, 1.0, comment="sense of mpd_f, drives the logic's input flop")
     lines += [".ends sdl", ""]
     return lines
 
@@ -264,7 +291,7 @@ def top():
 def main():
     lines = ["* Generated by cells/sdl_gen.py, not edited by hand.",
              "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
-    lines += mux8() + fine() + flop() + top()
+    lines += mux8() + fine() + detector() + top()
     OUTPUT.write_text("\n".join(lines))
 
 
