@@ -145,8 +145,8 @@ let vref_mv = mid * 1e3
 echo "vref_mv = $&vref_mv"
 
 * RUN
-* The receiver's self-biased stages move outd's duty cycle by about 1 ps a period after 12 ns at
-* tt, so the run lasts 22 periods and outdrift.mpd reads it from 18 ns.
+* outd's duty cycle still moves by about 1 ps a period after 12 ns at tt while the link and the
+* receiver settle, so the run lasts 22 periods and outdrift.mpd reads it from 18 ns.
 save v(vdd) v(outd) v(xsdl.outm) v(mpd_r) v(mpd_f)
 tran 10p 24n
 set wr_singlescale

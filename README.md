@@ -19,7 +19,7 @@ logic, the model, the delay line layout and the tracking loop come later and are
                                                                                                   ▲ 4 data + 4 edge clocks
  10101010 ─► ser8 ─► txdrv ─► pad ═ DQS line ═ pad ─┬─ odt                                          │
                                                     └─ rx ─► sdl (data, edge, master) ─► phgen ─────┘─► rclk
- samplers ─► deser (two-step retime to rclk) ─► rd[7:0], re[7:0], rtog          sdl master ─► mpd
+ samplers ─► deser (two-step retime to rclk) ─► rd[7:0], re[7:0], rtog          sdl master ─► mpd_r, mpd_f
 ```
 
 ## Blocks

@@ -7,7 +7,8 @@ is part of every lane run. On the receive side, identical receivers and identica
 divide-by-two phase generator, whose four data and four edge clocks drive eight StrongARM samplers.
 A two-step deserialiser retimes their outputs to rclk (250 MHz) and marks each new word with its
 toggle bit. The strobe line's master section, locked one UI after its data section by the logic
-through the `mpd` flop, will give the codes per UI while supply and temperature drift.
+through the `mpd_r` and `mpd_f` flops, will give the codes per UI while supply and temperature
+drift.
 
 Every figure here comes from schematic simulation in ngspice on the SKY130 kit's device models.
 Nothing is extracted yet, and no figure comes from a model.
