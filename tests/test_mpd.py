@@ -133,3 +133,16 @@ def test_no_growth_fails():
         return {"lag_rise": 0.0, "lag_fall": 0.0, "duty_error": 0.0, "mpd_r": 0, "mpd_f": 1}
     with pytest.raises(ValueError):
         mpd.Search(run).flips()
+
+
+def test_run_without_table_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "ngspice done\n"
+        stderr = ""
+
+    # ngspice that exits cleanly and writes no table
+    monkeypatch.setattr(mpd.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(mpd.SimulationError):
+        mpd.run("tt", 90, tmp_path / "code_090")
+    assert ".param codem=90\n" in (tmp_path / "code_090" / mpd.DECK.name).read_text()
