@@ -15,5 +15,6 @@ nearly as before, and the enable-side NMOS is 4.68 µm, so that the series pair 
 as the single NMOS did. The same deck at tt, all three sections enabled, gives 1.71 ps of
 rise − fall, a span of 1365.6 ps (1365.6 ps before), a largest step of 5.87 ps (5.85 ps) and
 18.41 mW at code 128 (18.33 mW). Run: `python3 -m outdrift.run_block benches/blocks/sdl.sp
---corner tt`, schematic, the detector of the first cut duplicated. The other corners were not
-rerun with the whole deck.
+--corner tt`, schematic, the detector of the first cut duplicated. With the two-flop detector
+the same deck gives 1.19 ps at tt and 1.78 ps at ff_hot (0.8 ps before), spans of 1365.5 and
+749.9 ps, and 18.52 and 20.19 mW at code 128. ss_cold and ss_hot were not rerun with this deck.

@@ -71,3 +71,8 @@ four corners; a further change of the detector cannot close this, since the duty
 leaves 4 ps for both flops' offsets. The fix belongs to the strobe path's rise-fall balance at
 ff_hot, before `outd`. The loop sums both votes and rests between the flips, at 499.2 ps
 (−0.8 ps) at ff_hot, 494.8 / 492.7 / 504.7 ps at tt, ss_cold and ss_hot.
+
+`benches/blocks/sdl.sp` checks both flops with the master 0.7 and 1.3 UI after the data section
+(codes from its mean step): `mpd_r` reads 0 then 1 and `mpd_f` 1 then 0 at tt (codes 65 and 121)
+and ff_hot (codes 119 and 221), `python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
+CORNER`, schematic. ss_cold and ss_hot were not run with this deck.
