@@ -1,4 +1,4 @@
-sdl strobe delay line: fine codes of all three sections, rise-fall balance, stage edges, master detectors
+sdl strobe delay line: fine codes of all three sections, rise-fall balance, stage edges, master detector
 .option num_threads=1
 .option klu
 .param coded=0 codee=0 codem=0
