@@ -13,11 +13,11 @@ SELECT_BITS = 3
 UNITS = 255
 FINE_STAGES = 64
 
-# Each section is (name, tap it is fed from, thermometer prefix, output).
+# Each section is (name, tap it is fed from, thermometer prefix, output, enable).
 SECTIONS = [
-    ("data", "data", "fd", "outd"),
-    ("edge", "edge", "fe", "oute"),
-    ("master", "data", "fm", "outm"),
+    ("data", "data", "fd", "outd", "en_d"),
+    ("edge", "edge", "fe", "oute", "en_e"),
+    ("master", "data", "fm", "outm", "en_m"),
 ]
 SELECTORS = [("data", "seld"), ("edge", "sele")]
 
@@ -38,6 +38,13 @@ TAP_BUF = (1.12, 3.34)
 MUX_BUF = [(1.05, 3.18), (1.22, 2.4)]
 PASS = [(0.42, 1.04), (1.13, 1.29), (0.42, 1.45)]
 FINE_IN = (0.78, 2.62)
+# The fine input NAND2 (tap NMOS, enable NMOS, PMOS). The tap NMOS stays near FINE_IN's, since
+# each extra um on it slows the tap's fall through the selector's last NMOS pass gate by about
+# 25 ps at tt. The enable NMOS is wide so that the series pair pulls down almost as FINE_IN's
+# single NMOS did, and the tap NMOS's last 0.06 um makes up the rest. The pull-up is FINE_IN's.
+# With 1.56 um on both series NMOS the fall came 23 ps late at tt in sdl.sp.
+FINE_NAND = (0.84, 4.68, FINE_IN[1])
+ENABLE_WP = 0.42
 TAPDUMMY_SIDE = 2.1
 OUT = (1.5, 6.0)
 FINE_WN = 1.5
@@ -45,6 +52,14 @@ FINE_WP = 5.0
 UNIT_SIDE = 1.28
 SWITCH_W = 0.42
 SHORT_W = 0.42
+# MASTER DETECTOR
+# PD_IN is every inverter that the master and outd pass on their way to a flop's decision, all
+# alike. PD_N is the decision stage's series NMOS: wide, so that ma falls within the short overlap
+# of db and ckb and the capture point sits at the clock edge. PD_P is its pull-up, minimum, so that
+# it loads db least and fights the pull-down least while db rises.
+PD_IN = (0.42, 1.0)
+PD_N = 3.0
+PD_P = 0.42
 
 
 def mos(name, drain, gate, source, kind, w, l=0.15, comment=None):
@@ -109,9 +124,20 @@ def mux8():
 
 def fine():
     codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
-    lines = wrap(".subckt sdl_fine", ["a", "y", "vdd", "vss"] + codes)
-    lines += ["", "* INPUT BUFFER"]
-    lines += inverter("in", "a", "n0", *FINE_IN, comment="isolates the pass gate tree from the first stage")
+    lines = wrap(".subckt sdl_fine", ["a", "en", "y", "vdd", "vss"] + codes)
+    lines += ["", "* INPUT GATE AND ENABLE",
+              "* A NAND2 of the tap and the enable isolates the pass gate tree from the first stage.",
+              "* With en low n0 rests high, every stage rests and y rests low, while the tap still",
+              "* sees the same gate. The tap drives the NMOS next to n0, so the inner node rests low",
+              "* and shares no charge with n0. The sizes keep the chain's rise-fall balance of the",
+              "* inverter that the NAND2 replaced (FINE_NAND)."]
+    lines.append(mos("Nain", "n0", "a", "xin", "n", FINE_NAND[0],
+                     comment="tap side, near FINE_IN's so the tap's load stays"))
+    lines.append(mos("Nbin", "xin", "en", "vss", "n", FINE_NAND[1],
+                     comment="enable side, wide so the pair pulls down as FINE_IN's NMOS"))
+    lines.append(mos("Pain", "n0", "a", "vdd", "p", FINE_NAND[2], comment="FINE_IN's pull-up"))
+    lines.append(mos("Pbin", "n0", "en", "vdd", "p", ENABLE_WP,
+                     comment="minimum, holds n0 high while parked and adds least drain to n0"))
     lines += ["", "* DELAY STAGES",
               f"* {FINE_STAGES} stages of {FINE_WN:g}/{FINE_WP:g}: about 3.3 ps a code at ff_hot and 10.6 ps at ss_cold.",
               "* A node carries at most 4 units, so with every unit on it settles well within half",
@@ -147,24 +173,38 @@ def fine():
     return lines
 
 
-def flop():
-    lines = [".subckt sdl_flop d ck q vdd vss"]
-    lines += ["", "* CLOCK PHASES"]
-    lines += inverter("ckb", "ck", "ckb", 0.42, 1.0, comment="the same load as the dummy on oute")
-    lines += inverter("ckp", "ckb", "ckp", 0.42, 1.0)
-    lines += ["", "* MASTER LATCH, OPEN WHILE THE CLOCK IS LOW"]
-    lines += transmission_gate("tma", "d", "ma", "ckb", "ckp", 0.42, 0.84)
-    lines += inverter("ma", "ma", "mx", 0.42, 1.0)
+def detector():
+    lines = [".subckt sdl_pd d ck q vdd vss"]
+    lines += ["", "* INPUT INVERTERS",
+              "* D and the clock enter equal inverters that drive equal gates, so that the",
+              "* decision is a race of two like edges, and each input carries two of them."]
+    lines += inverter("di", "d", "db", *PD_IN, comment="as ci")
+    lines += inverter("ci", "ck", "ckb", *PD_IN, comment="as di")
+    lines += inverter("dl", "d", "dl", *PD_IN, comment="dummy, as cl")
+    lines += inverter("cl", "ck", "ckl", *PD_IN, comment="clock phases of the latches")
+    lines += inverter("cp", "ckl", "ckp", *PD_IN)
+    lines += ["", "* DECISION STAGE",
+              "* A clocked inverter, open while ck is low. When D falls before ck rises, db rises",
+              "* while ckb is still high and both series NMOS pull ma low. When D falls after ck",
+              "* rises, ckb has turned the lower NMOS off and ma stays high. ckb drives the lower",
+              "* NMOS, so the inner node rests low and holds no charge."]
+    lines.append(mos("Ndt", "ma", "db", "xn", "n", PD_N, comment="D side of the race"))
+    lines.append(mos("Ndb", "xn", "ckb", "vss", "n", PD_N, comment="clock side, as the D side"))
+    lines.append(mos("Pdt", "ma", "db", "xp", "p", PD_P, comment="pull-up while D is high"))
+    lines.append(mos("Pde", "xp", "ckp", "vdd", "p", PD_P, comment="off while ck is high"))
+    lines.append(mos("Pcd", "vdd", "ckb", "vdd", "p", PD_P, comment="dummy, ckb loaded as db"))
+    lines += ["", "* MASTER LATCH, HOLDS WHILE THE CLOCK IS HIGH"]
+    lines += inverter("mx", "ma", "mx", 0.42, 1.0)
     lines += inverter("mf", "mx", "mf", 0.42, 0.42, l=0.5, comment="weak keeper")
-    lines += transmission_gate("tmf", "mf", "ma", "ckp", "ckb", 0.42, 0.42)
+    lines += transmission_gate("tmf", "mf", "ma", "ckp", "ckl", 0.42, 0.42)
     lines += ["", "* SLAVE LATCH, OPEN WHILE THE CLOCK IS HIGH"]
-    lines += transmission_gate("tsa", "mx", "sa", "ckp", "ckb", 0.42, 0.84)
+    lines += transmission_gate("tsa", "mx", "sa", "ckp", "ckl", 0.42, 0.84)
     lines += inverter("sa", "sa", "sx", 0.42, 1.0)
     lines += inverter("sf", "sx", "sf", 0.42, 0.42, l=0.5, comment="weak keeper")
-    lines += transmission_gate("tsf", "sf", "sa", "ckb", "ckp", 0.42, 0.42)
+    lines += transmission_gate("tsf", "sf", "sa", "ckl", "ckp", 0.42, 0.42)
     lines += ["", "* OUTPUT"]
     lines += inverter("q", "sa", "q", 0.42, 1.0, comment="drives the logic's input flop")
-    lines += [".ends sdl_flop", ""]
+    lines += [".ends sdl_pd", ""]
     return lines
 
 
@@ -172,8 +212,9 @@ def top():
     ports = ["in"]
     for _, select in SELECTORS:
         ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
-    ports += ["outd", "oute", "mpd", "vdd", "vss"]
-    for _, _, code, _ in SECTIONS:
+    ports += [enable for *_, enable in SECTIONS]
+    ports += ["outd", "oute", "mpd_r", "mpd_f", "vdd", "vss"]
+    for _, _, code, _, _ in SECTIONS:
         ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
     lines = wrap(".subckt sdl", ports)
     lines += ["", "* COARSE CHAIN",
@@ -210,33 +251,44 @@ def top():
         selects = " ".join(f"{select}{bit}" for bit in range(SELECT_BITS))
         lines.append(f"Xmux_{name} {taps} {selects} tap_{name} vdd vss sdl_mux8")
         lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
-    lines.append("* The data tap feeds the data and master sections; a dummy input buffer on the")
-    lines.append("* edge tap gives it the same load.")
-    lines += inverter("tapdummy", "tap_edge", "tapdummy", *FINE_IN, comment="as the fine input buffer")
+    lines.append("* The data tap feeds the data and master sections; a dummy input gate on the")
+    lines.append("* edge tap gives it the same load, parked with the edge section.")
+    lines.append(mos("Natapdummy", "tapdummy", "tap_edge", "xtapdummy", "n", FINE_NAND[0],
+                     comment="as the fine input NAND2"))
+    lines.append(mos("Nbtapdummy", "xtapdummy", "en_e", "vss", "n", FINE_NAND[1]))
+    lines.append(mos("Patapdummy", "tapdummy", "tap_edge", "vdd", "p", FINE_NAND[2]))
+    lines.append(mos("Pbtapdummy", "tapdummy", "en_e", "vdd", "p", ENABLE_WP))
     lines.append(f"XCtapdummy tapdummy vss {MIM} w={TAPDUMMY_SIDE:g} l={TAPDUMMY_SIDE:g}"
                  " $ stands in for the first fine stage's gate")
 
     lines += ["", "* FINE SECTIONS"]
-    for name, tap, code, output in SECTIONS:
+    for name, tap, code, output, enable in SECTIONS:
         codes = [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-        lines += wrap(f"Xfine_{name} tap_{tap} {output} vdd vss", codes, "sdl_fine")
+        lines += wrap(f"Xfine_{name} tap_{tap} {enable} {output} vdd vss", codes, "sdl_fine")
 
     lines += ["", "* MASTER OUTPUT LOAD",
               "* The same load as outd and oute see in the lane: a phase generator input and its wire."]
     lines += inverter("mload", "outm", "mload", 1.0, 2.0, comment="as the phase generator clock input")
     lines.append("Cw_outm outm vss 20f")
 
-    lines += ["", "* MASTER PHASE DETECTOR",
-              "* D is the master output, clocked by the rising edge of outd. The loop holds the master",
-              "* one UI after the data section, where the master's falling edge meets that clock edge.",
-              "* mpd high: the master is late (more than one UI after the data section).",
-              "* mpd low: the master is early.",
-              "* The master's D buffer and the dummy on oute load outm and oute like the clock input",
-              "* of the flop loads outd."]
-    lines += inverter("md", "outm", "mdb", 0.42, 1.0, comment="as the flop clock input")
-    lines += inverter("mdd", "mdb", "md", 0.42, 1.0)
-    lines.append("Xmpd md outd mpd vdd vss sdl_flop")
-    lines += inverter("edummy", "oute", "edummy", 0.42, 1.0, comment="as the flop clock input")
+    lines += ["", "* MASTER PHASE DETECTORS",
+              "* mpd_r takes the master on the rise of outd and reads 1 when the master is late",
+              "* (more than one UI after the data section). mpd_f takes it on the fall of outd and",
+              "* reads 1 when the master is early. Both flops are the same circuit, which captures",
+              "* a falling D at the rising clock edge. The master and outd reach each flop through",
+              "* the same inverters: mpd_f's flop one (its sense is set by an inverter after it),",
+              "* mpd_r's two. outm, outd and oute each drive one inverter, and every inverter",
+              "* on the way drives two flop inputs or one flop input and one inverter."]
+    lines += inverter("fm", "outm", "outm_b", *PD_IN, comment="as fd")
+    lines += inverter("fd", "outd", "outd_b", *PD_IN, comment="as fm")
+    lines += inverter("fe", "oute", "oute_b", *PD_IN, comment="dummy, oute loaded as outd")
+    lines += inverter("rm", "outm_b", "outm_p", *PD_IN, comment="as rd")
+    lines += inverter("rd", "outd_b", "outd_p", *PD_IN, comment="as rm")
+    lines += inverter("lm", "outm_p", "outm_l", *PD_IN, comment="dummy, rm loaded as fm")
+    lines += inverter("ld", "outd_p", "outd_l", *PD_IN, comment="dummy, rd loaded as fd")
+    lines.append("Xmpd_r outm_p outd_p mpd_r vdd vss sdl_pd")
+    lines.append("Xmpd_f outm_b outd_b qf vdd vss sdl_pd")
+    lines += inverter("qf", "qf", "mpd_f", 0.42, 1.0, comment="sense of mpd_f, drives the logic's input flop")
     lines += [".ends sdl", ""]
     return lines
 
@@ -244,7 +296,7 @@ def top():
 def main():
     lines = ["* Generated by cells/sdl_gen.py, not edited by hand.",
              "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
-    lines += mux8() + fine() + flop() + top()
+    lines += mux8() + fine() + detector() + top()
     OUTPUT.write_text("\n".join(lines))
 
 
