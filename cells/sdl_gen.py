@@ -55,11 +55,13 @@ SHORT_W = 0.42
 # MASTER DETECTOR
 # PD_IN is every inverter that the master and outd pass on their way to a flop's decision, all
 # alike. PD_N is the decision stage's series NMOS: wide, so that ma falls within the short overlap
-# of db and ckb and the capture point sits at the clock edge. PD_P is its pull-up, minimum, so that
-# it loads db least and fights the pull-down least while db rises.
+# of db and ckb and the capture point sits at the clock edge. PD_P is its series pull-up, which
+# must raise ma between D's rise and the next clock edge: at the minimum 0.42 um it took longer than
+# the 300 ps that a master 1.4 UI behind leaves at ss_cold, so both flops read early there and the
+# loop would have run away (sdl-master-detector.md).
 PD_IN = (0.42, 1.0)
 PD_N = 3.0
-PD_P = 0.42
+PD_P = 1.26
 
 
 def mos(name, drain, gate, source, kind, w, l=0.15, comment=None):
