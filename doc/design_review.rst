@@ -238,3 +238,138 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
      - blocks idle_burst and drift_margin
      - Not built here: the master loop rules are the logic's.
      - Later: the logic bench's idle case.
+
+Review of the corners
+---------------------
+
+The corners work was read as a design review: every cell netlist, the benches and their
+measurement code, the lane deck, the datasheet, the pending list and the plan for the logic and
+model; ``.ci/run`` was run again on a clean clone, and the lane's waveforms at all four corners
+were measured again by independent code (0 errors in 128 bits at every corner, energy and pad eye
+within 0.03 pJ/bit and 0.2 mV of the printed figures). K1 to K7 are repairs of what is built, K8
+to K13 rules for what comes next, and K14 to K18 came from a further reading of the changed plan
+by hand arithmetic. "Later" marks a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The single master flop flipped at 0.76 to 0.82 UI at ss_cold: a falling master reached it
+       through two inverters while its NMOS input gate closed one inverter after ``outd`` rose,
+       so the edge offset would be 45 to 59 ps short and the data samplers that far late.
+     - blocks drift_margin
+     - @K1FIX@
+     - @K1RUN@
+   * - K2
+     - The lane carried none of the route loads that the decks placing its codes had, and the
+       master's 20 fF dummy made it lag the data section by 27 to 34 ps more than in the sdl deck.
+     - blocks prbs, eye_width, LVS
+     - One route table, ``benches/lib/routes.spice``, included by the lane, the block
+       measurements and the block decks. The master's dummy stays in the cell as the estimate of
+       a drawn copy of the ``outd`` route.
+     - @K2RUN@
+   * - K3
+     - deser hands out right bytes only while the edge clocks lie about 0.1 to 1.1 UI after the
+       data clocks, read from the netlist; a sweep of the data code alone leaves that window, and
+       a pulse lost in one section leaves the dividers a period apart.
+     - blocks training and prbs
+     - The window is measured; the logic will move the data and edge codes together and pulse
+       ``pg_rst`` in every gap.
+     - @K3RUN@ Later: the logic bench's training from the worst start phase and its lost-pulse
+       case.
+   * - K4
+     - ``sdl_sweep`` took its line schedule from the wrong edge, so each unit turned on about
+       160 ps after its own code's rising edge had passed and every rising step was read one code
+       late.
+     - blocks delay_step
+     - Later: the sweep repairs take the schedule from the section's own first node and require a
+       positive first step; pending row ``sdl_first_code_step`` stands until then.
+     - Later: row delay_step on the repaired sweep.
+   * - K5
+     - ``step_max_ps`` left out the edge selector's coarse gaps.
+     - blocks delay_step
+     - Later: the sweep repairs form both selectors' gaps on both edges.
+     - Later: row delay_step.
+   * - K6
+     - ``rx_pair`` loads each receiver with a stale copy of the sdl input, on one shared pad node.
+     - blocks rx_mismatch
+     - Later: the sweep repairs load each output with the sdl's own input and its route.
+     - Later: row rx_mismatch.
+   * - K7
+     - The measurements made in the sweep's and the receiver pair's control blocks have no tests.
+     - minor
+     - Later: the sweep repairs move them into tested code. The new decks of this work (the
+       detector's flip points, deser's window) measure in tested Python.
+     - @K7RUN@
+   * - K8
+     - The planned model needed about 55 CPU minutes a corner and 850 for a whole CI run.
+     - blocks landing
+     - Block figures from sub-block decks, three drift points, parallel cases; the DQ instance's
+       parked sections disabled (K13).
+     - Later: the model's CPU minutes from the CI log.
+   * - K9
+     - A FIFO written on rclk's rise strands a burst's last byte, which becomes the next burst's
+       first byte after idle.
+     - blocks idle_burst and prbs
+     - Later: the rx gearbox writes on rclk's fall and restarts word assembly after every stop.
+     - Later: the logic bench's one-word bursts at both extreme bit offsets.
+   * - K10
+     - drift_margin would be judged on an eye about 0.08 UI wider than the lane's samplers see.
+     - blocks drift_margin
+     - Later: the model takes the DQ path's data-dependent delay; the lane prints the model's
+       samplers' eye beside its own.
+     - Later: the lane's model and transistor eyes at every corner.
+   * - K11
+     - At ff_hot the sweep could centre where the master rests at 255 with nothing flagged.
+     - blocks drift_margin at ff_hot
+     - Later: the sweep centres only where the data code keeps its room and the master fits, or
+       fails calibration; ``master_limit`` in the status.
+     - Later: logic bench training on ss_cold and ff_hot figures.
+   * - K12
+     - Tap changes and ``pg_rst`` land in a gap that the logic cannot see coming.
+     - blocks prbs and training
+     - Later: the ``rd_en`` burst notice.
+     - Later: the logic bench's announced-burst case.
+   * - K13
+     - The DQ instance's parked edge and master sections toggled with every data edge: about a
+       quarter of the lane's active transistors and about 4 mW at tt by estimate.
+     - energy and CPU
+     - ``en_d``, ``en_e`` and ``en_m`` stop a section's chain while its input gate stays on the
+       tap; the DQ instance runs its data section only.
+     - @K13RUN@
+   * - K14
+     - At ff_hot the window of legal data codes (about 52) was narrower than one coarse step
+       (about 58 codes), so about one start phase in ten had no tap.
+     - blocks prbs and drift_margin at ff_hot
+     - @K14FIX@
+     - @K14RUN@ Later: logic bench training on ff_hot figures from the worst start phase.
+   * - K15
+     - The first CPU table gave the sweep 8 CPU minutes a corner against 24 measured and left out
+       decks that the model needs; re-added it came to 260 to 290 CPU minutes.
+     - misses the CI budget
+     - The table re-based on measured figures; each lever measured before it is counted.
+     - @K15RUN@ Later: the sweep's and the model's CPU minutes.
+   * - K16
+     - The master loop's lag and dither on the 100 ns supply step were left out of the
+       sampling-point budget.
+     - blocks drift_margin at ss_cold
+     - Later: the master steps one unit a clk250 cycle; the budget carries 10 ps for it and the
+       samplers need 0.80 UI.
+     - Later: row drift_margin on the step cases; the model's edge-offset error.
+   * - K17
+     - At the end of range the master pins at 255 and the data samplers walk off before
+       drift_flag rises.
+     - blocks drift_flag and prbs
+     - Later: ``master_limit`` stops the data code and raises drift_flag.
+     - Later: the logic bench's drift-beyond-range case on ff_hot figures.
+   * - K18
+     - The master moved the edge code on words without transitions.
+     - eases the specification
+     - Later: the master counts votes only on words with valid transitions.
+     - Later: the logic bench's transitionless-words case.

@@ -24,7 +24,7 @@ TABLE = "sdl_mpd.txt"
 UI = 500e-12
 PERIOD = 2 * UI
 SETTLE = 18e-9              # strobe edges before this are left out
-HOLD = 2 * PERIOD           # a detector output holds its level over the run's last periods
+MID_SHARE = 0.2             # most of the time a detector output may spend between levels
 PARALLEL = 2                # ngspice runs at once
 # Master code near one UI at each corner from the sdl deck's mean step; a start, not a result
 GUESS = {"tt": 93, "ss_cold": 52, "ss_hot": 57, "ff_hot": 170}
@@ -65,15 +65,24 @@ def lag(time, outd, outm, threshold, direction, after):
 
 
 def level(time, volts, vdd, after):
-    """0 or 1 for a detector output that holds one level after `after`; anything else is an error."""
-    held = volts[time >= after]
-    if len(held) < 10:
+    """0 or 1 for a detector output after `after`, by the logic level it holds longest.
+
+    Next to its flip point a flop may decide one way in some strobe periods and the other way in
+    others, so the reading is the level held for most of the time. An output that spends more than
+    MID_SHARE of the time between the logic levels, or holds both about equally long, is an error.
+    """
+    inside = time >= after
+    if inside.sum() < 10:
         raise ValueError("too few samples of a detector output")
-    if np.all(held < LOW * vdd):
-        return 0
-    if np.all(held > HIGH * vdd):
-        return 1
-    raise ValueError("a detector output does not hold a logic level")
+    spans = np.diff(time[inside])
+    values = volts[inside][:-1]
+    low = spans[values < LOW * vdd].sum()
+    high = spans[values > HIGH * vdd].sum()
+    if spans.sum() - low - high > MID_SHARE * spans.sum():
+        raise ValueError("a detector output does not hold a logic level")
+    if abs(high - low) < 0.01 * spans.sum():
+        raise ValueError("a detector output holds both levels equally long")
+    return int(high > low)
 
 
 def measure(table, vdd):
@@ -91,7 +100,7 @@ def measure(table, vdd):
                                         SETTLE)
     figures["duty_error"] = path.duty_error(time, waves["outd"], half, SETTLE)
     for flop, _, _ in FLOPS:
-        figures[flop] = level(time, waves[flop], vdd, time[-1] - HOLD)
+        figures[flop] = level(time, waves[flop], vdd, SETTLE)
     return figures
 
 

@@ -146,3 +146,14 @@ def test_run_without_table_fails(tmp_path, monkeypatch):
     with pytest.raises(mpd.SimulationError):
         mpd.run("tt", 90, tmp_path / "code_090")
     assert ".param codem=90\n" in (tmp_path / "code_090" / mpd.DECK.name).read_text()
+
+
+def test_dithering_detector_reads_the_level_held_longest(tmp_path):
+    time = np.arange(0.0, 24e-9, 1e-12)
+    mostly_high = np.where((time > 19e-9) & (time < 20e-9), 0.0, VDD)
+    mostly_low = VDD - mostly_high
+    assert mpd.level(time, mostly_high, VDD, mpd.SETTLE) == 1
+    assert mpd.level(time, mostly_low, VDD, mpd.SETTLE) == 0
+    even = np.where(time < 21e-9, 0.0, VDD)
+    with pytest.raises(ValueError):
+        mpd.level(time, even, VDD, mpd.SETTLE)

@@ -76,3 +76,23 @@ ff_hot, before `outd`. The loop sums both votes and rests between the flips, at 
 (codes from its mean step): `mpd_r` reads 0 then 1 and `mpd_f` 1 then 0 at tt (codes 65 and 121)
 and ff_hot (codes 119 and 221), `python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
 CORNER`, schematic. ss_cold and ss_hot were not run with this deck.
+
+## The decision stage's pull-up was too weak for a late master
+
+With the decision stage's series pull-up at the minimum 0.42 µm, the flops read right near one UI
+but not further out. Runs of `benches/blocks/sdl_mpd.sp` at ss_cold, data section at code 0
+(`outdrift.mpd.run`, schematic, 6 strobe periods read), gave:
+
+| master lag (ps) | 603 | 654 | 697 | 739 |
+|---|---|---|---|---|
+| `mpd_r` / `mpd_f`, 0.42 µm pull-up | 1 / 0 | **0** / 0 | **0 / 1** | **0 / 1** |
+| `mpd_r` / `mpd_f`, 1.26 µm pull-up | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+
+From about 1.3 UI on both flops read early, so a loop that summed them would have driven the master
+further out, to 255. `sdl.sp`'s check at 1.3 UI had shown `mpd_f` reading 1 there. Cause: `ma`
+must rise through the two series PMOS between D's rise and the next clock edge, 1000 ps less the
+lag, and two minimum PMOS at ss_cold took longer than the 300 to 350 ps left at 1.3 to 1.4 UI.
+
+Fix: `PD_P` of 1.26 µm. The same runs then read right from 326 ps (0.65 UI) to 739 ps
+(1.48 UI), which covers the 0.5 to 1.5 times the codes per UI that the master loop allows. The
+flip points below were bisected again on the final cell.
