@@ -1,8 +1,9 @@
 import numpy as np
 
 from outdrift import eye, spice, spicedata
-from outdrift.lanedeck import (DQ_FINE, TRACK_ROOM, EDGE, FINE_UNITS, SOURCE_OHMS, STEP_CEILING, SUPPLY, TAPS,
-                               UI, Codes, inverter_load, pwl, sdl_ports, source)
+from outdrift.lanedeck import (DQ_FINE, TRACK_ROOM, EDGE, FINE_UNITS, SOURCE_OHMS, STEP_CEILING,
+                               SUPPLY, TAPS, UI, Codes, inverter_load, pwl, route, sdl_ports,
+                               source)
 
 STEP_GAP = 8e-9            # between input edges of the sdl deck, past the longest delay (6.6 ns)
 DRIFT = 5e-12              # per UI, the data against the clocks in the back-end deck
@@ -58,15 +59,17 @@ def sdl_deck(setting):
     deck.append("XMdrvp clk clk_in vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 w=4 l=0.15 "
                 "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
                 "XMdrvn clk clk_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
-                "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
-    deck.append("* DELAY LINE\n")
-    ports = sdl_ports(Codes(0, 0, 0, FINE_UNITS, 0))
+                "ad=0.58 as=0.58 pd=4.58 ps=4.58\n" + route("clk", "route_rx_sdl"))
+    deck.append("* DELAY LINE, THE MASTER SECTION AT REST\n")
+    ports = sdl_ports(Codes(0, 0, 0, FINE_UNITS, 0), enabled="de")
     ports.update({f"seld{bit}": f"seld{bit}" for bit in range(3)})
-    ports.update({"in": "clk", "outd": "outd", "oute": "oute", "mpd": "mpd", **SUPPLY})
+    ports.update({"in": "clk", "outd": "outd", "oute": "oute", "mpd": "mpd", "mpd_r": "mpd_r",
+                  "mpd_f": "mpd_f", **SUPPLY})
     deck.append(spice.instance("sdl", "sdl", setting.cells, ports) + "\n")
-    deck.append(inverter_load("outd") + inverter_load("oute"))
-    if setting.has_port("sdl", "mpd"):
-        deck.append("Cmpd mpd 0 13f\n")
+    deck.append(inverter_load("outd", "route_sdl_pg") + inverter_load("oute", "route_sdl_pg"))
+    for port in ("mpd", "mpd_r", "mpd_f"):
+        if setting.has_port("sdl", port):
+            deck.append(route(port, "route_logic"))
     deck.append("* ANALYSIS\n")
     saves = ["v(clk)", "v(outd)", "v(oute)"]
     deck.append(spice.transient(saves, len(levels) * STEP_GAP, STEP_CEILING, "sdl.txt"))
@@ -145,7 +148,7 @@ def backend_deck(setting):
                     "ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
                     f"XMdrv_{name}p {name} {name}_src vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
                     "w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98\n"
-                    f"Cw_{name} {name} 0 20f\n")
+                    + route(name, "route_sdl_pg"))
     deck.append("* PHASE GENERATOR AND SAMPLERS\n")
     phases = {name: name for name in _phases()}
     deck.append(spice.instance("pg", "phgen", setting.cells,
@@ -156,16 +159,18 @@ def backend_deck(setting):
                                    dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
                                         qb=f"sb{index}", **SUPPLY)) + "\n")
         deck.append(f"Cqb{index} sb{index} 0 8f\n")
-    deck.append("* deser's clock buffers on the phases it takes, its inputs and their wire\n")
+    deck.append("* ROUTES, AS IN THE LANE\n")
+    deck.append(route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
+                + "".join(route(name, "route_clock") for name in _phases())
+                + "".join(route(f"s{index}", "route_logic") for index in range(8))
+                + route("rclk", "route_logic"))
+    deck.append("* deser's clock buffers on the phases it takes and rclk\n")
     for port in spice.ports(setting.cells, "deser"):
         if port in phases or port == "rclk":
             deck.append(f"XMdes_{port}n des_{port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 "
                         "l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58\n"
                         f"XMdes_{port}p des_{port} {port} vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
-                        "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-                        f"Cw_des_{port} {port} 0 10f\n")
-    for index in range(8):
-        deck.append(f"Cw_s{index} s{index} 0 13f\n")
+                        "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
     deck.append("* ANALYSIS\n")
     saves = (["v(ckd)", "v(cke)", "v(dqin)", "v(dq)", "v(dqb)"]
              + [f"v({name})" for name in _phases()] + [f"v(s{index})" for index in range(8)])

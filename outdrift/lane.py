@@ -8,10 +8,12 @@ import numpy as np
 
 from outdrift import blockmeas, energy, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, POSTAMBLE_EDGES, PREAMBLE_EDGES,
-                               SAMPLER_PHASES, UI, Codes, Setting, lane_deck, preamble_at_pad)
+                               SAMPLER_PHASES, UI, Codes, Setting, lane_deck, preamble_at_pad,
+                               reset_release)
 
 RCLK_BITS = 8               # deser delivers eight bits on each rclk falling edge
 RCLK_PERIOD = RCLK_BITS * UI
+MASTER = "xsdl_dqs.outm"    # the strobe line's master output, inside the cell
 
 
 def received_bits(time, rclk, words, half):
@@ -38,6 +40,36 @@ def sampler_figures(time, dq, dqb, data_clocks, bits, after, decision):
     return width, spread, offset
 
 
+def master_minus_data(time, data, master, half, lead, after, edges):
+    """Delay of the master output less that of the data output at equal codes, on rising and on
+    falling edges.
+
+    Each data output edge after `after` pairs with the master edge of the same direction nearest
+    to it plus `lead`, the delay of the master's extra codes, (fine_m - fine_d) * step. The mean
+    of (master crossing - data crossing) - lead is the master's own delay at equal codes. Exactly
+    `edges` edges of each direction must come, and each must find its own master edge within a
+    quarter UI, or an edge was lost or swapped."""
+    time = np.asarray(time, dtype=float)
+    figures = []
+    for rising in (True, False):
+        data_edges = eye.crossings(time, data, half, rising)
+        data_edges = data_edges[data_edges > after]
+        master_edges = eye.crossings(time, master, half, rising)
+        sense = "rising" if rising else "falling"
+        if len(data_edges) != edges:
+            raise ValueError(f"the data output has {len(data_edges)} {sense} edges, not {edges}")
+        if not len(master_edges):
+            raise ValueError(f"the master output has no {sense} edge")
+        expected = data_edges + lead
+        nearest = np.abs(master_edges[None, :] - expected[:, None]).argmin(axis=1)
+        residual = master_edges[nearest] - expected
+        if np.any(np.abs(residual) > UI / 4) or len(set(nearest.tolist())) != len(nearest):
+            raise ValueError(f"a {sense} data edge has no master edge of its own near its "
+                             "place: a lost or swapped edge")
+        figures.append(float(residual.mean()))
+    return tuple(figures)
+
+
 def check_reads(reads, strobe_edges, stop):
     """A run that stops while rclk may still fall has not let deser deliver every bit."""
     expected = strobe_edges // RCLK_BITS
@@ -46,9 +78,10 @@ def check_reads(reads, strobe_edges, stop):
                                     "at the end: the lane run stops too soon")
 
 
-def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay):
+def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step):
     data = prbs.prbs7(DATA_BYTES * 8)
-    saves = (["v(dq_pad_tx)", "v(dq_pad_rx)", "v(dq_rxp)", "v(dq)", "v(dqb)", "v(rclk)"]
+    saves = (["v(dq_pad_tx)", "v(dq_pad_rx)", "v(dq_rxp)", "v(dq)", "v(dqb)", "v(rclk)",
+              "v(ckd)", f"v({MASTER})"]
              + [f"v({name})" for name in SAMPLER_PHASES[:4]]
              + [f"v(rd{index})" for index in range(8)] + ["vip#branch", "viq#branch"])
     deck, stop = lane_deck(setting, codes, data, vref_ratio, saves, strobe_delay, "lane")
@@ -76,6 +109,11 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay):
     sampler_width, spread, offset = sampler_figures(time, waves["dq"], waves["dqb"], clocks, data,
                                                     quiet + dq_delay, decision)
 
+    strobe_edges = PREAMBLE_EDGES + len(data) + POSTAMBLE_EDGES
+    master_rise, master_fall = master_minus_data(
+        time, waves["ckd"], waves[MASTER], half, (codes.fine_m - codes.fine_d) * step,
+        reset_release(strobe_delay), strobe_edges // 2)
+
     ones = np.nonzero(data == 1)[0]
     start = eye.first_rise(time, waves["dq_pad_tx"], vref, quiet) - ones[0] * UI
     power = energy.supply_power([setting.vdd, setting.vddq],
@@ -93,6 +131,8 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay):
         "sampler_crossing_spread_ps": spread * 1e12,
         "data_clock_offset_ps": offset * 1e12,
         "energy_pj_per_bit": joules / len(data) * 1e12,
+        "master_minus_data_rise_ps": master_rise * 1e12,
+        "master_minus_data_fall_ps": master_fall * 1e12,
         "bits_simulated": round(uis),
         "lane_cpu_s": cpu,
         "lane_cpu_s_per_ui": cpu / uis,
@@ -119,7 +159,7 @@ def main():
         codes = blockmeas.place(line, backend, setting.line_skew)
         dq_delay = line.delay(Codes(0, DQ_FINE)) + backend.data
         figures = run_lane(setting, codes, vref_ratio, backend.decision_d, line.delay(codes),
-                           dq_delay)
+                           dq_delay, line.step)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

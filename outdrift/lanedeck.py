@@ -21,12 +21,12 @@ POSTAMBLE_EDGES = 16       # the strobe edges deser needs after the last data bi
 DATA_BYTES = 16            # 128 bits, every one compared by position
 DRAIN = 5.5e-9             # after the last strobe byte, with the strobe line's delay, to empty the lane
 STEP_CEILING = 20e-12      # largest transient time step
-LOAD_FF = 13               # a logic flop and its wire
 SER8_LATENCY = 3.45e-9     # ck250 rise to the serialiser's first bit, ser8 deck at every corner
 RX_PATH = 0.6e-9           # line and receiver, about, at every corner
 RESET_LEAD = 1.5e-9        # phase generator reset released this long before the preamble arrives
 SAMPLER_PHASES = ("ckd0", "ckd1", "ckd2", "ckd3", "cke0", "cke1", "cke2", "cke3")
 SUPPLY = {"vdd": "vdd_ip", "vss": "0", "vddq": "vddq_ip"}
+ROUTES = ("route_rx_sdl", "route_sdl_pg", "route_dq_smp", "route_clock", "route_logic")
 
 
 # SETTINGS
@@ -62,10 +62,14 @@ class Setting:
         if not self.channel.exists():
             raise spice.SimulationError(f"missing channel model {self.channel}")
         self.line_skew = line_skew(self.channel.read_text())
+        self.routes = corners.ROOT / "benches" / "lib" / "routes.spice"
+        if not self.routes.exists():
+            raise spice.SimulationError(f"missing route table {self.routes}")
+        check_routes(self.routes.read_text())
 
     def preamble(self, title):
         return (f"{title} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
-                f".include {self.channel}\n{spice.OPTIONS}")
+                f".include {self.channel}\n.include {self.routes}\n{spice.OPTIONS}")
 
     def has_port(self, cell, port):
         return port in spice.ports(self.cells, cell)
@@ -82,6 +86,15 @@ def line_skew(channel_text):
         number, unit = found[0]
         delays[line] = float(number) * {"p": 1e-12, "n": 1e-9, "": 1.0}[unit]
     return delays["line_dq"] - delays["line_dqs"]
+
+
+def check_routes(table_text):
+    """Every route the decks load must be a parameter of the route table, given once."""
+    for name in ROUTES:
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*\S+", table_text, re.M | re.I)
+        if len(found) != 1:
+            raise spice.SimulationError(f"route {name} is given {len(found)} times in the "
+                                        "route table, not once")
 
 
 class Codes:
@@ -118,10 +131,17 @@ def pwl(levels, start, period, high):
     return f"PWL({text})"
 
 
-def sdl_ports(codes, parked_edge=False):
-    """Connections of an sdl instance's code inputs: thermometer fine lines and binary taps.
-    The master lines are there for a cell that has them; spice.instance skips unknown ports."""
-    table = {}
+SECTIONS = "dem"            # data, edge and master fine sections of the sdl
+
+
+def sdl_ports(codes, parked_edge=False, enabled=SECTIONS):
+    """Connections of an sdl instance's code inputs: thermometer fine lines, binary taps and the
+    section enables (high runs a section). The master lines and the enables are there for a cell
+    that has them; spice.instance skips unknown ports."""
+    if set(enabled) - set(SECTIONS):
+        raise spice.SimulationError(f"no sdl section {enabled}")
+    table = {f"en_{section}": "code_hi" if section in enabled else "code_lo"
+             for section in SECTIONS}
     for bit in range(3):
         table[f"seld{bit}"] = "code_hi" if codes.sel_d >> bit & 1 else "code_lo"
         table[f"sele{bit}"] = "code_hi" if codes.sel_e >> bit & 1 else "code_lo"
@@ -133,13 +153,19 @@ def sdl_ports(codes, parked_edge=False):
     return table
 
 
-def inverter_load(node):
-    """A 2/1 um inverter and 20 fF of wire, the load of a phase generator clock input."""
+def route(node, name):
+    """The wire of a route, by its parameter in the route table."""
+    if name not in ROUTES:
+        raise spice.SimulationError(f"no route {name} in the route table")
+    return f"Cw_{node} {node} 0 {{{name}}}\n"
+
+
+def inverter_load(node, wire):
+    """A 2/1 um inverter, the load of a phase generator clock input, and its route."""
     return (f"XM{node}_lp {node}_load {node} vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
             "w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
             f"XM{node}_ln {node}_load {node} 0 0 sky130_fd_pr__nfet_01v8 "
-            "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-            f"Cw_{node} {node} 0 20f\n")
+            "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n" + route(node, wire))
 
 
 def burst(data_bits):
@@ -227,21 +253,29 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
         text.append(spice.instance(f"rx_{lane}", "rx", cells,
                                    {"in": f"{lane}_pad_rx", "vref": "vref", "outp": f"{lane}_rxp",
                                     "outn": f"{lane}_rxn", **SUPPLY}) + "\n")
-        text.append("* unused receiver output\n" + inverter_load(f"{lane}_rxn"))
+        text.append("* receiver outputs, the unused one loaded like the other\n"
+                    + route(f"{lane}_rxp", "route_rx_sdl")
+                    + inverter_load(f"{lane}_rxn", "route_rx_sdl"))
 
     text.append("* DELAY LINES\n")
-    dq_line = sdl_ports(Codes(0, DQ_FINE, 0, 0, 0), parked_edge=True)
+    # the DQ line runs its data section only
+    dq_line = sdl_ports(Codes(0, DQ_FINE, 0, 0, 0), parked_edge=True, enabled="d")
     dq_line.update({"in": "dq_rxp", "outd": "dq_dly", "oute": "dq_dly_e", "mpd": "dq_mpd",
-                    **SUPPLY})
+                    "mpd_r": "dq_mpd_r", "mpd_f": "dq_mpd_f", **SUPPLY})
     text.append(spice.instance("sdl_dq", "sdl", cells, dq_line) + "\n")
-    text.append("* parked edge output of the DQ line, loaded like the phase generator input\n"
-                + inverter_load("dq_dly_e"))
+    text.append("* DQ line output to the data copy, parked edge output loaded like it\n"
+                + route("dq_dly", "route_sdl_pg") + inverter_load("dq_dly_e", "route_sdl_pg"))
     strobe = sdl_ports(codes)
-    strobe.update({"in": "dqs_rxp", "outd": "ckd", "oute": "cke", "mpd": "mpd", **SUPPLY})
+    strobe.update({"in": "dqs_rxp", "outd": "ckd", "oute": "cke", "mpd": "mpd", "mpd_r": "mpd_r",
+                   "mpd_f": "mpd_f", **SUPPLY})
     text.append(spice.instance("sdl_dqs", "sdl", cells, strobe) + "\n")
-    if setting.has_port("sdl", "mpd"):
-        text.append(f"* master phase detector outputs, logic flop and wire\n"
-                    f"Cmpd mpd 0 {LOAD_FF}f\nCmpd_dq dq_mpd 0 {LOAD_FF}f\n")
+    text.append("* strobe line outputs to the phase generator\n"
+                + route("ckd", "route_sdl_pg") + route("cke", "route_sdl_pg"))
+    detectors = [port for port in ("mpd", "mpd_r", "mpd_f") if setting.has_port("sdl", port)]
+    if detectors:
+        text.append("* master phase detector outputs to the logic\n")
+    for port in detectors:
+        text.append(route(port, "route_logic") + route(f"dq_{port}", "route_logic"))
 
     text.append("* PHASE GENERATOR, SAMPLERS, DESERIALISER\n")
     phases = {name: name for name in SAMPLER_PHASES}
@@ -253,17 +287,22 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
                                    dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
                                         qb=f"sb{index}", **SUPPLY)) + "\n")
         text.append(f"Cqb{index} sb{index} 0 8f\n")
+    text.append("* routes of dq, dqb, the sampling clocks, the sampler outputs and rclk\n"
+                + route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
+                + "".join(route(phase, "route_clock") for phase in SAMPLER_PHASES)
+                + "".join(route(f"s{index}", "route_logic") for index in range(8))
+                + route("rclk", "route_logic"))
     deser = {f"s{index}": f"s{index}" for index in range(8)}
     deser.update(phases, rclk="rclk", rtog="rtog", **SUPPLY)
     for index in range(8):
         deser[f"rd{index}"] = f"rd{index}"
         deser[f"re{index}"] = f"re{index}"
     text.append(spice.instance("des", "deser", cells, deser) + "\n")
-    text.append("* logic flops and wire on each deserialiser output\n")
+    text.append("* deserialiser outputs to the logic\n")
     for index in range(8):
-        text.append(f"Crd{index} rd{index} 0 {LOAD_FF}f\nCre{index} re{index} 0 {LOAD_FF}f\n")
+        text.append(route(f"rd{index}", "route_logic") + route(f"re{index}", "route_logic"))
     if setting.has_port("deser", "rtog"):
-        text.append(f"Crtog rtog 0 {LOAD_FF}f\n")
+        text.append(route("rtog", "route_logic"))
 
     text.append("* ANALYSIS\n")
     text.append(spice.transient(saves, stop, STEP_CEILING, "lane.txt"))

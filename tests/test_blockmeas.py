@@ -1,7 +1,10 @@
+import re
+import types
+
 import numpy as np
 import pytest
 
-from outdrift import blockmeas, spice
+from outdrift import blockmeas, corners, lanedeck, spice
 from outdrift.blockmeas import Backend, Line
 
 UI = blockmeas.UI
@@ -177,3 +180,56 @@ def test_paired_and_circular_delays():
     assert blockmeas.circular_delay(clocks + 620e-12, clocks) == pytest.approx(380e-12)
     with pytest.raises(spice.SimulationError):
         blockmeas.circular_delay(clocks[:2], clocks[:2])
+
+
+# ROUTES OF THE BLOCK MEASUREMENTS
+
+def fake_setting():
+    cells = "".join(path.read_text() for path in sorted((corners.ROOT / "cells").glob("*.spice")))
+    return types.SimpleNamespace(cells=cells, preamble=lambda title: f"{title}\n",
+                                 has_port=lambda cell, port: port in spice.ports(cells, cell))
+
+
+def route_loads(deck):
+    return dict(re.findall(r"^Cw_\S+ (\S+) 0 \{(route_\w+)\}$", deck, re.M))
+
+
+def test_sdl_deck_loads_its_routes_and_rests_the_master():
+    setting = fake_setting()
+    deck = blockmeas.sdl_deck(setting)
+    loads = route_loads(deck)
+    assert loads["clk"] == "route_rx_sdl"
+    assert loads["outd"] == loads["oute"] == "route_sdl_pg"
+    for port in ("mpd", "mpd_r", "mpd_f"):
+        if setting.has_port("sdl", port):
+            assert loads[port] == "route_logic"
+    assert not re.search(r"^C\w* \S+ 0 \d+f$", deck, re.M)
+    table = lanedeck.sdl_ports(lanedeck.Codes(), enabled="de")
+    assert (table["en_d"], table["en_e"], table["en_m"]) == ("code_hi", "code_hi", "code_lo")
+
+
+def test_backend_deck_loads_its_routes():
+    deck = blockmeas.backend_deck(fake_setting())
+    loads = route_loads(deck)
+    for name in ("ckd", "cke", "dqin"):
+        assert loads[name] == "route_sdl_pg"
+    assert loads["dq"] == loads["dqb"] == "route_dq_smp"
+    assert all(loads[name] == "route_clock" for name in blockmeas._phases())
+    assert all(loads[f"s{index}"] == "route_logic" for index in range(8))
+    assert loads["rclk"] == "route_logic"
+    assert not re.search(r"^C\w* (?!sb\d)\S+ 0 \d+f$", deck, re.M)
+
+
+def test_block_decks_take_their_route_loads_from_the_table():
+    table = (corners.ROOT / "benches" / "lib" / "routes.spice").read_text()
+    known = set(re.findall(r"^\.param (route_\w+)=", table, re.M))
+    for name in ("rx", "phgen", "dqpath"):
+        deck = (corners.ROOT / "benches" / "blocks" / f"{name}.sp").read_text()
+        assert ".include $ROOT/benches/lib/routes.spice" in deck, name
+        used = set(re.findall(r"\{(route_\w+)\}", deck))
+        assert used and used <= known, name
+        # route nodes: receiver outputs, sdl outputs, dq/dqb, clocks, sampler outputs, rclk
+        literal = re.findall(r"^Cw_(\S+) \S+ 0 \d+f", deck, re.M)
+        assert not [node for node in literal if re.fullmatch(
+            r"(outp|outn|acp|acn|dqs?_rx[pn]|dq_dly(_e)?|ckd|cke|dqin|dqb?|ck[de]\d|s?q\d|rclk)",
+            node)], name

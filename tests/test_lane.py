@@ -1,7 +1,10 @@
+import re
+import types
+
 import numpy as np
 import pytest
 
-from outdrift import eye, lane, lanedeck, prbs, spice
+from outdrift import corners, eye, lane, lanedeck, prbs, spice
 
 UI = lanedeck.UI
 
@@ -76,6 +79,72 @@ def test_sdl_ports_thermometer_and_master():
         lanedeck.Codes(0, 10, 0, 10, 256).check()
     with pytest.raises(spice.SimulationError):
         lanedeck.Codes(8, 10, 0, 10, 0).check()
+
+
+def test_route_and_inverter_load_use_the_table():
+    assert lanedeck.route("ckd", "route_sdl_pg") == "Cw_ckd ckd 0 {route_sdl_pg}\n"
+    load = lanedeck.inverter_load("dq_rxn", "route_rx_sdl")
+    assert "Cw_dq_rxn dq_rxn 0 {route_rx_sdl}" in load and "20f" not in load
+    with pytest.raises(spice.SimulationError):
+        lanedeck.route("ckd", "route_ckd")
+
+
+def test_route_table_gives_each_route_once():
+    table = (corners.ROOT / "benches" / "lib" / "routes.spice").read_text()
+    lanedeck.check_routes(table)
+    with pytest.raises(spice.SimulationError):
+        lanedeck.check_routes(table.replace(".param route_clock", "* .param route_clock"))
+    with pytest.raises(spice.SimulationError):
+        lanedeck.check_routes(table + ".param route_logic=14f\n")
+
+
+def lane_text(cells):
+    setting = types.SimpleNamespace(cells=cells, preamble=lambda title: f"{title}\n",
+                                    has_port=lambda cell, port: port in spice.ports(cells, cell))
+    deck, _ = lanedeck.lane_deck(setting, lanedeck.Codes(0, 90, 0, 140, 185), prbs.prbs7(16),
+                                 0.24, ["v(dq)"], 3e-9, "lane")
+    return deck
+
+
+def test_lane_deck_loads_every_route_from_the_table():
+    cells = "".join(path.read_text() for path in sorted((corners.ROOT / "cells").glob("*.spice")))
+    deck = lane_text(cells)
+    loads = dict(re.findall(r"^Cw_\S+ (\S+) 0 \{(route_\w+)\}$", deck, re.M))
+    expected = {"dq_rxp": "route_rx_sdl", "dqs_rxp": "route_rx_sdl", "dq_rxn": "route_rx_sdl",
+                "dqs_rxn": "route_rx_sdl", "dq_dly": "route_sdl_pg", "dq_dly_e": "route_sdl_pg",
+                "ckd": "route_sdl_pg", "cke": "route_sdl_pg", "dq": "route_dq_smp",
+                "dqb": "route_dq_smp", "rclk": "route_logic"}
+    expected.update({phase: "route_clock" for phase in lanedeck.SAMPLER_PHASES})
+    expected.update({f"s{index}": "route_logic" for index in range(8)})
+    expected.update({f"{name}{index}": "route_logic" for name in ("rd", "re") for index in range(8)})
+    for node, wire in expected.items():
+        assert loads.get(node) == wire, node
+    for port in ("mpd", "mpd_r", "mpd_f"):
+        if port in spice.ports(cells, "sdl"):
+            assert loads[port] == loads[f"dq_{port}"] == "route_logic"
+    # no literal wire is left between the blocks; the unused sampler outputs keep their stubs
+    assert not re.search(r"^C\w* (?!vref|sb\d)\S+ 0 \d+f$", deck, re.M)
+
+
+def test_lane_deck_enables_all_strobe_sections_and_the_dq_data_section():
+    ports = ("in seld0 seld1 seld2 sele0 sele1 sele2 en_d en_e en_m outd oute mpd_r mpd_f vdd vss "
+             + " ".join(f"f{section}{unit}" for section in "dem" for unit in range(1, 256)))
+    cells = "".join(path.read_text() for path in sorted((corners.ROOT / "cells").glob("*.spice"))
+                    if path.stem != "sdl")
+    cells += f".subckt sdl {ports}\n.ends sdl\n"
+    deck = re.sub(r"\n\+", " ", lane_text(cells))
+    lines = {line.split()[0]: line.split() for line in deck.splitlines()
+             if line.startswith("Xsdl_")}
+    order = ports.split()
+    for label, enables in (("Xsdl_dq", ("code_hi", "code_lo", "code_lo")),
+                           ("Xsdl_dqs", ("code_hi", "code_hi", "code_hi"))):
+        nodes = lines[label][1:-1]
+        assert tuple(nodes[order.index(f"en_{section}")] for section in "dem") == enables
+    assert lines["Xsdl_dqs"][1 + order.index("mpd_r")] == "mpd_r"
+    assert lines["Xsdl_dq"][1 + order.index("mpd_f")] == "dq_mpd_f"
+    assert "Cw_mpd_f mpd_f 0 {route_logic}" in deck and "Cw_dq_mpd_r dq_mpd_r 0 {route_logic}" in deck
+    with pytest.raises(spice.SimulationError):
+        lanedeck.sdl_ports(lanedeck.Codes(), enabled="dx")
 
 
 def test_line_skew_from_channel_model():
@@ -200,3 +269,54 @@ def test_phase_wrap_and_clock_offset():
         eye.phase(np.concatenate((grid, grid + UI / 2)), UI)
     with pytest.raises(ValueError):
         eye.phase([], UI)
+
+
+# MASTER MINUS DATA
+
+def strobe_wave(time, start, pulses, rise_shift=0.0, fall_shift=0.0, dropped=()):
+    """A 1 GHz strobe of `pulses` pulses from `start`, 20 ps ramps, edges shifted per direction."""
+    volts = np.zeros_like(time)
+    for pulse in range(pulses):
+        if pulse in dropped:
+            continue
+        rise = start + 2 * pulse * UI + rise_shift
+        fall = rise - rise_shift + UI + fall_shift
+        volts += np.clip((time - rise) / 20e-12, 0, 1) - np.clip((time - fall) / 20e-12, 0, 1)
+    return 1.8 * volts
+
+
+def test_master_minus_data_known_answer_per_edge():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    lead = 510e-12
+    data = strobe_wave(time, 5e-9, 12)
+    master = strobe_wave(time, 5e-9 + lead, 12, rise_shift=31e-12, fall_shift=-17e-12)
+    rise, fall = lane.master_minus_data(time, data, master, 0.9, lead, 4e-9, 12)
+    assert rise == pytest.approx(31e-12, abs=0.2e-12)
+    assert fall == pytest.approx(-17e-12, abs=0.2e-12)
+    # the lead of the master's extra codes is taken off, not added
+    rise, fall = lane.master_minus_data(time, data, master, 0.9, lead + 10e-12, 4e-9, 12)
+    assert (rise, fall) == pytest.approx((21e-12, -27e-12), abs=0.2e-12)
+    # edges before `after` are left out: a stray pulse then does not count
+    stray = data + strobe_wave(time, 1e-9, 1)
+    assert lane.master_minus_data(time, stray, master, 0.9, lead, 4e-9, 12) == pytest.approx(
+        (31e-12, -17e-12), abs=0.2e-12)
+
+
+def test_master_minus_data_swapped_or_missing_edges_fail():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    lead = 510e-12
+    data = strobe_wave(time, 5e-9, 12)
+    master = strobe_wave(time, 5e-9 + lead, 12, rise_shift=31e-12)
+    # an inverted master puts every edge of a direction a UI from its place
+    with pytest.raises(ValueError):
+        lane.master_minus_data(time, data, 1.8 - master, 0.9, lead, 4e-9, 12)
+    # a master pulse lost on the way
+    lost = strobe_wave(time, 5e-9 + lead, 12, rise_shift=31e-12, dropped=(6,))
+    with pytest.raises(ValueError):
+        lane.master_minus_data(time, data, lost, 0.9, lead, 4e-9, 12)
+    # a data pulse lost, or no master at all
+    with pytest.raises(ValueError):
+        lane.master_minus_data(time, strobe_wave(time, 5e-9, 12, dropped=(3,)), master, 0.9,
+                               lead, 4e-9, 12)
+    with pytest.raises(ValueError):
+        lane.master_minus_data(time, data, np.zeros_like(time), 0.9, lead, 4e-9, 12)

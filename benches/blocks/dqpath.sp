@@ -2,6 +2,7 @@ dqpath DQ and DQS receive paths alone: PRBS7 pad to samplers, strobe clock to th
 .option num_threads=1
 .option klu
 .include $ROOT/benches/lib/channel.spice
+.include $ROOT/benches/lib/routes.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -65,10 +66,10 @@ Cref vref 0 10p
 * RECEIVERS
 Xrx_dq dq_pad_rx vref dq_rxp dq_rxn vdd 0 rx
 Xrx_dqs dqs_pad_rx vref dqs_rxp dqs_rxn vdd 0 rx
-Cw_dq_rxp dq_rxp 0 20f $ receiver to delay line route
-Cw_dq_rxn dq_rxn 0 20f
-Cw_dqs_rxp dqs_rxp 0 20f
-Cw_dqs_rxn dqs_rxn 0 20f
+Cw_dq_rxp dq_rxp 0 {route_rx_sdl} $ receiver to delay line route
+Cw_dq_rxn dq_rxn 0 {route_rx_sdl}
+Cw_dqs_rxp dqs_rxp 0 {route_rx_sdl}
+Cw_dqs_rxn dqs_rxn 0 {route_rx_sdl}
 * unused receiver outputs, loaded like a delay line input
 Xload_dq_rxn dq_rxn vdd dqpath_inv_load
 Xload_dqs_rxn dqs_rxn vdd dqpath_inv_load
@@ -80,14 +81,14 @@ Xload_dqs_rxn dqs_rxn vdd dqpath_inv_load
 
 * DQ DELAY LINE
 * Data section at the lane's fixed code (DQ_FINE) on tap 0, edge and master sections parked.
-Cw_dq_dly dq_dly 0 20f $ delay line to phase generator route
+Cw_dq_dly dq_dly 0 {route_sdl_pg} $ delay line to phase generator route
 Xload_dq_dly_e dq_dly_e vdd dqpath_inv_load
-Cw_dq_dly_e dq_dly_e 0 20f
+Cw_dq_dly_e dq_dly_e 0 {route_sdl_pg}
 
 * DQS DELAY LINE
 * Data and edge sections on the lines below, master section parked.
-Cw_ckd ckd 0 20f $ delay line to phase generator route
-Cw_cke cke 0 20f
+Cw_ckd ckd 0 {route_sdl_pg} $ delay line to phase generator route
+Cw_cke cke 0 {route_sdl_pg}
 Vfd1 sfd1 0 {(1 <= coded) ? vdd : 0}
 Vfd2 sfd2 0 {(2 <= coded) ? vdd : 0}
 Vfd3 sfd3 0 {(3 <= coded) ? vdd : 0}
@@ -604,8 +605,8 @@ Vfe255 sfe255 0 {(255 <= codee) ? vdd : 0}
 Vrst rst_src 0 PWL(0 {vdd} 1.5n {vdd} 1.54n 0)
 Rrst rst_src pg_rst 100
 Xpg ckd cke pg_rst dq_dly ckd0 ckd1 ckd2 ckd3 cke0 cke1 cke2 cke3 rclk dq dqb vdd 0 phgen
-Cw_dq dq 0 20f $ route to the eight samplers
-Cw_dqb dqb 0 20f
+Cw_dq dq 0 {route_dq_smp} $ route to the eight samplers
+Cw_dqb dqb 0 {route_dq_smp}
 
 * SAMPLERS
 Xs0 dq dqb ckd0 q0 qb0 vdd 0 sampler
@@ -616,14 +617,14 @@ Xs4 dq dqb cke0 q4 qb4 vdd 0 sampler
 Xs5 dq dqb cke1 q5 qb5 vdd 0 sampler
 Xs6 dq dqb cke2 q6 qb6 vdd 0 sampler
 Xs7 dq dqb cke3 q7 qb7 vdd 0 sampler
-Cw_q0 q0 0 13f $ one deserialiser input and its wire
-Cw_q1 q1 0 13f
-Cw_q2 q2 0 13f
-Cw_q3 q3 0 13f
-Cw_q4 q4 0 13f
-Cw_q5 q5 0 13f
-Cw_q6 q6 0 13f
-Cw_q7 q7 0 13f
+Cw_q0 q0 0 {route_logic} $ one deserialiser input and its wire
+Cw_q1 q1 0 {route_logic}
+Cw_q2 q2 0 {route_logic}
+Cw_q3 q3 0 {route_logic}
+Cw_q4 q4 0 {route_logic}
+Cw_q5 q5 0 {route_logic}
+Cw_q6 q6 0 {route_logic}
+Cw_q7 q7 0 {route_logic}
 Cw_qb0 qb0 0 8f $ unused output and its wire
 Cw_qb1 qb1 0 8f
 Cw_qb2 qb2 0 8f
@@ -634,15 +635,15 @@ Cw_qb6 qb6 0 8f
 Cw_qb7 qb7 0 8f
 
 * SAMPLER CLOCK ROUTES AND DESERIALISER CLOCK INPUTS
-Cw_ckd0 ckd0 0 10f
-Cw_ckd1 ckd1 0 10f
-Cw_ckd2 ckd2 0 10f
-Cw_ckd3 ckd3 0 10f
-Cw_cke0 cke0 0 10f
-Cw_cke1 cke1 0 10f
-Cw_cke2 cke2 0 10f
-Cw_cke3 cke3 0 10f
-Cw_rclk rclk 0 13f
+Cw_ckd0 ckd0 0 {route_clock}
+Cw_ckd1 ckd1 0 {route_clock}
+Cw_ckd2 ckd2 0 {route_clock}
+Cw_ckd3 ckd3 0 {route_clock}
+Cw_cke0 cke0 0 {route_clock}
+Cw_cke1 cke1 0 {route_clock}
+Cw_cke2 cke2 0 {route_clock}
+Cw_cke3 cke3 0 {route_clock}
+Cw_rclk rclk 0 {route_logic}
 Xdes_ckd0 ckd0 vdd dqpath_deser_clk
 Xdes_ckd1 ckd1 vdd dqpath_deser_clk
 Xdes_cke3 cke3 vdd dqpath_deser_clk

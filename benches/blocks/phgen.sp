@@ -1,5 +1,6 @@
 phgen phase generator: quadrature, delays, duty cycle, first edge after reset, supply tracking
 .option num_threads=1
+.include $ROOT/benches/lib/routes.spice
 
 * SUPPLIES
 * The second copy runs 5 % low to show how the clock and data delays move together.
@@ -9,7 +10,7 @@ Vddl vddl 0 {0.95*vdd}
 * STIMULUS
 * Strobe idle low until 3 ns, reset released at 2 ns. The strobe and data pass two kit inverters,
 * copies of the delay line's last fine stage (1.5/5 um, its node's wire and parked units as 12 fF)
-* and output stage (1.5/6 um) with its 20 fF route, so the phase generator sees the edges that it
+* and output stage (1.5/6 um) with its route, so the phase generator sees the edges that it
 * gets in the lane: the split's rise-fall difference depends on them.
 Vck ck_src 0 PULSE(0 {vdd} 3n 40p 40p 460p 1n)
 Vce ce_src 0 PULSE(0 {vdd} 3.25n 40p 40p 460p 1n)
@@ -39,9 +40,9 @@ XNdq2 dqin dq_b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XPdq2 dqin dq_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNrst rst rst_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPrst rst rst_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_ckd ckd 0 20f
-Cw_cke cke 0 20f
-Cw_dqin dqin 0 20f
+Cw_ckd ckd 0 {route_sdl_pg}
+Cw_cke cke 0 {route_sdl_pg}
+Cw_dqin dqin 0 {route_sdl_pg}
 
 Xphgen ckd cke rst dqin ckd0 ckd1 ckd2 ckd3 cke0 cke1 cke2 cke3 rclk dq dqb vdd 0 phgen
 
@@ -54,32 +55,32 @@ Xs4 dq dqb cke0 sq4 sqb4 vdd 0 sampler
 Xs5 dq dqb cke1 sq5 sqb5 vdd 0 sampler
 Xs6 dq dqb cke2 sq6 sqb6 vdd 0 sampler
 Xs7 dq dqb cke3 sq7 sqb7 vdd 0 sampler
-Cw_ckd0 ckd0 0 10f
-Cw_ckd1 ckd1 0 10f
-Cw_ckd2 ckd2 0 10f
-Cw_ckd3 ckd3 0 10f
-Cw_cke0 cke0 0 10f
-Cw_cke1 cke1 0 10f
-Cw_cke2 cke2 0 10f
-Cw_cke3 cke3 0 10f
-Cw_sq0 sq0 0 13f $ one deserialiser input and its wire
-Cw_sq1 sq1 0 13f
-Cw_sq2 sq2 0 13f
-Cw_sq3 sq3 0 13f
-Cw_sq4 sq4 0 13f
-Cw_sq5 sq5 0 13f
-Cw_sq6 sq6 0 13f
-Cw_sq7 sq7 0 13f
+Cw_ckd0 ckd0 0 {route_clock}
+Cw_ckd1 ckd1 0 {route_clock}
+Cw_ckd2 ckd2 0 {route_clock}
+Cw_ckd3 ckd3 0 {route_clock}
+Cw_cke0 cke0 0 {route_clock}
+Cw_cke1 cke1 0 {route_clock}
+Cw_cke2 cke2 0 {route_clock}
+Cw_cke3 cke3 0 {route_clock}
+Cw_sq0 sq0 0 {route_logic} $ one deserialiser input and its wire
+Cw_sq1 sq1 0 {route_logic}
+Cw_sq2 sq2 0 {route_logic}
+Cw_sq3 sq3 0 {route_logic}
+Cw_sq4 sq4 0 {route_logic}
+Cw_sq5 sq5 0 {route_logic}
+Cw_sq6 sq6 0 {route_logic}
+Cw_sq7 sq7 0 {route_logic}
 
 * DESERIALISER CLOCK INPUTS
 Xd0 ckd0 vdd phgen_tb_deser
 Xd1 ckd1 vdd phgen_tb_deser
 Xd7 cke3 vdd phgen_tb_deser
 Xd8 rclk vdd phgen_tb_deser
-Cw_rclk rclk 0 10f
+Cw_rclk rclk 0 {route_logic}
 
-Cw_dq dq 0 20f $ route to the eight samplers
-Cw_dqb dqb 0 20f
+Cw_dq dq 0 {route_dq_smp} $ route to the eight samplers
+Cw_dqb dqb 0 {route_dq_smp}
 .ends
 
 .subckt phgen_tb_deser in vdd

@@ -2,6 +2,7 @@ rx receiver on the lane's pad waveform: delay, rise-fall difference, eye, gain, 
 .option num_threads=1
 .option klu
 .include $ROOT/benches/lib/channel.spice
+.include $ROOT/benches/lib/routes.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -45,12 +46,12 @@ Xrx pad_rx vref outp outn vdd_rx 0 rx
 * STROBE DELAY LINE INPUT
 XLPN lp outp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XLPP lp outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Cw_outp outp 0 20f
+Cw_outp outp 0 {route_rx_sdl}
 
 * DUMMY LOAD ON OUTN
 XLNN ln outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLNP ln outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_outn outn 0 20f
+Cw_outn outn 0 {route_rx_sdl}
 
 * SMALL-SIGNAL COPY
 * A second receiver at its balance point, the ac stimulus on top of vref, on its own supply.
@@ -58,10 +59,10 @@ Vin_ac in_ac vref dc 0 ac 1
 Xrx_ac in_ac vref acp acn vdd_ac 0 rx
 XAPN ap acp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XAPP ap acp vdd_ac vdd_ac sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Cw_acp acp 0 20f
+Cw_acp acp 0 {route_rx_sdl}
 XANN an acn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XANP an acn vdd_ac vdd_ac sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_acn acn 0 20f
+Cw_acn acn 0 {route_rx_sdl}
 
 .control
 * MID-SWING
