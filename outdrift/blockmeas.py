@@ -2,10 +2,15 @@ import numpy as np
 
 from outdrift import eye, spice, spicedata
 from outdrift.lanedeck import (DQ_FINE, TRACK_ROOM, EDGE, FINE_UNITS, SOURCE_OHMS, STEP_CEILING,
-                               SUPPLY, TAPS, UI, Codes, inverter_load, pwl, route, sdl_ports,
+                               SUPPLY, TAPS, UI, Codes, inverter_load, route, sdl_ports,
                                source)
 
-STEP_GAP = 8e-9            # between input edges of the sdl deck, past the longest delay (6.6 ns)
+SDL_START = 2e-9           # first input rise of the sdl deck
+SDL_WIDTH = 1e-9           # input pulse of the sdl deck, long against a stage's edge
+SDL_PERIOD = 7e-9          # input pulses of the sdl deck
+SDL_SELECT = 4e-9          # a tap select changes this long after a falling input edge, with the
+                           # chain settled up to its last tap
+SDL_DRAIN = 10e-9          # after the last input edge, past the longest delay (6.4 ns at ss_hot)
 DRIFT = 5e-12              # per UI, the data against the clocks in the back-end deck
 DRIFT_UIS = 104            # a whole UI of drift and the first edges
 BACKEND_START = 2e-9       # first clock and data edges of the back-end deck
@@ -37,25 +42,27 @@ def measure_midswing(setting):
 # DELAY LINE
 
 def sdl_deck(setting):
-    """One sdl driven by slow pulses. The edge section sits at tap 0 and full code throughout;
+    """One sdl driven by short pulses. The edge section sits at tap 0 and full code throughout;
     the data section sits at code 0 and steps through the taps, one pulse a tap, its select
-    changing while the input rests. The first pulse only lets the off units settle."""
+    changing while the chain rests. The first pulse only lets the off units settle. A pulse is
+    shorter than the line's delay, so the outputs pair with the inputs by their order."""
     pulses = 1 + TAPS
-    levels = [0] + [1, 0] * pulses
+    rises = SDL_START + np.arange(pulses) * SDL_PERIOD
+    if not SDL_WIDTH + SDL_SELECT < SDL_PERIOD:
+        raise spice.SimulationError("the tap select must change before the next pulse")
     deck = [setting.preamble("sdl delays")]
     deck.append("* SUPPLIES AND CODES\nVip vdd_ip 0 {vdd}\n"
                 "Vcodehi code_hi_src 0 {vdd}\nRcodehi code_hi_src code_hi 100\n"
                 "Vcodelo code_lo_src 0 0\nRcodelo code_lo_src code_lo 100\n")
     deck.append("* TAP SELECT OF THE DATA SECTION\n")
     tap_of_pulse = [0] + list(range(TAPS))
+    changes = rises[:-1] + SDL_WIDTH + SDL_SELECT
     for bit in range(3):
-        # a select changes half a gap before its pulse, with every tap settled
         bits = [tap >> bit & 1 for tap in tap_of_pulse]
-        levels_bit = [bits[0]] + [value for value in bits for _ in range(2)]
-        deck.append(source(f"seld{bit}", f"seld{bit}",
-                           pwl(levels_bit, -STEP_GAP / 2, STEP_GAP, "{vdd}")))
+        deck.append(source(f"seld{bit}", f"seld{bit}", steps(bits, changes, "{vdd}")))
     deck.append("* INPUT\n")
-    deck.append(source("clk", "clk_in", pwl(levels, 0.0, STEP_GAP, "{vdd}")))
+    edges = np.ravel(np.column_stack([rises, rises + SDL_WIDTH]))
+    deck.append(source("clk", "clk_in", steps([0] + [1, 0] * pulses, edges, "{vdd}")))
     deck.append("XMdrvp clk clk_in vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 w=4 l=0.15 "
                 "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
                 "XMdrvn clk clk_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
@@ -72,8 +79,19 @@ def sdl_deck(setting):
             deck.append(route(port, "route_logic"))
     deck.append("* ANALYSIS\n")
     saves = ["v(clk)", "v(outd)", "v(oute)"]
-    deck.append(spice.transient(saves, len(levels) * STEP_GAP, STEP_CEILING, "sdl.txt"))
+    deck.append(spice.transient(saves, edges[-1] + SDL_DRAIN, STEP_CEILING, "sdl.txt"))
     return "".join(deck)
+
+
+def steps(levels, changes, high):
+    """PWL that starts at levels[0] and takes levels[k + 1] at changes[k], with bench edges."""
+    if len(changes) != len(levels) - 1 or np.any(np.diff(changes) <= EDGE):
+        raise spice.SimulationError("a level change a level, each after the last one's edge")
+    points = [(0.0, levels[0])]
+    for moment, before, after in zip(changes, levels[:-1], levels[1:]):
+        if after != before:
+            points += [(moment, before), (moment + EDGE, after)]
+    return "PWL(" + " ".join(f"{t:.4e} {high if level else 0}" for t, level in points) + ")"
 
 
 class Line:
@@ -95,8 +113,8 @@ def measure_sdl(setting):
     waves = spicedata.read(setting.folder / "sdl.txt", ["clk", "outd", "oute"])
     time = waves["scale"]
     half = setting.vdd / 2
-    data_delays = edge_delays(time, waves["clk"], waves["outd"], half, skip=2)
-    full_delays = edge_delays(time, waves["clk"], waves["oute"], half, skip=2)
+    data_delays = ordered_delays(time, waves["clk"], waves["outd"], half, skip=2)
+    full_delays = ordered_delays(time, waves["clk"], waves["oute"], half, skip=2)
     return sdl_from_delays(data_delays, full_delays), cpu
 
 
@@ -367,20 +385,20 @@ def place(line, backend, skew):
     return codes
 
 
-def edge_delays(time, source, delayed, threshold, skip=0):
-    """Delay from each input transition past the first `skip` to the first output transition of
-    the same direction after it. The path must not invert, and each output edge must come before
-    the next input edge, so that no edge pairs with the wrong one."""
+def ordered_delays(time, source, delayed, threshold, skip=0):
+    """Delay from each input transition past the first `skip` to the output transition of the
+    same rank. A delay line keeps its edges in order, so the k-th output edge belongs to the k-th
+    input edge even when edges overlap in the line; the path must not invert, lose or add an
+    edge."""
     inputs, input_directions = eye.edges(time, source, threshold)
     outputs, output_directions = eye.edges(time, delayed, threshold)
-    delays = []
-    for index in range(skip, len(inputs)):
-        following = np.nonzero(outputs > inputs[index])[0]
-        if not len(following):
-            raise spice.SimulationError("an input edge reached no output edge")
-        first = following[0]
-        late = index + 1 < len(inputs) and outputs[first] > inputs[index + 1]
-        if late or output_directions[first] != input_directions[index]:
-            raise spice.SimulationError("an output edge does not follow its input edge")
-        delays.append(outputs[first] - inputs[index])
+    if len(outputs) != len(inputs):
+        raise spice.SimulationError(f"{len(inputs)} input edges gave {len(outputs)} output edges")
+    if len(inputs) <= skip:
+        raise spice.SimulationError("no input edge left to measure")
+    if np.any(output_directions != input_directions):
+        raise spice.SimulationError("an output edge does not follow its input edge")
+    delays = (outputs - inputs)[skip:]
+    if np.any(outputs - inputs <= 0):
+        raise spice.SimulationError("an output edge comes before its input edge")
     return np.array(delays)

@@ -109,27 +109,51 @@ def test_sdl_from_delays_step_and_taps():
         blockmeas.sdl_from_delays(data, [1000e-12] * len(full))
 
 
-def test_edge_delays_pairs_each_edge():
-    time = np.arange(0, 30e-9, 2e-12)
-    edges = [6e-9, 12e-9, 18e-9, 24e-9]
+def test_ordered_delays_pairs_edges_by_rank():
+    time = np.arange(0, 40e-9, 2e-12)
+    rises = [4e-9, 11e-9, 18e-9]
 
-    def wave(rise_delay, fall_delay):
+    def wave(rise_delay, fall_delay, width=1e-9, dropped=()):
         volts = np.zeros_like(time)
-        for index, edge in enumerate(edges):
-            delay = rise_delay if index % 2 == 0 else fall_delay
-            volts[time >= edge + delay] = 1.8 if index % 2 == 0 else 0.0
+        for index, rise in enumerate(rises):
+            if index not in dropped:
+                volts[(time >= rise + rise_delay) & (time < rise + width + fall_delay)] = 1.8
         return volts
     source = wave(0, 0)
-    delays = blockmeas.edge_delays(time, source, wave(2.0e-9, 3.0e-9), 0.9)
-    assert delays == pytest.approx([2.0e-9, 3.0e-9, 2.0e-9, 3.0e-9], abs=3e-12)
-    delays = blockmeas.edge_delays(time, source, wave(3.0e-9, 2.0e-9), 0.9, skip=2)
-    assert delays == pytest.approx([3.0e-9, 2.0e-9], abs=3e-12)
+    # delays longer than the pulse and than the pulse period: edges overlap in the line
+    delays = blockmeas.ordered_delays(time, source, wave(7.5e-9, 7.3e-9), 0.9)
+    assert delays == pytest.approx([7.5e-9, 7.3e-9] * 3, abs=3e-12)
+    delays = blockmeas.ordered_delays(time, source, wave(2.0e-9, 3.0e-9), 0.9, skip=2)
+    assert delays == pytest.approx([2.0e-9, 3.0e-9] * 2, abs=3e-12)
+    # a lost pulse, an inverted output, no output and an output ahead of its input all fail
     with pytest.raises(spice.SimulationError):
-        blockmeas.edge_delays(time, source, wave(7e-9, 7e-9), 0.9)
+        blockmeas.ordered_delays(time, source, wave(2e-9, 2e-9, dropped=(1,)), 0.9)
     with pytest.raises(spice.SimulationError):
-        blockmeas.edge_delays(time, source, 1.8 - source, 0.9)
+        blockmeas.ordered_delays(time, source, 1.8 - wave(2e-9, 2e-9), 0.9)
     with pytest.raises(spice.SimulationError):
-        blockmeas.edge_delays(time, source, np.zeros_like(time), 0.9)
+        blockmeas.ordered_delays(time, source, np.zeros_like(time), 0.9)
+    with pytest.raises(spice.SimulationError):
+        blockmeas.ordered_delays(time, source, wave(-0.5e-9, -0.5e-9), 0.9)
+
+
+def test_sdl_deck_steps_the_tap_while_the_chain_rests():
+    changes = np.array([5e-9, 9e-9])
+    wave = blockmeas.steps([0, 1, 1], changes, "1.8")
+    assert wave == "PWL(0.0000e+00 0 5.0000e-09 0 5.0400e-09 1.8)"
+    with pytest.raises(spice.SimulationError):
+        blockmeas.steps([0, 1], changes, "1.8")
+    deck = blockmeas.sdl_deck(fake_setting())
+    source = re.search(r"^Vclk clk_in_src 0 PWL\((.*)\)$", deck, re.M).group(1).split()
+    times = np.array([float(value) for value in source[0::2]])
+    levels = source[1::2]
+    rises = times[1:][(np.array(levels[1:]) == "{vdd}") & (np.array(levels[:-1]) == "0")]
+    falls = times[1:][(np.array(levels[1:]) == "0") & (np.array(levels[:-1]) == "{vdd}")]
+    assert len(rises) == len(falls) == 1 + blockmeas.TAPS
+    select = re.search(r"^Vseld2 seld2_src 0 PWL\((.*)\)$", deck, re.M).group(1).split()
+    # tap 4 on from the fifth measured pulse: the select bit rises in the rest before it
+    change = float(select[2])
+    assert falls[4] - blockmeas.EDGE + blockmeas.SDL_SELECT == pytest.approx(change)
+    assert falls[4] < change < rises[5] - 1e-9
 
 
 # PHASE GENERATOR AND SAMPLERS
