@@ -6,7 +6,7 @@ from outdrift import corners, spice
 
 UI = 500e-12
 BYTE = 8 * UI
-FIRST_EDGE = 2e-9          # first ck250 rising edge
+FIRST_EDGE = 0.5e-9        # first ck250 rising edge; the operating point needs no quiet time
 LAUNCH = 300e-12           # tx_d changes this long after ck250 rises
 EDGE = 40e-12              # bench source edges
 SOURCE_OHMS = 100          # bench source impedance
@@ -19,7 +19,8 @@ IDLE_BYTES = 1
 PREAMBLE_EDGES = 8
 POSTAMBLE_EDGES = 16       # the strobe edges deser needs after the last data bit to deliver it
 DATA_BYTES = 16            # 128 bits, every one compared by position
-DRAIN = 5.5e-9             # after the last strobe byte, with the strobe line's delay, to empty the lane
+DRAIN = 4.5e-9             # after the last strobe byte, with the strobe line's delay, for rclk's
+                           # last fall (2.3 ns at tt, 3.5 ns at ss_hot)
 STEP_CEILING = 20e-12      # largest transient time step
 SER8_LATENCY = 3.45e-9     # ck250 rise to the serialiser's first bit, ser8 deck at every corner
 RX_PATH = 0.6e-9           # line and receiver, about, at every corner
