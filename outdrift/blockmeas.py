@@ -5,12 +5,12 @@ from outdrift.lanedeck import (DQ_FINE, TRACK_ROOM, EDGE, FINE_UNITS, SOURCE_OHM
                                SUPPLY, TAPS, UI, Codes, inverter_load, route, sdl_ports,
                                source)
 
-SDL_START = 2e-9           # first input rise of the sdl deck
+SDL_START = 1e-9           # first input rise of the sdl deck
 SDL_WIDTH = 1e-9           # input pulse of the sdl deck, long against a stage's edge
-SDL_PERIOD = 7e-9          # input pulses of the sdl deck
+SDL_PERIOD = 6e-9          # input pulses of the sdl deck
 SDL_SELECT = 4e-9          # a tap select changes this long after a falling input edge, with the
                            # chain settled up to its last tap
-SDL_DRAIN = 10e-9          # after the last input edge, past the longest delay (6.4 ns at ss_hot)
+SDL_DRAIN = 8e-9           # after the last input edge, past the longest delay (full code at ss_hot)
 DRIFT = 5e-12              # per UI, the data against the clocks in the back-end deck
 DRIFT_UIS = 104            # a whole UI of drift and the first edges
 BACKEND_START = 2e-9       # first clock and data edges of the back-end deck
