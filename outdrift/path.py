@@ -259,7 +259,7 @@ def sdl_instances(netlist):
         connections = {port: sdl_port(port, line) for port in ports}
         text.append(spice.instance(f"sdl_{line}", "sdl", netlist, connections))
         for flop in ("mpd_r", "mpd_f"):
-            text.append(f"Cw_{line}_{flop} {line}_{flop} 0 2f")
+            text.append(f"Cw_{line}_{flop} {line}_{flop} 0 {{route_logic}}")
     return "\n".join(text) + "\n"
 
 
