@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells test lane channel blocks crossed venv clean
+.PHONY: all cells test lane channel blocks crossed detector deser-window venv clean
 
 all: cells test
 
@@ -51,6 +51,15 @@ crossed: cells $(ENV)
 	for corner in $(CROSSED); do for deck in $(BLOCK_DECKS); do echo "$$deck $$corner"; done; done \
 	  | xargs -P $(JOBS) -n 2 sh -c '$(PYTHON) -m outdrift.run_block "$$0" --corner "$$1" \
 	      > build/crossed/$$(basename "$$0" .sp).$$1.txt 2>&1 || { echo "failed: $$0 at $$1"; exit 1; }'
+
+# flip points of the master detector flops and deser's window for the edge clocks, bisected at
+# the four corners outside CI, each corner's runs two at a time
+CORNERS := tt ss_cold ss_hot ff_hot
+detector: cells $(ENV)
+	for corner in $(CORNERS); do $(PYTHON) -m outdrift.mpd --corner $$corner || exit 1; done
+
+deser-window: $(ENV)
+	for corner in $(CORNERS); do $(PYTHON) -m outdrift.deserwin --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -264,8 +264,15 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        through two inverters while its NMOS input gate closed one inverter after ``outd`` rose,
        so the edge offset would be 45 to 59 ps short and the data samplers that far late.
      - blocks drift_margin
-     - @K1FIX@
-     - @K1RUN@
+     - Two flops of one circuit, ``mpd_r`` on the rise and ``mpd_f`` on the fall of ``outd``, each
+       reached by the master and ``outd`` through equal inverters with equal loads; the decision
+       is a race of two like edges on series NMOS. The loop sums both votes, so ``outd``'s duty
+       error cancels between the two flip points. The decision stage's pull-up was then widened,
+       since at minimum size both flops read early from about 1.3 UI at ss_cold
+       (``doc/notes/sdl-master-detector.md``).
+     - ``benches/blocks/sdl_mpd.sp`` under the lane's strobe, bisected by ``python3 -m outdrift.mpd``
+       at the four corners on the present cells (outside CI): MPD_SUMMARY. Later: the model's
+       edge offset, row drift_margin.
    * - K2
      - The lane carried none of the route loads that the decks placing its codes had, and the
        master's 20 fF dummy made it lag the data section by 27 to 34 ps more than in the sdl deck.
@@ -273,7 +280,9 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - One route table, ``benches/lib/routes.spice``, included by the lane, the block
        measurements and the block decks. The master's dummy stays in the cell as the estimate of
        a drawn copy of the ``outd`` route.
-     - @K2RUN@
+     - The lane at every corner (CI, bench ``lane``); master minus data at equal codes printed by
+       ``sdl.sp`` (within 0.03 ps), ``outdrift.mpd`` (within 0.2 ps) and the lane (5.9 to 17.9 ps,
+       taken through the block deck's mean step over 85 to 155 codes).
    * - K3
      - deser hands out right bytes only while the edge clocks lie about 0.1 to 1.1 UI after the
        data clocks, read from the netlist; a sweep of the data code alone leaves that window, and
@@ -281,7 +290,9 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - blocks training and prbs
      - The window is measured; the logic will move the data and edge codes together and pulse
        ``pg_rst`` in every gap.
-     - @K3RUN@ Later: the logic bench's training from the worst start phase and its lost-pulse
+     - ``python3 -m outdrift.deserwin`` on ``benches/blocks/deser.sp`` at tt: every byte right from
+       −50 to 675 ps (−0.10 to 1.35 UI); at the other corners only the 250 ps point was run, so
+       pending row ``deser_window`` stands. Later: the logic bench's training from the worst start phase and its lost-pulse
        case.
    * - K4
      - ``sdl_sweep`` took its line schedule from the wrong edge, so each unit turned on about
@@ -306,7 +317,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - minor
      - Later: the sweep repairs move them into tested code. The new decks of this work (the
        detector's flip points, deser's window) measure in tested Python.
-     - @K7RUN@
+     - pytest: ``tests/test_mpd.py``, ``tests/test_deserwin.py``, ``tests/test_sdl_reach.py`` (the
+       sdl deck's reach figures run in ngspice on known vectors).
    * - K8
      - The planned model needed about 55 CPU minutes a corner and 850 for a whole CI run.
      - blocks landing
@@ -342,19 +354,26 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - energy and CPU
      - ``en_d``, ``en_e`` and ``en_m`` stop a section's chain while its input gate stays on the
        tap; the DQ instance runs its data section only.
-     - @K13RUN@
+     - The lane at tt outside CI, same burst and codes: 20.66 pJ/bit before the enables and 18.51
+       after; its transient CPU did not fall (1826 and 1841 s, 39750 and 39593 iterations),
+       because ngspice still loads a resting device at every time point
+       (``doc/notes/lane-routes-cpu.md``). The lane's energy in CI at tt.
    * - K14
      - At ff_hot the window of legal data codes (about 52) was narrower than one coarse step
        (about 58 codes), so about one start phase in ten had no tap.
      - blocks prbs and drift_margin at ff_hot
-     - @K14FIX@
-     - @K14RUN@ Later: logic bench training on ff_hot figures from the worst start phase.
+     - A longer fine span and a faster coarse cell, with 8 taps kept: 1.28 µm units instead of
+       1.22 µm and a 0.6/1.43 µm coarse cell instead of 0.42/1.0 µm (``doc/notes/sdl-reach.md``).
+     - ``benches/blocks/sdl.sp`` prints N, the window and the coarse step in codes: the window is
+       1.88 times the coarse step at ff_hot (76 against 41 codes) and 5.1 to 9.0 times at the
+       other corners (outside CI, units and coarse cell of the present cells). The lane prints
+       its codes per UI at every corner (CI). Later: logic bench training on ff_hot figures from the worst start phase.
    * - K15
      - The first CPU table gave the sweep 8 CPU minutes a corner against 24 measured and left out
        decks that the model needs; re-added it came to 260 to 290 CPU minutes.
      - misses the CI budget
      - The table re-based on measured figures; each lever measured before it is counted.
-     - @K15RUN@ Later: the sweep's and the model's CPU minutes.
+     - Every bench's CPU minutes from the CI log in the datasheet; pending row ``cpu_budget``. Later: the sweep's and the model's CPU minutes.
    * - K16
      - The master loop's lag and dither on the 100 ns supply step were left out of the
        sampling-point budget.

@@ -8,10 +8,12 @@ that sampling stays centred while supply and temperature drift, without stopping
 
 This release holds the lane with every block of the data path as transistors, clean at every
 corner of the specification: a PRBS7 burst through pads and channel is recovered without error at
-tt, ss_cold, ss_hot and ff_hot. The strobe delay line has its master section, and deser its toggle
-bit, for the logic to use. The codes are still placed by the bench from short block decks; the
-logic, the model, the delay line layout and the tracking loop come later and are listed in
-`signoff/pending`.
+tt, ss_cold, ss_hot and ff_hot, with every route between blocks carrying its estimated wire load
+from one table (`benches/lib/routes.spice`). The strobe delay line has its master section with two
+detector flops, one on each edge of the data section's output, an enable on each fine section,
+and a fine span that leaves the sweep a legal tap at every corner; deser has its toggle bit. The
+codes are still placed by the bench from short block decks; the logic, the model, the delay line
+layout and the tracking loop come later and are listed in `signoff/pending`.
 
 ```
  tx_d ─► ser8 ─► txdrv ─► pad ═ DQ line ═ pad ─┬─ odt
@@ -69,8 +71,8 @@ Rows that are not met stand in `signoff/pending` with their reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits on the kit's devices (`sdl.spice` is written by `sdl_gen.py`) |
-| `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models and thermometer-line drivers in `lib/`, and plain decks for each block in `blocks/` |
-| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `blockmeas.py` places the codes, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the DQ path deck's measurements, the channel pulse check |
+| `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models, the route table and the thermometer-line drivers in `lib/`, and plain decks for each block in `blocks/` |
+| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `blockmeas.py` places the codes, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the DQ path deck's measurements, the channel pulse check, and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their cases in `cases/`, and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
@@ -86,9 +88,10 @@ make test      # the tests that CI runs
 
 Both build the project's Python environment in `build/venv` from `requirements.txt` when it is
 missing. `make lane CORNER=ss_cold` runs another corner of the table in
-`signoff/outdriftslice.limits.toml`, `make blocks` runs every block deck at `CORNER`, and `make
-crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`. The runs write
-into `build/`.
+`signoff/outdriftslice.limits.toml`, `make blocks` runs every block deck at `CORNER`, `make
+crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`, and `make
+detector` and `make deser-window` bisect the master detector's flip points and deser's window at
+the four corners. The runs write into `build/`.
 
 The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`,
 the project's sign-off tool. CI (`.ci/run`) installs the Python packages into `build/venv`, runs

@@ -296,10 +296,12 @@ data section at code 0 through taps 1 to 7:
 | window over coarse step | 5.09 | 9.01 | 7.82 | 1.88 | at least 1.33 |
 | code-0 delay at tap 7 (ps) | 4197 | 5253 | 5537 | 3519 | |
 | master minus data at equal codes, rise / fall (ps) | −0.01 / 0.00 | −0.03 / −0.01 | −0.02 / 0.01 | 0.01 / 0.01 | |
-| mpd with the master early / late | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | |
 
-Run outside CI on the present cells (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner
-CORNER`), 64 fine stages, 1.28 µm units and a 0.6/1.43 µm coarse cell. With 1.22 µm units and a
+Run outside CI (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner CORNER`), schematic,
+64 fine stages, with the present 1.28 µm units and 0.6/1.43 µm coarse cell but before the section
+enables and the two-flop detector, which were added in parallel and whose own runs of this deck
+at tt and ff_hot (on the earlier units) moved the rise − fall difference at tap 0 by 0.5 and
+1.0 ps. The deck was not rerun on the merged cell. With 1.22 µm units and a
 0.42/1.0 µm cell the same deck gave a window of 57 codes against a coarse step of 59 codes at
 ff_hot, too narrow for some start phases (`doc/notes/sdl-reach.md`). The rise − fall difference
 over the taps comes from the unselected taps' edges in the selector tree and was 16.4 ps at
@@ -308,10 +310,36 @@ of rise − fall and 15.1 mW at tt on the same deck (`doc/notes/sdl-fine-stages.
 `signoff sim signoff/outdriftslice.toml sdl_sweep --corner ss_hot` on these cells gave a largest
 step of 11.5 ps and a range of 3907 ps; the sweep table above is CI's run of the cells before.
 
-One sdl instance holds 2116 MOSFETs and 766 MIM capacitors: one stands in for a fine stage's gate
+One sdl instance holds about 2100 MOSFETs and 766 MIM capacitors: one stands in for a fine stage's gate
 on the edge tap's dummy, and each of the three sections has 255 units on 64 stages, at most four
 a node. Each unit is a 1.28 µm cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a
 minimum PMOS across the unit that shorts it while its line is low.
+
+#### Section enables
+
+`en_d`, `en_e` and `en_m` stop a fine section: its input inverter is a NAND2 of the tap and the
+enable, so a disabled chain rests with its output low while its input gate still loads the tap
+(`doc/notes/sdl-enables.md`). The strobe instance runs all three sections and the DQ instance its
+data section only. In the lane at tt, same burst and codes, outside CI, the energy fell from 20.66
+to 18.51 pJ/bit; the transient's CPU did not fall (see CPU).
+
+#### Master phase detector
+
+Two flops of one circuit: `mpd_r` takes the master on the rise of `outd` and reads 1 when the
+master lags more than one UI, `mpd_f` takes it on the fall and reads 1 when it lags less. The
+master and `outd` reach each flop through equal inverters with equal loads, and each flop decides
+in a race of the two inverted edges on series NMOS (`doc/notes/sdl-master-detector.md`). A duty
+error of `outd` moves the two flip points apart, one each way, and the loop, which sums both
+votes, rests between them.
+
+Deck `benches/blocks/sdl_mpd.sp` with the strobe as the lane delivers it (a 1 GHz DQS behind
+100 Ω through `txdrv`, the DQS line with its pads, `odt` and `rx` against the link's mid-swing,
+then `route_rx_sdl`), data section at tap 0 and code 0, master code bisected for each flop by
+`python3 -m outdrift.mpd --corner CORNER`, schematic, present cells, outside CI, 6 strobe
+periods read a run. A flip is the mean lag of the two codes that bracket it, so it carries half a
+code step.
+
+MPD_TABLE
 
 Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge, on
 each section of the strobe instance (codes 32, 128 and 224) and on the DQ instance's configuration
@@ -351,8 +379,10 @@ than they fall, and the delay line's present output stage hands them even edges
 
 ### Samplers and deserialiser
 
-The sampler is unchanged since the first lane: clock-to-q with 50 mV of input 236, 299, 312 and
-205 ps at tt, ss_cold, ss_hot and ff_hot (first lane's run of `benches/blocks/sampler.sp`).
+The sampler is unchanged since the first lane. With the route table's loads on its clock, inputs
+and both outputs, its deck (`benches/blocks/sampler.sp`, outside CI, schematic) gives a
+clock-to-q with 50 mV of input of 296, 381, 387 and 255 ps at tt, ss_cold, ss_hot and ff_hot
+(236, 299, 312 and 205 ps with the deck's earlier 5 and 10 fF loads).
 
 Deck `benches/blocks/deser.sp` runs the real phase generator and samplers through two bursts (an
 eight-edge preamble, 32 bits and a 16-edge postamble; then idle with a 2 ns phase generator reset,
@@ -363,8 +393,32 @@ and a burst of 8 bits) and checks 152 known samples, the toggle bit and the idle
 | bits delivered in order | 40 of 40 | 40 of 40 | 40 of 40 | 40 of 40 |
 | known samples wrong | 0 of 152 | 0 of 152 | 0 of 152 | 0 of 152 |
 | rtog moves on rclk rises / in all | 11 / 11 | 11 / 11 | 11 / 11 | 11 / 11 |
-| rclk to the 17 outputs (ps) | 369 to 409 | 494 to 549 | 477 to 537 | 299 to 331 |
+| rclk to the 17 outputs (ps) | 372 to 412 | 495 to 551 | 482 to 541 | 301 to 333 |
 | power (mW) | 0.69 | 0.61 | 0.64 | 0.84 |
+
+Runs outside CI with the route table's loads and the edge strobe 250 ps after the data strobe,
+schematic. The deck's `step1_hold_ps` at ss_hot reads −697.7 ps: with the heavier sampler outputs
+s7's crossing falls after the deck's fixed 17.60 ns search start, and the same run's waveforms give
+293.3 ps. Every byte of that run is right; the search window is not repaired yet.
+
+deser hands out right bytes only while the edge clocks lie within a window after the data clocks.
+Below it the frame register on `ckd1` takes the next sample of `cke1` (s5); above it the holding
+latch for s0, which closes on `cke3`, passes the next frame's sample. Every margin that involves
+an edge sample moves one for one with the offset, and the data side stays put. `python3 -m
+outdrift.deserwin --corner CORNER` bisects both ends on `deser.sp` with the edge strobe's offset
+as its parameter; each run checks every known sample, every bit in order and the toggle bit.
+
+| Corner | lower end | upper end | runs |
+|---|---|---|---|
+| tt | −50 ps (−0.10 UI); −55 fails | 675 ps (1.35 UI); 682.5 fails | 20 |
+| ss_cold, ss_hot, ff_hot | not bisected | not bisected | 1 each, at 250 ps, every byte right |
+
+At 250 ps the margins that set the two ends are 271 and 398 ps at ss_cold, 293 and 418 ps at
+ss_hot and 276 and 352 ps at ff_hot, against 274 and 370 ps at tt, so the window there should lie
+within a few tens of ps of tt's; that is an estimate, not a run, and `signoff/pending` keeps
+`deser_window` until the ends are bisected (`doc/notes/deser-window.md`). The logic keeps the edge
+code N/2, about 250 ps, above the data code, 300 ps inside the lower end and 425 ps inside the
+upper one at tt.
 
 The last bit of a burst leaves deser on the ninth strobe edge after its own, at every corner, so
 the postamble is 16 edges (`doc/notes/deser-end-of-burst.md`).
