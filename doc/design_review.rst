@@ -271,7 +271,9 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        since at minimum size both flops read early from about 1.3 UI at ss_cold
        (``doc/notes/sdl-master-detector.md``).
      - ``benches/blocks/sdl_mpd.sp`` under the lane's strobe, bisected by ``python3 -m outdrift.mpd``
-       at the four corners on the present cells (outside CI): MPD_SUMMARY. Later: the model's
+       at the four corners on the present cells (outside CI): ``mpd_f`` within ±20 ps of one UI at every corner (−10.5 to +7.5 ps),
+       ``mpd_r`` 22 to 41 ps early, the summed votes resting 7 to 26 ps before one UI; pending row
+       ``mpd_flip_points``. Later: the model's
        edge offset, row drift_margin.
    * - K2
      - The lane carried none of the route loads that the decks placing its codes had, and the

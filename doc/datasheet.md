@@ -21,8 +21,10 @@ schematic, every block of the data path as transistors. One burst carries an eig
 with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent is compared by
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
 strobe codes are placed by the bench from short block decks at each corner (see below), not by the
-logic, which is not built yet. The figures are from CI's run of commit b744661 (`.ci/run` on a
-fresh clone).
+logic, which is not built yet. Every route between blocks carries its estimated wire load from the
+route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
+include alike. The DQ delay line runs its data section only. The figures are from CI's run of
+commit CI_COMMIT (`.ci/run` on a fresh clone).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -93,16 +95,20 @@ preamble arrives, and every eye window opens after it.
 
 ### Eye along the DQ path
 
-The architecture holds the eye at both slow corners to 0.82 UI at the receiver output, 0.79 UI
-after the DQ sdl and 0.76 UI at the samplers.
+The architecture holds the eye at both slow corners to 0.84 UI at the receiver output, 0.81 UI
+after the DQ sdl and 0.80 UI at the samplers. The budget at the samplers rose from 0.76 UI when the
+master loop's lag and dither entered the sampling-point budget. The lane columns below are from
+CI's run with the routes; the DQ path deck's columns are from its runs before the routes and were
+not repeated.
 
 | Point | Budget | ss_cold, lane | ss_hot, lane | ss_cold, DQ path deck | ss_hot, DQ path deck | ss_cold / ss_hot, `rx.sp` |
 |---|---|---|---|---|---|---|
-| receiver output | 0.82 UI | 0.865 | 0.823 | 0.839 | 0.854 | 0.863 / 0.866 |
-| DQ sdl output at code 32 | 0.79 UI | | | 0.821 | 0.836 | |
-| samplers' input, dq − dqb | 0.76 UI | 0.865 | **0.759** | 0.844 | 0.844 | |
+| receiver output | 0.84 UI | EYE_RX_SC | EYE_RX_SH | **0.839** | 0.854 | 0.863 / 0.866 |
+| DQ sdl output at code 32 | 0.81 UI | | | 0.821 | 0.836 | |
+| samplers' input, dq − dqb | 0.80 UI | EYE_SMP_SC | EYE_SMP_SH | 0.844 | 0.844 | |
 
-The lane figures are from CI's bench `lane` (128 bits) on the present cells. The DQ path deck
+The lane figures are from CI's bench `lane` (128 bits). Before the routes, CI's run of b744661
+gave 0.865 and 0.823 UI at the receiver output and 0.865 and 0.759 UI at the samplers. The DQ path deck
 (`benches/blocks/dqpath.sp` through `python3 -m outdrift.path --corner CORNER`, 144 PRBS7 bits
 from a bench source behind 40 Ω through the DQ line, pads and termination, run outside CI on the
 present cells with the DQ sdl at the lane's code 32, schematic) measures the point after the DQ
@@ -111,13 +117,14 @@ the 32-stage delay line it gave 0.794 and 0.816 UI after the DQ sdl and 0.814 an
 samplers; with the DQ sdl at code 128, 0.781 and 0.784 UI after it (`doc/notes/dq-sdl-code.md`);
 with the receiver before the present one, 0.754 and 0.671 UI (`doc/notes/dq-path-trace.md`).
 
-In the lane the samplers' eye at ss_hot stays below the deck's. The lane's transmitter shortens the
+Before the routes, the lane's samplers' eye at ss_hot stayed below the deck's. The lane's transmitter shortens the
 ones at ss_hot (driver skew 10.5 ps, `doc/notes/txdrv-skew.md`) where the deck's bench source does
 not, and between the receiver output and the samplers the lane shortens them further than the
 deck does: in a lane run at ss_hot on the present cells outside CI (`signoff sim ... lane --corner
 ss_hot`, 128 bits), the mean rising and falling crossings, folded into one UI, lie 17.1 ps apart
 at the transmit pad, 15.7 ps at the receiver output and 38.8 ps at dq − dqb, where the deck's DQ
-sdl and data copy add +3.2 and −5.2 ps. The difference is not traced yet.
+sdl and data copy add +3.2 and −5.2 ps. With the routes in, the lane's samplers' eye at ss_hot
+is within 0.03 UI of the deck's, so the untraced part sat on the unloaded routes (finding K2).
 
 ### Rise-fall delay difference
 
@@ -339,7 +346,28 @@ then `route_rx_sdl`), data section at tap 0 and code 0, master code bisected for
 periods read a run. A flip is the mean lag of the two codes that bracket it, so it carries half a
 code step.
 
-MPD_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
+|---|---|---|---|---|---|
+| `mpd_r` flip, lag of the master's fall (ps) | 471.9 | 459.2 | 469.7 | 478.1 | |
+| `mpd_r` flip (UI), error (ps) | 0.944, **−28.1** | 0.918, **−40.8** | 0.939, **−30.3** | 0.956, **−21.9** | ±20 |
+| `mpd_f` flip, lag of the master's rise (ps) | 501.2 | 489.5 | 502.9 | 507.5 | |
+| `mpd_f` flip (UI), error (ps) | 1.002, +1.2 | 0.979, −10.5 | 1.006, +2.9 | 1.015, +7.5 | ±20 |
+| middle of the two flips, where the summed votes rest (ps) | 486.6 | 474.4 | 486.3 | 492.8 | |
+| `outd` duty error, half of high minus low time (ps) | 10.4 | 10.7 | 18.4 | 13.6 | |
+| `mpd_r` / `mpd_f` codes either side of the flip | 83, 84 / 88, 89 | 46, 47 / 49, 50 | 54, 55 / 58, 59 | 147, 148 / 156, 157 | |
+| master minus data at equal codes, rise / fall (ps) | −0.13 / −0.06 | −0.07 / −0.10 | −0.05 / −0.09 | −0.14 / −0.17 | |
+| mean step (ps) | 5.67 | 9.88 | 8.61 | 3.26 | |
+| runs | 11 | 8 | 9 | 10 | |
+
+The decision stage's series pull-up sets a trade-off that one size does not close. At the
+minimum 0.42 µm the same deck gave flips within ±20 ps at tt, ss_cold and ss_hot (`mpd_r` −18.5,
+−11.9, +5.0 ps; `mpd_f` +8.0, −2.8, +4.4 ps) and −21.7 / +20.0 ps at ff_hot, on the cell before
+the reach change; but with the master 1.3 UI or more behind at ss_cold both flops read early, so a
+loop summing them would run the master out to 255. At 1.26 µm every reading from 0.65 to 1.48 UI
+is right at ss_cold, and the stronger pull-up raises the decision stage's threshold, so both flops
+decide a little early and `mpd_r` flips 22 to 41 ps before one UI. The two sizes are the two
+recorded attempts; the flip points stand in `signoff/pending` (`mpd_flip_points`) until a
+decision stage with a fast pull-up that does not move its threshold is found.
 
 Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge, on
 each section of the strobe instance (codes 32, 128 and 224) and on the DQ instance's configuration

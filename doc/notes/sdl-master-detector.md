@@ -96,3 +96,22 @@ lag, and two minimum PMOS at ss_cold took longer than the 300 to 350 ps left at 
 Fix: `PD_P` of 1.26 µm. The same runs then read right from 326 ps (0.65 UI) to 739 ps
 (1.48 UI), which covers the 0.5 to 1.5 times the codes per UI that the master loop allows. The
 flip points below were bisected again on the final cell.
+
+## Flip points on the final cell
+
+`python3 -m outdrift.mpd --corner CORNER` on the present cells (1.28 µm units, 0.6/1.43 µm coarse
+cell, 1.26 µm decision pull-up), schematic, outside CI:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| `mpd_r` flip (ps), error | 471.9, −28.1 | 459.2, −40.8 | 469.7, −30.3 | 478.1, −21.9 |
+| `mpd_f` flip (ps), error | 501.2, +1.2 | 489.5, −10.5 | 502.9, +2.9 | 507.5, +7.5 |
+| `outd` duty error (ps) | 10.4 | 10.7 | 18.4 | 13.6 |
+| runs | 11 | 8 | 9 | 10 |
+
+The wider pull-up raised the decision stage's threshold, so both flops now decide 10 to 30 ps
+early besides the duty error's split, and `mpd_r` misses ±20 ps at every corner. Neither size of
+the pull-up meets both the flip points and the range; a decision stage whose pull-up acts only
+while the clock is low and D is high, without raising the threshold that the falling D must cross,
+is the next thing to try. Near its flip a flop may decide differently from one strobe period to the
+next, so the driver reads a detector output by the level it holds longest over the six periods.
