@@ -24,34 +24,36 @@ strobe codes are placed by the bench from short block decks at each corner (see 
 logic, which is not built yet. Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
 include alike. The DQ delay line runs its data section only. The figures are from CI's run of
-commit CI_COMMIT (`.ci/run` on a fresh clone).
+commit b081be5 (`.ci/run` on a fresh clone).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |  |
 | bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
-| eye height at the DQ receiver pad | 182.0 | 172.8 | 164.8 | 186.0 | mV |
-| eye width at the DQ receiver output | 0.876 | 0.865 | 0.823 | 0.914 | UI |
-| eye width at the samplers (dq − dqb) | 0.861 | 0.865 | **0.759** | 0.895 | UI |
-| crossing spread at the samplers | 68.9 | 67.7 | 119.9 | 52.4 | ps |
-| data clocks from the samplers' eye centre | −20.6 | −28.9 | −37.1 | −13.0 | ps |
-| energy | 20.39 | 16.93 | 17.81 | 24.17 | pJ/bit |
+| eye height at the DQ receiver pad | 182.3 | 172.3 | 164.8 | 185.8 | mV |
+| eye width at the DQ receiver output | 0.880 | 0.861 | 0.827 | 0.906 | UI |
+| eye width at the samplers (dq − dqb) | 0.876 | 0.857 | 0.838 | 0.895 | UI |
+| crossing spread at the samplers | 62.5 | 71.0 | 81.5 | 53.4 | ps |
+| data clocks from the samplers' eye centre | −15.3 | −17.6 | −29.2 | +7.5 | ps |
+| energy | 18.71 | 15.49 | 16.29 | 23.07 | pJ/bit |
 | VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
-| delay per fine code, lane's sdl deck | 5.26 | 9.63 | 8.66 | 2.85 | ps |
-| strobe data / edge / master fine code | 86 / 135 / 181 | 60 / 87 / 112 | 61 / 90 / 119 | 16 / 105 / 191 |  |
-| strobe data / edge tap | 0 / 0 | 0 / 0 | 0 / 0 | 2 / 2 |  |
+| delay per fine code, lane's sdl deck | 5.86 | 10.59 | 9.53 | 3.23 | ps |
+| codes per UI, lane's sdl deck | 85.4 | 47.2 | 52.5 | 154.6 | |
+| strobe data / edge / master fine code | 82 / 124 / 167 | 58 / 82 / 105 | 60 / 86 / 112 | 88 / 167 / 243 |  |
+| strobe data / edge tap | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 |  |
 | DQ line fine code (tap 0) | 32 | 32 | 32 | 32 |  |
-| UIs simulated in the lane run | 183 | 184 | 185 | 182 |  |
-| CPU, block decks / lane run | 362 / 1270 | 368 / 1176 | 362 / 1132 | 355 / 1264 | s |
-| lane run CPU per simulated UI | 6.95 | 6.37 | 6.12 | 6.96 | s |
+| master minus data, referred to equal codes, rise / fall | 5.9 / 8.4 | −5.9 / −2.1 | −8.7 / −6.1 | 17.9 / 15.6 | ps |
+| UIs simulated in the lane run | 178 | 180 | 180 | 177 |  |
+| CPU, block decks / lane run | 285 / 1889 | 303 / 1720 | 292 / 1638 | 274 / 1872 | s |
+| lane run CPU per simulated UI | 10.6 | 9.6 | 9.1 | 10.6 | s |
 
 | Row | Limit | Status |
 |---|---|---|
 | prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 128 |
 | prbs, prbs_bits | 0 errors in at least 127 bits at every corner | met: 0 in 128 at each corner |
-| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.8 mV on the schematic; the sdl is not drawn yet |
-| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.865 and 0.823 UI on the schematic; the sdl is not drawn yet |
-| energy | at most 30 pJ/bit at tt | met: 20.39 pJ/bit |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.3 and 164.8 mV on the schematic; the sdl is not drawn yet |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.861 and 0.827 UI on the schematic; the sdl is not drawn yet |
+| energy | at most 30 pJ/bit at tt | met: 18.71 pJ/bit |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
@@ -78,8 +80,9 @@ The eyes are folded over the 128 data bits of the tt and ss_cold lane runs outsi
 The bench measures, at the corner, with short block decks:
 
 1. the DC pad levels of the terminated link, whose middle is VREF (scaled with VDDQ);
-2. the delay per fine code and the coarse taps, from one sdl driven by pulses whose edges lie far
-   apart, so every output edge pairs with its own input edge;
+2. the delay per fine code and the coarse taps, from one sdl with its master section at rest,
+   driven by 1 ns pulses every 6 ns, whose output edges are paired with the input edges by their
+   order;
 3. the phase generator's clock and data delays and the samplers' decision lag after their clock
    edge, from a deck of the phase generator and the eight samplers with the data drifting across
    one UI.
@@ -103,9 +106,9 @@ not repeated.
 
 | Point | Budget | ss_cold, lane | ss_hot, lane | ss_cold, DQ path deck | ss_hot, DQ path deck | ss_cold / ss_hot, `rx.sp` |
 |---|---|---|---|---|---|---|
-| receiver output | 0.84 UI | EYE_RX_SC | EYE_RX_SH | **0.839** | 0.854 | 0.863 / 0.866 |
+| receiver output | 0.84 UI | 0.861 | **0.827** | **0.839** | 0.854 | 0.863 / 0.866 |
 | DQ sdl output at code 32 | 0.81 UI | | | 0.821 | 0.836 | |
-| samplers' input, dq − dqb | 0.80 UI | EYE_SMP_SC | EYE_SMP_SH | 0.844 | 0.844 | |
+| samplers' input, dq − dqb | 0.80 UI | 0.857 | 0.838 | 0.844 | 0.844 | |
 
 The lane figures are from CI's bench `lane` (128 bits). Before the routes, CI's run of b744661
 gave 0.865 and 0.823 UI at the receiver output and 0.865 and 0.759 UI at the samplers. The DQ path deck
@@ -124,7 +127,9 @@ deck does: in a lane run at ss_hot on the present cells outside CI (`signoff sim
 ss_hot`, 128 bits), the mean rising and falling crossings, folded into one UI, lie 17.1 ps apart
 at the transmit pad, 15.7 ps at the receiver output and 38.8 ps at dq − dqb, where the deck's DQ
 sdl and data copy add +3.2 and −5.2 ps. With the routes in, the lane's samplers' eye at ss_hot
-is within 0.03 UI of the deck's, so the untraced part sat on the unloaded routes (finding K2).
+is within 0.01 UI of the deck's (0.838 against 0.844 UI), so the untraced part sat on the
+unloaded routes (finding K2). The receiver output's eye at ss_hot, 0.827 UI, misses the 0.84 UI
+budget in the lane, where `rx.sp` gives 0.866 UI on its own stimulus.
 
 ### Rise-fall delay difference
 
@@ -162,24 +167,34 @@ ss_cold.
 
 ### CPU
 
-The architecture's budget is at most 15 CPU minutes a lane corner with its block measurements, and
-a whole CI run within 30 minutes on 8 cores and 200 CPU minutes in all. None of the three is met
-in CI's run of commit b744661: 25 to 27 CPU minutes a lane corner, 52 minutes of wall time and
-about 204 CPU minutes (see Run times).
+The architecture's budget holds a lane corner to 17 CPU minutes (block figures 3, transient 14)
+and a whole CI run to 200 CPU minutes and 50 minutes of wall time. In CI's run of b081be5 a lane
+corner costs 32 to 36 CPU minutes: 4.6 to 5.0 for its block decks against 3 (5.9 to 6.1 in the
+run of b744661), and 27.3 to 31.5 for the lane run (9.1 to 10.6 CPU s
+per simulated UI). The same lane transient cost 18.9 to 21.2 minutes in CI's run of b744661, with
+about as many time points (8837 against 8950 at tt), so most of the rise is the rate at which four
+lane runs at once share the machine's memory, not the circuit.
 
-- A lane corner costs 25 to 27 CPU minutes in CI: 5.9 to 6.1 for its block decks and 18.9 to 21.2
-  for the lane run, 6.1 to 7.0 CPU s per simulated UI. With 64 fine stages the delay line's block
-  deck needs 8 ns between its edges instead of 6 and costs 322 to 341 CPU s instead of about 190;
-  the lane run itself costs about what it did with 32 stages (18.6 to 20.7 minutes). The lane
-  holds about 6300 MOSFETs and 1532 MIM capacitors, 4232 of the MOSFETs in the two sdl instances
-  (the unit switches and the PMOS that shorts each off unit are 3060 of them). Device load is most
-  of the transient, and about 100 CPU s of every run go to loading the kit's models, which the
-  kit's fet subcircuits copy for every instance.
-- `sdl_sweep` takes 24 minutes a corner (21 to 22 with 32 stages): its transient is longer
-  and its pilot runs twice as many nodes. No fault reruns it: the circuit fault is aimed at
-  `rx_pair`.
-- The CI run is bound by memory as well as cores: a lane run holds 5.2 GB, so signoff runs four
-  benches at once on this 24 GB machine (`doc/notes/ci-memory.md`).
+Where the lane's time goes, at tt in this CI run: device load 1248 s and matrix factor and solve
+286 s of a 1734 s transient, 8837 time points (1430 rejected) and 39469 Newton iterations, about
+100 a nanosecond, set by the edges and not by the 20 ps ceiling. Each lever of the budget was
+measured outside CI (`doc/notes/lane-routes-cpu.md`):
+
+- the enables cut the lane's energy at tt from 20.66 to 18.51 pJ/bit but not its CPU (1841
+  against 1826 s of transient), because ngspice loads a resting device at every time point and
+  bypasses it only after the first Newton iteration;
+- the sdl block deck, with 1 ns pulses every 6 ns and the master at rest, runs in about half the
+  time points of the deck before it, with the step within 0.01% and the taps within 0.7 ps;
+- a burst with its first clock edge at 0.5 ns and a 4.5 ns drain simulates 177 to 180 UIs
+  instead of 182 to 185, about 1% of the transient;
+- every tolerance or step-ceiling change tried moved the lane's crossings by more than 0.1 ps
+  (ten times `vntol` and `abstol`: up to 2.15 ps on dq), so none was taken.
+
+The transient misses its 14 minutes by about half; fewer kit MOSFET instances in the lane (the two
+sdl instances hold about two thirds of them) or a lane cut into checked sub-decks are what is
+left. `signoff/pending` keeps `cpu_budget`. The CI run is bound by memory as well as cores: a lane
+run holds about 5 GB, so signoff runs four benches at once on this 24 GB machine
+(`doc/notes/ci-memory.md`).
 
 ## Channel
 
@@ -308,7 +323,9 @@ Run outside CI (`python3 -m outdrift.run_block benches/blocks/sdl.sp --corner CO
 64 fine stages, with the present 1.28 µm units and 0.6/1.43 µm coarse cell but before the section
 enables and the two-flop detector, which were added in parallel and whose own runs of this deck
 at tt and ff_hot (on the earlier units) moved the rise − fall difference at tap 0 by 0.5 and
-1.0 ps. The deck was not rerun on the merged cell. With 1.22 µm units and a
+1.0 ps. The deck was not rerun on the merged cell. On the merged cell the lane's own sdl deck in CI's run
+of b081be5 gives 154.6 codes per UI at ff_hot and taps 117.7 to 921.0 ps after tap 0, a mean
+coarse step of 131.6 ps or 40.7 codes, so a window of 72 codes, 1.78 times that mean step. With 1.22 µm units and a
 0.42/1.0 µm cell the same deck gave a window of 57 codes against a coarse step of 59 codes at
 ff_hot, too narrow for some start phases (`doc/notes/sdl-reach.md`). The rise − fall difference
 over the taps comes from the unselected taps' edges in the selector tree and was 16.4 ps at
@@ -499,17 +516,21 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 
 ## Known weaknesses
 
-- The lane costs 25 to 27 CPU minutes a corner in CI against the 15 of the architecture's budget,
-  and the whole CI run misses its 30 minutes (see Run times).
-- In the lane the samplers' eye at ss_hot is 0.759 UI against the 0.76 UI budget, though the DQ
-  path deck meets every point of the eye budget at both slow corners (0.844 UI at the samplers at
-  ss_hot): the lane's own transmitter shortens pulses at ss_hot, and between the receiver and the
-  samplers the lane shortens them by about 23 ps more than the deck, not traced yet (see Budgets).
-- Rise-fall shares over budget (see Budgets): the receiver's +12.9 ps in the DQ path at ss_cold;
-  the phase generator's split, −4.2 to −10.4 ps on the data copy and at the divider inputs at the
-  four corners against 5, with a quadrature error of 9.4 to 17.2 ps against 10 on its own deck
-  and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
-  against 10.
+- The lane costs 32 to 36 CPU minutes a corner in CI against the 17 of the architecture's
+  budget, and the sweep 24 against 12 (see CPU and Run times).
+- The master detector's `mpd_r` flips 22 to 41 ps before one UI at the four corners against
+  ±20 ps, so the summed votes rest 7 to 26 ps early; `mpd_f` is within ±11 ps. A smaller
+  decision-stage pull-up meets the flip points at three corners but reads early from 1.3 UI on at
+  ss_cold (see the strobe delay line).
+- The sdl's rise-fall difference at code 0 reaches 11.2, 13.5 and −13.1 ps over the taps at tt,
+  ss_cold and ss_hot against 10, from the unselected taps' edges in the selector tree; at tap 0 it
+  is within 7.0 ps.
+- Rise-fall shares over budget in the DQ path deck (see Budgets): the receiver's +12.9 ps at
+  ss_cold; the phase generator's split, −4.2 to −10.4 ps on the data copy and at the divider inputs
+  at the four corners against 5, with a quadrature error of 9.4 to 17.2 ps against 10 on its own
+  deck and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
+  against 10. These decks were not rerun with the routes.
+- deser's window for the edge clocks is bisected at tt only (−0.10 to 1.35 UI).
 - The first edge after 1 µs and 100 µs without strobe is not shown on the present cells: the
   quiet-spell deck with its corrected time step did not finish (see the strobe delay line).
 - The receiver's delay at ss_hot is 292 ps, 8 ps inside its 300 ps first-cut target, and its
