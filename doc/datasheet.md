@@ -544,23 +544,18 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 
 ## Run times
 
-`.ci/run` on a fresh clone of commit b744661 (with `../shared` beside it, an empty HOME and
-CI=true), with signoff running four benches at once on 8 cores and 24 GB: 52 minutes of wall time
-from start to verdict (SIGNOFF OPEN, exit 0) and 204 CPU minutes (user and system time of the
-whole run). The spec check took 3066 s and the faults check 23 s. Every figure below is the wall
-time of a one-core run from the CI run's files, or the CPU time that the lane prints.
+`.ci/run` on a fresh clone of commit b081be5 (with `../shared` beside it, an empty HOME and
+CI=true), with signoff running four benches at once on 8 cores and 24 GB. The lane's figures
+below are the CPU time that the lane prints and the wall time it prints for its one-core run.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
 |---|---|---|---|---|---|
-| lane, block decks (CPU s) | 362 | 368 | 362 | 355 | 1447 |
-| lane, lane run (CPU s) | 1270 | 1176 | 1132 | 1264 | 4842 |
-| lane, whole bench (one core, wall s) | 1635 | 1548 | 1497 | 1624 | 6304 |
-| sdl_sweep (one core, wall s) | 1437 | 1428 | 1437 | 1430 | 5732 |
-| rx_pair, 50 samples at tt (wall s, samples in parallel) | 67 | | | | 67 |
-| channel (one core, s) | about 1 | | | | about 1 |
-| fault `rx_pair_width`, rx_pair at tt (wall s) | 23 | | | | 23 |
+| lane, block decks (CPU s) | 285 | 303 | 292 | 274 | 1154 |
+| lane, lane run (CPU s) | 1889 | 1720 | 1638 | 1872 | 7119 |
+| lane, whole bench (one core, wall s) | 2189 | 2037 | 1943 | 2162 | 8331 |
 
-The sum of the one-core runs is about 201 CPU minutes, and the whole run 204 with the set-up and
-tests: 4 over the 200 of the architecture's budget, after 180 with the 32-stage delay line, whose
-lane block deck and sweep were shorter. The wall time misses its 30 minutes by 22, because four
-lane runs and then four sweeps of 24 to 27 minutes each fill the four slots that memory allows.
+The four lanes ran at once and took 33 to 37 minutes of wall time; the four sweeps that followed
+were still running after 34 minutes, against 24 minutes a corner in the run of b744661. That run's
+sweep, rx_pair and fault times are in the table of the earlier datasheet: sweep 1428 to 1437 s a
+corner, rx_pair 67 s, fault 23 s. The whole run therefore misses both the 200 CPU minutes and the
+50 minutes of wall time of the architecture's budget, by the lane's transient and the sweep.
