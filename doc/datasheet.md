@@ -555,7 +555,8 @@ below are the CPU time that the lane prints and the wall time it prints for its 
 | lane, whole bench (one core, wall s) | 2189 | 2037 | 1943 | 2162 | 8331 |
 
 The four lanes ran at once and took 33 to 37 minutes of wall time; the four sweeps that followed
-were still running after 34 minutes, against 24 minutes a corner in the run of b744661. That run's
+were still running after 44 minutes, against 24 minutes a corner in the run of b744661, so the
+sweep's time-out in `signoff/outdriftslice.toml` was raised from 60 to 90 minutes. That run's
 sweep, rx_pair and fault times are in the table of the earlier datasheet: sweep 1428 to 1437 s a
 corner, rx_pair 67 s, fault 23 s. The whole run therefore misses both the 200 CPU minutes and the
 50 minutes of wall time of the architecture's budget, by the lane's transient and the sweep.
