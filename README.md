@@ -54,8 +54,8 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 | eye width at the DQ receiver output | 0.861 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
 | eye width at the samplers (dq − dqb) | 0.876 / 0.857 / 0.838 / 0.895 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | CI, bench `lane` |
 | energy, both supplies, every block of both paths | 18.71 pJ/bit | tt | schematic | 128 | CI, bench `lane` |
-| largest delay step of the strobe delay line | 6.30 / 11.03 / 10.50 / 3.93 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
-| delay range of the strobe delay line | 1924 ps | ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| largest delay step of the strobe delay line | 7.00 / 11.92 / 11.70 / 4.31 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| delay range of the strobe delay line | 1778 ps | ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
 | master detector flip points, `mpd_r` / `mpd_f`, from one UI | −28.1 / +1.2, −40.8 / −10.5, −30.3 / +2.9, −21.9 / +7.5 ps | tt, ss_cold, ss_hot, ff_hot | schematic | 6 strobe periods a run | `python3 -m outdrift.mpd`, outside CI |
 | window of legal data codes over the largest coarse step | 1.88 (76 against 41 codes) | ff_hot, the tightest | schematic, before the enables were merged | one rising and one falling edge a code or tap | `benches/blocks/sdl.sp`, outside CI |
 | DQ-to-DQS receiver delay mismatch, worst of 50 samples | 21.4 ps | tt | schematic | 10 edges a sample | CI, bench `rx_pair` |

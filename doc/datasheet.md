@@ -276,14 +276,13 @@ shortest.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| largest step, any section, either edge (ps) | 6.30 | 11.03 | 10.50 | 3.93 | 15 (row delay_step) |
-| smallest fine step, rising edge from code 0 to 1 (ps) | −0.13 | −0.09 | −0.04 | −0.14 | |
-| mean step, data section (ps) | 5.35 | 9.67 | 8.74 | 2.94 | |
-| fine span, data section (ps) | 1363 | 2467 | 2229 | 749 | about 750 at ff_hot |
-| range (ps) | 2829 | 4435 | 4216 | 1924 | 500 at ff_hot (row delay_range) |
-| tap 0 to tap 7 (ps) | 3093 to 4555 | 3854 to 5815 | 4105 to 6087 | 2598 to 3772 | |
+| largest step, any section, either edge (ps) | 7.00 | 11.92 | 11.70 | 4.31 | 15 (row delay_step) |
+| smallest fine step (ps) | 0.23 | −0.07 | −0.01 | −0.07 | |
+| mean step, data section (ps) | 5.93 | 10.60 | 9.59 | 3.31 | |
+| fine span, data section (ps) | 1512 | 2704 | 2444 | 845 | |
+| range (ps) | 2636 | 4137 | 3908 | 1778 | 500 at ff_hot (row delay_range) |
 
-Run: CI's `signoff run` of commit b744661, every code of all three sections and every tap. The
+Run: CI's `signoff run` of commit b081be5, every code of all three sections and every tap. The
 32-stage line before gave no value at ss_hot, where the first pulse after each tap change died in
 the fully loaded master section (`doc/notes/sdl-sweep-ss-hot.md`); with 64 stages every edge is
 measured at every corner. The sweep's line schedule follows the cell's stage count and places
@@ -545,18 +544,21 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 ## Run times
 
 `.ci/run` on a fresh clone of commit b081be5 (with `../shared` beside it, an empty HOME and
-CI=true), with signoff running four benches at once on 8 cores and 24 GB. The lane's figures
-below are the CPU time that the lane prints and the wall time it prints for its one-core run.
+CI=true), with signoff running four benches at once on 8 cores and 24 GB: 83 minutes of wall time
+from start to verdict (SIGNOFF OPEN, exit 0) and 330 CPU minutes (user and system time of the
+whole run). The spec check took 4902 s and the faults check 48 s. The lane's figures are the CPU
+time that it prints and the wall time of its one-core run.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
 |---|---|---|---|---|---|
 | lane, block decks (CPU s) | 285 | 303 | 292 | 274 | 1154 |
 | lane, lane run (CPU s) | 1889 | 1720 | 1638 | 1872 | 7119 |
 | lane, whole bench (one core, wall s) | 2189 | 2037 | 1943 | 2162 | 8331 |
+| sdl_sweep (one core, wall s, about) | 2840 | 2990 | 2900 | 2890 | 11620 |
 
-The four lanes ran at once and took 33 to 37 minutes of wall time; the four sweeps that followed
-were still running after 44 minutes, against 24 minutes a corner in the run of b744661, so the
-sweep's time-out in `signoff/outdriftslice.toml` was raised from 60 to 90 minutes. That run's
-sweep, rx_pair and fault times are in the table of the earlier datasheet: sweep 1428 to 1437 s a
-corner, rx_pair 67 s, fault 23 s. The whole run therefore misses both the 200 CPU minutes and the
-50 minutes of wall time of the architecture's budget, by the lane's transient and the sweep.
+The four sweeps ran 47 to 50 minutes each with four at once, against 24 minutes a corner in the run
+of b744661, so the sweep's time-out in `signoff/outdriftslice.toml` was raised from 60 to 90
+minutes; the cause of the longer sweep was not traced. rx_pair (50 samples at tt) and the fault
+`rx_pair_width` took about a minute each. The run misses the architecture's 200 CPU minutes by 130
+and its 50 minutes of wall time by 33; `signoff/pending` keeps `cpu_budget`. Run `rx_pair` gave
+21.4 ps and `channel` 4.09 dB and 0.88%.
