@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outdrift import corners, eye, path, spicedata
+from outdrift import corners, eye, path, run_block, spicedata
 from outdrift.spice import SPICEINIT, SimulationError
 
 ROOT = corners.ROOT
@@ -229,8 +229,7 @@ def run(corner, code, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    cells = sorted((ROOT / "cells").glob("*.spice"))
-    (folder / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
+    (folder / "cells.spice").write_text(run_block.cell_netlist())
     title, _, body = DECK.read_text().partition("\n")
     if ".param codem=0\n" not in body:
         raise SimulationError(f"{DECK.name} has no line .param codem=0")
