@@ -34,6 +34,7 @@ Xrx_dqs pad_rx vref dqs_p dqs_n vdd 0 rx
 * Each true output drives the sdl's input inverter over the receiver-to-sdl route. The deck
 * cannot instantiate a subcircuit of the sdl's cell file without the whole sdl, so the inverter
 * is a copy, and tests/test_rxpair.py holds its devices to the gates on the input of cells/sdl.spice.
+* Its output is open. Loading it as in the sdl moved no sample by more than 0.1 ps.
 XLDN dq_l dq_p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the sdl's input inverter
 XLDP dq_l dq_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 Cw_dq_p dq_p 0 {route_rx_sdl}

@@ -3,7 +3,7 @@
 Output edge k of each receiver belongs to pad edge k. Every pad edge must have exactly one output
 edge of the same direction on each receiver, later than the pad edge by no more than MAX_DELAY,
 or the run fails. The mismatch is the DQS delay less the DQ delay, averaged over the rising and
-over the falling pad edges; the figure is the larger magnitude of the two.
+over the falling pad edges, and the figure is the larger magnitude of the two.
 """
 
 import argparse
