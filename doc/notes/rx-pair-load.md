@@ -36,8 +36,8 @@ mismatch samples at tt, both receivers on one pad node, 5 rising and 5 falling p
 | sdl input inverter and route | −21.38 | +14.72 | 21.38 | 26 | 0 |
 | the same, fault `rx_pair_width` planted in a copy | +44.36 | −41.86 | 44.36 | 44 | 16 |
 
-The load changed the worst sample by less than 0.01 ps, since the stale copy differed from the sdl's input
-only by 0.17 um of PMOS width and the wire was already 20 fF.
+The load changed the worst sample by less than 0.01 ps, since the stale copy differed from the sdl's
+input only by 0.17 um of PMOS width and the wire was already 20 fF.
 
 ## Shared pad
 
