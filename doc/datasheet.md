@@ -260,11 +260,21 @@ delay of up to 356 ps at the slow corners on the same deck; the first receiver g
 −15.6 and +38.3 ps of rise − fall (design notes `doc/notes/rx-second-stage-memory.md`,
 `doc/notes/rx-rise-fall-corners.md`, `doc/notes/rx-slow-corners.md`).
 
-Bench `rx_pair` (`benches/rx_pair.sp`, `signoff sim signoff/outdriftslice.toml rx_pair --corner
-tt` on the present cell, outside CI, 50 fixed-seed mismatch samples at tt, both receivers on one
-pad node, 5 rising and 5 falling edges a sample): 21.4 ps worst DQ-to-DQS delay difference
-(sample 26), untrimmed, against the row's 25 ps (`doc/notes/rx-mismatch.md`); the receiver before
-gave 21.3 ps in CI.
+Bench `rx_pair` (`benches/rx_pair.sp`, signoff, 50 fixed-seed mismatch samples at tt, 5 rising
+and 5 falling pad edges a sample): each receiver's true output drives a copy of the sdl's input
+inverter (0.6/1.43 um, held to `cells/sdl.spice` by `tests/test_rxpair.py`) and the route
+`route_rx_sdl`, and its complementary output the lane's 1/2 um inverter and the same route. Both
+receivers hang on one pad node, which carries both receivers' input loads. The post script
+`python3 -m outdrift.rxpair` pairs each receiver's output edge k with pad edge k and fails on a
+missing, extra or reversed edge. With `signoff sim signoff/outdriftslice.toml rx_pair --corner tt`
+on the present cells, outside CI: rise −21.38 ps, fall +14.72 ps, worst 21.38 ps (sample 26),
+untrimmed, against the row's 25 ps; the former load (a 0.6/1.6 um inverter and 20 fF) gave the
+same within 0.01 ps. With a second driver, pad, line and ODT for the DQS receiver, each receiver
+timed from its own pad gave 21.06 ps, so the shared pad costs about 0.3 ps at the worst sample
+(`doc/notes/rx-pair-load.md`). The margin is thin: the sigma over the 50 samples is 10.6 ps on
+rising and 9.1 ps on falling edges, and another draw of 50 (the two-pad deck with its second link
+placed first in the netlist) gave 29.25 ps worst with 3 samples over 25 ps. The row is judged on
+the fixed seeds, which the specification names, and meets it by 3.6 ps.
 
 ### Strobe delay line
 
