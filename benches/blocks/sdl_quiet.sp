@@ -1,46 +1,52 @@
-sdl_quiet: first strobe edge after 1 us and 100 us without strobe against a settled edge
+sdl_quiet: first strobe edge after a quiet spell against a settled edge, from rest and after 1 us
 .option num_threads=1
-.option klu
+.option klu bypass=1
 .param coded=32 codee=128 codem=224
+.include $ROOT/benches/lib/routes.spice
 .include $ROOT/benches/lib/therm.spice
 
-* STIMULUS
-* Twelve periods at 1 GHz settle the line; then 20 ns, 1 us and 100 us without strobe, each
-* followed by twelve periods (three after the last). The first edge after the 20 ns gap shows
-* what the time step's restart alone does to a first edge, so that the longer gaps can be read
-* against it. The input rests low while idle. An inverter drives each in, so in rises
-* where clk falls.
+* SUPPLIES AND CODE LEVELS
 Vdd vdd 0 {vdd}
 Vsdl vdd_sdl 0 {vdd}
-Vc1 clk1 0 pulse({vdd} 0 1n 50p 50p 450p 1n 12)
-Vc2 clk2 clk1 pulse(0 {-vdd} 32.5n 50p 50p 450p 1n 12)
-Vc3 clk3 clk2 pulse(0 {-vdd} 1044.5n 50p 50p 450p 1n 12)
-Vc4 clk clk3 pulse(0 {-vdd} 101056.5n 50p 50p 450p 1n 3)
-Rclk clk clk_r 100
+Vcodehi code_hi_src 0 {vdd}
+Rcodehi code_hi_src code_hi 100
+Vcodelo code_lo_src 0 0
+Rcodelo code_lo_src code_lo 100
 
-* TIME STEP
-* Each source below sits on its own resistor and drives nothing else. Its corners, 1 to 4 ps apart,
-* are breakpoints, so the time step stays at 4 ps or less from just before each group of
-* periods until its last edge has left the line. With only the 5 ns ceiling of the quiet spells
-* and the truncation error control, the first edge after 20 ns came out 10 ps off a settled
-* edge at ss_cold, where a 5 ps ceiling throughout gave 1 ps (doc/notes/sdl-fine-stages.md).
-Vbp1 bp1 0 pulse(0 1 0.5n 4p 4p 1p 10p 2000)
-Rbp1 bp1 0 1k
-Vbp2 bp2 0 pulse(0 1 32n 4p 4p 1p 10p 2100)
-Rbp2 bp2 0 1k
-Vbp3 bp3 0 pulse(0 1 1044n 4p 4p 1p 10p 2100)
-Rbp3 bp3 0 1k
-Vbp4 bp4 0 pulse(0 1 101056n 4p 4p 1p 10p 1200)
-Rbp4 bp4 0 1k
+* STIMULUS
+* The transient starts from the operating point with the strobe input resting low, as the
+* receiver holds it while the line rests at ground, so the first group of ten 1 GHz periods
+* shows the first edges after a spell of any length. The second group follows 1 us after the
+* first group's last falling input edge. An inverter drives each in, so in rises where clk falls.
+Vc1 clk1 0 pulse({vdd} 0 1n 50p 50p 450p 1n 10)
+Vc2 clk clk1 pulse(0 {-vdd} 1010.5n 50p 50p 450p 1n 10)
+Rclk clk clk_r 100
 XNdrs s_in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdrs s_in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_s_in s_in 0 {route_rx_sdl}
 XNdrq q_in clk_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdrq q_in clk_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vsel sel 0 0
+Cw_q_in q_in 0 {route_rx_sdl}
 
-* STROBE INSTANCE (data, edge and master at three codes) AND DQ INSTANCE (data at the lane's
-* code 32, the edge and master sections disabled)
-Xs s_in sel sel sel sel sel sel vdd vdd vdd s_outd s_oute s_mpd s_mpd_f vdd_sdl 0 s_fd1 s_fd2 s_fd3
+* TIME STEP
+* Each trapezoid source sits on its own resistor and drives nothing else. Its corners, one
+* pitch apart, are breakpoints. ngspice cuts the step at each and lets it double from there, so
+* the step stays at about half the pitch or less (4.1 ps at the 8 ps pitch) from 0.5 ns before a
+* group until 18.5 ns after it, and the step pattern there does not depend on what came before.
+* The last output edge of a group comes about 17 ns after its start at ss_hot. During the idle
+* spell the 5 ns ceiling and the truncation error control set the step. With only those the
+* first edge after 20 ns came out 10 ps off a settled one at ss_cold (sdl-fine-stages.md).
+.param pitch=8p
+Vbp1 bp1 0 pulse(0 1 0.5n {pitch} {pitch} {pitch} {4 * pitch} {18.5n / (4 * pitch)})
+Rbp1 bp1 0 1k
+Vbp2 bp2 0 pulse(0 1 1010n {pitch} {pitch} {pitch} {4 * pitch} {18.5n / (4 * pitch)})
+Rbp2 bp2 0 1k
+
+* STROBE INSTANCE (data, edge and master at three codes, all running) AND DQ INSTANCE (data at
+* the lane's code 32, the edge and master sections disabled); both selectors at tap 0, as the
+* lane's strobe at ss_cold and ss_hot
+Xs s_in code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi s_outd s_oute
++ s_mpd_r s_mpd_f vdd_sdl 0 s_fd1 s_fd2 s_fd3
 + s_fd4 s_fd5 s_fd6 s_fd7 s_fd8 s_fd9 s_fd10 s_fd11 s_fd12 s_fd13 s_fd14 s_fd15 s_fd16 s_fd17 s_fd18
 + s_fd19 s_fd20 s_fd21 s_fd22 s_fd23 s_fd24 s_fd25 s_fd26 s_fd27 s_fd28 s_fd29 s_fd30 s_fd31 s_fd32
 + s_fd33 s_fd34 s_fd35 s_fd36 s_fd37 s_fd38 s_fd39 s_fd40 s_fd41 s_fd42 s_fd43 s_fd44 s_fd45 s_fd46
@@ -101,7 +107,8 @@ Xs s_in sel sel sel sel sel sel vdd vdd vdd s_outd s_oute s_mpd s_mpd_f vdd_sdl 
 + s_fm222 s_fm223 s_fm224 s_fm225 s_fm226 s_fm227 s_fm228 s_fm229 s_fm230 s_fm231 s_fm232 s_fm233
 + s_fm234 s_fm235 s_fm236 s_fm237 s_fm238 s_fm239 s_fm240 s_fm241 s_fm242 s_fm243 s_fm244 s_fm245
 + s_fm246 s_fm247 s_fm248 s_fm249 s_fm250 s_fm251 s_fm252 s_fm253 s_fm254 s_fm255 sdl
-Xq q_in sel sel sel sel sel sel vdd 0 0 q_outd q_oute q_mpd q_mpd_f vdd_sdl 0 q_fd1 q_fd2 q_fd3
+Xq q_in code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo q_outd q_oute
++ q_mpd_r q_mpd_f vdd_sdl 0 q_fd1 q_fd2 q_fd3
 + q_fd4 q_fd5 q_fd6 q_fd7 q_fd8 q_fd9 q_fd10 q_fd11 q_fd12 q_fd13 q_fd14 q_fd15 q_fd16 q_fd17 q_fd18
 + q_fd19 q_fd20 q_fd21 q_fd22 q_fd23 q_fd24 q_fd25 q_fd26 q_fd27 q_fd28 q_fd29 q_fd30 q_fd31 q_fd32
 + q_fd33 q_fd34 q_fd35 q_fd36 q_fd37 q_fd38 q_fd39 q_fd40 q_fd41 q_fd42 q_fd43 q_fd44 q_fd45 q_fd46
@@ -291,107 +298,103 @@ Xthqfm q_fm1 q_fm2 q_fm3 q_fm4 q_fm5 q_fm6 q_fm7 q_fm8 q_fm9 q_fm10 q_fm11 q_fm1
 + q_fm243 q_fm244 q_fm245 q_fm246 q_fm247 q_fm248 q_fm249 q_fm250 q_fm251 q_fm252 q_fm253 q_fm254
 + q_fm255 therm_static code=0
 
-* PHASE GENERATOR CLOCK INPUTS AND LOGIC INPUT
+* PHASE GENERATOR CLOCK INPUTS AND LOGIC INPUTS
 .subckt pgload a vdd
 XN b a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw a 0 20f
+Cw a 0 {route_sdl_pg}
 .ends pgload
+.subckt logicload a vdd
+XN b a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw a 0 {route_logic}
+.ends logicload
 Xls_d s_outd vdd pgload
 Xls_e s_oute vdd pgload
 Xlq_d q_outd vdd pgload
 Xlq_e q_oute vdd pgload
-XNlm mpd_b s_mpd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPlm mpd_b s_mpd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xls_r s_mpd_r vdd logicload
+Xls_f s_mpd_f vdd logicload
+Cw_q_mpd_r q_mpd_r 0 {route_logic}
+Cw_q_mpd_f q_mpd_f 0 {route_logic}
 
 .control
 set noaskquit
-* The maximum step of 5 ns lets the quiet spells pass in few steps; the sources Vbp1 to Vbp4
-* hold the step at 4 ps or less while the edges are measured.
-save v(vdd) v(s_in) v(q_in) v(s_outd) v(s_oute) v(xs.outm) v(q_outd)
-tran 10p 101.068u 0 5n
+save v(vdd) v(s_in) v(q_in) v(s_outd) v(s_oute) v(xs.outm) v(q_outd) v(bp1) v(bp2)
+tran 10p 1028n 0 5n
 let half = v(vdd)[0] / 2
-* Edges 12, 24 and 36 are settled; 13, 25 and 37 the first after 20 ns, 1 us and 100 us.
-* Each delay is measured as one interval: times near 100 us carry too few digits to subtract.
+let in_data = v(s_in)
+let in_edge = v(s_in)
+let in_master = v(s_in)
+let in_dq = v(q_in)
+let out_data = v(s_outd)
+let out_edge = v(s_oute)
+let out_master = v(xs.outm)
+let out_dq = v(q_outd)
+meas tran end_rest when v(bp1)=0.5 fall=last
+meas tran end_1us when v(bp2)=0.5 fall=last
 
-* DATA
-foreach edge 12 13 24 25 36 37
-  meas tran r$edge trig v(s_in) val=$&half rise=$edge targ v(s_outd) val=$&half rise=$edge
-  meas tran f$edge trig v(s_in) val=$&half fall=$edge targ v(s_outd) val=$&half fall=$edge
+* MEASUREMENTS
+* Input edges 1 to 10 start from rest, 11 to 20 follow 1 us of idle; output edge k belongs to
+* input edge k while no edge is lost. Period 10 of a group is its settled edge, and the spread
+* is the largest minus the smallest delay over periods 5 to 10 of both groups.
+foreach section data edge master dq
+  let vin = in_{$section}
+  let vout = out_{$section}
+  let rise = vector(20)
+  let fall = vector(20)
+  let index = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+    meas tran delay trig vin val=$&half rise=$k targ vout val=$&half rise=$k
+    let rise[index] = delay
+    unlet delay
+    meas tran delay trig vin val=$&half fall=$k targ vout val=$&half fall=$k
+    let fall[index] = delay
+    unlet delay
+    let index = index + 1
+  end
+  meas tran last_rest when vout=$&half fall=10
+  meas tran last_1us when vout=$&half fall=20
+  if last_rest > end_rest or last_1us > end_1us
+    echo "error: an output edge of $section falls after the fine time step has ended"
+  end
+  let rise = rise * 1e12
+  let fall = fall * 1e12
+  let value = rise[0] - rise[9]
+  echo "first_rest_{$section}_rise_ps = $&value"
+  let value = fall[0] - fall[9]
+  echo "first_rest_{$section}_fall_ps = $&value"
+  let value = rise[10] - rise[19]
+  echo "first_1us_{$section}_rise_ps = $&value"
+  let value = fall[10] - fall[19]
+  echo "first_1us_{$section}_fall_ps = $&value"
+  let value = rise[19]
+  echo "settled_{$section}_rise_ps = $&value"
+  let value = fall[19]
+  echo "settled_{$section}_fall_ps = $&value"
+  let high = vecmax(rise[4,9])
+  let low = vecmin(rise[4,9])
+  if vecmax(rise[14,19]) > high
+    let high = vecmax(rise[14,19])
+  end
+  if vecmin(rise[14,19]) < low
+    let low = vecmin(rise[14,19])
+  end
+  let value = high - low
+  echo "spread_{$section}_rise_ps = $&value"
+  let high = vecmax(fall[4,9])
+  let low = vecmin(fall[4,9])
+  if vecmax(fall[14,19]) > high
+    let high = vecmax(fall[14,19])
+  end
+  if vecmin(fall[14,19]) < low
+    let low = vecmin(fall[14,19])
+  end
+  let value = high - low
+  echo "spread_{$section}_fall_ps = $&value"
+  if abs(rise[0] - rise[9]) > 500 or abs(fall[0] - fall[9]) > 500 or abs(rise[10] - rise[19]) > 500 or abs(fall[10] - fall[19]) > 500
+    echo "error: a first edge of $section is half a period off, so an edge was lost or added"
+  end
 end
-let r0 = (r13 - r12) * 1e12
-let f0 = (f13 - f12) * 1e12
-let r1 = (r25 - r24) * 1e12
-let f1 = (f25 - f24) * 1e12
-let r100 = (r37 - r36) * 1e12
-let f100 = (f37 - f36) * 1e12
-let settled = (r36 + f36) / 2 * 1e12
-echo "data_delay_settled_ps = $&settled"
-echo "data_first_rise_20ns_ps = $&r0"
-echo "data_first_fall_20ns_ps = $&f0"
-echo "data_first_rise_1us_ps = $&r1"
-echo "data_first_fall_1us_ps = $&f1"
-echo "data_first_rise_100us_ps = $&r100"
-echo "data_first_fall_100us_ps = $&f100"
-
-* EDGE
-foreach edge 12 13 24 25 36 37
-  meas tran r$edge trig v(s_in) val=$&half rise=$edge targ v(s_oute) val=$&half rise=$edge
-  meas tran f$edge trig v(s_in) val=$&half fall=$edge targ v(s_oute) val=$&half fall=$edge
-end
-let r0 = (r13 - r12) * 1e12
-let f0 = (f13 - f12) * 1e12
-let r1 = (r25 - r24) * 1e12
-let f1 = (f25 - f24) * 1e12
-let r100 = (r37 - r36) * 1e12
-let f100 = (f37 - f36) * 1e12
-let settled = (r36 + f36) / 2 * 1e12
-echo "edge_delay_settled_ps = $&settled"
-echo "edge_first_rise_20ns_ps = $&r0"
-echo "edge_first_fall_20ns_ps = $&f0"
-echo "edge_first_rise_1us_ps = $&r1"
-echo "edge_first_fall_1us_ps = $&f1"
-echo "edge_first_rise_100us_ps = $&r100"
-echo "edge_first_fall_100us_ps = $&f100"
-
-* MASTER
-foreach edge 12 13 24 25 36 37
-  meas tran r$edge trig v(s_in) val=$&half rise=$edge targ v(xs.outm) val=$&half rise=$edge
-  meas tran f$edge trig v(s_in) val=$&half fall=$edge targ v(xs.outm) val=$&half fall=$edge
-end
-let r0 = (r13 - r12) * 1e12
-let f0 = (f13 - f12) * 1e12
-let r1 = (r25 - r24) * 1e12
-let f1 = (f25 - f24) * 1e12
-let r100 = (r37 - r36) * 1e12
-let f100 = (f37 - f36) * 1e12
-let settled = (r36 + f36) / 2 * 1e12
-echo "master_delay_settled_ps = $&settled"
-echo "master_first_rise_20ns_ps = $&r0"
-echo "master_first_fall_20ns_ps = $&f0"
-echo "master_first_rise_1us_ps = $&r1"
-echo "master_first_fall_1us_ps = $&f1"
-echo "master_first_rise_100us_ps = $&r100"
-echo "master_first_fall_100us_ps = $&f100"
-
-* DQ
-foreach edge 12 13 24 25 36 37
-  meas tran r$edge trig v(q_in) val=$&half rise=$edge targ v(q_outd) val=$&half rise=$edge
-  meas tran f$edge trig v(q_in) val=$&half fall=$edge targ v(q_outd) val=$&half fall=$edge
-end
-let r0 = (r13 - r12) * 1e12
-let f0 = (f13 - f12) * 1e12
-let r1 = (r25 - r24) * 1e12
-let f1 = (f25 - f24) * 1e12
-let r100 = (r37 - r36) * 1e12
-let f100 = (f37 - f36) * 1e12
-let settled = (r36 + f36) / 2 * 1e12
-echo "dq_delay_settled_ps = $&settled"
-echo "dq_first_rise_20ns_ps = $&r0"
-echo "dq_first_fall_20ns_ps = $&f0"
-echo "dq_first_rise_1us_ps = $&r1"
-echo "dq_first_fall_1us_ps = $&f1"
-echo "dq_first_rise_100us_ps = $&r100"
-echo "dq_first_fall_100us_ps = $&f100"
 .endc
 .end
