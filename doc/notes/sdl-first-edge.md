@@ -29,7 +29,7 @@ truncation error control.
 ## Figures
 
 Deck `sdl_quiet.sp`, schematic, 20 rising and 20 falling input edges a run,
-`python -m outdrift.run_block benches/blocks/sdl_quiet.sp --corner CORNER`.
+`python3 -m outdrift.run_block benches/blocks/sdl_quiet.sp --corner CORNER`.
 First edge minus settled edge (ps), rise / fall:
 
 | Section (code) | ss_cold, from rest | ss_cold, after 1 µs | ss_hot, from rest | ss_hot, after 1 µs |
@@ -55,9 +55,10 @@ ss_hot (late by up to 2.84 ps), and after 1 µs at ss_hot the master's is 2.04 p
 
 The deck was not run at tt or ff_hot.
 
-Each run took 37 CPU minutes (2249 s at ss_cold, 2211 s at ss_hot, one thread, 3.5 GB), against
-the few minutes aimed at: the two groups hold about 20 000 time points between them, and each
-evaluates both instances' 5000 MOSFETs two to three times.
+Each run took 37 CPU minutes (2249 s at ss_cold, 2211 s at ss_hot, one thread, 3.5 GB), far above
+the few minutes aimed at. The two groups hold about 20 000 time points between them, and at each
+ngspice evaluates both instances' 5000 MOSFETs two to three times. Both groups settle by their
+second period (spread above), so groups of four periods would cut the windows by about a third.
 
 ## The time step's share
 
@@ -69,12 +70,9 @@ or less says the same of the settled edges.
 
 ## Cause
 
-A trace of the same deck at ss_cold, with the coarse chain, the selector, every eighth fine node
-and the off units' plates saved, shows where the first rising edge from rest departs from a
-settled one:
-
-First rising edge minus settled one along the data section (ps), traces of the same deck
-(ss_cold both groups, ss_hot the first group only):
+We traced the same deck with the coarse chain, the selector, every eighth fine node and some off
+units' plates saved (ss_cold both groups, ss_hot the first group only). First rising edge minus
+settled one along the data section (ps):
 
 | Run | tap 0 buffer | selector output | fine n0 | n8 | n32 | n64 | outd |
 |---|---|---|---|---|---|---|---|
@@ -98,22 +96,25 @@ than in traffic at ss_cold and 85 mV lower at ss_hot, which is why the two corne
 directions. At ss_cold each odd node rises about 0.3 ps late and the falling even node after it
 comes about 0.4 ps early. The master section, with 31 units off, moves least. The edge section
 moves more than the data section although fewer of its units are off (127 against 223). The
-selector adds +0.4 ps at ss_cold and +0.75 ps at ss_hot to the strobe instance's first rising
-edge, at ss_cold after 1 µs as well as from rest. Most likely a node there has not quite settled
-half a period after the previous edge, and this part is below the aim by itself. The first edges after 1 µs at ss_hot, up to
-2.04 ps on the master, were not traced. The plates leak far faster there, so part of the rested
+tap buffer and selector add +0.4 ps at ss_cold and +0.75 ps at ss_hot to the strobe instance's
+first rising edge, at ss_cold after 1 µs as well as from rest. Most likely a node there has not
+quite settled half a period after the previous edge, and this part is below the aim by itself.
+The first edges after 1 µs at ss_hot, up to 2.04 ps on the master, were not traced. The plates leak far faster there, so part of the rested
 error is likely to be reached within 1 µs.
 
 The DQ instance's selector output comes 1.24 ps late from rest against 0.42 ps in the strobe
 instance, and 0.39 ps against 0.41 ps after 1 µs. The two differ only in the disabled edge and
-master sections, whose input NAND2's inner node has no path to ground while the enable is low,
-so it charges through the tap-side NMOS in traffic and leaks at rest. That node was not saved, so
-this part is not traced to the node.
+master sections. Their input NAND2's inner node has no path to ground while the enable is low.
+A 6 ns run of the same deck at ss_cold shows it at 0 V at the operating point, charged to 890 mV
+through the tap-side NMOS by the first tap pulse and held there in traffic. The first rising tap
+edge from rest has to charge it, which loads the DQ instance's tap by the extra 0.8 ps.
 
 ## What a fix would be
 
 The plate must sit at its node at both rest levels. A complementary short, an NMOS across each unit
 beside the PMOS with its gate on the inverse of the unit's line, conducts when the node rests low.
-The inverse can come from the logic's decoder as a second line a unit, or from a minimum inverter
-a unit in the cell (510 MOSFETs a section). The cell is unchanged here, since a cell change needs
-review, and the DQ instance's parked input gates would need their inner node tied while disabled.
+The inverse can come from the logic's decoder as a second line a unit (255 more MOSFETs and lines
+a section), or from a minimum inverter a unit in the cell (765 more MOSFETs a section). The cell is unchanged here, since a cell change needs
+review. The parked input gates of the DQ instance need their inner node held while disabled, for
+example with the enable NMOS next to n0 and the tap NMOS next to ground, so that the inner node
+rests at ground in both states (the tap's gate load then sees a fixed source).
