@@ -115,6 +115,7 @@ The plate must sit at its node at both rest levels. A complementary short, an NM
 beside the PMOS with its gate on the inverse of the unit's line, conducts when the node rests low.
 The inverse can come from the logic's decoder as a second line a unit (255 more MOSFETs and lines
 a section), or from a minimum inverter a unit in the cell (765 more MOSFETs a section). The cell is unchanged here, since a cell change needs
-review. The parked input gates of the DQ instance need their inner node held while disabled, for
-example with the enable NMOS next to n0 and the tap NMOS next to ground, so that the inner node
-rests at ground in both states (the tap's gate load then sees a fixed source).
+review. The parked input gates of the DQ instance need their inner node held while disabled. A
+minimum PMOS from the inner node to VDD, gated by the enable, holds it at VDD while the section is
+disabled, so the tap-side NMOS never turns on and loads the tap alike at rest and in traffic. It is
+off while the section runs.
