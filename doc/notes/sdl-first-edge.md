@@ -53,7 +53,11 @@ every first edge after 1 µs at ss_cold is within 0.7 ps. The first rising edge 
 2 ps on the data, edge and DQ sections at ss_cold (early by up to 3.45 ps) and on every section at
 ss_hot (late by up to 2.84 ps), and after 1 µs at ss_hot the master's is 2.04 ps late.
 
-The deck was not run at tt or ff_hot.
+At tt (2119 s of CPU) every first edge is within 1.6 ps. From rest, rise / fall, data +0.87 /
+−0.74, edge +0.79 / −0.71, master +0.51 / −0.67, DQ +1.54 / −0.52. After 1 µs, data +0.32 / −0.76,
+edge +0.34 / −0.75, master +0.29 / −0.76, DQ +0.29 / −0.75. Settled rise / fall delays are 3284.3 /
+3269.4 (data), 3840.9 / 3826.7 (edge), 4430.1 / 4415.5 (master) and 3280.4 / 3265.5 ps (DQ), and
+the spread is 0.14 ps or less. The deck was not run at ff_hot.
 
 Each run took 37 CPU minutes (2249 s at ss_cold, 2211 s at ss_hot, one thread, 3.5 GB), far above
 the few minutes aimed at. The two groups hold about 20 000 time points between them, and at each
