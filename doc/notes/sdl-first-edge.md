@@ -62,7 +62,7 @@ the spread is 0.14 ps or less. The deck was not run at ff_hot.
 Each run took 37 CPU minutes (2249 s at ss_cold, 2211 s at ss_hot, one thread, 3.5 GB), far above
 the few minutes aimed at. The two groups hold about 20 000 time points between them, and at each
 ngspice evaluates both instances' 5000 MOSFETs two to three times. Both groups settle by their
-second period (spread above), so groups of four periods would cut the windows by about a third.
+second period (at ss_cold the second rising edge of the data section is within 0.04 ps of the tenth), so groups of four periods would cut the windows by about a third.
 
 ## The time step's share
 
