@@ -47,7 +47,7 @@ def static():
 
 def step():
     lines = ports(".subckt therm_step")
-    lines[-1] += " start=1 period=1n lead=0 slope0=0 slope1=0 off=1 all=0"
+    lines[-1] += " start=1 period=1n lead=0 slope0=0 slope1=0 off=1 offedge=2e-11 all=0"
     lines += [
         "* Line k turns on a third of a period before the rising input edge of code k reaches the",
         "* unit's node, when the node rests between the falling edge of code k-1 and that edge;",
@@ -56,7 +56,8 @@ def step():
         "* the delays per fine stage at codes 0 and 255. The edge of code k reaches node j after j",
         "* stages at slope0 and, for each unit of code k on nodes 1 to j, the delay that one unit",
         "* adds; the average stage of code k would misplace it by up to 140 ps at ss_hot.",
-        "* Every line turns off again at off. all=1 holds every line high.",
+        "* lead is taken from the section's own first fine node for the same input edge.",
+        "* Every line turns off again at off, over offedge. all=1 holds every line high.",
     ]
     for unit in range(1, UNITS + 1):
         node = (unit - 1) % FINE_STAGES + 1
@@ -65,7 +66,7 @@ def step():
               f" + {upstream}*(slope1 - slope0)*{FINE_STAGES}/{UNITS}")
         lines.append(f"V{unit} s{unit} 0 pwl(0 {{all*vdd}} {{{on}}} {{all*vdd}} "
                      f"{{{on} + {EDGE}}} {{vdd}} {{max(off, {on} + 2*{EDGE})}} {{vdd}} "
-                     f"{{max(off, {on} + 2*{EDGE}) + {EDGE}}} {{all*vdd}})")
+                     f"{{max(off, {on} + 2*{EDGE}) + offedge}} {{all*vdd}})")
         lines.append(f"R{unit} s{unit} f{unit} {LINE_R}")
     lines += [".ends therm_step", ""]
     return lines
