@@ -187,20 +187,25 @@ set wr_vecnames
 option numdgt=15
 
 * RUN LENGTHS
-* The time-step ceiling and the tap segments. The reference run has the 10 ps ceiling, 9 ns from
-* the sweep's end to the first segment, 9 ns segments of 3 pulses and 4 ns more before the lines
-* turn off (doc/notes/sdl-sweep-cpu.md).
+* The time-step ceiling stays at 10 ps: 20 ps moved single fine steps by up to 6.4 ps. A segment
+* of 3 pulses takes 6.5 ns, 0.5 ns after its last edge has passed the selector from tap 7 (2.0 ns at
+* ss_hot), and the lines turn off 12 ns after tap 7's segment at code 255 starts. The last
+* segment, tap 0 at code 0, is out 4.1 ns after its last input edge at ss_hot. The pilots run
+* until n64 has crossed at ss_cold. The reference lengths are in doc/notes/sdl-sweep-cpu.md.
 let ceiling = 10e-12
-let tidle = 9e-9
-let tseg = 9e-9
-let textra = 4e-9
+let tidle = 0
+let tseg = 6.5e-9
+let textra = 5.5e-9
 let npulse = 3
+let ttail = 4.5e-9
+let tpilot = vector(2)
+let tpilot[0] = 8e-9
+let tpilot[1] = 10.5e-9
 alterparam tidle = $&tidle
 alterparam tseg = $&tseg
 alterparam textra = $&textra
 alterparam npulse = $&npulse
-* The last segment is tap 0 at code 0, whose last edge is out within 4.1 ns at ss_hot.
-let tstop = 1e-9 + 259e-9 + tidle + 15 * tseg + textra + 1e-9 + npulse * 1e-9 + 6e-9
+let tstop = 1e-9 + 259e-9 + tidle + 15 * tseg + textra + 1e-9 + npulse * 1e-9 + ttail
 
 * PILOTS
 * The third input edge at code 0 and with every line on gives each section's schedule: the lead
@@ -262,9 +267,10 @@ let jj = vector(65)
 foreach level 0 1
   alterparam all = $level
   reset
-  tran 10p 12n 0 $&ceiling
-  rusage time
   let lv = $level
+  let value = tpilot[lv]
+  tran 10p $&value 0 $&ceiling
+  rusage time
   if lv = 0
     wrdata sdl_sweep_pilot0.txt $pilotvecs
   else
