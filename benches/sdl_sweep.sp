@@ -187,11 +187,12 @@ set wr_vecnames
 option numdgt=15
 
 * RUN LENGTHS
-* The time-step ceiling stays at 10 ps: 20 ps moved single fine steps by up to 6.4 ps. A segment
-* of 3 pulses takes 6.5 ns, 0.5 ns after its last edge has passed the selector from tap 7 (2.0 ns at
-* ss_hot), and the lines turn off 12 ns after tap 7's segment at code 255 starts. The last
-* segment, tap 0 at code 0, is out 4.1 ns after its last input edge at ss_hot. The pilots run
-* until n64 has crossed at ss_cold. The reference lengths are in doc/notes/sdl-sweep-cpu.md.
+* The time-step ceiling stays at 10 ps, since 20 ps moved single fine steps by up to 6.4 ps. A
+* segment of 3 pulses takes 6.5 ns, 0.5 ns more than its last edge needs to pass the selector
+* from tap 7 (2.0 ns at ss_hot). The lines turn off 12 ns after tap 7's segment at code 255
+* starts. The last segment, tap 0 at code 0, is out 4.1 ns after its last input edge at ss_hot.
+* The pilots run until n64 has crossed at ss_cold. The reference lengths are in
+* doc/notes/sdl-sweep-cpu.md.
 let ceiling = 10e-12
 let tidle = 0
 let tseg = 6.5e-9
