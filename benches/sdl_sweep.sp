@@ -372,8 +372,8 @@ alterparam slope1_e = $&value
 * figure from this table.
 reset
 tran 10p $&tstop 0 $&ceiling
-rusage time
 wrdata sdl_sweep_waves.txt v(vdd) v(in) v(outd) v(oute)
+* the post script sums every analysis time into cpu_s; rusage all prints the sweep's
 rusage all
 .endc
 .end
