@@ -4,12 +4,12 @@ sdl_sweep: every fine code of the data and edge sections and both ends of the co
 .include $ROOT/benches/lib/therm.spice
 
 * TIMELINE
-* The input rises at tclk + k ns. Three periods at code 0 come first; the rising input edge
+* The input rises at tclk + k ns. Three periods at code 0 come first. The rising input edge
 * of code c is the (c+4)-th and its falling edge follows half a period later. Each line turns
 * on while its unit's node rests between the edges of two codes (see therm_step), so both
 * edges of code c see exactly units 1 to c. The pilot runs measure each section's schedule.
 * Then 16 tap segments follow in idle gaps, each with npulse strobe pulses from tgap after
-* its tap change: taps 0 to 7 with both sections at code 255, then taps 7 to 0 at code 0.
+* its tap change. Taps 0 to 7 run with both sections at code 255, then taps 7 to 0 at code 0.
 * The lines turn off at toff, the start of segment 8, over 1 ns and once the last edge of
 * tap 7 at code 255 has left the line (8.0 ns after its input edge at ss_cold). The master
 * section is parked (en_m low, its lines low). The control block sets the segment lengths.
@@ -209,7 +209,7 @@ alterparam npulse = $&npulse
 let tstop = 1e-9 + 259e-9 + tidle + 15 * tseg + textra + 1e-9 + npulse * 1e-9 + ttail
 
 * PILOTS
-* The third input edge at code 0 and with every line on gives each section's schedule: the lead
+* The third input edge at code 0 and with every line on gives each section's schedule, the lead
 * from the input to the section's own first fine node n0, which falls on a rising input edge
 * and rises on a falling one, and the delay per stage from n0 to n64. Each node's crossing is the
 * first after the previous node's, since a stage is faster than half a period. The falling input
@@ -373,7 +373,7 @@ alterparam slope1_e = $&value
 reset
 tran 10p $&tstop 0 $&ceiling
 wrdata sdl_sweep_waves.txt v(vdd) v(in) v(outd) v(oute)
-* the post script sums every analysis time into cpu_s; rusage all prints the sweep's
+* the sweep's analysis time, which the post script adds to the pilots' in cpu_s
 rusage all
 .endc
 .end
