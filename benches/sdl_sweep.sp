@@ -187,21 +187,20 @@ set wr_vecnames
 option numdgt=15
 
 * RUN LENGTHS
-* The time-step ceiling stays at 10 ps, since 20 ps moved single fine steps by up to 6.4 ps. A
-* segment of 3 pulses takes 6.5 ns, 0.5 ns more than its last edge needs to pass the selector
-* from tap 7 (2.0 ns at ss_hot). The lines turn off 12 ns after tap 7's segment at code 255
-* starts. The last segment, tap 0 at code 0, is out 4.1 ns after its last input edge at ss_hot.
-* The pilots run until n64 has crossed at ss_cold. The reference lengths are in
-* doc/notes/sdl-sweep-cpu.md.
+* The 10 ps ceiling, 9 ns segments of 3 pulses and 12 ns pilots hold every step. A 20 ps
+* ceiling moved single fine steps by up to 6.4 ps, and 6.5 ns segments with no idle gap after
+* the sweep moved codes 249 to 255 by up to 0.22 ps and the coarse gaps by up to 0.88 ps at
+* ss_cold (doc/notes/sdl-sweep-cpu.md). The last segment, tap 0 at code 0, is out 4.1 ns after
+* its last input edge at ss_hot.
 let ceiling = 10e-12
-let tidle = 0
-let tseg = 6.5e-9
-let textra = 5.5e-9
+let tidle = 9e-9
+let tseg = 9e-9
+let textra = 4e-9
 let npulse = 3
-let ttail = 4.5e-9
+let ttail = 6e-9
 let tpilot = vector(2)
-let tpilot[0] = 8e-9
-let tpilot[1] = 10.5e-9
+let tpilot[0] = 12e-9
+let tpilot[1] = 12e-9
 alterparam tidle = $&tidle
 alterparam tseg = $&tseg
 alterparam textra = $&textra
