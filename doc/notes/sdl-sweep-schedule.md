@@ -61,5 +61,5 @@ whose codes 249 to 255 and gaps moved by up to 0.22 and 0.88 ps at ss_cold.
 | step_max_ps in CI's run of b081be5 | 7.00 | 11.92 | 11.70 | 4.31 |
 | range_ps | 2639 | 4140 | 3910 | 1781 |
 
-The fine span covers 7 to 9 coarse steps at every corner, so every coarse gap is an overlap and
+The fine span covers 6 to 9 coarse steps at every corner, so every coarse gap is an overlap and
 the largest step is a fine one.
