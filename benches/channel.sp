@@ -28,6 +28,10 @@ tran 5p 10n
 let incident = v(source) / 2
 let response = v(far)
 wrdata channel_pulse.txt incident response
+
+* CPU
+* ngspice's own timers, which the post script prints as cpu_s
+rusage all
 .endc
 
 .end

@@ -66,5 +66,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 12
 wrdata rxpair.txt v(pad_rx) v(vref) v(dq_p) v(dqs_p) v(vdd)
+
+* CPU
+* ngspice's own timers, which the post script prints as cpu_s
+rusage all
 .endc
 .end

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from outdrift.sweep import LOG_FILE, SweepDataError, cpu_seconds
+
 S21_FILE = "channel_s21.txt"
 PULSE_FILE = "channel_pulse.txt"
 STEP = 1e-12  # time grid of the inverse FFT
@@ -93,10 +95,12 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:
         error = pulse_error_pct(args.folder)
-    except ChannelDataError as failure:
+        cpu = cpu_seconds(Path(args.folder) / LOG_FILE)
+    except (ChannelDataError, SweepDataError) as failure:
         print(f"channel: {failure}", file=sys.stderr)
         return 1
     print(f"pulse_error_pct = {error:.4g}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

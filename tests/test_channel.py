@@ -53,12 +53,24 @@ def test_wrong_transfer_is_caught(tmp_path, transfer):
     assert channel.pulse_error_pct(tmp_path) > 20
 
 
+RUN_LOG = ("Total analysis time (seconds) = 1.5\nSubckt and Param expansion time = 0.25\n"
+           "Netlist parsing time = 0.25\n")
+
+
 def test_main_prints_figure(tmp_path, capsys):
     write_case(tmp_path)
+    (tmp_path / "run.log").write_text(RUN_LOG)
     assert channel.main([str(tmp_path)]) == 0
-    figure = capsys.readouterr().out.strip()
+    figure, cpu = capsys.readouterr().out.strip().splitlines()
     assert figure.startswith("pulse_error_pct = ")
     assert float(figure.split("=")[1]) < 0.5
+    assert cpu == "cpu_s = 2.0"
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    write_case(tmp_path)
+    assert channel.main([str(tmp_path)]) != 0
+    assert "pulse_error_pct" not in capsys.readouterr().out
 
 
 def test_missing_file_fails(tmp_path):

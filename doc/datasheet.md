@@ -395,19 +395,34 @@ decide a little early and `mpd_r` flips 22 to 41 ps before one UI. The two sizes
 recorded attempts; the flip points stand in `signoff/pending` (`mpd_flip_points`) until a
 decision stage with a fast pull-up that does not move its threshold is found.
 
-Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge, on
-each section of the strobe instance (codes 32, 128 and 224) and on the DQ instance's configuration
-(data at the lane's code 32, the others parked), after 20 ns, 1 µs and 100 µs without strobe.
+Deck `benches/blocks/sdl_quiet.sp`, the first edge after a quiet spell against a settled edge:
+the strobe instance with its data, edge and master sections at codes 32, 128 and 224 and the DQ
+instance with its data section at the lane's code 32 and the other two disabled, both loaded from
+the route table, tap 0. The transient starts from the operating point with the strobe input
+resting low (no `uic`), the limit of an idle of any length, and runs ten 1 GHz periods; ten more
+follow after 1 µs of idle. Each first edge is compared with period 10 of its own group. Breakpoint
+sources hold the step at 4.1 ps or less while edges pass; halving their pitch moved no figure by
+more than 0.42 ps, and the settled edges spread by 0.06 to 0.15 ps. Runs:
+`python3 -m outdrift.run_block benches/blocks/sdl_quiet.sp --corner CORNER`, schematic, outside
+CI, 20 rising and 20 falling input edges a run.
 
-The deck's earlier run on the 32-stage line at ss_cold gave up to 13 ps at every spell length,
-with a 5 ns time step ceiling and the edges left to the truncation error control. Cut to its
-first 20 ns spell and rerun with a 5 ps ceiling throughout, the same cells gave −1.1 / +0.4 ps
-(rise / fall) on the data section where the full deck had printed +10.1 / −5.1, and the 64-stage
-line before its tap path change gave at most 1.3 ps on every section: most of those 13 ps were
-the deck's time step. The deck now holds the step at 4 ps or less while its edges pass, through sources that
-only set breakpoints. Its run on the present cells at ss_cold and ss_hot did not finish within
-the 105 minutes it was given outside CI and was stopped, so the first edge after 1 µs and 100 µs
-is not shown on the present cells; `signoff/pending` lists it (`sdl_first_edge`).
+| First minus settled edge (ps), rise / fall | ss_cold, rest | ss_cold, 1 µs | ss_hot, rest | ss_hot, 1 µs | tt, rest | tt, 1 µs |
+|---|---|---|---|---|---|---|
+| data (32) | −3.28 / +0.22 | +0.47 / −0.15 | +2.06 / −0.59 | +1.04 / −0.50 | +0.87 / −0.74 | +0.32 / −0.76 |
+| edge (128) | −3.45 / +0.40 | +0.53 / −0.07 | +2.38 / −0.58 | +1.22 / −0.48 | +0.79 / −0.71 | +0.34 / −0.75 |
+| master (224) | −0.61 / +0.03 | +0.69 / −0.21 | +2.46 / −0.61 | +2.04 / −0.61 | +0.51 / −0.67 | +0.29 / −0.76 |
+| DQ instance, data (32) | −2.21 / +0.70 | +0.51 / −0.14 | +2.84 / +0.06 | +0.85 / −0.50 | +1.54 / −0.52 | +0.29 / −0.75 |
+
+The 2 ps aimed at is met at tt and after 1 µs at ss_cold, and missed from rest at both slow
+corners (up to 3.45 ps early at ss_cold, 2.84 ps late at ss_hot) and after 1 µs on the master at
+ss_hot (2.04 ps). The cause is the off unit's plate on a node that rests low: its PMOS short has no
+gate drive there, so leakage sets the plate 449 mV above the node at ss_cold and 131 mV at ss_hot
+at rest against about 210 mV in traffic, and the first rising edge errs along the chain in
+opposite directions at the two corners. The DQ instance's disabled input gates add 0.8 ps from
+rest, since their inner node is charged only by the first tap pulse. Both fixes (a complementary
+short on each unit, a pull-up on the parked gates' inner node) are cell changes not yet made
+(`doc/notes/sdl-first-edge.md`); `signoff/pending` keeps `sdl_first_edge`. The deck costs about
+37 CPU minutes a corner (2119 to 2249 s), outside CI; ff_hot was not run.
 
 ### Phase generator
 
