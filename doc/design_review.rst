@@ -301,26 +301,46 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        160 ps after its own code's rising edge had passed and every rising step was read one code
        late.
      - blocks delay_step
-     - Later: the sweep repairs take the schedule from the section's own first node and require a
-       positive first step; pending row ``sdl_first_code_step`` stands until then.
-     - Later: row delay_step on the repaired sweep.
+     - Each section's lines are timed from its own first fine node and stage delays for the same
+       input edge (396 ps of lead at tt against 899 ps read before); the deck stops when a line
+       would switch within 100 ps of its node's crossings, and the post script fails on a first
+       rising step that is not positive (``doc/notes/sdl-sweep-schedule.md``).
+     - Bench ``sdl_sweep`` outside CI: first rising steps 5.13 / 8.44 / 7.61 / 4.48 ps (data) and
+       5.31 / 8.29 / 7.90 / 3.42 ps (edge) at tt / ss_cold / ss_hot / ff_hot, smallest step 2.09 ps;
+       row delay_step in CI; ``tests/test_sweep.py`` (the pilot's lead, including one over half a
+       period). Pending row ``sdl_first_code_step`` removed.
    * - K5
      - ``step_max_ps`` left out the edge selector's coarse gaps.
      - blocks delay_step
-     - Later: the sweep repairs form both selectors' gaps on both edges.
-     - Later: row delay_step.
+     - Both sections are measured at code 0 and code 255 at every tap; each selector's gap, tap
+       k+1 at code 0 less tap k at code 255, on both edges goes into ``step_max_ps``.
+     - Row delay_step in CI; the sweep outside CI: every gap negative (largest −708 ps, edge
+       section, falling, at ff_hot), since the fine span covers six to nine coarse steps;
+       ``tests/test_sweep.py`` (a gap on one selector and one edge only, worst picked in both
+       orders).
    * - K6
      - ``rx_pair`` loads each receiver with a stale copy of the sdl input, on one shared pad node.
      - blocks rx_mismatch
-     - Later: the sweep repairs load each output with the sdl's own input and its route.
-     - Later: row rx_mismatch.
+     - Each true output drives a copy of the sdl's input inverter (0.6/1.43 µm), held to
+       ``cells/sdl.spice`` by a test, and the route ``route_rx_sdl``; each complementary output
+       the lane's inverter and the same route. The deck cannot instantiate a part of the sdl,
+       since signoff gives it only the cells it instantiates. The shared pad is stated with the
+       figure.
+     - Row rx_mismatch in CI: 21.38 ps worst of 50 samples outside CI (the stale load gave the
+       same within 0.01 ps); on separate pads 21.06 ps, so the shared pad costs about 0.3 ps
+       (``doc/notes/rx-pair-load.md``). Another draw of 50 reached 29.25 ps: the fixed seeds meet
+       the row by 3.6 ps.
    * - K7
      - The measurements made in the sweep's and the receiver pair's control blocks have no tests.
      - minor
-     - Later: the sweep repairs move them into tested code. The new decks of this work (the
-       detector's flip points, deser's window) measure in tested Python.
-     - pytest: ``tests/test_mpd.py``, ``tests/test_deserwin.py``, ``tests/test_sdl_reach.py`` (the
-       sdl deck's reach figures run in ngspice on known vectors).
+     - Both decks write their waveforms and compute nothing; ``outdrift.sweep`` and
+       ``outdrift.rxpair``, their post scripts, form the figures and fail on a missing, extra or
+       unpaired edge and a garbled table. The quiet-spell deck's first-edge measurement is
+       tested in ngspice on edges of known delay.
+     - pytest: ``tests/test_sweep.py`` (14 cases), ``tests/test_rxpair.py`` (known rise and fall
+       mismatch of unequal size in both orders, sign, factor of two, missing and extra edges),
+       ``tests/test_sdl_quiet.py``, and the earlier ``tests/test_mpd.py``,
+       ``tests/test_deserwin.py``, ``tests/test_sdl_reach.py``.
    * - K8
      - The planned model needed about 55 CPU minutes a corner and 850 for a whole CI run.
      - blocks landing
@@ -374,8 +394,13 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - The first CPU table gave the sweep 8 CPU minutes a corner against 24 measured and left out
        decks that the model needs; re-added it came to 260 to 290 CPU minutes.
      - misses the CI budget
-     - The table re-based on measured figures; each lever measured before it is counted.
-     - Every bench's CPU minutes from the CI log in the datasheet; pending row ``cpu_budget``. Later: the sweep's and the model's CPU minutes.
+     - The table re-based on measured figures; each lever measured before it is counted. The
+       sweep parks its master; a 20 ps ceiling (single steps moved by up to 6.4 ps) and shorter
+       tap segments (gaps moved by 0.88 ps) failed the 0.1 ps check and were not taken
+       (``doc/notes/sdl-sweep-cpu.md``).
+     - Every bench's CPU from the CI log in the datasheet (``.ci/run`` prints each run's
+       ``cpu_s``); the sweep misses its 12 minutes and the lane its 17, pending row
+       ``cpu_budget``. Later: the model's CPU minutes.
    * - K16
      - The master loop's lag and dither on the 100 ns supply step were left out of the
        sampling-point budget.

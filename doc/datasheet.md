@@ -279,29 +279,43 @@ the fixed seeds, which the specification names, and meets it by 3.6 ps.
 ### Strobe delay line
 
 Bench `sdl_sweep` (`benches/sdl_sweep.sp`, signoff): one transient steps every fine code of the
-data, edge and master sections together, one code a DQS period, then every coarse tap in idle gaps.
-The step is the largest change of delay between neighbouring codes of any section, on either edge,
-and between neighbouring taps net of the fine span; the range is the longest delay less the
-shortest.
+data and edge sections together, one code a DQS period, with the master section parked (its
+design is the data section's), then runs 16 tap segments in idle gaps: taps 0 to 7 with both
+sections at code 255, then taps 7 to 0 at code 0. Each section's thermometer lines are timed from
+its own first fine node and stage delays for the same input edge (two pilot runs at code 0 and
+with every line on), and the deck stops when a line would switch within 100 ps of its node's
+crossings. The post script `python3 -m outdrift.sweep` pairs every output edge with its input edge
+and forms the figures: the step is the largest change of delay between neighbouring codes of
+either section on either edge, and each selector's coarse gap (tap k+1 at code 0 less tap k at
+code 255) on both edges; the range is the longest mean delay less the shortest. It fails on a
+missing or unpaired edge and on a first rising step that is not positive.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| largest step, any section, either edge (ps) | 7.00 | 11.92 | 11.70 | 4.31 | 15 (row delay_step) |
-| smallest fine step (ps) | 0.23 | −0.07 | −0.01 | −0.07 | |
-| mean step, data section (ps) | 5.93 | 10.60 | 9.59 | 3.31 | |
-| fine span, data section (ps) | 1512 | 2704 | 2444 | 845 | |
-| range (ps) | 2636 | 4137 | 3908 | 1778 | 500 at ff_hot (row delay_range) |
+| largest step (ps) | 7.17 | 11.88 | 11.71 | 4.48 | 15 (row delay_step) |
+| smallest fine step (ps) | 4.37 | 8.29 | 7.15 | 2.09 | |
+| first step, data rise / fall (ps) | 5.13 / 5.68 | 8.44 / 10.53 | 7.61 / 9.41 | 4.48 / 2.61 | |
+| first step, edge rise / fall (ps) | 5.31 / 5.88 | 8.29 / 10.55 | 7.90 / 9.41 | 3.42 / 2.76 | |
+| largest coarse gap (ps), where | −1348, data fall | −2495, edge fall | −2233, edge fall | −708, edge fall | |
+| range (ps) | 2639 | 4140 | 3910 | 1781 | 500 at ff_hot (row delay_range) |
+| rise − fall, largest (ps) | 11.64 | 15.70 | 17.28 | 9.89 | |
+| codes per UI, N | 84.2 | 47.1 | 52.1 | 150.7 | |
+| reach window (255 − N − 28 codes) | 142.8 | 179.9 | 174.9 | 76.3 | |
+| coarse step (ps / codes) | 165.9 / 27.9 | 212.3 / 20.0 | 216.0 / 22.5 | 136.9 / 41.3 | |
+| reach ratio, window over coarse step | 5.11 | 9.00 | 7.78 | 1.85 | at least 1.33 |
+| CPU (s) | 3130 | 2967 | 2622 | 2543 | 720 (architecture) |
 
-Run: CI's `signoff run` of commit b081be5, every code of all three sections and every tap. The
-32-stage line before gave no value at ss_hot, where the first pulse after each tap change died in
-the fully loaded master section (`doc/notes/sdl-sweep-ss-hot.md`); with 64 stages every edge is
-measured at every corner. The sweep's line schedule follows the cell's stage count and places
-each unit's turn-on from the units of its code on the nodes before it. The rising step from code
-0 to code 1 reads about zero at every corner, where every other step at the slow corners is 6.8 ps
-or more and the block deck below gives +7.0 ps for it at ss_hot with settled edges; it was not
-traced further. The
-sweep's rise-fall figure is disturbed by its own line switching (`doc/notes/sdl-sweep-bench.md`),
-so the block deck below gives the rise-fall difference.
+Runs: `signoff sim signoff/outdriftslice.toml sdl_sweep --corner CORNER`, schematic, outside CI,
+every code of both sections and both codes at every tap; tt and ss_cold on the deck as committed,
+ss_hot and ff_hot on a cut copy with shorter pilots and tap segments, whose codes 0 to 248 read
+exactly as the committed deck's at ss_cold and codes 249 to 255 within 0.22 ps, the gaps within
+0.88 ps. CPU on a machine with five runs at once. Every coarse gap is negative, since the fine span
+covers six to nine coarse steps, so the largest step is a fine one. The sweep before read the
+first rising step as 0.23, −0.07, −0.01 and −0.07 ps: it took its lead from the wrong crossing
+(899 ps at tt against 396 ps to the fine input node), turned each line on about 160 ps late and
+read every rising delay one code late (`doc/notes/sdl-sweep-schedule.md`). The sweep's rise-fall
+figure includes its own line switching (`doc/notes/sdl-sweep-bench.md`), so the block deck below
+gives the rise-fall difference. The CI run's figures are in Run times.
 
 The circuit fault is `rx_pair_width` (`tests/faults/rx_pair_width.patch`, the receiver's
 preamplifier pair drawn 6.4 um wide instead of 64 um), aimed at bench `rx_pair`: planted in a copy

@@ -52,5 +52,6 @@ still loaded at every iteration, since the cell keeps its devices. We keep the 0
 | ss_hot | cut | 2622 | 2693 | 45526 |
 | ff_hot | cut | 2543 | 2610 | 45634 |
 
-The reference was not run at ss_hot and ff_hot. The cut deck's run at tt ended without a result
-(its log stops at the sweep's initial solution), and its cause was not traced.
+The reference was not run at ss_hot and ff_hot outside CI. The cut deck's run at tt was stopped
+from outside during its transient, by a clean-up of other runs on the machine, so tt has no cut
+figure.
