@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from outdrift import spicedata
+
 WAVES_FILE = "sdl_sweep_waves.txt"
 PILOT_FILES = ("sdl_sweep_pilot0.txt", "sdl_sweep_pilot1.txt")
 LOG_FILE = "run.log"
@@ -43,27 +45,21 @@ def read_table(path, names):
     path = Path(path)
     if not path.is_file():
         raise SweepDataError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise SweepDataError(f"{path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    if not header or header[0] != "time":
+    with open(path) as handle:
+        header = handle.readline().split()
+    if not header or header[0].lower() != "time":
         raise SweepDataError(f"{path}: the first line must name the vectors, time first")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        columns = spicedata.read(path, names)
     except ValueError as error:
-        raise SweepDataError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 16:
-        raise SweepDataError(f"{path}: expected {len(header)} columns and at least 16 rows")
-    if not np.all(np.isfinite(table)):
+        raise SweepDataError(str(error)) from None
+    columns["time"] = columns.pop("scale")
+    if len(columns["time"]) < 16:
+        raise SweepDataError(f"{path}: fewer than 16 rows")
+    if not all(np.all(np.isfinite(column)) for column in columns.values()):
         raise SweepDataError(f"{path}: values that are not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
+    if np.any(np.diff(columns["time"]) < 0):
         raise SweepDataError(f"{path}: time must not fall")
-    columns = {}
-    for name in ["time"] + list(names):
-        if name.lower() not in header:
-            raise SweepDataError(f"{path}: no column {name}")
-        columns[name] = table[:, header.index(name.lower())]
     return columns
 
 

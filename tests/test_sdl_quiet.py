@@ -1,10 +1,10 @@
 """The first-edge figures of benches/blocks/sdl_quiet.sp, run in ngspice on edges with known delays."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import ngspice_deck
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "blocks" / "sdl_quiet.sp"
 SECTIONS = ("data", "edge", "master", "dq")
@@ -63,19 +63,7 @@ def run(tmp_path, outputs, end_rest=30 * NS, end_1us=60 * NS, skip=None):
         node = "aq" if section == "dq" else "a"
         lines += [f"let in_{section} = v({node})", f"let out_{section} = v(o_{section})"]
     lines += measurement_block() + [".endc", ".end", ""]
-    deck = tmp_path / "quiet.sp"
-    deck.write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
-        raise RuntimeError(log)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return ngspice_deck.figures(tmp_path, lines, "quiet")
 
 
 def known_outputs():

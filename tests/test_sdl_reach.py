@@ -1,10 +1,10 @@
 """The reach figures of benches/blocks/sdl.sp, run in ngspice on vectors with known answers."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import ngspice_deck
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "blocks" / "sdl.sp"
 PS = 1e-12
@@ -31,19 +31,7 @@ def run(tmp_path, vectors, step_mean=2.5):
     lines = ["reach figures", "V1 a 0 1", "R1 a 0 1", ".control", "op", values("step_mean", [step_mean])]
     lines += [values(name, numbers) for name, numbers in vectors.items()]
     lines += reach_block() + [".endc", ".end", ""]
-    deck = tmp_path / "reach.sp"
-    deck.write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
-        raise RuntimeError(log)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return ngspice_deck.figures(tmp_path, lines, "reach")
 
 
 def taps(steps, start=2000.0):
