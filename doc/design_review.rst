@@ -305,7 +305,7 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        input edge (396 ps of lead at tt against 899 ps read before); the deck stops when a line
        would switch within 100 ps of its node's crossings, and the post script fails on a first
        rising step that is not positive (``doc/notes/sdl-sweep-schedule.md``).
-     - Bench ``sdl_sweep`` outside CI: first rising steps 5.13 / 8.44 / 7.61 / 4.48 ps (data) and
+     - Bench ``sdl_sweep`` in CI (run of 3709c43): first rising steps 5.13 / 8.44 / 7.61 / 4.48 ps (data) and
        5.31 / 8.29 / 7.90 / 3.42 ps (edge) at tt / ss_cold / ss_hot / ff_hot, smallest step 2.09 ps;
        row delay_step in CI; ``tests/test_sweep.py`` (the pilot's lead, including one over half a
        period). Pending row ``sdl_first_code_step`` removed.
@@ -314,7 +314,7 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - blocks delay_step
      - Both sections are measured at code 0 and code 255 at every tap; each selector's gap, tap
        k+1 at code 0 less tap k at code 255, on both edges goes into ``step_max_ps``.
-     - Row delay_step in CI; the sweep outside CI: every gap negative (largest −708 ps, edge
+     - Row delay_step in CI (run of 3709c43): every gap negative (largest −709 ps, edge
        section, falling, at ff_hot), since the fine span covers six to nine coarse steps;
        ``tests/test_sweep.py`` (a gap on one selector and one edge only, worst picked in both
        orders).
@@ -326,7 +326,7 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        the lane's inverter and the same route. The deck cannot instantiate a part of the sdl,
        since signoff gives it only the cells it instantiates. The shared pad is stated with the
        figure.
-     - Row rx_mismatch in CI: 21.38 ps worst of 50 samples outside CI (the stale load gave the
+     - Row rx_mismatch in CI (run of 3709c43): 21.38 ps worst of 50 samples (outside CI the stale load gave the
        same within 0.01 ps); on separate pads 21.06 ps, so the shared pad costs about 0.3 ps
        (``doc/notes/rx-pair-load.md``). Another draw of 50 reached 29.25 ps: the fixed seeds meet
        the row by 3.6 ps.
@@ -399,8 +399,9 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        tap segments (gaps moved by 0.88 ps) failed the 0.1 ps check and were not taken
        (``doc/notes/sdl-sweep-cpu.md``).
      - Every bench's CPU from the CI log in the datasheet (``.ci/run`` prints each run's
-       ``cpu_s``); the sweep misses its 12 minutes and the lane its 17, pending row
-       ``cpu_budget``. Later: the model's CPU minutes.
+       ``cpu_s``). CI's run of 3709c43: the sweep 43 to 44 CPU minutes a corner against 12, the
+       lane 31 to 34 against 17, the whole run 314 CPU minutes and 80 minutes of wall time; pending
+       row ``cpu_budget``. Later: the model's CPU minutes.
    * - K16
      - The master loop's lag and dither on the 100 ns supply step were left out of the
        sampling-point budget.

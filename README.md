@@ -54,11 +54,13 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 | eye width at the DQ receiver output | 0.861 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
 | eye width at the samplers (dq − dqb) | 0.876 / 0.857 / 0.838 / 0.895 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | CI, bench `lane` |
 | energy, both supplies, every block of both paths | 18.71 pJ/bit | tt | schematic | 128 | CI, bench `lane` |
-| largest delay step of the strobe delay line | 7.00 / 11.92 / 11.70 / 4.31 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
-| delay range of the strobe delay line | 1778 ps | ff_hot | schematic | every code and tap | CI, bench `sdl_sweep` |
+| largest delay step of the strobe delay line | 7.17 / 11.88 / 11.76 / 4.48 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code of the data and edge sections, both ends of the code at every tap, both edges | CI, bench `sdl_sweep` |
+| smallest fine step of the strobe delay line | 4.37 / 8.29 / 7.15 / 2.09 ps | tt / ss_cold / ss_hot / ff_hot | schematic | as above | CI, bench `sdl_sweep` |
+| delay range of the strobe delay line | 1781 ps | ff_hot | schematic | as above | CI, bench `sdl_sweep` |
+| window of legal data codes over the largest coarse step | 1.85 (76.3 against 41.3 codes) | ff_hot, the tightest | schematic | as above | CI, bench `sdl_sweep` |
 | master detector flip points, `mpd_r` / `mpd_f`, from one UI | −28.1 / +1.2, −40.8 / −10.5, −30.3 / +2.9, −21.9 / +7.5 ps | tt, ss_cold, ss_hot, ff_hot | schematic | 6 strobe periods a run | `python3 -m outdrift.mpd`, outside CI |
-| window of legal data codes over the largest coarse step | 1.88 (76 against 41 codes) | ff_hot, the tightest | schematic, before the enables were merged | one rising and one falling edge a code or tap | `benches/blocks/sdl.sp`, outside CI |
-| DQ-to-DQS receiver delay mismatch, worst of 50 samples | 21.4 ps | tt | schematic | 10 edges a sample | CI, bench `rx_pair` |
+| DQ-to-DQS receiver delay mismatch, worst of 50 samples, both receivers on one pad node and loaded as in the lane | 21.4 ps | tt | schematic | 10 edges a sample | CI, bench `rx_pair` |
+| first strobe edge after idle minus a settled edge, worst of four sections, from the rested operating point / after 1 µs | −3.45 / +0.69 ps, +2.84 / +2.04 ps | ss_cold, ss_hot | schematic | 20 edges a run | `benches/blocks/sdl_quiet.sp`, outside CI |
 | DQ line loss at 1 GHz | 4.09 dB | none | channel model | | CI, bench `channel` |
 | channel pulse against inverse FFT of S21 | 0.88% | none | channel model | | CI, bench `channel` |
 
@@ -74,7 +76,7 @@ Rows that are not met stand in `signoff/pending` with their reason.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits on the kit's devices (`sdl.spice` is written by `sdl_gen.py`) |
 | `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models, the route table and the thermometer-line drivers in `lib/`, and plain decks for each block in `blocks/` |
-| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `blockmeas.py` places the codes, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the DQ path deck's measurements, the channel pulse check, and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
+| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `blockmeas.py` places the codes, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the DQ path deck's measurements, the channel pulse check, the post scripts of the signoff decks (`sweep.py`, `rxpair.py`, `channel.py`), and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their cases in `cases/`, and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
@@ -93,7 +95,8 @@ missing. `make lane CORNER=ss_cold` runs another corner of the table in
 `signoff/outdriftslice.limits.toml`, `make blocks` runs every block deck at `CORNER`, `make
 crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`, and `make
 detector` and `make deser-window` bisect the master detector's flip points and deser's window at
-the four corners. The runs write into `build/`.
+the four corners. `sdl_quiet.sp`, the first edge after idle, is one of the block decks. The runs
+write into `build/`.
 
 The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`,
 the project's sign-off tool. CI (`.ci/run`) installs the Python packages into `build/venv`, runs

@@ -24,7 +24,8 @@ strobe codes are placed by the bench from short block decks at each corner (see 
 logic, which is not built yet. Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
 include alike. The DQ delay line runs its data section only. The figures are from CI's run of
-commit b081be5 (`.ci/run` on a fresh clone).
+commit b081be5 (`.ci/run` on a fresh clone), except the two CPU rows, which are from CI's run of
+3709c43; that run gave the same bits, eyes and energy to the digits printed here.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -44,8 +45,8 @@ commit b081be5 (`.ci/run` on a fresh clone).
 | DQ line fine code (tap 0) | 32 | 32 | 32 | 32 |  |
 | master minus data, referred to equal codes, rise / fall | 5.9 / 8.4 | −5.9 / −2.1 | −8.7 / −6.1 | 17.9 / 15.6 | ps |
 | UIs simulated in the lane run | 178 | 180 | 180 | 177 |  |
-| CPU, block decks / lane run | 285 / 1889 | 303 / 1720 | 292 / 1638 | 274 / 1872 | s |
-| lane run CPU per simulated UI | 10.6 | 9.6 | 9.1 | 10.6 | s |
+| CPU, block decks / lane run | 259 / 1771 | 259 / 1620 | 252 / 1607 | 250 / 1773 | s |
+| lane run CPU per simulated UI | 10.0 | 9.0 | 8.9 | 10.0 | s |
 
 | Row | Limit | Status |
 |---|---|---|
@@ -168,14 +169,15 @@ ss_cold.
 ### CPU
 
 The architecture's budget holds a lane corner to 17 CPU minutes (block figures 3, transient 14)
-and a whole CI run to 200 CPU minutes and 50 minutes of wall time. In CI's run of b081be5 a lane
-corner costs 32 to 36 CPU minutes: 4.6 to 5.0 for its block decks against 3 (5.9 to 6.1 in the
-run of b744661), and 27.3 to 31.5 for the lane run (9.1 to 10.6 CPU s
-per simulated UI). The same lane transient cost 18.9 to 21.2 minutes in CI's run of b744661, with
-about as many time points (8837 against 8950 at tt), so most of the rise is the rate at which four
-lane runs at once share the machine's memory, not the circuit.
+and a whole CI run to 200 CPU minutes and 50 minutes of wall time. In CI's run of 3709c43 a lane
+corner costs 31 to 34 CPU minutes: 4.2 to 4.3 for its block decks against 3, and 26.8 to 29.5 for
+the lane run (8.9 to 10.0 CPU s per simulated UI), with four lanes at once and nothing else
+beside them. In CI's run of b081be5, with sweeps beside the lanes, it was 32 to 36; the same lane
+transient cost 18.9 to 21.2 minutes in CI's run of b744661, with about as many time points (8837
+against 8950 at tt), so most of the rise is the rate at which large runs at once share the
+machine's memory, not the circuit.
 
-Where the lane's time goes, at tt in this CI run: device load 1248 s and matrix factor and solve
+Where the lane's time goes, at tt in CI's run of b081be5: device load 1248 s and matrix factor and solve
 286 s of a 1734 s transient, 8837 time points (1430 rejected) and 39469 Newton iterations, about
 100 a nanosecond, set by the edges and not by the 20 ps ceiling. Each lever of the budget was
 measured outside CI (`doc/notes/lane-routes-cpu.md`):
@@ -292,30 +294,32 @@ missing or unpaired edge and on a first rising step that is not positive.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| largest step (ps) | 7.17 | 11.88 | 11.71 | 4.48 | 15 (row delay_step) |
+| largest step (ps) | 7.17 | 11.88 | 11.76 | 4.48 | 15 (row delay_step) |
 | smallest fine step (ps) | 4.37 | 8.29 | 7.15 | 2.09 | |
 | first step, data rise / fall (ps) | 5.13 / 5.68 | 8.44 / 10.53 | 7.61 / 9.41 | 4.48 / 2.61 | |
 | first step, edge rise / fall (ps) | 5.31 / 5.88 | 8.29 / 10.55 | 7.90 / 9.41 | 3.42 / 2.76 | |
-| largest coarse gap (ps), where | −1348, data fall | −2495, edge fall | −2233, edge fall | −708, edge fall | |
+| largest coarse gap (ps), where | −1348, data fall | −2495, edge fall | −2233, edge fall | −709, edge fall | |
+| mean step, data section (ps) | 5.94 | 10.62 | 9.60 | 3.32 | |
+| fine span, data section (ps) | 1515 | 2709 | 2449 | 846 | |
 | range (ps) | 2639 | 4140 | 3910 | 1781 | 500 at ff_hot (row delay_range) |
-| rise − fall, largest (ps) | 11.64 | 15.70 | 17.28 | 9.89 | |
+| rise − fall, largest (ps) | 11.64 | 15.70 | 17.19 | 9.84 | |
+| lead to the data section's first fine node (ps) | 396 | 520 | 532 | 326 | |
 | codes per UI, N | 84.2 | 47.1 | 52.1 | 150.7 | |
 | reach window (255 − N − 28 codes) | 142.8 | 179.9 | 174.9 | 76.3 | |
 | coarse step (ps / codes) | 165.9 / 27.9 | 212.3 / 20.0 | 216.0 / 22.5 | 136.9 / 41.3 | |
 | reach ratio, window over coarse step | 5.11 | 9.00 | 7.78 | 1.85 | at least 1.33 |
-| CPU (s) | 3130 | 2967 | 2622 | 2543 | 720 (architecture) |
+| CPU (s) | 2646 | 2581 | 2594 | 2652 | 720 (architecture) |
 
-Runs: `signoff sim signoff/outdriftslice.toml sdl_sweep --corner CORNER`, schematic, outside CI,
-every code of both sections and both codes at every tap; tt and ss_cold on the deck as committed,
-ss_hot and ff_hot on a cut copy with shorter pilots and tap segments, whose codes 0 to 248 read
-exactly as the committed deck's at ss_cold and codes 249 to 255 within 0.22 ps, the gaps within
-0.88 ps. CPU on a machine with five runs at once. Every coarse gap is negative, since the fine span
-covers six to nine coarse steps, so the largest step is a fine one. The sweep before read the
-first rising step as 0.23, −0.07, −0.01 and −0.07 ps: it took its lead from the wrong crossing
-(899 ps at tt against 396 ps to the fine input node), turned each line on about 160 ps late and
-read every rising delay one code late (`doc/notes/sdl-sweep-schedule.md`). The sweep's rise-fall
-figure includes its own line switching (`doc/notes/sdl-sweep-bench.md`), so the block deck below
-gives the rise-fall difference. The CI run's figures are in Run times.
+Run: CI's `signoff run` of commit 3709c43, schematic, every code of both sections and both codes
+at every tap. Outside CI the same deck gave the same figures at tt and ss_cold, and a copy with
+shorter pilots and tap segments read codes 0 to 248 exactly as this deck at ss_cold and codes 249
+to 255 within 0.22 ps, its gaps within 0.88 ps, so it was not taken. Every coarse gap is negative,
+since the fine span covers six to nine coarse steps, so the largest step is a fine one. The sweep
+before read the first rising step as 0.23, −0.07, −0.01 and −0.07 ps: it took its lead from the
+wrong crossing (899 ps at tt against 396 ps to the fine input node), turned each line on about
+160 ps late and read every rising delay one code late (`doc/notes/sdl-sweep-schedule.md`). The
+sweep's rise-fall figure includes its own line switching (`doc/notes/sdl-sweep-bench.md`), so the
+block deck below gives the rise-fall difference.
 
 The circuit fault is `rx_pair_width` (`tests/faults/rx_pair_width.patch`, the receiver's
 preamplifier pair drawn 6.4 um wide instead of 64 um), aimed at bench `rx_pair`: planted in a copy
@@ -554,8 +558,9 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 
 ## Known weaknesses
 
-- The lane costs 32 to 36 CPU minutes a corner in CI against the 17 of the architecture's
-  budget, and the sweep 24 against 12 (see CPU and Run times).
+- The lane costs 31 to 34 CPU minutes a corner in CI against the 17 of the architecture's
+  budget, and the sweep 43 to 44 against 12; the whole CI run takes 314 CPU minutes and 80 minutes
+  of wall time (see CPU and Run times).
 - The master detector's `mpd_r` flips 22 to 41 ps before one UI at the four corners against
   ±20 ps, so the summed votes rest 7 to 26 ps early; `mpd_f` is within ±11 ps. A smaller
   decision-stage pull-up meets the flip points at three corners but reads early from 1.3 UI on at
@@ -569,8 +574,11 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
   deck and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
   against 10. These decks were not rerun with the routes.
 - deser's window for the edge clocks is bisected at tt only (−0.10 to 1.35 UI).
-- The first edge after 1 µs and 100 µs without strobe is not shown on the present cells: the
-  quiet-spell deck with its corrected time step did not finish (see the strobe delay line).
+- The first strobe edge from the rested operating point is up to 3.45 ps early at ss_cold and
+  2.84 ps late at ss_hot, and 2.04 ps late on the master after 1 µs at ss_hot, against the 2 ps
+  aimed at: an off unit's plate floats on a node that rests low (see the strobe delay line).
+- The receiver pair meets its 25 ps on the fixed seeds by 3.6 ps; its sigma is 10.6 ps on rising
+  edges, and another draw of 50 reached 29.25 ps.
 - The receiver's delay at ss_hot is 292 ps, 8 ps inside its 300 ps first-cut target, and its
   rise-fall difference at ss_cold is +8.1 ps against 10 (deck `rx.sp`, schematic).
 - The NMOS-input sampler does not resolve 50 mV below about 0.7 V of common mode at ss_cold. The
@@ -582,22 +590,28 @@ at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. 
 
 ## Run times
 
-`.ci/run` on a fresh clone of commit b081be5 (with `../shared` beside it, an empty HOME and
-CI=true), with signoff running four benches at once on 8 cores and 24 GB: 83 minutes of wall time
-from start to verdict (SIGNOFF OPEN, exit 0) and 330 CPU minutes (user and system time of the
-whole run). The spec check took 4902 s and the faults check 48 s. The lane's figures are the CPU
-time that it prints and the wall time of its one-core run.
+`.ci/run` on a fresh clone of commit 3709c43 (with `../shared` beside it, an empty HOME and
+CI=true), with signoff running four benches at once on 8 cores and 24 GB: 80 minutes of wall time
+from start to verdict (SIGNOFF OPEN, exit 0) and 314 CPU minutes (user and system time of the
+whole run). The spec check took 4740 s and the faults check 43 s. Every figure below is the CPU
+time that a bench run printed, as `.ci/run` lists it at the end of its log (the lane's from
+`getrusage`, the decks' from ngspice's own timers through their post scripts).
 
-| Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
-|---|---|---|---|---|---|
-| lane, block decks (CPU s) | 285 | 303 | 292 | 274 | 1154 |
-| lane, lane run (CPU s) | 1889 | 1720 | 1638 | 1872 | 7119 |
-| lane, whole bench (one core, wall s) | 2189 | 2037 | 1943 | 2162 | 8331 |
-| sdl_sweep (one core, wall s, about) | 2840 | 2990 | 2900 | 2890 | 11620 |
+| Bench (CPU s) | tt | ss_cold | ss_hot | ff_hot | Sum | Budget |
+|---|---|---|---|---|---|---|
+| lane, block decks | 259 | 259 | 252 | 250 | 1019 | 180 a corner |
+| lane, lane run | 1771 | 1620 | 1607 | 1773 | 6771 | 840 a corner |
+| sdl_sweep | 2646 | 2581 | 2594 | 2652 | 10474 | 720 a corner |
+| rx_pair, 50 samples | 137 | | | | 137 | |
+| channel | 1.0 | | | | 1.0 | |
 
-The four sweeps ran 47 to 50 minutes each with four at once, against 24 minutes a corner in the run
-of b744661, so the sweep's time-out in `signoff/outdriftslice.toml` was raised from 60 to 90
-minutes; the cause of the longer sweep was not traced. rx_pair (50 samples at tt) and the fault
-`rx_pair_width` took about a minute each. The run misses the architecture's 200 CPU minutes by 130
-and its 50 minutes of wall time by 33; `signoff/pending` keeps `cpu_budget`. Run `rx_pair` gave
-21.4 ps and `channel` 4.09 dB and 0.88%.
+The benches sum to 307 CPU minutes of the run's 314. The four lanes ran first, four at once, for
+about 32 minutes, and the four sweeps after them, four at once, for about 48; rx_pair, channel
+and the fault `rx_pair_width` took a minute or two. Against the issue's aim for this run, 125 CPU
+minutes and 35 minutes of wall time, and the architecture's 200 and 50, the run misses by 189 and
+45 minutes: the sweep costs 43 to 44 CPU minutes a corner against 12 and the lane 31 to 34 against
+17 (see CPU and `doc/notes/sdl-sweep-cpu.md`); `signoff/pending` keeps `cpu_budget`. The sweep
+cost 24 CPU minutes a corner in the run of b744661 with a 32-stage line and all three sections
+running; the repaired sweep runs about 50 000 time points a corner at its 10 ps ceiling, and why
+the present cell's sweep costs more than that one's was not traced. Run `rx_pair` gave 21.38 ps and
+`channel` 4.09 dB and 0.88%.
