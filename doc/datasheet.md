@@ -607,7 +607,7 @@ time that a bench run printed, as `.ci/run` lists it at the end of its log (the 
 
 The benches sum to 307 CPU minutes of the run's 314. The four lanes ran first, four at once, for
 about 32 minutes, and the four sweeps after them, four at once, for about 48; rx_pair, channel
-and the fault `rx_pair_width` took a minute or two. Against the issue's aim for this run, 125 CPU
+and the fault `rx_pair_width` took a minute or two. Against the aim for this run after the sweep repairs, 125 CPU
 minutes and 35 minutes of wall time, and the architecture's 200 and 50, the run misses by 189 and
 45 minutes: the sweep costs 43 to 44 CPU minutes a corner against 12 and the lane 31 to 34 against
 17 (see CPU and `doc/notes/sdl-sweep-cpu.md`); `signoff/pending` keeps `cpu_budget`. The sweep
