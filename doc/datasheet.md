@@ -611,7 +611,7 @@ and the fault `rx_pair_width` took a minute or two. Against the aim for this run
 minutes and 35 minutes of wall time, and the architecture's 200 and 50, the run misses by 189 and
 45 minutes: the sweep costs 43 to 44 CPU minutes a corner against 12 and the lane 31 to 34 against
 17 (see CPU and `doc/notes/sdl-sweep-cpu.md`); `signoff/pending` keeps `cpu_budget`. The sweep
-cost 24 CPU minutes a corner in the run of b744661 with a 32-stage line and all three sections
+cost 24 CPU minutes a corner in the run of b744661 with an earlier cell and all three sections
 running; the repaired sweep runs about 50 000 time points a corner at its 10 ps ceiling, and why
 the present cell's sweep costs more than that one's was not traced. Run `rx_pair` gave 21.38 ps and
 `channel` 4.09 dB and 0.88%.
