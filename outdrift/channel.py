@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outdrift.sweep import LOG_FILE, SweepDataError, cpu_seconds
+from outdrift.spice import RUN_LOG, SimulationError, cpu_seconds
 
 S21_FILE = "channel_s21.txt"
 PULSE_FILE = "channel_pulse.txt"
@@ -95,8 +95,8 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:
         error = pulse_error_pct(args.folder)
-        cpu = cpu_seconds(Path(args.folder) / LOG_FILE)
-    except (ChannelDataError, SweepDataError) as failure:
+        cpu = cpu_seconds(Path(args.folder) / RUN_LOG)
+    except (ChannelDataError, SimulationError) as failure:
         print(f"channel: {failure}", file=sys.stderr)
         return 1
     print(f"pulse_error_pct = {error:.4g}")

@@ -28,8 +28,35 @@ RUSAGE = {
 }
 
 
+# the log signoff keeps of a deck's run, and ngspice's own CPU timers in it (`rusage all`),
+# summed into a bench's cpu_s
+RUN_LOG = "run.log"
+CPU_LINES = ("Total analysis time (seconds)", "Subckt and Param expansion time",
+             "Netlist parsing time")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds(path):
+    """ngspice's CPU seconds of a run: every analysis, expansion and parsing, from its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    total, found = 0.0, set()
+    for line in path.read_text(errors="replace").splitlines():
+        label, equals, value = line.partition("=")
+        if equals and label.strip() in CPU_LINES:
+            try:
+                total += float(value)
+            except ValueError:
+                raise SimulationError(f"{path}: unreadable line {line.strip()}") from None
+            found.add(label.strip())
+    if found != set(CPU_LINES):
+        missing = ", ".join(sorted(set(CPU_LINES) - found))
+        raise SimulationError(f"{path}: no CPU figures ({missing})")
+    return total
 
 
 def ports(netlist, name):

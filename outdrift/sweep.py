@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from outdrift import spicedata
+from outdrift.spice import RUN_LOG, SimulationError, cpu_seconds
 
 WAVES_FILE = "sdl_sweep_waves.txt"
 PILOT_FILES = ("sdl_sweep_pilot0.txt", "sdl_sweep_pilot1.txt")
-LOG_FILE = "run.log"
 
 PERIOD = 1e-9
 UI = 500e-12
@@ -29,11 +29,6 @@ GUARD = 100e-12  # a line switches at least this far from its node's crossings
 SECTIONS = {"data": "v(outd)", "edge": "v(oute)"}
 # tap segments in the order the deck runs them, as (tap, code)
 SEGMENTS = [(tap, CODES - 1) for tap in range(TAPS)] + [(tap, 0) for tap in reversed(range(TAPS))]
-# ngspice's CPU figures in the run log, summed into cpu_s
-CPU_LINES = ("Total analysis time (seconds)", "Subckt and Param expansion time",
-             "Netlist parsing time")
-
-
 class SweepDataError(ValueError):
     pass
 
@@ -61,26 +56,6 @@ def read_table(path, names):
     if np.any(np.diff(columns["time"]) < 0):
         raise SweepDataError(f"{path}: time must not fall")
     return columns
-
-
-def cpu_seconds(path):
-    """ngspice's CPU seconds of the run: every analysis, expansion and parsing, from its log."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepDataError(f"{path} is missing")
-    total, found = 0.0, set()
-    for line in path.read_text(errors="replace").splitlines():
-        label, equals, value = line.partition("=")
-        if equals and label.strip() in CPU_LINES:
-            try:
-                total += float(value)
-            except ValueError:
-                raise SweepDataError(f"{path}: unreadable line {line.strip()}") from None
-            found.add(label.strip())
-    if found != set(CPU_LINES):
-        missing = ", ".join(sorted(set(CPU_LINES) - found))
-        raise SweepDataError(f"{path}: no CPU figures ({missing})")
-    return total
 
 
 # EDGES
@@ -268,7 +243,7 @@ def schedule(folder):
 def report(folder):
     values = schedule(folder)
     values.update(figures(delays(folder)))
-    values["cpu_s"] = cpu_seconds(Path(folder) / LOG_FILE)
+    values["cpu_s"] = cpu_seconds(Path(folder) / RUN_LOG)
     return values
 
 
@@ -281,7 +256,7 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:
         values = report(args.folder)
-    except SweepDataError as failure:
+    except (SweepDataError, SimulationError) as failure:
         print(f"sdl_sweep: {failure}", file=sys.stderr)
         return 1
     for name, value in values.items():

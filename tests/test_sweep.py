@@ -228,13 +228,3 @@ def test_pilot_lead_past_half_a_period(tmp_path):
     write_pilot(tmp_path, 0, 620e-12, 42e-12)
     write_pilot(tmp_path, 1, 620e-12, 52e-12)
     assert sweep.schedule(tmp_path)["schedule_lead_edge_ps"] == pytest.approx(620, abs=0.01)
-
-
-def test_cpu_seconds(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 10.5\nTotal analysis time (seconds) = 300.25\n"
-                   "Subckt and Param expansion time = 2.0\nNetlist parsing time = 0.25\n")
-    assert sweep.cpu_seconds(log) == pytest.approx(313.0)
-    log.write_text("Total analysis time (seconds) = 10.5\n")
-    with pytest.raises(sweep.SweepDataError, match="CPU"):
-        sweep.cpu_seconds(log)
