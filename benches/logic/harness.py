@@ -1,0 +1,323 @@
+"""The DRAM, the controller and the analog lane around the slice logic, under cocotb."""
+
+import numpy as np
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+import schedule as sched
+from outdrift import prbs
+from outdrift.lanedeck import Codes
+
+# STATUS BITS
+TRAINED, LOCKED, CAL_FAIL, DRIFT_FLAG, MASTER_LIMIT, IDLE = (1 << bit for bit in range(6))
+
+LEAD_WORDS = 8               # rd_en before the first strobe edge
+TRAINING_BURST_WORDS = 64
+GAP_WORDS = 12               # rd_en low between bursts
+FIRST_EDGE_PS = 1000         # first preamble edge at the pad after its word-clock edge
+STROBE_DELAY_PS = 2500       # pad to rclk rise when the link gives no figure of its own
+CONTEXT_BITS = 32            # bits before a word that the link sees for its history
+LOOKAHEAD_BITS = 32
+
+
+# register fields as (address, shift, width), from the datasheet's register map
+REGISTERS = {}
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def read_int(handle, name):
+    text = str(handle.value)
+    if set(text) - {"0", "1"}:
+        raise HarnessError(f"{name} is not a known value: {text}")
+    return int(text, 2)
+
+
+class Burst:
+    """One burst's bits, its samples so far and what it sent."""
+
+    def __init__(self, words, pattern):
+        self.words = words
+        self.pattern = pattern          # data words given by the case, or None for the tx stream
+        self.data_words = []
+        self.bits = list(np.zeros(sched.PREAMBLE_EDGES, np.int8))
+        self.edges = sched.PREAMBLE_EDGES + sched.WORD_BITS * words + sched.POSTAMBLE_EDGES
+        self.d = []
+        self.e = []
+        self.start_word = None
+        self.received_from = None
+
+
+class Bench:
+    def __init__(self, dut, link, seed=1, deser_delay_ps=None, strobe_offset_ps=0.0):
+        self.dut = dut
+        self.link = link
+        self.rng = np.random.default_rng(seed)
+        self.deser = sched.Deser(self.rng)
+        if deser_delay_ps is None:
+            deser_delay_ps = float(self.rng.uniform(*sched.DESER_DELAY_PS))
+        self.deser_delay_ps = int(round(deser_delay_ps))
+        sched.output_times([0], self.deser_delay_ps)
+        self.strobe_offset_ps = strobe_offset_ps
+        self.word = 0
+        self.tx_words = []            # every word seen on tx_d, in order
+        self.tx_taken = 0
+        self.tx_pattern = None        # words for tx_word; PRBS7 when None
+        self.prbs = prbs.prbs7(127 * 32)
+        self.trace = []
+        self.received = []            # (word, rx_word) on every rx_valid
+        self.faults = []              # logic rules broken, as text
+        self.rd_en = 0
+        self.strobe = False
+        self.last_strobe_ps = None
+        self.edge_slip = 0            # edge samples two bits off after a pulse lost in one section
+        self.pg_rst_count = 0
+        self.codes = Codes(0, 0, 0, 0, 0)
+        self.lines = (0, 0, 0)
+        self.status = 0
+        self.word_hooks = []
+        self.master_hold = None       # levels forced by a case
+        self.bursts = []
+
+    # RESET AND CLOCKS
+
+    async def start(self, reset_words=4):
+        import cocotb
+        self.dut.rst_n.value = 0
+        self.dut.rd_en.value = 0
+        self.dut.mpd_r.value, self.dut.mpd_f.value = 0, 1
+        for _ in range(reset_words):
+            await RisingEdge(self.dut.clk_word)
+        self.dut.rst_n.value = 1
+        cocotb.start_soon(self._words())
+
+    async def words(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_word)
+
+    # EVERY WORD
+
+    def read_codes(self):
+        lines = tuple(read_int(getattr(self.dut, f"therm_{name}"), f"therm_{name}")
+                      for name in "dem")
+        fine = [sched.therm_count(value) for value in lines]
+        sel_d = read_int(self.dut.sel_d, "sel_d")
+        sel_e = read_int(self.dut.sel_e, "sel_e")
+        return Codes(sel_d, fine[0], sel_e, fine[1], fine[2]), lines
+
+    async def _words(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_word)
+            self.word += 1
+            codes, lines = self.read_codes()
+            self.status = read_int(dut.status, "status")
+            announced = self.rd_en or self.strobe
+            if (codes.sel_d, codes.sel_e) != (self.codes.sel_d, self.codes.sel_e) and announced:
+                self.faults.append(f"word {self.word}: tap change while a burst is announced")
+            for before, after, name in zip(self.lines, lines, "dem"):
+                if bin(before ^ after).count("1") > 1:
+                    self.faults.append(f"word {self.word}: fine code {name} moved "
+                                       f"{bin(before ^ after).count('1')} lines in one word")
+            if read_int(dut.pg_rst, "pg_rst"):
+                self.pg_rst_count += 1
+                self.edge_slip = 0
+                if announced:
+                    self.faults.append(f"word {self.word}: pg_rst while a burst is announced")
+            self.codes, self.lines = codes, lines
+            if read_int(dut.rx_valid, "rx_valid"):
+                self.received.append((self.word, read_int(dut.rx_word, "rx_word")))
+            self.tx_words.append(read_int(dut.tx_seen, "tx_seen"))
+            self.trace.append((self.word, codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e,
+                               codes.fine_m, self.status))
+            for hook in self.word_hooks:
+                hook(self)
+            dut.tx_word.value = self.next_tx_word()
+            if self.master_hold is not None:
+                dut.mpd_r.value, dut.mpd_f.value = self.master_hold
+            elif self.strobe:
+                mpd_r, mpd_f = self.link.master(codes)
+                dut.mpd_r.value, dut.mpd_f.value = int(mpd_r), int(mpd_f)
+
+    def next_tx_word(self):
+        if self.tx_pattern is not None:
+            return int(self.tx_pattern[self.word % len(self.tx_pattern)]) & 0xFFFFFFFF
+        start = (self.word * 32) % len(self.prbs)
+        return sched.pack(self.prbs[start:start + 32])
+
+    # CONTROLLER
+
+    async def idle(self, count):
+        self.dut.rd_en.value = 0
+        self.rd_en = 0
+        await self.words(count)
+
+    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None):
+        """Announce, send and close one burst; returns its record."""
+        if words <= 0:
+            raise HarnessError("a burst has at least one word")
+        self.dut.rd_en.value = 1
+        self.rd_en = 1
+        await self.words(lead)
+        record = Burst(words, pattern)
+        while pattern is None and len(self.tx_words) - self.tx_taken < 4:
+            await self.words(1)
+        record.start_word = self.word
+        record.received_from = len(self.received)
+        await self._strobe(record, hook)
+        # rd_en is held to the burst's end, the word after the last rclk fall
+        await self.words(1)
+        self.dut.rd_en.value = 0
+        self.rd_en = 0
+        self.bursts.append(record)
+        return record
+
+    # STROBE, RCLK AND DESER
+
+    def strobe_delay_ps(self, codes):
+        delay = getattr(self.link, "rclk_delay", None)
+        base = delay(codes) / sched.PS if delay else STROBE_DELAY_PS
+        return base + self.strobe_offset_ps
+
+    def _pull_bits(self, record, upto):
+        data_end = sched.PREAMBLE_EDGES + sched.WORD_BITS * record.words
+        while len(record.bits) < min(upto, record.edges):
+            if len(record.bits) >= data_end:
+                record.bits.extend([0] * (record.edges - len(record.bits)))
+                break
+            index = len(record.data_words)
+            if record.pattern is not None:
+                value = int(record.pattern[index % len(record.pattern)])
+            else:
+                if self.tx_taken >= len(self.tx_words):
+                    raise HarnessError("the transmit stream ran dry inside a burst")
+                value = self.tx_words[self.tx_taken]
+                self.tx_taken += 1
+            record.data_words.append(value)
+            record.bits.extend(sched.unpack(value, sched.WORD_BITS))
+
+    def _sample_upto(self, record, index, idle_before):
+        while len(record.d) <= index:
+            low = len(record.d)
+            high = min(low + sched.WORD_BITS, record.edges)
+            self._pull_bits(record, high + LOOKAHEAD_BITS + 2)
+            start = max(0, low - CONTEXT_BITS)
+            stop = min(record.edges, high + LOOKAHEAD_BITS + 2)
+            bits = np.asarray(record.bits[start:stop], np.int8)
+            d, e = self.link.sample(bits, self.codes, idle_before if start == 0 else 0.0)
+            d, e = np.asarray(d, np.int8), np.asarray(e, np.int8)
+            if len(d) != len(bits) or len(e) != len(bits):
+                raise HarnessError("the link returned samples of the wrong length")
+            slip = self.edge_slip
+            e = np.concatenate([e[slip:], np.zeros(slip, np.int8)])
+            record.d.extend(d[low - start:high - start])
+            record.e.extend(e[low - start:high - start])
+
+    async def _strobe(self, record, hook):
+        dut = self.dut
+        now = get_sim_time("ps")
+        idle_before = 1.0 if self.last_strobe_ps is None else (now - self.last_strobe_ps) * sched.PS
+        self.strobe = True
+        dut.deser_delay_ps.value = self.deser_delay_ps
+        first = now + FIRST_EDGE_PS
+        rises = sched.rclk_rises(record.edges, first, self.strobe_delay_ps(self.codes))
+        for rise_index, rise in enumerate(rises):
+            wait = rise - get_sim_time("ps")
+            if wait <= 0:
+                raise HarnessError("rclk schedule fell behind the simulation")
+            await Timer(wait, "ps")
+            dut.rclk.value = 1
+            needed = max(sched.delivered_edges(rise_index))
+            if needed >= 0:
+                self._sample_upto(record, needed, idle_before)
+            rx_d, rx_e, toggle = self.deser.byte(rise_index, record.d, record.e)
+            if hook:
+                hook(self, rise_index)
+            dut.next_d.value, dut.next_e.value, dut.next_tog.value = rx_d, rx_e, toggle
+        await Timer(sched.RCLK_PS, "ps")
+        self._sample_upto(record, record.edges - 1, idle_before)
+        self.deser.end_burst(np.asarray(record.d), np.asarray(record.e))
+        self.last_strobe_ps = get_sim_time("ps")
+        self.strobe = False
+
+    # REGISTERS
+
+    async def write_reg(self, address, value):
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = value & 0xFFFF
+        self.dut.reg_we.value = 1
+        await self.words(1)
+        self.dut.reg_we.value = 0
+        await self.words(1)
+
+    async def read_reg(self, address):
+        self.dut.reg_addr.value = address
+        self.dut.reg_we.value = 0
+        await self.words(2)
+        return read_int(self.dut.reg_rdata, "reg_rdata")
+
+    async def bit_offset(self):
+        field = REGISTERS.get("bit_offset")
+        if field is None:
+            return -1
+        address, shift, width = field
+        return (await self.read_reg(address)) >> shift & ((1 << width) - 1)
+
+    # RESULTS
+
+    def compare(self, record, count=None):
+        """Words received after a burst against those sent, by position: (errors, missing)."""
+        got = [value for _, value in self.received[record.received_from:]]
+        sent = record.data_words
+        errors = sum(1 for a, b in zip(got, sent) if a != b)
+        missing = max(0, len(sent) - len(got))
+        return errors, missing
+
+    def state(self):
+        codes = self.codes
+        return {"sel_d": codes.sel_d, "fine_d": codes.fine_d, "sel_e": codes.sel_e,
+                "fine_e": codes.fine_e, "fine_m": codes.fine_m, "status": self.status,
+                "words": self.word}
+
+    async def train(self, max_words, burst_words=TRAINING_BURST_WORDS, gap=GAP_WORDS):
+        """Bursts and gaps until trained or cal_fail; the word limit is the bench's own."""
+        while self.word < max_words:
+            if self.status & (TRAINED | CAL_FAIL):
+                break
+            await self.idle(gap)
+            await self.burst(burst_words)
+        return self.state()
+
+
+# JOB AND RESULT FILES
+
+def load_job():
+    import json
+    import os
+    path = os.environ.get("LOGIC_JOB")
+    if not path:
+        raise HarnessError("no LOGIC_JOB file")
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def write_result(job, result):
+    import json
+    with open(job["result"], "w") as handle:
+        json.dump(result, handle)
+
+
+def make_link(job, path_key="figures"):
+    """model.link.Link on the job's figures, or the test double when a job names one."""
+    if job.get("double"):
+        import importlib
+        module = importlib.import_module(job["double"])
+        return module.Link(None, job.get("seed", 1), job.get("skew", 0.0))
+    from model.figures import load
+    from model.link import Link
+    link = Link(load(job[path_key]), job.get("seed", 1), skew=job.get("skew", 0.0))
+    if job.get("environment"):
+        link.environment(*job["environment"])
+    return link

@@ -1,0 +1,84 @@
+// Logic bench top: the slice logic with its word and load clocks from one source.
+`timescale 1ps / 1ps
+
+module logic_tb;
+  localparam int HALF_250 = 2000;
+
+  // CLOCKS
+  reg clk250 = 1'b0;
+  reg clk_word = 1'b0;
+  integer phase = 0;
+
+  // both clocks change in one process so that their rising edges fall in one time step
+  initial begin
+    forever begin
+      #HALF_250;
+      clk250 = 1'b1;
+      if (phase == 0) clk_word = 1'b1;
+      if (phase == 2) clk_word = 1'b0;
+      phase = (phase + 1) % 4;
+      #HALF_250;
+      clk250 = 1'b0;
+    end
+  end
+
+  // DRIVEN BY THE BENCH
+  reg         rst_n = 1'b0;
+  reg  [31:0] tx_word = 32'd0;
+  reg         rclk = 1'b0;
+  reg  [7:0]  rx_d = 8'd0;
+  reg  [7:0]  rx_e = 8'd0;
+  reg         rx_tog = 1'b0;
+  reg  [7:0]  next_d = 8'd0;
+  reg  [7:0]  next_e = 8'd0;
+  reg         next_tog = 1'b0;
+  integer     deser_delay_ps = 400;
+  reg         mpd_r = 1'b0;
+  reg         mpd_f = 1'b1;
+  reg         rd_en = 1'b0;
+  reg  [3:0]  reg_addr = 4'd0;
+  reg  [15:0] reg_wdata = 16'd0;
+  reg         reg_we = 1'b0;
+
+  // OBSERVED
+  wire [7:0]   tx_d;
+  wire [31:0]  rx_word;
+  wire         rx_valid;
+  wire [2:0]   sel_d;
+  wire [2:0]   sel_e;
+  wire [254:0] therm_d;
+  wire [254:0] therm_e;
+  wire [254:0] therm_m;
+  wire         pg_rst;
+  wire [7:0]   status;
+  wire [15:0]  reg_rdata;
+
+  dqslice_logic dut (
+    .clk_word(clk_word), .clk250(clk250), .rst_n(rst_n),
+    .tx_word(tx_word), .tx_d(tx_d),
+    .rclk(rclk), .rx_d(rx_d), .rx_e(rx_e), .rx_tog(rx_tog),
+    .mpd_r(mpd_r), .mpd_f(mpd_f), .rd_en(rd_en),
+    .rx_word(rx_word), .rx_valid(rx_valid),
+    .sel_d(sel_d), .sel_e(sel_e), .therm_d(therm_d), .therm_e(therm_e), .therm_m(therm_m),
+    .pg_rst(pg_rst), .status(status),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata)
+  );
+
+  // DESER OUTPUTS AND RCLK FALL
+  // The bench raises rclk and hands over the byte of that rise; deser's outputs follow after its
+  // output delay and rclk falls half a period after its rise.
+  always @(posedge rclk) begin
+    #(deser_delay_ps);
+    rx_d = next_d;
+    rx_e = next_e;
+    rx_tog = next_tog;
+    #(2000 - deser_delay_ps);
+    rclk = 1'b0;
+  end
+
+  // TRANSMIT STREAM
+  // the last four tx_d bytes, oldest in bits 7:0, read by the bench once a word
+  reg [31:0] tx_seen = 32'd0;
+  always @(posedge clk250) tx_seen <= {tx_d, tx_seen[31:8]};
+
+endmodule
