@@ -28,6 +28,25 @@ class HarnessError(RuntimeError):
     pass
 
 
+def rtl_params(path=None):
+    """The logic's localparams, `localparam int NAME = VALUE;` a line."""
+    import re
+    from outdrift import corners
+    path = path or corners.ROOT / "rtl" / "dqslice_params.svh"
+    table = {}
+    for name, value in re.findall(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]+);", path.read_text(),
+                                  re.M):
+        value = value.strip().replace("_", "")
+        sized = re.fullmatch(r"\d*'([hdb])([0-9a-fA-F]+)", value)
+        if sized:
+            table[name] = int(sized.group(2), {"h": 16, "d": 10, "b": 2}[sized.group(1)])
+        else:
+            table[name] = int(value)
+    if not table:
+        raise HarnessError(f"no localparam in {path}")
+    return table
+
+
 def read_int(handle, name):
     text = str(handle.value)
     if set(text) - {"0", "1"}:
@@ -38,9 +57,10 @@ def read_int(handle, name):
 class Burst:
     """One burst's bits, its samples so far and what it sent."""
 
-    def __init__(self, words, pattern):
+    def __init__(self, words, pattern, prefix=()):
         self.words = words
         self.pattern = pattern          # data words given by the case, or None for the tx stream
+        self.prefix = list(prefix)      # words sent ahead of either
         self.data_words = []
         self.bits = list(np.zeros(sched.PREAMBLE_EDGES, np.int8))
         self.edges = sched.PREAMBLE_EDGES + sched.WORD_BITS * words + sched.POSTAMBLE_EDGES
@@ -154,14 +174,14 @@ class Bench:
         self.rd_en = 0
         await self.words(count)
 
-    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None):
+    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None, prefix=()):
         """Announce, send and close one burst; returns its record."""
         if words <= 0:
             raise HarnessError("a burst has at least one word")
         self.dut.rd_en.value = 1
         self.rd_en = 1
         await self.words(lead)
-        record = Burst(words, pattern)
+        record = Burst(words, pattern, prefix)
         while pattern is None and len(self.tx_words) - self.tx_taken < 4:
             await self.words(1)
         record.start_word = self.word
@@ -188,7 +208,10 @@ class Bench:
                 record.bits.extend([0] * (record.edges - len(record.bits)))
                 break
             index = len(record.data_words)
-            if record.pattern is not None:
+            if index < len(record.prefix):
+                value = int(record.prefix[index])
+            elif record.pattern is not None:
+                index -= len(record.prefix)
                 value = int(record.pattern[index % len(record.pattern)])
             else:
                 if self.tx_taken >= len(self.tx_words):
@@ -281,13 +304,16 @@ class Bench:
                 "fine_e": codes.fine_e, "fine_m": codes.fine_m, "status": self.status,
                 "words": self.word}
 
-    async def train(self, max_words, burst_words=TRAINING_BURST_WORDS, gap=GAP_WORDS):
-        """Bursts and gaps until trained or cal_fail; the word limit is the bench's own."""
+    async def train(self, max_words, burst_words=TRAINING_BURST_WORDS, gap=GAP_WORDS,
+                    pattern=None, align=True):
+        """Training bursts, the alignment word first, until trained or cal_fail; the word limit
+        is the bench's own."""
+        prefix = [rtl_params()["ALIGN_WORD"]] if align else []
         while self.word < max_words:
             if self.status & (TRAINED | CAL_FAIL):
                 break
             await self.idle(gap)
-            await self.burst(burst_words)
+            await self.burst(burst_words, pattern=pattern, prefix=prefix)
         return self.state()
 
 
