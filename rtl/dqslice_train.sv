@@ -1,0 +1,392 @@
+// Training sequence, data code and coarse taps, and the phase generator reset in burst gaps.
+module dqslice_train (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              retrain,
+  input  logic              clear,
+  input  logic              rd_en,
+  input  logic              idle,
+  input  logic              word_valid,
+  input  logic signed [6:0] vote,
+  input  logic        [5:0] transitions,
+  input  logic        [7:0] master_code,
+  input  logic              master_limit,
+  input  logic              align_tog,
+  input  logic              align_found,
+  input  logic        [3:0] align_offset,
+  input  logic              step_up,
+  input  logic              step_down,
+  input  logic              pinned,
+  input  logic              data_override,
+  input  logic        [7:0] data_target,
+  input  logic              tap_override,
+  input  logic        [2:0] tap_target_d,
+  input  logic        [2:0] tap_target_e,
+  output logic        [7:0] data_code,
+  output logic        [2:0] sel_d,
+  output logic        [2:0] sel_e,
+  output logic              pg_rst,
+  output logic        [7:0] per_ui,
+  output logic              clamp,
+  output logic        [3:0] bit_offset,
+  output logic              align_req,
+  output logic              tracking,
+  output logic              block_up,
+  output logic              block_down,
+  output logic              trained,
+  output logic              locked,
+  output logic              cal_fail,
+  output logic              drift_flag,
+  output logic        [7:0] code_min,
+  output logic        [7:0] code_max,
+  output logic        [7:0] coarse_step,
+  output logic        [3:0] state_code
+);
+
+  `include "dqslice_params.svh"
+
+  typedef enum logic [3:0] {
+    HOME   = 4'd0,
+    LOCK   = 4'd1,
+    SWEEP  = 4'd2,
+    NEXT   = 4'd3,
+    CHOOSE = 4'd4,
+    MOVE   = 4'd5,
+    ALIGN  = 4'd6,
+    TRACK  = 4'd7,
+    FAIL   = 4'd8
+  } state_t;
+
+  state_t state;
+  assign state_code = state;
+
+  logic counted;
+  assign counted = word_valid && (transitions != '0);
+
+  // GAPS
+  // taps change and pg_rst pulses once in every gap, that is while no burst is announced and
+  // rclk has stopped; a burst announced during the pulse ends it at once
+  logic [2:0] tap_goal_d, tap_goal_e;
+  logic [2:0] tap;
+  logic       gap_used;
+  logic [3:0] pulse_left;
+
+  assign tap_goal_d = tap_override ? tap_target_d : tap;
+  assign tap_goal_e = tap_override ? tap_target_e : tap;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel_d      <= '0;
+      sel_e      <= '0;
+      gap_used   <= 1'b0;
+      pulse_left <= '0;
+      pg_rst     <= 1'b1;
+    end else begin
+      if (rd_en) begin
+        gap_used   <= 1'b0;
+        pulse_left <= '0;
+        pg_rst     <= 1'b0;
+      end else if (idle && !gap_used) begin
+        gap_used   <= 1'b1;
+        pulse_left <= 4'(PG_RST_WORDS - 1);
+        pg_rst     <= 1'b1;
+        sel_d      <= tap_goal_d;
+        sel_e      <= tap_goal_e;
+      end else if (pulse_left != '0) begin
+        pulse_left <= pulse_left - 1'b1;
+      end else begin
+        pg_rst     <= 1'b0;
+      end
+    end
+  end
+
+  // SWEEP RECORD
+  logic [7:0]        centre_code [8];
+  logic [7:0]        cross_code  [8];
+  logic [7:0]        centre_ok, cross_ok;
+  logic signed [9:0] total;
+  logic [3:0]        words;
+  logic              last_known, last_positive;
+  logic              upward;
+  logic [3:0]        scan;
+  logic [2:0]        scan_tap;
+  logic [2:0]        scan_before;
+  logic              best_ok;
+  logic [2:0]        best_tap;
+  logic [7:0]        best_code;
+  logic [7:0]        best_margin;
+  logic [3:0]        tries;
+  logic              align_seen;
+  logic [15:0]       timer;
+
+  // window of centres that keep the drift room below and the master within range
+  logic [8:0] window_low, window_high;
+  logic       window_open;
+  assign window_open = 9'(per_ui) + 9'(2 * DRIFT_ROOM) <= 9'(FINE_MAX);
+  assign window_low  = 9'(DRIFT_ROOM);
+  assign window_high = 9'(FINE_MAX) - 9'(per_ui) - 9'(DRIFT_ROOM);
+
+  logic signed [9:0] total_next;
+  logic              verdict, positive, negative, flip;
+  logic              centre_flip, cross_flip;
+  logic              top_reached, bottom_reached;
+
+  always_comb begin
+    total_next     = total + 10'(vote);
+    verdict        = counted && (words + 1'b1 >= 4'(SWEEP_WORDS));
+    positive       = total_next > 0;
+    negative       = total_next < 0;
+    flip           = verdict && last_known && (positive || negative) && (positive != last_positive);
+    // a vote going from up to down with rising code has the edge samplers on a crossing and the
+    // data samplers centred; from down to up the data samplers sit on a crossing
+    centre_flip    = flip && (upward ? negative : positive);
+    cross_flip     = flip && (upward ? positive : negative);
+    top_reached    = (9'(data_code) + 9'(per_ui) >= 9'(FINE_MAX)) || (master_code == 8'(FINE_MAX));
+    bottom_reached = (data_code == 8'd0);
+  end
+
+  // candidate margin inside the window at the scanned tap
+  logic [8:0] scan_code;
+  logic       scan_fits;
+  logic [8:0] scan_margin;
+  logic [8:0] step_guess;
+
+  assign scan_tap    = scan[2:0];
+  assign scan_before = scan[2:0] - 3'd1;
+
+  always_comb begin
+    scan_code   = 9'(centre_code[scan_tap]);
+    scan_fits   = centre_ok[scan_tap] && scan_code >= window_low && scan_code <= window_high
+                  && window_open;
+    scan_margin = (scan_code - window_low < window_high - scan_code)
+                  ? scan_code - window_low : window_high - scan_code;
+    // the same flip seen at the tap before, coarse step in codes modulo the codes per UI
+    step_guess  = 9'(centre_code[scan_before]) + 9'(per_ui) - scan_code;
+    if (step_guess >= 9'(per_ui)) step_guess = step_guess - 9'(per_ui);
+  end
+
+  // TRAINING SEQUENCE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= HOME;
+      tap           <= '0;
+      per_ui        <= '0;
+      clamp         <= 1'b0;
+      bit_offset    <= '0;
+      total         <= '0;
+      words         <= '0;
+      last_known    <= 1'b0;
+      last_positive <= 1'b0;
+      upward        <= 1'b1;
+      scan          <= '0;
+      best_ok       <= 1'b0;
+      best_tap      <= '0;
+      best_code     <= '0;
+      best_margin   <= '0;
+      coarse_step   <= '0;
+      tries         <= '0;
+      align_seen    <= 1'b0;
+      timer         <= '0;
+      centre_ok     <= '0;
+      cross_ok      <= '0;
+      for (int t = 0; t < 8; t++) begin
+        centre_code[t] <= '0;
+        cross_code[t]  <= '0;
+      end
+    end else if (retrain) begin
+      state      <= HOME;
+      tap        <= '0;
+      clamp      <= 1'b0;
+      bit_offset <= '0;
+      timer      <= '0;
+      centre_ok  <= '0;
+      cross_ok   <= '0;
+    end else begin
+      align_seen <= align_tog;
+      if (state != TRACK && state != FAIL) begin
+        timer <= timer + 1'b1;
+        if (timer >= 16'(SWEEP_TIMEOUT_WORDS - 1)) state <= FAIL;
+      end
+
+      case (state)
+        HOME: begin
+          tap <= '0;
+          if (data_code == 8'd0 && sel_d == 3'd0) begin
+            state <= LOCK;
+            words <= '0;
+            total <= '0;
+          end
+        end
+
+        // master lock at data code 0, counted in words of 4 clk250 steps
+        LOCK: begin
+          if (counted) begin
+            total <= total + 1'b1;
+            if (total >= 10'(MASTER_LOCK_WORDS - 1)) begin
+              if (master_code < 8'd8 || master_code == 8'(FINE_MAX)) begin
+                state <= FAIL;
+              end else begin
+                per_ui        <= master_code;
+                clamp         <= 1'b1;
+                state         <= SWEEP;
+                upward        <= 1'b1;
+                total         <= '0;
+                words         <= '0;
+                last_known    <= 1'b0;
+              end
+            end
+          end
+        end
+
+        SWEEP: begin
+          if (counted) begin
+            total <= total_next;
+            words <= words + 1'b1;
+          end
+          if (verdict) begin
+            total <= '0;
+            words <= '0;
+            if (positive || negative) begin
+              last_known    <= 1'b1;
+              last_positive <= positive;
+            end
+            if (centre_flip && !centre_ok[tap]) begin
+              centre_ok[tap]   <= 1'b1;
+              centre_code[tap] <= data_code;
+            end
+            if (cross_flip && !cross_ok[tap]) begin
+              cross_ok[tap]   <= 1'b1;
+              cross_code[tap] <= data_code;
+            end
+            if ((upward && top_reached) || (!upward && bottom_reached)) begin
+              if (tap == 3'(TAP_MAX)) begin
+                state       <= CHOOSE;
+                scan        <= '0;
+                best_ok     <= 1'b0;
+                coarse_step <= '0;
+              end else begin
+                state  <= NEXT;
+                tap    <= tap + 1'b1;
+                upward <= !upward;
+              end
+            end
+          end
+        end
+
+        NEXT: begin
+          if (sel_d == tap) begin
+            state      <= SWEEP;
+            total      <= '0;
+            words      <= '0;
+            last_known <= 1'b0;
+          end
+        end
+
+        // one tap a word: the centre with the widest margin to the window's ends
+        CHOOSE: begin
+          if (!scan[3]) begin
+            if (scan_fits && (!best_ok || scan_margin[7:0] > best_margin)) begin
+              best_ok     <= 1'b1;
+              best_tap    <= scan_tap;
+              best_code   <= scan_code[7:0];
+              best_margin <= scan_margin[7:0];
+            end
+            if (scan != 4'd0 && centre_ok[scan_tap] && centre_ok[scan_before]
+                && coarse_step == '0)
+              coarse_step <= step_guess[7:0];
+            scan <= scan + 1'b1;
+          end else if (best_ok) begin
+            state <= MOVE;
+            tap   <= best_tap;
+          end else begin
+            state <= FAIL;
+          end
+        end
+
+        MOVE: begin
+          if (data_code == best_code && sel_d == tap) begin
+            state <= ALIGN;
+            tries <= '0;
+          end
+        end
+
+        ALIGN: begin
+          if (align_tog != align_seen) begin
+            if (align_found) begin
+              bit_offset <= align_offset;
+              state      <= TRACK;
+            end else if (tries >= 4'(ALIGN_TRIES - 1)) begin
+              state <= FAIL;
+            end else begin
+              tries <= tries + 1'b1;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // DATA CODE
+  // at most one unit a word whatever moves it
+  logic [7:0] ramp_goal;
+  logic       ramp;
+
+  always_comb begin
+    ramp      = 1'b0;
+    ramp_goal = data_code;
+    if (data_override) begin
+      ramp      = 1'b1;
+      ramp_goal = data_target;
+    end else if (state == HOME) begin
+      ramp      = 1'b1;
+      ramp_goal = 8'd0;
+    end else if (state == MOVE) begin
+      ramp      = 1'b1;
+      ramp_goal = best_code;
+    end
+  end
+
+  assign tracking   = (state == TRACK) && !data_override;
+  assign block_up   = (data_code == 8'(FINE_MAX)) || (master_code == 8'(FINE_MAX));
+  assign block_down = (data_code == 8'd0) || (master_code == 8'd0);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      data_code <= '0;
+    end else if (ramp) begin
+      if (data_code < ramp_goal)      data_code <= data_code + 1'b1;
+      else if (data_code > ramp_goal) data_code <= data_code - 1'b1;
+    end else if (state == SWEEP && verdict && !retrain) begin
+      if (upward && !top_reached)        data_code <= data_code + 1'b1;
+      else if (!upward && !bottom_reached) data_code <= data_code - 1'b1;
+    end else if (tracking) begin
+      if (step_up && !block_up)          data_code <= data_code + 1'b1;
+      else if (step_down && !block_down) data_code <= data_code - 1'b1;
+    end
+  end
+
+  // STATUS
+  assign trained   = (state == TRACK);
+  assign locked    = clamp && (state != FAIL);
+  assign cal_fail  = (state == FAIL);
+  assign align_req = (state == ALIGN);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      drift_flag <= 1'b0;
+      code_min   <= 8'hFF;
+      code_max   <= 8'h00;
+    end else if (clear || retrain || state != TRACK) begin
+      drift_flag <= 1'b0;
+      code_min   <= data_code;
+      code_max   <= data_code;
+    end else begin
+      if (pinned || master_limit) drift_flag <= 1'b1;
+      if (data_code < code_min) code_min <= data_code;
+      if (data_code > code_max) code_max <= data_code;
+    end
+  end
+
+endmodule
