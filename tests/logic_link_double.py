@@ -5,7 +5,7 @@ import numpy as np
 UI = 500e-12
 STEP = 5e-12                 # delay a fine code
 TAP = 250e-12                # delay a coarse tap
-EYE = 0.8                    # open part of each bit, UI
+EYE = 0.96                   # open part of each bit, UI
 MASTER_UI_CODES = round(UI / STEP)
 
 
@@ -24,19 +24,21 @@ class Link:
     def take(self, bits, delay):
         shift = int(np.floor(delay / UI))
         fraction = delay / UI - shift
-        index = np.arange(len(bits)) - shift
+        # a later sampling clock takes a later bit
+        index = np.arange(len(bits)) + shift
         picked = np.asarray(bits)[np.clip(index, 0, len(bits) - 1)].astype(np.int8)
-        picked[index < 0] = 0
+        picked[index >= len(bits)] = 0
         if abs(fraction - 0.5) > EYE / 2:
             noisy = self.rng.integers(0, 2, len(bits)).astype(np.int8)
-            previous = np.asarray(bits)[np.clip(index - 1, 0, len(bits) - 1)]
+            nearer = index - 1 if fraction < 0.5 else index + 1
+            previous = np.asarray(bits)[np.clip(nearer, 0, len(bits) - 1)]
             changed = previous != picked
             picked = np.where(changed, noisy, picked)
         return picked
 
     def sample(self, bits, codes, idle_before=0.0):
         d = self.take(bits, self.delay(codes.sel_d, codes.fine_d))
-        e = self.take(bits, self.delay(codes.sel_e, codes.fine_e) - UI / 2)
+        e = self.take(bits, self.delay(codes.sel_e, codes.fine_e))
         return d, e
 
     def master(self, codes):

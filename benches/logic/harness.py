@@ -11,6 +11,7 @@ from outdrift.lanedeck import Codes
 # STATUS BITS
 TRAINED, LOCKED, CAL_FAIL, DRIFT_FLAG, MASTER_LIMIT, IDLE = (1 << bit for bit in range(6))
 
+LINES_A_WORD = {"d": 1, "e": 2, "m": 4}
 LEAD_WORDS = 8               # rd_en before the first strobe edge
 TRAINING_BURST_WORDS = 64
 GAP_WORDS = 12               # rd_en low between bursts
@@ -21,7 +22,17 @@ LOOKAHEAD_BITS = 32
 
 
 # register fields as (address, shift, width), from the datasheet's register map
-REGISTERS = {}
+REGISTERS = {
+    "control": (0x0, 0, 16),
+    "prbs_errors": (0x9, 0, 16),
+    "per_ui": (0x4, 8, 8),
+    "bit_offset": (0xB, 0, 4),
+    "coarse_step": (0xB, 8, 8),
+}
+CONTROL_BITS = {"retrain": 0, "prbs_tx": 1, "prbs_check": 2, "data_override": 3,
+                "edge_override": 4, "master_override": 5, "tap_override": 6, "track_hold": 7,
+                "clear": 8}
+OVERRIDE_DATA = 0x5
 
 
 class HarnessError(RuntimeError):
@@ -95,19 +106,25 @@ class Bench:
         self.edge_slip = 0            # edge samples two bits off after a pulse lost in one section
         self.pg_rst_count = 0
         self.codes = Codes(0, 0, 0, 0, 0)
-        self.lines = (0, 0, 0)
+        self.lines = None
+        self.codes_moved = None
         self.status = 0
         self.word_hooks = []
-        self.master_hold = None       # levels forced by a case
+        self.flip_key = None
+        self.environment_version = 0
         self.bursts = []
+        self.steps_over_one = {"d": 0, "e": 0, "m": 0}
 
     # RESET AND CLOCKS
 
     async def start(self, reset_words=4):
         import cocotb
+        # the rclk-domain flops reset on the falling edge of rst_n, since rclk is stopped
+        self.dut.rst_n.value = 1
+        await Timer(100, "ps")
         self.dut.rst_n.value = 0
         self.dut.rd_en.value = 0
-        self.dut.mpd_r.value, self.dut.mpd_f.value = 0, 1
+        self.dut.mpd_live.value = 0
         for _ in range(reset_words):
             await RisingEdge(self.dut.clk_word)
         self.dut.rst_n.value = 1
@@ -132,15 +149,24 @@ class Bench:
         while True:
             await RisingEdge(dut.clk_word)
             self.word += 1
-            codes, lines = self.read_codes()
+            moved = int(dut.codes_moved.value)
+            if moved != self.codes_moved or self.lines is None:
+                codes, lines = self.read_codes()
+                self.codes_moved = moved
+            else:
+                codes, lines = self.codes, self.lines
             self.status = read_int(dut.status, "status")
             announced = self.rd_en or self.strobe
             if (codes.sel_d, codes.sel_e) != (self.codes.sel_d, self.codes.sel_e) and announced:
                 self.faults.append(f"word {self.word}: tap change while a burst is announced")
-            for before, after, name in zip(self.lines, lines, "dem"):
-                if bin(before ^ after).count("1") > 1:
-                    self.faults.append(f"word {self.word}: fine code {name} moved "
-                                       f"{bin(before ^ after).count('1')} lines in one word")
+            for before, after, name in zip(self.lines or lines, lines, "dem"):
+                switched = bin(before ^ after).count("1")
+                # one master unit a clk250 cycle, so up to four lines a word
+                if switched > LINES_A_WORD[name]:
+                    self.faults.append(f"word {self.word}: fine code {name} switched {switched} "
+                                       "lines in one word")
+                if switched > 1:
+                    self.steps_over_one[name] += 1
             if read_int(dut.pg_rst, "pg_rst"):
                 self.pg_rst_count += 1
                 self.edge_slip = 0
@@ -155,11 +181,32 @@ class Bench:
             for hook in self.word_hooks:
                 hook(self)
             dut.tx_word.value = self.next_tx_word()
-            if self.master_hold is not None:
-                dut.mpd_r.value, dut.mpd_f.value = self.master_hold
-            elif self.strobe:
-                mpd_r, mpd_f = self.link.master(codes)
-                dut.mpd_r.value, dut.mpd_f.value = int(mpd_r), int(mpd_f)
+            if self.strobe:
+                self.update_flips(codes)
+
+    def update_flips(self, codes):
+        """Flip codes of both detectors at the present data code and environment."""
+        key = (codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, self.environment_version)
+        if key == self.flip_key:
+            return
+        self.flip_key = key
+        flips = []
+        for index, late in ((0, 1), (1, 0)):
+            low, high = 0, sched.FINE_UNITS + 1
+            # smallest master code that reads late, the detectors' levels rising with the code
+            while low < high:
+                middle = (low + high) // 2
+                probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, middle)
+                if int(self.link.master(probe)[index]) == late:
+                    high = middle
+                else:
+                    low = middle + 1
+            flips.append(low)
+        self.dut.mpd_flip_r.value, self.dut.mpd_flip_f.value = flips
+
+    def set_environment(self, temp_c, vdd):
+        self.link.environment(temp_c, vdd)
+        self.environment_version += 1
 
     def next_tx_word(self):
         if self.tx_pattern is not None:
@@ -243,6 +290,8 @@ class Bench:
         now = get_sim_time("ps")
         idle_before = 1.0 if self.last_strobe_ps is None else (now - self.last_strobe_ps) * sched.PS
         self.strobe = True
+        self.update_flips(self.codes)
+        dut.mpd_live.value = 1
         dut.deser_delay_ps.value = self.deser_delay_ps
         first = now + FIRST_EDGE_PS
         rises = sched.rclk_rises(record.edges, first, self.strobe_delay_ps(self.codes))
@@ -264,6 +313,7 @@ class Bench:
         self.deser.end_burst(np.asarray(record.d), np.asarray(record.e))
         self.last_strobe_ps = get_sim_time("ps")
         self.strobe = False
+        dut.mpd_live.value = 0
 
     # REGISTERS
 
@@ -281,12 +331,12 @@ class Bench:
         await self.words(2)
         return read_int(self.dut.reg_rdata, "reg_rdata")
 
-    async def bit_offset(self):
-        field = REGISTERS.get("bit_offset")
-        if field is None:
-            return -1
-        address, shift, width = field
+    async def field(self, name):
+        address, shift, width = REGISTERS[name]
         return (await self.read_reg(address)) >> shift & ((1 << width) - 1)
+
+    async def bit_offset(self):
+        return await self.field("bit_offset")
 
     # RESULTS
 

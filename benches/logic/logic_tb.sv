@@ -35,6 +35,9 @@ module logic_tb;
   integer     deser_delay_ps = 400;
   reg         mpd_r = 1'b0;
   reg         mpd_f = 1'b1;
+  reg         mpd_live = 1'b0;
+  integer     mpd_flip_r = 256;
+  integer     mpd_flip_f = 256;
   reg         rd_en = 1'b0;
   reg  [3:0]  reg_addr = 4'd0;
   reg  [15:0] reg_wdata = 16'd0;
@@ -81,4 +84,21 @@ module logic_tb;
   reg [31:0] tx_seen = 32'd0;
   always @(posedge clk250) tx_seen <= {tx_d, tx_seen[31:8]};
 
+
+  // MASTER DETECTORS
+  // While the strobe runs the detectors follow the master code at once, from the flip codes the
+  // bench finds on the link for the present data code; in idle they hold their last levels.
+  integer master_units;
+  always @(therm_m) master_units = $countones(therm_m);
+  always @(master_units or mpd_live or mpd_flip_r or mpd_flip_f) begin
+    if (mpd_live) begin
+      mpd_r = (master_units >= mpd_flip_r);
+      mpd_f = (master_units < mpd_flip_f);
+    end
+  end
+
+  // CODE CHANGES
+  // the bench reads the 255-line vectors only after this count has moved
+  integer codes_moved = 0;
+  always @(therm_d or therm_e or therm_m or sel_d or sel_e) codes_moved = codes_moved + 1;
 endmodule

@@ -73,17 +73,16 @@ class Deser:
 
     def byte(self, rise, data, edge):
         """(rx_d, rx_e, rx_tog) for one rise; data and edge are the burst's samples so far."""
-        indices = delivered_edges(rise)
-        d = np.empty(BYTE_EDGES, np.int8)
-        e = np.empty(BYTE_EDGES, np.int8)
-        for position, index in enumerate(indices):
-            if index < 0:
-                d[position] = self.stale[0][index + DELIVERY_LAG_EDGES]
-                e[position] = self.stale[1][index + DELIVERY_LAG_EDGES]
-            else:
-                if index >= len(data):
-                    raise ScheduleError(f"sample {index} is not computed yet")
-                d[position], e[position] = data[index], edge[index]
+        first = BYTE_EDGES * rise - DELIVERY_LAG_EDGES
+        last = first + BYTE_EDGES
+        if last > len(data):
+            raise ScheduleError(f"sample {last - 1} is not computed yet")
+        if first >= 0:
+            d, e = data[first:last], edge[first:last]
+        else:
+            stale = slice(first + DELIVERY_LAG_EDGES, min(last, 0) + DELIVERY_LAG_EDGES)
+            d = np.concatenate([self.stale[0][stale], np.asarray(data[:max(last, 0)], np.int8)])
+            e = np.concatenate([self.stale[1][stale], np.asarray(edge[:max(last, 0)], np.int8)])
         self.toggle ^= 1
         return pack(d), pack(e), self.toggle
 
@@ -102,7 +101,10 @@ class Deser:
 def pack(bits):
     """Bits in time order to an integer, bit 0 first in time."""
     bits = np.asarray(bits, dtype=np.int64) & 1
-    return int(np.dot(bits, 1 << np.arange(len(bits), dtype=np.int64))) if len(bits) else 0
+    return int(bits @ WEIGHTS[:len(bits)]) if len(bits) else 0
+
+
+WEIGHTS = 1 << np.arange(62, dtype=np.int64)
 
 
 def unpack(value, width):
