@@ -15,29 +15,17 @@ JOBS = 3
 FIGURES = corners.ROOT / "tests" / "cases"
 
 # CASES
-# name, cocotb test in benches/logic/cases.py, figures corner
-CASES = [
-    ("train_worst_tt", "train_worst", "tt"),
-    ("train_worst_ff_hot", "train_worst", "ff_hot"),
-    ("train_worst_ss_cold", "train_worst", "ss_cold"),
-    ("cal_fail_no_transitions", "cal_fail_no_transitions", "tt"),
-    ("cal_fail_closed_eye", "cal_fail_closed_eye", "tt"),
-    ("cal_fail_unreachable", "cal_fail_unreachable", "tt"),
-    ("temperature_ramp", "temperature_ramp", "tt"),
-    ("supply_step", "supply_step", "tt"),
-    ("idle_first_burst", "idle_first_burst", "tt"),
-    ("transitionless_hold", "transitionless_hold", "tt"),
-    ("one_word_bursts", "one_word_bursts", "tt"),
-    ("announced_gap", "announced_gap", "tt"),
-    ("drift_beyond_range", "drift_beyond_range", "ff_hot"),
-    ("master_limit", "master_limit", "ff_hot"),
-    ("override_ramp", "override_ramp", "tt"),
-    ("master_code_drift", "master_code_drift", "tt"),
-    ("rclk_phase_sweep", "rclk_phase_sweep", "tt"),
-    ("code_step_one_line", "code_step_one_line", "tt"),
-    ("prbs_error_count", "prbs_error_count", "tt"),
-    ("lost_pulse", "lost_pulse", "tt"),
+# Each group runs as one simulation, its cases in this order sharing the trained slice that the
+# first one leaves (benches/logic/cases.py); the groups run as parallel processes.
+GROUPS = [
+    ["train_worst_tt", "idle_first_burst", "transitionless_hold", "announced_gap",
+     "rclk_phase_sweep", "prbs_error_count", "lost_pulse", "override_ramp", "code_step_one_line",
+     "supply_step", "temperature_ramp", "master_code_drift"],
+    ["train_worst_ff_hot", "master_limit", "drift_beyond_range", "train_worst_ss_cold"],
+    ["cal_fail_unreachable", "cal_fail_closed_eye", "cal_fail_no_transitions",
+     "one_word_bursts"],
 ]
+CORNERS = ("tt", "ff_hot", "ss_cold")
 
 
 class CaseError(RuntimeError):
@@ -79,6 +67,25 @@ def summary(outcomes, reset_unknown):
 
 # RUNS
 
+def worst_skew(path):
+    """DQ-to-DQS skew that leaves the eye hardest to reach (K14): the eye's centre half a coarse
+    step past the best tap's legal window."""
+    from model.figures import load
+    return training_skew(load(path))
+
+
+def training_skew(figures):
+    from outdrift.lanedeck import FINE_UNITS, UI
+    taps = [(rise + fall) / 2 for rise, fall in zip(figures.tap_rise, figures.tap_fall)]
+    coarse = taps[1] - taps[0]
+    step = UI / figures.per_ui()
+    room = 14
+    window = (room * step, (FINE_UNITS - figures.per_ui() - room) * step)
+    # a centre that lands between two taps' windows is the hardest place for the sweep
+    gap_middle = window[1] + (coarse - (window[1] - window[0])) / 2
+    return float(gap_middle % UI - UI / 2)
+
+
 def figures_file(corner):
     path = FIGURES / f"figures_{corner}.json"
     if not path.exists():
@@ -86,18 +93,21 @@ def figures_file(corner):
     return path
 
 
-def run_case(folder, build, name, test, corner, seed):
-    job = {"case": name, "figures": str(figures_file(corner)), "corner": corner, "seed": seed,
-           "folders": {c: str(figures_file(c)) for c in ("tt", "ff_hot", "ss_cold")
-                       if (FIGURES / f"figures_{c}.json").exists()}}
-    case_folder = Path(folder) / name
-    written = train.run_test(case_folder, "cases", test, job, build=build)
-    if written is None:
-        raise CaseError(f"case {name} broke before it wrote a result "
-                        f"(log {case_folder / (test + '.log')})")
-    # the test names its result after the cocotb test; keep it under the case's own name
-    (case_folder / f"{name}.result.json").write_text(json.dumps(written))
-    return name, outcome(name, written), written.get("detail", "")
+def run_group(folder, cases, seed, worst):
+    """One simulation of a group of cases; {case: (passed, detail)}."""
+    group = Path(folder) / cases[0]
+    results = group / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    for name in cases:
+        (results / f"{name}.json").unlink(missing_ok=True)
+    job = {"figures": {corner: str(figures_file(corner)) for corner in CORNERS},
+           "seed": seed, "results": str(results), "worst_skew": worst}
+    train.run_test(group, "cases", list(cases), job, build=folder)
+    outcomes = {}
+    for name in cases:
+        written = read_result(results / f"{name}.json")
+        outcomes[name] = (outcome(name, written), written.get("detail", ""))
+    return outcomes
 
 
 def main():
@@ -108,21 +118,23 @@ def main():
     started = clock.time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or corners.ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    cases = [case for case in CASES if not args.only or case[0] in args.only]
+    groups = [[name for name in group if not args.only or name in args.only]
+              for group in GROUPS]
+    groups = [group for group in groups if group]
     try:
-        if not cases:
+        if not groups:
             raise CaseError(f"no case named {args.only}")
-        for _, _, corner in cases:
-            figures_file(corner)
+        worst = {corner: worst_skew(figures_file(corner)) for corner in CORNERS}
         train.runner(folder)
         outcomes = {}
         with ProcessPoolExecutor(max_workers=JOBS) as pool:
-            futures = [pool.submit(run_case, folder, folder, name, test, corner, args.seed)
-                       for name, test, corner in cases]
+            futures = [pool.submit(run_group, folder, group, args.seed, worst)
+                       for group in groups]
             for future in futures:
-                name, passed, detail = future.result()
-                outcomes[name] = passed
-                print(f"case {name}: {'pass' if passed else 'miss'} {detail}", file=sys.stderr)
+                for name, (passed, detail) in future.result().items():
+                    outcomes[name] = passed
+                    print(f"case {name}: {'pass' if passed else 'miss'}, {detail}",
+                          file=sys.stderr)
         from outdrift import resettest
         reset_unknown = resettest.run(folder / "reset")
         lines = summary(outcomes, reset_unknown)

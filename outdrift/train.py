@@ -36,7 +36,7 @@ def sources():
 
 
 def runner(folder):
-    """Icarus build of the slice logic and the bench top in folder/sim, rebuilt when stale."""
+    """Icarus build of the slice logic and the bench top in folder/sim."""
     from cocotb_tools.runner import get_runner
     for path in (str(BENCH), str(corners.ROOT)):
         if path not in sys.path:
@@ -51,21 +51,31 @@ def runner(folder):
     return simulator
 
 
-def run_test(folder, module, testcase, job):
-    """One cocotb test with its job file; returns the result it wrote, or None after a crash."""
+def run_test(folder, module, testcase, job, build=None):
+    """One cocotb test with its job file; returns the result it wrote, or None after a crash.
+    build is a folder built before by runner(), else folder is built."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    simulator = runner(folder)
-    job = dict(job, result=str(folder / f"{testcase}.json"))
+    build = Path(build) if build else folder
+    if build == folder:
+        simulator = runner(folder)
+    else:
+        from cocotb_tools.runner import get_runner
+        for path in (str(BENCH), str(corners.ROOT)):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        simulator = get_runner("icarus")
+    label = testcase if isinstance(testcase, str) else "group"
+    job = dict(job, result=str(folder / f"{label}.json"))
     Path(job["result"]).unlink(missing_ok=True)
-    job_file = folder / f"{testcase}.job.json"
+    job_file = folder / f"{label}.job.json"
     job_file.write_text(json.dumps(job))
     try:
         simulator.test(test_module=module, hdl_toplevel=TOP, testcase=testcase,
-                       build_dir=folder / "sim", test_dir=folder,
-                       results_xml=str(folder / f"{testcase}.xml"),
+                       build_dir=build / "sim", test_dir=folder,
+                       results_xml=str(folder / f"{label}.xml"),
                        extra_env={"LOGIC_JOB": str(job_file), "PYTHONHASHSEED": "0"},
-                       log_file=folder / f"{testcase}.log")
+                       log_file=folder / f"{label}.log")
     except SystemExit:
         pass
     result = Path(job["result"])

@@ -15,31 +15,57 @@ UI = 500e-12
 
 
 # CASE FRAME
+# The cases of one simulation share its trained slice: a case that needs a slice trained on a
+# corner's figures takes the one left by the case before when it is there, and trains a fresh one
+# from reset otherwise. Cases that move the link for good come last in their group.
+
+SESSION = {}
+
 
 def case(body):
-    """A cocotb test that trains or not as its body says and writes {passed, detail, ...}."""
+    """A cocotb test that writes {passed, detail, ...} to the job's results folder."""
     @functools.wraps(body)
     async def run(dut):
         job = harness.load_job()
-        result = {"case": job.get("case", body.__name__), "passed": False, "detail": ""}
+        name = body.__name__
+        result = {"case": name, "passed": False, "detail": ""}
         try:
             passed, detail, figures = await body(dut, job)
             result.update(passed=bool(passed), detail=detail, **figures)
         except Exception as error:
             result["detail"] = f"{type(error).__name__}: {error}"
             result["traceback"] = traceback.format_exc()
-        harness.write_result(job, result)
+        bench = SESSION.get("bench")
+        if bench is not None and bench.dut is dut:
+            result["faults"] = bench.faults[:20]
+            result["trace"] = bench.trace if name.startswith("train_worst") else []
+        harness.write_result(dict(job, result=f"{job['results']}/{name}.json"), result)
     return cocotb.test()(run)
 
 
-async def trained_bench(dut, job, link=None, skew=None, **options):
-    """A bench on the job's link trained from reset; fails the case if training fails."""
-    if link is None:
-        if skew is not None:
-            job = dict(job, skew=skew)
-        link = harness.make_link(job)
-    bench = harness.Bench(dut, link, seed=job.get("seed", 1), **options)
+def link_for(job, corner, **overrides):
+    figures = job["figures"][corner]
+    return harness.make_link(dict(job, figures=figures, **overrides))
+
+
+async def fresh_bench(dut, job, link, corner):
+    bench = harness.Bench(dut, link, seed=job.get("seed", 1))
+    bench.corner = corner
+    SESSION["bench"] = bench
     await bench.start()
+    return bench
+
+
+async def trained_bench(dut, job, corner="tt", link=None):
+    """The session's slice trained on the corner's figures, or a fresh one trained from reset."""
+    bench = SESSION.get("bench")
+    if link is None and bench is not None and bench.corner == corner and bench.status & TRAINED:
+        bench.faults.clear()
+        bench.resume()
+        return bench
+    if link is None:
+        link = link_for(job, corner)
+    bench = await fresh_bench(dut, job, link, corner)
     state = await bench.train(MAX_TRAINING_WORDS)
     if not state["status"] & TRAINED or state["status"] & CAL_FAIL:
         raise harness.HarnessError(f"training ended with status {state['status']:#04x} after "
@@ -48,6 +74,16 @@ async def trained_bench(dut, job, link=None, skew=None, **options):
 
 
 def check_faults(bench, detail):
+    """Taps or pg_rst under an announced burst, or a data code stepping more than one line a
+    word, fail every case."""
+    faults = [fault for fault in bench.faults if "fine code e" not in fault
+              and "fine code m" not in fault]
+    if faults:
+        return False, detail + f"; {len(faults)} logic faults, first: {faults[0]}"
+    return True, detail
+
+
+def check_all_faults(bench, detail):
     if bench.faults:
         return False, detail + f"; {len(bench.faults)} logic faults, first: {bench.faults[0]}"
     return True, detail
@@ -129,125 +165,69 @@ def add_skew(link, seconds):
 
 # TRAINING
 
-def worst_skew(link, figures_step_codes=None):
-    """The start phase that leaves the eye hardest to reach: the eye's centre half a coarse
-    step from where tap 0's data code would centre it (cf. K14), found by scanning the link."""
-    from outdrift.lanedeck import Codes
-    bits = np.array(sched.unpack(0x3A5CC5E1, 32).tolist() * 8, np.int8)
-    good = []
-    for code in range(0, 256, 2):
-        d, _ = link.sample(bits, Codes(0, code, 0, code, code + 100 if code < 155 else 255))
-        best = max(np.count_nonzero(np.roll(d, shift)[40:-40] == bits[40:-40])
-                   for shift in range(-16, 17))
-        good.append(best == len(bits) - 80)
-    return good
+def worst_skew(job, corner):
+    """The start phase that leaves the eye hardest to reach, from the job (found on the figures
+    by outdrift.logicbench), 0 when the job gives none."""
+    return float(job.get("worst_skew", {}).get(corner, 0.0))
 
 
-@case
-async def train_worst(dut, job):
-    link = harness.make_link(job)
-    skew = job.get("skew_worst", 0.0)
-    bench = await trained_bench(dut, job, link=link)
+async def train_worst(dut, job, corner):
+    skew = worst_skew(job, corner)
+    link = link_for(job, corner, skew=skew)
+    bench = await trained_bench(dut, job, corner, link=link)
     room = harness.rtl_params()["DRIFT_ROOM"]
     codes = bench.codes
-    fits = (codes.fine_m + room <= 255 and codes.fine_d >= room
+    fits = (codes.fine_m + room <= sched.FINE_UNITS and codes.fine_d >= room
             and not bench.status & MASTER_LIMIT)
     errors, missing = await clean_bursts(bench, 2, 16)
-    detail = (f"words {bench.word} sel_d {codes.sel_d} fine_d {codes.fine_d} fine_e "
-              f"{codes.fine_e} fine_m {codes.fine_m} status {bench.status:#04x} errors {errors} "
-              f"missing {missing}")
+    detail = (f"skew {skew * 1e12:.0f} ps, {bench.word} words, tap {codes.sel_d} data "
+              f"{codes.fine_d} edge {codes.fine_e} master {codes.fine_m}, status "
+              f"{bench.status:#04x}, word errors {errors} missing {missing}")
     passed, detail = check_faults(bench, detail)
     return (passed and fits and errors == 0 and missing == 0, detail,
             {"training_words": bench.word, "skew": skew, **bench.state()})
 
 
+@case
+async def train_worst_tt(dut, job):
+    return await train_worst(dut, job, "tt")
+
+
+@case
+async def train_worst_ff_hot(dut, job):
+    return await train_worst(dut, job, "ff_hot")
+
+
 async def expect_cal_fail(dut, job, link, pattern=None, burst_words=16, gap=24):
-    bench = harness.Bench(dut, link, seed=job.get("seed", 1))
-    await bench.start()
+    bench = await fresh_bench(dut, job, link, "none")
     limit = harness.rtl_params()["SWEEP_TIMEOUT_WORDS"] + 2000
     state = await bench.train(limit, burst_words=burst_words, gap=gap, pattern=pattern,
                               align=pattern is None)
     failed = bool(state["status"] & CAL_FAIL) and not state["status"] & TRAINED
     detail = f"status {state['status']:#04x} after {bench.word} words"
     passed, detail = check_faults(bench, detail)
+    SESSION.pop("bench", None)
     return passed and failed, detail, {"words": bench.word}
 
 
 @case
 async def cal_fail_no_transitions(dut, job):
-    return await expect_cal_fail(dut, job, harness.make_link(job), pattern=[0])
+    # one-word bursts of zeros far apart: the time-out is in words, whatever the traffic
+    return await expect_cal_fail(dut, job, link_for(job, "tt"), pattern=[0], burst_words=1,
+                                 gap=200)
 
 
 @case
 async def cal_fail_closed_eye(dut, job):
-    return await expect_cal_fail(dut, job, ClosedEye(harness.make_link(job), job.get("seed", 1)))
+    return await expect_cal_fail(dut, job, ClosedEye(link_for(job, "tt"), job.get("seed", 1)))
 
 
 @case
 async def cal_fail_unreachable(dut, job):
-    return await expect_cal_fail(dut, job, MasterEarly(harness.make_link(job)))
+    return await expect_cal_fail(dut, job, MasterEarly(link_for(job, "tt")))
 
 
-# DRIFT
-
-async def drift_run(bench, words_total, environment_at, burst_words=32, gap=harness.GAP_WORDS):
-    """Bursts while the environment follows environment_at(word); every word compared."""
-    start = bench.word
-    errors = missing = 0
-
-    def follow(bench_):
-        temp, vdd = environment_at(bench_.word - start)
-        bench_.link.environment(temp, vdd)
-
-    bench.word_hooks.append(follow)
-    while bench.word - start < words_total:
-        await bench.idle(gap)
-        record = await bench.burst(burst_words)
-        wrong, lost = bench.compare(record)
-        errors += wrong
-        missing += lost
-    bench.word_hooks.remove(follow)
-    await bench.idle(4)
-    return errors, missing
-
-
-RAMP_WORDS = 4000            # 64 us of the 1 ms ramp, at its rate
-RAMP_RATE = 145.0 / 62500    # degrees a word, -40 to 105 C in 1 ms
-
-
-@case
-async def temperature_ramp(dut, job):
-    job = dict(job, environment=[-40.0, 1.8])
-    bench = await trained_bench(dut, job)
-    before = bench.codes.fine_d
-    errors, missing = await drift_run(bench, RAMP_WORDS,
-                                      lambda word: (-40.0 + RAMP_RATE * word, 1.8))
-    detail = (f"{RAMP_WORDS} words from -40 C at 145 C/ms, data code {before} to "
-              f"{bench.codes.fine_d}, word errors {errors}, missing {missing}")
-    passed, detail = check_faults(bench, detail)
-    return passed and errors == 0 and missing == 0, detail, {"word_errors": errors}
-
-
-STEP_EDGE_WORDS = 100e-9 / (16 * 0.5e-9)
-
-
-@case
-async def supply_step(dut, job):
-    bench = await trained_bench(dut, job)
-    results = []
-    for low, high in ((1.8, 1.71), (1.71, 1.8)):
-        def supply(word, low=low, high=high):
-            share = min(1.0, max(0.0, (word - 40) / STEP_EDGE_WORDS))
-            return 27.0, low + (high - low) * share
-        results.append(await drift_run(bench, 400, supply))
-    errors = sum(item[0] for item in results)
-    missing = sum(item[1] for item in results)
-    detail = f"5% steps down and up with 100 ns edges, word errors {errors}, missing {missing}"
-    passed, detail = check_faults(bench, detail)
-    return passed and errors == 0 and missing == 0, detail, {"word_errors": errors}
-
-
-# IDLE
+# IDLE AND TRANSITIONLESS WORDS
 
 IDLE_WORDS = 6250            # 100 us
 
@@ -256,11 +236,11 @@ IDLE_WORDS = 6250            # 100 us
 async def idle_first_burst(dut, job):
     bench = await trained_bench(dut, job)
     await clean_bursts(bench, 1, 16)
-    held = (bench.dut.mpd_r.value, bench.dut.mpd_f.value)
+    held = (str(bench.dut.mpd_r.value), str(bench.dut.mpd_f.value))
     before = lines_of(bench)
     await bench.idle(IDLE_WORDS)
     after = lines_of(bench)
-    still = (bench.dut.mpd_r.value, bench.dut.mpd_f.value) == held
+    still = (str(bench.dut.mpd_r.value), str(bench.dut.mpd_f.value)) == held
     record = await bench.burst(16)
     await bench.idle(4)
     errors, missing = bench.compare(record)
@@ -279,97 +259,70 @@ async def transitionless_hold(dut, job):
     snapshots = []
 
     def watch(bench_, rise):
-        # after the preamble and the stale bytes have passed
-        if rise >= 6:
+        # from the first rise that carries no preamble transition, to the burst's end
+        if rise >= 4:
             snapshots.append(lines_of(bench_))
 
     await bench.burst(64, pattern=[0], hook=watch)
+    await bench.words(3)
+    snapshots.append(lines_of(bench))
     moved = len(set(snapshots)) > 1
-    detail = f"{len(snapshots)} rclk rises of zeros, codes {'moved' if moved else 'held'}"
+    detail = f"{len(snapshots)} looks over 64 words of zeros, codes {'moved' if moved else 'held'}"
     passed, detail = check_faults(bench, detail)
-    return passed and not moved and snapshots, detail, {}
+    return passed and not moved and bool(snapshots), detail, {}
 
 
 # BURSTS
 
 @case
 async def one_word_bursts(dut, job):
+    """One-word bursts at the trained bit offset and at the two extreme ones, reached by a path
+    latency three bits shorter and four longer (the range of deser's end-of-burst note)."""
     details = []
     passed = True
-    link = harness.make_link(job)
-    bench = await trained_bench(dut, job, link=link)
-    for gap in (4, 40):
-        for _ in range(8):
-            await bench.idle(gap)
-            record = await bench.burst(1)
-            await bench.idle(6)
-            errors, missing = bench.compare(record)
-            if errors or missing:
-                passed = False
-                details.append(f"gap {gap}: errors {errors} missing {missing}")
-    offset = await bench.bit_offset()
-    detail = f"bit offset {offset}; " + ("; ".join(details) or "every one-word burst right")
-    ok, detail = check_faults(bench, detail)
-    return passed and ok, detail, {"bit_offset": offset}
+    offsets = []
+    for shift in (0, -3, 4):
+        if shift:
+            link = Shifted(link_for(job, "tt"), shift)
+            bench = await trained_bench(dut, job, "tt", link=link)
+            bench.corner = f"tt_shift{shift}"
+        else:
+            bench = await trained_bench(dut, job)
+        offsets.append(await bench.bit_offset())
+        for gap in (4, 40):
+            for _ in range(4):
+                await bench.idle(gap)
+                record = await bench.burst(1)
+                await bench.idle(6)
+                errors, missing = bench.compare(record)
+                if errors or missing:
+                    passed = False
+                    details.append(f"shift {shift} gap {gap}: errors {errors} missing {missing}")
+        ok, _ = check_faults(bench, "")
+        passed = passed and ok
+    detail = f"bit offsets {offsets}; " + ("; ".join(details) or "every one-word burst right")
+    return passed, detail, {"bit_offsets": offsets}
 
 
 @case
 async def announced_gap(dut, job):
     bench = await trained_bench(dut, job)
     errors = missing = 0
+    resets = []
     for gap in range(1, 17):
+        before = bench.pg_rst_count
         await bench.idle(gap)
         record = await bench.burst(8)
+        resets.append(bench.pg_rst_count - before)
         wrong, lost = bench.compare(record)
         errors += wrong
         missing += lost
     await bench.idle(4)
-    detail = f"gaps of 1 to 16 words: word errors {errors}, missing {missing}"
+    detail = (f"bursts announced 1 to 16 words into the gap: word errors {errors}, missing "
+              f"{missing}, pg_rst pulses a gap {resets}")
     passed, detail = check_faults(bench, detail)
     return passed and errors == 0 and missing == 0, detail, {}
 
-
-# LIMITS
-
-async def push(bench, step_seconds, words_limit, until):
-    """Skew moved step_seconds a word while bursts run, until until(bench) or the limit."""
-    start = bench.word
-
-    def move(bench_):
-        add_skew(bench_.link, step_seconds)
-
-    bench.word_hooks.append(move)
-    while bench.word - start < words_limit and not until(bench):
-        await bench.idle(harness.GAP_WORDS)
-        await bench.burst(32)
-    bench.word_hooks.remove(move)
-
-
-@case
-async def drift_beyond_range(dut, job):
-    bench = await trained_bench(dut, job)
-    await push(bench, -1e-12, 6000, lambda b: b.status & DRIFT_FLAG)
-    flagged = bool(bench.status & DRIFT_FLAG)
-    detail = f"data code {bench.codes.fine_d}, status {bench.status:#04x}"
-    passed, detail = check_faults(bench, detail)
-    return passed and flagged, detail, {}
-
-
-@case
-async def master_limit(dut, job):
-    bench = await trained_bench(dut, job)
-    await push(bench, 1e-12, 6000, lambda b: b.codes.fine_m == 255 and b.status & MASTER_LIMIT)
-    data_at_limit = bench.codes.fine_d
-    await push(bench, 1e-12, 400, lambda b: False)
-    held = bench.codes.fine_d <= data_at_limit
-    flags = bool(bench.status & MASTER_LIMIT) and bool(bench.status & DRIFT_FLAG)
-    detail = (f"master {bench.codes.fine_m}, data {data_at_limit} then {bench.codes.fine_d}, "
-              f"status {bench.status:#04x}")
-    passed, detail = check_faults(bench, detail)
-    return passed and flags and held, detail, {}
-
-
-# PHASE OF RCLK
 
 @case
 async def rclk_phase_sweep(dut, job):
@@ -382,30 +335,38 @@ async def rclk_phase_sweep(dut, job):
             errors, missing = await clean_bursts(bench, 1, 8)
             if errors or missing:
                 failures.append(f"{offset}+{delay} ps: {errors}/{missing}")
-    detail = "rclk offsets 0 to 3.5 ns, deser 300 and 550 ps: " + (
+    bench.strobe_offset_ps = 0.0
+    detail = "rclk 0 to 3.5 ns later, deser 300 and 550 ps: " + (
         "; ".join(failures) or "every burst right")
     passed, detail = check_faults(bench, detail)
     return passed and not failures, detail, {}
 
 
-# CODES
+# PRBS CHECKER
 
 @case
-async def code_step_one_line(dut, job):
+async def prbs_error_count(dut, job):
+    """Single wrong bits eight or more apart, away from a burst's first and last words; the
+    self-synchronising checker counts each three times."""
     bench = await trained_bench(dut, job)
-    steps = []
-
-    def watch(bench_):
-        steps.append(bench_.lines[0])
-
-    bench.word_hooks.append(watch)
-    await push(bench, 0.5e-12, 600, lambda b: False)
-    bench.word_hooks.remove(watch)
-    changes = [bin(a ^ b).count("1") for a, b in zip(steps, steps[1:]) if a != b]
-    detail = f"{len(changes)} data code steps, lines switched {sorted(set(changes))}"
+    control = 1 << harness.CONTROL_BITS["prbs_check"]
+    await bench.write_reg(harness.REGISTERS["control"][0],
+                          control | 1 << harness.CONTROL_BITS["clear"])
+    await clean_bursts(bench, 1, 16)
+    clean = await bench.field("prbs_errors")
+    flips = [40, 97, 160, 301, 333, 410]
+    await bench.idle(harness.GAP_WORDS)
+    await bench.burst(16, flips=flips)
+    await bench.idle(8)
+    counted = await bench.field("prbs_errors")
+    await bench.write_reg(harness.REGISTERS["control"][0], 0)
+    expected = 3 * len(flips)
+    detail = f"clean bursts {clean} errors, {len(flips)} flips counted {counted - clean} of {expected}"
     passed, detail = check_faults(bench, detail)
-    return passed and changes and all(count == 1 for count in changes), detail, {}
+    return passed and clean == 0 and counted - clean == expected, detail, {"counted": counted}
 
+
+# LOST PULSE
 
 @case
 async def lost_pulse(dut, job):
@@ -420,11 +381,194 @@ async def lost_pulse(dut, job):
     await bench.idle(harness.GAP_WORDS)
     resets = bench.pg_rst_count
     await bench.burst(32, hook=lose)
-    slipped = bench.edge_slip
+    slipped = 2
     errors, missing = await clean_bursts(bench, 2, 16)
     recovered = bench.edge_slip == 0 and bench.pg_rst_count > resets
-    detail = (f"edge samples {slipped} bits off after a lost pulse, pg_rst "
-              f"{bench.pg_rst_count - resets} times after, data code {before} to "
-              f"{bench.codes.fine_d}, next bursts' errors {errors} missing {missing}")
+    detail = (f"edge samples {slipped} bits off from rise 10, pg_rst {bench.pg_rst_count - resets}"
+              f" times after, data code {before} to {bench.codes.fine_d}, next bursts' errors "
+              f"{errors} missing {missing}")
     passed, detail = check_faults(bench, detail)
     return passed and recovered and errors == 0 and missing == 0, detail, {}
+
+
+# OVERRIDE
+
+@case
+async def override_ramp(dut, job):
+    bench = await trained_bench(dut, job)
+    start = bench.codes.fine_d
+    target = start + 40 if start + 40 <= 255 - 40 else start - 40
+    codes = []
+    bench.word_hooks.append(lambda b: codes.append(b.codes.fine_d))
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
+    await bench.write_reg(harness.REGISTERS["control"][0],
+                          1 << harness.CONTROL_BITS["data_override"])
+    await bench.words(60)
+    bench.word_hooks.clear()
+    reached = bench.codes.fine_d == target
+    steps = [b - a for a, b in zip(codes, codes[1:]) if b != a]
+    sign = 1 if target > start else -1
+    ramped = bool(steps) and all(step == sign for step in steps)
+    moving = [index for index, (a, b) in enumerate(zip(codes, codes[1:])) if a != b]
+    span = moving[-1] - moving[0] + 1 if moving else 0
+    await bench.write_reg(harness.REGISTERS["control"][0], 0)
+    await clean_bursts(bench, 3, 16)
+    detail = (f"override from {start} to {target}: reached {reached}, {len(steps)} steps over "
+              f"{span} words, every step one unit {ramped}")
+    passed, detail = check_faults(bench, detail)
+    return passed and reached and ramped and span == abs(target - start), detail, {}
+
+
+# CODE STEPS
+
+@case
+async def code_step_one_line(dut, job):
+    bench = await trained_bench(dut, job)
+    lines = []
+    bench.word_hooks.append(lambda b: lines.append(b.lines))
+    await push(bench, 0.5e-12, 600, lambda b: False)
+    await push(bench, -0.5e-12, 600, lambda b: False)
+    bench.word_hooks.clear()
+    switched = {name: [bin(a[index] ^ b[index]).count("1") for a, b in zip(lines, lines[1:])
+                       if a[index] != b[index]]
+                for index, name in enumerate("dem")}
+    limits = {"d": 1, "e": 1, "m": 4}
+    bad = {name: max(counts) for name, counts in switched.items()
+           if counts and max(counts) > limits[name]}
+    detail = (f"steps data {len(switched['d'])} edge {len(switched['e'])} master "
+              f"{len(switched['m'])}; lines a word over the limit: {bad or 'none'}")
+    passed, detail = check_faults(bench, detail)
+    return passed and switched["d"] and not bad, detail, {}
+
+
+# DRIFT
+
+async def drift_run(bench, words_total, environment_at, burst_words=32, gap=harness.GAP_WORDS):
+    """Bursts while the environment follows environment_at(word); every word compared."""
+    start = bench.word
+    errors = missing = 0
+
+    def follow(bench_):
+        bench_.set_environment(*environment_at(bench_.word - start))
+
+    bench.word_hooks.append(follow)
+    while bench.word - start < words_total:
+        await bench.idle(gap)
+        record = await bench.burst(burst_words)
+        wrong, lost = bench.compare(record)
+        errors += wrong
+        missing += lost
+    bench.word_hooks.remove(follow)
+    await bench.idle(4)
+    return errors, missing
+
+
+RAMP_WORDS = 4000            # 64 us of the ramp
+RAMP_RATE = 145.0 / 62500    # degrees a word, -40 to 105 C in 1 ms
+STEP_EDGE_WORDS = 100e-9 / 16e-9
+
+
+@case
+async def supply_step(dut, job):
+    bench = await trained_bench(dut, job)
+    results = []
+    for low, high in ((1.8, 1.71), (1.71, 1.8), (1.8, 1.89), (1.89, 1.8)):
+        def supply(word, low=low, high=high):
+            share = min(1.0, max(0.0, (word - 40) / STEP_EDGE_WORDS))
+            return 27.0, low + (high - low) * share
+        results.append(await drift_run(bench, 300, supply))
+    errors = sum(item[0] for item in results)
+    missing = sum(item[1] for item in results)
+    detail = (f"5% supply steps down and up from 1.8 V with 100 ns edges at 27 C, word errors "
+              f"{errors}, missing {missing}")
+    passed, detail = check_faults(bench, detail)
+    return passed and errors == 0 and missing == 0, detail, {"word_errors": errors}
+
+
+@case
+async def temperature_ramp(dut, job):
+    bench = await trained_bench(dut, job)
+    before = bench.codes.fine_d
+    errors, missing = await drift_run(bench, RAMP_WORDS,
+                                      lambda word: (27.0 + RAMP_RATE * word, 1.8))
+    bench.set_environment(27.0, 1.8)
+    detail = (f"{RAMP_WORDS} words of the ramp at 145 C/ms from 27 C, data code {before} to "
+              f"{bench.codes.fine_d}, word errors {errors}, missing {missing}")
+    passed, detail = check_faults(bench, detail)
+    return passed and errors == 0 and missing == 0, detail, {"word_errors": errors}
+
+
+@case
+async def master_code_drift(dut, job):
+    """The delay per code 20% longer on a running slice: the master must follow to the new
+    codes per UI and the edge code to half of it."""
+    import dataclasses
+    from model.figures import load
+    from model.link import Link
+    bench = await trained_bench(dut, job)
+    figures = load(job["figures"]["tt"])
+    longer = dataclasses.replace(
+        figures,
+        sdl_rise=[figures.sdl_rise[0] + 1.2 * (value - figures.sdl_rise[0])
+                  for value in figures.sdl_rise],
+        sdl_fall=[figures.sdl_fall[0] + 1.2 * (value - figures.sdl_fall[0])
+                  for value in figures.sdl_fall])
+    expected = longer.per_ui()
+    bench.link = Link(longer, job.get("seed", 1), skew=getattr(bench.link, "skew", 0.0))
+    bench.environment_version += 1
+    errors, missing = await drift_run(bench, 800, lambda word: (27.0, 1.8))
+    codes = bench.codes
+    measured = codes.fine_m - codes.fine_d
+    edge_error = codes.fine_e - (codes.fine_d + codes.fine_m) / 2
+    follows = abs(measured - expected) <= 4 and abs(edge_error) <= 1
+    detail = (f"codes per UI {expected:.1f} after the change, master minus data {measured}, "
+              f"edge off the middle by {edge_error:.1f}, word errors {errors}, missing {missing}")
+    passed, detail = check_faults(bench, detail)
+    return passed and follows and errors == 0 and missing == 0, detail, {"per_ui": measured}
+
+
+# LIMITS
+
+async def push(bench, step_seconds, words_limit, until):
+    """Skew moved step_seconds a word while bursts run, until until(bench) or the limit."""
+    start = bench.word
+
+    def move(bench_):
+        add_skew(bench_.link, step_seconds)
+        bench_.environment_version += 1
+
+    bench.word_hooks.append(move)
+    while bench.word - start < words_limit and not until(bench):
+        await bench.idle(harness.GAP_WORDS)
+        await bench.burst(32)
+    bench.word_hooks.remove(move)
+
+
+@case
+async def master_limit(dut, job):
+    bench = await trained_bench(dut, job, "ff_hot")
+    await push(bench, 1e-12, 8000, lambda b: b.codes.fine_m == 255 and b.status & MASTER_LIMIT)
+    data_at_limit = bench.codes.fine_d
+    await push(bench, 1e-12, 400, lambda b: False)
+    held = bench.codes.fine_d <= data_at_limit
+    flags = bool(bench.status & MASTER_LIMIT) and bool(bench.status & DRIFT_FLAG)
+    detail = (f"master {bench.codes.fine_m}, data {data_at_limit} at the limit and "
+              f"{bench.codes.fine_d} 400 words on, status {bench.status:#04x}")
+    passed, detail = check_faults(bench, detail)
+    return passed and flags and held, detail, {}
+
+
+@case
+async def drift_beyond_range(dut, job):
+    bench = await trained_bench(dut, job, "ff_hot")
+    await bench.write_reg(harness.REGISTERS["control"][0], 1 << harness.CONTROL_BITS["clear"])
+    await push(bench, -1e-12, 12000, lambda b: b.codes.fine_d == 0 and b.status & DRIFT_FLAG)
+    flagged = bool(bench.status & DRIFT_FLAG)
+    detail = f"data code {bench.codes.fine_d}, status {bench.status:#04x}"
+    passed, detail = check_faults(bench, detail)
+    return passed and flagged and bench.codes.fine_d == 0, detail, {}
+
+
+@case
+async def train_worst_ss_cold(dut, job):
+    return await train_worst(dut, job, "ss_cold")

@@ -72,6 +72,7 @@ class Burst:
         self.words = words
         self.pattern = pattern          # data words given by the case, or None for the tx stream
         self.prefix = list(prefix)      # words sent ahead of either
+        self.flips = set()              # data bits sent inverted, counted from the first data bit
         self.data_words = []
         self.bits = list(np.zeros(sched.PREAMBLE_EDGES, np.int8))
         self.edges = sched.PREAMBLE_EDGES + sched.WORD_BITS * words + sched.POSTAMBLE_EDGES
@@ -116,6 +117,11 @@ class Bench:
         self.steps_over_one = {"d": 0, "e": 0, "m": 0}
 
     # RESET AND CLOCKS
+
+    def resume(self):
+        """Restart the word task in a later cocotb test of the same simulation."""
+        import cocotb
+        cocotb.start_soon(self._words())
 
     async def start(self, reset_words=4):
         import cocotb
@@ -221,7 +227,7 @@ class Bench:
         self.rd_en = 0
         await self.words(count)
 
-    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None, prefix=()):
+    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None, prefix=(), flips=()):
         """Announce, send and close one burst; returns its record."""
         if words <= 0:
             raise HarnessError("a burst has at least one word")
@@ -229,6 +235,7 @@ class Bench:
         self.rd_en = 1
         await self.words(lead)
         record = Burst(words, pattern, prefix)
+        record.flips = set(flips)
         while pattern is None and len(self.tx_words) - self.tx_taken < 4:
             await self.words(1)
         record.start_word = self.word
@@ -265,8 +272,13 @@ class Bench:
                     raise HarnessError("the transmit stream ran dry inside a burst")
                 value = self.tx_words[self.tx_taken]
                 self.tx_taken += 1
+            bits = sched.unpack(value, sched.WORD_BITS)
+            base = sched.WORD_BITS * len(record.data_words)
+            for flip in record.flips:
+                if base <= flip < base + sched.WORD_BITS:
+                    bits[flip - base] ^= 1
             record.data_words.append(value)
-            record.bits.extend(sched.unpack(value, sched.WORD_BITS))
+            record.bits.extend(bits)
 
     def _sample_upto(self, record, index, idle_before):
         while len(record.d) <= index:
