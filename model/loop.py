@@ -1,0 +1,123 @@
+"""The logic's Alexander votes, tracking loop and master loop, in the RTL's integer arithmetic."""
+
+import re
+from pathlib import Path
+
+from outdrift.corners import ROOT
+
+PARAMS = ROOT / "rtl" / "dqslice_params.svh"
+LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]+?)\s*;\s*(//.*)?$")
+NEEDED = ("FINE_MAX", "TRACK_FRAC_BITS", "TRACK_KP", "TRACK_KI", "TRACK_INTEG_MAX",
+          "MASTER_BLANK_WORDS")
+
+
+class ParamError(ValueError):
+    pass
+
+
+def number(text):
+    """A SystemVerilog integer literal: decimal, or sized or unsized with a base."""
+    text = text.replace("_", "").strip()
+    match = re.fullmatch(r"(\d+)?'([sS]?)([hHdDbBoO])([0-9a-fA-F]+)", text)
+    if match:
+        base = {"h": 16, "d": 10, "b": 2, "o": 8}[match.group(3).lower()]
+        return int(match.group(4), base)
+    if re.fullmatch(r"-?\d+", text):
+        return int(text)
+    raise ParamError(f"no integer literal: {text}")
+
+
+def read_params(path=PARAMS):
+    """Every `localparam int NAME = VALUE;` of the params file; any other line that is not a
+    comment or blank, a name given twice or a needed name missing is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"{path} is missing")
+    found = {}
+    for count, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.strip().startswith("//"):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise ParamError(f"{path}:{count}: not a localparam line: {line.strip()}")
+        name, value = match.group(1), match.group(2)
+        if name in found:
+            raise ParamError(f"{path}:{count}: {name} given twice")
+        found[name] = number(value)
+    missing = [name for name in NEEDED if name not in found]
+    if missing:
+        raise ParamError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+# ALEXANDER RULE
+
+def alexander(d, e, previous=None):
+    """Vote sum and transition count of one word. d[i] and d[i+1] with e[i] between them: e
+    equal to the earlier bit means the samplers are early (+1, code up), to the later one late
+    (-1). `previous` is the last (d, e) of the word before, or None when there is none."""
+    stream_d = [previous[0] if previous else 0] + [int(bit) for bit in d]
+    stream_e = [previous[1] if previous else 0] + [int(bit) for bit in e]
+    vote = transitions = 0
+    for index in range(len(d)):
+        if stream_d[index] != stream_d[index + 1] and (index > 0 or previous is not None):
+            transitions += 1
+            vote += 1 if stream_e[index] == stream_d[index] else -1
+    return vote, transitions
+
+
+# TRACKING LOOP
+
+class Tracker:
+    """Second-order bang-bang loop: integ += ki * vote within its limit, then
+    phase += kp * vote + integ; a whole unit of phase is one data code step."""
+
+    def __init__(self, params, kp=None, ki=None):
+        self.one = 1 << params["TRACK_FRAC_BITS"]
+        self.kp = params["TRACK_KP"] if kp is None else kp
+        self.ki = params["TRACK_KI"] if ki is None else ki
+        self.limit = params["TRACK_INTEG_MAX"]
+        self.integ = self.phase = 0
+
+    def update(self, vote, transitions, block_up=False, block_down=False):
+        """Step of the data code for one word: +1, -1 or 0; frozen on a word without
+        transitions, cleared when the step it wants is blocked at the end of range."""
+        if not transitions:
+            return 0
+        integ = max(-self.limit, min(self.limit, self.integ + self.ki * vote))
+        phase = self.phase + self.kp * vote + integ
+        step = 1 if phase >= self.one else -1 if phase <= -self.one else 0
+        if (step > 0 and block_up) or (step < 0 and block_down):
+            self.integ = self.phase = 0
+            return 0
+        phase -= step * self.one
+        self.integ = integ
+        self.phase = max(-(self.one - 1), min(self.one - 1, phase))
+        return step
+
+
+# MASTER LOOP
+
+def master_vote(mpd_r, mpd_f):
+    """mpd_r reads 0 and mpd_f reads 1 while the master is early; each votes with its sign."""
+    return (1 if not mpd_r else -1) + (1 if mpd_f else -1)
+
+
+def master_step(master, vote, data_code, per_ui, fine_max=255):
+    """One clk250 cycle of the master code: held between half and one and a half codes per UI
+    above the data code, else a unit the way the summed vote points."""
+    if master < data_code + per_ui // 2:
+        step = 1
+    elif master > data_code + per_ui + per_ui // 2:
+        step = -1
+    else:
+        step = (vote > 0) - (vote < 0)
+    if (master == fine_max and step > 0) or (master == 0 and step < 0):
+        step = 0
+    return master + step
+
+
+def edge_step(edge, data_code, master):
+    """The edge code moves a unit a cycle towards (data + master) / 2."""
+    goal = (data_code + master) // 2
+    return edge + (edge < goal) - (edge > goal)
