@@ -1,0 +1,62 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from outdrift import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = Path(__file__).parent / "rtl"
+FIGURE = re.compile(r"^(\w+) = (\w+)$")
+
+
+def run_bench(name, folder):
+    """Figures a unit bench prints, one `name = value` a line; repeated names collect in a list."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is missing"
+    image = folder / f"{name}.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", name,
+                            "-o", str(image), str(BENCHES / f"{name}.sv"), *sources],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
+    sim = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
+                         timeout=120)
+    assert sim.returncode == 0 and not sim.stderr.strip(), sim.stderr
+    figures = {}
+    for line in sim.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        assert match, f"unexpected line {line!r}"
+        figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+def test_decode_changes_one_line_a_step(tmp_path):
+    figures = run_bench("therm_tb", tmp_path)
+    assert figures["steps"] == ["510"]
+    assert figures["errors"] == ["0"]
+
+
+def test_prbs_generator_matches_the_reference_and_checker_counts(tmp_path):
+    figures = run_bench("prbs_tb", tmp_path)
+    words = [int(value, 16) for value in figures["tx_word"]]
+    bits = prbs.prbs7(32 * len(words))
+    expected = [int(np.dot(bits[32 * w:32 * w + 32].astype(np.int64), 1 << np.arange(32)))
+                for w in range(len(words))]
+    assert words == expected
+    assert figures["clean_errors"] == ["0"]
+    # one wrong bit is seen by its own check and by the two that use it as history
+    assert figures["flipped_errors"] == ["3"]
+
+
+def test_receive_path_words_offsets_and_alignment(tmp_path):
+    figures = run_bench("rx_tb", tmp_path)
+    assert figures["words_expected"] == ["13"]
+    assert figures["words_received"] == ["13"]
+    assert figures["word_errors"] == ["0"]
+    assert figures["first_errors"] == ["0"]
+    assert figures["extra_words"] == ["0"]
+    assert figures["align_found"] == ["1", "1"]
+    assert figures["align_offset"] == ["11", "2"]
+    assert figures["idle"] == ["1"]
