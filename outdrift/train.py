@@ -74,7 +74,9 @@ def run_test(folder, module, testcase, job, build=None):
         simulator.test(test_module=module, hdl_toplevel=TOP, testcase=testcase,
                        build_dir=build / "sim", test_dir=folder,
                        results_xml=str(folder / f"{label}.xml"),
-                       extra_env={"LOGIC_JOB": str(job_file), "PYTHONHASHSEED": "0"},
+                       extra_env={"LOGIC_JOB": str(job_file), "PYTHONHASHSEED": "0",
+                                  # assertion rewriting of every imported module costs seconds
+                                  "COCOTB_REWRITE_ASSERTION_FILES": "no-file"},
                        log_file=folder / f"{label}.log")
     except SystemExit:
         pass

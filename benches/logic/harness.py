@@ -112,6 +112,7 @@ class Bench:
         self.status = 0
         self.word_hooks = []
         self.flip_key = None
+        self.flips = None
         self.environment_version = 0
         self.bursts = []
         self.steps_over_one = {"d": 0, "e": 0, "m": 0}
@@ -192,23 +193,40 @@ class Bench:
 
     def update_flips(self, codes):
         """Flip codes of both detectors at the present data code and environment."""
-        key = (codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, self.environment_version)
+        key = (codes.sel_d, codes.fine_d, self.environment_version)
         if key == self.flip_key:
             return
         self.flip_key = key
-        flips = []
-        for index, late in ((0, 1), (1, 0)):
-            low, high = 0, sched.FINE_UNITS + 1
-            # smallest master code that reads late, the detectors' levels rising with the code
-            while low < high:
-                middle = (low + high) // 2
-                probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, middle)
-                if int(self.link.master(probe)[index]) == late:
-                    high = middle
-                else:
-                    low = middle + 1
-            flips.append(low)
+        flips = [self.flip(codes, index, late, guess)
+                 for (index, late), guess in zip(((0, 1), (1, 0)), self.flips or (None, None))]
+        self.flips = flips
         self.dut.mpd_flip_r.value, self.dut.mpd_flip_f.value = flips
+
+    def flip(self, codes, index, late, guess):
+        """Smallest master code whose detector reads late, searched outwards from the last flip
+        since it moves with the data code by a unit or two; bisection without one."""
+        def reads_late(master):
+            probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, master)
+            return int(self.link.master(probe)[index]) == late
+
+        top = sched.FINE_UNITS + 1
+        if guess is not None:
+            code = min(max(guess, 0), top)
+            if code < top and reads_late(code):
+                while code > 0 and reads_late(code - 1):
+                    code -= 1
+                return code
+            while code < top and not reads_late(code):
+                code += 1
+            return code
+        low, high = 0, top
+        while low < high:
+            middle = (low + high) // 2
+            if reads_late(middle):
+                high = middle
+            else:
+                low = middle + 1
+        return low
 
     def set_environment(self, temp_c, vdd):
         self.link.environment(temp_c, vdd)
