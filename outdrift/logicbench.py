@@ -68,22 +68,47 @@ def summary(outcomes, reset_unknown):
 # RUNS
 
 def worst_skew(path):
-    """DQ-to-DQS skew that leaves the eye hardest to reach (K14): the eye's centre half a coarse
-    step past the best tap's legal window."""
+    """DQ-to-DQS skew that leaves the eye hardest to reach, on a corner's figures."""
     from model.figures import load
-    return training_skew(load(path))
+    return training_skew(load(path))[0]
 
 
-def training_skew(figures):
-    from outdrift.lanedeck import FINE_UNITS, UI
-    taps = [(rise + fall) / 2 for rise, fall in zip(figures.tap_rise, figures.tap_fall)]
-    coarse = taps[1] - taps[0]
-    step = UI / figures.per_ui()
-    room = 14
-    window = (room * step, (FINE_UNITS - figures.per_ui() - room) * step)
-    # a centre that lands between two taps' windows is the hardest place for the sweep
-    gap_middle = window[1] + (coarse - (window[1] - window[0])) / 2
-    return float(gap_middle % UI - UI / 2)
+def training_skew(figures, room=14, resolution=1e-12):
+    """The start phase with the least margin for the sweep (K14): the eye's centre where the
+    best tap's data code lies nearest an end of its legal window, codes room to 255 - N - room.
+    Returns (skew, margin in seconds); a negative margin means that no tap can centre it."""
+    import numpy as np
+    from model.link import Link
+    from outdrift.lanedeck import FINE_UNITS, UI, Codes
+    link = Link(figures, seed=1)
+    link.jitter = False
+    per_ui = figures.per_ui()
+    bits = np.resize(np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0], np.int8), 96)
+    _, crossings = link.dq_crossings(bits, False)
+    moments = link.clocks(Codes(0, 0, 0, 0, 0), len(bits), 0.0, False)["d"]
+    index = np.nonzero(~np.isnan(crossings))[0]
+    index = index[index > 24]
+    # sampling phase after the crossings at tap 0, code 0, without skew
+    phase0 = float(np.median((moments[index] - crossings[index]) % UI))
+    base = link.line(0, 0, 1) + link.line(0, 0, 0)
+    windows = []
+    top = int(FINE_UNITS - np.ceil(per_ui) - room)
+    for tap in range(8):
+        low = (link.line(tap, room, 1) + link.line(tap, room, 0) - base) / 2
+        high = (link.line(tap, max(top, room), 1) + link.line(tap, max(top, room), 0) - base) / 2
+        windows.append((low, high if top >= room else low - UI))
+    best = None
+    for target in np.arange(0.0, UI, resolution):
+        margin = -UI
+        for low, high in windows:
+            for turn in range(int(high // UI) + 2):
+                delay = target + turn * UI
+                margin = max(margin, min(delay - low, high - delay))
+        if best is None or margin < best[1]:
+            best = (float(target), float(margin))
+    # the centre needs delay D with phase0 + D - skew = UI / 2, modulo UI
+    skew = (phase0 + best[0] - UI / 2) % UI
+    return float(skew), best[1]
 
 
 def figures_file(corner):

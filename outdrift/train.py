@@ -57,14 +57,8 @@ def run_test(folder, module, testcase, job, build=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     build = Path(build) if build else folder
-    if build == folder:
-        simulator = runner(folder)
-    else:
-        from cocotb_tools.runner import get_runner
-        for path in (str(BENCH), str(corners.ROOT)):
-            if path not in sys.path:
-                sys.path.insert(0, path)
-        simulator = get_runner("icarus")
+    # a build that is up to date is skipped, so runner() only sets the runner up
+    simulator = runner(build)
     label = testcase if isinstance(testcase, str) else "group"
     job = dict(job, result=str(folder / f"{label}.json"))
     Path(job["result"]).unlink(missing_ok=True)

@@ -37,7 +37,8 @@ def case(body):
             result["traceback"] = traceback.format_exc()
         bench = SESSION.get("bench")
         if bench is not None and bench.dut is dut:
-            result["faults"] = bench.faults[:20]
+            result["faults"] = rule_faults(bench)[:20]
+            result["step_faults"] = len(bench.faults) - len(rule_faults(bench))
             result["trace"] = bench.trace if name.startswith("train_worst") else []
         harness.write_result(dict(job, result=f"{job['results']}/{name}.json"), result)
     return cocotb.test()(run)
@@ -73,11 +74,15 @@ async def trained_bench(dut, job, corner="tt", link=None):
     return bench
 
 
+def rule_faults(bench):
+    return [fault for fault in bench.faults
+            if "fine code e" not in fault and "fine code m" not in fault]
+
+
 def check_faults(bench, detail):
     """Taps or pg_rst under an announced burst, or a data code stepping more than one line a
-    word, fail every case."""
-    faults = [fault for fault in bench.faults if "fine code e" not in fault
-              and "fine code m" not in fault]
+    word, fail every case; the edge and master steps are judged by code_step_one_line."""
+    faults = rule_faults(bench)
     if faults:
         return False, detail + f"; {len(faults)} logic faults, first: {faults[0]}"
     return True, detail
@@ -244,7 +249,10 @@ async def idle_first_burst(dut, job):
     record = await bench.burst(16)
     await bench.idle(4)
     errors, missing = bench.compare(record)
-    detail = (f"codes {'held' if before == after else 'moved'} over {IDLE_WORDS} idle words, "
+    moved = [name for name, a, b in zip("dem", before[0], after[0]) if a != b]
+    moved += [name for name, a, b in zip(("tap d", "tap e"), before[1], after[1]) if a != b]
+    detail = (f"codes {'held' if before == after else 'moved: ' + ', '.join(moved)} over "
+              f"{IDLE_WORDS} idle words, {bench.codes.__dict__}, "
               f"mpd {'held' if still else 'changed'}, first burst errors {errors} missing {missing}")
     passed, detail = check_faults(bench, detail)
     return (passed and before == after and still and errors == 0 and missing == 0, detail,
@@ -307,21 +315,20 @@ async def one_word_bursts(dut, job):
 @case
 async def announced_gap(dut, job):
     bench = await trained_bench(dut, job)
-    errors = missing = 0
+    records = []
     resets = []
     for gap in range(1, 17):
         before = bench.pg_rst_count
         await bench.idle(gap)
-        record = await bench.burst(8)
+        records.append((gap, await bench.burst(8)))
         resets.append(bench.pg_rst_count - before)
-        wrong, lost = bench.compare(record)
-        errors += wrong
-        missing += lost
-    await bench.idle(4)
-    detail = (f"bursts announced 1 to 16 words into the gap: word errors {errors}, missing "
-              f"{missing}, pg_rst pulses a gap {resets}")
+    await bench.idle(6)
+    lost = {gap: bench.compare(record) for gap, record in records}
+    bad = {gap: result for gap, result in lost.items() if result != (0, 0)}
+    detail = (f"bursts announced 1 to 16 words into the gap: (errors, missing) {bad or 'none'}, "
+              f"pg_rst words a gap {resets}")
     passed, detail = check_faults(bench, detail)
-    return passed and errors == 0 and missing == 0, detail, {}
+    return passed and not bad, detail, {}
 
 
 @case
@@ -446,7 +453,7 @@ async def code_step_one_line(dut, job):
 async def drift_run(bench, words_total, environment_at, burst_words=32, gap=harness.GAP_WORDS):
     """Bursts while the environment follows environment_at(word); every word compared."""
     start = bench.word
-    errors = missing = 0
+    records = []
 
     def follow(bench_):
         bench_.set_environment(*environment_at(bench_.word - start))
@@ -454,13 +461,11 @@ async def drift_run(bench, words_total, environment_at, burst_words=32, gap=harn
     bench.word_hooks.append(follow)
     while bench.word - start < words_total:
         await bench.idle(gap)
-        record = await bench.burst(burst_words)
-        wrong, lost = bench.compare(record)
-        errors += wrong
-        missing += lost
+        records.append(await bench.burst(burst_words))
     bench.word_hooks.remove(follow)
-    await bench.idle(4)
-    return errors, missing
+    await bench.idle(6)
+    results = [bench.compare(record) for record in records]
+    return sum(item[0] for item in results), sum(item[1] for item in results)
 
 
 RAMP_WORDS = 4000            # 64 us of the ramp
@@ -516,13 +521,16 @@ async def master_code_drift(dut, job):
     expected = longer.per_ui()
     bench.link = Link(longer, job.get("seed", 1), skew=getattr(bench.link, "skew", 0.0))
     bench.environment_version += 1
+    start = bench.word
     errors, missing = await drift_run(bench, 800, lambda word: (27.0, 1.8))
-    codes = bench.codes
-    measured = codes.fine_m - codes.fine_d
-    edge_error = codes.fine_e - (codes.fine_d + codes.fine_m) / 2
+    # the second half of the run, past the master's settling
+    rows = [row for row in bench.trace if row[0] > start + 400]
+    measured = float(np.mean([row[5] - row[2] for row in rows]))
+    edge_error = float(np.mean([row[4] - (row[2] + row[5]) / 2 for row in rows]))
     follows = abs(measured - expected) <= 4 and abs(edge_error) <= 1
-    detail = (f"codes per UI {expected:.1f} after the change, master minus data {measured}, "
-              f"edge off the middle by {edge_error:.1f}, word errors {errors}, missing {missing}")
+    detail = (f"codes per UI {expected:.1f} after the change, master minus data "
+              f"{measured:.1f} mean over 400 words, edge off the middle by {edge_error:.2f}, "
+              f"word errors {errors}, missing {missing}")
     passed, detail = check_faults(bench, detail)
     return passed and follows and errors == 0 and missing == 0, detail, {"per_ui": measured}
 

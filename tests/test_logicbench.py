@@ -1,0 +1,185 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+
+import schedule as sched  # noqa: E402
+from outdrift import logicbench  # noqa: E402
+
+
+# RCLK SCHEDULE
+
+def test_rclk_rises_every_eighth_edge_after_the_strobe_delay():
+    rises = sched.rclk_rises(24, first_edge_ps=1000, strobe_delay_ps=2500)
+    assert rises == [3500, 7500, 11500]
+
+
+def test_rclk_period_is_eight_unit_intervals():
+    rises = sched.rclk_rises(8 * 10, 0, 0)
+    assert set(np.diff(rises)) == {4000}
+
+
+@pytest.mark.parametrize("edges", [0, 12, 25])
+def test_rclk_needs_whole_bytes_of_edges(edges):
+    with pytest.raises(sched.ScheduleError):
+        sched.rclk_rises(edges, 0, 1000)
+
+
+def test_rclk_refuses_a_negative_strobe_delay():
+    with pytest.raises(sched.ScheduleError):
+        sched.rclk_rises(16, 0, -1)
+
+
+def test_each_rise_hands_out_edges_twelve_to_five_before_it():
+    assert sched.delivered_edges(0) == list(range(-12, -4))
+    assert sched.delivered_edges(1) == list(range(-4, 4))
+    assert sched.delivered_edges(5) == list(range(28, 36))
+
+
+# DESER DELAY
+
+def test_deser_outputs_follow_each_rise_by_its_delay():
+    assert sched.output_times([1000, 5000], 300) == [1300, 5300]
+    assert sched.output_times([1000], 550) == [1550]
+
+
+@pytest.mark.parametrize("delay", [299, 551, -400])
+def test_deser_delay_outside_its_range_fails(delay):
+    with pytest.raises(sched.ScheduleError):
+        sched.output_times([0], delay)
+
+
+def deser_with_zero_power_up():
+    deser = sched.Deser(np.random.default_rng(1))
+    deser.stale[:] = 0
+    return deser
+
+
+def test_deser_delivers_a_burst_in_order_and_keeps_its_tail():
+    deser = deser_with_zero_power_up()
+    edges = 48
+    data = (np.arange(edges) % 3 == 0).astype(np.int8)
+    edge = (np.arange(edges) % 5 == 0).astype(np.int8)
+    got_d, got_e, toggles = [], [], []
+    for rise in range(edges // 8):
+        d, e, toggle = deser.byte(rise, data, edge)
+        got_d.append(d)
+        got_e.append(e)
+        toggles.append(toggle)
+    stream = np.concatenate([sched.unpack(value, 8) for value in got_d])
+    stream_e = np.concatenate([sched.unpack(value, 8) for value in got_e])
+    # twelve edges of power-up zeros, then the burst from its first edge in order
+    assert stream[:12].tolist() == [0] * 12
+    assert stream[12:].tolist() == data[:edges - 12].tolist()
+    assert stream_e[12:].tolist() == edge[:edges - 12].tolist()
+    assert toggles == [1, 0, 1, 0, 1, 0]
+
+    deser.end_burst(data, edge)
+    first, _, _ = deser.byte(0, np.zeros(16, np.int8), np.zeros(16, np.int8))
+    second, _, _ = deser.byte(1, np.ones(16, np.int8), np.ones(16, np.int8))
+    assert sched.unpack(first, 8).tolist() == data[edges - 12:edges - 4].tolist()
+    assert sched.unpack(second, 8).tolist() == data[edges - 8:edges - 4].tolist() + [1] * 4
+
+
+def test_deser_refuses_a_byte_whose_samples_are_not_there():
+    deser = deser_with_zero_power_up()
+    with pytest.raises(sched.ScheduleError):
+        deser.byte(3, np.zeros(10, np.int8), np.zeros(10, np.int8))
+
+
+def test_pack_puts_the_first_bit_in_bit_zero():
+    assert sched.pack([1, 0, 0, 0, 0, 0, 0, 0]) == 1
+    assert sched.pack([0, 0, 0, 0, 0, 0, 0, 1]) == 0x80
+    assert sched.unpack(0x3A5CC5E1, 32)[:4].tolist() == [1, 0, 0, 0]
+
+
+def test_burst_bits_frame_the_data_with_preamble_and_postamble():
+    bits = sched.burst_bits(np.ones(32, np.int8))
+    assert len(bits) == 8 + 32 + 16
+    assert bits[:8].sum() == 0 and bits[8:40].sum() == 32 and bits[40:].sum() == 0
+    with pytest.raises(sched.ScheduleError):
+        sched.burst_bits(np.ones(31, np.int8))
+    with pytest.raises(sched.ScheduleError):
+        sched.burst_bits(np.full(32, 2, np.int8))
+
+
+# THERMOMETER COUNT
+
+@pytest.mark.parametrize("code", [0, 1, 37, 128, 254, 255])
+def test_thermometer_count_of_known_codes(code):
+    assert sched.therm_count((1 << code) - 1) == code
+
+
+def test_thermometer_count_of_a_vector_string_msb_first():
+    text = "0" * 200 + "1" * 55
+    assert sched.therm_count(text) == 55
+
+
+@pytest.mark.parametrize("value", [0b101, 0b110, 1 << 254, (1 << 255) - 2])
+def test_a_vector_that_is_not_a_thermometer_fails(value):
+    with pytest.raises(sched.ScheduleError):
+        sched.therm_count(value)
+
+
+@pytest.mark.parametrize("text", ["x" + "1" * 254, "1" * 254, "0" * 254 + "z", ""])
+def test_an_unknown_or_short_vector_fails(text):
+    with pytest.raises(sched.ScheduleError):
+        sched.therm_count(text)
+
+
+def test_a_vector_wider_than_the_section_fails():
+    with pytest.raises(sched.ScheduleError):
+        sched.therm_count((1 << 256) - 1)
+    with pytest.raises(sched.ScheduleError):
+        sched.therm_count(None)
+
+
+# RESULTS OF THE BENCH
+
+def test_outcome_reads_pass_and_miss():
+    assert logicbench.outcome("a", {"passed": True, "detail": ""}) is True
+    assert logicbench.outcome("a", {"passed": False}) is False
+
+
+@pytest.mark.parametrize("result", [None, {}, {"passed": "yes"}, {"passed": 1}, []])
+def test_a_missing_or_garbled_result_fails(result):
+    with pytest.raises(logicbench.CaseError):
+        logicbench.outcome("a", result)
+
+
+def test_read_result_of_missing_and_garbled_files(tmp_path):
+    assert logicbench.read_result(tmp_path / "none.json") is None
+    bad = tmp_path / "bad.json"
+    bad.write_text("{passed: tru")
+    with pytest.raises(logicbench.CaseError):
+        logicbench.read_result(bad)
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps({"passed": False, "detail": "x"}))
+    assert logicbench.read_result(good)["passed"] is False
+
+
+def test_summary_counts_and_lists_each_miss_in_both_orders():
+    lines = logicbench.summary({"one": True, "two": False, "three": False}, 0)
+    assert lines == ["failures = 2", "cases = 3", "reset_unknown_outputs = 0",
+                     "miss = two", "miss = three"]
+    lines = logicbench.summary({"three": False, "one": True}, 4)
+    assert lines == ["failures = 1", "cases = 2", "reset_unknown_outputs = 4", "miss = three"]
+
+
+def test_summary_of_no_case_fails():
+    with pytest.raises(logicbench.CaseError):
+        logicbench.summary({}, 0)
+
+
+def test_every_case_runs_in_exactly_one_group():
+    names = [name for group in logicbench.GROUPS for name in group]
+    assert len(names) == len(set(names))
+    source = (Path(logicbench.__file__).resolve().parent.parent / "benches" / "logic"
+              / "cases.py").read_text()
+    for name in names:
+        assert f"async def {name}(dut, job)" in source
+    assert len(names) >= 6
