@@ -528,7 +528,9 @@ async def master_code_drift(dut, job):
     measured = float(np.mean([row[5] - row[2] for row in rows]))
     edge_error = float(np.mean([row[4] - (row[2] + row[5]) / 2 for row in rows]))
     follows = abs(measured - expected) <= 4 and abs(edge_error) <= 1
-    detail = (f"codes per UI {expected:.1f} after the change, master minus data "
+    ends = [rows[0][1:6], rows[-1][1:6]] if rows else []
+    detail = (f"first and last (tap, data, tap, edge, master) {ends}, "
+              f"codes per UI {expected:.1f} after the change, master minus data "
               f"{measured:.1f} mean over 400 words, edge off the middle by {edge_error:.2f}, "
               f"word errors {errors}, missing {missing}")
     passed, detail = check_faults(bench, detail)
