@@ -12,11 +12,13 @@ localparam int TRACK_KI = 1;                // integral gain, integrator units a
 localparam int TRACK_INTEG_MAX = 256;       // integrator limit, accumulator units a word
 
 // MASTER LOOP
-localparam int MASTER_BLANK_WORDS = 4;      // words after idle with no master votes
+localparam int MASTER_BLANK_WORDS = 1;      // words after idle with no master votes
 localparam int MASTER_LOCK_WORDS = 96;      // counted words at data code 0 before N is taken
 
 // EYE SWEEP
 localparam int SWEEP_WORDS = 2;             // counted words a code step
+localparam int SWEEP_CONFIRM = 3;           // code steps of one sign that confirm it
+localparam int SWEEP_SETTLE = 3;            // words left to pass after each code step
 localparam int SWEEP_TIMEOUT_WORDS = 40000; // word clock cycles from reset to cal_fail
 localparam int ALIGN_TRIES = 8;             // training bursts searched for the alignment word
 localparam int ALIGN_WORD = 32'h3A5C_C5E1;  // first word after the preamble in training bursts

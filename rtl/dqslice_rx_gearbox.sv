@@ -48,6 +48,7 @@ module dqslice_rx_gearbox (
   logic        have_prev;
   logic        last_d, last_e;
   logic [4:0]  blank;
+  logic [2:0]  count_left;
 
   logic [7:0]  kept_d, kept_e;
   logic [3:0]  kept;
@@ -96,7 +97,7 @@ module dqslice_rx_gearbox (
       word_prev_ok  <= 1'b0;
       word_prev_d   <= 1'b0;
       word_prev_e   <= 1'b0;
-      master_count  <= 1'b0;
+      count_left    <= '0;
     end else if (leftover) begin
       fill_d        <= '0;
       fill_e        <= '0;
@@ -105,7 +106,7 @@ module dqslice_rx_gearbox (
       first_pending <= 1'b1;
       have_prev     <= 1'b0;
       blank         <= 5'(MASTER_BLANK_WORDS);
-      master_count  <= 1'b0;
+      count_left    <= '0;
     end else if (byte_valid) begin
       skip <= (skip >= 4'd8) ? skip - 4'd8 : 4'd0;
       if (whole) begin
@@ -123,18 +124,22 @@ module dqslice_rx_gearbox (
         have_prev     <= 1'b1;
         last_d        <= joined_d[31];
         last_e        <= joined_e[31];
-        // master votes count in the word period after a word with transitions, past the blanking
-        master_count  <= has_transition && (blank == '0);
+        // master votes count for the four cycles after a word with transitions, past the
+        // blanking, and never on a stopped strobe
+        count_left    <= (has_transition && (blank == '0)) ? 3'd4 : 3'd0;
         if (blank != '0) blank <= blank - 1'b1;
       end else begin
         fill_d <= joined_d;
         fill_e <= joined_e;
         fill   <= joined;
+        if (count_left != '0) count_left <= count_left - 1'b1;
       end
-    end else if (idle) begin
-      master_count <= 1'b0;
+    end else if (count_left != '0) begin
+      count_left <= count_left - 1'b1;
     end
   end
+
+  assign master_count = (count_left != '0);
 
   // ALIGNMENT SEARCH
   // while requested, the first CAPTURE_BYTES bytes after each leftover are searched for the

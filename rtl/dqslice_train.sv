@@ -106,7 +106,12 @@ module dqslice_train (
   logic [7:0]        centre_ok, cross_ok;
   logic signed [9:0] total;
   logic [3:0]        words;
-  logic              last_known, last_positive;
+  logic              settled, settled_positive;
+  logic [7:0]        settled_code;
+  logic [3:0]        settle;
+  logic              run_positive;
+  logic [2:0]        run_length;
+  logic [7:0]        run_code;
   logic              upward;
   logic [3:0]        scan;
   logic [2:0]        scan_tap;
@@ -128,15 +133,29 @@ module dqslice_train (
 
   logic signed [9:0] total_next;
   logic              verdict, positive, negative, flip;
+  logic              same_run, confirmed;
+  logic [2:0]        length_next;
+  logic [7:0]        flip_code;
+  logic [8:0]        flip_sum;
+  logic [7:0]        flip_mid;
   logic              centre_flip, cross_flip;
   logic              top_reached, bottom_reached;
 
   always_comb begin
     total_next     = total + 10'(vote);
-    verdict        = counted && (words + 1'b1 >= 4'(SWEEP_WORDS));
+    verdict        = counted && (settle == '0) && (words + 1'b1 >= 4'(SWEEP_WORDS));
     positive       = total_next > 0;
     negative       = total_next < 0;
-    flip           = verdict && last_known && (positive || negative) && (positive != last_positive);
+    // a sign counts once it holds for SWEEP_CONFIRM verdicts, so the noise of a sampler sitting
+    // on a crossing makes no flip; the flip is placed where the new sign's run began
+    same_run       = (run_length != '0) && (positive == run_positive);
+    length_next    = same_run ? run_length + 1'b1 : 3'd1;
+    flip_code      = same_run ? run_code : data_code;
+    confirmed      = verdict && (positive || negative) && (length_next >= 3'(SWEEP_CONFIRM));
+    flip           = confirmed && settled && (positive != settled_positive);
+    // the flip lies between the last code of the old sign and the first of the new
+    flip_sum       = 9'(settled_code) + 9'(flip_code);
+    flip_mid       = 8'(flip_sum >> 1);
     // a vote going from up to down with rising code has the edge samplers on a crossing and the
     // data samplers centred; from down to up the data samplers sit on a crossing
     centre_flip    = flip && (upward ? negative : positive);
@@ -175,8 +194,13 @@ module dqslice_train (
       bit_offset    <= '0;
       total         <= '0;
       words         <= '0;
-      last_known    <= 1'b0;
-      last_positive <= 1'b0;
+      settled       <= 1'b0;
+      settled_positive <= 1'b0;
+      settled_code  <= '0;
+      settle        <= '0;
+      run_positive  <= 1'b0;
+      run_length    <= '0;
+      run_code      <= '0;
       upward        <= 1'b1;
       scan          <= '0;
       best_ok       <= 1'b0;
@@ -232,31 +256,45 @@ module dqslice_train (
                 upward        <= 1'b1;
                 total         <= '0;
                 words         <= '0;
-                last_known    <= 1'b0;
+                settled       <= 1'b0;
+                run_length    <= '0;
               end
             end
           end
         end
 
+        // words sampled before the last step are still on their way, so each step waits for
+        // SWEEP_SETTLE words before its votes count
         SWEEP: begin
-          if (counted) begin
+          if (settle != '0) begin
+            if (word_valid) settle <= settle - 1'b1;
+          end else if (counted) begin
             total <= total_next;
             words <= words + 1'b1;
           end
           if (verdict) begin
-            total <= '0;
-            words <= '0;
+            total  <= '0;
+            words  <= '0;
+            settle <= 4'(SWEEP_SETTLE);
             if (positive || negative) begin
-              last_known    <= 1'b1;
-              last_positive <= positive;
+              run_positive <= positive;
+              run_length   <= (length_next >= 3'(SWEEP_CONFIRM)) ? 3'(SWEEP_CONFIRM) : length_next;
+              run_code     <= flip_code;
+            end
+            if (confirmed) begin
+              settled          <= 1'b1;
+              settled_positive <= positive;
+              settled_code     <= data_code;
+            end else if (settled && (positive || negative) && positive == settled_positive) begin
+              settled_code     <= data_code;
             end
             if (centre_flip && !centre_ok[tap]) begin
               centre_ok[tap]   <= 1'b1;
-              centre_code[tap] <= data_code;
+              centre_code[tap] <= flip_mid;
             end
             if (cross_flip && !cross_ok[tap]) begin
               cross_ok[tap]   <= 1'b1;
-              cross_code[tap] <= data_code;
+              cross_code[tap] <= flip_mid;
             end
             if ((upward && top_reached) || (!upward && bottom_reached)) begin
               if (tap == 3'(TAP_MAX)) begin
@@ -278,7 +316,9 @@ module dqslice_train (
             state      <= SWEEP;
             total      <= '0;
             words      <= '0;
-            last_known <= 1'b0;
+            settle     <= 4'(SWEEP_SETTLE);
+            settled    <= 1'b0;
+            run_length <= '0;
           end
         end
 
