@@ -556,6 +556,100 @@ driver's skew at fs, −40 °C; and the phase generator's quadrature and rise-fa
 at sf, −40 °C, where the slow NMOS and fast PMOS move the split's threshold. The misses stand in
 `signoff/pending` as `crossed_corners`.
 
+## Register map
+
+The slice logic (`rtl/`, top `dqslice_logic`) is written and read on the word clock. A write takes
+effect on the clk_word edge that samples `reg_we` high, and `reg_rdata` shows the addressed
+register one word after `reg_addr` is set. Every field resets to the value given. Gains, limits and
+time-outs are the localparams of `rtl/dqslice_params.svh`.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | control | rw | 0 retrain (reads 0), 1 prbs_tx, 2 prbs_check, 3 data_override, 4 edge_override, 5 master_override, 6 tap_override, 7 track_hold, 8 clear (reads 0) |
+| 0x1 | status | ro | 7:0 status port, 11:8 training state |
+| 0x2 | data | ro | 7:0 data fine code, 10:8 sel_d |
+| 0x3 | edge | ro | 7:0 edge fine code, 10:8 sel_e |
+| 0x4 | master | ro | 7:0 master fine code, 15:8 codes per UI taken at the master lock |
+| 0x5 | data_target | rw | 7:0 data code override, 10:8 sel_d override |
+| 0x6 | edge_target | rw | 7:0 edge code override, 10:8 sel_e override |
+| 0x7 | master_target | rw | 7:0 master code override |
+| 0x8 | gains | rw | 7:0 kp (reset TRACK_KP), 15:8 ki (reset TRACK_KI) |
+| 0x9 | prbs_errors | ro | 15:0 PRBS7 checker errors, saturating |
+| 0xA | range | ro | 7:0 lowest and 15:8 highest data code since tracking started |
+| 0xB | training | ro | 3:0 bit offset, 15:8 coarse step in codes |
+| 0xF | ident | ro | 0xD051 |
+
+Writing 1 to retrain restarts training. The data code ramps to 0 and tap 0 is set in the next gap
+before the master lock. Writing 1 to clear zeroes the error
+count, drift_flag and the code range. An override ramps its fine code one unit a word towards the
+target and holds it there, and stops the tracking loop for the data code. Tap overrides are
+applied in the next gap. The status port carries trained (bit 0), locked (bit 1, the codes per UI
+are taken), cal_fail (bit 2), drift_flag (bit 3, sticky until clear or retrain), master_limit
+(bit 4, the master code at 0 or 255) and idle (bit 5). The training states are 0 home, 1 master
+lock, 2 sweep, 3 tap change, 4 choice, 5 move, 6 alignment, 7 tracking and 8 failed.
+
+Ports that differ from a plain word-clock output:
+
+| Port | Reset | Note |
+|---|---|---|
+| tx_d | 0 | clk250, byte 0 of a word (bits 7:0, bit 0 first in time) one load cycle after the word edge |
+| therm_d | all off | word clock |
+| therm_e, therm_m | all off | registered on clk250, since the master steps one unit a clk250 cycle and the edge code follows it, so a step still changes one line |
+| pg_rst | 1 | high while rst_n is low, then one pulse of PG_RST_WORDS words in every gap |
+| rx_valid | 0 | one word-clock cycle for each whole word in `rx_word` |
+
+The rclk flops of the receive FIFO reset on the falling edge of `rst_n`, because rclk is stopped
+in reset; a testbench must drive `rst_n` high and then low, since a signal that starts low gives
+no edge.
+
+### Training
+
+Training starts after reset with no register write. The controller sends training bursts and
+holds `rd_en` high from at least 8 words before each burst to its end. A gap is a time with
+`rd_en` low and no strobe for 16 clk250 cycles. Each gap brings one `pg_rst` pulse, and a tap
+changes only at that pulse.
+
+| Step | What the logic does |
+|---|---|
+| master lock | data code 0, tap 0, master voted until MASTER_LOCK_WORDS words with transitions have passed; N is the master code then |
+| sweep | at each tap from 0 to 7 the data code runs over 0 to 255 − N, up at even taps and down at odd ones, one step each SWEEP_WORDS counted words after SWEEP_SETTLE words; edge code (data + master) / 2 |
+| choice | the centre with the widest margin inside 14 to 255 − N − 14 (DRIFT_ROOM) over all taps |
+| move | tap set in the next gap, data code ramped to the centre |
+| alignment | ALIGN_WORD searched at the offsets 0 to 15 in the first 48 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts |
+| tracking | second-order loop on the data code, edge code (data + master) / 2, master loop running |
+
+Each training burst must carry ALIGN_WORD (0x3A5CC5E1, bit 0 first) as its first word right after
+the preamble, and words with transitions after it (PRBS7 or ALIGN_WORD repeated). Between the
+preamble and the first data bit the samples hold the preamble zeros, so the bit offset is the
+number of samples after the leftover byte that come before bit 0 of the first word. Training ends
+in cal_fail when the master lock reads N below 8 or at 255, when no tap has a centre inside the
+window, when ALIGN_TRIES bursts miss the alignment word, or when SWEEP_TIMEOUT_WORDS word-clock
+cycles pass from reset or retrain.
+
+The sweep's centre is where the summed Alexander votes turn from up to down while the code rises,
+which places the edge samplers, N/2 above, on a crossing and the data samplers half a UI from it.
+A sign counts once it holds for SWEEP_CONFIRM verdicts, so the noisy votes of a sampler that sits
+on a crossing make no flip, and the flip is placed midway between the last code of the old sign
+and the first of the new. The turn from down to up (the data samplers on a crossing) is recorded
+as well. The coarse step in codes is read from the centres of the first two neighbouring taps
+that both show one, modulo N.
+
+### Loops
+
+A word's vote is the sum over its 32 boundaries (the first of them with the previous word's last
+bit, within one burst) of +1 where the edge sample equals the earlier bit and −1 where it equals
+the later one, with none where the two bits are equal. On a word with at least one vote the
+tracking loop computes integ = clamp(integ + ki·vote, ±TRACK_INTEG_MAX) and
+phase = phase + kp·vote + integ, with one code step a whole 2^TRACK_FRAC_BITS of phase; the
+remainder stays inside one unit. A step blocked at the end of range (data code 255, master code
+255 upwards, data or master code 0 downwards) clears both and raises drift_flag.
+
+The master loop adds the two synchronised detector votes each clk250 cycle (mpd_r low +1, high
+−1; mpd_f high +1, low −1) and steps one unit the way of the sum. It counts only in the four
+clk250 cycles after a word with transitions, and not for the first MASTER_BLANK_WORDS words of a
+burst. After the master lock it holds the master code between data + N/2 and data + 3N/2 with the
+N of the lock, stepping one unit a cycle towards that band when outside it.
+
 ## Known weaknesses
 
 - The lane costs 31 to 34 CPU minutes a corner in CI against the 17 of the architecture's
