@@ -60,3 +60,19 @@ def test_receive_path_words_offsets_and_alignment(tmp_path):
     assert figures["align_found"] == ["1", "1"]
     assert figures["align_offset"] == ["11", "2"]
     assert figures["idle"] == ["1"]
+
+
+def test_logic_fault_applies_and_compiles(tmp_path):
+    patch = ROOT / "tests" / "faults" / "logic_vote_without_transition.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    changed = (tmp_path / "rtl" / "dqslice_phase_detector.sv").read_text()
+    assert changed != (ROOT / "rtl" / "dqslice_phase_detector.sv").read_text()
+    sources = sorted(str(path) for path in (tmp_path / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path / "rtl"), "-s",
+                            "dqslice_logic", "-o", str(tmp_path / "top.vvp"), *sources],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
