@@ -15,5 +15,5 @@ strobe stopped, when the detector flops hold their last sample.
 Fix: the votes count in the four clk250 cycles after each word with transitions and not
 otherwise, and MASTER_BLANK_WORDS is 1. The synchroniser takes two cycles and the first word of a
 burst comes after the preamble and 32 strobe edges, so the flops hold fresh samples by then. The
-same run then kept the master 98 to 102 codes above the data code from 90 down to 57, with no
+same run then kept the master 98 to 103 codes above the data code from 90 down to 57, with no
 error in 240 words.
