@@ -169,6 +169,7 @@ module dqslice_train (
   logic       scan_fits;
   logic [8:0] scan_margin;
   logic [8:0] step_guess;
+  logic [8:0] cross_guess;
 
   assign scan_tap    = scan[2:0];
   assign scan_before = scan[2:0] - 3'd1;
@@ -179,9 +180,11 @@ module dqslice_train (
                   && window_open;
     scan_margin = (scan_code - window_low < window_high - scan_code)
                   ? scan_code - window_low : window_high - scan_code;
-    // the same flip seen at the tap before, coarse step in codes modulo the codes per UI
+    // a flip seen at the tap before, coarse step in codes modulo the codes per UI
     step_guess  = 9'(centre_code[scan_before]) + 9'(per_ui) - scan_code;
     if (step_guess >= 9'(per_ui)) step_guess = step_guess - 9'(per_ui);
+    cross_guess = 9'(cross_code[scan_before]) + 9'(per_ui) - 9'(cross_code[scan_tap]);
+    if (cross_guess >= 9'(per_ui)) cross_guess = cross_guess - 9'(per_ui);
   end
 
   // TRAINING SEQUENCE
@@ -331,9 +334,12 @@ module dqslice_train (
               best_code   <= scan_code[7:0];
               best_margin <= scan_margin[7:0];
             end
-            if (scan != 4'd0 && centre_ok[scan_tap] && centre_ok[scan_before]
-                && coarse_step == '0)
-              coarse_step <= step_guess[7:0];
+            if (scan != 4'd0 && coarse_step == '0) begin
+              if (centre_ok[scan_tap] && centre_ok[scan_before])
+                coarse_step <= step_guess[7:0];
+              else if (cross_ok[scan_tap] && cross_ok[scan_before])
+                coarse_step <= cross_guess[7:0];
+            end
             scan <= scan + 1'b1;
           end else if (best_ok) begin
             state <= MOVE;

@@ -632,7 +632,11 @@ A sign counts once it holds for SWEEP_CONFIRM verdicts, so the noisy votes of a 
 on a crossing make no flip, and the flip is placed midway between the last code of the old sign
 and the first of the new. The turn from down to up (the data samplers on a crossing) is recorded
 as well. The coarse step in codes is read from the centres of the first two neighbouring taps
-that both show one, modulo N.
+that both show one, modulo N, or else from their data-sample crossings in the same way.
+
+`rd_en` may fall with the burst's last word. The pulse then starts about five words later, after
+the postamble, rclk's stop and the 16 idle cycles, so a gap in which `rd_en` rises again sooner
+gets no pulse and no tap change.
 
 ### Loops
 
