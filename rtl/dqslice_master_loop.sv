@@ -38,6 +38,7 @@ module dqslice_master_loop (
   // the difference to the data code stays between 0.5 and 1.5 times the codes per UI of the sweep
   logic [9:0] low, high;
   logic       up, down;
+  logic [1:0] hold;
 
   always_comb begin
     low  = 10'(data_code) + 10'(per_ui >> 1);
@@ -51,7 +52,7 @@ module dqslice_master_loop (
       up   = 1'b1;
     end else if (clamp && 10'(master_code) > high) begin
       down = 1'b1;
-    end else if (count) begin
+    end else if (count && hold == '0) begin
       up   = (vote > 0);
       down = (vote < 0);
     end
@@ -59,13 +60,18 @@ module dqslice_master_loop (
     if (master_code == 8'd0)         down = 1'b0;
   end
 
+  // a voted step waits MASTER_HOLD_CYCLES cycles for its own effect to come back through the
+  // synchroniser, so the code settles within a unit of the flip points instead of overshooting
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       master_code  <= 8'(MASTER_START);
       master_limit <= 1'b0;
+      hold         <= '0;
     end else begin
       if (up)        master_code <= master_code + 1'b1;
       else if (down) master_code <= master_code - 1'b1;
+      if (up || down)         hold <= 2'(MASTER_HOLD_CYCLES);
+      else if (hold != '0)    hold <= hold - 1'b1;
       master_limit <= (master_code == 8'(FINE_MAX)) || (master_code == 8'd0);
     end
   end

@@ -649,7 +649,10 @@ remainder stays inside one unit. A step blocked at the end of range (data code 2
 255 upwards, data or master code 0 downwards) clears both and raises drift_flag.
 
 The master loop adds the two synchronised detector votes each clk250 cycle (mpd_r low +1, high
-−1; mpd_f high +1, low −1) and steps one unit the way of the sum. It counts only in the four
+−1; mpd_f high +1, low −1) and steps one unit the way of the sum. After a voted step it waits
+MASTER_HOLD_CYCLES cycles, the time the step takes to come back through the two-flop
+synchroniser, so it slews at one unit in three cycles (1.33 units a word) and settles within a unit
+of the flip points. It counts only in the four
 clk250 cycles after a word with transitions, and not for the first MASTER_BLANK_WORDS words of a
 burst. After the master lock it holds the master code between data + N/2 and data + 3N/2 with the
 N of the lock, stepping one unit a cycle towards that band when outside it.
