@@ -602,6 +602,20 @@ The rclk flops of the receive FIFO reset on the falling edge of `rst_n`, because
 in reset; a testbench must drive `rst_n` high and then low, since a signal that starts low gives
 no edge.
 
+### Receive path
+
+deser's bytes are written into an eight-entry FIFO on rclk's falling edge, 1.45 to 1.7 ns after
+they change, and only when the toggle bit has moved. The write pointer crosses to clk250 in Gray
+code through two flops. rclk and clk250 come from one source, so within a burst the FIFO's fill
+moves only with the drift of the strobe path against clk250 (about 1 ns, a quarter of an entry)
+and by the synchroniser's cycle, and eight entries (32 ns) hold that with room. A run of 16
+clk250 cycles without a byte is idle. The first byte after idle is the one deser kept from the
+burst before and is dropped. Assembly then skips the trained bit offset, builds 32 data and 32
+edge samples a word, and hands each whole word to the word clock with `rx_valid`. The samples left
+after the last whole word (the postamble) are dropped at the next idle. `rx_e[i]` is taken as the
+edge sample between `rx_d[i]` and the next bit, which is what deser's wiring of the four data and
+four edge phases gives.
+
 ### Training
 
 Training starts after reset with no register write. The controller sends training bursts and
