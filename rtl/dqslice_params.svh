@@ -14,7 +14,7 @@ localparam int TRACK_INTEG_MAX = 256;       // integrator limit, accumulator uni
 // MASTER LOOP
 localparam int MASTER_BLANK_WORDS = 1;      // words after idle with no master votes
 localparam int MASTER_HOLD_CYCLES = 2;      // clk250 cycles after a voted master step
-localparam int MASTER_LOCK_WORDS = 96;      // counted words at data code 0 before N is taken
+localparam int MASTER_LOCK_WORDS = 256;     // counted words at data code 0 before N is taken
 
 // EYE SWEEP
 localparam int SWEEP_WORDS = 2;             // counted words a code step
