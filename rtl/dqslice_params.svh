@@ -14,6 +14,7 @@ localparam int TRACK_INTEG_MAX = 256;       // integrator limit, accumulator uni
 // MASTER LOOP
 localparam int MASTER_BLANK_WORDS = 1;      // words after idle with no master votes
 localparam int MASTER_HOLD_CYCLES = 2;      // clk250 cycles after a voted master step
+localparam int MIN_PER_UI = 32;             // fewest codes per UI the lock accepts, 15.6 ps a code
 localparam int MASTER_LOCK_WORDS = 256;     // counted words at data code 0 before N is taken
 
 // EYE SWEEP

@@ -168,8 +168,6 @@ module dqslice_train (
   logic [8:0] scan_code;
   logic       scan_fits;
   logic [8:0] scan_margin;
-  logic [8:0] step_guess;
-  logic [8:0] cross_guess;
 
   assign scan_tap    = scan[2:0];
   assign scan_before = scan[2:0] - 3'd1;
@@ -180,12 +178,38 @@ module dqslice_train (
                   && window_open;
     scan_margin = (scan_code - window_low < window_high - scan_code)
                   ? scan_code - window_low : window_high - scan_code;
-    // a flip seen at the tap before, coarse step in codes modulo the codes per UI
-    step_guess  = 9'(centre_code[scan_before]) + 9'(per_ui) - scan_code;
-    if (step_guess >= 9'(per_ui)) step_guess = step_guess - 9'(per_ui);
-    cross_guess = 9'(cross_code[scan_before]) + 9'(per_ui) - 9'(cross_code[scan_tap]);
-    if (cross_guess >= 9'(per_ui)) cross_guess = cross_guess - 9'(per_ui);
   end
+
+  // COARSE STEP
+  // a tap's flip as the code of a centre, a crossing counting N/2 further; a higher tap shows
+  // the same flip at a lower code, so the step is the difference of two neighbours modulo N
+  function automatic logic [8:0] as_centre(input logic centre_seen, input logic [7:0] centre,
+                                           input logic [7:0] crossing, input logic [7:0] n);
+    return centre_seen ? 9'(centre) : 9'(crossing) + 9'(n >> 1);
+  endfunction
+
+  function automatic logic [7:0] modulo(input logic signed [10:0] value, input logic [7:0] n);
+    logic signed [10:0] rest;
+    rest = value;
+    // flips lie below 256 - N, so |value| stays under 8 N for N of MIN_PER_UI or more
+    for (int i = 0; i < 8; i++) begin
+      if (rest < 0)                rest = rest + 11'(n);
+      else if (rest >= 11'(n))     rest = rest - 11'(n);
+    end
+    return 8'(rest);
+  endfunction
+
+  logic [8:0] feature_tap, feature_before;
+  logic       features_seen;
+  logic [7:0] step_guess;
+
+  assign feature_tap    = as_centre(centre_ok[scan_tap], centre_code[scan_tap],
+                                    cross_code[scan_tap], per_ui);
+  assign feature_before = as_centre(centre_ok[scan_before], centre_code[scan_before],
+                                    cross_code[scan_before], per_ui);
+  assign features_seen  = (centre_ok[scan_tap] || cross_ok[scan_tap])
+                          && (centre_ok[scan_before] || cross_ok[scan_before]);
+  assign step_guess     = modulo(11'(feature_before) - 11'(feature_tap), per_ui);
 
   // TRAINING SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -250,7 +274,7 @@ module dqslice_train (
           if (counted) begin
             total <= total + 1'b1;
             if (total >= 10'(MASTER_LOCK_WORDS - 1)) begin
-              if (master_code < 8'd8 || master_code == 8'(FINE_MAX)) begin
+              if (master_code < 8'(MIN_PER_UI) || master_code == 8'(FINE_MAX)) begin
                 state <= FAIL;
               end else begin
                 per_ui        <= master_code;
@@ -334,12 +358,8 @@ module dqslice_train (
               best_code   <= scan_code[7:0];
               best_margin <= scan_margin[7:0];
             end
-            if (scan != 4'd0 && coarse_step == '0) begin
-              if (centre_ok[scan_tap] && centre_ok[scan_before])
-                coarse_step <= step_guess[7:0];
-              else if (cross_ok[scan_tap] && cross_ok[scan_before])
-                coarse_step <= cross_guess[7:0];
-            end
+            if (scan != 4'd0 && coarse_step == '0 && features_seen)
+              coarse_step <= step_guess;
             scan <= scan + 1'b1;
           end else if (best_ok) begin
             state <= MOVE;

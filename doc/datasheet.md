@@ -636,17 +636,18 @@ Each training burst must carry ALIGN_WORD (0x3A5CC5E1, bit 0 first) as its first
 the preamble, and words with transitions after it (PRBS7 or ALIGN_WORD repeated). Between the
 preamble and the first data bit the samples hold the preamble zeros, so the bit offset is the
 number of samples after the leftover byte that come before bit 0 of the first word. Training ends
-in cal_fail when the master lock reads N below 8 or at 255, when no tap has a centre inside the
-window, when ALIGN_TRIES bursts miss the alignment word, or when SWEEP_TIMEOUT_WORDS word-clock
-cycles pass from reset or retrain.
+in cal_fail when the master lock reads N below MIN_PER_UI or at 255, when no tap has a centre
+inside the window, when ALIGN_TRIES bursts miss the alignment word, or when SWEEP_TIMEOUT_WORDS
+word-clock cycles pass from reset or retrain.
 
 The sweep's centre is where the summed Alexander votes turn from up to down while the code rises,
 which places the edge samplers, N/2 above, on a crossing and the data samplers half a UI from it.
 A sign counts once it holds for SWEEP_CONFIRM verdicts, so the noisy votes of a sampler that sits
 on a crossing make no flip, and the flip is placed midway between the last code of the old sign
 and the first of the new. The turn from down to up (the data samplers on a crossing) is recorded
-as well. The coarse step in codes is read from the centres of the first two neighbouring taps
-that both show one, modulo N, or else from their data-sample crossings in the same way.
+as well. The coarse step in codes is read from the first two neighbouring taps that both show a
+flip, as the difference of their centres modulo N, a crossing standing for the centre N/2 above
+it.
 
 `rd_en` may fall with the burst's last word. The pulse then starts about five words later, after
 the postamble, rclk's stop and the 16 idle cycles, so a gap in which `rd_en` rises again sooner
