@@ -18,12 +18,13 @@ FIGURES = corners.ROOT / "tests" / "cases"
 # Each group runs as one simulation, its cases in this order sharing the trained slice that the
 # first one leaves (benches/logic/cases.py); the groups run as parallel processes.
 GROUPS = [
-    ["train_worst_tt", "idle_first_burst", "transitionless_hold", "announced_gap",
+    ["train_worst_tt", "idle_first_burst", "transitionless_hold", "one_word_bursts",
+     "announced_gap",
      "rclk_phase_sweep", "prbs_error_count", "lost_pulse", "override_ramp", "code_step_one_line",
      "supply_step", "temperature_ramp", "master_code_drift"],
     ["train_worst_ff_hot", "master_limit", "drift_beyond_range", "train_worst_ss_cold"],
     ["cal_fail_unreachable", "cal_fail_closed_eye", "cal_fail_no_transitions",
-     "one_word_bursts"],
+     "one_word_bursts_extremes"],
 ]
 CORNERS = ("tt", "ff_hot", "ss_cold")
 

@@ -282,34 +282,53 @@ async def transitionless_hold(dut, job):
 
 # BURSTS
 
+async def one_word_run(bench, shift):
+    """One-word bursts after short and long gaps, each compared with its word."""
+    failures = []
+    for gap in (4, 40):
+        records = []
+        for _ in range(4):
+            await bench.idle(gap)
+            records.append(await bench.burst(1))
+        await bench.idle(6)
+        for record in records:
+            errors, missing = bench.compare(record)
+            if errors or missing:
+                failures.append(f"shift {shift} gap {gap}: errors {errors} missing {missing}")
+    return failures
+
+
 @case
 async def one_word_bursts(dut, job):
-    """One-word bursts at the trained bit offset and at the two extreme ones, reached by a path
-    latency three bits shorter and four longer (the range of deser's end-of-burst note)."""
-    details = []
-    passed = True
+    bench = await trained_bench(dut, job)
+    offset = await bench.bit_offset()
+    failures = await one_word_run(bench, 0)
+    detail = f"bit offset {offset}; " + ("; ".join(failures) or "every one-word burst right")
+    passed, detail = check_faults(bench, detail)
+    return passed and not failures, detail, {"bit_offset": offset}
+
+
+@case
+async def one_word_bursts_extremes(dut, job):
+    """The path latency three bits shorter and four bits longer than the model's, the range of
+    deser's end-of-burst note, each trained from reset: the two extreme bit offsets."""
+    failures = []
     offsets = []
-    for shift in (0, -3, 4):
-        if shift:
-            link = Shifted(link_for(job, "tt"), shift)
-            bench = await trained_bench(dut, job, "tt", link=link)
-            bench.corner = f"tt_shift{shift}"
-        else:
-            bench = await trained_bench(dut, job)
+    passed = True
+    for shift in (-3, 4):
+        try:
+            bench = await trained_bench(dut, job, "tt", link=Shifted(link_for(job, "tt"), shift))
+        except harness.HarnessError as error:
+            failures.append(f"shift {shift}: {error}")
+            passed = False
+            continue
+        bench.corner = f"tt shifted {shift}"
         offsets.append(await bench.bit_offset())
-        for gap in (4, 40):
-            for _ in range(4):
-                await bench.idle(gap)
-                record = await bench.burst(1)
-                await bench.idle(6)
-                errors, missing = bench.compare(record)
-                if errors or missing:
-                    passed = False
-                    details.append(f"shift {shift} gap {gap}: errors {errors} missing {missing}")
+        failures += await one_word_run(bench, shift)
         ok, _ = check_faults(bench, "")
         passed = passed and ok
-    detail = f"bit offsets {offsets}; " + ("; ".join(details) or "every one-word burst right")
-    return passed, detail, {"bit_offsets": offsets}
+    detail = f"bit offsets {offsets}; " + ("; ".join(failures) or "every one-word burst right")
+    return passed and not failures, detail, {"bit_offsets": offsets}
 
 
 @case
@@ -433,8 +452,9 @@ async def code_step_one_line(dut, job):
     bench = await trained_bench(dut, job)
     lines = []
     bench.word_hooks.append(lambda b: lines.append(b.lines))
-    await push(bench, 0.5e-12, 600, lambda b: False)
-    await push(bench, -0.5e-12, 600, lambda b: False)
+    # 40 ps each way, well inside the tracking range
+    await push(bench, 0.1e-12, 400, lambda b: False)
+    await push(bench, -0.1e-12, 400, lambda b: False)
     bench.word_hooks.clear()
     switched = {name: [bin(a[index] ^ b[index]).count("1") for a, b in zip(lines, lines[1:])
                        if a[index] != b[index]]

@@ -13,12 +13,13 @@ TRAINED, LOCKED, CAL_FAIL, DRIFT_FLAG, MASTER_LIMIT, IDLE = (1 << bit for bit in
 
 LINES_A_WORD = {"d": 1, "e": 2, "m": 4}
 LEAD_WORDS = 8               # rd_en before the first strobe edge
-TRAINING_BURST_WORDS = 64
+TRAINING_BURST_WORDS = 128
 GAP_WORDS = 12               # rd_en low between bursts
 FIRST_EDGE_PS = 1000         # first preamble edge at the pad after its word-clock edge
 STROBE_DELAY_PS = 2500       # pad to rclk rise when the link gives no figure of its own
-CONTEXT_BITS = 32            # bits before a word that the link sees for its history
-LOOKAHEAD_BITS = 32
+CONTEXT_BITS = 16            # bits before a word that the link sees for its history
+LOOKAHEAD_BITS = 16
+MAX_RISES = 4096             # rise bytes the bench top holds
 
 
 # register fields as (address, shift, width), from the datasheet's register map
@@ -113,6 +114,7 @@ class Bench:
         self.word_hooks = []
         self.flip_key = None
         self.flips = None
+        self.rd_en_seen = 0
         self.environment_version = 0
         self.bursts = []
         self.steps_over_one = {"d": 0, "e": 0, "m": 0}
@@ -163,7 +165,10 @@ class Bench:
             else:
                 codes, lines = self.codes, self.lines
             self.status = read_int(dut.status, "status")
-            announced = self.rd_en or self.strobe
+            # what the logic saw on rd_en at the edge that launched the outputs read now
+            seen = self.rd_en_seen
+            self.rd_en_seen = read_int(dut.rd_en, "rd_en")
+            announced = seen or self.strobe
             if (codes.sel_d, codes.sel_e) != (self.codes.sel_d, self.codes.sel_e) and announced:
                 self.faults.append(f"word {self.word}: tap change while a burst is announced")
             for before, after, name in zip(self.lines or lines, lines, "dem"):
@@ -317,7 +322,7 @@ class Bench:
 
     async def _strobe(self, record, hook):
         dut = self.dut
-        now = get_sim_time("ps")
+        now = int(get_sim_time("ps"))
         idle_before = 1.0 if self.last_strobe_ps is None else (now - self.last_strobe_ps) * sched.PS
         self.strobe = True
         self.update_flips(self.codes)
@@ -325,25 +330,39 @@ class Bench:
         dut.deser_delay_ps.value = self.deser_delay_ps
         first = now + FIRST_EDGE_PS
         rises = sched.rclk_rises(record.edges, first, self.strobe_delay_ps(self.codes))
-        for rise_index, rise in enumerate(rises):
-            wait = rise - get_sim_time("ps")
-            if wait <= 0:
-                raise HarnessError("rclk schedule fell behind the simulation")
-            await Timer(wait, "ps")
-            dut.rclk.value = 1
-            needed = max(sched.delivered_edges(rise_index))
-            if needed >= 0:
-                self._sample_upto(record, needed, idle_before)
-            rx_d, rx_e, toggle = self.deser.byte(rise_index, record.d, record.e)
-            if hook:
-                hook(self, rise_index)
-            dut.next_d.value, dut.next_e.value, dut.next_tog.value = rx_d, rx_e, toggle
-        await Timer(sched.RCLK_PS, "ps")
+        if len(rises) > MAX_RISES:
+            raise HarnessError(f"a burst of {len(rises)} rclk rises is longer than the bench top")
+        filled = self.fill(record, rises, 0, now, idle_before, hook)
+        dut.rclk_wait_ps.value = int(rises[0] - now)
+        dut.rclk_rises.value = len(rises)
+        dut.rclk_go.value = 1
+        # bytes go in at least half a word before their rises
+        while filled < len(rises):
+            await RisingEdge(dut.clk_word)
+            filled = self.fill(record, rises, filled, int(get_sim_time("ps")), idle_before, hook)
+        await Timer(int(rises[-1] + sched.RCLK_PS // 2 - get_sim_time("ps") + 1), "ps")
+        dut.rclk_go.value = 0
         self._sample_upto(record, record.edges - 1, idle_before)
         self.deser.end_burst(np.asarray(record.d), np.asarray(record.e))
         self.last_strobe_ps = get_sim_time("ps")
         self.strobe = False
         dut.mpd_live.value = 0
+
+    def fill(self, record, rises, filled, now, idle_before, hook):
+        """Load the bytes of every rise before now plus one and a half words."""
+        horizon = now + sched.WORD_PS * 3 // 2
+        while filled < len(rises) and rises[filled] < horizon:
+            if rises[filled] <= now:
+                raise HarnessError("an rclk rise came before its byte was loaded")
+            needed = max(sched.delivered_edges(filled))
+            if needed >= 0:
+                self._sample_upto(record, needed, idle_before)
+            rx_d, rx_e, toggle = self.deser.byte(filled, record.d, record.e)
+            if hook:
+                hook(self, filled)
+            self.dut.rise_bytes[filled].value = toggle << 16 | rx_e << 8 | rx_d
+            filled += 1
+        return filled
 
     # REGISTERS
 

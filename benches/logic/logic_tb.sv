@@ -29,9 +29,6 @@ module logic_tb;
   reg  [7:0]  rx_d = 8'd0;
   reg  [7:0]  rx_e = 8'd0;
   reg         rx_tog = 1'b0;
-  reg  [7:0]  next_d = 8'd0;
-  reg  [7:0]  next_e = 8'd0;
-  reg         next_tog = 1'b0;
   integer     deser_delay_ps = 400;
   reg         mpd_r = 1'b0;
   reg         mpd_f = 1'b1;
@@ -67,16 +64,27 @@ module logic_tb;
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata)
   );
 
-  // DESER OUTPUTS AND RCLK FALL
-  // The bench raises rclk and hands over the byte of that rise; deser's outputs follow after its
-  // output delay and rclk falls half a period after its rise.
-  always @(posedge rclk) begin
-    #(deser_delay_ps);
-    rx_d = next_d;
-    rx_e = next_e;
-    rx_tog = next_tog;
-    #(2000 - deser_delay_ps);
-    rclk = 1'b0;
+  // RCLK AND DESER OUTPUTS
+  // The bench loads each burst's bytes ahead of their rises and starts rclk rclk_wait_ps after
+  // rclk_go rises; rclk then rises every 4 ns, rclk_rises times, deser's outputs follow each rise
+  // after its output delay, and rclk stops low after the last fall.
+  localparam int MAX_RISES = 4096;
+  reg [16:0] rise_bytes [0:MAX_RISES-1];     // {rx_tog, rx_e, rx_d} of each rise
+  reg        rclk_go = 1'b0;
+  integer    rclk_wait_ps = 0;
+  integer    rclk_rises = 0;
+  integer    rise;
+
+  always @(posedge rclk_go) begin
+    #(rclk_wait_ps);
+    for (rise = 0; rise < rclk_rises; rise = rise + 1) begin
+      rclk = 1'b1;
+      #(deser_delay_ps);
+      {rx_tog, rx_e, rx_d} = rise_bytes[rise];
+      #(2000 - deser_delay_ps);
+      rclk = 1'b0;
+      if (rise + 1 < rclk_rises) #2000;
+    end
   end
 
   // TRANSMIT STREAM
