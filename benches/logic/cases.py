@@ -243,8 +243,11 @@ async def idle_first_burst(dut, job):
     await clean_bursts(bench, 1, 16)
     held = (str(bench.dut.mpd_r.value), str(bench.dut.mpd_f.value))
     before = lines_of(bench)
+    idle_from = bench.word
     await bench.idle(IDLE_WORDS)
     after = lines_of(bench)
+    changes = [(row[0] - idle_from, row[2]) for previous, row in zip(bench.trace, bench.trace[1:])
+               if row[0] > idle_from and row[1:6] != previous[1:6]]
     still = (str(bench.dut.mpd_r.value), str(bench.dut.mpd_f.value)) == held
     record = await bench.burst(16)
     await bench.idle(4)
@@ -252,7 +255,7 @@ async def idle_first_burst(dut, job):
     moved = [name for name, a, b in zip("dem", before[0], after[0]) if a != b]
     moved += [name for name, a, b in zip(("tap d", "tap e"), before[1], after[1]) if a != b]
     detail = (f"codes {'held' if before == after else 'moved: ' + ', '.join(moved)} over "
-              f"{IDLE_WORDS} idle words, {bench.codes.__dict__}, "
+              f"{IDLE_WORDS} idle words (word into idle, data code: {changes[:6]}), "
               f"mpd {'held' if still else 'changed'}, first burst errors {errors} missing {missing}")
     passed, detail = check_faults(bench, detail)
     return (passed and before == after and still and errors == 0 and missing == 0, detail,
