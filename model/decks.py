@@ -11,8 +11,8 @@ import re
 
 import numpy as np
 
-from outdrift import blockmeas, corners, eye, prbs, spice, spicedata
-from outdrift.lanedeck import (DQ_FINE, EDGE, FINE_UNITS, SUPPLY, TAPS, UI, Codes,
+from outdrift import corners, eye, prbs, spice, spicedata
+from outdrift.lanedeck import (DQ_FINE, EDGE, SOURCE_OHMS, SUPPLY, TAPS, UI, Codes,
                                inverter_load, pwl, route, sdl_ports, source)
 
 FIGURE = re.compile(r"^fig (\w+) (\S+)\s*$", re.M)
@@ -22,7 +22,7 @@ STEP_CEILING = 20e-12
 SDL_FIRST = 0.5e-9          # first input rise; the input rests low before it
 SDL_PULSES = 2              # 1 GHz periods a run; the second is the settled edge
 SDL_TAIL = 0.4e-9           # after the last expected output edge
-SDL_CEILING = 50e-12        # the chain's own edges set the step; the ceiling only spans rests
+SDL_CEILING = 20e-12        # the lane's; 50 ps moved the delays by 20 to 80 ps at tt
 # longest code-0 delay at tap 0 and fine step of each process at its corners, 5% low supply
 # and 15% margin (sdl deck of the datasheet: 3.08, 4.08 and 2.59 ns; 5.9, 10.6 and 3.3 ps)
 SDL_BOUNDS = {"tt": (4.0e-9, 7.5e-12), "ss": (5.3e-9, 14e-12), "ff": (3.4e-9, 4.5e-12)}
@@ -38,9 +38,10 @@ PULSE_FIT = 25e-12          # largest pad crossing error of the superposed pulse
                             # N-over-N driver's falling edges come up to 14 ps early at tt
 
 # DQ PATH DECK
-PATH_BITS = 72              # PRBS7 bits after the lead
+PATH_BITS = 48              # PRBS7 bits after the lead
 PATH_LEAD = 8
-CLOCK_DRIFT = 4e-12         # per strobe period, the bench strobe against the data
+CLOCK_DRIFT = 24e-12        # per strobe period, the bench strobe against the data, so the
+                            # sampling points cross more than a UI of data over the run
 CLOCK_START = 2e-9
 
 
@@ -207,8 +208,8 @@ def measure_sdl(setting, points):
              for count in (1, SDL_PULSES)]
     names += [f"{tag}_tap{tap}_{edge}" for tag, _, code in runs if code == 0
               for tap in range(1, TAPS) for edge in "rf"]
-    cpu, log = spice.run(sdl_deck(setting, points), setting.folder, "model_sdl")
-    found = printed(log, names)
+    cpu = run(sdl_deck(setting, points), setting, "model_sdl")
+    found = printed((setting.folder / "model_sdl.log").read_text(), names)
     result = sdl_figures(found, points, cpu)
     check_drift(setting, points, result)
     return result
@@ -295,7 +296,7 @@ def link_deck(setting, vref_ratio):
                     + inverter_load(f"{lane}_rxp", "route_rx_sdl")
                     + inverter_load(f"{lane}_rxn", "route_rx_sdl"))
     saves = ["v(dq_pad_rx)", "v(dqs_pad_rx)", "v(dq_rxp)", "v(dqs_rxp)", "v(vref)"]
-    deck.append(spice.transient(saves, stop, STEP_CEILING / 4, "model_link.txt"))
+    deck.append(spice.transient(saves, stop, STEP_CEILING / 2, "model_link.txt"))
     return "".join(deck)
 
 
@@ -331,9 +332,35 @@ def slopes(time, volts, moments):
             - np.interp(moments - 5e-12, time, volts)) / 10e-12
 
 
+def run(deck, setting, name):
+    """An ngspice run and its CPU seconds by ngspice's own timers, which stay right while
+    other runs go on beside it."""
+    spice.run(deck, setting.folder, name)
+    return spice.cpu_seconds(setting.folder / f"{name}.log")
+
+
+def midswing(setting):
+    """Pad levels of the terminated DQ link at DC, as the lane takes its VREF."""
+    deck = [setting.preamble("mid-swing")]
+    deck.append("Vip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\nVdin din_src 0 0\n"
+                f"Rdin din_src din {SOURCE_OHMS}\n")
+    deck.append(spice.instance("drv", "txdrv", setting.cells,
+                               dict(din="din", pad="pad_tx", **SUPPLY)) + "\n")
+    deck.append("Xline pad_tx pad_rx line_dq\n")
+    deck.append(spice.instance("odt", "odt", setting.cells, dict(pad="pad_rx", **SUPPLY)) + "\n")
+    deck.append(".dc Vdin 0 {vdd} {vdd}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                "option numdgt=8\nrun\nrusage all\nwrdata model_midswing.txt v(pad_rx)\n"
+                ".endc\n.end\n")
+    cpu = run("".join(deck), setting, "model_midswing")
+    levels = spicedata.read(setting.folder / "model_midswing.txt", ["pad_rx"])["pad_rx"]
+    if len(levels) != 2 or not levels[1] > levels[0] + 0.05:
+        raise spice.SimulationError(f"driver levels {levels} are not a low and a high")
+    return float(levels.mean() / setting.vddq), levels, cpu
+
+
 def measure_link(setting):
-    vref_ratio, levels, cpu_dc = blockmeas.measure_midswing(setting)
-    cpu, _ = spice.run(link_deck(setting, vref_ratio), setting.folder, "model_link")
+    vref_ratio, levels, cpu_dc = midswing(setting)
+    cpu = run(link_deck(setting, vref_ratio), setting, "model_link")
     waves = spicedata.read(setting.folder / "model_link.txt",
                            ["dq_pad_rx", "dqs_pad_rx", "dq_rxp", "dqs_rxp"])
     time = waves["scale"]
@@ -461,7 +488,7 @@ def flip(offsets, early):
 
 def measure_mpd(setting):
     text, stop = mpd_deck(setting)
-    cpu, _ = spice.run("".join(text), setting.folder, "model_mpd")
+    cpu = run("".join(text), setting, "model_mpd")
     waves = spicedata.read(setting.folder / "model_mpd.txt", ["outd", "outm", "mpd_r", "mpd_f"])
     time, half = waves["scale"], setting.vdd / 2
     d_rise = eye.crossings(time, waves["outd"], half, True)
@@ -582,8 +609,9 @@ def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12):
     if best > 0.05 * len(decided):
         raise spice.SimulationError(f"{best} of {len(decided)} sampler decisions disagree with "
                                     "every sampling point")
-    chosen = offsets[misfits == best]
-    if np.ptp(chosen) > UI / 4 or len(chosen) != np.ptp(chosen) / resolution + 1:
+    where = np.nonzero(misfits == best)[0]
+    chosen = offsets[where]
+    if np.ptp(chosen) > UI / 4 or where[-1] - where[0] + 1 != len(where):
         raise spice.SimulationError("the sampler decisions do not fix one sampling point")
     return float((chosen.min() + chosen.max()) / 2), float(np.ptp(chosen) / 2)
 
@@ -591,7 +619,7 @@ def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12):
 def measure_backend(setting, points, link):
     from model import figures as model_figures
     from outdrift import path as dqpath
-    cpu, _ = spice.run(path_deck(setting, link["vref_ratio"]), setting.folder, "model_path")
+    cpu = run(path_deck(setting, link["vref_ratio"]), setting, "model_path")
     names = (["dq_rxp", "dq_dly", "dq", "dqb", "ckd", "cke", "xpg.ck_d", "xpg.ckb_d", "xpg.ck_e",
               "xpg.ckb_e"] + list(PHASES) + [f"s{index}" for index in range(8)])
     waves = spicedata.read(setting.folder / "model_path.txt", names)
@@ -607,10 +635,10 @@ def measure_backend(setting, points, link):
     table = {}
     for sense, name in ((1, "path_rise"), (-1, "path_fall")):
         row = []
-        for run in range(1, model_figures.RUN_LENGTHS + 1):
-            chosen = delays[(senses == sense) & (runs == run)]
+        for length in range(1, model_figures.RUN_LENGTHS + 1):
+            chosen = delays[(senses == sense) & (runs == length)]
             if not len(chosen):
-                raise spice.SimulationError(f"no {name} edge after a run of {run}")
+                raise spice.SimulationError(f"no {name} edge after a run of {length}")
             row.append(float(chosen.mean()))
         table[name] = row
     data_in, data_out, _ = paired_edges(time, waves["dq_dly"], half, difference, 0.0, after)
@@ -650,7 +678,112 @@ def measure_backend(setting, points, link):
         "divider_duty_d": duty["d"], "divider_duty_e": duty["e"],
         "decision_d": decisions["d"], "decision_e": decisions["e"],
         "aperture": float(max(spans)),
-        "drift": [{"decision_d": decisions["d"], "decision_e": decisions["e"],
-                   "phgen_clock": clocks["d"], "phgen_data": data} for _ in points],
         "cpu": cpu,
     }
+
+
+# DESER
+
+# deser's window for the edge clocks and its rclk-to-output delays are typed in from the
+# project's own runs of benches/blocks/deser.sp outside this bench (datasheet, section Samplers
+# and deserialiser): the window bisected at tt only, the output delays at every corner. A run of
+# that deck costs more than this bench's whole CPU line, so these figures are marked provisional.
+DESER_WINDOW = (-50e-12, 675e-12)
+DESER_OUTPUT = {"tt": (372e-12, 412e-12), "ss_cold": (495e-12, 551e-12),
+                "ss_hot": (482e-12, 541e-12), "ff_hot": (301e-12, 333e-12)}
+
+
+def deser_window(setting):
+    if setting.corner not in DESER_OUTPUT:
+        raise spice.SimulationError(f"no deser figures for corner {setting.corner}")
+    low, high = DESER_WINDOW
+    first, last = DESER_OUTPUT[setting.corner]
+    return {"deser_low": low, "deser_high": high, "deser_out_min": first,
+            "deser_out_max": last,
+            "provisional": ["deser_low", "deser_high", "deser_out_min", "deser_out_max",
+                            "drift.decision_d", "drift.decision_e"]}
+
+
+# PHASE GENERATOR DRIFT
+
+PG_EDGE = 4                 # the strobe and data edges measured, after the reset
+
+
+def phgen_runs(setting, points):
+    return environments(setting, points)
+
+
+def phgen_deck(setting, points):
+    """Phase generator and samplers with a bench strobe on ckd and cke and data toggling on
+    dqin a quarter period after it, at the corner and each drift point in one session."""
+    deck = [setting.preamble("phase generator clock and data copy at the drift points")]
+    deck.append("* SUPPLIES, SOURCES AT THE SUPPLY OF THE MOMENT\nVip vdd_ip 0 {vdd}\n")
+    deck.append(f"Vst st 0 PULSE(1 0 {1e-9 - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+                f"{UI - EDGE:.4e} {2 * UI:.4e})\n"
+                f"Vdt dt 0 PULSE(1 0 {1e-9 + UI / 4 - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+                f"{UI - EDGE:.4e} {2 * UI:.4e})\n"
+                f"Vrs rs 0 PWL(0 1 0.5n 1 {0.5e-9 + EDGE:.4e} 0)\n"
+                "Bst st_src 0 V = v(vdd_ip) * v(st)\nBdt dt_src 0 V = v(vdd_ip) * v(dt)\n"
+                "Brs pg_rst_src 0 V = v(vdd_ip) * v(rs)\nRrs pg_rst_src pg_rst 100\n")
+    for node, stimulus in (("ckd", "st_src"), ("cke", "st_src"), ("dqin", "dt_src")):
+        deck.append(f"R{node} {stimulus} {node}_g 100\n"
+                    f"XMdrv_{node}n {node} {node}_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
+                    "ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+                    f"XMdrv_{node}p {node} {node}_g vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
+                    "w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98\n"
+                    + route(node, "route_sdl_pg"))
+    phases = {phase: phase for phase in PHASES}
+    deck.append(spice.instance("pg", "phgen", setting.cells,
+                               dict(ckd="ckd", cke="cke", rst="pg_rst", dqin="dqin",
+                                    rclk="rclk", dq="dq", dqb="dqb", **phases, **SUPPLY)) + "\n")
+    for index, phase in enumerate(PHASES):
+        deck.append(spice.instance(f"smp{index}", "sampler", setting.cells,
+                                   dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
+                                        qb=f"sb{index}", **SUPPLY)) + "\n")
+        deck.append(f"Cqb{index} sb{index} 0 8f\n")
+    deck.append(route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
+                + "".join(route(phase, "route_clock") for phase in PHASES)
+                + "".join(route(f"s{index}", "route_logic") for index in range(8))
+                + route("rclk", "route_logic"))
+    deck.append(".save v(ckd) v(dqin) v(dq) v(dqb) " + " ".join(f"v({phase})" for phase in PHASES)
+                + "\n.control\nset noaskquit\n")
+    stop = 1e-9 + (PG_EDGE + 2) * 2 * UI + SDL_TAIL
+    for label, temp, vdd in phgen_runs(setting, points):
+        if temp is not None:
+            deck.append(f"option temp={temp:g}\n")
+        deck.append(f"alter vip dc={vdd:g}\ntran 10p {stop:.4e} 0 {STEP_CEILING:.3e}\n")
+        half = vdd / 2
+        for sense in ("rise", "fall"):
+            deck.append(f"meas tran ck_{sense} when v(ckd)={half:g} {sense}={PG_EDGE}\n"
+                        f"meas tran dt_{sense} when v(dqin)={half:g} {sense}={PG_EDGE}\n"
+                        f"meas tran dq_{sense} when v(dq)=v(dqb) {sense}=1 td=dt_{sense}\n"
+                        f"let data_{sense} = dq_{sense} - dt_{sense}\n"
+                        f"echo fig {label}_data_{sense} $&data_{sense}\n")
+        for index, phase in enumerate(PHASES[:4]):
+            deck.append(f"meas tran p{index} when v({phase})={half:g} rise=1 td=ck_rise\n"
+                        f"let clock{index} = p{index} - ck_rise\n"
+                        f"echo fig {label}_clock{index} $&clock{index}\n")
+        deck.append("destroy all\n")
+    deck.append("rusage all\n.endc\n.end\n")
+    return "".join(deck)
+
+
+def measure_phgen_drift(setting, points):
+    """Phase generator clock and data copy delays at each drift point less the corner's."""
+    runs = phgen_runs(setting, points)
+    names = [f"{label}_{kind}" for label, _, _ in runs
+             for kind in ("data_rise", "data_fall", "clock0", "clock1", "clock2", "clock3")]
+    cpu = run(phgen_deck(setting, points), setting, "model_phgen")
+    found = printed((setting.folder / "model_phgen.log").read_text(), names)
+
+    def delays(label):
+        data = (found[f"{label}_data_rise"] + found[f"{label}_data_fall"]) / 2
+        clock = np.mean([found[f"{label}_clock{index}"] for index in range(4)])
+        return float(clock), float(data)
+
+    corner_clock, corner_data = delays("c")
+    shifts = []
+    for label, _, _ in runs[1:]:
+        clock, data = delays(label)
+        shifts.append({"phgen_clock": clock - corner_clock, "phgen_data": data - corner_data})
+    return {"shifts": shifts, "cpu": cpu}

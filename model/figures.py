@@ -5,6 +5,7 @@ import dataclasses
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -250,33 +251,36 @@ def drift_settings(setting):
     return [(other_temp, setting.vdd)] + [(temp, vdd) for vdd in supplies]
 
 
-def measure(setting, log=print):
+def measure(setting):
     """Every block figure at the setting's corner and its drift points, from the decks of
-    model.decks; ngspice's CPU seconds of each deck go into cpu_s."""
+    model.decks, three ngspice runs at once; ngspice's CPU seconds of each deck go into cpu_s."""
     from model import decks
 
     temp = corners.load()[setting.corner]["temp"]
     points = drift_settings(setting)
-    cpu = {}
-    link = decks.measure_link(setting)
-    cpu["link"] = link.pop("cpu")
-    line = decks.measure_sdl(setting, points)
-    cpu["sdl"] = line.pop("cpu")
-    back = decks.measure_backend(setting, points, link)
-    cpu["backend"] = back.pop("cpu")
-    flips = decks.measure_mpd(setting)
-    cpu["mpd"] = flips.pop("cpu")
+    with ThreadPoolExecutor(2) as pool:
+        sdl_run = pool.submit(decks.measure_sdl, setting, points)
+        mpd_run = pool.submit(decks.measure_mpd, setting)
+        phgen_run = pool.submit(decks.measure_phgen_drift, setting, points)
+        link = decks.measure_link(setting)
+        back = decks.measure_backend(setting, points, link)
+        line, flips, phgen = sdl_run.result(), mpd_run.result(), phgen_run.result()
+    cpu = {"link": link.pop("cpu"), "sdl": line.pop("cpu"), "dq_path": back.pop("cpu"),
+           "mpd": flips.pop("cpu"), "phgen_drift": phgen.pop("cpu")}
     window = decks.deser_window(setting)
-    drift = []
-    for index, (point_temp, point_vdd) in enumerate(points):
-        drift.append(DriftPoint(temp_c=point_temp, vdd=point_vdd,
-                                **line["drift"][index], **back["drift"][index]))
+    # the samplers' decision points at the drift points are held at the corner's
+    drift = [DriftPoint(temp_c=point_temp, vdd=point_vdd, **line["drift"][index],
+                        decision_d=back["decision_d"], decision_e=back["decision_e"],
+                        phgen_clock=back["phgen_clock"] + phgen["shifts"][index]["phgen_clock"],
+                        phgen_data=back["phgen_data"] + phgen["shifts"][index]["phgen_data"])
+             for index, (point_temp, point_vdd) in enumerate(points)]
     figures = Figures(
         corner=setting.corner,
         generated_by=f"python3 -m model.figures --corner {setting.corner}",
         temp_c=temp, vdd=setting.vdd, vddq=setting.vddq,
         provisional=window.pop("provisional"),
-        **link, **{k: v for k, v in line.items() if k != "drift"},
+        **{k: v for k, v in link.items()},
+        **{k: v for k, v in line.items() if k != "drift"},
         **{k: v for k, v in back.items() if k != "drift"},
         **flips, **window, drift=drift, cpu_s=cpu)
     return check(figures)

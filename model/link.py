@@ -1,5 +1,7 @@
 """Bit-by-bit model of the DQ and DQS link, from the pads to the samplers' decisions."""
 
+import math
+
 import numba
 import numpy as np
 
@@ -103,6 +105,7 @@ class Link:
         self.path = {1: np.asarray(figures.path_rise), 0: np.asarray(figures.path_fall)}
         self.jitter = True
         self.window_errors = 0
+        self.strobes = {}
         self.environment(figures.temp_c, figures.vdd)
 
     # ENVIRONMENT
@@ -122,6 +125,9 @@ class Link:
                      - table[SDL_CODES.index(code)] for k, code in enumerate(DRIFT_CODES)]
             shift = np.interp(SDL_CODES, DRIFT_CODES, moved)
             self.sdl[rising] = np.asarray(table) + shift
+        self.codes_table = {rising: np.interp(np.arange(FINE_UNITS + 1), SDL_CODES, delays)
+                            for rising, delays in self.sdl.items()}
+        self.readings = {}
         self.taps = {}
         for rising, table, name in ((1, figures.tap_rise, "tap7_rise"),
                                     (0, figures.tap_fall, "tap7_fall")):
@@ -136,11 +142,19 @@ class Link:
 
     def line(self, tap, code, rising):
         """Delay of a fine section of the strobe line on a tap at a code."""
-        return np.interp(code, SDL_CODES, self.sdl[rising]) + self.taps[rising][tap]
+        return self.codes_table[rising][code] + self.taps[rising][tap]
+
+    def step(self):
+        """Mean delay a fine code at the present environment, rise and fall together."""
+        return (self.line(0, FINE_UNITS, 1) + self.line(0, FINE_UNITS, 0) - self.line(0, 0, 1)
+                - self.line(0, 0, 0)) / 2 / FINE_UNITS
+
+    def per_ui(self):
+        return UI / self.step()
 
     # DQ SIDE
 
-    def dq_crossings(self, bits, jitter):
+    def dq_crossings(self, bits):
         """Crossings at dq - dqb for each transition of the bits, NaN elsewhere: the pad by the
         pulse responses, the receiver, then the DQ path's delay by the run before the edge."""
         figures = self.figures
@@ -148,9 +162,6 @@ class Link:
         pad = pad_crossings(bits, self.pulses["dq"], figures.pulse_step, self.skew, UI,
                             self.threshold, self.latency["dq"])
         rising = np.concatenate(([0], bits[1:]))
-        slopes = np.where(rising == 1, figures.pad_slew_rise, -figures.pad_slew_fall)
-        if jitter:
-            pad = pad + self.random.normal(0.0, PAD_NOISE, len(bits)) / slopes
         received = pad + np.where(rising == 1, figures.rx_rise, figures.rx_fall)
         index = np.nonzero(~np.isnan(received))[0]
         previous = np.concatenate(([0], index[:-1]))
@@ -174,15 +185,18 @@ class Link:
     def strobe_crossings(self, count, idle_before):
         """Receiver output crossings of DQS for strobe edges 0..count-1, edge k rising for
         even k, after a quiet line."""
+        if count in self.strobes:
+            return self.strobes[count]
         figures = self.figures
         pattern = np.zeros(count + 1, dtype=np.int8)
         pattern[1::2] = 1
         pad = pad_crossings(pattern, self.pulses["dqs"], figures.pulse_step, -UI, UI,
                             self.threshold, self.latency["dqs"])[1:]
         rising = np.arange(count) % 2 == 0
-        return pad + np.where(rising, figures.rx_rise, figures.rx_fall), rising
+        self.strobes[count] = (pad + np.where(rising, figures.rx_rise, figures.rx_fall), rising)
+        return self.strobes[count]
 
-    def clocks(self, codes, count, idle_before, jitter):
+    def clocks(self, codes, count, idle_before):
         """Decision moments of the data and edge samplers on each strobe edge."""
         figures = self.figures
         strobe, rising = self.strobe_crossings(count, idle_before)
@@ -197,11 +211,8 @@ class Link:
                 line[0] += figures.first_rise
                 if count > 1:
                     line[1] += figures.first_fall
-            moment = (strobe + line + clock + self.clock_shift
-                      + np.asarray(phase)[np.arange(count) % 4] + decision)
-            if jitter:
-                moment = moment + self.random.normal(0.0, CLOCK_JITTER, count)
-            moments[group] = moment
+            moments[group] = (strobe + line + clock + self.clock_shift
+                              + np.asarray(phase)[np.arange(count) % 4] + decision)
         return moments
 
     # SAMPLES
@@ -210,14 +221,21 @@ class Link:
         codes.check()
         bits = np.asarray(bits, dtype=np.int8)
         count = len(bits)
-        _, dq = self.dq_crossings(bits, self.jitter)
+        _, dq = self.dq_crossings(bits)
         if idle_before >= QUIET:
             first = np.nonzero(~np.isnan(dq))[0]
             for index in first[:2]:
                 dq[index] += self.figures.first_rise if bits[index] else self.figures.first_fall
-        moments = self.clocks(codes, count, idle_before, self.jitter)
-        d = levels(bits, dq, moments["d"])
-        e = levels(bits, dq, moments["e"])
+        moments = self.clocks(codes, count, idle_before)
+        seen, read = dq, dict(moments)
+        if self.jitter:
+            slopes = np.where(bits == 1, self.figures.pad_slew_rise, -self.figures.pad_slew_fall)
+            seen = dq + self.random.normal(0.0, PAD_NOISE, count) / slopes
+            spread = math.hypot(CLOCK_JITTER, self.figures.aperture)
+            read = {group: moment + self.random.normal(0.0, spread, count)
+                    for group, moment in moments.items()}
+        d = levels(bits, seen, read["d"])
+        e = levels(bits, seen, read["e"])
         offset = float(np.mean(moments["e"] - moments["d"]))
         self.last = {"bits": bits, "dq": dq, "moments": moments}
         if not self.figures.deser_low < offset < self.figures.deser_high:
@@ -226,8 +244,8 @@ class Link:
         return d.astype(np.int8), e.astype(np.int8)
 
     def margins(self):
-        """For each data decision of the last burst, its distance from the nearer of the two
-        crossings that bound the bit it reads, NaN where neither bit boundary has one."""
+        """For each data decision of the last burst, without random jitter, its distance from
+        the nearer of the two crossings that bound the run of bits it reads."""
         bits, dq, moments = self.last["bits"], self.last["dq"], self.last["moments"]["d"]
         return decision_margins(dq, moments)
 
@@ -237,6 +255,9 @@ class Link:
         """Readings of mpd_r and mpd_f at the present environment: mpd_r reads 1 when the
         master falls after the rise of outd that samples it by more than its flip offset,
         mpd_f reads 1 when the master rises before the fall of outd that samples it."""
+        key = (codes.sel_d, codes.fine_d, codes.fine_m)
+        if not self.jitter and key in self.readings:
+            return self.readings[key]
         figures = self.figures
         strobe, _ = self.strobe_crossings(8, 0.0)
         rise, fall = strobe[4], strobe[5]
@@ -249,7 +270,9 @@ class Link:
         # the rise of outd after the master's fall and the fall of outd after the master's rise
         offset_r = master_fall - nearest_after(data_rise, period, master_fall) + noise[0]
         offset_f = master_rise - nearest_after(data_fall, period, master_rise) + noise[1]
-        return int(offset_r > figures.mpd_r_flip), int(offset_f < figures.mpd_f_flip)
+        self.readings[key] = (int(offset_r > figures.mpd_r_flip),
+                              int(offset_f < figures.mpd_f_flip))
+        return self.readings[key]
 
     def rclk_delay(self, codes):
         """Source strobe edge to the data clocks of the phase generator, at the codes."""
@@ -263,7 +286,7 @@ class Link:
         """Eye width at the receiver output and at dq - dqb, without random jitter, as the
         UI less the spread of the crossings about their bit boundaries."""
         bits = np.asarray(bits, dtype=np.int8)
-        received, dq = self.dq_crossings(bits, False)
+        received, dq = self.dq_crossings(bits)
         widths = []
         for times in (received, dq):
             index = np.nonzero(~np.isnan(times))[0]

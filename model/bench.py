@@ -1,0 +1,132 @@
+"""Command bench `model`: block figures at the corner, training through the logic, the cases."""
+
+import argparse
+import resource
+import sys
+import time as clock
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+from model import cases, figures as block_figures, loop
+from model.link import CLOCK_JITTER, PAD_NOISE, Link
+from outdrift import prbs, spice
+from outdrift.lanedeck import UI, Codes, Setting
+
+JOBS = 4
+SEED = 1
+DRIFT_CASES = ("ramp_up", "ramp_down", "step_up", "step_down")
+REPORTED_CASES = ("instant_up", "instant_down")
+
+
+def case(job):
+    """One case in its own process; returns its printed figures."""
+    name, table, codes, per_ui, seed = job
+    figures = block_figures.Figures(**table)
+    figures.drift = [block_figures.DriftPoint(**point) for point in table["drift"]]
+    params = loop.read_params()
+    if name == "idle":
+        errors, slice_ = cases.idle_case(figures, codes, per_ui, seed, params)
+        return {"idle_burst_errors": errors}
+    if name.startswith("ramp"):
+        slice_ = cases.ramp_case(figures, codes, per_ui, seed, params, name == "ramp_up")
+    else:
+        edge = 0.0 if name.startswith("instant") else cases.STEP_EDGE
+        slice_ = cases.step_case(figures, codes, per_ui, seed, params, name.endswith("up"),
+                                 edge)
+    return {f"{name}_margin_ui": slice_.margin / UI, f"{name}_errors": slice_.errors,
+            f"{name}_words": slice_.words, f"{name}_edge_offset_error_ps":
+            slice_.edge_error * 1e12, f"{name}_fine_d_end": slice_.codes.fine_d,
+            f"{name}_fine_m_end": slice_.codes.fine_m}
+
+
+def trained_codes(figures, setting):
+    """Codes from the logic's own sweep and master lock on the model."""
+    try:
+        from outdrift import train
+    except ImportError as error:
+        raise spice.SimulationError(f"training through the logic is not there: {error}") from None
+    result = train.train(figures, setting.folder / "train", seed=SEED)
+    codes = Codes(result["sel_d"], result["fine_d"], result["sel_e"], result["fine_e"],
+                  result["fine_m"])
+    codes.check()
+    return codes, result
+
+
+def run(setting, log=None):
+    """Figures, trained codes, the model's eye widths and every case's figures at a corner,
+    without printing. `log` takes progress lines."""
+    started = clock.process_time()
+    figures = block_figures.measure(setting)
+    codes, training = trained_codes(figures, setting)
+    per_ui = codes.fine_m - codes.fine_d
+    link = Link(figures, SEED)
+    rx_eye, sampler_eye = link.eyes(prbs.prbs7(127 * 4))
+    offsets, rate, sigma = cases.bathtub(figures, codes, SEED)
+    result = {
+        "figures": figures, "codes": codes, "training": training,
+        "model_eye_rx_ui": rx_eye, "model_eye_sampler_ui": sampler_eye,
+        "margin_1e12_ui": cases.margin_at(offsets, rate) / UI,
+        "bathtub": (offsets, rate, sigma),
+    }
+    table = block_figures.dataclasses.asdict(figures)
+    names = DRIFT_CASES + REPORTED_CASES + ("idle",)
+    jobs = [(name, table, codes, per_ui, SEED + index) for index, name in enumerate(names)]
+    printed = {}
+    with ProcessPoolExecutor(JOBS) as pool:
+        for found in pool.map(case, jobs):
+            printed.update(found)
+    result["cases"] = printed
+    result["drift_margin_ui"] = min(printed[f"{name}_margin_ui"] for name in DRIFT_CASES)
+    result["idle_burst_errors"] = printed["idle_burst_errors"]
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["python_cpu_s"] = (clock.process_time() - started
+                              + children.ru_utime + children.ru_stime
+                              - sum(figures.cpu_s.values()))
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner name, when run outside signoff")
+    args = parser.parse_args()
+    started = clock.time()
+    try:
+        setting = Setting(args.corner)
+        result = run(setting)
+    except (spice.SimulationError, block_figures.FigureError, loop.ParamError, ValueError,
+            RuntimeError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    figures, codes = result["figures"], result["codes"]
+    lines = {
+        "drift_margin_ui": result["drift_margin_ui"],
+        "idle_burst_errors": result["idle_burst_errors"],
+        "margin_1e12_ui": result["margin_1e12_ui"],
+        "model_eye_rx_ui": result["model_eye_rx_ui"],
+        "model_eye_sampler_ui": result["model_eye_sampler_ui"],
+        "code_sel_d": codes.sel_d, "code_fine_d": codes.fine_d, "code_sel_e": codes.sel_e,
+        "code_fine_e": codes.fine_e, "code_fine_m": codes.fine_m,
+        "training_words": result["training"]["words"],
+        "clock_jitter_ps": CLOCK_JITTER * 1e12, "pad_noise_mv": PAD_NOISE * 1e3,
+        "jitter_sigma_ps": result["bathtub"][2] * 1e12,
+        "codes_per_ui": figures.per_ui(),
+        "sdl_step_ps": UI / figures.per_ui() * 1e12,
+        "mpd_r_flip_ps": figures.mpd_r_flip * 1e12, "mpd_f_flip_ps": figures.mpd_f_flip * 1e12,
+        **result["cases"],
+    }
+    for name, value in figures.cpu_s.items():
+        lines[f"cpu_{name}_s"] = value
+    lines["cpu_s"] = sum(figures.cpu_s.values())
+    lines["python_cpu_s"] = result["python_cpu_s"]
+    for name, value in lines.items():
+        if isinstance(value, float) and not np.isfinite(value):
+            print(f"model bench failed: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"wall_s = {clock.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,259 @@
+"""Drift, idle and error-rate cases of the model, each from trained codes with a fixed seed."""
+
+import math
+
+import numpy as np
+
+from model import loop
+from model.link import CLOCK_JITTER, PAD_NOISE, Link
+from outdrift import corners, prbs
+from outdrift.lanedeck import FINE_UNITS, UI, Codes
+
+WORD_BITS = 32
+WORD = 16e-9                # word clock period
+TICKS = 4                   # clk250 cycles a word, one master step each at most
+LATENCY_WORDS = 3           # votes of a word move the codes this many words later
+CONTEXT_BITS = 24           # bits sent before a word, for the pulse responses' tails
+RAMP = 1e-3                 # -40 to 105 C
+STEP_EDGE = 100e-9          # supply step's linear edge
+SETTLE_WORDS = 1500         # words at the step's first supply before it
+AFTER_STEP_WORDS = 500
+IDLE = 100e-6
+BURST_WORDS = 8
+ENV_WORDS = 4               # the environment is updated every this many words
+TARGET_BER = 1e-12
+TEMP_RANGE = (-40.0, 105.0)
+ROOM = 14                   # codes kept below the data code and above the master for drift
+
+
+# STARTING CODES
+
+def centre_codes(link, tap=None):
+    """Codes that put the data samplers in the middle of the eye at the samplers, the edge
+    samplers half a UI later and the master one UI above the data code; the data code keeps
+    ROOM codes below it and the master ROOM codes below the top where a tap allows, lowest tap
+    first. Without random jitter."""
+    jitter, link.jitter = link.jitter, False
+    try:
+        bits = prbs.prbs7(254)
+        per_ui = link.per_ui()
+        best = None
+        taps = range(8) if tap is None else [tap]
+        for sel in taps:
+            for fine_d in range(0, FINE_UNITS + 1):
+                fine_m = fine_d + round(per_ui)
+                fine_e = fine_d + round(per_ui / 2 + (link.decision_d - link.decision_e)
+                                        / link.step())
+                if fine_m > FINE_UNITS or fine_e > FINE_UNITS:
+                    break
+                codes = Codes(sel, fine_d, sel, fine_e, fine_m)
+                link.sample(bits, codes)
+                margin = np.nanmin(link.margins()[40:])
+                room = fine_d >= ROOM and fine_m <= FINE_UNITS - ROOM
+                key = (room, margin)
+                if best is None or key > best[0]:
+                    best = (key, codes)
+            if best and best[0][0] and best[0][1] > 0.3 * UI:
+                break
+        return best[1]
+    finally:
+        link.jitter = jitter
+
+
+def bit_offset(link, codes, bits):
+    """How many bits after strobe edge k the data sample k reads, by correlation."""
+    jitter, link.jitter = link.jitter, False
+    d, _ = link.sample(bits, codes)
+    link.jitter = jitter
+    for offset in range(0, 40):
+        if np.array_equal(d[40:200], bits[40 + offset:200 + offset]):
+            return offset
+    raise RuntimeError("no bit offset aligns the data samples with the bits sent")
+
+
+# TRACKING
+
+class Slice:
+    """The link under the loops: trained codes, the tracking and master loops stepped word by
+    word with the RTL's arithmetic and LATENCY_WORDS of loop delay."""
+
+    def __init__(self, figures, codes, per_ui, seed, params):
+        self.link = Link(figures, seed)
+        self.codes = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, codes.fine_m)
+        self.per_ui = int(per_ui)
+        self.tracker = loop.Tracker(params)
+        self.fine_max = params["FINE_MAX"]
+        self.stream = prbs.prbs7(127 * 64)
+        self.sent = 0
+        self.offset = bit_offset(self.link, self.codes, self.stream[:400])
+        self.pending = []
+        self.previous = None
+        self.errors = 0
+        self.words = 0
+        self.margin = math.inf
+        self.edge_error = 0.0
+
+    def next_bits(self, count):
+        index = (self.sent + np.arange(count)) % len(self.stream)
+        self.sent += count
+        return self.stream[index]
+
+    def word(self, history, bits, count_votes=True):
+        """One word of traffic after `history` bits: samples, errors, votes and loop steps."""
+        window = np.concatenate((history, bits, self.next_lookahead()))
+        d, e = self.link.sample(window, self.codes)
+        first = len(history) - self.offset
+        d_word = d[first:first + WORD_BITS]
+        e_word = e[first:first + WORD_BITS]
+        self.errors += int(np.count_nonzero(d_word != bits))
+        margins = self.link.margins()[first:first + WORD_BITS]
+        if np.any(~np.isnan(margins)):
+            self.margin = min(self.margin, float(np.nanmin(margins)))
+        vote, transitions = loop.alexander(d_word, e_word, self.previous)
+        self.previous = (int(d_word[-1]), int(e_word[-1]))
+        step = self.tracker.update(vote, transitions, self.codes.fine_m >= self.fine_max,
+                                   self.codes.fine_d <= 0) if count_votes else 0
+        self.pending.append((step, transitions))
+        self.words += 1
+        if len(self.pending) > LATENCY_WORDS:
+            step, transitions = self.pending.pop(0)
+            self.codes.fine_d = int(np.clip(self.codes.fine_d + step, 0, self.fine_max))
+            for _ in range(TICKS):
+                if count_votes and transitions:
+                    vote = loop.master_vote(*self.link.master(self.codes))
+                    self.codes.fine_m = loop.master_step(self.codes.fine_m, vote,
+                                                         self.codes.fine_d, self.per_ui,
+                                                         self.fine_max)
+                self.codes.fine_e = loop.edge_step(self.codes.fine_e, self.codes.fine_d,
+                                                   self.codes.fine_m)
+        ideal = self.codes.fine_d + self.link.per_ui() / 2
+        self.edge_error = max(self.edge_error,
+                              abs(self.codes.fine_e - ideal) * self.link.step())
+
+    def next_lookahead(self):
+        index = (self.sent + np.arange(self.offset + 4)) % len(self.stream)
+        return self.stream[index]
+
+    def run(self, environment, words):
+        """Continuous traffic for `words` words, the environment a function of time."""
+        history = self.next_bits(CONTEXT_BITS)
+        for index in range(words):
+            if index % ENV_WORDS == 0:
+                self.link.environment(*environment(index * WORD))
+            bits = self.next_bits(WORD_BITS)
+            self.word(history, bits)
+            history = bits[-CONTEXT_BITS:]
+
+
+# CASES
+
+def supplies(corner):
+    """The two ends of the 5% supply step at a corner, low first."""
+    table = corners.load()[corner]
+    vdd = table["vdd"]
+    if vdd < 1.79:
+        return vdd, 1.80
+    if vdd > 1.81:
+        return 1.80, vdd
+    return 1.71, 1.89
+
+
+def ramp_case(figures, codes, per_ui, seed, params, rising):
+    start, stop = TEMP_RANGE if rising else TEMP_RANGE[::-1]
+    slice_ = Slice(figures, codes, per_ui, seed, params)
+    slice_.link.environment(start, figures.vdd)
+    slice_.run(lambda time: (start + (stop - start) * min(time / RAMP, 1.0), figures.vdd),
+               int(RAMP / WORD))
+    return slice_
+
+
+def step_case(figures, codes, per_ui, seed, params, up, edge=STEP_EDGE):
+    low, high = supplies(figures.corner)
+    if figures.corner == "tt":
+        first, last = (1.80, high) if up else (1.80, low)
+    else:
+        first, last = (low, high) if up else (high, low)
+    slice_ = Slice(figures, codes, per_ui, seed, params)
+    begin = SETTLE_WORDS * WORD
+
+    def supply(time):
+        share = 1.0 if edge == 0 else min(max((time - begin) / edge, 0.0), 1.0)
+        if edge == 0:
+            share = float(time >= begin)
+        return figures.temp_c, first + (last - first) * share
+
+    slice_.link.environment(*supply(0.0))
+    slice_.run(supply, SETTLE_WORDS + AFTER_STEP_WORDS)
+    return slice_
+
+
+def idle_case(figures, codes, per_ui, seed, params):
+    """A burst, an idle of IDLE with the codes held while the temperature ramps on, and a
+    burst whose words are compared with the words sent by position."""
+    slice_ = Slice(figures, codes, per_ui, seed, params)
+    temp = figures.temp_c
+    rate = (TEMP_RANGE[1] - TEMP_RANGE[0]) / RAMP
+    direction = 1.0 if temp < 0 else -1.0
+    slice_.link.environment(temp, figures.vdd)
+    slice_.run(lambda time: (temp, figures.vdd), 64)
+    held = (slice_.codes.sel_d, slice_.codes.fine_d, slice_.codes.sel_e, slice_.codes.fine_e,
+            slice_.codes.fine_m)
+    slice_.link.environment(temp + direction * rate * IDLE, figures.vdd)
+    sent = np.concatenate(([0] * 8, slice_.next_bits(BURST_WORDS * WORD_BITS), [0] * 16))
+    padded = np.concatenate((sent, [0] * (slice_.offset + 4)))
+    d, _ = slice_.link.sample(padded, slice_.codes, idle_before=IDLE)
+    received = d[:len(sent) - slice_.offset] if slice_.offset else d[:len(sent)]
+    errors = int(np.count_nonzero(received[8 - slice_.offset:8 - slice_.offset
+                                           + BURST_WORDS * WORD_BITS]
+                                  != sent[8:8 + BURST_WORDS * WORD_BITS]))
+    assert held == (slice_.codes.sel_d, slice_.codes.fine_d, slice_.codes.sel_e,
+                    slice_.codes.fine_e, slice_.codes.fine_m)
+    return errors, slice_
+
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def bathtub(figures, codes, seed=1, points=401):
+    """Error rate against the sampling point's offset from where the codes put it, from the
+    crossings of a PRBS7 burst at the samplers and Gaussian jitter: the clock's, the pad noise
+    through the pad slope and the samplers' aperture. Returns (offsets, rate, sigma)."""
+    link = Link(figures, seed)
+    link.jitter = False
+    bits = prbs.prbs7(127 * 8)
+    link.sample(bits, codes)
+    dq, moments = link.last["dq"], link.last["moments"]["d"]
+    slope = min(figures.pad_slew_rise, -figures.pad_slew_fall)
+    sigma = math.sqrt(CLOCK_JITTER ** 2 + (PAD_NOISE / slope) ** 2 + figures.aperture ** 2)
+    index = np.nonzero(~np.isnan(dq))[0]
+    crossings = dq[index]
+    offsets = np.linspace(-UI, UI, points)
+    rate = np.zeros(points)
+    settled = moments[40:-40]
+    for position, offset in enumerate(offsets):
+        moment = settled + offset
+        found = np.searchsorted(crossings, moment) - 1
+        inside = (found >= 0) & (found + 1 < len(crossings))
+        before = moment[inside] - crossings[found[inside]]
+        after = crossings[found[inside] + 1] - moment[inside]
+        wrong = [q_function(gap / sigma) for gap in np.concatenate((before, after))]
+        rate[position] = float(np.mean(wrong)) if wrong else 1.0
+        if np.any(before < 0) or np.any(after < 0):
+            rate[position] = max(rate[position], 0.5)
+    return offsets, rate, sigma
+
+
+def margin_at(offsets, rate, target=TARGET_BER):
+    """Distance from offset 0 to the nearer offset where the rate rises past the target."""
+    good = rate < target
+    centre = int(np.argmin(np.abs(offsets)))
+    if not good[centre]:
+        return 0.0
+    left = centre
+    while left > 0 and good[left - 1]:
+        left -= 1
+    right = centre
+    while right < len(good) - 1 and good[right + 1]:
+        right += 1
+    return float(min(-offsets[left], offsets[right]))

@@ -1,0 +1,9 @@
+// Loop parameters of a known case for the params parser.
+// CODES
+localparam int FINE_MAX = 255;              // highest fine code
+localparam int TRACK_FRAC_BITS = 10;        // fraction bits
+localparam int TRACK_KP = 16;               // proportional gain
+localparam int TRACK_KI = 1;                // integral gain
+localparam int TRACK_INTEG_MAX = 256;       // integrator limit
+localparam int MASTER_BLANK_WORDS = 4;      // blanked words after idle
+localparam int ALIGN_WORD = 32'h3A5C_C5E1;  // a sized hex literal

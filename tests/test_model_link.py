@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from model import cases
+from model.ideal import LINE_STEP, ideal
+from model.link import CLOCK_JITTER, Link, levels
+from outdrift import prbs
+from outdrift.lanedeck import UI, Codes
+
+
+def link(seed=1, **changes):
+    figures = ideal()
+    for name, value in changes.items():
+        setattr(figures, name, value)
+    return Link(figures, seed)
+
+
+def test_lossless_channel_has_a_whole_ui_eye():
+    rx, sampler = link().eyes(prbs.prbs7(254))
+    assert rx == pytest.approx(1.0, abs=1e-6)
+    assert sampler == pytest.approx(1.0, abs=1e-6)
+
+
+def test_data_dependent_delay_closes_the_samplers_eye():
+    slow_after_long_runs = link(path_rise=[1e-9, 1e-9, 1e-9, 1.05e-9])
+    rx, sampler = slow_after_long_runs.eyes(prbs.prbs7(254))
+    assert rx == pytest.approx(1.0, abs=1e-6)
+    assert sampler == pytest.approx(0.9, abs=1e-6)
+
+
+def test_lossless_open_eye_is_one_ui_less_the_jitter():
+    """Error-free sampling phases over a PRBS burst: one UI less about twice the jitter's reach
+    at this bit count (each side within 2 to 7 sigma of the clock jitter)."""
+    model = link()
+    bits = prbs.prbs7(127 * 8)
+    codes = Codes(0, 100, 0, 150, 200)
+    offset = cases.bit_offset(model, codes, bits)
+    clean = []
+    for skew in np.arange(-UI, UI, 2e-12):
+        model.skew = skew
+        d, _ = model.sample(bits, codes)
+        shifted = d[40:-40]
+        expected = bits[40 + offset:len(bits) - 40 + offset]
+        if len(expected) == len(shifted):
+            clean.append(np.array_equal(shifted, expected))
+    open_width = np.count_nonzero(clean) * 2e-12
+    assert UI - 14 * CLOCK_JITTER < open_width < UI - 4 * CLOCK_JITTER
+
+
+def test_code_moves_the_sampling_point_later():
+    model = link()
+    model.jitter = False
+    bits = prbs.prbs7(254)
+    model.sample(bits, Codes(0, 100, 0, 150, 200))
+    early = model.last["moments"]["d"].copy()
+    model.sample(bits, Codes(0, 110, 0, 150, 200))
+    assert np.allclose(model.last["moments"]["d"] - early, 10 * LINE_STEP)
+
+
+def test_master_readings_against_one_ui():
+    model = link()
+    model.jitter = False
+    per_ui = round(UI / LINE_STEP)
+    assert model.master(Codes(0, 0, 0, 50, per_ui - 5)) == (0, 1)    # early: both vote up
+    assert model.master(Codes(0, 0, 0, 50, per_ui + 5)) == (1, 0)    # late: both vote down
+
+
+def test_supply_drift_slows_the_line():
+    model = link()
+    step = model.step()
+    model.environment(27.0, 1.71)
+    assert model.step() == pytest.approx(1.1 * step)
+    model.environment(27.0, 1.755)
+    assert model.step() == pytest.approx(1.05 * step)
+
+
+def test_levels_read_the_bit_after_the_last_crossing():
+    bits = np.array([0, 1, 1, 0, 1], dtype=np.int8)
+    crossings = np.array([np.nan, 1.0, np.nan, 3.0, 4.0])
+    read = levels(bits, crossings, np.array([0.5, 1.5, 2.5, 3.5, 4.5]))
+    assert list(read) == [0, 1, 1, 0, 1]
+
+
+def test_centre_codes_sit_in_the_eye():
+    model = link()
+    codes = cases.centre_codes(model, tap=0)
+    model.jitter = False
+    model.sample(prbs.prbs7(254), codes)
+    assert np.nanmin(model.margins()[40:]) > 0.45 * UI
+    assert codes.fine_m - codes.fine_d == round(UI / LINE_STEP)

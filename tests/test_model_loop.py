@@ -1,0 +1,102 @@
+import pytest
+
+from model import loop
+
+CASES = "tests/cases"
+
+
+def params():
+    return loop.read_params(f"{CASES}/params_case.svh")
+
+
+def test_params_of_the_case_file():
+    found = params()
+    assert found["TRACK_KP"] == 16
+    assert found["TRACK_KI"] == 1
+    assert found["TRACK_FRAC_BITS"] == 10
+    assert found["ALIGN_WORD"] == 0x3A5CC5E1
+
+
+def test_garbled_params_file_fails():
+    with pytest.raises(loop.ParamError, match="not a localparam"):
+        loop.read_params(f"{CASES}/params_garbled.svh")
+
+
+def test_missing_params_file_and_name_fail(tmp_path):
+    with pytest.raises(loop.ParamError, match="missing"):
+        loop.read_params(tmp_path / "none.svh")
+    short = tmp_path / "short.svh"
+    short.write_text("localparam int FINE_MAX = 255;\n")
+    with pytest.raises(loop.ParamError, match="TRACK_KP"):
+        loop.read_params(short)
+
+
+def test_the_project_params_parse():
+    found = loop.read_params()
+    assert found["FINE_MAX"] == 255
+
+
+def test_alexander_signs():
+    # 0 -> 1 between bits 0 and 1: an edge sample equal to the earlier bit is early
+    assert loop.alexander([0, 1] + [1] * 30, [0] + [1] * 31) == (1, 1)
+    assert loop.alexander([0, 1] + [1] * 30, [1] * 32) == (-1, 1)
+    assert loop.alexander([1, 0] + [0] * 30, [1] + [0] * 31) == (1, 1)
+    assert loop.alexander([1] * 32, [0] * 32, previous=(0, 0)) == (1, 1)
+    assert loop.alexander([1] * 32, [1] * 32, previous=(0, 1)) == (-1, 1)
+
+
+def test_loop_of_known_gain_converges_in_its_words():
+    # ki = 0: each word adds kp * vote to the phase, a code step every one / (kp * vote) words
+    tracker = loop.Tracker(params(), kp=16, ki=0)
+    vote = 8
+    steps = [tracker.update(vote, 8) for _ in range(64)]
+    words = 1024 // (16 * vote)
+    assert [index for index, step in enumerate(steps) if step] == list(
+        range(words - 1, 64, words))
+
+
+def test_second_order_loop_steps_as_its_equation():
+    tracker = loop.Tracker(params())
+    phase = integ = 0
+    first = None
+    for word in range(40):
+        integ = min(256, integ + 1 * 4)
+        phase += 16 * 4 + integ
+        step = tracker.update(4, 4)
+        if phase >= 1024:
+            phase -= 1024
+            assert step == 1
+            first = word if first is None else first
+        else:
+            assert step == 0
+    # 64 a word plus an integral of 4, 8, ...: sum over w of 64 + 4 w reaches 1024 at w = 11
+    assert first == 11
+
+
+def test_frozen_loop_does_not_move_without_transitions():
+    tracker = loop.Tracker(params())
+    tracker.update(8, 8)
+    state = (tracker.integ, tracker.phase)
+    assert all(tracker.update(0, 0) == 0 for _ in range(1000))
+    assert (tracker.integ, tracker.phase) == state
+
+
+def test_blocked_step_clears_and_holds():
+    tracker = loop.Tracker(params(), kp=255, ki=0)
+    assert tracker.update(8, 8, block_up=True) == 0
+    assert (tracker.integ, tracker.phase) == (0, 0)
+    assert tracker.update(-8, 8) == -1
+
+
+def test_master_votes_and_steps():
+    assert loop.master_vote(0, 1) == 2          # early on both flops
+    assert loop.master_vote(1, 0) == -2         # late on both
+    assert loop.master_vote(0, 0) == 0          # between the flip points
+    assert loop.master_step(100, 2, 40, 60) == 101
+    assert loop.master_step(100, -2, 40, 60) == 99
+    assert loop.master_step(100, 0, 40, 60) == 100
+    assert loop.master_step(60, -2, 40, 60) == 61   # below half a UI, clamped up
+    assert loop.master_step(255, 2, 200, 60) == 255
+    assert loop.edge_step(70, 40, 100) == 70
+    assert loop.edge_step(60, 40, 100) == 61
+    assert loop.edge_step(80, 40, 100) == 79
