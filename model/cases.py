@@ -12,7 +12,7 @@ from outdrift.lanedeck import FINE_UNITS, UI, Codes
 WORD_BITS = 32
 WORD = 16e-9                # word clock period
 TICKS = 4                   # clk250 cycles a word, one master step each at most
-LATENCY_WORDS = 3           # votes of a word move the codes this many words later
+LATENCY_WORDS = 3           # words sampled at one set of codes; see Slice.chunk
 CONTEXT_BITS = 24           # bits sent before a word, for the pulse responses' tails
 RAMP = 1e-3                 # -40 to 105 C
 STEP_EDGE = 100e-9          # supply step's linear edge
@@ -20,7 +20,6 @@ SETTLE_WORDS = 1500         # words at the step's first supply before it
 AFTER_STEP_WORDS = 500
 IDLE = 100e-6
 BURST_WORDS = 8
-ENV_WORDS = 4               # the environment is updated every this many words
 TARGET_BER = 1e-12
 TEMP_RANGE = (-40.0, 105.0)
 ROOM = 14                   # codes kept below the data code and above the master for drift
@@ -75,7 +74,7 @@ def bit_offset(link, codes, bits):
 
 class Slice:
     """The link under the loops: trained codes, the tracking and master loops stepped word by
-    word with the RTL's arithmetic and LATENCY_WORDS of loop delay."""
+    word with the RTL's arithmetic."""
 
     def __init__(self, figures, codes, per_ui, seed, params):
         self.link = Link(figures, seed)
@@ -98,34 +97,41 @@ class Slice:
         self.sent += count
         return self.stream[index]
 
-    def word(self, history, bits, count_votes=True):
-        """One word of traffic after `history` bits: samples, errors, votes and loop steps."""
+    def chunk(self, history, bits):
+        """CHUNK_WORDS words of traffic after `history` bits at the present codes: samples,
+        errors, margins and votes. The votes of a chunk move the codes one chunk later, so a
+        word's votes act LATENCY_WORDS to 2 * LATENCY_WORDS - 1 words after it."""
         window = np.concatenate((history, bits, self.next_lookahead()))
         d, e = self.link.sample(window, self.codes)
         first = len(history) - self.offset
-        d_word = d[first:first + WORD_BITS]
-        e_word = e[first:first + WORD_BITS]
-        self.errors += int(np.count_nonzero(d_word != bits))
-        margins = self.link.margins()[first:first + WORD_BITS]
+        margins = self.link.margins()[first:first + len(bits)]
         if np.any(~np.isnan(margins)):
             self.margin = min(self.margin, float(np.nanmin(margins)))
-        vote, transitions = loop.alexander(d_word, e_word, self.previous)
-        self.previous = (int(d_word[-1]), int(e_word[-1]))
-        step = self.tracker.update(vote, transitions, self.codes.fine_m >= self.fine_max,
-                                   self.codes.fine_d <= 0) if count_votes else 0
-        self.pending.append((step, transitions))
-        self.words += 1
-        if len(self.pending) > LATENCY_WORDS:
-            step, transitions = self.pending.pop(0)
-            self.codes.fine_d = int(np.clip(self.codes.fine_d + step, 0, self.fine_max))
-            for _ in range(TICKS):
-                if count_votes and transitions:
-                    vote = loop.master_vote(*self.link.master(self.codes))
-                    self.codes.fine_m = loop.master_step(self.codes.fine_m, vote,
-                                                         self.codes.fine_d, self.per_ui,
-                                                         self.fine_max)
-                self.codes.fine_e = loop.edge_step(self.codes.fine_e, self.codes.fine_d,
-                                                   self.codes.fine_m)
+        self.errors += int(np.count_nonzero(d[first:first + len(bits)] != bits))
+        steps = []
+        for start in range(0, len(bits), WORD_BITS):
+            d_word = d[first + start:first + start + WORD_BITS]
+            e_word = e[first + start:first + start + WORD_BITS]
+            vote, transitions = loop.alexander(d_word, e_word, self.previous)
+            self.previous = (int(d_word[-1]), int(e_word[-1]))
+            blocked = self.codes.fine_m >= self.fine_max, self.codes.fine_d <= 0
+            steps.append((self.tracker.update(vote, transitions, *blocked), transitions))
+            self.words += 1
+        self.pending.append(steps)
+        if len(self.pending) > 1:
+            for step, transitions in self.pending.pop(0):
+                self.apply(step, transitions)
+
+    def apply(self, step, transitions):
+        """One word's data code step, then its clk250 cycles of master and edge steps."""
+        self.codes.fine_d = int(np.clip(self.codes.fine_d + step, 0, self.fine_max))
+        for _ in range(TICKS):
+            if transitions:
+                vote = loop.master_vote(*self.link.master(self.codes))
+                self.codes.fine_m = loop.master_step(self.codes.fine_m, vote, self.codes.fine_d,
+                                                     self.per_ui, self.fine_max)
+            self.codes.fine_e = loop.edge_step(self.codes.fine_e, self.codes.fine_d,
+                                               self.codes.fine_m)
         ideal = self.codes.fine_d + self.link.per_ui() / 2
         self.edge_error = max(self.edge_error,
                               abs(self.codes.fine_e - ideal) * self.link.step())
@@ -137,11 +143,10 @@ class Slice:
     def run(self, environment, words):
         """Continuous traffic for `words` words, the environment a function of time."""
         history = self.next_bits(CONTEXT_BITS)
-        for index in range(words):
-            if index % ENV_WORDS == 0:
-                self.link.environment(*environment(index * WORD))
-            bits = self.next_bits(WORD_BITS)
-            self.word(history, bits)
+        for index in range(0, words, LATENCY_WORDS):
+            self.link.environment(*environment(index * WORD))
+            bits = self.next_bits(WORD_BITS * min(LATENCY_WORDS, words - index))
+            self.chunk(history, bits)
             history = bits[-CONTEXT_BITS:]
 
 

@@ -1,0 +1,70 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import cases, loop
+from model.ideal import ideal
+from model.link import CLOCK_JITTER, Link
+from outdrift.lanedeck import UI
+
+PARAMS = "tests/cases/params_case.svh"
+
+
+def centred():
+    figures = ideal()
+    return figures, cases.centre_codes(Link(figures, 1), tap=0)
+
+
+def test_transitionless_traffic_holds_every_code():
+    figures, codes = centred()
+    slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
+    slice_.stream = np.zeros(4096, dtype=np.uint8)
+    before = vars(slice_.codes).copy()
+    slice_.run(lambda time: (27.0, 1.8), 300)
+    assert vars(slice_.codes) == before
+    assert (slice_.tracker.integ, slice_.tracker.phase) == (0, 0)
+
+
+def test_tracking_follows_a_slower_line():
+    """10% slower lines at 1.71 V: only the strobe's codes above the DQ line's 32 are unmatched,
+    so 1.1 * (c - 32) = (c0 - 32) sets the new data code c."""
+    figures, codes = centred()
+    slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
+    slice_.run(lambda time: (27.0, 1.71), 3000)
+    assert slice_.errors == 0
+    assert slice_.codes.fine_d == pytest.approx(32 + (codes.fine_d - 32) / 1.1, abs=1.5)
+
+
+def test_bathtub_of_the_lossless_link():
+    """Half a UI each side less Q^-1(2e-12) sigma, the rate being half the tail of one side."""
+    figures, codes = centred()
+    offsets, rate, sigma = cases.bathtub(figures, codes, points=801)
+    assert sigma == pytest.approx(CLOCK_JITTER, rel=0.01)
+    expected = UI / 2 - 6.93 * sigma
+    assert cases.margin_at(offsets, rate) == pytest.approx(expected, abs=3e-12)
+
+
+def test_margin_picks_the_nearer_side():
+    offsets = np.linspace(-1, 1, 201)
+    for left, right in ((-0.3, 0.5), (-0.5, 0.3)):
+        rate = np.where((offsets > left) & (offsets < right), 1e-20, 1.0)
+        assert cases.margin_at(offsets, rate) == pytest.approx(min(-left, right), abs=0.011)
+
+
+def test_idle_burst_of_the_ideal_link_is_clean():
+    figures, codes = centred()
+    errors, _ = cases.idle_case(figures, codes, 100, 1, loop.read_params(PARAMS))
+    assert errors == 0
+
+
+def test_supply_ends_of_the_step():
+    assert cases.supplies("ss_cold") == (1.71, 1.80)
+    assert cases.supplies("ff_hot") == (1.80, 1.89)
+    assert cases.supplies("tt") == (1.71, 1.89)
+
+
+def test_q_function():
+    assert cases.q_function(0.0) == pytest.approx(0.5)
+    assert cases.q_function(7.034) == pytest.approx(1e-12, rel=0.01)
+    assert math.isclose(cases.q_function(-1.0), 1 - cases.q_function(1.0))
