@@ -83,10 +83,10 @@ def training_skew(figures, room=14, resolution=1e-12):
     from outdrift.lanedeck import FINE_UNITS, UI, Codes
     link = Link(figures, seed=1)
     link.jitter = False
-    per_ui = figures.per_ui()
+    per_ui = link.per_ui()
     bits = np.resize(np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0], np.int8), 96)
-    _, crossings = link.dq_crossings(bits, False)
-    moments = link.clocks(Codes(0, 0, 0, 0, 0), len(bits), 0.0, False)["d"]
+    _, crossings = link.dq_crossings(bits)
+    moments = link.clocks(Codes(0, 0, 0, 0, 0), len(bits), 0.0)["d"]
     index = np.nonzero(~np.isnan(crossings))[0]
     index = index[index > 24]
     # sampling phase after the crossings at tap 0, code 0, without skew
@@ -98,18 +98,27 @@ def training_skew(figures, room=14, resolution=1e-12):
         low = (link.line(tap, room, 1) + link.line(tap, room, 0) - base) / 2
         high = (link.line(tap, max(top, room), 1) + link.line(tap, max(top, room), 0) - base) / 2
         windows.append((low, high if top >= room else low - UI))
-    best = None
-    for target in np.arange(0.0, UI, resolution):
-        margin = -UI
-        for low, high in windows:
-            for turn in range(int(high // UI) + 2):
-                delay = target + turn * UI
-                margin = max(margin, min(delay - low, high - delay))
-        if best is None or margin < best[1]:
-            best = (float(target), float(margin))
+    best = worst_phase(windows, UI, resolution)
     # the centre needs delay D with phase0 + D - skew = UI / 2, modulo UI
     skew = (phase0 + best[0] - UI / 2) % UI
     return float(skew), best[1]
+
+
+def worst_phase(windows, period, resolution):
+    """The phase in 0..period whose best placement, at any whole number of periods into any of
+    the windows (low, high), lies nearest a window's end: (phase, margin). A negative margin is
+    how far the phase lies outside every window."""
+    best = None
+    for index in range(int(round(period / resolution))):
+        target = index * resolution
+        margin = -period
+        for low, high in windows:
+            for turn in range(int(max(high, 0) // period) + 2):
+                delay = target + turn * period
+                margin = max(margin, min(delay - low, high - delay))
+        if best is None or margin < best[1]:
+            best = (float(target), float(margin))
+    return best
 
 
 def figures_file(corner):

@@ -183,3 +183,26 @@ def test_every_case_runs_in_exactly_one_group():
     for name in names:
         assert f"async def {name}(dut, job)" in source
     assert len(names) >= 6
+
+
+# WORST START PHASE
+
+def test_worst_phase_of_one_window_is_at_its_far_ends():
+    # one window 100 to 400 in a period of 500: phases 0..100 and 400..500 miss it entirely
+    phase, margin = logicbench.worst_phase([(100.0, 400.0)], 500.0, 10.0)
+    assert margin == pytest.approx(-100.0)
+    assert phase == pytest.approx(0.0)
+
+
+def test_worst_phase_between_two_windows_in_both_orders():
+    windows = [(0.0, 300.0), (350.0, 700.0)]
+    for order in (windows, windows[::-1]):
+        phase, margin = logicbench.worst_phase(order, 500.0, 5.0)
+        # the gap from 300 to 350 is covered by neither window, worst in its middle
+        assert margin == pytest.approx(-25.0)
+        assert phase == pytest.approx(325.0)
+
+
+def test_worst_phase_reaches_a_window_a_period_up():
+    phase, margin = logicbench.worst_phase([(600.0, 1200.0)], 500.0, 10.0)
+    assert margin == pytest.approx(50.0)

@@ -208,30 +208,25 @@ class Bench:
         self.dut.mpd_flip_r.value, self.dut.mpd_flip_f.value = flips
 
     def flip(self, codes, index, late, guess):
-        """Smallest master code whose detector reads late, searched outwards from the last flip
-        since it moves with the data code by a unit or two; bisection without one."""
+        """Smallest master code from half a UI above the data code whose detector reads late.
+        The readings repeat every strobe period of master delay, and the loop holds the master
+        between half and one and a half UI above the data code, so the flip near one UI is the
+        one that counts. The search starts from the last flip, which moves by a unit or two."""
         def reads_late(master):
             probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, master)
             return int(self.link.master(probe)[index]) == late
 
         top = sched.FINE_UNITS + 1
-        if guess is not None:
-            code = min(max(guess, 0), top)
-            if code < top and reads_late(code):
-                while code > 0 and reads_late(code - 1):
-                    code -= 1
-                return code
-            while code < top and not reads_late(code):
-                code += 1
+        per_ui = self.link.per_ui() if hasattr(self.link, "per_ui") else 1
+        bottom = min(top, codes.fine_d + int(per_ui // 2))
+        code = bottom if guess is None else min(max(guess, bottom), top)
+        if code < top and reads_late(code):
+            while code > bottom and reads_late(code - 1):
+                code -= 1
             return code
-        low, high = 0, top
-        while low < high:
-            middle = (low + high) // 2
-            if reads_late(middle):
-                high = middle
-            else:
-                low = middle + 1
-        return low
+        while code < top and not reads_late(code):
+            code += 1
+        return code
 
     def set_environment(self, temp_c, vdd):
         self.link.environment(temp_c, vdd)
