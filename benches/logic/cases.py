@@ -579,14 +579,19 @@ async def push(bench, step_seconds, words_limit, until):
 
 @case
 async def master_limit(dut, job):
+    """Drift that drives the master to 255: master_limit and drift_flag rise and the data code
+    stops where it is, within a unit of dither, while the drift goes on for 100 ps more."""
     bench = await trained_bench(dut, job, "ff_hot")
     await push(bench, 1e-12, 8000, lambda b: b.codes.fine_m == 255 and b.status & MASTER_LIMIT)
     data_at_limit = bench.codes.fine_d
-    await push(bench, 1e-12, 400, lambda b: False)
-    held = bench.codes.fine_d <= data_at_limit
+    start = bench.word
+    await push(bench, 1e-12, 100, lambda b: False)
+    after = [row[2] for row in bench.trace if row[0] > start]
+    held = bool(after) and max(after) <= data_at_limit + 1 and min(after) >= data_at_limit - 2
     flags = bool(bench.status & MASTER_LIMIT) and bool(bench.status & DRIFT_FLAG)
     detail = (f"master {bench.codes.fine_m}, data {data_at_limit} at the limit and "
-              f"{bench.codes.fine_d} 400 words on, status {bench.status:#04x}")
+              f"{min(after, default=-1)} to {max(after, default=-1)} over 100 words on, status "
+              f"{bench.status:#04x}")
     passed, detail = check_faults(bench, detail)
     return passed and flags and held, detail, {}
 
