@@ -42,8 +42,8 @@ def main():
     figure, (codes, taps) = pyplot.subplots(2, 1, figsize=(7, 5), dpi=100, sharex=True,
                                             gridspec_kw={"height_ratios": [3, 1]})
     codes.plot(words, [row[2] for row in rows], color="tab:blue", label="data code")
-    codes.plot(words, [row[3] for row in rows], color="tab:green", label="edge code")
-    codes.plot(words, [row[4] for row in rows], color="tab:red", label="master code")
+    codes.plot(words, [row[4] for row in rows], color="tab:green", label="edge code")
+    codes.plot(words, [row[5] for row in rows], color="tab:red", label="master code")
     taps.step(words, [row[1] for row in rows], where="post", color="black", label="tap")
     for axes in (codes, taps):
         if trained is not None:
@@ -55,9 +55,9 @@ def main():
     taps.set_ylabel("tap")
     taps.set_ylim(-0.5, 7.5)
     taps.set_xlabel("word (16 ns)")
-    codes.set_title(f"Training through the RTL on the model, tt figures, skew "
-                    f"{result.get('skew', 0.0) * 1e12:.0f} ps, trained at word {trained}",
-                    fontsize=9)
+    codes.set_title(f"Logic bench case train_worst_tt: RTL in Icarus on the model's link, tt block "
+                    f"figures,\nskew {result.get('skew', 0.0) * 1e12:.0f} ps, trained at word "
+                    f"{trained} of {words[-1]} (bursts of 128 words)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print(f"wrote {OUTPUT}")
