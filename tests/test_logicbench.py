@@ -206,3 +206,42 @@ def test_worst_phase_between_two_windows_in_both_orders():
 def test_worst_phase_reaches_a_window_a_period_up():
     phase, margin = logicbench.worst_phase([(600.0, 1200.0)], 500.0, 10.0)
     assert margin == pytest.approx(50.0)
+
+
+# LINK WRAPPERS OF THE CASES
+
+def double_link():
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import logic_link_double
+    return logic_link_double.Link(None, 1)
+
+
+def test_a_shifted_link_takes_its_samples_that_many_edges_later():
+    import cases
+    from outdrift.lanedeck import Codes
+    link = double_link()
+    bits = np.resize(np.array([1, 0, 0, 1, 1, 1, 0, 1], np.int8), 64)
+    codes = Codes(0, 50, 0, 100, 150)
+    d, _ = link.sample(bits, codes)
+    for shift in (4, -3):
+        later, _ = cases.Shifted(double_link(), shift).sample(bits, codes)
+        if shift > 0:
+            assert later[shift:].tolist() == d[:-shift].tolist()
+            assert later[:shift].tolist() == [0] * shift
+        else:
+            assert later[:shift].tolist() == d[-shift:].tolist()
+
+
+def test_a_closed_eye_gives_samples_unrelated_to_the_bits():
+    import cases
+    from outdrift.lanedeck import Codes
+    bits = np.zeros(4000, np.int8)
+    d, e = cases.ClosedEye(double_link(), 3).sample(bits, Codes(0, 50, 0, 100, 150))
+    assert 0.4 < d.mean() < 0.6 and 0.4 < e.mean() < 0.6
+
+
+def test_the_master_of_an_unreachable_eye_reads_early_everywhere():
+    import cases
+    from outdrift.lanedeck import Codes
+    link = cases.MasterEarly(double_link())
+    assert {link.master(Codes(0, 10, 0, 10, code)) for code in (0, 128, 255)} == {(0, 1)}

@@ -430,11 +430,7 @@ def write_result(job, result):
 
 
 def make_link(job, path_key="figures"):
-    """model.link.Link on the job's figures, or the test double when a job names one."""
-    if job.get("double"):
-        import importlib
-        module = importlib.import_module(job["double"])
-        return module.Link(None, job.get("seed", 1), job.get("skew", 0.0))
+    """model.link.Link on the job's figures, skew and environment."""
     from model.figures import load
     from model.link import Link
     link = Link(load(job[path_key]), job.get("seed", 1), skew=job.get("skew", 0.0))
