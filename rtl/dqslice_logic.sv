@@ -300,9 +300,9 @@ module dqslice_logic (
 
   // DECODE
   dqslice_therm u_therm_d (.clk(clk_word), .rst_n(rst_word_n), .code(data_code),   .therm(therm_d));
-  // edge and master codes step on clk250, so their lines are registered there to keep one line
+  dqslice_therm u_therm_e (.clk(clk_word), .rst_n(rst_word_n), .code(edge_code),  .therm(therm_e));
+  // the master steps one unit a clk250 cycle, so its lines are registered there to keep one line
   // a step
-  dqslice_therm u_therm_e (.clk(clk250),   .rst_n(rst250_n),   .code(edge_code),   .therm(therm_e));
   dqslice_therm u_therm_m (.clk(clk250),   .rst_n(rst250_n),   .code(master_code), .therm(therm_m));
 
 endmodule

@@ -1,4 +1,4 @@
-// Master code loop on the two detector flops, one unit a clk250 cycle, and the edge code that follows it.
+// Master code loop on the two detector flops, one unit a clk250 cycle, and the edge code that follows.
 module dqslice_master_loop (
   input  logic       clk,
   input  logic       rst_n,
@@ -77,19 +77,18 @@ module dqslice_master_loop (
   end
 
   // EDGE CODE
-  // half the codes per UI above the data code, (data + master) / 2
+  // half the codes per UI above the data code, (data + master) / 2, one unit a word like the
+  // data code
   logic [8:0] edge_sum;
   logic [7:0] edge_goal;
-  logic       edge_step;
 
   assign edge_sum  = 9'(data_code) + 9'(master_code);
-  assign edge_goal = edge_override ? edge_target : edge_sum[8:1];
-  assign edge_step = edge_override ? tick : 1'b1;
+  assign edge_goal = edge_override ? edge_target : 8'(edge_sum >> 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       edge_code <= 8'(MASTER_START / 2);
-    end else if (edge_step) begin
+    end else if (tick) begin
       if (edge_code < edge_goal)      edge_code <= edge_code + 1'b1;
       else if (edge_code > edge_goal) edge_code <= edge_code - 1'b1;
     end

@@ -65,14 +65,17 @@ module dqslice_train (
 
   // GAPS
   // taps change and pg_rst pulses once in every gap, that is while no burst is announced and
-  // rclk has stopped; a burst announced during the pulse ends it at once
+  // rclk has stopped. The pulse is gated by rd_en itself, so it ends in the very word that
+  // announces a burst rather than one word later.
   logic [2:0] tap_goal_d, tap_goal_e;
   logic [2:0] tap;
   logic       gap_used;
   logic [3:0] pulse_left;
+  logic       pulse;
 
   assign tap_goal_d = tap_override ? tap_target_d : tap;
   assign tap_goal_e = tap_override ? tap_target_e : tap;
+  assign pg_rst     = pulse && !rd_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -80,22 +83,22 @@ module dqslice_train (
       sel_e      <= '0;
       gap_used   <= 1'b0;
       pulse_left <= '0;
-      pg_rst     <= 1'b1;
+      pulse      <= 1'b0;
     end else begin
       if (rd_en) begin
         gap_used   <= 1'b0;
         pulse_left <= '0;
-        pg_rst     <= 1'b0;
+        pulse      <= 1'b0;
       end else if (idle && !gap_used) begin
         gap_used   <= 1'b1;
         pulse_left <= 4'(PG_RST_WORDS - 1);
-        pg_rst     <= 1'b1;
+        pulse      <= 1'b1;
         sel_d      <= tap_goal_d;
         sel_e      <= tap_goal_e;
       end else if (pulse_left != '0) begin
         pulse_left <= pulse_left - 1'b1;
       end else begin
-        pg_rst     <= 1'b0;
+        pulse      <= 1'b0;
       end
     end
   end

@@ -593,9 +593,9 @@ Ports that differ from a plain word-clock output:
 | Port | Reset | Note |
 |---|---|---|
 | tx_d | 0 | clk250, byte 0 of a word (bits 7:0, bit 0 first in time) one load cycle after the word edge |
-| therm_d | all off | word clock |
-| therm_e, therm_m | all off | registered on clk250, since the master steps one unit a clk250 cycle and the edge code follows it, so a step still changes one line |
-| pg_rst | 1 | high while rst_n is low, then one pulse of PG_RST_WORDS words in every gap |
+| therm_d, therm_e | all off | word clock, one unit a word at most |
+| therm_m | all off | registered on clk250, since the master steps one unit a clk250 cycle, so a step still changes one line |
+| pg_rst | 0 | one pulse of PG_RST_WORDS words in every gap, a register gated by `rd_en`, so it ends in the word in which `rd_en` rises |
 | rx_valid | 0 | one word-clock cycle for each whole word in `rx_word` |
 
 The rclk flops of the receive FIFO reset on the falling edge of `rst_n`, because rclk is stopped
@@ -670,7 +670,8 @@ synchroniser, so it slews at one unit in three cycles (1.33 units a word) and se
 of the flip points. It counts only in the four
 clk250 cycles after a word with transitions, and not for the first MASTER_BLANK_WORDS words of a
 burst. After the master lock it holds the master code between data + N/2 and data + 3N/2 with the
-N of the lock, stepping one unit a cycle towards that band when outside it.
+N of the lock, stepping one unit a cycle towards that band when outside it. The edge code steps
+one unit a word towards (data + master) / 2, or towards its override.
 
 ## Known weaknesses
 
