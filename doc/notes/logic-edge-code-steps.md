@@ -3,7 +3,8 @@
 The first cut stepped the edge code one unit a clk250 cycle towards (data + master) / 2 and
 registered its thermometer lines on clk250. The logic bench's case `code_step_one_line`, run on
 the bench's link double with the DQ-to-DQS skew moved 0.5 ps a word for 600 words each way, saw
-the edge lines switch two at once in some words, against one unit a word for the data and edge codes.
+the edge lines switch two at once in some words, against one unit a word for the data and edge
+codes.
 
 Cause: the master steps up to one unit a clk250 cycle, so in a word where the data code and the
 master both moved, half their sum moved by more than one unit.
