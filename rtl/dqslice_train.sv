@@ -150,7 +150,7 @@ module dqslice_train (
     positive       = total_next > 0;
     negative       = total_next < 0;
     // a sign counts once it holds for SWEEP_CONFIRM verdicts, so the noise of a sampler sitting
-    // on a crossing makes no flip; the flip is placed where the new sign's run began
+    // on a crossing makes no flip
     same_run       = (run_length != '0) && (positive == run_positive);
     length_next    = same_run ? run_length + 1'b1 : 3'd1;
     flip_code      = same_run ? run_code : data_code;
