@@ -46,7 +46,7 @@ def trained_codes(figures, setting):
         from outdrift import train
     except ImportError as error:
         raise spice.SimulationError(f"training through the logic is not there: {error}") from None
-    result = train.train(figures, setting.folder / "train", seed=SEED)
+    result = train.train(figures, setting.folder.resolve() / "train", seed=SEED)
     codes = Codes(result["sel_d"], result["fine_d"], result["sel_e"], result["fine_e"],
                   result["fine_m"])
     codes.check()

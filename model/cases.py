@@ -29,32 +29,27 @@ ROOM = 14                   # codes kept below the data code and above the maste
 
 def centre_codes(link, tap=None):
     """Codes that put the data samplers in the middle of the eye at the samplers, the edge
-    samplers half a UI later and the master one UI above the data code; the data code keeps
-    ROOM codes below it and the master ROOM codes below the top where a tap allows, lowest tap
-    first. Without random jitter."""
+    samplers half a UI later and the master one UI above the data code. The lowest tap, and on
+    it the lowest eye centre, whose data code keeps ROOM codes below it and whose master keeps
+    ROOM codes below the top wins, since the delay that supply and temperature move grows with
+    the data code. Without random jitter."""
     jitter, link.jitter = link.jitter, False
     try:
         bits = prbs.prbs7(254)
         per_ui = link.per_ui()
-        best = None
-        taps = range(8) if tap is None else [tap]
-        for sel in taps:
-            for fine_d in range(0, FINE_UNITS + 1):
-                fine_m = fine_d + round(per_ui)
-                fine_e = fine_d + round(per_ui / 2 + (link.decision_d - link.decision_e)
-                                        / link.step())
-                if fine_m > FINE_UNITS or fine_e > FINE_UNITS:
-                    break
-                codes = Codes(sel, fine_d, sel, fine_e, fine_m)
+        lead = round(per_ui / 2 + (link.decision_d - link.decision_e) / link.step())
+        for sel in range(8) if tap is None else [tap]:
+            margins = []
+            for fine_d in range(0, FINE_UNITS + 1 - round(per_ui)):
+                codes = Codes(sel, fine_d, sel, fine_d + lead, fine_d + round(per_ui))
                 link.sample(bits, codes)
-                margin = np.nanmin(link.margins()[40:])
-                room = fine_d >= ROOM and fine_m <= FINE_UNITS - ROOM
-                key = (room, margin)
-                if best is None or key > best[0]:
-                    best = (key, codes)
-            if best and best[0][0] and best[0][1] > 0.3 * UI:
-                break
-        return best[1]
+                margins.append(np.nanmin(link.margins()[40:]))
+            margins = np.asarray(margins)
+            for fine_d in range(ROOM, len(margins) - ROOM):
+                local = margins[max(0, fine_d - 2):fine_d + 3]
+                if margins[fine_d] == local.max() and margins[fine_d] > 0.3 * UI:
+                    return Codes(sel, fine_d, sel, fine_d + lead, fine_d + round(per_ui))
+        raise RuntimeError("no tap holds an eye centre with room for drift")
     finally:
         link.jitter = jitter
 

@@ -218,9 +218,10 @@ def measure_sdl(setting, points):
 def check_drift(setting, points, result):
     """The drift points must have run at their own supply and temperature: a lower supply makes
     the line slower and a higher one faster, and the temperature point must move it."""
-    corner = result["sdl_rise"][-1]
     for (temp, vdd), point in zip(points, result["drift"]):
-        moved = point["sdl_rise"][-1] / corner - 1
+        moved = max((point["sdl_rise"][index] / result["sdl_rise"][code] - 1
+                     for index, code in ((0, 0), (-1, -1))), key=abs)
+        # at ss_cold the full code moved 13 ps of 6.6 ns at 105 C, while code 0 moved 256 ps
         if vdd < setting.vdd - 1e-3 and not moved > 0.01:
             raise spice.SimulationError(f"the line at {vdd} V is not slower than at the corner")
         if vdd > setting.vdd + 1e-3 and not moved < -0.01:
@@ -777,13 +778,15 @@ def measure_phgen_drift(setting, points):
     found = printed((setting.folder / "model_phgen.log").read_text(), names)
 
     def delays(label):
-        data = (found[f"{label}_data_rise"] + found[f"{label}_data_fall"]) / 2
-        clock = np.mean([found[f"{label}_clock{index}"] for index in range(4)])
-        return float(clock), float(data)
+        data = [found[f"{label}_data_rise"], found[f"{label}_data_fall"]]
+        return np.array([found[f"{label}_clock{index}"] for index in range(4)]), np.array(data)
 
+    # each reading is the first crossing after its input edge, so it is known modulo one UI;
+    # the drift moves none of them by half a UI
     corner_clock, corner_data = delays("c")
     shifts = []
     for label, _, _ in runs[1:]:
         clock, data = delays(label)
-        shifts.append({"phgen_clock": clock - corner_clock, "phgen_data": data - corner_data})
+        shifts.append({"phgen_clock": float(np.mean(eye.wrap(clock - corner_clock, UI))),
+                       "phgen_data": float(np.mean(eye.wrap(data - corner_data, UI)))})
     return {"shifts": shifts, "cpu": cpu}

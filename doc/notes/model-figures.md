@@ -1,0 +1,52 @@
+# Block figures of the bit-by-bit model
+
+The model (`model/`) takes its figures from short decks of the sub-blocks, run at the corner by
+the bench that runs the model (`model/decks.py`, `python3 -m model.figures --corner CORNER`).
+The drift points run in the same ngspice session as the corner: `option temp` and `alter` of every
+supply and code source change the environment without setting the kit's devices up again. On a
+kit NMOS at 1.8 V and 0.6 V of gate drive, `option temp=105` gave the same current to the last
+printed digit as a header with `.temp 105`. The sdl deck fails unless its drift points move the
+line the way they must (slower at the lower supply, faster at the higher one, and moved by the
+temperature point).
+
+| Deck | What runs | Figures |
+|---|---|---|
+| `model_midswing` | txdrv, DQ line, odt at DC | pad levels, VREF |
+| `model_link` | txdrv, both lines, pads, odt, rx; one high bit, long runs, PRBS7 | pulse responses, receiver delays, pad slopes |
+| `model_sdl` | the sdl with its two parked sections cut to their input gate and first stage | tap-0 delay at 9 codes, taps 1 to 7 from the tap buffers, first edge, drift at codes 0 and 255 and tap 7 |
+| `model_path` | txdrv, DQ line, rx, DQ sdl at code 32, phgen, 8 samplers, bench strobe sliding 24 ps a period | delay after the receiver by run length, phase errors, divider duty, decision points |
+| `model_mpd` | the sdl's detector section alone, master sliding 2 ps a period | flip offsets of `mpd_r` and `mpd_f` |
+| `model_phgen` | phgen and samplers, bench strobe and toggling data | clock and data-copy delay at the drift points |
+
+deser's window and its output delays are typed in from the project's `deser.sp` runs and marked
+provisional in each figures file, as are the samplers' decision points at the drift points, which
+are held at the corner's.
+
+## Failures met on the way
+
+- A 50 ps step ceiling in the sdl deck moved the tap-0 delays by 20 to 77 ps at tt against the
+  lane's 20 ps (3.146 against 3.124 ns at code 0, 4.702 against 4.625 ns at code 255), with 808
+  rejected time points. The deck keeps the lane's 20 ps.
+- With its bench strobe sliding 4 ps a period, the DQ path deck never brought a decision near an
+  eye edge, and every offset from -250 to +75 ps fit the decisions. Sliding 24 ps a period over
+  48 bits crosses more than a UI, and the decisions fix the point to 24 ps at tt (48 ps after
+  the clock edge). Half that span is kept as the aperture, an upper bound.
+- The phase generator's delays are read as the first crossing after an input edge, so they are
+  known modulo one UI. At ss_cold the clock delay sits near one UI, one phase read a UI short at
+  1.71 V and not at 1.80 V, and the clock path seemed to move 446 ps. The drift deck now folds
+  each change into half a UI either way.
+- The sdl deck's temperature check took the move of the full code only. At ss_cold the full
+  code moves 13 ps of 6.6 ns at 105 C while code 0 moves 256 ps, so the check now takes the larger
+  of the two.
+- Superposed pulse responses place the pad's falling crossings up to 14 ps early at tt against
+  the simulated pad, since the N-over-N driver's falling edge is not the rising one turned over.
+  Separate rising and falling step responses did worse (errors growing along the burst, since
+  their 8 UI windows do not settle). The deck fails above 25 ps and keeps the figure in `checks`.
+
+## CPU
+
+ngspice's own timers at tt: 376 s (link 15, sdl 175, DQ path 150, detectors 7, phase generator
+drift 28), ss_cold 396 s, with the figures of another corner running beside them. The sdl and
+the DQ path decks are most of it: the cut sdl still loads some 820 MOSFETs at every time point,
+and each of its 15 transients runs the edge through 4 to 7 ns. The bench's 5 CPU minutes a
+corner are not met by the decks alone.
