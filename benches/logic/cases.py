@@ -424,14 +424,17 @@ async def lost_pulse(dut, job):
 
 @case
 async def override_ramp(dut, job):
+    """An override 40 codes away ramps one unit a word; a second override brings the code back
+    before the loop is released, since a release 40 codes off the centre leaves the loop free
+    to settle on the neighbouring bit's eye."""
     bench = await trained_bench(dut, job)
     start = bench.codes.fine_d
     target = start + 40 if start + 40 <= 255 - 40 else start - 40
     codes = []
     bench.word_hooks.append(lambda b: codes.append(b.codes.fine_d))
+    control = harness.REGISTERS["control"][0]
     await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
-    await bench.write_reg(harness.REGISTERS["control"][0],
-                          1 << harness.CONTROL_BITS["data_override"])
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
     await bench.words(60)
     bench.word_hooks.clear()
     reached = bench.codes.fine_d == target
@@ -440,12 +443,17 @@ async def override_ramp(dut, job):
     ramped = bool(steps) and all(step == sign for step in steps)
     moving = [index for index, (a, b) in enumerate(zip(codes, codes[1:])) if a != b]
     span = moving[-1] - moving[0] + 1 if moving else 0
-    await bench.write_reg(harness.REGISTERS["control"][0], 0)
-    await clean_bursts(bench, 3, 16)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | start)
+    await bench.words(60)
+    back = bench.codes.fine_d == start
+    await bench.write_reg(control, 0)
+    errors, missing = await clean_bursts(bench, 3, 16)
     detail = (f"override from {start} to {target}: reached {reached}, {len(steps)} steps over "
-              f"{span} words, every step one unit {ramped}")
+              f"{span} words, every step one unit {ramped}; back to {start} {back}, then released,"
+              f" word errors {errors} missing {missing}")
     passed, detail = check_faults(bench, detail)
-    return passed and reached and ramped and span == abs(target - start), detail, {}
+    return (passed and reached and ramped and span == abs(target - start) and back
+            and errors == 0 and missing == 0, detail, {})
 
 
 # CODE STEPS
