@@ -11,14 +11,14 @@ from outdrift.lanedeck import Codes
 # STATUS BITS
 TRAINED, LOCKED, CAL_FAIL, DRIFT_FLAG, MASTER_LIMIT, IDLE = (1 << bit for bit in range(6))
 
-LINES_A_WORD = {"d": 1, "e": 2, "m": 4}
+LINES_A_WORD = {"d": 1, "e": 1, "m": 4}
 LEAD_WORDS = 8               # rd_en before the first strobe edge
 TRAINING_BURST_WORDS = 128
 GAP_WORDS = 12               # rd_en low between bursts
 FIRST_EDGE_PS = 1000         # first preamble edge at the pad after its word-clock edge
 STROBE_DELAY_PS = 2500       # pad to rclk rise when the link gives no figure of its own
-CONTEXT_BITS = 16            # bits before a word that the link sees for its history
-LOOKAHEAD_BITS = 16
+CONTEXT_BITS = 12            # bits before a word that the link sees for its history
+LOOKAHEAD_BITS = 12
 MAX_RISES = 4096             # rise bytes the bench top holds
 
 
@@ -164,28 +164,33 @@ class Bench:
                 self.codes_moved = moved
             else:
                 codes, lines = self.codes, self.lines
-            self.status = read_int(dut.status, "status")
+            monitor = read_int(dut.monitor, "rx_valid, pg_rst, rd_en or status")
+            self.status = monitor & 0xFF
             # what the logic saw on rd_en at the edge that launched the outputs read now
             seen = self.rd_en_seen
-            self.rd_en_seen = read_int(dut.rd_en, "rd_en")
+            self.rd_en_seen = monitor >> 8 & 1
             announced = seen or self.strobe
             if (codes.sel_d, codes.sel_e) != (self.codes.sel_d, self.codes.sel_e) and announced:
                 self.faults.append(f"word {self.word}: tap change while a burst is announced")
+            # codes leave their reset values before the first strobe edge ever runs
+            powered_up = self.strobe or self.bursts
             for before, after, name in zip(self.lines or lines, lines, "dem"):
+                if not powered_up:
+                    break
                 switched = bin(before ^ after).count("1")
-                # one master unit a clk250 cycle, so up to four lines a word
+                # the master steps one unit a clk250 cycle, so up to four lines a word
                 if switched > LINES_A_WORD[name]:
                     self.faults.append(f"word {self.word}: fine code {name} switched {switched} "
                                        "lines in one word")
                 if switched > 1:
                     self.steps_over_one[name] += 1
-            if read_int(dut.pg_rst, "pg_rst"):
+            if monitor >> 9 & 1:
                 self.pg_rst_count += 1
                 self.edge_slip = 0
                 if announced:
                     self.faults.append(f"word {self.word}: pg_rst while a burst is announced")
             self.codes, self.lines = codes, lines
-            if read_int(dut.rx_valid, "rx_valid"):
+            if monitor >> 10 & 1:
                 self.received.append((self.word, read_int(dut.rx_word, "rx_word")))
             self.tx_words.append(read_int(dut.tx_seen, "tx_seen"))
             self.trace.append((self.word, codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e,

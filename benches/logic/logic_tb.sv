@@ -105,6 +105,10 @@ module logic_tb;
     end
   end
 
+  // WORD MONITOR
+  // read by the bench once a word in one access
+  wire [10:0] monitor = {rx_valid, pg_rst, rd_en, status};
+
   // CODE CHANGES
   // the bench reads the 255-line vectors only after this count has moved
   integer codes_moved = 0;

@@ -100,11 +100,8 @@ class Deser:
 
 def pack(bits):
     """Bits in time order to an integer, bit 0 first in time."""
-    bits = np.asarray(bits, dtype=np.int64) & 1
-    return int(bits @ WEIGHTS[:len(bits)]) if len(bits) else 0
-
-
-WEIGHTS = 1 << np.arange(62, dtype=np.int64)
+    bits = np.asarray(bits, dtype=np.uint8) & 1
+    return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
 
 
 def unpack(value, width):
