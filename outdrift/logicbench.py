@@ -141,7 +141,8 @@ def run_group(folder, cases, seed, worst):
     outcomes = {}
     for name in cases:
         written = read_result(results / f"{name}.json")
-        outcomes[name] = (outcome(name, written), written.get("detail", ""))
+        outcomes[name] = (outcome(name, written),
+                          f"{written.get('cpu_s', '?')} CPU s, {written.get('detail', '')}")
     return outcomes
 
 

@@ -1,6 +1,7 @@
 """The logic bench's cases, each with its own known answer, on the model."""
 
 import functools
+import time
 import traceback
 
 import cocotb
@@ -29,12 +30,14 @@ def case(body):
         job = harness.load_job()
         name = body.__name__
         result = {"case": name, "passed": False, "detail": ""}
+        started = time.process_time()
         try:
             passed, detail, figures = await body(dut, job)
             result.update(passed=bool(passed), detail=detail, **figures)
         except Exception as error:
             result["detail"] = f"{type(error).__name__}: {error}"
             result["traceback"] = traceback.format_exc()
+        result["cpu_s"] = round(time.process_time() - started, 1)
         bench = SESSION.get("bench")
         if bench is not None and bench.dut is dut:
             result["faults"] = rule_faults(bench)[:20]
