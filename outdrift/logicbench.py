@@ -174,7 +174,7 @@ def main():
         from outdrift import resettest
         reset_unknown = resettest.run(folder / "reset")
         lines = summary(outcomes, reset_unknown)
-    except (train.BenchError, CaseError, ImportError, OSError) as error:
+    except (train.BenchError, CaseError, ImportError, OSError, RuntimeError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     for line in lines:
