@@ -76,3 +76,55 @@ def test_logic_fault_applies_and_compiles(tmp_path):
                             "dqslice_logic", "-o", str(tmp_path / "top.vvp"), *sources],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stderr
+
+
+def rtl_params():
+    text = (ROOT / "rtl" / "dqslice_params.svh").read_text()
+    return {name: int(value) for name, value in
+            re.findall(r"^localparam int (\w+) = (-?\d+);", text, re.M)}
+
+
+def track_reference(rows, params):
+    """The tracking loop's arithmetic as the datasheet gives it, word by word."""
+    one = 1 << params["TRACK_FRAC_BITS"]
+    kp, ki, limit = params["TRACK_KP"], params["TRACK_KI"], params["TRACK_INTEG_MAX"]
+    integ = phase = 0
+    out = []
+    for valid, transitions, vote, block_down in rows:
+        up = down = pinned = 0
+        if valid and transitions:
+            integ_next = max(-limit, min(limit, integ + ki * vote))
+            total = phase + kp * vote + integ_next
+            up, down = int(total >= one), int(total <= -one)
+            if down and block_down:
+                integ = phase = 0
+                up = down = 0
+                pinned = 1
+            else:
+                total -= (up - down) * one
+                integ, phase = integ_next, max(-(one - 1), min(one - 1, total))
+        out.append((up, down, pinned))
+    return out
+
+
+def test_tracking_loop_matches_its_arithmetic(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is missing"
+    image = tmp_path / "track.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s",
+                            "track_tb", "-o", str(image), str(BENCHES / "track_tb.sv"), *sources],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
+    sim = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert sim.returncode == 0 and not sim.stderr.strip(), sim.stderr
+    rows = [tuple(int(value) for value in line.split()[1:])
+            for line in sim.stdout.splitlines() if line.strip()]
+    assert len(rows) == 400 and all(len(row) == 8 for row in rows)
+    expected = track_reference([(row[1], row[2], row[3], row[4]) for row in rows], rtl_params())
+    assert [row[5:] for row in rows] == expected
+    ups = sum(row[5] for row in rows)
+    downs = sum(row[6] for row in rows)
+    # the votes lean up for the first 150 words and down after, and the block pins the loop
+    assert ups > 10 and downs > 10
+    assert sum(row[7] for row in rows[300:330]) > 0
+    assert all(not row[6] for row in rows[300:330])
