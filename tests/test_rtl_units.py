@@ -9,7 +9,7 @@ from outdrift import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = Path(__file__).parent / "rtl"
-FIGURE = re.compile(r"^(\w+) = (\w+)$")
+FIGURE = re.compile(r"^(\w+) = (-?\w+)$")
 
 
 def run_bench(name, folder):
@@ -128,3 +128,21 @@ def test_tracking_loop_matches_its_arithmetic(tmp_path):
     assert ups > 10 and downs > 10
     assert sum(row[7] for row in rows[300:330]) > 0
     assert all(not row[6] for row in rows[300:330])
+
+
+def test_master_loop_senses_hold_clamp_and_limit(tmp_path):
+    figures = {name: [int(value) for value in values]
+               for name, values in run_bench("master_tb", tmp_path).items()}
+    assert figures["reset_code"] == [40]
+    assert figures["uncounted_move"] == [0]
+    # one voted step in three cycles: 30 cycles give 10 up, and late flops step down
+    assert figures["early_move"] == [10]
+    assert -10 <= figures["late_move"][0] <= -8
+    assert figures["dead_zone_move"] == [0]
+    # the clamp steps every cycle up to data + N/2 and rests there
+    assert figures["clamp_move"] == [20]
+    assert figures["clamp_code"] == [110]
+    assert figures["top_code"] == [255]
+    assert figures["master_limit"] == [1]
+    # the edge code moves only on word ticks, to (data + master) / 2
+    assert figures["edge_code"] == [20, 157]
