@@ -580,8 +580,8 @@ time-outs are the localparams of `rtl/dqslice_params.svh`.
 | 0xF | ident | ro | 0xD051 |
 
 Writing 1 to retrain restarts training. The data code ramps to 0 and tap 0 is set in the next gap
-before the master lock. Writing 1 to clear zeroes the error
-count, drift_flag and the code range. An override ramps its fine code one unit a word towards the
+before the master lock. Writing 1 to clear zeroes the error count, drift_flag and the code range.
+An override ramps its fine code one unit a word towards the
 target and holds it there, and stops the tracking loop for the data code. Tap overrides are
 applied in the next gap. The status port carries trained (bit 0), locked (bit 1, the codes per UI
 are taken), cal_fail (bit 2), drift_flag (bit 3, sticky until clear or retrain), master_limit
@@ -599,8 +599,8 @@ Ports that differ from a plain word-clock output:
 | rx_valid | 0 | one word-clock cycle for each whole word in `rx_word` |
 
 The rclk flops of the receive FIFO reset on the falling edge of `rst_n`, because rclk is stopped
-in reset; a testbench must drive `rst_n` high and then low, since a signal that starts low gives
-no edge.
+in reset. A testbench must therefore drive `rst_n` high and then low, since a signal that starts
+low gives no edge in simulation.
 
 ### Receive path
 
@@ -659,17 +659,16 @@ A word's vote is the sum over its 32 boundaries (the first of them with the prev
 bit, within one burst) of +1 where the edge sample equals the earlier bit and −1 where it equals
 the later one, with none where the two bits are equal. On a word with at least one vote the
 tracking loop computes integ = clamp(integ + ki·vote, ±TRACK_INTEG_MAX) and
-phase = phase + kp·vote + integ, with one code step a whole 2^TRACK_FRAC_BITS of phase; the
+phase = phase + kp·vote + integ, with one code step a whole 2^TRACK_FRAC_BITS of phase. The
 remainder stays inside one unit. A step blocked at the end of range (data code 255, master code
 255 upwards, data or master code 0 downwards) clears both and raises drift_flag.
 
 The master loop adds the two synchronised detector votes each clk250 cycle (mpd_r low +1, high
 −1; mpd_f high +1, low −1) and steps one unit the way of the sum. After a voted step it waits
 MASTER_HOLD_CYCLES cycles, the time the step takes to come back through the two-flop
-synchroniser, so it slews at one unit in three cycles (1.33 units a word) and settles within a unit
-of the flip points. It counts only in the four
-clk250 cycles after a word with transitions, and not for the first MASTER_BLANK_WORDS words of a
-burst. After the master lock it holds the master code between data + N/2 and data + 3N/2 with the
+synchroniser, so it slews at one unit in three cycles (1.33 units a word) and settles within a
+unit of the flip points. It counts only in the four clk250 cycles after a word with transitions,
+and not for the first MASTER_BLANK_WORDS words of a burst. After the master lock it holds the master code between data + N/2 and data + 3N/2 with the
 N of the lock, stepping one unit a cycle towards that band when outside it. The edge code steps
 one unit a word towards (data + master) / 2, or towards its override.
 
