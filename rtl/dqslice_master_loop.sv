@@ -1,4 +1,4 @@
-// Master code loop on the two detector flops, one unit a clk250 cycle, and the edge code that follows.
+// Master code loop on the two detector flops, and the edge code that follows it.
 module dqslice_master_loop (
   input  logic       clk,
   input  logic       rst_n,
