@@ -17,6 +17,10 @@ from outdrift.lanedeck import (DQ_FINE, EDGE, SOURCE_OHMS, SUPPLY, TAPS, UI, Cod
 
 FIGURE = re.compile(r"^fig (\w+) (\S+)\s*$", re.M)
 STEP_CEILING = 20e-12
+# With bypass on, the operating point of the sdl deck at ff, -40 C and 1.89 V came out of true
+# gmin stepping with every chain node near half the supply and the driven input at 0.78 V, and
+# the line then gave negative delays; without bypass dynamic gmin stepping finds the rest state.
+NO_BYPASS = "option bypass=0\n"
 
 # SDL DECK TIMING
 SDL_FIRST = 0.5e-9          # first input rise; the input rests low before it
@@ -166,7 +170,7 @@ def sdl_deck(setting, points):
                 + route("mpd_r", "route_logic") + route("mpd_f", "route_logic"))
     taps = [f"xsdl.tb{tap}" for tap in range(TAPS)]
     deck.append(".save v(clk) v(outd) " + " ".join(f"v({node})" for node in taps)
-                + "\n.control\nset noaskquit\n")
+                + "\n.control\nset noaskquit\n" + NO_BYPASS)
     supplies = {label: (temp, vdd) for label, temp, vdd in environments(setting, points)}
     current = None
     for tag, label, code in sdl_runs(points):
@@ -601,7 +605,8 @@ def run_lengths(bits):
 def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12):
     """Where after their clock edges samplers read a differential waveform: the middle of the
     span of offsets over which the fewest decisions disagree with its sign there. Returns the
-    offset and half the span's width."""
+    offset and the rms of a point spread evenly over that span, an upper bound of the samplers'
+    aperture at the deck's resolution."""
     clock_edges, decided = np.asarray(clock_edges), np.asarray(decided, dtype=bool)
     offsets = np.arange(-UI / 2, UI / 2, resolution)
     levels = np.interp(clock_edges[None, :] + offsets[:, None], time, difference) > 0
@@ -614,7 +619,7 @@ def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12):
     chosen = offsets[where]
     if np.ptp(chosen) > UI / 4 or where[-1] - where[0] + 1 != len(where):
         raise spice.SimulationError("the sampler decisions do not fix one sampling point")
-    return float((chosen.min() + chosen.max()) / 2), float(np.ptp(chosen) / 2)
+    return float((chosen.min() + chosen.max()) / 2), float(np.ptp(chosen) / np.sqrt(12))
 
 
 def measure_backend(setting, points, link):
@@ -747,7 +752,7 @@ def phgen_deck(setting, points):
                 + "".join(route(f"s{index}", "route_logic") for index in range(8))
                 + route("rclk", "route_logic"))
     deck.append(".save v(ckd) v(dqin) v(dq) v(dqb) " + " ".join(f"v({phase})" for phase in PHASES)
-                + "\n.control\nset noaskquit\n")
+                + "\n.control\nset noaskquit\n" + NO_BYPASS)
     stop = 1e-9 + (PG_EDGE + 2) * 2 * UI + SDL_TAIL
     for label, temp, vdd in phgen_runs(setting, points):
         if temp is not None:

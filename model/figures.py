@@ -87,7 +87,7 @@ class Figures:
     divider_duty_e: float
     decision_d: float              # where the samplers read dq - dqb after their clock edge
     decision_e: float
-    aperture: float                # spread of that point, rms
+    aperture: float                # spread of that point, rms, bounded by the deck's resolution
 
     # MASTER DETECTORS AND DESER
     mpd_r_flip: float              # master fall less the outd rise that samples it, at the flip
