@@ -57,7 +57,7 @@ def test_unreadable_or_missing_file_fails(tmp_path):
 
 
 def test_committed_figures_load():
-    for corner in ("tt",):
+    for corner in ("tt", "ss_cold", "ff_hot"):
         loaded = figures.load(f"tests/cases/figures_{corner}.json")
         assert loaded.corner == corner
         assert loaded.generated_by.startswith("python3 -m model.figures --corner " + corner)
