@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from model import decks
+from outdrift import prbs, spice
+from outdrift.lanedeck import UI
+from outdrift.run_block import cell_netlist
+
+
+def square(time, edges, high=1.8):
+    """0 V until the first edge, then toggling at each edge with 20 ps ramps."""
+    wave = np.zeros(len(time))
+    for index, edge in enumerate(edges):
+        step = np.clip((time - edge) / 20e-12 + 0.5, 0.0, 1.0) * high
+        wave = wave + (step if index % 2 == 0 else -step)
+    return wave
+
+
+def test_printed_figures():
+    log = "fig a_r2 3.1E-09\nnoise\nfig b_f2 -2e-12\n"
+    assert decks.printed(log, ["a_r2", "b_f2"]) == {"a_r2": 3.1e-9, "b_f2": -2e-12}
+    with pytest.raises(spice.SimulationError, match="no c"):
+        decks.printed(log, ["a_r2", "c"])
+    with pytest.raises(spice.SimulationError, match="twice"):
+        decks.printed(log + "fig a_r2 1\n", ["a_r2"])
+    with pytest.raises(spice.SimulationError, match="no number"):
+        decks.printed("fig a_r2 fast\n", ["a_r2"])
+
+
+def test_paired_edges_known_delay():
+    time = np.arange(0, 20e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3, 4, 7, 8, 9, 12]) * UI
+    source = square(time, edges, 0.3)
+    delayed = square(time, edges + 230e-12)
+    inputs, outputs, senses = decks.paired_edges(time, source, 0.15, delayed, 0.9, 0.0)
+    assert np.allclose(outputs - inputs, 230e-12, atol=0.5e-12)
+    assert list(senses) == [1, -1] * 4
+    with pytest.raises(spice.SimulationError):
+        decks.paired_edges(time, source, 0.15, square(time, edges[:-2] + 230e-12), 0.9, 0.0)
+
+
+def test_run_lengths():
+    index, runs = decks.run_lengths([0, 0, 0, 1, 0, 0, 1, 1, 1, 1, 1, 0])
+    assert list(index) == [3, 4, 6, 11]
+    assert list(runs) == [3, 1, 2, 4]
+
+
+def test_superposed_pulses():
+    step = 5e-12
+    pulse = np.zeros(400)
+    pulse[10:110] = 0.3
+    time = np.array([60e-12, 560e-12, 1060e-12, 1560e-12])
+    wave = decks.superpose(pulse, step, [1, 1, 0, 1], time, start=0.0, low=0.01)
+    assert np.allclose(wave, [0.31, 0.31, 0.01, 0.31])
+
+
+def test_flip_of_a_sweep():
+    offsets = np.arange(-40e-12, 40e-12, 2e-12)
+    early = offsets < -11e-12
+    assert decks.flip(offsets, early) == pytest.approx(-11e-12, abs=1.1e-12)
+    assert decks.flip(offsets[::-1], early[::-1]) == pytest.approx(-11e-12, abs=1.1e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.flip(offsets, ~early)
+    mixed = early.copy()
+    mixed[30] = True
+    with pytest.raises(spice.SimulationError):
+        decks.flip(offsets, mixed)
+
+
+def test_decision_offset_of_known_samplers():
+    time = np.arange(0, 70e-9, 1e-12)
+    bits = prbs.prbs7(130)
+    edges = 1e-9 + np.nonzero(bits[1:] != bits[:-1])[0] * UI + UI
+    wave = square(time, edges) - 0.9
+    clocks = 1.2e-9 + np.arange(110) * (UI + 5e-12)
+    decided = np.interp(clocks + 30e-12, time, wave) > 0
+    offset, spread = decks.decision_offset(clocks, decided, time, wave)
+    assert offset == pytest.approx(30e-12, abs=3e-12)
+    assert 0 < spread < 2e-12
+    with pytest.raises(spice.SimulationError):
+        decks.decision_offset(clocks, ~decided, time, wave)
+
+
+def test_parked_sdl_keeps_the_ports_and_cuts_two_sections():
+    cells = cell_netlist()
+    name, extra = decks.parked_cells(cells, "d")
+    assert spice.ports(cells + extra, name) == spice.ports(cells, "sdl")
+    assert spice.ports(extra, decks.PARKED) == spice.ports(cells, "sdl_fine")
+    joined = extra.replace("\n+", " ")
+    assert sum(line.lower().startswith("x") and line.endswith(decks.PARKED)
+               for line in joined.splitlines()) == 2
+    assert any(line.lower().startswith("xfine_data") and line.endswith(" sdl_fine")
+               for line in joined.splitlines())
+
+
+def test_detector_section_stands_alone():
+    text = decks.detector_cells(cell_netlist())
+    assert text.startswith(".subckt model_mpd outd outm oute mpd_r mpd_f vdd vss")
+    assert text.count("sdl_pd") == 2
+    with pytest.raises(spice.SimulationError):
+        decks.detector_cells(".subckt sdl in outd vdd vss\nR1 in outd 1\n.ends\n")
+
+
+def test_drift_check_in_both_directions():
+    class Setting:
+        vdd = 1.71
+    corner = {"sdl_rise": [3.8e-9] + [0.0] * 7 + [6.6e-9]}
+    slower = {"sdl_rise": [4.2e-9, 7.3e-9]}
+    faster = {"sdl_rise": [3.5e-9, 6.0e-9]}
+    decks.check_drift(Setting, [(-40.0, 1.80)], {**corner, "drift": [faster]})
+    with pytest.raises(spice.SimulationError, match="not faster"):
+        decks.check_drift(Setting, [(-40.0, 1.80)], {**corner, "drift": [slower]})
+    Setting.vdd = 1.89
+    decks.check_drift(Setting, [(105.0, 1.80)], {**corner, "drift": [slower]})
+    with pytest.raises(spice.SimulationError, match="not slower"):
+        decks.check_drift(Setting, [(105.0, 1.80)], {**corner, "drift": [faster]})
+    with pytest.raises(spice.SimulationError, match="did not move"):
+        decks.check_drift(Setting, [(-40.0, 1.89)], {**corner, "drift": [
+            {"sdl_rise": [3.801e-9, 6.601e-9]}]})
