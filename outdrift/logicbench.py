@@ -161,6 +161,8 @@ def main():
         if not groups:
             raise CaseError(f"no case named {args.only}")
         worst = {corner: worst_skew(figures_file(corner)) for corner in CORNERS}
+        for corner, skew in worst.items():
+            print(f"case start phase at {corner}: skew {skew * 1e12:.0f} ps", file=sys.stderr)
         train.runner(folder)
         outcomes = {}
         with ProcessPoolExecutor(max_workers=JOBS) as pool:
