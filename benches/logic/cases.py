@@ -12,7 +12,6 @@ import schedule as sched
 from harness import CAL_FAIL, DRIFT_FLAG, LOCKED, MASTER_LIMIT, TRAINED
 
 MAX_TRAINING_WORDS = 60000
-UI = 500e-12
 
 
 # CASE FRAME
@@ -186,7 +185,7 @@ async def train_worst(dut, job, corner):
     room = harness.rtl_params()["DRIFT_ROOM"]
     codes = bench.codes
     fits = (codes.fine_m + room <= sched.FINE_UNITS and codes.fine_d >= room
-            and not bench.status & MASTER_LIMIT)
+            and bench.status & LOCKED and not bench.status & MASTER_LIMIT)
     errors, missing = await clean_bursts(bench, 2, 16)
     detail = (f"skew {skew * 1e12:.0f} ps, {bench.word} words, tap {codes.sel_d} data "
               f"{codes.fine_d} edge {codes.fine_e} master {codes.fine_m}, status "
@@ -259,7 +258,8 @@ async def idle_first_burst(dut, job):
     moved += [name for name, a, b in zip(("tap d", "tap e"), before[1], after[1]) if a != b]
     detail = (f"codes {'held' if before == after else 'moved: ' + ', '.join(moved)} over "
               f"{IDLE_WORDS} idle words (word into idle, data code: {changes[:6]}), "
-              f"mpd {'held' if still else 'changed'}, first burst errors {errors} missing {missing}")
+              f"mpd {'held' if still else 'changed'}, first burst errors {errors} "
+              f"missing {missing}")
     passed, detail = check_faults(bench, detail)
     return (passed and before == after and still and errors == 0 and missing == 0, detail,
             {"first_burst_errors": errors})
@@ -393,7 +393,8 @@ async def prbs_error_count(dut, job):
     counted = await bench.field("prbs_errors")
     await bench.write_reg(harness.REGISTERS["control"][0], 0)
     expected = 3 * len(flips)
-    detail = f"clean bursts {clean} errors, {len(flips)} flips counted {counted - clean} of {expected}"
+    detail = (f"clean bursts {clean} errors, {len(flips)} flips counted {counted - clean} of "
+              f"{expected}")
     passed, detail = check_faults(bench, detail)
     return passed and clean == 0 and counted - clean == expected, detail, {"counted": counted}
 

@@ -117,7 +117,6 @@ class Bench:
         self.rd_en_seen = 0
         self.environment_version = 0
         self.bursts = []
-        self.steps_over_one = {"d": 0, "e": 0, "m": 0}
 
     # RESET AND CLOCKS
 
@@ -182,8 +181,6 @@ class Bench:
                 if switched > LINES_A_WORD[name]:
                     self.faults.append(f"word {self.word}: fine code {name} switched {switched} "
                                        "lines in one word")
-                if switched > 1:
-                    self.steps_over_one[name] += 1
             if monitor >> 9 & 1:
                 self.pg_rst_count += 1
                 self.edge_slip = 0
