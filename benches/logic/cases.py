@@ -337,9 +337,44 @@ async def one_word_bursts_extremes(dut, job):
     return passed and not failures, detail, {"bit_offsets": offsets}
 
 
+async def tap_change_then_burst(bench, tap, after):
+    """Ask for both taps at `tap`, wait through the gap for the logic to change them, then
+    announce an 8-word burst `after` words later. Returns (words to the change, record)."""
+    await bench.write_reg(harness.OVERRIDE_DATA, tap << 8 | bench.codes.fine_d)
+    await bench.write_reg(harness.OVERRIDE_EDGE, tap << 8 | bench.codes.fine_e)
+    # the logic takes the taps once a gap, so a burst closes the gap that is open now
+    await bench.burst(1)
+    waited = 0
+    while (bench.codes.sel_d, bench.codes.sel_e) != (tap, tap) and waited < 40:
+        await bench.words(1)
+        waited += 1
+    await bench.idle(after)
+    return waited, await bench.burst(8)
+
+
 @case
 async def announced_gap(dut, job):
+    """Bursts announced at each word of the gap after a tap change (taps by override, tracking
+    held so that the data code stays), then at each word of a gap without one: no tap change or
+    pg_rst after the logic saw rd_en high, and no word lost."""
     bench = await trained_bench(dut, job)
+    control = harness.REGISTERS["control"][0]
+    trained_tap = bench.codes.sel_d
+    other = trained_tap + 1 if trained_tap < 7 else trained_tap - 1
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["tap_override"]
+                          | 1 << harness.CONTROL_BITS["track_hold"])
+    lost = {}
+    changes = []
+    for after in range(0, 16):
+        tap = other if after % 2 == 0 else trained_tap
+        waited, record = await tap_change_then_burst(bench, tap, after)
+        changes.append(waited)
+        await bench.idle(4)
+        missing = bench.compare(record)[1]
+        if waited >= 40 or missing:
+            lost[after] = (waited, missing)
+    await tap_change_then_burst(bench, trained_tap, 8)
+    await bench.write_reg(control, 0)
     records = []
     resets = []
     for gap in range(1, 17):
@@ -348,12 +383,13 @@ async def announced_gap(dut, job):
         records.append((gap, await bench.burst(8)))
         resets.append(bench.pg_rst_count - before)
     await bench.idle(6)
-    lost = {gap: bench.compare(record) for gap, record in records}
-    bad = {gap: result for gap, result in lost.items() if result != (0, 0)}
-    detail = (f"bursts announced 1 to 16 words into the gap: (errors, missing) {bad or 'none'}, "
-              f"pg_rst words a gap {resets}")
+    bad = {gap: result for gap, record in records
+           if (result := bench.compare(record)) != (0, 0)}
+    detail = (f"taps changed {len(changes)} times, bursts announced 0 to 15 words after: "
+              f"(words to the change, missing) {lost or 'none'}; gaps of 1 to 16 words without "
+              f"a tap change: (errors, missing) {bad or 'none'}, pg_rst words a gap {resets}")
     passed, detail = check_faults(bench, detail)
-    return passed and not bad, detail, {}
+    return passed and not lost and not bad, detail, {}
 
 
 @case

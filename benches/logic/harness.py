@@ -34,6 +34,7 @@ CONTROL_BITS = {"retrain": 0, "prbs_tx": 1, "prbs_check": 2, "data_override": 3,
                 "edge_override": 4, "master_override": 5, "tap_override": 6, "track_hold": 7,
                 "clear": 8}
 OVERRIDE_DATA = 0x5
+OVERRIDE_EDGE = 0x6
 
 
 class HarnessError(RuntimeError):
