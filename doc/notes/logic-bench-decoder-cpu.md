@@ -1,8 +1,12 @@
 # Logic bench: CPU of the thermometer decode in Icarus
 
 The registered decode of each fine code (`dqslice_therm`) builds its 255 lines in a loop of
-`code >= k` compares. Icarus evaluates that loop on every code change, and the edge and master
-codes change up to four times a word in the sweep. One training on tt figures cost 26 CPU s, 14 CPU
-s with the same decode written as a shift `(1 << code) - 1`; the logic is the same bit for bit.
-We run the bench on the logic as it stands. The whole bench with its reset test came to about 230
-CPU s on the first figures, inside the 5-minute line but with little room.
+`code >= k` compares. Icarus evaluates that loop on every code change, and the master code changes
+up to four times a word. One training through the first cut of the logic, on a hand-made set of
+figures before the committed ones existed, cost 26 CPU s, and 14 CPU s with the same decode
+written as `(1 << code) - 1` in a scratch copy; the lines are the same bit for bit. The bench runs
+on the logic as it stands.
+
+On the committed figures a training costs 30 CPU s at tt (9073 words), 14 at ff_hot (5448) and
+36 at ss_cold (11334), and the whole bench with its reset test 222 CPU s (111 s of wall time,
+three simulations at once), inside the 5-minute line with little room.
