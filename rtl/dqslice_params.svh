@@ -20,8 +20,10 @@ localparam int MASTER_LOCK_WORDS = 256;     // counted words at data code 0 befo
 // EYE SWEEP
 localparam int SWEEP_WORDS = 2;             // counted words a code step
 localparam int SWEEP_CONFIRM = 3;           // code steps of one sign that confirm it
+localparam int SWEEP_MIN_VOTES = 8;         // smallest summed vote of a verdict that has a sign
 localparam int SWEEP_SETTLE = 3;            // words left to pass after each code step
 localparam int SWEEP_TIMEOUT_WORDS = 40000; // word clock cycles from reset to cal_fail
+localparam int SETTLE_WORDS = 64;           // counted words of tracking before the alignment
 localparam int ALIGN_TRIES = 8;             // training bursts searched for the alignment word
 localparam int ALIGN_WORD = 32'h3A5C_C5E1;  // first word after the preamble in training bursts
 

@@ -52,9 +52,10 @@ module dqslice_train (
     NEXT   = 4'd3,
     CHOOSE = 4'd4,
     MOVE   = 4'd5,
-    ALIGN  = 4'd6,
-    TRACK  = 4'd7,
-    FAIL   = 4'd8
+    SETTLE = 4'd6,
+    ALIGN  = 4'd7,
+    TRACK  = 4'd8,
+    FAIL   = 4'd9
   } state_t;
 
   state_t state;
@@ -122,7 +123,7 @@ module dqslice_train (
   logic              best_ok;
   logic [2:0]        best_tap;
   logic [7:0]        best_code;
-  logic [7:0]        best_margin;
+  logic [8:0]        best_margin;
   logic [3:0]        tries;
   logic              align_seen;
   logic [15:0]       timer;
@@ -147,10 +148,10 @@ module dqslice_train (
   always_comb begin
     total_next     = total + 10'(vote);
     verdict        = counted && (settle == '0) && (words + 1'b1 >= 4'(SWEEP_WORDS));
-    positive       = total_next > 0;
-    negative       = total_next < 0;
-    // a sign counts once it holds for SWEEP_CONFIRM verdicts, so the noise of a sampler sitting
-    // on a crossing makes no flip
+    // a sum counts only from SWEEP_MIN_VOTES on, and a sign only once it holds for SWEEP_CONFIRM
+    // verdicts, so the random votes of a sampler sitting on a crossing make no flip
+    positive       = total_next >= 10'(SWEEP_MIN_VOTES);
+    negative       = total_next <= -10'(SWEEP_MIN_VOTES);
     same_run       = (run_length != '0) && (positive == run_positive);
     length_next    = same_run ? run_length + 1'b1 : 3'd1;
     flip_code      = same_run ? run_code : data_code;
@@ -167,21 +168,24 @@ module dqslice_train (
     bottom_reached = (data_code == 8'd0);
   end
 
-  // candidate margin inside the window at the scanned tap
-  logic [8:0] scan_code;
-  logic       scan_fits;
-  logic [8:0] scan_margin;
+  // margin of a centre inside the window, plus one, and 0 outside it
+  function automatic logic [8:0] fit(input logic [7:0] code, input logic [8:0] low,
+                                     input logic [8:0] high, input logic usable);
+    logic [8:0] below, above;
+    below = 9'(code) - low;
+    above = high - 9'(code);
+    if (!usable || 9'(code) < low || 9'(code) > high) return '0;
+    return ((below < above) ? below : above) + 1'b1;
+  endfunction
+
+  logic [8:0] scan_fit, flip_fit, kept_fit;
 
   assign scan_tap    = scan[2:0];
   assign scan_before = scan[2:0] - 3'd1;
-
-  always_comb begin
-    scan_code   = 9'(centre_code[scan_tap]);
-    scan_fits   = centre_ok[scan_tap] && scan_code >= window_low && scan_code <= window_high
-                  && window_open;
-    scan_margin = (scan_code - window_low < window_high - scan_code)
-                  ? scan_code - window_low : window_high - scan_code;
-  end
+  assign scan_fit    = centre_ok[scan_tap]
+                       ? fit(centre_code[scan_tap], window_low, window_high, window_open) : '0;
+  assign flip_fit    = fit(flip_mid, window_low, window_high, window_open);
+  assign kept_fit    = fit(centre_code[tap], window_low, window_high, window_open);
 
   // COARSE STEP
   // a tap's flip as the code of a centre, a crossing counting N/2 further; a higher tap shows
@@ -318,7 +322,8 @@ module dqslice_train (
             end else if (settled && (positive || negative) && positive == settled_positive) begin
               settled_code     <= data_code;
             end
-            if (centre_flip && !centre_ok[tap]) begin
+            // a tap can show several centres, and the one deepest inside the window is kept
+            if (centre_flip && (!centre_ok[tap] || flip_fit > kept_fit)) begin
               centre_ok[tap]   <= 1'b1;
               centre_code[tap] <= flip_mid;
             end
@@ -355,11 +360,11 @@ module dqslice_train (
         // one tap a word: the centre with the widest margin to the window's ends
         CHOOSE: begin
           if (!scan[3]) begin
-            if (scan_fits && (!best_ok || scan_margin[7:0] > best_margin)) begin
+            if (scan_fit != '0 && (!best_ok || scan_fit > best_margin)) begin
               best_ok     <= 1'b1;
               best_tap    <= scan_tap;
-              best_code   <= scan_code[7:0];
-              best_margin <= scan_margin[7:0];
+              best_code   <= centre_code[scan_tap];
+              best_margin <= scan_fit;
             end
             if (scan != 4'd0 && coarse_step == '0 && features_seen)
               coarse_step <= step_guess;
@@ -374,8 +379,20 @@ module dqslice_train (
 
         MOVE: begin
           if (data_code == best_code && sel_d == tap) begin
-            state <= ALIGN;
-            tries <= '0;
+            state <= SETTLE;
+            total <= '0;
+          end
+        end
+
+        // the master and edge codes lag the move, so the loops run a while before the codes
+        // are taken as trained
+        SETTLE: begin
+          if (counted) begin
+            total <= total + 1'b1;
+            if (total >= 10'(SETTLE_WORDS - 1)) begin
+              state <= ALIGN;
+              tries <= '0;
+            end
           end
         end
 
@@ -417,7 +434,7 @@ module dqslice_train (
     end
   end
 
-  assign tracking   = (state == TRACK) && !data_override;
+  assign tracking   = (state == SETTLE || state == ALIGN || state == TRACK) && !data_override;
   assign block_up   = (data_code == 8'(FINE_MAX)) || (master_code == 8'(FINE_MAX));
   assign block_down = (data_code == 8'd0) || (master_code == 8'd0);
 

@@ -586,7 +586,7 @@ target and holds it there, and stops the tracking loop for the data code. Tap ov
 applied in the next gap. The status port carries trained (bit 0), locked (bit 1, the codes per UI
 are taken), cal_fail (bit 2), drift_flag (bit 3, sticky until clear or retrain), master_limit
 (bit 4, the master code at 0 or 255) and idle (bit 5). The training states are 0 home, 1 master
-lock, 2 sweep, 3 tap change, 4 choice, 5 move, 6 alignment, 7 tracking and 8 failed.
+lock, 2 sweep, 3 tap change, 4 choice, 5 move, 6 settling, 7 alignment, 8 tracking and 9 failed.
 
 Ports that differ from a plain word-clock output:
 
@@ -627,9 +627,10 @@ changes only at that pulse.
 |---|---|
 | master lock | data code 0, tap 0, master voted until MASTER_LOCK_WORDS words with transitions have passed; N is the master code then |
 | sweep | at each tap from 0 to 7 the data code runs over 0 to 255 − N, up at even taps and down at odd ones, one step each SWEEP_WORDS counted words after SWEEP_SETTLE words; edge code (data + master) / 2 |
-| choice | the centre with the widest margin inside 14 to 255 − N − 14 (DRIFT_ROOM) over all taps |
+| choice | the centre with the widest margin inside 14 to 255 − N − 14 (DRIFT_ROOM) over all taps, each tap keeping its centre deepest inside that window |
 | move | tap set in the next gap, data code ramped to the centre |
-| alignment | ALIGN_WORD searched at the offsets 0 to 15 in the first 48 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts |
+| settling | loops running for SETTLE_WORDS words with transitions, so that the master and edge codes catch up with the move |
+| alignment | ALIGN_WORD searched at the offsets 0 to 15 in the first 48 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts, loops running |
 | tracking | second-order loop on the data code, edge code (data + master) / 2, master loop running |
 
 Each training burst must carry ALIGN_WORD (0x3A5CC5E1, bit 0 first) as its first word right after
@@ -642,9 +643,10 @@ word-clock cycles pass from reset or retrain.
 
 The sweep's centre is where the summed Alexander votes turn from up to down while the code rises,
 which places the edge samplers, N/2 above, on a crossing and the data samplers half a UI from it.
-A sign counts once it holds for SWEEP_CONFIRM verdicts, so the noisy votes of a sampler that sits
-on a crossing make no flip, and the flip is placed midway between the last code of the old sign
-and the first of the new. The turn from down to up (the data samplers on a crossing) is recorded
+A verdict has a sign only when its summed votes reach SWEEP_MIN_VOTES either way, and a sign
+counts once it holds for SWEEP_CONFIRM verdicts, so the random votes of a sampler that sits on a
+crossing make no flip. The flip is placed midway between the last code of the old sign and the
+first of the new. The turn from down to up (the data samplers on a crossing) is recorded
 as well. The coarse step in codes is read from the first two neighbouring taps that both show a
 flip, as the difference of their centres modulo N, a crossing standing for the centre N/2 above
 it.
