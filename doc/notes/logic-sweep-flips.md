@@ -24,3 +24,13 @@ pass before its votes count. On the same eye the centres came out at 91, 54, 20,
 and 52 over taps 0 to 7, against 90, 56, 22, 88, 54, 120, 86 and 52 from the eye's own geometry,
 and the coarse step at 37 codes against 34. Training ended at tap 6, code 89, bit offset 5 (the
 geometry gives offset 5), and 240 random words after it came back without error.
+
+A third fault showed on an eye of 2.86 ps a code and 168 ps a tap, where N read 174 and the
+sampling noise spans seven codes: with the data samplers on a crossing the votes are random, and
+runs of three verdicts of one sign came often enough that tap 0 recorded a centre four codes after
+its crossing. A centre of that kind inside the window would have placed the data samplers on a
+crossing. A verdict now has a sign only when its summed votes reach SWEEP_MIN_VOTES (8) either
+way, against about 30 votes a verdict in the open eye and a spread of about 5 on a crossing. The
+spurious centres went, and the coarse step read 60 codes against 58.7 from the geometry. On an eye
+of 13 ps a code (N 38) each tap shows several centres, so each tap now keeps the one deepest
+inside the window, and training ended at code 112 in a window of 14 to 203.
