@@ -13,4 +13,4 @@ behind over the move. The codes that training hands on were taken in that lag.
 Fix: a settling stage after the move runs the tracking, master and edge loops for SETTLE_WORDS
 (64) words with transitions before the alignment, and the loops keep running through the
 alignment. On the same eye the first words after training then showed data 85, edge 135 and
-master 186, and the master stayed 98 to 101 above the data.
+master 186, and over the next four bursts the master stayed 99 to 101 above the data.
