@@ -42,7 +42,8 @@ module dqslice_logic (
   logic [7:0]  data_code, edge_code, master_code, per_ui;
   logic [15:0] errors;
   logic [7:0]  code_min, code_max, coarse_step;
-  logic [3:0]  bit_offset, state_code;
+  logic [4:0]  bit_offset;
+  logic [3:0]  state_code;
 
   // TRANSMIT
   logic tick;
@@ -72,7 +73,7 @@ module dqslice_logic (
   logic        idle250, word_tog, word_first, word_prev_ok, word_prev_d, word_prev_e;
   logic [31:0] word_d, word_e;
   logic        master_count, align_tog, align_found, align_req;
-  logic [3:0]  align_offset;
+  logic [4:0]  align_offset;
 
   dqslice_rx_fifo u_fifo (
     .rclk       (rclk),

@@ -16,7 +16,7 @@ module dqslice_regs (
   input  logic [15:0] errors,
   input  logic [7:0]  code_min,
   input  logic [7:0]  code_max,
-  input  logic [3:0]  bit_offset,
+  input  logic [4:0]  bit_offset,
   input  logic [7:0]  coarse_step,
   input  logic [3:0]  state_code,
   output logic        retrain,
@@ -114,7 +114,7 @@ module dqslice_regs (
         GAINS:    reg_rdata <= {ki, kp};
         ERRORS:   reg_rdata <= errors;
         RANGE:    reg_rdata <= {code_max, code_min};
-        TRAINING: reg_rdata <= {coarse_step, 4'h0, bit_offset};
+        TRAINING: reg_rdata <= {coarse_step, 3'h0, bit_offset};
         IDENT:    reg_rdata <= 16'hD051;
         default:  reg_rdata <= '0;
       endcase

@@ -5,7 +5,7 @@ module dqslice_rx_gearbox (
   input  logic        byte_valid,
   input  logic [7:0]  byte_d,
   input  logic [7:0]  byte_e,
-  input  logic [3:0]  bit_offset,
+  input  logic [4:0]  bit_offset,
   input  logic        align_req,
   output logic        idle,
   output logic        word_tog,
@@ -18,12 +18,12 @@ module dqslice_rx_gearbox (
   output logic        master_count,
   output logic        align_tog,
   output logic        align_found,
-  output logic [3:0]  align_offset
+  output logic [4:0]  align_offset
 );
 
   `include "dqslice_params.svh"
 
-  localparam int CAPTURE_BYTES = 6;
+  localparam int CAPTURE_BYTES = 8;
 
   // IDLE
   // a run of IDLE_CYCLES cycles without a byte is a stopped rclk, and the first byte after it is
@@ -43,7 +43,7 @@ module dqslice_rx_gearbox (
   // ASSEMBLY
   logic [39:0] fill_d, fill_e;
   logic [5:0]  fill;
-  logic [3:0]  skip;
+  logic [4:0]  skip;
   logic        first_pending;
   logic        have_prev;
   logic        last_d, last_e;
@@ -66,10 +66,10 @@ module dqslice_rx_gearbox (
     kept_d   = '0;
     kept_e   = '0;
     kept     = '0;
-    if (skip < 4'd8) begin
+    if (skip < 5'd8) begin
       kept_d = byte_d >> skip;
       kept_e = byte_e >> skip;
-      kept   = 4'd8 - skip;
+      kept   = 4'(5'd8 - skip);
     end
     joined_d = fill_d | (40'(kept_d) << fill);
     joined_e = fill_e | (40'(kept_e) << fill);
@@ -108,7 +108,7 @@ module dqslice_rx_gearbox (
       blank         <= 5'(MASTER_BLANK_WORDS);
       count_left    <= '0;
     end else if (byte_valid) begin
-      skip <= (skip >= 4'd8) ? skip - 4'd8 : 4'd0;
+      skip <= (skip >= 5'd8) ? skip - 5'd8 : 5'd0;
       if (whole) begin
         fill_d        <= joined_d >> 32;
         fill_e        <= joined_e >> 32;
@@ -144,19 +144,19 @@ module dqslice_rx_gearbox (
   // ALIGNMENT SEARCH
   // while requested, the first CAPTURE_BYTES bytes after each leftover are searched for the
   // alignment word at every offset, lowest first
-  logic [47:0] capture;
-  logic [2:0]  captured;
+  logic [63:0] capture;
+  logic [3:0]  captured;
   logic        capturing;
   logic        search_found;
-  logic [3:0]  search_offset;
+  logic [4:0]  search_offset;
 
   always_comb begin
     search_found  = 1'b0;
     search_offset = '0;
-    for (int offset = 15; offset >= 0; offset--) begin
+    for (int offset = 31; offset >= 0; offset--) begin
       if (capture[offset +: 32] == ALIGN_WORD[31:0]) begin
         search_found  = 1'b1;
-        search_offset = 4'(offset);
+        search_offset = 5'(offset);
       end
     end
   end
@@ -172,7 +172,7 @@ module dqslice_rx_gearbox (
     end else if (leftover) begin
       captured  <= '0;
       capturing <= align_req;
-    end else if (capturing && captured == 3'(CAPTURE_BYTES)) begin
+    end else if (capturing && captured == 4'(CAPTURE_BYTES)) begin
       capturing    <= 1'b0;
       align_tog    <= ~align_tog;
       align_found  <= search_found;

@@ -52,13 +52,13 @@ def test_prbs_generator_matches_the_reference_and_checker_counts(tmp_path):
 
 def test_receive_path_words_offsets_and_alignment(tmp_path):
     figures = run_bench("rx_tb", tmp_path)
-    assert figures["words_expected"] == ["13"]
-    assert figures["words_received"] == ["13"]
+    assert figures["words_expected"] == ["16"]
+    assert figures["words_received"] == ["16"]
     assert figures["word_errors"] == ["0"]
     assert figures["first_errors"] == ["0"]
     assert figures["extra_words"] == ["0"]
-    assert figures["align_found"] == ["1", "1"]
-    assert figures["align_offset"] == ["11", "2"]
+    assert figures["align_found"] == ["1", "1", "1"]
+    assert figures["align_offset"] == ["11", "2", "27"]
     assert figures["idle"] == ["1"]
 
 

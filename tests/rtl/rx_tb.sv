@@ -9,7 +9,7 @@ module rx_tb;
   logic [7:0]  rx_d = '0;
   logic [7:0]  rx_e = '0;
   logic        rx_tog = 1'b0;
-  logic [3:0]  bit_offset = '0;
+  logic [4:0]  bit_offset = '0;
   logic        align_req = 1'b0;
 
   logic        byte_valid;
@@ -17,7 +17,7 @@ module rx_tb;
   logic        idle, word_tog, word_first, word_prev_ok, word_prev_d, word_prev_e;
   logic [31:0] word_d, word_e;
   logic        master_count, align_tog, align_found;
-  logic [3:0]  align_offset;
+  logic [4:0]  align_offset;
 
   dqslice_rx_fifo u_fifo (.rclk(rclk), .rst_n(rst_n), .rx_d(rx_d), .rx_e(rx_e), .rx_tog(rx_tog),
                           .clk250(clk250), .rst250_n(rst_n), .byte_valid(byte_valid),
@@ -118,7 +118,7 @@ module rx_tb;
       bytes_d.push_back(byte_of_d);
       bytes_e.push_back(byte_of_e);
     end
-    bit_offset = 4'(lead);
+    bit_offset = 5'(lead);
     deliver(phase_ns);
     #200;
   endtask
@@ -133,6 +133,8 @@ module rx_tb;
     burst(0, 2, 3.9, 3, 1'b0);
     burst(7, 1, 1.9, 4, 1'b0);
     burst(9, 5, 0.1, 5, 1'b0);
+    burst(23, 2, 3.3, 8, 1'b0);
+    burst(31, 1, 2.6, 9, 1'b0);
     $display("words_expected = %0d", received + expect_d.size() - extra_words);
     $display("words_received = %0d", received);
     $display("word_errors = %0d", word_errors);
@@ -148,6 +150,9 @@ module rx_tb;
     $display("align_found = %0d", align_found);
     $display("align_offset = %0d", align_offset);
     burst(2, 3, 2.3, 7, 1'b1);
+    $display("align_found = %0d", align_found);
+    $display("align_offset = %0d", align_offset);
+    burst(27, 3, 0.6, 10, 1'b1);
     $display("align_found = %0d", align_found);
     $display("align_offset = %0d", align_offset);
     $display("idle = %0d", idle);

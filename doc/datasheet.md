@@ -576,7 +576,7 @@ time-outs are the localparams of `rtl/dqslice_params.svh`.
 | 0x8 | gains | rw | 7:0 kp (reset TRACK_KP), 15:8 ki (reset TRACK_KI) |
 | 0x9 | prbs_errors | ro | 15:0 PRBS7 checker errors, saturating |
 | 0xA | range | ro | 7:0 lowest and 15:8 highest data code since tracking started |
-| 0xB | training | ro | 3:0 bit offset, 15:8 coarse step in codes |
+| 0xB | training | ro | 4:0 bit offset, 15:8 coarse step in codes |
 | 0xF | ident | ro | 0xD051 |
 
 Writing 1 to retrain restarts training. The data code ramps to 0 and tap 0 is set in the next gap
@@ -630,7 +630,7 @@ changes only at that pulse.
 | choice | the centre with the widest margin inside 14 to 255 − N − 14 (DRIFT_ROOM) over all taps, each tap keeping its centre deepest inside that window |
 | move | tap set in the next gap, data code ramped to the centre |
 | settling | loops running for SETTLE_WORDS words with transitions, so that the master and edge codes catch up with the move |
-| alignment | ALIGN_WORD searched at the offsets 0 to 15 in the first 48 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts, loops running |
+| alignment | ALIGN_WORD searched at the offsets 0 to 31 in the first 64 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts, loops running |
 | tracking | second-order loop on the data code, edge code (data + master) / 2, master loop running |
 
 Each training burst must carry ALIGN_WORD (0x3A5CC5E1, bit 0 first) as its first word right after
