@@ -420,10 +420,14 @@ def detector_cells(cells):
     if not whole:
         raise spice.SimulationError("the netlist has no sdl subcircuit")
     lines = whole.group(0).splitlines()
-    starts = [index for index, line in enumerate(lines) if line.startswith("* MASTER OUTPUT LOAD")]
+    # everything after the master section's instance: its output load and the detectors
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().startswith(SECTION_INSTANCES["m"] + " ")]
     if len(starts) != 1:
-        raise spice.SimulationError("the sdl has no single master output load section")
-    body = [line for line in lines[starts[0]:-1] if line.strip() and not line.startswith("*")]
+        raise spice.SimulationError("the sdl has no single master section instance")
+    body = [line for line in lines[starts[0] + 1:-1] if line.strip() and not line.startswith("*")]
+    if not any(line.lower().startswith("x") and line.endswith(" sdl_pd") for line in body):
+        raise spice.SimulationError("no detector flop follows the master section in the sdl")
     outer = set(spice.ports(cells, "sdl")) - {"outd", "oute", "mpd_r", "mpd_f", "vdd", "vss"}
     for line in body:
         words = line.lower().split()

@@ -95,6 +95,9 @@ def test_parked_sdl_keeps_the_ports_and_cuts_two_sections():
 
 def test_detector_section_stands_alone():
     text = decks.detector_cells(cell_netlist())
+    # signoff's netlists carry no comments
+    bare = "\n".join(line for line in cell_netlist().splitlines() if not line.startswith("*"))
+    assert decks.detector_cells(bare) == text
     assert text.startswith(".subckt model_mpd outd outm oute mpd_r mpd_f vdd vss")
     assert text.count("sdl_pd") == 2
     with pytest.raises(spice.SimulationError):
