@@ -27,7 +27,7 @@ REGISTERS = {
     "control": (0x0, 0, 16),
     "prbs_errors": (0x9, 0, 16),
     "per_ui": (0x4, 8, 8),
-    "bit_offset": (0xB, 0, 4),
+    "bit_offset": (0xB, 0, 5),
     "coarse_step": (0xB, 8, 8),
 }
 CONTROL_BITS = {"retrain": 0, "prbs_tx": 1, "prbs_check": 2, "data_override": 3,
