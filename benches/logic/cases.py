@@ -109,6 +109,13 @@ async def clean_bursts(bench, count, words, gap=harness.GAP_WORDS):
     return errors, missing
 
 
+def free_to_move(bench):
+    """A hold proves something only on a slice whose codes could move both ways."""
+    codes = bench.codes
+    return (bool(bench.status & TRAINED) and not bench.status & (MASTER_LIMIT | DRIFT_FLAG)
+            and 0 < codes.fine_d < sched.FINE_UNITS and 0 < codes.fine_m < sched.FINE_UNITS)
+
+
 def lines_of(bench):
     return tuple(bench.lines), (bench.codes.sel_d, bench.codes.sel_e)
 
@@ -243,6 +250,7 @@ IDLE_WORDS = 6250            # 100 us
 async def idle_first_burst(dut, job):
     bench = await trained_bench(dut, job)
     await clean_bursts(bench, 1, 16)
+    free = free_to_move(bench)
     held = (str(bench.dut.mpd_r.value), str(bench.dut.mpd_f.value))
     before = lines_of(bench)
     idle_from = bench.word
@@ -256,13 +264,14 @@ async def idle_first_burst(dut, job):
     errors, missing = bench.compare(record)
     moved = [name for name, a, b in zip("dem", before[0], after[0]) if a != b]
     moved += [name for name, a, b in zip(("tap d", "tap e"), before[1], after[1]) if a != b]
-    detail = (f"codes {'held' if before == after else 'moved: ' + ', '.join(moved)} over "
+    detail = (f"{'free' if free else 'pinned'} slice, "
+              f"codes {'held' if before == after else 'moved: ' + ', '.join(moved)} over "
               f"{IDLE_WORDS} idle words (word into idle, data code: {changes[:6]}), "
               f"mpd {'held' if still else 'changed'}, first burst errors {errors} "
               f"missing {missing}")
     passed, detail = check_faults(bench, detail)
-    return (passed and before == after and still and errors == 0 and missing == 0, detail,
-            {"first_burst_errors": errors})
+    return (passed and free and before == after and still and errors == 0 and missing == 0,
+            detail, {"first_burst_errors": errors})
 
 
 @case
@@ -270,6 +279,7 @@ async def transitionless_hold(dut, job):
     bench = await trained_bench(dut, job)
     await clean_bursts(bench, 1, 16)
     await bench.idle(harness.GAP_WORDS)
+    free = free_to_move(bench)
     snapshots = []
 
     def watch(bench_, rise):
@@ -281,9 +291,10 @@ async def transitionless_hold(dut, job):
     await bench.words(3)
     snapshots.append(lines_of(bench))
     moved = len(set(snapshots)) > 1
-    detail = f"{len(snapshots)} looks over 64 words of zeros, codes {'moved' if moved else 'held'}"
+    detail = (f"{'free' if free else 'pinned'} slice, {len(snapshots)} looks over 64 words of "
+              f"zeros, codes {'moved' if moved else 'held'}")
     passed, detail = check_faults(bench, detail)
-    return passed and not moved and bool(snapshots), detail, {}
+    return passed and free and not moved and bool(snapshots), detail, {}
 
 
 # BURSTS
