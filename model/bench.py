@@ -53,22 +53,26 @@ def trained_codes(figures, setting):
     return codes, result
 
 
-def run(setting, log=None):
-    """Figures, trained codes, the model's eye widths and every case's figures at a corner,
-    without printing. `log` takes progress lines."""
-    started = clock.process_time()
+def prepare(setting):
+    """Block figures at a corner, the codes the logic trains to on the model, and the model's
+    eye widths at the receiver output and at the samplers, without printing; what the lane
+    bench needs from the model."""
     figures = block_figures.measure(setting)
     codes, training = trained_codes(figures, setting)
+    rx_eye, sampler_eye = Link(figures, SEED).eyes(prbs.prbs7(127 * 4))
+    return {"figures": figures, "codes": codes, "training": training,
+            "model_eye_rx_ui": rx_eye, "model_eye_sampler_ui": sampler_eye}
+
+
+def run(setting):
+    """prepare() and every case's figures at a corner, without printing."""
+    started = clock.process_time()
+    result = prepare(setting)
+    figures, codes = result["figures"], result["codes"]
     per_ui = codes.fine_m - codes.fine_d
-    link = Link(figures, SEED)
-    rx_eye, sampler_eye = link.eyes(prbs.prbs7(127 * 4))
     offsets, rate, sigma = cases.bathtub(figures, codes, SEED)
-    result = {
-        "figures": figures, "codes": codes, "training": training,
-        "model_eye_rx_ui": rx_eye, "model_eye_sampler_ui": sampler_eye,
-        "margin_1e12_ui": cases.margin_at(offsets, rate) / UI,
-        "bathtub": (offsets, rate, sigma),
-    }
+    result["margin_1e12_ui"] = cases.margin_at(offsets, rate) / UI
+    result["bathtub"] = (offsets, rate, sigma)
     table = block_figures.dataclasses.asdict(figures)
     names = DRIFT_CASES + REPORTED_CASES + ("idle",)
     jobs = [(name, table, codes, per_ui, SEED + index) for index, name in enumerate(names)]

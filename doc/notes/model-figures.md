@@ -50,3 +50,13 @@ drift 28), ss_cold 396 s, with the figures of another corner running beside them
 the DQ path decks are most of it: the cut sdl still loads some 820 MOSFETs at every time point,
 and each of its 15 transients runs the edge through 4 to 7 ns. The bench's 5 CPU minutes a
 corner are not met by the decks alone.
+
+## First bench runs
+
+`signoff sim signoff/outdriftslice.toml model --corner tt` on commit 120d438, schematic,
+with the logic trained on the model by `outdrift.train` (sel 3, data 91, edge 133, master 174):
+drift_margin 0.275 UI (the 1.80 to 1.71 V step with its 100 ns edge; ramps 0.351 and 0.385,
+the step up 0.318, the instant steps 0.330 and 0.237, reported only), idle_burst 0 errors in
+256 bits, margin to 1e-12 0.28 UI with 2 ps of clock jitter, 2 mV of pad noise and the samplers'
+aperture bound (7.5 ps in all), model eyes 0.923 UI at the receiver output and 0.914 UI at the
+samplers. ngspice took 501 CPU s and the cases and training 109 s, against the 300 s line.
