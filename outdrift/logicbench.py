@@ -15,29 +15,18 @@ JOBS = 3
 FIGURES = corners.ROOT / "tests" / "cases"
 
 # CASES
-# name, cocotb test in benches/logic/cases.py, figures corner
-CASES = [
-    ("train_worst_tt", "train_worst", "tt"),
-    ("train_worst_ff_hot", "train_worst", "ff_hot"),
-    ("train_worst_ss_cold", "train_worst", "ss_cold"),
-    ("cal_fail_no_transitions", "cal_fail_no_transitions", "tt"),
-    ("cal_fail_closed_eye", "cal_fail_closed_eye", "tt"),
-    ("cal_fail_unreachable", "cal_fail_unreachable", "tt"),
-    ("temperature_ramp", "temperature_ramp", "tt"),
-    ("supply_step", "supply_step", "tt"),
-    ("idle_first_burst", "idle_first_burst", "tt"),
-    ("transitionless_hold", "transitionless_hold", "tt"),
-    ("one_word_bursts", "one_word_bursts", "tt"),
-    ("announced_gap", "announced_gap", "tt"),
-    ("drift_beyond_range", "drift_beyond_range", "ff_hot"),
-    ("master_limit", "master_limit", "ff_hot"),
-    ("override_ramp", "override_ramp", "tt"),
-    ("master_code_drift", "master_code_drift", "tt"),
-    ("rclk_phase_sweep", "rclk_phase_sweep", "tt"),
-    ("code_step_one_line", "code_step_one_line", "tt"),
-    ("prbs_error_count", "prbs_error_count", "tt"),
-    ("lost_pulse", "lost_pulse", "tt"),
+# Each group runs as one simulation, its cases in this order sharing the trained slice that the
+# first one leaves (benches/logic/cases.py); the groups run as parallel processes.
+GROUPS = [
+    ["train_worst_tt", "idle_first_burst", "transitionless_hold", "one_word_bursts",
+     "announced_gap",
+     "rclk_phase_sweep", "prbs_error_count", "lost_pulse", "override_ramp", "code_step_one_line",
+     "supply_step", "temperature_ramp", "master_code_drift"],
+    ["train_worst_ff_hot", "master_limit", "drift_beyond_range", "train_worst_ss_cold"],
+    ["cal_fail_unreachable", "cal_fail_closed_eye", "cal_fail_no_transitions",
+     "one_word_bursts_extremes"],
 ]
+CORNERS = ("tt", "ff_hot", "ss_cold")
 
 
 class CaseError(RuntimeError):
@@ -79,6 +68,59 @@ def summary(outcomes, reset_unknown):
 
 # RUNS
 
+def worst_skew(path):
+    """DQ-to-DQS skew that leaves the eye hardest to reach, on a corner's figures."""
+    from model.figures import load
+    return training_skew(load(path))[0]
+
+
+def training_skew(figures, room=14, resolution=1e-12):
+    """The start phase with the least margin for the sweep (K14): the eye's centre where the
+    best tap's data code lies nearest an end of its legal window, codes room to 255 - N - room.
+    Returns (skew, margin in seconds); a negative margin means that no tap can centre it."""
+    import numpy as np
+    from model.link import Link
+    from outdrift.lanedeck import FINE_UNITS, UI, Codes
+    link = Link(figures, seed=1)
+    link.jitter = False
+    per_ui = link.per_ui()
+    bits = np.resize(np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0], np.int8), 96)
+    _, crossings = link.dq_crossings(bits)
+    moments = link.clocks(Codes(0, 0, 0, 0, 0), len(bits), 0.0)["d"]
+    index = np.nonzero(~np.isnan(crossings))[0]
+    index = index[index > 24]
+    # sampling phase after the crossings at tap 0, code 0, without skew
+    phase0 = float(np.median((moments[index] - crossings[index]) % UI))
+    base = link.line(0, 0, 1) + link.line(0, 0, 0)
+    windows = []
+    top = int(FINE_UNITS - np.ceil(per_ui) - room)
+    for tap in range(8):
+        low = (link.line(tap, room, 1) + link.line(tap, room, 0) - base) / 2
+        high = (link.line(tap, max(top, room), 1) + link.line(tap, max(top, room), 0) - base) / 2
+        windows.append((low, high if top >= room else low - UI))
+    best = worst_phase(windows, UI, resolution)
+    # the centre needs delay D with phase0 + D - skew = UI / 2, modulo UI
+    skew = (phase0 + best[0] - UI / 2) % UI
+    return float(skew), best[1]
+
+
+def worst_phase(windows, period, resolution):
+    """The phase in 0..period whose best placement, at any whole number of periods into any of
+    the windows (low, high), lies nearest a window's end: (phase, margin). A negative margin is
+    how far the phase lies outside every window."""
+    best = None
+    for index in range(int(round(period / resolution))):
+        target = index * resolution
+        margin = -period
+        for low, high in windows:
+            for turn in range(int(max(high, 0) // period) + 2):
+                delay = target + turn * period
+                margin = max(margin, min(delay - low, high - delay))
+        if best is None or margin < best[1]:
+            best = (float(target), float(margin))
+    return best
+
+
 def figures_file(corner):
     path = FIGURES / f"figures_{corner}.json"
     if not path.exists():
@@ -86,18 +128,22 @@ def figures_file(corner):
     return path
 
 
-def run_case(folder, build, name, test, corner, seed):
-    job = {"case": name, "figures": str(figures_file(corner)), "corner": corner, "seed": seed,
-           "folders": {c: str(figures_file(c)) for c in ("tt", "ff_hot", "ss_cold")
-                       if (FIGURES / f"figures_{c}.json").exists()}}
-    case_folder = Path(folder) / name
-    written = train.run_test(case_folder, "cases", test, job, build=build)
-    if written is None:
-        raise CaseError(f"case {name} broke before it wrote a result "
-                        f"(log {case_folder / (test + '.log')})")
-    # the test names its result after the cocotb test; keep it under the case's own name
-    (case_folder / f"{name}.result.json").write_text(json.dumps(written))
-    return name, outcome(name, written), written.get("detail", "")
+def run_group(folder, cases, seed, worst):
+    """One simulation of a group of cases; {case: (passed, detail)}."""
+    group = Path(folder) / cases[0]
+    results = group / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    for name in cases:
+        (results / f"{name}.json").unlink(missing_ok=True)
+    job = {"figures": {corner: str(figures_file(corner)) for corner in CORNERS},
+           "seed": seed, "results": str(results), "worst_skew": worst}
+    train.run_test(group, "cases", list(cases), job, build=folder)
+    outcomes = {}
+    for name in cases:
+        written = read_result(results / f"{name}.json")
+        outcomes[name] = (outcome(name, written),
+                          f"{written.get('cpu_s', '?')} CPU s, {written.get('detail', '')}")
+    return outcomes
 
 
 def main():
@@ -108,25 +154,29 @@ def main():
     started = clock.time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or corners.ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    cases = [case for case in CASES if not args.only or case[0] in args.only]
+    groups = [[name for name in group if not args.only or name in args.only]
+              for group in GROUPS]
+    groups = [group for group in groups if group]
     try:
-        if not cases:
+        if not groups:
             raise CaseError(f"no case named {args.only}")
-        for _, _, corner in cases:
-            figures_file(corner)
+        worst = {corner: worst_skew(figures_file(corner)) for corner in CORNERS}
+        for corner, skew in worst.items():
+            print(f"case start phase at {corner}: skew {skew * 1e12:.0f} ps", file=sys.stderr)
         train.runner(folder)
         outcomes = {}
         with ProcessPoolExecutor(max_workers=JOBS) as pool:
-            futures = [pool.submit(run_case, folder, folder, name, test, corner, args.seed)
-                       for name, test, corner in cases]
+            futures = [pool.submit(run_group, folder, group, args.seed, worst)
+                       for group in groups]
             for future in futures:
-                name, passed, detail = future.result()
-                outcomes[name] = passed
-                print(f"case {name}: {'pass' if passed else 'miss'} {detail}", file=sys.stderr)
+                for name, (passed, detail) in future.result().items():
+                    outcomes[name] = passed
+                    print(f"case {name}: {'pass' if passed else 'miss'}, {detail}",
+                          file=sys.stderr)
         from outdrift import resettest
         reset_unknown = resettest.run(folder / "reset")
         lines = summary(outcomes, reset_unknown)
-    except (train.BenchError, CaseError, ImportError, OSError) as error:
+    except (train.BenchError, CaseError, ImportError, OSError, RuntimeError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     for line in lines:

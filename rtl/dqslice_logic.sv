@@ -42,7 +42,8 @@ module dqslice_logic (
   logic [7:0]  data_code, edge_code, master_code, per_ui;
   logic [15:0] errors;
   logic [7:0]  code_min, code_max, coarse_step;
-  logic [3:0]  bit_offset, state_code;
+  logic [4:0]  bit_offset;
+  logic [3:0]  state_code;
 
   // TRANSMIT
   logic tick;
@@ -72,7 +73,7 @@ module dqslice_logic (
   logic        idle250, word_tog, word_first, word_prev_ok, word_prev_d, word_prev_e;
   logic [31:0] word_d, word_e;
   logic        master_count, align_tog, align_found, align_req;
-  logic [3:0]  align_offset;
+  logic [4:0]  align_offset;
 
   dqslice_rx_fifo u_fifo (
     .rclk       (rclk),
@@ -300,9 +301,9 @@ module dqslice_logic (
 
   // DECODE
   dqslice_therm u_therm_d (.clk(clk_word), .rst_n(rst_word_n), .code(data_code),   .therm(therm_d));
-  // edge and master codes step on clk250, so their lines are registered there to keep one line
+  dqslice_therm u_therm_e (.clk(clk_word), .rst_n(rst_word_n), .code(edge_code),  .therm(therm_e));
+  // the master steps one unit a clk250 cycle, so its lines are registered there to keep one line
   // a step
-  dqslice_therm u_therm_e (.clk(clk250),   .rst_n(rst250_n),   .code(edge_code),   .therm(therm_e));
   dqslice_therm u_therm_m (.clk(clk250),   .rst_n(rst250_n),   .code(master_code), .therm(therm_m));
 
 endmodule

@@ -13,7 +13,7 @@ module dqslice_train (
   input  logic              master_limit,
   input  logic              align_tog,
   input  logic              align_found,
-  input  logic        [3:0] align_offset,
+  input  logic        [4:0] align_offset,
   input  logic              step_up,
   input  logic              step_down,
   input  logic              pinned,
@@ -28,7 +28,7 @@ module dqslice_train (
   output logic              pg_rst,
   output logic        [7:0] per_ui,
   output logic              clamp,
-  output logic        [3:0] bit_offset,
+  output logic        [4:0] bit_offset,
   output logic              align_req,
   output logic              tracking,
   output logic              block_up,
@@ -52,9 +52,10 @@ module dqslice_train (
     NEXT   = 4'd3,
     CHOOSE = 4'd4,
     MOVE   = 4'd5,
-    ALIGN  = 4'd6,
-    TRACK  = 4'd7,
-    FAIL   = 4'd8
+    SETTLE = 4'd6,
+    ALIGN  = 4'd7,
+    TRACK  = 4'd8,
+    FAIL   = 4'd9
   } state_t;
 
   state_t state;
@@ -65,14 +66,17 @@ module dqslice_train (
 
   // GAPS
   // taps change and pg_rst pulses once in every gap, that is while no burst is announced and
-  // rclk has stopped; a burst announced during the pulse ends it at once
+  // rclk has stopped. The pulse is gated by rd_en itself, so it ends in the very word that
+  // announces a burst rather than one word later.
   logic [2:0] tap_goal_d, tap_goal_e;
   logic [2:0] tap;
   logic       gap_used;
   logic [3:0] pulse_left;
+  logic       pulse;
 
   assign tap_goal_d = tap_override ? tap_target_d : tap;
   assign tap_goal_e = tap_override ? tap_target_e : tap;
+  assign pg_rst     = pulse && !rd_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -80,22 +84,22 @@ module dqslice_train (
       sel_e      <= '0;
       gap_used   <= 1'b0;
       pulse_left <= '0;
-      pg_rst     <= 1'b1;
+      pulse      <= 1'b0;
     end else begin
       if (rd_en) begin
         gap_used   <= 1'b0;
         pulse_left <= '0;
-        pg_rst     <= 1'b0;
+        pulse      <= 1'b0;
       end else if (idle && !gap_used) begin
         gap_used   <= 1'b1;
         pulse_left <= 4'(PG_RST_WORDS - 1);
-        pg_rst     <= 1'b1;
+        pulse      <= 1'b1;
         sel_d      <= tap_goal_d;
         sel_e      <= tap_goal_e;
       end else if (pulse_left != '0) begin
         pulse_left <= pulse_left - 1'b1;
       end else begin
-        pg_rst     <= 1'b0;
+        pulse      <= 1'b0;
       end
     end
   end
@@ -106,7 +110,12 @@ module dqslice_train (
   logic [7:0]        centre_ok, cross_ok;
   logic signed [9:0] total;
   logic [3:0]        words;
-  logic              last_known, last_positive;
+  logic              settled, settled_positive;
+  logic [7:0]        settled_code;
+  logic [3:0]        settle;
+  logic              run_positive;
+  logic [2:0]        run_length;
+  logic [7:0]        run_code;
   logic              upward;
   logic [3:0]        scan;
   logic [2:0]        scan_tap;
@@ -114,7 +123,7 @@ module dqslice_train (
   logic              best_ok;
   logic [2:0]        best_tap;
   logic [7:0]        best_code;
-  logic [7:0]        best_margin;
+  logic [8:0]        best_margin;
   logic [3:0]        tries;
   logic              align_seen;
   logic [15:0]       timer;
@@ -128,15 +137,29 @@ module dqslice_train (
 
   logic signed [9:0] total_next;
   logic              verdict, positive, negative, flip;
+  logic              same_run, confirmed;
+  logic [2:0]        length_next;
+  logic [7:0]        flip_code;
+  logic [8:0]        flip_sum;
+  logic [7:0]        flip_mid;
   logic              centre_flip, cross_flip;
   logic              top_reached, bottom_reached;
 
   always_comb begin
     total_next     = total + 10'(vote);
-    verdict        = counted && (words + 1'b1 >= 4'(SWEEP_WORDS));
-    positive       = total_next > 0;
-    negative       = total_next < 0;
-    flip           = verdict && last_known && (positive || negative) && (positive != last_positive);
+    verdict        = counted && (settle == '0) && (words + 1'b1 >= 4'(SWEEP_WORDS));
+    // a sum counts only from SWEEP_MIN_VOTES on, and a sign only once it holds for SWEEP_CONFIRM
+    // verdicts, so the random votes of a sampler sitting on a crossing make no flip
+    positive       = total_next >= 10'(SWEEP_MIN_VOTES);
+    negative       = total_next <= -10'(SWEEP_MIN_VOTES);
+    same_run       = (run_length != '0) && (positive == run_positive);
+    length_next    = same_run ? run_length + 1'b1 : 3'd1;
+    flip_code      = same_run ? run_code : data_code;
+    confirmed      = verdict && (positive || negative) && (length_next >= 3'(SWEEP_CONFIRM));
+    flip           = confirmed && settled && (positive != settled_positive);
+    // the flip lies between the last code of the old sign and the first of the new
+    flip_sum       = 9'(settled_code) + 9'(flip_code);
+    flip_mid       = 8'(flip_sum >> 1);
     // a vote going from up to down with rising code has the edge samplers on a crossing and the
     // data samplers centred; from down to up the data samplers sit on a crossing
     centre_flip    = flip && (upward ? negative : positive);
@@ -145,25 +168,55 @@ module dqslice_train (
     bottom_reached = (data_code == 8'd0);
   end
 
-  // candidate margin inside the window at the scanned tap
-  logic [8:0] scan_code;
-  logic       scan_fits;
-  logic [8:0] scan_margin;
-  logic [8:0] step_guess;
+  // margin of a centre inside the window, plus one, and 0 outside it
+  function automatic logic [8:0] fit(input logic [7:0] code, input logic [8:0] low,
+                                     input logic [8:0] high, input logic usable);
+    logic [8:0] below, above;
+    below = 9'(code) - low;
+    above = high - 9'(code);
+    if (!usable || 9'(code) < low || 9'(code) > high) return '0;
+    return ((below < above) ? below : above) + 1'b1;
+  endfunction
+
+  logic [8:0] scan_fit, flip_fit, kept_fit;
 
   assign scan_tap    = scan[2:0];
   assign scan_before = scan[2:0] - 3'd1;
+  assign scan_fit    = centre_ok[scan_tap]
+                       ? fit(centre_code[scan_tap], window_low, window_high, window_open) : '0;
+  assign flip_fit    = fit(flip_mid, window_low, window_high, window_open);
+  assign kept_fit    = fit(centre_code[tap], window_low, window_high, window_open);
 
-  always_comb begin
-    scan_code   = 9'(centre_code[scan_tap]);
-    scan_fits   = centre_ok[scan_tap] && scan_code >= window_low && scan_code <= window_high
-                  && window_open;
-    scan_margin = (scan_code - window_low < window_high - scan_code)
-                  ? scan_code - window_low : window_high - scan_code;
-    // the same flip seen at the tap before, coarse step in codes modulo the codes per UI
-    step_guess  = 9'(centre_code[scan_before]) + 9'(per_ui) - scan_code;
-    if (step_guess >= 9'(per_ui)) step_guess = step_guess - 9'(per_ui);
-  end
+  // COARSE STEP
+  // a tap's flip as the code of a centre, a crossing counting N/2 further; a higher tap shows
+  // the same flip at a lower code, so the step is the difference of two neighbours modulo N
+  function automatic logic [8:0] as_centre(input logic centre_seen, input logic [7:0] centre,
+                                           input logic [7:0] crossing, input logic [7:0] n);
+    return centre_seen ? 9'(centre) : 9'(crossing) + 9'(n >> 1);
+  endfunction
+
+  function automatic logic [7:0] modulo(input logic signed [10:0] value, input logic [7:0] n);
+    logic signed [10:0] rest;
+    rest = value;
+    // flips lie below 256 - N, so |value| stays under 8 N for N of MIN_PER_UI or more
+    for (int i = 0; i < 8; i++) begin
+      if (rest < 0)                rest = rest + 11'(n);
+      else if (rest >= 11'(n))     rest = rest - 11'(n);
+    end
+    return 8'(rest);
+  endfunction
+
+  logic [8:0] feature_tap, feature_before;
+  logic       features_seen;
+  logic [7:0] step_guess;
+
+  assign feature_tap    = as_centre(centre_ok[scan_tap], centre_code[scan_tap],
+                                    cross_code[scan_tap], per_ui);
+  assign feature_before = as_centre(centre_ok[scan_before], centre_code[scan_before],
+                                    cross_code[scan_before], per_ui);
+  assign features_seen  = (centre_ok[scan_tap] || cross_ok[scan_tap])
+                          && (centre_ok[scan_before] || cross_ok[scan_before]);
+  assign step_guess     = modulo(11'(feature_before) - 11'(feature_tap), per_ui);
 
   // TRAINING SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -175,8 +228,13 @@ module dqslice_train (
       bit_offset    <= '0;
       total         <= '0;
       words         <= '0;
-      last_known    <= 1'b0;
-      last_positive <= 1'b0;
+      settled       <= 1'b0;
+      settled_positive <= 1'b0;
+      settled_code  <= '0;
+      settle        <= '0;
+      run_positive  <= 1'b0;
+      run_length    <= '0;
+      run_code      <= '0;
       upward        <= 1'b1;
       scan          <= '0;
       best_ok       <= 1'b0;
@@ -223,7 +281,7 @@ module dqslice_train (
           if (counted) begin
             total <= total + 1'b1;
             if (total >= 10'(MASTER_LOCK_WORDS - 1)) begin
-              if (master_code < 8'd8 || master_code == 8'(FINE_MAX)) begin
+              if (master_code < 8'(MIN_PER_UI) || master_code == 8'(FINE_MAX)) begin
                 state <= FAIL;
               end else begin
                 per_ui        <= master_code;
@@ -232,31 +290,46 @@ module dqslice_train (
                 upward        <= 1'b1;
                 total         <= '0;
                 words         <= '0;
-                last_known    <= 1'b0;
+                settled       <= 1'b0;
+                run_length    <= '0;
               end
             end
           end
         end
 
+        // words sampled before the last step are still on their way, so each step waits for
+        // SWEEP_SETTLE words before its votes count
         SWEEP: begin
-          if (counted) begin
+          if (settle != '0) begin
+            if (word_valid) settle <= settle - 1'b1;
+          end else if (counted) begin
             total <= total_next;
             words <= words + 1'b1;
           end
           if (verdict) begin
-            total <= '0;
-            words <= '0;
+            total  <= '0;
+            words  <= '0;
+            settle <= 4'(SWEEP_SETTLE);
             if (positive || negative) begin
-              last_known    <= 1'b1;
-              last_positive <= positive;
+              run_positive <= positive;
+              run_length   <= (length_next >= 3'(SWEEP_CONFIRM)) ? 3'(SWEEP_CONFIRM) : length_next;
+              run_code     <= flip_code;
             end
-            if (centre_flip && !centre_ok[tap]) begin
+            if (confirmed) begin
+              settled          <= 1'b1;
+              settled_positive <= positive;
+              settled_code     <= data_code;
+            end else if (settled && (positive || negative) && positive == settled_positive) begin
+              settled_code     <= data_code;
+            end
+            // a tap can show several centres, and the one deepest inside the window is kept
+            if (centre_flip && (!centre_ok[tap] || flip_fit > kept_fit)) begin
               centre_ok[tap]   <= 1'b1;
-              centre_code[tap] <= data_code;
+              centre_code[tap] <= flip_mid;
             end
             if (cross_flip && !cross_ok[tap]) begin
               cross_ok[tap]   <= 1'b1;
-              cross_code[tap] <= data_code;
+              cross_code[tap] <= flip_mid;
             end
             if ((upward && top_reached) || (!upward && bottom_reached)) begin
               if (tap == 3'(TAP_MAX)) begin
@@ -278,22 +351,23 @@ module dqslice_train (
             state      <= SWEEP;
             total      <= '0;
             words      <= '0;
-            last_known <= 1'b0;
+            settle     <= 4'(SWEEP_SETTLE);
+            settled    <= 1'b0;
+            run_length <= '0;
           end
         end
 
         // one tap a word: the centre with the widest margin to the window's ends
         CHOOSE: begin
           if (!scan[3]) begin
-            if (scan_fits && (!best_ok || scan_margin[7:0] > best_margin)) begin
+            if (scan_fit != '0 && (!best_ok || scan_fit > best_margin)) begin
               best_ok     <= 1'b1;
               best_tap    <= scan_tap;
-              best_code   <= scan_code[7:0];
-              best_margin <= scan_margin[7:0];
+              best_code   <= centre_code[scan_tap];
+              best_margin <= scan_fit;
             end
-            if (scan != 4'd0 && centre_ok[scan_tap] && centre_ok[scan_before]
-                && coarse_step == '0)
-              coarse_step <= step_guess[7:0];
+            if (scan != 4'd0 && coarse_step == '0 && features_seen)
+              coarse_step <= step_guess;
             scan <= scan + 1'b1;
           end else if (best_ok) begin
             state <= MOVE;
@@ -305,8 +379,20 @@ module dqslice_train (
 
         MOVE: begin
           if (data_code == best_code && sel_d == tap) begin
-            state <= ALIGN;
-            tries <= '0;
+            state <= SETTLE;
+            total <= '0;
+          end
+        end
+
+        // the master and edge codes lag the move, so the loops run a while before the codes
+        // are taken as trained
+        SETTLE: begin
+          if (counted) begin
+            total <= total + 1'b1;
+            if (total >= 10'(SETTLE_WORDS - 1)) begin
+              state <= ALIGN;
+              tries <= '0;
+            end
           end
         end
 
@@ -348,7 +434,7 @@ module dqslice_train (
     end
   end
 
-  assign tracking   = (state == TRACK) && !data_override;
+  assign tracking   = (state == SETTLE || state == ALIGN || state == TRACK) && !data_override;
   assign block_up   = (data_code == 8'(FINE_MAX)) || (master_code == 8'(FINE_MAX));
   assign block_down = (data_code == 8'd0) || (master_code == 8'd0);
 

@@ -11,14 +11,15 @@ from outdrift.lanedeck import Codes
 # STATUS BITS
 TRAINED, LOCKED, CAL_FAIL, DRIFT_FLAG, MASTER_LIMIT, IDLE = (1 << bit for bit in range(6))
 
-LINES_A_WORD = {"d": 1, "e": 2, "m": 4}
+LINES_A_WORD = {"d": 1, "e": 1, "m": 4}
 LEAD_WORDS = 8               # rd_en before the first strobe edge
-TRAINING_BURST_WORDS = 64
+TRAINING_BURST_WORDS = 128
 GAP_WORDS = 12               # rd_en low between bursts
 FIRST_EDGE_PS = 1000         # first preamble edge at the pad after its word-clock edge
 STROBE_DELAY_PS = 2500       # pad to rclk rise when the link gives no figure of its own
-CONTEXT_BITS = 32            # bits before a word that the link sees for its history
-LOOKAHEAD_BITS = 32
+CONTEXT_BITS = 12            # bits before a word that the link sees for its history
+LOOKAHEAD_BITS = 12
+MAX_RISES = 4096             # rise bytes the bench top holds
 
 
 # register fields as (address, shift, width), from the datasheet's register map
@@ -26,13 +27,14 @@ REGISTERS = {
     "control": (0x0, 0, 16),
     "prbs_errors": (0x9, 0, 16),
     "per_ui": (0x4, 8, 8),
-    "bit_offset": (0xB, 0, 4),
+    "bit_offset": (0xB, 0, 5),
     "coarse_step": (0xB, 8, 8),
 }
 CONTROL_BITS = {"retrain": 0, "prbs_tx": 1, "prbs_check": 2, "data_override": 3,
                 "edge_override": 4, "master_override": 5, "tap_override": 6, "track_hold": 7,
                 "clear": 8}
 OVERRIDE_DATA = 0x5
+OVERRIDE_EDGE = 0x6
 
 
 class HarnessError(RuntimeError):
@@ -72,6 +74,7 @@ class Burst:
         self.words = words
         self.pattern = pattern          # data words given by the case, or None for the tx stream
         self.prefix = list(prefix)      # words sent ahead of either
+        self.flips = set()              # data bits sent inverted, counted from the first data bit
         self.data_words = []
         self.bits = list(np.zeros(sched.PREAMBLE_EDGES, np.int8))
         self.edges = sched.PREAMBLE_EDGES + sched.WORD_BITS * words + sched.POSTAMBLE_EDGES
@@ -111,11 +114,17 @@ class Bench:
         self.status = 0
         self.word_hooks = []
         self.flip_key = None
+        self.flips = None
+        self.rd_en_seen = 0
         self.environment_version = 0
         self.bursts = []
-        self.steps_over_one = {"d": 0, "e": 0, "m": 0}
 
     # RESET AND CLOCKS
+
+    def resume(self):
+        """Restart the word task in a later cocotb test of the same simulation."""
+        import cocotb
+        cocotb.start_soon(self._words())
 
     async def start(self, reset_words=4):
         import cocotb
@@ -155,25 +164,31 @@ class Bench:
                 self.codes_moved = moved
             else:
                 codes, lines = self.codes, self.lines
-            self.status = read_int(dut.status, "status")
-            announced = self.rd_en or self.strobe
+            monitor = read_int(dut.monitor, "rx_valid, pg_rst, rd_en or status")
+            self.status = monitor & 0xFF
+            # what the logic saw on rd_en at the edge that launched the outputs read now
+            seen = self.rd_en_seen
+            self.rd_en_seen = monitor >> 8 & 1
+            announced = seen or self.strobe
             if (codes.sel_d, codes.sel_e) != (self.codes.sel_d, self.codes.sel_e) and announced:
                 self.faults.append(f"word {self.word}: tap change while a burst is announced")
+            # codes leave their reset values before the first strobe edge ever runs
+            powered_up = self.strobe or self.bursts
             for before, after, name in zip(self.lines or lines, lines, "dem"):
+                if not powered_up:
+                    break
                 switched = bin(before ^ after).count("1")
-                # one master unit a clk250 cycle, so up to four lines a word
+                # the master steps one unit a clk250 cycle, so up to four lines a word
                 if switched > LINES_A_WORD[name]:
                     self.faults.append(f"word {self.word}: fine code {name} switched {switched} "
                                        "lines in one word")
-                if switched > 1:
-                    self.steps_over_one[name] += 1
-            if read_int(dut.pg_rst, "pg_rst"):
+            if monitor >> 9 & 1:
                 self.pg_rst_count += 1
                 self.edge_slip = 0
                 if announced:
                     self.faults.append(f"word {self.word}: pg_rst while a burst is announced")
             self.codes, self.lines = codes, lines
-            if read_int(dut.rx_valid, "rx_valid"):
+            if monitor >> 10 & 1:
                 self.received.append((self.word, read_int(dut.rx_word, "rx_word")))
             self.tx_words.append(read_int(dut.tx_seen, "tx_seen"))
             self.trace.append((self.word, codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e,
@@ -186,23 +201,35 @@ class Bench:
 
     def update_flips(self, codes):
         """Flip codes of both detectors at the present data code and environment."""
-        key = (codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, self.environment_version)
+        key = (codes.sel_d, codes.fine_d, self.environment_version)
         if key == self.flip_key:
             return
         self.flip_key = key
-        flips = []
-        for index, late in ((0, 1), (1, 0)):
-            low, high = 0, sched.FINE_UNITS + 1
-            # smallest master code that reads late, the detectors' levels rising with the code
-            while low < high:
-                middle = (low + high) // 2
-                probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, middle)
-                if int(self.link.master(probe)[index]) == late:
-                    high = middle
-                else:
-                    low = middle + 1
-            flips.append(low)
+        flips = [self.flip(codes, index, late, guess)
+                 for (index, late), guess in zip(((0, 1), (1, 0)), self.flips or (None, None))]
+        self.flips = flips
         self.dut.mpd_flip_r.value, self.dut.mpd_flip_f.value = flips
+
+    def flip(self, codes, index, late, guess):
+        """Smallest master code from half a UI above the data code whose detector reads late.
+        The readings repeat every strobe period of master delay, and the loop holds the master
+        between half and one and a half UI above the data code, so the flip near one UI is the
+        one that counts. The search starts from the last flip, which moves by a unit or two."""
+        def reads_late(master):
+            probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, master)
+            return int(self.link.master(probe)[index]) == late
+
+        top = sched.FINE_UNITS + 1
+        per_ui = self.link.per_ui() if hasattr(self.link, "per_ui") else 1
+        bottom = min(top, codes.fine_d + int(per_ui // 2))
+        code = bottom if guess is None else min(max(guess, bottom), top)
+        if code < top and reads_late(code):
+            while code > bottom and reads_late(code - 1):
+                code -= 1
+            return code
+        while code < top and not reads_late(code):
+            code += 1
+        return code
 
     def set_environment(self, temp_c, vdd):
         self.link.environment(temp_c, vdd)
@@ -221,7 +248,7 @@ class Bench:
         self.rd_en = 0
         await self.words(count)
 
-    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None, prefix=()):
+    async def burst(self, words, pattern=None, lead=LEAD_WORDS, hook=None, prefix=(), flips=()):
         """Announce, send and close one burst; returns its record."""
         if words <= 0:
             raise HarnessError("a burst has at least one word")
@@ -229,6 +256,7 @@ class Bench:
         self.rd_en = 1
         await self.words(lead)
         record = Burst(words, pattern, prefix)
+        record.flips = set(flips)
         while pattern is None and len(self.tx_words) - self.tx_taken < 4:
             await self.words(1)
         record.start_word = self.word
@@ -265,8 +293,13 @@ class Bench:
                     raise HarnessError("the transmit stream ran dry inside a burst")
                 value = self.tx_words[self.tx_taken]
                 self.tx_taken += 1
+            bits = sched.unpack(value, sched.WORD_BITS)
+            base = sched.WORD_BITS * len(record.data_words)
+            for flip in record.flips:
+                if base <= flip < base + sched.WORD_BITS:
+                    bits[flip - base] ^= 1
             record.data_words.append(value)
-            record.bits.extend(sched.unpack(value, sched.WORD_BITS))
+            record.bits.extend(bits)
 
     def _sample_upto(self, record, index, idle_before):
         while len(record.d) <= index:
@@ -287,7 +320,7 @@ class Bench:
 
     async def _strobe(self, record, hook):
         dut = self.dut
-        now = get_sim_time("ps")
+        now = int(get_sim_time("ps"))
         idle_before = 1.0 if self.last_strobe_ps is None else (now - self.last_strobe_ps) * sched.PS
         self.strobe = True
         self.update_flips(self.codes)
@@ -295,25 +328,39 @@ class Bench:
         dut.deser_delay_ps.value = self.deser_delay_ps
         first = now + FIRST_EDGE_PS
         rises = sched.rclk_rises(record.edges, first, self.strobe_delay_ps(self.codes))
-        for rise_index, rise in enumerate(rises):
-            wait = rise - get_sim_time("ps")
-            if wait <= 0:
-                raise HarnessError("rclk schedule fell behind the simulation")
-            await Timer(wait, "ps")
-            dut.rclk.value = 1
-            needed = max(sched.delivered_edges(rise_index))
-            if needed >= 0:
-                self._sample_upto(record, needed, idle_before)
-            rx_d, rx_e, toggle = self.deser.byte(rise_index, record.d, record.e)
-            if hook:
-                hook(self, rise_index)
-            dut.next_d.value, dut.next_e.value, dut.next_tog.value = rx_d, rx_e, toggle
-        await Timer(sched.RCLK_PS, "ps")
+        if len(rises) > MAX_RISES:
+            raise HarnessError(f"a burst of {len(rises)} rclk rises is longer than the bench top")
+        filled = self.fill(record, rises, 0, now, idle_before, hook)
+        dut.rclk_wait_ps.value = int(rises[0] - now)
+        dut.rclk_rises.value = len(rises)
+        dut.rclk_go.value = 1
+        # bytes go in at least half a word before their rises
+        while filled < len(rises):
+            await RisingEdge(dut.clk_word)
+            filled = self.fill(record, rises, filled, int(get_sim_time("ps")), idle_before, hook)
+        await Timer(int(rises[-1] + sched.RCLK_PS // 2 - get_sim_time("ps") + 1), "ps")
+        dut.rclk_go.value = 0
         self._sample_upto(record, record.edges - 1, idle_before)
         self.deser.end_burst(np.asarray(record.d), np.asarray(record.e))
         self.last_strobe_ps = get_sim_time("ps")
         self.strobe = False
         dut.mpd_live.value = 0
+
+    def fill(self, record, rises, filled, now, idle_before, hook):
+        """Load the bytes of every rise before now plus one and a half words."""
+        horizon = now + sched.WORD_PS * 3 // 2
+        while filled < len(rises) and rises[filled] < horizon:
+            if rises[filled] <= now:
+                raise HarnessError("an rclk rise came before its byte was loaded")
+            needed = max(sched.delivered_edges(filled))
+            if needed >= 0:
+                self._sample_upto(record, needed, idle_before)
+            rx_d, rx_e, toggle = self.deser.byte(filled, record.d, record.e)
+            if hook:
+                hook(self, filled)
+            self.dut.rise_bytes[filled].value = toggle << 16 | rx_e << 8 | rx_d
+            filled += 1
+        return filled
 
     # REGISTERS
 
@@ -386,11 +433,7 @@ def write_result(job, result):
 
 
 def make_link(job, path_key="figures"):
-    """model.link.Link on the job's figures, or the test double when a job names one."""
-    if job.get("double"):
-        import importlib
-        module = importlib.import_module(job["double"])
-        return module.Link(None, job.get("seed", 1), job.get("skew", 0.0))
+    """model.link.Link on the job's figures, skew and environment."""
     from model.figures import load
     from model.link import Link
     link = Link(load(job[path_key]), job.get("seed", 1), skew=job.get("skew", 0.0))
