@@ -60,3 +60,13 @@ the step up 0.318, the instant steps 0.330 and 0.237, reported only), idle_burst
 256 bits, margin to 1e-12 0.28 UI with 2 ps of clock jitter, 2 mV of pad noise and the samplers'
 aperture bound (7.5 ps in all), model eyes 0.923 UI at the receiver output and 0.914 UI at the
 samplers. ngspice took 501 CPU s and the cases and training 109 s, against the 300 s line.
+
+`signoff sim ... model --corner ss_cold` on commit ebf63b1 (the logic bench's periodic flip
+search merged) trained to tap 5, data 108, edge 130, master 153. The ramps keep 0.324 and 0.326
+UI, but the supply steps do not: 0.070 UI on the step up and 0.0005 UI with 19 errors on the step
+down, so drift_margin misses at ss_cold. The strobe then carries tap 5 and 76 codes more than the
+DQ line, about 1.8 ns of unmatched delay, which the 5% step moves by about 300 ps within its
+100 ns edge while the loop follows at one code (10.6 ps) a word. The architecture's budget
+assumes about 200 ps of unmatched offset; with the model's own centre codes (tap 0, data 58,
+about 280 ps) the same cases keep 0.341 and 0.293 UI. The sweep's choice of tap and code is the
+lever, not the model. ngspice took 435 CPU s and the cases and training 133 s.
