@@ -6,12 +6,13 @@ module dqslice_therm (
   output logic [254:0] therm
 );
 
-  // line k (therm[k-1]) is on for every code of k or more
+  // line k (therm[k-1]) is on for every code of k or more; the shift form costs Icarus half the
+  // CPU of a loop of compares
+  logic [255:0] ones;
   logic [254:0] lines;
 
-  always_comb begin
-    for (int k = 1; k <= 255; k++) lines[k-1] = (code >= 8'(k));
-  end
+  assign ones  = (256'(1) << code) - 256'(1);
+  assign lines = ones[254:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) therm <= '0;
