@@ -70,3 +70,8 @@ DQ line, about 1.8 ns of unmatched delay, which the 5% step moves by about 300 p
 assumes about 200 ps of unmatched offset; with the model's own centre codes (tap 0, data 58,
 about 280 ps) the same cases keep 0.341 and 0.293 UI. The sweep's choice of tap and code is the
 lever, not the model. ngspice took 435 CPU s and the cases and training 133 s.
+
+The fault `tests/faults/model_phgen_copy.patch` (the data copy's output drivers at 0.42/0.84 um),
+applied to a copy of commit ebf63b1 and run with `signoff sim ... model --corner tt`, closes the
+model's samplers' eye from 0.914 to 0.544 UI and takes drift_margin from 0.275 to 0.0004 UI, so
+the row fails; idle_burst still passes.
