@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from outdrift import corners, spice
-from outdrift.lanedeck import DQ_FINE, FINE_UNITS, TAPS, UI, Setting
+from outdrift.lanedeck import FINE_UNITS, TAPS, UI, Setting
 
 # FINE CODES OF THE SDL DECK
 SDL_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)

@@ -218,6 +218,9 @@ class Link:
     # SAMPLES
 
     def sample(self, bits, codes, idle_before=0.0):
+        """Data and edge samples taken on strobe edge k for every bit k: the level of dq - dqb
+        at each sampler's decision moment, with the seeded jitter and noise. Edge samples taken
+        outside deser's window come from the neighbouring frame."""
         codes.check()
         bits = np.asarray(bits, dtype=np.int8)
         count = len(bits)
@@ -246,8 +249,7 @@ class Link:
     def margins(self):
         """For each data decision of the last burst, without random jitter, its distance from
         the nearer of the two crossings that bound the run of bits it reads."""
-        bits, dq, moments = self.last["bits"], self.last["dq"], self.last["moments"]["d"]
-        return decision_margins(dq, moments)
+        return decision_margins(self.last["dq"], self.last["moments"]["d"])
 
     # MASTER
 
