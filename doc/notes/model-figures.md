@@ -53,13 +53,15 @@ corner are not met by the decks alone.
 
 ## First bench runs
 
-`signoff sim signoff/outdriftslice.toml model --corner tt` on commit 120d438, schematic,
-with the logic trained on the model by `outdrift.train` (sel 3, data 91, edge 133, master 174):
-drift_margin 0.275 UI (the 1.80 to 1.71 V step with its 100 ns edge; ramps 0.351 and 0.385,
-the step up 0.318, the instant steps 0.330 and 0.237, reported only), idle_burst 0 errors in
-256 bits, margin to 1e-12 0.28 UI with 2 ps of clock jitter, 2 mV of pad noise and the samplers'
+`signoff sim signoff/outdriftslice.toml model --corner tt` on commit ce66ee3, schematic, with
+the logic trained on the model by `outdrift.train` (tap 0, data 80, edge 121, master 161):
+drift_margin 0.359 UI (the 1.80 to 1.71 V step with its 100 ns edge; ramps 0.389 both ways,
+the step up 0.383, the instant steps 0.383 and 0.337, reported only), idle_burst 0 errors in
+256 bits, margin to 1e-12 0.33 UI with 2 ps of clock jitter, 2 mV of pad noise and the samplers'
 aperture bound (7.5 ps in all), model eyes 0.923 UI at the receiver output and 0.914 UI at the
-samplers. ngspice took 501 CPU s and the cases and training 109 s, against the 300 s line.
+samplers. ngspice took 454 CPU s and the cases and training 140 s, against the 300 s line. On
+commit 120d438, before the logic bench searched the detectors' flips as periodic, training put
+the strobe on tap 3 at data 91 and drift_margin was 0.275 UI.
 
 `signoff sim ... model --corner ss_cold` on commit ebf63b1 (the logic bench's periodic flip
 search merged) trained to tap 5, data 108, edge 130, master 153. The ramps keep 0.324 and 0.326
