@@ -63,7 +63,7 @@ samplers. ngspice took 454 CPU s and the cases and training 140 s, against the 3
 commit 120d438, before the logic bench searched the detectors' flips as periodic, training put
 the strobe on tap 3 at data 91 and drift_margin was 0.275 UI.
 
-`signoff sim ... model --corner ss_cold` on commit ebf63b1 (the logic bench's periodic flip
+`signoff sim ... model --corner ss_cold` on commits ebf63b1 and 40728e1 (the logic bench's periodic flip
 search merged) trained to tap 5, data 108, edge 130, master 153. The ramps keep 0.324 and 0.326
 UI, but the supply steps do not: 0.070 UI on the step up and 0.0005 UI with 19 errors on the step
 down, so drift_margin misses at ss_cold. The strobe then carries tap 5 and 76 codes more than the
@@ -71,7 +71,7 @@ DQ line, about 1.8 ns of unmatched delay, which the 5% step moves by about 300 p
 100 ns edge while the loop follows at one code (10.6 ps) a word. The architecture's budget
 assumes about 200 ps of unmatched offset; with the model's own centre codes (tap 0, data 58,
 about 280 ps) the same cases keep 0.341 and 0.293 UI. The sweep's choice of tap and code is the
-lever, not the model. ngspice took 435 CPU s and the cases and training 133 s.
+lever, not the model. ngspice took 435 and 406 CPU s and the cases and training 133 and 130 s.
 
 The fault `tests/faults/model_phgen_copy.patch` (the data copy's output drivers at 0.42/0.84 um),
 applied to a copy of commit ebf63b1 and run with `signoff sim ... model --corner tt`, closes the
