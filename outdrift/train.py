@@ -100,7 +100,7 @@ def check_result(result):
 def train(figures, folder, seed=1, skew=0.0, environment=None):
     """From reset through the RTL's sweep, master lock and alignment on model.link.Link."""
     from model.figures import save
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     figures_file = folder / "figures.json"
     save(figures, figures_file)

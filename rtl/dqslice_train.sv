@@ -123,7 +123,6 @@ module dqslice_train (
   logic              best_ok;
   logic [2:0]        best_tap;
   logic [7:0]        best_code;
-  logic [8:0]        best_margin;
   logic [3:0]        tries;
   logic              align_seen;
   logic [15:0]       timer;
@@ -240,7 +239,6 @@ module dqslice_train (
       best_ok       <= 1'b0;
       best_tap      <= '0;
       best_code     <= '0;
-      best_margin   <= '0;
       coarse_step   <= '0;
       tries         <= '0;
       align_seen    <= 1'b0;
@@ -322,8 +320,10 @@ module dqslice_train (
             end else if (settled && (positive || negative) && positive == settled_positive) begin
               settled_code     <= data_code;
             end
-            // a tap can show several centres, and the one deepest inside the window is kept
-            if (centre_flip && (!centre_ok[tap] || flip_fit > kept_fit)) begin
+            // a tap can show several centres; the lowest inside the window is kept, since it
+            // leaves the least strobe delay unmatched by the DQ path
+            if (centre_flip && (!centre_ok[tap] || (flip_fit != '0
+                                && (kept_fit == '0 || flip_mid < centre_code[tap])))) begin
               centre_ok[tap]   <= 1'b1;
               centre_code[tap] <= flip_mid;
             end
@@ -357,14 +357,13 @@ module dqslice_train (
           end
         end
 
-        // one tap a word: the centre with the widest margin to the window's ends
+        // one tap a word: the lowest tap with a centre inside the window
         CHOOSE: begin
           if (!scan[3]) begin
-            if (scan_fit != '0 && (!best_ok || scan_fit > best_margin)) begin
+            if (scan_fit != '0 && !best_ok) begin
               best_ok     <= 1'b1;
               best_tap    <= scan_tap;
               best_code   <= centre_code[scan_tap];
-              best_margin <= scan_fit;
             end
             if (scan != 4'd0 && coarse_step == '0 && features_seen)
               coarse_step <= step_guess;

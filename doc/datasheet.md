@@ -627,7 +627,7 @@ changes only at that pulse.
 |---|---|
 | master lock | data code 0, tap 0, master voted until MASTER_LOCK_WORDS words with transitions have passed; N is the master code then |
 | sweep | at each tap from 0 to 7 the data code runs over 0 to 255 − N, up at even taps and down at odd ones, one step each SWEEP_WORDS counted words after SWEEP_SETTLE words; edge code (data + master) / 2 |
-| choice | the centre with the widest margin inside 14 to 255 − N − 14 (DRIFT_ROOM) over all taps, each tap keeping its centre deepest inside that window |
+| choice | the lowest tap with a centre inside 14 to 255 − N − 14 (DRIFT_ROOM), each tap keeping its lowest centre inside that window |
 | move | tap set in the next gap, data code ramped to the centre |
 | settling | loops running for SETTLE_WORDS words with transitions, so that the master and edge codes catch up with the move |
 | alignment | ALIGN_WORD searched at the offsets 0 to 31 in the first 64 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts, loops running |
