@@ -6,7 +6,9 @@ import time as clock
 
 import numpy as np
 
-from outdrift import blockmeas, energy, eye, prbs, spice, spicedata
+from model import bench as model_bench, figures as block_figures, loop
+from model.link import Link
+from outdrift import energy, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, POSTAMBLE_EDGES, PREAMBLE_EDGES,
                                SAMPLER_PHASES, UI, Codes, Setting, lane_deck, preamble_at_pad,
                                reset_release)
@@ -68,6 +70,13 @@ def master_minus_data(time, data, master, half, lead, after, edges):
                              "place: a lost or swapped edge")
         figures.append(float(residual.mean()))
     return tuple(figures)
+
+
+def agreement(model, transistors):
+    """How far the model's eye width lies from the transistors', in percent of the latter."""
+    if not transistors > 0:
+        raise ValueError(f"the lane's eye width {transistors} leaves nothing to compare with")
+    return abs(model - transistors) / transistors * 100
 
 
 def check_reads(reads, strobe_edges, stop):
@@ -153,39 +162,38 @@ def main():
     started = clock.time()
     try:
         setting = Setting(args.corner)
-        vref_ratio, levels, cpu_midswing = blockmeas.measure_midswing(setting)
-        line, cpu_sdl = blockmeas.measure_sdl(setting)
-        backend, cpu_backend = blockmeas.measure_backend(setting)
-        codes = blockmeas.place(line, backend, setting.line_skew)
-        dq_delay = line.delay(Codes(0, DQ_FINE)) + backend.data
-        figures = run_lane(setting, codes, vref_ratio, backend.decision_d, line.delay(codes),
-                           dq_delay, line.step)
-    except (spice.SimulationError, ValueError, OSError) as error:
+        measured = block_figures.measure(setting)
+        codes, training = model_bench.trained_codes(measured, setting)
+        link = Link(measured, model_bench.SEED)
+        model_rx, model_sampler = link.eyes(prbs.prbs7(127 * 4))
+        strobe_delay = (link.line(codes.sel_d, codes.fine_d, 1)
+                        + link.line(codes.sel_d, codes.fine_d, 0)) / 2
+        dq_delay = ((link.line(0, DQ_FINE, 1) + link.line(0, DQ_FINE, 0)) / 2
+                    + measured.phgen_data)
+        figures = run_lane(setting, codes, measured.vref_ratio, measured.decision_d,
+                           strobe_delay, dq_delay, link.step())
+    except (spice.SimulationError, block_figures.FigureError, loop.ParamError, ValueError,
+            RuntimeError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
+    figures["model_eye_rx_ui"] = model_rx
+    figures["model_eye_sampler_ui"] = model_sampler
+    figures["model_eye_width_error_pct"] = agreement(model_rx, figures["eye_width_ui"])
+    figures["model_sampler_eye_error_ui"] = model_sampler - figures["sampler_eye_width_ui"]
     blocks = {
-        "vref_mv": vref_ratio * setting.vddq * 1e3,
-        "pad_high_mv": levels[1] * 1e3,
-        "sdl_step_ps": line.step * 1e12,
-        "sdl_codes_per_ui": line.per_ui(),
-        "sdl_delay_code0_ps": line.delay_zero * 1e12,
-        "sdl_tap1_ps": line.taps[1] * 1e12,
-        "sdl_tap7_ps": line.taps[-1] * 1e12,
-        "phgen_clock_delay_ps": backend.clock_d * 1e12,
-        "phgen_edge_clock_delay_ps": backend.clock_e * 1e12,
-        "phgen_data_delay_ps": backend.data * 1e12,
-        "sampler_decision_ps": backend.decision_d * 1e12,
-        "edge_sampler_decision_ps": backend.decision_e * 1e12,
+        "vref_mv": measured.vref_ratio * setting.vddq * 1e3,
+        "pad_high_mv": measured.pad_high * 1e3,
+        "sdl_step_ps": link.step() * 1e12,
+        "sdl_codes_per_ui": link.per_ui(),
         "line_skew_ps": setting.line_skew * 1e12,
         "code_sel_d": codes.sel_d,
         "code_fine_d": codes.fine_d,
         "code_sel_e": codes.sel_e,
         "code_fine_e": codes.fine_e,
         "code_fine_m": codes.fine_m,
-        "code_dq_fine": blockmeas.DQ_FINE,
-        "block_cpu_s": cpu_midswing + cpu_sdl + cpu_backend,
-        "block_sdl_cpu_s": cpu_sdl,
-        "block_backend_cpu_s": cpu_backend,
+        "code_dq_fine": DQ_FINE,
+        "training_words": training["words"],
+        "block_cpu_s": sum(measured.cpu_s.values()),
     }
     for name, value in {**blocks, **figures}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

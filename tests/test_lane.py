@@ -320,3 +320,15 @@ def test_master_minus_data_swapped_or_missing_edges_fail():
                                lead, 4e-9, 12)
     with pytest.raises(ValueError):
         lane.master_minus_data(time, data, np.zeros_like(time), 0.9, lead, 4e-9, 12)
+
+
+def test_agreement_is_relative_to_the_transistors():
+    assert lane.agreement(0.9, 0.75) == pytest.approx(20.0)
+    assert lane.agreement(0.75, 0.9) == pytest.approx(100 / 6)
+    assert lane.agreement(0.8, 0.8) == 0.0
+
+
+def test_agreement_needs_an_open_lane_eye():
+    for width in (0.0, -0.1, float("nan")):
+        with pytest.raises(ValueError):
+            lane.agreement(0.8, width)
