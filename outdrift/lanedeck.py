@@ -14,7 +14,6 @@ FINE_UNITS = 255
 TAPS = 8
 DQ_FINE = 32               # fixed code of the DQ delay line: few units on keep its data-dependent
                            # delay small (doc/notes/dq-sdl-code.md), and 32 codes remain for deskew
-TRACK_ROOM = 16            # codes the strobe's data code keeps below it for tracking, where it can
 IDLE_BYTES = 1
 PREAMBLE_EDGES = 8
 POSTAMBLE_EDGES = 16       # the strobe edges deser needs after the last data bit to deliver it
