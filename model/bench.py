@@ -83,10 +83,10 @@ def run(setting):
     result["cases"] = printed
     result["drift_margin_ui"] = min(printed[f"{name}_margin_ui"] for name in DRIFT_CASES)
     result["idle_burst_errors"] = printed["idle_burst_errors"]
+    # the whole bench: this process, the case workers, Icarus and every ngspice run it waited for
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["python_cpu_s"] = (clock.process_time() - started
-                              + children.ru_utime + children.ru_stime
-                              - sum(figures.cpu_s.values()))
+    result["total_cpu_s"] = (clock.process_time() - started + children.ru_utime
+                             + children.ru_stime)
     return result
 
 
@@ -122,7 +122,7 @@ def main():
     for name, value in figures.cpu_s.items():
         lines[f"cpu_{name}_s"] = value
     lines["cpu_s"] = sum(figures.cpu_s.values())
-    lines["python_cpu_s"] = result["python_cpu_s"]
+    lines["total_cpu_s"] = result["total_cpu_s"]
     for name, value in lines.items():
         if isinstance(value, float) and not np.isfinite(value):
             print(f"model bench failed: {name} is {value}", file=sys.stderr)

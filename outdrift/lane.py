@@ -1,6 +1,7 @@
 """Lane bench: PRBS7 through the whole DQ and DQS link on transistors at one corner."""
 
 import argparse
+import resource
 import sys
 import time as clock
 
@@ -195,6 +196,9 @@ def main():
         "training_words": training["words"],
         "block_cpu_s": sum(measured.cpu_s.values()),
     }
+    # the whole bench: this process, Icarus and every ngspice run it waited for
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks["total_cpu_s"] = clock.process_time() + children.ru_utime + children.ru_stime
     for name, value in {**blocks, **figures}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wall_s = {clock.time() - started:.1f}")
