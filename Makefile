@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells test lane channel blocks crossed detector deser-window venv clean
+.PHONY: all cells test lane model logic figures channel blocks crossed detector deser-window venv clean
 
 all: cells test
 
@@ -34,6 +34,19 @@ test: cells $(ENV)
 
 lane: cells $(ENV)
 	$(PYTHON) -m outdrift.lane --corner $(CORNER)
+
+# the model's cases at CORNER on block figures measured there, and the logic bench on the
+# committed figures
+model: cells $(ENV)
+	$(PYTHON) -m model.bench --corner $(CORNER)
+
+logic: $(ENV)
+	$(PYTHON) -m outdrift.logicbench
+
+# the logic bench's committed block figures, measured again on the present cells
+figures: cells $(ENV)
+	for corner in tt ss_cold ff_hot; do $(PYTHON) -m model.figures --corner $$corner \
+	  --write tests/cases/figures_$$corner.json || exit 1; done
 
 channel:
 	signoff sim signoff/outdriftslice.toml channel --corner tt

@@ -28,8 +28,9 @@ First review
      - DQ passes an identical sdl at a fixed code and a copy of the phase generator's divider and
        buffer delay, so only the trained offset (about 200 ps) is unmatched. The step is defined
        inside the ±5% range.
-     - Built: both sdl instances and the matched DQ path in ``phgen`` are in the lane. Later:
-       row drift_margin (model, step cases), row model_agreement.
+     - Built: both sdl instances and the matched DQ path in ``phgen`` are in the lane. Row
+       drift_margin on the model's step cases, 0.293 UI at ss_cold (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI); row model_agreement
+       (bench ``lane``).
    * - R2
      - Delay per fF spreads 1.9 to 2.5 times from ff_hot to ss_cold and the MIM unit 1.35 to 1.6
        times, so a 5.5 ps step at ff_hot is 17 to 24 ps at ss_cold, over the 15 ps row.
@@ -44,22 +45,24 @@ First review
      - blocks drift_margin
      - A master fine section locked one UI after the data section gives the codes per UI
        continuously; the edge offset is half of it.
-     - Later: the master section and its loop come with the logic; row drift_margin and a logic
-       bench case with 20% drift of the delay per code.
+     - Row drift_margin on the ramp and step cases of the model, 0.293 to 0.359 UI (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI);
+       the logic bench's master loop under 20% more delay per code (master minus data 70.3
+       against 70.8 codes, ``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - R4
      - After a burst, the rx gearbox repeats the held byte, which has transitions, so each word
        votes one way and the code runs off by about 98 codes in a 100 µs idle.
      - blocks idle_burst
      - A toggle bit per byte in deser; only bytes whose toggle moved are kept; sixteen clk250
        cycles without a new byte mean idle.
-     - Later: deser's toggle bit with the logic; row idle_burst and a logic bench case checking
-       bit-identical codes after 100 µs of idle.
+     - Row idle_burst, 0 errors at every corner (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI); the logic bench's idle case, all three
+       codes bit-identical over 6250 idle words (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - R5
      - The sampling clocks trail their DQS edge by 0.8 to 1.3 ns, so a burst that opens on its first
        DQS edge loses its first bits.
      - blocks idle_burst
      - Eight-edge preamble with DQ low, eight-edge postamble, bursts of a multiple of eight bits.
-     - Built: the lane bench sends that burst format. Later: row idle_burst.
+     - Built: the lane bench and the logic bench send that burst format. Row idle_burst at
+       every corner (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI).
    * - R6
      - A fine span of 616 ps at ff_hot holds a 400 ps eye only for 43% of start phases. Switching a
        coarse tap on a running clock can cut a pulse, and switching many units at once can add an
@@ -67,16 +70,17 @@ First review
      - blocks prbs at ff_hot
      - The coarse tap is the sweep's outer loop and moves only while DQS is idle, with the phase
        generator reset in the same gap; fine codes move one unit per word in hardware.
-     - Later: row prbs at ff_hot with codes from the logic, logic bench cases for the worst start
-       phase and an override jump.
+     - Row prbs at ff_hot on the codes that the logic found on the model (bench ``lane``); the
+       logic bench's training from the worst start phase on tt, ff_hot and ss_cold figures and its
+       override ramp, one unit a word (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - R7
      - Units that all load one polarity give 14 ps per code on one edge and 10 ps on the other at
        ss_cold, 120 ps of DQS duty error at code 30.
      - blocks drift_margin
      - Consecutive units sit on nodes of opposite polarity.
      - Built: alternating units in ``cells/sdl.spice``, rise-fall difference printed by
-       ``benches/blocks/sdl.sp``. Later: sdl_sweep at every corner, the model's rise and fall
-       tables.
+       ``benches/blocks/sdl.sp``; sdl_sweep's rise-fall difference at every corner (CI); the model
+       takes rising and falling delay per code from its sdl deck.
    * - R8
      - The untrimmed driver (31 to 64 Ω) and ODT move the mid-swing from 0.124 to 0.167 V, so a
        fixed VDDQ/4 reference sits up to 25 mV off and narrows the eye at ss_hot.
@@ -96,8 +100,9 @@ First review
        outputs leave one 250 ps slot for all sixteen bits.
      - minor
      - The plan states 1 ns, and deser retimes in two steps.
-     - Built: two-step retime in ``cells/deser.spice``. Later: row prbs at ff_hot, a logic bench
-       case sweeping the rclk phase against clk250.
+     - Built: two-step retime in ``cells/deser.spice``. Row prbs at ff_hot (bench ``lane``); the
+       logic bench's rclk swept over a whole period against clk250 with deser's outputs at 300 and
+       550 ps, every burst right (``python3 -m outdrift.logicbench`` on commit 11c082b).
 
 Second review
 -------------
@@ -123,7 +128,9 @@ that its part must follow.
      - The rx gearbox writes deser bytes into a short FIFO on rclk and reads them on clk250, deep
        enough for the whole latency drift. The model carries the rclk phase, and the drift cases
        compare received words.
-     - Later: pending item rx_gearbox_fifo; the model's drift cases comparing words.
+     - Built: an eight-entry FIFO written on rclk's fall (``rtl/dqslice_rx_fifo.sv``). The logic
+       bench's rclk phase sweep and its supply step and ramp with no word error (``python3 -m outdrift.logicbench`` on commit 11c082b); the
+       model's drift cases.
    * - S2
      - The gearbox keeps preamble and postamble bytes, so a one-word burst gives six bytes and the
        next burst is packed across word boundaries. A self-synchronising PRBS checker still counts
@@ -131,7 +138,8 @@ that its part must follow.
      - blocks idle_burst
      - Word assembly restarts at the first byte after idle, preamble and postamble are dropped, a
        word-valid output is added, and idle_burst compares rx_word with the words sent.
-     - Later: pending item word_alignment; a logic bench case with bursts of one word.
+     - Built: ``rtl/dqslice_rx_gearbox.sv`` with ``rx_valid``. The logic bench's one-word
+       bursts at the trained offset and at offsets 9 and 16, every word right (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - S3
      - The eye rows bind on the extracted lane, but the lane bench would run the schematic sdl, and
        both eye figures are taken before the sdl, so they would pass and be reported as extracted.
@@ -181,7 +189,8 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
      - The plan gave 8-bit fine code ports; the cell takes 255 thermometer lines a section.
      - minor
      - The architecture's port tables say that the logic decodes each code to its lines.
-     - Later: the logic bench and the flow.
+     - Built: ``rtl/dqslice_therm.sv`` decodes each code to its lines, registered. The logic
+       bench's code-step case, one line a step (``python3 -m outdrift.logicbench`` on commit 11c082b). Later: the flow.
    * - L4
      - ``ser8.spice`` wrote twelve gates out device by device; the sdl deck repeated 255 sources
        a section; ``lane.py`` mixed deck writing, measurements and the lane run.
@@ -199,8 +208,10 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
    * - L6
      - The phase detector steers nothing yet; every lane's codes come from the bench.
      - blocks the mission
-     - Not built here: the logic and the model come next.
-     - Later: pending items ``logic``, ``model``, ``lane_codes_from_logic``.
+     - The RTL's phase detector and loops, trained on the model in Icarus through cocotb, give
+       the codes of the transistor lane at every corner.
+     - Bench ``lane`` at every corner on the logic's codes; rows prbs, drift_margin, idle_burst
+       and model_agreement; the training trace in the datasheet.
    * - L7
      - An eight-edge postamble left the last five bits inside deser; they would have come out as
        a stale byte of the next burst.
@@ -211,7 +222,8 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
        delivered. deser has no reset, so a burst's first word (the previous postamble's samples)
        is marked new too and must be dropped by the logic with the preamble.
      - The deser deck at four corners and six crossed corners (every bit delivered in order);
-       the lane's bits sent and delivered (CI). Later: the logic bench's one-word bursts.
+       the lane's bits sent and delivered (CI); the logic drops that word with the preamble,
+       shown by the logic bench's one-word bursts (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - L8
      - Off units' plates floated, so the first edges after a quiet spell were late or lost.
      - blocks idle_burst and prbs
@@ -219,8 +231,8 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
        and holds no charge.
      - The quiet-spell deck ``benches/blocks/sdl_quiet.sp`` at ss_cold: no edge lost, and the
        first edge after 20 ns, 1 µs and 100 µs differs from a settled edge by up to 13 ps alike,
-       against the 2 ps aimed at; the ss_hot case was not run (see the datasheet). Later: row
-       idle_burst.
+       against the 2 ps aimed at; the ss_hot case was not run (see the datasheet). Row idle_burst
+       at every corner (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI), with the first-edge delay that the model's sdl deck measures.
    * - L9
      - The eye budget from pad to samplers did not close at ss_cold.
      - blocks drift_margin at ss_cold
@@ -236,8 +248,10 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
    * - L11
      - The master code walks during idle, since the flop holds its last sample.
      - blocks idle_burst and drift_margin
-     - Not built here: the master loop rules are the logic's.
-     - Later: the logic bench's idle case.
+     - The master counts votes only on words with transitions, blanked for MASTER_BLANK_WORDS
+       after idle, and is clamped between 0.5 and 1.5 times N (``rtl/dqslice_master_loop.sv``).
+     - The logic bench's idle case with ``mpd`` held at its last level: all three codes
+       bit-identical (``python3 -m outdrift.logicbench`` on commit 11c082b); row idle_burst.
 
 Review of the corners
 ---------------------
@@ -273,8 +287,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - ``benches/blocks/sdl_mpd.sp`` under the lane's strobe, bisected by ``python3 -m outdrift.mpd``
        at the four corners on the present cells (outside CI): ``mpd_f`` within ±20 ps of one UI at every corner (−10.5 to +7.5 ps),
        ``mpd_r`` 22 to 41 ps early, the summed votes resting 7 to 26 ps before one UI; pending row
-       ``mpd_flip_points``. Later: the model's
-       edge offset, row drift_margin.
+       ``mpd_flip_points``. The model's edge-offset error through the step cases, 3.9 to 17.5 ps,
+       and row drift_margin (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI).
    * - K2
      - The lane carried none of the route loads that the decks placing its codes had, and the
        master's 20 fF dummy made it lag the data section by 27 to 34 ps more than in the sdl deck.
@@ -294,8 +308,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        ``pg_rst`` in every gap.
      - ``python3 -m outdrift.deserwin`` on ``benches/blocks/deser.sp`` at tt: every byte right from
        −50 to 675 ps (−0.10 to 1.35 UI); at the other corners only the 250 ps point was run, so
-       pending row ``deser_window`` stands. Later: the logic bench's training from the worst start phase and its lost-pulse
-       case.
+       pending row ``deser_window`` stands. The logic bench's training from the worst start phase
+       and its lost-pulse case, recovered at the next gap's ``pg_rst`` (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - K4
      - ``sdl_sweep`` took its line schedule from the wrong edge, so each unit turned on about
        160 ps after its own code's rising edge had passed and every rising step was read one code
@@ -346,30 +360,38 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - blocks landing
      - Block figures from sub-block decks, three drift points, parallel cases; the DQ instance's
        parked sections disabled (K13).
-     - Later: the model's CPU minutes from the CI log.
+     - The model bench's CPU a corner: 429 to 595 s of ngspice and 9 to 12 minutes in all
+       (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI), against 5 minutes; pending row ``cpu_budget``.
    * - K9
      - A FIFO written on rclk's rise strands a burst's last byte, which becomes the next burst's
        first byte after idle.
      - blocks idle_burst and prbs
-     - Later: the rx gearbox writes on rclk's fall and restarts word assembly after every stop.
-     - Later: the logic bench's one-word bursts at both extreme bit offsets.
+     - The rx gearbox writes on rclk's fall, drops the leftover byte and restarts word assembly
+       after every stop, at the trained bit offset; the bench reproduces rclk's schedule and
+       deser's output delay.
+     - The logic bench's one-word bursts at offsets 9 and 16 (``python3 -m outdrift.logicbench`` on commit 11c082b); row idle_burst.
    * - K10
      - drift_margin would be judged on an eye about 0.08 UI wider than the lane's samplers see.
      - blocks drift_margin
-     - Later: the model takes the DQ path's data-dependent delay; the lane prints the model's
-       samplers' eye beside its own.
-     - Later: the lane's model and transistor eyes at every corner.
+     - The model takes the DQ path's delay after the receiver by run length from a deck on the
+       pad waveform; the lane prints the model's eyes beside its own; drift_margin at the
+       samplers.
+     - The lane's model and transistor eyes at every corner (bench ``lane``); pending row
+       ``model_sampler_eye`` where they differ by more than 0.02 UI.
    * - K11
      - At ff_hot the sweep could centre where the master rests at 255 with nothing flagged.
      - blocks drift_margin at ff_hot
-     - Later: the sweep centres only where the data code keeps its room and the master fits, or
-       fails calibration; ``master_limit`` in the status.
-     - Later: logic bench training on ss_cold and ff_hot figures.
+     - The sweep centres only on a tap whose centre keeps 14 codes below it and the master
+       within 255, taking the lowest such tap and code, or fails calibration; ``master_limit`` in
+       the status.
+     - The logic bench's training on tt, ff_hot and ss_cold figures from the worst start phase
+       (ff_hot: master 233, ``master_limit`` low) and its unreachable-eye case ending in
+       ``cal_fail`` (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - K12
      - Tap changes and ``pg_rst`` land in a gap that the logic cannot see coming.
      - blocks prbs and training
-     - Later: the ``rd_en`` burst notice.
-     - Later: the logic bench's announced-burst case.
+     - The ``rd_en`` burst notice; taps and ``pg_rst`` change only while it is low.
+     - The logic bench's bursts announced 0 to 15 words after a tap change (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - K13
      - The DQ instance's parked edge and master sections toggled with every data edge: about a
        quarter of the lane's active transistors and about 4 mW at tt by estimate.
@@ -389,7 +411,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - ``benches/blocks/sdl.sp`` prints N, the window and the coarse step in codes: the window is
        1.88 times the coarse step at ff_hot (76 against 41 codes) and 5.1 to 9.0 times at the
        other corners (outside CI, units and coarse cell of the present cells). The lane prints
-       its codes per UI at every corner (CI). Later: logic bench training on ff_hot figures from the worst start phase.
+       its codes per UI at every corner (CI). The logic bench's training on ff_hot figures from
+       the worst start phase, tap 1 and data code 83 (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - K15
      - The first CPU table gave the sweep 8 CPU minutes a corner against 24 measured and left out
        decks that the model needs; re-added it came to 260 to 290 CPU minutes.
@@ -401,22 +424,24 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - Every bench's CPU from the CI log in the datasheet (``.ci/run`` prints each run's
        ``cpu_s``). CI's run of 3709c43: the sweep 43 to 44 CPU minutes a corner against 12, the
        lane 31 to 34 against 17, the whole run 314 CPU minutes and 80 minutes of wall time; pending
-       row ``cpu_budget``. Later: the model's CPU minutes.
+       row ``cpu_budget``. The model bench's CPU, 9 to 12 minutes a corner, and the logic
+       bench's, 155 s, are in the datasheet.
    * - K16
      - The master loop's lag and dither on the 100 ns supply step were left out of the
        sampling-point budget.
      - blocks drift_margin at ss_cold
-     - Later: the master steps one unit a clk250 cycle; the budget carries 10 ps for it and the
-       samplers need 0.80 UI.
-     - Later: row drift_margin on the step cases; the model's edge-offset error.
+     - The master steps one unit a clk250 cycle on synchronised votes, with MASTER_HOLD_CYCLES
+       after a step; the model carries that loop and both flip points.
+     - Row drift_margin on the step cases, 0.293 UI at ss_cold; the model's edge-offset error,
+       17.5 ps at ss_cold against the 10 ps budget (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI); pending row ``edge_offset_budget``.
    * - K17
      - At the end of range the master pins at 255 and the data samplers walk off before
        drift_flag rises.
      - blocks drift_flag and prbs
-     - Later: ``master_limit`` stops the data code and raises drift_flag.
-     - Later: the logic bench's drift-beyond-range case on ff_hot figures.
+     - ``master_limit`` stops the data code and raises drift_flag.
+     - The logic bench's master-limit and drift-beyond-range cases on ff_hot figures (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - K18
      - The master moved the edge code on words without transitions.
      - eases the specification
-     - Later: the master counts votes only on words with valid transitions.
-     - Later: the logic bench's transitionless-words case.
+     - The master counts votes only on words with valid transitions.
+     - The logic bench's transitionless-words case, all three codes held (``python3 -m outdrift.logicbench`` on commit 11c082b).

@@ -77,6 +77,8 @@ class Slice:
         self.per_ui = int(per_ui)
         self.tracker = loop.Tracker(params)
         self.fine_max = params["FINE_MAX"]
+        self.hold_cycles = params["MASTER_HOLD_CYCLES"]
+        self.hold = 0
         self.stream = prbs.prbs7(127 * 64)
         self.sent = 0
         self.offset = bit_offset(self.link, self.codes, self.stream[:400])
@@ -118,15 +120,20 @@ class Slice:
                 self.apply(step, transitions)
 
     def apply(self, step, transitions):
-        """One word's data code step, then its clk250 cycles of master and edge steps."""
+        """One word's data code step, its clk250 cycles of master steps, then the edge code's
+        unit a word. A master step waits MASTER_HOLD_CYCLES cycles before the next vote counts,
+        and the clamp to the band around the data code acts on every cycle, as in the logic."""
         self.codes.fine_d = int(np.clip(self.codes.fine_d + step, 0, self.fine_max))
         for _ in range(TICKS):
-            if transitions:
+            vote = 0
+            if transitions and self.hold == 0:
                 vote = loop.master_vote(*self.link.master(self.codes))
-                self.codes.fine_m = loop.master_step(self.codes.fine_m, vote, self.codes.fine_d,
-                                                     self.per_ui, self.fine_max)
-            self.codes.fine_e = loop.edge_step(self.codes.fine_e, self.codes.fine_d,
-                                               self.codes.fine_m)
+            moved = loop.master_step(self.codes.fine_m, vote, self.codes.fine_d, self.per_ui,
+                                     self.fine_max)
+            self.hold = self.hold_cycles if moved != self.codes.fine_m else max(0, self.hold - 1)
+            self.codes.fine_m = moved
+        self.codes.fine_e = loop.edge_step(self.codes.fine_e, self.codes.fine_d,
+                                           self.codes.fine_m)
         ideal = self.codes.fine_d + self.link.per_ui() / 2
         self.edge_error = max(self.edge_error,
                               abs(self.codes.fine_e - ideal) * self.link.step())

@@ -8,7 +8,7 @@ from outdrift.corners import ROOT
 PARAMS = ROOT / "rtl" / "dqslice_params.svh"
 LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]+?)\s*;\s*(//.*)?$")
 NEEDED = ("FINE_MAX", "TRACK_FRAC_BITS", "TRACK_KP", "TRACK_KI", "TRACK_INTEG_MAX",
-          "MASTER_BLANK_WORDS")
+          "MASTER_BLANK_WORDS", "MASTER_HOLD_CYCLES")
 
 
 class ParamError(ValueError):
@@ -118,6 +118,6 @@ def master_step(master, vote, data_code, per_ui, fine_max=255):
 
 
 def edge_step(edge, data_code, master):
-    """The edge code moves a unit a cycle towards (data + master) / 2."""
+    """The edge code moves a unit a word towards (data + master) / 2."""
     goal = (data_code + master) // 2
     return edge + (edge < goal) - (edge > goal)

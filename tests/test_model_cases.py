@@ -68,3 +68,27 @@ def test_q_function():
     assert cases.q_function(0.0) == pytest.approx(0.5)
     assert cases.q_function(7.034) == pytest.approx(1e-12, rel=0.01)
     assert math.isclose(cases.q_function(-1.0), 1 - cases.q_function(1.0))
+
+
+def test_master_and_edge_slew_as_the_logic():
+    """A master that reads early on every cycle: a voted step, two held cycles and the next
+    vote give two units in a word's four cycles; the edge code moves one unit a word."""
+    figures, codes = centred()
+    slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
+    slice_.codes.fine_d, slice_.codes.fine_m, slice_.codes.fine_e = 40, 140, 90
+    slice_.link.master = lambda codes: (0, 1)
+    slice_.apply(0, 5)
+    assert (slice_.codes.fine_m, slice_.codes.fine_e) == (142, 91)
+    slice_.link.master = lambda codes: (1, 0)
+    slice_.apply(0, 5)
+    assert slice_.codes.fine_m == 141
+    slice_.apply(0, 0)
+    assert slice_.codes.fine_m == 141
+
+
+def test_master_clamp_acts_without_transitions():
+    figures, codes = centred()
+    slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
+    slice_.codes.fine_d, slice_.codes.fine_m = 40, 200
+    slice_.apply(0, 0)
+    assert slice_.codes.fine_m == 196

@@ -6,4 +6,5 @@ localparam int TRACK_KP = 16;               // proportional gain
 localparam int TRACK_KI = 1;                // integral gain
 localparam int TRACK_INTEG_MAX = 256;       // integrator limit
 localparam int MASTER_BLANK_WORDS = 4;      // blanked words after idle
+localparam int MASTER_HOLD_CYCLES = 2;      // cycles after a master step
 localparam int ALIGN_WORD = 32'h3A5C_C5E1;  // a sized hex literal

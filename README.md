@@ -6,14 +6,16 @@ LPDDR4X-style ground-terminated low-swing signalling. One DQ bit and its strobe 
 quarter rate, and a bang-bang (Alexander) phase detector in the logic steers a strobe delay line so
 that sampling stays centred while supply and temperature drift, without stopping traffic.
 
-This release holds the lane with every block of the data path as transistors, clean at every
-corner of the specification: a PRBS7 burst through pads and channel is recovered without error at
-tt, ss_cold, ss_hot and ff_hot, with every route between blocks carrying its estimated wire load
-from one table (`benches/lib/routes.spice`). The strobe delay line has its master section with two
-detector flops, one on each edge of the data section's output, an enable on each fine section,
-and a fine span that leaves the sweep a legal tap at every corner; deser has its toggle bit. The
-codes are still placed by the bench from short block decks; the logic, the model, the delay line
-layout and the tracking loop come later and are listed in `signoff/pending`.
+This release holds the lane with every block of the data path as transistors, the slice logic in
+SystemVerilog, and the bit-by-bit model that joins them. The logic's quarter-rate Alexander
+detector and loops train the strobe delay line on the model in Icarus through cocotb, and the
+transistor lane at tt, ss_cold, ss_hot and ff_hot runs on the codes that the logic found there,
+recovering a PRBS7 burst through pads and channel without error. The model carries the drift
+cases (a −40 to 105 °C ramp over 1 ms and a 5% supply step with a 100 ns edge), the first burst
+after 100 µs of idle and the margin to a 1e-12 error rate, each on block figures simulated at the
+same corner. Every route between blocks carries its estimated wire load from one table
+(`benches/lib/routes.spice`). The delay line layout, its extracted lane and the logic's flow come
+later and are listed in `signoff/pending`.
 
 ```
  tx_d ─► ser8 ─► txdrv ─► pad ═ DQ line ═ pad ─┬─ odt
@@ -75,10 +77,12 @@ Rows that are not met stand in `signoff/pending` with their reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits on the kit's devices (`sdl.spice` is written by `sdl_gen.py`) |
-| `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models, the route table and the thermometer-line drivers in `lib/`, and plain decks for each block in `blocks/` |
-| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `blockmeas.py` places the codes, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the DQ path deck's measurements, the channel pulse check, the post scripts of the signoff decks (`sweep.py`, `rxpair.py`, `channel.py`), and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
+| `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models, the route table and the thermometer-line drivers in `lib/`, plain decks for each block in `blocks/`, and the cocotb logic bench with the reset test in `logic/` |
+| `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the training through the logic (`train.py`) and the logic bench (`logicbench.py`), the DQ path deck's measurements, the channel pulse check, the post scripts of the signoff decks (`sweep.py`, `rxpair.py`, `channel.py`), and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
+| `model/` | the bit-by-bit model: block figures and their decks (`figures.py`, `decks.py`), the link (`link.py`), the loop arithmetic (`loop.py`), the drift, idle and error-rate cases (`cases.py`) and the `model` bench (`bench.py`) |
+| `rtl/` | the slice logic in SystemVerilog, one module a file, top `dqslice_logic`, with its gains and limits in `dqslice_params.svh` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, their cases in `cases/`, and the planted faults in `faults/` |
+| `tests/` | pytest tests of the measurement code, the model and the logic (lint, reset and unit benches in `rtl/`), their cases in `cases/` (the logic bench's block figures, written by `make figures`), and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
 
 ## Use
@@ -86,19 +90,22 @@ Rows that are not met stand in `signoff/pending` with their reason.
 Two commands do all the set-up and work:
 
 ```
-make lane      # the main job: the whole lane at tt, printing errors, eye, energy and codes
+make lane      # the main job: trains the logic on the model and runs the whole lane at tt
 make test      # the tests that CI runs
 ```
 
 Both build the project's Python environment in `build/venv` from `requirements.txt` when it is
 missing. `make lane CORNER=ss_cold` runs another corner of the table in
-`signoff/outdriftslice.limits.toml`, `make blocks` runs every block deck at `CORNER`, `make
+`signoff/outdriftslice.limits.toml`, `make model` runs the model's cases at `CORNER`, `make
+logic` runs the logic bench, `make figures` measures the logic bench's block figures again, `make
+blocks` runs every block deck at `CORNER`, `make
 crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`, and `make
 detector` and `make deser-window` bisect the master detector's flip points and deser's window at
 the four corners. `sdl_quiet.sp`, the first edge after idle, is one of the block decks. The runs
 write into `build/`.
 
-The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`,
+The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, Icarus Verilog, Yosys
+with `read_slang`, and `signoff`,
 the project's sign-off tool. CI (`.ci/run`) installs the Python packages into `build/venv`, runs
 `make test`, then runs `signoff run` on each configuration in `signoff/`, with as many benches at
 once as memory holds (a lane run takes about 5 GB). The last

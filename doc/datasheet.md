@@ -6,12 +6,15 @@ is part of every lane run. On the receive side, identical receivers and identica
 (sdl) carry DQ and DQS, so that common drift cancels. The DQS line's data and edge taps clock a
 divide-by-two phase generator, whose four data and four edge clocks drive eight StrongARM samplers.
 A two-step deserialiser retimes their outputs to rclk (250 MHz) and marks each new word with its
-toggle bit. The strobe line's master section, locked one UI after its data section by the logic
-through the `mpd_r` and `mpd_f` flops, will give the codes per UI while supply and temperature
-drift.
+toggle bit. The strobe line's master section is locked one UI after its data section by the logic
+through the `mpd_r` and `mpd_f` flops, so the master code minus the data code gives the codes per
+UI while supply and temperature drift, and the edge code rides half of it above the data code.
+The logic (`rtl/`) trains and tracks the codes with a quarter-rate Alexander phase detector, and
+the transistor lane runs on the codes that the logic found on the bit-by-bit model.
 
-Every figure here comes from schematic simulation in ngspice on the SKY130 kit's device models.
-Nothing is extracted yet, and no figure comes from a model.
+The lane and block figures come from schematic simulation in ngspice on the SKY130 kit's device
+models, and the drift, idle and error-rate figures from the model, which takes its parameters from
+block simulations at the same corner. Nothing is extracted yet.
 
 ## Lane
 
@@ -20,8 +23,7 @@ calls `python3 -m outdrift.lane` at each corner; `make lane` runs the same scrip
 schematic, every block of the data path as transistors. One burst carries an eight-edge preamble
 with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent is compared by
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
-strobe codes are placed by the bench from short block decks at each corner (see below), not by the
-logic, which is not built yet. Every route between blocks carries its estimated wire load from the
+strobe codes are those that the logic finds on the model at the same corner (see below). Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
 include alike. The DQ delay line runs its data section only. The figures are from CI's run of
 commit b081be5 (`.ci/run` on a fresh clone), except the two CPU rows, which are from CI's run of
@@ -76,24 +78,146 @@ The eyes are folded over the 128 data bits of the tt and ss_cold lane runs outsi
 (`python3 -m outdrift.lane --corner CORNER`, the same script and cells as CI), by
 `doc/plots/plot_eye.py`.
 
-### Placing the codes
+### Codes from the logic
 
-The bench measures, at the corner, with short block decks:
+The bench measures the block figures of the model at the corner (see Model), trains the logic in
+Icarus on the model from reset through its master lock, eye sweep and alignment
+(`outdrift.train`), and runs the transistor lane at the trained taps and fine codes. The model's
+eye widths at the receiver output and at the samplers are printed beside the lane's own. The
+transmitter's registers power up in any state and send about one byte of stray bits some 2.5 ns
+after the clocks start, so the phase generator's reset is released after that pulse has passed
+the receive path and 1.5 ns before the preamble arrives, and every eye window opens after it.
 
-1. the DC pad levels of the terminated link, whose middle is VREF (scaled with VDDQ);
-2. the delay per fine code and the coarse taps, from one sdl with its master section at rest,
-   driven by 1 ns pulses every 6 ns, whose output edges are paired with the input edges by their
-   order;
-3. the phase generator's clock and data delays and the samplers' decision lag after their clock
-   edge, from a deck of the phase generator and the eight samplers with the data drifting across
-   one UI.
+## Model
 
-From these and the 70 ps line skew, the data code puts the data samplers' decisions at the centre
-of the DQ eye, and the edge code puts the edge samplers half a UI after them. The master code is
-the data code plus the codes per UI, capped at 255. The transmitter's registers power up in any
-state and send about one byte of stray bits some 2.5 ns after the clocks start, so the phase
-generator's reset is released after that pulse has passed the receive path and 1.5 ns before the
-preamble arrives, and every eye window opens after it.
+The bit-by-bit model (`model/`) carries the link from the transmit pads to the samplers'
+decisions. The DQ pad waveform is the sum of the driver, line, pad and ODT pulse responses of the
+bits sent, and each transition's crossing of VREF is found by bisection. The receiver adds its
+rising or falling delay, and the DQ path after the receiver adds a delay that depends on the
+length of the run before the edge. The strobe passes the same pad and receiver figures, then the
+sdl at its tap and fine code for rising and falling edges, the phase generator's delay and the
+phase error of each of its four clocks, and the samplers' decision point. A sample reads the level
+of dq − dqb at that moment, with 2 ps rms of clock jitter, 2 mV rms of pad noise and the
+samplers' aperture drawn from a seeded generator. The master detectors read the master's edges
+against `outd` with the two flip offsets measured at the corner. Drift interpolates every figure
+between the corner and its drift points, which are the other end of the temperature range at the
+corner's supply and the other end of the 5% supply step at its temperature (both ends at tt).
+The Alexander rule and the loop updates (`model/loop.py`) repeat the logic's integer arithmetic
+with the gains read from `rtl/dqslice_params.svh`.
+
+Every figure comes from short decks of the sub-blocks at the corner (`model/decks.py`), run by the
+bench that runs the model: the pad levels and pulse responses with the receivers on the pad
+waveform, one sdl section at nine codes with its two parked sections cut to their input gates,
+the DQ path after the receiver without the strobe instance, the master detector section, and the
+phase generator at the drift points. deser's window for the edge clocks and its output delay are
+typed in from the `deser.sp` runs at tt, and the samplers' decision points at the drift points
+are held at the corner's; each figures file lists them as provisional
+(`doc/notes/model-figures.md`).
+
+The training runs the logic itself in Icarus on the model (`outdrift.train`, below), and the cases
+start from its codes. Each case runs as its own process with a fixed seed:
+
+- the −40 to 105 °C ramp over 1 ms, up and down (62 500 words each);
+- the 5% supply step with a 100 ns linear edge, up and down inside the ±5% range;
+- the instant step, up and down, which is reported and not judged;
+- a 100 µs idle with the codes held while the ramp goes on, then a burst of 8 words compared with
+  the words sent by position;
+- the margin to an error rate of 1e-12, from the crossings of a PRBS7 burst at the samplers and a
+  Gaussian of the clock jitter, the pad noise through the pad slope and the aperture. This is an
+  estimate of the model with that noise and jitter, not a measured rate.
+
+drift_margin is the smallest distance of a data sampler's decision from the nearer crossing at
+the samplers over the ramp and step cases.
+
+Runs: `signoff sim signoff/outdriftslice.toml model --corner CORNER` on commit 11c082b, schematic
+block figures, outside CI (CI's figures are in its log).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| trained tap / data / edge / master code | 0 / 80 / 121 / 161 | 0 / 61 / 84 / 107 | 0 / 64 / 90 / 116 | 1 / 88 / 161 / 235 | |
+| training words | 8987 | 11400 | 10200 | 5366 | |
+| codes per UI | 85.0 | 47.1 | 52.3 | 153.4 | |
+| drift_margin | 0.359 | 0.293 | 0.348 | 0.339 | UI |
+| ramp up / down | 0.389 / 0.389 | 0.332 / 0.339 | 0.364 / 0.369 | 0.369 / 0.369 | UI |
+| supply step up / down | 0.383 / 0.359 | 0.332 / 0.293 | 0.378 / 0.348 | 0.346 / 0.339 | UI |
+| instant step up / down (reported) | 0.383 / 0.337 | 0.332 / 0.297 | 0.360 / 0.360 | 0.346 / 0.358 | UI |
+| edge-offset error, supply step up / down | 9.3 / 8.7 | 17.5 / 17.5 | 3.9 / 8.2 | 11.3 / 8.9 | ps |
+| edge-offset error, ramp up / down | 13.4 / 13.9 | 17.4 / 17.5 | 12.5 / 12.8 | 12.4 / 12.0 | ps |
+| first burst after 100 µs idle, bit errors | 0 | 0 | 0 | 0 | in 256 bits |
+| margin to 1e-12 (model estimate) | 0.33 | 0.225 | 0.295 | 0.21 | UI |
+| jitter sigma of that estimate | 7.5 | 8.5 | 8.3 | 14.2 | ps |
+| model eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
+| model eye at the samplers | 0.914 | 0.886 | 0.904 | 0.908 | UI |
+| `mpd_r` / `mpd_f` flip offset from one UI | −16.7 / −0.1 | −28.4 / −2.4 | −6.9 / +0.8 | −9.4 / +3.4 | ps |
+| ngspice CPU of the block decks | 595 | 455 | 455 | 429 | s |
+
+| Row | Limit | Status |
+|---|---|---|
+| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.293 UI at ss_cold the least |
+| idle_burst | no error in the first burst after 100 µs of idle, model | met at every corner |
+| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | met at tt and ss_hot, 0.225 and 0.21 UI at ss_cold and ff_hot |
+
+The edge-offset error is the distance of the edge samplers from the middle between their two data
+samplers' decisions, through the step and ramp cases. It reaches 17.5 ps at ss_cold against the
+10 ps that the budget gives the master loop, mostly the `mpd_r` flip point 28 ps before one UI
+(see the strobe delay line). The whole model bench costs 9 to 12 CPU minutes a corner against the
+5 of the budget, most of it the sdl and DQ path decks.
+
+![Bathtub at the samplers](plots/bathtub.png)
+
+The bathtub is the model's error rate against the sampling point's offset at tt and ss_cold, on
+the committed figures files and the codes that the model places at the eye centre
+(`doc/plots/plot_bathtub.py`).
+
+## Logic
+
+The slice logic is synthesisable SystemVerilog in `rtl/`, top `dqslice_logic`, on the word clock
+with its gearbox stages on clk250. Its training, loops and register map are given under Register
+map below. Yosys reads it with `read_slang` and synthesises it (9060 cells) with one ABC message
+waived with its reason, and Icarus compiles it with `-Wall` silent (`tests/test_rtl_lint.py`).
+
+The logic bench (`python3 -m outdrift.logicbench`, bench `logic`) runs the RTL in Icarus under
+cocotb, closed around the model on the committed tt, ff_hot and ss_cold figures files in
+`tests/cases/` (written by `python3 -m model.figures --corner CORNER --write ...`). The bench
+plays the DRAM and the controller: it announces each burst with `rd_en` at least 8 words ahead,
+sends the logic's own `tx_d` bytes with an eight-edge preamble and a 16-edge postamble, and hands
+the model's samples to the logic on an rclk that runs only while strobe edges pass, at the strobe
+path's phase against clk250, with deser's outputs changing 0.30 to 0.55 ns after each rise. The
+master detectors follow the master code through the model and hold their last level in idle.
+The reset test holds `rst_n` low with every other input unknown or toggling and counts unknown
+output bits (`benches/logic/reset_tb.sv`).
+
+Run: `python3 -m outdrift.logicbench` on commit 11c082b: 21 cases, 0 failures, 0 unknown outputs
+in reset, 155 CPU s with the reset test (75 s of wall time, three simulations at once).
+
+| Case | Result |
+|---|---|
+| training from the worst start phase, tt figures (skew 430 ps) | trained in 9069 words: tap 0, data 68, edge 110, master 151, no word error |
+| the same on ff_hot figures (skew 487 ps) | 5448 words: tap 1, data 83, edge 158, master 233, `master_limit` low |
+| the same on ss_cold figures (skew 146 ps) | 11484 words: tap 0, data 25, edge 49, master 73 |
+| no transitions, a closed eye, an eye the master cannot reach | `cal_fail` each, by the time-out or the sweep's choice |
+| 100 µs idle | all three codes bit-identical over 6250 idle words, `mpd` held, first burst clean |
+| transitionless words with DQS running | all three codes held over 64 words of zeros |
+| one-word bursts with idle between them | every word right at the trained offset and at offsets 9 and 16 |
+| bursts announced 0 to 15 words after a tap change | no tap change or `pg_rst` with `rd_en` high, no word lost |
+| 5% supply step with 100 ns edges, down and up, at tt | no word error |
+| temperature ramp at 145 °C/ms, 4000 words from 27 °C | no word error (the whole 62 500-word ramp is the model's case) |
+| master loop with 20% more delay per code | master minus data 70.3 codes against 70.8 |
+| drift beyond range, master driven to 255 | `drift_flag`, and `master_limit` with the data code held |
+| override jump from 72 to 112 | one unit a word, 40 words |
+| rclk swept over a whole period against clk250, deser at 300 and 550 ps | every burst right |
+| a code step | one thermometer line a step |
+| PRBS error injection | 6 flipped bits counted as 18 errors, three a flip as the self-synchronising checker gives |
+| a strobe pulse lost in the edge section | recovered at the next gap's `pg_rst` |
+
+The fault `tests/faults/logic_vote_without_transition.patch` (the phase detector votes on every
+boundary, transition or not) took the bench to 7 failures in a run on a copy of commit 77dba0a, before the sweep kept its lowest centre; CI plants it again.
+
+![Training trace](plots/training.png)
+
+The trace is the codes of the tt training case against words, from the logic bench's run above
+(`doc/plots/plot_training.py`). The master locks at data code 0, the sweep runs over the eight
+taps, and the slice settles at the lowest tap with a centre inside its window.
 
 ## Budgets
 
