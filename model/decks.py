@@ -527,6 +527,25 @@ def path_bits():
     return np.array([0] * PATH_LEAD + [int(bit) for bit in prbs.prbs7(PATH_BITS)] + [0] * 4)
 
 
+def phase_generator_and_samplers(setting, dqin):
+    """The phase generator with its data input on `dqin`, the eight samplers with their qb
+    loads, and the routes of dq, dqb, the clocks, the samples and rclk, as in the lane."""
+    phases = {phase: phase for phase in PHASES}
+    text = [spice.instance("pg", "phgen", setting.cells,
+                           dict(ckd="ckd", cke="cke", rst="pg_rst", dqin=dqin, rclk="rclk",
+                                dq="dq", dqb="dqb", **phases, **SUPPLY)) + "\n"]
+    for index, phase in enumerate(PHASES):
+        text.append(spice.instance(f"smp{index}", "sampler", setting.cells,
+                                   dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
+                                        qb=f"sb{index}", **SUPPLY)) + "\n")
+        text.append(f"Cqb{index} sb{index} 0 8f\n")
+    text.append(route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
+                + "".join(route(phase, "route_clock") for phase in PHASES)
+                + "".join(route(f"s{index}", "route_logic") for index in range(8))
+                + route("rclk", "route_logic"))
+    return "".join(text)
+
+
 def path_deck(setting, vref_ratio):
     bits = path_bits()
     stop = LINK_START + len(bits) * UI + 5 * UI + SDL_DELAY_BOUND
@@ -572,18 +591,7 @@ def path_deck(setting, vref_ratio):
                     + route(node, "route_sdl_pg"))
     deck.append("* PHASE GENERATOR, SAMPLERS AND DESER'S INPUT LOADS\n")
     phases = {phase: phase for phase in PHASES}
-    deck.append(spice.instance("pg", "phgen", setting.cells,
-                               dict(ckd="ckd", cke="cke", rst="pg_rst", dqin="dq_dly",
-                                    rclk="rclk", dq="dq", dqb="dqb", **phases, **SUPPLY)) + "\n")
-    for index, phase in enumerate(PHASES):
-        deck.append(spice.instance(f"smp{index}", "sampler", setting.cells,
-                                   dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
-                                        qb=f"sb{index}", **SUPPLY)) + "\n")
-        deck.append(f"Cqb{index} sb{index} 0 8f\n")
-    deck.append(route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
-                + "".join(route(phase, "route_clock") for phase in PHASES)
-                + "".join(route(f"s{index}", "route_logic") for index in range(8))
-                + route("rclk", "route_logic"))
+    deck.append(phase_generator_and_samplers(setting, "dq_dly"))
     for port in spice.ports(setting.cells, "deser"):
         if port in phases or port == "rclk":
             deck.append(f"XMdes_{port}n des_{port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 "
@@ -742,19 +750,7 @@ def phgen_deck(setting, points):
                     f"XMdrv_{node}p {node} {node}_g vdd_ip vdd_ip sky130_fd_pr__pfet_01v8 "
                     "w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98\n"
                     + route(node, "route_sdl_pg"))
-    phases = {phase: phase for phase in PHASES}
-    deck.append(spice.instance("pg", "phgen", setting.cells,
-                               dict(ckd="ckd", cke="cke", rst="pg_rst", dqin="dqin",
-                                    rclk="rclk", dq="dq", dqb="dqb", **phases, **SUPPLY)) + "\n")
-    for index, phase in enumerate(PHASES):
-        deck.append(spice.instance(f"smp{index}", "sampler", setting.cells,
-                                   dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
-                                        qb=f"sb{index}", **SUPPLY)) + "\n")
-        deck.append(f"Cqb{index} sb{index} 0 8f\n")
-    deck.append(route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
-                + "".join(route(phase, "route_clock") for phase in PHASES)
-                + "".join(route(f"s{index}", "route_logic") for index in range(8))
-                + route("rclk", "route_logic"))
+    deck.append(phase_generator_and_samplers(setting, "dqin"))
     deck.append(".save v(ckd) v(dqin) v(dq) v(dqb) " + " ".join(f"v({phase})" for phase in PHASES)
                 + "\n.control\nset noaskquit\n" + NO_BYPASS)
     stop = 1e-9 + (PG_EDGE + 2) * 2 * UI + SDL_TAIL
