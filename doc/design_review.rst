@@ -29,7 +29,7 @@ First review
        buffer delay, so only the trained offset (about 200 ps) is unmatched. The step is defined
        inside the ±5% range.
      - Built: both sdl instances and the matched DQ path in ``phgen`` are in the lane. Row
-       drift_margin on the model's step cases, 0.293 UI at ss_cold (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI); row model_agreement
+       drift_margin on the model's step cases, 0.293 UI at ss_cold (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI); row model_agreement
        (bench ``lane``).
    * - R2
      - Delay per fF spreads 1.9 to 2.5 times from ff_hot to ss_cold and the MIM unit 1.35 to 1.6
@@ -45,7 +45,7 @@ First review
      - blocks drift_margin
      - A master fine section locked one UI after the data section gives the codes per UI
        continuously; the edge offset is half of it.
-     - Row drift_margin on the ramp and step cases of the model, 0.293 to 0.359 UI (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI);
+     - Row drift_margin on the ramp and step cases of the model, 0.293 to 0.364 UI (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI);
        the logic bench's master loop under 20% more delay per code (master minus data 70.3
        against 70.8 codes, ``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - R4
@@ -54,7 +54,7 @@ First review
      - blocks idle_burst
      - A toggle bit per byte in deser; only bytes whose toggle moved are kept; sixteen clk250
        cycles without a new byte mean idle.
-     - Row idle_burst, 0 errors at every corner (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI); the logic bench's idle case, all three
+     - Row idle_burst, 0 errors at every corner (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI); the logic bench's idle case, all three
        codes bit-identical over 6250 idle words (``python3 -m outdrift.logicbench`` on commit 11c082b).
    * - R5
      - The sampling clocks trail their DQS edge by 0.8 to 1.3 ns, so a burst that opens on its first
@@ -62,7 +62,7 @@ First review
      - blocks idle_burst
      - Eight-edge preamble with DQ low, eight-edge postamble, bursts of a multiple of eight bits.
      - Built: the lane bench and the logic bench send that burst format. Row idle_burst at
-       every corner (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI).
+       every corner (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI).
    * - R6
      - A fine span of 616 ps at ff_hot holds a 400 ps eye only for 43% of start phases. Switching a
        coarse tap on a running clock can cut a pulse, and switching many units at once can add an
@@ -232,7 +232,7 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
      - The quiet-spell deck ``benches/blocks/sdl_quiet.sp`` at ss_cold: no edge lost, and the
        first edge after 20 ns, 1 µs and 100 µs differs from a settled edge by up to 13 ps alike,
        against the 2 ps aimed at; the ss_hot case was not run (see the datasheet). Row idle_burst
-       at every corner (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI), with the first-edge delay that the model's sdl deck measures.
+       at every corner (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI), with the first-edge delay that the model's sdl deck measures.
    * - L9
      - The eye budget from pad to samplers did not close at ss_cold.
      - blocks drift_margin at ss_cold
@@ -287,8 +287,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - ``benches/blocks/sdl_mpd.sp`` under the lane's strobe, bisected by ``python3 -m outdrift.mpd``
        at the four corners on the present cells (outside CI): ``mpd_f`` within ±20 ps of one UI at every corner (−10.5 to +7.5 ps),
        ``mpd_r`` 22 to 41 ps early, the summed votes resting 7 to 26 ps before one UI; pending row
-       ``mpd_flip_points``. The model's edge-offset error through the step cases, 3.9 to 17.5 ps,
-       and row drift_margin (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI).
+       ``mpd_flip_points``. The model's edge-offset error through the step cases, 7.2 to 26.8 ps,
+       and row drift_margin (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI).
    * - K2
      - The lane carried none of the route loads that the decks placing its codes had, and the
        master's 20 fF dummy made it lag the data section by 27 to 34 ps more than in the sdl deck.
@@ -360,8 +360,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - blocks landing
      - Block figures from sub-block decks, three drift points, parallel cases; the DQ instance's
        parked sections disabled (K13).
-     - The model bench's CPU a corner: 429 to 595 s of ngspice and 9 to 12 minutes in all
-       (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI), against 5 minutes; pending row ``cpu_budget``.
+     - The model bench's CPU a corner: 368 to 504 s of ngspice and 8 to 10 minutes in all
+       (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI), against 5 minutes; pending row ``cpu_budget``.
    * - K9
      - A FIFO written on rclk's rise strands a burst's last byte, which becomes the next burst's
        first byte after idle.
@@ -424,7 +424,7 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - Every bench's CPU from the CI log in the datasheet (``.ci/run`` prints each run's
        ``cpu_s``). CI's run of 3709c43: the sweep 43 to 44 CPU minutes a corner against 12, the
        lane 31 to 34 against 17, the whole run 314 CPU minutes and 80 minutes of wall time; pending
-       row ``cpu_budget``. The model bench's CPU, 9 to 12 minutes a corner, and the logic
+       row ``cpu_budget``. The model bench's CPU, 8 to 10 minutes a corner, and the logic
        bench's, 155 s, are in the datasheet.
    * - K16
      - The master loop's lag and dither on the 100 ns supply step were left out of the
@@ -433,7 +433,7 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - The master steps one unit a clk250 cycle on synchronised votes, with MASTER_HOLD_CYCLES
        after a step; the model carries that loop and both flip points.
      - Row drift_margin on the step cases, 0.293 UI at ss_cold; the model's edge-offset error,
-       17.5 ps at ss_cold against the 10 ps budget (``signoff sim ... model`` at the four corners on commit 11c082b, outside CI); pending row ``edge_offset_budget``.
+       26.8 ps at ss_cold against the 10 ps budget (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI); pending row ``edge_offset_budget``.
    * - K17
      - At the end of range the master pins at 255 and the data samplers walk off before
        drift_flag rises.

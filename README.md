@@ -51,11 +51,16 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 
 | Figure | Value | Corner | Source | Bits | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | CI, bench `lane` |
-| eye height at the DQ receiver pad | 172.3 / 164.8 mV | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
-| eye width at the DQ receiver output | 0.861 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | CI, bench `lane` |
-| eye width at the samplers (dq − dqb) | 0.876 / 0.857 / 0.838 / 0.895 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | CI, bench `lane` |
-| energy, both supplies, every block of both paths | 18.71 pJ/bit | tt | schematic | 128 | CI, bench `lane` |
+| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | `signoff sim ... lane` on 39ff82f, outside CI |
+| eye height at the DQ receiver pad | 172.8 / 164.7 mV | ss_cold / ss_hot | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
+| eye width at the DQ receiver output | 0.865 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
+| eye width at the samplers (dq − dqb) | 0.883 / 0.842 / 0.838 / 0.891 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
+| energy, both supplies, every block of both paths | 18.68 pJ/bit | tt | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
+| model against the lane, eye width at the receiver output | 4.9 / 5.4 / 11.2 / 0.6% | tt / ss_cold / ss_hot / ff_hot | model and schematic | 508 and 128 | `signoff sim ... lane` on 39ff82f, outside CI |
+| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.346 / 0.293 / 0.364 / 0.346 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `signoff sim ... model` on 3d2bfe1, outside CI |
+| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `signoff sim ... model` on 3d2bfe1, outside CI |
+| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture | 0.33 / 0.225 / 0.295 / 0.21 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `signoff sim ... model` on 3d2bfe1, outside CI |
+| logic bench cases passed, unknown outputs in reset | 21 of 21, 0 | tt figures (ff_hot and ss_cold where a case says) | RTL on the model | | `python3 -m outdrift.logicbench` on 11c082b |
 | largest delay step of the strobe delay line | 7.17 / 11.88 / 11.76 / 4.48 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code of the data and edge sections, both ends of the code at every tap, both edges | CI, bench `sdl_sweep` |
 | smallest fine step of the strobe delay line | 4.37 / 8.29 / 7.15 / 2.09 ps | tt / ss_cold / ss_hot / ff_hot | schematic | as above | CI, bench `sdl_sweep` |
 | delay range of the strobe delay line | 1781 ps | ff_hot | schematic | as above | CI, bench `sdl_sweep` |

@@ -25,38 +25,43 @@ with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent 
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
 strobe codes are those that the logic finds on the model at the same corner (see below). Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
-include alike. The DQ delay line runs its data section only. The figures are from CI's run of
-commit b081be5 (`.ci/run` on a fresh clone), except the two CPU rows, which are from CI's run of
-3709c43; that run gave the same bits, eyes and energy to the digits printed here.
+include alike. The DQ delay line runs its data section only. The figures are from `signoff sim
+signoff/outdriftslice.toml lane --corner CORNER` on commit 39ff82f, outside CI, the four corners
+at once on one 8-core machine (CI's figures of the same bench are in its log).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |  |
 | bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
-| eye height at the DQ receiver pad | 182.3 | 172.3 | 164.8 | 185.8 | mV |
-| eye width at the DQ receiver output | 0.880 | 0.861 | 0.827 | 0.906 | UI |
-| eye width at the samplers (dq − dqb) | 0.876 | 0.857 | 0.838 | 0.895 | UI |
-| crossing spread at the samplers | 62.5 | 71.0 | 81.5 | 53.4 | ps |
-| data clocks from the samplers' eye centre | −15.3 | −17.6 | −29.2 | +7.5 | ps |
-| energy | 18.71 | 15.49 | 16.29 | 23.07 | pJ/bit |
+| eye height at the DQ receiver pad | 182.3 | 172.8 | 164.7 | 185.9 | mV |
+| eye width at the DQ receiver output | 0.880 | 0.865 | 0.827 | 0.906 | UI |
+| eye width at the samplers (dq − dqb) | 0.883 | 0.842 | 0.838 | 0.891 | UI |
+| crossing spread at the samplers | 58.5 | 77.4 | 80.8 | 54.5 | ps |
+| data clocks from the samplers' eye centre | −19.3 | +10.8 | −3.6 | +0.8 | ps |
+| energy | 18.68 | 15.53 | 16.34 | 23.04 | pJ/bit |
 | VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
-| delay per fine code, lane's sdl deck | 5.86 | 10.59 | 9.53 | 3.23 | ps |
-| codes per UI, lane's sdl deck | 85.4 | 47.2 | 52.5 | 154.6 | |
-| strobe data / edge / master fine code | 82 / 124 / 167 | 58 / 82 / 105 | 60 / 86 / 112 | 88 / 167 / 243 |  |
-| strobe data / edge tap | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 |  |
+| delay per fine code, the model's sdl deck | 5.88 | 10.61 | 9.56 | 3.26 | ps |
+| codes per UI, the model's sdl deck | 85.0 | 47.1 | 52.3 | 153.4 | |
+| strobe data / edge / master fine code, trained by the logic | 80 / 121 / 161 | 61 / 84 / 107 | 64 / 90 / 116 | 88 / 161 / 235 |  |
+| strobe data / edge tap, trained by the logic | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 |  |
+| training words | 8987 | 11400 | 10200 | 5366 |  |
 | DQ line fine code (tap 0) | 32 | 32 | 32 | 32 |  |
-| master minus data, referred to equal codes, rise / fall | 5.9 / 8.4 | −5.9 / −2.1 | −8.7 / −6.1 | 17.9 / 15.6 | ps |
+| master minus data, referred to equal codes, rise / fall | 3.0 / 5.4 | −3.8 / −2.7 | −5.2 / −3.6 | 13.0 / 9.8 | ps |
+| model's eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
+| model against the lane at the receiver output (model_agreement) | 4.9 | 5.4 | 11.2 | 0.6 | % |
+| model's eye at the samplers, less the lane's | +0.030 | +0.044 | +0.066 | +0.017 | UI |
 | UIs simulated in the lane run | 178 | 180 | 180 | 177 |  |
-| CPU, block decks / lane run | 259 / 1771 | 259 / 1620 | 252 / 1607 | 250 / 1773 | s |
-| lane run CPU per simulated UI | 10.0 | 9.0 | 8.9 | 10.0 | s |
+| CPU, block figures / lane run | 418 / 2013 | 619 / 1827 | 603 / 1791 | 587 / 1993 | s |
+| lane run CPU per simulated UI | 11.3 | 10.2 | 10.0 | 11.3 | s |
 
 | Row | Limit | Status |
 |---|---|---|
 | prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 128 |
-| prbs, prbs_bits | 0 errors in at least 127 bits at every corner | met: 0 in 128 at each corner |
-| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.3 and 164.8 mV on the schematic; the sdl is not drawn yet |
-| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.861 and 0.827 UI on the schematic; the sdl is not drawn yet |
-| energy | at most 30 pJ/bit at tt | met: 18.71 pJ/bit |
+| prbs, prbs_bits | 0 errors in at least 127 bits at every corner, codes from the logic | met: 0 in 128 at each corner |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.7 mV on the schematic; the sdl is not drawn yet |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.865 and 0.827 UI on the schematic; the sdl is not drawn yet |
+| energy | at most 30 pJ/bit at tt | met: 18.68 pJ/bit |
+| model_agreement | model within 20% of the lane on the eye width at the receiver output | met: 0.6 to 11.2% |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
@@ -122,34 +127,34 @@ start from its codes. Each case runs as its own process with a fixed seed:
 - the instant step, up and down, which is reported and not judged;
 - a 100 µs idle with the codes held while the ramp goes on, then a burst of 8 words compared with
   the words sent by position;
-- the margin to an error rate of 1e-12, from the crossings of a PRBS7 burst at the samplers and a
+- the margin to an error rate of 1e-12, from the crossings of a 1016-bit PRBS7 burst at the samplers and a
   Gaussian of the clock jitter, the pad noise through the pad slope and the aperture. This is an
   estimate of the model with that noise and jitter, not a measured rate.
 
 drift_margin is the smallest distance of a data sampler's decision from the nearer crossing at
 the samplers over the ramp and step cases.
 
-Runs: `signoff sim signoff/outdriftslice.toml model --corner CORNER` on commit 11c082b, schematic
-block figures, outside CI (CI's figures are in its log).
+Runs: `signoff sim signoff/outdriftslice.toml model --corner CORNER` on commit 3d2bfe1, schematic
+block figures, outside CI, two corners at once beside other runs (CI's figures are in its log).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | trained tap / data / edge / master code | 0 / 80 / 121 / 161 | 0 / 61 / 84 / 107 | 0 / 64 / 90 / 116 | 1 / 88 / 161 / 235 | |
 | training words | 8987 | 11400 | 10200 | 5366 | |
 | codes per UI | 85.0 | 47.1 | 52.3 | 153.4 | |
-| drift_margin | 0.359 | 0.293 | 0.348 | 0.339 | UI |
-| ramp up / down | 0.389 / 0.389 | 0.332 / 0.339 | 0.364 / 0.369 | 0.369 / 0.369 | UI |
-| supply step up / down | 0.383 / 0.359 | 0.332 / 0.293 | 0.378 / 0.348 | 0.346 / 0.339 | UI |
-| instant step up / down (reported) | 0.383 / 0.337 | 0.332 / 0.297 | 0.360 / 0.360 | 0.346 / 0.358 | UI |
-| edge-offset error, supply step up / down | 9.3 / 8.7 | 17.5 / 17.5 | 3.9 / 8.2 | 11.3 / 8.9 | ps |
-| edge-offset error, ramp up / down | 13.4 / 13.9 | 17.4 / 17.5 | 12.5 / 12.8 | 12.4 / 12.0 | ps |
+| drift_margin | 0.346 | 0.293 | 0.364 | 0.346 | UI |
+| ramp up / down | 0.389 / 0.389 | 0.332 / 0.338 | 0.364 / 0.370 | 0.363 / 0.369 | UI |
+| supply step up / down | 0.383 / 0.346 | 0.332 / 0.293 | 0.378 / 0.367 | 0.346 / 0.353 | UI |
+| instant step up / down (reported) | 0.383 / 0.337 | 0.332 / 0.281 | 0.360 / 0.360 | 0.346 / 0.332 | UI |
+| edge-offset error, supply step up / down | 13.7 / 8.7 | 17.5 / 26.8 | 7.2 / 16.8 | 14.6 / 8.9 | ps |
+| edge-offset error, ramp up / down | 13.9 / 15.6 | 17.6 / 20.7 | 15.3 / 12.3 | 12.7 / 12.4 | ps |
 | first burst after 100 µs idle, bit errors | 0 | 0 | 0 | 0 | in 256 bits |
 | margin to 1e-12 (model estimate) | 0.33 | 0.225 | 0.295 | 0.21 | UI |
 | jitter sigma of that estimate | 7.5 | 8.5 | 8.3 | 14.2 | ps |
 | model eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
 | model eye at the samplers | 0.914 | 0.886 | 0.904 | 0.908 | UI |
 | `mpd_r` / `mpd_f` flip offset from one UI | −16.7 / −0.1 | −28.4 / −2.4 | −6.9 / +0.8 | −9.4 / +3.4 | ps |
-| ngspice CPU of the block decks | 595 | 455 | 455 | 429 | s |
+| CPU, ngspice / whole bench | 501 / 591 | 504 / 588 | 407 / 537 | 368 / 485 | s |
 
 | Row | Limit | Status |
 |---|---|---|
@@ -157,11 +162,14 @@ block figures, outside CI (CI's figures are in its log).
 | idle_burst | no error in the first burst after 100 µs of idle, model | met at every corner |
 | ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | met at tt and ss_hot, 0.225 and 0.21 UI at ss_cold and ff_hot |
 
-The edge-offset error is the distance of the edge samplers from the middle between their two data
-samplers' decisions, through the step and ramp cases. It reaches 17.5 ps at ss_cold against the
-10 ps that the budget gives the master loop, mostly the `mpd_r` flip point 28 ps before one UI
-(see the strobe delay line). The whole model bench costs 9 to 12 CPU minutes a corner against the
-5 of the budget, most of it the sdl and DQ path decks.
+The edge-offset error is the largest distance of the edge code from half the codes per UI above
+the data code, in time, through the step and ramp cases. It reaches 26.8 ps at ss_cold against
+the 10 ps that the budget gives the master loop: the `mpd_r` flip point sits 28 ps before one UI
+(see the strobe delay line), and the edge code follows the master at one unit a word. The whole
+model bench costs 8 to 10 CPU minutes a corner against the 5 of the budget, most of it the sdl
+and DQ path decks. The model's samplers' eye is 0.017 to 0.066 UI wider than the lane's (see
+Lane), since its receiver delay does not depend on the pad's slope and its superposed pulses
+place falling pad crossings up to 14 ps early at tt.
 
 ![Bathtub at the samplers](plots/bathtub.png)
 
@@ -319,8 +327,15 @@ measured outside CI (`doc/notes/lane-routes-cpu.md`):
 The transient misses its 14 minutes by about half; fewer kit MOSFET instances in the lane (the two
 sdl instances hold about two thirds of them) or a lane cut into checked sub-decks are what is
 left. `signoff/pending` keeps `cpu_budget`. The CI run is bound by memory as well as cores: a lane
-run holds about 5 GB, so signoff runs four benches at once on this 24 GB machine
-(`doc/notes/ci-memory.md`).
+run holds about 5.3 GB (5 321 012 kB at most in the tt run on commit 39ff82f), so signoff runs
+four benches at once on this 24 GB machine (`doc/notes/ci-memory.md`).
+
+The lane now measures the model's block figures instead of its own block decks (418 to 619 CPU s
+a corner against the 250 to 259 s of those decks) and trains the logic in Icarus (under half a
+CPU minute), so on commit 39ff82f, four lanes at once outside CI, a lane corner cost 40 to 43 CPU
+minutes. The model bench cost 485 to 591 CPU s a corner on commit 3d2bfe1 (ngspice 368 to 504 s,
+the cases and the training the rest), and the logic bench with its reset test 155 CPU s on
+commit 11c082b.
 
 ## Channel
 
@@ -800,9 +815,9 @@ one unit a word towards (data + master) / 2, or towards its override.
 
 ## Known weaknesses
 
-- The lane costs 31 to 34 CPU minutes a corner in CI against the 17 of the architecture's
-  budget, and the sweep 43 to 44 against 12; the whole CI run takes 314 CPU minutes and 80 minutes
-  of wall time (see CPU and Run times).
+- A lane corner costs 40 to 43 CPU minutes outside CI against the 18 of the architecture's budget
+  (block figures 7 to 10, the transient 30 to 34), the model bench 8 to 10 against 5, and the
+  sweep 43 to 44 in CI's run of 3709c43 against 12 (see CPU and Run times).
 - The master detector's `mpd_r` flips 22 to 41 ps before one UI at the four corners against
   ±20 ps, so the summed votes rest 7 to 26 ps early; `mpd_f` is within ±11 ps. A smaller
   decision-stage pull-up meets the flip points at three corners but reads early from 1.3 UI on at
@@ -827,8 +842,14 @@ one unit a word towards (data + master) / 2, or towards its override.
   lane's samplers see full-swing dq and dqb, so the lane does not rely on it.
 - deser has no reset and cannot tell idle from a pause, so the first word of a burst (the previous
   postamble's samples) is marked new too; the logic must drop it with the preamble.
-- At every corner the codes are placed by the bench from block decks, not yet by the logic trained
-  on the model.
+- The model's samplers' eye is 0.017 to 0.066 UI wider than the lane's, and its edge-offset error
+  through the step cases reaches 26.8 ps at ss_cold against 10 (see Model).
+- The stretch row ber_margin, a model estimate, is 0.225 and 0.21 UI at ss_cold and ff_hot
+  against 0.25.
+- deser's window and output delay in the model's figures are typed in from `deser.sp` runs at
+  tt, and the samplers' decision points at the drift points are held at the corner's.
+- The logic bench runs 4000 words of the temperature ramp at its 145 °C/ms rate through the RTL;
+  the whole 1 ms ramp runs on the model's loop arithmetic only.
 
 ## Run times
 
@@ -857,3 +878,11 @@ cost 24 CPU minutes a corner in the run of b744661 with an earlier cell and all 
 running; the repaired sweep runs about 50 000 time points a corner at its 10 ps ceiling, and why
 the present cell's sweep costs more than that one's was not traced. Run `rx_pair` gave 21.38 ps and
 `channel` 4.09 dB and 0.88%.
+
+That run had neither the `model` nor the `logic` bench, and its lane placed its codes from its own
+block decks. The benches as they stand were run outside CI: the lane at 2394 to 2580 CPU s a
+corner for its block figures and transient (commit 39ff82f; those runs printed no CPU for the
+training), the model at 485 to 591 (commit 3d2bfe1) and the logic bench at 155
+(commit 11c082b); the faults now plant the logic slip (one logic bench run) and the phase
+generator slip (the model bench at four corners).
+
