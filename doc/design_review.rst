@@ -197,7 +197,8 @@ that covers it. "Later" marks a part that is not built yet and stands in ``signo
      - minor
      - ``ser8`` built from small subcircuits (the ser8 deck gives the same figures at four
        corners); thermometer lines from ``benches/lib/therm.spice``, written by its generator;
-       the lane split into ``lanedeck.py``, ``blockmeas.py`` and ``lane.py``.
+       the lane split into ``lanedeck.py``, ``blockmeas.py`` and ``lane.py`` (``blockmeas.py`` went
+       when the codes came from the logic, whose block figures are the model's).
      - Reading at the next review.
    * - L5
      - The samplers' eye was not measured, so the eye rows hid the errors at ss_cold.
@@ -445,3 +446,94 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - eases the specification
      - The master counts votes only on words with valid transitions.
      - The logic bench's transitionless-words case, all three codes held (``python3 -m outdrift.logicbench`` on commit 11c082b).
+
+Review of the logic as built
+----------------------------
+
+The logic as built differs from the plan in ten points (an eight-entry FIFO, ``therm_m`` on
+clk250, a hold of MASTER_HOLD_CYCLES after each master step, the edge code a unit a word, the
+master lock's length, the sweep's choice of the lowest centre, word alignment on a fixed word,
+``pg_rst`` gated by ``rd_en``, the loop gains and the time-out). The specification, the plan and a
+list of those changes with the register map were read by a reviewer who had no part in the design,
+with hand arithmetic and small loop models of the reviewer's own and no simulation of the project.
+The eight-entry FIFO (1 ns of drift against 32 ns), the master's slower slew (2.2 to 2.5 codes of
+master error on the ss_cold step against 1.3 to 1.5 with one unit a cycle, 3 ps or less at the
+sampling point), the edge code's unit a word (its target moves at most 0.92 code a word), the
+alignment word (no rotation aliases it below the true offset), the lock length and the idle drift
+were found sound. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A master lock that starts at code 0 sits on the detectors' other flip point, zero delay
+       behind ``outd``, where a late-side offset of a few ps would hold it at 0 and end training in
+       cal_fail.
+     - blocks training
+     - Already in the logic, though not in the list of changes: the master resets to
+       MASTER_START = 40, 118 ps at ff_hot and 424 ps at ss_cold. Taking N only once both vote
+       signs have been seen is not built.
+     - The logic bench's training from reset at tt, ff_hot and ss_cold figures
+       (``python3 -m outdrift.logicbench`` on commit 11c082b). Later: a case with the zero-delay
+       flip points moved ±20 ps; pending row ``logic_review``.
+   * - G2
+     - With about 200 ps unmatched, the 100 ns step at ss_cold moves the sampling point 33 to 40
+       ps in 6.25 words; the loop slews at most 0.5 code a word ((16·16 + 256)/1024), and a loop
+       delay of about 5 words leaves 29 to 41 ps of lag (53 ps on the worst seed) against the
+       25 ps budget line.
+     - budget of drift_margin
+     - A feed-forward of the data code from the master's N, or the budget stated again with the
+       eye it needs (about 0.86 UI at the samplers at ss_cold).
+     - Row drift_margin on the model's step cases, 0.293 UI at ss_cold with the model's eye of
+       0.886 UI (``signoff sim ... model`` on commit 3d2bfe1); the lag is not printed on its own.
+       Pending row ``logic_review``.
+   * - G3
+     - TRACK_KI = 1 winds the integrator up on the fractional residual, so the data code hunts by
+       ±2 codes at ss_cold, 24 to 26 ps peak against the 15 ps of dither in the budget.
+     - budget of drift_margin
+     - The integrator added into the phase scaled by 1/4, which leaves 0.06 code a word for drift.
+     - Not run: a long steady case with the data code's spread. Pending row ``logic_review``.
+   * - G4
+     - The last word of a burst is counted after the strobe has stopped, so the master votes on
+       frozen detector flops and takes one or two stale steps, and the edge code follows into the
+       idle; with one-word bursts the master never votes, and the first-word blank guards nothing
+       because the preamble has refreshed the flops.
+     - blocks the idle rule, drift_margin with short bursts
+     - Master votes only while the synchronised write pointer still moves; the first-word blank
+       dropped; the edge code stepped only on words with transitions.
+     - The logic bench's idle case holds all three codes over the idle words but does not compare
+       them with the codes at the strobe's stop. Later: that comparison and a supply step under
+       one-word bursts; pending row ``logic_review``.
+   * - G5
+     - ``pg_rst`` is a register gated by ``rd_en``; when ``rd_en`` rises on the edge that sets the
+       register the pulse is a runt of about 2.6 ns, which can reset one divider and not the other.
+       Gaps with ``rd_en`` low under about 7 words get no pulse, so a lost pulse is not cleared and
+       a sweep stalls.
+     - blocks prbs and training
+     - A plain register output, ending one word after ``rd_en`` rises (still 6 words before the
+       first strobe edge), and the controller's smallest gap stated.
+     - The logic bench checks ``pg_rst`` against ``rd_en`` a word at a time and cannot see a runt.
+       Later: a case with ``rd_en`` rising on the setting edge; pending row ``logic_review``.
+   * - G6
+     - At ss_cold the sweep runs 8 taps of about 218 codes, 1744 steps of at least 5 words; with
+       4-word bursts and 15 to 30-word gaps training takes 34 700 to 77 000 words against the
+       40 000-word time-out.
+     - false cal_fail under short training bursts
+     - Stop after the first tap with a centre and its neighbour (for the coarse step), and state
+       the training traffic.
+     - The logic bench trains on 128-word bursts (11 484 words at ss_cold). Later: training with
+       4-word bursts; pending row ``logic_review``.
+   * - G7
+     - At ff_hot the window leaves the master 14 codes of room; a speed-up α moves it by
+       α·(N + unmatched codes), about 245α, so it pins at 255 above about 6% and raises
+       master_limit and drift_flag on drift inside the specification.
+     - false drift_flag at ff_hot
+     - The master's room sized for N's drift, which needs a smaller N at ff_hot.
+     - The model's ff_hot ramps and steps from the trained master at 235 (room 20) keep
+       drift_margin at 0.346 UI; their master_limit is not printed. Pending row ``logic_review``.

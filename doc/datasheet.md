@@ -848,6 +848,11 @@ one unit a word towards (data + master) / 2, or towards its override.
   against 0.25.
 - deser's window and output delay in the model's figures are typed in from `deser.sp` runs at
   tt, and the samplers' decision points at the drift points are held at the corner's.
+- The review of the logic as built (G1 to G7 in `doc/design_review.rst`) found faults that are
+  not fixed yet: master votes on frozen detector flops after a burst, a runt `pg_rst` when
+  `rd_en` rises on its setting edge, a data code hunting by 2 codes at ss_cold, a lag on the
+  100 ns supply step past its 25 ps budget line by the reviewer's loop model, a sweep that can pass
+  its time-out with short training bursts, and 14 codes of master room at ff_hot.
 - The logic bench runs 4000 words of the temperature ramp at its 145 °C/ms rate through the RTL;
   the whole 1 ms ramp runs on the model's loop arithmetic only.
 
