@@ -888,6 +888,26 @@ That run had neither the `model` nor the `logic` bench, and its lane placed its 
 block decks. The benches as they stand were run outside CI: the lane at 2394 to 2580 CPU s a
 corner for its block figures and transient (commit 39ff82f; those runs printed no CPU for the
 training), the model at 485 to 591 (commit 3d2bfe1) and the logic bench at 155
-(commit 11c082b); the faults now plant the logic slip (one logic bench run) and the phase
-generator slip (the model bench at four corners).
+(commit 11c082b); the faults now plant the logic slip (one logic bench run). The phase generator slip
+(`tests/faults/model_phgen_copy.patch`) is not planted in CI, since with it the model bench stops
+at ss_cold and ss_hot instead of printing a failing row (see `signoff/pending`).
+
+`.ci/run` on a fresh clone of commit e821839 (with `../shared` beside it, an empty HOME and
+CI=true), four benches at once: 105 minutes of wall time and 419 CPU minutes (user and system),
+spec OPEN with 18 of 21 items passed (only the three flow rows fail, all pending), and faults FAIL
+on `model_phgen_copy` (see `signoff/pending`), which is since left out of the configuration, so
+that run ended with exit 1. The CPU that each run printed:
+
+| Bench (CPU s) | tt | ss_cold | ss_hot | ff_hot | Budget |
+|---|---|---|---|---|---|
+| lane, whole (block figures / transient) | 2310 (509 / 1869) | 2183 (498 / 1749) | 2090 (482 / 1666) | 2239 (468 / 1840) | 1080 a corner |
+| model, whole (ngspice) | 533 (489) | 529 (478) | 521 (475) | 483 (440) | 300 a corner |
+| sdl_sweep | 2915 | 2938 | 2835 | 2809 | 720 a corner |
+| logic with its reset test | 159 | | | | 300 |
+| rx_pair, 50 samples | 147 | | | | |
+| channel | 0.6 | | | | |
+
+The lanes on the logic's codes gave 0 errors in 128 bits at every corner with the same codes and
+eyes as the runs in Lane, and the model the same drift_margin, idle_burst and ber_margin figures as
+in Model.
 

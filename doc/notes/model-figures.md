@@ -77,3 +77,10 @@ The fault `tests/faults/model_phgen_copy.patch` (the data copy's output drivers 
 applied to a copy of commit ebf63b1 and run with `signoff sim ... model --corner tt`, closes the
 model's samplers' eye from 0.914 to 0.544 UI and takes drift_margin from 0.275 to 0.0004 UI, so
 the row fails; idle_burst still passes.
+
+In CI's run of commit e821839 the same fault, planted by signoff at the four corners, gave
+drift_margin 0.113 UI at tt and 0.230 UI at ff_hot, and at ss_cold and ss_hot the model bench
+stopped: the slow data copy lost crossings, and the DQ path deck's 22 pad crossings gave 20 and 14
+receiver crossings. signoff counts a bench that stops as an error, not as a row gone from pass to
+fail, so the fault failed its check and is left out of the configuration; `signoff/pending` keeps
+`fault_model_row`.
