@@ -17,6 +17,9 @@ JOBS = 4
 SEED = 1
 DRIFT_CASES = ("ramp_up", "ramp_down", "step_up", "step_down")
 REPORTED_CASES = ("instant_up", "instant_down")
+# what a bench that measures the figures and trains on them stops on, with its message
+FAILURES = (spice.SimulationError, block_figures.FigureError, loop.ParamError, ValueError,
+            RuntimeError, OSError)
 
 
 def case(job):
@@ -98,8 +101,7 @@ def main():
     try:
         setting = Setting(args.corner)
         result = run(setting)
-    except (spice.SimulationError, block_figures.FigureError, loop.ParamError, ValueError,
-            RuntimeError, OSError) as error:
+    except FAILURES as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     figures, codes = result["figures"], result["codes"]

@@ -7,7 +7,7 @@ import time as clock
 
 import numpy as np
 
-from model import bench as model_bench, figures as block_figures, loop
+from model import bench as model_bench, figures as block_figures
 from model.link import Link
 from outdrift import energy, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, POSTAMBLE_EDGES, PREAMBLE_EDGES,
@@ -173,8 +173,7 @@ def main():
                     + measured.phgen_data)
         figures = run_lane(setting, codes, measured.vref_ratio, measured.decision_d,
                            strobe_delay, dq_delay, link.step())
-    except (spice.SimulationError, block_figures.FigureError, loop.ParamError, ValueError,
-            RuntimeError, OSError) as error:
+    except model_bench.FAILURES as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     figures["model_eye_rx_ui"] = model_rx
