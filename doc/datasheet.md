@@ -894,6 +894,7 @@ at ss_cold and ss_hot instead of printing a failing row (see `signoff/pending`).
 
 `.ci/run` on a fresh clone of commit e821839 (with `../shared` beside it, an empty HOME and
 CI=true), four benches at once: 105 minutes of wall time and 419 CPU minutes (user and system),
+which misses the architecture's 50 minutes and 200 CPU minutes by 55 and 219,
 spec OPEN with 18 of 21 items passed (only the three flow rows fail, all pending), and faults FAIL
 on `model_phgen_copy` (see `signoff/pending`), which is since left out of the configuration, so
 that run ended with exit 1. The CPU that each run printed:
