@@ -173,13 +173,13 @@ def main():
                     + measured.phgen_data)
         figures = run_lane(setting, codes, measured.vref_ratio, measured.decision_d,
                            strobe_delay, dq_delay, link.step())
+        figures["model_eye_rx_ui"] = model_rx
+        figures["model_eye_sampler_ui"] = model_sampler
+        figures["model_eye_width_error_pct"] = agreement(model_rx, figures["eye_width_ui"])
+        figures["model_sampler_eye_error_ui"] = model_sampler - figures["sampler_eye_width_ui"]
     except model_bench.FAILURES as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
-    figures["model_eye_rx_ui"] = model_rx
-    figures["model_eye_sampler_ui"] = model_sampler
-    figures["model_eye_width_error_pct"] = agreement(model_rx, figures["eye_width_ui"])
-    figures["model_sampler_eye_error_ui"] = model_sampler - figures["sampler_eye_width_ui"]
     blocks = {
         "vref_mv": measured.vref_ratio * setting.vddq * 1e3,
         "pad_high_mv": measured.pad_high * 1e3,
