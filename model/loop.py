@@ -8,7 +8,7 @@ from outdrift.corners import ROOT
 PARAMS = ROOT / "rtl" / "dqslice_params.svh"
 LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]+?)\s*;\s*(//.*)?$")
 NEEDED = ("FINE_MAX", "TRACK_FRAC_BITS", "TRACK_KP", "TRACK_KI", "TRACK_INTEG_MAX",
-          "MASTER_BLANK_WORDS", "MASTER_HOLD_CYCLES")
+          "MASTER_BLANK_WORDS", "MASTER_LATENCY_CYCLES", "MASTER_AGREE_VOTES")
 
 
 class ParamError(ValueError):
@@ -101,6 +101,61 @@ class Tracker:
 def master_vote(mpd_r, mpd_f):
     """mpd_r reads 0 and mpd_f reads 1 while the master is early; each votes with its sign."""
     return (1 if not mpd_r else -1) + (1 if mpd_f else -1)
+
+
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
+class MasterLoop:
+    """The master code a clk250 cycle at a time. A vote reflects the code of
+    MASTER_LATENCY_CYCLES cycles before, so a vote taken with no step in flight is settled. A
+    settled vote steps the code; a second step may follow before the first has come back only
+    while the last MASTER_AGREE_VOTES settled votes and the present vote share one sign. A
+    settled vote of zero, or of the sign opposite to the settled vote before it, marks the zone
+    between the flip points."""
+
+    def __init__(self, params, code):
+        self.latency = params["MASTER_LATENCY_CYCLES"]
+        self.agree = params["MASTER_AGREE_VOTES"]
+        self.fine_max = params["FINE_MAX"]
+        self.code = int(code)
+        self.flight = [0] * (self.latency - 1)
+        self.settled = []
+        self.zone = False
+
+    def home(self, code):
+        """Back to `code` with no vote history, as HOME leaves it for LOCK."""
+        self.code = int(code)
+        self.flight = [0] * (self.latency - 1)
+        self.settled = []
+        self.zone = False
+
+    def cycle(self, vote, count, low=None, high=None):
+        """One cycle: the band [low, high] around the data code first, then the vote when the
+        cycle counts. Returns the step taken."""
+        step = 0
+        in_flight = sum(self.flight)
+        direction = sign(vote)
+        if low is not None and self.code < low:
+            step = 1
+        elif high is not None and self.code > high:
+            step = -1
+        elif count and in_flight == 0:
+            if self.settled and (direction == 0 or direction == -self.settled[-1] != 0):
+                self.zone = True
+            elif not self.settled and direction == 0:
+                self.zone = True
+            self.settled = (self.settled + [direction])[-self.agree:]
+            step = direction
+        elif (count and in_flight == 1 and direction != 0 and len(self.settled) == self.agree
+              and all(value == direction for value in self.settled)):
+            step = direction
+        if (self.code >= self.fine_max and step > 0) or (self.code <= 0 and step < 0):
+            step = 0
+        self.code += step
+        self.flight = [int(step != 0)] + self.flight[:-1]
+        return step
 
 
 def master_step(master, vote, data_code, per_ui, fine_max=255):

@@ -40,6 +40,7 @@ module dqslice_logic (
   logic [2:0]  tap_target_d, tap_target_e;
   logic [7:0]  kp, ki;
   logic [7:0]  data_code, edge_code, master_code, per_ui;
+  logic [7:0]  per_ui_min, per_ui_max;
   logic [15:0] errors;
   logic [7:0]  code_min, code_max, coarse_step;
   logic [4:0]  bit_offset;
@@ -68,7 +69,7 @@ module dqslice_logic (
   );
 
   // RECEIVE
-  logic        byte_valid;
+  logic        byte_valid, writing;
   logic [7:0]  byte_d, byte_e;
   logic        idle250, word_tog, word_first, word_prev_ok, word_prev_d, word_prev_e;
   logic [31:0] word_d, word_e;
@@ -85,7 +86,8 @@ module dqslice_logic (
     .rst250_n   (rst250_n),
     .byte_valid (byte_valid),
     .byte_d     (byte_d),
-    .byte_e     (byte_e)
+    .byte_e     (byte_e),
+    .writing    (writing)
   );
 
   dqslice_rx_gearbox u_rx (
@@ -94,6 +96,7 @@ module dqslice_logic (
     .byte_valid   (byte_valid),
     .byte_d       (byte_d),
     .byte_e       (byte_e),
+    .writing      (writing),
     .bit_offset   (bit_offset),
     .align_req    (align_req),
     .idle         (idle250),
@@ -174,8 +177,8 @@ module dqslice_logic (
     .pinned      (pinned)
   );
 
-  // MASTER AND EDGE CODES
-  logic master_limit, clamp;
+  // MASTER CODE
+  logic master_limit, clamp, home, zone;
 
   dqslice_master_loop u_master (
     .clk             (clk250),
@@ -184,16 +187,15 @@ module dqslice_logic (
     .mpd_r           (mpd_r),
     .mpd_f           (mpd_f),
     .count           (master_count),
+    .home            (home),
     .data_code       (data_code),
     .clamp           (clamp),
     .per_ui          (per_ui),
     .master_override (master_override),
     .master_target   (master_target),
-    .edge_override   (edge_override),
-    .edge_target     (edge_target),
     .master_code     (master_code),
-    .edge_code       (edge_code),
-    .master_limit    (master_limit)
+    .master_limit    (master_limit),
+    .zone            (zone)
   );
 
   // TRAINING
@@ -211,6 +213,9 @@ module dqslice_logic (
     .transitions   (transitions),
     .master_code   (master_code),
     .master_limit  (master_limit),
+    .zone          (zone),
+    .per_ui_min    (per_ui_min),
+    .per_ui_max    (per_ui_max),
     .align_tog     (align_tog),
     .align_found   (align_found),
     .align_offset  (align_offset),
@@ -222,7 +227,11 @@ module dqslice_logic (
     .tap_override  (tap_override),
     .tap_target_d  (tap_target_d),
     .tap_target_e  (tap_target_e),
+    .edge_override (edge_override),
+    .edge_target   (edge_target),
     .data_code     (data_code),
+    .edge_code     (edge_code),
+    .home          (home),
     .sel_d         (sel_d),
     .sel_e         (sel_e),
     .pg_rst        (pg_rst),
@@ -296,7 +305,9 @@ module dqslice_logic (
     .tap_target_d    (tap_target_d),
     .tap_target_e    (tap_target_e),
     .kp              (kp),
-    .ki              (ki)
+    .ki              (ki),
+    .per_ui_min      (per_ui_min),
+    .per_ui_max      (per_ui_max)
   );
 
   // DECODE

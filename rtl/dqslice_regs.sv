@@ -34,7 +34,9 @@ module dqslice_regs (
   output logic [2:0]  tap_target_d,
   output logic [2:0]  tap_target_e,
   output logic [7:0]  kp,
-  output logic [7:0]  ki
+  output logic [7:0]  ki,
+  output logic [7:0]  per_ui_min,
+  output logic [7:0]  per_ui_max
 );
 
   `include "dqslice_params.svh"
@@ -52,6 +54,7 @@ module dqslice_regs (
   localparam logic [3:0] ERRORS    = 4'h9;
   localparam logic [3:0] RANGE     = 4'hA;
   localparam logic [3:0] TRAINING  = 4'hB;
+  localparam logic [3:0] BOUNDS    = 4'hC;
   localparam logic [3:0] IDENT     = 4'hF;
 
   logic [6:0] control;
@@ -71,6 +74,8 @@ module dqslice_regs (
       tap_target_e  <= '0;
       kp            <= 8'(TRACK_KP);
       ki            <= 8'(TRACK_KI);
+      per_ui_min    <= 8'(MIN_PER_UI);
+      per_ui_max    <= 8'(MAX_PER_UI);
     end else begin
       retrain <= 1'b0;
       clear   <= 1'b0;
@@ -91,6 +96,7 @@ module dqslice_regs (
           end
           OVR_MAST: master_target <= reg_wdata[7:0];
           GAINS:    {ki, kp} <= reg_wdata;
+          BOUNDS:   {per_ui_max, per_ui_min} <= reg_wdata;
           default: ;
         endcase
       end
@@ -115,6 +121,7 @@ module dqslice_regs (
         ERRORS:   reg_rdata <= errors;
         RANGE:    reg_rdata <= {code_max, code_min};
         TRAINING: reg_rdata <= {coarse_step, 3'h0, bit_offset};
+        BOUNDS:   reg_rdata <= {per_ui_max, per_ui_min};
         IDENT:    reg_rdata <= 16'hD051;
         default:  reg_rdata <= '0;
       endcase

@@ -9,7 +9,8 @@ module dqslice_rx_fifo (
   input  logic       rst250_n,
   output logic       byte_valid,
   output logic [7:0] byte_d,
-  output logic [7:0] byte_e
+  output logic [7:0] byte_e,
+  output logic       writing
 );
 
   `include "dqslice_params.svh"
@@ -51,6 +52,7 @@ module dqslice_rx_fifo (
 
   // LOAD CLOCK DOMAIN
   logic [ABITS:0] write_gray_sync;
+  logic [ABITS:0] write_gray_last;
   logic [ABITS:0] read_bin;
 
   dqslice_sync #(.WIDTH(ABITS + 1)) u_write_sync (
@@ -59,6 +61,15 @@ module dqslice_rx_fifo (
     .d     (write_gray),
     .q     (write_gray_sync)
   );
+
+  // the write pointer moved through the same two flops as the detectors, so a detector state
+  // seen now was taken while rclk still ran
+  always_ff @(posedge clk250 or negedge rst250_n) begin
+    if (!rst250_n) write_gray_last <= '0;
+    else           write_gray_last <= write_gray_sync;
+  end
+
+  assign writing = (write_gray_sync != write_gray_last);
 
   always_ff @(posedge clk250 or negedge rst250_n) begin
     if (!rst250_n) begin

@@ -5,6 +5,7 @@ module dqslice_rx_gearbox (
   input  logic        byte_valid,
   input  logic [7:0]  byte_d,
   input  logic [7:0]  byte_e,
+  input  logic        writing,
   input  logic [4:0]  bit_offset,
   input  logic        align_req,
   output logic        idle,
@@ -134,12 +135,13 @@ module dqslice_rx_gearbox (
         fill   <= joined;
         if (count_left != '0) count_left <= count_left - 1'b1;
       end
-    end else if (count_left != '0) begin
-      count_left <= count_left - 1'b1;
+    end else begin
+      // no byte: the strobe has stopped, and the window closes
+      count_left <= '0;
     end
   end
 
-  assign master_count = (count_left != '0);
+  assign master_count = (count_left != '0) && writing;
 
   // ALIGNMENT SEARCH
   // while requested, the first CAPTURE_BYTES bytes after each leftover are searched for the

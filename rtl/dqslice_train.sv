@@ -11,6 +11,9 @@ module dqslice_train (
   input  logic        [5:0] transitions,
   input  logic        [7:0] master_code,
   input  logic              master_limit,
+  input  logic              zone,
+  input  logic        [7:0] per_ui_min,
+  input  logic        [7:0] per_ui_max,
   input  logic              align_tog,
   input  logic              align_found,
   input  logic        [4:0] align_offset,
@@ -22,7 +25,11 @@ module dqslice_train (
   input  logic              tap_override,
   input  logic        [2:0] tap_target_d,
   input  logic        [2:0] tap_target_e,
+  input  logic              edge_override,
+  input  logic        [7:0] edge_target,
   output logic        [7:0] data_code,
+  output logic        [7:0] edge_code,
+  output logic              home,
   output logic        [2:0] sel_d,
   output logic        [2:0] sel_e,
   output logic              pg_rst,
@@ -66,17 +73,15 @@ module dqslice_train (
 
   // GAPS
   // taps change and pg_rst pulses once in every gap, that is while no burst is announced and
-  // rclk has stopped. The pulse is gated by rd_en itself, so it ends in the very word that
-  // announces a burst rather than one word later.
+  // rclk has stopped. pg_rst is a plain register, so it never makes a runt: it ends on the
+  // first word edge that sees rd_en, one word after rd_en rises at most.
   logic [2:0] tap_goal_d, tap_goal_e;
   logic [2:0] tap;
   logic       gap_used;
   logic [3:0] pulse_left;
-  logic       pulse;
 
   assign tap_goal_d = tap_override ? tap_target_d : tap;
   assign tap_goal_e = tap_override ? tap_target_e : tap;
-  assign pg_rst     = pulse && !rd_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -84,22 +89,22 @@ module dqslice_train (
       sel_e      <= '0;
       gap_used   <= 1'b0;
       pulse_left <= '0;
-      pulse      <= 1'b0;
+      pg_rst     <= 1'b0;
     end else begin
       if (rd_en) begin
         gap_used   <= 1'b0;
         pulse_left <= '0;
-        pulse      <= 1'b0;
+        pg_rst     <= 1'b0;
       end else if (idle && !gap_used) begin
         gap_used   <= 1'b1;
         pulse_left <= 4'(PG_RST_WORDS - 1);
-        pulse      <= 1'b1;
+        pg_rst     <= 1'b1;
         sel_d      <= tap_goal_d;
         sel_e      <= tap_goal_e;
       end else if (pulse_left != '0) begin
         pulse_left <= pulse_left - 1'b1;
       end else begin
-        pulse      <= 1'b0;
+        pg_rst     <= 1'b0;
       end
     end
   end
@@ -125,7 +130,7 @@ module dqslice_train (
   logic [7:0]        best_code;
   logic [3:0]        tries;
   logic              align_seen;
-  logic [15:0]       timer;
+  logic [16:0]       timer;
 
   // window of centres that keep the drift room below and the master within range
   logic [8:0] window_low, window_high;
@@ -261,25 +266,28 @@ module dqslice_train (
       align_seen <= align_tog;
       if (state != TRACK && state != FAIL) begin
         timer <= timer + 1'b1;
-        if (timer >= 16'(SWEEP_TIMEOUT_WORDS - 1)) state <= FAIL;
+        if (timer >= 17'(SWEEP_TIMEOUT_WORDS - 1)) state <= FAIL;
       end
 
       case (state)
         HOME: begin
           tap <= '0;
-          if (data_code == 8'd0 && sel_d == 3'd0) begin
+          if (data_code == 8'd0 && sel_d == 3'd0 && master_code == 8'(MASTER_START)) begin
             state <= LOCK;
             words <= '0;
             total <= '0;
           end
         end
 
-        // master lock at data code 0, counted in words of 4 clk250 steps
+        // master lock at data code 0: N is taken a while after the master reaches the zone
+        // between the flip points, and only inside its bounds
         LOCK: begin
-          if (counted) begin
+          if (master_code == 8'(FINE_MAX)) begin
+            state <= FAIL;
+          end else if (counted && zone) begin
             total <= total + 1'b1;
             if (total >= 10'(MASTER_LOCK_WORDS - 1)) begin
-              if (master_code < 8'(MIN_PER_UI) || master_code == 8'(FINE_MAX)) begin
+              if (master_code < per_ui_min || master_code > per_ui_max) begin
                 state <= FAIL;
               end else begin
                 per_ui        <= master_code;
@@ -417,6 +425,7 @@ module dqslice_train (
   // at most one unit a word whatever moves it
   logic [7:0] ramp_goal;
   logic       ramp;
+  logic       data_up, data_down;
 
   always_comb begin
     ramp      = 1'b0;
@@ -437,20 +446,53 @@ module dqslice_train (
   assign block_up   = (data_code == 8'(FINE_MAX)) || (master_code == 8'(FINE_MAX));
   assign block_down = (data_code == 8'd0) || (master_code == 8'd0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      data_code <= '0;
-    end else if (ramp) begin
-      if (data_code < ramp_goal)      data_code <= data_code + 1'b1;
-      else if (data_code > ramp_goal) data_code <= data_code - 1'b1;
+  always_comb begin
+    data_up   = 1'b0;
+    data_down = 1'b0;
+    if (ramp) begin
+      data_up   = (data_code < ramp_goal);
+      data_down = (data_code > ramp_goal);
     end else if (state == SWEEP && verdict && !retrain) begin
-      if (upward && !top_reached)        data_code <= data_code + 1'b1;
-      else if (!upward && !bottom_reached) data_code <= data_code - 1'b1;
+      data_up   = upward && !top_reached;
+      data_down = !upward && !bottom_reached;
     end else if (tracking) begin
-      if (step_up && !block_up)          data_code <= data_code + 1'b1;
-      else if (step_down && !block_down) data_code <= data_code - 1'b1;
+      data_up   = step_up && !block_up;
+      data_down = step_down && !block_down && !(step_up && !block_up);
     end
   end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)         data_code <= '0;
+    else if (data_up)   data_code <= data_code + 1'b1;
+    else if (data_down) data_code <= data_code - 1'b1;
+  end
+
+  // EDGE CODE
+  // the data code plus an offset: every data move carries the edge code in the same word, and
+  // the offset follows half of master minus data only on counted words. The offset waits a word
+  // when the data code moves its way, so the edge code still moves one unit a word.
+  logic [7:0] offset, offset_goal;
+  logic [8:0] edge_sum;
+  logic       offset_up, offset_down;
+
+  always_comb begin
+    if (edge_override)
+      offset_goal = (edge_target > data_code) ? edge_target - data_code : 8'd0;
+    else
+      offset_goal = (master_code > data_code) ? 8'((master_code - data_code) >> 1) : 8'd0;
+    offset_up   = (edge_override || counted) && (offset < offset_goal) && !data_up;
+    offset_down = (edge_override || counted) && (offset > offset_goal) && !data_down;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)           offset <= 8'(MASTER_START / 2);
+    else if (offset_up)   offset <= offset + 1'b1;
+    else if (offset_down) offset <= offset - 1'b1;
+  end
+
+  assign edge_sum  = 9'(data_code) + 9'(offset);
+  assign edge_code = edge_sum[8] ? 8'(FINE_MAX) : edge_sum[7:0];
+  assign home      = (state == HOME);
 
   // STATUS
   assign trained   = (state == TRACK);

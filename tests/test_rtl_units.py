@@ -130,19 +130,58 @@ def test_tracking_loop_matches_its_arithmetic(tmp_path):
     assert all(not row[6] for row in rows[300:330])
 
 
-def test_master_loop_senses_hold_clamp_and_limit(tmp_path):
-    figures = {name: [int(value) for value in values]
-               for name, values in run_bench("master_tb", tmp_path).items()}
-    assert figures["reset_code"] == [40]
-    assert figures["uncounted_move"] == [0]
-    # one voted step in three cycles: 30 cycles give 10 up, and late flops step down
-    assert figures["early_move"] == [10]
-    assert -10 <= figures["late_move"][0] <= -8
-    assert figures["dead_zone_move"] == [0]
+def master_reference(start, flips, cycles, params, latency=5):
+    """Codes after each cycle of model.loop.MasterLoop on a detector that reads the code
+    `latency` cycles late: reading late from flips[0] up, early below flips[1]."""
+    from model import loop
+    master = loop.MasterLoop(params, start)
+    history = [start] * latency
+    rows = []
+    for _ in range(cycles):
+        code = history[-latency]
+        vote = loop.master_vote(int(code >= flips[0]), int(code < flips[1]))
+        master.cycle(vote, True)
+        history.append(master.code)
+        rows.append((master.code, int(master.zone)))
+    return rows
+
+
+def test_master_loop_latency_zone_home_clamp_and_limit(tmp_path):
+    from model import loop
+    image = tmp_path / "master_tb.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s",
+                            "master_tb", "-o", str(image), str(BENCHES / "master_tb.sv"),
+                            *sources], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
+    sim = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert sim.returncode == 0, sim.stderr
+    traces = {"single": [], "zone": []}
+    figures = {}
+    for line in sim.stdout.splitlines():
+        words = line.split()
+        if words and words[0] in traces:
+            traces[words[0]].append((int(words[1]), int(words[2])))
+        elif "=" in line:
+            name, value = line.split("=")
+            figures[name.strip()] = int(value)
+    params = loop.read_params()
+    assert figures["reset_code"] == 40
+    assert figures["uncounted_move"] == 0
+    # cycle by cycle as the model's master, from 40 at the start and after home
+    assert traces["single"] == master_reference(40, (100, 100), 400, params)
+    assert traces["zone"] == master_reference(40, (102, 99), 400, params)
+    # at rest the master toggles across the flip, and rests inside a zone
+    assert {code for code, _ in traces["single"][-100:]} == {99, 100}
+    resting = {code for code, _ in traces["zone"][-100:]}
+    assert len(resting) == 1 and resting <= {99, 100, 101}
+    assert traces["single"][-1][1] == 1 and traces["zone"][-1][1] == 1
+    # the climb from 40 to the flip takes two steps a latency once the votes agree
+    reached = next(index for index, (code, _) in enumerate(traces["single"]) if code >= 100)
+    assert 140 <= reached <= 165
+    assert figures["home_code"] == 40 and figures["home_zone"] == 0
     # the clamp steps every cycle up to data + N/2 and rests there
-    assert figures["clamp_move"] == [20]
-    assert figures["clamp_code"] == [110]
-    assert figures["top_code"] == [255]
-    assert figures["master_limit"] == [1]
-    # the edge code moves only on word ticks, to (data + master) / 2
-    assert figures["edge_code"] == [20, 157]
+    assert figures["clamp_move"] == 20
+    assert figures["clamp_code"] == 160
+    assert figures["top_code"] == 255
+    assert figures["master_limit"] == 1

@@ -1,29 +1,54 @@
-// Master loop bench: vote senses, the hold after a voted step, the clamp and the limit flag.
+// Master loop bench: votes through a detector of the path's latency, the zone, home, clamp and limit.
 module master_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       tick = 1'b0;
-  logic       mpd_r = 1'b0;
-  logic       mpd_f = 1'b1;
+  logic       mpd_r, mpd_f;
   logic       count = 1'b0;
+  logic       home = 1'b0;
   logic [7:0] data_code = '0;
   logic       clamp = 1'b0;
   logic [7:0] per_ui = '0;
-  logic [7:0] master_code, edge_code;
-  logic       master_limit;
+  logic [7:0] master_code;
+  logic       master_limit, zone;
 
   dqslice_master_loop dut (.clk(clk), .rst_n(rst_n), .tick(tick), .mpd_r(mpd_r), .mpd_f(mpd_f),
-                           .count(count), .data_code(data_code), .clamp(clamp), .per_ui(per_ui),
-                           .master_override(1'b0), .master_target('0), .edge_override(1'b0),
-                           .edge_target('0), .master_code(master_code), .edge_code(edge_code),
-                           .master_limit(master_limit));
+                           .count(count), .home(home), .data_code(data_code), .clamp(clamp),
+                           .per_ui(per_ui), .master_override(1'b0), .master_target('0),
+                           .master_code(master_code), .master_limit(master_limit), .zone(zone));
 
   always #2 clk = ~clk;
+
+  // DETECTOR
+  // reads the code two cycles late, so that with the synchroniser a vote at edge c reflects the
+  // code after edge c - 5; fixed levels when forced
+  int         flip_r = 300;
+  int         flip_f = 300;
+  logic       forced = 1'b1;
+  logic       forced_r = 1'b0;
+  logic       forced_f = 1'b1;
+  logic [7:0] seen [2];
+
+  always @(posedge clk) begin
+    seen[0] <= master_code;
+    seen[1] <= seen[0];
+  end
+
+  assign mpd_r = forced ? forced_r : (int'(seen[1]) >= flip_r);
+  assign mpd_f = forced ? forced_f : (int'(seen[1]) < flip_f);
 
   task automatic cycles(input int n);
     repeat (n) @(posedge clk);
     #0.5;
+  endtask
+
+  task automatic trace(input string name, input int n);
+    repeat (n) begin
+      @(posedge clk);
+      #0.5;
+      $display("%s %0d %0d", name, master_code, zone);
+    end
   endtask
 
   initial begin
@@ -33,33 +58,36 @@ module master_tb;
     cycles(4);
     $display("reset_code = %0d", master_code);
 
-    // early on both flops, not counted, then counted
+    // early on both flops, not counted
     cycles(30);
     $display("uncounted_move = %0d", int'(master_code) - 40);
-    start = master_code;
+
+    // a detector flipping at code 100, from the start code
+    forced = 1'b0;
+    flip_r = 100;
+    flip_f = 100;
     count = 1'b1;
-    cycles(30);
-    $display("early_move = %0d", int'(master_code) - start);
+    trace("single", 400);
 
-    // late on both flops
-    mpd_r = 1'b1;
-    mpd_f = 1'b0;
-    start = master_code;
-    cycles(30);
-    $display("late_move = %0d", int'(master_code) - start);
-
-    // between the flip points the votes cancel
-    mpd_r = 1'b0;
-    mpd_f = 1'b0;
-    cycles(3);
-    start = master_code;
-    cycles(30);
-    $display("dead_zone_move = %0d", int'(master_code) - start);
+    // a zone of codes 99 to 101 between the flip points, after home
+    count = 1'b0;
+    home = 1'b1;
+    cycles(100);
+    $display("home_code = %0d", master_code);
+    $display("home_zone = %0d", zone);
+    home = 1'b0;
+    flip_r = 102;
+    flip_f = 99;
+    count = 1'b1;
+    trace("zone", 400);
 
     // clamp below data + N/2, one unit a cycle
+    forced = 1'b1;
+    forced_r = 1'b0;
+    forced_f = 1'b0;
     clamp = 1'b1;
     per_ui = 8'd100;
-    data_code = 8'd60;
+    data_code = 8'd110;
     start = master_code;
     cycles(20);
     $display("clamp_move = %0d", int'(master_code) - start);
@@ -68,19 +96,10 @@ module master_tb;
 
     // limit at 255
     clamp = 1'b0;
-    mpd_r = 1'b0;
-    mpd_f = 1'b1;
+    forced_f = 1'b1;
     cycles(600);
     $display("top_code = %0d", master_code);
     $display("master_limit = %0d", master_limit);
-    $display("edge_code = %0d", edge_code);
-    repeat (200) begin
-      tick = 1'b1;
-      cycles(1);
-      tick = 1'b0;
-      cycles(3);
-    end
-    $display("edge_code = %0d", edge_code);
     $finish(0);
   end
 

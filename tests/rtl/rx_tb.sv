@@ -12,7 +12,7 @@ module rx_tb;
   logic [4:0]  bit_offset = '0;
   logic        align_req = 1'b0;
 
-  logic        byte_valid;
+  logic        byte_valid, writing;
   logic [7:0]  byte_d, byte_e;
   logic        idle, word_tog, word_first, word_prev_ok, word_prev_d, word_prev_e;
   logic [31:0] word_d, word_e;
@@ -21,9 +21,10 @@ module rx_tb;
 
   dqslice_rx_fifo u_fifo (.rclk(rclk), .rst_n(rst_n), .rx_d(rx_d), .rx_e(rx_e), .rx_tog(rx_tog),
                           .clk250(clk250), .rst250_n(rst_n), .byte_valid(byte_valid),
-                          .byte_d(byte_d), .byte_e(byte_e));
+                          .byte_d(byte_d), .byte_e(byte_e), .writing(writing));
   dqslice_rx_gearbox u_rx (.clk250(clk250), .rst250_n(rst_n), .byte_valid(byte_valid),
-                           .byte_d(byte_d), .byte_e(byte_e), .bit_offset(bit_offset),
+                           .byte_d(byte_d), .byte_e(byte_e), .writing(writing),
+                           .bit_offset(bit_offset),
                            .align_req(align_req), .idle(idle), .word_tog(word_tog),
                            .word_d(word_d), .word_e(word_e), .word_first(word_first),
                            .word_prev_ok(word_prev_ok), .word_prev_d(word_prev_d),
