@@ -77,8 +77,8 @@ class Slice:
         self.per_ui = int(per_ui)
         self.tracker = loop.Tracker(params)
         self.fine_max = params["FINE_MAX"]
-        self.hold_cycles = params["MASTER_HOLD_CYCLES"]
-        self.hold = 0
+        self.master = loop.MasterLoop(params, self.codes.fine_m)
+        self.master_seen = [(self.codes.fine_d, self.codes.fine_m)] * self.master.latency
         self.stream = prbs.prbs7(127 * 64)
         self.sent = 0
         self.offset = bit_offset(self.link, self.codes, self.stream[:400])
@@ -120,20 +120,26 @@ class Slice:
                 self.apply(step, transitions)
 
     def apply(self, step, transitions):
-        """One word's data code step, its clk250 cycles of master steps, then the edge code's
-        unit a word. A master step waits MASTER_HOLD_CYCLES cycles before the next vote counts,
-        and the clamp to the band around the data code acts on every cycle, as in the logic."""
+        """One word's data code step, its clk250 cycles of master steps, then the edge code as
+        the data code plus its offset. The detectors read the codes of MASTER_LATENCY_CYCLES
+        cycles before, and the clamp to the band around the data code acts on every cycle, as
+        in the logic."""
+        edge_offset = self.codes.fine_e - self.codes.fine_d
+        self.master.code = self.codes.fine_m
         self.codes.fine_d = int(np.clip(self.codes.fine_d + step, 0, self.fine_max))
+        low = self.codes.fine_d + self.per_ui // 2
+        high = self.codes.fine_d + self.per_ui + self.per_ui // 2
         for _ in range(TICKS):
-            vote = 0
-            if transitions and self.hold == 0:
-                vote = loop.master_vote(*self.link.master(self.codes))
-            moved = loop.master_step(self.codes.fine_m, vote, self.codes.fine_d, self.per_ui,
-                                     self.fine_max)
-            self.hold = self.hold_cycles if moved != self.codes.fine_m else max(0, self.hold - 1)
-            self.codes.fine_m = moved
-        self.codes.fine_e = loop.edge_step(self.codes.fine_e, self.codes.fine_d,
-                                           self.codes.fine_m)
+            fine_d, fine_m = self.master_seen[-self.master.latency]
+            seen = Codes(self.codes.sel_d, fine_d, self.codes.sel_e, self.codes.fine_e, fine_m)
+            vote = loop.master_vote(*self.link.master(seen)) if transitions else 0
+            self.master.cycle(vote, bool(transitions), low, high)
+            self.codes.fine_m = self.master.code
+            self.master_seen = (self.master_seen + [(self.codes.fine_d, self.codes.fine_m)])[
+                -self.master.latency:]
+        edge_offset = loop.offset_step(edge_offset, self.codes.fine_d, self.codes.fine_m,
+                                       bool(transitions), step)
+        self.codes.fine_e = min(self.fine_max, self.codes.fine_d + edge_offset)
         ideal = self.codes.fine_d + self.link.per_ui() / 2
         self.edge_error = max(self.edge_error,
                               abs(self.codes.fine_e - ideal) * self.link.step())

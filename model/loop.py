@@ -176,3 +176,16 @@ def edge_step(edge, data_code, master):
     """The edge code moves a unit a word towards (data + master) / 2."""
     goal = (data_code + master) // 2
     return edge + (edge < goal) - (edge > goal)
+
+
+def offset_step(offset, data_code, master, counted, data_step):
+    """The edge offset over the data code: a unit a counted word towards half of master minus
+    data, held in a word when the data code moves its way."""
+    goal = (master - data_code) // 2 if master > data_code else 0
+    if not counted:
+        return offset
+    if offset < goal and data_step <= 0:
+        return offset + 1
+    if offset > goal and data_step >= 0:
+        return offset - 1
+    return offset

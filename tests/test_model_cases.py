@@ -71,19 +71,22 @@ def test_q_function():
 
 
 def test_master_and_edge_slew_as_the_logic():
-    """A master that reads early on every cycle: a voted step, two held cycles and the next
-    vote give two units in a word's four cycles; the edge code moves one unit a word."""
+    """A master that reads early on every cycle: a settled vote steps it, and the next vote
+    counts five cycles later, when the step has come back; the edge offset moves one unit a
+    counted word towards half of master minus data."""
     figures, codes = centred()
     slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
-    slice_.codes.fine_d, slice_.codes.fine_m, slice_.codes.fine_e = 40, 140, 90
+    slice_.codes.fine_d, slice_.codes.fine_m, slice_.codes.fine_e = 40, 140, 85
     slice_.link.master = lambda codes: (0, 1)
     slice_.apply(0, 5)
-    assert (slice_.codes.fine_m, slice_.codes.fine_e) == (142, 91)
+    assert (slice_.codes.fine_m, slice_.codes.fine_e) == (141, 86)
+    slice_.apply(0, 5)
+    assert slice_.codes.fine_m == 142
     slice_.link.master = lambda codes: (1, 0)
     slice_.apply(0, 5)
     assert slice_.codes.fine_m == 141
-    slice_.apply(0, 0)
-    assert slice_.codes.fine_m == 141
+    slice_.apply(1, 0)
+    assert (slice_.codes.fine_m, slice_.codes.fine_d, slice_.codes.fine_e) == (141, 41, 89)
 
 
 def test_master_clamp_acts_without_transitions():

@@ -100,3 +100,47 @@ def test_master_votes_and_steps():
     assert loop.edge_step(70, 40, 100) == 70
     assert loop.edge_step(60, 40, 100) == 61
     assert loop.edge_step(80, 40, 100) == 79
+
+
+def test_master_loop_waits_for_its_own_step_near_lock():
+    master = loop.MasterLoop(params(), 100)
+    steps = [master.cycle(2, True) for _ in range(12)]
+    # settled votes five cycles apart until three agree, then a second step in flight
+    assert steps[:11] == [1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1]
+    assert steps[11] == 1
+    assert master.code == 104
+
+
+def test_master_loop_zone_from_zero_or_reversed_vote():
+    master = loop.MasterLoop(params(), 50)
+    master.cycle(2, True)
+    assert not master.zone
+    for _ in range(4):
+        master.cycle(-2, True)
+    assert not master.zone
+    master.cycle(-2, True)
+    assert master.zone
+    master.home(40)
+    assert (master.code, master.zone, master.settled) == (40, False, [])
+    master.cycle(0, True)
+    assert master.zone
+
+
+def test_master_loop_ignores_uncounted_votes_and_obeys_the_band():
+    master = loop.MasterLoop(params(), 60)
+    assert all(master.cycle(2, False) == 0 for _ in range(20))
+    assert master.cycle(-2, True, low=70, high=200) == 1
+    assert master.cycle(2, True, low=0, high=60) == -1
+    top = loop.MasterLoop(params(), 255)
+    assert top.cycle(2, True) == 0
+
+
+def test_edge_offset_moves_on_counted_words_against_the_data_step():
+    assert loop.offset_step(20, 40, 100, True, 0) == 21
+    assert loop.offset_step(20, 40, 100, False, 0) == 20
+    assert loop.offset_step(20, 40, 100, True, 1) == 20
+    assert loop.offset_step(20, 40, 100, True, -1) == 21
+    assert loop.offset_step(40, 40, 100, True, 0) == 39
+    assert loop.offset_step(40, 40, 100, True, -1) == 40
+    assert loop.offset_step(30, 40, 100, True, 0) == 30
+    assert loop.offset_step(5, 100, 90, True, 0) == 4
