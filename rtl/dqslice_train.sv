@@ -475,13 +475,19 @@ module dqslice_train (
   logic [8:0] edge_sum;
   logic       offset_up, offset_down;
 
+  // HOME takes the offset back to half the master's start code with the master
+  logic offset_free;
+
   always_comb begin
+    offset_free = edge_override || (state == HOME);
     if (edge_override)
       offset_goal = (edge_target > data_code) ? edge_target - data_code : 8'd0;
+    else if (state == HOME)
+      offset_goal = 8'(MASTER_START / 2);
     else
       offset_goal = (master_code > data_code) ? 8'((master_code - data_code) >> 1) : 8'd0;
-    offset_up   = (edge_override || counted) && (offset < offset_goal) && !data_up;
-    offset_down = (edge_override || counted) && (offset > offset_goal) && !data_down;
+    offset_up   = (offset_free || counted) && (offset < offset_goal) && !data_up;
+    offset_down = (offset_free || counted) && (offset > offset_goal) && !data_down;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

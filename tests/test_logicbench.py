@@ -245,3 +245,36 @@ def test_the_master_of_an_unreachable_eye_reads_early_everywhere():
     from outdrift.lanedeck import Codes
     link = cases.MasterEarly(double_link())
     assert {link.master(Codes(0, 10, 0, 10, code)) for code in (0, 128, 255)} == {(0, 1)}
+
+
+# MASTER DETECTOR TABLE
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_detector_table_is_the_links_reading_at_every_code(corner):
+    import harness
+    from model.figures import load
+    from model.link import Link
+    from outdrift.lanedeck import Codes
+    link = Link(load(Path("tests/cases") / f"figures_{corner}.json"), 1)
+    link.jitter = False
+    for sel, data in ((0, 0), (1, 37)):
+        table = harness.master_readings(link, Codes(sel, data, sel, 0, 0))
+        expected = [link.master(Codes(sel, data, sel, 0, code)) for code in range(256)]
+        assert [(int(r), int(f)) for r, f in zip(*table)] == expected
+    # from data code 0: early at the master's start code, late past one UI
+    table = harness.master_readings(link, Codes(0, 0, 0, 0, 0))
+    late = [code for code in range(256) if (table[0][code], table[1][code]) == (1, 0)]
+    assert (table[0][40], table[1][40]) == (0, 1)
+    assert late and min(late) > 40
+
+
+def test_detector_table_packs_bit_k_for_code_k():
+    import harness
+    row = np.zeros(256, int)
+    row[[0, 3, 255]] = 1
+    assert harness.pack_table(row) == 1 | 8 | 1 << 255
+    with pytest.raises(harness.HarnessError):
+        harness.pack_table(row[:255])
+    row[5] = 2
+    with pytest.raises(harness.HarnessError):
+        harness.pack_table(row)

@@ -113,8 +113,8 @@ class Bench:
         self.codes_moved = None
         self.status = 0
         self.word_hooks = []
-        self.flip_key = None
-        self.flips = None
+        self.detector_key = None
+        self.readings = None
         self.rd_en_seen = 0
         self.environment_version = 0
         self.bursts = []
@@ -197,39 +197,49 @@ class Bench:
                 hook(self)
             dut.tx_word.value = self.next_tx_word()
             if self.strobe:
-                self.update_flips(codes)
+                self.update_detectors(codes)
 
-    def update_flips(self, codes):
-        """Flip codes of both detectors at the present data code and environment."""
+    def update_detectors(self, codes):
+        """Both detectors' readings at every master code, at the present data code and
+        environment."""
         key = (codes.sel_d, codes.fine_d, self.environment_version)
-        if key == self.flip_key:
+        if key == self.detector_key:
             return
-        self.flip_key = key
-        flips = [self.flip(codes, index, late, guess)
-                 for (index, late), guess in zip(((0, 1), (1, 0)), self.flips or (None, None))]
-        self.flips = flips
-        self.dut.mpd_flip_r.value, self.dut.mpd_flip_f.value = flips
+        self.detector_key = key
+        table = getattr(type(self.link), "master_table", None)
+        readings = table(self.link, codes) if table else master_readings(self.link, codes)
+        self.readings = readings
+        self.dut.mpd_table_r.value, self.dut.mpd_table_f.value = (pack_table(row)
+                                                                  for row in readings)
 
-    def flip(self, codes, index, late, guess):
-        """Smallest master code from half a UI above the data code whose detector reads late.
-        The readings repeat every strobe period of master delay, and the loop holds the master
-        between half and one and a half UI above the data code, so the flip near one UI is the
-        one that counts. The search starts from the last flip, which moves by a unit or two."""
-        def reads_late(master):
-            probe = Codes(codes.sel_d, codes.fine_d, codes.sel_e, codes.fine_e, master)
-            return int(self.link.master(probe)[index]) == late
+    def master_span(self, since):
+        """Smallest and largest master code in the trace after word `since`."""
+        codes = [row[5] for row in self.trace if row[0] > since]
+        if not codes:
+            raise HarnessError(f"no trace after word {since}")
+        return min(codes), max(codes)
 
-        top = sched.FINE_UNITS + 1
-        per_ui = self.link.per_ui() if hasattr(self.link, "per_ui") else 1
-        bottom = min(top, codes.fine_d + int(per_ui // 2))
-        code = bottom if guess is None else min(max(guess, bottom), top)
-        if code < top and reads_late(code):
-            while code > bottom and reads_late(code - 1):
-                code -= 1
-            return code
-        while code < top and not reads_late(code):
-            code += 1
-        return code
+    def pg_rst_pulses(self):
+        """(pulses, shortest high time, last high time in ps) of pg_rst seen by the bench top."""
+        return (int(self.dut.pg_rst_pulses.value), int(self.dut.pg_rst_shortest.value),
+                int(self.dut.pg_rst_last.value))
+
+    def zone(self, codes=None):
+        """(last early, first late) master codes above half a UI over the data code, from the
+        detectors' present table; None before the strobe has run."""
+        if self.readings is None:
+            return None
+        codes = codes or self.codes
+        mpd_r, mpd_f = self.readings
+        late = (mpd_r == 1) & (mpd_f == 0)
+        early = (mpd_r == 0) & (mpd_f == 1)
+        bottom = codes.fine_d + int(self.link.per_ui() // 2)
+        above = [code for code in range(bottom, sched.FINE_UNITS + 1) if late[code]]
+        if not above:
+            return None
+        first_late = above[0]
+        below = [code for code in range(first_late) if early[code]]
+        return (below[-1] if below else 0), first_late
 
     def set_environment(self, temp_c, vdd):
         self.link.environment(temp_c, vdd)
@@ -323,7 +333,7 @@ class Bench:
         now = int(get_sim_time("ps"))
         idle_before = 1.0 if self.last_strobe_ps is None else (now - self.last_strobe_ps) * sched.PS
         self.strobe = True
-        self.update_flips(self.codes)
+        self.update_detectors(self.codes)
         dut.mpd_live.value = 1
         dut.deser_delay_ps.value = self.deser_delay_ps
         first = now + FIRST_EDGE_PS
@@ -412,6 +422,34 @@ class Bench:
             await self.idle(gap)
             await self.burst(burst_words, pattern=pattern, prefix=prefix)
         return self.state()
+
+
+# MASTER DETECTORS
+
+def master_readings(link, codes):
+    """(mpd_r, mpd_f) of model.link.Link.master at every master code 0 to 255 for the data code
+    of `codes`, without random jitter, as two arrays of 0 and 1."""
+    from model.link import nearest_after
+    strobe, _ = link.strobe_crossings(8, 0.0)
+    rise, fall = strobe[4], strobe[5]
+    period = strobe[6] - strobe[4]
+    data_rise = rise + link.line(codes.sel_d, codes.fine_d, 1)
+    data_fall = fall + link.line(codes.sel_d, codes.fine_d, 0)
+    master = np.arange(sched.FINE_UNITS + 1)
+    master_rise = rise + link.codes_table[1][master] + link.taps[1][codes.sel_d]
+    master_fall = fall + link.codes_table[0][master] + link.taps[0][codes.sel_d]
+    offset_r = master_fall - nearest_after(data_rise, period, master_fall)
+    offset_f = master_rise - nearest_after(data_fall, period, master_rise)
+    return ((offset_r > link.figures.mpd_r_flip).astype(int),
+            (offset_f < link.figures.mpd_f_flip).astype(int))
+
+
+def pack_table(row):
+    """A reading a master code as one integer, bit k for code k."""
+    row = np.asarray(row)
+    if row.shape != (sched.FINE_UNITS + 1,) or np.any((row != 0) & (row != 1)):
+        raise HarnessError("a detector table holds 256 readings of 0 or 1")
+    return sum(1 << code for code in np.nonzero(row)[0].tolist())
 
 
 # JOB AND RESULT FILES

@@ -33,8 +33,9 @@ module logic_tb;
   reg         mpd_r = 1'b0;
   reg         mpd_f = 1'b1;
   reg         mpd_live = 1'b0;
-  integer     mpd_flip_r = 256;
-  integer     mpd_flip_f = 256;
+  reg [255:0] mpd_table_r = '0;
+  reg [255:0] mpd_table_f = '1;
+  integer     mpd_delay_ps = 7000;
   reg         rd_en = 1'b0;
   reg  [3:0]  reg_addr = 4'd0;
   reg  [15:0] reg_wdata = 16'd0;
@@ -94,14 +95,30 @@ module logic_tb;
 
 
   // MASTER DETECTORS
-  // While the strobe runs the detectors follow the master code at once, from the flip codes the
-  // bench finds on the link for the present data code; in idle they hold their last levels.
+  // While the strobe runs the detectors read the link's table for the present data code at the
+  // master code, mpd_delay_ps after the lines change (the section and the detector flop); in
+  // idle they hold their last levels. The table repeats every strobe period as the flops do.
   integer master_units;
   always @(therm_m) master_units = $countones(therm_m);
-  always @(master_units or mpd_live or mpd_flip_r or mpd_flip_f) begin
+  always @(master_units or mpd_live or mpd_table_r or mpd_table_f) begin
     if (mpd_live) begin
-      mpd_r = (master_units >= mpd_flip_r);
-      mpd_f = (master_units < mpd_flip_f);
+      mpd_r <= #(mpd_delay_ps) mpd_table_r[master_units];
+      mpd_f <= #(mpd_delay_ps) mpd_table_f[master_units];
+    end
+  end
+
+  // PG_RST PULSES
+  // high time of every pg_rst pulse, so that a runt shorter than a word shows
+  integer pg_rst_rise = 0;
+  integer pg_rst_shortest = 1000000;
+  integer pg_rst_pulses = 0;
+  integer pg_rst_last = 0;
+  always @(posedge pg_rst) pg_rst_rise = $time;
+  always @(negedge pg_rst) begin
+    if ($time > 0 && pg_rst_rise > 0) begin
+      pg_rst_pulses = pg_rst_pulses + 1;
+      pg_rst_last = $time - pg_rst_rise;
+      if (pg_rst_last < pg_rst_shortest) pg_rst_shortest = pg_rst_last;
     end
   end
 
