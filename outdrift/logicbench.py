@@ -15,20 +15,22 @@ JOBS = 3
 FIGURES = corners.ROOT / "tests" / "cases"
 
 # CASES
-# Each group runs as one simulation, its cases in this order sharing the trained slice that the
-# first one leaves (benches/logic/cases.py); the groups run as parallel processes.
+# Each group runs as one simulation, its cases sharing the trained slice that the first one
+# leaves (benches/logic/cases.py); cocotb runs them in the order the module defines them, which
+# these lists follow. The groups run as parallel processes.
 GROUPS = [
     ["train_worst_tt", "idle_first_burst", "transitionless_hold", "one_word_bursts",
-     "announced_gap", "pg_rst_gaps",
-     "rclk_phase_sweep", "prbs_error_count", "lost_pulse", "override_ramp", "override_in_idle",
-     "code_step_one_line", "supply_step", "temperature_ramp", "retrain_idle_tt",
-     "master_code_drift", "reset_in_gap"],
+     "announced_gap", "rclk_phase_sweep", "prbs_error_count", "lost_pulse", "override_ramp",
+     "code_step_one_line", "supply_step", "temperature_ramp", "master_span_tt", "pg_rst_gaps",
+     "override_in_idle",
+     "retrain_idle_tt", "master_code_drift", "reset_in_gap"],
     ["train_worst_ff_hot", "master_room_ff_hot", "master_limit", "drift_beyond_range",
-     "train_worst_ss_cold", "master_span_ss_cold", "steady_spread_ss_cold",
-     "supply_step_ss_cold", "short_bursts_ramp_ss_cold", "retrain_idle_ss_cold"],
+     "train_worst_ss_cold", "master_span_ss_cold", "supply_step_ss_cold",
+     "steady_spread_ss_cold", "short_bursts_ramp_ss_cold", "retrain_idle_ss_cold"],
     ["cal_fail_unreachable", "cal_fail_closed_eye", "cal_fail_no_transitions",
      "one_word_bursts_extremes"],
-    ["train_short_bursts_ss_cold", "train_wide_zone_ff_hot", "train_wide_zone_ss_cold"],
+    ["train_wide_zone_ff_hot", "train_overlap_zone_ff_hot", "train_wide_zone_ss_cold",
+     "train_short_bursts_ss_cold"],
 ]
 CORNERS = ("tt", "ff_hot", "ss_cold")
 

@@ -68,6 +68,8 @@ module dqslice_train (
   state_t state;
   assign state_code = state;
 
+  logic [7:0] offset;
+
   logic counted;
   assign counted = word_valid && (transitions != '0);
 
@@ -272,7 +274,8 @@ module dqslice_train (
       case (state)
         HOME: begin
           tap <= '0;
-          if (data_code == 8'd0 && sel_d == 3'd0 && master_code == 8'(MASTER_START)) begin
+          if (data_code == 8'd0 && sel_d == 3'd0 && master_code == 8'(MASTER_START)
+              && offset == 8'(MASTER_START / 2)) begin
             state <= LOCK;
             words <= '0;
             total <= '0;
@@ -471,7 +474,7 @@ module dqslice_train (
   // the data code plus an offset: every data move carries the edge code in the same word, and
   // the offset follows half of master minus data only on counted words. The offset waits a word
   // when the data code moves its way, so the edge code still moves one unit a word.
-  logic [7:0] offset, offset_goal;
+  logic [7:0] offset_goal;
   logic [8:0] edge_sum;
   logic       offset_up, offset_down;
 

@@ -589,6 +589,189 @@ async def temperature_ramp(dut, job):
     return passed and errors == 0 and missing == 0, detail, {"word_errors": errors}
 
 
+# LOOP FIGURES
+# Each word while the strobe runs: the master's lock error (master minus data against one UI)
+# and the edge offset's error (edge minus data against half a UI), in ps at the link's present
+# delay per code, and the master against the detectors' zone.
+
+class LoopRecord:
+    def __init__(self):
+        self.rows = []
+
+    def __call__(self, bench):
+        if not bench.strobe:
+            return
+        codes = bench.codes
+        step = bench.link.step()
+        per_ui = bench.link.per_ui()
+        zone = bench.zone()
+        self.rows.append({
+            "word": bench.word, "data": codes.fine_d, "edge": codes.fine_e,
+            "master": codes.fine_m, "step": step, "per_ui": per_ui, "zone": zone,
+            "lock_ps": (codes.fine_m - codes.fine_d - per_ui) * step * 1e12,
+            "edge_ps": (codes.fine_e - codes.fine_d - per_ui / 2) * step * 1e12})
+
+    def after(self, word):
+        return [row for row in self.rows if row["word"] > word]
+
+    @staticmethod
+    def worst(rows, key):
+        values = [abs(row[key]) for row in rows]
+        return max(values) if values else float("nan")
+
+    @staticmethod
+    def outside_zone(rows, held=0):
+        """Codes by which the master leaves its zone, the last early and first late codes, on
+        words whose data code has held for `held` words before."""
+        worst = 0
+        for index, row in enumerate(rows):
+            if row["zone"] is None or index < held:
+                continue
+            if any(rows[index - back]["data"] != row["data"] for back in range(1, held + 1)):
+                continue
+            low, high = row["zone"]
+            worst = max(worst, low - row["master"], row["master"] - high)
+        return worst
+
+
+async def steady_bursts(bench, words, burst_words=32, gap=harness.GAP_WORDS):
+    """Bursts for `words` words, each compared once the next gap has passed: (errors,
+    missing)."""
+    start = bench.word
+    errors = missing = 0
+    record = None
+    while bench.word - start < words:
+        await bench.idle(max(gap, 4))
+        if record is not None:
+            wrong, lost = bench.compare(record)
+            errors += wrong
+            missing += lost
+        record = await bench.burst(burst_words)
+    await bench.idle(4)
+    wrong, lost = bench.compare(record)
+    return errors + wrong, missing + lost
+
+
+@case
+async def master_span_tt(dut, job):
+    return await master_span(dut, job, "tt")
+
+
+# PHASE GENERATOR RESET
+
+@case
+async def pg_rst_gaps(dut, job):
+    """Gaps of 1 to 16 words before 4-word bursts, one of them with rd_en rising on the edge
+    that would set pg_rst: every pulse lasts whole words, none while a burst is announced."""
+    bench = await trained_bench(dut, job)
+    word_ps = sched.WORD_PS
+    lengths = {}
+    bad = {}
+    for gap in range(1, 17):
+        pulses, _, _ = bench.pg_rst_pulses()
+        await bench.idle(gap)
+        record = await bench.burst(4)
+        count, shortest, last = bench.pg_rst_pulses()
+        lengths[gap] = round(last / word_ps, 2) if count > pulses else 0
+        await bench.idle(4)
+        result = bench.compare(record)
+        if result != (0, 0):
+            bad[gap] = result
+    await bench.idle(8)
+    _, shortest, _ = bench.pg_rst_pulses()
+    full = [gap for gap, length in lengths.items()
+            if length >= harness.rtl_params()["PG_RST_WORDS"]]
+    runt = shortest < word_ps
+    detail = (f"pg_rst words a gap {lengths}, shortest pulse {shortest} ps, smallest gap with a "
+              f"whole pulse {min(full) if full else 'none'} words, bursts (errors, missing) "
+              f"{bad or 'clean'}")
+    ok, detail = check_faults(bench, detail)
+    return ok and not runt and not bad and bool(full), detail, {"shortest_ps": shortest}
+
+
+# EDGE CODE CARRIED BY THE DATA CODE
+
+@case
+async def override_in_idle(dut, job):
+    """An override of 40 codes written in idle: the data code ramps a unit a word with no
+    traffic, the edge code moves with it in the same word, and the burst that follows finds
+    the edge code inside deser's window."""
+    bench = await trained_bench(dut, job)
+    control = harness.REGISTERS["control"][0]
+    start = bench.codes.fine_d
+    offset = bench.codes.fine_e - start
+    target = start + 40 if start + 40 <= 255 - 80 else start - 40
+    rows = []
+    bench.word_hooks.append(lambda b: rows.append((b.codes.fine_d, b.codes.fine_e)))
+    await bench.idle(harness.GAP_WORDS)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
+    await bench.idle(60)
+    bench.word_hooks.clear()
+    moved = bench.codes.fine_d == target
+    drift = max(abs(edge - data - offset) for data, edge in rows)
+    per_ui = bench.link.per_ui()
+    inside = 0.1 * per_ui <= bench.codes.fine_e - bench.codes.fine_d <= 1.1 * per_ui
+    record = await bench.burst(16)
+    await bench.idle(4)
+    at_target = bench.compare(record)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | start)
+    await bench.idle(60)
+    await bench.write_reg(control, 0)
+    errors, missing = await clean_bursts(bench, 2, 16)
+    detail = (f"override from {start} to {target} in idle: reached {moved}, edge minus data "
+              f"{offset} at the start and off it by up to {drift} over the ramp, inside deser's "
+              f"window {inside}; burst at the override (errors, missing) {at_target}; back and "
+              f"released, word errors {errors} missing {missing}")
+    ok, detail = check_faults(bench, detail)
+    return (ok and moved and drift <= 1 and inside and at_target[1] == 0 and errors == 0
+            and missing == 0, detail, {})
+
+
+# RETRAIN FROM IDLE
+
+async def retrain_idle(dut, job, corner):
+    """The data code moved up by override until the master sits more than two UI above data
+    code 0, then retrain in idle: HOME brings the master back to its start code, and LOCK takes
+    N on the first period."""
+    bench = await trained_bench(dut, job, corner)
+    params = harness.rtl_params()
+    control = harness.REGISTERS["control"][0]
+    per_ui = await bench.field("per_ui")
+    target = min(sched.FINE_UNITS - per_ui - 2, per_ui + 8)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
+    await steady_bursts(bench, 2 * abs(target - bench.codes.fine_d) + 40)
+    before = bench.codes
+    high = before.fine_m > 2 * bench.link.per_ui()
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["retrain"])
+    await bench.idle(300)
+    home = bench.codes
+    at_home = (home.fine_d, home.fine_m, home.fine_e) == (
+        0, params["MASTER_START"], params["MASTER_START"] // 2)
+    started = bench.word
+    state = await bench.train(bench.word + MAX_TRAINING_WORDS)
+    trained_per_ui = await bench.field("per_ui")
+    expected = bench.link.per_ui()
+    errors, missing = await clean_bursts(bench, 2, 16)
+    codes = bench.codes
+    detail = (f"before retrain data {before.fine_d} edge {before.fine_e} master {before.fine_m} "
+              f"(two UI {2 * expected:.1f}), after the idle data {home.fine_d} edge "
+              f"{home.fine_e} master {home.fine_m}; retrained in {bench.word - started} words, "
+              f"N {trained_per_ui} against {expected:.1f}, data {codes.fine_d} edge "
+              f"{codes.fine_e} master {codes.fine_m}, status {state['status']:#04x}, word errors "
+              f"{errors} missing {missing}")
+    ok, detail = check_faults(bench, detail)
+    good = (high and at_home and state["status"] & TRAINED and not state["status"] & CAL_FAIL
+            and abs(trained_per_ui - expected) <= 3 and errors == 0 and missing == 0)
+    return ok and bool(good), detail, {"per_ui": trained_per_ui}
+
+
+@case
+async def retrain_idle_tt(dut, job):
+    return await retrain_idle(dut, job, "tt")
+
+
 @case
 async def master_code_drift(dut, job):
     """The delay per code 20% longer on a running slice: the master must follow to the new
@@ -621,6 +804,75 @@ async def master_code_drift(dut, job):
               f"word errors {errors}, missing {missing}")
     passed, detail = check_faults(bench, detail)
     return passed and follows and errors == 0 and missing == 0, detail, {"per_ui": measured}
+
+
+# RESET IN A GAP
+
+@case
+async def reset_in_gap(dut, job):
+    """rst_n applied and released while the strobe is idle: the next burst comes out whole,
+    and the slice trains again and runs clean."""
+    bench = await trained_bench(dut, job)
+    await clean_bursts(bench, 1, 16)
+    await bench.idle(harness.GAP_WORDS)
+    bench.dut.rst_n.value = 0
+    await bench.words(4)
+    bench.dut.rst_n.value = 1
+    await bench.idle(20)
+    # reset clears every code line at once, which is why it waits for an idle strobe
+    cleared = len(bench.faults)
+    bench.faults[:] = [fault for fault in bench.faults if "switched" not in fault]
+    cleared -= len(bench.faults)
+    codes = bench.codes
+    after_reset = (codes.fine_d, codes.fine_e, codes.fine_m, bench.status)
+    record = await bench.burst(16)
+    await bench.idle(4)
+    first = bench.compare(record)
+    state = await bench.train(bench.word + MAX_TRAINING_WORDS)
+    errors, missing = await clean_bursts(bench, 2, 16)
+    detail = (f"{cleared} line jumps at reset, after reset (data, edge, master, status) "
+              f"{after_reset}; first burst of 16 words "
+              f"(errors before training, missing) {first}; trained again with status "
+              f"{state['status']:#04x}, word errors {errors} missing {missing}")
+    ok, detail = check_faults(bench, detail)
+    good = (first[1] == 0 and state["status"] & TRAINED and errors == 0 and missing == 0)
+    return ok and bool(good), detail, {}
+
+
+# MASTER ROOM AT FF_HOT
+
+@case
+async def master_room_ff_hot(dut, job):
+    """The master at ff_hot's two drift points, -40 C at 1.89 V and 105 C at 1.80 V, each
+    reached over 400 words of bursts: its room to 255 and no master_limit."""
+    bench = await trained_bench(dut, job, "ff_hot")
+    corner = (bench.link.temp_c, bench.link.vdd)
+    found = []
+    flagged = False
+    errors_total = missing_total = 0
+    for point in ((-40.0, corner[1]), (corner[0], 1.80)):
+        start = bench.word
+
+        def move(bench_, point=point, start=start):
+            share = min(1.0, (bench_.word - start) / 400)
+            bench_.set_environment(*(a + (b - a) * share for a, b in zip(corner, point)))
+
+        bench.word_hooks.append(move)
+        masters = []
+        bench.word_hooks.append(lambda b: masters.append(b.codes.fine_m))
+        errors, missing = await steady_bursts(bench, 700)
+        flagged = flagged or bool(bench.status & (MASTER_LIMIT | DRIFT_FLAG))
+        bench.word_hooks.clear()
+        found.append(f"{point[0]:.0f} C {point[1]:.2f} V: N {bench.link.per_ui():.1f}, master up "
+                     f"to {max(masters)} (room {255 - max(masters)}), data {bench.codes.fine_d}")
+        errors_total += errors
+        missing_total += missing
+        bench.set_environment(*corner)
+        await steady_bursts(bench, 300)
+    detail = "; ".join(found) + (f"; status {bench.status:#04x}, word errors {errors_total} "
+                                 f"missing {missing_total}")
+    ok, detail = check_faults(bench, detail)
+    return ok and not flagged and errors_total == 0 and missing_total == 0, detail, {}
 
 
 # LIMITS
@@ -675,73 +927,15 @@ async def train_worst_ss_cold(dut, job):
     return await train_worst(dut, job, "ss_cold")
 
 
-# LOOP FIGURES
-# Each word while the strobe runs: the master's lock error (master minus data against one UI)
-# and the edge offset's error (edge minus data against half a UI), in ps at the link's present
-# delay per code, and the master against the detectors' zone.
-
-class LoopRecord:
-    def __init__(self):
-        self.rows = []
-
-    def __call__(self, bench):
-        if not bench.strobe:
-            return
-        codes = bench.codes
-        step = bench.link.step()
-        per_ui = bench.link.per_ui()
-        zone = bench.zone()
-        self.rows.append({
-            "word": bench.word, "data": codes.fine_d, "edge": codes.fine_e,
-            "master": codes.fine_m, "step": step, "per_ui": per_ui, "zone": zone,
-            "lock_ps": (codes.fine_m - codes.fine_d - per_ui) * step * 1e12,
-            "edge_ps": (codes.fine_e - codes.fine_d - per_ui / 2) * step * 1e12})
-
-    def after(self, word):
-        return [row for row in self.rows if row["word"] > word]
-
-    @staticmethod
-    def worst(rows, key):
-        values = [abs(row[key]) for row in rows]
-        return max(values) if values else float("nan")
-
-    @staticmethod
-    def outside_zone(rows):
-        """Codes by which the master leaves its zone, the last early and first late codes."""
-        worst = 0
-        for row in rows:
-            if row["zone"] is None:
-                continue
-            low, high = row["zone"]
-            worst = max(worst, low - row["master"], row["master"] - high)
-        return worst
-
-
-async def steady_bursts(bench, words, burst_words=32, gap=harness.GAP_WORDS):
-    """Bursts for `words` words, each compared once the next gap has passed: (errors,
-    missing)."""
-    start = bench.word
-    errors = missing = 0
-    record = None
-    while bench.word - start < words:
-        await bench.idle(max(gap, 4))
-        if record is not None:
-            wrong, lost = bench.compare(record)
-            errors += wrong
-            missing += lost
-        record = await bench.burst(burst_words)
-    await bench.idle(4)
-    wrong, lost = bench.compare(record)
-    return errors + wrong, missing + lost
-
-
 # MASTER LATENCY
 
-@case
-async def master_span_ss_cold(dut, job):
+async def master_span(dut, job, corner):
     """The master at rest behind a detector path of 7 ns (five cycles to its votes) and of
-    3 ns: it stays between the last early and the first late code of its zone."""
-    bench = await trained_bench(dut, job, "ss_cold")
+    3 ns (four), with the data code held by track_hold so that the zone stands still: it stays
+    between the last early and the first late code of its zone."""
+    bench = await trained_bench(dut, job, corner)
+    control = harness.REGISTERS["control"][0]
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["track_hold"])
     found = []
     passed = True
     for delay in (7000, 3000):
@@ -756,15 +950,20 @@ async def master_span_ss_cold(dut, job):
         relative = [row["master"] - row["data"] for row in rows]
         zones = sorted({row["zone"] for row in rows if row["zone"]})
         outside = LoopRecord.outside_zone(rows)
-        found.append(f"{delay} ps: master {min(masters)} to {max(masters)}, master minus data "
-                     f"{min(relative)} to {max(relative)}, zones (last early, first late) "
-                     f"{zones[:4]}, outside its zone by {outside}, word errors {errors} "
-                     f"missing {missing}")
+        found.append(f"{delay} ps: data code {rows[0]['data']}, master {min(masters)} to "
+                     f"{max(masters)}, zones (last early, first late) {zones[:4]}, outside its "
+                     f"zone by {outside}, word errors {errors} missing {missing}")
         passed = passed and outside <= 0 and errors == 0 and missing == 0
     bench.dut.mpd_delay_ps.value = 7000
+    await bench.write_reg(control, 0)
     detail = "; ".join(found)
     ok, detail = check_faults(bench, detail)
     return ok and passed, detail, {}
+
+
+@case
+async def master_span_ss_cold(dut, job):
+    return await master_span(dut, job, "ss_cold")
 
 
 STEP_START_WORDS = 24
@@ -800,11 +999,21 @@ async def supply_step_ss_cold(dut, job):
         lock = LoopRecord.worst(rows, "lock_ps")
         edge = LoopRecord.worst(rows, "edge_ps")
         lag = LoopRecord.outside_zone(rows)
-        data = [row["data"] for row in rows]
+        data = np.array([row["data"] for row in rows], float)
+        # the data code against a straight move over the supply edge between its means before
+        # and after, as the loop's lag
+        edge_at = origin + STEP_START_WORDS - rows[0]["word"]
+        before = data[:max(1, edge_at)].mean()
+        after = data[-60:].mean()
+        share = np.clip((np.arange(len(rows)) - edge_at) / STEP_EDGE_WORDS, 0.0, 1.0)
+        data_lag = float(np.max(np.abs(data - (before + (after - before) * share))))
+        data_lag_ps = data_lag * rows[-1]["step"] * 1e12
         found.append(f"{low} to {high} V: N {rows[0]['per_ui']:.1f} to {rows[-1]['per_ui']:.1f},"
                      f" master outside its zone by up to {lag} codes, lock error up to "
-                     f"{lock:.1f} ps, edge offset error up to {edge:.1f} ps, data code "
-                     f"{data[0]} to {data[-1]}, word errors {errors} missing {missing}")
+                     f"{lock:.1f} ps, edge offset error up to {edge:.1f} ps (10 budget), data "
+                     f"code {before:.1f} to {after:.1f} mean, off a straight move by up to "
+                     f"{data_lag:.1f} codes ({data_lag_ps:.0f} ps), word errors {errors} missing "
+                     f"{missing}")
         passed = passed and edge <= 10.0 and errors == 0 and missing == 0
     bench.set_environment(*corner)
     await steady_bursts(bench, 200)
@@ -814,6 +1023,30 @@ async def supply_step_ss_cold(dut, job):
 
 
 LEAD_AND_GAP = harness.GAP_WORDS + harness.LEAD_WORDS
+
+
+# DITHER
+
+@case
+async def steady_spread_ss_cold(dut, job):
+    """Long steady traffic at ss_cold figures: the data code's spread about its mean against
+    the 15 ps of dither in the budget."""
+    bench = await trained_bench(dut, job, "ss_cold")
+    record = LoopRecord()
+    bench.word_hooks.append(record)
+    start = bench.word
+    errors, missing = await steady_bursts(bench, 3000, burst_words=64, gap=4)
+    bench.word_hooks.remove(record)
+    rows = record.after(start + 200)
+    data = np.array([row["data"] for row in rows], float)
+    step_ps = rows[-1]["step"] * 1e12
+    peak = float(np.max(np.abs(data - data.mean()))) * step_ps
+    detail = (f"{len(rows)} strobe words, data code {int(data.min())} to {int(data.max())} "
+              f"(spread {int(data.max() - data.min())} codes, {(data.max() - data.min()) * step_ps:.1f}"
+              f" ps), peak off its mean {peak:.1f} ps (15 budget), word errors {errors} missing "
+              f"{missing}")
+    ok, detail = check_faults(bench, detail)
+    return ok and peak <= 15.0 and errors == 0 and missing == 0, detail, {"peak_ps": peak}
 
 
 # STALE VOTES
@@ -853,78 +1086,12 @@ async def short_bursts_ramp_ss_cold(dut, job):
             {"lock_ps": lock, "edge_ps": edge})
 
 
-# DITHER
-
-@case
-async def steady_spread_ss_cold(dut, job):
-    """Long steady traffic at ss_cold figures: the data code's spread about its mean against
-    the 15 ps of dither in the budget."""
-    bench = await trained_bench(dut, job, "ss_cold")
-    record = LoopRecord()
-    bench.word_hooks.append(record)
-    start = bench.word
-    errors, missing = await steady_bursts(bench, 3000, burst_words=64, gap=4)
-    bench.word_hooks.remove(record)
-    rows = record.after(start + 200)
-    data = np.array([row["data"] for row in rows], float)
-    step_ps = rows[-1]["step"] * 1e12
-    peak = float(np.max(np.abs(data - data.mean()))) * step_ps
-    detail = (f"{len(rows)} strobe words, data code {int(data.min())} to {int(data.max())} "
-              f"(spread {int(data.max() - data.min())} codes, {(data.max() - data.min()) * step_ps:.1f}"
-              f" ps), peak off its mean {peak:.1f} ps (15 budget), word errors {errors} missing "
-              f"{missing}")
-    ok, detail = check_faults(bench, detail)
-    return ok and peak <= 15.0 and errors == 0 and missing == 0, detail, {"peak_ps": peak}
-
-
-# RETRAIN FROM IDLE
-
-async def retrain_idle(dut, job, corner):
-    """The data code moved up by override until the master sits more than two UI above data
-    code 0, then retrain in idle: HOME brings the master back to its start code, and LOCK takes
-    N on the first period."""
-    bench = await trained_bench(dut, job, corner)
-    params = harness.rtl_params()
-    control = harness.REGISTERS["control"][0]
-    per_ui = await bench.field("per_ui")
-    target = min(sched.FINE_UNITS - per_ui - 2, per_ui + 8)
-    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
-    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
-    await steady_bursts(bench, 2 * abs(target - bench.codes.fine_d) + 40)
-    before = bench.codes
-    high = before.fine_m > 2 * bench.link.per_ui()
-    await bench.write_reg(control, 1 << harness.CONTROL_BITS["retrain"])
-    await bench.idle(300)
-    home = bench.codes
-    at_home = (home.fine_d, home.fine_m, home.fine_e) == (
-        0, params["MASTER_START"], params["MASTER_START"] // 2)
-    started = bench.word
-    state = await bench.train(bench.word + MAX_TRAINING_WORDS)
-    trained_per_ui = await bench.field("per_ui")
-    expected = bench.link.per_ui()
-    errors, missing = await clean_bursts(bench, 2, 16)
-    codes = bench.codes
-    detail = (f"before retrain data {before.fine_d} edge {before.fine_e} master {before.fine_m} "
-              f"(two UI {2 * expected:.1f}), after the idle data {home.fine_d} edge "
-              f"{home.fine_e} master {home.fine_m}; retrained in {bench.word - started} words, "
-              f"N {trained_per_ui} against {expected:.1f}, data {codes.fine_d} edge "
-              f"{codes.fine_e} master {codes.fine_m}, status {state['status']:#04x}, word errors "
-              f"{errors} missing {missing}")
-    ok, detail = check_faults(bench, detail)
-    good = (high and at_home and state["status"] & TRAINED and not state["status"] & CAL_FAIL
-            and abs(trained_per_ui - expected) <= 3 and errors == 0 and missing == 0)
-    return ok and bool(good), detail, {"per_ui": trained_per_ui}
-
-
-@case
-async def retrain_idle_tt(dut, job):
-    return await retrain_idle(dut, job, "tt")
-
-
 @case
 async def retrain_idle_ss_cold(dut, job):
     return await retrain_idle(dut, job, "ss_cold")
 
+
+# WIDE ZONES
 
 async def train_zone(dut, job, corner, widen):
     """Training from reset with the detectors' flip points `widen` seconds further apart each,
@@ -971,146 +1138,17 @@ def runs(codes):
 
 @case
 async def train_wide_zone_ff_hot(dut, job):
-    return await train_zone(dut, job, "ff_hot", 10e-12)
+    return await train_zone(dut, job, "ff_hot", 17e-12)
+
+
+@case
+async def train_overlap_zone_ff_hot(dut, job):
+    return await train_zone(dut, job, "ff_hot", -10e-12)
 
 
 @case
 async def train_wide_zone_ss_cold(dut, job):
     return await train_zone(dut, job, "ss_cold", 10e-12)
-
-
-# EDGE CODE CARRIED BY THE DATA CODE
-
-@case
-async def override_in_idle(dut, job):
-    """An override of 40 codes written in idle: the data code ramps a unit a word with no
-    traffic, the edge code moves with it in the same word, and the burst that follows finds
-    the edge code inside deser's window."""
-    bench = await trained_bench(dut, job)
-    control = harness.REGISTERS["control"][0]
-    start = bench.codes.fine_d
-    offset = bench.codes.fine_e - start
-    target = start + 40 if start + 40 <= 255 - 80 else start - 40
-    rows = []
-    bench.word_hooks.append(lambda b: rows.append((b.codes.fine_d, b.codes.fine_e)))
-    await bench.idle(harness.GAP_WORDS)
-    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
-    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
-    await bench.idle(60)
-    bench.word_hooks.clear()
-    moved = bench.codes.fine_d == target
-    drift = max(abs(edge - data - offset) for data, edge in rows)
-    per_ui = bench.link.per_ui()
-    inside = 0.1 * per_ui <= bench.codes.fine_e - bench.codes.fine_d <= 1.1 * per_ui
-    record = await bench.burst(16)
-    await bench.idle(4)
-    at_target = bench.compare(record)
-    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | start)
-    await bench.idle(60)
-    await bench.write_reg(control, 0)
-    errors, missing = await clean_bursts(bench, 2, 16)
-    detail = (f"override from {start} to {target} in idle: reached {moved}, edge minus data "
-              f"{offset} at the start and off it by up to {drift} over the ramp, inside deser's "
-              f"window {inside}; burst at the override (errors, missing) {at_target}; back and "
-              f"released, word errors {errors} missing {missing}")
-    ok, detail = check_faults(bench, detail)
-    return (ok and moved and drift <= 1 and inside and at_target[1] == 0 and errors == 0
-            and missing == 0, detail, {})
-
-
-# RESET IN A GAP
-
-@case
-async def reset_in_gap(dut, job):
-    """rst_n applied and released while the strobe is idle: the next burst comes out whole,
-    and the slice trains again and runs clean."""
-    bench = await trained_bench(dut, job)
-    await clean_bursts(bench, 1, 16)
-    await bench.idle(harness.GAP_WORDS)
-    bench.dut.rst_n.value = 0
-    await bench.words(4)
-    bench.dut.rst_n.value = 1
-    await bench.idle(20)
-    codes = bench.codes
-    after_reset = (codes.fine_d, codes.fine_e, codes.fine_m, bench.status)
-    record = await bench.burst(16)
-    await bench.idle(4)
-    first = bench.compare(record)
-    state = await bench.train(bench.word + MAX_TRAINING_WORDS)
-    errors, missing = await clean_bursts(bench, 2, 16)
-    detail = (f"after reset (data, edge, master, status) {after_reset}; first burst of 16 words "
-              f"(errors before training, missing) {first}; trained again with status "
-              f"{state['status']:#04x}, word errors {errors} missing {missing}")
-    ok, detail = check_faults(bench, detail)
-    good = (first[1] == 0 and state["status"] & TRAINED and errors == 0 and missing == 0)
-    return ok and bool(good), detail, {}
-
-
-# PHASE GENERATOR RESET
-
-@case
-async def pg_rst_gaps(dut, job):
-    """Gaps of 1 to 16 words before 4-word bursts, one of them with rd_en rising on the edge
-    that would set pg_rst: every pulse lasts whole words, none while a burst is announced."""
-    bench = await trained_bench(dut, job)
-    word_ps = sched.WORD_PS
-    lengths = {}
-    bad = {}
-    for gap in range(1, 17):
-        pulses, _, _ = bench.pg_rst_pulses()
-        await bench.idle(gap)
-        record = await bench.burst(4)
-        count, shortest, last = bench.pg_rst_pulses()
-        lengths[gap] = round(last / word_ps, 2) if count > pulses else 0
-        result = bench.compare(record)
-        if result != (0, 0):
-            bad[gap] = result
-    await bench.idle(8)
-    _, shortest, _ = bench.pg_rst_pulses()
-    full = [gap for gap, length in lengths.items()
-            if length >= harness.rtl_params()["PG_RST_WORDS"]]
-    runt = shortest < word_ps
-    detail = (f"pg_rst words a gap {lengths}, shortest pulse {shortest} ps, smallest gap with a "
-              f"whole pulse {min(full) if full else 'none'} words, bursts (errors, missing) "
-              f"{bad or 'clean'}")
-    ok, detail = check_faults(bench, detail)
-    return ok and not runt and not bad and bool(full), detail, {"shortest_ps": shortest}
-
-
-# MASTER ROOM AT FF_HOT
-
-@case
-async def master_room_ff_hot(dut, job):
-    """The master at ff_hot's two drift points, -40 C at 1.89 V and 105 C at 1.80 V, each
-    reached over 400 words of bursts: its room to 255 and no master_limit."""
-    bench = await trained_bench(dut, job, "ff_hot")
-    corner = (bench.link.temp_c, bench.link.vdd)
-    found = []
-    flagged = False
-    errors_total = missing_total = 0
-    for point in ((-40.0, corner[1]), (corner[0], 1.80)):
-        start = bench.word
-
-        def move(bench_, point=point, start=start):
-            share = min(1.0, (bench_.word - start) / 400)
-            bench_.set_environment(*(a + (b - a) * share for a, b in zip(corner, point)))
-
-        bench.word_hooks.append(move)
-        masters = []
-        bench.word_hooks.append(lambda b: masters.append(b.codes.fine_m))
-        errors, missing = await steady_bursts(bench, 700)
-        flagged = flagged or bool(bench.status & (MASTER_LIMIT | DRIFT_FLAG))
-        bench.word_hooks.clear()
-        found.append(f"{point[0]:.0f} C {point[1]:.2f} V: N {bench.link.per_ui():.1f}, master up "
-                     f"to {max(masters)} (room {255 - max(masters)}), data {bench.codes.fine_d}")
-        errors_total += errors
-        missing_total += missing
-        bench.set_environment(*corner)
-        await steady_bursts(bench, 300)
-    detail = "; ".join(found) + (f"; status {bench.status:#04x}, word errors {errors_total} "
-                                 f"missing {missing_total}")
-    ok, detail = check_faults(bench, detail)
-    return ok and not flagged and errors_total == 0 and missing_total == 0, detail, {}
 
 
 # TIME-OUT WITH SHORT TRAINING BURSTS
