@@ -8,6 +8,7 @@ from outdrift.corners import ROOT
 PARAMS = ROOT / "rtl" / "dqslice_params.svh"
 LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]+?)\s*;\s*(//.*)?$")
 NEEDED = ("FINE_MAX", "TRACK_FRAC_BITS", "TRACK_KP", "TRACK_KI", "TRACK_INTEG_MAX",
+          "TRACK_INTEG_SHIFT",
           "MASTER_BLANK_WORDS", "MASTER_LATENCY_CYCLES", "MASTER_AGREE_VOTES")
 
 
@@ -70,13 +71,15 @@ def alexander(d, e, previous=None):
 
 class Tracker:
     """Second-order bang-bang loop: integ += ki * vote within its limit, then
-    phase += kp * vote + integ; a whole unit of phase is one data code step."""
+    phase += kp * vote + integ / 2^TRACK_INTEG_SHIFT (an arithmetic shift); a whole unit of
+    phase is one data code step."""
 
     def __init__(self, params, kp=None, ki=None):
         self.one = 1 << params["TRACK_FRAC_BITS"]
         self.kp = params["TRACK_KP"] if kp is None else kp
         self.ki = params["TRACK_KI"] if ki is None else ki
         self.limit = params["TRACK_INTEG_MAX"]
+        self.shift = params["TRACK_INTEG_SHIFT"]
         self.integ = self.phase = 0
 
     def update(self, vote, transitions, block_up=False, block_down=False):
@@ -85,7 +88,7 @@ class Tracker:
         if not transitions:
             return 0
         integ = max(-self.limit, min(self.limit, self.integ + self.ki * vote))
-        phase = self.phase + self.kp * vote + integ
+        phase = self.phase + self.kp * vote + (integ >> self.shift)
         step = 1 if phase >= self.one else -1 if phase <= -self.one else 0
         if (step > 0 and block_up) or (step < 0 and block_down):
             self.integ = self.phase = 0

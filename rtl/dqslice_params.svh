@@ -10,6 +10,7 @@ localparam int TRACK_FRAC_BITS = 10;        // fraction bits of the phase accumu
 localparam int TRACK_KP = 16;               // proportional gain, accumulator units a vote
 localparam int TRACK_KI = 1;                // integral gain, integrator units a vote
 localparam int TRACK_INTEG_MAX = 256;       // integrator limit, accumulator units a word
+localparam int TRACK_INTEG_SHIFT = 2;       // integrator into the phase divided by 2^shift
 
 // MASTER LOOP
 localparam int MASTER_BLANK_WORDS = 1;      // words after idle with no master votes

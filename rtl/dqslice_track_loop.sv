@@ -20,8 +20,9 @@ module dqslice_track_loop (
   localparam int ONE = 1 << TRACK_FRAC_BITS;
   localparam int AW  = TRACK_FRAC_BITS + 8;
 
-  // integ += ki * vote within its limit, then phase += kp * vote + integ; a whole unit of phase
-  // is one code step, and what is left stays below one unit
+  // integ += ki * vote within its limit, then phase += kp * vote + integ / 2^TRACK_INTEG_SHIFT;
+  // a whole unit of phase is one code step, and what is left stays below one unit. The shift
+  // keeps the integrator from winding up on the residual and hunting at the slow corners.
   logic signed [AW-1:0] integ, integ_sum, integ_next;
   logic signed [AW-1:0] phase, phase_sum, phase_next;
   logic                 want_up, want_down;
@@ -32,7 +33,7 @@ module dqslice_track_loop (
     if (integ_sum > AW'(TRACK_INTEG_MAX))  integ_next = AW'(TRACK_INTEG_MAX);
     if (integ_sum < -AW'(TRACK_INTEG_MAX)) integ_next = -AW'(TRACK_INTEG_MAX);
 
-    phase_sum  = phase + AW'(vote) * AW'($signed({1'b0, kp})) + integ_next;
+    phase_sum  = phase + AW'(vote) * AW'($signed({1'b0, kp})) + (integ_next >>> TRACK_INTEG_SHIFT);
     want_up    = (phase_sum >= AW'(ONE));
     want_down  = (phase_sum <= -AW'(ONE));
     phase_next = phase_sum;

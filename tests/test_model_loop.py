@@ -61,7 +61,7 @@ def test_second_order_loop_steps_as_its_equation():
     first = None
     for word in range(40):
         integ = min(256, integ + 1 * 4)
-        phase += 16 * 4 + integ
+        phase += 16 * 4 + integ // 4
         step = tracker.update(4, 4)
         if phase >= 1024:
             phase -= 1024
@@ -69,8 +69,9 @@ def test_second_order_loop_steps_as_its_equation():
             first = word if first is None else first
         else:
             assert step == 0
-    # 64 a word plus an integral of 4, 8, ...: sum over w of 64 + 4 w reaches 1024 at w = 11
-    assert first == 11
+    # 64 a word plus a quarter of an integral of 4, 8, ...: the sum of 65 + w reaches 1024 at
+    # w = 14
+    assert first == 14
 
 
 def test_frozen_loop_does_not_move_without_transitions():

@@ -88,13 +88,14 @@ def track_reference(rows, params):
     """The tracking loop's arithmetic as the datasheet gives it, word by word."""
     one = 1 << params["TRACK_FRAC_BITS"]
     kp, ki, limit = params["TRACK_KP"], params["TRACK_KI"], params["TRACK_INTEG_MAX"]
+    shift = params["TRACK_INTEG_SHIFT"]
     integ = phase = 0
     out = []
     for valid, transitions, vote, block_down in rows:
         up = down = pinned = 0
         if valid and transitions:
             integ_next = max(-limit, min(limit, integ + ki * vote))
-            total = phase + kp * vote + integ_next
+            total = phase + kp * vote + (integ_next >> shift)
             up, down = int(total >= one), int(total <= -one)
             if down and block_down:
                 integ = phase = 0
