@@ -697,6 +697,156 @@ async def pg_rst_gaps(dut, job):
     return ok and not runt and not bad and bool(full), detail, {"shortest_ps": shortest}
 
 
+# EDGE CODE CARRIED BY THE DATA CODE
+
+@case
+async def override_in_idle(dut, job):
+    """An override of 40 codes written in idle: the data code ramps a unit a word with no
+    traffic, the edge code moves with it in the same word, and the burst that follows finds
+    the edge code inside deser's window."""
+    bench = await trained_bench(dut, job)
+    control = harness.REGISTERS["control"][0]
+    start = bench.codes.fine_d
+    offset = bench.codes.fine_e - start
+    target = start + 40 if start + 40 <= 255 - 80 else start - 40
+    rows = []
+    bench.word_hooks.append(lambda b: rows.append((b.codes.fine_d, b.codes.fine_e)))
+    await bench.idle(harness.GAP_WORDS)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
+    await bench.idle(60)
+    bench.word_hooks.clear()
+    moved = bench.codes.fine_d == target
+    drift = max(abs(edge - data - offset) for data, edge in rows)
+    per_ui = bench.link.per_ui()
+    inside = 0.1 * per_ui <= bench.codes.fine_e - bench.codes.fine_d <= 1.1 * per_ui
+    record = await bench.burst(16)
+    await bench.idle(4)
+    at_target = bench.compare(record)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | start)
+    await bench.idle(60)
+    await bench.write_reg(control, 0)
+    errors, missing = await clean_bursts(bench, 2, 16)
+    detail = (f"override from {start} to {target} in idle: reached {moved}, edge minus data "
+              f"{offset} at the start and off it by up to {drift} over the ramp, inside deser's "
+              f"window {inside}; burst at the override (errors, missing) {at_target}; back and "
+              f"released, word errors {errors} missing {missing}")
+    ok, detail = check_faults(bench, detail)
+    return (ok and moved and drift <= 1 and inside and at_target[1] == 0 and errors == 0
+            and missing == 0, detail, {})
+
+
+# RETRAIN FROM IDLE
+
+async def retrain_idle(dut, job, corner):
+    """The data code moved up by override until the master sits more than two UI above data
+    code 0, then retrain in idle: HOME brings the master back to its start code, and LOCK takes
+    N on the first period."""
+    bench = await trained_bench(dut, job, corner)
+    params = harness.rtl_params()
+    control = harness.REGISTERS["control"][0]
+    per_ui = await bench.field("per_ui")
+    target = min(sched.FINE_UNITS - per_ui - 2, per_ui + 8)
+    await bench.write_reg(harness.OVERRIDE_DATA, bench.codes.sel_d << 8 | target)
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["data_override"])
+    await steady_bursts(bench, 2 * abs(target - bench.codes.fine_d) + 40)
+    before = bench.codes
+    high = before.fine_m > 2 * bench.link.per_ui()
+    await bench.write_reg(control, 1 << harness.CONTROL_BITS["retrain"])
+    await bench.idle(300)
+    home = bench.codes
+    at_home = (home.fine_d, home.fine_m, home.fine_e) == (
+        0, params["MASTER_START"], params["MASTER_START"] // 2)
+    started = bench.word
+    state = await bench.train(bench.word + MAX_TRAINING_WORDS)
+    trained_per_ui = await bench.field("per_ui")
+    expected = bench.link.per_ui()
+    errors, missing = await clean_bursts(bench, 2, 16)
+    codes = bench.codes
+    detail = (f"before retrain data {before.fine_d} edge {before.fine_e} master {before.fine_m} "
+              f"(two UI {2 * expected:.1f}), after the idle data {home.fine_d} edge "
+              f"{home.fine_e} master {home.fine_m}; retrained in {bench.word - started} words, "
+              f"N {trained_per_ui} against {expected:.1f}, data {codes.fine_d} edge "
+              f"{codes.fine_e} master {codes.fine_m}, status {state['status']:#04x}, word errors "
+              f"{errors} missing {missing}")
+    ok, detail = check_faults(bench, detail)
+    good = (high and at_home and state["status"] & TRAINED and not state["status"] & CAL_FAIL
+            and abs(trained_per_ui - expected) <= 3 and errors == 0 and missing == 0)
+    return ok and bool(good), detail, {"per_ui": trained_per_ui}
+
+
+@case
+async def retrain_idle_tt(dut, job):
+    return await retrain_idle(dut, job, "tt")
+
+
+@case
+async def master_code_drift(dut, job):
+    """The delay per code 20% longer on a running slice: the master must follow to the new
+    codes per UI and the edge code to half of it."""
+    import dataclasses
+    from model.figures import load
+    from model.link import Link
+    bench = await trained_bench(dut, job)
+    figures = load(job["figures"]["tt"])
+    longer = dataclasses.replace(
+        figures,
+        sdl_rise=[figures.sdl_rise[0] + 1.2 * (value - figures.sdl_rise[0])
+                  for value in figures.sdl_rise],
+        sdl_fall=[figures.sdl_fall[0] + 1.2 * (value - figures.sdl_fall[0])
+                  for value in figures.sdl_fall])
+    expected = longer.per_ui()
+    bench.link = Link(longer, job.get("seed", 1), skew=getattr(bench.link, "skew", 0.0))
+    bench.environment_version += 1
+    start = bench.word
+    errors, missing = await drift_run(bench, 800, lambda word: (27.0, 1.8))
+    # the second half of the run, past the master's settling
+    rows = [row for row in bench.trace if row[0] > start + 400]
+    measured = float(np.mean([row[5] - row[2] for row in rows]))
+    edge_error = float(np.mean([row[4] - (row[2] + row[5]) / 2 for row in rows]))
+    follows = abs(measured - expected) <= 4 and abs(edge_error) <= 1
+    ends = [rows[0][1:6], rows[-1][1:6]] if rows else []
+    detail = (f"first and last (tap, data, tap, edge, master) {ends}, "
+              f"codes per UI {expected:.1f} after the change, master minus data "
+              f"{measured:.1f} mean over 400 words, edge off the middle by {edge_error:.2f}, "
+              f"word errors {errors}, missing {missing}")
+    passed, detail = check_faults(bench, detail)
+    return passed and follows and errors == 0 and missing == 0, detail, {"per_ui": measured}
+
+
+# RESET IN A GAP
+
+@case
+async def reset_in_gap(dut, job):
+    """rst_n applied and released while the strobe is idle: the next burst comes out whole,
+    and the slice trains again and runs clean."""
+    bench = await trained_bench(dut, job)
+    await clean_bursts(bench, 1, 16)
+    await bench.idle(harness.GAP_WORDS)
+    bench.dut.rst_n.value = 0
+    await bench.words(4)
+    bench.dut.rst_n.value = 1
+    await bench.idle(20)
+    # reset clears every code line at once, which is why it waits for an idle strobe
+    cleared = len(bench.faults)
+    bench.faults[:] = [fault for fault in bench.faults if "switched" not in fault]
+    cleared -= len(bench.faults)
+    codes = bench.codes
+    after_reset = (codes.fine_d, codes.fine_e, codes.fine_m, bench.status)
+    record = await bench.burst(16)
+    await bench.idle(4)
+    first = bench.compare(record)
+    state = await bench.train(bench.word + MAX_TRAINING_WORDS)
+    errors, missing = await clean_bursts(bench, 2, 16)
+    detail = (f"{cleared} line jumps at reset, after reset (data, edge, master, status) "
+              f"{after_reset}; first burst of 16 words "
+              f"(errors before training, missing) {first}; trained again with status "
+              f"{state['status']:#04x}, word errors {errors} missing {missing}")
+    ok, detail = check_faults(bench, detail)
+    good = (first[1] == 0 and state["status"] & TRAINED and errors == 0 and missing == 0)
+    return ok and bool(good), detail, {}
+
+
 # MASTER ROOM AT FF_HOT
 
 @case
