@@ -161,26 +161,6 @@ class MasterLoop:
         return step
 
 
-def master_step(master, vote, data_code, per_ui, fine_max=255):
-    """One clk250 cycle of the master code: held between half and one and a half codes per UI
-    above the data code, else a unit the way the summed vote points."""
-    if master < data_code + per_ui // 2:
-        step = 1
-    elif master > data_code + per_ui + per_ui // 2:
-        step = -1
-    else:
-        step = (vote > 0) - (vote < 0)
-    if (master == fine_max and step > 0) or (master == 0 and step < 0):
-        step = 0
-    return master + step
-
-
-def edge_step(edge, data_code, master):
-    """The edge code moves a unit a word towards (data + master) / 2."""
-    goal = (data_code + master) // 2
-    return edge + (edge < goal) - (edge > goal)
-
-
 def offset_step(offset, data_code, master, counted, data_step):
     """The edge offset over the data code: a unit a counted word towards half of master minus
     data, held in a word when the data code moves its way."""

@@ -89,18 +89,10 @@ def test_blocked_step_clears_and_holds():
     assert tracker.update(-8, 8) == -1
 
 
-def test_master_votes_and_steps():
+def test_master_votes():
     assert loop.master_vote(0, 1) == 2          # early on both flops
     assert loop.master_vote(1, 0) == -2         # late on both
     assert loop.master_vote(0, 0) == 0          # between the flip points
-    assert loop.master_step(100, 2, 40, 60) == 101
-    assert loop.master_step(100, -2, 40, 60) == 99
-    assert loop.master_step(100, 0, 40, 60) == 100
-    assert loop.master_step(60, -2, 40, 60) == 61   # below half a UI, clamped up
-    assert loop.master_step(255, 2, 200, 60) == 255
-    assert loop.edge_step(70, 40, 100) == 70
-    assert loop.edge_step(60, 40, 100) == 61
-    assert loop.edge_step(80, 40, 100) == 79
 
 
 def test_master_loop_waits_for_its_own_step_near_lock():
