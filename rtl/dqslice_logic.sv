@@ -178,7 +178,8 @@ module dqslice_logic (
   );
 
   // MASTER CODE
-  logic master_limit, clamp, home, zone;
+  logic       master_limit, clamp, home, zone;
+  logic [7:0] master_next;
 
   dqslice_master_loop u_master (
     .clk             (clk250),
@@ -194,6 +195,7 @@ module dqslice_logic (
     .master_override (master_override),
     .master_target   (master_target),
     .master_code     (master_code),
+    .master_next     (master_next),
     .master_limit    (master_limit),
     .zone            (zone)
   );
@@ -314,7 +316,7 @@ module dqslice_logic (
   dqslice_therm u_therm_d (.clk(clk_word), .rst_n(rst_word_n), .code(data_code),   .therm(therm_d));
   dqslice_therm u_therm_e (.clk(clk_word), .rst_n(rst_word_n), .code(edge_code),  .therm(therm_e));
   // the master steps one unit a clk250 cycle, so its lines are registered there to keep one line
-  // a step
-  dqslice_therm u_therm_m (.clk(clk250),   .rst_n(rst250_n),   .code(master_code), .therm(therm_m));
+  // a step, from the next code so that they move with the code register
+  dqslice_therm u_therm_m (.clk(clk250),   .rst_n(rst250_n),   .code(master_next), .therm(therm_m));
 
 endmodule

@@ -13,6 +13,7 @@ module dqslice_master_loop (
   input  logic       master_override,
   input  logic [7:0] master_target,
   output logic [7:0] master_code,
+  output logic [7:0] master_next,
   output logic       master_limit,
   output logic       zone
 );
@@ -39,9 +40,9 @@ module dqslice_master_loop (
   assign vote_down = (vote < 0);
 
   // STEPS IN FLIGHT
-  // a step reaches its own votes MASTER_LATENCY_CYCLES cycles later through the decode, the
-  // section, the detector flop and the synchroniser; a vote taken with no step in flight is
-  // settled, since it reflects the present code
+  // a step reaches its own votes MASTER_LATENCY_CYCLES cycles later through the section, the
+  // detector flop and the synchroniser; a vote taken with no step in flight is settled, since
+  // it reflects the present code
   logic [FLIGHT-1:0] flight;
   logic [1:0]        in_flight;
   logic              settled;
@@ -98,6 +99,10 @@ module dqslice_master_loop (
     if (master_code == 8'd0)         down = 1'b0;
   end
 
+  // the thermometer register decodes the next code, so the lines move on the same edge as the
+  // code and the path is a cycle shorter
+  assign master_next = up ? master_code + 1'b1 : down ? master_code - 1'b1 : master_code;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       master_code  <= 8'(MASTER_START);
@@ -108,8 +113,7 @@ module dqslice_master_loop (
       history_full <= '0;
       zone         <= 1'b0;
     end else begin
-      if (up)        master_code <= master_code + 1'b1;
-      else if (down) master_code <= master_code - 1'b1;
+      master_code  <= master_next;
       flight       <= {flight[FLIGHT-2:0], up || down};
       master_limit <= (master_code == 8'(FINE_MAX)) || (master_code == 8'd0);
       if (home) begin

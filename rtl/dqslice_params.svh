@@ -14,7 +14,7 @@ localparam int TRACK_INTEG_SHIFT = 2;       // integrator into the phase divided
 
 // MASTER LOOP
 localparam int MASTER_BLANK_WORDS = 1;      // words after idle with no master votes
-localparam int MASTER_LATENCY_CYCLES = 5;   // clk250 cycles from a master step to its own votes
+localparam int MASTER_LATENCY_CYCLES = 4;   // clk250 cycles from a master step to its own votes
 localparam int MASTER_AGREE_VOTES = 3;      // settled votes of one sign that allow a second step
 localparam int MIN_PER_UI = 32;             // fewest codes per UI the lock accepts, 15.6 ps a code
 localparam int MAX_PER_UI = 227;            // most codes per UI, FINE_MAX - 2 * DRIFT_ROOM

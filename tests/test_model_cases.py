@@ -72,7 +72,7 @@ def test_q_function():
 
 def test_master_and_edge_slew_as_the_logic():
     """A master that reads early on every cycle: a settled vote steps it, and the next vote
-    counts five cycles later, when the step has come back; the edge offset moves one unit a
+    counts four cycles later, when the step has come back; the edge offset moves one unit a
     counted word towards half of master minus data."""
     figures, codes = centred()
     slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))

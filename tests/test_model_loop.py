@@ -97,10 +97,10 @@ def test_master_votes():
 
 def test_master_loop_waits_for_its_own_step_near_lock():
     master = loop.MasterLoop(params(), 100)
-    steps = [master.cycle(2, True) for _ in range(12)]
-    # settled votes five cycles apart until three agree, then a second step in flight
-    assert steps[:11] == [1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1]
-    assert steps[11] == 1
+    steps = [master.cycle(2, True) for _ in range(10)]
+    # settled votes four cycles apart until three agree, then a second step in flight
+    assert steps[:9] == [1, 0, 0, 0, 1, 0, 0, 0, 1]
+    assert steps[9] == 1
     assert master.code == 104
 
 
@@ -108,7 +108,7 @@ def test_master_loop_zone_from_zero_or_reversed_vote():
     master = loop.MasterLoop(params(), 50)
     master.cycle(2, True)
     assert not master.zone
-    for _ in range(4):
+    for _ in range(3):
         master.cycle(-2, True)
     assert not master.zone
     master.cycle(-2, True)

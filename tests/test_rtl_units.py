@@ -131,7 +131,7 @@ def test_tracking_loop_matches_its_arithmetic(tmp_path):
     assert all(not row[6] for row in rows[300:330])
 
 
-def master_reference(start, flips, cycles, params, latency=5):
+def master_reference(start, flips, cycles, params, latency=4):
     """Codes after each cycle of model.loop.MasterLoop on a detector that reads the code
     `latency` cycles late: reading late from flips[0] up, early below flips[1]."""
     from model import loop
@@ -179,7 +179,7 @@ def test_master_loop_latency_zone_home_clamp_and_limit(tmp_path):
     assert traces["single"][-1][1] == 1 and traces["zone"][-1][1] == 1
     # the climb from 40 to the flip takes two steps a latency once the votes agree
     reached = next(index for index, (code, _) in enumerate(traces["single"]) if code >= 100)
-    assert 140 <= reached <= 165
+    assert 110 <= reached <= 130
     assert figures["home_code"] == 40 and figures["home_zone"] == 0
     # the clamp steps every cycle up to data + N/2 and rests there
     assert figures["clamp_move"] == 20

@@ -938,8 +938,8 @@ async def train_worst_ss_cold(dut, job):
 # MASTER LATENCY
 
 async def master_span(dut, job, corner):
-    """The master at rest behind a detector path of 7 ns (five cycles to its votes) and of
-    3 ns (four), with the data code held by track_hold so that the zone stands still: it stays
+    """The master at rest behind a detector path of 7 ns (four cycles from a step to its votes)
+    and of 3 ns (three), with the data code held by track_hold so that the zone stands still: it stays
     between the last early and the first late code of its zone."""
     bench = await trained_bench(dut, job, corner)
     control = harness.REGISTERS["control"][0]

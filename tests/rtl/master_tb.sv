@@ -10,33 +10,31 @@ module master_tb;
   logic [7:0] data_code = '0;
   logic       clamp = 1'b0;
   logic [7:0] per_ui = '0;
-  logic [7:0] master_code;
+  logic [7:0] master_code, master_next;
   logic       master_limit, zone;
 
   dqslice_master_loop dut (.clk(clk), .rst_n(rst_n), .tick(tick), .mpd_r(mpd_r), .mpd_f(mpd_f),
                            .count(count), .home(home), .data_code(data_code), .clamp(clamp),
                            .per_ui(per_ui), .master_override(1'b0), .master_target('0),
-                           .master_code(master_code), .master_limit(master_limit), .zone(zone));
+                           .master_code(master_code), .master_next(master_next),
+                           .master_limit(master_limit), .zone(zone));
 
   always #2 clk = ~clk;
 
   // DETECTOR
-  // reads the code two cycles late, so that with the synchroniser a vote at edge c reflects the
-  // code after edge c - 5; fixed levels when forced
+  // reads the code a cycle late, so that with the synchroniser a vote at edge c reflects the
+  // code after edge c - 4; fixed levels when forced
   int         flip_r = 300;
   int         flip_f = 300;
   logic       forced = 1'b1;
   logic       forced_r = 1'b0;
   logic       forced_f = 1'b1;
-  logic [7:0] seen [2];
+  logic [7:0] seen;
 
-  always @(posedge clk) begin
-    seen[0] <= master_code;
-    seen[1] <= seen[0];
-  end
+  always @(posedge clk) seen <= master_code;
 
-  assign mpd_r = forced ? forced_r : (int'(seen[1]) >= flip_r);
-  assign mpd_f = forced ? forced_f : (int'(seen[1]) < flip_f);
+  assign mpd_r = forced ? forced_r : (int'(seen) >= flip_r);
+  assign mpd_f = forced ? forced_f : (int'(seen) < flip_f);
 
   task automatic cycles(input int n);
     repeat (n) @(posedge clk);
