@@ -51,6 +51,15 @@ def outcome(name, result):
     return result["passed"]
 
 
+def budget_misses(name, result):
+    """Budget lines that a passing or failing case missed, as it wrote them: a list of texts.
+    They are printed and listed, and count apart from the case's own pass or miss."""
+    found = result.get("budget_misses", [])
+    if not isinstance(found, list) or not all(isinstance(text, str) and text for text in found):
+        raise CaseError(f"case {name} wrote garbled budget misses")
+    return [f"{name}: {text}" for text in found]
+
+
 def read_result(path):
     path = Path(path)
     if not path.exists():
@@ -61,14 +70,16 @@ def read_result(path):
         raise CaseError(f"{path.name} is not JSON: {error}") from None
 
 
-def summary(outcomes, reset_unknown):
-    """The bench's printed figures from {case: passed}."""
+def summary(outcomes, reset_unknown, budget=()):
+    """The bench's printed figures from {case: passed} and the budget lines missed."""
     if not outcomes:
         raise CaseError("no case ran")
     misses = [name for name, passed in outcomes.items() if not passed]
     lines = [f"failures = {len(misses)}", f"cases = {len(outcomes)}",
-             f"reset_unknown_outputs = {int(reset_unknown)}"]
+             f"reset_unknown_outputs = {int(reset_unknown)}",
+             f"budget_misses = {len(budget)}"]
     lines += [f"miss = {name}" for name in misses]
+    lines += [f"budget_miss = {text}" for text in budget]
     return lines
 
 
@@ -148,7 +159,8 @@ def run_group(folder, cases, seed, worst):
     for name in cases:
         written = read_result(results / f"{name}.json")
         outcomes[name] = (outcome(name, written),
-                          f"{written.get('cpu_s', '?')} CPU s, {written.get('detail', '')}")
+                          f"{written.get('cpu_s', '?')} CPU s, {written.get('detail', '')}",
+                          budget_misses(name, written))
     return outcomes
 
 
@@ -170,18 +182,19 @@ def main():
         for corner, skew in worst.items():
             print(f"case start phase at {corner}: skew {skew * 1e12:.0f} ps", file=sys.stderr)
         train.runner(folder)
-        outcomes = {}
+        outcomes, budget = {}, []
         with ProcessPoolExecutor(max_workers=JOBS) as pool:
             futures = [pool.submit(run_group, folder, group, args.seed, worst)
                        for group in groups]
             for future in futures:
-                for name, (passed, detail) in future.result().items():
+                for name, (passed, detail, missed) in future.result().items():
                     outcomes[name] = passed
+                    budget += missed
                     print(f"case {name}: {'pass' if passed else 'miss'}, {detail}",
                           file=sys.stderr)
         from outdrift import resettest
         reset_unknown = resettest.run(folder / "reset")
-        lines = summary(outcomes, reset_unknown)
+        lines = summary(outcomes, reset_unknown, budget)
     except (train.BenchError, CaseError, ImportError, OSError, RuntimeError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

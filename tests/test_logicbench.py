@@ -165,9 +165,26 @@ def test_read_result_of_missing_and_garbled_files(tmp_path):
 def test_summary_counts_and_lists_each_miss_in_both_orders():
     lines = logicbench.summary({"one": True, "two": False, "three": False}, 0)
     assert lines == ["failures = 2", "cases = 3", "reset_unknown_outputs = 0",
-                     "miss = two", "miss = three"]
+                     "budget_misses = 0", "miss = two", "miss = three"]
     lines = logicbench.summary({"three": False, "one": True}, 4)
-    assert lines == ["failures = 1", "cases = 2", "reset_unknown_outputs = 4", "miss = three"]
+    assert lines == ["failures = 1", "cases = 2", "reset_unknown_outputs = 4",
+                     "budget_misses = 0", "miss = three"]
+
+
+def test_budget_misses_are_counted_apart_from_failures():
+    missed = logicbench.budget_misses("step", {"passed": True, "budget_misses": ["edge 35 ps"]})
+    assert missed == ["step: edge 35 ps"]
+    assert logicbench.budget_misses("step", {"passed": True}) == []
+    lines = logicbench.summary({"step": True, "other": True}, 0, missed + ["other: lock 47 ps"])
+    assert lines == ["failures = 0", "cases = 2", "reset_unknown_outputs = 0",
+                     "budget_misses = 2", "budget_miss = step: edge 35 ps",
+                     "budget_miss = other: lock 47 ps"]
+
+
+@pytest.mark.parametrize("found", ["edge 35 ps", [3], [""], None])
+def test_garbled_budget_misses_fail(found):
+    with pytest.raises(logicbench.CaseError):
+        logicbench.budget_misses("step", {"passed": True, "budget_misses": found})
 
 
 def test_summary_of_no_case_fails():
