@@ -59,7 +59,7 @@ On a rising input edge the odd nodes rise and the even nodes fall. Sweep, data s
 - Position along the chain: none. Nodes 1 to 8 and 56 to 63 average within 0.06 ps of each other
   at every corner. Node 64, before the output driver, gains up to 1.3 ps less.
 - The rest, 0.18 to 0.40 ps rms and up to −1.4 and +1.6 ps, is mostly the sweep's own time step.
-  At ss_cold the present steps of codes 1 to 8 read 8.22 to 11.40 ps in the static runs at the
+  At ss_cold the present steps of codes 1 to 8 read 8.22 to 11.52 ps in the static runs at the
   sweep's 10 ps ceiling (the sweep reads 8.44 to 11.01), and 9.39 to 10.35 ps at a 2 ps ceiling,
   where they simply alternate with the node's polarity (rising node 9.4 to 9.5, falling 10.3).
   Each unit moves every later edge, and with it the points where the 10 ps steps fall, by about a
@@ -97,7 +97,7 @@ single-unit steps. A double's step is thus taken as the sum of the two single st
 its node, and nodes add independently. Emulated: the static runs above. ps; the line is at most
 13 at the slow corners and positive at ff_hot.
 
-| Corner | present, sweep | model, even→odd | model, odd→even | emulated 10 ps, even→odd | emulated 10 ps, odd→even | emulated 2 ps, all steps run |
+| Corner | present, sweep | model, even→odd | model, odd→even | emulated 10 ps, even→odd | emulated 10 ps, odd→even | emulated 2 ps, steps run |
 |---|---|---|---|---|---|---|
 | ss_cold | 8.29 .. 11.88 | 9.00 .. 11.48 | 8.85 .. 12.59 | 9.06 .. 11.15 | 8.64 .. 13.41 | 9.16 .. 11.93 |
 | ss_hot | 7.15 .. 11.76 | 7.39 .. 11.76 | 7.58 .. 12.33 | 6.91 .. 11.27 | 8.05 .. 12.68 | 7.02 .. 12.44 |
@@ -115,8 +115,7 @@ At a 2 ps ceiling (28 steps at ss_cold and ss_hot: codes 1 to 8, 25 to 29, 199 t
 255; at ff_hot the first 13 of them) the steps are regular and follow the structure: even→odd
 (with the singles of codes 254 and 255) 9.16 to 11.22 ps and odd→even 10.02 to 11.93 ps at
 ss_cold, 7.02 to 11.29 and 7.92 to 12.44 ps at ss_hot, 2.89 to 3.29 and 3.06 to 3.61 ps at
-ff_hot. The same codes at 10 ps read up to 13.41,
-12.59 and 3.77 ps. At ss_hot the largest, 12.44 ps, is a double on a falling node (2 × about
+ff_hot. The same codes at 10 ps read up to 13.41, 12.59 and 3.77 ps. At ss_hot the largest, 12.44 ps, is a double on a falling node (2 × about
 10.3 ps) less the odd unit on node 64, which gains about 1.3 ps less than another falling node
 there. On the model, odd units on nodes 61 and 62 lower the largest step at ss_hot from 12.33 to
 11.62 ps and leave ss_cold at 12.66 and ff_hot at 1.83 ps (all on the sweep's noisy d), but the
@@ -160,7 +159,8 @@ within 13 ps at ss_cold (11.93 ps at 2 ps), and it takes 750 MOSFETs out of the 
 - The sweep's 10 ps ceiling reads each step with about ±1 ps of time step error at ss_cold and
   twice that on a double. It would print about 13.4 ps at ss_cold for this scheme, over the 13 ps
   line and under the 15 ps row, where the 2 ps runs give 11.9. The present cell's 11.88 ps there
-  is the same error: the same codes at 2 ps step 9.4 to 10.4 ps. The sweep's step figure needs a
+  carries the same kind of error: its codes 1 to 8 step 9.4 to 10.4 ps at 2 ps and 8.2 to 11.5 ps
+  at 10 ps. The sweep's step figure needs a
   time step that holds the edges' crossings to a few tenths of a ps.
 - A double switching onto a node that rests high pulls it about twice as far as a unit. The
   architecture's limit on units switched at once (an added clock edge) and the first edge after a
