@@ -31,16 +31,29 @@ def case(job):
     if name == "idle":
         errors, slice_ = cases.idle_case(figures, codes, per_ui, seed, params)
         return {"idle_burst_errors": errors}
+    if name == "steady":
+        slice_ = cases.steady_case(figures, codes, per_ui, seed, params)
+        data, master, point = cases.dither(slice_)
+        step = slice_.link.step()
+        return {"steady_words": slice_.words, "steady_errors": slice_.errors,
+                "steady_code_spread": data, "steady_dither_ps": data * step * 1e12,
+                "steady_point_spread_ps": point * 1e12, "steady_master_spread": master,
+                "steady_master_dither_ps": master * step * 1e12}
+    extra = {}
     if name.startswith("ramp"):
         slice_ = cases.ramp_case(figures, codes, per_ui, seed, params, name == "ramp_up")
     else:
         edge = 0.0 if name.startswith("instant") else cases.STEP_EDGE
         slice_ = cases.step_case(figures, codes, per_ui, seed, params, name.endswith("up"),
                                  edge)
+        lag, master_lag = cases.step_lag(slice_, cases.SETTLE_WORDS)
+        extra = {f"{name}_lag_ps": lag * 1e12, f"{name}_master_lag_ps": master_lag * 1e12,
+                 f"{name}_lag_smoothed_ps":
+                 cases.smoothed_lag(slice_, cases.SETTLE_WORDS) * 1e12}
     return {f"{name}_margin_ui": slice_.margin / UI, f"{name}_errors": slice_.errors,
             f"{name}_words": slice_.words, f"{name}_edge_offset_error_ps":
             slice_.edge_error * 1e12, f"{name}_fine_d_end": slice_.codes.fine_d,
-            f"{name}_fine_m_end": slice_.codes.fine_m}
+            f"{name}_fine_m_end": slice_.codes.fine_m, **extra}
 
 
 def trained_codes(figures, setting):
@@ -77,7 +90,7 @@ def run(setting):
     result["margin_1e12_ui"] = cases.margin_at(offsets, rate) / UI
     result["bathtub"] = (offsets, rate, sigma)
     table = block_figures.dataclasses.asdict(figures)
-    names = DRIFT_CASES + REPORTED_CASES + ("idle",)
+    names = DRIFT_CASES + REPORTED_CASES + ("idle", "steady")
     jobs = [(name, table, codes, per_ui, SEED + index) for index, name in enumerate(names)]
     printed = {}
     with ProcessPoolExecutor(JOBS) as pool:

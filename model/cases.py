@@ -21,6 +21,8 @@ AFTER_STEP_WORDS = 500
 IDLE = 100e-6
 BURST_WORDS = 8
 TARGET_BER = 1e-12
+STEADY_WORDS = 6000         # steady case, for the loops' dither
+STEADY_SKIP = 1000          # words left to settle before the spread is taken
 TEMP_RANGE = (-40.0, 105.0)
 ROOM = 14                   # codes kept below the data code and above the master for drift
 
@@ -55,14 +57,16 @@ def centre_codes(link, tap=None):
 
 
 def bit_offset(link, codes, bits):
-    """How many bits after strobe edge k the data sample k reads, by correlation."""
+    """How many bits after strobe edge k the data sample k reads, by correlation: the offset
+    with the fewest differing bits, which a closed eye leaves above zero."""
     jitter, link.jitter = link.jitter, False
     d, _ = link.sample(bits, codes)
     link.jitter = jitter
-    for offset in range(0, 40):
-        if np.array_equal(d[40:200], bits[40 + offset:200 + offset]):
-            return offset
-    raise RuntimeError("no bit offset aligns the data samples with the bits sent")
+    wrong = [np.count_nonzero(d[40:200] != bits[40 + offset:200 + offset])
+             for offset in range(0, 40)]
+    if min(wrong) >= 40:
+        raise RuntimeError("no bit offset aligns the data samples with the bits sent")
+    return int(np.argmin(wrong))
 
 
 # TRACKING
@@ -88,6 +92,7 @@ class Slice:
         self.words = 0
         self.margin = math.inf
         self.edge_error = 0.0
+        self.trace = []             # (word, sampling point error, master error, data code, master)
 
     def next_bits(self, count):
         index = (self.sent + np.arange(count)) % len(self.stream)
@@ -118,6 +123,25 @@ class Slice:
         if len(self.pending) > 1:
             for step, transitions in self.pending.pop(0):
                 self.apply(step, transitions)
+        self.record(first, len(bits))
+
+    def record(self, first, count):
+        """The loop's state after a chunk: where the chunk's data samples sat from the middle of
+        the eye (mean sample phase less mean crossing phase less half a UI), and the master's
+        distance from one UI after the data section, both at the environment of the moment."""
+        dq = self.link.last["dq"][first + self.offset:first + self.offset + count]
+        moments = self.link.last["moments"]["d"][first:first + count]
+        bits_at = np.arange(count) * UI
+        crossing = dq - (bits_at + (first + self.offset) * UI)
+        sample = moments - (bits_at + (first + self.offset) * UI)
+        error = np.nan
+        if np.any(~np.isnan(crossing)):
+            error = float(eye_wrap(np.mean(sample) - np.nanmean(crossing) - UI / 2))
+        codes, line = self.codes, self.link.line
+        master = sum(line(codes.sel_d, codes.fine_m, rising) - line(codes.sel_d, codes.fine_d,
+                                                                      rising)
+                     for rising in (1, 0)) / 2 - UI
+        self.trace.append((self.words, error, master, codes.fine_d, codes.fine_m))
 
     def apply(self, step, transitions):
         """One word's data code step, its clk250 cycles of master steps, then the edge code's
@@ -218,6 +242,55 @@ def idle_case(figures, codes, per_ui, seed, params):
     return errors, slice_
 
 
+def eye_wrap(value):
+    """A phase difference into -UI/2..UI/2."""
+    return (value + UI / 2) % UI - UI / 2
+
+
+def step_lag(slice_, begin_words, settle_words=500):
+    """Largest distance of the data sampling point and of the master from their settled places
+    (means over settle_words before the step) from the step's first word on, in seconds."""
+    trace = np.array(slice_.trace, dtype=float)
+    before = (trace[:, 0] > begin_words - settle_words) & (trace[:, 0] <= begin_words)
+    after = trace[:, 0] > begin_words
+    if not before.any() or not after.any() or np.isnan(trace[before | after, 1]).any():
+        raise RuntimeError("the step case's trace does not cover the step")
+    lags = [float(np.max(np.abs(trace[after, column] - trace[before, column].mean())))
+            for column in (1, 2)]
+    return lags[0], lags[1]
+
+
+def smoothed_lag(slice_, begin_words, settle_words=500, chunks=8):
+    """step_lag of the data sampling point over a running mean of `chunks` chunks, which
+    leaves the lag without the code's dither."""
+    trace = np.array(slice_.trace, dtype=float)
+    kernel = np.ones(chunks) / chunks
+    mean = np.convolve(trace[:, 1], kernel, mode="valid")
+    words = trace[chunks - 1:, 0]
+    before = (words > begin_words - settle_words) & (words <= begin_words)
+    after = words > begin_words
+    if not before.any() or not after.any():
+        raise RuntimeError("the step case's trace does not cover the step")
+    return float(np.max(np.abs(mean[after] - mean[before].mean())))
+
+
+def steady_case(figures, codes, per_ui, seed, params, words=STEADY_WORDS):
+    """Traffic at the corner's own temperature and supply, for the loops' dither."""
+    slice_ = Slice(figures, codes, per_ui, seed, params)
+    slice_.run(lambda time: (figures.temp_c, figures.vdd), words)
+    return slice_
+
+
+def dither(slice_, skip=STEADY_SKIP):
+    """Spread of the data code and of the master code after the first `skip` words, in codes,
+    and of the data sampling point in seconds."""
+    trace = np.array(slice_.trace, dtype=float)
+    kept = trace[trace[:, 0] > skip]
+    if not len(kept) or np.isnan(kept[:, 1]).any():
+        raise RuntimeError("the steady case's trace is empty")
+    return (float(np.ptp(kept[:, 3])), float(np.ptp(kept[:, 4])), float(np.ptp(kept[:, 1])))
+
+
 def q_function(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
 
@@ -233,9 +306,11 @@ def bathtub(figures, codes, seed=1, points=401):
     dq, moments = link.last["dq"], link.last["moments"]["d"]
     slope = min(figures.pad_slew_rise, -figures.pad_slew_fall)
     sigma = math.sqrt(CLOCK_JITTER ** 2 + (PAD_NOISE / slope) ** 2 + figures.aperture ** 2)
+    offsets = np.linspace(-UI, UI, points)
+    if np.any(link.last["lost"]):
+        return offsets, np.full(points, 0.5), sigma
     index = np.nonzero(~np.isnan(dq))[0]
     crossings = dq[index]
-    offsets = np.linspace(-UI, UI, points)
     rate = np.zeros(points)
     settled = moments[40:-40]
     for position, offset in enumerate(offsets):

@@ -47,6 +47,7 @@ PATH_LEAD = 8
 CLOCK_DRIFT = 24e-12        # per strobe period, the bench strobe against the data, so the
                             # sampling points cross more than a UI of data over the run
 CLOCK_START = 2e-9
+MATCH_WINDOW = 0.75 * UI    # a delayed crossing this far from the path's delay is not its edge's
 
 
 def printed(log, names):
@@ -331,6 +332,47 @@ def paired_edges(time, source, source_threshold, delayed, delayed_threshold, aft
     return inputs, outputs, senses
 
 
+def matched_edges(time, source, source_threshold, delayed, delayed_threshold, after):
+    """Each source crossing after `after` with the delayed crossing of the same direction that
+    follows it at the path's delay, NaN where the delayed waveform never crossed (a lost
+    transition). The delay is the one that matches the most source crossings within
+    MATCH_WINDOW. Returns (inputs, outputs, senses, extra), extra the delayed crossings that no
+    source crossing accounts for."""
+    inputs, senses = eye.edges(time, source, source_threshold)
+    outputs, out_senses = eye.edges(time, delayed, delayed_threshold)
+    keep_in, keep_out = inputs > after, outputs > after
+    inputs, senses = inputs[keep_in], senses[keep_in]
+    outputs, out_senses = outputs[keep_out], out_senses[keep_out]
+    if len(inputs) < 8:
+        raise spice.SimulationError(f"only {len(inputs)} source crossings to match")
+    if not len(outputs):
+        return inputs, np.full(len(inputs), np.nan), senses, outputs
+    gaps = outputs[None, :] - inputs[:, None]
+    same = senses[:, None] == out_senses[None, :]
+    candidates = np.unique(gaps[same & (gaps > 0)])
+    best, best_count = None, -1
+    for delay in candidates:
+        near = same & (np.abs(gaps - delay) <= MATCH_WINDOW)
+        count = int(np.count_nonzero(near.any(axis=1)))
+        if count > best_count:
+            best, best_count = delay, count
+    if best is None:
+        return inputs, np.full(len(inputs), np.nan), senses, outputs
+    # centre the window on the matched crossings' own median delay
+    near = same & (np.abs(gaps - best) <= MATCH_WINDOW)
+    best = float(np.median([gaps[row][near[row]][np.argmin(np.abs(gaps[row][near[row]] - best))]
+                            for row in range(len(inputs)) if near[row].any()]))
+    matched = np.full(len(inputs), np.nan)
+    used = np.zeros(len(outputs), dtype=bool)
+    for row in range(len(inputs)):
+        fits = same[row] & ~used & (np.abs(gaps[row] - best) <= MATCH_WINDOW)
+        if fits.any():
+            column = int(np.argmin(np.where(fits, np.abs(gaps[row] - best), np.inf)))
+            matched[row] = outputs[column]
+            used[column] = True
+    return inputs, matched, senses, outputs[~used]
+
+
 def slopes(time, volts, moments):
     """dV/dt of a waveform at given moments, over +-5 ps"""
     return (np.interp(moments + 5e-12, time, volts)
@@ -605,6 +647,40 @@ def path_deck(setting, vref_ratio):
     return "".join(deck)
 
 
+def path_table(inputs, outputs, senses, runs, extra=()):
+    """Mean delay of each direction by run length before the edge, and the share of each class
+    that is lost: no crossing at the output, or spurious crossings after its own (each extra
+    crossing is laid on the last edge that crossed before it)."""
+    from model.figures import RUN_LENGTHS
+    delays = outputs - inputs
+    lost = np.isnan(outputs)
+    crossed = np.nonzero(~lost)[0]
+    for moment in extra:
+        before = crossed[outputs[crossed] < moment]
+        lost[before[np.argmax(outputs[before])] if len(before) else 0] = True
+    table = {}
+    for sense, name in ((1, "path_rise"), (-1, "path_fall")):
+        row, shares = [], []
+        for length in range(1, RUN_LENGTHS + 1):
+            chosen = (senses == sense) & (runs == length)
+            if not chosen.any():
+                raise spice.SimulationError(f"no {name} edge after a run of {length}")
+            shares.append(float(np.count_nonzero(lost & chosen) / np.count_nonzero(chosen)))
+            found = delays[chosen & ~np.isnan(delays)]
+            row.append(float(found.mean()) if len(found) else np.nan)
+        row = np.array(row)
+        # a class that never crossed keeps the mean of its direction, which the model never uses
+        fallback = delays[(senses == sense) & ~np.isnan(delays)]
+        if not len(fallback):
+            fallback = delays[~np.isnan(delays)]
+        if not len(fallback):
+            raise spice.SimulationError("the DQ path's output crossed after no edge")
+        row[np.isnan(row)] = float(fallback.mean())
+        table[name] = [float(value) for value in row]
+        table[f"{name.replace('path', 'path_lost')}"] = shares
+    return table
+
+
 def run_lengths(bits):
     """Index of every transition of a bit stream and the run of equal bits before it, capped."""
     from model.figures import RUN_LENGTHS
@@ -645,22 +721,16 @@ def measure_backend(setting, points, link):
     difference = waves["dq"] - waves["dqb"]
     bits = path_bits()
     after = LINK_START + (PATH_LEAD - 1) * UI
-    rx_edges, dq_edges, senses = paired_edges(time, waves["dq_rxp"], half, difference, 0.0, after)
+    rx_edges, dq_edges, senses, extra = matched_edges(time, waves["dq_rxp"], half, difference,
+                                                      0.0, after)
     index, runs = run_lengths(bits)
     if len(index) != len(rx_edges):
         raise spice.SimulationError(f"{len(index)} transitions sent, {len(rx_edges)} received")
-    delays = dq_edges - rx_edges
-    table = {}
-    for sense, name in ((1, "path_rise"), (-1, "path_fall")):
-        row = []
-        for length in range(1, model_figures.RUN_LENGTHS + 1):
-            chosen = delays[(senses == sense) & (runs == length)]
-            if not len(chosen):
-                raise spice.SimulationError(f"no {name} edge after a run of {length}")
-            row.append(float(chosen.mean()))
-        table[name] = row
-    data_in, data_out, _ = paired_edges(time, waves["dq_dly"], half, difference, 0.0, after)
-    data = float(np.mean(data_out - data_in))
+    table = path_table(rx_edges, dq_edges, senses, runs, extra)
+    data_in, data_out, _, _ = matched_edges(time, waves["dq_dly"], half, difference, 0.0, after)
+    if np.all(np.isnan(data_out)):
+        raise spice.SimulationError("dq - dqb crossed after no edge of the DQ delay line")
+    data = float(np.nanmean(data_out - data_in))
 
     settle = CLOCK_START + 4e-9
     clocks, phases, decisions, spans = {}, {}, {}, []

@@ -100,6 +100,9 @@ class Figures:
     drift: list = field(default_factory=list)
     cpu_s: dict = field(default_factory=dict)
     checks: dict = field(default_factory=dict)    # self-checks of the decks, for the record
+    # share of each path_rise and path_fall class whose edge never crossed at dq - dqb
+    path_lost_rise: list = field(default_factory=lambda: [0.0] * RUN_LENGTHS)
+    path_lost_fall: list = field(default_factory=lambda: [0.0] * RUN_LENGTHS)
 
     def sdl_delay(self, code, rising):
         """tap-0 delay at a fine code, linear between the measured codes"""
@@ -109,6 +112,9 @@ class Figures:
         step = (self.sdl_delay(FINE_UNITS, True) + self.sdl_delay(FINE_UNITS, False)
                 - self.sdl_delay(0, True) - self.sdl_delay(0, False)) / 2 / FINE_UNITS
         return UI / step
+
+
+OPTIONAL = {"path_lost_rise", "path_lost_fall"}
 
 
 def interpolate(xs, ys, x):
@@ -168,6 +174,14 @@ def check(figures):
         taps = figures.tap_rise if rising else figures.tap_fall
         if taps[0] != 0.0 or any(b <= a for a, b in zip(taps, taps[1:])):
             raise FigureError("the tap delays do not start at 0 and rise with the tap")
+    for name in ("path_lost_rise", "path_lost_fall"):
+        shares = getattr(figures, name)
+        if not isinstance(shares, list) or len(shares) != RUN_LENGTHS:
+            raise FigureError(f"figure {name} is not {RUN_LENGTHS} shares")
+        for value in shares:
+            finite(name, value)
+            if not 0.0 <= value <= 1.0:
+                raise FigureError(f"figure {name} holds {value}, no share")
     if not figures.deser_low < figures.deser_high:
         raise FigureError("deser's window is empty")
     for point in figures.drift:
@@ -215,7 +229,8 @@ def load(path):
     if not isinstance(table, dict):
         raise FigureError(f"{path}: no table of figures")
     names = {item.name for item in dataclasses.fields(Figures)}
-    missing = sorted(names - set(table))
+    # figures added since a file was written keep their defaults
+    missing = sorted(names - set(table) - OPTIONAL)
     if missing:
         raise FigureError(f"{path}: figures missing: {', '.join(missing)}")
     unknown = sorted(set(table) - names)

@@ -103,9 +103,13 @@ class Link:
         self.latency = {lane: edge_latency(pulse, figures.pulse_step, self.threshold)
                         for lane, pulse in self.pulses.items()}
         self.path = {1: np.asarray(figures.path_rise), 0: np.asarray(figures.path_fall)}
+        # a class of edges that the DQ path deck lost even once is lost every time
+        self.path_lost = {1: np.asarray(figures.path_lost_rise) > 0,
+                          0: np.asarray(figures.path_lost_fall) > 0}
         self.jitter = True
         self.window_errors = 0
         self.strobes = {}
+        self.lost = np.zeros(0, dtype=bool)
         self.environment(figures.temp_c, figures.vdd)
 
     # ENVIRONMENT
@@ -156,7 +160,8 @@ class Link:
 
     def dq_crossings(self, bits):
         """Crossings at dq - dqb for each transition of the bits, NaN elsewhere: the pad by the
-        pulse responses, the receiver, then the DQ path's delay by the run before the edge."""
+        pulse responses, the receiver, then the DQ path's delay by the run before the edge.
+        A transition of a class that the DQ path loses stays NaN and is marked in self.lost."""
         figures = self.figures
         bits = np.asarray(bits, dtype=np.int8)
         pad = pad_crossings(bits, self.pulses["dq"], figures.pulse_step, self.skew, UI,
@@ -167,8 +172,12 @@ class Link:
         previous = np.concatenate(([0], index[:-1]))
         runs = np.minimum(index - previous, RUN_LENGTHS) - 1
         delay = np.where(bits[index] == 1, self.path[1][runs], self.path[0][runs])
+        lost = np.where(bits[index] == 1, self.path_lost[1][runs], self.path_lost[0][runs])
         dq = np.full(len(bits), np.nan)
         dq[index] = received[index] + delay + self.data_shift + self.dq_line_shift()
+        dq[index[lost]] = np.nan
+        self.lost = np.zeros(len(bits), dtype=bool)
+        self.lost[index[lost]] = True
         return received, dq
 
     def dq_line_shift(self):
@@ -240,7 +249,7 @@ class Link:
         d = levels(bits, seen, read["d"])
         e = levels(bits, seen, read["e"])
         offset = float(np.mean(moments["e"] - moments["d"]))
-        self.last = {"bits": bits, "dq": dq, "moments": moments}
+        self.last = {"bits": bits, "dq": dq, "moments": moments, "lost": self.lost.copy()}
         if not self.figures.deser_low < offset < self.figures.deser_high:
             self.window_errors += 1
             e = np.roll(e, -8 if offset < self.figures.deser_low else 8)
@@ -248,8 +257,9 @@ class Link:
 
     def margins(self):
         """For each data decision of the last burst, without random jitter, its distance from
-        the nearer of the two crossings that bound the run of bits it reads."""
-        return decision_margins(self.last["dq"], self.last["moments"]["d"])
+        the nearer of the two crossings that bound the run of bits it reads; 0 where a lost
+        transition lies between them."""
+        return decision_margins(self.last["dq"], self.last["moments"]["d"], self.last["lost"])
 
     # MASTER
 
@@ -291,6 +301,9 @@ class Link:
         received, dq = self.dq_crossings(bits)
         widths = []
         for times in (received, dq):
+            if times is dq and self.lost.any():
+                widths.append(0.0)
+                continue
             index = np.nonzero(~np.isnan(times))[0]
             folded = times[index] - index * UI
             widths.append(UI - float(np.ptp(folded)))
@@ -315,8 +328,9 @@ def levels(bits, dq, moments):
     return np.asarray(result)
 
 
-def decision_margins(dq, moments):
-    """Distance of each decision from the crossings at the start and end of the bit it reads."""
+def decision_margins(dq, moments, lost=None):
+    """Distance of each decision from the crossings at the start and end of the bit it reads, 0
+    where a lost transition lies between the two."""
     index = np.nonzero(~np.isnan(dq))[0]
     times = np.maximum.accumulate(dq[index])
     found = np.searchsorted(times, moments, side="right") - 1
@@ -325,4 +339,9 @@ def decision_margins(dq, moments):
     before = moments[inside] - times[found[inside]]
     after = times[found[inside] + 1] - moments[inside]
     margin[inside] = np.minimum(before, after)
+    if lost is not None and np.any(lost):
+        counts = np.concatenate(([0], np.cumsum(lost)))
+        start, stop = index[found[inside]], index[found[inside] + 1]
+        closed = counts[stop] - counts[start + 1] > 0
+        margin[np.nonzero(inside)[0][closed]] = 0.0
     return margin

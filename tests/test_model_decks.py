@@ -120,3 +120,53 @@ def test_drift_check_in_both_directions():
     with pytest.raises(spice.SimulationError, match="did not move"):
         decks.check_drift(Setting, [(-40.0, 1.89)], {**corner, "drift": [
             {"sdl_rise": [3.801e-9, 6.601e-9]}]})
+
+
+def test_matched_edges_lose_a_pulse_that_never_crosses():
+    """A single high bit whose pulse never reaches the output: its two edges are lost, every
+    other edge keeps its 4.7 ns delay, even though the delay spans many edges."""
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3, 4, 7, 8, 9, 12, 14, 16, 17, 19]) * UI
+    delayed_edges = np.delete(edges, [4, 5]) + 4.7e-9
+    inputs, outputs, senses, extra = decks.matched_edges(
+        time, square(time, edges, 0.3), 0.15, square(time, delayed_edges), 0.9, 0.0)
+    assert list(np.nonzero(np.isnan(outputs))[0]) == [4, 5]
+    kept = ~np.isnan(outputs)
+    assert np.allclose(outputs[kept] - inputs[kept], 4.7e-9, atol=0.5e-12)
+    assert len(extra) == 0
+
+
+def test_matched_edges_keep_spurious_crossings_apart():
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3, 4, 7, 8, 9, 12, 14, 16]) * UI
+    glitch = np.sort(np.concatenate((edges + 300e-12, [edges[6] + 300e-12 + 200e-12,
+                                                        edges[6] + 300e-12 + 260e-12])))
+    _, outputs, _, extra = decks.matched_edges(time, square(time, edges, 0.3), 0.15,
+                                               square(time, glitch), 0.9, 0.0)
+    assert not np.isnan(outputs).any()
+    assert np.allclose(extra, [edges[6] + 500e-12, edges[6] + 560e-12], atol=1e-12)
+
+
+def test_path_table_marks_lost_classes():
+    inputs = np.arange(16) * 1e-9
+    delays = np.full(16, 1e-9)
+    delays[[4, 12]] = 1.2e-9                         # rises after runs of 3
+    delays[1] = np.nan                               # one of the two falls after a single bit
+    outputs = inputs + delays
+    senses = np.array([1, -1] * 8)
+    runs = np.array([1, 1, 2, 2, 3, 3, 4, 4] * 2)
+    table = decks.path_table(inputs, outputs, senses, runs)
+    assert table["path_lost_fall"] == [0.5, 0.0, 0.0, 0.0]
+    assert table["path_lost_rise"] == [0.0, 0.0, 0.0, 0.0]
+    assert table["path_fall"] == pytest.approx([1e-9] * 4)
+    assert table["path_rise"] == pytest.approx([1e-9, 1e-9, 1.2e-9, 1e-9])
+    # a spurious crossing after the output of the rise after two bits is laid on that rise
+    table = decks.path_table(inputs, outputs, senses, runs, extra=[2e-9 + 1.5e-9])
+    assert table["path_lost_rise"] == [0.0, 0.5, 0.0, 0.0]
+
+
+def test_matched_edges_fail_without_source_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3]) * UI
+    with pytest.raises(spice.SimulationError):
+        decks.matched_edges(time, square(time, edges, 0.3), 0.15, square(time, edges), 0.9, 0.0)

@@ -88,3 +88,32 @@ def test_centre_codes_sit_in_the_eye():
     model.sample(prbs.prbs7(254), codes)
     assert np.nanmin(model.margins()[40:]) > 0.45 * UI
     assert codes.fine_m - codes.fine_d == round(UI / LINE_STEP)
+
+
+def test_lost_edges_close_the_eye_and_count_errors():
+    """Rising edges after a single zero never cross: each 1 after 0 1 0 is read as 0, and the
+    decisions around those edges have no margin."""
+    model = link(path_lost_rise=[1.0, 0.0, 0.0, 0.0])
+    model.jitter = False
+    bits = prbs.prbs7(254)
+    codes = cases.centre_codes(link(), tap=0)
+    offset = cases.bit_offset(model, codes, bits)
+    d, _ = model.sample(bits, codes)
+    index = np.nonzero(model.last["lost"])[0]
+    assert len(index) > 5
+    assert all(d[k - offset] == 0 and bits[k] == 1 for k in index if k - offset >= 0)
+    margins = model.margins()
+    assert np.nanmin(margins) == 0.0
+    assert np.nanmin(margins[margins > 0]) > 0.3 * UI
+    _, sampler = model.eyes(bits)
+    assert sampler == 0.0
+    offsets, rate, _ = cases.bathtub(model.figures, codes)
+    assert cases.margin_at(offsets, rate) == 0.0
+
+
+def test_lost_share_out_of_range_fails():
+    from model import figures
+    broken = link().figures
+    broken.path_lost_fall = [0.0, 1.5, 0.0, 0.0]
+    with pytest.raises(figures.FigureError, match="share"):
+        figures.check(broken)
