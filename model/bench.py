@@ -1,6 +1,7 @@
 """Command bench `model`: block figures at the corner, training through the logic, the cases."""
 
 import argparse
+import json
 import resource
 import sys
 import time as clock
@@ -15,6 +16,7 @@ from outdrift.lanedeck import UI, Codes, Setting
 
 JOBS = 4
 SEED = 1
+BATHTUB = "bathtub.json"    # written into the run folder
 DRIFT_CASES = ("ramp_up", "ramp_down", "step_up", "step_down")
 REPORTED_CASES = ("instant_up", "instant_down")
 # what a bench that measures the figures and trains on them stops on, with its message
@@ -49,11 +51,20 @@ def case(job):
         lag, master_lag = cases.step_lag(slice_, cases.SETTLE_WORDS)
         extra = {f"{name}_lag_ps": lag * 1e12, f"{name}_master_lag_ps": master_lag * 1e12,
                  f"{name}_lag_smoothed_ps":
-                 cases.smoothed_lag(slice_, cases.SETTLE_WORDS) * 1e12}
+                 cases.smoothed_lag(slice_, cases.SETTLE_WORDS) * 1e12,
+                 # the link's shift at the step's last supply, which the case applies
+                 f"{name}_pad_shift_ps": slice_.link.pad_shift * 1e12,
+                 f"{name}_dqs_pad_shift_ps": slice_.link.dqs_pad_shift * 1e12,
+                 f"{name}_rx_shift_ps": slice_.link.rx_shift * 1e12,
+                 f"{name}_pad_high_shift_mv": slice_.link.pad_high_shift * 1e3}
     return {f"{name}_margin_ui": slice_.margin / UI, f"{name}_errors": slice_.errors,
             f"{name}_words": slice_.words, f"{name}_edge_offset_error_ps":
             slice_.edge_error * 1e12, f"{name}_fine_d_end": slice_.codes.fine_d,
             f"{name}_fine_m_end": slice_.codes.fine_m, **extra}
+
+
+class CalibrationFailed(RuntimeError):
+    """The logic ended its training in cal_fail or untrained: no eye was found on the model."""
 
 
 def trained_codes(figures, setting):
@@ -62,7 +73,13 @@ def trained_codes(figures, setting):
         from outdrift import train
     except ImportError as error:
         raise spice.SimulationError(f"training through the logic is not there: {error}") from None
-    result = train.train(figures, setting.folder.resolve() / "train", seed=SEED)
+    try:
+        result = train.train(figures, setting.folder.resolve() / "train", seed=SEED)
+    except train.TrainingError as error:
+        # the logic's own verdict, as train.check_result words it; a broken run stays an error
+        if str(error).startswith(("cal_fail after", "not trained after")):
+            raise CalibrationFailed(str(error)) from None
+        raise
     codes = Codes(result["sel_d"], result["fine_d"], result["sel_e"], result["fine_e"],
                   result["fine_m"])
     codes.check()
@@ -83,12 +100,19 @@ def prepare(setting):
 def run(setting):
     """prepare() and every case's figures at a corner, without printing."""
     started = clock.process_time()
-    result = prepare(setting)
-    figures, codes = result["figures"], result["codes"]
+    figures = block_figures.measure(setting)
+    try:
+        codes, training = trained_codes(figures, setting)
+    except CalibrationFailed as error:
+        return closed_eye(figures, str(error), started)
+    rx_eye, sampler_eye = Link(figures, SEED).eyes(prbs.prbs7(127 * 4))
+    result = {"figures": figures, "codes": codes, "training": training, "training_failed": 0,
+              "model_eye_rx_ui": rx_eye, "model_eye_sampler_ui": sampler_eye}
     per_ui = codes.fine_m - codes.fine_d
     offsets, rate, sigma = cases.bathtub(figures, codes, SEED)
     result["margin_1e12_ui"] = cases.margin_at(offsets, rate) / UI
     result["bathtub"] = (offsets, rate, sigma)
+    save_bathtub(setting.folder / BATHTUB, figures, codes, result)
     table = block_figures.dataclasses.asdict(figures)
     names = DRIFT_CASES + REPORTED_CASES + ("idle", "steady")
     jobs = [(name, table, codes, per_ui, SEED + index) for index, name in enumerate(names)]
@@ -104,6 +128,31 @@ def run(setting):
     result["total_cpu_s"] = (clock.process_time() - started + children.ru_utime
                              + children.ru_stime)
     return result
+
+
+def save_bathtub(path, figures, codes, result):
+    """The bathtub at the trained codes, for doc/plots/plot_bathtub.py."""
+    offsets, rate, sigma = result["bathtub"]
+    path.write_text(json.dumps({
+        "corner": figures.corner, "generated_by": "python3 -m model.bench",
+        "codes": dict(vars(codes)),
+        "margin_1e12_ui": result["margin_1e12_ui"], "sigma_s": sigma,
+        "offsets_s": [float(value) for value in offsets],
+        "rate": [float(value) for value in rate]}, indent=1) + "\n")
+
+
+def closed_eye(figures, reason, started):
+    """Figures of a slice whose logic found no eye to train on: no margin anywhere, and every
+    bit of the burst after idle counted as an error."""
+    print(f"model bench: training found no eye: {reason}", file=sys.stderr)
+    rx_eye, sampler_eye = Link(figures, SEED).eyes(prbs.prbs7(127 * 4))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"figures": figures, "codes": None, "training": {"words": 0}, "training_failed": 1,
+            "model_eye_rx_ui": rx_eye, "model_eye_sampler_ui": sampler_eye,
+            "margin_1e12_ui": 0.0, "bathtub": (None, None, float("nan")), "cases": {},
+            "drift_margin_ui": 0.0, "idle_burst_errors": cases.BURST_WORDS * cases.WORD_BITS,
+            "total_cpu_s": (clock.process_time() - started + children.ru_utime
+                            + children.ru_stime)}
 
 
 def main():
@@ -124,16 +173,20 @@ def main():
         "margin_1e12_ui": result["margin_1e12_ui"],
         "model_eye_rx_ui": result["model_eye_rx_ui"],
         "model_eye_sampler_ui": result["model_eye_sampler_ui"],
-        "code_sel_d": codes.sel_d, "code_fine_d": codes.fine_d, "code_sel_e": codes.sel_e,
-        "code_fine_e": codes.fine_e, "code_fine_m": codes.fine_m,
-        "training_words": result["training"]["words"],
+        "training_failed": result["training_failed"],
+        "path_lost_classes": sum(share > 0 for share in figures.path_lost_rise
+                                 + figures.path_lost_fall),
         "clock_jitter_ps": CLOCK_JITTER * 1e12, "pad_noise_mv": PAD_NOISE * 1e3,
-        "jitter_sigma_ps": result["bathtub"][2] * 1e12,
         "codes_per_ui": figures.per_ui(),
         "sdl_step_ps": UI / figures.per_ui() * 1e12,
         "mpd_r_flip_ps": figures.mpd_r_flip * 1e12, "mpd_f_flip_ps": figures.mpd_f_flip * 1e12,
         **result["cases"],
     }
+    if codes is not None:
+        lines.update({"code_sel_d": codes.sel_d, "code_fine_d": codes.fine_d,
+                      "code_sel_e": codes.sel_e, "code_fine_e": codes.fine_e,
+                      "code_fine_m": codes.fine_m, "training_words": result["training"]["words"],
+                      "jitter_sigma_ps": result["bathtub"][2] * 1e12})
     for name, value in figures.cpu_s.items():
         lines[f"cpu_{name}_s"] = value
     lines["cpu_s"] = sum(figures.cpu_s.values())

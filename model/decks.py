@@ -445,6 +445,123 @@ def measure_link(setting):
     }
 
 
+# LINK AT THE DRIFT POINTS
+
+# kept short, since the deck runs once for the corner and once for each drift point
+DRIFT_LEAD = 4              # zeros before the pattern of the link's drift deck
+DRIFT_RUNS = 6              # a run of ones and one of zeros, for the pad levels
+DRIFT_PRBS = 32
+LINK_DRIFT_NAMES = ("dq_pad_rx", "dqs_pad_rx", "dq_rxp", "dqs_rxp")
+
+
+def link_drift_bits():
+    """Bits at the two driver inputs of the drift deck: a quiet lead, a long high and low run,
+    then PRBS7 on DQ while DQS toggles."""
+    lead = [0] * DRIFT_LEAD
+    dq = (lead + [1] * DRIFT_RUNS + [0] * DRIFT_RUNS + [int(bit) for bit in prbs.prbs7(DRIFT_PRBS)]
+          + [0] * 4)
+    dqs = lead + [1, 0] * ((len(dq) - len(lead) - 4) // 2) + [0] * 4
+    return np.array(dq), np.array(dqs)
+
+
+def link_drift_deck(setting, points, vref_ratio):
+    """The link of link_deck with its driver inputs and VREF following the supplies of the
+    moment, run at the corner and at each drift point in one session: VDDQ steps with VDD by
+    the corner's ratio, and VREF stays the corner's share of VDDQ, as the lane's bench sets it."""
+    dq, dqs = link_drift_bits()
+    stop = LINK_START + len(dq) * UI
+    deck = [setting.preamble("driver, line, pads and receiver at the drift points")]
+    deck.append("* SUPPLIES, SET BY THE CONTROL BLOCK\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n"
+                f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
+                "Cref vref 0 10p\n")
+    for lane, bits in (("dq", dq), ("dqs", dqs)):
+        deck.append(f"* {lane.upper()} LINK\n")
+        deck.append(f"V{lane}pat {lane}_pat 0 {pwl(list(bits), LINK_START, UI, 1)}\n"
+                    f"B{lane}din {lane}_din_src 0 V = v(vdd_ip) * v({lane}_pat)\n"
+                    f"R{lane}din {lane}_din_src {lane}_din {SOURCE_OHMS}\n")
+        deck.append(spice.instance(f"drv_{lane}", "txdrv", setting.cells,
+                                   dict(din=f"{lane}_din", pad=f"{lane}_pad_tx", **SUPPLY)) + "\n")
+        deck.append(f"Xpadtx_{lane} {lane}_pad_tx pad\n"
+                    f"Xline_{lane} {lane}_pad_tx {lane}_pad_rx line_{lane}\n"
+                    f"Xpadrx_{lane} {lane}_pad_rx pad\n")
+        deck.append(spice.instance(f"odt_{lane}", "odt", setting.cells,
+                                   dict(pad=f"{lane}_pad_rx", **SUPPLY)) + "\n")
+        deck.append(spice.instance(f"rx_{lane}", "rx", setting.cells,
+                                   {"in": f"{lane}_pad_rx", "vref": "vref",
+                                    "outp": f"{lane}_rxp", "outn": f"{lane}_rxn",
+                                    **SUPPLY}) + "\n")
+        deck.append(inverter_load(f"{lane}_rxp", "route_rx_sdl")
+                    + inverter_load(f"{lane}_rxn", "route_rx_sdl"))
+    saves = " ".join(f"v({name})" for name in LINK_DRIFT_NAMES)
+    deck.append(f".save {saves}\n.control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n"
+                "option numdgt=8\n")
+    for label, temp, vdd in environments(setting, points):
+        vddq = vdd * setting.vddq / setting.vdd
+        if temp is not None:
+            deck.append(f"option temp={temp:g}\n")
+        deck.append(f"alter vip dc={vdd:g}\nalter viq dc={vddq:g}\n"
+                    f"alter vref dc={vref_ratio * vddq:.6g}\n"
+                    f"tran 10p {stop:.4e} 0 {STEP_CEILING:.3e}\n"
+                    f"wrdata model_link_drift_{label}.txt {saves}\ndestroy all\n")
+    deck.append("rusage all\n.endc\n.end\n")
+    return "".join(deck)
+
+
+def link_timing(waves, bits, vref, half):
+    """Mean pad crossing after its bit's boundary at the driver input, rising and falling, for
+    DQ and DQS; the receiver's mean delay after the pad on DQ; and the pad's level at the end of
+    the long high and low runs."""
+    time = waves["scale"]
+    after = LINK_START + (DRIFT_LEAD - 1) * UI
+    found = {}
+    for lane, lane_bits in zip(("dq", "dqs"), bits):
+        index = np.nonzero(lane_bits[1:] != lane_bits[:-1])[0] + 1
+        edges, senses = eye.edges(time, waves[f"{lane}_pad_rx"], vref)
+        keep = edges > after
+        edges, senses = edges[keep], senses[keep]
+        if len(edges) != len(index) or np.any(senses != np.where(lane_bits[index] == 1, 1, -1)):
+            raise spice.SimulationError(f"the {lane} pad crossed {len(edges)} times for "
+                                        f"{len(index)} transitions sent")
+        lag = edges - (LINK_START + index * UI)
+        found[f"{lane}_rise"] = float(lag[senses > 0].mean())
+        found[f"{lane}_fall"] = float(lag[senses < 0].mean())
+    pads, outs, senses = paired_edges(time, waves["dq_pad_rx"], vref, waves["dq_rxp"], half,
+                                      after)
+    found["rx_rise"] = float((outs - pads)[senses > 0].mean())
+    found["rx_fall"] = float((outs - pads)[senses < 0].mean())
+    ends = LINK_START + (DRIFT_LEAD + np.array([1, 2]) * DRIFT_RUNS) * UI - 20e-12
+    found["high"], found["low"] = (float(value) for value in
+                                   np.interp(ends, time, waves["dq_pad_rx"]))
+    return found
+
+
+def measure_link_drift(setting, points, vref_ratio):
+    """Shifts of the pad crossings, the receiver's delay and the pad levels at each drift point
+    from the corner, on the link_drift deck."""
+    cpu = run(link_drift_deck(setting, points, vref_ratio), setting, "model_link_drift")
+    bits = link_drift_bits()
+    timing = {}
+    for label, _, vdd in environments(setting, points):
+        waves = spicedata.read(setting.folder / f"model_link_drift_{label}.txt",
+                               LINK_DRIFT_NAMES)
+        vref = vref_ratio * vdd * setting.vddq / setting.vdd
+        timing[label] = link_timing(waves, bits, vref, vdd / 2)
+    corner = timing["c"]
+    shifts = []
+    for label, _, _ in environments(setting, points)[1:]:
+        point = timing[label]
+        shifts.append({
+            "pad_shift_rise": point["dq_rise"] - corner["dq_rise"],
+            "pad_shift_fall": point["dq_fall"] - corner["dq_fall"],
+            "dqs_shift_rise": point["dqs_rise"] - corner["dqs_rise"],
+            "dqs_shift_fall": point["dqs_fall"] - corner["dqs_fall"],
+            "rx_shift_rise": point["rx_rise"] - corner["rx_rise"],
+            "rx_shift_fall": point["rx_fall"] - corner["rx_fall"],
+            "pad_high_shift": point["high"] - corner["high"],
+            "pad_low_shift": point["low"] - corner["low"]})
+    return {"shifts": shifts, "cpu": cpu}
+
+
 # MASTER DETECTORS
 
 MPD_START = 1e-9
@@ -690,16 +807,19 @@ def run_lengths(bits):
     return index, np.minimum(index - previous, RUN_LENGTHS)
 
 
-def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12):
+def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12, closed=False):
     """Where after their clock edges samplers read a differential waveform: the middle of the
     span of offsets over which the fewest decisions disagree with its sign there. Returns the
     offset and the rms of a point spread evenly over that span, an upper bound of the samplers'
-    aperture at the deck's resolution."""
+    aperture at the deck's resolution. With `closed` (the deck lost a transition, so the eye is
+    shut and some decisions fit no point) the longest such span is taken whatever the misfits."""
     clock_edges, decided = np.asarray(clock_edges), np.asarray(decided, dtype=bool)
     offsets = np.arange(-UI / 2, UI / 2, resolution)
     levels = np.interp(clock_edges[None, :] + offsets[:, None], time, difference) > 0
     misfits = (levels != decided[None, :]).sum(axis=1)
     best = misfits.min()
+    if closed:
+        return longest_span(offsets, misfits == best)
     if best > 0.05 * len(decided):
         raise spice.SimulationError(f"{best} of {len(decided)} sampler decisions disagree with "
                                     "every sampling point")
@@ -708,6 +828,20 @@ def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12):
     if np.ptp(chosen) > UI / 4 or where[-1] - where[0] + 1 != len(where):
         raise spice.SimulationError("the sampler decisions do not fix one sampling point")
     return float((chosen.min() + chosen.max()) / 2), float(np.ptp(chosen) / np.sqrt(12))
+
+
+def longest_span(offsets, chosen):
+    """Middle and rms spread of the longest run of chosen offsets."""
+    runs, start = [], None
+    for index, flag in enumerate(np.append(chosen, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start, index - 1))
+            start = None
+    _, first, last = max(runs)
+    return (float((offsets[first] + offsets[last]) / 2),
+            float((offsets[last] - offsets[first]) / np.sqrt(12)))
 
 
 def measure_backend(setting, points, link):
@@ -727,6 +861,7 @@ def measure_backend(setting, points, link):
     if len(index) != len(rx_edges):
         raise spice.SimulationError(f"{len(index)} transitions sent, {len(rx_edges)} received")
     table = path_table(rx_edges, dq_edges, senses, runs, extra)
+    closed = bool(np.any(np.isnan(dq_edges)) or len(extra))
     data_in, data_out, _, _ = matched_edges(time, waves["dq_dly"], half, difference, 0.0, after)
     if np.all(np.isnan(data_out)):
         raise spice.SimulationError("dq - dqb crossed after no edge of the DQ delay line")
@@ -755,7 +890,7 @@ def measure_backend(setting, points, link):
             edges.append(rises)
             decided.append(np.interp(rises + READ_AFTER, time, waves[f"s{sampler}"]) > half)
         decisions[group], span = decision_offset(np.concatenate(edges), np.concatenate(decided),
-                                                 time, difference)
+                                                 time, difference, closed=closed)
         spans.append(span)
     duty = {group: dqpath.duty_error(time, waves[f"xpg.ck_{group}"] - waves[f"xpg.ckb_{group}"],
                                      0.0, settle) for group in ("d", "e")}

@@ -22,6 +22,7 @@ LIMITS = {
     "delay": (0.0, 20e-9),
     "small": (-200e-12, 200e-12),
     "window": (-2 * UI, 3 * UI),
+    "level": (-0.2, 0.2),
 }
 
 
@@ -42,6 +43,19 @@ class DriftPoint:
     decision_e: float
     phgen_clock: float             # ckd to the data clocks, mean of the four phases
     phgen_data: float              # dqin to dq - dqb
+    # LINK, LESS THE CORNER'S, VDDQ STEPPING WITH VDD
+    pad_shift_rise: float = 0.0    # DQ pad crossing of VREF after its bit
+    pad_shift_fall: float = 0.0
+    dqs_shift_rise: float = 0.0    # DQS pad crossing
+    dqs_shift_fall: float = 0.0
+    rx_shift_rise: float = 0.0     # pad crossing to the receiver output
+    rx_shift_fall: float = 0.0
+    pad_high_shift: float = 0.0    # pad level at the end of a long run (V)
+    pad_low_shift: float = 0.0
+
+
+POINT_LINK = ("pad_shift_rise", "pad_shift_fall", "dqs_shift_rise", "dqs_shift_fall",
+              "rx_shift_rise", "rx_shift_fall", "pad_high_shift", "pad_low_shift")
 
 
 @dataclass
@@ -195,8 +209,8 @@ def check(figures):
                 bounded(name, value, "delay")
         for name in ("tap7_rise", "tap7_fall", "phgen_clock", "phgen_data"):
             bounded(name, getattr(point, name), "delay")
-        for name in ("decision_d", "decision_e"):
-            bounded(name, getattr(point, name), "small")
+        for name in ("decision_d", "decision_e") + POINT_LINK:
+            bounded(name, getattr(point, name), "level" if name.endswith("_shift") else "small")
         finite("temp_c", point.temp_c)
         finite("vdd", point.vdd)
     return figures
@@ -241,7 +255,8 @@ def load(path):
     if not isinstance(table["drift"], list):
         raise FigureError(f"{path}: the drift points are no list")
     for entry in table["drift"]:
-        if not isinstance(entry, dict) or set(entry) != point_names:
+        if (not isinstance(entry, dict) or not set(entry) <= point_names
+                or not point_names - set(entry) <= set(POINT_LINK)):
             raise FigureError(f"{path}: a drift point is garbled")
         points.append(DriftPoint(**entry))
     table["drift"] = points
@@ -278,16 +293,20 @@ def measure(setting):
         mpd_run = pool.submit(decks.measure_mpd, setting)
         phgen_run = pool.submit(decks.measure_phgen_drift, setting, points)
         link = decks.measure_link(setting)
+        link_run = pool.submit(decks.measure_link_drift, setting, points, link["vref_ratio"])
         back = decks.measure_backend(setting, points, link)
         line, flips, phgen = sdl_run.result(), mpd_run.result(), phgen_run.result()
+        pads = link_run.result()
     cpu = {"link": link.pop("cpu"), "sdl": line.pop("cpu"), "dq_path": back.pop("cpu"),
-           "mpd": flips.pop("cpu"), "phgen_drift": phgen.pop("cpu")}
+           "mpd": flips.pop("cpu"), "phgen_drift": phgen.pop("cpu"),
+           "link_drift": pads.pop("cpu")}
     window = decks.deser_window(setting)
     # the samplers' decision points at the drift points are held at the corner's
     drift = [DriftPoint(temp_c=point_temp, vdd=point_vdd, **line["drift"][index],
                         decision_d=back["decision_d"], decision_e=back["decision_e"],
                         phgen_clock=back["phgen_clock"] + phgen["shifts"][index]["phgen_clock"],
-                        phgen_data=back["phgen_data"] + phgen["shifts"][index]["phgen_data"])
+                        phgen_data=back["phgen_data"] + phgen["shifts"][index]["phgen_data"],
+                        **pads["shifts"][index])
              for index, (point_temp, point_vdd) in enumerate(points)]
     figures = Figures(
         corner=setting.corner,

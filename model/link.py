@@ -5,7 +5,7 @@ import math
 import numba
 import numpy as np
 
-from model.figures import DRIFT_CODES, RUN_LENGTHS, SDL_CODES
+from model.figures import DRIFT_CODES, POINT_LINK, RUN_LENGTHS, SDL_CODES
 from outdrift.lanedeck import FINE_UNITS, UI
 
 # RANDOM JITTER AND NOISE, SEEDED
@@ -115,8 +115,9 @@ class Link:
     # ENVIRONMENT
 
     def environment(self, temp_c, vdd):
-        """Temperature and supply of the moment; VDDQ follows VDD by the corner's ratio, which
-        scales the pad levels and VREF alike and leaves the crossings where they are."""
+        """Temperature and supply of the moment. VDDQ follows VDD by the corner's ratio and VREF
+        stays its share of VDDQ, so the drift points' link deck moves the pad crossings of DQ
+        and DQS and the receiver's delay, rising and falling apart."""
         figures = self.figures
         self.temp_c, self.vdd = float(temp_c), float(vdd)
         self.vddq = self.vdd * figures.vddq / figures.vdd
@@ -143,6 +144,18 @@ class Link:
         data = blend(figures.phgen_data, *args, value=lambda point: point.phgen_data)
         self.clock_shift = clock - figures.phgen_clock
         self.data_shift = data - figures.phgen_data
+        moved = {name: blend(0.0, *args, value=lambda point, n=name: getattr(point, n))
+                 for name in POINT_LINK}
+        self.link_shift = {
+            "dq": {1: moved["pad_shift_rise"] + moved["rx_shift_rise"],
+                   0: moved["pad_shift_fall"] + moved["rx_shift_fall"]},
+            "dqs": {1: moved["dqs_shift_rise"] + moved["rx_shift_rise"],
+                    0: moved["dqs_shift_fall"] + moved["rx_shift_fall"]}}
+        self.pad_shift = (moved["pad_shift_rise"] + moved["pad_shift_fall"]) / 2
+        self.dqs_pad_shift = (moved["dqs_shift_rise"] + moved["dqs_shift_fall"]) / 2
+        self.rx_shift = (moved["rx_shift_rise"] + moved["rx_shift_fall"]) / 2
+        self.pad_high_shift = moved["pad_high_shift"]
+        self.strobes = {}
 
     def line(self, tap, code, rising):
         """Delay of a fine section of the strobe line on a tap at a code."""
@@ -167,7 +180,9 @@ class Link:
         pad = pad_crossings(bits, self.pulses["dq"], figures.pulse_step, self.skew, UI,
                             self.threshold, self.latency["dq"])
         rising = np.concatenate(([0], bits[1:]))
-        received = pad + np.where(rising == 1, figures.rx_rise, figures.rx_fall)
+        shift = self.link_shift["dq"]
+        received = pad + np.where(rising == 1, figures.rx_rise + shift[1],
+                                  figures.rx_fall + shift[0])
         index = np.nonzero(~np.isnan(received))[0]
         previous = np.concatenate(([0], index[:-1]))
         runs = np.minimum(index - previous, RUN_LENGTHS) - 1
@@ -202,7 +217,9 @@ class Link:
         pad = pad_crossings(pattern, self.pulses["dqs"], figures.pulse_step, -UI, UI,
                             self.threshold, self.latency["dqs"])[1:]
         rising = np.arange(count) % 2 == 0
-        self.strobes[count] = (pad + np.where(rising, figures.rx_rise, figures.rx_fall), rising)
+        shift = self.link_shift["dqs"]
+        self.strobes[count] = (pad + np.where(rising, figures.rx_rise + shift[1],
+                                              figures.rx_fall + shift[0]), rising)
         return self.strobes[count]
 
     def clocks(self, codes, count, idle_before):

@@ -79,6 +79,13 @@ def test_decision_offset_of_known_samplers():
     assert 0 < spread < 2e-12
     with pytest.raises(spice.SimulationError):
         decks.decision_offset(clocks, ~decided, time, wave)
+    # a shut eye: decisions that fit no point still give the samplers' point of most fits
+    shut = decided.copy()
+    shut[::7] = ~shut[::7]
+    with pytest.raises(spice.SimulationError):
+        decks.decision_offset(clocks, shut, time, wave)
+    offset, _ = decks.decision_offset(clocks, shut, time, wave, closed=True)
+    assert offset == pytest.approx(30e-12, abs=10e-12)
 
 
 def test_parked_sdl_keeps_the_ports_and_cuts_two_sections():
@@ -170,3 +177,45 @@ def test_matched_edges_fail_without_source_edges():
     edges = 1e-9 + np.array([0, 1, 3]) * UI
     with pytest.raises(spice.SimulationError):
         decks.matched_edges(time, square(time, edges, 0.3), 0.15, square(time, edges), 0.9, 0.0)
+
+
+def test_link_timing_of_known_crossings():
+    """Pads crossing VREF 300 ps after each boundary rising and 320 ps falling, on DQS 10 ps
+    earlier, and the receiver 200 ps after the DQ pad: the figures give exactly those."""
+    dq, dqs = decks.link_drift_bits()
+    time = np.arange(0, decks.LINK_START + (len(dq) + 2) * UI, 1e-12)
+
+    def wave(bits, rise, fall, high):
+        index = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+        edges = decks.LINK_START + index * UI + np.where(bits[index] == 1, rise, fall)
+        return square(time, edges, high)
+
+    waves = {"scale": time, "dq_pad_rx": wave(dq, 300e-12, 320e-12, 0.3),
+             "dqs_pad_rx": wave(dqs, 290e-12, 310e-12, 0.3),
+             "dq_rxp": wave(dq, 500e-12, 520e-12, 1.8), "dqs_rxp": wave(dqs, 490e-12, 510e-12, 1.8)}
+    found = decks.link_timing(waves, (dq, dqs), 0.15, 0.9)
+    assert found["dq_rise"] == pytest.approx(300e-12, abs=0.5e-12)
+    assert found["dq_fall"] == pytest.approx(320e-12, abs=0.5e-12)
+    assert found["dqs_rise"] == pytest.approx(290e-12, abs=0.5e-12)
+    assert found["rx_rise"] == pytest.approx(200e-12, abs=0.5e-12)
+    assert found["high"] == pytest.approx(0.3) and found["low"] == pytest.approx(0.0)
+    # a pad that misses a transition fails
+    waves["dq_pad_rx"] = wave(np.where(np.arange(len(dq)) == 40, 1 - dq, dq), 300e-12, 320e-12,
+                              0.3)
+    with pytest.raises(spice.SimulationError):
+        decks.link_timing(waves, (dq, dqs), 0.15, 0.9)
+
+
+def test_link_drift_deck_steps_vddq_and_vref_with_vdd():
+    class Stub:
+        corner, vdd, vddq = "ss_cold", 1.71, 0.57
+        cells = cell_netlist()
+
+        def preamble(self, title):
+            return f"{title}\n"
+
+    deck = decks.link_drift_deck(Stub(), [(105.0, 1.71), (-40.0, 1.8)], 0.25)
+    assert deck.count("tran 10p") == 3
+    assert "alter vip dc=1.8\nalter viq dc=0.6\nalter vref dc=0.15\n" in deck
+    assert "option temp=105\nalter vip dc=1.71\nalter viq dc=0.57\nalter vref dc=0.1425\n" in deck
+    assert deck.index("model_link_drift_c.txt") < deck.index("option temp=105")

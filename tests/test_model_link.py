@@ -117,3 +117,29 @@ def test_lost_share_out_of_range_fails():
     broken.path_lost_fall = [0.0, 1.5, 0.0, 0.0]
     with pytest.raises(figures.FigureError, match="share"):
         figures.check(broken)
+
+
+def test_vddq_moves_the_pad_crossings_of_both_lanes():
+    """A low-supply point whose DQ pad crosses 20 ps later on rising edges and DQS 12 ps later
+    on both: halfway down the step, half of each; the receiver's shift adds to both."""
+    figures = ideal()
+    point = figures.drift[1]
+    point.pad_shift_rise, point.dqs_shift_rise, point.dqs_shift_fall = 20e-12, 12e-12, 12e-12
+    point.rx_shift_fall = -6e-12
+    model = Link(figures, 1)
+    bits = prbs.prbs7(254)
+    before, _ = model.dq_crossings(bits)
+    strobe, rising = model.strobe_crossings(16, 0.0)
+    strobe = strobe.copy()
+    model.environment(27.0, 1.755)
+    after, _ = model.dq_crossings(bits)
+    moved = after - before
+    up = np.concatenate(([0], bits[1:])) == 1
+    assert np.allclose(moved[up & ~np.isnan(moved)], 10e-12)
+    assert np.allclose(moved[~up & ~np.isnan(moved)], -3e-12)
+    strobe_moved = model.strobe_crossings(16, 0.0)[0] - strobe
+    assert np.allclose(strobe_moved[rising], 6e-12) and np.allclose(strobe_moved[~rising], 3e-12)
+    assert model.pad_shift == pytest.approx(5e-12)
+    model.environment(27.0, 1.8)
+    assert np.allclose(model.dq_crossings(bits)[0][up & ~np.isnan(moved)],
+                       before[up & ~np.isnan(moved)])

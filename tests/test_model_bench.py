@@ -1,0 +1,49 @@
+import json
+
+import pytest
+
+from model import bench
+from model.ideal import ideal
+from outdrift import train
+
+
+def test_cal_fail_is_a_closed_eye_and_a_broken_run_an_error(monkeypatch, tmp_path):
+    class Stub:
+        folder = tmp_path
+
+    for message, expected in (("cal_fail after 12450 words", bench.CalibrationFailed),
+                              ("not trained after 9 words", bench.CalibrationFailed),
+                              ("the training run broke: boom", train.TrainingError)):
+        def broken(*args, message=message, **kwargs):
+            raise train.TrainingError(message)
+        monkeypatch.setattr(train, "train", broken)
+        with pytest.raises(expected):
+            bench.trained_codes(ideal(), Stub())
+
+
+def test_closed_eye_fails_every_row():
+    result = bench.closed_eye(ideal(), "cal_fail after 1 words", 0.0)
+    assert result["drift_margin_ui"] == 0.0 and result["margin_1e12_ui"] == 0.0
+    assert result["idle_burst_errors"] == 256 and result["training_failed"] == 1
+
+
+def test_plot_reads_only_whole_bathtub_files(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("plot_bathtub", "doc/plots/plot_bathtub.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    path = tmp_path / "bathtub.json"
+    table = {"corner": "tt", "codes": {"sel_d": 0, "fine_d": 60, "sel_e": 0, "fine_e": 90,
+                                       "fine_m": 120},
+             "margin_1e12_ui": 0.3, "sigma_s": 2e-12, "offsets_s": [-1e-10, 0.0, 1e-10],
+             "rate": [0.5, 1e-20, 0.5]}
+    path.write_text(json.dumps(table))
+    assert plot.read(path)[0]["margin_1e12_ui"] == 0.3
+    path.write_text(json.dumps(dict(table, rate=[0.5, 1e-20])))
+    with pytest.raises(ValueError):
+        plot.read(path)
+    path.write_text("{")
+    with pytest.raises(ValueError):
+        plot.read(path)
+    with pytest.raises(ValueError):
+        plot.read(tmp_path / "none.json")
