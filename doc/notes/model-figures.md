@@ -17,6 +17,7 @@ temperature point).
 | `model_path` | txdrv, DQ line, rx, DQ sdl at code 32, phgen, 8 samplers, bench strobe sliding 24 ps a period | delay after the receiver by run length, phase errors, divider duty, decision points |
 | `model_mpd` | the sdl's detector section alone, master sliding 2 ps a period | flip offsets of `mpd_r` and `mpd_f` |
 | `model_phgen` | phgen and samplers, bench strobe and toggling data | clock and data-copy delay at the drift points |
+| `model_link_drift` | the link of `model_link` with VDDQ and VREF stepping with VDD, at the corner and each drift point | shifts of the DQ and DQS pad crossings, the receiver delay and the pad levels from the corner's |
 
 deser's window and its output delays are typed in from the project's `deser.sp` runs and marked
 provisional in each figures file, as are the samplers' decision points at the drift points, which
