@@ -98,7 +98,8 @@ def prepare(setting):
 
 
 def run(setting):
-    """prepare() and every case's figures at a corner, without printing."""
+    """Block figures, training through the logic, the bathtub and every case's figures at a
+    corner, without printing; a training that ends in cal_fail gives the figures of a shut eye."""
     started = clock.process_time()
     figures = block_figures.measure(setting)
     try:
