@@ -219,3 +219,20 @@ def test_link_drift_deck_steps_vddq_and_vref_with_vdd():
     assert "alter vip dc=1.8\nalter viq dc=0.6\nalter vref dc=0.15\n" in deck
     assert "option temp=105\nalter vip dc=1.71\nalter viq dc=0.57\nalter vref dc=0.1425\n" in deck
     assert deck.index("model_link_drift_c.txt") < deck.index("option temp=105")
+
+
+def test_link_drift_tables_missing_or_garbled_fail(monkeypatch, tmp_path):
+    class Stub:
+        corner, vdd, vddq, folder = "ss_cold", 1.71, 0.57, tmp_path
+        cells = cell_netlist()
+
+        def preamble(self, title):
+            return f"{title}\n"
+
+    monkeypatch.setattr(decks, "run", lambda deck, setting, name: 1.0)
+    with pytest.raises(OSError):
+        decks.measure_link_drift(Stub(), [(105.0, 1.71)], 0.25)
+    for label in ("c", "p0"):
+        (tmp_path / f"model_link_drift_{label}.txt").write_text("time v(dq_pad_rx)\n1 fast\n")
+    with pytest.raises(ValueError):
+        decks.measure_link_drift(Stub(), [(105.0, 1.71)], 0.25)
