@@ -49,7 +49,12 @@ def case(job):
         slice_ = cases.step_case(figures, codes, per_ui, seed, params, name.endswith("up"),
                                  edge)
         lag, master_lag = cases.step_lag(slice_, cases.SETTLE_WORDS)
+        spread, _, _ = cases.dither(slice_, cases.SETTLE_WORDS + cases.AFTER_STEP_WORDS
+                                    - cases.END_WORDS)
         extra = {f"{name}_lag_ps": lag * 1e12, f"{name}_master_lag_ps": master_lag * 1e12,
+                 # the loop at the step's last supply, its last END_WORDS words
+                 f"{name}_end_code_spread": spread,
+                 f"{name}_end_dither_ps": spread * slice_.link.step() * 1e12,
                  f"{name}_lag_smoothed_ps":
                  cases.smoothed_lag(slice_, cases.SETTLE_WORDS) * 1e12,
                  # the link's shift at the step's last supply, which the case applies

@@ -18,6 +18,7 @@ RAMP = 1e-3                 # -40 to 105 C
 STEP_EDGE = 100e-9          # supply step's linear edge
 SETTLE_WORDS = 1500         # words at the step's first supply before it
 AFTER_STEP_WORDS = 500
+END_WORDS = 300             # last words of a step case, for the spread at its last supply
 IDLE = 100e-6
 BURST_WORDS = 8
 TARGET_BER = 1e-12
@@ -250,7 +251,7 @@ def eye_wrap(value):
 def step_lag(slice_, begin_words, settle_words=500):
     """Largest distance of the data sampling point and of the master from their settled places
     (means over settle_words before the step) from the step's first word on, in seconds."""
-    trace = np.array(slice_.trace, dtype=float)
+    trace = np.array(slice_.trace, dtype=float).reshape(-1, 5)
     before = (trace[:, 0] > begin_words - settle_words) & (trace[:, 0] <= begin_words)
     after = trace[:, 0] > begin_words
     if not before.any() or not after.any() or np.isnan(trace[before | after, 1]).any():
@@ -263,7 +264,9 @@ def step_lag(slice_, begin_words, settle_words=500):
 def smoothed_lag(slice_, begin_words, settle_words=500, chunks=8):
     """step_lag of the data sampling point over a running mean of `chunks` chunks, which
     leaves the lag without the code's dither."""
-    trace = np.array(slice_.trace, dtype=float)
+    trace = np.array(slice_.trace, dtype=float).reshape(-1, 5)
+    if len(trace) < chunks:
+        raise RuntimeError("the step case's trace is too short")
     kernel = np.ones(chunks) / chunks
     mean = np.convolve(trace[:, 1], kernel, mode="valid")
     words = trace[chunks - 1:, 0]
@@ -284,7 +287,7 @@ def steady_case(figures, codes, per_ui, seed, params, words=STEADY_WORDS):
 def dither(slice_, skip=STEADY_SKIP):
     """Spread of the data code and of the master code after the first `skip` words, in codes,
     and of the data sampling point in seconds."""
-    trace = np.array(slice_.trace, dtype=float)
+    trace = np.array(slice_.trace, dtype=float).reshape(-1, 5)
     kept = trace[trace[:, 0] > skip]
     if not len(kept) or np.isnan(kept[:, 1]).any():
         raise RuntimeError("the steady case's trace is empty")

@@ -92,3 +92,22 @@ def test_master_clamp_acts_without_transitions():
     slice_.codes.fine_d, slice_.codes.fine_m = 40, 200
     slice_.apply(0, 0)
     assert slice_.codes.fine_m == 196
+
+
+def test_lag_and_dither_read_the_loop_state():
+    """A trace whose sampling point sits at 2 ps, jumps 30 ps at the step and comes back, with
+    the data code spread over 2 codes after word 1000: lag 28 ps from the settled 2 ps, the
+    master 5 ps off its settled -10 ps, and a spread of 3 codes."""
+    figures, codes = centred()
+    slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
+    slice_.trace = [(word, 2e-12, -10e-12, 60 + ((word // 3) % 3 if word > 1000 else 0), 160)
+                    for word in range(0, 1500, 3)]
+    slice_.trace += [(1500, 30e-12, -5e-12, 61, 161), (1503, -26e-12, -15e-12, 60, 159)]
+    slice_.trace += [(word, 2e-12, -10e-12, 60, 160) for word in range(1506, 2000, 3)]
+    lag, master = cases.step_lag(slice_, 1497)
+    assert lag == pytest.approx(28e-12) and master == pytest.approx(5e-12)
+    assert cases.dither(slice_, 1000)[0] == 2
+    assert cases.dither(slice_, 10)[:2] == (2, 2)
+    slice_.trace = []
+    with pytest.raises(RuntimeError):
+        cases.step_lag(slice_, 1497)
