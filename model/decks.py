@@ -358,10 +358,11 @@ def matched_edges(time, source, source_threshold, delayed, delayed_threshold, af
             best, best_count = delay, count
     if best is None:
         return inputs, np.full(len(inputs), np.nan), senses, outputs
-    # centre the window on the matched crossings' own median delay
-    near = same & (np.abs(gaps - best) <= MATCH_WINDOW)
-    best = float(np.median([gaps[row][near[row]][np.argmin(np.abs(gaps[row][near[row]] - best))]
-                            for row in range(len(inputs)) if near[row].any()]))
+    # centre the window on the median of each edge's nearest delay
+    distance = np.where(same, np.abs(gaps - best), np.inf)
+    nearest = np.argmin(distance, axis=1)
+    found = distance[np.arange(len(inputs)), nearest] <= MATCH_WINDOW
+    best = float(np.median(gaps[np.arange(len(inputs)), nearest][found]))
     matched = np.full(len(inputs), np.nan)
     used = np.zeros(len(outputs), dtype=bool)
     for row in range(len(inputs)):
