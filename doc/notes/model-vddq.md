@@ -20,6 +20,7 @@ the -40 C point moves the DQ pad's rising crossings 24 ps earlier and its fallin
 later (the pad's high level rises 39 mV while VREF stays), which narrows the eye: drift_margin
 at ff_hot fell from 0.346 to 0.262 UI, on the temperature ramp up.
 
-The deck is kept short (52 UI a run, 20 ps step ceiling): on the fast ngspice build it cost 4.4 s
-at ss_cold and 5.2 s at ff_hot (two drift points) and its 78-UI first form 26.6 s at tt (three
-drift points) against 138 s for the bench's ngspice.
+The deck is kept short (52 UI a run, 20 ps step ceiling). On the stock ngspice build it cost
+10.4 s at ss_cold (two drift points) and 20.7 s at tt (three) against 309 and 299 s for the
+bench's whole ngspice; its first form (78 UI, 10 ps ceiling) cost 26.6 s at tt on the fast build
+alone and was cut.
