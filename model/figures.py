@@ -22,6 +22,7 @@ LIMITS = {
     "delay": (0.0, 20e-9),
     "small": (-200e-12, 200e-12),
     "window": (-2 * UI, 3 * UI),
+    "level": (-0.2, 0.2),
 }
 
 
@@ -42,6 +43,19 @@ class DriftPoint:
     decision_e: float
     phgen_clock: float             # ckd to the data clocks, mean of the four phases
     phgen_data: float              # dqin to dq - dqb
+    # LINK, LESS THE CORNER'S, VDDQ STEPPING WITH VDD
+    pad_shift_rise: float = 0.0    # DQ pad crossing of VREF after its bit
+    pad_shift_fall: float = 0.0
+    dqs_shift_rise: float = 0.0    # DQS pad crossing
+    dqs_shift_fall: float = 0.0
+    rx_shift_rise: float = 0.0     # pad crossing to the receiver output
+    rx_shift_fall: float = 0.0
+    pad_high_shift: float = 0.0    # pad level at the end of a long run (V)
+    pad_low_shift: float = 0.0
+
+
+POINT_LINK = ("pad_shift_rise", "pad_shift_fall", "dqs_shift_rise", "dqs_shift_fall",
+              "rx_shift_rise", "rx_shift_fall", "pad_high_shift", "pad_low_shift")
 
 
 @dataclass
@@ -100,6 +114,9 @@ class Figures:
     drift: list = field(default_factory=list)
     cpu_s: dict = field(default_factory=dict)
     checks: dict = field(default_factory=dict)    # self-checks of the decks, for the record
+    # share of each path_rise and path_fall class whose edge never crossed at dq - dqb
+    path_lost_rise: list = field(default_factory=lambda: [0.0] * RUN_LENGTHS)
+    path_lost_fall: list = field(default_factory=lambda: [0.0] * RUN_LENGTHS)
 
     def sdl_delay(self, code, rising):
         """tap-0 delay at a fine code, linear between the measured codes"""
@@ -109,6 +126,9 @@ class Figures:
         step = (self.sdl_delay(FINE_UNITS, True) + self.sdl_delay(FINE_UNITS, False)
                 - self.sdl_delay(0, True) - self.sdl_delay(0, False)) / 2 / FINE_UNITS
         return UI / step
+
+
+OPTIONAL = {"path_lost_rise", "path_lost_fall"}
 
 
 def interpolate(xs, ys, x):
@@ -168,6 +188,14 @@ def check(figures):
         taps = figures.tap_rise if rising else figures.tap_fall
         if taps[0] != 0.0 or any(b <= a for a, b in zip(taps, taps[1:])):
             raise FigureError("the tap delays do not start at 0 and rise with the tap")
+    for name in ("path_lost_rise", "path_lost_fall"):
+        shares = getattr(figures, name)
+        if not isinstance(shares, list) or len(shares) != RUN_LENGTHS:
+            raise FigureError(f"figure {name} is not {RUN_LENGTHS} shares")
+        for value in shares:
+            finite(name, value)
+            if not 0.0 <= value <= 1.0:
+                raise FigureError(f"figure {name} holds {value}, no share")
     if not figures.deser_low < figures.deser_high:
         raise FigureError("deser's window is empty")
     for point in figures.drift:
@@ -181,8 +209,8 @@ def check(figures):
                 bounded(name, value, "delay")
         for name in ("tap7_rise", "tap7_fall", "phgen_clock", "phgen_data"):
             bounded(name, getattr(point, name), "delay")
-        for name in ("decision_d", "decision_e"):
-            bounded(name, getattr(point, name), "small")
+        for name in ("decision_d", "decision_e") + POINT_LINK:
+            bounded(name, getattr(point, name), "level" if name.endswith("_shift") else "small")
         finite("temp_c", point.temp_c)
         finite("vdd", point.vdd)
     return figures
@@ -215,7 +243,8 @@ def load(path):
     if not isinstance(table, dict):
         raise FigureError(f"{path}: no table of figures")
     names = {item.name for item in dataclasses.fields(Figures)}
-    missing = sorted(names - set(table))
+    # figures added since a file was written keep their defaults
+    missing = sorted(names - set(table) - OPTIONAL)
     if missing:
         raise FigureError(f"{path}: figures missing: {', '.join(missing)}")
     unknown = sorted(set(table) - names)
@@ -226,7 +255,8 @@ def load(path):
     if not isinstance(table["drift"], list):
         raise FigureError(f"{path}: the drift points are no list")
     for entry in table["drift"]:
-        if not isinstance(entry, dict) or set(entry) != point_names:
+        if (not isinstance(entry, dict) or not set(entry) <= point_names
+                or not point_names - set(entry) <= set(POINT_LINK)):
             raise FigureError(f"{path}: a drift point is garbled")
         points.append(DriftPoint(**entry))
     table["drift"] = points
@@ -263,16 +293,20 @@ def measure(setting):
         mpd_run = pool.submit(decks.measure_mpd, setting)
         phgen_run = pool.submit(decks.measure_phgen_drift, setting, points)
         link = decks.measure_link(setting)
+        link_run = pool.submit(decks.measure_link_drift, setting, points, link["vref_ratio"])
         back = decks.measure_backend(setting, points, link)
         line, flips, phgen = sdl_run.result(), mpd_run.result(), phgen_run.result()
+        pads = link_run.result()
     cpu = {"link": link.pop("cpu"), "sdl": line.pop("cpu"), "dq_path": back.pop("cpu"),
-           "mpd": flips.pop("cpu"), "phgen_drift": phgen.pop("cpu")}
+           "mpd": flips.pop("cpu"), "phgen_drift": phgen.pop("cpu"),
+           "link_drift": pads.pop("cpu")}
     window = decks.deser_window(setting)
     # the samplers' decision points at the drift points are held at the corner's
     drift = [DriftPoint(temp_c=point_temp, vdd=point_vdd, **line["drift"][index],
                         decision_d=back["decision_d"], decision_e=back["decision_e"],
                         phgen_clock=back["phgen_clock"] + phgen["shifts"][index]["phgen_clock"],
-                        phgen_data=back["phgen_data"] + phgen["shifts"][index]["phgen_data"])
+                        phgen_data=back["phgen_data"] + phgen["shifts"][index]["phgen_data"],
+                        **pads["shifts"][index])
              for index, (point_temp, point_vdd) in enumerate(points)]
     figures = Figures(
         corner=setting.corner,

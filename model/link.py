@@ -5,7 +5,7 @@ import math
 import numba
 import numpy as np
 
-from model.figures import DRIFT_CODES, RUN_LENGTHS, SDL_CODES
+from model.figures import DRIFT_CODES, POINT_LINK, RUN_LENGTHS, SDL_CODES
 from outdrift.lanedeck import FINE_UNITS, UI
 
 # RANDOM JITTER AND NOISE, SEEDED
@@ -103,16 +103,21 @@ class Link:
         self.latency = {lane: edge_latency(pulse, figures.pulse_step, self.threshold)
                         for lane, pulse in self.pulses.items()}
         self.path = {1: np.asarray(figures.path_rise), 0: np.asarray(figures.path_fall)}
+        # a class of edges that the DQ path deck lost even once is lost every time
+        self.path_lost = {1: np.asarray(figures.path_lost_rise) > 0,
+                          0: np.asarray(figures.path_lost_fall) > 0}
         self.jitter = True
         self.window_errors = 0
         self.strobes = {}
+        self.lost = np.zeros(0, dtype=bool)
         self.environment(figures.temp_c, figures.vdd)
 
     # ENVIRONMENT
 
     def environment(self, temp_c, vdd):
-        """Temperature and supply of the moment; VDDQ follows VDD by the corner's ratio, which
-        scales the pad levels and VREF alike and leaves the crossings where they are."""
+        """Temperature and supply of the moment. VDDQ follows VDD by the corner's ratio and VREF
+        stays its share of VDDQ, so the drift points' link deck moves the pad crossings of DQ
+        and DQS and the receiver's delay, rising and falling apart."""
         figures = self.figures
         self.temp_c, self.vdd = float(temp_c), float(vdd)
         self.vddq = self.vdd * figures.vddq / figures.vdd
@@ -139,6 +144,18 @@ class Link:
         data = blend(figures.phgen_data, *args, value=lambda point: point.phgen_data)
         self.clock_shift = clock - figures.phgen_clock
         self.data_shift = data - figures.phgen_data
+        moved = {name: blend(0.0, *args, value=lambda point, n=name: getattr(point, n))
+                 for name in POINT_LINK}
+        self.link_shift = {
+            "dq": {1: moved["pad_shift_rise"] + moved["rx_shift_rise"],
+                   0: moved["pad_shift_fall"] + moved["rx_shift_fall"]},
+            "dqs": {1: moved["dqs_shift_rise"] + moved["rx_shift_rise"],
+                    0: moved["dqs_shift_fall"] + moved["rx_shift_fall"]}}
+        self.pad_shift = (moved["pad_shift_rise"] + moved["pad_shift_fall"]) / 2
+        self.dqs_pad_shift = (moved["dqs_shift_rise"] + moved["dqs_shift_fall"]) / 2
+        self.rx_shift = (moved["rx_shift_rise"] + moved["rx_shift_fall"]) / 2
+        self.pad_high_shift = moved["pad_high_shift"]
+        self.strobes = {}
 
     def line(self, tap, code, rising):
         """Delay of a fine section of the strobe line on a tap at a code."""
@@ -156,19 +173,26 @@ class Link:
 
     def dq_crossings(self, bits):
         """Crossings at dq - dqb for each transition of the bits, NaN elsewhere: the pad by the
-        pulse responses, the receiver, then the DQ path's delay by the run before the edge."""
+        pulse responses, the receiver, then the DQ path's delay by the run before the edge.
+        A transition of a class that the DQ path loses stays NaN and is marked in self.lost."""
         figures = self.figures
         bits = np.asarray(bits, dtype=np.int8)
         pad = pad_crossings(bits, self.pulses["dq"], figures.pulse_step, self.skew, UI,
                             self.threshold, self.latency["dq"])
         rising = np.concatenate(([0], bits[1:]))
-        received = pad + np.where(rising == 1, figures.rx_rise, figures.rx_fall)
+        shift = self.link_shift["dq"]
+        received = pad + np.where(rising == 1, figures.rx_rise + shift[1],
+                                  figures.rx_fall + shift[0])
         index = np.nonzero(~np.isnan(received))[0]
         previous = np.concatenate(([0], index[:-1]))
         runs = np.minimum(index - previous, RUN_LENGTHS) - 1
         delay = np.where(bits[index] == 1, self.path[1][runs], self.path[0][runs])
+        lost = np.where(bits[index] == 1, self.path_lost[1][runs], self.path_lost[0][runs])
         dq = np.full(len(bits), np.nan)
         dq[index] = received[index] + delay + self.data_shift + self.dq_line_shift()
+        dq[index[lost]] = np.nan
+        self.lost = np.zeros(len(bits), dtype=bool)
+        self.lost[index[lost]] = True
         return received, dq
 
     def dq_line_shift(self):
@@ -193,7 +217,9 @@ class Link:
         pad = pad_crossings(pattern, self.pulses["dqs"], figures.pulse_step, -UI, UI,
                             self.threshold, self.latency["dqs"])[1:]
         rising = np.arange(count) % 2 == 0
-        self.strobes[count] = (pad + np.where(rising, figures.rx_rise, figures.rx_fall), rising)
+        shift = self.link_shift["dqs"]
+        self.strobes[count] = (pad + np.where(rising, figures.rx_rise + shift[1],
+                                              figures.rx_fall + shift[0]), rising)
         return self.strobes[count]
 
     def clocks(self, codes, count, idle_before):
@@ -240,7 +266,7 @@ class Link:
         d = levels(bits, seen, read["d"])
         e = levels(bits, seen, read["e"])
         offset = float(np.mean(moments["e"] - moments["d"]))
-        self.last = {"bits": bits, "dq": dq, "moments": moments}
+        self.last = {"bits": bits, "dq": dq, "moments": moments, "lost": self.lost.copy()}
         if not self.figures.deser_low < offset < self.figures.deser_high:
             self.window_errors += 1
             e = np.roll(e, -8 if offset < self.figures.deser_low else 8)
@@ -248,8 +274,9 @@ class Link:
 
     def margins(self):
         """For each data decision of the last burst, without random jitter, its distance from
-        the nearer of the two crossings that bound the run of bits it reads."""
-        return decision_margins(self.last["dq"], self.last["moments"]["d"])
+        the nearer of the two crossings that bound the run of bits it reads; 0 where a lost
+        transition lies between them."""
+        return decision_margins(self.last["dq"], self.last["moments"]["d"], self.last["lost"])
 
     # MASTER
 
@@ -291,6 +318,9 @@ class Link:
         received, dq = self.dq_crossings(bits)
         widths = []
         for times in (received, dq):
+            if times is dq and self.lost.any():
+                widths.append(0.0)
+                continue
             index = np.nonzero(~np.isnan(times))[0]
             folded = times[index] - index * UI
             widths.append(UI - float(np.ptp(folded)))
@@ -315,8 +345,9 @@ def levels(bits, dq, moments):
     return np.asarray(result)
 
 
-def decision_margins(dq, moments):
-    """Distance of each decision from the crossings at the start and end of the bit it reads."""
+def decision_margins(dq, moments, lost=None):
+    """Distance of each decision from the crossings at the start and end of the bit it reads, 0
+    where a lost transition lies between the two."""
     index = np.nonzero(~np.isnan(dq))[0]
     times = np.maximum.accumulate(dq[index])
     found = np.searchsorted(times, moments, side="right") - 1
@@ -325,4 +356,9 @@ def decision_margins(dq, moments):
     before = moments[inside] - times[found[inside]]
     after = times[found[inside] + 1] - moments[inside]
     margin[inside] = np.minimum(before, after)
+    if lost is not None and np.any(lost):
+        counts = np.concatenate(([0], np.cumsum(lost)))
+        start, stop = index[found[inside]], index[found[inside] + 1]
+        closed = counts[stop] - counts[start + 1] > 0
+        margin[np.nonzero(inside)[0][closed]] = 0.0
     return margin

@@ -79,6 +79,13 @@ def test_decision_offset_of_known_samplers():
     assert 0 < spread < 2e-12
     with pytest.raises(spice.SimulationError):
         decks.decision_offset(clocks, ~decided, time, wave)
+    # a shut eye: decisions that fit no point still give the samplers' point of most fits
+    shut = decided.copy()
+    shut[::7] = ~shut[::7]
+    with pytest.raises(spice.SimulationError):
+        decks.decision_offset(clocks, shut, time, wave)
+    offset, _ = decks.decision_offset(clocks, shut, time, wave, closed=True)
+    assert offset == pytest.approx(30e-12, abs=10e-12)
 
 
 def test_parked_sdl_keeps_the_ports_and_cuts_two_sections():
@@ -120,3 +127,112 @@ def test_drift_check_in_both_directions():
     with pytest.raises(spice.SimulationError, match="did not move"):
         decks.check_drift(Setting, [(-40.0, 1.89)], {**corner, "drift": [
             {"sdl_rise": [3.801e-9, 6.601e-9]}]})
+
+
+def test_matched_edges_lose_a_pulse_that_never_crosses():
+    """A single high bit whose pulse never reaches the output: its two edges are lost, every
+    other edge keeps its 4.7 ns delay, even though the delay spans many edges."""
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3, 4, 7, 8, 9, 12, 14, 16, 17, 19]) * UI
+    delayed_edges = np.delete(edges, [4, 5]) + 4.7e-9
+    inputs, outputs, senses, extra = decks.matched_edges(
+        time, square(time, edges, 0.3), 0.15, square(time, delayed_edges), 0.9, 0.0)
+    assert list(np.nonzero(np.isnan(outputs))[0]) == [4, 5]
+    kept = ~np.isnan(outputs)
+    assert np.allclose(outputs[kept] - inputs[kept], 4.7e-9, atol=0.5e-12)
+    assert len(extra) == 0
+
+
+def test_matched_edges_keep_spurious_crossings_apart():
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3, 4, 7, 8, 9, 12, 14, 16]) * UI
+    glitch = np.sort(np.concatenate((edges + 300e-12, [edges[6] + 300e-12 + 200e-12,
+                                                        edges[6] + 300e-12 + 260e-12])))
+    _, outputs, _, extra = decks.matched_edges(time, square(time, edges, 0.3), 0.15,
+                                               square(time, glitch), 0.9, 0.0)
+    assert not np.isnan(outputs).any()
+    assert np.allclose(extra, [edges[6] + 500e-12, edges[6] + 560e-12], atol=1e-12)
+
+
+def test_path_table_marks_lost_classes():
+    inputs = np.arange(16) * 1e-9
+    delays = np.full(16, 1e-9)
+    delays[[4, 12]] = 1.2e-9                         # rises after runs of 3
+    delays[1] = np.nan                               # one of the two falls after a single bit
+    outputs = inputs + delays
+    senses = np.array([1, -1] * 8)
+    runs = np.array([1, 1, 2, 2, 3, 3, 4, 4] * 2)
+    table = decks.path_table(inputs, outputs, senses, runs)
+    assert table["path_lost_fall"] == [0.5, 0.0, 0.0, 0.0]
+    assert table["path_lost_rise"] == [0.0, 0.0, 0.0, 0.0]
+    assert table["path_fall"] == pytest.approx([1e-9] * 4)
+    assert table["path_rise"] == pytest.approx([1e-9, 1e-9, 1.2e-9, 1e-9])
+    # a spurious crossing after the output of the rise after two bits is laid on that rise
+    table = decks.path_table(inputs, outputs, senses, runs, extra=[2e-9 + 1.5e-9])
+    assert table["path_lost_rise"] == [0.0, 0.5, 0.0, 0.0]
+
+
+def test_matched_edges_fail_without_source_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    edges = 1e-9 + np.array([0, 1, 3]) * UI
+    with pytest.raises(spice.SimulationError):
+        decks.matched_edges(time, square(time, edges, 0.3), 0.15, square(time, edges), 0.9, 0.0)
+
+
+def test_link_timing_of_known_crossings():
+    """Pads crossing VREF 300 ps after each boundary rising and 320 ps falling, on DQS 10 ps
+    earlier, and the receiver 200 ps after the DQ pad: the figures give exactly those."""
+    dq, dqs = decks.link_drift_bits()
+    time = np.arange(0, decks.LINK_START + (len(dq) + 2) * UI, 1e-12)
+
+    def wave(bits, rise, fall, high):
+        index = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+        edges = decks.LINK_START + index * UI + np.where(bits[index] == 1, rise, fall)
+        return square(time, edges, high)
+
+    waves = {"scale": time, "dq_pad_rx": wave(dq, 300e-12, 320e-12, 0.3),
+             "dqs_pad_rx": wave(dqs, 290e-12, 310e-12, 0.3),
+             "dq_rxp": wave(dq, 500e-12, 520e-12, 1.8), "dqs_rxp": wave(dqs, 490e-12, 510e-12, 1.8)}
+    found = decks.link_timing(waves, (dq, dqs), 0.15, 0.9)
+    assert found["dq_rise"] == pytest.approx(300e-12, abs=0.5e-12)
+    assert found["dq_fall"] == pytest.approx(320e-12, abs=0.5e-12)
+    assert found["dqs_rise"] == pytest.approx(290e-12, abs=0.5e-12)
+    assert found["rx_rise"] == pytest.approx(200e-12, abs=0.5e-12)
+    assert found["high"] == pytest.approx(0.3) and found["low"] == pytest.approx(0.0)
+    # a pad that misses a transition fails
+    waves["dq_pad_rx"] = wave(np.where(np.arange(len(dq)) == 40, 1 - dq, dq), 300e-12, 320e-12,
+                              0.3)
+    with pytest.raises(spice.SimulationError):
+        decks.link_timing(waves, (dq, dqs), 0.15, 0.9)
+
+
+def test_link_drift_deck_steps_vddq_and_vref_with_vdd():
+    class Stub:
+        corner, vdd, vddq = "ss_cold", 1.71, 0.57
+        cells = cell_netlist()
+
+        def preamble(self, title):
+            return f"{title}\n"
+
+    deck = decks.link_drift_deck(Stub(), [(105.0, 1.71), (-40.0, 1.8)], 0.25)
+    assert deck.count("tran 10p") == 3
+    assert "alter vip dc=1.8\nalter viq dc=0.6\nalter vref dc=0.15\n" in deck
+    assert "option temp=105\nalter vip dc=1.71\nalter viq dc=0.57\nalter vref dc=0.1425\n" in deck
+    assert deck.index("model_link_drift_c.txt") < deck.index("option temp=105")
+
+
+def test_link_drift_tables_missing_or_garbled_fail(monkeypatch, tmp_path):
+    class Stub:
+        corner, vdd, vddq, folder = "ss_cold", 1.71, 0.57, tmp_path
+        cells = cell_netlist()
+
+        def preamble(self, title):
+            return f"{title}\n"
+
+    monkeypatch.setattr(decks, "run", lambda deck, setting, name: 1.0)
+    with pytest.raises(OSError):
+        decks.measure_link_drift(Stub(), [(105.0, 1.71)], 0.25)
+    for label in ("c", "p0"):
+        (tmp_path / f"model_link_drift_{label}.txt").write_text("time v(dq_pad_rx)\n1 fast\n")
+    with pytest.raises(ValueError):
+        decks.measure_link_drift(Stub(), [(105.0, 1.71)], 0.25)
