@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from outdrift import corners, run_block
-from outdrift.spice import SPICEINIT, SimulationError
+from outdrift.spice import SPICEINIT, SimulationError, check_mode
 
 ROOT = corners.ROOT
 DECK = ROOT / "benches" / "blocks" / "deser.sp"
@@ -134,6 +134,7 @@ def run(offset_ps, corner, folder):
         log.write_text(output)
     if code != 0:
         raise SimulationError(f"ngspice failed, see {log}")
+    check_mode(output, str(log))
     try:
         return verdict(figures(output), offset_ps), figures(output)
     except SimulationError as error:

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from outdrift import corners, eye, path, run_block, spicedata
-from outdrift.spice import SPICEINIT, SimulationError
+from outdrift.spice import SimulationError, check_mode, write_spiceinit
 
 ROOT = corners.ROOT
 DECK = ROOT / "benches" / "blocks" / "sdl_mpd.sp"
@@ -228,7 +228,7 @@ def run(corner, code, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / "cells.spice").write_text(run_block.cell_netlist())
     title, _, body = DECK.read_text().partition("\n")
     if ".param codem=0\n" not in body:
@@ -243,6 +243,7 @@ def run(corner, code, folder):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not table.exists():
         raise SimulationError(f"ngspice failed, see {folder / 'run.log'}")
+    check_mode(result.stdout + result.stderr, str(folder / "run.log"))
     return measure(table, corners.load()[corner]["vdd"])
 
 

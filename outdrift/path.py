@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from outdrift import corners, eye, prbs, spice, spicedata
-from outdrift.spice import SPICEINIT, SimulationError
+from outdrift.spice import SimulationError, check_mode, write_spiceinit
 from outdrift.lanedeck import DQ_FINE
 
 ROOT = corners.ROOT
@@ -268,7 +268,7 @@ def sdl_instances(netlist):
 def run(corner, cells, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     cell_files = sorted(Path(cells).glob("*.spice"))
     if not cell_files:
         raise SimulationError(f"no cells in {cells}")
@@ -284,6 +284,7 @@ def run(corner, cells, folder):
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or not (folder / TABLE).exists():
         raise SimulationError(f"ngspice failed, see {folder / 'run.log'}")
+    check_mode(log, str(folder / "run.log"))
 
 
 def main():

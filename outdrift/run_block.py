@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from outdrift import corners
-from outdrift.spice import SPICEINIT
+from outdrift.spice import SimulationError, check_mode, write_spiceinit
 
 ROOT = corners.ROOT
 
@@ -21,7 +21,7 @@ def run(deck, corner, folder=None):
     folder = Path(folder or ROOT / "build" / "blocks" / deck.stem / corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / "cells.spice").write_text(cell_netlist())
     title, _, body = deck.read_text().partition("\n")
     run_deck = folder / deck.name
@@ -42,8 +42,14 @@ def main():
     figures = [line for line in result.stdout.splitlines()
                if " = " in line and not line.startswith(("Reference", "Note", "Doing"))]
     print("\n".join(figures))
-    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
         print(f"ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    try:
+        check_mode(log, str(folder / "run.log"))
+    except SimulationError as error:
+        print(error, file=sys.stderr)
         return 1
     return 0
 

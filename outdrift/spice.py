@@ -1,8 +1,11 @@
 """Small helpers for the project's ngspice runs."""
 
+import os
 import re
 import resource
 import subprocess
+import tempfile
+import threading
 from pathlib import Path
 
 
@@ -35,8 +38,89 @@ CPU_LINES = ("Total analysis time (seconds)", "Subckt and Param expansion time",
              "Netlist parsing time")
 
 
+# the line ngspice prints with the modes it read from .spiceinit, and the modes it must name
+MODE_LINE = re.compile(r"compatibility modes selected:\s*(.*)$", re.I)
+MODES = {"hs", "a"}
+
+# ngspice's program size after an analysis (`rusage all`), and the largest of this process's runs
+SIZE_LINE = "Maximum ngspice program size"
+SIZE_UNITS = {"bytes": 1 / 1048576, "kB": 1 / 1024, "MB": 1.0, "GB": 1024.0}
+_largest = {"mb": 0.0}
+_largest_lock = threading.Lock()
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def write_spiceinit(folder):
+    """The folder's .spiceinit, written only when it differs, and then whole at once: a run
+    starting beside another never reads it empty or half written."""
+    path = Path(folder) / ".spiceinit"
+    try:
+        if path.read_text() == SPICEINIT:
+            return path
+    except OSError:
+        pass
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".spiceinit.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(SPICEINIT)
+    os.replace(temporary, path)
+    return path
+
+
+def check_mode(log, name="the run"):
+    """A run's log must show ngspice in the compatibility modes of SPICEINIT."""
+    for line in log.splitlines():
+        found = MODE_LINE.search(line)
+        if found:
+            modes = set(found.group(1).split())
+            if MODES <= modes:
+                return modes
+            raise SimulationError(f"{name} ran in compatibility modes {sorted(modes)}, not "
+                                  f"{sorted(MODES)}: {line.strip()}")
+    if re.search(r"no compatibility mode selected", log, re.I):
+        raise SimulationError(f"{name} ran with no compatibility mode: .spiceinit was not read")
+    raise SimulationError(f"{name}: the log shows no compatibility mode")
+
+
+def program_mb(log, name="the run"):
+    """Largest ngspice program size in MB that a log's `rusage all` reports; there must be one."""
+    sizes = []
+    for line in log.splitlines():
+        label, equals, value = line.partition("=")
+        if not equals or label.strip() != SIZE_LINE:
+            continue
+        words = value.strip().rstrip(".").split()
+        try:
+            number, unit = float(words[0]), words[1]
+            sizes.append(number * SIZE_UNITS[unit])
+        except (ValueError, IndexError, KeyError):
+            raise SimulationError(f"{name}: unreadable line {line.strip()}") from None
+    if not sizes:
+        raise SimulationError(f"{name}: no line '{SIZE_LINE}'")
+    return max(sizes)
+
+
+def log_mb(path):
+    """program_mb of a run log file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    return program_mb(path.read_text(errors="replace"), str(path))
+
+
+def largest_mb():
+    """Largest program size of the ngspice runs that run() made in this process."""
+    with _largest_lock:
+        return _largest["mb"]
+
+
+def children_maxrss_mb():
+    """Peak resident size of the largest child process waited for, and of this process."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+    return children, own
 
 
 def cpu_seconds(path):
@@ -57,6 +141,16 @@ def cpu_seconds(path):
         missing = ", ".join(sorted(set(CPU_LINES) - found))
         raise SimulationError(f"{path}: no CPU figures ({missing})")
     return total
+
+
+def run_log_figures(folder):
+    """CPU seconds and program size of a signoff deck run, from its log, which must show the
+    compatibility mode."""
+    path = Path(folder) / RUN_LOG
+    cpu = cpu_seconds(path)
+    text = path.read_text(errors="replace")
+    check_mode(text, str(path))
+    return {"cpu_s": cpu, "peak_mb": program_mb(text, str(path))}
 
 
 def ports(netlist, name):
@@ -119,7 +213,7 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True)
@@ -132,4 +226,8 @@ def run(deck, folder, name):
     if result.returncode != 0 or bad:
         reason = bad[0].strip() if bad else f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed in {name}: {reason}")
+    check_mode(log, name)
+    size = program_mb(log, name)
+    with _largest_lock:
+        _largest["mb"] = max(_largest["mb"], size)
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), log

@@ -7,6 +7,7 @@ from outdrift import deserwin
 from outdrift.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+MODE = "Note: Compatibility modes selected: hs a\n"
 
 
 def inside(low, high):
@@ -115,7 +116,7 @@ def test_empty_output_fails():
 def fake_ngspice(monkeypatch, stdout, returncode=0):
     def fake(args, cwd, capture_output, text):
         assert ".param edge_offset=" in (Path(cwd) / deserwin.DECK.name).read_text()
-        return subprocess.CompletedProcess(args, returncode, stdout, "")
+        return subprocess.CompletedProcess(args, returncode, MODE + stdout, "")
 
     monkeypatch.setattr(deserwin.subprocess, "run", fake)
     monkeypatch.setattr(deserwin.corners, "header", lambda corner: f"* {corner}\n")
@@ -133,6 +134,18 @@ def test_run_writes_the_offset(monkeypatch, tmp_path):
 def test_run_with_garbled_output_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "bits_ok = 1\ntog_ok = 1\n")
     with pytest.raises(SimulationError, match="missing"):
+        deserwin.run(250.0, "tt", tmp_path / "run")
+
+
+def test_run_without_the_compatibility_mode_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, (CASES / "deser_pass.txt").read_text())
+
+    def fake(args, cwd, capture_output, text):
+        return subprocess.CompletedProcess(args, 0, "Note: No compatibility mode selected!\n"
+                                           + (CASES / "deser_pass.txt").read_text(), "")
+
+    monkeypatch.setattr(deserwin.subprocess, "run", fake)
+    with pytest.raises(SimulationError, match="no compatibility mode"):
         deserwin.run(250.0, "tt", tmp_path / "run")
 
 
