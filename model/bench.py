@@ -125,6 +125,9 @@ def main():
         lines[f"cpu_{name}_s"] = value
     lines["cpu_s"] = sum(figures.cpu_s.values())
     lines["total_cpu_s"] = result["total_cpu_s"]
+    # largest ngspice program size of its runs, peak resident size of a child and of this process
+    lines["peak_mb"] = spice.largest_mb()
+    lines["children_maxrss_mb"], lines["maxrss_mb"] = spice.children_maxrss_mb()
     for name, value in lines.items():
         if isinstance(value, float) and not np.isfinite(value):
             print(f"model bench failed: {name} is {value}", file=sys.stderr)

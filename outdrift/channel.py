@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outdrift.spice import RUN_LOG, SimulationError, cpu_seconds
+from outdrift.spice import SimulationError, run_log_figures
 
 S21_FILE = "channel_s21.txt"
 PULSE_FILE = "channel_pulse.txt"
@@ -95,12 +95,13 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:
         error = pulse_error_pct(args.folder)
-        cpu = cpu_seconds(Path(args.folder) / RUN_LOG)
+        usage = run_log_figures(args.folder)
     except (ChannelDataError, SimulationError) as failure:
         print(f"channel: {failure}", file=sys.stderr)
         return 1
     print(f"pulse_error_pct = {error:.4g}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {usage['cpu_s']:.1f}")
+    print(f"peak_mb = {usage['peak_mb']:.1f}")
     return 0
 
 

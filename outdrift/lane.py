@@ -198,6 +198,9 @@ def main():
     # the whole bench: this process, Icarus and every ngspice run it waited for
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     blocks["total_cpu_s"] = clock.process_time() + children.ru_utime + children.ru_stime
+    # largest ngspice program size of its runs, peak resident size of a child and of this process
+    blocks["peak_mb"] = spice.largest_mb()
+    blocks["children_maxrss_mb"], blocks["maxrss_mb"] = spice.children_maxrss_mb()
     for name, value in {**blocks, **figures}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wall_s = {clock.time() - started:.1f}")

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from outdrift import eye, spicedata
-from outdrift.spice import RUN_LOG, SimulationError, cpu_seconds
+from outdrift.spice import SimulationError, run_log_figures
 
 TABLE = "rxpair.txt"
 PAD, VREF, DQ, DQS, VDD = "v(pad_rx)", "v(vref)", "v(dq_p)", "v(dqs_p)", "v(vdd)"
@@ -98,7 +98,7 @@ def main(argv=None):
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:
         figures = mismatch(read(Path(args.folder) / TABLE), args.edges)
-        figures["cpu_s"] = cpu_seconds(Path(args.folder) / RUN_LOG)
+        figures.update(run_log_figures(args.folder))
     except (PairError, SimulationError) as failure:
         print(f"rxpair: {failure}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from outdrift import spicedata
-from outdrift.spice import RUN_LOG, SimulationError, cpu_seconds
+from outdrift.spice import SimulationError, run_log_figures
 
 WAVES_FILE = "sdl_sweep_waves.txt"
 PILOT_FILES = ("sdl_sweep_pilot0.txt", "sdl_sweep_pilot1.txt")
@@ -243,7 +243,8 @@ def schedule(folder):
 def report(folder):
     values = schedule(folder)
     values.update(figures(delays(folder)))
-    values["cpu_s"] = cpu_seconds(Path(folder) / RUN_LOG)
+    # ngspice's program size at the sweep's `rusage all`, with every vector it kept
+    values.update(run_log_figures(folder))
     return values
 
 

@@ -53,7 +53,9 @@ def test_wrong_transfer_is_caught(tmp_path, transfer):
     assert channel.pulse_error_pct(tmp_path) > 20
 
 
-RUN_LOG = ("Total analysis time (seconds) = 1.5\nSubckt and Param expansion time = 0.25\n"
+RUN_LOG = ("Note: Compatibility modes selected: hs a\n"
+           "Maximum ngspice program size =   96.500 MB.\n"
+           "Total analysis time (seconds) = 1.5\nSubckt and Param expansion time = 0.25\n"
            "Netlist parsing time = 0.25\n")
 
 
@@ -61,10 +63,21 @@ def test_main_prints_figure(tmp_path, capsys):
     write_case(tmp_path)
     (tmp_path / "run.log").write_text(RUN_LOG)
     assert channel.main([str(tmp_path)]) == 0
-    figure, cpu = capsys.readouterr().out.strip().splitlines()
+    figure, cpu, peak = capsys.readouterr().out.strip().splitlines()
     assert figure.startswith("pulse_error_pct = ")
     assert float(figure.split("=")[1]) < 0.5
     assert cpu == "cpu_s = 2.0"
+    assert peak == "peak_mb = 96.5"
+
+
+@pytest.mark.parametrize("edit", [("Maximum", "Current"), ("96.500 MB", "96.500"),
+                                  ("modes selected: hs a", "modes selected: hs")],
+                         ids=["no_size", "garbled_size", "wrong_mode"])
+def test_bad_run_log_fails(tmp_path, capsys, edit):
+    write_case(tmp_path)
+    (tmp_path / "run.log").write_text(RUN_LOG.replace(*edit))
+    assert channel.main([str(tmp_path)]) != 0
+    assert "pulse_error_pct" not in capsys.readouterr().out
 
 
 def test_missing_run_log_fails(tmp_path, capsys):

@@ -204,7 +204,9 @@ def test_empty_table(tmp_path, text):
 
 # COMMAND
 
-RUN_LOG = ("Total analysis time (seconds) = 3.5\nSubckt and Param expansion time = 0.25\n"
+RUN_LOG = ("Note: Compatibility modes selected: hs a\n"
+           "Maximum ngspice program size =  812.250 MB.\n"
+           "Total analysis time (seconds) = 3.5\nSubckt and Param expansion time = 0.25\n"
            "Netlist parsing time = 0.25\n")
 
 
@@ -213,18 +215,28 @@ def test_main_prints_figures(tmp_path, capsys):
     (tmp_path / "run.log").write_text(RUN_LOG)
     assert rxpair.main([str(tmp_path)]) == 0
     printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
-    assert set(printed) == {"mismatch_rise_ps", "mismatch_fall_ps", "mismatch_ps", "cpu_s"}
+    assert set(printed) == {"mismatch_rise_ps", "mismatch_fall_ps", "mismatch_ps", "cpu_s",
+                            "peak_mb"}
     assert float(printed["cpu_s"]) == pytest.approx(4.0)
+    assert float(printed["peak_mb"]) == pytest.approx(812.25)
     assert float(printed["mismatch_rise_ps"]) == pytest.approx(4.0, abs=1e-3)
     assert float(printed["mismatch_fall_ps"]) == pytest.approx(-9.0, abs=1e-3)
     assert float(printed["mismatch_ps"]) == pytest.approx(9.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "unpaired", "no_log"])
+@pytest.mark.parametrize("case", ["missing", "garbled", "unpaired", "no_log", "no_size",
+                                  "no_mode"])
 def test_main_fails_without_figures(tmp_path, capsys, case):
-    if case != "no_log":
+    if case not in ("no_log", "no_size", "no_mode"):
         (tmp_path / "run.log").write_text(RUN_LOG)
-    if case == "no_log":
+    if case == "no_size":
+        known_case(tmp_path, 4.0, -9.0)
+        (tmp_path / "run.log").write_text(RUN_LOG.replace("Maximum", "Current"))
+    elif case == "no_mode":
+        known_case(tmp_path, 4.0, -9.0)
+        (tmp_path / "run.log").write_text(RUN_LOG.replace("modes selected: hs a",
+                                                          "No compatibility mode selected!"))
+    elif case == "no_log":
         known_case(tmp_path, 4.0, -9.0)
     elif case == "garbled":
         (tmp_path / rxpair.TABLE).write_text("time v(pad_rx)\n1 2\nnot a number\n")
