@@ -251,22 +251,26 @@ def drift_settings(setting):
     return [(other_temp, setting.vdd)] + [(temp, vdd) for vdd in supplies]
 
 
-def measure(setting):
-    """Every block figure at the setting's corner and its drift points, from the decks of
-    model.decks, three ngspice runs at once; ngspice's CPU seconds of each deck go into cpu_s."""
+def measure(setting, drift=True):
+    """Every block figure at the setting's corner and, with drift, at its drift points, from the
+    decks of model.decks, three ngspice runs at once; ngspice's CPU seconds of each deck go into
+    cpu_s. Without drift the drift points are left out and no phase generator drift deck runs."""
     from model import decks
 
     temp = corners.load()[setting.corner]["temp"]
-    points = drift_settings(setting)
+    points = drift_settings(setting) if drift else []
     with ThreadPoolExecutor(2) as pool:
         sdl_run = pool.submit(decks.measure_sdl, setting, points)
         mpd_run = pool.submit(decks.measure_mpd, setting)
-        phgen_run = pool.submit(decks.measure_phgen_drift, setting, points)
+        phgen_run = pool.submit(decks.measure_phgen_drift, setting, points) if drift else None
         link = decks.measure_link(setting)
         back = decks.measure_backend(setting, points, link)
-        line, flips, phgen = sdl_run.result(), mpd_run.result(), phgen_run.result()
+        line, flips = sdl_run.result(), mpd_run.result()
+        phgen = phgen_run.result() if drift else {"shifts": []}
     cpu = {"link": link.pop("cpu"), "sdl": line.pop("cpu"), "dq_path": back.pop("cpu"),
-           "mpd": flips.pop("cpu"), "phgen_drift": phgen.pop("cpu")}
+           "mpd": flips.pop("cpu")}
+    if drift:
+        cpu["phgen_drift"] = phgen.pop("cpu")
     window = decks.deser_window(setting)
     # the samplers' decision points at the drift points are held at the corner's
     drift = [DriftPoint(temp_c=point_temp, vdd=point_vdd, **line["drift"][index],

@@ -163,7 +163,8 @@ def main():
     started = clock.time()
     try:
         setting = Setting(args.corner)
-        measured = block_figures.measure(setting)
+        # the lane stays at its corner, so the model's drift points are not measured
+        measured = block_figures.measure(setting, drift=False)
         codes, training = model_bench.trained_codes(measured, setting)
         link = Link(measured, model_bench.SEED)
         model_rx, model_sampler = link.eyes(prbs.prbs7(127 * 4))
