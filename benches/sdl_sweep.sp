@@ -221,39 +221,6 @@ let tstop = 1e-9 + 259e-9 + tidle + 15 * tseg + textra + 1e-9 + npulse * 1e-9 + 
 * before its crossing of the rising edge. Codes between move each node's crossings between
 * these two. Otherwise a unit switches while its node moves, its code's steps are read off the
 * wrong code, and the deck stops.
-save v(vdd) v(in) v(outd) v(oute) v(xsdl.xfine_data.n0) v(xsdl.xfine_data.n1) v(xsdl.xfine_data.n2)
-save v(xsdl.xfine_data.n3) v(xsdl.xfine_data.n4) v(xsdl.xfine_data.n5) v(xsdl.xfine_data.n6)
-save v(xsdl.xfine_data.n7) v(xsdl.xfine_data.n8) v(xsdl.xfine_data.n9) v(xsdl.xfine_data.n10)
-save v(xsdl.xfine_data.n11) v(xsdl.xfine_data.n12) v(xsdl.xfine_data.n13) v(xsdl.xfine_data.n14)
-save v(xsdl.xfine_data.n15) v(xsdl.xfine_data.n16) v(xsdl.xfine_data.n17) v(xsdl.xfine_data.n18)
-save v(xsdl.xfine_data.n19) v(xsdl.xfine_data.n20) v(xsdl.xfine_data.n21) v(xsdl.xfine_data.n22)
-save v(xsdl.xfine_data.n23) v(xsdl.xfine_data.n24) v(xsdl.xfine_data.n25) v(xsdl.xfine_data.n26)
-save v(xsdl.xfine_data.n27) v(xsdl.xfine_data.n28) v(xsdl.xfine_data.n29) v(xsdl.xfine_data.n30)
-save v(xsdl.xfine_data.n31) v(xsdl.xfine_data.n32) v(xsdl.xfine_data.n33) v(xsdl.xfine_data.n34)
-save v(xsdl.xfine_data.n35) v(xsdl.xfine_data.n36) v(xsdl.xfine_data.n37) v(xsdl.xfine_data.n38)
-save v(xsdl.xfine_data.n39) v(xsdl.xfine_data.n40) v(xsdl.xfine_data.n41) v(xsdl.xfine_data.n42)
-save v(xsdl.xfine_data.n43) v(xsdl.xfine_data.n44) v(xsdl.xfine_data.n45) v(xsdl.xfine_data.n46)
-save v(xsdl.xfine_data.n47) v(xsdl.xfine_data.n48) v(xsdl.xfine_data.n49) v(xsdl.xfine_data.n50)
-save v(xsdl.xfine_data.n51) v(xsdl.xfine_data.n52) v(xsdl.xfine_data.n53) v(xsdl.xfine_data.n54)
-save v(xsdl.xfine_data.n55) v(xsdl.xfine_data.n56) v(xsdl.xfine_data.n57) v(xsdl.xfine_data.n58)
-save v(xsdl.xfine_data.n59) v(xsdl.xfine_data.n60) v(xsdl.xfine_data.n61) v(xsdl.xfine_data.n62)
-save v(xsdl.xfine_data.n63) v(xsdl.xfine_data.n64) v(xsdl.xfine_edge.n0) v(xsdl.xfine_edge.n1)
-save v(xsdl.xfine_edge.n2) v(xsdl.xfine_edge.n3) v(xsdl.xfine_edge.n4) v(xsdl.xfine_edge.n5)
-save v(xsdl.xfine_edge.n6) v(xsdl.xfine_edge.n7) v(xsdl.xfine_edge.n8) v(xsdl.xfine_edge.n9)
-save v(xsdl.xfine_edge.n10) v(xsdl.xfine_edge.n11) v(xsdl.xfine_edge.n12) v(xsdl.xfine_edge.n13)
-save v(xsdl.xfine_edge.n14) v(xsdl.xfine_edge.n15) v(xsdl.xfine_edge.n16) v(xsdl.xfine_edge.n17)
-save v(xsdl.xfine_edge.n18) v(xsdl.xfine_edge.n19) v(xsdl.xfine_edge.n20) v(xsdl.xfine_edge.n21)
-save v(xsdl.xfine_edge.n22) v(xsdl.xfine_edge.n23) v(xsdl.xfine_edge.n24) v(xsdl.xfine_edge.n25)
-save v(xsdl.xfine_edge.n26) v(xsdl.xfine_edge.n27) v(xsdl.xfine_edge.n28) v(xsdl.xfine_edge.n29)
-save v(xsdl.xfine_edge.n30) v(xsdl.xfine_edge.n31) v(xsdl.xfine_edge.n32) v(xsdl.xfine_edge.n33)
-save v(xsdl.xfine_edge.n34) v(xsdl.xfine_edge.n35) v(xsdl.xfine_edge.n36) v(xsdl.xfine_edge.n37)
-save v(xsdl.xfine_edge.n38) v(xsdl.xfine_edge.n39) v(xsdl.xfine_edge.n40) v(xsdl.xfine_edge.n41)
-save v(xsdl.xfine_edge.n42) v(xsdl.xfine_edge.n43) v(xsdl.xfine_edge.n44) v(xsdl.xfine_edge.n45)
-save v(xsdl.xfine_edge.n46) v(xsdl.xfine_edge.n47) v(xsdl.xfine_edge.n48) v(xsdl.xfine_edge.n49)
-save v(xsdl.xfine_edge.n50) v(xsdl.xfine_edge.n51) v(xsdl.xfine_edge.n52) v(xsdl.xfine_edge.n53)
-save v(xsdl.xfine_edge.n54) v(xsdl.xfine_edge.n55) v(xsdl.xfine_edge.n56) v(xsdl.xfine_edge.n57)
-save v(xsdl.xfine_edge.n58) v(xsdl.xfine_edge.n59) v(xsdl.xfine_edge.n60) v(xsdl.xfine_edge.n61)
-save v(xsdl.xfine_edge.n62) v(xsdl.xfine_edge.n63) v(xsdl.xfine_edge.n64)
 set nodes = ( n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63 n64 )
 set pilotvecs = ( v(vdd) v(in) v(xsdl.xfine_data.n0) v(xsdl.xfine_data.n1) v(xsdl.xfine_data.n2) v(xsdl.xfine_data.n3) v(xsdl.xfine_data.n4) v(xsdl.xfine_data.n5) v(xsdl.xfine_data.n6) v(xsdl.xfine_data.n7) v(xsdl.xfine_data.n8) v(xsdl.xfine_data.n9) v(xsdl.xfine_data.n10) v(xsdl.xfine_data.n11) v(xsdl.xfine_data.n12) v(xsdl.xfine_data.n13) v(xsdl.xfine_data.n14) v(xsdl.xfine_data.n15) v(xsdl.xfine_data.n16) v(xsdl.xfine_data.n17) v(xsdl.xfine_data.n18) v(xsdl.xfine_data.n19) v(xsdl.xfine_data.n20) v(xsdl.xfine_data.n21) v(xsdl.xfine_data.n22) v(xsdl.xfine_data.n23) v(xsdl.xfine_data.n24) v(xsdl.xfine_data.n25) v(xsdl.xfine_data.n26) v(xsdl.xfine_data.n27) v(xsdl.xfine_data.n28) v(xsdl.xfine_data.n29) v(xsdl.xfine_data.n30) v(xsdl.xfine_data.n31) v(xsdl.xfine_data.n32) v(xsdl.xfine_data.n33) v(xsdl.xfine_data.n34) v(xsdl.xfine_data.n35) v(xsdl.xfine_data.n36) v(xsdl.xfine_data.n37) v(xsdl.xfine_data.n38) v(xsdl.xfine_data.n39) v(xsdl.xfine_data.n40) v(xsdl.xfine_data.n41) v(xsdl.xfine_data.n42) v(xsdl.xfine_data.n43) v(xsdl.xfine_data.n44) v(xsdl.xfine_data.n45) v(xsdl.xfine_data.n46) v(xsdl.xfine_data.n47) v(xsdl.xfine_data.n48) v(xsdl.xfine_data.n49) v(xsdl.xfine_data.n50) v(xsdl.xfine_data.n51) v(xsdl.xfine_data.n52) v(xsdl.xfine_data.n53) v(xsdl.xfine_data.n54) v(xsdl.xfine_data.n55) v(xsdl.xfine_data.n56) v(xsdl.xfine_data.n57) v(xsdl.xfine_data.n58) v(xsdl.xfine_data.n59) v(xsdl.xfine_data.n60) v(xsdl.xfine_data.n61) v(xsdl.xfine_data.n62) v(xsdl.xfine_data.n63) v(xsdl.xfine_data.n64) v(xsdl.xfine_edge.n0) v(xsdl.xfine_edge.n1) v(xsdl.xfine_edge.n2) v(xsdl.xfine_edge.n3) v(xsdl.xfine_edge.n4) v(xsdl.xfine_edge.n5) v(xsdl.xfine_edge.n6) v(xsdl.xfine_edge.n7) v(xsdl.xfine_edge.n8) v(xsdl.xfine_edge.n9) v(xsdl.xfine_edge.n10) v(xsdl.xfine_edge.n11) v(xsdl.xfine_edge.n12) v(xsdl.xfine_edge.n13) v(xsdl.xfine_edge.n14) v(xsdl.xfine_edge.n15) v(xsdl.xfine_edge.n16) v(xsdl.xfine_edge.n17) v(xsdl.xfine_edge.n18) v(xsdl.xfine_edge.n19) v(xsdl.xfine_edge.n20) v(xsdl.xfine_edge.n21) v(xsdl.xfine_edge.n22) v(xsdl.xfine_edge.n23) v(xsdl.xfine_edge.n24) v(xsdl.xfine_edge.n25) v(xsdl.xfine_edge.n26) v(xsdl.xfine_edge.n27) v(xsdl.xfine_edge.n28) v(xsdl.xfine_edge.n29) v(xsdl.xfine_edge.n30) v(xsdl.xfine_edge.n31) v(xsdl.xfine_edge.n32) v(xsdl.xfine_edge.n33) v(xsdl.xfine_edge.n34) v(xsdl.xfine_edge.n35) v(xsdl.xfine_edge.n36) v(xsdl.xfine_edge.n37) v(xsdl.xfine_edge.n38) v(xsdl.xfine_edge.n39) v(xsdl.xfine_edge.n40) v(xsdl.xfine_edge.n41) v(xsdl.xfine_edge.n42) v(xsdl.xfine_edge.n43) v(xsdl.xfine_edge.n44) v(xsdl.xfine_edge.n45) v(xsdl.xfine_edge.n46) v(xsdl.xfine_edge.n47) v(xsdl.xfine_edge.n48) v(xsdl.xfine_edge.n49) v(xsdl.xfine_edge.n50) v(xsdl.xfine_edge.n51) v(xsdl.xfine_edge.n52) v(xsdl.xfine_edge.n53) v(xsdl.xfine_edge.n54) v(xsdl.xfine_edge.n55) v(xsdl.xfine_edge.n56) v(xsdl.xfine_edge.n57) v(xsdl.xfine_edge.n58) v(xsdl.xfine_edge.n59) v(xsdl.xfine_edge.n60) v(xsdl.xfine_edge.n61) v(xsdl.xfine_edge.n62) v(xsdl.xfine_edge.n63) v(xsdl.xfine_edge.n64) )
 let guard = 100e-12
@@ -267,6 +234,8 @@ let jj = vector(65)
 foreach level 0 1
   alterparam all = $level
   reset
+  * reset drops the save list
+  save $pilotvecs
   let lv = $level
   let value = tpilot[lv]
   tran 10p $&value 0 $&ceiling
@@ -370,6 +339,7 @@ alterparam slope1_e = $&value
 * The post script (outdrift.sweep) pairs the output edges with their input edges and forms every
 * figure from this table.
 reset
+save v(vdd) v(in) v(outd) v(oute)
 tran 10p $&tstop 0 $&ceiling
 wrdata sdl_sweep_waves.txt v(vdd) v(in) v(outd) v(oute)
 * the sweep's analysis time, which the post script adds to the pilots' in cpu_s
