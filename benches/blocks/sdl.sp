@@ -159,6 +159,10 @@ foreach code 0 1 2 127 128 129 254 255
   alterparam codee = $code
   alterparam codem = $code
   reset
+  * reset drops the save list; the fine stage edges below read the last code's run
+  save v(vdd) v(in) v(outd) v(oute) v(xsdl.outm) vsdl#branch v(xsdl.xfine_data.n1)
+  save v(xsdl.xfine_data.n2) v(xsdl.xfine_data.n32) v(xsdl.xfine_data.n33)
+  save v(xsdl.xfine_data.n63) v(xsdl.xfine_data.n64)
   tran 10p 12n
   let half = v(vdd)[0] / 2
   meas tran in_r when v(in)=$&half rise=4
@@ -213,6 +217,7 @@ alterparam codem = 0
 foreach tap 1 2 3 4 5 6 7
   alterparam tap = $tap
   reset
+  save v(vdd) v(in) v(outd)
   tran 10p 12n
   let half = v(vdd)[0] / 2
   meas tran in_r when v(in)=$&half rise=4
@@ -240,6 +245,7 @@ alterparam codee = 0
 foreach code $&code_early $&code_late
   alterparam codem = $code
   reset
+  save v(vdd) v(mpd_r) v(mpd_f)
   tran 10p 12n
   let half = v(vdd)[0] / 2
   meas tran level_r avg v(mpd_r) from=10n to=11.9n
