@@ -14,6 +14,11 @@ FINE_UNITS = 255
 TAPS = 8
 DQ_FINE = 32               # fixed code of the DQ delay line: few units on keep its data-dependent
                            # delay small (doc/notes/dq-sdl-code.md), and 32 codes remain for deskew
+# RUN LENGTH
+# One idle byte for the transmitter's power-up pulse, the preamble, the 128 compared bits, the
+# postamble and the drain, and no more. deser reads the last bit on the rclk fall of postamble
+# edge 13 (doc/notes/deser-end-of-burst.md); 14 edges would end in the same serialiser byte, so
+# 16 cost no time. The drain leaves 1 ns after that fall at ss_hot.
 IDLE_BYTES = 1
 PREAMBLE_EDGES = 8
 POSTAMBLE_EDGES = 16       # the strobe edges deser needs after the last data bit to deliver it
