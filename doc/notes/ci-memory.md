@@ -8,3 +8,10 @@ would need about 29 GB on a 24 GB machine.
 
 Fix: `.ci/run` gives signoff one bench slot per 5 GB of memory, at most one per core: four on this
 machine, which holds the four lanes at once.
+
+Later: the bench count comes from measured peaks. Every bench prints `peak_mb`, and
+`signoff/peaks` keeps the largest of one run of each bench on the stock build with the run that
+measured it; `outdrift.peaks` gives signoff as many runs of the largest as fit in nine tenths of
+memory, at most one per core. With the lane at 5380 MB (3 ns window of its tt deck on 008eace, and
+the bench process), the model bench at 2560 MB and the sweep at 1750 MB, that is still four on
+this machine; the lane sets it, and a smaller lane raises it.
