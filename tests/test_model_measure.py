@@ -43,6 +43,11 @@ def calls(monkeypatch):
         log.append(("link", None))
         return pick(LINK, 1.0)
 
+    def link_drift(setting, points, vref_ratio):
+        log.append(("link_drift", list(points)))
+        return {"shifts": [{name: 1e-12 for name in figures.POINT_LINK} for _ in points],
+                "cpu": 5.0}
+
     def backend(setting, points, found):
         log.append(("backend", None))
         return pick(BACK, 3.0)
@@ -54,6 +59,7 @@ def calls(monkeypatch):
     monkeypatch.setattr(decks, "measure_sdl", sdl)
     monkeypatch.setattr(decks, "measure_phgen_drift", phgen)
     monkeypatch.setattr(decks, "measure_link", link)
+    monkeypatch.setattr(decks, "measure_link_drift", link_drift)
     monkeypatch.setattr(decks, "measure_backend", backend)
     monkeypatch.setattr(decks, "measure_mpd", mpd)
     return log
@@ -62,7 +68,7 @@ def calls(monkeypatch):
 def test_corner_alone_runs_no_drift_deck(calls):
     found = figures.measure(Setting, drift=False)
     assert ("sdl", []) in calls
-    assert not [call for call in calls if call[0] == "phgen"]
+    assert not [call for call in calls if call[0] in ("phgen", "link_drift")]
     assert found.drift == []
     assert found.cpu_s == {"link": 1.0, "sdl": 2.0, "dq_path": 3.0, "mpd": 4.0}
 
@@ -71,9 +77,10 @@ def test_drift_points_are_measured_by_default(calls):
     found = figures.measure(Setting)
     points = figures.drift_settings(Setting)
     assert ("sdl", points) in calls and ("phgen", points) in calls
+    assert ("link_drift", points) in calls
     assert [(point.temp_c, point.vdd) for point in found.drift] == points
-    assert found.cpu_s["phgen_drift"] == 8.0
-    assert sum(found.cpu_s.values()) == 18.0
+    assert found.cpu_s["phgen_drift"] == 8.0 and found.cpu_s["link_drift"] == 5.0
+    assert sum(found.cpu_s.values()) == 23.0
 
 
 def test_corner_figures_equal_either_way(calls):
