@@ -20,9 +20,9 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-cells: cells/sdl.spice benches/lib/therm.spice
+cells: cells/sdl.spice cells/sdl_dq.spice benches/lib/therm.spice
 
-cells/sdl.spice: cells/sdl_gen.py | $(ENV)
+cells/sdl.spice cells/sdl_dq.spice &: cells/sdl_gen.py | $(ENV)
 	$(PYTHON) cells/sdl_gen.py
 
 # the sweep's line schedule follows the sdl's stage count

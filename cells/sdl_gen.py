@@ -1,8 +1,11 @@
-"""Write cells/sdl.spice, the strobe delay line with its coarse taps and switched-capacitor fine sections."""
+"""Write cells/sdl.spice, the strobe delay line with its coarse taps and switched-capacitor fine
+sections, and cells/sdl_dq.spice, the DQ path's line built from the same pieces."""
 
 from pathlib import Path
 
-OUTPUT = Path(__file__).resolve().parent / "sdl.spice"
+FOLDER = Path(__file__).resolve().parent
+OUTPUT = FOLDER / "sdl.spice"
+OUTPUT_DQ = FOLDER / "sdl_dq.spice"
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -96,10 +99,14 @@ def wrap(head, names, tail=""):
     return lines
 
 
-def mux8():
+# SUBCIRCUIT NAMES
+# Each line's file holds its own copies of the shared subcircuits under its own name, so that a
+# deck may include both cells and each can be drawn, checked and extracted as a block of its own.
+
+def mux8(cell="sdl"):
     taps = [f"t{index}" for index in range(TAPS)]
     selects = [f"s{bit}" for bit in range(SELECT_BITS)]
-    lines = wrap(".subckt sdl_mux8", taps + selects + ["y", "vdd", "vss"])
+    lines = wrap(f".subckt {cell}_mux8", taps + selects + ["y", "vdd", "vss"])
     lines += ["", "* SELECT COMPLEMENTS"]
     for bit in range(SELECT_BITS):
         lines += inverter(f"s{bit}", f"s{bit}", f"s{bit}b", 0.42, 0.84)
@@ -120,13 +127,13 @@ def mux8():
                 node = f"r{bit}_{pair}"
             merged.append(node)
         level = merged
-    lines += [".ends sdl_mux8", ""]
+    lines += [f".ends {cell}_mux8", ""]
     return lines
 
 
-def fine():
+def fine(cell="sdl"):
     codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
-    lines = wrap(".subckt sdl_fine", ["a", "en", "y", "vdd", "vss"] + codes)
+    lines = wrap(f".subckt {cell}_fine", ["a", "en", "y", "vdd", "vss"] + codes)
     lines += ["", "* INPUT GATE AND ENABLE",
               "* A NAND2 of the tap and the enable isolates the pass gate tree from the first stage.",
               "* With en low n0 rests high, every stage rests and y rests low, while the tap still",
@@ -171,7 +178,7 @@ def fine():
                          comment="minimum switch, on when the line is high" if first else None))
         lines.append(mos(f"H{unit}", f"u{unit}", f"f{unit}", node, "p", SHORT_W,
                          comment="minimum short across the off unit" if first else None))
-    lines += [".ends sdl_fine", ""]
+    lines += [f".ends {cell}_fine", ""]
     return lines
 
 
@@ -210,16 +217,9 @@ def detector():
     return lines
 
 
-def top():
-    ports = ["in"]
-    for _, select in SELECTORS:
-        ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
-    ports += [enable for *_, enable in SECTIONS]
-    ports += ["outd", "oute", "mpd_r", "mpd_f", "vdd", "vss"]
-    for _, _, code, _, _ in SECTIONS:
-        ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
-    lines = wrap(".subckt sdl", ports)
-    lines += ["", "* COARSE CHAIN",
+def coarse():
+    """Coarse chain and tap buffers, the same in both lines."""
+    lines = ["", "* COARSE CHAIN",
               "* Every cell is two equal inverters. The tap buffer reads the inner node and an equal",
               "* dummy the outer node, so both inverters of a cell drive the same gates and wire at",
               "* every corner and the rise-fall difference does not grow with the tap. A MIM stand-in",
@@ -247,6 +247,19 @@ def top():
                           comment="drives a pass gate of each selector" if first else None)
         lines += inverter(f"tm{tap}", f"t{tap}", f"tm{tap}", *TAP_BUF,
                           comment="dummy, the tap buffer's load on the outer node" if first else None)
+    return lines
+
+
+def top():
+    ports = ["in"]
+    for _, select in SELECTORS:
+        ports += [f"{select}{bit}" for bit in range(SELECT_BITS)]
+    ports += [enable for *_, enable in SECTIONS]
+    ports += ["outd", "oute", "mpd_r", "mpd_f", "vdd", "vss"]
+    for _, _, code, _, _ in SECTIONS:
+        ports += [f"{code}{unit}" for unit in range(1, UNITS + 1)]
+    lines = wrap(".subckt sdl", ports)
+    lines += coarse()
     taps = " ".join(f"tb{tap}" for tap in range(TAPS))
     lines += ["", "* TAP SELECT"]
     for name, select in SELECTORS:
@@ -295,11 +308,52 @@ def top():
     return lines
 
 
+def dq_top():
+    selects = [f"sel{bit}" for bit in range(SELECT_BITS)]
+    codes = [f"f{unit}" for unit in range(1, UNITS + 1)]
+    lines = wrap(".subckt sdl_dq", ["in"] + selects + ["en", "out", "vdd", "vss"] + codes)
+    lines += ["* The strobe line's coarse chain, one tap selector and its data section, with the",
+              "* loads that the strobe line's data path sees copied as gates, so that at equal tap",
+              "* and code the two delays match by construction."]
+    lines += coarse()
+    taps = " ".join(f"tb{tap}" for tap in range(TAPS))
+    lines += ["", "* TAP SELECT",
+              "* The dummy selector stands for the strobe line's edge selector on the same tap: every",
+              "* tap buffer drives two pass gates, and the selected one two open paths. Past its",
+              "* first buffer nothing reaches the taps, so its output carries its wire alone."]
+    lines.append(f"Xmux_data {taps} {' '.join(selects)} tap_data vdd vss sdl_dq_mux8")
+    lines.append("Cw_tap_data tap_data vss 4f")
+    lines.append(f"Xmux_dummy {taps} {' '.join(selects)} tap_dummy vdd vss sdl_dq_mux8")
+    lines.append("Cw_tap_dummy tap_dummy vss 4f")
+    lines += ["", "* MASTER INPUT DUMMY",
+              "* The strobe line's data tap feeds the master section's input too. A copy of that",
+              "* NAND2 and its first stage, running with the line, loads this tap alike."]
+    lines.append(mos("Namaster", "m0", "tap_data", "xmaster", "n", FINE_NAND[0],
+                     comment="as the fine input NAND2"))
+    lines.append(mos("Nbmaster", "xmaster", "en", "vss", "n", FINE_NAND[1]))
+    lines.append(mos("Pamaster", "m0", "tap_data", "vdd", "p", FINE_NAND[2]))
+    lines.append(mos("Pbmaster", "m0", "en", "vdd", "p", ENABLE_WP))
+    lines += inverter("master", "m0", "m1", FINE_WN, FINE_WP, comment="as a fine stage")
+    lines.append("Cw_m1 m1 vss 3f")
+
+    lines += ["", "* FINE SECTION"]
+    lines += wrap("Xfine_data tap_data en out vdd vss", codes, "sdl_dq_fine")
+
+    lines += ["", "* DETECTOR INPUT DUMMY",
+              "* The strobe line's outd drives the master detector's input inverter, whose output",
+              "* drives one inverter and a flop's two clock inverters, copied here as one gate."]
+    lines += inverter("fd", "out", "out_b", *PD_IN, comment="as the detector's fd")
+    lines += inverter("fdload", "out_b", "out_l", 3 * PD_IN[0], 3 * PD_IN[1],
+                      comment="three detector inverters' gates")
+    lines += [".ends sdl_dq", ""]
+    return lines
+
+
 def main():
-    lines = ["* Generated by cells/sdl_gen.py, not edited by hand.",
-             "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
-    lines += mux8() + fine() + detector() + top()
-    OUTPUT.write_text("\n".join(lines))
+    header = ["* Generated by cells/sdl_gen.py, not edited by hand.",
+              "* Run python3 cells/sdl_gen.py to rebuild it.", ""]
+    OUTPUT.write_text("\n".join(header + mux8() + fine() + detector() + top()))
+    OUTPUT_DQ.write_text("\n".join(header + mux8("sdl_dq") + fine("sdl_dq") + dq_top()))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import numpy as np
 
 from outdrift import corners, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (DQ_FINE, EDGE, SOURCE_OHMS, SUPPLY, TAPS, UI, Codes,
-                               inverter_load, pwl, route, sdl_ports, source)
+                               inverter_load, pwl, route, sdl_dq_ports, sdl_ports, source)
 
 FIGURE = re.compile(r"^fig (\w+) (\S+)\s*$", re.M)
 STEP_CEILING = 20e-12
@@ -549,9 +549,7 @@ def phase_generator_and_samplers(setting, dqin):
 def path_deck(setting, vref_ratio):
     bits = path_bits()
     stop = LINK_START + len(bits) * UI + 5 * UI + SDL_DELAY_BOUND
-    name, extra = parked_cells(setting.cells, "d")
     deck = [setting.preamble("DQ path from the pad to the samplers, bench strobe clocks")]
-    deck.append("* DQ DELAY LINE WITH ITS PARKED SECTIONS CUT DOWN\n" + extra)
     deck.append("* SUPPLIES\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n"
                 f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
                 "Cref vref 0 10p\n"
@@ -569,13 +567,11 @@ def path_deck(setting, vref_ratio):
                                {"in": "dq_pad_rx", "vref": "vref", "outp": "dq_rxp",
                                 "outn": "dq_rxn", **SUPPLY}) + "\n")
     deck.append(route("dq_rxp", "route_rx_sdl") + inverter_load("dq_rxn", "route_rx_sdl"))
-    deck.append("* DQ DELAY LINE, DATA SECTION AT ITS FIXED CODE\n")
-    ports = sdl_ports(Codes(0, DQ_FINE, 0, 0, 0), parked_edge=True, enabled="d")
-    ports.update({"in": "dq_rxp", "outd": "dq_dly", "oute": "dq_dly_e", "mpd_r": "dq_mpd_r",
-                  "mpd_f": "dq_mpd_f", **SUPPLY})
-    deck.append(spice.instance("sdl_dq", name, setting.cells + extra, ports) + "\n")
-    deck.append(route("dq_dly", "route_sdl_pg") + inverter_load("dq_dly_e", "route_sdl_pg")
-                + route("dq_mpd_r", "route_logic") + route("dq_mpd_f", "route_logic"))
+    deck.append("* DQ DELAY LINE AT ITS FIXED CODE\n")
+    ports = sdl_dq_ports(DQ_FINE)
+    ports.update({"in": "dq_rxp", "out": "dq_dly", **SUPPLY})
+    deck.append(spice.instance("sdl_dq", "sdl_dq", setting.cells, ports) + "\n")
+    deck.append(route("dq_dly", "route_sdl_pg"))
     deck.append("* BENCH STROBE CLOCKS, SLIDING AGAINST THE DATA\n")
     deck.append(source("rst", "pg_rst", f"PWL(0 {{vdd}} {CLOCK_START / 2:.4e} {{vdd}} "
                                         f"{CLOCK_START / 2 + EDGE:.4e} 0)"))

@@ -27,3 +27,22 @@ def supply_power(volts, currents):
     for volt, current in zip(volts, currents, strict=True):
         total = total - np.asarray(volt, dtype=float) * np.asarray(current, dtype=float)
     return total
+
+
+def part_energies(time, rails, currents, start, stop):
+    """Energy of each part from the zero-volt sources that feed it.
+
+    rails maps a part to {rail: volts}; currents maps (part, rail) to the branch current of its
+    source, which flows from the lane's rail into the part, so the part draws volts * current.
+    Every source of every part must be there."""
+    energies = {}
+    for part, volts in rails.items():
+        if not volts:
+            raise ValueError(f"part {part} has no rail")
+        power = 0.0
+        for rail, volt in volts.items():
+            if (part, rail) not in currents:
+                raise ValueError(f"no current of part {part} on rail {rail}")
+            power = power + volt * np.asarray(currents[(part, rail)], dtype=float)
+        energies[part] = integrate(time, np.broadcast_to(power, np.shape(time)), start, stop)
+    return energies

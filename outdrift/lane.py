@@ -10,9 +10,9 @@ import numpy as np
 from model import bench as model_bench, figures as block_figures
 from model.link import Link
 from outdrift import energy, eye, prbs, spice, spicedata
-from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, POSTAMBLE_EDGES, PREAMBLE_EDGES,
-                               SAMPLER_PHASES, UI, Codes, Setting, lane_deck, preamble_at_pad,
-                               reset_release)
+from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, PARTS, POSTAMBLE_EDGES,
+                               PREAMBLE_EDGES, SAMPLER_PHASES, UI, Codes, Setting, ammeter,
+                               lane_deck, preamble_at_pad, reset_release)
 
 RCLK_BITS = 8               # deser delivers eight bits on each rclk falling edge
 RCLK_PERIOD = RCLK_BITS * UI
@@ -93,7 +93,8 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
     saves = (["v(dq_pad_tx)", "v(dq_pad_rx)", "v(dq_rxp)", "v(dq)", "v(dqb)", "v(rclk)",
               "v(ckd)", f"v({MASTER})"]
              + [f"v({name})" for name in SAMPLER_PHASES[:4]]
-             + [f"v(rd{index})" for index in range(8)] + ["vip#branch", "viq#branch"])
+             + [f"v(rd{index})" for index in range(8)] + ["vip#branch", "viq#branch"]
+             + [f"{ammeter(part, rail)}#branch" for part, rails in PARTS.items() for rail in rails])
     deck, stop = lane_deck(setting, codes, data, vref_ratio, saves, strobe_delay, "lane")
     cpu, log = spice.run(deck, setting.folder, "lane")
     usage = spice.rusage(log)
@@ -129,6 +130,16 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
     power = energy.supply_power([setting.vdd, setting.vddq],
                                 [waves["vip#branch"], waves["viq#branch"]])
     joules = energy.integrate(time, power, start, start + len(data) * UI)
+    volts = {"vdd": setting.vdd, "vddq": setting.vddq}
+    parts = energy.part_energies(
+        time, {part: {rail: volts[rail] for rail in rails} for part, rails in PARTS.items()},
+        {(part, rail): waves[f"{ammeter(part, rail)}#branch"]
+         for part, rails in PARTS.items() for rail in rails},
+        start, start + len(data) * UI)
+    per_bit = {f"energy_{part}_pj_per_bit": value / len(data) * 1e12
+               for part, value in parts.items()}
+    # bench loads on the lane's rails outside every part: the receivers' spare output loads
+    per_bit["energy_outside_parts_pj_per_bit"] = (joules - sum(parts.values())) / len(data) * 1e12
     uis = stop / UI
     return {
         "bits_sent": len(data),
@@ -141,6 +152,7 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
         "sampler_crossing_spread_ps": spread * 1e12,
         "data_clock_offset_ps": offset * 1e12,
         "energy_pj_per_bit": joules / len(data) * 1e12,
+        **per_bit,
         "master_minus_data_rise_ps": master_rise * 1e12,
         "master_minus_data_fall_ps": master_fall * 1e12,
         "bits_simulated": round(uis),

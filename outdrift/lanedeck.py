@@ -26,6 +26,12 @@ RX_PATH = 0.6e-9           # line and receiver, about, at every corner
 RESET_LEAD = 1.5e-9        # phase generator reset released this long before the preamble arrives
 SAMPLER_PHASES = ("ckd0", "ckd1", "ckd2", "ckd3", "cke0", "cke1", "cke2", "cke3")
 SUPPLY = {"vdd": "vdd_ip", "vss": "0", "vddq": "vddq_ip"}
+# ENERGY PARTS
+# Each part of the lane draws its rails through zero-volt sources of its own, so that its energy
+# comes from its own current; vip and viq still carry the whole lane. The termination has no
+# rail: the driver's vddq current is the link's.
+PARTS = {"ser": ("vdd",), "drv": ("vdd", "vddq"), "rx": ("vdd",), "sdl": ("vdd",),
+         "sdl_dq": ("vdd",), "phgen": ("vdd",), "sampler": ("vdd",), "deser": ("vdd",)}
 ROUTES = ("route_rx_sdl", "route_sdl_pg", "route_dq_smp", "route_clock", "route_logic")
 
 
@@ -153,6 +159,39 @@ def sdl_ports(codes, parked_edge=False, enabled=SECTIONS):
     return table
 
 
+def sdl_dq_ports(fine, tap=0, enabled=True):
+    """Connections of the DQ line's code inputs: thermometer lines, binary tap and its enable."""
+    if not 0 <= fine <= FINE_UNITS:
+        raise spice.SimulationError(f"fine code {fine} is outside 0..{FINE_UNITS}")
+    if not 0 <= tap < TAPS:
+        raise spice.SimulationError(f"tap {tap} is outside 0..{TAPS - 1}")
+    table = {"en": "code_hi" if enabled else "code_lo"}
+    for bit in range(3):
+        table[f"sel{bit}"] = "code_hi" if tap >> bit & 1 else "code_lo"
+    for unit in range(1, FINE_UNITS + 1):
+        table[f"f{unit}"] = "code_hi" if unit <= fine else "code_lo"
+    return table
+
+
+def part_supply(part):
+    """Rails of one energy part, each behind its own zero-volt source."""
+    if part not in PARTS:
+        raise spice.SimulationError(f"no energy part {part}")
+    rails = {rail: f"{rail}_{part}" for rail in PARTS[part]}
+    return {"vdd": rails.get("vdd", "vdd_ip"), "vss": "0", "vddq": rails.get("vddq", "vddq_ip")}
+
+
+def ammeter(part, rail):
+    """Name of the zero-volt source that feeds one rail of a part."""
+    return f"vpart_{part}_{rail}"
+
+
+def ammeters():
+    """The zero-volt sources of every part: current flows from the lane's rail into the part."""
+    return "".join(f"{ammeter(part, rail)} {rail}_ip {rail}_{part} 0\n"
+                   for part, rails in PARTS.items() for rail in rails)
+
+
 def route(node, name):
     """The wire of a route, by its parameter in the route table."""
     if name not in ROUTES:
@@ -212,6 +251,7 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
     text = [setting.preamble(title)]
 
     text.append("* SUPPLIES\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n")
+    text.append("* ENERGY PARTS\n" + ammeters())
     text.append(f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
                 "Cref vref 0 10p\n")
     text.append("Vcodehi code_hi_src 0 {vdd}\nRcodehi code_hi_src code_hi 100\n"
@@ -241,10 +281,11 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
         text.append(f"* {lane.upper()} LINK\n")
         ser = {f"d{bit}": f"{lane}_d{bit}" for bit in range(8)}
         ser.update(ck250="ck250", ckq0="ckq0", ckq90="ckq90", ckq180="ckq180",
-                   ckq270="ckq270", dout=f"{lane}_ser", **SUPPLY)
+                   ckq270="ckq270", dout=f"{lane}_ser", **part_supply("ser"))
         text.append(spice.instance(f"ser_{lane}", "ser8", cells, ser) + "\n")
         text.append(spice.instance(f"drv_{lane}", "txdrv", cells,
-                                   dict(din=f"{lane}_ser", pad=f"{lane}_pad_tx", **SUPPLY)) + "\n")
+                                   dict(din=f"{lane}_ser", pad=f"{lane}_pad_tx",
+                                        **part_supply("drv"))) + "\n")
         text.append(f"Xpadtx_{lane} {lane}_pad_tx pad\n"
                     f"Xline_{lane} {lane}_pad_tx {lane}_pad_rx line_{lane}\n"
                     f"Xpadrx_{lane} {lane}_pad_rx pad\n")
@@ -252,22 +293,19 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
                                    dict(pad=f"{lane}_pad_rx", **SUPPLY)) + "\n")
         text.append(spice.instance(f"rx_{lane}", "rx", cells,
                                    {"in": f"{lane}_pad_rx", "vref": "vref", "outp": f"{lane}_rxp",
-                                    "outn": f"{lane}_rxn", **SUPPLY}) + "\n")
+                                    "outn": f"{lane}_rxn", **part_supply("rx")}) + "\n")
         text.append("* receiver outputs, the unused one loaded like the other\n"
                     + route(f"{lane}_rxp", "route_rx_sdl")
                     + inverter_load(f"{lane}_rxn", "route_rx_sdl"))
 
     text.append("* DELAY LINES\n")
-    # the DQ line runs its data section only
-    dq_line = sdl_ports(Codes(0, DQ_FINE, 0, 0, 0), parked_edge=True, enabled="d")
-    dq_line.update({"in": "dq_rxp", "outd": "dq_dly", "oute": "dq_dly_e", "mpd": "dq_mpd",
-                    "mpd_r": "dq_mpd_r", "mpd_f": "dq_mpd_f", **SUPPLY})
-    text.append(spice.instance("sdl_dq", "sdl", cells, dq_line) + "\n")
-    text.append("* DQ line output to the data copy, parked edge output loaded like it\n"
-                + route("dq_dly", "route_sdl_pg") + inverter_load("dq_dly_e", "route_sdl_pg"))
+    dq_line = sdl_dq_ports(DQ_FINE)
+    dq_line.update({"in": "dq_rxp", "out": "dq_dly", **part_supply("sdl_dq")})
+    text.append(spice.instance("sdl_dq", "sdl_dq", cells, dq_line) + "\n")
+    text.append("* DQ line output to the data copy\n" + route("dq_dly", "route_sdl_pg"))
     strobe = sdl_ports(codes)
     strobe.update({"in": "dqs_rxp", "outd": "ckd", "oute": "cke", "mpd": "mpd", "mpd_r": "mpd_r",
-                   "mpd_f": "mpd_f", **SUPPLY})
+                   "mpd_f": "mpd_f", **part_supply("sdl")})
     text.append(spice.instance("sdl_dqs", "sdl", cells, strobe) + "\n")
     text.append("* strobe line outputs to the phase generator\n"
                 + route("ckd", "route_sdl_pg") + route("cke", "route_sdl_pg"))
@@ -275,17 +313,17 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
     if detectors:
         text.append("* master phase detector outputs to the logic\n")
     for port in detectors:
-        text.append(route(port, "route_logic") + route(f"dq_{port}", "route_logic"))
+        text.append(route(port, "route_logic"))
 
     text.append("* PHASE GENERATOR, SAMPLERS, DESERIALISER\n")
     phases = {name: name for name in SAMPLER_PHASES}
     text.append(spice.instance("pg", "phgen", cells,
                                dict(ckd="ckd", cke="cke", rst="pg_rst", dqin="dq_dly", rclk="rclk",
-                                    dq="dq", dqb="dqb", **phases, **SUPPLY)) + "\n")
+                                    dq="dq", dqb="dqb", **phases, **part_supply("phgen"))) + "\n")
     for index, phase in enumerate(SAMPLER_PHASES):
         text.append(spice.instance(f"smp{index}", "sampler", cells,
                                    dict(inp="dq", inn="dqb", clk=phase, q=f"s{index}",
-                                        qb=f"sb{index}", **SUPPLY)) + "\n")
+                                        qb=f"sb{index}", **part_supply("sampler"))) + "\n")
         text.append(f"Cqb{index} sb{index} 0 8f\n")
     text.append("* routes of dq, dqb, the sampling clocks, the sampler outputs and rclk\n"
                 + route("dq", "route_dq_smp") + route("dqb", "route_dq_smp")
@@ -293,7 +331,7 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
                 + "".join(route(f"s{index}", "route_logic") for index in range(8))
                 + route("rclk", "route_logic"))
     deser = {f"s{index}": f"s{index}" for index in range(8)}
-    deser.update(phases, rclk="rclk", rtog="rtog", **SUPPLY)
+    deser.update(phases, rclk="rclk", rtog="rtog", **part_supply("deser"))
     for index in range(8):
         deser[f"rd{index}"] = f"rd{index}"
         deser[f"re{index}"] = f"re{index}"

@@ -210,26 +210,20 @@ def measure(table, vdd):
 
 # DELAY LINE INSTANCES
 
-# Ports the deck needs on the sdl; an older cell without its section enables would run the DQ
-# instance's parked sections with the data.
+# Ports the deck needs on each line; an older strobe line without its section enables would run
+# its sections unasked.
 SDL_REQUIRED = ("in", "outd", "oute", "mpd_r", "mpd_f", "en_d", "en_e", "en_m", "vdd", "vss")
-# Sections that run in each instance
-SDL_ENABLED = {"dq": ("en_d",), "dqs": ("en_d", "en_e", "en_m")}
+SDL_DQ_REQUIRED = ("in", "out", "en", "vdd", "vss")
 
 
-def sdl_port(port, line):
-    """Node of one sdl port in the deck: `line` is "dq" or "dqs"."""
-    fixed = {"in": f"{line}_rxp", "vdd": "vdd", "vss": "0"}
-    outputs = {"dq": {"outd": "dq_dly", "oute": "dq_dly_e"},
-               "dqs": {"outd": "ckd", "oute": "cke"}}[line]
+def sdl_port(port):
+    """Node of one port of the strobe line, all three sections running."""
+    fixed = {"in": "dqs_rxp", "vdd": "vdd", "vss": "0", "outd": "ckd", "oute": "cke",
+             "mpd_r": "dqs_mpd_r", "mpd_f": "dqs_mpd_f"}
     if port in fixed:
         return fixed[port]
-    if port in outputs:
-        return outputs[port]
-    if port in ("mpd_r", "mpd_f"):
-        return f"{line}_{port}"
     if port in ("en_d", "en_e", "en_m"):
-        return "code_hi" if port in SDL_ENABLED[line] else "code_lo"
+        return "code_hi"
     if re.fullmatch(r"sel[de][0-2]", port):
         return "code_lo"
     for prefix in ("fd", "fe", "fm"):
@@ -237,29 +231,37 @@ def sdl_port(port, line):
             unit = int(port[2:])
             if not 1 <= unit <= FINE_UNITS:
                 raise SimulationError(f"sdl port {port} is outside the fine section")
-            if prefix == "fm":
-                return "code_lo"
-            if line == "dq":
-                return "code_hi" if prefix == "fd" and unit <= DQ_CODE else "code_lo"
-            return f"s{prefix}{unit}"
+            return "code_lo" if prefix == "fm" else f"s{prefix}{unit}"
     raise SimulationError(f"sdl port {port} has no connection in the dqpath deck")
 
 
-def sdl_instances(netlist):
-    """Both sdl instances of the deck, every port connected by name.
+def sdl_dq_port(port):
+    """Node of one port of the DQ line: tap 0, its section at DQ_CODE."""
+    fixed = {"in": "dq_rxp", "out": "dq_dly", "en": "code_hi", "vdd": "vdd", "vss": "0"}
+    if port in fixed:
+        return fixed[port]
+    if re.fullmatch(r"sel[0-2]", port):
+        return "code_lo"
+    if port.startswith("f") and port[1:].isdigit():
+        unit = int(port[1:])
+        if not 1 <= unit <= FINE_UNITS:
+            raise SimulationError(f"sdl_dq port {port} is outside the fine section")
+        return "code_hi" if unit <= DQ_CODE else "code_lo"
+    raise SimulationError(f"sdl_dq port {port} has no connection in the dqpath deck")
 
-    The DQ instance runs its data section only, the DQS instance all three.
-    """
-    ports = spice.ports(netlist, "sdl")
-    missing = [port for port in SDL_REQUIRED if port not in ports]
-    if missing:
-        raise SimulationError(f"the sdl has no port {', '.join(missing)}")
+
+def sdl_instances(netlist):
+    """The DQ line and the strobe line of the deck, every port connected by name."""
     text = []
-    for line in ("dq", "dqs"):
-        connections = {port: sdl_port(port, line) for port in ports}
-        text.append(spice.instance(f"sdl_{line}", "sdl", netlist, connections))
-        for flop in ("mpd_r", "mpd_f"):
-            text.append(f"Cw_{line}_{flop} {line}_{flop} 0 {{route_logic}}")
+    for label, cell, required, connect in (("sdl_dq", "sdl_dq", SDL_DQ_REQUIRED, sdl_dq_port),
+                                           ("sdl_dqs", "sdl", SDL_REQUIRED, sdl_port)):
+        ports = spice.ports(netlist, cell)
+        missing = [port for port in required if port not in ports]
+        if missing:
+            raise SimulationError(f"the {cell} has no port {', '.join(missing)}")
+        text.append(spice.instance(label, cell, netlist, {port: connect(port) for port in ports}))
+    for flop in ("mpd_r", "mpd_f"):
+        text.append(f"Cw_dqs_{flop} dqs_{flop} 0 {{route_logic}}")
     return "\n".join(text) + "\n"
 
 

@@ -111,7 +111,7 @@ def test_lane_deck_loads_every_route_from_the_table():
     deck = lane_text(cells)
     loads = dict(re.findall(r"^Cw_\S+ (\S+) 0 \{(route_\w+)\}$", deck, re.M))
     expected = {"dq_rxp": "route_rx_sdl", "dqs_rxp": "route_rx_sdl", "dq_rxn": "route_rx_sdl",
-                "dqs_rxn": "route_rx_sdl", "dq_dly": "route_sdl_pg", "dq_dly_e": "route_sdl_pg",
+                "dqs_rxn": "route_rx_sdl", "dq_dly": "route_sdl_pg",
                 "ckd": "route_sdl_pg", "cke": "route_sdl_pg", "dq": "route_dq_smp",
                 "dqb": "route_dq_smp", "rclk": "route_logic"}
     expected.update({phase: "route_clock" for phase in lanedeck.SAMPLER_PHASES})
@@ -121,30 +121,67 @@ def test_lane_deck_loads_every_route_from_the_table():
         assert loads.get(node) == wire, node
     for port in ("mpd", "mpd_r", "mpd_f"):
         if port in spice.ports(cells, "sdl"):
-            assert loads[port] == loads[f"dq_{port}"] == "route_logic"
+            assert loads[port] == "route_logic"
     # no literal wire is left between the blocks; the unused sampler outputs keep their stubs
     assert not re.search(r"^C\w* (?!vref|sb\d)\S+ 0 \d+f$", deck, re.M)
 
 
-def test_lane_deck_enables_all_strobe_sections_and_the_dq_data_section():
+def test_lane_deck_enables_all_strobe_sections_and_the_dq_line():
     ports = ("in seld0 seld1 seld2 sele0 sele1 sele2 en_d en_e en_m outd oute mpd_r mpd_f vdd vss "
              + " ".join(f"f{section}{unit}" for section in "dem" for unit in range(1, 256)))
+    dq_ports = "in sel0 sel1 sel2 en out vdd vss " + " ".join(f"f{unit}" for unit in range(1, 256))
     cells = "".join(path.read_text() for path in sorted((corners.ROOT / "cells").glob("*.spice"))
-                    if path.stem != "sdl")
-    cells += f".subckt sdl {ports}\n.ends sdl\n"
+                    if path.stem not in ("sdl", "sdl_dq"))
+    cells += f".subckt sdl {ports}\n.ends sdl\n.subckt sdl_dq {dq_ports}\n.ends sdl_dq\n"
     deck = re.sub(r"\n\+", " ", lane_text(cells))
     lines = {line.split()[0]: line.split() for line in deck.splitlines()
              if line.startswith("Xsdl_")}
+    assert lines["Xsdl_dq"][-1] == "sdl_dq" and lines["Xsdl_dqs"][-1] == "sdl"
     order = ports.split()
-    for label, enables in (("Xsdl_dq", ("code_hi", "code_lo", "code_lo")),
-                           ("Xsdl_dqs", ("code_hi", "code_hi", "code_hi"))):
-        nodes = lines[label][1:-1]
-        assert tuple(nodes[order.index(f"en_{section}")] for section in "dem") == enables
+    nodes = lines["Xsdl_dqs"][1:-1]
+    assert tuple(nodes[order.index(f"en_{section}")] for section in "dem") == ("code_hi",) * 3
+    dq = dict(zip(dq_ports.split(), lines["Xsdl_dq"][1:-1]))
+    assert dq["en"] == "code_hi" and dq["in"] == "dq_rxp" and dq["out"] == "dq_dly"
+    assert [dq[f"sel{bit}"] for bit in range(3)] == ["code_lo"] * 3
+    on = [unit for unit in range(1, 256) if dq[f"f{unit}"] == "code_hi"]
+    assert on == list(range(1, lanedeck.DQ_FINE + 1))
     assert lines["Xsdl_dqs"][1 + order.index("mpd_r")] == "mpd_r"
-    assert lines["Xsdl_dq"][1 + order.index("mpd_f")] == "dq_mpd_f"
-    assert "Cw_mpd_f mpd_f 0 {route_logic}" in deck and "Cw_dq_mpd_r dq_mpd_r 0 {route_logic}" in deck
+    assert "Cw_mpd_f mpd_f 0 {route_logic}" in deck and "dq_mpd" not in deck
     with pytest.raises(spice.SimulationError):
         lanedeck.sdl_ports(lanedeck.Codes(), enabled="dx")
+
+
+def test_sdl_dq_ports_tap_code_and_enable():
+    table = lanedeck.sdl_dq_ports(3, tap=6)
+    assert [table[f"sel{bit}"] for bit in range(3)] == ["code_lo", "code_hi", "code_hi"]
+    assert table["f3"] == "code_hi" and table["f4"] == "code_lo" and table["en"] == "code_hi"
+    assert lanedeck.sdl_dq_ports(0, enabled=False)["en"] == "code_lo"
+    assert all(lanedeck.sdl_dq_ports(255)[f"f{unit}"] == "code_hi" for unit in range(1, 256))
+    for fine, tap in ((256, 0), (-1, 0), (0, 8)):
+        with pytest.raises(spice.SimulationError):
+            lanedeck.sdl_dq_ports(fine, tap)
+
+
+def test_lane_deck_feeds_every_part_through_its_own_source():
+    cells = "".join(path.read_text() for path in sorted((corners.ROOT / "cells").glob("*.spice")))
+    deck = re.sub(r"\n\+", " ", lane_text(cells))
+    sources = re.findall(r"^(vpart_\w+) (\w+) (\w+) 0$", deck, re.M)
+    assert len(sources) == sum(len(rails) for rails in lanedeck.PARTS.values())
+    for name, plus, minus in sources:
+        rail = plus[:-len("_ip")]
+        assert plus in ("vdd_ip", "vddq_ip") and minus.startswith(rail + "_")
+    instances = {line.split()[0]: line.split() for line in deck.splitlines()
+                 if line.startswith("X")}
+    expected = {"Xser_dq": "ser", "Xser_dqs": "ser", "Xdrv_dq": "drv", "Xdrv_dqs": "drv",
+                "Xrx_dq": "rx", "Xrx_dqs": "rx", "Xsdl_dqs": "sdl", "Xsdl_dq": "sdl_dq",
+                "Xpg": "phgen", "Xdes": "deser"}
+    expected.update({f"Xsmp{index}": "sampler" for index in range(8)})
+    for label, part in expected.items():
+        nodes = instances[label][1:-1]
+        assert f"vdd_{part}" in nodes and "vdd_ip" not in nodes, label
+    assert "vddq_drv" in instances["Xdrv_dq"] and "vddq_ip" not in instances["Xdrv_dqs"]
+    with pytest.raises(spice.SimulationError):
+        lanedeck.part_supply("odt")
 
 
 def test_line_skew_from_channel_model():

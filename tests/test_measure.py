@@ -1,7 +1,9 @@
+import subprocess
+
 import numpy as np
 import pytest
 
-from outdrift import energy, eye, prbs, spicedata
+from outdrift import energy, eye, lanedeck, prbs, spicedata
 
 UI = 500e-12
 
@@ -171,6 +173,50 @@ def test_energy_bad_window_or_input_fails():
     power[5] = np.nan
     with pytest.raises(ValueError):
         energy.integrate(time, power, 1e-9, 6e-9)
+
+
+def test_part_energies_known_currents_in_both_orders():
+    time = np.linspace(0, 10e-9, 101)
+    rails = {"sdl": {"vdd": 1.8}, "drv": {"vdd": 1.8, "vddq": 0.6}}
+    currents = {("sdl", "vdd"): np.full_like(time, 2e-3), ("drv", "vdd"): np.full_like(time, 1e-3),
+                ("drv", "vddq"): np.full_like(time, 4e-3)}
+    found = energy.part_energies(time, rails, currents, 1e-9, 6e-9)
+    assert found["sdl"] == pytest.approx(18e-12)
+    assert found["drv"] == pytest.approx(21e-12)
+    swapped = dict(currents)
+    swapped[("sdl", "vdd")], swapped[("drv", "vdd")] = currents[("drv", "vdd")], currents[("sdl", "vdd")]
+    found = energy.part_energies(time, rails, swapped, 1e-9, 6e-9)
+    assert found["sdl"] == pytest.approx(9e-12)
+    assert found["drv"] == pytest.approx(30e-12)
+
+
+def test_part_energies_missing_source_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        energy.part_energies(time, {"drv": {"vdd": 1.8, "vddq": 0.6}},
+                             {("drv", "vdd"): np.ones_like(time)}, 1e-9, 6e-9)
+    with pytest.raises(ValueError):
+        energy.part_energies(time, {"rx": {}}, {}, 1e-9, 6e-9)
+
+
+def test_part_source_sign_in_ngspice(tmp_path):
+    """A zero-volt source of the lane deck feeding 1 kohm from 1.8 V: 3.24 mW, positive."""
+    deck = ["part source sign", "Vip vdd_ip 0 1.8", "Viq vddq_ip 0 0.6",
+            lanedeck.ammeters().strip(), "Rload vdd_sdl 0 1k", "Rq vddq_drv 0 2k",
+            ".tran 0.1n 10n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata parts.txt {lanedeck.ammeter('sdl', 'vdd')}#branch "
+            f"{lanedeck.ammeter('drv', 'vddq')}#branch", ".endc", ".end"]
+    (tmp_path / "parts.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "parts.sp"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = [f"{lanedeck.ammeter('sdl', 'vdd')}#branch", f"{lanedeck.ammeter('drv', 'vddq')}#branch"]
+    waves = spicedata.read(tmp_path / "parts.txt", names)
+    found = energy.part_energies(waves["scale"], {"sdl": {"vdd": 1.8}, "drv": {"vddq": 0.6}},
+                                 {("sdl", "vdd"): waves[names[0]], ("drv", "vddq"): waves[names[1]]},
+                                 1e-9, 6e-9)
+    assert found["sdl"] == pytest.approx(1.8 ** 2 / 1e3 * 5e-9, rel=1e-3)
+    assert found["drv"] == pytest.approx(0.6 ** 2 / 2e3 * 5e-9, rel=1e-3)
 
 
 # WRDATA

@@ -203,6 +203,8 @@ def test_deck_pattern_matches_the_stream():
 # DELAY LINE INSTANCES
 
 CASES = path.ROOT / "tests" / "cases"
+DQ_LINE = (".subckt sdl_dq in sel0 sel1 sel2 en out vdd vss "
+           + " ".join(f"f{unit}" for unit in range(1, 256)) + "\n.ends sdl_dq\n")
 
 
 def instance_nodes(text, label):
@@ -212,31 +214,45 @@ def instance_nodes(text, label):
 
 
 def test_sdl_instances_connect_by_name():
-    netlist = (CASES / "sdl_ports_enables.spice").read_text()
+    netlist = (CASES / "sdl_ports_enables.spice").read_text() + DQ_LINE
     text = path.sdl_instances(netlist)
     ports = path.spice.ports(netlist, "sdl")
     assert ports[7:14] == ["en_d", "en_e", "en_m", "outd", "oute", "mpd_r", "mpd_f"]
     assert path.spice.ports((path.ROOT / "cells" / "sdl.spice").read_text(), "sdl") == ports
-    dq = dict(zip(ports, instance_nodes(text, "Xsdl_dq")))
+    dq_ports = path.spice.ports(netlist, "sdl_dq")
+    assert path.spice.ports((path.ROOT / "cells" / "sdl_dq.spice").read_text(),
+                            "sdl_dq") == dq_ports
+    dq = dict(zip(dq_ports, instance_nodes(text, "Xsdl_dq")))
     dqs = dict(zip(ports, instance_nodes(text, "Xsdl_dqs")))
-    assert dq["in"] == "dq_rxp" and dq["outd"] == "dq_dly" and dq["oute"] == "dq_dly_e"
+    joined = re.sub(r"\n\+", " ", text)
+    cells = {line.split()[0]: line.split()[-1] for line in joined.splitlines()
+             if line.startswith("Xsdl")}
+    assert cells == {"Xsdl_dq": "sdl_dq", "Xsdl_dqs": "sdl"}
+    assert dq["in"] == "dq_rxp" and dq["out"] == "dq_dly"
     assert dqs["in"] == "dqs_rxp" and dqs["outd"] == "ckd" and dqs["oute"] == "cke"
     assert dq["vss"] == "0" and dq["vdd"] == "vdd"
     on = [port for port, node in dq.items() if node == "code_hi"]
     assert path.DQ_CODE == 32
-    assert sorted(on) == sorted(["en_d"] + [f"fd{unit}" for unit in range(1, 33)])
-    assert dq["fd33"] == "code_lo" and dq["fe1"] == "code_lo" and dq["seld0"] == "code_lo"
-    assert dq["en_e"] == "code_lo" and dq["en_m"] == "code_lo"
+    assert sorted(on) == sorted(["en"] + [f"f{unit}" for unit in range(1, 33)])
+    assert dq["f33"] == "code_lo" and dq["sel0"] == "code_lo"
     assert dqs["en_d"] == dqs["en_e"] == dqs["en_m"] == "code_hi"
     assert dqs["fd200"] == "sfd200" and dqs["fe7"] == "sfe7"
-    assert dq["fm1"] == "code_lo" and dqs["fm255"] == "code_lo"
-    assert dq["mpd_r"] == "dq_mpd_r" and dqs["mpd_f"] == "dqs_mpd_f"
-    for node in ("dq_mpd_r", "dq_mpd_f", "dqs_mpd_r", "dqs_mpd_f"):
+    assert dqs["fm255"] == "code_lo" and dqs["mpd_f"] == "dqs_mpd_f"
+    for node in ("dqs_mpd_r", "dqs_mpd_f"):
         assert f"Cw_{node} {node} 0" in text
+
+
+def test_sdl_instances_without_dq_line_fail():
+    with pytest.raises(path.SimulationError):
+        path.sdl_instances((CASES / "sdl_ports_enables.spice").read_text())
+    with pytest.raises(path.SimulationError):
+        path.sdl_instances((CASES / "sdl_ports_enables.spice").read_text()
+                           + DQ_LINE.replace(" en ", " "))
 
 
 def test_sdl_instances_unknown_port_fails():
     netlist = (CASES / "sdl_ports_enables.spice").read_text().replace(" mpd_r ", " lock ")
+    netlist += DQ_LINE
     with pytest.raises(path.SimulationError):
         path.sdl_instances(netlist)
 
@@ -244,7 +260,7 @@ def test_sdl_instances_unknown_port_fails():
 def test_sdl_instances_without_enables_fail():
     # the port list before the section enables: one detector, no enables
     netlist = (CASES / "sdl_ports_enables.spice").read_text()
-    netlist = netlist.replace(" en_d en_e en_m", "").replace(" mpd_r mpd_f", " mpd")
+    netlist = netlist.replace(" en_d en_e en_m", "").replace(" mpd_r mpd_f", " mpd") + DQ_LINE
     with pytest.raises(path.SimulationError):
         path.sdl_instances(netlist)
 

@@ -75,15 +75,14 @@ Xload_dq_rxn dq_rxn vdd dqpath_inv_load
 Xload_dqs_rxn dqs_rxn vdd dqpath_inv_load
 
 * DELAY LINES
-* Both sdl instances come from dqpath_sdl.spice, which outdrift.path writes from the cell's own
-* port list, connecting every port by name, so the deck follows the cell when its ports change.
+* The DQ line (sdl_dq) and the strobe line (sdl) come from dqpath_sdl.spice, which outdrift.path
+* writes from the cells' own port lists, connecting every port by name, so the deck follows the
+* cells when their ports change.
 .include dqpath_sdl.spice
 
 * DQ DELAY LINE
-* Data section at the lane's fixed code (DQ_FINE) on tap 0, edge and master sections disabled.
+* The DQ path's own line at the lane's fixed code (DQ_FINE) on tap 0.
 Cw_dq_dly dq_dly 0 {route_sdl_pg} $ delay line to phase generator route
-Xload_dq_dly_e dq_dly_e vdd dqpath_inv_load
-Cw_dq_dly_e dq_dly_e 0 {route_sdl_pg}
 
 * DQS DELAY LINE
 * Data and edge sections on the lines below, master section running at code 0.
