@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells test lane model logic figures channel blocks crossed detector deser-window venv clean
+.PHONY: all cells test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
 
 all: cells test
 
@@ -73,6 +73,10 @@ detector: cells $(ENV)
 
 deser-window: $(ENV)
 	for corner in $(CORNERS); do $(PYTHON) -m outdrift.deserwin --corner $$corner || exit 1; done
+
+# the DQ line's delay less the strobe line's data section at equal tap and code (sdl_dq.sp)
+dq-line: cells $(ENV)
+	for corner in $(CORNERS); do $(PYTHON) -m outdrift.sdldq --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -42,9 +42,8 @@ Rbp1 bp1 0 1k
 Vbp2 bp2 0 pulse(0 1 1010n {pitch} {pitch} {pitch} {4 * pitch} {18.5n / (4 * pitch)})
 Rbp2 bp2 0 1k
 
-* STROBE INSTANCE (data, edge and master at three codes, all running) AND DQ INSTANCE (data at
-* the lane's code 32, the edge and master sections disabled); both selectors at tap 0, as the
-* lane's strobe at ss_cold and ss_hot
+* STROBE LINE (data, edge and master at three codes, all running) AND DQ LINE (sdl_dq at the
+* lane's code 32); every selector at tap 0, as the lane's strobe at ss_cold and ss_hot
 Xs s_in code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi s_outd s_oute
 + s_mpd_r s_mpd_f vdd_sdl 0 s_fd1 s_fd2 s_fd3
 + s_fd4 s_fd5 s_fd6 s_fd7 s_fd8 s_fd9 s_fd10 s_fd11 s_fd12 s_fd13 s_fd14 s_fd15 s_fd16 s_fd17 s_fd18
@@ -107,68 +106,24 @@ Xs s_in code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_hi code_hi 
 + s_fm222 s_fm223 s_fm224 s_fm225 s_fm226 s_fm227 s_fm228 s_fm229 s_fm230 s_fm231 s_fm232 s_fm233
 + s_fm234 s_fm235 s_fm236 s_fm237 s_fm238 s_fm239 s_fm240 s_fm241 s_fm242 s_fm243 s_fm244 s_fm245
 + s_fm246 s_fm247 s_fm248 s_fm249 s_fm250 s_fm251 s_fm252 s_fm253 s_fm254 s_fm255 sdl
-Xq q_in code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_lo code_lo q_outd q_oute
-+ q_mpd_r q_mpd_f vdd_sdl 0 q_fd1 q_fd2 q_fd3
-+ q_fd4 q_fd5 q_fd6 q_fd7 q_fd8 q_fd9 q_fd10 q_fd11 q_fd12 q_fd13 q_fd14 q_fd15 q_fd16 q_fd17 q_fd18
-+ q_fd19 q_fd20 q_fd21 q_fd22 q_fd23 q_fd24 q_fd25 q_fd26 q_fd27 q_fd28 q_fd29 q_fd30 q_fd31 q_fd32
-+ q_fd33 q_fd34 q_fd35 q_fd36 q_fd37 q_fd38 q_fd39 q_fd40 q_fd41 q_fd42 q_fd43 q_fd44 q_fd45 q_fd46
-+ q_fd47 q_fd48 q_fd49 q_fd50 q_fd51 q_fd52 q_fd53 q_fd54 q_fd55 q_fd56 q_fd57 q_fd58 q_fd59 q_fd60
-+ q_fd61 q_fd62 q_fd63 q_fd64 q_fd65 q_fd66 q_fd67 q_fd68 q_fd69 q_fd70 q_fd71 q_fd72 q_fd73 q_fd74
-+ q_fd75 q_fd76 q_fd77 q_fd78 q_fd79 q_fd80 q_fd81 q_fd82 q_fd83 q_fd84 q_fd85 q_fd86 q_fd87 q_fd88
-+ q_fd89 q_fd90 q_fd91 q_fd92 q_fd93 q_fd94 q_fd95 q_fd96 q_fd97 q_fd98 q_fd99 q_fd100 q_fd101
-+ q_fd102 q_fd103 q_fd104 q_fd105 q_fd106 q_fd107 q_fd108 q_fd109 q_fd110 q_fd111 q_fd112 q_fd113
-+ q_fd114 q_fd115 q_fd116 q_fd117 q_fd118 q_fd119 q_fd120 q_fd121 q_fd122 q_fd123 q_fd124 q_fd125
-+ q_fd126 q_fd127 q_fd128 q_fd129 q_fd130 q_fd131 q_fd132 q_fd133 q_fd134 q_fd135 q_fd136 q_fd137
-+ q_fd138 q_fd139 q_fd140 q_fd141 q_fd142 q_fd143 q_fd144 q_fd145 q_fd146 q_fd147 q_fd148 q_fd149
-+ q_fd150 q_fd151 q_fd152 q_fd153 q_fd154 q_fd155 q_fd156 q_fd157 q_fd158 q_fd159 q_fd160 q_fd161
-+ q_fd162 q_fd163 q_fd164 q_fd165 q_fd166 q_fd167 q_fd168 q_fd169 q_fd170 q_fd171 q_fd172 q_fd173
-+ q_fd174 q_fd175 q_fd176 q_fd177 q_fd178 q_fd179 q_fd180 q_fd181 q_fd182 q_fd183 q_fd184 q_fd185
-+ q_fd186 q_fd187 q_fd188 q_fd189 q_fd190 q_fd191 q_fd192 q_fd193 q_fd194 q_fd195 q_fd196 q_fd197
-+ q_fd198 q_fd199 q_fd200 q_fd201 q_fd202 q_fd203 q_fd204 q_fd205 q_fd206 q_fd207 q_fd208 q_fd209
-+ q_fd210 q_fd211 q_fd212 q_fd213 q_fd214 q_fd215 q_fd216 q_fd217 q_fd218 q_fd219 q_fd220 q_fd221
-+ q_fd222 q_fd223 q_fd224 q_fd225 q_fd226 q_fd227 q_fd228 q_fd229 q_fd230 q_fd231 q_fd232 q_fd233
-+ q_fd234 q_fd235 q_fd236 q_fd237 q_fd238 q_fd239 q_fd240 q_fd241 q_fd242 q_fd243 q_fd244 q_fd245
-+ q_fd246 q_fd247 q_fd248 q_fd249 q_fd250 q_fd251 q_fd252 q_fd253 q_fd254 q_fd255 q_fe1 q_fe2 q_fe3
-+ q_fe4 q_fe5 q_fe6 q_fe7 q_fe8 q_fe9 q_fe10 q_fe11 q_fe12 q_fe13 q_fe14 q_fe15 q_fe16 q_fe17 q_fe18
-+ q_fe19 q_fe20 q_fe21 q_fe22 q_fe23 q_fe24 q_fe25 q_fe26 q_fe27 q_fe28 q_fe29 q_fe30 q_fe31 q_fe32
-+ q_fe33 q_fe34 q_fe35 q_fe36 q_fe37 q_fe38 q_fe39 q_fe40 q_fe41 q_fe42 q_fe43 q_fe44 q_fe45 q_fe46
-+ q_fe47 q_fe48 q_fe49 q_fe50 q_fe51 q_fe52 q_fe53 q_fe54 q_fe55 q_fe56 q_fe57 q_fe58 q_fe59 q_fe60
-+ q_fe61 q_fe62 q_fe63 q_fe64 q_fe65 q_fe66 q_fe67 q_fe68 q_fe69 q_fe70 q_fe71 q_fe72 q_fe73 q_fe74
-+ q_fe75 q_fe76 q_fe77 q_fe78 q_fe79 q_fe80 q_fe81 q_fe82 q_fe83 q_fe84 q_fe85 q_fe86 q_fe87 q_fe88
-+ q_fe89 q_fe90 q_fe91 q_fe92 q_fe93 q_fe94 q_fe95 q_fe96 q_fe97 q_fe98 q_fe99 q_fe100 q_fe101
-+ q_fe102 q_fe103 q_fe104 q_fe105 q_fe106 q_fe107 q_fe108 q_fe109 q_fe110 q_fe111 q_fe112 q_fe113
-+ q_fe114 q_fe115 q_fe116 q_fe117 q_fe118 q_fe119 q_fe120 q_fe121 q_fe122 q_fe123 q_fe124 q_fe125
-+ q_fe126 q_fe127 q_fe128 q_fe129 q_fe130 q_fe131 q_fe132 q_fe133 q_fe134 q_fe135 q_fe136 q_fe137
-+ q_fe138 q_fe139 q_fe140 q_fe141 q_fe142 q_fe143 q_fe144 q_fe145 q_fe146 q_fe147 q_fe148 q_fe149
-+ q_fe150 q_fe151 q_fe152 q_fe153 q_fe154 q_fe155 q_fe156 q_fe157 q_fe158 q_fe159 q_fe160 q_fe161
-+ q_fe162 q_fe163 q_fe164 q_fe165 q_fe166 q_fe167 q_fe168 q_fe169 q_fe170 q_fe171 q_fe172 q_fe173
-+ q_fe174 q_fe175 q_fe176 q_fe177 q_fe178 q_fe179 q_fe180 q_fe181 q_fe182 q_fe183 q_fe184 q_fe185
-+ q_fe186 q_fe187 q_fe188 q_fe189 q_fe190 q_fe191 q_fe192 q_fe193 q_fe194 q_fe195 q_fe196 q_fe197
-+ q_fe198 q_fe199 q_fe200 q_fe201 q_fe202 q_fe203 q_fe204 q_fe205 q_fe206 q_fe207 q_fe208 q_fe209
-+ q_fe210 q_fe211 q_fe212 q_fe213 q_fe214 q_fe215 q_fe216 q_fe217 q_fe218 q_fe219 q_fe220 q_fe221
-+ q_fe222 q_fe223 q_fe224 q_fe225 q_fe226 q_fe227 q_fe228 q_fe229 q_fe230 q_fe231 q_fe232 q_fe233
-+ q_fe234 q_fe235 q_fe236 q_fe237 q_fe238 q_fe239 q_fe240 q_fe241 q_fe242 q_fe243 q_fe244 q_fe245
-+ q_fe246 q_fe247 q_fe248 q_fe249 q_fe250 q_fe251 q_fe252 q_fe253 q_fe254 q_fe255 q_fm1 q_fm2 q_fm3
-+ q_fm4 q_fm5 q_fm6 q_fm7 q_fm8 q_fm9 q_fm10 q_fm11 q_fm12 q_fm13 q_fm14 q_fm15 q_fm16 q_fm17 q_fm18
-+ q_fm19 q_fm20 q_fm21 q_fm22 q_fm23 q_fm24 q_fm25 q_fm26 q_fm27 q_fm28 q_fm29 q_fm30 q_fm31 q_fm32
-+ q_fm33 q_fm34 q_fm35 q_fm36 q_fm37 q_fm38 q_fm39 q_fm40 q_fm41 q_fm42 q_fm43 q_fm44 q_fm45 q_fm46
-+ q_fm47 q_fm48 q_fm49 q_fm50 q_fm51 q_fm52 q_fm53 q_fm54 q_fm55 q_fm56 q_fm57 q_fm58 q_fm59 q_fm60
-+ q_fm61 q_fm62 q_fm63 q_fm64 q_fm65 q_fm66 q_fm67 q_fm68 q_fm69 q_fm70 q_fm71 q_fm72 q_fm73 q_fm74
-+ q_fm75 q_fm76 q_fm77 q_fm78 q_fm79 q_fm80 q_fm81 q_fm82 q_fm83 q_fm84 q_fm85 q_fm86 q_fm87 q_fm88
-+ q_fm89 q_fm90 q_fm91 q_fm92 q_fm93 q_fm94 q_fm95 q_fm96 q_fm97 q_fm98 q_fm99 q_fm100 q_fm101
-+ q_fm102 q_fm103 q_fm104 q_fm105 q_fm106 q_fm107 q_fm108 q_fm109 q_fm110 q_fm111 q_fm112 q_fm113
-+ q_fm114 q_fm115 q_fm116 q_fm117 q_fm118 q_fm119 q_fm120 q_fm121 q_fm122 q_fm123 q_fm124 q_fm125
-+ q_fm126 q_fm127 q_fm128 q_fm129 q_fm130 q_fm131 q_fm132 q_fm133 q_fm134 q_fm135 q_fm136 q_fm137
-+ q_fm138 q_fm139 q_fm140 q_fm141 q_fm142 q_fm143 q_fm144 q_fm145 q_fm146 q_fm147 q_fm148 q_fm149
-+ q_fm150 q_fm151 q_fm152 q_fm153 q_fm154 q_fm155 q_fm156 q_fm157 q_fm158 q_fm159 q_fm160 q_fm161
-+ q_fm162 q_fm163 q_fm164 q_fm165 q_fm166 q_fm167 q_fm168 q_fm169 q_fm170 q_fm171 q_fm172 q_fm173
-+ q_fm174 q_fm175 q_fm176 q_fm177 q_fm178 q_fm179 q_fm180 q_fm181 q_fm182 q_fm183 q_fm184 q_fm185
-+ q_fm186 q_fm187 q_fm188 q_fm189 q_fm190 q_fm191 q_fm192 q_fm193 q_fm194 q_fm195 q_fm196 q_fm197
-+ q_fm198 q_fm199 q_fm200 q_fm201 q_fm202 q_fm203 q_fm204 q_fm205 q_fm206 q_fm207 q_fm208 q_fm209
-+ q_fm210 q_fm211 q_fm212 q_fm213 q_fm214 q_fm215 q_fm216 q_fm217 q_fm218 q_fm219 q_fm220 q_fm221
-+ q_fm222 q_fm223 q_fm224 q_fm225 q_fm226 q_fm227 q_fm228 q_fm229 q_fm230 q_fm231 q_fm232 q_fm233
-+ q_fm234 q_fm235 q_fm236 q_fm237 q_fm238 q_fm239 q_fm240 q_fm241 q_fm242 q_fm243 q_fm244 q_fm245
-+ q_fm246 q_fm247 q_fm248 q_fm249 q_fm250 q_fm251 q_fm252 q_fm253 q_fm254 q_fm255 sdl
+Xq q_in code_lo code_lo code_lo code_hi q_outd vdd_sdl 0 q_f1 q_f2 q_f3 q_f4 q_f5 q_f6 q_f7 q_f8
++ q_f9 q_f10 q_f11 q_f12 q_f13 q_f14 q_f15 q_f16 q_f17 q_f18 q_f19 q_f20 q_f21 q_f22 q_f23 q_f24
++ q_f25 q_f26 q_f27 q_f28 q_f29 q_f30 q_f31 q_f32 q_f33 q_f34 q_f35 q_f36 q_f37 q_f38 q_f39 q_f40
++ q_f41 q_f42 q_f43 q_f44 q_f45 q_f46 q_f47 q_f48 q_f49 q_f50 q_f51 q_f52 q_f53 q_f54 q_f55 q_f56
++ q_f57 q_f58 q_f59 q_f60 q_f61 q_f62 q_f63 q_f64 q_f65 q_f66 q_f67 q_f68 q_f69 q_f70 q_f71 q_f72
++ q_f73 q_f74 q_f75 q_f76 q_f77 q_f78 q_f79 q_f80 q_f81 q_f82 q_f83 q_f84 q_f85 q_f86 q_f87 q_f88
++ q_f89 q_f90 q_f91 q_f92 q_f93 q_f94 q_f95 q_f96 q_f97 q_f98 q_f99 q_f100 q_f101 q_f102 q_f103
++ q_f104 q_f105 q_f106 q_f107 q_f108 q_f109 q_f110 q_f111 q_f112 q_f113 q_f114 q_f115 q_f116 q_f117
++ q_f118 q_f119 q_f120 q_f121 q_f122 q_f123 q_f124 q_f125 q_f126 q_f127 q_f128 q_f129 q_f130 q_f131
++ q_f132 q_f133 q_f134 q_f135 q_f136 q_f137 q_f138 q_f139 q_f140 q_f141 q_f142 q_f143 q_f144 q_f145
++ q_f146 q_f147 q_f148 q_f149 q_f150 q_f151 q_f152 q_f153 q_f154 q_f155 q_f156 q_f157 q_f158 q_f159
++ q_f160 q_f161 q_f162 q_f163 q_f164 q_f165 q_f166 q_f167 q_f168 q_f169 q_f170 q_f171 q_f172 q_f173
++ q_f174 q_f175 q_f176 q_f177 q_f178 q_f179 q_f180 q_f181 q_f182 q_f183 q_f184 q_f185 q_f186 q_f187
++ q_f188 q_f189 q_f190 q_f191 q_f192 q_f193 q_f194 q_f195 q_f196 q_f197 q_f198 q_f199 q_f200 q_f201
++ q_f202 q_f203 q_f204 q_f205 q_f206 q_f207 q_f208 q_f209 q_f210 q_f211 q_f212 q_f213 q_f214 q_f215
++ q_f216 q_f217 q_f218 q_f219 q_f220 q_f221 q_f222 q_f223 q_f224 q_f225 q_f226 q_f227 q_f228 q_f229
++ q_f230 q_f231 q_f232 q_f233 q_f234 q_f235 q_f236 q_f237 q_f238 q_f239 q_f240 q_f241 q_f242 q_f243
++ q_f244 q_f245 q_f246 q_f247 q_f248 q_f249 q_f250 q_f251 q_f252 q_f253 q_f254 q_f255 sdl_dq
 
 * THERMOMETER LINES
 Xthsfd s_fd1 s_fd2 s_fd3 s_fd4 s_fd5 s_fd6 s_fd7 s_fd8 s_fd9 s_fd10 s_fd11 s_fd12 s_fd13 s_fd14
@@ -234,69 +189,24 @@ Xthsfm s_fm1 s_fm2 s_fm3 s_fm4 s_fm5 s_fm6 s_fm7 s_fm8 s_fm9 s_fm10 s_fm11 s_fm1
 + s_fm231 s_fm232 s_fm233 s_fm234 s_fm235 s_fm236 s_fm237 s_fm238 s_fm239 s_fm240 s_fm241 s_fm242
 + s_fm243 s_fm244 s_fm245 s_fm246 s_fm247 s_fm248 s_fm249 s_fm250 s_fm251 s_fm252 s_fm253 s_fm254
 + s_fm255 therm_static code={codem}
-Xthqfd q_fd1 q_fd2 q_fd3 q_fd4 q_fd5 q_fd6 q_fd7 q_fd8 q_fd9 q_fd10 q_fd11 q_fd12 q_fd13 q_fd14
-+ q_fd15 q_fd16 q_fd17 q_fd18 q_fd19 q_fd20 q_fd21 q_fd22 q_fd23 q_fd24 q_fd25 q_fd26 q_fd27 q_fd28
-+ q_fd29 q_fd30 q_fd31 q_fd32 q_fd33 q_fd34 q_fd35 q_fd36 q_fd37 q_fd38 q_fd39 q_fd40 q_fd41 q_fd42
-+ q_fd43 q_fd44 q_fd45 q_fd46 q_fd47 q_fd48 q_fd49 q_fd50 q_fd51 q_fd52 q_fd53 q_fd54 q_fd55 q_fd56
-+ q_fd57 q_fd58 q_fd59 q_fd60 q_fd61 q_fd62 q_fd63 q_fd64 q_fd65 q_fd66 q_fd67 q_fd68 q_fd69 q_fd70
-+ q_fd71 q_fd72 q_fd73 q_fd74 q_fd75 q_fd76 q_fd77 q_fd78 q_fd79 q_fd80 q_fd81 q_fd82 q_fd83 q_fd84
-+ q_fd85 q_fd86 q_fd87 q_fd88 q_fd89 q_fd90 q_fd91 q_fd92 q_fd93 q_fd94 q_fd95 q_fd96 q_fd97 q_fd98
-+ q_fd99 q_fd100 q_fd101 q_fd102 q_fd103 q_fd104 q_fd105 q_fd106 q_fd107 q_fd108 q_fd109 q_fd110
-+ q_fd111 q_fd112 q_fd113 q_fd114 q_fd115 q_fd116 q_fd117 q_fd118 q_fd119 q_fd120 q_fd121 q_fd122
-+ q_fd123 q_fd124 q_fd125 q_fd126 q_fd127 q_fd128 q_fd129 q_fd130 q_fd131 q_fd132 q_fd133 q_fd134
-+ q_fd135 q_fd136 q_fd137 q_fd138 q_fd139 q_fd140 q_fd141 q_fd142 q_fd143 q_fd144 q_fd145 q_fd146
-+ q_fd147 q_fd148 q_fd149 q_fd150 q_fd151 q_fd152 q_fd153 q_fd154 q_fd155 q_fd156 q_fd157 q_fd158
-+ q_fd159 q_fd160 q_fd161 q_fd162 q_fd163 q_fd164 q_fd165 q_fd166 q_fd167 q_fd168 q_fd169 q_fd170
-+ q_fd171 q_fd172 q_fd173 q_fd174 q_fd175 q_fd176 q_fd177 q_fd178 q_fd179 q_fd180 q_fd181 q_fd182
-+ q_fd183 q_fd184 q_fd185 q_fd186 q_fd187 q_fd188 q_fd189 q_fd190 q_fd191 q_fd192 q_fd193 q_fd194
-+ q_fd195 q_fd196 q_fd197 q_fd198 q_fd199 q_fd200 q_fd201 q_fd202 q_fd203 q_fd204 q_fd205 q_fd206
-+ q_fd207 q_fd208 q_fd209 q_fd210 q_fd211 q_fd212 q_fd213 q_fd214 q_fd215 q_fd216 q_fd217 q_fd218
-+ q_fd219 q_fd220 q_fd221 q_fd222 q_fd223 q_fd224 q_fd225 q_fd226 q_fd227 q_fd228 q_fd229 q_fd230
-+ q_fd231 q_fd232 q_fd233 q_fd234 q_fd235 q_fd236 q_fd237 q_fd238 q_fd239 q_fd240 q_fd241 q_fd242
-+ q_fd243 q_fd244 q_fd245 q_fd246 q_fd247 q_fd248 q_fd249 q_fd250 q_fd251 q_fd252 q_fd253 q_fd254
-+ q_fd255 therm_static code=32
-Xthqfe q_fe1 q_fe2 q_fe3 q_fe4 q_fe5 q_fe6 q_fe7 q_fe8 q_fe9 q_fe10 q_fe11 q_fe12 q_fe13 q_fe14
-+ q_fe15 q_fe16 q_fe17 q_fe18 q_fe19 q_fe20 q_fe21 q_fe22 q_fe23 q_fe24 q_fe25 q_fe26 q_fe27 q_fe28
-+ q_fe29 q_fe30 q_fe31 q_fe32 q_fe33 q_fe34 q_fe35 q_fe36 q_fe37 q_fe38 q_fe39 q_fe40 q_fe41 q_fe42
-+ q_fe43 q_fe44 q_fe45 q_fe46 q_fe47 q_fe48 q_fe49 q_fe50 q_fe51 q_fe52 q_fe53 q_fe54 q_fe55 q_fe56
-+ q_fe57 q_fe58 q_fe59 q_fe60 q_fe61 q_fe62 q_fe63 q_fe64 q_fe65 q_fe66 q_fe67 q_fe68 q_fe69 q_fe70
-+ q_fe71 q_fe72 q_fe73 q_fe74 q_fe75 q_fe76 q_fe77 q_fe78 q_fe79 q_fe80 q_fe81 q_fe82 q_fe83 q_fe84
-+ q_fe85 q_fe86 q_fe87 q_fe88 q_fe89 q_fe90 q_fe91 q_fe92 q_fe93 q_fe94 q_fe95 q_fe96 q_fe97 q_fe98
-+ q_fe99 q_fe100 q_fe101 q_fe102 q_fe103 q_fe104 q_fe105 q_fe106 q_fe107 q_fe108 q_fe109 q_fe110
-+ q_fe111 q_fe112 q_fe113 q_fe114 q_fe115 q_fe116 q_fe117 q_fe118 q_fe119 q_fe120 q_fe121 q_fe122
-+ q_fe123 q_fe124 q_fe125 q_fe126 q_fe127 q_fe128 q_fe129 q_fe130 q_fe131 q_fe132 q_fe133 q_fe134
-+ q_fe135 q_fe136 q_fe137 q_fe138 q_fe139 q_fe140 q_fe141 q_fe142 q_fe143 q_fe144 q_fe145 q_fe146
-+ q_fe147 q_fe148 q_fe149 q_fe150 q_fe151 q_fe152 q_fe153 q_fe154 q_fe155 q_fe156 q_fe157 q_fe158
-+ q_fe159 q_fe160 q_fe161 q_fe162 q_fe163 q_fe164 q_fe165 q_fe166 q_fe167 q_fe168 q_fe169 q_fe170
-+ q_fe171 q_fe172 q_fe173 q_fe174 q_fe175 q_fe176 q_fe177 q_fe178 q_fe179 q_fe180 q_fe181 q_fe182
-+ q_fe183 q_fe184 q_fe185 q_fe186 q_fe187 q_fe188 q_fe189 q_fe190 q_fe191 q_fe192 q_fe193 q_fe194
-+ q_fe195 q_fe196 q_fe197 q_fe198 q_fe199 q_fe200 q_fe201 q_fe202 q_fe203 q_fe204 q_fe205 q_fe206
-+ q_fe207 q_fe208 q_fe209 q_fe210 q_fe211 q_fe212 q_fe213 q_fe214 q_fe215 q_fe216 q_fe217 q_fe218
-+ q_fe219 q_fe220 q_fe221 q_fe222 q_fe223 q_fe224 q_fe225 q_fe226 q_fe227 q_fe228 q_fe229 q_fe230
-+ q_fe231 q_fe232 q_fe233 q_fe234 q_fe235 q_fe236 q_fe237 q_fe238 q_fe239 q_fe240 q_fe241 q_fe242
-+ q_fe243 q_fe244 q_fe245 q_fe246 q_fe247 q_fe248 q_fe249 q_fe250 q_fe251 q_fe252 q_fe253 q_fe254
-+ q_fe255 therm_static code=0
-Xthqfm q_fm1 q_fm2 q_fm3 q_fm4 q_fm5 q_fm6 q_fm7 q_fm8 q_fm9 q_fm10 q_fm11 q_fm12 q_fm13 q_fm14
-+ q_fm15 q_fm16 q_fm17 q_fm18 q_fm19 q_fm20 q_fm21 q_fm22 q_fm23 q_fm24 q_fm25 q_fm26 q_fm27 q_fm28
-+ q_fm29 q_fm30 q_fm31 q_fm32 q_fm33 q_fm34 q_fm35 q_fm36 q_fm37 q_fm38 q_fm39 q_fm40 q_fm41 q_fm42
-+ q_fm43 q_fm44 q_fm45 q_fm46 q_fm47 q_fm48 q_fm49 q_fm50 q_fm51 q_fm52 q_fm53 q_fm54 q_fm55 q_fm56
-+ q_fm57 q_fm58 q_fm59 q_fm60 q_fm61 q_fm62 q_fm63 q_fm64 q_fm65 q_fm66 q_fm67 q_fm68 q_fm69 q_fm70
-+ q_fm71 q_fm72 q_fm73 q_fm74 q_fm75 q_fm76 q_fm77 q_fm78 q_fm79 q_fm80 q_fm81 q_fm82 q_fm83 q_fm84
-+ q_fm85 q_fm86 q_fm87 q_fm88 q_fm89 q_fm90 q_fm91 q_fm92 q_fm93 q_fm94 q_fm95 q_fm96 q_fm97 q_fm98
-+ q_fm99 q_fm100 q_fm101 q_fm102 q_fm103 q_fm104 q_fm105 q_fm106 q_fm107 q_fm108 q_fm109 q_fm110
-+ q_fm111 q_fm112 q_fm113 q_fm114 q_fm115 q_fm116 q_fm117 q_fm118 q_fm119 q_fm120 q_fm121 q_fm122
-+ q_fm123 q_fm124 q_fm125 q_fm126 q_fm127 q_fm128 q_fm129 q_fm130 q_fm131 q_fm132 q_fm133 q_fm134
-+ q_fm135 q_fm136 q_fm137 q_fm138 q_fm139 q_fm140 q_fm141 q_fm142 q_fm143 q_fm144 q_fm145 q_fm146
-+ q_fm147 q_fm148 q_fm149 q_fm150 q_fm151 q_fm152 q_fm153 q_fm154 q_fm155 q_fm156 q_fm157 q_fm158
-+ q_fm159 q_fm160 q_fm161 q_fm162 q_fm163 q_fm164 q_fm165 q_fm166 q_fm167 q_fm168 q_fm169 q_fm170
-+ q_fm171 q_fm172 q_fm173 q_fm174 q_fm175 q_fm176 q_fm177 q_fm178 q_fm179 q_fm180 q_fm181 q_fm182
-+ q_fm183 q_fm184 q_fm185 q_fm186 q_fm187 q_fm188 q_fm189 q_fm190 q_fm191 q_fm192 q_fm193 q_fm194
-+ q_fm195 q_fm196 q_fm197 q_fm198 q_fm199 q_fm200 q_fm201 q_fm202 q_fm203 q_fm204 q_fm205 q_fm206
-+ q_fm207 q_fm208 q_fm209 q_fm210 q_fm211 q_fm212 q_fm213 q_fm214 q_fm215 q_fm216 q_fm217 q_fm218
-+ q_fm219 q_fm220 q_fm221 q_fm222 q_fm223 q_fm224 q_fm225 q_fm226 q_fm227 q_fm228 q_fm229 q_fm230
-+ q_fm231 q_fm232 q_fm233 q_fm234 q_fm235 q_fm236 q_fm237 q_fm238 q_fm239 q_fm240 q_fm241 q_fm242
-+ q_fm243 q_fm244 q_fm245 q_fm246 q_fm247 q_fm248 q_fm249 q_fm250 q_fm251 q_fm252 q_fm253 q_fm254
-+ q_fm255 therm_static code=0
+Xthq q_f1 q_f2 q_f3 q_f4 q_f5 q_f6 q_f7 q_f8 q_f9 q_f10 q_f11 q_f12 q_f13 q_f14 q_f15 q_f16 q_f17
++ q_f18 q_f19 q_f20 q_f21 q_f22 q_f23 q_f24 q_f25 q_f26 q_f27 q_f28 q_f29 q_f30 q_f31 q_f32 q_f33
++ q_f34 q_f35 q_f36 q_f37 q_f38 q_f39 q_f40 q_f41 q_f42 q_f43 q_f44 q_f45 q_f46 q_f47 q_f48 q_f49
++ q_f50 q_f51 q_f52 q_f53 q_f54 q_f55 q_f56 q_f57 q_f58 q_f59 q_f60 q_f61 q_f62 q_f63 q_f64 q_f65
++ q_f66 q_f67 q_f68 q_f69 q_f70 q_f71 q_f72 q_f73 q_f74 q_f75 q_f76 q_f77 q_f78 q_f79 q_f80 q_f81
++ q_f82 q_f83 q_f84 q_f85 q_f86 q_f87 q_f88 q_f89 q_f90 q_f91 q_f92 q_f93 q_f94 q_f95 q_f96 q_f97
++ q_f98 q_f99 q_f100 q_f101 q_f102 q_f103 q_f104 q_f105 q_f106 q_f107 q_f108 q_f109 q_f110 q_f111
++ q_f112 q_f113 q_f114 q_f115 q_f116 q_f117 q_f118 q_f119 q_f120 q_f121 q_f122 q_f123 q_f124 q_f125
++ q_f126 q_f127 q_f128 q_f129 q_f130 q_f131 q_f132 q_f133 q_f134 q_f135 q_f136 q_f137 q_f138 q_f139
++ q_f140 q_f141 q_f142 q_f143 q_f144 q_f145 q_f146 q_f147 q_f148 q_f149 q_f150 q_f151 q_f152 q_f153
++ q_f154 q_f155 q_f156 q_f157 q_f158 q_f159 q_f160 q_f161 q_f162 q_f163 q_f164 q_f165 q_f166 q_f167
++ q_f168 q_f169 q_f170 q_f171 q_f172 q_f173 q_f174 q_f175 q_f176 q_f177 q_f178 q_f179 q_f180 q_f181
++ q_f182 q_f183 q_f184 q_f185 q_f186 q_f187 q_f188 q_f189 q_f190 q_f191 q_f192 q_f193 q_f194 q_f195
++ q_f196 q_f197 q_f198 q_f199 q_f200 q_f201 q_f202 q_f203 q_f204 q_f205 q_f206 q_f207 q_f208 q_f209
++ q_f210 q_f211 q_f212 q_f213 q_f214 q_f215 q_f216 q_f217 q_f218 q_f219 q_f220 q_f221 q_f222 q_f223
++ q_f224 q_f225 q_f226 q_f227 q_f228 q_f229 q_f230 q_f231 q_f232 q_f233 q_f234 q_f235 q_f236 q_f237
++ q_f238 q_f239 q_f240 q_f241 q_f242 q_f243 q_f244 q_f245 q_f246 q_f247 q_f248 q_f249 q_f250 q_f251
++ q_f252 q_f253 q_f254 q_f255 therm_static code=32
 
 * PHASE GENERATOR CLOCK INPUTS AND LOGIC INPUTS
 .subckt pgload a vdd
@@ -312,11 +222,8 @@ Cw a 0 {route_logic}
 Xls_d s_outd vdd pgload
 Xls_e s_oute vdd pgload
 Xlq_d q_outd vdd pgload
-Xlq_e q_oute vdd pgload
 Xls_r s_mpd_r vdd logicload
 Xls_f s_mpd_f vdd logicload
-Cw_q_mpd_r q_mpd_r 0 {route_logic}
-Cw_q_mpd_f q_mpd_f 0 {route_logic}
 
 .control
 set noaskquit
