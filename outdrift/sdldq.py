@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -107,11 +108,15 @@ def main():
     folder = ROOT / "build" / "blocks" / DECK.stem / args.corner
     try:
         if not args.reuse:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             result, folder = run_block.run(DECK, args.corner, folder)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
             log = result.stdout + result.stderr
             if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
                 raise spice.SimulationError(f"ngspice failed, see {folder / 'run.log'}")
-            figures = {"cpu_s": spice.cpu_seconds(folder / "run.log")}
+            # ngspice's own timers cover the last transient only, so the child's CPU time
+            figures = {"cpu_s": (after.ru_utime + after.ru_stime)
+                       - (before.ru_utime + before.ru_stime)}
         else:
             figures = {}
         figures.update(measure(folder, table_corners[args.corner]["vdd"]))

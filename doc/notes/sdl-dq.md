@@ -1,0 +1,35 @@
+# The DQ path's own delay line
+
+Until now the DQ path ran through a whole copy of the strobe line with its edge and master
+sections parked: 2174 MOSFETs, of which the two idle sections were 1288 and the detectors 78,
+each costing set-up and memory on CI's ngspice whether it ran or not.
+
+`sdl_dq` (`cells/sdl_dq.spice`, written by `cells/sdl_gen.py`) holds the strobe line's coarse
+chain and tap buffers, one tap selector and one data section, from the same generator functions
+as the sdl, plus dummies for every load that the strobe line's data path sees:
+
+| Strobe line | Load on the data path | In sdl_dq |
+|---|---|---|
+| edge selector on the same tap buffers | a second pass gate on each tap, open on the selected one | a second `sdl_dq_mux8` on the same select lines, its output on its wire |
+| master section on the data tap | a second fine input NAND2, running, and its first stage | a copy of the NAND2 on `en` and a first-stage inverter with its row wire |
+| master detector on `outd` | the `fd` inverter, which drives `rd` and one flop's two clock inverters | an `fd` inverter and one gate of three times its size |
+
+The dummy selector's output carries only its wire: the selector's first buffer stands between
+its output and the taps. 812 MOSFETs, 1362 fewer than the copy it replaces.
+
+## Subcircuit names
+
+Each line's file holds its own copies of the shared subcircuits, named after the cell
+(`sdl_mux8`, `sdl_fine` in `sdl.spice`; `sdl_dq_mux8`, `sdl_dq_fine` in `sdl_dq.spice`), written by
+the same functions. A deck that includes both cells has no duplicate names, and each file is
+complete by itself, which is what a drawn block needs: its LVS reads its own schematic, and an
+extracted netlist of one line replaces that line alone. Had `sdl_dq.spice` borrowed `sdl_fine`
+from `sdl.spice`, an extracted strobe line would have taken the DQ line's section with it.
+
+## Match
+
+`benches/blocks/sdl_dq.sp` drives both lines from one source through equal inverters with the
+receiver's route, at taps 0 and 7 and codes 0, 128 and 255, with both strobe selectors on the
+DQ line's tap and every strobe section at the same code, each output into a phase generator
+input and its route. `python3 -m outdrift.sdldq --corner C` runs it and prints the DQ line's delay
+less the strobe line's data section on rising and falling edges, each from its own input.
