@@ -33,3 +33,12 @@ receiver's route, at taps 0 and 7 and codes 0, 128 and 255, with both strobe sel
 DQ line's tap and every strobe section at the same code, each output into a phase generator
 input and its route. `python3 -m outdrift.sdldq --corner C` runs it and prints the DQ line's delay
 less the strobe line's data section on rising and falling edges, each from its own input.
+
+Within 0.031 ps at every point at tt, ss_cold, ss_hot and ff_hot (schematic, fast ngspice build,
+commit d289466). The dummies carry the match: with the master input dummy left out the DQ line
+came 26 to 31 ps early at tt, and with the dummy selector left out 19 to 23 ps early, so the
+2 ps check sees either one. The dummy selector follows the DQ line's own select lines, so the
+two lines match while the strobe's edge selector sits on the data selector's tap.
+
+At tap 0 and code 128 on a 1 GHz clock the DQ line draws 7.3 mW at tt against the strobe line's
+19.0 mW with its three sections.
