@@ -42,3 +42,25 @@ two lines match while the strobe's edge selector sits on the data selector's tap
 
 At tap 0 and code 128 on a 1 GHz clock the DQ line draws 7.3 mW at tt against the strobe line's
 19.0 mW with its three sections.
+
+## Cost in the lane
+
+The lane at tt on CI's ngspice build (`FARM_NGSPICE=0 signoff sim ... lane --corner tt`, 128 bits,
+schematic), the base commit 978bab0 against this line's commit 134bb71, one after the other on
+the same shared machine:
+
+| | base, DQ as a parked sdl | sdl_dq |
+|---|---|---|
+| lane MOSFETs | 6366 | 5002 |
+| lane ngspice peak program size | 5206 MB | 4132 MB |
+| lane transient CPU | 968 s | 1211 s |
+| lane set-up (expand and parse) | 134 s | 175 s |
+| lane transient iterations, time points | 39324, 8847 | 46105, 8872 |
+| whole bench CPU | 1108 s | 1518 s |
+
+Memory fell by a fifth, as the MOSFET count did. The CPU figures do not compare: set-up grew
+while the netlist shrank and the block decks, unchanged but for the DQ path deck, took 350 s
+against 133 s, so the second run shared the machine with heavier runs beside it. The iteration
+count is the machine's own: the logic trained codes 82 / 123 / 166 on the new DQ path figures
+against 80 / 121 / 161, and that lane took 17% more Newton iterations. Parked sections were
+bypassed at rest, so removing them saves little device load; the gain is in memory and set-up.
