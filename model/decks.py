@@ -276,6 +276,21 @@ def link_bits():
     return np.array(dq), np.array(dqs)
 
 
+def link_path(setting, lane):
+    """Deck lines of one lane's driver, pads, line, ODT and receiver, from `{lane}_din` to the
+    receiver outputs `{lane}_rxp` and `{lane}_rxn`."""
+    return [spice.instance(f"drv_{lane}", "txdrv", setting.cells,
+                           dict(din=f"{lane}_din", pad=f"{lane}_pad_tx", **SUPPLY)) + "\n",
+            f"Xpadtx_{lane} {lane}_pad_tx pad\n"
+            f"Xline_{lane} {lane}_pad_tx {lane}_pad_rx line_{lane}\n"
+            f"Xpadrx_{lane} {lane}_pad_rx pad\n",
+            spice.instance(f"odt_{lane}", "odt", setting.cells,
+                           dict(pad=f"{lane}_pad_rx", **SUPPLY)) + "\n",
+            spice.instance(f"rx_{lane}", "rx", setting.cells,
+                           {"in": f"{lane}_pad_rx", "vref": "vref",
+                            "outp": f"{lane}_rxp", "outn": f"{lane}_rxn", **SUPPLY}) + "\n"]
+
+
 def link_deck(setting, vref_ratio):
     dq, dqs = link_bits()
     stop = LINK_START + len(dq) * UI
@@ -287,17 +302,7 @@ def link_deck(setting, vref_ratio):
         deck.append(f"* {lane.upper()} LINK\n")
         deck.append(source(f"{lane}din", f"{lane}_din",
                            pwl(list(bits), LINK_START, UI, "{vdd}")))
-        deck.append(spice.instance(f"drv_{lane}", "txdrv", setting.cells,
-                                   dict(din=f"{lane}_din", pad=f"{lane}_pad_tx", **SUPPLY)) + "\n")
-        deck.append(f"Xpadtx_{lane} {lane}_pad_tx pad\n"
-                    f"Xline_{lane} {lane}_pad_tx {lane}_pad_rx line_{lane}\n"
-                    f"Xpadrx_{lane} {lane}_pad_rx pad\n")
-        deck.append(spice.instance(f"odt_{lane}", "odt", setting.cells,
-                                   dict(pad=f"{lane}_pad_rx", **SUPPLY)) + "\n")
-        deck.append(spice.instance(f"rx_{lane}", "rx", setting.cells,
-                                   {"in": f"{lane}_pad_rx", "vref": "vref",
-                                    "outp": f"{lane}_rxp", "outn": f"{lane}_rxn",
-                                    **SUPPLY}) + "\n")
+        deck += link_path(setting, lane)
         deck.append("* receiver outputs loaded like an sdl input and the lane's spare load\n"
                     + inverter_load(f"{lane}_rxp", "route_rx_sdl")
                     + inverter_load(f"{lane}_rxn", "route_rx_sdl"))
@@ -480,17 +485,7 @@ def link_drift_deck(setting, points, vref_ratio):
         deck.append(f"V{lane}pat {lane}_pat 0 {pwl(list(bits), LINK_START, UI, 1)}\n"
                     f"B{lane}din {lane}_din_src 0 V = v(vdd_ip) * v({lane}_pat)\n"
                     f"R{lane}din {lane}_din_src {lane}_din {SOURCE_OHMS}\n")
-        deck.append(spice.instance(f"drv_{lane}", "txdrv", setting.cells,
-                                   dict(din=f"{lane}_din", pad=f"{lane}_pad_tx", **SUPPLY)) + "\n")
-        deck.append(f"Xpadtx_{lane} {lane}_pad_tx pad\n"
-                    f"Xline_{lane} {lane}_pad_tx {lane}_pad_rx line_{lane}\n"
-                    f"Xpadrx_{lane} {lane}_pad_rx pad\n")
-        deck.append(spice.instance(f"odt_{lane}", "odt", setting.cells,
-                                   dict(pad=f"{lane}_pad_rx", **SUPPLY)) + "\n")
-        deck.append(spice.instance(f"rx_{lane}", "rx", setting.cells,
-                                   {"in": f"{lane}_pad_rx", "vref": "vref",
-                                    "outp": f"{lane}_rxp", "outn": f"{lane}_rxn",
-                                    **SUPPLY}) + "\n")
+        deck += link_path(setting, lane)
         deck.append(inverter_load(f"{lane}_rxp", "route_rx_sdl")
                     + inverter_load(f"{lane}_rxn", "route_rx_sdl"))
     saves = " ".join(f"v({name})" for name in LINK_DRIFT_NAMES)
