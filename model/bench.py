@@ -80,11 +80,9 @@ def trained_codes(figures, setting):
         raise spice.SimulationError(f"training through the logic is not there: {error}") from None
     try:
         result = train.train(figures, setting.folder.resolve() / "train", seed=SEED)
-    except train.TrainingError as error:
-        # the logic's own verdict, as train.check_result words it; a broken run stays an error
-        if str(error).startswith(("cal_fail after", "not trained after")):
-            raise CalibrationFailed(str(error)) from None
-        raise
+    except train.CalibrationFailure as error:
+        # the logic's own verdict; a broken run stays an error
+        raise CalibrationFailed(str(error)) from None
     codes = Codes(result["sel_d"], result["fine_d"], result["sel_e"], result["fine_e"],
                   result["fine_m"])
     codes.check()

@@ -19,6 +19,10 @@ class TrainingError(RuntimeError):
     pass
 
 
+class CalibrationFailure(TrainingError):
+    """The logic's own verdict: training ended in cal_fail, or not trained."""
+
+
 class BenchError(RuntimeError):
     """The logic bench itself could not build or run."""
 
@@ -91,9 +95,9 @@ def check_result(result):
     if missing:
         raise TrainingError(f"the training result lacks {', '.join(missing)}")
     if result["status"] & CAL_FAIL:
-        raise TrainingError(f"cal_fail after {result['words']} words")
+        raise CalibrationFailure(f"cal_fail after {result['words']} words")
     if not result["status"] & TRAINED:
-        raise TrainingError(f"not trained after {result['words']} words")
+        raise CalibrationFailure(f"not trained after {result['words']} words")
     return result
 
 

@@ -11,11 +11,14 @@ def test_cal_fail_is_a_closed_eye_and_a_broken_run_an_error(monkeypatch, tmp_pat
     class Stub:
         folder = tmp_path
 
-    for message, expected in (("cal_fail after 12450 words", bench.CalibrationFailed),
-                              ("not trained after 9 words", bench.CalibrationFailed),
-                              ("the training run broke: boom", train.TrainingError)):
-        def broken(*args, message=message, **kwargs):
-            raise train.TrainingError(message)
+    for error, expected in ((train.CalibrationFailure("cal_fail after 12450 words"),
+                             bench.CalibrationFailed),
+                            (train.CalibrationFailure("not trained after 9 words"),
+                             bench.CalibrationFailed),
+                            (train.TrainingError("cal_fail after a broken run"),
+                             train.TrainingError)):
+        def broken(*args, error=error, **kwargs):
+            raise error
         monkeypatch.setattr(train, "train", broken)
         with pytest.raises(expected):
             bench.trained_codes(ideal(), Stub())

@@ -11,20 +11,21 @@ def test_a_trained_result_passes():
 
 
 def test_cal_fail_raises():
-    with pytest.raises(train.TrainingError, match="cal_fail"):
+    with pytest.raises(train.CalibrationFailure, match="cal_fail"):
         train.check_result(dict(GOOD, status=0x04))
 
 
 def test_not_trained_raises():
-    with pytest.raises(train.TrainingError, match="not trained"):
+    with pytest.raises(train.CalibrationFailure, match="not trained"):
         train.check_result(dict(GOOD, status=0x20))
 
 
 def test_a_broken_run_raises():
     with pytest.raises(train.TrainingError):
         train.check_result(None)
-    with pytest.raises(train.TrainingError, match="broke"):
+    with pytest.raises(train.TrainingError, match="broke") as caught:
         train.check_result(dict(GOOD, error="HarnessError: rclk schedule fell behind"))
+    assert not isinstance(caught.value, train.CalibrationFailure)
 
 
 @pytest.mark.parametrize("key", ["fine_m", "bit_offset", "status"])
