@@ -30,11 +30,11 @@ def supply_power(volts, currents):
 
 
 def part_energies(time, rails, currents, start, stop):
-    """Energy of each part from the zero-volt sources that feed it.
+    """Energy of each part from the sources that feed it.
 
     rails maps a part to {rail: volts}; currents maps (part, rail) to the branch current of its
-    source, which flows from the lane's rail into the part, so the part draws volts * current.
-    Every source of every part must be there."""
+    own source, which flows into the source's + node, so the part draws -volts * current, as
+    supply_power gives. Every source of every part must be there."""
     energies = {}
     for part, volts in rails.items():
         if not volts:
@@ -43,6 +43,6 @@ def part_energies(time, rails, currents, start, stop):
         for rail, volt in volts.items():
             if (part, rail) not in currents:
                 raise ValueError(f"no current of part {part} on rail {rail}")
-            power = power + volt * np.asarray(currents[(part, rail)], dtype=float)
+            power = power - volt * np.asarray(currents[(part, rail)], dtype=float)
         energies[part] = integrate(time, np.broadcast_to(power, np.shape(time)), start, stop)
     return energies

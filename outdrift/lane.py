@@ -129,7 +129,7 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
     start = eye.first_rise(time, waves["dq_pad_tx"], vref, quiet) - ones[0] * UI
     power = energy.supply_power([setting.vdd, setting.vddq],
                                 [waves["vip#branch"], waves["viq#branch"]])
-    joules = energy.integrate(time, power, start, start + len(data) * UI)
+    outside = energy.integrate(time, power, start, start + len(data) * UI)
     volts = {"vdd": setting.vdd, "vddq": setting.vddq}
     parts = energy.part_energies(
         time, {part: {rail: volts[rail] for rail in rails} for part, rails in PARTS.items()},
@@ -138,8 +138,9 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
         start, start + len(data) * UI)
     per_bit = {f"energy_{part}_pj_per_bit": value / len(data) * 1e12
                for part, value in parts.items()}
-    # bench loads on the lane's rails outside every part: the receivers' spare output loads
-    per_bit["energy_outside_parts_pj_per_bit"] = (joules - sum(parts.values())) / len(data) * 1e12
+    # vip and viq feed the bench loads outside every part: the receivers' spare output loads
+    joules = outside + sum(parts.values())
+    per_bit["energy_outside_parts_pj_per_bit"] = outside / len(data) * 1e12
     uis = stop / UI
     return {
         "bits_sent": len(data),

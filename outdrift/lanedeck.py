@@ -32,9 +32,11 @@ RESET_LEAD = 1.5e-9        # phase generator reset released this long before the
 SAMPLER_PHASES = ("ckd0", "ckd1", "ckd2", "ckd3", "cke0", "cke1", "cke2", "cke3")
 SUPPLY = {"vdd": "vdd_ip", "vss": "0", "vddq": "vddq_ip"}
 # ENERGY PARTS
-# Each part of the lane draws its rails through zero-volt sources of its own, so that its energy
-# comes from its own current; vip and viq still carry the whole lane. The termination has no
-# rail: the driver's vddq current is the link's.
+# Each part of the lane draws its rails from sources of its own at the rail's value, so that its
+# energy comes from its own current; vip and viq carry the rest (the bench's loads). Zero-volt
+# sources in series with vip instead made the ss_cold lane take four times the Newton iterations
+# (doc/notes/lane-energy-sources.md). The termination has no rail: the driver's vddq current is
+# the link's.
 PARTS = {"ser": ("vdd",), "drv": ("vdd", "vddq"), "rx": ("vdd",), "sdl": ("vdd",),
          "sdl_dq": ("vdd",), "phgen": ("vdd",), "sampler": ("vdd",), "deser": ("vdd",)}
 ROUTES = ("route_rx_sdl", "route_sdl_pg", "route_dq_smp", "route_clock", "route_logic")
@@ -179,7 +181,7 @@ def sdl_dq_ports(fine, tap=0, enabled=True):
 
 
 def part_supply(part):
-    """Rails of one energy part, each behind its own zero-volt source."""
+    """Rails of one energy part, each from its own source."""
     if part not in PARTS:
         raise spice.SimulationError(f"no energy part {part}")
     rails = {rail: f"{rail}_{part}" for rail in PARTS[part]}
@@ -187,13 +189,14 @@ def part_supply(part):
 
 
 def ammeter(part, rail):
-    """Name of the zero-volt source that feeds one rail of a part."""
+    """Name of the source that feeds one rail of a part."""
     return f"vpart_{part}_{rail}"
 
 
 def ammeters():
-    """The zero-volt sources of every part: current flows from the lane's rail into the part."""
-    return "".join(f"{ammeter(part, rail)} {rail}_ip {rail}_{part} 0\n"
+    """The sources of every part, each at its rail's value; the branch current flows into the
+    source's + node, so a part that draws current gives a negative branch current."""
+    return "".join(f"{ammeter(part, rail)} {rail}_{part} 0 {{{rail}}}\n"
                    for part, rails in PARTS.items() for rail in rails)
 
 

@@ -165,11 +165,11 @@ def test_sdl_dq_ports_tap_code_and_enable():
 def test_lane_deck_feeds_every_part_through_its_own_source():
     cells = "".join(path.read_text() for path in sorted((corners.ROOT / "cells").glob("*.spice")))
     deck = re.sub(r"\n\+", " ", lane_text(cells))
-    sources = re.findall(r"^(vpart_\w+) (\w+) (\w+) 0$", deck, re.M)
+    sources = re.findall(r"^(vpart_\w+) (\w+) 0 \{(\w+)\}$", deck, re.M)
     assert len(sources) == sum(len(rails) for rails in lanedeck.PARTS.values())
-    for name, plus, minus in sources:
-        rail = plus[:-len("_ip")]
-        assert plus in ("vdd_ip", "vddq_ip") and minus.startswith(rail + "_")
+    for name, plus, rail in sources:
+        assert rail in ("vdd", "vddq") and plus.startswith(rail + "_")
+        assert name == lanedeck.ammeter(plus[len(rail) + 1:], rail)
     instances = {line.split()[0]: line.split() for line in deck.splitlines()
                  if line.startswith("X")}
     expected = {"Xser_dq": "ser", "Xser_dqs": "ser", "Xdrv_dq": "drv", "Xdrv_dqs": "drv",

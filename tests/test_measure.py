@@ -178,8 +178,9 @@ def test_energy_bad_window_or_input_fails():
 def test_part_energies_known_currents_in_both_orders():
     time = np.linspace(0, 10e-9, 101)
     rails = {"sdl": {"vdd": 1.8}, "drv": {"vdd": 1.8, "vddq": 0.6}}
-    currents = {("sdl", "vdd"): np.full_like(time, 2e-3), ("drv", "vdd"): np.full_like(time, 1e-3),
-                ("drv", "vddq"): np.full_like(time, 4e-3)}
+    currents = {("sdl", "vdd"): np.full_like(time, -2e-3),
+                ("drv", "vdd"): np.full_like(time, -1e-3),
+                ("drv", "vddq"): np.full_like(time, -4e-3)}
     found = energy.part_energies(time, rails, currents, 1e-9, 6e-9)
     assert found["sdl"] == pytest.approx(18e-12)
     assert found["drv"] == pytest.approx(21e-12)
@@ -200,9 +201,10 @@ def test_part_energies_missing_source_fails():
 
 
 def test_part_source_sign_in_ngspice(tmp_path):
-    """A zero-volt source of the lane deck feeding 1 kohm from 1.8 V: 3.24 mW, positive."""
-    deck = ["part source sign", "Vip vdd_ip 0 1.8", "Viq vddq_ip 0 0.6",
-            lanedeck.ammeters().strip(), "Rload vdd_sdl 0 1k", "Rq vddq_drv 0 2k",
+    """A part source of the lane deck feeding 1 kohm from 1.8 V: 3.24 mW, positive."""
+    deck = ["part source sign", ".param vdd=1.8 vddq=0.6", "Vip vdd_ip 0 1.8",
+            "Viq vddq_ip 0 0.6", lanedeck.ammeters().strip(), "Rload vdd_sdl 0 1k",
+            "Rq vddq_drv 0 2k",
             ".tran 0.1n 10n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata parts.txt {lanedeck.ammeter('sdl', 'vdd')}#branch "
             f"{lanedeck.ammeter('drv', 'vddq')}#branch", ".endc", ".end"]
