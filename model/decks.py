@@ -804,7 +804,9 @@ def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12, 
     span of offsets over which the fewest decisions disagree with its sign there. Returns the
     offset and the rms of a point spread evenly over that span, an upper bound of the samplers'
     aperture at the deck's resolution. With `closed` (the deck lost a transition, so the eye is
-    shut and some decisions fit no point) the longest such span is taken whatever the misfits."""
+    shut and some decisions fit no point) the longest such span is taken whatever the misfits.
+    Decisions that fit well but at offsets that form no single span (a shut or much distorted
+    eye) give the longest span too; decisions that disagree with every point fail."""
     clock_edges, decided = np.asarray(clock_edges), np.asarray(decided, dtype=bool)
     offsets = np.arange(-UI / 2, UI / 2, resolution)
     levels = np.interp(clock_edges[None, :] + offsets[:, None], time, difference) > 0
@@ -818,7 +820,7 @@ def decision_offset(clock_edges, decided, time, difference, resolution=0.5e-12, 
     where = np.nonzero(misfits == best)[0]
     chosen = offsets[where]
     if np.ptp(chosen) > UI / 4 or where[-1] - where[0] + 1 != len(where):
-        raise spice.SimulationError("the sampler decisions do not fix one sampling point")
+        return longest_span(offsets, misfits == best)
     return float((chosen.min() + chosen.max()) / 2), float(np.ptp(chosen) / np.sqrt(12))
 
 

@@ -21,6 +21,7 @@ RUN_LENGTHS = 4             # data-dependent delay kept for runs of 1, 2, 3 and 
 LIMITS = {
     "delay": (0.0, 20e-9),
     "small": (-200e-12, 200e-12),
+    "decision": (-UI / 2, UI / 2),
     "window": (-2 * UI, 3 * UI),
     "level": (-0.2, 0.2),
 }
@@ -148,8 +149,10 @@ LISTS = {"pulse_dq": None, "pulse_dqs": None, "path_rise": RUN_LENGTHS,
          "tap_rise": TAPS, "tap_fall": TAPS, "phase_d": 4, "phase_e": 4}
 DELAYS = ("rx_rise", "rx_fall", "phgen_clock", "phgen_clock_e", "phgen_data", "deser_out_min",
           "deser_out_max")
-SMALL = ("first_rise", "first_fall", "divider_duty_d", "divider_duty_e", "decision_d",
-         "decision_e", "aperture", "mpd_r_flip", "mpd_f_flip")
+SMALL = ("first_rise", "first_fall", "divider_duty_d", "divider_duty_e", "aperture",
+         "mpd_r_flip", "mpd_f_flip")
+# the samplers' decision point is searched over one UI about the clock edge
+DECISIONS = ("decision_d", "decision_e")
 
 
 def check(figures):
@@ -170,6 +173,8 @@ def check(figures):
         bounded(name, getattr(figures, name), "delay")
     for name in SMALL:
         bounded(name, getattr(figures, name), "small")
+    for name in DECISIONS:
+        bounded(name, getattr(figures, name), "decision")
     for name in ("deser_low", "deser_high"):
         bounded(name, getattr(figures, name), "window")
     for name in ("temp_c", "vdd", "vddq", "vref_ratio", "pad_low", "pad_high", "pulse_step",
@@ -209,7 +214,9 @@ def check(figures):
                 bounded(name, value, "delay")
         for name in ("tap7_rise", "tap7_fall", "phgen_clock", "phgen_data"):
             bounded(name, getattr(point, name), "delay")
-        for name in ("decision_d", "decision_e") + POINT_LINK:
+        for name in DECISIONS:
+            bounded(name, getattr(point, name), "decision")
+        for name in POINT_LINK:
             bounded(name, getattr(point, name), "level" if name.endswith("_shift") else "small")
         finite("temp_c", point.temp_c)
         finite("vdd", point.vdd)

@@ -88,6 +88,25 @@ def test_decision_offset_of_known_samplers():
     assert offset == pytest.approx(30e-12, abs=10e-12)
 
 
+def test_decision_offset_of_two_spans_takes_the_longer():
+    """Decisions that fit every offset but a 20 ps dip 100 ps before each clock edge: the
+    longer span runs from -90 ps to the end of the search, its middle near +80 ps."""
+    time = np.arange(0, 70e-9, 1e-12)
+    clocks = 1.2e-9 + np.arange(100) * 600e-12
+    wave = np.ones_like(time)
+    for clock in clocks:
+        wave[(time > clock - 110e-12) & (time < clock - 90e-12)] = -1.0
+    decided = np.ones(len(clocks), dtype=bool)
+    offset, _ = decks.decision_offset(clocks, decided, time, wave)
+    assert offset == pytest.approx((-90e-12 + UI / 2) / 2, abs=2e-12)
+    early = wave.copy()
+    for clock in clocks:
+        early[(time > clock + 90e-12) & (time < clock + 110e-12)] = -1.0
+        early[(time > clock - 110e-12) & (time < clock - 90e-12)] = 1.0
+    offset, _ = decks.decision_offset(clocks, decided, time, early)
+    assert offset == pytest.approx((-UI / 2 + 90e-12) / 2, abs=2e-12)
+
+
 def test_parked_sdl_keeps_the_ports_and_cuts_two_sections():
     cells = cell_netlist()
     name, extra = decks.parked_cells(cells, "d")

@@ -22,10 +22,23 @@ Fix:
   no margin. The samplers' eye is then 0 and the bathtub gives no margin.
 - When the deck lost a transition, the samplers' decision point is the middle of the longest span
   of offsets with the fewest misfits; with every transition there, a fit that leaves over 5% of
-  the decisions unexplained or no single span still stops the bench.
+  the decisions unexplained still stops the bench.
 - Training that the logic ends in `cal_fail` (or untrained) is the logic's own verdict that no eye
   was found: the bench prints drift_margin 0, the margin to 1e-12 as 0, all 256 bits of the burst
   after idle as errors, and `training_failed = 1`. A training run that breaks stays an error.
 
 A simulation that fails (an ngspice error, a missing or unreadable table, a figure that a deck
 did not print) still stops the bench.
+
+## The same fault on the one-section DQ line
+
+With the DQ path deck on the `sdl_dq` cell, `.ci/run` on a fresh clone of 378835c planted the
+fault at every corner and the model bench stopped at two of them, so the fault was not caught.
+At tt every transition still crossed, but the best-fitting decision offsets formed no single span
+("the sampler decisions do not fix one sampling point"); at ss_cold the fit placed the data
+samplers' decision 207.5 ps after their clock edge, outside the ±200 ps that the figures check
+allowed, although the fit searches ±250 ps. Both are measurements of a much distorted eye.
+
+Fix: best-fitting offsets that form no single span give the middle of the longest span, as for a
+shut eye (a fit that leaves over 5% of the decisions unexplained, such as inverted samplers,
+still stops the bench), and the decision points are checked against the fit's own ±UI/2.
