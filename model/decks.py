@@ -276,6 +276,13 @@ def link_bits():
     return np.array(dq), np.array(dqs)
 
 
+def link_supplies(heading, vref_ratio):
+    """The link decks' rails and VREF, a share of VDDQ behind 1 kohm and 10 pF."""
+    return (f"* {heading}\nVip vdd_ip 0 {{vdd}}\nViq vddq_ip 0 {{vddq}}\n"
+            f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
+            "Cref vref 0 10p\n")
+
+
 def link_path(setting, lane):
     """Deck lines of one lane's driver, pads, line, ODT and receiver, from `{lane}_din` to the
     receiver outputs `{lane}_rxp` and `{lane}_rxn`."""
@@ -295,9 +302,7 @@ def link_deck(setting, vref_ratio):
     dq, dqs = link_bits()
     stop = LINK_START + len(dq) * UI
     deck = [setting.preamble("driver, line, pads, termination and receiver")]
-    deck.append("* SUPPLIES\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n"
-                f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
-                "Cref vref 0 10p\n")
+    deck.append(link_supplies("SUPPLIES", vref_ratio))
     for lane, bits in (("dq", dq), ("dqs", dqs)):
         deck.append(f"* {lane.upper()} LINK\n")
         deck.append(source(f"{lane}din", f"{lane}_din",
@@ -477,9 +482,7 @@ def link_drift_deck(setting, points, vref_ratio):
     dq, dqs = link_drift_bits()
     stop = LINK_START + len(dq) * UI
     deck = [setting.preamble("driver, line, pads and receiver at the drift points")]
-    deck.append("* SUPPLIES, SET BY THE CONTROL BLOCK\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n"
-                f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
-                "Cref vref 0 10p\n")
+    deck.append(link_supplies("SUPPLIES, SET BY THE CONTROL BLOCK", vref_ratio))
     for lane, bits in (("dq", dq), ("dqs", dqs)):
         deck.append(f"* {lane.upper()} LINK\n")
         deck.append(f"V{lane}pat {lane}_pat 0 {pwl(list(bits), LINK_START, UI, 1)}\n"
