@@ -362,7 +362,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
      - Block figures from sub-block decks, three drift points, parallel cases; the DQ instance's
        parked sections disabled (K13).
      - The model bench's CPU a corner: 368 to 504 s of ngspice and 8 to 10 minutes in all
-       (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI), against 5 minutes; pending row ``cpu_budget``.
+       (``signoff sim ... model`` at the four corners on commit 3d2bfe1, outside CI), against 5 minutes; 3.5 to 4.0
+       minutes against 6 in ``.ci/run`` on a fresh clone of 378835c.
    * - K9
      - A FIFO written on rclk's rise strands a burst's last byte, which becomes the next burst's
        first byte after idle.
@@ -424,8 +425,8 @@ by hand arithmetic. "Later" marks a part that is not built yet and stands in ``s
        (``doc/notes/sdl-sweep-cpu.md``).
      - Every bench's CPU from the CI log in the datasheet (``.ci/run`` prints each run's
        ``cpu_s``). CI's run of 3709c43: the sweep 43 to 44 CPU minutes a corner against 12, the
-       lane 31 to 34 against 17, the whole run 314 CPU minutes and 80 minutes of wall time; pending
-       row ``cpu_budget``. The model bench's CPU, 8 to 10 minutes a corner, and the logic
+       lane 31 to 34 against 17, the whole run 314 CPU minutes and 80 minutes of wall time. Met
+       after the review of the loop (V1, V12). The model bench's CPU, 8 to 10 minutes a corner, and the logic
        bench's, 155 s, are in the datasheet.
    * - K16
      - The master loop's lag and dither on the 100 ns supply step were left out of the
@@ -476,12 +477,13 @@ were found sound. The findings:
        behind ``outd``, where a late-side offset of a few ps would hold it at 0 and end training in
        cal_fail.
      - blocks training
-     - Already in the logic, though not in the list of changes: the master resets to
-       MASTER_START = 40, 118 ps at ff_hot and 424 ps at ss_cold. Taking N only once both vote
-       signs have been seen is not built.
-     - The logic bench's training from reset at tt, ff_hot and ss_cold figures
-       (``python3 -m outdrift.logicbench`` on commit 11c082b). Later: a case with the zero-delay
-       flip points moved ±20 ps; pending row ``logic_review``.
+     - The master starts from MASTER_START = 40 (118 ps at ff_hot, 424 ps at ss_cold), HOME
+       returns it there, and LOCK ends at the zone between the flip points (a zero or reversed
+       settled vote) rather than waiting for both signs (V10), with N inside the bounds register.
+     - The logic bench's training from reset at tt, ff_hot and ss_cold figures, and
+       ``train_wide_zone_ff_hot``, ``train_overlap_zone_ff_hot`` and ``train_wide_zone_ss_cold``
+       with the flip points moved 17, −10 and 10 ps each way: all trained, N within 2 of the
+       link's (logic bench on 0730e49).
    * - G2
      - With about 200 ps unmatched, the 100 ns step at ss_cold moves the sampling point 33 to 40
        ps in 6.25 words; the loop slews at most 0.5 code a word ((16·16 + 256)/1024), and a loop
@@ -490,15 +492,20 @@ were found sound. The findings:
      - budget of drift_margin
      - A feed-forward of the data code from the master's N, or the budget stated again with the
        eye it needs (about 0.86 UI at the samplers at ss_cold).
-     - Row drift_margin on the model's step cases, 0.293 UI at ss_cold with the model's eye of
-       0.886 UI (``signoff sim ... model`` on commit 3d2bfe1); the lag is not printed on its own.
-       Pending row ``logic_review``.
+     - The logic bench's ``supply_step_ss_cold`` prints the data code's lag off a straight move
+       (4.5 and 4.1 codes, 42 and 43 ps, when run alone on 4c45ebf; 19 and 14 ps in the whole
+       bench on 0730e49) and the model prints ``step_*_lag_ps`` (``.ci/run`` on a fresh clone of
+       378835c: 18.3 and 20.7 ps at ss_cold as a 24-word mean, inside the 25 ps line; 36.4 and
+       38.7 ps raw, with the dither). No feed-forward is built. The dither stands in pending row
+       ``loop_dither``.
    * - G3
      - TRACK_KI = 1 winds the integrator up on the fractional residual, so the data code hunts by
        ±2 codes at ss_cold, 24 to 26 ps peak against the 15 ps of dither in the budget.
      - budget of drift_margin
      - The integrator added into the phase scaled by 1/4, which leaves 0.06 code a word for drift.
-     - Not run: a long steady case with the data code's spread. Pending row ``logic_review``.
+     - Built: the integrator enters the phase shifted right by TRACK_INTEG_SHIFT = 2.
+       ``steady_spread_ss_cold`` went from 27.0 to 5.9 ps peak off its mean (2373 words, logic
+       bench on 0730e49). The model's steady case prints ``steady_dither_ps`` (`.ci/run` on a fresh clone of 378835c: 2 codes, 21.2 ps from lowest to highest at ss_cold).
    * - G4
      - The last word of a burst is counted after the strobe has stopped, so the master votes on
        frozen detector flops and takes one or two stale steps, and the edge code follows into the
@@ -507,9 +514,9 @@ were found sound. The findings:
      - blocks the idle rule, drift_margin with short bursts
      - Master votes only while the synchronised write pointer still moves; the first-word blank
        dropped; the edge code stepped only on words with transitions.
-     - The logic bench's idle case holds all three codes over the idle words but does not compare
-       them with the codes at the strobe's stop. Later: that comparison and a supply step under
-       one-word bursts; pending row ``logic_review``.
+     - Built with V4: the count window closes without a byte and votes count only while the
+       write pointer moves. ``short_bursts_ramp_ss_cold``: master 71 to 72, edge offset error at
+       most 4.6 ps and lock error at most 18.1 ps (logic bench on 0730e49).
    * - G5
      - ``pg_rst`` is a register gated by ``rd_en``; when ``rd_en`` rises on the edge that sets the
        register the pulse is a runt of about 2.6 ns, which can reset one divider and not the other.
@@ -518,8 +525,9 @@ were found sound. The findings:
      - blocks prbs and training
      - A plain register output, ending one word after ``rd_en`` rises (still 6 words before the
        first strobe edge), and the controller's smallest gap stated.
-     - The logic bench checks ``pg_rst`` against ``rd_en`` a word at a time and cannot see a runt.
-       Later: a case with ``rd_en`` rising on the setting edge; pending row ``logic_review``.
+     - Built: ``pg_rst`` a plain register. ``pg_rst_gaps`` (``rd_en`` low 1 to 16 words):
+       shortest pulse 16 000 ps, no runt; no pulse at 5 words or fewer, one word at 6, the whole
+       pulse at 7 or more (logic bench on 0730e49). The register map states the smallest gap.
    * - G6
      - At ss_cold the sweep runs 8 taps of about 218 codes, 1744 steps of at least 5 words; with
        4-word bursts and 15 to 30-word gaps training takes 34 700 to 77 000 words against the
@@ -527,13 +535,241 @@ were found sound. The findings:
      - false cal_fail under short training bursts
      - Stop after the first tap with a centre and its neighbour (for the coarse step), and state
        the training traffic.
-     - The logic bench trains on 128-word bursts (11 484 words at ss_cold). Later: training with
-       4-word bursts; pending row ``logic_review``.
+     - The time-out is 120 000 words. ``train_short_bursts_ss_cold`` (4-word bursts, 30-word
+       gaps) trained in 92 400 words (logic bench on 0730e49).
    * - G7
      - At ff_hot the window leaves the master 14 codes of room; a speed-up α moves it by
        α·(N + unmatched codes), about 245α, so it pins at 255 above about 6% and raises
        master_limit and drift_flag on drift inside the specification.
      - false drift_flag at ff_hot
      - The master's room sized for N's drift, which needs a smaller N at ff_hot.
-     - The model's ff_hot ramps and steps from the trained master at 235 (room 20) keep
-       drift_margin at 0.346 UI; their master_limit is not printed. Pending row ``logic_review``.
+     - Closed by ``master_room_ff_hot``: both ff_hot drift points lower N (145.0 and 141.9
+       against 153.4) and leave the master 22 and 23 codes of room with no master_limit (logic
+       bench on 0730e49).
+
+Review of the loop
+------------------
+
+The logic, the model, the logic bench and the lane on the logic's codes were read as a design
+review with the pending list, the datasheet and the configuration, and the benches' cost was
+measured on both builds of ngspice. V9 to V13 came from a fresh reading of the changed plan by
+hand arithmetic and were fixed in the plan before the work was built on it. The runs named below
+are schematic or model runs; "fast build" marks the faster ngspice of a working shell, "stock
+build" the one CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI's stock ngspice costs about four times what a working shell shows (the ss_hot lane deck
+       1148 CPU s and 5.3 GB against 328 s and 0.62 GB), and CI took 97 of its 120 minutes before
+       the extracted sdl and the flow. The sdl holds 4348 of the lane's 6366 MOSFETs, 1276 of them
+       in the DQ copy's two sections that never run, and the sweep kept every node.
+     - blocks landing
+     - The DQ line is its own one-section cell ``sdl_dq`` from the strobe line's sub-circuits
+       (812 MOSFETs against 2174; the lane 5002 against 6366). The sweep gives its saves after
+       every reset and the sdl block deck saves only what it measures. The lane skips the
+       model's drift decks. Budget figures come from the stock build only. Fewer, larger units
+       are chosen on paper and in emulation but not built (V11).
+     - ``sdl_dq.sp`` (``python3 -m outdrift.sdldq``): DQ line less the strobe data section within
+       0.031 ps at taps 0 and 7, codes 0, 128 and 255, both edges, four corners (fast build,
+       d289466); a missing master input dummy gives −31 ps and a missing dummy selector −23 ps.
+       Sweep at tt: the same waveform files byte for byte, 4259 against 116 MB, 799 against 601
+       CPU s (fast build, 978bab0 and 89ece5f); stock build 1310 CPU s. Lane at tt on the stock
+       build 1518 CPU s and 4.1 GB (134bb71). CI's log prints every bench's CPU and peak memory:
+       lane 844 to 925 CPU s and 4132 MB, sweep 1247 to 1299 CPU s and 1725 MB, model 207 to
+       241 CPU s and 1123 MB a corner (`.ci/run` on a fresh clone of 378835c).
+   * - V2
+     - A master step at clk250 edge t reaches the code lines at t+1 and the synchronised detectors
+       at t+4, while a hold of two cycles lets a vote count at t+3, so the master settled over
+       98 to 101 around a flip at 100.
+     - blocks drift_margin budget
+     - The master's thermometer register decodes the next code, so the path is four cycles
+       (MASTER_LATENCY_CYCLES). A vote taken with no step in flight is settled and steps the code;
+       the model's master follows the same rule from the same parameters.
+     - Logic bench cases ``master_span_tt`` (152 to 153, the last early and first late codes) and
+       ``master_span_ss_cold`` (72, its zone's one code), detectors 7 ns and 3 ns behind the lines;
+       ``tests/test_rtl_units.py`` checks the RTL master against ``model.loop.MasterLoop`` cycle
+       by cycle (99 to 100 around a flip at 100). Logic bench on 0730e49.
+   * - V3
+     - A retrain from idle leaves the master more than two UI above data code 0, and the periodic
+       detector locks it a strobe period late (N = 143 at ss_cold, 253 at tt).
+     - blocks training
+     - HOME returns the master to MASTER_START (40) and the edge offset to 20; the logic bench's
+       detectors read the link's table at every master code, so they repeat every strobe period.
+     - ``retrain_idle_tt`` (master 177 against two UI of 169.9, retrained to N 87 against 85.0)
+       and ``retrain_idle_ss_cold`` (103 against 94.2, N 49 against 47.1), logic bench on 0730e49.
+   * - V4
+     - Short bursts with long gaps walk the master by about three codes a burst on the detectors'
+       stale state after the strobe stops (edge offset error 30 ps, lock error 50 ps).
+     - blocks the edge-offset budget
+     - The gearbox's count window closes on the first cycle without a byte, and votes count only
+       while the receive FIFO's write pointer moves.
+     - ``short_bursts_ramp_ss_cold`` (3-word bursts, 60-word gaps, under the ramp): master 71 to
+       72, edge offset error at most 4.6 ps, lock error at most 18.1 ps (logic bench on 0730e49).
+   * - V5
+     - The model scaled VDDQ with VDD but kept the corner's pad crossings, so the 5% step of both
+       supplies was a VDD step alone.
+     - eases the supply-step case
+     - The deck ``model_link_drift`` runs drivers, lines, pads and receivers at every drift point
+       with VDDQ and VREF stepping with VDD, and the model applies the pad crossing, receiver and
+       pad level shifts to DQ and DQS.
+     - The step cases print ``*_pad_shift_ps`` and ``*_rx_shift_ps`` (ss_cold up −13.4 and −23.8
+       ps, tt down +10.3 and +14.3 ps); ``test_vddq_moves_the_pad_crossings_of_both_lanes``. Row
+       drift_margin 0.331, 0.303, 0.328 and 0.280 UI (`.ci/run` on a fresh clone of 378835c).
+   * - V6
+     - With the phase generator fault planted, the DQ path deck lost receiver crossings at the slow
+       corners and the model bench stopped, so signoff saw no row go from pass to fail.
+     - blocks a fault
+     - A transition that never crosses at dq − dqb is a lost edge of its class: its errors are
+       counted and the decisions beside it get no margin. A training that ends in cal_fail gives
+       the rows of a shut eye. Only a failed simulation stops the bench.
+     - ``[[fault]] model_phgen_copy`` back in the configuration, failing drift_margin: 0.085, 0, 0
+       and 0.132 UI at tt, ss_cold, ss_hot and ff_hot on a patched copy of 98102be (fast build);
+       the faults check of `.ci/run` on a fresh clone of 86f3757: drift_margin 0.111, 0, 0 and 0.154 UI at tt, ss_cold, ss_hot and ff_hot, training ending in ``cal_fail`` at both slow corners; faults check PASS, 3 of 3. On 378835c the
+       bench still stopped at tt (no single decision span) and ss_cold (a decision point 207.5 ps
+       after the clock, outside the ±200 ps checked); both now read as a distorted eye
+       (``doc/notes/model-closed-eye.md``).
+   * - V7
+     - The bathtub plot gave 0.280 UI at ss_cold at the model's centre codes while the row gave
+       0.225 UI at the trained codes.
+     - minor
+     - The model bench writes its bathtub at the trained codes into its run folder and the plot
+       draws that.
+     - The legend of ``doc/plots/bathtub.png`` equals the ber_margin row of the same runs: 0.385
+       UI at tt and 0.285 UI at ss_cold from ``.ci/run`` on a fresh clone of 378835c (0.330 and
+       0.225 UI on 98102be and f57afec before the loop's repairs).
+   * - V8
+     - A reset while the strobe runs clears every code line at once and its release switches 40
+       master and 20 edge lines in one cycle.
+     - blocks prbs after reset
+     - Reset is applied and released only while the strobe is idle, and the register map says so.
+     - ``reset_in_gap``: the next burst delivered whole, then trained again and clean (logic bench
+       on 0730e49).
+   * - V9
+     - A master that waits for every step slews a code in five cycles, 2 to 5 codes behind N's move
+       of 7 to 9 codes in the 100 ns supply edge at ss_cold.
+     - blocks drift_margin at ss_cold
+     - A second step may be in flight only while the last three settled votes and the present vote
+       agree.
+     - ``supply_step_ss_cold``: the master within a code of its zone through the step, no word
+       error; its edge offset error of 30.1 and 19.1 ps against 10 is a listed budget miss
+       (``edge_offset_budget``). The model's master lag on the step at ss_cold: 21.8 and 13.7 ps against 10 (`.ci/run` on a fresh clone of 378835c), pending ``edge_offset_budget``.
+   * - V10
+     - LOCK that waits for votes of both signs hangs in the zone between the flip points, and
+       bounds of 40 to 170 refuse N = 33 to 38 while passing the three-UI alias.
+     - blocks training
+     - LOCK ends on the first settled vote that is zero or reversed; N is accepted between the
+       bounds register's 32 and 227.
+     - ``train_wide_zone_ff_hot``, ``train_overlap_zone_ff_hot`` and ``train_wide_zone_ss_cold``
+       (flip points moved 17, −10 and 10 ps each way), all trained with N within 2 of the link's,
+       and the retrain cases (logic bench on 0730e49).
+   * - V11
+     - Larger units make a step the difference of two nodes' sensitivities: with one odd unit and
+       the measured spread the step reaches about 15.5 ps at ss_cold and falls below zero at
+       ff_hot.
+     - blocks delay_step
+     - Units of two codes with two odd units, chosen from the measured spread and an emulation on
+       the present cell (``doc/notes/sdl-fine-units.md``): 126 doubles, odd units on nodes 63 and
+       64, 130 lines a section, 750 fewer MOSFETs in the strobe line. The fresh reading of that
+       plan (U1 to U6 below) found faults to settle first, so the present units stay.
+     - Emulated steps at a 2 ps ceiling 9.16 to 11.93 ps at ss_cold and 7.02 to 12.44 ps at
+       ss_hot, all 255 at ff_hot 2.57 to 4.24 ps at 10 ps (fast build, 978bab0). Not built:
+       pending ``sdl_fine_units``.
+   * - V12
+     - The first rebased CPU table counted a parked master that the sweep already had and left out
+       the model-row fault's four corners.
+     - misses the CI budget
+     - The table rebased to lane 20, model 6 and sweep 25 CPU minutes a corner, 290 in all, with
+       50 minutes of wall time the aim and 60 the hard line; the bench count from measured peaks.
+     - `.ci/run` on a fresh clone of 378835c: 42.6 minutes of wall time and 179.6 CPU minutes, five benches at once; every
+       bench's CPU and peak memory in its log (see the datasheet's Run times).
+   * - V13
+     - With the edge code stepping only on counted words, a data-code ramp across a gap leaves the
+       edge code outside deser's window (an override of 40 codes in idle left it −16.5 codes
+       off).
+     - blocks training and overrides
+     - The edge code is the data code plus an offset; every data move carries it in the same word
+       and only the offset waits for counted words.
+     - ``override_in_idle``: 40 codes in idle with edge minus data unchanged every word (logic
+       bench on 0730e49).
+   * - V14
+     - Block-figure decks started in one run folder rewrote its ``.spiceinit`` before each run, and
+       a run that read it truncated lost the compatibility mode (VREF 0.3 mV off, codes one off,
+       the eye 0.823 instead of 0.827 UI at ss_hot).
+     - blocks reproducible figures
+     - The folder's ``.spiceinit`` is written only when it differs, as a whole new file, and every
+       run's log must show the ``hs`` and ``a`` modes or the run fails.
+     - ``tests/test_spice_runs.py``: two and eight runs started at once in one folder, ten rounds
+       each, all in the mode (the old write failed the eight-run case in 3 of 20 rounds); the lane
+       at tt gave the same figures in two runs (fast build, 008eace and 14d580b).
+
+Review of fine units of two codes
+---------------------------------
+
+The scheme of V11 was read by a reviewer who had no part in it and got only the specification and
+the changed plan paragraph; no simulation was run for the review. The decode was walked through
+all 256 codes; codes 0 to 255 give exactly ``code`` squares, at most four squares a node, and each
+step changes one line, or two of one polarity from an odd to an even code. The findings stand
+against the build, which has not started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Code 129 to 130 at ss_cold with DQS running: odd unit 63 turns off and the double on node 1
+       turns on in one register update, so an edge between node 1 and node 63 sees neither, and
+       successive edges see codes 129, 128 and 130, a jump of 23.9 ps (24.9 at ss_hot).
+     - medium: one code a word no longer holds at the line's output
+     - The model and the loop analysis carry a −1/+2 code excursion on every odd-to-even update,
+       and the flow bounds the skew between the paired lines.
+     - Later: one section at ss_cold and ss_hot with the logic's output cell driving the lines,
+       updates 129↔130, 1↔2 and 251↔252 at eight phases against DQS.
+   * - U2
+     - Codes 253 to 255 are not written as a decode; extending the pattern gives a step of zero or
+       below from 253 to 254 and two squares (up to 21.1 ps at ss_cold) from 254 to 255.
+     - high if built that way
+     - The decode as a table: D_j = code ≥ 2j; O63 = code mod 4 = 1 or code ≥ 253; O64 = code mod
+       4 = 3 and code ≤ 251; S64 = code ≥ 254; S63 = code = 255.
+     - Later: a decode test over all 256 codes (squares equal the code, at most four a node, lines
+       changed per step), with a garbled input that fails.
+   * - U3
+     - Rising and falling edges do not see the same added delay: at codes 2, 6, …, 250 a whole
+       double is unpaired, twice the one-unit scheme's rise-fall, and a half-UI count shifts with
+       its base code modulo 4.
+     - low to medium: sampling margin and the edge tap
+     - The plan's text corrected; the sweep reports rise and fall per code and the model takes
+       per-edge tables.
+     - Later: rise and fall at codes 0 to 4 and 248 to 252 at ss_hot and ss_cold.
+   * - U4
+     - On the sweep's 10 ps time-step ceiling the scheme reads 13.41 ps at ss_cold, over the 13 ps
+       line, while a 2 ps ceiling gives 11.93; the sweep cannot show the target as it stands.
+     - medium: blocks showing 13 ps at ss_cold
+     - The ceiling set by a convergence run, then all 255 steps on both edges at every corner.
+     - Later: a known-answer test of the step measurement on the sweep's grid.
+   * - U5
+     - Every step of the scheme passes through nodes 63 and 64, and node 64 is the section's
+       output, whose next stage differs between sections, so steps alternate by about ±0.8 ps at
+       ff_hot.
+     - low to medium: step pattern in the delay per code
+     - An identical output stage for every section, or the odd units on interior nodes.
+     - Later: each section swept with its own downstream load at ff_hot and ss_cold.
+   * - U6
+     - A double switching onto an empty node resting high pulls it through a switch and short of
+       twice the unit's width while the line passes mid-rail; the dip grows with the line's edge.
+     - unknown until measured
+     - The dip measured with the logic's output cell and route driving the line.
+     - Later: codes 1→2, 61→62, 123→124 and 129→130 at ss_cold and ss_hot, the node's lowest
+       voltage against the next stage's threshold and the edge count at the phase generator.

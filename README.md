@@ -19,7 +19,7 @@ later and are listed in `signoff/pending`.
 
 ```
  tx_d ─► ser8 ─► txdrv ─► pad ═ DQ line ═ pad ─┬─ odt
- 8 bits  8:1      N/N     200f  +70 ps   200f  └─ rx ─► sdl (fixed code) ─► phgen DQ path ─► 8 samplers
+ 8 bits  8:1      N/N     200f  +70 ps   200f  └─ rx ─► sdl_dq (fixed code) ─► phgen DQ path ─► 8 samplers
                                                                                                   ▲ 4 data + 4 edge clocks
  10101010 ─► ser8 ─► txdrv ─► pad ═ DQS line ═ pad ─┬─ odt                                          │
                                                     └─ rx ─► sdl (data, edge, master) ─► phgen ─────┘─► rclk
@@ -35,6 +35,7 @@ later and are listed in `signoff/pending`.
 | odt | 40 Ω to ground in res_generic_po | pad |
 | rx | PMOS-input receiver against VREF, symmetric converter, complementary CMOS outputs | in, vref, outp, outn |
 | sdl | coarse chain with 8 taps, two 3-bit tap selectors, data, edge and master fine sections of 255 switched cap_mim_m3_1 units each with an enable, and the master's two phase detector flops | in, seld0..2, sele0..2, en_d, en_e, en_m, outd, oute, mpd_r, mpd_f, fd1..fd255, fe1..fe255, fm1..fm255 |
+| sdl_dq | the DQ path's delay line from the sdl's own sub-circuits: the coarse chain with 8 taps, one 3-bit tap selector and one fine section of 255 units with its enable, with gate dummies for the strobe line's second selector, master section input and detector input (812 MOSFETs) | in, sel0..2, en, out, f1..f255 |
 | phgen | divide-by-two for data and edge taps, clock buffers, matched DQ path | ckd, cke, rst, dqin, ckd0..3, cke0..3, rclk, dq, dqb |
 | sampler | StrongARM sampler with SR latch | inp, inn, clk, q, qb |
 | deser | two-step retiming of the eight samples to rclk, with a toggle bit | s0..s7, ckd0, ckd1, cke3, rclk, rd0..7, re0..7, rtog |
@@ -51,16 +52,16 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 
 | Figure | Value | Corner | Source | Bits | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | `signoff sim ... lane` on 39ff82f, outside CI |
-| eye height at the DQ receiver pad | 172.8 / 164.7 mV | ss_cold / ss_hot | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
-| eye width at the DQ receiver output | 0.865 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
-| eye width at the samplers (dq − dqb) | 0.883 / 0.842 / 0.838 / 0.891 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
-| energy, both supplies, every block of both paths | 18.68 pJ/bit | tt | schematic | 128 | `signoff sim ... lane` on 39ff82f, outside CI |
-| model against the lane, eye width at the receiver output | 4.9 / 5.4 / 11.2 / 0.6% | tt / ss_cold / ss_hot / ff_hot | model and schematic | 508 and 128 | `signoff sim ... lane` on 39ff82f, outside CI |
-| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.346 / 0.293 / 0.364 / 0.346 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `signoff sim ... model` on 3d2bfe1, outside CI |
-| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `signoff sim ... model` on 3d2bfe1, outside CI |
-| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture | 0.33 / 0.225 / 0.295 / 0.21 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `signoff sim ... model` on 3d2bfe1, outside CI |
-| logic bench cases passed, unknown outputs in reset | 21 of 21, 0 | tt figures (ff_hot and ss_cold where a case says) | RTL on the model | | `python3 -m outdrift.logicbench` on 11c082b |
+| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | `.ci/run` on 378835c |
+| eye height at the DQ receiver pad | 172.8 / 164.8 mV | ss_cold / ss_hot | schematic | 128 | `.ci/run` on 378835c |
+| eye width at the DQ receiver output | 0.865 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | `.ci/run` on 378835c |
+| eye width at the samplers (dq − dqb) | 0.876 / 0.835 / 0.835 / 0.898 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | `.ci/run` on 378835c |
+| energy, both supplies, every block of both paths | 18.71 pJ/bit (delay lines 11.03, receivers 3.06, drivers 2.39) | tt | schematic | 128 | `.ci/run` on 378835c |
+| model against the lane, eye width at the receiver output | 4.9 / 5.4 / 11.2 / 0.6% | tt / ss_cold / ss_hot / ff_hot | model and schematic | 508 and 128 | `.ci/run` on 378835c |
+| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.331 / 0.303 / 0.328 / 0.280 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `.ci/run` on 378835c |
+| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `.ci/run` on 378835c |
+| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture | 0.385 / 0.285 / 0.310 / 0.230 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `.ci/run` on 378835c |
+| logic bench cases passed, unknown outputs in reset, budget lines missed | 36 of 36, 0, 2 (the ss_cold supply step's edge offset) | tt figures (ff_hot and ss_cold where a case says) | RTL on the model | | `.ci/run` on 378835c |
 | largest delay step of the strobe delay line | 7.17 / 11.88 / 11.76 / 4.48 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code of the data and edge sections, both ends of the code at every tap, both edges | CI, bench `sdl_sweep` |
 | smallest fine step of the strobe delay line | 4.37 / 8.29 / 7.15 / 2.09 ps | tt / ss_cold / ss_hot / ff_hot | schematic | as above | CI, bench `sdl_sweep` |
 | delay range of the strobe delay line | 1781 ps | ff_hot | schematic | as above | CI, bench `sdl_sweep` |
@@ -70,6 +71,8 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 | first strobe edge after idle minus a settled edge, worst of four sections, from the rested operating point / after 1 µs | −3.45 / +0.69 ps, +2.84 / +2.04 ps | ss_cold, ss_hot | schematic | 20 edges a run | `benches/blocks/sdl_quiet.sp`, outside CI |
 | DQ line loss at 1 GHz | 4.09 dB | none | channel model | | CI, bench `channel` |
 | channel pulse against inverse FFT of S21 | 0.88% | none | channel model | | CI, bench `channel` |
+| DQ line's delay less the strobe line's data section, equal tap and code | −0.015 / −0.031 / −0.014 / −0.007 ps worst | tt / ss_cold / ss_hot / ff_hot | schematic | settled edges of 15 ns at 1 GHz, 6 runs a corner | `python3 -m outdrift.sdldq` on d289466, outside CI |
+| whole CI run, wall time and CPU (stock ngspice, five benches at once) | 42.6 min, 179.6 CPU min | all | | | `.ci/run` on 378835c |
 
 Every corner's figures, and the rows that each one meets, are in [doc/datasheet.md](doc/datasheet.md).
 A short transient run proves no low error rate, and ngspice's devices carry no noise in transient.
@@ -81,7 +84,7 @@ Rows that are not met stand in `signoff/pending` with their reason.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE subcircuits on the kit's devices (`sdl.spice` is written by `sdl_gen.py`) |
+| `cells/` | one block a file, hand-written SPICE subcircuits on the kit's devices (`sdl.spice` and `sdl_dq.spice` are written by `sdl_gen.py`) |
 | `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models, the route table and the thermometer-line drivers in `lib/`, plain decks for each block in `blocks/`, and the cocotb logic bench with the reset test in `logic/` |
 | `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the training through the logic (`train.py`) and the logic bench (`logicbench.py`), the DQ path deck's measurements, the channel pulse check, the post scripts of the signoff decks (`sweep.py`, `rxpair.py`, `channel.py`), and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
 | `model/` | the bit-by-bit model: block figures and their decks (`figures.py`, `decks.py`), the link (`link.py`), the loop arithmetic (`loop.py`), the drift, idle and error-rate cases (`cases.py`) and the `model` bench (`bench.py`) |
@@ -103,7 +106,7 @@ Both build the project's Python environment in `build/venv` from `requirements.t
 missing. `make lane CORNER=ss_cold` runs another corner of the table in
 `signoff/outdriftslice.limits.toml`, `make model` runs the model's cases at `CORNER`, `make
 logic` runs the logic bench, `make figures` measures the logic bench's block figures again, `make
-blocks` runs every block deck at `CORNER`, `make
+blocks` runs every block deck at `CORNER`, `make dq-line` runs the DQ line against the strobe line's data section at the four corners, `make
 crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`, and `make
 detector` and `make deser-window` bisect the master detector's flip points and deser's window at
 the four corners. `sdl_quiet.sp`, the first edge after idle, is one of the block decks. The runs
@@ -113,6 +116,7 @@ The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3
 with `read_slang`, and `signoff`,
 the project's sign-off tool. CI (`.ci/run`) installs the Python packages into `build/venv`, runs
 `make test`, then runs `signoff run` on each configuration in `signoff/`, with as many benches at
-once as memory holds (a lane run takes about 5 GB). The last
+once as memory holds by the measured peaks in `signoff/peaks` (a lane run holds about 4.3 GB on
+CI's ngspice build). The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.

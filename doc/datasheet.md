@@ -2,8 +2,9 @@
 
 Outdriftslice receives one DQ bit and its strobe DQS at 2.0 Gb/s (UI = 500 ps) over a 40 Ω link
 terminated to ground. The transmit half (serialiser and N-over-N driver) stands in for the DRAM and
-is part of every lane run. On the receive side, identical receivers and identical strobe delay lines
-(sdl) carry DQ and DQS, so that common drift cancels. The DQS line's data and edge taps clock a
+is part of every lane run. On the receive side, identical receivers carry DQ and DQS, and the DQ delay line (`sdl_dq`) is
+built from the strobe delay line's (sdl) own sub-circuits with one section, so that common drift
+cancels. The DQS line's data and edge taps clock a
 divide-by-two phase generator, whose four data and four edge clocks drive eight StrongARM samplers.
 A two-step deserialiser retimes their outputs to rclk (250 MHz) and marks each new word with its
 toggle bit. The strobe line's master section is locked one UI after its data section by the logic
@@ -25,42 +26,42 @@ with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent 
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
 strobe codes are those that the logic finds on the model at the same corner (see below). Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
-include alike. The DQ delay line runs its data section only. The figures are from `signoff sim
-signoff/outdriftslice.toml lane --corner CORNER` on commit 39ff82f, outside CI, the four corners
-at once on one 8-core machine (CI's figures of the same bench are in its log).
+include alike. The DQ delay line is the one-section `sdl_dq`. The figures are from bench `lane` in `.ci/run` on a fresh clone of 378835c,
+stock ngspice build, five benches at once on one 8-core machine.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |  |
 | bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
-| eye height at the DQ receiver pad | 182.3 | 172.8 | 164.7 | 185.9 | mV |
+| eye height at the DQ receiver pad | 182.2 | 172.8 | 164.8 | 185.8 | mV |
 | eye width at the DQ receiver output | 0.880 | 0.865 | 0.827 | 0.906 | UI |
-| eye width at the samplers (dq − dqb) | 0.883 | 0.842 | 0.838 | 0.891 | UI |
-| crossing spread at the samplers | 58.5 | 77.4 | 80.8 | 54.5 | ps |
-| data clocks from the samplers' eye centre | −19.3 | +10.8 | −3.6 | +0.8 | ps |
-| energy | 18.68 | 15.53 | 16.34 | 23.04 | pJ/bit |
+| eye width at the samplers (dq − dqb) | 0.876 | 0.835 | 0.835 | 0.898 | UI |
+| crossing spread at the samplers | 61.3 | 82.0 | 82.5 | 51.5 | ps |
+| data clocks from the samplers' eye centre | -14.8 | -14.3 | -10.8 | -10.2 | ps |
+| energy | 18.71 | 15.51 | 16.32 | 22.97 | pJ/bit |
 | VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
 | delay per fine code, the model's sdl deck | 5.88 | 10.61 | 9.56 | 3.26 | ps |
-| codes per UI, the model's sdl deck | 85.0 | 47.1 | 52.3 | 153.4 | |
-| strobe data / edge / master fine code, trained by the logic | 80 / 121 / 161 | 61 / 84 / 107 | 64 / 90 / 116 | 88 / 161 / 235 |  |
+| codes per UI, the model's sdl deck | 85.0 | 47.1 | 52.3 | 153.4 |  |
+| strobe data / edge / master fine code, trained by the logic | 83 / 124 / 166 | 61 / 84 / 107 | 63 / 89 / 115 | 85 / 160 / 236 |  |
 | strobe data / edge tap, trained by the logic | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 |  |
-| training words | 8987 | 11400 | 10200 | 5366 |  |
+| training words | 8839 | 11100 | 10050 | 5366 |  |
 | DQ line fine code (tap 0) | 32 | 32 | 32 | 32 |  |
-| master minus data, referred to equal codes, rise / fall | 3.0 / 5.4 | −3.8 / −2.7 | −5.2 / −3.6 | 13.0 / 9.8 | ps |
+| master minus data, referred to equal codes, rise / fall | 4.2 / 4.5 | -3.7 / -2.9 | -6.5 / -4.3 | 13.4 / 11.9 | ps |
 | model's eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
 | model against the lane at the receiver output (model_agreement) | 4.9 | 5.4 | 11.2 | 0.6 | % |
-| model's eye at the samplers, less the lane's | +0.030 | +0.044 | +0.066 | +0.017 | UI |
+| model's eye at the samplers, less the lane's | 0.041 | 0.060 | 0.069 | 0.012 | UI |
 | UIs simulated in the lane run | 178 | 180 | 180 | 177 |  |
-| CPU, block figures / lane run | 418 / 2013 | 619 / 1827 | 603 / 1791 | 587 / 1993 | s |
-| lane run CPU per simulated UI | 11.3 | 10.2 | 10.0 | 11.3 | s |
+| CPU, whole bench / block figures / lane run | 925 / 144 / 792 | 870 / 152 / 728 | 844 / 150 / 706 | 904 / 140 / 780 | s |
+| lane run CPU per simulated UI | 4.46 | 4.06 | 3.93 | 4.42 | s |
+| peak memory: largest ngspice / bench process | 4132 / 177 | 4132 / 176 | 4132 / 177 | 4132 / 179 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
 | prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 128 |
-| prbs, prbs_bits | 0 errors in at least 127 bits at every corner, codes from the logic | met: 0 in 128 at each corner |
-| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.7 mV on the schematic; the sdl is not drawn yet |
-| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.865 and 0.827 UI on the schematic; the sdl is not drawn yet |
-| energy | at most 30 pJ/bit at tt | met: 18.68 pJ/bit |
+| prbs, prbs_bits | 0 errors in at least 127 bits at every corner, codes from the logic | met: 0, 0, 0, 0 errors in 128 at tt, ss_cold, ss_hot and ff_hot |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.8 mV on the schematic; the delay lines are not drawn yet |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.865 and 0.827 UI on the schematic; the delay lines are not drawn yet |
+| energy | at most 30 pJ/bit at tt | met: 18.71 pJ/bit |
 | model_agreement | model within 20% of the lane on the eye width at the receiver output | met: 0.6 to 11.2% |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
@@ -104,7 +105,8 @@ sdl at its tap and fine code for rising and falling edges, the phase generator's
 phase error of each of its four clocks, and the samplers' decision point. A sample reads the level
 of dq − dqb at that moment, with 2 ps rms of clock jitter, 2 mV rms of pad noise and the
 samplers' aperture drawn from a seeded generator. The master detectors read the master's edges
-against `outd` with the two flip offsets measured at the corner. Drift interpolates every figure
+against `outd` with the two flip offsets measured at the corner, at the codes of
+MASTER_LATENCY_CYCLES clk250 cycles before, as the logic's flops and synchroniser do. Drift interpolates every figure
 between the corner and its drift points, which are the other end of the temperature range at the
 corner's supply and the other end of the 5% supply step at its temperature (both ends at tt).
 The Alexander rule and the loop updates (`model/loop.py`) repeat the logic's integer arithmetic
@@ -113,8 +115,11 @@ with the gains read from `rtl/dqslice_params.svh`.
 Every figure comes from short decks of the sub-blocks at the corner (`model/decks.py`), run by the
 bench that runs the model: the pad levels and pulse responses with the receivers on the pad
 waveform, one sdl section at nine codes with its two parked sections cut to their input gates,
-the DQ path after the receiver without the strobe instance, the master detector section, and the
-phase generator at the drift points. deser's window for the edge clocks and its output delay are
+the DQ path after the receiver (with the one-section DQ line `sdl_dq`), the master detector
+section, the phase generator at the drift points, and the link at the drift points
+(`model_link_drift`: drivers, lines, pads, ODT and receivers with VDDQ stepping with VDD and VREF
+kept at the corner's share of VDDQ), whose pad crossing, receiver and pad level shifts the model
+adds to both lanes, rising and falling apart. deser's window for the edge clocks and its output delay are
 typed in from the `deser.sp` runs at tt, and the samplers' decision points at the drift points
 are held at the corner's; each figures file lists them as provisional
 (`doc/notes/model-figures.md`).
@@ -134,48 +139,78 @@ start from its codes. Each case runs as its own process with a fixed seed:
 drift_margin is the smallest distance of a data sampler's decision from the nearer crossing at
 the samplers over the ramp and step cases.
 
-Runs: `signoff sim signoff/outdriftslice.toml model --corner CORNER` on commit 3d2bfe1, schematic
-block figures, outside CI, two corners at once beside other runs (CI's figures are in its log).
+A transition that never crosses at dq − dqb in the DQ path deck is a lost edge, and every edge of
+its class (direction and run length before it) is lost in the model: its errors are counted, the
+decisions beside it get no margin, and the samplers' eye and the margin to 1e-12 are 0. A training
+that the logic ends in `cal_fail` gives drift_margin 0 and counts the whole burst after idle as
+errors (`training_failed = 1`). Only a failed simulation stops the bench, so a circuit slip that
+closes the eye moves a row from pass to fail (the fault `model_phgen_copy`, below).
+
+The cases also print the loops' lag and dither, which gate nothing: the largest distance of the
+data sampling point from its settled place after the 100 ns step (raw and as a 24-word running
+mean), the master's distance from one UI on the step, and the data code's spread over 6000 words
+of steady traffic.
+
+Runs: bench `model` in `.ci/run` on a fresh clone of 378835c, schematic block figures, stock
+ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
+error-rate estimate a 1016-bit PRBS7 burst.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| trained tap / data / edge / master code | 0 / 80 / 121 / 161 | 0 / 61 / 84 / 107 | 0 / 64 / 90 / 116 | 1 / 88 / 161 / 235 | |
-| training words | 8987 | 11400 | 10200 | 5366 | |
-| codes per UI | 85.0 | 47.1 | 52.3 | 153.4 | |
-| drift_margin | 0.346 | 0.293 | 0.364 | 0.346 | UI |
-| ramp up / down | 0.389 / 0.389 | 0.332 / 0.338 | 0.364 / 0.370 | 0.363 / 0.369 | UI |
-| supply step up / down | 0.383 / 0.346 | 0.332 / 0.293 | 0.378 / 0.367 | 0.346 / 0.353 | UI |
-| instant step up / down (reported) | 0.383 / 0.337 | 0.332 / 0.281 | 0.360 / 0.360 | 0.346 / 0.332 | UI |
-| edge-offset error, supply step up / down | 13.7 / 8.7 | 17.5 / 26.8 | 7.2 / 16.8 | 14.6 / 8.9 | ps |
-| edge-offset error, ramp up / down | 13.9 / 15.6 | 17.6 / 20.7 | 15.3 / 12.3 | 12.7 / 12.4 | ps |
+| trained tap / data / edge / master code | 0 / 83 / 124 / 166 | 0 / 61 / 84 / 107 | 0 / 63 / 89 / 115 | 1 / 85 / 160 / 236 |  |
+| training words | 8839 | 11100 | 10050 | 5366 |  |
+| codes per UI | 85.0 | 47.1 | 52.3 | 153.4 |  |
+| drift_margin | 0.331 | 0.303 | 0.328 | 0.280 | UI |
+| ramp up / down | 0.384 / 0.383 | 0.353 / 0.353 | 0.358 / 0.377 | 0.280 / 0.290 | UI |
+| supply step up / down | 0.381 / 0.331 | 0.347 / 0.303 | 0.328 / 0.341 | 0.385 / 0.387 | UI |
+| instant step up / down (reported) | 0.381 / 0.339 | 0.336 / 0.307 | 0.339 / 0.339 | 0.381 / 0.373 | UI |
+| DQ pad / receiver shift at the step's end, up | -7.9 / -10.8 | -13.4 / -23.8 | -10.4 / -14.7 | 0.0 / 0.0 | ps |
+| DQ pad / receiver shift at the step's end, down | 10.3 / 14.3 | 0.0 / 0.0 | 0.0 / 0.0 | 6.2 / 6.0 | ps |
+| edge-offset error, supply step up / down | 14.7 / 14.6 | 20.4 / 36.1 | 8.2 / 25.5 | 15.6 / 10.4 | ps |
+| edge-offset error, ramp up / down | 15.2 / 15.7 | 20.5 / 30.2 | 15.3 / 13.6 | 15.5 / 14.9 | ps |
+| data lag on the 100 ns step, up / down (24-word mean) | 14.8 / 25.2 | 18.3 / 20.7 | 18.7 / 21.8 | 13.5 / 13.9 | ps |
+| master lag on the 100 ns step, up / down | 13.3 / 22.8 | 21.8 / 13.7 | 13.6 / 14.5 | 6.7 / 7.9 | ps |
+| data code spread, 6000 steady words | 1.0 / 5.9 | 2.0 / 21.2 | 1.0 / 9.6 | 4.0 / 13.0 | codes / ps |
 | first burst after 100 µs idle, bit errors | 0 | 0 | 0 | 0 | in 256 bits |
-| margin to 1e-12 (model estimate) | 0.33 | 0.225 | 0.295 | 0.21 | UI |
-| jitter sigma of that estimate | 7.5 | 8.5 | 8.3 | 14.2 | ps |
+| margin to 1e-12 (model estimate) | 0.385 | 0.285 | 0.310 | 0.230 | UI |
+| jitter sigma of that estimate | 2.7 | 7.7 | 8.3 | 14.2 | ps |
 | model eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
-| model eye at the samplers | 0.914 | 0.886 | 0.904 | 0.908 | UI |
-| `mpd_r` / `mpd_f` flip offset from one UI | −16.7 / −0.1 | −28.4 / −2.4 | −6.9 / +0.8 | −9.4 / +3.4 | ps |
-| CPU, ngspice / whole bench | 501 / 591 | 504 / 588 | 407 / 537 | 368 / 485 | s |
+| model eye at the samplers | 0.917 | 0.894 | 0.904 | 0.911 | UI |
+| `mpd_r` / `mpd_f` flip offset from one UI | -16.7 / -0.1 | -28.4 / -2.4 | -6.9 / 0.8 | -9.4 / 3.4 | ps |
+| CPU, whole bench | 236 | 241 | 241 | 207 | s |
+| peak memory: largest ngspice / bench process | 1123 / 158 | 1123 / 158 | 1123 / 159 | 1123 / 157 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
-| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.293 UI at ss_cold the least |
+| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.280 UI at ff_hot the least |
 | idle_burst | no error in the first burst after 100 µs of idle, model | met at every corner |
-| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | met at tt and ss_hot, 0.225 and 0.21 UI at ss_cold and ff_hot |
+| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | 0.385, 0.285, 0.310, 0.230 UI at tt, ss_cold, ss_hot and ff_hot |
 
 The edge-offset error is the largest distance of the edge code from half the codes per UI above
-the data code, in time, through the step and ramp cases. It reaches 26.8 ps at ss_cold against
-the 10 ps that the budget gives the master loop: the `mpd_r` flip point sits 28 ps before one UI
-(see the strobe delay line), and the edge code follows the master at one unit a word. The whole
-model bench costs 8 to 10 CPU minutes a corner against the 5 of the budget, most of it the sdl
-and DQ path decks. The model's samplers' eye is 0.017 to 0.066 UI wider than the lane's (see
-Lane), since its receiver delay does not depend on the pad's slope and its superposed pulses
-place falling pad crossings up to 14 ps early at tt.
+the data code, in time, through the step and ramp cases, against the 10 ps that the budget gives
+the master loop; the master's lag on the step is held to 10 ps and the data code's lag to 25 ps,
+its dither to 15 ps, all at ss_cold. The edge offset and the master's lag are over their lines
+there (`edge_offset_budget` in `signoff/pending`); the data code's lag as a 24-word mean is inside
+25 ps at ss_cold (25.2 ps on the step down at tt), and its spread is in `loop_dither`.
+The `mpd_r` flip point sits 28 ps before one UI at ss_cold (see the strobe delay line), the edge
+offset moves one unit a counted word, and the master waits for its own votes near lock. The
+model's samplers' eye is wider than the lane's (see Lane), since its receiver delay does not
+depend on the pad's slope and its superposed pulses place falling pad crossings up to 14 ps early
+at tt.
+
+The fault `tests/faults/model_phgen_copy.patch` (the phase generator's data copy drivers at
+0.42/0.84 µm) gave drift_margin 0.085, 0, 0 and 0.132 UI at tt, ss_cold, ss_hot and ff_hot on a
+patched copy of 98102be (fast build; at both slow corners the DQ path deck lost edges and training
+ended in `cal_fail`), against 0.342, 0.304, 0.341 and 0.262 UI without it. CI plants it at every
+corner: in `.ci/run` on a fresh clone of 86f3757 it failed drift_margin (0.111, 0, 0 and 0.154 UI at tt, ss_cold, ss_hot and ff_hot, training ending in `cal_fail` at both slow corners; faults check PASS, 3 of 3).
 
 ![Bathtub at the samplers](plots/bathtub.png)
 
-The bathtub is the model's error rate against the sampling point's offset at tt and ss_cold, on
-the committed figures files and the codes that the model places at the eye centre
-(`doc/plots/plot_bathtub.py`).
+The bathtub is the model's error rate against the sampling point's offset from the codes that the
+logic trained, from the model bench's own tt and ss_cold runs (`bathtub.json` in each run folder,
+drawn by `doc/plots/plot_bathtub.py`), so its legend shows the ber_margin row of those runs:
+0.385 UI at tt and 0.285 UI at ss_cold, from the model bench in `.ci/run` on a fresh clone of
+378835c (stock build).
 
 ## Logic
 
@@ -191,12 +226,18 @@ plays the DRAM and the controller: it announces each burst with `rd_en` at least
 sends the logic's own `tx_d` bytes with an eight-edge preamble and a 16-edge postamble, and hands
 the model's samples to the logic on an rclk that runs only while strobe edges pass, at the strobe
 path's phase against clk250, with deser's outputs changing 0.30 to 0.55 ns after each rise. The
-master detectors follow the master code through the model and hold their last level in idle.
+master detectors read the model's table of both flops at every master code for the present data
+code, 7 ns after the master's lines change (the section and the detector flop, four clk250 cycles
+from a decision to its own votes), so their readings repeat every strobe period as the flops' do;
+in idle they hold their last level.
 The reset test holds `rst_n` low with every other input unknown or toggling and counts unknown
 output bits (`benches/logic/reset_tb.sv`).
 
-Run: `python3 -m outdrift.logicbench` on commit 11c082b: 21 cases, 0 failures, 0 unknown outputs
-in reset, 155 CPU s with the reset test (75 s of wall time, three simulations at once).
+Run: bench `logic` in `.ci/run` on a fresh clone of 378835c: 36 cases, 0 failures, 0 unknown outputs in reset, 2 budget lines missed (the ss_cold supply step's edge offset, up and down), 125 CPU s with the reset test. A case passes on its
+own checks (words right, codes and lines as the rules say); a budget line that it measures and
+misses is printed as `budget_miss` and counted in `budget_misses`, apart from its pass, and stands
+in `signoff/pending`. The case figures below are from `signoff sim signoff/outdriftslice.toml
+logic` on 0730e49 unless a row says otherwise.
 
 | Case | Result |
 |---|---|
@@ -217,9 +258,21 @@ in reset, 155 CPU s with the reset test (75 s of wall time, three simulations at
 | a code step | one thermometer line a step |
 | PRBS error injection | 6 flipped bits counted as 18 errors, three a flip as the self-synchronising checker gives |
 | a strobe pulse lost in the edge section | recovered at the next gap's `pg_rst` |
+| master at rest, data code held, detectors 7 ns and 3 ns behind | tt: 152 to 153 around a flip between 152 and 153; ss_cold: 72, the one zero-vote code of its zone |
+| 5% supply step with a 100 ns edge at ss_cold, inside one 160-word burst | no word error; master within a code of its zone; edge offset up to 20.5 ps (up) and 35.1 ps (down) off half a UI against 10, a listed budget miss (30.1 and 19.1 ps when the case runs alone on 4c45ebf) |
+| 3-word bursts with 60-word gaps under the ramp at ss_cold | master 71 to 72, edge offset error at most 4.6 ps (budget 10), lock error at most 18.1 ps (budget 20) |
+| steady traffic at ss_cold, 2373 strobe words | data code 23 to 24, 5.9 ps peak off its mean (27.0 ps before the integrator shift) |
+| retrain in idle from a master more than two UI above data code 0 | tt: 177 to N 87 against 85.0; ss_cold: 103 to N 49 against 47.1 |
+| training with the flip points' zone widened (ff_hot +17 and −10 ps, ss_cold +10 ps each way) | trained, N within 2 of the link's |
+| override of 40 codes written in idle, then a burst | edge minus data unchanged every word, inside deser's window |
+| reset in a gap, then bursts | the next burst delivered whole (untrained, so in error), then trained again and clean |
+| `rd_en` low for 1 to 16 words between 4-word bursts | no `pg_rst` runt (shortest 16 000 ps); none at 5 words, one word at 6, two words at 7 or more |
+| ff_hot drift points reached over 400 words | N 145.0 and 141.9 against 153.4, master room 22 and 23 codes, no `master_limit` |
+| training on 4-word bursts with 30-word gaps at ss_cold | trained in 92 400 words against the 120 000-word time-out |
 
 The fault `tests/faults/logic_vote_without_transition.patch` (the phase detector votes on every
-boundary, transition or not) took the bench to 7 failures in a run on a copy of commit 77dba0a, before the sweep kept its lowest centre; CI plants it again.
+boundary, transition or not) took the bench to 17 failures of 36 on a copy of commit 0730e49;
+CI plants it again.
 
 ![Training trace](plots/training.png)
 
@@ -298,44 +351,78 @@ receiver's, which is why a data-copy-only fix tried there narrowed the samplers'
 taken. The first lane's figures were 84 ps for the whole DQ path and 80 ps of DQS duty error at
 ss_cold.
 
+### Energy
+
+The lane gives each part its own supply source at the same voltage (`PARTS` in
+`outdrift/lanedeck.py`), so the energy of each part comes from its own current over the 128 data
+bits; the row energy is their sum. Run: bench `lane` in `.ci/run` on a fresh clone of 378835c,
+schematic, stock build, 128 bits.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| serialisers | 0.423 | 0.367 | 0.393 | 0.511 | pJ/bit |
+| drivers with termination | 2.394 | 2.073 | 1.764 | 2.699 | pJ/bit |
+| receivers | 3.060 | 2.031 | 2.413 | 4.987 | pJ/bit |
+| strobe delay line (three sections) | 9.487 | 8.150 | 8.661 | 10.800 | pJ/bit |
+| DQ delay line (one section) | 1.547 | 1.370 | 1.456 | 1.799 | pJ/bit |
+| phase generator | 1.274 | 1.071 | 1.151 | 1.544 | pJ/bit |
+| samplers | 0.233 | 0.204 | 0.217 | 0.267 | pJ/bit |
+| deserialiser | 0.285 | 0.245 | 0.257 | 0.356 | pJ/bit |
+| outside every part | 0.006 | 0.005 | 0.005 | 0.008 | pJ/bit |
+| total (row energy) | 18.708 | 15.515 | 16.317 | 22.971 | pJ/bit |
+
+At tt the parts against the architecture's estimate, in mW at 2 Gb/s (pJ/bit × 2):
+
+| Part | mW | Architecture's estimate, mW |
+|---|---|---|
+| two serialisers | 0.85 | 3 (with the pre-drivers, which are in txdrv here) |
+| two drivers with termination, both rails | 4.79 | 5 |
+| two receivers | 6.12 | 6 |
+| strobe sdl (three sections) and DQ sdl_dq (data section) | 18.97 + 3.09 | 14 |
+| phase generator and eight samplers | 2.55 + 0.47 | 6 |
+| deser | 0.57 | 2 |
+| bench loads outside every part | 0.01 | |
+| total | 37.42 | 36 |
+
+The two delay lines take most of the lane's energy and are over their estimate: the strobe line
+runs three 64-stage sections at 1 GHz. The serialisers, the phase generator with the samplers and
+deser come in under theirs. The row energy (at most 30 pJ/bit at tt) is met.
+
 ### CPU
 
-The architecture's budget holds a lane corner to 17 CPU minutes (block figures 3, transient 14)
-and a whole CI run to 200 CPU minutes and 50 minutes of wall time. In CI's run of 3709c43 a lane
-corner costs 31 to 34 CPU minutes: 4.2 to 4.3 for its block decks against 3, and 26.8 to 29.5 for
-the lane run (8.9 to 10.0 CPU s per simulated UI), with four lanes at once and nothing else
-beside them. In CI's run of b081be5, with sweeps beside the lanes, it was 32 to 36; the same lane
-transient cost 18.9 to 21.2 minutes in CI's run of b744661, with about as many time points (8837
-against 8950 at tt), so most of the rise is the rate at which large runs at once share the
-machine's memory, not the circuit.
+CI runs the stock build of ngspice 45, on which every kit MOSFET instance carries its own copy of
+the kit's models, so a run's set-up, memory and device load all grow with its MOSFET count. The
+architecture's rebased budget holds a lane corner to 20 CPU minutes, a model corner to 6, a sweep
+corner to 25, and the whole CI run to 50 minutes of wall time (60 the hard line). Every bench
+prints its CPU and its peak memory (ngspice's program size after its last analysis, and for the
+lane and model benches the peak resident size of their largest child and of their own process),
+and `.ci/run` lists them at its end. It takes the number of benches at once from the largest
+peak in `signoff/peaks` (a lane, 4310 MB), five on this 24 GB machine.
 
-Where the lane's time goes, at tt in CI's run of b081be5: device load 1248 s and matrix factor and solve
-286 s of a 1734 s transient, 8837 time points (1430 rejected) and 39469 Newton iterations, about
-100 a nanosecond, set by the edges and not by the 20 ps ceiling. Each lever of the budget was
-measured outside CI (`doc/notes/lane-routes-cpu.md`):
+| Bench, CPU minutes a corner | Budget | CI's run of 378835c | CI's run of e821839 |
+|---|---|---|---|
+| lane | 20 | 14.1 to 15.4 | 34.8 to 38.5 |
+| model | 6 | 3.5 to 4.0 | 8.1 to 8.9 |
+| sdl_sweep | 25 | 20.8 to 21.7 | 46.8 to 49.0 |
 
-- the enables cut the lane's energy at tt from 20.66 to 18.51 pJ/bit but not its CPU (1841
-  against 1826 s of transient), because ngspice loads a resting device at every time point and
-  bypasses it only after the first Newton iteration;
-- the sdl block deck, with 1 ns pulses every 6 ns and the master at rest, runs in about half the
-  time points of the deck before it, with the step within 0.01% and the taps within 0.7 ps;
-- a burst with its first clock edge at 0.5 ns and a 4.5 ns drain simulates 177 to 180 UIs
-  instead of 182 to 185, about 1% of the transient;
-- every tolerance or step-ceiling change tried moved the lane's crossings by more than 0.1 ps
-  (ten times `vntol` and `abstol`: up to 2.15 ps on dq), so none was taken.
+The levers, each measured on the stock build:
 
-The transient misses its 14 minutes by about half; fewer kit MOSFET instances in the lane (the two
-sdl instances hold about two thirds of them) or a lane cut into checked sub-decks are what is
-left. `signoff/pending` keeps `cpu_budget`. The CI run is bound by memory as well as cores: a lane
-run holds about 5.3 GB (5 321 012 kB at most in the tt run on commit 39ff82f), so signoff runs
-four benches at once on this 24 GB machine (`doc/notes/ci-memory.md`).
+- The sweep gives its save list again after every `reset` and keeps the four vectors it writes
+  instead of every node: 1.7 GB instead of about 5.9 GB, and a quarter less CPU (799 against
+  601 s on the faster build at tt, the waveform files byte for byte the same;
+  `doc/notes/sweep-saves.md`).
+- The DQ line is the one-section `sdl_dq`: the lane holds 5002 MOSFETs instead of 6366 and
+  4132 MB instead of 5206 (`doc/notes/sdl-dq.md`), so five benches run at once instead of four.
+- The lane measures its corner's block figures only, without the model's drift decks (about 40
+  CPU s a corner).
+- Each energy part draws from its own source rather than through zero-volt sources in series,
+  which had taken the ss_cold lane to four times the Newton iterations
+  (`doc/notes/lane-energy-sources.md`).
+- Runs in one folder share a `.spiceinit` written once and whole, and a run whose log lacks the
+  compatibility mode fails (`doc/notes/spiceinit-race.md`).
 
-The lane now measures the model's block figures instead of its own block decks (418 to 619 CPU s
-a corner against the 250 to 259 s of those decks) and trains the logic in Icarus (under half a
-CPU minute), so on commit 39ff82f, four lanes at once outside CI, a lane corner cost 40 to 43 CPU
-minutes. The model bench cost 485 to 591 CPU s a corner on commit 3d2bfe1 (ngspice 368 to 504 s,
-the cases and the training the rest), and the logic bench with its reset test 155 CPU s on
-commit 11c082b.
+Fine units of two codes would take 1500 more MOSFETs out of the lane and 750 out of the sweep's
+line; they are not built (see the strobe delay line).
 
 ## Channel
 
@@ -447,10 +534,13 @@ missing or unpaired edge and on a first rising step that is not positive.
 | reach window (255 − N − 28 codes) | 142.8 | 179.9 | 174.9 | 76.3 | |
 | coarse step (ps / codes) | 165.9 / 27.9 | 212.3 / 20.0 | 216.0 / 22.5 | 136.9 / 41.3 | |
 | reach ratio, window over coarse step | 5.11 | 9.00 | 7.78 | 1.85 | at least 1.33 |
-| CPU (s) | 2646 | 2581 | 2594 | 2652 | 720 (architecture) |
+| CPU (s) / peak memory (MB) | 1278 / 1708 | 1276 / 1705 | 1247 / 1712 | 1299 / 1725 | 1500 CPU s (architecture) |
 
 Run: CI's `signoff run` of commit 3709c43, schematic, every code of both sections and both codes
-at every tap. Outside CI the same deck gave the same figures at tt and ss_cold, and a copy with
+at every tap; the CPU and memory row is from `.ci/run` on a fresh clone of 378835c, whose
+printed figures equal these (largest step 7.17, 11.88, 11.76 and 4.48 ps, range 1781 ps at
+ff_hot). The sweep now gives its save list after every `reset`, which left its waveform files
+byte for byte the same at tt. Outside CI the same deck gave the same figures at tt and ss_cold, and a copy with
 shorter pilots and tap segments read codes 0 to 248 exactly as this deck at ss_cold and codes 249
 to 255 within 0.22 ps, its gaps within 0.88 ps, so it was not taken. Every coarse gap is negative,
 since the fine span covers six to nine coarse steps, so the largest step is a fine one. The sweep
@@ -504,6 +594,24 @@ One sdl instance holds about 2100 MOSFETs and 766 MIM capacitors: one stands in 
 on the edge tap's dummy, and each of the three sections has 255 units on 64 stages, at most four
 a node. Each unit is a 1.28 µm cap_mim_m3_1 capacitor, a minimum NMOS switch to ground and a
 minimum PMOS across the unit that shorts it while its line is low.
+
+#### Fine units
+
+The units stay one a code. A section with units of two codes was worked out from the sweep's
+single-unit steps (`doc/notes/sdl-fine-units.md`): 126 doubles of two unit squares with one switch
+and one short of twice the width, two odd units on nodes 63 and 64 and two singles for codes 254
+and 255, 130 lines a section and 750 fewer MOSFETs in the strobe line (1500 in the lane). Emulated
+on the present cell with the scheme's line patterns (one section at static codes, fast build,
+978bab0), its steps lie between 9.16 and 11.93 ps at ss_cold and 7.02 and 12.44 ps at ss_hot with
+a 2 ps time-step ceiling, and between 2.57 and 4.24 ps over all 255 codes at ff_hot. On the sweep's
+10 ps ceiling the same runs read up to 13.41 ps at ss_cold, over the architecture's 13 ps line,
+since each delay there carries about ±1 ps of time-step error; the present units read 11.88 ps
+there. A fresh reading of the scheme (U1 to U6 in `doc/design_review.rst`) found that an
+odd-to-even update switches two lines on nodes far apart, so one strobe edge sees the code one
+below where it started (a 23.9 ps jump at ss_cold), that its decode above code 252 must be a
+table, and that it doubles the rise − fall of an unpaired double. The scheme therefore does not
+meet the step rules in the sweep as it measures, and its faults are not settled; it stands in
+`signoff/pending` (`sdl_fine_units`) with what a build must carry.
 
 #### Section enables
 
@@ -580,6 +688,39 @@ rest, since their inner node is charged only by the first tap pulse. Both fixes 
 short on each unit, a pull-up on the parked gates' inner node) are cell changes not yet made
 (`doc/notes/sdl-first-edge.md`); `signoff/pending` keeps `sdl_first_edge`. The deck costs about
 37 CPU minutes a corner (2119 to 2249 s), outside CI; ff_hot was not run.
+
+### DQ delay line
+
+`sdl_dq` (`cells/sdl_dq.spice`, written by `cells/sdl_gen.py` from the same functions as the sdl)
+holds the strobe line's coarse chain with its 8 tap buffers and dummies, one 3-bit tap selector and
+one fine section of 255 units with its enable. Gate dummies stand for the loads that the strobe
+line's data path carries and the DQ line does not use: a second selector on the same select lines,
+so the selected tap carries the same load; a running copy of the master section's input NAND2 and
+first stage on the data tap; and the master detector's input inverter with its load on the output.
+It holds 812 MOSFETs against the sdl's 2174, and the lane 5002 against 6366 with the whole copy it
+replaces. Each file holds its own copies of the shared sub-circuits, named after its cell
+(`sdl_fine` and `sdl_dq_fine`), so that each line can be drawn, checked and extracted alone.
+
+`benches/blocks/sdl_dq.sp` (`python3 -m outdrift.sdldq --corner CORNER`, `make dq-line`) drives
+both lines from one 1 GHz source through equal inverters and the receiver route, loads every output
+as in the lane, and prints the DQ line's delay less the strobe line's data section at taps 0 and 7
+and codes 0, 128 and 255, rise and fall, as the mean over settled edges of 15 ns runs. Runs on
+d289466 (3d8494d at ff_hot), fast build, schematic:
+
+| Corner | worst DQ − strobe data section | DQ line delay, tap 0 code 0 / tap 7 code 255 (rise) |
+|---|---|---|
+| tt | −0.015 ps | 3115 / 5753 ps |
+| ss_cold | −0.031 ps | 3886 / 8024 ps |
+| ss_hot | −0.014 ps | 4126 / 8034 ps |
+| ff_hot | −0.007 ps | 2617 / 4396 ps |
+
+The limit is 2 ps at every corner. In one-off copies at tt, leaving out the master input dummy made
+the DQ line 26 to 31 ps early, and leaving out the dummy selector 19 to 23 ps early. The dummy
+selector follows the DQ line's own select lines, so the match holds while the strobe's edge
+selector sits on the data selector's tap, as in every lane run so far. From the rested operating
+point the first edge of the DQ line matches the strobe data section's within 0.02 ps at tt, ss_cold
+and ss_hot (a shortened copy of `sdl_quiet.sp` on 134bb71, fast build), so the 0.8 ps that the old
+copy's parked input gates added is gone.
 
 ### Phase generator
 
@@ -716,10 +857,11 @@ time-outs are the localparams of `rtl/dqslice_params.svh`.
 | 0x9 | prbs_errors | ro | 15:0 PRBS7 checker errors, saturating |
 | 0xA | range | ro | 7:0 lowest and 15:8 highest data code since tracking started |
 | 0xB | training | ro | 4:0 bit offset, 15:8 coarse step in codes |
+| 0xC | bounds | rw | 7:0 fewest codes per UI that the master lock accepts (reset MIN_PER_UI = 32), 15:8 most (reset MAX_PER_UI = 227, the largest N that leaves data codes from DRIFT_ROOM to 255 − N − DRIFT_ROOM) |
 | 0xF | ident | ro | 0xD051 |
 
-Writing 1 to retrain restarts training. The data code ramps to 0 and tap 0 is set in the next gap
-before the master lock. Writing 1 to clear zeroes the error count, drift_flag and the code range.
+Writing 1 to retrain restarts training. The data code ramps to 0, tap 0 is set in the next gap,
+and the master returns to MASTER_START and the edge offset to half of it before the master lock. Writing 1 to clear zeroes the error count, drift_flag and the code range.
 An override ramps its fine code one unit a word towards the
 target and holds it there, and stops the tracking loop for the data code. Tap overrides are
 applied in the next gap. The status port carries trained (bit 0), locked (bit 1, the codes per UI
@@ -733,13 +875,17 @@ Ports that differ from a plain word-clock output:
 |---|---|---|
 | tx_d | 0 | clk250, byte 0 of a word (bits 7:0, bit 0 first in time) one load cycle after the word edge |
 | therm_d, therm_e | all off | word clock, one unit a word at most |
-| therm_m | all off | registered on clk250, since the master steps one unit a clk250 cycle, so a step still changes one line |
-| pg_rst | 0 | one pulse of PG_RST_WORDS words in every gap, a register gated by `rd_en`, so it ends in the word in which `rd_en` rises |
+| therm_m | all off | registered on clk250 from the master's next code, so its lines move on the same edge as the master's code register and a step still changes one line |
+| pg_rst | 0 | a plain register. It pulses for PG_RST_WORDS words in every gap in which `rd_en` stays low for 7 words or more, and ends on the first word edge that samples `rd_en` high, so every pulse is a whole number of words. A 6-word gap gives one word; a gap of 5 words or fewer gives no pulse and no tap change, so the controller's smallest gap for a tap change is 7 words |
 | rx_valid | 0 | one word-clock cycle for each whole word in `rx_word` |
 
-The rclk flops of the receive FIFO reset on the falling edge of `rst_n`, because rclk is stopped
-in reset. A testbench must therefore drive `rst_n` high and then low, since a signal that starts
-low gives no edge in simulation.
+`rst_n` is applied and released only while the strobe is idle, that is with `rd_en` low and no
+strobe edge for at least 16 clk250 cycles, so that rclk is stopped. A reset clears every code line
+at once and its release moves the master and edge lines in one cycle, which a running strobe would
+see as a glitch. The rclk flops of the receive FIFO reset asynchronously for the same reason: with
+rclk stopped, no edge can meet the release. After reset the slice trains from home with no register
+write. A testbench must drive `rst_n` high and then low, since a signal that starts low gives no
+edge in simulation.
 
 ### Receive path
 
@@ -764,21 +910,24 @@ changes only at that pulse.
 
 | Step | What the logic does |
 |---|---|
-| master lock | data code 0, tap 0, master voted until MASTER_LOCK_WORDS words with transitions have passed; N is the master code then |
-| sweep | at each tap from 0 to 7 the data code runs over 0 to 255 − N, up at even taps and down at odd ones, one step each SWEEP_WORDS counted words after SWEEP_SETTLE words; edge code (data + master) / 2 |
+| home | data code ramped to 0 a unit a word, tap 0 in the next gap, master driven to MASTER_START (40) a unit a clk250 cycle, edge offset driven to 20 |
+| master lock | data code 0, tap 0. The master votes from MASTER_START until a settled vote is zero or of the sign opposite to the one before, which marks the zone between the flip points; after MASTER_LOCK_WORDS (32) more counted words N is the master code, accepted only inside the bounds register |
+| sweep | at each tap from 0 to 7 the data code runs over 0 to 255 − N, up at even taps and down at odd ones, one step each SWEEP_WORDS counted words after SWEEP_SETTLE words; edge code the data code plus an offset of N/2 |
 | choice | the lowest tap with a centre inside 14 to 255 − N − 14 (DRIFT_ROOM), each tap keeping its lowest centre inside that window |
 | move | tap set in the next gap, data code ramped to the centre |
 | settling | loops running for SETTLE_WORDS words with transitions, so that the master and edge codes catch up with the move |
 | alignment | ALIGN_WORD searched at the offsets 0 to 31 in the first 64 data samples after the leftover byte of each burst, up to ALIGN_TRIES bursts, loops running |
-| tracking | second-order loop on the data code, edge code (data + master) / 2, master loop running |
+| tracking | second-order loop on the data code, edge code the data code plus an offset that follows (master − data) / 2, master loop running |
 
 Each training burst must carry ALIGN_WORD (0x3A5CC5E1, bit 0 first) as its first word right after
 the preamble, and words with transitions after it (PRBS7 or ALIGN_WORD repeated). Between the
 preamble and the first data bit the samples hold the preamble zeros, so the bit offset is the
 number of samples after the leftover byte that come before bit 0 of the first word. Training ends
-in cal_fail when the master lock reads N below MIN_PER_UI or at 255, when no tap has a centre
-inside the window, when ALIGN_TRIES bursts miss the alignment word, or when SWEEP_TIMEOUT_WORDS
-word-clock cycles pass from reset or retrain.
+in cal_fail when the master reaches 255 during the lock, when N falls outside the bounds register,
+when no tap has a centre inside the window, when ALIGN_TRIES bursts miss the alignment word, or
+when SWEEP_TIMEOUT_WORDS (120 000) word-clock cycles pass from reset or retrain. The time-out
+allows for training bursts of 4 words or more with gaps of up to 30 words at every corner; in the
+logic bench such traffic trained in 92 400 words at ss_cold.
 
 The sweep's centre is where the summed Alexander votes turn from up to down while the code rises,
 which places the edge samplers, N/2 above, on a crossing and the data samplers half a UI from it.
@@ -800,24 +949,38 @@ A word's vote is the sum over its 32 boundaries (the first of them with the prev
 bit, within one burst) of +1 where the edge sample equals the earlier bit and −1 where it equals
 the later one, with none where the two bits are equal. On a word with at least one vote the
 tracking loop computes integ = clamp(integ + ki·vote, ±TRACK_INTEG_MAX) and
-phase = phase + kp·vote + integ, with one code step a whole 2^TRACK_FRAC_BITS of phase. The
-remainder stays inside one unit. A step blocked at the end of range (data code 255, master code
+phase = phase + kp·vote + (integ >> TRACK_INTEG_SHIFT), with TRACK_INTEG_SHIFT = 2 so that the
+integrator does not wind up on the fractional residual, and one code step a whole
+2^TRACK_FRAC_BITS of phase. The remainder stays inside one unit. A step blocked at the end of range (data code 255, master code
 255 upwards, data or master code 0 downwards) clears both and raises drift_flag.
 
 The master loop adds the two synchronised detector votes each clk250 cycle (mpd_r low +1, high
-−1; mpd_f high +1, low −1) and steps one unit the way of the sum. After a voted step it waits
-MASTER_HOLD_CYCLES cycles, the time the step takes to come back through the two-flop
-synchroniser, so it slews at one unit in three cycles (1.33 units a word) and settles within a
-unit of the flip points. It counts only in the four clk250 cycles after a word with transitions,
-and not for the first MASTER_BLANK_WORDS words of a burst. After the master lock it holds the master code between data + N/2 and data + 3N/2 with the
-N of the lock, stepping one unit a cycle towards that band when outside it. The edge code steps
-one unit a word towards (data + master) / 2, or towards its override.
+−1; mpd_f high +1, low −1). A step reaches its own votes MASTER_LATENCY_CYCLES (4) cycles after
+the decision, through the thermometer register, the section (3 to 6 ns at ss_cold), the detector
+flop and the two-flop synchroniser. A vote taken with no step in flight is settled and steps the
+code one unit its way. A second step may go out while one is in flight only when the last
+MASTER_AGREE_VOTES (3) settled votes and the present vote share one sign. Near lock every step
+therefore waits for its own effect and the master rests between the last early and the first late
+code; far from lock it slews two codes in four cycles. The logic bench measured the master's span
+at rest with the data code held: 152 to 153 at tt, the last early and first late codes, and 72 at
+ss_cold, the one zero-vote code of its zone (logic bench on 0730e49).
+
+Votes count only while a word's count window is open and the receive FIFO's write pointer still
+moves, and not for the first MASTER_BLANK_WORDS words of a burst. The window opens for four
+cycles after a word with transitions and closes on the first cycle without a byte, so the
+detectors' state after the strobe stops is never voted on. After the master lock the master is
+held between data + N/2 and data + 3N/2, stepping one unit a cycle towards that band when outside
+it.
+
+The edge code is the data code plus an offset. Every move of the data code (tracking, the sweep,
+home, an override) carries the edge code in the same word. The offset moves one unit a counted
+word towards (master − data) / 2 and waits a word when the data code moves the same way, so the
+edge code moves one line a word at most.
 
 ## Known weaknesses
 
-- A lane corner costs 40 to 43 CPU minutes outside CI against the 18 of the architecture's budget
-  (block figures 7 to 10, the transient 30 to 34), the model bench 8 to 10 against 5, and the
-  sweep 43 to 44 in CI's run of 3709c43 against 12 (see CPU and Run times).
+- The sampling-point budget lines for the master loop (edge offset 10 ps, master lag 10 ps) are
+  missed at ss_cold in the model and the logic bench (see Model and `signoff/pending`).
 - The master detector's `mpd_r` flips 22 to 41 ps before one UI at the four corners against
   ±20 ps, so the summed votes rest 7 to 26 ps early; `mpd_f` is within ±11 ps. A smaller
   decision-stage pull-up meets the flip points at three corners but reads early from 1.3 UI on at
@@ -833,7 +996,8 @@ one unit a word towards (data + master) / 2, or towards its override.
 - deser's window for the edge clocks is bisected at tt only (−0.10 to 1.35 UI).
 - The first strobe edge from the rested operating point is up to 3.45 ps early at ss_cold and
   2.84 ps late at ss_hot, and 2.04 ps late on the master after 1 µs at ss_hot, against the 2 ps
-  aimed at: an off unit's plate floats on a node that rests low (see the strobe delay line).
+  aimed at: an off unit's plate floats on a node that rests low (see the strobe delay line). The
+  DQ line now matches the strobe data section's first edge within 0.02 ps.
 - The receiver pair meets its 25 ps on the fixed seeds by 3.6 ps; its sigma is 10.6 ps on rising
   edges, and another draw of 50 reached 29.25 ps.
 - The receiver's delay at ss_hot is 292 ps, 8 ps inside its 300 ps first-cut target, and its
@@ -842,73 +1006,57 @@ one unit a word towards (data + master) / 2, or towards its override.
   lane's samplers see full-swing dq and dqb, so the lane does not rely on it.
 - deser has no reset and cannot tell idle from a pause, so the first word of a burst (the previous
   postamble's samples) is marked new too; the logic must drop it with the preamble.
-- The model's samplers' eye is 0.017 to 0.066 UI wider than the lane's, and its edge-offset error
-  through the step cases reaches 26.8 ps at ss_cold against 10 (see Model).
-- The stretch row ber_margin, a model estimate, is 0.225 and 0.21 UI at ss_cold and ff_hot
-  against 0.25.
+- The model's samplers' eye is wider than the lane's by more than the 0.02 UI allowed at some
+  corners, and the edge-offset error through the step and ramp cases, the data code's lag on the
+  100 ns step, the master's lag and the data code's dither are over their budget lines (see Model
+  and `signoff/pending`). The logic bench's ss_cold supply step gives the same edge-offset miss
+  through the RTL.
+- The stretch row ber_margin, a model estimate, is under 0.25 UI at some corners (see Model).
+- The two delay lines draw 22.0 mW at tt against the 14 mW of the architecture's energy estimate
+  (see Budgets); the row energy is met.
 - deser's window and output delay in the model's figures are typed in from `deser.sp` runs at
   tt, and the samplers' decision points at the drift points are held at the corner's.
-- The review of the logic as built (G1 to G7 in `doc/design_review.rst`) found faults that are
-  not fixed yet: master votes on frozen detector flops after a burst, a runt `pg_rst` when
-  `rd_en` rises on its setting edge, a data code hunting by 2 codes at ss_cold, a lag on the
-  100 ns supply step past its 25 ps budget line by the reviewer's loop model, a sweep that can pass
-  its time-out with short training bursts, and 14 codes of master room at ff_hot.
+- Of the review of the logic as built (G1 to G7 in `doc/design_review.rst`), the lag on the 100 ns
+  supply step at ss_cold (G2) is still past its 25 ps budget line in the model; no feed-forward
+  of the data code from N is built.
+- The fine sections keep one unit a code; units of two codes are worked out but not built (see
+  the strobe delay line).
 - The logic bench runs 4000 words of the temperature ramp at its 145 °C/ms rate through the RTL;
   the whole 1 ms ramp runs on the model's loop arithmetic only.
 
 ## Run times
 
-`.ci/run` on a fresh clone of commit 3709c43 (with `../shared` beside it, an empty HOME and
-CI=true), with signoff running four benches at once on 8 cores and 24 GB: 80 minutes of wall time
-from start to verdict (SIGNOFF OPEN, exit 0) and 314 CPU minutes (user and system time of the
-whole run). The spec check took 4740 s and the faults check 43 s. Every figure below is the CPU
-time that a bench run printed, as `.ci/run` lists it at the end of its log (the lane's from
-`getrusage`, the decks' from ngspice's own timers through their post scripts).
+`.ci/run` on a fresh clone of commit 378835c (with `../shared` beside it, an empty HOME,
+CI=true and the stock ngspice build), signoff running five benches at once on 8 cores and 24 GB:
+42.6 minutes of wall time and 179.6 CPU minutes (user and system time of the whole run). The
+spec check took 2169 s, with SIGNOFF OPEN on it (18 of 21 items, the three flow rows pending);
+the faults check took 351 s and failed on `model_phgen_copy`, since the model bench still stopped
+at two corners with that slip planted (repaired in 86f3757, see Model). The CPU and peak memory
+that each run printed:
 
-| Bench (CPU s) | tt | ss_cold | ss_hot | ff_hot | Sum | Budget |
-|---|---|---|---|---|---|---|
-| lane, block decks | 259 | 259 | 252 | 250 | 1019 | 180 a corner |
-| lane, lane run | 1771 | 1620 | 1607 | 1773 | 6771 | 840 a corner |
-| sdl_sweep | 2646 | 2581 | 2594 | 2652 | 10474 | 720 a corner |
-| rx_pair, 50 samples | 137 | | | | 137 | |
-| channel | 1.0 | | | | 1.0 | |
-
-The benches sum to 307 CPU minutes of the run's 314. The four lanes ran first, four at once, for
-about 32 minutes, and the four sweeps after them, four at once, for about 48; rx_pair, channel
-and the fault `rx_pair_width` took a minute or two. Against the aim for this run after the sweep repairs, 125 CPU
-minutes and 35 minutes of wall time, and the architecture's 200 and 50, the run misses by 189 and
-45 minutes: the sweep costs 43 to 44 CPU minutes a corner against 12 and the lane 31 to 34 against
-17 (see CPU and `doc/notes/sdl-sweep-cpu.md`); `signoff/pending` keeps `cpu_budget`. The sweep
-cost 24 CPU minutes a corner in the run of b744661 with an earlier cell and all three sections
-running; the repaired sweep runs about 50 000 time points a corner at its 10 ps ceiling, and why
-the present cell's sweep costs more than that one's was not traced. Run `rx_pair` gave 21.38 ps and
-`channel` 4.09 dB and 0.88%.
-
-That run had neither the `model` nor the `logic` bench, and its lane placed its codes from its own
-block decks. The benches as they stand were run outside CI: the lane at 2394 to 2580 CPU s a
-corner for its block figures and transient (commit 39ff82f; those runs printed no CPU for the
-training), the model at 485 to 591 (commit 3d2bfe1) and the logic bench at 155
-(commit 11c082b); the faults now plant the logic slip (one logic bench run). The phase generator slip
-(`tests/faults/model_phgen_copy.patch`) is not planted in CI, since with it the model bench stops
-at ss_cold and ss_hot instead of printing a failing row (see `signoff/pending`).
-
-`.ci/run` on a fresh clone of commit e821839 (with `../shared` beside it, an empty HOME and
-CI=true), four benches at once: 105 minutes of wall time and 419 CPU minutes (user and system),
-which misses the architecture's 50 minutes and 200 CPU minutes by 55 and 219,
-spec OPEN with 18 of 21 items passed (only the three flow rows fail, all pending), and faults FAIL
-on `model_phgen_copy` (see `signoff/pending`), which is since left out of the configuration, so
-that run ended with exit 1. The CPU that each run printed:
-
-| Bench (CPU s) | tt | ss_cold | ss_hot | ff_hot | Budget |
+| Bench | tt | ss_cold | ss_hot | ff_hot | Budget |
 |---|---|---|---|---|---|
-| lane, whole (block figures / transient) | 2310 (509 / 1869) | 2183 (498 / 1749) | 2090 (482 / 1666) | 2239 (468 / 1840) | 1080 a corner |
-| model, whole (ngspice) | 533 (489) | 529 (478) | 521 (475) | 483 (440) | 300 a corner |
-| sdl_sweep | 2915 | 2938 | 2835 | 2809 | 720 a corner |
-| logic with its reset test | 159 | | | | 300 |
-| rx_pair, 50 samples | 147 | | | | |
-| channel | 0.6 | | | | |
+| lane, whole (block figures / transient), CPU s | 925 (144 / 792) | 870 (152 / 728) | 844 (150 / 706) | 904 (140 / 780) | 1200 |
+| lane, peak MB: ngspice / largest child / bench | 4132 / 4125 / 177 | 4132 / 4124 / 176 | 4132 / 4124 / 177 | 4132 / 4124 / 179 | |
+| model, whole, CPU s | 236 | 241 | 241 | 207 | 360 |
+| model, peak MB: ngspice / largest child / bench | 1123 / 1117 / 158 | 1123 / 1117 / 158 | 1123 / 1117 / 159 | 1123 / 1117 / 157 | |
+| sdl_sweep, CPU s / peak MB | 1278 / 1708 | 1276 / 1705 | 1247 / 1712 | 1299 / 1725 | 1500 |
+| logic with its reset test, CPU s | 125 | | | | 300 |
+| rx_pair, 50 samples, CPU s / peak MB | 57.5 / 104.5 | | | | |
+| channel, CPU s / peak MB | 0.6 / 53.3 | | | | |
 
-The lanes on the logic's codes gave 0 errors in 128 bits at every corner with the same codes and
-eyes as the runs in Lane, and the model the same drift_margin, idle_burst and ber_margin figures as
-in Model.
+The four lanes and the tt sweep ran first, five at once, for about 15 minutes, and the other
+three sweeps after them with the model, logic and rx_pair benches, for about 22; the faults
+check followed.
 
+`.ci/run` on a fresh clone of 86f3757, the same way: 44.4 minutes of wall time and 185.2 CPU
+minutes, spec OPEN (18 of 21, the three flow rows pending, 2210 s), faults PASS (3 of 3, 410 s),
+SIGNOFF OPEN, exit 0. Every row's figure equalled the run above; the CPU a corner was lane 893 to
+976 s, model 206 to 239 s, sweep 1257 to 1320 s, logic 124 s. With the phase generator slip
+planted the model bench gave drift_margin 0.111, 0, 0 and 0.154 UI at tt, ss_cold, ss_hot and
+ff_hot. The commits after 86f3757 change documents and two deck-writing helpers whose output
+was checked byte for byte against the code before, and were not run through `.ci/run`.
+
+Earlier CI runs, for comparison: e821839 took 105 minutes of wall time and 419 CPU minutes with
+four benches at once (a lane corner 2090 to 2310 CPU s, a sweep corner 2809 to 2938 s, a model
+corner 483 to 533 s), and 3709c43 80 minutes and 314 CPU minutes.
