@@ -39,10 +39,9 @@ def part_energies(time, rails, currents, start, stop):
     for part, volts in rails.items():
         if not volts:
             raise ValueError(f"part {part} has no rail")
-        power = 0.0
-        for rail, volt in volts.items():
-            if (part, rail) not in currents:
-                raise ValueError(f"no current of part {part} on rail {rail}")
-            power = power - volt * np.asarray(currents[(part, rail)], dtype=float)
+        missing = [rail for rail in volts if (part, rail) not in currents]
+        if missing:
+            raise ValueError(f"no current of part {part} on rail {missing[0]}")
+        power = supply_power(list(volts.values()), [currents[(part, rail)] for rail in volts])
         energies[part] = integrate(time, np.broadcast_to(power, np.shape(time)), start, stop)
     return energies

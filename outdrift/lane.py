@@ -11,7 +11,7 @@ from model import bench as model_bench, figures as block_figures
 from model.link import Link
 from outdrift import energy, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, PARTS, POSTAMBLE_EDGES,
-                               PREAMBLE_EDGES, SAMPLER_PHASES, UI, Codes, Setting, ammeter,
+                               PREAMBLE_EDGES, SAMPLER_PHASES, UI, Codes, Setting, part_source,
                                lane_deck, preamble_at_pad, reset_release)
 
 RCLK_BITS = 8               # deser delivers eight bits on each rclk falling edge
@@ -94,7 +94,8 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
               "v(ckd)", f"v({MASTER})"]
              + [f"v({name})" for name in SAMPLER_PHASES[:4]]
              + [f"v(rd{index})" for index in range(8)] + ["vip#branch", "viq#branch"]
-             + [f"{ammeter(part, rail)}#branch" for part, rails in PARTS.items() for rail in rails])
+             + [f"{part_source(part, rail)}#branch"
+                for part, rails in PARTS.items() for rail in rails])
     deck, stop = lane_deck(setting, codes, data, vref_ratio, saves, strobe_delay, "lane")
     cpu, log = spice.run(deck, setting.folder, "lane")
     usage = spice.rusage(log)
@@ -133,7 +134,7 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
     volts = {"vdd": setting.vdd, "vddq": setting.vddq}
     parts = energy.part_energies(
         time, {part: {rail: volts[rail] for rail in rails} for part, rails in PARTS.items()},
-        {(part, rail): waves[f"{ammeter(part, rail)}#branch"]
+        {(part, rail): waves[f"{part_source(part, rail)}#branch"]
          for part, rails in PARTS.items() for rail in rails},
         start, start + len(data) * UI)
     per_bit = {f"energy_{part}_pj_per_bit": value / len(data) * 1e12

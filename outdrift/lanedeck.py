@@ -188,15 +188,15 @@ def part_supply(part):
     return {"vdd": rails.get("vdd", "vdd_ip"), "vss": "0", "vddq": rails.get("vddq", "vddq_ip")}
 
 
-def ammeter(part, rail):
+def part_source(part, rail):
     """Name of the source that feeds one rail of a part."""
     return f"vpart_{part}_{rail}"
 
 
-def ammeters():
+def part_sources():
     """The sources of every part, each at its rail's value; the branch current flows into the
     source's + node, so a part that draws current gives a negative branch current."""
-    return "".join(f"{ammeter(part, rail)} {rail}_{part} 0 {{{rail}}}\n"
+    return "".join(f"{part_source(part, rail)} {rail}_{part} 0 {{{rail}}}\n"
                    for part, rails in PARTS.items() for rail in rails)
 
 
@@ -259,7 +259,7 @@ def lane_deck(setting, codes, data_bits, vref_ratio, saves, strobe_delay, title)
     text = [setting.preamble(title)]
 
     text.append("* SUPPLIES\nVip vdd_ip 0 {vdd}\nViq vddq_ip 0 {vddq}\n")
-    text.append("* ENERGY PARTS\n" + ammeters())
+    text.append("* ENERGY PARTS\n" + part_sources())
     text.append(f"Vref vref_src 0 {{{vref_ratio:.6f}*vddq}}\nRref vref_src vref 1k\n"
                 "Cref vref 0 10p\n")
     text.append("Vcodehi code_hi_src 0 {vdd}\nRcodehi code_hi_src code_hi 100\n"

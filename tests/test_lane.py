@@ -169,7 +169,7 @@ def test_lane_deck_feeds_every_part_through_its_own_source():
     assert len(sources) == sum(len(rails) for rails in lanedeck.PARTS.values())
     for name, plus, rail in sources:
         assert rail in ("vdd", "vddq") and plus.startswith(rail + "_")
-        assert name == lanedeck.ammeter(plus[len(rail) + 1:], rail)
+        assert name == lanedeck.part_source(plus[len(rail) + 1:], rail)
     instances = {line.split()[0]: line.split() for line in deck.splitlines()
                  if line.startswith("X")}
     expected = {"Xser_dq": "ser", "Xser_dqs": "ser", "Xdrv_dq": "drv", "Xdrv_dqs": "drv",

@@ -203,16 +203,16 @@ def test_part_energies_missing_source_fails():
 def test_part_source_sign_in_ngspice(tmp_path):
     """A part source of the lane deck feeding 1 kohm from 1.8 V: 3.24 mW, positive."""
     deck = ["part source sign", ".param vdd=1.8 vddq=0.6", "Vip vdd_ip 0 1.8",
-            "Viq vddq_ip 0 0.6", lanedeck.ammeters().strip(), "Rload vdd_sdl 0 1k",
+            "Viq vddq_ip 0 0.6", lanedeck.part_sources().strip(), "Rload vdd_sdl 0 1k",
             "Rq vddq_drv 0 2k",
             ".tran 0.1n 10n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata parts.txt {lanedeck.ammeter('sdl', 'vdd')}#branch "
-            f"{lanedeck.ammeter('drv', 'vddq')}#branch", ".endc", ".end"]
+            f"wrdata parts.txt {lanedeck.part_source('sdl', 'vdd')}#branch "
+            f"{lanedeck.part_source('drv', 'vddq')}#branch", ".endc", ".end"]
     (tmp_path / "parts.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "parts.sp"], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    names = [f"{lanedeck.ammeter('sdl', 'vdd')}#branch", f"{lanedeck.ammeter('drv', 'vddq')}#branch"]
+    names = [f"{lanedeck.part_source('sdl', 'vdd')}#branch", f"{lanedeck.part_source('drv', 'vddq')}#branch"]
     waves = spicedata.read(tmp_path / "parts.txt", names)
     found = energy.part_energies(waves["scale"], {"sdl": {"vdd": 1.8}, "drv": {"vddq": 0.6}},
                                  {("sdl", "vdd"): waves[names[0]], ("drv", "vddq"): waves[names[1]]},
