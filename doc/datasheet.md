@@ -1054,8 +1054,10 @@ minutes, spec OPEN (18 of 21, the three flow rows pending, 2210 s), faults PASS 
 SIGNOFF OPEN, exit 0. Every row's figure equalled the run above; the CPU a corner was lane 893 to
 976 s, model 206 to 239 s, sweep 1257 to 1320 s, logic 124 s. With the phase generator slip
 planted the model bench gave drift_margin 0.111, 0, 0 and 0.154 UI at tt, ss_cold, ss_hot and
-ff_hot. The commits after 86f3757 change documents and two deck-writing helpers whose output
-was checked byte for byte against the code before, and were not run through `.ci/run`.
+ff_hot. The commits after 86f3757 change documents, two deck-writing helpers whose output was
+checked byte for byte against the code before, and the names of the energy-part sources in
+Python; they were not run through `.ci/run`, and `signoff sim ... lane --corner tt` on the last
+of them (faster build) gave the same figures (0 errors in 128 bits, 18.7082 pJ/bit).
 
 Earlier CI runs, for comparison: e821839 took 105 minutes of wall time and 419 CPU minutes with
 four benches at once (a lane corner 2090 to 2310 CPU s, a sweep corner 2809 to 2938 s, a model
