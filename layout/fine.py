@@ -35,14 +35,15 @@ X_SLOT = [1.4, 2.5, 3.6, 4.7]   # the unit pairs, 1.1 apart (Row's least spacing
 DRAIN = 0.58                # a device column's drain contact, right of its diffusion edge
 # MIM block: 2.8 um pitch both ways (capm.11 needs 2.76 for separate bottom plates). Its left
 # edge clears the met4 riser of the node at X_INV + DRAIN.
-X_CAP = [1.2, 4.0]
+X_CAP = [1.5, 4.3]         # 0.33 clear of the node's met4 riser, which couples to the plates
 Y_CAP = [3.7, 6.5]          # bottom row 1.34 um (capm.11) above the node's met3 via pad
 # Slot i's unit sits at (column, row) of the MIM block; the bottom units' plates reach down to
 # their own drain strap, the top units' plates reach up and meet a met2 jog.
 SLOT_CAP = [(0, 0), (0, 1), (1, 0), (1, 1)]
 Y_TAB_LOW = 3.38            # via2 0.22 below the bottom units' capm (capm.8: 0.1 from Magic's
 Y_TAB_HIGH = 8.1            # contact, which is wider than the cut); 0.22 above the top units'
-X_TAB_HIGH = [1.84, 4.64]   # the top units' via2, at their capm's centre
+X_TAB_LOW = [1.98, 4.5]     # the bottom units' via2: on slot 1's drain, 0.32 right of slot 3's
+X_TAB_HIGH = [2.14, 4.94]   # the top units' via2, at their capm's centre
 Y_NODE = 5.6                # the node's met1 wire to the next column, above the unit PMOS
 Y_NODE_VIA = 2.0            # the node's met1-met4 stack on the inverter's drain strap
 X_PASS0 = 5.72              # the first pass track, 0.21 from slot 4's met2 jog
@@ -173,9 +174,15 @@ def draw_column(d, row, cx, stage, pass_names, top, pins):
     x_cap = [cx + x for x in X_CAP]
     y_cap = [row.y0 - Y0 + y for y in Y_CAP]
     centre = lambda c, r: (x_cap[c] + UNIT_SIDE / 2, y_cap[r] + UNIT_SIDE / 2)
-    d.vwire("m4", xd, Y_NODE_VIA, centre(0, 1)[1], 0.3)
-    for r in (0, 1):
-        d.hwire("m4", xd, centre(1, r)[0], centre(0, r)[1], 0.3)
+    # met4 from the stack along below the MIM block to a spine midway between its two columns,
+    # with one equal stub from the spine into each top plate, so that the node's wire lies alike
+    # beside each unit's bottom plate (mirrored left to right, and past both rows by 0.6)
+    x_spine = (x_cap[0] + UNIT_SIDE + x_cap[1]) / 2
+    d.hwire("m4", xd, x_spine, Y_NODE_VIA, 0.3)
+    d.vwire("m4", x_spine, Y_NODE_VIA, y_cap[1] + UNIT_SIDE + 0.14 + 0.6, 0.3)
+    for c in (0, 1):
+        for r in (0, 1):
+            d.hwire("m4", x_spine, centre(c, r)[0], centre(c, r)[1], 0.3)
 
     for slot, unit in enumerate(units_of(stage)):
         if unit is None:
@@ -197,12 +204,16 @@ def draw_column(d, row, cx, stage, pass_names, top, pins):
         d.mim(x_cap[c], y_cap[r], UNIT_SIDE)
         ux = u["nd"][0]
         if r == 0:
-            d.stack(ux, Y_TAB_LOW, "m1", "m3")
+            tx = cx + X_TAB_LOW[c]
+            d.via1(ux, Y_TAB_LOW)
+            d.hwire("m2", ux, tx, Y_TAB_LOW, M2_W)
+            d.via2(tx, Y_TAB_LOW)
         else:
             d.via1(ux, Y_TAB_LOW)
             tx = cx + X_TAB_HIGH[c]
             d.vwire("m2", ux, Y_TAB_LOW, Y_TAB_HIGH, M2_W)
-            d.hwire("m2", ux, tx, Y_TAB_HIGH, M2_W)
+            # as tall as the via2's met2 pad, so no notch is left beside it (m2.2)
+            d.hwire("m2", ux, tx, Y_TAB_HIGH, 0.37)
             d.via2(tx, Y_TAB_HIGH)
 
     for t, net in enumerate(pass_names):
