@@ -47,6 +47,7 @@ X_TAB_HIGH = [2.14, 4.94]   # the top units' via2, at their capm's centre
 Y_NODE = 5.6                # the node's met1 wire to the next column, above the unit PMOS
 Y_NODE_VIA = 2.0            # the node's met1-met4 stack on the inverter's drain strap
 X_PASS0 = 5.72              # the first pass track, 0.21 from slot 4's met2 jog
+X_RAIL_VIA = [0.85, 1.95, 3.05, 4.15, 5.2]   # rail vias, between the code lines' met2
 PASS_STEP = 0.28            # met2 0.14 wide, 0.14 apart (m2.1, m2.2)
 
 # ENDS
@@ -147,9 +148,18 @@ def draw_fine(layout, name, pass_tracks=0, pass_names=None):
     d.label("m2", width - 0.1, Y_NODE_VIA, "y")
     pins["y"] = ("m2", width - 0.1, Y_NODE_VIA)
 
-    # SUPPLIES at both ends
+    # SUPPLIES: met3 rails 1.2 um wide over the met1 rails, joined to them in every column
+    # between the met2 tracks, and pads at both ends
     left = supply_pads(d, row, 0.1)
     right = supply_pads(d, row, width - 0.1 - SUPPLY_PAD)
+    via_x = [1.8 + 1.1 * i for i in range(5)] + [x_out + 1.05]
+    for stage in range(STAGES):
+        via_x += [X_COL1 + stage * PITCH + x for x in X_RAIL_VIA]
+    for net, yc in (("vss", row.y_vss), ("vdd", row.y_vdd)):
+        y_pad = left[net][2]
+        d.rect("m3", 0.1, y_pad - SUPPLY_PAD / 2, width - 0.1, y_pad + SUPPLY_PAD / 2)
+        for x in via_x:
+            d.stack(x, yc, "m1", "m3")
     pins["vss"], pins["vdd"] = left["vss"], left["vdd"]
     pins["vss_right"], pins["vdd_right"] = right["vss"], right["vdd"]
 
