@@ -6,7 +6,8 @@ short pairs, and the node's four MIM units in a 2 x 2 block over them, so that e
 the same wire. The code lines leave each column on met2 at the bottom edge, and each column keeps
 a band of met2 tracks that pass through the section for the sections stacked above it.
 
-Run as a script to write build/gds/sdl_fine.gds and build/gds/sdl_fine_p8.gds."""
+Run as a script to write build/gds/sdl_fine.gds, sdl_fine_p4.gds and sdl_fine_p8.gds (0, 4 and 8
+pass tracks a column)."""
 
 import sys
 from pathlib import Path
@@ -31,6 +32,8 @@ M1 = MCON + 2 * M1_ENC      # 0.29, a contact's met1 pad and the width of met1 w
 # COLUMN (um, from the column's left edge)
 PITCH = 7.6                 # 5 device columns, the 8-track pass band, and capm.11 to the next column
 X_INV = 0.3                 # the stage inverter; its gate's met1 pad sits on the column's edge
+X_RISE = -0.2               # the input's met1 riser, 1.08 from the inverter's drain strap, which
+                            # cuts the coupling from a node to the next to a third
 X_SLOT = [1.4, 2.5, 3.6, 4.7]   # the unit pairs, 1.1 apart (Row's least spacing)
 DRAIN = 0.58                # a device column's drain contact, right of its diffusion edge
 # MIM block: 2.8 um pitch both ways (capm.11 needs 2.76 for separate bottom plates). Its left
@@ -131,7 +134,7 @@ def draw_fine(layout, name, pass_tracks=0, pass_names=None):
     pbin = fingers[0]["pd"]
     d.hwire("m1", n0_x, pbin[0], pbin[1], M1)
     d.vwire("m1", n0_x, a_pair["pd"][1], Y_NODE, M1)
-    d.hwire("m1", n0_x, X_COL1 + X_INV, Y_NODE, M1)
+    d.hwire("m1", n0_x, X_COL1 + X_RISE, Y_NODE, M1)
 
     # STAGE COLUMNS
     for stage in range(1, STAGES + 1):
@@ -140,7 +143,8 @@ def draw_fine(layout, name, pass_tracks=0, pass_names=None):
 
     # OUTPUT INVERTER: a stage's column position, input from n64's wire
     out = row.pair(x_out + X_INV, OUT_N, OUT_P)
-    d.vwire("m1", x_out + X_INV, row.y_g1, Y_NODE, M1)
+    d.hwire("m1", x_out + X_RISE, x_out + X_INV, row.y_g1, M1)
+    d.vwire("m1", x_out + X_RISE, row.y_g1, Y_NODE, M1)
     yx = out["nd"][0]
     d.via1(yx, Y_NODE_VIA)
     d.hwire("m2", yx, width - M2_W / 2, Y_NODE_VIA, M2_W)
@@ -173,11 +177,12 @@ def draw_column(d, row, cx, stage, pass_names, top, pins):
     its MIM block, its code lines to the bottom edge and its pass tracks."""
     inv = row.pair(cx + X_INV, STAGE_N, STAGE_P)
     # input from the previous node's wire at Y_NODE
-    d.vwire("m1", cx + X_INV, row.y_g1, Y_NODE, M1)
+    d.hwire("m1", cx + X_RISE, cx + X_INV, row.y_g1, M1)
+    d.vwire("m1", cx + X_RISE, row.y_g1, Y_NODE, M1)
     # node wire: drain strap to the next column's gate riser
     xd = inv["nd"][0]
     d.vwire("m1", xd, inv["pd"][1], Y_NODE, M1)
-    d.hwire("m1", xd, cx + PITCH + X_INV, Y_NODE, M1)
+    d.hwire("m1", xd, cx + PITCH + X_RISE, Y_NODE, M1)
     # node up to met4 on the drain strap, clear of the MIMs' capm by 1.34 (capm.11)
     d.stack(xd, Y_NODE_VIA, "m1", "m4")
     d.rect("m3", xd - 0.28, Y_NODE_VIA - 0.25, xd + 0.28, Y_NODE_VIA + 0.25)   # m3.6: 0.24 um2
@@ -226,6 +231,19 @@ def draw_column(d, row, cx, stage, pass_names, top, pins):
             d.hwire("m2", ux, tx, Y_TAB_HIGH, 0.37)
             d.via2(tx, Y_TAB_HIGH)
 
+    # Unused pass positions hold vss tracks, so that a node's wire crosses the same met2 in every
+    # section whatever it passes through; they are tied at the vss rail by a met2 strap with a
+    # via on every other track (via.2).
+    used = len(pass_names)
+    if used < MAX_PASS:
+        xs = [cx + X_PASS0 + t * PASS_STEP for t in range(used, MAX_PASS)]
+        y_tie = row.y_vss
+        for x in xs:
+            d.rect("m2", x - M2_W / 2, y_tie - 0.165, x + M2_W / 2, top - 0.1)
+        d.rect("m2", xs[0] - M2_W / 2, y_tie - 0.165, xs[-1] + 0.135, y_tie + 0.165)   # m2.4
+        for x in xs[1::2]:
+            d.square("via", x, y_tie, 0.15)
+            d.square("m1", x, y_tie, 0.32)
     for t, net in enumerate(pass_names):
         x = cx + X_PASS0 + t * PASS_STEP
         d.rect("m2", x - M2_W / 2, 0.0, x + M2_W / 2, top)
@@ -238,7 +256,7 @@ def draw_column(d, row, cx, stage, pass_names, top, pins):
 def main():
     out = Path(__file__).resolve().parent.parent / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
-    for name, tracks in (("sdl_fine", 0), ("sdl_fine_p8", 8)):
+    for name, tracks in (("sdl_fine", 0), ("sdl_fine_p4", 4), ("sdl_fine_p8", 8)):
         layout = db.Layout()
         layout.dbu = 0.001
         d, pins, box = draw_fine(layout, name, tracks)
