@@ -245,6 +245,8 @@ def draw_column(d, row, cx, stage, pass_names, top, pins):
             d.square("via", x, y_tie, 0.15)
             d.square("m1", x, y_tie, 0.32)
     for t, net in enumerate(pass_names):
+        if net is None:       # a unit that node 64 does not have: no line to carry
+            continue
         x = cx + X_PASS0 + t * PASS_STEP
         d.rect("m2", x - M2_W / 2, 0.0, x + M2_W / 2, top)
         d.label("m2", x, 0.07, net)
