@@ -5,9 +5,10 @@ framework in geometry.py.
 Floorplan of draw_detector, bottom to top: the outd row (fd, rd, ld and qf, drawn mirrored so that
 its NMOS face the flops), the flop band (fe and the MIM at the left, mpd_f and mpd_r side by side),
 the outm row (mload, fm, rm, lm). fm sits straight above mpd_f's D column and fd straight below its
-clock column; rm and rd sit one column to their right and reach mpd_r over equal met3 wires. The
+clock column; rm and rd sit one column to their right and reach mpd_r over equal met4 wires. The
 gaps between the rows are set so that the master's and outd's wires to each flop have the same
-length, layer for layer."""
+length, layer for layer. The wires into the flops run on met4, over the flop's met3 tracks, and the
+flop's db track runs over its PMOS band, so that neither input wire crosses it."""
 
 import sys
 from pathlib import Path
@@ -40,6 +41,15 @@ def via_stack_m1_m3(d, x, y):
     d.stack(x, y, "m1", "m3")
 
 
+M4_W = 0.3
+
+
+def up_to_m4(d, x, y):
+    """Vias from met1 to met4 at (x, y), with a met3 pad of the minimum area (met3.6)."""
+    d.stack(x, y, "m1", "m4")
+    d.square("m3", x, y, 0.5)
+
+
 def route(d, terminals, track_y):
     """Join met1 terminals [(x, y)] over a met3 track at track_y: a via1 on each terminal, a met2
     stub to the track, a via2 and the track across all of them."""
@@ -65,7 +75,7 @@ def m1_jumper(d, x0, x1, y):
 def draw_pd(layout, name="sdl_pd"):
     """The sdl_pd flop in one row. Columns, left to right: dl, di (D), ci, cl (clock), cp, Pcd, the
     decision stage's rail side (ckb / ckp) and output side (db), mx, tsa, sa, sf, tsf, q, mf, tmf.
-    Returns the drawing, its pins (met1 points) and its box."""
+    Returns the drawing, its pins (met1 points), its box and its row."""
     existing = layout.cell(name)
     if existing is not None:
         raise ValueError(f"cell {name} exists")
@@ -122,7 +132,6 @@ def draw_pd(layout, name="sdl_pd"):
     # Met3 tracks: four over the NMOS band, three over the PMOS band
     low = [row.y_n + 2.6, row.y_n + 1.9, row.y_n + 1.2, row.y_n + 0.5]
     high = [row.y_g2 + 0.8, row.y_g2 + 1.5, row.y_g2 + 2.2]
-    route(d, [nd("di"), c["out"]["gn_m1"]], low[0])                     # db
     route(d, [nd("mx"), c["mf"]["gn_m1"]], low[0])                      # mx
     route(d, [nd("ci"), c["pcd"]["gp_m1"], c["rail"]["gn_m1"]], low[1])  # ckb
     route(d, [nd("tsa"), nd("tsf")], low[1])                             # sa
@@ -130,7 +139,9 @@ def draw_pd(layout, name="sdl_pd"):
     route(d, [nd("cl"), c["tsf"]["gn_m1"]], low[3])                      # ckl, NMOS gates
     route(d, [pd("cp"), c["rail"]["gp_m1"], c["tsf"]["gp_m1"]], high[0])  # ckp, PMOS gates
     route(d, [pd("cl"), c["tsa"]["gp_m1"], c["tmf"]["gp_m1"]], high[1])  # ckl, PMOS gates
-    route(d, [pd("out"), pd("tmf")], high[2])                            # ma
+    # db and ma share the top track: db over the PMOS band crosses neither input's wire
+    route(d, [pd("di"), c["out"]["gn_m1"]], high[2])                    # db
+    route(d, [c["mx"]["gn_m1"], pd("tmf")], high[2])                     # ma
 
     pins = {"d": ("m1",) + tuple(c["dl"]["gn_m1"]), "ck": ("m1",) + tuple(c["ci"]["gn_m1"]),
             "q": ("m1",) + tuple(nd("q")),
@@ -159,9 +170,7 @@ def supply_straps(d, xs, rails, top):
 def draw_detector(layout, name="sdl_det"):
     """The sdl's master detector block. Returns (drawing, pins, box)."""
     pd, pd_pins, (_, _, pd_w, pd_h), pd_row = draw_pd(layout, "sdl_pd")
-    probe = Drawing(layout, f"{name}_probe")           # row geometry without drawing in the block
-    chain = Row(probe, 0, 0, 4.0, *CHAIN_ROW)
-    layout.delete_cell(probe.cell.cell_index())
+    chain = Row(Drawing(db.Layout(), "probe"), 0, 0, 4.0, *CHAIN_ROW)   # the rows' geometry
     hb = chain.top
     n_mid = chain.y_n + PD_IN[0] / 2                   # an inverter's NMOS drain centre
     gap_b = 0.6
@@ -242,18 +251,21 @@ def draw_detector(layout, name="sdl_det"):
     d.via1(*g)
     y_oute = g[1]
 
-    # FIRST INVERTERS TO mpd_f: straight met2 wires of equal length
+    # FIRST INVERTERS TO mpd_f: straight met4 wires of equal length, which pass over the flop's
+    # met3 tracks and keep clear of its met1 straps, so that D and the clock couple alike.
     for start, target in ((at_m(m["fm"]["nd"]), at_pd(xf, "d")), (at_d(o["fd"]["nd"]), at_pd(xf, "ck"))):
-        d.via1(*start)
-        d.vwire("m2", start[0], start[1], target[1], M2_STUB)
-        d.via1(*target)
-    # SECOND INVERTERS TO mpd_r: met3 along their rows, then met2 into the flop
-    for start, target in ((at_m(m["rm"]["nd"]), at_pd(xr, "d")), (at_d(o["rd"]["nd"]), at_pd(xr, "ck"))):
-        d.stack(start[0], start[1], "m1", "m3")
-        d.hwire("m3", start[0], target[0], start[1], M3_W)
-        d.via2(target[0], start[1])
-        d.vwire("m2", target[0], start[1], target[1], M2_STUB)
-        d.via1(*target)
+        up_to_m4(d, *start)
+        d.vwire("m4", start[0], start[1], target[1], M4_W)
+        up_to_m4(d, *target)
+    # SECOND INVERTERS TO mpd_r: met4 along their rows, then into the flop as above
+    for start, target, side in ((at_m(m["rm"]["nd"]), at_pd(xr, "d"), 1),
+                                (at_d(o["rd"]["nd"]), at_pd(xr, "ck"), -1)):
+        y = start[1] + side * 0.9                      # clear of the first wire's via stack
+        d.vwire("m1", start[0], start[1], y, STRAP)
+        up_to_m4(d, start[0], y)
+        d.hwire("m4", start[0], target[0], y, M4_W)
+        d.vwire("m4", target[0], y, target[1], M4_W)
+        up_to_m4(d, *target)
     # OUTPUTS to the bottom edge on met2
     q = at_pd(xf, "q")
     g = at_d(o["qf"]["gn_m1"])
