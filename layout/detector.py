@@ -35,6 +35,7 @@ PD_ROW = (PD_N, PD_P)
 # The inverter rows: mload's 1.0 / 2.0 sets the bands; the outd row is drawn alike.
 CHAIN_ROW = (MLOAD[0], MLOAD[1])
 PITCH = 1.2           # device columns: 1.1 at least (geometry.Row), 1.2 gives via pads room
+XF = 8.0              # mpd_f's left edge: the MIM's capm keeps 1.34 um from the flop's met3
 
 
 def via_stack_m1_m3(d, x, y):
@@ -72,6 +73,21 @@ def m1_jumper(d, x0, x1, y):
     d.hwire("m1", x0, x1, y, STRAP)
 
 
+def pd_columns():
+    """The flop's device columns (left diffusion edges); sf and mf (l = 0.5) take 0.35 more."""
+    widths = [0.15] * 16
+    widths[11] = widths[14] = 0.5      # sf and mf: the weak keepers, l = 0.5
+    x = [0.5]
+    for index in range(1, 16):
+        x.append(x[-1] + PITCH + (0.35 if widths[index - 1] > 0.15 else 0.0))
+    return x
+
+
+def fd_column():
+    """The detector's fd column: its drain straight below mpd_f's clock input (ci's gate)."""
+    return XF + pd_columns()[2] - 0.58
+
+
 def draw_pd(layout, name="sdl_pd"):
     """The sdl_pd flop in one row. Columns, left to right: dl, di (D), ci, cl (clock), cp, Pcd, the
     decision stage's rail side (ckb / ckp) and output side (db), mx, tsa, sa, sf, tsf, q, mf, tmf.
@@ -80,11 +96,7 @@ def draw_pd(layout, name="sdl_pd"):
     if existing is not None:
         raise ValueError(f"cell {name} exists")
     d = Drawing(layout, name)
-    widths = [0.15] * 16
-    widths[11] = widths[14] = 0.5      # sf and mf: the weak keepers, l = 0.5
-    x = [0.5]
-    for index in range(1, 16):
-        x.append(x[-1] + PITCH + (0.35 if widths[index - 1] > 0.15 else 0.0))
+    x = pd_columns()
     width = x[-1] + 0.73 + 0.6
     row = Row(d, 0, 0, width, *PD_ROW)
     n, p = PD_IN
@@ -179,7 +191,7 @@ def draw_detector(layout, name="sdl_det"):
     # so that fm's and fd's drains are equally far from the flop's gate track.
     y_gate = ym + pd_row.y_g1
     yt = 2 * y_gate - hb
-    xf = 8.0
+    xf = XF
     xr = xf + pd_w + 0.3
     xe = xr + pd_w + 0.3 + 2.2
     top = yt + hb
@@ -192,7 +204,8 @@ def draw_detector(layout, name="sdl_det"):
     rd_row = Row(rowd, 0.2, 0, xe - 0.4, *CHAIN_ROW)
     n, p = PD_IN
     x_fm = xf + pd_pins["d"][1] - 0.58                 # fm's drain straight above mpd_f's D
-    x_fd = xf + pd_pins["ck"][1] - 0.58                # fd's drain straight below its clock
+    x_fd = fd_column()                                 # fd's drain straight below its clock
+    assert abs(x_fd - (xf + pd_pins["ck"][1] - 0.58)) < 1e-9
     x_qf = xf + pd_pins["q"][1]                        # qf's gate straight below mpd_f's q
     m = {"mload": rm_row.pair(x_fm - PITCH, *MLOAD), "fm": rm_row.pair(x_fm, n, p),
          "rm": rm_row.pair(x_fm + PITCH, n, p), "lm": rm_row.pair(x_fm + 2 * PITCH, n, p)}
@@ -297,9 +310,11 @@ def draw_detector(layout, name="sdl_det"):
 def draw_dq_out(layout, name="sdl_dq_out"):
     """sdl_dq's detector input dummy: fd and its load fdload in one row. Returns (drawing, pins, box)."""
     d = Drawing(layout, name)
-    width = 6.0
+    # fd sits as far from the left edge as the detector's fd, so that out's wire from the edge
+    # is as long as outd's in the strobe line.
+    x0 = fd_column()
+    width = x0 + PITCH + 0.73 + 2.2
     row = Row(d, 0.2, 0.05, width - 0.4, *FDLOAD)     # its p tap's implant reaches 0.025 below
-    x0 = 2.4
     fd = row.pair(x0, *PD_IN)                          # as the detector's fd
     load = row.pair(x0 + PITCH, *FDLOAD)               # three detector inverters' gates
     m1_jumper(d, fd["nd"][0], load["gn_m1"][0], row.y_g1)
