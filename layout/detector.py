@@ -184,11 +184,11 @@ def draw_detector(layout, name="sdl_det"):
     pd, pd_pins, (_, _, pd_w, pd_h), pd_row = draw_pd(layout, "sdl_pd")
     chain = Row(Drawing(db.Layout(), "probe"), 0, 0, 4.0, *CHAIN_ROW)   # the rows' geometry
     hb = chain.top
-    n_mid = chain.y_n + PD_IN[0] / 2                   # an inverter's NMOS drain centre
-    gap_b = 0.6
-    ym = hb + gap_b
-    # The top row sits higher by the flop's own asymmetry (its gate track lies above its middle),
-    # so that fm's and fd's drains are equally far from the flop's gate track.
+    ym = hb + 0.6
+    # The outd row is mirrored about y = hb/2 and the outm row is not, so the outm row mirrors the
+    # outd row about the flop's gate track when it starts at 2 * y_gate - hb: then fm's and fd's
+    # drains are equally far from it. The flop's gate track lies above its middle, so the gap
+    # above the flops is 0.69 um wider than the 0.6 below.
     y_gate = ym + pd_row.y_g1
     yt = 2 * y_gate - hb
     xf = XF
