@@ -198,10 +198,11 @@ def draw_taps(layout, name, line):
     d = Drawing(layout, name)
     if line == "sdl":
         names = {"R0": ("data", "seld"), "R1": ("edge", "sele")}
-        enable, r1_out, r0_out = "en_e", "tap_edge", "tap_data"
+        enable = "en_e"
     else:
-        names = {"R0": ("dummy", "sel"), "R1": ("data", "sel")}
-        enable, r1_out, r0_out = "en", "tap_data", "tap_dummy"
+        names = {"R0": ("data", "sel"), "R1": ("dummy", "sel")}
+        enable = "en"
+    outputs = {key: f"tap_{names[key][0]}" for key in names}
 
     # x plan
     x_vss_l, x_vdd_l = 0.2 + STRAP_W / 2, 1.6 + STRAP_W / 2
@@ -280,45 +281,49 @@ def draw_taps(layout, name, line):
             d.label("m2", x, y_pin, net)
             pins[net] = ("m2", x, y_pin)
 
-    # OUTPUTS, THE NAND2 DUMMY AND THE MASTER DUMMY (R1)
-    r1 = rows["R1"]
-    T1 = sels["R1"].tracks
-    nand_pins, _ = nand(d, r1, x_nand)
+    # OUTPUTS, THE NAND2 DUMMY AND THE MASTER DUMMY
+    # The data selector is R0 in both lines, so that its tap wires, place and output track are
+    # the same in sdl and sdl_dq. The input NAND2 dummy sits at the right end of the row whose
+    # output it loads: R1 (tap_edge) in sdl, R0 (tap_data) in sdl_dq, at the same x.
     x_right = width
-    connect(d, T1["y"], sels["R1"].y_pins + nand_pins["tap"], x_extra=[x_right])
-    d.label("m2", x_right - 0.1, T1["y"], r1_out)
-    pins[r1_out] = ("m2", x_right - 0.1, T1["y"])
-    T0 = sels["R0"].tracks
-    if line == "sdl":
-        connect(d, T0["y"], sels["R0"].y_pins, x_extra=[x_right])
-        d.label("m2", x_right - 0.1, T0["y"], r0_out)
-        pins[r0_out] = ("m2", x_right - 0.1, T0["y"])
-    else:
-        connect(d, T0["y"], sels["R0"].y_pins)   # tap_dummy: a wire only
+    nand_key = "R1" if line == "sdl" else "R0"
+    nrow = rows[nand_key]
+    TN = sels[nand_key].tracks
+    nand_pins, _ = nand(d, nrow, x_nand)
+    for key in ("R0", "R1"):
+        out = outputs[key]
+        y_out = sels[key].tracks["y"]
+        extra = nand_pins["tap"] if key == nand_key else []
+        if out == "tap_dummy":
+            connect(d, y_out, sels[key].y_pins)   # a wire only
+            continue
+        connect(d, y_out, sels[key].y_pins + extra, x_extra=[x_right])
+        d.label("m2", x_right - 0.1, y_out, out)
+        pins[out] = ("m2", x_right - 0.1, y_out)
     x_en = x_nand + 1.5 * COL + 0.3
-    connect(d, T1["en"], nand_pins["en"], x_extra=[x_en])
-    d.via2(x_en, T1["en"])
+    connect(d, TN["en"], nand_pins["en"], x_extra=[x_en])
+    d.via2(x_en, TN["en"])
     d.via2(x_en, y_pin)
-    d.vwire("m3", x_en, y_pin, T1["en"], M3_W)
+    d.vwire("m3", x_en, y_pin, TN["en"], M3_W)
     d.label("m2", x_en, y_pin, enable)
     pins[enable] = ("m2", x_en, y_pin)
     if line == "sdl_dq":
-        master = inverter(r1, x_master, gen.FINE_WN, gen.FINE_WP)
-        connect(d, T1["nand"], nand_pins["out"] + [master["a"]])
+        master = inverter(nrow, x_master, gen.FINE_WN, gen.FINE_WP)
+        connect(d, TN["nand"], nand_pins["out"] + [master["a"]])
     else:
         # MIM on tapdummy above R1's right end, clear of the rows (capm.10); its bottom plate
         # joins the right vss strap on met3, its top plate comes down on met4 to the NAND2's output.
         side = gen.TAPDUMMY_SIDE
         x_cap = x_vss_r - STRAP_W / 2 - 0.3 - side
-        y_cap = r1.top + 0.8
+        y_cap = nrow.top + 0.8
         cx, cy = d.mim(x_cap, y_cap, side)
         d.rect("m3", x_cap + side, y_cap - 0.14, x_vss_r, y_cap + side + 0.14)
         x_stack = cx
-        connect(d, T1["nand"], nand_pins["out"], x_extra=[x_stack])
-        d.via2(x_stack, T1["nand"])
-        d.via3(x_stack, T1["nand"])
-        d.square("m3", x_stack, T1["nand"], 0.55)   # m3.6: 0.24 um2 at least
-        d.vwire("m4", x_stack, T1["nand"], cy, 0.4)
+        connect(d, TN["nand"], nand_pins["out"], x_extra=[x_stack])
+        d.via2(x_stack, TN["nand"])
+        d.via3(x_stack, TN["nand"])
+        d.square("m3", x_stack, TN["nand"], 0.55)   # m3.6: 0.24 um2 at least
+        d.vwire("m4", x_stack, TN["nand"], cy, 0.4)
         height = max(height, y_cap + side + 0.4)
 
     # SUPPLY STRAPS at both ends, joined to every row's rails
@@ -336,6 +341,7 @@ def draw_taps(layout, name, line):
         side_name = "l" if x_s < x_inv else "r"
         d.label("m3", x_s, y_l, net)
         pins[f"{net}_{side_name}"] = ("m3", x_s, y_l)
+        pins.setdefault(net, ("m3", x_s, y_l))
     d.rect("boundary", 0, 0, width, height)
     return d, pins, (0.0, 0.0, width, height)
 
