@@ -5,9 +5,10 @@ eight equal slots (c{t}a, tb{t}, c{t}b, tm{t}) at a pitch of SLOT and the dummy 
 Each selector row holds its first-level pass gates at the same pitch, each right under its tap
 buffer, so that every tap wire tb{t} is the same straight met3 line down through R1 to R0 with the
 same contacts: the coarse steps see equal wire loads and do not alternate. Both selectors are drawn
-by one function at the same x, so they are alike. The tap selector that carries the input NAND2
-dummy (the edge selector in sdl, the data selector in sdl_dq) is R1, with the NAND2 at its right
-end, and in sdl the dummy's MIM above it. Pins: in at the left edge, selects and the enable at the
+by one function at the same x, so they are alike. The data selector is R0 in both lines (its output
+at the bottom, next to the data section); the input NAND2 dummy sits at the right end of the row
+whose output it loads (R1, tap_edge, in sdl with its MIM above; R0, tap_data, in sdl_dq with the
+master inverter). Pins: in at the left edge, selects and the enable at the
 bottom edge, the selectors' outputs at the right edge, vdd and vss as met3 straps at both ends.
 
 Run as a script to write build/gds/sdl_taps.gds and build/gds/sdl_dq_taps.gds."""
@@ -45,9 +46,9 @@ TRACK = {
     "s2b": 4.35, "r0_0": 4.85, "r0_1": 5.35, "r0_2": 5.85, "r0_3": 6.35, "r1": 6.85, "y": 7.35,
     "en": 7.85, "nand": 8.35,
 }
-CHAIN_TAP_DY = 1.0
+CHAIN_TAP_DY = 1.0   # the tap buffer's via to met3, above the bottom of the PMOS band
 XS = SD - 0.055 - LICON / 2          # a device's left contact column from its diffusion edge
-XD = SD + 0.15 + 0.055 + LICON / 2   # its right contact column (l = 0.15)    # the tap buffer's via to met3, above the bottom of the PMOS band
+XD = SD + 0.15 + 0.055 + LICON / 2   # its right contact column (l = 0.15)
 
 
 def pin_m1(x, y0, y1=None):
@@ -161,8 +162,7 @@ class Selector:
             start = inputs[p][1] - length
             connect(d, T[f"r0_{p}"], [r0[p]["y"], inputs[p]], x_extra=[start])
         connect(d, T["m0"], [dev["1_0a"]["y"], dev["1_0b"]["y"], dev["r1_0"]["a"]])
-        connect(d, T["m0"], [dev["1_1a"]["y"], dev["1_1b"]["a"] if False else dev["1_1b"]["y"],
-                             dev["r1_1"]["a"]])
+        connect(d, T["m0"], [dev["1_1a"]["y"], dev["1_1b"]["y"], dev["r1_1"]["a"]])
         connect(d, T["r1"], [dev["r1_0"]["y"], dev["2a"]["a"]])
         connect(d, T["r1"], [dev["r1_1"]["y"], dev["2b"]["a"]])
         self.y_pins = [dev["2a"]["y"], dev["2b"]["y"]]
@@ -210,17 +210,13 @@ def draw_taps(layout, name, line):
     x_inv = entries[-1] + 0.8
     x_tg0 = x_inv + 2 * COL + TG_GAP
     x_slot0 = x_tg0 + XS - (COL + XD)             # tap buffer's drain right over the gate input
-    x_chain_end = x_slot0 + 8 * SLOT + COL + 0.73
+    x_chain_end = x_slot0 + 8 * SLOT + 0.73     # after the dummy inverter
     # right end: selector, NAND2, master inverter, straps
     sel_w = SEL_BANDS
-
-    # rows
     h_sel = 0.7 + sel_w[0] + 0.4 + 0.7 + 0.5 + sel_w[1] + 0.45 + 0.5
     y_r1 = h_sel + ROW_GAP
     y_r2 = 2 * h_sel + 2 * ROW_GAP
-    # a provisional selector to learn its length
-    probe = Layout_probe(x_inv, x_tg0, entries)
-    x_nand = probe + COL
+    x_nand = selector_end(x_tg0) + COL
     x_master = x_nand + 7 * COL
     x_rows_end = x_master + 0.73 + 0.6
     x_vss_r = x_rows_end + 0.6 + STRAP_W / 2
@@ -346,7 +342,7 @@ def draw_taps(layout, name, line):
     return d, pins, (0.0, 0.0, width, height)
 
 
-def Layout_probe(x_inv, x_tg0, entries):
+def selector_end(x_tg0):
     """The x where a selector drawn from x_tg0 ends (same arithmetic as Selector)."""
     x = x_tg0 + 7 * SLOT
     for kind in ("tg1", "tg1", "inv", "tg2", "tg1", "tg1", "inv", "tg2"):
