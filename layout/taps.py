@@ -40,10 +40,12 @@ SEL_BANDS = (1.5, 5.0)     # NMOS and PMOS bands of the selector rows: the maste
 CHAIN_BANDS = (gen.TAP_BUF[0], gen.TAP_BUF[1])
 
 # Selector row tracks (met2, y above the row's bottom); 0.5 apart, so via pads on neighbouring
-# tracks keep m2.2 and m1.2.
+# tracks keep m2.2 and m1.2. The four r0 tracks lie between s2 and s2b, which run the whole
+# selector, so that each has a neighbour on both sides along its length and all four carry
+# the same wire.
 TRACK = {
     "m0": 0.85, "s0": 1.35, "s0b": 1.85, "tapin": 2.35, "s1": 2.85, "s1b": 3.35, "s2": 3.85,
-    "s2b": 4.35, "r0_0": 4.85, "r0_1": 5.35, "r0_2": 5.85, "r0_3": 6.35, "r1": 6.85, "y": 7.35,
+    "r0_0": 4.35, "r0_1": 4.85, "r0_2": 5.35, "r0_3": 5.85, "s2b": 6.35, "r1": 6.85, "y": 7.35,
     "en": 7.85, "nand": 8.35,
 }
 CHAIN_TAP_DY = 1.0   # the tap buffer's via to met3, above the bottom of the PMOS band
