@@ -216,15 +216,16 @@ def draw_taps(layout, name, line):
     # right end: selector, NAND2, master inverter, straps
     sel_w = SEL_BANDS
     h_sel = 0.7 + sel_w[0] + 0.4 + 0.7 + 0.5 + sel_w[1] + 0.45 + 0.5
-    y_r1 = h_sel + ROW_GAP
-    y_r2 = 2 * h_sel + 2 * ROW_GAP
+    y_r0 = 0.05                                   # the p tap's implant reaches 0.025 below a row
+    y_r1 = y_r0 + h_sel + ROW_GAP
+    y_r2 = y_r0 + 2 * h_sel + 2 * ROW_GAP
     x_nand = selector_end(x_tg0) + COL
     x_master = x_nand + 7 * COL
     x_rows_end = x_master + 0.73 + 0.6
     x_vss_r = x_rows_end + 0.6 + STRAP_W / 2
     x_vdd_r = x_vss_r + 1.4
     width = x_vdd_r + STRAP_W / 2 + 0.2
-    rows = {"R0": Row(d, 0.2, 0.0, width - 0.4, *sel_w), "R1": Row(d, 0.2, y_r1, width - 0.4, *sel_w)}
+    rows = {"R0": Row(d, 0.2, y_r0, width - 0.4, *sel_w), "R1": Row(d, 0.2, y_r1, width - 0.4, *sel_w)}
     chain_width = x_chain_end + 0.8 - 0.2
     rows["R2"] = Row(d, 0.2, y_r2, chain_width, *CHAIN_BANDS)
     height = rows["R2"].top
@@ -247,7 +248,7 @@ def draw_taps(layout, name, line):
         cb = inverter(r2, xs + 2 * COL, wn, wp)
         tm = inverter(r2, xs + 3 * COL, *gen.TAP_BUF)
         if prev is None:
-            connect(d, r2.y_g1, [ca["a"]], x_extra=[0.0])
+            connect(d, r2.y_g1, [ca["a"]], x_extra=[M2_W / 2])
             d.label("m2", 0.1, r2.y_g1, "in")
             pins["in"] = ("m2", 0.1, r2.y_g1)
         else:
@@ -295,7 +296,7 @@ def draw_taps(layout, name, line):
         if out == "tap_dummy":
             connect(d, y_out, sels[key].y_pins)   # a wire only
             continue
-        connect(d, y_out, sels[key].y_pins + extra, x_extra=[x_right])
+        connect(d, y_out, sels[key].y_pins + extra, x_extra=[x_right - M2_W / 2])
         d.label("m2", x_right - 0.1, y_out, out)
         pins[out] = ("m2", x_right - 0.1, y_out)
     x_en = x_nand + 1.5 * COL + 0.3
@@ -335,7 +336,7 @@ def draw_taps(layout, name, line):
             for dx in (-0.3, 0.3):
                 d.via1(x_s + dx, y)
                 d.via2(x_s + dx, y)
-        y_l = 0.24 if net == "vss" else rows["R0"].y_vdd
+        y_l = rows["R0"].y_vss if net == "vss" else rows["R0"].y_vdd
         side_name = "l" if x_s < x_inv else "r"
         d.label("m3", x_s, y_l, net)
         pins[f"{net}_{side_name}"] = ("m3", x_s, y_l)
