@@ -114,7 +114,7 @@ def tap_stack(d, x, y):
 class Selector:
     """One sdl_mux8: three select inverters at the left, the eight first-level pass gates at the
     slot pitch (tap t's gate input at x_tap(t)), an inverter between each pair, and the second and
-    third levels to the right. Returns the x of its pins and its right end."""
+    third levels to the right. Keeps its tracks, its taps' x and its output pins."""
 
     def __init__(self, d, row, x_inv, x_tg0, entries):
         self.d, self.row = d, row
@@ -123,7 +123,7 @@ class Selector:
         self.tracks = T
         pass0, pass1, pass2 = gen.PASS
         buf0, buf1 = gen.MUX_BUF
-        sel = [inverter(row, x_inv + k * COL, 0.42, 0.84) for k in range(3)]
+        sel = [inverter(row, x_inv + k * COL, 0.42, 0.84) for k in range(3)]   # as sdl_gen.mux8()
         tg0 = [tgate(d, row, x_tg0 + t * SLOT, *pass0) for t in range(8)]
         r0 = [inverter(row, x_tg0 + 2 * p * SLOT + COL, *buf0) for p in range(4)]
         x = x_tg0 + 7 * SLOT
