@@ -126,6 +126,10 @@ def strap_risers(d, pins, x0, y0, bus_y):
             riser(d, x, [y], bus_y[net])
 
 
+def a_span(sections):
+    return sections["master"][2] - sections["data"][2]
+
+
 def place_taps(d, layout, line, name):
     taps, pins, box = draw_taps(layout, name, line)
     d.place(taps, 0, 0)
@@ -153,6 +157,7 @@ def draw_sdl(layout):
         up, ub, uy = sections[upper]
         jog_gap(d, (upper, up, x_sec, uy), (lower, lp, x_sec, ly, lb[3]), plan)
     top = y
+    assert abs(a_span(sections) - SECTION_SPAN) < 1e-6, a_span(sections)
     # CODE LINES at the bottom edge: the data section's own lines and its pass tracks
     dp, db_, dy = sections["data"]
     for unit in range(1, UNITS + 1):
@@ -174,7 +179,9 @@ def draw_sdl(layout):
     d.vwire("m3", track["tap_data"], a["data"][1], a["master"][1], 0.3)
     stub(d, track["tap_data"], a["data"])
     stub(d, track["tap_data"], a["master"])
-    d.vwire("m3", track["tap_edge"], a["edge"][1], at(t_pins["tap_edge"], 0, 0)[1], 0.3)
+    # The edge tap's track spans the data tap's whole run as a dead end, so that both taps carry
+    # the same met3 (the data tap feeds two sections, the edge tap one).
+    d.vwire("m3", track["tap_edge"], a["data"][1], a["master"][1], 0.3)
     stub(d, track["tap_edge"], a["edge"])
     # enables from the bottom edge; en_e also feeds the taps block's dummy NAND2
     for section, net in ENABLE.items():
@@ -229,6 +236,10 @@ def draw_sdl(layout):
     return d
 
 
+# the strobe line's data tap track from the data section's input to the master section's
+SECTION_SPAN = 25.98
+
+
 def draw_sdl_dq(layout):
     d = Drawing(layout, "sdl_dq")
     t_pins, t_box = place_taps(d, layout, "sdl_dq", "sdl_dq_taps")
@@ -240,7 +251,9 @@ def draw_sdl_dq(layout):
     x_t = [t_box[2] + 0.5 + TRACK * (k + 0.5) for k in range(5)]
     a, en = at(pins["a"], x_sec, 0), at(pins["en"], x_sec, 0)
     stub(d, x_t[1], at(t_pins["tap_data"], 0, 0))
-    d.vwire("m3", x_t[1], a[1], at(t_pins["tap_data"], 0, 0)[1], 0.3)
+    # The tap's track runs as far up as the strobe line's data tap runs to its master section,
+    # as a dead end, so that the two lines' data taps carry the same met3.
+    d.vwire("m3", x_t[1], a[1], a[1] + SECTION_SPAN, 0.3)
     stub(d, x_t[1], a)
     d.vwire("m3", x_t[0], BOTTOM, en[1], 0.3)
     stub(d, x_t[0], en)
@@ -271,7 +284,7 @@ def draw_sdl_dq(layout):
         stub(d, x_r, target)
     d.label("m2", *y_out, "out")
     right = x_dummy + dummy_box[2]
-    top = max(t_box[3], box[3], y_dummy + dummy_box[3])
+    top = max(t_box[3], box[3], y_dummy + dummy_box[3], a[1] + SECTION_SPAN + 0.3)
     bus_y = buses(d, 0.0, right, top + 1.0)
     strap_risers(d, t_pins, 0, 0, bus_y)
     strap_risers(d, dummy_pins, x_dummy, y_dummy, bus_y)
