@@ -1,5 +1,9 @@
 """Write cells/sdl.spice, the strobe delay line with its coarse taps and switched-capacitor fine
-sections, and cells/sdl_dq.spice, the DQ path's line built from the same pieces."""
+sections, and cells/sdl_dq.spice, the DQ path's line built from the same pieces.
+
+Both cells are drawn (layout/sdl_layout.py), so neither carries estimated wire loads: the ideal
+capacitors that stood for them are gone, and the drawn cells' extraction gives the real wires. The
+one load kept is a kit capacitor on outm for the lane's wire outside the cell."""
 
 from pathlib import Path
 
@@ -158,9 +162,7 @@ def fine(cell="sdl"):
               "* over 13 ps (sdl-fine-stages.md)."]
     for stage in range(1, FINE_STAGES + 1):
         lines += inverter(f"s{stage}", f"n{stage - 1}", f"n{stage}", FINE_WN, FINE_WP)
-    lines.append("* Row wires across the unit array: four units at about 3 um pitch")
-    for stage in range(1, FINE_STAGES + 1):
-        lines.append(f"Cw_n{stage} n{stage} vss 3f")
+    lines.append("* No wire loads here: the cell is drawn, and its extraction gives the row wires.")
     lines += ["", "* OUTPUT DRIVER"]
     lines += inverter("out", f"n{FINE_STAGES}", "y", *OUT,
                       comment="a delay stage's size, so the last node is loaded like the others")
@@ -232,10 +234,7 @@ def coarse():
         lines += inverter(f"c{tap}b", f"c{tap}", f"t{tap}", COARSE_WN, COARSE_WP)
     lines.append("* The last cell drives a dummy stage so that it sees the same load as the others.")
     lines += inverter("dummy", f"t{TAPS - 1}", "dummy", COARSE_WN, COARSE_WP)
-    lines.append("* Wires to the tap buffers and dummies")
-    for tap in range(TAPS):
-        lines.append(f"Cw_c{tap} c{tap} vss 3f")
-        lines.append(f"Cw_t{tap} t{tap} vss 3f")
+    lines.append("* No wire loads on the chain: the cell is drawn, and its extraction gives its wires.")
 
     lines += ["", "* TAP BUFFERS",
               "* The pass gates hang on these, not on the chain. A selected gate loads its tap",
@@ -261,11 +260,10 @@ def top():
     lines = wrap(".subckt sdl", ports)
     lines += coarse()
     taps = " ".join(f"tb{tap}" for tap in range(TAPS))
-    lines += ["", "* TAP SELECT"]
+    lines += ["", "* TAP SELECT", "* The tap wires are the drawn cell's, from its extraction."]
     for name, select in SELECTORS:
         selects = " ".join(f"{select}{bit}" for bit in range(SELECT_BITS))
         lines.append(f"Xmux_{name} {taps} {selects} tap_{name} vdd vss sdl_mux8")
-        lines.append(f"Cw_tap_{name} tap_{name} vss 4f")
     lines.append("* The data tap feeds the data and master sections; a dummy input gate on the")
     lines.append("* edge tap gives it the same load, parked with the edge section.")
     lines.append(mos("Natapdummy", "tapdummy", "tap_edge", "xtapdummy", "n", FINE_NAND[0],
@@ -284,7 +282,9 @@ def top():
     lines += ["", "* MASTER OUTPUT LOAD",
               "* The same load as outd and oute see in the lane: a phase generator input and its wire."]
     lines += inverter("mload", "outm", "mload", 1.0, 2.0, comment="as the phase generator clock input")
-    lines.append("Cw_outm outm vss 20f")
+    lines.append(f"XCoutm outm vss {MIM} w=3 l=3"
+                 " $ the lane's wire from outd and oute to the phase generator, about 20 fF,"
+                 " kept as a device since the extraction has no lane around the cell")
 
     lines += ["", "* MASTER PHASE DETECTORS",
               "* mpd_r takes the master on the rise of outd and reads 1 when the master is late",
@@ -322,9 +322,7 @@ def dq_top():
               "* tap buffer drives two pass gates, and the selected one two open paths. Past its",
               "* first buffer nothing reaches the taps, so its output carries its wire alone."]
     lines.append(f"Xmux_data {taps} {' '.join(selects)} tap_data vdd vss sdl_dq_mux8")
-    lines.append("Cw_tap_data tap_data vss 4f")
     lines.append(f"Xmux_dummy {taps} {' '.join(selects)} tap_dummy vdd vss sdl_dq_mux8")
-    lines.append("Cw_tap_dummy tap_dummy vss 4f")
     lines += ["", "* MASTER INPUT DUMMY",
               "* The strobe line's data tap feeds the master section's input too. A copy of that",
               "* NAND2 and its first stage, running with the line, loads this tap alike."]
@@ -334,7 +332,6 @@ def dq_top():
     lines.append(mos("Pamaster", "m0", "tap_data", "vdd", "p", FINE_NAND[2]))
     lines.append(mos("Pbmaster", "m0", "en", "vdd", "p", ENABLE_WP))
     lines += inverter("master", "m0", "m1", FINE_WN, FINE_WP, comment="as a fine stage")
-    lines.append("Cw_m1 m1 vss 3f")
 
     lines += ["", "* FINE SECTION"]
     lines += wrap("Xfine_data tap_data en out vdd vss", codes, "sdl_dq_fine")

@@ -11,7 +11,7 @@ import numpy as np
 
 from model import cases, figures as block_figures, loop
 from model.link import CLOCK_JITTER, PAD_NOISE, Link
-from outdrift import prbs, spice
+from outdrift import drawn, prbs, spice
 from outdrift.lanedeck import UI, Codes, Setting
 
 JOBS = 4
@@ -162,10 +162,12 @@ def closed_eye(figures, reason, started):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name, when run outside signoff")
+    parser.add_argument("--config", default=drawn.CONFIGURATION,
+                        help="models configuration whose [[cell]] keys say which cells are drawn")
     args = parser.parse_args()
     started = clock.time()
     try:
-        setting = Setting(args.corner)
+        setting = Setting(args.corner, args.config)
         result = run(setting)
     except FAILURES as error:
         print(f"model bench failed: {error}", file=sys.stderr)

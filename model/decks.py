@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from outdrift import corners, eye, prbs, spice, spicedata
+from outdrift import corners, drawn, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (DQ_FINE, EDGE, SOURCE_OHMS, SUPPLY, TAPS, UI, Codes,
                                inverter_load, pwl, route, sdl_dq_ports, sdl_ports, source)
 
@@ -85,6 +85,8 @@ def parked_cells(cells, enabled):
     cell, and the simulator skips some 640 MOSFETs a section that would be loaded at every time
     point. Returns (name of the cut sdl, netlist text to add)."""
     name = "model_sdl_" + "".join(sorted(enabled))
+    if drawn.form(cells, "sdl") == drawn.EXTRACTED:
+        return name, parked_flat(cells, enabled, name)
     joined = re.sub(r"\n\+", " ", cells)
     fine = re.search(r"^\.subckt sdl_fine\b.*?^\.ends", joined, re.M | re.S | re.I)
     whole = re.search(r"^\.subckt sdl\b.*?^\.ends", joined, re.M | re.S | re.I)
@@ -109,6 +111,117 @@ def parked_cells(cells, enabled):
         body[found[0]] = body[found[0]].rstrip()[:-len("sdl_fine")] + PARKED
     text = "\n".join(stub + body) + "\n"
     return name, "\n".join(wrap(line) for line in text.splitlines()) + "\n"
+
+
+# EXTRACTED SDL
+# Magic's extraction is one flat subcircuit whose devices are renumbered, so its parts are found
+# by their nets: the net n of the schematic's instance xfine_edge is xfine_edge_n there.
+
+def flat_cell(cells, cell="sdl"):
+    """Header and device lines of a flat subcircuit, continuations joined, comments dropped."""
+    joined = re.sub(r"\n[ \t]*\+", " ", cells)
+    whole = re.search(rf"^\.subckt {cell}\b.*?^\.ends", joined, re.M | re.S | re.I)
+    if not whole:
+        raise spice.SimulationError(f"the netlist has no {cell} subcircuit")
+    lines = whole.group(0).splitlines()
+    body = [line for line in lines[1:-1] if line.strip() and not line.lstrip().startswith("*")]
+    return lines[0], body
+
+
+def flat_nets(line):
+    """The nets of one device line: two for R and C, all but the model for a subcircuit call."""
+    words = [word for word in line.split() if "=" not in word]
+    if words[0][0].lower() in "rc":
+        return words[1:3]
+    return words[1:-1]
+
+
+def is_mos(line):
+    return re.search(r"\ssky130_fd_pr__[np]fet_\w+(\s|$)", line) is not None
+
+
+def flat_gate(line):
+    return flat_nets(line)[1] if is_mos(line) else None
+
+
+def section_output(body, instance):
+    """The net that a section's output driver drives: the one outside the section on the
+    devices whose gate is the section's last node."""
+    last = f"{instance}_n64"
+    outputs = {net for line in body if flat_gate(line) == last
+               for net in flat_nets(line) if not net.startswith(instance + "_")} - {"vdd", "vss"}
+    if len(outputs) != 1:
+        raise spice.SimulationError(f"the output of {instance} in the extracted sdl is not one net: "
+                                    f"{sorted(outputs)}")
+    return outputs.pop()
+
+
+def parked_flat(cells, enabled, name):
+    """parked_cells on Magic's extraction: each parked section keeps the devices and wires that
+    touch only its n0, its NAND2's inner node and n1, with n1 joined to the section's output,
+    as the schematic's stand-in joins its first stage to y."""
+    head, body = flat_cell(cells)
+    for section, instance in SECTION_INSTANCES.items():
+        if section in enabled:
+            continue
+        prefix = instance + "_"
+        kept_inner = {prefix + "n0", prefix + "xin", prefix + "n1"}
+        output = section_output(body, instance)
+        kept = []
+        for line in body:
+            nets = flat_nets(line)
+            inside = [net for net in nets if net.startswith(prefix)]
+            if all(net in kept_inner for net in inside):
+                kept.append(line)
+        gates = [line for line in kept if is_mos(line) and any(net.startswith(prefix)
+                                                              for net in flat_nets(line))]
+        if len(gates) != 6:
+            raise spice.SimulationError(f"the parked {instance} keeps {len(gates)} transistors of the "
+                                        "extracted sdl, not its input gate and first stage (6)")
+        body = [re.sub(rf"(?<=\s){re.escape(prefix)}n1(?=\s|$)", output, line) for line in kept]
+    head = re.sub(r"^\.subckt sdl\b", f".subckt {name}", head, flags=re.I)
+    return "\n".join(wrap(line) for line in [head] + body + [f".ends {name}"]) + "\n"
+
+
+def detector_flat(cells):
+    """detector_cells on Magic's extraction: the devices and wires reached forward from the
+    section outputs (a device whose gate is a reached net adds its other nets), and no more."""
+    head, body = flat_cell(cells)
+    ports = {"outd", "outm", "oute", "mpd_r", "mpd_f", "vdd", "vss"}
+    reached, grew = {"outd", "outm", "oute"}, True
+    while grew:
+        grew = False
+        for line in body:
+            if flat_gate(line) in reached:
+                new = set(flat_nets(line)) - reached - {"vdd", "vss"}
+                if new:
+                    reached |= new
+                    grew = True
+    inside = reached | {"vdd", "vss"}
+    part = [line for line in body if set(flat_nets(line)) <= inside
+            and (not is_mos(line) or flat_gate(line) in reached)]
+    outer = set(spice.ports(cells, "sdl")) - ports
+    if reached & outer:
+        raise spice.SimulationError(f"the detector section reaches past its ports: {sorted(reached & outer)}")
+    if not any(line for line in part if is_mos(line) and "mpd_r" in flat_nets(line)):
+        raise spice.SimulationError("no detector flop drives mpd_r in the extracted sdl")
+    text = [".subckt model_mpd outd outm oute mpd_r mpd_f vdd vss"] + part + [".ends model_mpd"]
+    return "\n".join(wrap(line) for line in text) + "\n"
+
+
+def output_flat(cells):
+    """output_stage on Magic's extraction: the data section's last stage and driver, with the
+    schematic's local names n63, n64 and y, which mpd_deck renames."""
+    _, body = flat_cell(cells)
+    instance = SECTION_INSTANCES["d"]
+    output = section_output(body, instance)
+    names = {f"{instance}_n63": "n63", f"{instance}_n64": "n64", output: "y"}
+    stage = [line for line in body if flat_gate(line) in (f"{instance}_n63", f"{instance}_n64")
+             and set(flat_nets(line)) <= set(names) | {"vdd", "vss"}]
+    if len(stage) != 4:
+        raise spice.SimulationError("the fine section's last stage and driver are not found in "
+                                    "the extracted sdl")
+    return [" ".join(names.get(word, word) for word in line.split()) for line in stage]
 
 
 def wrap(line, width=100):
@@ -573,6 +686,8 @@ MPD_READ = 0.8e-9             # a flop's output is read this long after its cloc
 def detector_cells(cells):
     """The sdl's master output load and its two detector flops with their input inverters, as
     a subcircuit of their own, so the flip points can be found on a small deck."""
+    if drawn.form(cells, "sdl") == drawn.EXTRACTED:
+        return detector_flat(cells)
     joined = re.sub(r"\n\+", " ", cells)
     whole = re.search(r"^\.subckt sdl\b.*?^\.ends", joined, re.M | re.S | re.I)
     if not whole:
@@ -597,6 +712,8 @@ def detector_cells(cells):
 
 def output_stage(cells):
     """The fine section's output driver, as the detectors see it."""
+    if drawn.form(cells, "sdl") == drawn.EXTRACTED:
+        return output_flat(cells)
     joined = re.sub(r"\n\+", " ", cells)
     fine = re.search(r"^\.subckt sdl_fine\b.*?^\.ends", joined, re.M | re.S | re.I)
     stage = [line for line in fine.group(0).splitlines() if re.match(r"X[NP](out|s64)\s", line)]

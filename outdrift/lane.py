@@ -9,7 +9,7 @@ import numpy as np
 
 from model import bench as model_bench, figures as block_figures
 from model.link import Link
-from outdrift import energy, eye, prbs, spice, spicedata
+from outdrift import drawn, energy, eye, prbs, spice, spicedata
 from outdrift.lanedeck import (BYTE, DATA_BYTES, DQ_FINE, PARTS, POSTAMBLE_EDGES,
                                PREAMBLE_EDGES, SAMPLER_PHASES, UI, Codes, Setting, part_source,
                                lane_deck, preamble_at_pad, reset_release)
@@ -173,10 +173,12 @@ def run_lane(setting, codes, vref_ratio, decision, strobe_delay, dq_delay, step)
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name, when run outside signoff")
+    parser.add_argument("--config", default=drawn.CONFIGURATION,
+                        help="models configuration whose [[cell]] keys say which cells are drawn")
     args = parser.parse_args()
     started = clock.time()
     try:
-        setting = Setting(args.corner)
+        setting = Setting(args.corner, args.config)
         # the lane stays at its corner, so the model's drift points are not measured
         measured = block_figures.measure(setting, drift=False)
         codes, training = model_bench.trained_codes(measured, setting)

@@ -2,7 +2,7 @@ import os
 import re
 from pathlib import Path
 
-from outdrift import corners, spice
+from outdrift import corners, drawn, spice
 
 UI = 500e-12
 BYTE = 8 * UI
@@ -39,6 +39,8 @@ SUPPLY = {"vdd": "vdd_ip", "vss": "0", "vddq": "vddq_ip"}
 # the link's.
 PARTS = {"ser": ("vdd",), "drv": ("vdd", "vddq"), "rx": ("vdd",), "sdl": ("vdd",),
          "sdl_dq": ("vdd",), "phgen": ("vdd",), "sampler": ("vdd",), "deser": ("vdd",)}
+# the cells that are drawn, whose inner nets a bench names by drawn.inner
+DRAWN_CELLS = ("sdl", "sdl_dq")
 ROUTES = ("route_rx_sdl", "route_sdl_pg", "route_dq_smp", "route_clock", "route_logic")
 
 
@@ -47,7 +49,7 @@ ROUTES = ("route_rx_sdl", "route_sdl_pg", "route_dq_smp", "route_clock", "route_
 class Setting:
     """Corner, supplies, folders and netlists, from signoff's environment or built for a plain run."""
 
-    def __init__(self, corner=None):
+    def __init__(self, corner=None, configuration=drawn.CONFIGURATION):
         corner_name = corner or os.environ.get("SIGNOFF_CORNER", "tt")
         table = corners.load()
         if corner_name not in table:
@@ -71,6 +73,8 @@ class Setting:
             cells = sorted((corners.ROOT / "cells").glob("*.spice"))
             self.netlist.write_text("".join(path.read_text() for path in cells))
         self.cells = self.netlist.read_text()
+        # the delay lines in the form that the configuration asks for, or the bench stops
+        self.forms = drawn.require(self.cells, DRAWN_CELLS, drawn.configured(configuration))
         self.channel = corners.ROOT / "benches" / "lib" / "channel.spice"
         if not self.channel.exists():
             raise spice.SimulationError(f"missing channel model {self.channel}")
@@ -83,6 +87,10 @@ class Setting:
     def preamble(self, title):
         return (f"{title} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
                 f".include {self.channel}\n.include {self.routes}\n{spice.OPTIONS}")
+
+    def inner(self, cell, path):
+        """Net `path` inside `cell` (such as xfine_data.n64) as this netlist names it."""
+        return drawn.name(self.forms[cell], path)
 
     def has_port(self, cell, port):
         return port in spice.ports(self.cells, cell)
