@@ -1,4 +1,6 @@
 VENV := build/venv
+# KLayout's Python, which draws the layouts; the environment names it
+PYTHON_EXE ?= /opt/eda/bin/python
 PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt
 
@@ -8,7 +10,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
+.PHONY: all cells test lane model logic figures channel blocks crossed detector deser-window dq-line layout venv clean
 
 all: cells test
 
@@ -28,6 +30,11 @@ cells/sdl.spice cells/sdl_dq.spice &: cells/sdl_gen.py | $(ENV)
 # the sweep's line schedule follows the sdl's stage count
 benches/lib/therm.spice: benches/lib/therm_gen.py cells/sdl_gen.py | $(ENV)
 	$(PYTHON) benches/lib/therm_gen.py
+
+# the drawn delay lines, build/gds/sdl.gds and build/gds/sdl_dq.gds, from their schematics' sizes
+layout: cells
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/sdl_layout.py
 
 test: cells $(ENV)
 	$(PYTHON) -m pytest -q tests

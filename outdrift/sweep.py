@@ -189,11 +189,28 @@ def figures(result):
 
 # PILOTS
 
+def pilot_joiner(path):
+    """How the pilot table names a section's nodes: xsdl.xfine_data.n5 on the schematic, and
+    xsdl.xfine_data_n5 on the drawn cell's flat extraction, where signoff renames the deck's
+    probes. A table with neither, or with both, fails."""
+    if not Path(path).is_file():
+        raise SweepDataError(f"{path} is missing")
+    with open(path) as handle:
+        header = {word.lower() for word in handle.readline().split()}
+    found = [joiner for joiner in (".", "_") if f"v(xsdl.xfine_data{joiner}n0)" in header]
+    if len(found) != 1:
+        raise SweepDataError(f"{path}: the first line names the data section's n0 "
+                             f"{'in both forms' if found else 'in neither form'}")
+    return found[0]
+
+
 def pilot(folder, level):
     """Lead, stage delay and fit margin of each section from pilot run `level` (0: code 0, 1: all on)."""
-    nodes = {section: [f"v(xsdl.xfine_{section}.n{j})" for j in range(STAGES + 1)] for section in SECTIONS}
-    table = read_table(Path(folder) / PILOT_FILES[level],
-                       ["v(vdd)", "v(in)"] + [name for names in nodes.values() for name in names])
+    path = Path(folder) / PILOT_FILES[level]
+    joiner = pilot_joiner(path)
+    nodes = {section: [f"v(xsdl.xfine_{section}{joiner}n{j})" for j in range(STAGES + 1)]
+             for section in SECTIONS}
+    table = read_table(path, ["v(vdd)", "v(in)"] + [name for names in nodes.values() for name in names])
     time = table["time"]
     half = table["v(vdd)"][0] / 2
     in_r, in_f = crossings(time, table["v(in)"], half)

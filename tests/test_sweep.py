@@ -195,8 +195,9 @@ def test_missing_segment_fails(tmp_path):
 
 # PILOTS AND CPU
 
-def write_pilot(folder, level, lead, stage):
-    """Input pulses at 1, 2, 3 ns and every node n0..n64 of both sections after lead + j*stage."""
+def write_pilot(folder, level, lead, stage, joiner="."):
+    """Input pulses at 1, 2, 3 ns and every node n0..n64 of both sections after lead + j*stage,
+    named as on the schematic (joiner ".") or on the drawn cell's extraction ("_")."""
     inputs = [t for start in (1e-9, 2e-9, 3e-9) for t in (start, start + 0.5e-9)]
     time = np.unique(np.round(np.concatenate([np.arange(0, 12e-9, 20e-12)]
                                              + [np.array(inputs) + lead + j * stage + d
@@ -207,7 +208,7 @@ def write_pilot(folder, level, lead, stage):
             node = wave([t + lead + j * stage for t in inputs], time)
             # n0 falls on a rising input edge, and every stage inverts
             columns.append(VDD - node if j % 2 == 0 else node)
-            names.append(f"v(xsdl.xfine_{section}.n{j})")
+            names.append(f"v(xsdl.xfine_{section}{joiner}n{j})")
     np.savetxt(folder / sweep.PILOT_FILES[level], np.column_stack([time] + columns), fmt="%.15e",
                header="time " + " ".join(names), comments="")
 
@@ -221,6 +222,27 @@ def test_pilot_known_lead_and_stage(tmp_path):
     assert out["schedule_stage_data_code255_ps"] == pytest.approx(52, abs=0.01)
     # each line a third of a period before its node's rising edge, half a period after the fall
     assert out["schedule_margin_ps"] == pytest.approx(1000 / 6, abs=0.01)
+
+
+def test_pilot_on_extracted_names(tmp_path):
+    write_pilot(tmp_path, 0, 336e-12, 42e-12, "_")
+    write_pilot(tmp_path, 1, 336e-12, 52e-12, "_")
+    out = sweep.schedule(tmp_path)
+    assert out["schedule_lead_data_ps"] == pytest.approx(336, abs=0.01)
+    assert out["schedule_stage_data_code255_ps"] == pytest.approx(52, abs=0.01)
+
+
+def test_pilot_with_neither_or_both_names_fails(tmp_path):
+    write_pilot(tmp_path, 0, 336e-12, 42e-12)
+    path = tmp_path / sweep.PILOT_FILES[0]
+    text = path.read_text()
+    path.write_text(text.replace("xfine_data.n0)", "xfine_data.x0)", 1))
+    with pytest.raises(sweep.SweepDataError, match="neither"):
+        sweep.pilot(tmp_path, 0)
+    header, rest = text.split("\n", 1)
+    path.write_text(header + " v(xsdl.xfine_data_n0)\n" + rest)
+    with pytest.raises(sweep.SweepDataError, match="both"):
+        sweep.pilot(tmp_path, 0)
 
 
 def test_pilot_lead_past_half_a_period(tmp_path):
