@@ -80,6 +80,24 @@ def name(found, path):
     raise NetlistFormError(f"no netlist form {found}")
 
 
+def expanded(path):
+    """A netlist file's text with its .include lines replaced by the files they name, as signoff
+    includes a cell's given netlist."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"""\s*\.include\s+["']?([^"'\s]+)["']?\s*$""", line, re.I)
+        if not found:
+            lines.append(line)
+            continue
+        named = Path(found.group(1))
+        named = named if named.is_absolute() else path.parent / named
+        if not named.is_file():
+            raise NetlistFormError(f"{path} includes {named}, which is missing")
+        lines.append(named.read_text())
+    return "\n".join(lines) + "\n"
+
+
 def configured(configuration=CONFIGURATION):
     """Cells that the models configuration simulates from their layout (or another given
     netlist) rather than their schematic."""
@@ -107,3 +125,26 @@ def require(text, cells, drawn):
             raise NetlistFormError(f"{cell} is simulated as Magic's extraction, but the configuration "
                                    "gives it no layout")
     return found
+
+
+def instances(deck, cell):
+    """Names of the deck's instances of `cell`, whose last node word is the cell's name."""
+    found = []
+    for line in _joined(deck):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0].lower() == "x" and words[-1].lower() == cell.lower():
+            found.append(words[0].lower())
+    return found
+
+
+def flat_probes(deck, text, cells):
+    """A deck whose probes into each of `cells` that `text` holds as Magic's extraction are
+    renamed to its flat nets: xsdl.xfine_data.n5 becomes xsdl.xfine_data_n5, xsdl.outm stays."""
+    for cell in cells:
+        if form(text, cell) != EXTRACTED:
+            continue
+        for instance in instances(deck, cell):
+            pattern = re.compile(rf"(?<![\w.]){re.escape(instance)}\.((?:[^\s().=,]+\.)+)", re.I)
+            deck = pattern.sub(lambda match: match.group(0)[:len(instance) + 1]
+                               + match.group(1).replace(".", "_"), deck)
+    return deck

@@ -72,7 +72,7 @@ class Setting:
             self.netlist = self.folder / "cells.spice"
             cells = sorted((corners.ROOT / "cells").glob("*.spice"))
             self.netlist.write_text("".join(path.read_text() for path in cells))
-        self.cells = self.netlist.read_text()
+        self.cells = drawn.expanded(self.netlist)
         # the delay lines in the form that the configuration asks for, or the bench stops
         self.forms = drawn.require(self.cells, DRAWN_CELLS, drawn.configured(configuration))
         self.channel = corners.ROOT / "benches" / "lib" / "channel.spice"

@@ -186,3 +186,47 @@ def test_output_stage_matches_schematic(schematic, extracted):
     def sizes(lines):
         return sorted(tuple(line.split(" $ ")[0].split()[1:]) for line in lines)
     assert sizes(decks.output_stage(extracted)) == sizes(decks.output_stage(schematic))
+
+
+# PLAIN DECKS OUTSIDE SIGNOFF
+
+DECK = """Xsdl in seld0 outd
++ fd255 sdl
+save v(xsdl.xfine_data.n5) v(xsdl.outm) vsdl#branch
+meas tran e trig v(xsdl.xfine_data.$node) val=0.2 rise=1 targ v(Xsdl.xfine_edge.n64) val=1 rise=1
+Xother a b sdl_dq
+save v(xother.xfine_data.n1) v(xsdlx.xfine_data.n1)
+"""
+
+
+def test_flat_probes_rename_inner_nets_of_extracted_cells(schematic, extracted):
+    assert drawn.flat_probes(DECK, schematic, ("sdl", "sdl_dq")) == DECK
+    renamed = drawn.flat_probes(DECK, extracted, ("sdl", "sdl_dq"))
+    assert "v(xsdl.xfine_data_n5) v(xsdl.outm) vsdl#branch" in renamed
+    assert "v(xsdl.xfine_data_$node)" in renamed and "v(Xsdl.xfine_edge_n64)" in renamed
+    assert "v(xother.xfine_data_n1)" in renamed
+    # a name that only begins like an instance keeps its dots
+    assert "v(xsdlx.xfine_data.n1)" in renamed
+
+
+def test_block_netlist_takes_extraction(tmp_path, extracted):
+    from outdrift import run_block
+    given = tmp_path / "drawn.spice"
+    given.write_text(flatten(cell_netlist(), "sdl"))
+    cells = run_block.cell_netlist(given)
+    assert drawn.form(cells, "sdl") == drawn.EXTRACTED
+    assert drawn.form(cells, "sdl_dq") == drawn.SCHEMATIC
+    given.write_text((corners.ROOT / "cells" / "sdl.spice").read_text())
+    with pytest.raises(drawn.NetlistFormError, match="not as Magic's extraction"):
+        run_block.cell_netlist(given)
+
+
+def test_expanded_follows_includes(tmp_path):
+    (tmp_path / "sdl.flat.spice").write_text(FLAT)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'* The cells of bench lane\n.include "{tmp_path / "sdl.flat.spice"}"\n.include rx.spice\n')
+    with pytest.raises(drawn.NetlistFormError, match="missing"):
+        drawn.expanded(netlist)
+    (tmp_path / "rx.spice").write_text(".subckt rx a b\n.ends rx\n")
+    text = drawn.expanded(netlist)
+    assert drawn.form(text, "sdl") == drawn.EXTRACTED and ".subckt rx a b" in text
