@@ -19,4 +19,9 @@ extracted cell. Nets of the cell's own level (outm, tb0, tap_data) keep their na
   key on its `[[cell]]`) comes as its schematic, and when an undrawn cell comes flat. A plain
   run outside signoff builds the schematic, so it stops too once the cells are drawn.
   `signoff sim ... --schematic` then stops these two benches as well.
-- The block decks in benches/blocks run through `outdrift/run_block.py` on the schematics alone.
+- The block decks in benches/blocks run through `outdrift/run_block.py`, which takes an
+  extraction with `--netlist FILE` and renames their probes for it the same way.
+
+A flattened copy of the schematics (flat nets named as Magic's, no wire added) gave the model
+bench at tt all 110 of its figures equal to the schematic's, the detector flip points and the
+parked sections' cuts included.
