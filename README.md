@@ -109,13 +109,15 @@ logic` runs the logic bench, `make figures` measures the logic bench's block fig
 blocks` runs every block deck at `CORNER`, `make dq-line` runs the DQ line against the strobe line's data section at the four corners, `make
 crossed` runs each block's own deck at the crossed corners of `outdrift/corners.py`, and `make
 detector` and `make deser-window` bisect the master detector's flip points and deser's window at
-the four corners. `sdl_quiet.sp`, the first edge after idle, is one of the block decks. The runs
-write into `build/`.
+the four corners. `sdl_quiet.sp`, the first edge after idle, is one of the block decks. `make
+layout` draws the delay lines into `build/gds/sdl.gds` and `build/gds/sdl_dq.gds` with KLayout's
+Python (`PYTHON_EXE`), and `make blocks` takes their extraction with `python3 -m
+outdrift.run_block DECK --netlist FILE`. The runs write into `build/`.
 
 The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, Icarus Verilog, Yosys
 with `read_slang`, and `signoff`,
 the project's sign-off tool. CI (`.ci/run`) installs the Python packages into `build/venv`, runs
-`make test`, then runs `signoff run` on each configuration in `signoff/`, with as many benches at
+`make test` and `make layout`, then runs `signoff run` on each configuration in `signoff/`, with as many benches at
 once as memory holds by the measured peaks in `signoff/peaks` (a lane run holds about 4.3 GB on
 CI's ngspice build). The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
