@@ -156,6 +156,14 @@ def section_output(body, instance):
     return outputs.pop()
 
 
+def parallel_key(line):
+    """A transistor's terminals and model, with drain and source unordered: fingers that the
+    layout draws in parallel give one key, as LVS merges them."""
+    fields = line.split()
+    drain, gate, source, bulk, model = fields[1:6]
+    return model.lower(), frozenset((drain, source)), gate, bulk
+
+
 def parked_flat(cells, enabled, name):
     """parked_cells on Magic's extraction: each parked section keeps the devices and wires that
     touch only its n0, its NAND2's inner node and n1, with n1 joined to the section's output,
@@ -173,8 +181,8 @@ def parked_flat(cells, enabled, name):
             inside = [net for net in nets if net.startswith(prefix)]
             if all(net in kept_inner for net in inside):
                 kept.append(line)
-        gates = [line for line in kept if is_mos(line) and any(net.startswith(prefix)
-                                                              for net in flat_nets(line))]
+        gates = {parallel_key(line) for line in kept if is_mos(line)
+                 and any(net.startswith(prefix) for net in flat_nets(line))}
         if len(gates) != 6:
             raise spice.SimulationError(f"the parked {instance} keeps {len(gates)} transistors of the "
                                         "extracted sdl, not its input gate and first stage (6)")

@@ -255,3 +255,12 @@ def test_link_drift_tables_missing_or_garbled_fail(monkeypatch, tmp_path):
         (tmp_path / f"model_link_drift_{label}.txt").write_text("time v(dq_pad_rx)\n1 fast\n")
     with pytest.raises(ValueError):
         decks.measure_link_drift(Stub(), [(105.0, 1.71)], 0.25)
+
+
+def test_parallel_fingers_count_as_one_transistor():
+    a = "X1 xfine_edge_xin en_e vss vss sky130_fd_pr__nfet_01v8 ad=0.3 w=1.17 l=0.15"
+    b = "X7 vss en_e xfine_edge_xin vss sky130_fd_pr__nfet_01v8 ad=0.3 w=1.17 l=0.15"
+    c = "X8 xfine_edge_xin xfine_edge_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"
+    d = "X9 xfine_edge_xin en_e vss vss sky130_fd_pr__pfet_01v8 w=1.17 l=0.15"
+    assert decks.parallel_key(a) == decks.parallel_key(b)
+    assert len({decks.parallel_key(line) for line in (a, b, c, d)}) == 3
