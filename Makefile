@@ -1,6 +1,5 @@
 VENV := build/venv
 # KLayout's Python, which draws the layouts; the environment names it
-PYTHON_EXE ?= /opt/eda/bin/python
 PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt
 
@@ -10,7 +9,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells test lane model logic figures channel blocks crossed detector deser-window dq-line layout venv clean
+.PHONY: all cells layout layout-plot test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
 
 all: cells test
 
@@ -32,9 +31,14 @@ benches/lib/therm.spice: benches/lib/therm_gen.py cells/sdl_gen.py | $(ENV)
 	$(PYTHON) benches/lib/therm_gen.py
 
 # the drawn delay lines, build/gds/sdl.gds and build/gds/sdl_dq.gds, from their schematics' sizes
-layout: cells
+# (klayout's Python module comes from requirements.txt)
+layout: cells $(ENV)
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/sdl_layout.py
+	$(PYTHON) layout/sdl_layout.py
+
+# the layout's plots in doc/plots, from build/gds/sdl.gds
+layout-plot: layout
+	$(PYTHON) doc/plots/plot_layout.py
 
 test: cells $(ENV)
 	$(PYTHON) -m pytest -q tests

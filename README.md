@@ -111,7 +111,7 @@ crossed` runs each block's own deck at the crossed corners of `outdrift/corners.
 detector` and `make deser-window` bisect the master detector's flip points and deser's window at
 the four corners. `sdl_quiet.sp`, the first edge after idle, is one of the block decks. `make
 layout` draws the delay lines into `build/gds/sdl.gds` and `build/gds/sdl_dq.gds` with KLayout's
-Python (`PYTHON_EXE`), and a block deck runs on their extraction with `python3 -m
+Python module (from requirements.txt), `make layout-plot` draws their plots, and a block deck runs on their extraction with `python3 -m
 outdrift.run_block DECK --netlist FILE`. The runs write into `build/`.
 
 The project needs ngspice (with KLU), the SKY130 kit under `$PDK_ROOT`, Python 3, Icarus Verilog, Yosys
