@@ -141,17 +141,41 @@ def draw_pd(layout, name="sdl_pd"):
             y = (max(a["y0"], b["y0"]) + min(a["y1"], b["y1"])) / 2
             li_jumper(d, a["xd"], b["xs"], y)
 
-    # Met3 tracks: four over the NMOS band, three over the PMOS band
-    low = [row.y_n + 2.6, row.y_n + 1.9, row.y_n + 1.2, row.y_n + 0.5]
+    # Met3 tracks: four over the NMOS band, three over the PMOS band. The two clock phases never
+    # run side by side: ckp runs on the NMOS band's top track, ckl on the PMOS band's lowest,
+    # 3.7 um apart with the gate tracks between them, and the tracks next to each are left empty
+    # but for short stubs. mx runs on the NMOS band's lowest track, ma and db over the vdd rail,
+    # 1.4 um from ckl. Every gate is reached on met2 from the side of its own phase, except tsf's, whose
+    # n gate takes ckl and p gate ckp: there each phase crosses over to the other band on a short
+    # met4 riser, the risers 2.4 um apart, so that the phases cross only at right angles.
+    low = [row.y_n + 0.5, row.y_n + 1.2, row.y_n + 1.9, row.y_n + 2.6]
     high = [row.y_g2 + 0.8, row.y_g2 + 1.5, row.y_g2 + 2.2]
-    route(d, [nd("mx"), c["mf"]["gn_m1"]], low[0])                      # mx
-    route(d, [nd("ci"), c["pcd"]["gp_m1"], c["rail"]["gn_m1"]], low[1])  # ckb
+    x_tsf = c["tsf"]["gn_m1"][0]
+    xa, xb = x_tsf - 0.6, x_tsf + 1.8          # ckl's and ckp's met4 risers at tsf
+    # ckb reaches Ndb's gate on met1 from Pcd's gate column (Pcd has no NMOS, so y_g1 is free
+    # there); the met2 at Ndb's column is left to ckp, which reaches Pde from below.
+    route(d, [nd("ci"), c["pcd"]["gp_m1"]], low[1])                     # ckb
+    xp = c["pcd"]["gp_m1"][0]
+    d.via1(xp, row.y_g1)
+    m1_jumper(d, xp, c["rail"]["gn_m1"][0], row.y_g1)
     route(d, [nd("tsa"), nd("tsf")], low[1])                             # sa
-    route(d, [nd("cp"), c["tsa"]["gn_m1"], c["tmf"]["gn_m1"]], low[2])  # ckp, NMOS gates
-    route(d, [nd("cl"), c["tsf"]["gn_m1"]], low[3])                      # ckl, NMOS gates
-    route(d, [pd("cp"), c["rail"]["gp_m1"], c["tsf"]["gp_m1"]], high[0])  # ckp, PMOS gates
-    route(d, [pd("cl"), c["tsa"]["gp_m1"], c["tmf"]["gp_m1"]], high[1])  # ckl, PMOS gates
-    # db and ma share the top track: db over the PMOS band crosses neither input's wire
+    route(d, [nd("mx"), c["mf"]["gn_m1"]], low[0])                      # mx
+    route(d, [nd("cp"), c["rail"]["gp_m1"], c["tsa"]["gn_m1"], c["tmf"]["gn_m1"]], low[3])  # ckp
+    route(d, [pd("cl"), c["tsa"]["gp_m1"], c["tmf"]["gp_m1"]], high[0])  # ckl
+    # ckl down to tsf's n gate: riser at xa from its track to a stub 0.6 um long on the track
+    # below ckp's
+    route(d, [c["tsf"]["gn_m1"]], low[2])
+    d.hwire("m3", xa, x_tsf, low[2], M3_W)
+    for y in (high[0], low[2]):
+        d.via3(xa, y)
+    d.vwire("m4", xa, low[2], high[0], M4_W)
+    # ckp up to tsf's p gate: riser at xb from its track to a stub on the middle PMOS track
+    route(d, [c["tsf"]["gp_m1"]], high[1])
+    d.hwire("m3", x_tsf, xb, high[1], M3_W)
+    for y in (low[3], high[1]):
+        d.via3(xb, y)
+    d.vwire("m4", xb, low[3], high[1], M4_W)
+    # db and ma share the top track, over the vdd rail
     route(d, [pd("di"), c["out"]["gn_m1"]], high[2])                    # db
     route(d, [c["mx"]["gn_m1"], pd("tmf")], high[2])                     # ma
 
