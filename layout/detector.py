@@ -8,7 +8,12 @@ the outm row (mload, fm, rm, lm). fm sits straight above mpd_f's D column and fd
 clock column; rm and rd sit one column to their right and reach mpd_r over equal met4 wires. The
 gaps between the rows are set so that the master's and outd's wires to each flop have the same
 length, layer for layer. The wires into the flops run on met4, over the flop's met3 tracks, and the
-flop's db track runs over its PMOS band, so that neither input wire crosses it."""
+flop's db track runs over its PMOS band, so that neither input wire crosses it.
+
+Inside the flop the clock phases ckl and ckp carry as little wire as the row allows: the narrow
+NMOS sit at the top of the tall NMOS band, ckp and ckl run on tracks 3.7 um apart and cross only
+at right angles, and ma keeps 1.4 um from ckl. The flop's flip points move by about 13 ps per fF
+on either phase at ss_cold (doc/notes/sdl-detector-layout.md)."""
 
 import sys
 from pathlib import Path
@@ -73,6 +78,24 @@ def m1_jumper(d, x0, x1, y):
     d.hwire("m1", x0, x1, y, STRAP)
 
 
+class TopRow(Row):
+    """A Row whose narrow NMOS sit at the top of the NMOS band, next to the gate track, so that
+    their gates' poly and their drain straps are 2.6 um shorter than at the band's foot: the
+    band is as tall as the decision stage's 3.0 um NMOS, and every clock phase drives gates in
+    it."""
+
+    def pair(self, x, wn, wp, **kw):
+        band = self.y_g1 - 0.4 - self.y_n
+        if not wn or wn >= band:
+            return super().pair(x, wn, wp, **kw)
+        foot = self.y_n
+        self.y_n = foot + band - wn
+        try:
+            return super().pair(x, wn, wp, **kw)
+        finally:
+            self.y_n = foot
+
+
 def pd_columns():
     """The flop's device columns (left diffusion edges); sf and mf (l = 0.5) take 0.35 more."""
     widths = [0.15] * 16
@@ -98,7 +121,7 @@ def draw_pd(layout, name="sdl_pd"):
     d = Drawing(layout, name)
     x = pd_columns()
     width = x[-1] + 0.73 + 0.6
-    row = Row(d, 0, 0, width, *PD_ROW)
+    row = TopRow(d, 0, 0, width, *PD_ROW)
     n, p = PD_IN
     c = {}
     c["dl"] = row.pair(x[0], n, p)                     # dummy, D loaded as the clock
