@@ -48,4 +48,7 @@ export OR_SEED = 1
 # timing is repaired after clock tree synthesis and checked on the routed design
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# worst slack and power at each corner for the bench (outdrift.flow), after the final report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_figures.tcl
+
 # make lvs is left out: as installed, the sky130hd deck cannot read a resistor of the cells' CDL
