@@ -14,7 +14,10 @@ GDS = ROOT / "build" / "flow" / "orfs" / "results" / "sky130hd" / "dqslice_logic
 OUTPUT = ROOT / "doc" / "plots" / "flow_layout.png"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") \
     / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-WIDTH = 1200
+WIDTH = 900
+# the routing alone: met1 to met4 drawn (GDS layer, datatype 20); cells, fill and the met5 straps
+# would hide it
+SHOWN = {(68, 20), (69, 20), (70, 20), (71, 20)}
 
 
 def main(gds=GDS, output=OUTPUT):
@@ -25,11 +28,16 @@ def main(gds=GDS, output=OUTPUT):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
+    layer = view.begin_layers()
+    while not layer.at_end():
+        node = layer.current()
+        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        layer.next()
     view.max_hier()
     view.zoom_fit()
     box = view.box()
     height = max(200, int(WIDTH * box.height() / max(box.width(), 1e-9)))
-    view.save_image(str(output), WIDTH, min(height, 1200))
+    view.save_image(str(output), WIDTH, min(height, 900))
     print(f"wrote {output}")
 
 

@@ -280,6 +280,52 @@ The trace is the codes of the tt training case against words, from the logic ben
 (`doc/plots/plot_training.py`). The master locks at data code 0, the sweep runs over the eight
 taps, and the slice settles at the lowest tap with a centre inside its window.
 
+### Flow
+
+`flow/run.sh WORKDIR` runs the logic through the stock OpenROAD flow (`$FLOW_HOME/Makefile`,
+platform sky130hd, `flow/config.mk`) in `WORKDIR/orfs`, from the same `rtl/*.sv` and include folder
+as the logic bench (Yosys's `read_slang`) to the routed, filled design and its GDS; the bench
+`flow` (`python3 -m outdrift.flow`) runs it in `$SIGNOFF_DIR` on `NUM_CORES` cores (2 by default)
+and reads the detailed router's metrics (`logs/.../5_2_route.json`), the final report's metrics
+(`logs/.../6_report.json`) and `reports/.../6_corner_figures.rpt`, which `flow/final_figures.tcl`
+writes in the final report step: every path group's worst slack and the power at each corner on
+the extracted parasitics. The flow repairs and reports at two corners of the kit's Liberty: slow,
+ss at -40 C and 1.60 V (below ss_cold's 1.71 V, the nearest slower library), and fast, ff at
+-40 C and 1.95 V, with a 5% derate on every delay, early and late. `make lvs` is left out: as
+installed, the sky130hd deck cannot read a resistor of the cells' CDL.
+
+Constraints (`flow/constraints.sdc`): clk_word 16 ns and clk250 4 ns from one source, rclk 4 ns on
+its own; deser's bytes arrive 0.30 to 0.55 ns after rclk rises and are taken on its fall; the
+data and edge code lines, tap selects and `pg_rst` have a whole word to settle, the master's lines
+a clk250 cycle (the master steps once a cycle); the controller's ports a quarter word each side,
+`tx_d` 1 ns before ser8's clk250 edge. The FIFO's only crossing, rclk to clk250, keeps a bound of
+4 ns without clock latency and no hold check (the Gray pointer into its synchroniser, and the
+memory, which the read takes two clk250 edges after the pointer at the earliest); `mpd_r`,
+`mpd_f` and `rst_n` are bounded to one clk250 cycle.
+
+Run: `flow/run.sh` on FLOWRUN, 4 cores.
+
+| Figure | Value |
+|---|---|
+| detailed route violations | 0 |
+| worst setup slack, slow / fast corner | -28.40 / -3.64 ns (clk_word at slow, clk250 at fast) |
+| worst hold slack, slow / fast corner | +0.126 / +0.068 ns |
+| cells, area, utilisation | 21 794 (1810 registers, 10 072 logic cells, 5183 timing repair buffers, 407 clock tree cells, 4305 taps, 17 antenna diodes; fill aside), 167 502 um^2, 52.2% of a 567 x 566 um core |
+| power at the SDC's clock rates, slow / fast, OpenSTA's default activity | 361 / 528 mW |
+| CPU, wall time, largest process | 58.7 CPU min (41.3 of them in detailed routing), 19.8 min, 1.6 GB |
+
+The setup misses are the logic's, not the constraints': the tracking loop's update after the
+phase detector takes 44 ns at the slow corner in its 16 ns word, the master loop's clamp and
+thermometer decode 28 ns in its 4 ns clk250 cycle, and the FIFO's write enable 3.8 ns after
+deser's 0.55 ns in rclk's 2 ns half cycle (`doc/notes/flow-setup-paths.md`, with the fixes). The
+power is a vectorless figure: every input toggles 0.1 times a clock cycle in OpenSTA's default,
+propagated through the logic and its registers, where the codes move at most a unit a word; it is
+no measurement of what the slice draws.
+
+![Routed logic](plots/flow_layout.png)
+
+met1 to met4 of the routed logic (`doc/plots/plot_flow_layout.py` on the flow's `6_final.gds`).
+
 ## Budgets
 
 ### Eye along the DQ path
