@@ -25,9 +25,10 @@ set_timing_derate -late 1.05
 # the phase generator and of the clock source, which the tree builder buffers again
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 
-# code lines and tap selects run to the delay line's switches across the slice: the 20 fF of the
-# longest inter-block routes in the route table; tx_d runs to ser8 beside it, the 13 fF of a
-# logic route there; the controller's ports get 10 fF
+# code lines and tap selects run across the slice to the delay line's switches, and pg_rst to the
+# phase generator: the 20 fF of the longest inter-block routes in the architecture's route table;
+# tx_d runs to ser8 beside the logic, 13 fF as the table's routes between deser and the logic;
+# the controller's ports get 10 fF
 set sdl_lines [get_ports {therm_d[*] therm_e[*] therm_m[*] sel_d[*] sel_e[*] pg_rst}]
 set_load 0.020 $sdl_lines
 set_load 0.013 [get_ports {tx_d[*]}]
@@ -71,7 +72,8 @@ set_output_delay -clock clk250 -min 0.0 [get_ports {therm_m[*]}]
 # because both halves rely on one:
 # - the Gray-coded write pointer into its two-flop synchroniser: its bits may reach the first flop
 #   at different times, and a bound of one rclk period (the least time between two pointer moves)
-#   keeps the synchroniser from ever seeing bits of two moves apart from one step
+#   keeps every bit of one move ahead of the next move, so the synchroniser takes a pointer or the
+#   one before it, never a mix of two moves
 # - the FIFO memory, written on the same rclk edge as the pointer, to the read registers: the read
 #   takes a word no sooner than two clk250 edges after the pointer reached the synchroniser, so a
 #   memory path settled within one clk250 cycle is read settled

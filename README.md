@@ -14,8 +14,10 @@ recovering a PRBS7 burst through pads and channel without error. The model carri
 cases (a −40 to 105 °C ramp over 1 ms and a 5% supply step with a 100 ns edge), the first burst
 after 100 µs of idle and the margin to a 1e-12 error rate, each on block figures simulated at the
 same corner. Every route between blocks carries its estimated wire load from one table
-(`benches/lib/routes.spice`). The delay line layout, its extracted lane and the logic's flow come
-later and are listed in `signoff/pending`.
+(`benches/lib/routes.spice`). The logic goes through the stock OpenROAD flow on sky130hd
+(`flow/`, bench `flow`): it routes clean and meets hold, but misses setup at the slow corner in
+three paths of the RTL (`doc/notes/flow-setup-paths.md`). The delay line layout and its extracted
+lane come later; both, and the setup miss, are listed in `signoff/pending`.
 
 ```
  tx_d ─► ser8 ─► txdrv ─► pad ═ DQ line ═ pad ─┬─ odt
