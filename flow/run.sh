@@ -22,7 +22,8 @@ case "$WORK/" in
   "$ROOT"/*) WORK="" ;;
 esac
 if [ -z "$WORK" ]; then
-  echo "run.sh: the work folder must lie outside \$FLOW_HOME, and in the repository only under build/" >&2
+  echo "run.sh: the work folder must lie outside \$FLOW_HOME," \
+    "and in the repository only under build/" >&2
   exit 2
 fi
 mkdir -p "$WORK"

@@ -3,7 +3,8 @@ routed design's violations, worst slack over both corners, area, utilisation and
 
 Reports read, under the flow's work folder (WORK_HOME = $SIGNOFF_DIR/orfs):
 - logs/sky130hd/dqslice_logic/base/5_2_route.json, the detailed router's metrics: the violations
-  left after its last iteration (detailedroute__route__drc_errors)
+  left after its last iteration (detailedroute__route__drc_errors) and the nets that still break
+  the antenna rule (detailedroute__antenna__violating__nets)
 - logs/sky130hd/dqslice_logic/base/6_report.json, the final report's metrics of the routed and
   filled design: cell area, utilisation and cell count
 - reports/sky130hd/dqslice_logic/base/6_corner_figures.rpt, written in the final report step by
@@ -145,11 +146,17 @@ def figures(work):
     if not paths["corners"].is_file():
         raise FlowError(f"missing report {paths['corners']}")
     corners = corner_figures(paths["corners"].read_text())
-    violations = metric(route, "detailedroute__route__drc_errors", paths["route"])
-    if violations != int(violations) or violations < 0:
-        raise FlowError(f"{paths['route']}: violations {violations} is no count")
+    counts = {}
+    for name, key in (("route_drc_errors", "detailedroute__route__drc_errors"),
+                      ("antenna_nets", "detailedroute__antenna__violating__nets")):
+        count = metric(route, key, paths["route"])
+        if count != int(count) or count < 0:
+            raise FlowError(f"{paths['route']}: {key} {count} is no count")
+        counts[name] = int(count)
     result = {
-        "route_violations": int(violations),
+        # the router's design rule violations and the nets that still break the antenna rule
+        "route_violations": counts["route_drc_errors"] + counts["antenna_nets"],
+        **counts,
         "setup_slack_ns": min(figure["setup"] for figure in corners.values()),
         "hold_slack_ns": min(figure["hold"] for figure in corners.values()),
     }
@@ -178,8 +185,8 @@ def run_flow(folder, log):
         raise FlowError(f"flow/run.sh exited {status}; last lines of {log}:\n" + "\n".join(tail))
 
 
-FORMATS = {"route_violations": "{}", "cells": "{}", "cell_area_um2": "{:.0f}",
-           "utilisation_pct": "{:.1f}"}
+FORMATS = {"route_violations": "{}", "route_drc_errors": "{}", "antenna_nets": "{}",
+           "cells": "{}", "cell_area_um2": "{:.0f}", "utilisation_pct": "{:.1f}"}
 
 
 def lines(result):

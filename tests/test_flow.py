@@ -28,23 +28,24 @@ def work_folder(tmp_path, corners=SLOW_FIRST, route=ROUTE, final=FINAL):
 @pytest.mark.parametrize("case", [SLOW_FIRST, FAST_FIRST])
 def test_worst_slack_over_both_corners_in_either_order(case):
     figures = flow.corner_figures(case.read_text())
-    # setup is worst at the slow corner (clk_word) and hold at the fast one (asynchronous)
-    assert figures["slow"]["setup"] == pytest.approx(-24.2463)
-    assert figures["fast"]["setup"] == pytest.approx(-1.8835)
-    assert figures["slow"]["hold"] == pytest.approx(0.0960)
-    assert figures["fast"]["hold"] == pytest.approx(0.0546)
-    assert figures["slow"]["power_w"] == pytest.approx(3.2895e-01)
-    assert figures["fast"]["power_w"] == pytest.approx(4.9570e-01)
+    # setup is worst at the slow corner (clk_word) and hold at the fast one (clk_word)
+    assert figures["slow"]["setup"] == pytest.approx(-28.4028)
+    assert figures["fast"]["setup"] == pytest.approx(-3.6385)
+    assert figures["slow"]["hold"] == pytest.approx(0.1260)
+    assert figures["fast"]["hold"] == pytest.approx(0.0682)
+    assert figures["slow"]["power_w"] == pytest.approx(3.6053e-01)
+    assert figures["fast"]["power_w"] == pytest.approx(5.2811e-01)
 
 
 @pytest.mark.parametrize("case", [SLOW_FIRST, FAST_FIRST])
 def test_bench_figures_take_the_worst_corner(tmp_path, case):
     result = flow.figures(work_folder(tmp_path, corners=case))
-    assert result["setup_slack_ns"] == pytest.approx(-24.2463)
-    assert result["hold_slack_ns"] == pytest.approx(0.0546)
+    assert result["setup_slack_ns"] == pytest.approx(-28.4028)
+    assert result["hold_slack_ns"] == pytest.approx(0.0682)
     assert result["route_violations"] == 0
-    assert result["power_fast_mw"] == pytest.approx(495.70)
-    assert result["cell_area_um2"] > 0 and 0 < result["utilisation_pct"] < 100
+    assert result["power_fast_mw"] == pytest.approx(528.11)
+    assert result["cell_area_um2"] == pytest.approx(167502, abs=1)
+    assert result["utilisation_pct"] == pytest.approx(52.2, abs=0.05)
 
 
 def test_a_report_cut_short_fails():
@@ -61,8 +62,9 @@ def test_a_missing_corner_fails():
 
 
 def test_a_garbled_slack_line_fails():
-    text = SLOW_FIRST.read_text().replace("clk_word                              -24.2463",
-                                          "clk_word                              -24.24x3")
+    text = SLOW_FIRST.read_text().replace("clk_word                              -28.4028",
+                                          "clk_word                              -28.40x8")
+    assert text != SLOW_FIRST.read_text()
     with pytest.raises(flow.FlowError, match="unreadable line"):
         flow.corner_figures(text)
 
@@ -77,8 +79,9 @@ def test_a_table_with_no_rows_fails():
 
 
 def test_a_garbled_power_total_fails():
-    text = SLOW_FIRST.read_text().replace("Total                3.0252e-01",
+    text = SLOW_FIRST.read_text().replace("Total                2.7803e-01",
                                           "Total                nan       ")
+    assert text != SLOW_FIRST.read_text()
     with pytest.raises(flow.FlowError, match="no readable Total"):
         flow.corner_figures(text)
 
@@ -114,12 +117,15 @@ def test_a_metric_without_a_number_fails(tmp_path):
         flow.figures(work_folder(tmp_path / "work", final=broken))
 
 
-def test_route_violations_are_read(tmp_path):
+def test_route_violations_count_drc_errors_and_antenna_nets(tmp_path):
     route = json.loads(ROUTE.read_text())
     route["detailedroute__route__drc_errors"] = 3
+    route["detailedroute__antenna__violating__nets"] = 2
     changed = tmp_path / "route.json"
     changed.write_text(json.dumps(route))
-    assert flow.figures(work_folder(tmp_path / "work", route=changed))["route_violations"] == 3
+    result = flow.figures(work_folder(tmp_path / "work", route=changed))
+    assert (result["route_violations"], result["route_drc_errors"],
+            result["antenna_nets"]) == (5, 3, 2)
 
 
 # RUN
