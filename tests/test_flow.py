@@ -140,3 +140,12 @@ def test_a_failed_flow_fails_the_bench(tmp_path, monkeypatch):
 def test_figures_print_as_name_equals_number():
     lines = flow.lines({"route_violations": 0, "setup_slack_ns": -0.25, "cells": 10})
     assert lines == ["route_violations = 0", "setup_slack_ns = -0.2500", "cells = 10"]
+
+
+def test_run_script_refuses_a_work_folder_in_the_repository():
+    import subprocess
+    outside_build = ROOT / "flow" / "orfs-work"
+    result = subprocess.run(["sh", str(flow.RUN), str(outside_build)], capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 2 and "outside" in result.stderr
+    assert not outside_build.exists()
