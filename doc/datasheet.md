@@ -303,16 +303,21 @@ a clk250 cycle (the master steps once a cycle); the controller's ports a quarter
 memory, which the read takes two clk250 edges after the pointer at the earliest); `mpd_r`,
 `mpd_f` and `rst_n` are bounded to one clk250 cycle.
 
-Run: `flow/run.sh` on FLOWRUN, 4 cores.
+Run: `signoff sim signoff/outdriftslice.toml flow` on fdba77f, 2 cores; a run of `flow/run.sh`
+on the same configuration on 4 cores gave the same figures.
 
 | Figure | Value |
 |---|---|
-| detailed route violations | 0 |
+| detailed route violations, antenna nets | 0, 0 |
 | worst setup slack, slow / fast corner | -28.40 / -3.64 ns (clk_word at slow, clk250 at fast) |
 | worst hold slack, slow / fast corner | +0.126 / +0.068 ns |
 | cells, area, utilisation | 21 794 (1810 registers, 10 072 logic cells, 5183 timing repair buffers, 407 clock tree cells, 4305 taps, 17 antenna diodes; fill aside), 167 502 um^2, 52.2% of a 567 x 566 um core |
 | power at the SDC's clock rates, slow / fast, OpenSTA's default activity | 361 / 528 mW |
-| CPU, wall time, largest process | 58.7 CPU min (41.3 of them in detailed routing), 19.8 min, 1.6 GB |
+| CPU, wall time, largest process, 2 cores | 70.8 CPU min (50.7 of them in detailed routing, 7.5 in global routing, most of that its pin access), 38.1 min, 1368 MB |
+| the same, 4 cores | 58.7 CPU min (41.3 in detailed routing), 19.8 min, 1576 MB |
+
+The flow takes six times its 12 CPU minutes: detailed routing of this many cells is most of it,
+and the 5183 buffers that the setup repair adds in vain are a quarter of the cells.
 
 The setup misses are the logic's, not the constraints': the tracking loop's update after the
 phase detector takes 44 ns at the slow corner in its 16 ns word, the master loop's clamp and
