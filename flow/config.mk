@@ -13,11 +13,11 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SYNTH_HDL_FRONTEND = slang
-# the generic synthesis leaves arithmetic to the flow's adder mapping; with Yosys's own ABC pass
-# the loops' adders on sky130hd become slow ripple chains
+# Yosys's generic ABC pass is skipped, so that the flow's own ABC step maps the logic on the
+# Liberty once
 export SYNTH_ARGS = -noabc
 # no full-adder extraction: on the decoders' 256-bit shift-and-decrement it ran over six minutes
-# without an end; the adders map through the flow's Kogge-Stone carry look-ahead instead
+# without an end; techmap and ABC map the adders instead
 export ADDER_MAP_FILE :=
 
 export SDC_FILE = $(FLOW_DIR)/constraints.sdc
@@ -37,15 +37,17 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN AND PLACEMENT
-# some 900 ports, 765 of them thermometer lines, need the die's edge more than the cells need area
+# 35% of the core in synthesised cells; the repair's buffers and the clock trees take it to 52%,
+# where the router ends with no violation
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
 # the detailed router's seed, the flow's only random choice
 export OR_SEED = 1
 
-# the incremental repair after global routing ends in DRT-9419 here after a far-missed clock;
-# timing is repaired after clock tree synthesis and checked on the routed design
+# no repair after global routing: with setup missed by tens of ns (doc/notes/flow-setup-paths.md)
+# it only adds buffers and CPU, and such a repair of a far-missed clock has stopped the detailed
+# router with DRT-9419; timing is repaired after clock tree synthesis and checked when routed
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # worst slack and power at each corner for the bench (outdrift.flow), after the final report
