@@ -14,7 +14,7 @@ GDS = ROOT / "build" / "flow" / "orfs" / "results" / "sky130hd" / "dqslice_logic
 OUTPUT = ROOT / "doc" / "plots" / "flow_layout.png"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") \
     / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-WIDTH = 900
+WIDTH = 700
 # the routing alone: met1 to met4 drawn (GDS layer, datatype 20); cells, fill and the met5 straps
 # would hide it
 SHOWN = {(68, 20), (69, 20), (70, 20), (71, 20)}
@@ -37,7 +37,7 @@ def main(gds=GDS, output=OUTPUT):
     view.zoom_fit()
     box = view.box()
     height = max(200, int(WIDTH * box.height() / max(box.width(), 1e-9)))
-    view.save_image(str(output), WIDTH, min(height, 900))
+    view.save_image(str(output), WIDTH, min(height, 700))
     print(f"wrote {output}")
 
 
