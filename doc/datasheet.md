@@ -311,13 +311,15 @@ on the same configuration on 4 cores gave the same figures.
 | detailed route violations, antenna nets | 0, 0 |
 | worst setup slack, slow / fast corner | -28.40 / -3.64 ns (clk_word at slow, clk250 at fast) |
 | worst hold slack, slow / fast corner | +0.126 / +0.068 ns |
-| cells, area, utilisation | 21 794 (1810 registers, 10 072 logic cells, 5183 timing repair buffers, 407 clock tree cells, 4305 taps, 17 antenna diodes; fill aside), 167 502 um^2, 52.2% of a 567 x 566 um core |
+| cells, area, utilisation | 21 794 (1810 registers, 10 072 logic cells, 5183 buffers, 407 clock tree cells, 4305 taps, 17 antenna diodes; fill aside), 167 502 um^2, 52.2% of a 567 x 566 um core |
 | power at the SDC's clock rates, slow / fast, OpenSTA's default activity | 361 / 528 mW |
 | CPU, wall time, largest process, 2 cores | 70.8 CPU min (50.7 of them in detailed routing, 7.5 in global routing, most of that its pin access), 38.1 min, 1368 MB |
 | the same, 4 cores | 58.7 CPU min (41.3 in detailed routing), 19.8 min, 1576 MB |
 
-The flow takes six times its 12 CPU minutes: detailed routing of this many cells is most of it,
-and the 5183 buffers that the setup repair adds in vain are a quarter of the cells.
+The flow takes six times its 12 CPU minutes, most of it in detailed routing of this many cells.
+Of the 5183 buffers, 909 buffer the ports, and the rest come from synthesis and from the
+resizer's fan-out, slew and timing repair; repairing only the worst 5% of the failing endpoints
+(TNS_END_PERCENT = 5) left the cell count after clock tree synthesis unchanged.
 
 The setup misses are the logic's, not the constraints': the tracking loop's update after the
 phase detector takes 44 ns at the slow corner in its 16 ns word, the master loop's clamp and
