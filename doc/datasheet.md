@@ -319,7 +319,10 @@ on the same configuration on 4 cores gave the same figures.
 The flow takes six times its 12 CPU minutes, most of it in detailed routing of this many cells.
 Of the 5183 buffers, 909 buffer the ports, and the rest come from synthesis and from the
 resizer's fan-out, slew and timing repair; repairing only the worst 5% of the failing endpoints
-(TNS_END_PERCENT = 5) left the cell count after clock tree synthesis unchanged.
+(TNS_END_PERCENT = 5, with SKIP_LAST_GASP) left the cells (21 799), the slack (-28.40 ns) and the
+router's work as they were (19.3 min of 4 cores in detailed routing; 91.8 CPU min in all on a
+machine busier than the 58.7 above), so it is no lever; fewer cells are, which the RTL fixes
+above would give.
 
 The setup misses are the logic's, not the constraints': the tracking loop's update after the
 phase detector takes 44 ns at the slow corner in its 16 ns word, the master loop's clamp and
