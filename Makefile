@@ -9,7 +9,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells layout layout-plot test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
+.PHONY: all cells layout layout-plot flow test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
 
 all: cells test
 
@@ -50,6 +50,12 @@ lane: cells $(ENV)
 # committed figures
 model: cells $(ENV)
 	$(PYTHON) -m model.bench --corner $(CORNER)
+
+# the logic through the stock OpenROAD flow on sky130hd (flow/), outside CI: routes, both corners'
+# worst slacks and the flow's figures, in build/flow
+flow: $(ENV)
+	mkdir -p build/flow
+	$(PYTHON) -m outdrift.flow build/flow
 
 logic: $(ENV)
 	$(PYTHON) -m outdrift.logicbench
