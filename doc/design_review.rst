@@ -146,7 +146,13 @@ that its part must follow.
      - blocks eye_height and eye_width as stated
      - The extracted sdl netlist is used for both instances in the lane bench and in the model's
        sdl measurements, the bench fails when it is missing, and the CPU time is estimated again.
-     - Later: pending item sdl_extracted_in_lane, with the sdl layout.
+     - Built: both lines drawn (``layout/``), DRC and LVS clean in ``signoff/sdl.toml``; the
+       models configuration gives both their ``layout`` key, so the lane, the model and the sweep
+       simulate Magic's extraction, and ``outdrift/drawn.py`` stops the lane and the model when a
+       drawn cell comes as its schematic (``tests/test_drawn.py``). Run: ``.ci/run`` on a fresh
+       clone of CI_COMMIT, the lane at all four corners on the extraction, eye height EYE_H and
+       eye width EYE_W at ss_cold / ss_hot; the CPU time of the lane and sweep was measured again
+       (pending item cpu_budget).
 
 Review of the first lane
 ------------------------

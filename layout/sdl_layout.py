@@ -255,6 +255,11 @@ def draw_sdl_dq(layout):
     # as a dead end, so that the two lines' data taps carry the same met3.
     d.vwire("m3", x_t[1], a[1], a[1] + SECTION_SPAN, 0.3)
     stub(d, x_t[1], a)
+    # The dummy selector's output runs beside the data tap over the same span as the strobe
+    # line's edge tap beside its data tap: both lines' data taps then couple to a neighbour that
+    # switches with them (the two selectors sit on one tap), and match in delay.
+    stub(d, x_t[2], at(t_pins["tap_dummy"], 0, 0))
+    d.vwire("m3", x_t[2], a[1], a[1] + SECTION_SPAN, 0.3)
     d.vwire("m3", x_t[0], BOTTOM, en[1], 0.3)
     stub(d, x_t[0], en)
     d.label("m3", x_t[0], BOTTOM + 0.2, "en")

@@ -294,7 +294,11 @@ def draw_taps(layout, name, line):
         y_out = sels[key].tracks["y"]
         extra = nand_pins["tap"] if key == nand_key else []
         if out == "tap_dummy":
-            connect(d, y_out, sels[key].y_pins)   # a wire only
+            # a wire only, brought to the right edge as the edge tap is in sdl, so that the
+            # assembly runs it beside the data tap as the strobe line's edge tap runs
+            connect(d, y_out, sels[key].y_pins, x_extra=[x_right - M2_W / 2])
+            d.label("m2", x_right - 0.1, y_out, out)
+            pins[out] = ("m2", x_right - 0.1, y_out)
             continue
         connect(d, y_out, sels[key].y_pins + extra, x_extra=[x_right - M2_W / 2])
         d.label("m2", x_right - 0.1, y_out, out)

@@ -100,6 +100,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--reuse", action="store_true", help="measure the folder's last run")
+    parser.add_argument("--netlist", help="Magic's extraction of the drawn lines, in place of their "
+                        "schematics (one file holding sdl and sdl_dq)")
     args = parser.parse_args()
     table_corners = corners.load()
     if args.corner not in table_corners:
@@ -109,7 +111,7 @@ def main():
     try:
         if not args.reuse:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            result, folder = run_block.run(DECK, args.corner, folder)
+            result, folder = run_block.run(DECK, args.corner, folder, netlist=args.netlist)
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             log = result.stdout + result.stderr
             if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
