@@ -97,6 +97,18 @@ def stub(d, x_track, point):
     d.hwire("m2", x_track, x, y, 0.14)
 
 
+def output_route(d, source, target, x_track):
+    """A section's output (met2 at its right edge) to a detector input (met2 at the block's left
+    edge): straight across on met2 when level, else over a met3 track at x_track."""
+    if abs(target[1] - source[1]) < 1e-6:
+        d.hwire("m2", source[0], target[0], source[1], 0.14)
+        return
+    d.hwire("m2", source[0], x_track, source[1], 0.14)
+    d.via2(x_track, source[1])
+    d.vwire("m3", x_track, source[1], target[1], 0.3)
+    stub(d, x_track, target)
+
+
 def riser(d, x, ys, y_top):
     """A met4 supply riser at x from the lowest of its blocks' met3 pads up to the met3 bus at
     y_top, with a via3 on every pad it passes and on the bus."""
@@ -207,15 +219,7 @@ def draw_sdl(layout):
     d.place(det, x_det, y_det)
     x_r = x_end + 0.5 + TRACK / 2
     for name, pin in (("data", "outd"), ("edge", "oute"), ("master", "outm")):
-        target = at(det_pins[pin], x_det, y_det)
-        source = y_out[name]
-        if abs(target[1] - source[1]) < 1e-6:
-            d.hwire("m2", source[0], target[0], source[1], 0.14)
-        else:
-            d.hwire("m2", source[0], x_r, source[1], 0.14)
-            d.via2(x_r, source[1])
-            d.vwire("m3", x_r, source[1], target[1], 0.3)
-            stub(d, x_r, target)
+        output_route(d, y_out[name], at(det_pins[pin], x_det, y_det), x_r)
     d.label("m2", *y_out["data"], "outd")
     d.label("m2", *y_out["edge"], "oute")
     for net in ("mpd_r", "mpd_f"):
@@ -278,15 +282,7 @@ def draw_sdl_dq(layout):
     x_dummy = x_end + 0.5 + 2 * TRACK
     y_dummy = y_out[1] - dummy_pins["out"][2]
     d.place(dummy, x_dummy, y_dummy)
-    target = at(dummy_pins["out"], x_dummy, y_dummy)
-    x_r = x_end + 0.5 + TRACK / 2
-    if abs(target[1] - y_out[1]) < 1e-6:
-        d.hwire("m2", y_out[0], target[0], y_out[1], 0.14)
-    else:
-        d.hwire("m2", y_out[0], x_r, y_out[1], 0.14)
-        d.via2(x_r, y_out[1])
-        d.vwire("m3", x_r, y_out[1], target[1], 0.3)
-        stub(d, x_r, target)
+    output_route(d, y_out, at(dummy_pins["out"], x_dummy, y_dummy), x_end + 0.5 + TRACK / 2)
     d.label("m2", *y_out, "out")
     right = x_dummy + dummy_box[2]
     top = max(t_box[3], box[3], y_dummy + dummy_box[3], a[1] + SECTION_SPAN + 0.3)

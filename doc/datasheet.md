@@ -13,9 +13,14 @@ UI while supply and temperature drift, and the edge code rides half of it above 
 The logic (`rtl/`) trains and tracks the codes with a quarter-rate Alexander phase detector, and
 the transistor lane runs on the codes that the logic found on the bit-by-bit model.
 
-The lane and block figures come from schematic simulation in ngspice on the SKY130 kit's device
-models, and the drift, idle and error-rate figures from the model, which takes its parameters from
-block simulations at the same corner. Nothing is extracted yet.
+The two delay lines are drawn (`layout/`, see Layout of the delay lines) and every bench that
+holds them simulates Magic's extraction of their layout, capacitance only; every other block is
+simulated from its schematic, with its estimated wire loads. A figure marked "extraction" comes
+from a run with both lines extracted, one marked "schematic" from a run on the schematics (for
+the block decks in Blocks, mostly from before the lines were drawn, as each table says). The
+drift, idle and error-rate figures come from the model, which takes its parameters from block
+simulations at the same corner, the delay lines' from their extraction. All runs are ngspice 45
+on the SKY130 kit's device models.
 
 ## Lane
 
@@ -781,6 +786,101 @@ selector sits on the data selector's tap, as in every lane run so far. From the 
 point the first edge of the DQ line matches the strobe data section's within 0.02 ps at tt, ss_cold
 and ss_hot (a shortened copy of `sdl_quiet.sp` on 134bb71, fast build), so the 0.8 ps that the old
 copy's parked input gates added is gone.
+
+### Layout of the delay lines
+
+`layout/sdl_layout.py` (`make layout`, KLayout's Python module) draws both lines from the same
+blocks on the kit's layers and writes `build/gds/sdl.gds` and `build/gds/sdl_dq.gds`, which are
+build outputs and not committed: `layout/geometry.py` holds the rectangles, contacts, one
+transistor and one MIM unit at a time and a row of transistors between a vss and a vdd rail;
+`layout/taps.py` the coarse chain, tap buffers and both tap selectors; `layout/fine.py` one fine
+section; `layout/detector.py` the master phase detector and the DQ line's detector input dummy.
+The loops in these scripts place the units, stages and selectors; every device is drawn one
+finger a device at the schematic's width, except the fine input NAND2's 4.68 µm enable NMOS
+(four fingers of 1.17 µm, so the extraction holds 2186 MOSFETs in sdl against the schematic's
+2174 and 818 in sdl_dq against 812).
+
+![The strobe delay line's left end](plots/sdl_layout.png)
+
+The plot shows the left end of `sdl`: the taps block (the chain row on top, the edge and data
+selector rows below it), the channel that carries the taps and enables to the sections, and the
+first stage columns of the data (bottom), edge and master (top) sections, each column with its
+2 x 2 block of MIM units. `doc/plots/sdl_layout_full.png` shows the whole line, and
+`doc/plots/plot_layout.py` (`make layout-plot`) draws both from the GDS.
+
+Floorplan:
+
+- Each fine section is one row of 64 stage columns at a pitch of 7.6 µm, the input NAND2 at its
+  left end and the output inverter at its right. A column holds its stage inverter, the switch
+  and short of its node's four units, and the node's four 1.28 µm cap_mim_m3_1 units in a 2 x 2
+  block at 2.8 µm pitch over the transistors (a capm keeps 1.34 µm from any met3 not its own
+  plate, capm.11). The node rises to met4 on its drain strap and feeds its four top plates from a
+  met4 spine between the two unit columns, so every node of a section carries the same wire.
+- The three sections are drawn alike and stacked with their columns aligned: data at the bottom,
+  edge in the middle, master on top. Every code line runs down on met2 to the bottom edge: each
+  column keeps eight pass tracks, which carry the code lines of the sections above it, and in the
+  gap between two sections the lines step over to the pass tracks below in a staircase on met2
+  that keeps their order, so no two cross. Pass positions that carry no line hold met2 tied to
+  vss, so a node crosses the same metal in every section.
+- The coarse chain and tap buffers sit in one row at a slot pitch of 4.4 µm; each selector's
+  first-level pass gates sit at the same pitch under their tap buffers, so every tap wire is the
+  same straight met3 line. The two selectors are drawn by one function. The data and edge taps'
+  met3 tracks in the channel both span the data tap's run up to the master section, the edge
+  tap's as a dead end, and the DQ line's data tap runs as far, so the taps carry the same wire.
+- The master detector sits at the right end, level with the edge section's output, so that outd
+  and outm reach it over wires of nearly equal length. The flop's two clock phases run on tracks
+  3.7 µm apart and cross only at right angles (`doc/notes/sdl-detector-layout.md`).
+- Supplies: met1 rails over the p and n taps in every row, met3 rails 1.2 µm wide over them in
+  the fine sections, joined in every column, and met4 risers from every block's ends to two met3
+  buses 2 µm wide along the top. The select lines, enables, 765 code lines and the detector
+  outputs leave at the bottom edge; `in` at the left; `outd` and `oute` at the sections' right end.
+
+| Figure | sdl | sdl_dq |
+|---|---|---|
+| size | 626.7 x 43.8 µm | 589.3 x 35.9 µm |
+| area (signoff's `area_um2`) | 27 436 µm² | 21 172 µm² |
+| fine section | 496.6 x 10.85 µm, 5388 µm², column pitch 7.6 µm | the same |
+| MOSFETs / MIM units in the extraction | 2186 / 767 | 818 / 255 |
+| wire capacitors in the extraction | 16 436 | 4231 |
+
+Wire capacitance from Magic's extraction (`signoff extract signoff/sdl.toml` on the merged
+layout, the sum of each net's `Cw` lines), against the estimated wire loads that the schematic
+carried before the lines were drawn:
+
+| Net | Extracted | Schematic's estimate |
+|---|---|---|
+| fine node n1 to n63, each section | 6.25 to 6.35 fF | 3 fF |
+| fine node n64 (three units) | 5.88 fF | 3 fF |
+| fine input node n0 | 2.68 fF | none |
+| unit bottom plates | 1.42 to 2.32 fF | none |
+| coarse chain nodes c0..c7, t0..t7 | 1.99 to 2.10 fF | 3 fF |
+| tap buffer outputs tb0..tb7 | 5.26 to 5.38 fF | 3 fF |
+| data / edge tap (sdl) | 11.09 / 11.73 fF | 4 fF |
+| data tap (sdl_dq) | 10.14 fF | 4 fF |
+| outd / oute / outm inside sdl | 4.37 / 3.94 / 6.53 fF | none (outm: a 20 fF stand-in, now a 3 x 3 µm MIM of 19.85 fF at tt) |
+| code lines of the data / edge / master section | 1.23 to 1.25 / 4.70 to 4.78 / 7.33 to 8.14 fF | none |
+
+A fine node carries twice the wire that the schematic estimated, so every stage is slower and
+the fine step, coarse step and range grow (see the sweep above); the switched unit itself is the
+same. Within a section the nodes differ by 0.1 fF, and the three sections by as little. The
+extracted line is simulated in every bench that holds it (`lane`, `model`, `sdl_sweep`), and the
+models configuration fails a bench whose netlist comes as the schematic (`outdrift/drawn.py`).
+
+Analog configuration `signoff/sdl.toml`: both lines, zero DRC errors in KLayout's and Magic's
+decks, LVS matched against `cells/sdl.spice` and `cells/sdl_dq.spice` (Magic and Netgen), and
+the row `fine_overlap` on the extracted strobe line: bench `sdl_code` (`benches/sdl_code.sp`)
+runs tap 0 at codes 0 and 255 and tap 1 at code 0, and the data section's range less the coarse
+step must be at least −15 ps (the step limit of row delay_step), so that the fine codes reach
+across a coarse step at every corner.
+
+FIGURES_SDL_CODE
+
+The layout fault `layout_unit_plate_open` (`tests/faults/layout_unit_plate_open.patch`, the via2
+that joins a lower unit's plate to its switch left out in stage column 32 of every section) is
+planted by CI in a copy, rebuilt with `make layout`, and must fail LVS; planted by hand in a copy
+it gave 1853 nets in the layout against 1847 in the schematic for sdl (6 floating plates) and
+656 against 654 for sdl_dq, with DRC still clean. The slips met while drawing are in
+`doc/notes/sdl-layout-slips.md`.
 
 ### Phase generator
 
