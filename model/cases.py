@@ -57,17 +57,23 @@ def centre_codes(link, tap=None):
         link.jitter = jitter
 
 
+OFFSET_BACK = 8     # a sample may read up to this many bits before its strobe edge's own bit
+
+
 def bit_offset(link, codes, bits):
     """How many bits after strobe edge k the data sample k reads, by correlation: the offset
-    with the fewest differing bits, which a closed eye leaves above zero."""
+    with the fewest differing bits, which a closed eye leaves above zero. The offset is negative
+    when the strobe reaches the samplers more than the delay it is aligned to ahead of the data:
+    a slower strobe line trains to lower codes, and below some code its samples read the bit
+    before."""
     jitter, link.jitter = link.jitter, False
     d, _ = link.sample(bits, codes)
     link.jitter = jitter
-    wrong = [np.count_nonzero(d[40:200] != bits[40 + offset:200 + offset])
-             for offset in range(0, 40)]
+    offsets = range(-OFFSET_BACK, 40)
+    wrong = [np.count_nonzero(d[40:200] != bits[40 + offset:200 + offset]) for offset in offsets]
     if min(wrong) >= 40:
         raise RuntimeError("no bit offset aligns the data samples with the bits sent")
-    return int(np.argmin(wrong))
+    return offsets[int(np.argmin(wrong))]
 
 
 # TRACKING
@@ -170,7 +176,7 @@ class Slice:
                               abs(self.codes.fine_e - ideal) * self.link.step())
 
     def next_lookahead(self):
-        index = (self.sent + np.arange(self.offset + 4)) % len(self.stream)
+        index = (self.sent + np.arange(abs(self.offset) + 4)) % len(self.stream)
         return self.stream[index]
 
     def run(self, environment, words):
@@ -238,7 +244,7 @@ def idle_case(figures, codes, per_ui, seed, params):
             slice_.codes.fine_m)
     slice_.link.environment(temp + direction * rate * IDLE, figures.vdd)
     sent = np.concatenate(([0] * 8, slice_.next_bits(BURST_WORDS * WORD_BITS), [0] * 16))
-    padded = np.concatenate((sent, [0] * (slice_.offset + 4)))
+    padded = np.concatenate((sent, [0] * (abs(slice_.offset) + 4)))
     d, _ = slice_.link.sample(padded, slice_.codes, idle_before=IDLE)
     received = d[:len(sent) - slice_.offset] if slice_.offset else d[:len(sent)]
     errors = int(np.count_nonzero(received[8 - slice_.offset:8 - slice_.offset

@@ -143,3 +143,30 @@ def test_vddq_moves_the_pad_crossings_of_both_lanes():
     model.environment(27.0, 1.8)
     assert np.allclose(model.dq_crossings(bits)[0][up & ~np.isnan(moved)],
                        before[up & ~np.isnan(moved)])
+
+
+class ShiftedLink:
+    """A link whose data sample k reads bit k + shift, with no error."""
+
+    def __init__(self, shift):
+        self.shift, self.jitter = shift, True
+
+    def sample(self, bits, codes):
+        bits = np.asarray(bits)
+        d = np.roll(bits, -self.shift)
+        return d, d
+
+
+@pytest.mark.parametrize("shift", [-1, -3, 0, 2, 13])
+def test_bit_offset_reads_either_sign(shift):
+    bits = prbs.prbs7(400)
+    assert cases.bit_offset(ShiftedLink(shift), Codes(0, 14, 0, 37, 60), bits) == shift
+
+
+def test_bit_offset_of_a_closed_eye_fails():
+    class Noise(ShiftedLink):
+        def sample(self, bits, codes):
+            d = np.random.default_rng(3).integers(0, 2, len(bits))
+            return d, d
+    with pytest.raises(RuntimeError, match="no bit offset"):
+        cases.bit_offset(Noise(0), Codes(0, 14, 0, 37, 60), prbs.prbs7(400))
