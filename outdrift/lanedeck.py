@@ -12,8 +12,12 @@ EDGE = 40e-12              # bench source edges
 SOURCE_OHMS = 100          # bench source impedance
 FINE_UNITS = 255
 TAPS = 8
-DQ_FINE = 32               # fixed code of the DQ delay line: few units on keep its data-dependent
-                           # delay small (doc/notes/dq-sdl-code.md), and 32 codes remain for deskew
+DQ_FINE = 64               # fixed code of the DQ delay line: few units on keep its data-dependent
+                           # delay small (doc/notes/dq-sdl-code.md). With the drawn lines' wire the
+                           # strobe data code trained to 14 at ss_cold on code 32, too near the
+                           # bottom for the drift cases (doc/notes/dq-line-code-extracted.md); 64
+                           # moves every corner's strobe codes up by about 32 and is one of the
+                           # model's measured codes (model.figures.SDL_CODES)
 # RUN LENGTH
 # One idle byte for the transmitter's power-up pulse, the preamble, the 128 compared bits, the
 # postamble and the drain, and no more. deser reads the last bit on the rclk fall of postamble

@@ -6,7 +6,7 @@ import pytest
 from model import cases, loop
 from model.ideal import ideal
 from model.link import CLOCK_JITTER, Link
-from outdrift.lanedeck import UI
+from outdrift.lanedeck import DQ_FINE, UI
 
 PARAMS = "tests/cases/params_case.svh"
 
@@ -27,13 +27,13 @@ def test_transitionless_traffic_holds_every_code():
 
 
 def test_tracking_follows_a_slower_line():
-    """10% slower lines at 1.71 V: only the strobe's codes above the DQ line's 32 are unmatched,
-    so 1.1 * (c - 32) = (c0 - 32) sets the new data code c."""
+    """10% slower lines at 1.71 V: only the strobe's codes above the DQ line's fixed code D are
+    unmatched, so 1.1 * (c - D) = (c0 - D) sets the new data code c."""
     figures, codes = centred()
     slice_ = cases.Slice(figures, codes, 100, 1, loop.read_params(PARAMS))
     slice_.run(lambda time: (27.0, 1.71), 3000)
     assert slice_.errors == 0
-    assert slice_.codes.fine_d == pytest.approx(32 + (codes.fine_d - 32) / 1.1, abs=1.5)
+    assert slice_.codes.fine_d == pytest.approx(DQ_FINE + (codes.fine_d - DQ_FINE) / 1.1, abs=1.5)
 
 
 def test_bathtub_of_the_lossless_link():

@@ -232,9 +232,9 @@ def test_sdl_instances_connect_by_name():
     assert dqs["in"] == "dqs_rxp" and dqs["outd"] == "ckd" and dqs["oute"] == "cke"
     assert dq["vss"] == "0" and dq["vdd"] == "vdd"
     on = [port for port, node in dq.items() if node == "code_hi"]
-    assert path.DQ_CODE == 32
-    assert sorted(on) == sorted(["en"] + [f"f{unit}" for unit in range(1, 33)])
-    assert dq["f33"] == "code_lo" and dq["sel0"] == "code_lo"
+    assert path.DQ_CODE == 64
+    assert sorted(on) == sorted(["en"] + [f"f{unit}" for unit in range(1, 65)])
+    assert dq["f65"] == "code_lo" and dq["sel0"] == "code_lo"
     assert dqs["en_d"] == dqs["en_e"] == dqs["en_m"] == "code_hi"
     assert dqs["fd200"] == "sfd200" and dqs["fe7"] == "sfe7"
     assert dqs["fm255"] == "code_lo" and dqs["mpd_f"] == "dqs_mpd_f"

@@ -91,8 +91,10 @@ Rows that are not met stand in `signoff/pending` with their reason.
 | `benches/` | the signoff decks (channel, `sdl_sweep`, `rx_pair`), the line models, the route table and the thermometer-line drivers in `lib/`, plain decks for each block in `blocks/`, and the cocotb logic bench with the reset test in `logic/` |
 | `outdrift/` | the lane bench (`lanedeck.py` writes the decks, `lane.py` runs it), its measurements (PRBS compare, eye, energy), the training through the logic (`train.py`) and the logic bench (`logicbench.py`), the DQ path deck's measurements, the channel pulse check, the post scripts of the signoff decks (`sweep.py`, `rxpair.py`, `channel.py`), and the drivers that bisect the master detector's flip points (`mpd.py`) and deser's window (`deserwin.py`) |
 | `model/` | the bit-by-bit model: block figures and their decks (`figures.py`, `decks.py`), the link (`link.py`), the loop arithmetic (`loop.py`), the drift, idle and error-rate cases (`cases.py`) and the `model` bench (`bench.py`) |
+| `layout/` | the script that draws both delay lines on the kit's layers (`sdl_layout.py`, `make layout`) from its blocks: drawing primitives and transistor rows (`geometry.py`), the coarse chain and tap selectors (`taps.py`), one fine section (`fine.py`), the master detector (`detector.py`) |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd: configuration, constraints and run script (`make flow`, outside CI) |
 | `rtl/` | the slice logic in SystemVerilog, one module a file, top `dqslice_logic`, with its gains and limits in `dqslice_params.svh` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`outdriftslice.toml`, kind models, the lane and its benches; `sdl.toml`, kind analog, the drawn delay lines), the locked limits, the pending list and the measured peak memory of each bench |
 | `tests/` | pytest tests of the measurement code, the model and the logic (lint, reset and unit benches in `rtl/`), their cases in `cases/` (the logic bench's block figures, written by `make figures`), and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
 

@@ -585,35 +585,33 @@ missing or unpaired edge and on a first rising step that is not positive.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| largest step (ps) | 7.17 | 11.88 | 11.76 | 4.48 | 15 (row delay_step) |
-| smallest fine step (ps) | 4.37 | 8.29 | 7.15 | 2.09 | |
-| first step, data rise / fall (ps) | 5.13 / 5.68 | 8.44 / 10.53 | 7.61 / 9.41 | 4.48 / 2.61 | |
-| first step, edge rise / fall (ps) | 5.31 / 5.88 | 8.29 / 10.55 | 7.90 / 9.41 | 3.42 / 2.76 | |
-| largest coarse gap (ps), where | −1348, data fall | −2495, edge fall | −2233, edge fall | −709, edge fall | |
-| mean step, data section (ps) | 5.94 | 10.62 | 9.60 | 3.32 | |
-| fine span, data section (ps) | 1515 | 2709 | 2449 | 846 | |
-| range (ps) | 2639 | 4140 | 3910 | 1781 | 500 at ff_hot (row delay_range) |
-| rise − fall, largest (ps) | 11.64 | 15.70 | 17.19 | 9.84 | |
-| lead to the data section's first fine node (ps) | 396 | 520 | 532 | 326 | |
-| codes per UI, N | 84.2 | 47.1 | 52.1 | 150.7 | |
-| reach window (255 − N − 28 codes) | 142.8 | 179.9 | 174.9 | 76.3 | |
-| coarse step (ps / codes) | 165.9 / 27.9 | 212.3 / 20.0 | 216.0 / 22.5 | 136.9 / 41.3 | |
-| reach ratio, window over coarse step | 5.11 | 9.00 | 7.78 | 1.85 | at least 1.33 |
-| CPU (s) / peak memory (MB) | 1278 / 1708 | 1276 / 1705 | 1247 / 1712 | 1299 / 1725 | 1500 CPU s (architecture) |
+| largest step (ps) | 7.04 | 12.93 | 10.80 | 4.12 | 15 (row delay_step) |
+| smallest fine step (ps) | 4.27 | 7.49 | 6.22 | 2.00 | |
+| first step, data rise / fall (ps) | 5.17 / 6.72 | 9.54 / 10.49 | 7.96 / 9.89 | 3.28 / 3.61 | |
+| first step, edge rise / fall (ps) | 5.07 / 6.83 | 9.38 / 10.30 | 8.32 / 9.97 | 3.41 / 3.79 | |
+| largest coarse gap (ps) | −1227 | −2285 | −2025 | −628 | |
+| mean step, data section (ps) | 5.47 | 9.92 | 8.86 | 2.97 | |
+| range (ps) | 2450 | 3875 | 3635 | 1639 | 500 at ff_hot (row delay_range) |
+| rise − fall, largest (ps) | 25.9 | 79.6 | 41.9 | 22.7 | |
+| codes per UI, N | 91.5 | 50.4 | 56.4 | 168.3 | |
+| coarse step (ps / codes) | 167.1 / 30.6 | 233.6 / 23.5 | 223.7 / 25.3 | 129.3 / 43.5 | |
+| reach ratio, window over coarse step | 4.43 | 7.50 | 6.75 | 1.35 | at least 1.33 |
+| CPU (s) / peak memory (MB) | 1887 / 1755 | 1671 / 1755 | 1648 / 1755 | 1601 / 1755 | 1500 CPU s (architecture) |
 
-Run: CI's `signoff run` of commit 3709c43, schematic, every code of both sections and both codes
-at every tap; the CPU and memory row is from `.ci/run` on a fresh clone of 378835c, whose
-printed figures equal these (largest step 7.17, 11.88, 11.76 and 4.48 ps, range 1781 ps at
-ff_hot). The sweep now gives its save list after every `reset`, which left its waveform files
-byte for byte the same at tt. Outside CI the same deck gave the same figures at tt and ss_cold, and a copy with
-shorter pilots and tap segments read codes 0 to 248 exactly as this deck at ss_cold and codes 249
-to 255 within 0.22 ps, its gaps within 0.88 ps, so it was not taken. Every coarse gap is negative,
-since the fine span covers six to nine coarse steps, so the largest step is a fine one. The sweep
-before read the first rising step as 0.23, −0.07, −0.01 and −0.07 ps: it took its lead from the
-wrong crossing (899 ps at tt against 396 ps to the fine input node), turned each line on about
-160 ps late and read every rising delay one code late (`doc/notes/sdl-sweep-schedule.md`). The
-sweep's rise-fall figure includes its own line switching (`doc/notes/sdl-sweep-bench.md`), so the
-block deck below gives the rise-fall difference.
+Run: CI's `signoff run` in `.ci/run` on a fresh clone of 69b676e (stopped after the sweeps, see
+Run times), stock ngspice build, extraction: both delay lines from Magic's extraction of their
+layout, every code of both sections and both codes at every tap. The same deck on the schematic
+(CI on 378835c, with the schematics' estimated wire loads) gave a largest step of 7.17, 11.88,
+11.76 and 4.48 ps, a range of 1781 ps at ff_hot and a reach ratio of 1.85 there, in 1247 to
+1299 CPU s; on the extraction a fine node carries twice the wire that the schematic estimated
+(see Layout of the delay lines), so each stage is slower, the steps at ss_cold and the coarse
+steps grow and the ff_hot reach ratio falls to 1.35, just above its 1.33. The sweep's
+rise − fall figure includes its own line switching (`doc/notes/sdl-sweep-bench.md`); on the
+extraction it grew to 79.6 ps at ss_cold, which the block deck below has not been run on (see
+`duty_budget` in `signoff/pending`). The extracted sweep costs 1601 to 1887 CPU s a corner
+against its 1500 (`cpu_budget` in `signoff/pending`). Every coarse gap is negative, since the
+fine span covers several coarse steps, so the largest step is a fine one. The sweep before its
+schedule repair read the first rising step one code late (`doc/notes/sdl-sweep-schedule.md`).
 
 The circuit fault is `rx_pair_width` (`tests/faults/rx_pair_width.patch`, the receiver's
 preamplifier pair drawn 6.4 um wide instead of 64 um), aimed at bench `rx_pair`: planted in a copy
