@@ -150,8 +150,8 @@ that its part must follow.
        models configuration gives both their ``layout`` key, so the lane, the model and the sweep
        simulate Magic's extraction, and ``outdrift/drawn.py`` stops the lane and the model when a
        drawn cell comes as its schematic (``tests/test_drawn.py``). Run: ``.ci/run`` on a fresh
-       clone of CI_COMMIT, the lane at all four corners on the extraction, eye height EYE_H and
-       eye width EYE_W at ss_cold / ss_hot; the CPU time of the lane and sweep was measured again
+       clone of 50a76c0, the lane at all four corners on the extraction, eye height 172.5 and 164.9 mV and
+       eye width 0.861 and 0.827 UI at ss_cold and ss_hot; the CPU time of the lane and sweep was measured again
        (pending item cpu_budget).
 
 Review of the first lane

@@ -55,33 +55,37 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 
 | Figure | Value | Corner | Source | Bits | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | schematic | 128 compared at each | `.ci/run` on 378835c |
-| eye height at the DQ receiver pad | 172.8 / 164.8 mV | ss_cold / ss_hot | schematic | 128 | `.ci/run` on 378835c |
-| eye width at the DQ receiver output | 0.865 / 0.827 UI | ss_cold / ss_hot | schematic | 128 | `.ci/run` on 378835c |
-| eye width at the samplers (dq − dqb) | 0.876 / 0.835 / 0.835 / 0.898 UI | tt / ss_cold / ss_hot / ff_hot | schematic | 128 | `.ci/run` on 378835c |
-| energy, both supplies, every block of both paths | 18.71 pJ/bit (delay lines 11.03, receivers 3.06, drivers 2.39) | tt | schematic | 128 | `.ci/run` on 378835c |
-| model against the lane, eye width at the receiver output | 4.9 / 5.4 / 11.2 / 0.6% | tt / ss_cold / ss_hot / ff_hot | model and schematic | 508 and 128 | `.ci/run` on 378835c |
-| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.331 / 0.303 / 0.328 / 0.280 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `.ci/run` on 378835c |
-| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `.ci/run` on 378835c |
-| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture | 0.385 / 0.285 / 0.310 / 0.230 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `.ci/run` on 378835c |
-| logic bench cases passed, unknown outputs in reset, budget lines missed | 36 of 36, 0, 2 (the ss_cold supply step's edge offset) | tt figures (ff_hot and ss_cold where a case says) | RTL on the model | | `.ci/run` on 378835c |
-| largest delay step of the strobe delay line | 7.17 / 11.88 / 11.76 / 4.48 ps | tt / ss_cold / ss_hot / ff_hot | schematic | every code of the data and edge sections, both ends of the code at every tap, both edges | CI, bench `sdl_sweep` |
-| smallest fine step of the strobe delay line | 4.37 / 8.29 / 7.15 / 2.09 ps | tt / ss_cold / ss_hot / ff_hot | schematic | as above | CI, bench `sdl_sweep` |
-| delay range of the strobe delay line | 1781 ps | ff_hot | schematic | as above | CI, bench `sdl_sweep` |
-| window of legal data codes over the largest coarse step | 1.85 (76.3 against 41.3 codes) | ff_hot, the tightest | schematic | as above | CI, bench `sdl_sweep` |
-| master detector flip points, `mpd_r` / `mpd_f`, from one UI | −28.1 / +1.2, −40.8 / −10.5, −30.3 / +2.9, −21.9 / +7.5 ps | tt, ss_cold, ss_hot, ff_hot | schematic | 6 strobe periods a run | `python3 -m outdrift.mpd`, outside CI |
-| DQ-to-DQS receiver delay mismatch, worst of 50 samples, both receivers on one pad node and loaded as in the lane | 21.4 ps | tt | schematic | 10 edges a sample | CI, bench `rx_pair` |
-| first strobe edge after idle minus a settled edge, worst of four sections, from the rested operating point / after 1 µs | −3.45 / +0.69 ps, +2.84 / +2.04 ps | ss_cold, ss_hot | schematic | 20 edges a run | `benches/blocks/sdl_quiet.sp`, outside CI |
-| DQ line loss at 1 GHz | 4.09 dB | none | channel model | | CI, bench `channel` |
-| channel pulse against inverse FFT of S21 | 0.88% | none | channel model | | CI, bench `channel` |
-| DQ line's delay less the strobe line's data section, equal tap and code | −0.015 / −0.031 / −0.014 / −0.007 ps worst | tt / ss_cold / ss_hot / ff_hot | schematic | settled edges of 15 ns at 1 GHz, 6 runs a corner | `python3 -m outdrift.sdldq` on d289466, outside CI |
-| whole CI run, wall time and CPU (stock ngspice, five benches at once) | 42.6 min, 179.6 CPU min | all | | | `.ci/run` on 378835c |
+| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | extraction | 128 compared at each | `.ci/run` on 50a76c0 |
+| eye height at the DQ receiver pad (row eye_height, at least 110 mV) | 172.5 / 164.9 mV | ss_cold / ss_hot | extraction | 128 | `.ci/run` on 50a76c0 |
+| eye width at the DQ receiver output (row eye_width, at least 0.55 UI) | 0.861 / 0.827 UI | ss_cold / ss_hot | extraction | 128 | `.ci/run` on 50a76c0 |
+| eye width at the samplers (dq − dqb) | 0.853 / 0.820 / 0.729 / 0.857 UI | tt / ss_cold / ss_hot / ff_hot | extraction | 128 | `.ci/run` on 50a76c0 |
+| energy, both supplies, every block of both paths | 20.22 pJ/bit (delay lines 12.55, receivers 3.06, drivers 2.40) | tt | extraction | 128 | `.ci/run` on 50a76c0 |
+| model against the lane, eye width at the receiver output | 4.9 / 5.9 / 11.2 / 0.2% | tt / ss_cold / ss_hot / ff_hot | model and extraction | 508 and 128 | `.ci/run` on 50a76c0 |
+| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.355 / 0.215 / 0.258 / 0.289 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `.ci/run` on 50a76c0 |
+| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `.ci/run` on 50a76c0 |
+| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture (stretch row ber_margin, 0.25 UI) | 0.345 / 0.235 / 0.320 / 0.230 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `.ci/run` on 50a76c0 |
+| largest delay step of the strobe delay line (row delay_step, at most 15 ps) | 7.04 / 12.93 / 10.80 / 4.12 ps | tt / ss_cold / ss_hot / ff_hot | extraction | every code of the data and edge sections, both ends of the code at every tap, both edges | `.ci/run` on 50a76c0, bench `sdl_sweep` |
+| delay range of the strobe delay line (row delay_range, at least 500 ps) | 1639 ps | ff_hot | extraction | as above | `.ci/run` on 50a76c0, bench `sdl_sweep` |
+| the drawn line alone: data section's range less the coarse step (row fine_overlap of `signoff/sdl.toml`, at least −15 ps) | 1241 / 2334 / 2061 / 630 ps | tt / ss_cold / ss_hot / ff_hot | extraction | codes 0 and 255 at tap 0, code 0 at tap 1 | `.ci/run` on 50a76c0, bench `sdl_code` |
+| strobe / DQ delay line drawn: size, area, DRC, LVS | 626.7 x 43.8 µm, 27 436 µm²; 589.3 x 35.9 µm, 21 172 µm²; zero DRC errors (KLayout and Magic), LVS matched | | layout | | `.ci/run` on 50a76c0, `signoff/sdl.toml` |
+| master detector flip points, `mpd_r` / `mpd_f`, from one UI | -28.4 / -9.4, 5.9 / -1.6, 0.3 / -3.4, -19.7 / -5.5 ps | tt, ss_cold, ss_hot, ff_hot | extraction | 72 strobe periods, master sliding 2 ps a period | `.ci/run` on 50a76c0, bench `model` |
+| DQ-to-DQS receiver delay mismatch, worst of 50 samples (row rx_mismatch, at most 25 ps) | 21.4 ps | tt | schematic | 10 edges a sample | `.ci/run` on 50a76c0, bench `rx_pair` |
+| DQ line's delay less the strobe line's data section, equal tap and code | 2.10 ps worst | tt | extraction | settled edges of 15 ns at 1 GHz, 6 runs | `python3 -m outdrift.sdldq --netlist` on 69b676e, outside CI |
+| logic bench cases passed, unknown outputs in reset | 36 cases, 0 failures, 0 unknown outputs | tt figures | RTL on the model | | `.ci/run` on 50a76c0 |
+| DQ line loss at 1 GHz, channel pulse against inverse FFT of S21 | 4.09 dB, 0.88% | none | channel model | | `.ci/run` on 50a76c0, bench `channel` |
+| whole CI run, wall time and CPU (stock ngspice, five benches at once) | 66.0 min, 273.7 CPU min | all | | | `.ci/run` on 50a76c0 |
 
 Every corner's figures, and the rows that each one meets, are in [doc/datasheet.md](doc/datasheet.md).
 A short transient run proves no low error rate, and ngspice's devices carry no noise in transient.
 Rows that are not met stand in `signoff/pending` with their reason.
 
 ![Eyes at tt and ss_cold](doc/plots/eyes.png)
+
+The strobe delay line as drawn, its left end: the taps block, the channel and the first stage
+columns of the data, edge and master sections with their MIM units
+([doc/plots/sdl_layout_full.png](doc/plots/sdl_layout_full.png) shows the whole line):
+
+![The strobe delay line's left end](doc/plots/sdl_layout.png)
 
 ## Layout of the repository
 

@@ -26,48 +26,49 @@ on the SKY130 kit's device models.
 
 Run: bench `lane` of `signoff run signoff/outdriftslice.toml` in `.ci/run` on a fresh clone, which
 calls `python3 -m outdrift.lane` at each corner; `make lane` runs the same script at tt. Source:
-schematic, every block of the data path as transistors. One burst carries an eight-edge preamble
+extraction: every block of the data path as transistors, the two delay lines from Magic's
+extraction of their layout and every other block from its schematic. One burst carries an eight-edge preamble
 with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent is compared by
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
 strobe codes are those that the logic finds on the model at the same corner (see below). Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
-include alike. The DQ delay line is the one-section `sdl_dq`. The figures are from bench `lane` in `.ci/run` on a fresh clone of 378835c,
+include alike. The DQ delay line is the one-section `sdl_dq`, at fixed code 64. The figures are from bench `lane` in `.ci/run` on a fresh clone of 50a76c0,
 stock ngspice build, five benches at once on one 8-core machine.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |  |
 | bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
-| eye height at the DQ receiver pad | 182.2 | 172.8 | 164.8 | 185.8 | mV |
-| eye width at the DQ receiver output | 0.880 | 0.865 | 0.827 | 0.906 | UI |
-| eye width at the samplers (dq − dqb) | 0.876 | 0.835 | 0.835 | 0.898 | UI |
-| crossing spread at the samplers | 61.3 | 82.0 | 82.5 | 51.5 | ps |
-| data clocks from the samplers' eye centre | -14.8 | -14.3 | -10.8 | -10.2 | ps |
-| energy | 18.71 | 15.51 | 16.32 | 22.97 | pJ/bit |
+| eye height at the DQ receiver pad | 182.0 | 172.5 | 164.9 | 186.0 | mV |
+| eye width at the DQ receiver output | 0.880 | 0.861 | 0.827 | 0.910 | UI |
+| eye width at the samplers (dq − dqb) | 0.853 | 0.820 | 0.729 | 0.857 | UI |
+| crossing spread at the samplers | 72.6 | 89.1 | 135.9 | 71.9 | ps |
+| data clocks from the samplers' eye centre | -14.1 | -6.9 | -2.8 | -10.2 | ps |
+| energy | 20.22 | 17.38 | 18.05 | 25.17 | pJ/bit |
 | VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
-| delay per fine code, the model's sdl deck | 5.88 | 10.61 | 9.56 | 3.26 | ps |
-| codes per UI, the model's sdl deck | 85.0 | 47.1 | 52.3 | 153.4 |  |
-| strobe data / edge / master fine code, trained by the logic | 83 / 124 / 166 | 61 / 84 / 107 | 63 / 89 / 115 | 85 / 160 / 236 |  |
-| strobe data / edge tap, trained by the logic | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 |  |
-| training words | 8839 | 11100 | 10050 | 5366 |  |
-| DQ line fine code (tap 0) | 32 | 32 | 32 | 32 |  |
-| master minus data, referred to equal codes, rise / fall | 4.2 / 4.5 | -3.7 / -2.9 | -6.5 / -4.3 | 13.4 / 11.9 | ps |
+| delay per fine code, the model's sdl deck | 5.43 | 9.88 | 8.82 | 2.93 | ps |
+| codes per UI, the model's sdl deck | 92.2 | 50.6 | 56.7 | 170.8 |  |
+| strobe data / edge / master fine code, trained by the logic | 27 / 70 / 113 | 43 / 67 / 91 | 38 / 66 / 94 | 49 / 131 / 213 |  |
+| strobe data / edge tap, trained by the logic | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 3 |  |
+| training words | 8700 | 11100 | 10050 | 5083 |  |
+| DQ line fine code (tap 0) | 64 | 64 | 64 | 64 |  |
+| master minus data, referred to equal codes, rise / fall | 15.0 / 13.3 | 13.3 / 15.7 | 5.8 / 8.1 | 3.8 / 5.5 | ps |
 | model's eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
-| model against the lane at the receiver output (model_agreement) | 4.9 | 5.4 | 11.2 | 0.6 | % |
-| model's eye at the samplers, less the lane's | 0.041 | 0.060 | 0.069 | 0.012 | UI |
-| UIs simulated in the lane run | 178 | 180 | 180 | 177 |  |
-| CPU, whole bench / block figures / lane run | 925 / 144 / 792 | 870 / 152 / 728 | 844 / 150 / 706 | 904 / 140 / 780 | s |
-| lane run CPU per simulated UI | 4.46 | 4.06 | 3.93 | 4.42 | s |
-| peak memory: largest ngspice / bench process | 4132 / 177 | 4132 / 176 | 4132 / 177 | 4132 / 179 | MB |
+| model against the lane at the receiver output (model_agreement) | 4.9 | 5.9 | 11.2 | 0.2 | % |
+| model's eye at the samplers, less the lane's | 0.071 | 0.013 | 0.132 | 0.059 | UI |
+| UIs simulated in the lane run | 179 | 181 | 181 | 178 |  |
+| CPU, whole bench / block figures / lane run | 1266 / 203 / 1080 | 1121 / 220 / 917 | 1124 / 213 / 925 | 1190 / 194 / 1016 | s |
+| lane run CPU per simulated UI | 6.04 | 5.06 | 5.10 | 5.71 | s |
+| peak memory: largest ngspice / bench process | 4164 / 183 | 4163 / 180 | 4163 / 180 | 4164 / 182 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
 | prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 128 |
 | prbs, prbs_bits | 0 errors in at least 127 bits at every corner, codes from the logic | met: 0, 0, 0, 0 errors in 128 at tt, ss_cold, ss_hot and ff_hot |
-| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | 172.8 and 164.8 mV on the schematic; the delay lines are not drawn yet |
-| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | 0.865 and 0.827 UI on the schematic; the delay lines are not drawn yet |
-| energy | at most 30 pJ/bit at tt | met: 18.71 pJ/bit |
-| model_agreement | model within 20% of the lane on the eye width at the receiver output | met: 0.6 to 11.2% |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | met on the extracted lane: 172.5 and 164.9 mV |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | met on the extracted lane: 0.861 and 0.827 UI |
+| energy | at most 30 pJ/bit at tt | met: 20.22 pJ/bit |
+| model_agreement | model within 20% of the lane on the eye width at the receiver output | met: 0.2 to 11.2% |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
@@ -156,40 +157,40 @@ data sampling point from its settled place after the 100 ns step (raw and as a 2
 mean), the master's distance from one UI on the step, and the data code's spread over 6000 words
 of steady traffic.
 
-Runs: bench `model` in `.ci/run` on a fresh clone of 378835c, schematic block figures, stock
-ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
+Runs: bench `model` in `.ci/run` on a fresh clone of 50a76c0, block figures from the schematics
+and the delay lines' extraction, stock ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
 error-rate estimate a 1016-bit PRBS7 burst.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| trained tap / data / edge / master code | 0 / 83 / 124 / 166 | 0 / 61 / 84 / 107 | 0 / 63 / 89 / 115 | 1 / 85 / 160 / 236 |  |
-| training words | 8839 | 11100 | 10050 | 5366 |  |
-| codes per UI | 85.0 | 47.1 | 52.3 | 153.4 |  |
-| drift_margin | 0.331 | 0.303 | 0.328 | 0.280 | UI |
-| ramp up / down | 0.384 / 0.383 | 0.353 / 0.353 | 0.358 / 0.377 | 0.280 / 0.290 | UI |
-| supply step up / down | 0.381 / 0.331 | 0.347 / 0.303 | 0.328 / 0.341 | 0.385 / 0.387 | UI |
-| instant step up / down (reported) | 0.381 / 0.339 | 0.336 / 0.307 | 0.339 / 0.339 | 0.381 / 0.373 | UI |
+| trained tap / data / edge / master code | 0 / 27 / 70 / 113 | 0 / 43 / 67 / 91 | 0 / 38 / 66 / 94 | 3 / 49 / 131 / 213 |  |
+| training words | 8700 | 11100 | 10050 | 5083 |  |
+| codes per UI | 92.2 | 50.6 | 56.7 | 170.8 |  |
+| drift_margin | 0.355 | 0.215 | 0.258 | 0.289 | UI |
+| ramp up / down | 0.405 / 0.383 | 0.279 / 0.242 | 0.258 / 0.298 | 0.289 / 0.316 | UI |
+| supply step up / down | 0.381 / 0.355 | 0.295 / 0.215 | 0.356 / 0.335 | 0.395 / 0.402 | UI |
+| instant step up / down (reported) | 0.378 / 0.357 | 0.295 / 0.215 | 0.356 / 0.318 | 0.395 / 0.402 | UI |
 | DQ pad / receiver shift at the step's end, up | -7.9 / -10.8 | -13.4 / -23.8 | -10.4 / -14.7 | 0.0 / 0.0 | ps |
 | DQ pad / receiver shift at the step's end, down | 10.3 / 14.3 | 0.0 / 0.0 | 0.0 / 0.0 | 6.2 / 6.0 | ps |
-| edge-offset error, supply step up / down | 14.7 / 14.6 | 20.4 / 36.1 | 8.2 / 25.5 | 15.6 / 10.4 | ps |
-| edge-offset error, ramp up / down | 15.2 / 15.7 | 20.5 / 30.2 | 15.3 / 13.6 | 15.5 / 14.9 | ps |
-| data lag on the 100 ns step, up / down (24-word mean) | 14.8 / 25.2 | 18.3 / 20.7 | 18.7 / 21.8 | 13.5 / 13.9 | ps |
-| master lag on the 100 ns step, up / down | 13.3 / 22.8 | 21.8 / 13.7 | 13.6 / 14.5 | 6.7 / 7.9 | ps |
-| data code spread, 6000 steady words | 1.0 / 5.9 | 2.0 / 21.2 | 1.0 / 9.6 | 4.0 / 13.0 | codes / ps |
+| edge-offset error, supply step up / down | 27.2 / 26.1 | 31.5 / 41.3 | 17.9 / 26.9 | 27.0 / 21.5 | ps |
+| edge-offset error, ramp up / down | 26.0 / 26.4 | 28.2 / 38.4 | 18.3 / 12.3 | 15.8 / 15.4 | ps |
+| data lag on the 100 ns step, up / down (24-word mean) | 14.7 / 23.4 | 42.0 / 33.5 | 13.8 / 14.5 | 12.7 / 14.9 | ps |
+| master lag on the 100 ns step, up / down | 6.6 / 27.6 | 45.0 / 54.2 | 14.7 / 29.9 | 11.7 / 13.5 | ps |
+| data code spread, 6000 steady words | 2.0 / 10.9 | 1.0 / 9.9 | 1.0 / 8.8 | 2.0 / 5.9 | codes / ps |
 | first burst after 100 µs idle, bit errors | 0 | 0 | 0 | 0 | in 256 bits |
-| margin to 1e-12 (model estimate) | 0.385 | 0.285 | 0.310 | 0.230 | UI |
-| jitter sigma of that estimate | 2.7 | 7.7 | 8.3 | 14.2 | ps |
+| margin to 1e-12 (model estimate) | 0.345 | 0.235 | 0.320 | 0.230 | UI |
+| jitter sigma of that estimate | 5.6 | 6.8 | 5.3 | 14.1 | ps |
 | model eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
-| model eye at the samplers | 0.917 | 0.894 | 0.904 | 0.911 | UI |
-| `mpd_r` / `mpd_f` flip offset from one UI | -16.7 / -0.1 | -28.4 / -2.4 | -6.9 / 0.8 | -9.4 / 3.4 | ps |
-| CPU, whole bench | 236 | 241 | 241 | 207 | s |
-| peak memory: largest ngspice / bench process | 1123 / 158 | 1123 / 158 | 1123 / 159 | 1123 / 157 | MB |
+| model eye at the samplers | 0.924 | 0.833 | 0.862 | 0.916 | UI |
+| `mpd_r` / `mpd_f` flip offset from one UI | -28.4 / -9.4 | 5.9 / -1.6 | 0.3 / -3.4 | -19.7 / -5.5 | ps |
+| CPU, whole bench | 293 | 344 | 262 | 268 | s |
+| peak memory: largest ngspice / bench process | 1136 / 186 | 1136 / 187 | 1136 / 188 | 1136 / 189 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
-| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.280 UI at ff_hot the least |
+| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.215 UI at ss_cold the least |
 | idle_burst | no error in the first burst after 100 µs of idle, model | met at every corner |
-| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | 0.385, 0.285, 0.310, 0.230 UI at tt, ss_cold, ss_hot and ff_hot |
+| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | 0.345, 0.235, 0.320, 0.230 UI at tt, ss_cold, ss_hot and ff_hot |
 
 The edge-offset error is the largest distance of the edge code from half the codes per UI above
 the data code, in time, through the step and ramp cases, against the 10 ps that the budget gives
@@ -420,21 +421,21 @@ ss_cold.
 
 The lane gives each part its own supply source at the same voltage (`PARTS` in
 `outdrift/lanedeck.py`), so the energy of each part comes from its own current over the 128 data
-bits; the row energy is their sum. Run: bench `lane` in `.ci/run` on a fresh clone of 378835c,
-schematic, stock build, 128 bits.
+bits; the row energy is their sum. Run: bench `lane` in `.ci/run` on a fresh clone of 50a76c0,
+extraction (both delay lines from their layout), stock build, 128 bits.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| serialisers | 0.423 | 0.367 | 0.393 | 0.511 | pJ/bit |
-| drivers with termination | 2.394 | 2.073 | 1.764 | 2.699 | pJ/bit |
-| receivers | 3.060 | 2.031 | 2.413 | 4.987 | pJ/bit |
-| strobe delay line (three sections) | 9.487 | 8.150 | 8.661 | 10.800 | pJ/bit |
-| DQ delay line (one section) | 1.547 | 1.370 | 1.456 | 1.799 | pJ/bit |
-| phase generator | 1.274 | 1.071 | 1.151 | 1.544 | pJ/bit |
-| samplers | 0.233 | 0.204 | 0.217 | 0.267 | pJ/bit |
-| deserialiser | 0.285 | 0.245 | 0.257 | 0.356 | pJ/bit |
-| outside every part | 0.006 | 0.005 | 0.005 | 0.008 | pJ/bit |
-| total (row energy) | 18.708 | 15.515 | 16.317 | 22.971 | pJ/bit |
+| serialisers | 0.423 | 0.366 | 0.393 | 0.511 | pJ/bit |
+| drivers with termination | 2.395 | 2.073 | 1.764 | 2.699 | pJ/bit |
+| receivers | 3.065 | 2.035 | 2.417 | 4.992 | pJ/bit |
+| strobe delay line (three sections) | 10.547 | 9.591 | 9.985 | 12.527 | pJ/bit |
+| DQ delay line (one section) | 2.007 | 1.807 | 1.889 | 2.294 | pJ/bit |
+| phase generator | 1.260 | 1.049 | 1.129 | 1.526 | pJ/bit |
+| samplers | 0.232 | 0.202 | 0.215 | 0.262 | pJ/bit |
+| deserialiser | 0.285 | 0.249 | 0.256 | 0.355 | pJ/bit |
+| outside every part | 0.005 | 0.005 | 0.005 | 0.008 | pJ/bit |
+| total (row energy) | 20.220 | 17.376 | 18.052 | 25.174 | pJ/bit |
 
 At tt the parts against the architecture's estimate, in mW at 2 Gb/s (pJ/bit × 2):
 
@@ -442,15 +443,17 @@ At tt the parts against the architecture's estimate, in mW at 2 Gb/s (pJ/bit × 
 |---|---|---|
 | two serialisers | 0.85 | 3 (with the pre-drivers, which are in txdrv here) |
 | two drivers with termination, both rails | 4.79 | 5 |
-| two receivers | 6.12 | 6 |
-| strobe sdl (three sections) and DQ sdl_dq (data section) | 18.97 + 3.09 | 14 |
-| phase generator and eight samplers | 2.55 + 0.47 | 6 |
+| two receivers | 6.13 | 6 |
+| strobe sdl (three sections) and DQ sdl_dq (data section) | 21.09 + 4.01 | 14 |
+| phase generator and eight samplers | 2.52 + 0.46 | 6 |
 | deser | 0.57 | 2 |
 | bench loads outside every part | 0.01 | |
-| total | 37.42 | 36 |
+| total | 40.44 | 36 |
 
 The two delay lines take most of the lane's energy and are over their estimate: the strobe line
-runs three 64-stage sections at 1 GHz. The serialisers, the phase generator with the samplers and
+runs three 64-stage sections at 1 GHz, and their drawn wire (a fine node carries about 6.3 fF
+where the schematic estimated 3 fF) added about 2 pJ/bit at tt to the schematic's figure
+(18.71 pJ/bit in CI on 378835c). The serialisers, the phase generator with the samplers and
 deser come in under theirs. The row energy (at most 30 pJ/bit at tt) is met.
 
 ### CPU
@@ -464,11 +467,11 @@ lane and model benches the peak resident size of their largest child and of thei
 and `.ci/run` lists them at its end. It takes the number of benches at once from the largest
 peak in `signoff/peaks` (a lane, 4310 MB), five on this 24 GB machine.
 
-| Bench, CPU minutes a corner | Budget | CI's run of 378835c | CI's run of e821839 |
+| Bench, CPU minutes a corner | Budget | CI on 378835c, schematic | CI on 50a76c0, extraction |
 |---|---|---|---|
-| lane | 20 | 14.1 to 15.4 | 34.8 to 38.5 |
-| model | 6 | 3.5 to 4.0 | 8.1 to 8.9 |
-| sdl_sweep | 25 | 20.8 to 21.7 | 46.8 to 49.0 |
+| lane | 20 | 14.1 to 15.4 | 18.7 to 21.1 |
+| model | 6 | 3.5 to 4.0 | 4.4 to 5.7 |
+| sdl_sweep | 25 | 20.8 to 21.7 | 30.0 to 31.6 |
 
 The levers, each measured on the stock build:
 
@@ -486,8 +489,16 @@ The levers, each measured on the stock build:
 - Runs in one folder share a `.spiceinit` written once and whole, and a run whose log lacks the
   compatibility mode fails (`doc/notes/spiceinit-race.md`).
 
+- With the delay lines extracted, the lane and the sweep went over their lines: Magic's extraction
+  adds 16 436 wire capacitors to the strobe line and 4231 to the DQ line (4038 of the strobe
+  line's under 0.01 fF), and on the sdl alone at tt (`sdl_code.sp`) they took 260 s where the same
+  run with each net's wire lumped to vss took 151 s, the device load falling from 195 to 116 s.
+  The extraction is what the rows bind, so it stays as Magic gives it; the miss is listed as
+  `cpu_budget` in `signoff/pending`.
+
 Fine units of two codes would take 1500 more MOSFETs out of the lane and 750 out of the sweep's
-line; they are not built (see the strobe delay line).
+line, and with them about half of the units' wire capacitors; they are not built (see the strobe
+delay line).
 
 ## Channel
 
@@ -596,10 +607,9 @@ missing or unpaired edge and on a first rising step that is not positive.
 | codes per UI, N | 91.5 | 50.4 | 56.4 | 168.3 | |
 | coarse step (ps / codes) | 167.1 / 30.6 | 233.6 / 23.5 | 223.7 / 25.3 | 129.3 / 43.5 | |
 | reach ratio, window over coarse step | 4.43 | 7.50 | 6.75 | 1.35 | at least 1.33 |
-| CPU (s) / peak memory (MB) | 1887 / 1755 | 1671 / 1755 | 1648 / 1755 | 1601 / 1755 | 1500 CPU s (architecture) |
+| CPU (s) / peak memory (MB) | 1895 / 1755 | 1813 / 1755 | 1816 / 1755 | 1800 / 1755 | 1500 CPU s (architecture) |
 
-Run: CI's `signoff run` in `.ci/run` on a fresh clone of 69b676e (stopped after the sweeps, see
-Run times), stock ngspice build, extraction: both delay lines from Magic's extraction of their
+Run: CI's `signoff run` in `.ci/run` on a fresh clone of 50a76c0, stock ngspice build, extraction: both delay lines from Magic's extraction of their
 layout, every code of both sections and both codes at every tap. The same deck on the schematic
 (CI on 378835c, with the schematics' estimated wire loads) gave a largest step of 7.17, 11.88,
 11.76 and 4.48 ps, a range of 1781 ps at ff_hot and a reach ratio of 1.85 there, in 1247 to
@@ -608,7 +618,7 @@ layout, every code of both sections and both codes at every tap. The same deck o
 steps grow and the ff_hot reach ratio falls to 1.35, just above its 1.33. The sweep's
 rise − fall figure includes its own line switching (`doc/notes/sdl-sweep-bench.md`); on the
 extraction it grew to 79.6 ps at ss_cold, which the block deck below has not been run on (see
-`duty_budget` in `signoff/pending`). The extracted sweep costs 1601 to 1887 CPU s a corner
+`duty_budget` in `signoff/pending`). The extracted sweep costs 1800 to 1895 CPU s a corner
 against its 1500 (`cpu_budget` in `signoff/pending`). Every coarse gap is negative, since the
 fine span covers several coarse steps, so the largest step is a fine one. The sweep before its
 schedule repair read the first rising step one code late (`doc/notes/sdl-sweep-schedule.md`).
@@ -685,6 +695,10 @@ data section only. In the lane at tt, same burst and codes, outside CI, the ener
 to 18.51 pJ/bit; the transient's CPU did not fall (see CPU).
 
 #### Master phase detector
+
+The figures below are schematic runs. On the drawn line the model bench's detector deck (the
+extracted detector alone, the master sliding 2 ps a period over 72 periods) gives the flip points
+in the Model table, and the flop's layout is in `doc/notes/sdl-detector-layout.md`.
 
 Two flops of one circuit: `mpd_r` takes the master on the rise of `outd` and reads 1 when the
 master lags more than one UI, `mpd_f` takes it on the fall and reads 1 when it lags less. The
@@ -785,6 +799,17 @@ point the first edge of the DQ line matches the strobe data section's within 0.0
 and ss_hot (a shortened copy of `sdl_quiet.sp` on 134bb71, fast build), so the 0.8 ps that the old
 copy's parked input gates added is gone.
 
+On the extraction (`python3 -m outdrift.sdldq --corner tt --netlist FILE`, FILE holding Magic's
+extraction of both lines, stock build, tt only), the DQ line first came 10 to 14 ps late against
+the strobe line's data section: the strobe line's data tap couples 2.27 fF to the edge tap's
+track beside it, which switches with it, while the DQ line's data tap had static neighbours. With
+the dummy selector's output run beside the DQ line's data tap over the same span (2.24 fF), the
+worst difference is 2.10 ps (rise +1.69, fall −1.31 ps at tap 0 code 0; 69b676e), against the
+2 ps limit; the rest is the DQ line's master input dummy, whose output couples 0.83 fF to its
+data tap inside the taps block. It stays in `signoff/pending` as `dq_line_match`; the other
+three corners were not run on the extraction. The lane runs the DQ line at fixed code 64
+(`doc/notes/dq-line-code-extracted.md`).
+
 ### Layout of the delay lines
 
 `layout/sdl_layout.py` (`make layout`, KLayout's Python module) draws both lines from the same
@@ -871,13 +896,24 @@ runs tap 0 at codes 0 and 255 and tap 1 at code 0, and the data section's range 
 step must be at least −15 ps (the step limit of row delay_step), so that the fine codes reach
 across a coarse step at every corner.
 
-FIGURES_SDL_CODE
+| Figure (bench `sdl_code`, extraction) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| delay at tap 0, code 0 (ps) | 3810 | 4810 | 5042 | 3162 |
+| delay at tap 0, code 255 (ps) | 5203 | 7339 | 7302 | 3919 |
+| data section's range (ps) | 1393 | 2529 | 2260 | 757 |
+| mean step (ps) | 5.46 | 9.92 | 8.86 | 2.97 |
+| coarse step, tap 0 to tap 1 (ps) | 152.0 | 194.3 | 198.6 | 126.6 |
+| fine_overlap, range less coarse step (ps; row: at least −15) | 1241 | 2334 | 2061 | 630 |
+
+Run: `signoff run signoff/sdl.toml` in `.ci/run` on a fresh clone of 50a76c0, stock build.
 
 The layout fault `layout_unit_plate_open` (`tests/faults/layout_unit_plate_open.patch`, the via2
 that joins a lower unit's plate to its switch left out in stage column 32 of every section) is
-planted by CI in a copy, rebuilt with `make layout`, and must fail LVS; planted by hand in a copy
-it gave 1853 nets in the layout against 1847 in the schematic for sdl (6 floating plates) and
-656 against 654 for sdl_dq, with DRC still clean. The slips met while drawing are in
+planted by CI in a copy, rebuilt with `make layout`, and must fail LVS (the faults check of
+`signoff/sdl.toml` in Run times). Planted by hand in a copy of an earlier layout (cf2a629, with
+`signoff run --only drc,lvs` on a scratch configuration of both lines) it gave 1853 nets in the
+layout against 1847 in the schematic for sdl (6 floating plates) and 656 against 654 for sdl_dq,
+with DRC still clean. The slips met while drawing are in
 `doc/notes/sdl-layout-slips.md`.
 
 ### Phase generator
@@ -1139,10 +1175,17 @@ edge code moves one line a word at most.
 
 - The sampling-point budget lines for the master loop (edge offset 10 ps, master lag 10 ps) are
   missed at ss_cold in the model and the logic bench (see Model and `signoff/pending`).
-- The master detector's `mpd_r` flips 22 to 41 ps before one UI at the four corners against
-  ±20 ps, so the summed votes rest 7 to 26 ps early; `mpd_f` is within ±11 ps. A smaller
-  decision-stage pull-up meets the flip points at three corners but reads early from 1.3 UI on at
-  ss_cold (see the strobe delay line).
+- The master detector's flip points depend strongly on its flop's own wire: the first drawn flop,
+  with its two clock phases side by side, stuck at both slow corners, and the redrawn one moves
+  its `mpd_r` flip by about 13 ps for each fF on a clock phase at ss_cold. On the extraction
+  `mpd_r` sits about 28 ps before one UI at tt (see Model and `mpd_flip_points` in
+  `signoff/pending`); `make detector` still bisects the schematic.
+- With the delay lines extracted, the lane and the sweep cost more CPU than their lines in the
+  architecture's budget, and the whole CI run takes longer (see CPU and Run times).
+- The DQ line matches the strobe line's data section within 2.10 ps at tt on the extraction,
+  against 2 ps; the other corners were not run on it.
+- The flow script for the logic runs outside CI (`make flow`): it routes clean and meets hold,
+  but misses setup in three RTL paths and takes six times its CPU line (see Flow).
 - The sdl's rise-fall difference at code 0 reaches 11.2, 13.5 and −13.1 ps over the taps at tt,
   ss_cold and ss_hot against 10, from the unselected taps' edges in the selector tree; at tap 0 it
   is within 7.0 ps.
@@ -1170,8 +1213,8 @@ edge code moves one line a word at most.
   and `signoff/pending`). The logic bench's ss_cold supply step gives the same edge-offset miss
   through the RTL.
 - The stretch row ber_margin, a model estimate, is under 0.25 UI at some corners (see Model).
-- The two delay lines draw 22.0 mW at tt against the 14 mW of the architecture's energy estimate
-  (see Budgets); the row energy is met.
+- The two delay lines draw more than the 14 mW of the architecture's energy estimate at tt (see
+  Budgets); the row energy is met.
 - deser's window and output delay in the model's figures are typed in from `deser.sp` runs at
   tt, and the samplers' decision points at the drift points are held at the corner's.
 - Of the review of the logic as built (G1 to G7 in `doc/design_review.rst`), the lag on the 100 ns
@@ -1184,39 +1227,30 @@ edge code moves one line a word at most.
 
 ## Run times
 
-`.ci/run` on a fresh clone of commit 378835c (with `../shared` beside it, an empty HOME,
-CI=true and the stock ngspice build), signoff running five benches at once on 8 cores and 24 GB:
-42.6 minutes of wall time and 179.6 CPU minutes (user and system time of the whole run). The
-spec check took 2169 s, with SIGNOFF OPEN on it (18 of 21 items, the three flow rows pending);
-the faults check took 351 s and failed on `model_phgen_copy`, since the model bench still stopped
-at two corners with that slip planted (repaired in 86f3757, see Model). The CPU and peak memory
-that each run printed:
+`.ci/run` on a fresh clone of commit 50a76c0 (with `../shared` beside it, an empty HOME, CI=true
+and the stock ngspice build), signoff running five benches at once on 8 cores and 24 GB:
+66.0 minutes of wall time and 273.7 CPU minutes (user and system time of the whole run), exit 0.
+Checks and verdicts as printed: spec OPEN (18 of 21 items passed, 2949 s); faults PASS (3 of 3 items passed, 681 s); drc PASS (2 of 2 items passed, 16 s); lvs PASS (2 of 2 items passed, 19 s); pex PASS (2 of 2 items passed, 19 s); spec PASS (2 of 2 items passed, 266 s); faults PASS (1 of 1 items passed, 15 s); outdriftslice OPEN, sdl: PASS.
+The CPU and peak memory that each run printed:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Budget |
 |---|---|---|---|---|---|
-| lane, whole (block figures / transient), CPU s | 925 (144 / 792) | 870 (152 / 728) | 844 (150 / 706) | 904 (140 / 780) | 1200 |
-| lane, peak MB: ngspice / largest child / bench | 4132 / 4125 / 177 | 4132 / 4124 / 176 | 4132 / 4124 / 177 | 4132 / 4124 / 179 | |
-| model, whole, CPU s | 236 | 241 | 241 | 207 | 360 |
-| model, peak MB: ngspice / largest child / bench | 1123 / 1117 / 158 | 1123 / 1117 / 158 | 1123 / 1117 / 159 | 1123 / 1117 / 157 | |
-| sdl_sweep, CPU s / peak MB | 1278 / 1708 | 1276 / 1705 | 1247 / 1712 | 1299 / 1725 | 1500 |
-| logic with its reset test, CPU s | 125 | | | | 300 |
-| rx_pair, 50 samples, CPU s / peak MB | 57.5 / 104.5 | | | | |
-| channel, CPU s / peak MB | 0.6 / 53.3 | | | | |
+| lane, whole (block figures / transient), CPU s | 1266 / 203 / 1080 | 1121 / 220 / 917 | 1124 / 213 / 925 | 1190 / 194 / 1016 | 1200 |
+| lane, peak MB: ngspice / largest child / bench | 4164 / 4156 / 183 | 4163 / 4155 / 180 | 4163 / 4156 / 180 | 4164 / 4156 / 182 | |
+| model, whole, CPU s | 293 | 344 | 262 | 268 | 360 |
+| model, peak MB: ngspice / largest child / bench | 1136 / 1130 / 186 | 1136 / 1130 / 187 | 1136 / 1130 / 188 | 1136 / 1130 / 189 | |
+| sdl_sweep, CPU s / peak MB | 1895 / 1755 | 1813 / 1755 | 1816 / 1755 | 1800 / 1755 | 1500 |
+| logic with its reset test, CPU s | 187.6 | | | | 300 |
+| rx_pair, one sample, CPU s / peak MB | 1.1 / 104.5 | | | | |
+| channel, CPU s / peak MB | 0.4 / 53.3 | | | | |
 
-The four lanes and the tt sweep ran first, five at once, for about 15 minutes, and the other
-three sweeps after them with the model, logic and rx_pair benches, for about 22; the faults
-check followed.
+The four lanes and the tt sweep ran first, five at once, then the other three sweeps with the
+model, logic and rx_pair benches; the faults check and `signoff/sdl.toml` (DRC, LVS, extraction,
+bench `sdl_code` at four corners and the layout fault) followed.
 
-`.ci/run` on a fresh clone of 86f3757, the same way: 44.4 minutes of wall time and 185.2 CPU
-minutes, spec OPEN (18 of 21, the three flow rows pending, 2210 s), faults PASS (3 of 3, 410 s),
-SIGNOFF OPEN, exit 0. Every row's figure equalled the run above; the CPU a corner was lane 893 to
-976 s, model 206 to 239 s, sweep 1257 to 1320 s, logic 124 s. With the phase generator slip
-planted the model bench gave drift_margin 0.111, 0, 0 and 0.154 UI at tt, ss_cold, ss_hot and
-ff_hot. The commits after 86f3757 change documents, two deck-writing helpers whose output was
-checked byte for byte against the code before, and the names of the energy-part sources in
-Python; they were not run through `.ci/run`, and `signoff sim ... lane --corner tt` on the last
-of them (faster build) gave the same figures (0 errors in 128 bits, 18.7082 pJ/bit).
-
-Earlier CI runs, for comparison: e821839 took 105 minutes of wall time and 419 CPU minutes with
-four benches at once (a lane corner 2090 to 2310 CPU s, a sweep corner 2809 to 2938 s, a model
-corner 483 to 533 s), and 3709c43 80 minutes and 314 CPU minutes.
+Earlier CI runs, for comparison, all on the schematic delay lines: 378835c took 42.6 minutes of
+wall time and 179.6 CPU minutes (a lane corner 844 to 925 CPU s, a sweep corner 1247 to 1299 s,
+a model corner 207 to 241 s), 86f3757 44.4 minutes and 185.2 CPU minutes, e821839 105 minutes
+and 419 CPU minutes with four benches at once, and 3709c43 80 minutes and 314 CPU minutes. A
+run of 69b676e, the layout before its last DQ-line and model repairs, was stopped after its
+lanes and sweeps (see `doc/notes/dq-line-code-extracted.md`).
