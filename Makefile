@@ -1,5 +1,4 @@
 VENV := build/venv
-# KLayout's Python, which draws the layouts; the environment names it
 PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt
 

@@ -489,6 +489,12 @@ The levers, each measured on the stock build:
 - Runs in one folder share a `.spiceinit` written once and whole, and a run whose log lacks the
   compatibility mode fails (`doc/notes/spiceinit-race.md`).
 
+- The whole run against the budget: CI on 50a76c0 took 66.0 minutes of wall time, 16 minutes
+  over the 50 aimed at and 6 over the 60-minute hard line, and 273.7 CPU minutes against the
+  table's 290 (which also holds the flow's 12, not run in CI). By bench, the lane took 18.7 to
+  21.1 CPU minutes a corner against 20 (over at tt by 1.1), the sweep 30.0 to 31.6 against 25
+  (over at every corner by 5.0 to 6.6), the model 4.4 to 5.7 against 6; the sweeps start after
+  the lanes, since memory holds CI to five benches at once, and set the wall time.
 - With the delay lines extracted, the lane and the sweep went over their lines: Magic's extraction
   adds 16 436 wire capacitors to the strobe line and 4231 to the DQ line (4038 of the strobe
   line's under 0.01 fF), and on the sdl alone at tt (`sdl_code.sp`) they took 260 s where the same
@@ -864,10 +870,10 @@ Floorplan:
 | area (signoff's `area_um2`) | 27 436 µm² | 21 172 µm² |
 | fine section | 496.6 x 10.85 µm, 5388 µm², column pitch 7.6 µm | the same |
 | MOSFETs / MIM units in the extraction | 2186 / 767 | 818 / 255 |
-| wire capacitors in the extraction | 16 436 | 4231 |
+| wire capacitors in the extraction | 16 436 | 4234 |
 
-Wire capacitance from Magic's extraction (`signoff extract signoff/sdl.toml` on the merged
-layout, the sum of each net's `Cw` lines), against the estimated wire loads that the schematic
+Wire capacitance from Magic's extraction (`signoff extract signoff/sdl.toml` on the layout of
+50a76c0, the sum of each net's `Cw` lines), against the estimated wire loads that the schematic
 carried before the lines were drawn:
 
 | Net | Extracted | Schematic's estimate |
@@ -879,7 +885,7 @@ carried before the lines were drawn:
 | coarse chain nodes c0..c7, t0..t7 | 1.99 to 2.10 fF | 3 fF |
 | tap buffer outputs tb0..tb7 | 5.26 to 5.38 fF | 3 fF |
 | data / edge tap (sdl) | 11.09 / 11.73 fF | 4 fF |
-| data tap (sdl_dq) | 10.14 fF | 4 fF |
+| data tap (sdl_dq), with 2.24 fF to the dummy selector's output beside it | 11.37 fF | 4 fF |
 | outd / oute / outm inside sdl | 4.37 / 3.94 / 6.53 fF | none (outm: a 20 fF stand-in, now a 3 x 3 µm MIM of 19.85 fF at tt) |
 | code lines of the data / edge / master section | 1.23 to 1.25 / 4.70 to 4.78 / 7.33 to 8.14 fF | none |
 
