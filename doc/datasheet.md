@@ -196,8 +196,9 @@ The edge-offset error is the largest distance of the edge code from half the cod
 the data code, in time, through the step and ramp cases, against the 10 ps that the budget gives
 the master loop; the master's lag on the step is held to 10 ps and the data code's lag to 25 ps,
 its dither to 15 ps, all at ss_cold. The edge offset and the master's lag are over their lines
-there (`edge_offset_budget` in `signoff/pending`); the data code's lag as a 24-word mean is inside
-25 ps at ss_cold (25.2 ps on the step down at tt), and its spread is in `loop_dither`.
+there (`edge_offset_budget` in `signoff/pending`), and so is the data code's lag as a 24-word
+mean at ss_cold, 42.0 and 33.5 ps on the step up and down against 25 (`data_lag_budget`); its
+spread is in `loop_dither`.
 The `mpd_r` flip point sits 28 ps before one UI at ss_cold (see the strobe delay line), the edge
 offset moves one unit a counted word, and the master waits for its own votes near lock. The
 model's samplers' eye is wider than the lane's (see Lane), since its receiver delay does not
