@@ -354,21 +354,22 @@ met1 to met4 of the routed logic (`doc/plots/plot_flow_layout.py` on the flow's 
 The architecture holds the eye at both slow corners to 0.84 UI at the receiver output, 0.81 UI
 after the DQ sdl and 0.80 UI at the samplers. The budget at the samplers rose from 0.76 UI when the
 master loop's lag and dither entered the sampling-point budget. The lane columns below are from
-CI's run with the routes; the DQ path deck's columns are from its runs before the routes and were
-not repeated.
+CI's run of 50a76c0 (extraction, 128 bits); the DQ path deck's columns are from its runs before the
+routes (schematic) and were not repeated.
 
 | Point | Budget | ss_cold, lane | ss_hot, lane | ss_cold, DQ path deck | ss_hot, DQ path deck | ss_cold / ss_hot, `rx.sp` |
 |---|---|---|---|---|---|---|
 | receiver output | 0.84 UI | 0.861 | **0.827** | **0.839** | 0.854 | 0.863 / 0.866 |
 | DQ sdl output at code 32 | 0.81 UI | | | 0.821 | 0.836 | |
-| samplers' input, dq − dqb | 0.80 UI | 0.857 | 0.838 | 0.844 | 0.844 | |
+| samplers' input, dq − dqb | 0.80 UI | 0.820 | **0.729** | 0.844 | 0.844 | |
 
-The lane figures are from CI's bench `lane` (128 bits). Before the routes, CI's run of b744661
+The lane figures are from CI's bench `lane` on 50a76c0 (128 bits, extraction). Before the routes, CI's run of b744661
 gave 0.865 and 0.823 UI at the receiver output and 0.865 and 0.759 UI at the samplers. The DQ path deck
 (`benches/blocks/dqpath.sp` through `python3 -m outdrift.path --corner CORNER`, 144 PRBS7 bits
 from a bench source behind 40 Ω through the DQ line, pads and termination, run outside CI on the
 present cells with the DQ sdl at the lane's code 32, schematic) measures the point after the DQ
-sdl, which the lane does not save. It meets every point of the budget at both slow corners. With
+sdl, which the lane does not save. It meets every point of the budget at both slow corners but
+the receiver output at ss_cold, 0.839 UI against 0.84. With
 the 32-stage delay line it gave 0.794 and 0.816 UI after the DQ sdl and 0.814 and 0.821 UI at the
 samplers; with the DQ sdl at code 128, 0.781 and 0.784 UI after it (`doc/notes/dq-sdl-code.md`);
 with the receiver before the present one, 0.754 and 0.671 UI (`doc/notes/dq-path-trace.md`).
@@ -379,9 +380,10 @@ not, and between the receiver output and the samplers the lane shortens them fur
 deck does: in a lane run at ss_hot on the present cells outside CI (`signoff sim ... lane --corner
 ss_hot`, 128 bits), the mean rising and falling crossings, folded into one UI, lie 17.1 ps apart
 at the transmit pad, 15.7 ps at the receiver output and 38.8 ps at dq − dqb, where the deck's DQ
-sdl and data copy add +3.2 and −5.2 ps. With the routes in, the lane's samplers' eye at ss_hot
-is within 0.01 UI of the deck's (0.838 against 0.844 UI), so the untraced part sat on the
-unloaded routes (finding K2). The receiver output's eye at ss_hot, 0.827 UI, misses the 0.84 UI
+sdl and data copy add +3.2 and −5.2 ps. With the routes in and the lines on the schematic, the lane's samplers' eye at ss_hot
+was within 0.01 UI of the deck's (0.838 against 0.844 UI, CI on 378835c), so the untraced part sat
+on the unloaded routes (finding K2); on the extracted lines (CI on 50a76c0) it fell to 0.729 UI,
+below the 0.80 UI budget (pending key eye_budget). The receiver output's eye at ss_hot, 0.827 UI, misses the 0.84 UI
 budget in the lane, where `rx.sp` gives 0.866 UI on its own stimulus.
 
 ### Rise-fall delay difference
