@@ -1263,3 +1263,17 @@ a model corner 207 to 241 s), 86f3757 44.4 minutes and 185.2 CPU minutes, e82183
 and 419 CPU minutes with four benches at once, and 3709c43 80 minutes and 314 CPU minutes. A
 run of 69b676e, the layout before its last DQ-line and model repairs, was stopped after its
 lanes and sweeps (see `doc/notes/dq-line-code-extracted.md`).
+
+## Release bars
+
+`signoff run --release -j2 signoff/outdriftslice.toml` (the models configuration) was run once on
+a fresh clone of c339a2c, after `make layout`, on the faster ngspice build (`FARM_NGSPICE=1`, so
+its times are not CI's): 1 h 45 min of wall time on two cores, 12 914 CPU s of user time, peak
+resident memory 4.26 GB. It ran every bench and exited 1 with `SIGNOFF FAIL outdriftslice (not
+signed off)`: lock PASS (2 of 2), faults PASS (3 of 3, 954 s), spec FAIL (18 of 21, 5353 s). The
+three failed items were flow_routed, flow_setup and flow_hold, which had no bench `flow` in that
+commit; at a release an open row fails where an ordinary run reports it open. Every other row
+gave the figures of CI's run of 50a76c0 (the same commit's design): the stretch row ber_margin was
+printed as missed at ff_hot (0.23 UI against 0.25) and gates nothing. The project's own pending
+keys (the budget lines of `signoff/pending` that are no row of the limits file) are not judged by
+signoff, at a release or otherwise.
