@@ -1,4 +1,14 @@
-"""Command bench `model`: block figures at the corner, training through the logic, the cases."""
+"""Command bench `model`: block figures at the corner, training through the logic, the cases.
+
+The margin to 1e-12 (margin_1e12_ui) is a model estimate. The model's PRBS7 burst gives every
+crossing at the samplers without random jitter, and each sampling moment gets a Gaussian spread
+of sigma (ber_sigma_ps): the clock's random jitter (ber_rj_ps), the pad noise (ber_noise_mv)
+over the slower pad slope (ber_noise_ps) and the samplers' aperture (ber_aperture_ps), in root
+sum of squares. A bit is wrong when either crossing beside it reaches its moment, Q(gap / sigma)
+each, and the rate is the mean over the bits. The margin is the distance from the trained point
+to the nearer offset where that rate passes 1e-12, which for one lone edge is its distance less
+7.03 sigma.
+"""
 
 import argparse
 import json
@@ -159,6 +169,16 @@ def closed_eye(figures, reason, started):
                             + children.ru_stime)}
 
 
+def ber_lines(figures):
+    """What the margin to 1e-12 assumes, printed beside it: the clock's random jitter and the pad
+    noise, the pad noise as time through the slower pad slope, the samplers' aperture, and the
+    Gaussian sigma of all three that the bathtub puts on every sampling moment."""
+    parts = cases.ber_jitter(figures)
+    return {"ber_rj_ps": parts["rj"] * 1e12, "ber_noise_mv": PAD_NOISE * 1e3,
+            "ber_noise_ps": parts["noise"] * 1e12, "ber_aperture_ps": parts["aperture"] * 1e12,
+            "ber_sigma_ps": parts["sigma"] * 1e12, "ber_target": cases.TARGET_BER}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name, when run outside signoff")
@@ -177,6 +197,7 @@ def main():
         "drift_margin_ui": result["drift_margin_ui"],
         "idle_burst_errors": result["idle_burst_errors"],
         "margin_1e12_ui": result["margin_1e12_ui"],
+        **ber_lines(figures),
         "model_eye_rx_ui": result["model_eye_rx_ui"],
         "model_eye_sampler_ui": result["model_eye_sampler_ui"],
         "training_failed": result["training_failed"],

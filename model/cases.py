@@ -310,6 +310,35 @@ def q_function(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
 
 
+def ber_jitter(figures):
+    """The Gaussian spread that the error-rate estimate puts on every sampling moment, in
+    seconds: the clock's random jitter, the pad noise through the slower pad slope, the
+    samplers' aperture, and their root sum of squares."""
+    slope = min(figures.pad_slew_rise, -figures.pad_slew_fall)
+    noise = PAD_NOISE / slope
+    sigma = math.sqrt(CLOCK_JITTER ** 2 + noise ** 2 + figures.aperture ** 2)
+    return {"rj": CLOCK_JITTER, "noise": noise, "aperture": figures.aperture, "sigma": sigma}
+
+
+def error_rate(moments, crossings, offsets, sigma):
+    """Error rate per bit at each offset of the sampling moments: a bit is wrong when either
+    crossing beside its moment wanders past it, a Gaussian tail Q(gap / sigma) each, and the
+    rate is the mean over the bits. A moment on the wrong side of a crossing counts at least 0.5."""
+    rate = np.zeros(len(offsets))
+    for position, offset in enumerate(offsets):
+        moment = moments + offset
+        found = np.searchsorted(crossings, moment) - 1
+        inside = (found >= 0) & (found + 1 < len(crossings))
+        before = moment[inside] - crossings[found[inside]]
+        after = crossings[found[inside] + 1] - moment[inside]
+        wrong = [q_function(early / sigma) + q_function(late / sigma)
+                 for early, late in zip(before, after)]
+        rate[position] = float(np.mean(wrong)) if wrong else 1.0
+        if np.any(before < 0) or np.any(after < 0):
+            rate[position] = max(rate[position], 0.5)
+    return rate
+
+
 def bathtub(figures, codes, seed=1, points=401):
     """Error rate against the sampling point's offset from where the codes put it, from the
     crossings of a PRBS7 burst at the samplers and Gaussian jitter: the clock's, the pad noise
@@ -319,26 +348,13 @@ def bathtub(figures, codes, seed=1, points=401):
     bits = prbs.prbs7(127 * 8)
     link.sample(bits, codes)
     dq, moments = link.last["dq"], link.last["moments"]["d"]
-    slope = min(figures.pad_slew_rise, -figures.pad_slew_fall)
-    sigma = math.sqrt(CLOCK_JITTER ** 2 + (PAD_NOISE / slope) ** 2 + figures.aperture ** 2)
+    sigma = ber_jitter(figures)["sigma"]
     offsets = np.linspace(-UI, UI, points)
     if np.any(link.last["lost"]):
         return offsets, np.full(points, 0.5), sigma
     index = np.nonzero(~np.isnan(dq))[0]
     crossings = dq[index]
-    rate = np.zeros(points)
-    settled = moments[40:-40]
-    for position, offset in enumerate(offsets):
-        moment = settled + offset
-        found = np.searchsorted(crossings, moment) - 1
-        inside = (found >= 0) & (found + 1 < len(crossings))
-        before = moment[inside] - crossings[found[inside]]
-        after = crossings[found[inside] + 1] - moment[inside]
-        wrong = [q_function(gap / sigma) for gap in np.concatenate((before, after))]
-        rate[position] = float(np.mean(wrong)) if wrong else 1.0
-        if np.any(before < 0) or np.any(after < 0):
-            rate[position] = max(rate[position], 0.5)
-    return offsets, rate, sigma
+    return offsets, error_rate(moments[40:-40], crossings, offsets, sigma), sigma
 
 
 def margin_at(offsets, rate, target=TARGET_BER):

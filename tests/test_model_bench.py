@@ -1,3 +1,4 @@
+import math
 import json
 
 import pytest
@@ -50,3 +51,31 @@ def test_plot_reads_only_whole_bathtub_files(tmp_path):
         plot.read(path)
     with pytest.raises(ValueError):
         plot.read(tmp_path / "none.json")
+
+
+def test_ber_assumptions_printed_beside_the_margin(monkeypatch, capsys):
+    import dataclasses
+    figures = dataclasses.replace(ideal(), pad_slew_rise=2e9, pad_slew_fall=-1e9,
+                                  aperture=4e-12)
+    result = bench.closed_eye(figures, "cal_fail after 1 words", 0.0)
+    monkeypatch.setattr(bench, "Setting", lambda *args: None)
+    monkeypatch.setattr(bench, "run", lambda setting: result)
+    monkeypatch.setattr(bench.sys, "argv", ["model.bench", "--corner", "tt"])
+    assert bench.main() == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    names = [name for name, _ in lines]
+    values = dict(lines)
+    start = names.index("margin_1e12_ui")
+    assert names[start:start + 7] == ["margin_1e12_ui", "ber_rj_ps", "ber_noise_mv",
+                                      "ber_noise_ps", "ber_aperture_ps", "ber_sigma_ps",
+                                      "ber_target"]
+    assert float(values["ber_rj_ps"]) == pytest.approx(2.0)
+    assert float(values["ber_noise_mv"]) == pytest.approx(2.0)
+    assert float(values["ber_noise_ps"]) == pytest.approx(2.0)
+    assert float(values["ber_aperture_ps"]) == pytest.approx(4.0)
+    assert float(values["ber_sigma_ps"]) == pytest.approx(math.sqrt(4 + 4 + 16))
+    assert float(values["ber_target"]) == pytest.approx(1e-12)
+    # the figures printed before are all still there, once each
+    for name in ("drift_margin_ui", "idle_burst_errors", "model_eye_rx_ui",
+                 "model_eye_sampler_ui", "clock_jitter_ps", "pad_noise_mv", "cpu_s"):
+        assert names.count(name) == 1

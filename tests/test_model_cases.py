@@ -114,3 +114,63 @@ def test_lag_and_dither_read_the_loop_state():
     slice_.trace = []
     with pytest.raises(RuntimeError):
         cases.step_lag(slice_, 1497)
+
+
+def test_ber_jitter_parts_and_the_slower_pad_slope():
+    """2 mV over 1 mV/ps is 2 ps, whichever edge is the slower; the sum is root sum of squares."""
+    import dataclasses
+    for rise, fall in ((1e9, -2e9), (2e9, -1e9)):
+        figures = dataclasses.replace(ideal(), pad_slew_rise=rise, pad_slew_fall=fall,
+                                      aperture=3e-12)
+        parts = cases.ber_jitter(figures)
+        assert parts["rj"] == pytest.approx(2e-12, rel=1e-9)
+        assert parts["noise"] == pytest.approx(2e-12, rel=1e-9)
+        assert parts["aperture"] == pytest.approx(3e-12, rel=1e-9)
+        assert parts["sigma"] == pytest.approx(math.sqrt(4 + 4 + 9) * 1e-12, rel=1e-9)
+
+
+def test_bathtub_uses_the_printed_sigma():
+    import dataclasses
+    figures = dataclasses.replace(ideal(), aperture=1.5e-12)
+    codes = cases.centre_codes(Link(figures, 1), tap=0)
+    _, _, sigma = cases.bathtub(figures, codes, points=41)
+    assert sigma == cases.ber_jitter(figures)["sigma"]
+    assert sigma == pytest.approx(math.hypot(CLOCK_JITTER, 1.5e-12), rel=0.01)
+
+
+# Q(x) = 1e-12 at x = 7.0345
+Q_AT_1E12 = 7.0345
+
+
+def centred_rate(sigma, points=4001):
+    """Crossings every 500 ps and a bit's moment in the middle of each UI, so the nearer crossing
+    lies 250 ps away at offset 0."""
+    crossings = np.arange(0, 40) * UI
+    moments = crossings[5:-5] + UI / 2
+    offsets = np.linspace(-UI / 2, UI / 2, points)
+    return offsets, cases.error_rate(moments, crossings, offsets, sigma)
+
+
+@pytest.mark.parametrize("sigma", [5e-12, 10e-12])
+def test_margin_to_1e12_is_the_gap_less_seven_sigma(sigma):
+    offsets, rate = centred_rate(sigma)
+    margin = cases.margin_at(offsets, rate)
+    assert margin == pytest.approx(UI / 2 - Q_AT_1E12 * sigma, abs=0.3e-12)
+
+
+def test_error_rate_counts_both_crossings_of_a_bit():
+    # at offset 0 both crossings lie 3 sigma away: rate 2 Q(3), not Q(3)
+    sigma = UI / 2 / 3
+    offsets, rate = centred_rate(sigma, points=5)
+    assert rate[2] == pytest.approx(2 * cases.q_function(3.0), rel=1e-9)
+    # moved 1 sigma late: Q(4) early and Q(2) late
+    offsets = np.array([sigma])
+    rate = cases.error_rate(np.arange(5, 35) * UI + UI / 2, np.arange(0, 40) * UI, offsets, sigma)
+    assert rate[0] == pytest.approx(cases.q_function(4.0) + cases.q_function(2.0), rel=1e-9)
+
+
+def test_doubled_sigma_shows_in_the_margin():
+    narrow = cases.margin_at(*centred_rate(5e-12))
+    wide = cases.margin_at(*centred_rate(10e-12))
+    assert narrow - wide == pytest.approx(Q_AT_1E12 * 5e-12, abs=0.3e-12)
+

@@ -142,6 +142,24 @@ start from its codes. Each case runs as its own process with a fixed seed:
   Gaussian of the clock jitter, the pad noise through the pad slope and the aperture. This is an
   estimate of the model with that noise and jitter, not a measured rate.
 
+The error-rate estimate assumes 2 ps rms random jitter on every sampling clock edge (printed as
+`ber_rj_ps`) and 2 mV rms noise at the receiver input (`ber_noise_mv`). The noise becomes time
+through the slower of the two pad slopes (`ber_noise_ps`), and the samplers' aperture
+(`ber_aperture_ps`) is added as a third Gaussian, all three in root sum of squares
+(`ber_sigma_ps`, also printed as `jitter_sigma_ps`). The crossings themselves come from the
+model's burst without random jitter, so their data-dependent spread is deterministic. The 1e-12
+figure is extrapolated from Gaussian tails alone: a bit is wrong when either crossing beside its
+sampling moment moves past it, with probability Q(gap / sigma) each, the rate is the mean of that
+over the burst's bits, and the margin is the distance from the trained point to the nearer offset
+where the rate passes 1e-12. For one edge alone this is its distance less 7.03 sigma
+(Q(7.03) = 1e-12). No tail beyond the Gaussian (bounded or supply-induced jitter, crosstalk) is
+in the estimate.
+
+The figures below were made before the rate counted both crossings beside a bit: it took the mean
+over both crossings' tails, half the rate, which moves the margin by about 0.1 sigma (0.7 ps,
+0.0014 UI, at ss_cold's 6.8 ps and 1.4 ps, 0.003 UI, at ff_hot's 14.1 ps). They have not been
+rerun with the counted rate.
+
 drift_margin is the smallest distance of a data sampler's decision from the nearer crossing at
 the samplers over the ramp and step cases.
 
