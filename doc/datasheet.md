@@ -834,6 +834,23 @@ data tap inside the taps block. It stays in `signoff/pending` as `dq_line_match`
 three corners were not run on the extraction. The lane runs the DQ line at fixed code 64
 (`doc/notes/dq-line-code-extracted.md`).
 
+The DQ line alone has its own row in `signoff/sdl.toml`, bench `dq_line` (`benches/dq_line.sp`):
+Magic's extraction of `sdl_dq` at its fixed code 64 on tap 0, driven at 1 GHz through a copy of
+the receiver's output inverter and the 20 fF receiver route and loaded by the phase generator's
+split inverter and its 20 fF route. The row `dq_rise_fall` holds its rising less falling delay,
+the mean over the third to fifth edge of each direction, to the duty table's 10 ps for the sdl at
+any code in use. Runs: `FARM_NGSPICE=0 signoff sim signoff/sdl.toml dq_line --corner CORNER` on
+c7d75aa with benches/dq_line.sp as committed there, stock build, extracted layout, 5 edges a direction:
+
+| Corner | rise / fall delay | rise − fall | CPU | peak memory |
+|---|---|---|---|---|
+| tt | 4195.2 / 4187.9 ps | 7.27 ps | 24.0 s | 672 MB |
+| ss_cold | 5501.8 / 5450.9 ps | 50.87 ps | 19.8 s | 672 MB |
+| ss_hot | 5625.4 / 5611.1 ps | 14.34 ps | 18.9 s | 672 MB |
+| ff_hot | 3386.7 / 3376.2 ps | 10.52 ps | 20.1 s | 672 MB |
+
+The row is met at tt only, and stands in `signoff/pending` (`doc/notes/sdl-dq-rise-fall.md`).
+
 ### Layout of the delay lines
 
 `layout/sdl_layout.py` (`make layout`, KLayout's Python module) draws both lines from the same
