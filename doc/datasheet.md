@@ -1013,12 +1013,18 @@ as its parameter; each run checks every known sample, every bit in order and the
 | Corner | lower end | upper end | runs |
 |---|---|---|---|
 | tt | −50 ps (−0.10 UI); −55 fails | 675 ps (1.35 UI); 682.5 fails | 20 |
-| ss_cold, ss_hot, ff_hot | not bisected | not bisected | 1 each, at 250 ps, every byte right |
+| ss_cold | −50.6 ps (−0.10 UI); −53.75 fails | 741.25 ps (1.48 UI); 745 fails | 12 |
+| ss_hot, ff_hot | not bisected | not bisected | 1 each, at 250 ps, every byte right |
 
-At 250 ps the margins that set the two ends are 271 and 398 ps at ss_cold, 293 and 418 ps at
-ss_hot and 276 and 352 ps at ff_hot, against 274 and 370 ps at tt, so the window there should lie
-within a few tens of ps of tt's; that is an estimate, not a run, and `signoff/pending` keeps
-`deser_window` until the ends are bisected (`doc/notes/deser-window.md`). The logic keeps the edge
+The ss_cold ends are from `FARM_NGSPICE=1 python3 -m outdrift.deserwin --corner ss_cold --jobs 1
+--low -35 -60 --high 685 715` on the faster ngspice build, schematic, with deser.sp as committed
+in this section's commit; the upper guess passed and the bracket moved out twice. At ss_cold
+the window is as wide as tt's below and 66 ps wider above, so the model's window (tt's, −50 to
+675 ps) lies inside it there. At 250 ps the margins that set the two ends are 293 and 418 ps at
+ss_hot and 276 and 352 ps at ff_hot, against 274 and 370 ps at tt. At ff_hot the upper margin is
+18 ps less than at tt, so its upper end may lie below the model's 675 ps; that is an estimate,
+not a run, and `signoff/pending` keeps `deser_window` until those ends are bisected
+(`doc/notes/deser-window.md`). The logic keeps the edge
 code N/2, about 250 ps, above the data code, 300 ps inside the lower end and 425 ps inside the
 upper one at tt.
 
@@ -1212,6 +1218,34 @@ home, an override) carries the edge code in the same word. The offset moves one 
 word towards (master − data) / 2 and waits a word when the data code moves the same way, so the
 edge code moves one line a word at most.
 
+## Open items and their attempts
+
+Each line of `signoff/pending` is listed here with the attempts at it that the design notes and
+this datasheet record: what was changed, the run, and the figure it gave. Where fewer than three
+attempts are recorded the count is given. What is written comes from the notes and runs named;
+no further run was made for this list except where a run is named with its commit.
+
+| Item | Attempts recorded (change, run, figure) | Count | What is left |
+|---|---|---|---|
+| `outdriftslice:spec:flow_setup` | The constraints were checked and the three failing paths traced (phase detector and tracking loop in clk_word, master clamp and thermometer decode in clk250, FIFO write enable in rclk); `signoff sim flow` on 2 cores on fdba77f gave −28.40, −25.03 and −2.18 ns (`flow-setup-paths.md`). No RTL change has been tried | 0 design changes | the RTL fixes listed in the note |
+| `outdriftslice:spec:flow_routed`, `flow_hold`, `flow` | The flow runs outside CI: 0 router violations, 0 antenna nets, hold +0.126 / +0.068 ns, 70.8 CPU min on 2 cores and 58.7 on 4 (fdba77f) | 0 attempts at its CPU | a flow within 12 CPU min, and setup |
+| `cpu_budget` | (1) Section enables in the lane: 1841 against 1826 CPU s, no gain; (2) master at rest in the sdl deck: 283 against 272 s, no gain; (3) the sdl deck's pulse schedule: block decks from 567 to 282–311 CPU s (`lane-routes-cpu.md`); (4) the DQ line cut to one section: 5002 MOSFETs in the lane instead of 6366; (5) each net's wire lumped to vss in the sdl alone, measured at 151 s against 260 s as extracted | 5 | fine units of two codes, fewer coupled wires in the fine sections |
+| `crossed_corners` | The receiver's rise-fall in four steps (`rx-rise-fall-corners.md`), now within 10 ps at all six; a wider data-copy input in the phase generator, tried and not taken (`phgen-rise-fall.md`) | 2 on the missing blocks (phgen 1, rx 1 step series) | ODT at ss −40 °C low R, driver skew at fs −40 °C, the phase generator's quadrature and divider input rise-fall |
+| `eye_budget` | The DQ line's fixed code: at code 32 CI's lane on 947fdf3 gave 0.850 and 0.733 UI at the samplers at ss_cold and ss_hot (`dq-sdl-code.md`); at code 64 on the extraction, 0.820 and 0.729 UI (50a76c0). The code was moved for drift room, not for the eye (`dq-line-code-extracted.md`) | 0 aimed at the eye | 0.827 UI at ss_hot against 0.84 at the receiver output, 0.820 and 0.729 UI at the samplers against 0.80 |
+| `duty_budget` | sdl: (1) tap buffer as two equal inverters; (2) 1.5/6 fine stage; (3) coarse cell capacitor 1.58 µm (`sdl-duty.md`), from 65 ps at ss_cold to 11.2, 13.5, −13.1 ps at code 0 over the taps. Phase generator: 1/2 µm input inverter and twin (fix), then a 1/2.35 µm data-copy input, which met 5 ps but narrowed the samplers' eye by 0.015 to 0.020 UI and was not taken. Receiver: four steps, +8.1 ps at ss_cold on its own deck | 3 on the sdl, 2 on the phase generator, 4 steps on the receiver | the selector tree's unselected taps, the phase generator's clock splits, DQS duty at ff_hot |
+| `sdl_first_edge` | The cause traced to an off unit's plate floating on a node that rests low; the complementary short and the holding PMOS are written as fixes in `sdl-first-edge.md` and not built. The DQ line's parked input gates were removed with the one-section line (0.02 ps match on 134bb71) | 0 on the strobe line's cell | build the complementary short after review, rerun `sdl_quiet.sp` |
+| `sdl_fine_units` | Emulated on the present cell on the faster build, schematic, 978bab0: ff_hot, ss_cold, ss_hot sweeps and step checks at 2 ps (11.93 ps at ss_cold at 2 ps, 12.68 ps at ss_hot at 10 ps, 13.41 ps read at ss_cold at 10 ps) (`sdl-fine-units.md`) | 1 scheme emulated | build, review U1 to U6 |
+| `energy_parts` | The parts' rails moved to their own sources (`lane-energy-sources.md`), a measurement fix; section enables cut the lane's energy from 20.66 to 18.51 pJ/bit | 1 on the delay lines' power | 25.11 mW against 14 mW at tt |
+| `deser_window` | Not a design fault but runs owed: bisected at tt (20 runs) and at ss_cold (12 runs, faster build, Samplers and deserialiser) | 2 corners of 4 | ss_hot and ff_hot |
+| `mpd_flip_points` | The detector flop redrawn with its clock phases apart (`sdl-detector-layout.md`): from stuck at both slow corners to +5.9 and +0.3 ps, −28.4 ps at tt | 1 redraw | `mpd_r` at tt, `make detector` on the extraction |
+| `edge_offset_budget` | The thermometer register moved to the next code (four cycles): master inside its zone, edge offset still 20.5 and 35.1 ps against 10 (`logic-supply-step-lag.md`) | 1 | a feed-forward of the offset, or a budget line for one unit a word |
+| `model_sampler_eye` | None recorded beyond the cause named in the pending line (receiver delay independent of pad slope, superposed pulses) | 0 | a slope-dependent receiver delay in the model |
+| `model_figures` | None recorded; deser's window and output delay remain typed in from tt | 0 | measured figures at each corner within the model's CPU line |
+| `ber_margin` | The rate now counts both crossings beside a bit (this datasheet, Model); the figures were not rerun. No design change recorded against it | 0 design changes | 0.235 and 0.230 UI at ss_cold and ff_hot against 0.25 |
+| `loop_dither` | The model's lag and dither printed from the loop state (`model-loop-lag-dither.md`); with the link's drift figures set to zero the loop spreads over 2 codes at 1.80 V | 0 design changes | the dither as distance from the sampling point |
+| `dq_line_match` | The dummy selector's output run beside the DQ line's data tap: from 10 to 14 ps late to 2.10 ps at tt (69b676e) | 1 | the master input dummy's 0.83 fF, the other corners |
+| `sdl:spec:dq_rise_fall` | First run of the row (below, Strobe delay line); no change yet (`sdl-dq-rise-fall.md`) | 0 | trace the cause at ss_cold |
+
 ## Known weaknesses
 
 - The sampling-point budget lines for the master loop (edge offset 10 ps, master lag 10 ps) are
@@ -1235,7 +1269,8 @@ edge code moves one line a word at most.
   at the four corners against 5, with a quadrature error of 9.4 to 17.2 ps against 10 on its own
   deck and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
   against 10. These decks were not rerun with the routes.
-- deser's window for the edge clocks is bisected at tt only (−0.10 to 1.35 UI).
+- deser's window for the edge clocks is bisected at tt (−0.10 to 1.35 UI) and ss_cold (−0.10 to
+  1.48 UI) only.
 - The first strobe edge from the rested operating point is up to 3.45 ps early at ss_cold and
   2.84 ps late at ss_hot, and 2.04 ps late on the master after 1 µs at ss_hot, against the 2 ps
   aimed at: an off unit's plate floats on a node that rests low (see the strobe delay line). The

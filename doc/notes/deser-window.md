@@ -38,7 +38,7 @@ failed on s0 alone (`rd4` on rises 2 and 9, `rd0` on rises 4 and 5).
 | Corner | lower end (ps, UI) | upper end (ps, UI) | runs |
 |---|---|---|---|
 | tt | −50 (−0.10), −55 fails | 675 (1.35), 682.5 fails | 20 |
-| ss_cold | not bisected | not bisected | 1 (at 250 ps, passes) |
+| ss_cold | −50.625 (−0.10), −53.75 fails | 741.25 (1.48), 745 fails | 12 |
 | ss_hot | not bisected | not bisected | 1 (at 250 ps, passes) |
 | ff_hot | not bisected | not bisected | 1 (at 250 ps, passes) |
 
@@ -67,3 +67,11 @@ run at tt (ps): 250, 10, 0, −15, −20, −25, −35, −40, −45, −50 pass
 622.5, 626.25, 630, 645, 652.5, 656.25, 660, 675 pass, 682.5 fails. The 250 ps runs at ss_cold, ss_hot and
 ff_hot are `deserwin.run` calls into the driver's folders. Deck `benches/blocks/deser.sp` with the
 route table's loads, schematic, both bursts at every run.
+
+At ss_cold, `FARM_NGSPICE=1 python3 -m outdrift.deserwin --corner ss_cold --jobs 1 --low -35 -60
+--high 685 715` (faster ngspice build, schematic, one run at a time). Offsets run (ps): 250,
+−47.5, −50.625 pass, −53.75 fails; 700, 707.5, 711.25, 715, 730, 737.5, 741.25 pass, 745 fails.
+The lower end sits where tt's does, 26 ps past its zero margin as estimated. The upper end came 93
+ps past its zero margin, not 55 as at tt, so the estimate of 700 ps was 41 ps short: the overrun
+past zero does not carry over from tt, and the other corners' estimates above are not to be
+relied on.

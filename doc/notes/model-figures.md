@@ -20,7 +20,8 @@ temperature point).
 | `model_link_drift` | the link of `model_link` with VDDQ and VREF stepping with VDD, at the corner and each drift point | shifts of the DQ and DQS pad crossings, the receiver delay and the pad levels from the corner's |
 
 deser's window and its output delays are typed in from the project's `deser.sp` runs and marked
-provisional in each figures file, as are the samplers' decision points at the drift points, which
+provisional in each figures file (the window is tt's, −50 to 675 ps, at every corner; bisected at
+ss_cold it is −50.6 to 741.25 ps, which holds it, and ss_hot and ff_hot are not bisected), as are the samplers' decision points at the drift points, which
 are held at the corner's.
 
 ## Failures met on the way
