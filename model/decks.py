@@ -1034,7 +1034,8 @@ def measure_backend(setting, points, link):
 # and deserialiser): the window bisected at tt only, the output delays at every corner. A run of
 # that deck costs more than this bench's whole CPU line, so these figures are marked provisional.
 # Bisected ends at the other corners, for comparison with the tt window taken here:
-# ss_cold -50.6 to 741.25 ps, which holds this window. ss_hot and ff_hot are not bisected.
+# ss_cold -50.6 to 741.25 ps and ss_hot -80 to 729.5 ps, which hold this window. ff_hot is not
+# bisected.
 DESER_WINDOW = (-50e-12, 675e-12)
 DESER_OUTPUT = {"tt": (372e-12, 412e-12), "ss_cold": (495e-12, 551e-12),
                 "ss_hot": (482e-12, 541e-12), "ff_hot": (301e-12, 333e-12)}

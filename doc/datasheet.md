@@ -1014,7 +1014,8 @@ as its parameter; each run checks every known sample, every bit in order and the
 |---|---|---|---|
 | tt | −50 ps (−0.10 UI); −55 fails | 675 ps (1.35 UI); 682.5 fails | 20 |
 | ss_cold | −50.6 ps (−0.10 UI); −53.75 fails | 741.25 ps (1.48 UI); 745 fails | 12 |
-| ss_hot, ff_hot | not bisected | not bisected | 1 each, at 250 ps, every byte right |
+| ss_hot | −80 ps (−0.16 UI); −85 fails | 729.5 ps (1.46 UI); 733.4 fails | 17 |
+| ff_hot | not bisected | not bisected | 1, at 250 ps, every byte right |
 
 The ss_cold ends are from `FARM_NGSPICE=1 python3 -m outdrift.deserwin --corner ss_cold --jobs 1
 --low -35 -60 --high 685 715` on the faster ngspice build, schematic, with deser.sp as committed
@@ -1236,7 +1237,7 @@ no further run was made for this list except where a run is named with its commi
 | `sdl_first_edge` | The cause traced to an off unit's plate floating on a node that rests low; the complementary short and the holding PMOS are written as fixes in `sdl-first-edge.md` and not built. The DQ line's parked input gates were removed with the one-section line (0.02 ps match on 134bb71) | 0 on the strobe line's cell | build the complementary short after review, rerun `sdl_quiet.sp` |
 | `sdl_fine_units` | Emulated on the present cell on the faster build, schematic, 978bab0: ff_hot, ss_cold, ss_hot sweeps and step checks at 2 ps (11.93 ps at ss_cold at 2 ps, 12.68 ps at ss_hot at 10 ps, 13.41 ps read at ss_cold at 10 ps) (`sdl-fine-units.md`) | 1 scheme emulated | build, review U1 to U6 |
 | `energy_parts` | The parts' rails moved to their own sources (`lane-energy-sources.md`), a measurement fix; section enables cut the lane's energy from 20.66 to 18.51 pJ/bit | 1 on the delay lines' power | 25.11 mW against 14 mW at tt |
-| `deser_window` | Not a design fault but runs owed: bisected at tt (20 runs) and at ss_cold (12 runs, faster build, Samplers and deserialiser) | 2 corners of 4 | ss_hot and ff_hot |
+| `deser_window` | Not a design fault but runs owed: bisected at tt (20 runs), ss_cold (12) and ss_hot (17, `--jobs 2 --low -60 -80 --high 745 775`), faster build (Samplers and deserialiser) | 3 corners of 4 | ff_hot |
 | `mpd_flip_points` | The detector flop redrawn with its clock phases apart (`sdl-detector-layout.md`): from stuck at both slow corners to +5.9 and +0.3 ps, −28.4 ps at tt | 1 redraw | `mpd_r` at tt, `make detector` on the extraction |
 | `edge_offset_budget` | The thermometer register moved to the next code (four cycles): master inside its zone, edge offset still 20.5 and 35.1 ps against 10 (`logic-supply-step-lag.md`) | 1 | a feed-forward of the offset, or a budget line for one unit a word |
 | `model_sampler_eye` | None recorded beyond the cause named in the pending line (receiver delay independent of pad slope, superposed pulses) | 0 | a slope-dependent receiver delay in the model |

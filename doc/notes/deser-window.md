@@ -39,7 +39,7 @@ failed on s0 alone (`rd4` on rises 2 and 9, `rd0` on rises 4 and 5).
 |---|---|---|---|
 | tt | −50 (−0.10), −55 fails | 675 (1.35), 682.5 fails | 20 |
 | ss_cold | −50.625 (−0.10), −53.75 fails | 741.25 (1.48), 745 fails | 12 |
-| ss_hot | not bisected | not bisected | 1 (at 250 ps, passes) |
+| ss_hot | −80 (−0.16), −85 fails | 729.5 (1.46), 733.4 fails | 17 (faster build) |
 | ff_hot | not bisected | not bisected | 1 (at 250 ps, passes) |
 
 The window at tt is about 0.1 UI wider below and 0.2 UI wider above than the netlist reading gave:

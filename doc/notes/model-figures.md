@@ -21,7 +21,7 @@ temperature point).
 
 deser's window and its output delays are typed in from the project's `deser.sp` runs and marked
 provisional in each figures file (the window is tt's, −50 to 675 ps, at every corner; bisected at
-ss_cold it is −50.6 to 741.25 ps, which holds it, and ss_hot and ff_hot are not bisected), as are the samplers' decision points at the drift points, which
+ss_cold it is −50.6 to 741.25 ps and at ss_hot −80 to 729.5 ps, which hold it, and ff_hot is not bisected), as are the samplers' decision points at the drift points, which
 are held at the corner's.
 
 ## Failures met on the way
