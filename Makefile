@@ -8,7 +8,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells layout layout-plot flow test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
+.PHONY: all cells layout layout-plot pex flow test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
 
 all: cells test
 
@@ -34,6 +34,21 @@ benches/lib/therm.spice: benches/lib/therm_gen.py cells/sdl_gen.py | $(ENV)
 layout: cells $(ENV)
 	mkdir -p build/gds
 	$(PYTHON) layout/sdl_layout.py
+
+# the drawn lines' extraction that signoff/outdriftslice.toml simulates (its cells' `extracted`),
+# after make layout: Magic's flat netlist from signoff/sdl.toml, which has no `extracted` of its
+# own, in build/extracted/CELL.spice, then its couplings reduced by outdrift.pexreduce into
+# build/pex/CELL.spice. signoff checks the reduced netlist against the schematic and Magic's
+# capacitance at every run, and fails a bench when it is missing.
+PEX_CELLS := sdl sdl_dq
+.PRECIOUS: build/extracted/%.spice
+pex: $(patsubst %,build/pex/%.spice,$(PEX_CELLS))
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/sdl.toml
+	signoff extract signoff/sdl.toml $*
+
+build/pex/%.spice: build/extracted/%.spice outdrift/pexreduce.py | $(ENV)
+	$(PYTHON) -m outdrift.pexreduce $< $@
 
 # the layout's plots in doc/plots, from build/gds/sdl.gds
 layout-plot: layout

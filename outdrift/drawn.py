@@ -1,7 +1,8 @@
 """Which form of a drawn cell a bench's netlist holds, and its inner nets' names in that form.
 
 signoff simulates a drawn cell as Magic's extraction: one flat subcircuit under the line
-"* CELL, extracted by Magic", with the schematic's ports and net names, where the net n of
+"* CELL, extracted by Magic" (or "* CELL, extracted by the project" for the reduction of it that
+outdrift.pexreduce writes and the configuration names as the cell's `extracted`), with the schematic's ports and net names, where the net n of
 instance x1 becomes x1_n. The schematic keeps the hierarchy, so the same net is x1.n. Nets of
 the cell's own level (outm, tb0, tap_data) keep their names in both forms.
 """
@@ -17,6 +18,12 @@ SCHEMATIC = "schematic"
 CONFIGURATION = "signoff/outdriftslice.toml"
 # the [[cell]] keys that make signoff simulate a netlist other than the schematic (kind models)
 DRAWN_KEYS = ("layout", "extracted", "parasitics", "netlist")
+
+
+def headers(cell):
+    """The header lines of a flat extraction, in lower case: Magic's as signoff writes it, and the
+    project's reduction of it (outdrift.pexreduce) as signoff writes a given `extracted` netlist."""
+    return (f"* {cell.lower()}, extracted by magic", f"* {cell.lower()}, extracted by the project")
 
 
 class NetlistFormError(spice.SimulationError):
@@ -46,12 +53,15 @@ def form(text, cell):
     if not ends:
         raise NetlistFormError(f"the subcircuit {cell} has no .ends")
     body = lines[head + 1:ends[0]]
-    # signoff writes the cell's .global cards between the header and the subcircuit
+    # signoff writes the cell's .global cards between the header and the subcircuit, and the
+    # project's reduced extraction (outdrift.pexreduce) comment lines too
     before = head - 1
     while before >= 0 and (not lines[before].strip()
-                           or lines[before].strip().lower().startswith(".global")):
+                           or lines[before].strip().lower().startswith(".global")
+                           or (lines[before].strip().startswith("*")
+                               and lines[before].strip().lower() not in headers(cell))):
         before -= 1
-    marked = (before >= 0 and lines[before].strip().lower() == f"* {cell.lower()}, extracted by magic")
+    marked = before >= 0 and lines[before].strip().lower() in headers(cell)
     defined = {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", "\n".join(lines))}
     instances = [line for line in body if line.strip()[:1].lower() == "x"
                  and [word for word in line.split()[1:] if "=" not in word][-1:][0].lower() in defined]
@@ -61,7 +71,7 @@ def form(text, cell):
     if marked:
         return EXTRACTED
     if not instances:
-        raise NetlistFormError(f"{cell} is flat but has no line '* {cell}, extracted by Magic' "
+        raise NetlistFormError(f"{cell} is flat but has no line '* {cell}, extracted by Magic' (or by the project) "
                                "before it: neither Magic's extraction nor the schematic")
     return SCHEMATIC
 
