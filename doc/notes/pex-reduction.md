@@ -48,6 +48,20 @@ worktrees' runs beside them (load average 4 to 5), CPU and peak from `/usr/bin/t
 | sdl_sweep, peak (MB, time -v) | 1749 | 1744 | 1.00 |
 | model, user CPU (s) | not run | 243 (`cpu_sdl_s` 76.1) | |
 
+The lane at tt (`signoff sim build/before.toml lane --corner tt` and the same with
+`signoff/outdriftslice.toml`, 52b3ec0, stock build, 128 bits each, run side by side):
+
+| Lane at tt | Magic's extraction | reduced |
+|---|---|---|
+| user CPU (s, time -v) / `total_cpu_s` | 1199 / 1188.8 | 1080 / 1061.6 (0.89) |
+| wall (min) | 21.6 | 19.8 |
+| peak (MB, `peak_mb`) | 4164 | 4156 |
+| bit errors of 128 | 0 | 0 |
+| eye_height_mv / eye_width_ui | 181.974 / 0.8797 | 181.962 / 0.8797 |
+| energy_pj_per_bit | 20.22 | 20.20 |
+| model_eye_width_error_pct | 4.869 | 4.869 |
+| trained codes (fine d / e / m) | 27 / 70 / 113 | 27 / 70 / 113 |
+
 ## Figures against Magic's extraction (sdl_sweep at tt, extracted layout, schematic elsewhere)
 
 | Figure | Magic's | reduced | difference | limit |
@@ -75,15 +89,13 @@ bench was not run on Magic's extraction here.
 
 ## What was not run
 
-- The lane at tt, before and after, was started on 52b3ec0 but had not finished when the
-  figures above were written; the lane's eye, energy and CPU on the reduction are not measured.
 - No corner but tt. `dq_line_match` (2.10 ps at tt against 2 on Magic's) was not run on the
   reduction; each line's delay moves by a few ps, and their difference was not measured.
 - No tighter or looser threshold was simulated.
 
 ## Outcome
 
-The reduction saves about 13% of the sweep's CPU at tt, not the 40% aimed at: the capacitors that
+The reduction saves about 13% of the sweep's CPU and 11% of the lane's at tt, not the 40% aimed at: the capacitors that
 are left (3691 rail capacitors and 4396 couplings in the strobe line) and the 2953 MOSFETs still
 carry most of the device load. The step figures move by a few hundredths of their margin; the
 delays by up to 4 ps of about 1.4 to 4.9 ns, which training absorbs, but which reach the DQ
