@@ -8,7 +8,8 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 ENV := $(VENV)/ready
 endif
 
-.PHONY: all cells layout layout-plot flow test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean
+.PHONY: all cells layout layout-plot flow test lane model logic figures channel blocks crossed detector deser-window dq-line venv clean \
+	extracted long rx-pair-300 sweep-taps model-long
 
 all: cells test
 
@@ -93,6 +94,50 @@ deser-window: $(ENV)
 # the DQ line's delay less the strobe line's data section at equal tap and code (sdl_dq.sp)
 dq-line: cells $(ENV)
 	for corner in $(CORNERS); do $(PYTHON) -m outdrift.sdldq --corner $$corner || exit 1; done
+
+# LONGER RUNS OUTSIDE CI
+# The sweeps that CI cannot afford, on the fast ngspice build (FARM_NGSPICE=1; CPU figures from
+# them say so), one ngspice thread a run, fixed seeds, LONG_JOBS runs at once. Results in
+# build/long; doc/datasheet.md "Longer runs outside CI" holds what they gave.
+LONG_JOBS ?= 2
+LONG_CORNERS ?= $(CORNERS)
+LONG_TAPS := 0 1 2 3 4 5 6 7
+LINES := build/extracted/lines.spice
+
+# Magic's extraction of both drawn delay lines (signoff's own match), joined into one file
+extracted: layout
+	signoff extract signoff/sdl.toml sdl sdl_dq
+	cat build/extracted/sdl.spice build/extracted/sdl_dq.spice > $(LINES)
+
+long: sweep-taps rx-pair-300 model-long
+
+# (a) the receiver pair (bench rx_pair) with 300 mismatch samples at tt, against CI's 50
+rx-pair-300: cells $(ENV)
+	mkdir -p build/long
+	FARM_NGSPICE=1 signoff sim signoff/outdriftslice.toml rx_pair --corner tt --samples 300 \
+	  -j $(LONG_JOBS) --out build/long/rx_pair300 | tee build/long/rx_pair300.txt
+	$(PYTHON) -m outdrift.rxpairmc build/long/rx_pair300/spec/rx_pair --samples 300 | tee build/long/rx_pair300_summary.txt
+
+# (b) every fine code at every coarse tap (benches/sdl_sweep_tap.sp, one run a tap and corner) on
+# Magic's extraction of the strobe line, then each corner's worst over its taps
+sweep-taps: extracted $(ENV)
+	mkdir -p build/long/sdl_sweep_tap
+	status=0; \
+	for corner in $(LONG_CORNERS); do for tap in $(LONG_TAPS); do echo "$$corner $$tap"; done; done \
+	  | FARM_NGSPICE=1 xargs -P $(LONG_JOBS) -n 2 sh -c '$(PYTHON) -m outdrift.sweeptap run \
+	      --corner "$$0" --tap "$$1" --netlist $(LINES) > build/long/sdl_sweep_tap/$$0.tap$$1.txt 2>&1 \
+	      || { echo "failed: tap $$1 at $$0"; exit 1; }' || status=1; \
+	for corner in $(LONG_CORNERS); do $(PYTHON) -m outdrift.sweeptap report --corner $$corner \
+	  > build/long/sdl_sweep_tap/$$corner.txt || { echo "failed: $$corner"; status=1; }; done; \
+	exit $$status
+
+# (c) the model's ramp at ten times CI's rate and a 10% supply step, on block figures measured
+# on the extracted lines at each corner, one corner at a time
+model-long: extracted $(ENV)
+	mkdir -p build/long/model
+	status=0; for corner in $(LONG_CORNERS); do FARM_NGSPICE=1 $(PYTHON) -m model.long \
+	  --corner $$corner --netlist $(LINES) --jobs $(LONG_JOBS) > build/long/model/$$corner.txt \
+	  || { echo "failed: $$corner"; status=1; }; done; exit $$status
 
 clean:
 	rm -rf build

@@ -202,18 +202,23 @@ def supplies(corner):
     return 1.71, 1.89
 
 
-def ramp_case(figures, codes, per_ui, seed, params, rising):
+def ramp_case(figures, codes, per_ui, seed, params, rising, ramp=RAMP):
+    """The -40 to 105 C ramp over `ramp` (RAMP in CI), up or down, at the corner's supply."""
     start, stop = TEMP_RANGE if rising else TEMP_RANGE[::-1]
     slice_ = Slice(figures, codes, per_ui, seed, params)
     slice_.link.environment(start, figures.vdd)
-    slice_.run(lambda time: (start + (stop - start) * min(time / RAMP, 1.0), figures.vdd),
-               int(RAMP / WORD))
+    slice_.run(lambda time: (start + (stop - start) * min(time / ramp, 1.0), figures.vdd),
+               int(ramp / WORD))
     return slice_
 
 
-def step_case(figures, codes, per_ui, seed, params, up, edge=STEP_EDGE):
-    low, high = supplies(figures.corner)
-    if figures.corner == "tt":
+def step_case(figures, codes, per_ui, seed, params, up, edge=STEP_EDGE, ends=None):
+    """A supply step with a linear edge after SETTLE_WORDS words, up or down between the ends of
+    supplies() (the 5% step of CI), or between `ends` (low, high) when given."""
+    low, high = supplies(figures.corner) if ends is None else ends
+    if ends is not None:
+        first, last = (low, high) if up else (high, low)
+    elif figures.corner == "tt":
         first, last = (1.80, high) if up else (1.80, low)
     else:
         first, last = (low, high) if up else (high, low)

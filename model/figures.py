@@ -272,12 +272,15 @@ def load(path):
 
 # MEASUREMENT
 
-def drift_settings(setting):
+def drift_settings(setting, supplies=None):
     """Temperature and supply of the drift points beside a corner: the other end of the
     temperature range at the corner's supply, and the other end of the 5% supply step at the
-    corner's temperature (both ways from 1.80 V at tt)."""
+    corner's temperature (both ways from 1.80 V at tt). `supplies` gives the supply points at the
+    corner's temperature in place of those (model.long's 10% step)."""
     temp = corners.load()[setting.corner]["temp"]
     other_temp = -40.0 if temp > 0 else 105.0
+    if supplies is not None:
+        return [(other_temp, setting.vdd)] + [(temp, float(vdd)) for vdd in supplies]
     nominal = 1.80
     if setting.vdd < nominal - 0.01:
         supplies = [nominal]
@@ -288,15 +291,15 @@ def drift_settings(setting):
     return [(other_temp, setting.vdd)] + [(temp, vdd) for vdd in supplies]
 
 
-def measure(setting, drift=True):
+def measure(setting, drift=True, supplies=None):
     """Every block figure at the setting's corner and, with drift, at its drift points, from the
     decks of model.decks, three ngspice runs at once; ngspice's CPU seconds of each deck go into
     cpu_s. Without drift the drift points are left out and neither drift deck of the phase
-    generator or the link runs."""
+    generator or the link runs. `supplies` goes to drift_settings."""
     from model import decks
 
     temp = corners.load()[setting.corner]["temp"]
-    points = drift_settings(setting) if drift else []
+    points = drift_settings(setting, supplies) if drift else []
     with ThreadPoolExecutor(2) as pool:
         sdl_run = pool.submit(decks.measure_sdl, setting, points)
         mpd_run = pool.submit(decks.measure_mpd, setting)
