@@ -1260,3 +1260,57 @@ a model corner 207 to 241 s), 86f3757 44.4 minutes and 185.2 CPU minutes, e82183
 and 419 CPU minutes with four benches at once, and 3709c43 80 minutes and 314 CPU minutes. A
 run of 69b676e, the layout before its last DQ-line and model repairs, was stopped after its
 lanes and sweeps (see `doc/notes/dq-line-code-extracted.md`).
+
+## Longer runs outside CI
+
+These sweeps are longer than CI affords and run from the Makefile (`make long`, or one target at a
+time). Every run here is on the fast ngspice build (`FARM_NGSPICE=1`), so its CPU figures are not
+budget figures, with two runs at once (`LONG_JOBS=2`) on a machine shared with other work. The
+code is that of commit fde1c99, with the delay lines from Magic's extraction (`make extracted`).
+
+| Target | What it runs | Limit | State |
+|---|---|---|---|
+| `make sweep-taps` | every fine code of the data and edge sections at every coarse tap, extracted strobe line (`benches/sdl_sweep_tap.sp`, one run a tap and corner, `python3 -m outdrift.sweeptap`) | largest step 15 ps | tt taps 0 to 5 run; tt taps 6 and 7, ss_cold, ss_hot and ff_hot not run |
+| `make rx-pair-300` | bench `rx_pair` with 300 mismatch samples at tt (CI runs 50), summary by `python3 -m outdrift.rxpairmc` | worst mismatch 25 ps | see below |
+| `make model-long` | the model's -40 to 105 C ramp over 100 us (ten times CI's rate) up and down, and a 10% supply step (1.71 to 1.89 V and back, 100 ns edge), on block figures measured on the extracted lines (`python3 -m model.long`) | 0.2 UI from the nearer eye edge | not run |
+
+### Every fine code at every coarse tap
+
+Command: `make sweep-taps LONG_CORNERS=tt LONG_JOBS=2`, stopped after taps 0 to 5 for lack of
+time. Each tap's run was `python3 -m outdrift.sweeptap run --corner tt --tap K --netlist
+build/extracted/lines.spice`, 256 codes of both sections and both edges, 2 x 256 x 2 delays a tap.
+The corner's report (`sweeptap report`) needs all eight taps and failed on the missing ones, as
+it should, so the figures below are per tap.
+
+| tt, tap | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| largest fine step (ps) | 7.04 | 7.08 | 7.03 | 7.00 | 7.06 | **7.24** |
+| where (section, edge, into code) | data rise, 16 | data fall, 3 | data rise, 16 | data rise, 6 | data rise, 22 | edge rise, 4 |
+| smallest fine step (ps) | 4.27 | 4.10 | 4.21 | 4.22 | 3.27 | 1.73 |
+| mean delay at code 0 / 255 (ps) | 3808 / 5203 | 3960 / 5355 | 4115 / 5509 | 4267 / 5661 | 4407 / 5800 | 4559 / 5952 |
+| schedule margin (ps) | 184 | 192 | 164 | 168 | 194 | 196 |
+| CPU s, fast build / peak MB | 1142 / 1756 | 1154 / 1756 | 1043 / 1756 | 1071 / 1756 | 1360 / 1756 | 1353 / 1756 |
+
+The worst step over the six taps run is 7.24 ps (tap 5, edge section, rising edge into code 4)
+against the 15 ps limit. No step is negative. The coarse step at code 0 is 139 to 155 ps, and the
+fine span of each tap (about 1394 ps) covers many coarse steps, so neighbouring taps overlap and
+leave no gap. Taps 6 and 7 at tt and every tap at ss_cold, ss_hot and ff_hot were not run, and the
+slow corners, where CI's sweep at tap 0 gives the largest steps, are the ones that matter most.
+
+### Receiver pair, 300 samples
+
+Command: `make rx-pair-300 LONG_JOBS=2`, which runs `signoff sim signoff/outdriftslice.toml rx_pair
+--corner tt --samples 300 -j 2` and then `python3 -m outdrift.rxpairmc` over the 300 sample
+folders (worst mismatch and its sample, mean and sigma of the rising and falling mismatch, the
+count over 25 ps). The run was started late and stopped unfinished, after about 40 of its 300
+samples, at about 5 s of wall time a sample with two at once, so no figure over 300 samples
+exists yet; the summary fails on an incomplete set by design. The 50 samples of CI give 21.38 ps
+worst with a sigma of 10.6 ps (rising) and 9.1 ps (falling), see the receiver above; a sigma of
+10 ps puts the worst of 300 samples near 3 sigma, about 30 ps, so the 300-sample run is expected
+to show samples over 25 ps.
+
+### Model drift at ten times the ramp rate and a 10% supply step
+
+Command: `make model-long` (`python3 -m model.long --corner CORNER --netlist
+build/extracted/lines.spice --jobs 2` at each corner). Not run, for lack of time. The defaults of
+`model/cases.py` and `model/figures.py` are CI's, so the model bench gives the same figures.
