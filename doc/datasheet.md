@@ -1271,7 +1271,7 @@ code is that of commit fde1c99, with the delay lines from Magic's extraction (`m
 | Target | What it runs | Limit | State |
 |---|---|---|---|
 | `make sweep-taps` | every fine code of the data and edge sections at every coarse tap, extracted strobe line (`benches/sdl_sweep_tap.sp`, one run a tap and corner, `python3 -m outdrift.sweeptap`) | largest step 15 ps | tt taps 0 to 5 run; tt taps 6 and 7, ss_cold, ss_hot and ff_hot not run |
-| `make rx-pair-300` | bench `rx_pair` with 300 mismatch samples at tt (CI runs 50), summary by `python3 -m outdrift.rxpairmc` | worst mismatch 25 ps | see below |
+| `make rx-pair-300` | bench `rx_pair` with 300 mismatch samples at tt (CI runs 50), summary by `python3 -m outdrift.rxpairmc` | worst mismatch 25 ps | run; 31.01 ps worst, missed |
 | `make model-long` | the model's -40 to 105 C ramp over 100 us (ten times CI's rate) up and down, and a 10% supply step (1.71 to 1.89 V and back, 100 ns edge), on block figures measured on the extracted lines (`python3 -m model.long`) | 0.2 UI from the nearer eye edge | not run |
 
 ### Every fine code at every coarse tap
@@ -1302,12 +1302,13 @@ slow corners, where CI's sweep at tap 0 gives the largest steps, are the ones th
 Command: `make rx-pair-300 LONG_JOBS=2`, which runs `signoff sim signoff/outdriftslice.toml rx_pair
 --corner tt --samples 300 -j 2` and then `python3 -m outdrift.rxpairmc` over the 300 sample
 folders (worst mismatch and its sample, mean and sigma of the rising and falling mismatch, the
-count over 25 ps). The run was started late and stopped unfinished, after about 40 of its 300
-samples, at about 5 s of wall time a sample with two at once, so no figure over 300 samples
-exists yet; the summary fails on an incomplete set by design. The 50 samples of CI give 21.38 ps
-worst with a sigma of 10.6 ps (rising) and 9.1 ps (falling), see the receiver above; a sigma of
-10 ps puts the worst of 300 samples near 3 sigma, about 30 ps, so the 300-sample run is expected
-to show samples over 25 ps.
+count over 25 ps), schematic receivers, 300 fixed-seed samples of 5 rising and 5 falling pad
+edges each. The limit is missed: the worst mismatch is **31.01 ps** (sample 107, a rising edge)
+against 25 ps, and 5 of the 300 samples are over 25 ps. The rising mismatch has a mean of
+-0.47 ps and a sigma of 10.08 ps, the falling one +0.37 ps and 9.11 ps, so the 50 samples of CI
+(21.38 ps worst) sit near 2 sigma and the worst of 300 near 3 sigma. The samples took 401 CPU s
+in all on the fast build, 104.5 MB peak. The miss stands in `signoff/pending` as
+`rx_mismatch_300`; the row `rx_mismatch` itself is judged on CI's 50 fixed seeds and is met there.
 
 ### Model drift at ten times the ramp rate and a 10% supply step
 
