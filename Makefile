@@ -121,8 +121,11 @@ LINES := build/extracted/lines.spice
 
 # Magic's extraction of both drawn delay lines (signoff's own match), joined into one file
 extracted: layout
-	signoff extract signoff/sdl.toml sdl sdl_dq
-	cat build/extracted/sdl.spice build/extracted/sdl_dq.spice > $(LINES)
+	$(MAKE) $(LINES)
+
+# Magic's extraction of each line by the same rule as make pex's, the two files joined
+$(LINES): $(patsubst %,build/extracted/%.spice,$(PEX_CELLS))
+	cat $^ > $@
 
 long: sweep-taps rx-pair-300 model-long
 

@@ -1278,8 +1278,8 @@ no further run was made for this list except where a run is named with its commi
   at the four corners against 5, with a quadrature error of 9.4 to 17.2 ps against 10 on its own
   deck and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
   against 10. These decks were not rerun with the routes.
-- deser's window for the edge clocks is bisected at tt (−0.10 to 1.35 UI) and ss_cold (−0.10 to
-  1.48 UI) only.
+- deser's window for the edge clocks is bisected at tt (−0.10 to 1.35 UI), ss_cold (−0.10 to
+  1.48 UI) and ss_hot (−0.16 to 1.46 UI) only; ff_hot is not bisected.
 - The first strobe edge from the rested operating point is up to 3.45 ps early at ss_cold and
   2.84 ps late at ss_hot, and 2.04 ps late on the master after 1 µs at ss_hot, against the 2 ps
   aimed at: an off unit's plate floats on a node that rests low (see the strobe delay line). The
