@@ -100,3 +100,26 @@ are left (3691 rail capacitors and 4396 couplings in the strobe line) and the 29
 carry most of the device load. The step figures move by a few hundredths of their margin; the
 delays by up to 4 ps of about 1.4 to 4.9 ns, which training absorbs, but which reach the DQ
 line's match to the strobe line, not yet measured on the reduction.
+
+## Failure at ss_cold, and the reduction taken out of the configuration
+
+With the reduction in the models configuration, `.ci/run` on a fresh clone of 0925a8d (stock
+build) failed the row drift_margin at ss_cold: 0.173 UI against 0.2, and the fault
+model_phgen_copy could then catch nothing. The model bench at ss_cold, run twice side by side on
+that clone (`FARM_NGSPICE=1 signoff sim CONFIG model --corner ss_cold`, faster build), once on the
+reduction and once on Magic's extraction (the configuration without the two `extracted` keys):
+
+| Figure at ss_cold | Magic's extraction | Reduced |
+|---|---|---|
+| drift_margin (ramp down the least) | 0.215 UI | 0.173 UI |
+| ramp up / down | 0.279 / 0.242 UI | 0.220 / 0.173 UI |
+| samplers' aperture in the error-rate estimate | 6.21 ps | 8.08 ps |
+| margin to 1e-12 | 0.230 UI | 0.155 UI |
+| codes per UI, mpd_r / mpd_f | 50.62, 5.91 / -1.60 ps | 50.64, 5.79 / -1.74 ps |
+
+Cause: the grounded couplings change the slow corner's clock edges that reach the samplers (their
+aperture figure rises by 1.9 ps) and the ramp's margin by 21 ps, though the delay per code and
+the detector flip points hardly move; tt, the only corner measured before it went in, showed
+none of this. Fix: the two cells' `extracted` keys and the `make pex` step of `.ci/run` are taken
+out again, so every bench simulates Magic's own extraction; `outdrift/pexreduce.py` and `make
+pex` stay as a tool outside CI. A threshold that holds ss_cold was not searched for.
