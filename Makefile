@@ -36,11 +36,10 @@ layout: cells $(ENV)
 	mkdir -p build/gds
 	$(PYTHON) layout/sdl_layout.py
 
-# the drawn lines' extraction that signoff/outdriftslice.toml simulates (its cells' `extracted`),
-# after make layout: Magic's flat netlist from signoff/sdl.toml, which has no `extracted` of its
-# own, in build/extracted/CELL.spice, then its couplings reduced by outdrift.pexreduce into
-# build/pex/CELL.spice. signoff checks the reduced netlist against the schematic and Magic's
-# capacitance at every run, and fails a bench when it is missing.
+# after make layout: Magic's flat netlist of each drawn line from signoff/sdl.toml in
+# build/extracted/CELL.spice, then its couplings reduced by outdrift.pexreduce into
+# build/pex/CELL.spice, outside CI. No configuration simulates the reduction: at ss_cold it moved
+# drift_margin from 0.215 to 0.173 UI (doc/notes/pex-reduction.md).
 PEX_CELLS := sdl sdl_dq
 .PRECIOUS: build/extracted/%.spice
 pex: $(patsubst %,build/pex/%.spice,$(PEX_CELLS))

@@ -520,12 +520,15 @@ The levers, each measured on the stock build:
   adds 16 436 wire capacitors to the strobe line and 4231 to the DQ line (4038 of the strobe
   line's under 0.01 fF), and on the sdl alone at tt (`sdl_code.sp`) they took 260 s where the same
   run with each net's wire lumped to vss took 151 s, the device load falling from 195 to 116 s.
-  The benches of `signoff/outdriftslice.toml` now simulate the project's reduction of Magic's
-  extraction (`make pex`, `outdrift/pexreduce.py`): couplings under 0.1 fF or under 2% of both
+  The project's reduction of Magic's extraction (`make pex`, `outdrift/pexreduce.py`, outside CI)
+  was tried in the benches of `signoff/outdriftslice.toml` and taken out again: couplings under 0.1 fF or under 2% of both
   nets' capacitance are grounded onto both nets, the detector flops' couplings are kept, and the
   strobe line goes from 16 436 to 8087 capacitors. On the sweep at tt it took 1342 CPU s against
   1558 on Magic's own, steps within 0.45 ps and delays within 4.1 ps (stock build, 52b3ec0,
-  `doc/notes/pex-reduction.md`), and the lane at tt 1062 against 1189 CPU s with the same eye. The miss is still listed as
+  `doc/notes/pex-reduction.md`), and the lane at tt 1062 against 1189 CPU s with the same eye; but
+  at ss_cold it took drift_margin from 0.215 to 0.173 UI, below the row's 0.2 (CI on 0925a8d and
+  the model bench side by side on both netlists), so every bench simulates Magic's own extraction
+  again. The miss is still listed as
   `cpu_budget` in `signoff/pending`.
 
 Fine units of two codes would take 1500 more MOSFETs out of the lane and 750 out of the sweep's
