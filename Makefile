@@ -74,10 +74,11 @@ flow: $(ENV)
 logic: $(ENV)
 	$(PYTHON) -m outdrift.logicbench
 
-# the logic bench's committed block figures, measured again on the present cells
-figures: cells $(ENV)
+# the logic bench's committed block figures, measured again on the present cells, the drawn
+# delay lines from Magic's extraction as in the models configuration
+figures: extracted $(ENV)
 	for corner in tt ss_cold ff_hot; do $(PYTHON) -m model.figures --corner $$corner \
-	  --write tests/cases/figures_$$corner.json || exit 1; done
+	  --netlist $(LINES) --write tests/cases/figures_$$corner.json || exit 1; done
 
 channel:
 	signoff sim signoff/outdriftslice.toml channel --corner tt

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from outdrift import corners, spice
+from outdrift import corners, run_block, spice
 from outdrift.lanedeck import FINE_UNITS, TAPS, UI, Setting
 
 # FINE CODES OF THE SDL DECK
@@ -340,10 +340,17 @@ def main():
     parser = argparse.ArgumentParser(description="block figures of the slice at one corner")
     parser.add_argument("--corner", help="corner name, when run outside signoff")
     parser.add_argument("--write", help="JSON file to write")
+    parser.add_argument("--netlist", help="Magic's extraction of both delay lines in one file, "
+                        "for a run outside signoff")
     args = parser.parse_args()
     try:
+        if args.netlist:
+            run_block.extracted_environment(args.corner or "tt", args.netlist,
+                                            corners.ROOT / "build" / "figures" / (args.corner or "tt"))
         setting = Setting(args.corner)
         figures = measure(setting)
+        if args.netlist:
+            figures.generated_by += f" --netlist {args.netlist}"
         if args.write:
             figures.generated_by += f" --write {args.write}"
             save(figures, args.write)

@@ -20,12 +20,10 @@ model bench does.
 import argparse
 import dataclasses
 import math
-import os
 import resource
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 from model import bench, cases, figures as block_figures, loop
 from outdrift import corners, drawn, run_block, spice
@@ -91,18 +89,6 @@ def worst(printed):
             "drift_errors_fast": errors}
 
 
-def extracted_environment(corner, netlist, folder):
-    """signoff's environment for a run outside it: a header at the corner and the cells with
-    the drawn ones from Magic's extraction in `netlist`."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corners.header(corner))
-    (folder / "cells.spice").write_text(run_block.cell_netlist(netlist))
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
-    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
-
-
 def run(setting, jobs):
     started = clock.process_time()
     figures = block_figures.measure(setting, supplies=step_supplies(setting.vdd))
@@ -138,7 +124,7 @@ def main(argv=None):
         if args.corner not in corners.load():
             raise ValueError(f"no corner {args.corner}")
         if args.netlist:
-            extracted_environment(args.corner, args.netlist,
+            run_block.extracted_environment(args.corner, args.netlist,
                                   corners.ROOT / "build" / "long" / "model" / args.corner)
         setting = Setting(args.corner, args.config)
         lines = run(setting, args.jobs)

@@ -1,6 +1,7 @@
 """Run a plain block deck at one corner outside signoff, the way signoff lays it out."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -25,6 +26,18 @@ def cell_netlist(netlist=None):
     schematics = [path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))
                   if path.stem not in drawn_cells]
     return given + "".join(schematics)
+
+
+def extracted_environment(corner, netlist, folder):
+    """signoff's environment for a run outside it: a header at the corner and the cells with
+    the drawn ones from Magic's extraction in `netlist`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corners.header(corner))
+    (folder / "cells.spice").write_text(cell_netlist(netlist))
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
+    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
 
 
 def run(deck, corner, folder=None, netlist=None):
