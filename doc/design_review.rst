@@ -444,11 +444,10 @@ by hand arithmetic.
        the lane's inverter and the same route. The deck cannot instantiate a part of the sdl,
        since signoff gives it only the cells it instantiates. The shared pad is stated with the
        figure.
-     - Row rx_mismatch, bench ``rx_pair``, ``.ci/run`` on 50a76c0 (schematic): 21.4 ps worst of 50
-       samples at tt against 25; the fault ``rx_pair_width`` failed it in the faults check of that
-       run; ``tests/test_rxpair.py`` holds the load to ``cells/sdl.spice``. Outside CI: the stale
-       load gave the same within 0.01 ps, separate pads 21.06 ps (``doc/notes/rx-pair-load.md``),
-       and another draw of 50 reached 29.25 ps, so the fixed seeds meet the row by 3.6 ps.
+     - Row rx_mismatch, bench ``rx_pair``, at four corners since K19 (figures there);
+       ``tests/test_rxpair.py`` holds the load to ``cells/sdl.spice``. Outside CI, on the receiver
+       before: the stale load gave the same within 0.01 ps, separate pads 0.3 ps more
+       (``doc/notes/rx-pair-load.md``).
    * - K7
      - The measurements made in the sweep's and the receiver pair's control blocks have no tests.
      - minor
@@ -572,6 +571,11 @@ by hand arithmetic.
      - The master counts votes only on words with valid transitions.
      - Logic bench case ``transitionless_hold`` (passed in ``.ci/run`` on 50a76c0; figures from
        ``signoff sim ... logic`` on 0730e49): all three codes held over 64 words of zeros.
+   * - K19
+     - rx_mismatch ran at tt only; ss_cold and ss_hot gave 28.33 and 27.54 ps.
+     - blocks rx_mismatch
+     - Wider pair, more bias, standard-threshold diodes (``rx-mismatch-slow-corners.md``).
+     - ``signoff sim ... rx_pair`` on fdf49dd: 20.44 ps worst, four corners.
 
 Review of the logic as built
 ----------------------------

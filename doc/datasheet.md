@@ -32,30 +32,33 @@ with DQ low, 128 PRBS7 bits and a 16-edge postamble with DQ low. Every bit sent 
 position with the bits that deser hands out, and a bit not handed out counts as an error. The
 strobe codes are those that the logic finds on the model at the same corner (see below). Every route between blocks carries its estimated wire load from the
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
-include alike. The DQ delay line is the one-section `sdl_dq`, at fixed code 64. The figures are from bench `lane` in `.ci/run` on a fresh clone of 50a76c0,
-stock ngspice build, five benches at once on one 8-core machine.
+include alike. The DQ delay line is the one-section `sdl_dq`, at fixed code 64. The figures are from bench `lane` of `signoff sim signoff/outdriftslice.toml lane model --corner tt,ss_cold,ss_hot,ff_hot` on fdf49dd,
+outside CI, extraction (the ff_hot lane was run again alone after the machine's memory stopped the
+first); the CPU and memory rows are from bench `lane` in `.ci/run` on a fresh clone of 50a76c0, with
+the receiver before the present one, stock ngspice build, five benches at once on one 8-core
+machine.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |  |
 | bits sent / delivered / compared | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 | 128 / 128 / 128 |  |
-| eye height at the DQ receiver pad | 182.0 | 172.5 | 164.9 | 186.0 | mV |
-| eye width at the DQ receiver output | 0.880 | 0.861 | 0.827 | 0.910 | UI |
-| eye width at the samplers (dq − dqb) | 0.853 | 0.820 | 0.729 | 0.857 | UI |
-| crossing spread at the samplers | 72.6 | 89.1 | 135.9 | 71.9 | ps |
-| data clocks from the samplers' eye centre | -14.1 | -6.9 | -2.8 | -10.2 | ps |
-| energy | 20.22 | 17.38 | 18.05 | 25.17 | pJ/bit |
+| eye height at the DQ receiver pad | 182.2 | 172.9 | 164.6 | 185.8 | mV |
+| eye width at the DQ receiver output | 0.883 | 0.861 | 0.831 | 0.910 | UI |
+| eye width at the samplers (dq − dqb) | 0.857 | 0.823 | 0.729 | 0.853 | UI |
+| crossing spread at the samplers | 71.9 | 88.9 | 135.4 | 72.9 | ps |
+| data clocks from the samplers' eye centre | -21.1 | -6.6 | -18.5 | -12.6 | ps |
+| energy | 20.74 | 17.78 | 18.42 | 25.91 | pJ/bit |
 | VREF (measured mid-swing) | 141.9 | 134.6 | 128.2 | 143.9 | mV |
 | delay per fine code, the model's sdl deck | 5.43 | 9.88 | 8.82 | 2.93 | ps |
 | codes per UI, the model's sdl deck | 92.2 | 50.6 | 56.7 | 170.8 |  |
-| strobe data / edge / master fine code, trained by the logic | 27 / 70 / 113 | 43 / 67 / 91 | 38 / 66 / 94 | 49 / 131 / 213 |  |
+| strobe data / edge / master fine code, trained by the logic | 26 / 69 / 113 | 43 / 67 / 91 | 36 / 65 / 94 | 49 / 130 / 212 |  |
 | strobe data / edge tap, trained by the logic | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 3 |  |
 | training words | 8700 | 11100 | 10050 | 5083 |  |
 | DQ line fine code (tap 0) | 64 | 64 | 64 | 64 |  |
-| master minus data, referred to equal codes, rise / fall | 15.0 / 13.3 | 13.3 / 15.7 | 5.8 / 8.1 | 3.8 / 5.5 | ps |
-| model's eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
-| model against the lane at the receiver output (model_agreement) | 4.9 | 5.9 | 11.2 | 0.2 | % |
-| model's eye at the samplers, less the lane's | 0.071 | 0.013 | 0.132 | 0.059 | UI |
+| master minus data, referred to equal codes, rise / fall | 14.1 / 13.5 | 13.1 / 15.6 | 6.1 / 8.1 | 4.0 / 6.2 | ps |
+| model's eye at the receiver output | 0.922 | 0.912 | 0.920 | 0.914 | UI |
+| model against the lane at the receiver output (model_agreement) | 4.4 | 5.9 | 10.7 | 0.5 | % |
+| model's eye at the samplers, less the lane's | 0.066 | 0.010 | 0.133 | 0.062 | UI |
 | UIs simulated in the lane run | 179 | 181 | 181 | 178 |  |
 | CPU, whole bench / block figures / lane run | 1266 / 203 / 1080 | 1121 / 220 / 917 | 1124 / 213 / 925 | 1190 / 194 / 1016 | s |
 | lane run CPU per simulated UI | 6.04 | 5.06 | 5.10 | 5.71 | s |
@@ -65,10 +68,10 @@ stock ngspice build, five benches at once on one 8-core machine.
 |---|---|---|
 | prbs_tt, prbs_tt_bits | 0 errors in at least 127 bits at tt | met: 0 in 128 |
 | prbs, prbs_bits | 0 errors in at least 127 bits at every corner, codes from the logic | met: 0, 0, 0, 0 errors in 128 at tt, ss_cold, ss_hot and ff_hot |
-| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | met on the extracted lane: 172.5 and 164.9 mV |
-| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | met on the extracted lane: 0.861 and 0.827 UI |
-| energy | at most 30 pJ/bit at tt | met: 20.22 pJ/bit |
-| model_agreement | model within 20% of the lane on the eye width at the receiver output | met: 0.2 to 11.2% |
+| eye_height | at least 110 mV at ss_cold and ss_hot, extracted lane | met on the extracted lane: 172.9 and 164.6 mV |
+| eye_width | at least 0.55 UI at ss_cold and ss_hot, extracted lane | met on the extracted lane: 0.861 and 0.831 UI |
+| energy | at most 30 pJ/bit at tt | met: 20.74 pJ/bit |
+| model_agreement | model within 20% of the lane on the eye width at the receiver output | met: 0.5 to 10.7% |
 
 The eye height is the inner opening at the DQ receiver pad at the best phase, with the sent bits.
 The eye width is the range of sampling phases at the DQ receiver output (threshold VDD/2) over which
@@ -155,10 +158,8 @@ where the rate passes 1e-12. For one edge alone this is its distance less 7.03 s
 (Q(7.03) = 1e-12). No tail beyond the Gaussian (bounded or supply-induced jitter, crosstalk) is
 in the estimate.
 
-The figures below were made before the rate counted both crossings beside a bit: it took the mean
-over both crossings' tails, half the rate, which moves the margin by about 0.1 sigma (0.7 ps,
-0.0014 UI, at ss_cold's 6.8 ps and 1.4 ps, 0.003 UI, at ff_hot's 14.1 ps). They have not been
-rerun with the counted rate.
+The figures below count both crossings beside a bit; the runs before took the mean over both
+crossings' tails, half the rate, which moved the margin by about 0.1 sigma.
 
 drift_margin is the smallest distance of a data sampler's decision from the nearer crossing at
 the samplers over the ramp and step cases.
@@ -175,47 +176,54 @@ data sampling point from its settled place after the 100 ns step (raw and as a 2
 mean), the master's distance from one UI on the step, and the data code's spread over 6000 words
 of steady traffic.
 
-Runs: bench `model` in `.ci/run` on a fresh clone of 50a76c0, block figures from the schematics
-and the delay lines' extraction, stock ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
+Runs: bench `model` of `signoff sim signoff/outdriftslice.toml lane model --corner tt,ss_cold,ss_hot,ff_hot` on fdf49dd, outside CI, block figures from the schematics and the delay
+lines' extraction; the CPU and memory rows are from bench `model` in `.ci/run` on a fresh clone of
+50a76c0, with the receiver before the present one, stock ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
 error-rate estimate a 1016-bit PRBS7 burst.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| trained tap / data / edge / master code | 0 / 27 / 70 / 113 | 0 / 43 / 67 / 91 | 0 / 38 / 66 / 94 | 3 / 49 / 131 / 213 |  |
+| trained tap / data / edge / master code | 0 / 26 / 69 / 113 | 0 / 43 / 67 / 91 | 0 / 36 / 65 / 94 | 3 / 49 / 130 / 212 |  |
 | training words | 8700 | 11100 | 10050 | 5083 |  |
 | codes per UI | 92.2 | 50.6 | 56.7 | 170.8 |  |
-| drift_margin | 0.355 | 0.215 | 0.258 | 0.289 | UI |
-| ramp up / down | 0.405 / 0.383 | 0.279 / 0.242 | 0.258 / 0.298 | 0.289 / 0.316 | UI |
-| supply step up / down | 0.381 / 0.355 | 0.295 / 0.215 | 0.356 / 0.335 | 0.395 / 0.402 | UI |
-| instant step up / down (reported) | 0.378 / 0.357 | 0.295 / 0.215 | 0.356 / 0.318 | 0.395 / 0.402 | UI |
-| DQ pad / receiver shift at the step's end, up | -7.9 / -10.8 | -13.4 / -23.8 | -10.4 / -14.7 | 0.0 / 0.0 | ps |
-| DQ pad / receiver shift at the step's end, down | 10.3 / 14.3 | 0.0 / 0.0 | 0.0 / 0.0 | 6.2 / 6.0 | ps |
-| edge-offset error, supply step up / down | 27.2 / 26.1 | 31.5 / 41.3 | 17.9 / 26.9 | 27.0 / 21.5 | ps |
-| edge-offset error, ramp up / down | 26.0 / 26.4 | 28.2 / 38.4 | 18.3 / 12.3 | 15.8 / 15.4 | ps |
-| data lag on the 100 ns step, up / down (24-word mean) | 14.7 / 23.4 | 42.0 / 33.5 | 13.8 / 14.5 | 12.7 / 14.9 | ps |
-| master lag on the 100 ns step, up / down | 6.6 / 27.6 | 45.0 / 54.2 | 14.7 / 29.9 | 11.7 / 13.5 | ps |
-| data code spread, 6000 steady words | 2.0 / 10.9 | 1.0 / 9.9 | 1.0 / 8.8 | 2.0 / 5.9 | codes / ps |
+| drift_margin | 0.353 | 0.215 | 0.221 | 0.285 | UI |
+| ramp up / down | 0.393 / 0.396 | 0.281 / 0.244 | 0.221 / 0.300 | 0.285 / 0.319 | UI |
+| supply step up / down | 0.380 / 0.353 | 0.296 / 0.215 | 0.355 / 0.320 | 0.403 / 0.403 | UI |
+| instant step up / down (reported) | 0.380 / 0.364 | 0.296 / 0.215 | 0.355 / 0.329 | 0.399 / 0.402 | UI |
+| DQ pad / receiver shift at the step's end, up | -7.9 / -11.8 | -13.5 / -24.9 | -10.3 / -16.1 | 0.0 / 0.0 | ps |
+| DQ pad / receiver shift at the step's end, down | 10.3 / 15.5 | 0.0 / 0.0 | 0.0 / 0.0 | 6.2 / 6.9 | ps |
+| edge-offset error, supply step up / down | 27.2 / 26.1 | 35.9 / 41.3 | 17.9 / 18.9 | 27.0 / 24.7 | ps |
+| edge-offset error, ramp up / down | 25.7 / 24.4 | 28.1 / 38.4 | 32.7 / 11.6 | 15.5 / 15.5 | ps |
+| data lag on the 100 ns step, up / down (24-word mean) | 14.2 / 20.3 | 41.9 / 33.4 | 12.3 / 20.3 | 12.4 / 16.4 | ps |
+| master lag on the 100 ns step, up / down | 6.9 / 27.7 | 46.0 / 54.2 | 14.3 / 30.3 | 13.0 / 18.0 | ps |
+| data code spread, 6000 steady words | 1 / 5.4 | 1 / 9.9 | 3 / 26.5 | 2 / 5.9 | codes / ps |
 | first burst after 100 µs idle, bit errors | 0 | 0 | 0 | 0 | in 256 bits |
-| margin to 1e-12 (model estimate) | 0.345 | 0.235 | 0.320 | 0.230 | UI |
-| jitter sigma of that estimate | 5.6 | 6.8 | 5.3 | 14.1 | ps |
-| model eye at the receiver output | 0.923 | 0.912 | 0.919 | 0.912 | UI |
-| model eye at the samplers | 0.924 | 0.833 | 0.862 | 0.916 | UI |
+| margin to 1e-12 (model estimate) | 0.350 | 0.230 | 0.285 | 0.230 | UI |
+| jitter sigma of that estimate | 5.8 | 6.9 | 5.6 | 14.1 | ps |
+| model eye at the receiver output | 0.922 | 0.912 | 0.920 | 0.914 | UI |
+| model eye at the samplers | 0.923 | 0.834 | 0.862 | 0.915 | UI |
 | `mpd_r` / `mpd_f` flip offset from one UI | -28.4 / -9.4 | 5.9 / -1.6 | 0.3 / -3.4 | -19.7 / -5.5 | ps |
 | CPU, whole bench | 293 | 344 | 262 | 268 | s |
 | peak memory: largest ngspice / bench process | 1136 / 186 | 1136 / 187 | 1136 / 188 | 1136 / 189 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
-| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.215 UI at ss_cold the least |
+| drift_margin | at least 0.2 UI at every corner, model | met at every corner, 0.215 UI at ss_cold the least, 0.221 UI at ss_hot |
 | idle_burst | no error in the first burst after 100 µs of idle, model | met at every corner |
-| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | 0.345, 0.235, 0.320, 0.230 UI at tt, ss_cold, ss_hot and ff_hot |
+| ber_margin (stretch) | at least 0.25 UI to 1e-12, model estimate | 0.350, 0.230, 0.285, 0.230 UI at tt, ss_cold, ss_hot and ff_hot |
+
+At ss_hot the logic trained the data code two codes lower with the present receiver than with the
+one before (36 against 38; the model's samplers' eye 0.862 UI in both), its steady spread grew from
+1 to 3 codes and drift_margin there fell from 0.258 to 0.221 UI, on the ramp up (bench `model` at
+ss_hot on 2f680e8, the receiver before, against the run above). Why the training lands two codes
+lower has not been traced; the row holds with 0.021 UI to spare.
 
 The edge-offset error is the largest distance of the edge code from half the codes per UI above
 the data code, in time, through the step and ramp cases, against the 10 ps that the budget gives
 the master loop; the master's lag on the step is held to 10 ps and the data code's lag to 25 ps,
 its dither to 15 ps, all at ss_cold. The edge offset and the master's lag are over their lines
 there (`edge_offset_budget` in `signoff/pending`), and so is the data code's lag as a 24-word
-mean at ss_cold, 42.0 and 33.5 ps on the step up and down against 25 (`data_lag_budget`); its
+mean at ss_cold, 41.9 and 33.4 ps on the step up and down against 25 (`data_lag_budget`); its
 spread is in `loop_dither`.
 The `mpd_r` flip point sits 28 ps before one UI at ss_cold (see the strobe delay line), the edge
 offset moves one unit a counted word, and the master waits for its own votes near lock. The
@@ -246,7 +254,10 @@ waived with its reason, and Icarus compiles it with `-Wall` silent (`tests/test_
 
 The logic bench (`python3 -m outdrift.logicbench`, bench `logic`) runs the RTL in Icarus under
 cocotb, closed around the model on the committed tt, ff_hot and ss_cold figures files in
-`tests/cases/` (written by `python3 -m model.figures --corner CORNER --write ...`). The bench
+`tests/cases/` (written by `python3 -m model.figures --corner CORNER --write ...` on ce66ee3,
+from the schematics of that commit; `make figures` now measures them on the extracted delay
+lines, and on the files it wrote on fdf49dd 8 of the 36 cases miss, so the committed files stay:
+`doc/notes/logic-figures-extracted.md` and `logic_figures` in `signoff/pending`). The bench
 plays the DRAM and the controller: it announces each burst with `rd_en` at least 8 words ahead,
 sends the logic's own `tx_d` bytes with an eight-edge preamble and a 16-edge postamble, and hands
 the model's samples to the logic on an rclk that runs only while strobe edges pass, at the strobe
@@ -372,16 +383,17 @@ met1 to met4 of the routed logic (`doc/plots/plot_flow_layout.py` on the flow's 
 The architecture holds the eye at both slow corners to 0.84 UI at the receiver output, 0.81 UI
 after the DQ sdl and 0.80 UI at the samplers. The budget at the samplers rose from 0.76 UI when the
 master loop's lag and dither entered the sampling-point budget. The lane columns below are from
-CI's run of 50a76c0 (extraction, 128 bits); the DQ path deck's columns are from its runs before the
-routes (schematic) and were not repeated.
+bench `lane` of `signoff sim signoff/outdriftslice.toml lane model --corner tt,ss_cold,ss_hot,ff_hot` on fdf49dd (extraction, 128 bits); the DQ path deck's columns are from its runs before
+the routes and with the receiver before the present one (schematic) and were not repeated.
 
 | Point | Budget | ss_cold, lane | ss_hot, lane | ss_cold, DQ path deck | ss_hot, DQ path deck | ss_cold / ss_hot, `rx.sp` |
 |---|---|---|---|---|---|---|
-| receiver output | 0.84 UI | 0.861 | **0.827** | **0.839** | 0.854 | 0.863 / 0.866 |
+| receiver output | 0.84 UI | 0.861 | **0.831** | **0.839** | 0.854 | 0.860 / 0.869 |
 | DQ sdl output at code 32 | 0.81 UI | | | 0.821 | 0.836 | |
-| samplers' input, dq − dqb | 0.80 UI | 0.820 | **0.729** | 0.844 | 0.844 | |
+| samplers' input, dq − dqb | 0.80 UI | 0.823 | **0.729** | 0.844 | 0.844 | |
 
-The lane figures are from CI's bench `lane` on 50a76c0 (128 bits, extraction). Before the routes, CI's run of b744661
+CI's bench `lane` on 50a76c0, with the receiver before the present one, gave 0.861 and 0.827 UI at
+the receiver output and 0.820 and 0.729 UI at the samplers. Before the routes, CI's run of b744661
 gave 0.865 and 0.823 UI at the receiver output and 0.865 and 0.759 UI at the samplers. The DQ path deck
 (`benches/blocks/dqpath.sp` through `python3 -m outdrift.path --corner CORNER`, 144 PRBS7 bits
 from a bench source behind 40 Ω through the DQ line, pads and termination, run outside CI on the
@@ -401,8 +413,9 @@ at the transmit pad, 15.7 ps at the receiver output and 38.8 ps at dq − dqb, w
 sdl and data copy add +3.2 and −5.2 ps. With the routes in and the lines on the schematic, the lane's samplers' eye at ss_hot
 was within 0.01 UI of the deck's (0.838 against 0.844 UI, CI on 378835c), so the untraced part sat
 on the unloaded routes (finding K2); on the extracted lines (CI on 50a76c0) it fell to 0.729 UI,
-below the 0.80 UI budget (pending key eye_budget). The receiver output's eye at ss_hot, 0.827 UI, misses the 0.84 UI
-budget in the lane, where `rx.sp` gives 0.866 UI on its own stimulus.
+below the 0.80 UI budget (pending key eye_budget), and 0.729 UI with the present receiver. The
+receiver output's eye at ss_hot, 0.831 UI, misses the 0.84 UI budget in the lane, where `rx.sp`
+gives 0.869 UI on its own stimulus.
 
 ### Rise-fall delay difference
 
@@ -413,7 +426,7 @@ dividers, on the final cells, and gives each block's added share.
 
 | Block | Budget | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| rx | 10 | −0.2 | +8.1 | −0.7 | −7.2 | `rx.sp` |
+| rx | 10 | +0.3 | +7.3 | −0.2 | −5.5 | `rx.sp` |
 | rx, added in the DQ path | 10 | +2.2 | **+12.9** | +3.0 | −5.6 | `dqpath.sp` |
 | sdl, largest over its codes | 10 | 1.3 | 5.2 | 5.4 | 0.8 | `sdl.sp` |
 | DQ sdl at code 32, added in the DQ path | 10 | −0.7 | +3.5 | +3.2 | −0.3 | `dqpath.sp` |
@@ -424,11 +437,13 @@ dividers, on the final cells, and gives each block's added share.
 | DQS duty error at the divider input, data / edge | 10 | 7.3 / 6.8 | −5.2 / −5.8 | 1.9 / 1.5 | **13.8 / 14.0** | `dqpath.sp` |
 
 Every row is from the present cells, schematic, outside CI (the DQ path deck with the DQ sdl at
-code 32; `phgen.sp` with its stimulus through copies of the delay line's output stage). With the
+code 32; `phgen.sp` with its stimulus through copies of the delay line's output stage), except the
+DQ path deck's receiver row, which is from the receiver before the present one; the `rx.sp` row is
+from the present receiver on fdf49dd. With the
 32-stage delay line the sdl's own deck gave 23.2 ps at ss_cold, the DQ sdl added +10.6 ps in the
 DQ path at ss_cold, and the DQS duty error at the divider inputs was about −16 ps there: the
 64-stage line meets its share at every corner (`doc/notes/sdl-fine-stages.md`). Still over: the
-receiver's +12.9 ps at ss_cold on the real waveform (+8.1 ps on its own deck, whose pad waveform
+receiver's +12.9 ps at ss_cold on the real waveform, with the receiver before (+8.1 ps on its own deck then, +7.3 ps now, whose pad waveform
 comes from the lane's driver); the phase generator's split, whose inverters rise slower than they
 fall and which the delay line's present output stage no longer covers with a slow rise of its
 own, on the data copy and at the divider inputs (`doc/notes/phgen-rise-fall.md`); and the DQS
@@ -442,21 +457,21 @@ ss_cold.
 
 The lane gives each part its own supply source at the same voltage (`PARTS` in
 `outdrift/lanedeck.py`), so the energy of each part comes from its own current over the 128 data
-bits; the row energy is their sum. Run: bench `lane` in `.ci/run` on a fresh clone of 50a76c0,
-extraction (both delay lines from their layout), stock build, 128 bits.
+bits; the row energy is their sum. Run: bench `lane` of `signoff sim signoff/outdriftslice.toml lane model --corner tt,ss_cold,ss_hot,ff_hot` on fdf49dd, extraction (both delay lines
+from their layout), 128 bits.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
 | serialisers | 0.423 | 0.366 | 0.393 | 0.511 | pJ/bit |
-| drivers with termination | 2.395 | 2.073 | 1.764 | 2.699 | pJ/bit |
-| receivers | 3.065 | 2.035 | 2.417 | 4.992 | pJ/bit |
-| strobe delay line (three sections) | 10.547 | 9.591 | 9.985 | 12.527 | pJ/bit |
+| drivers with termination | 2.395 | 2.074 | 1.765 | 2.700 | pJ/bit |
+| receivers | 3.596 | 2.441 | 2.805 | 5.719 | pJ/bit |
+| strobe delay line (three sections) | 10.530 | 9.589 | 9.958 | 12.530 | pJ/bit |
 | DQ delay line (one section) | 2.007 | 1.807 | 1.889 | 2.294 | pJ/bit |
 | phase generator | 1.260 | 1.049 | 1.129 | 1.526 | pJ/bit |
-| samplers | 0.232 | 0.202 | 0.215 | 0.262 | pJ/bit |
-| deserialiser | 0.285 | 0.249 | 0.256 | 0.355 | pJ/bit |
+| samplers | 0.232 | 0.199 | 0.213 | 0.266 | pJ/bit |
+| deserialiser | 0.286 | 0.245 | 0.258 | 0.358 | pJ/bit |
 | outside every part | 0.005 | 0.005 | 0.005 | 0.008 | pJ/bit |
-| total (row energy) | 20.220 | 17.376 | 18.052 | 25.174 | pJ/bit |
+| total (row energy) | 20.735 | 17.777 | 18.415 | 25.912 | pJ/bit |
 
 At tt the parts against the architecture's estimate, in mW at 2 Gb/s (pJ/bit × 2):
 
@@ -464,18 +479,21 @@ At tt the parts against the architecture's estimate, in mW at 2 Gb/s (pJ/bit × 
 |---|---|---|
 | two serialisers | 0.85 | 3 (with the pre-drivers, which are in txdrv here) |
 | two drivers with termination, both rails | 4.79 | 5 |
-| two receivers | 6.13 | 6 |
-| strobe sdl (three sections) and DQ sdl_dq (data section) | 21.09 + 4.01 | 14 |
+| two receivers | **7.19** | 6 |
+| strobe sdl (three sections) and DQ sdl_dq (data section) | 21.06 + 4.01 | 14 |
 | phase generator and eight samplers | 2.52 + 0.46 | 6 |
 | deser | 0.57 | 2 |
 | bench loads outside every part | 0.01 | |
-| total | 40.44 | 36 |
+| total | 41.47 | 36 |
 
 The two delay lines take most of the lane's energy and are over their estimate: the strobe line
 runs three 64-stage sections at 1 GHz, and their drawn wire (a fine node carries about 6.3 fF
 where the schematic estimated 3 fF) added about 2 pJ/bit at tt to the schematic's figure
 (18.71 pJ/bit in CI on 378835c). The serialisers, the phase generator with the samplers and
-deser come in under theirs. The row energy (at most 30 pJ/bit at tt) is met.
+deser come in under theirs. The two receivers are 1.19 mW over their 6 mW: each draws 3.50 mW at
+tt on `rx.sp` since the preamplifier and the stages behind it took more current and a wider pair
+for their matching at the slow corners (`doc/notes/rx-mismatch-slow-corners.md`; 2.97 mW and 6.13
+mW in the lane before). The row energy (at most 30 pJ/bit at tt) is met.
 
 ### CPU
 
@@ -581,39 +599,50 @@ crossing, over 66 edges.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|
-| delay rise / fall (ps) | 226.5 / 226.7 | 289.7 / 281.7 | 291.4 / 292.1 | 183.7 / 190.9 | under 300 |
-| rise − fall (ps) | −0.2 | +8.1 | −0.7 | −7.2 | at most 10 |
-| output eye (UI) | 0.887 | 0.863 | 0.866 | 0.891 | 0.82 at ss |
-| spread of the delay over the 66 edges (ps) | 27.0 | 43.2 | 32.3 | 22.0 | |
-| gain, pad to the self-biased outputs (dB) | 31.1 | 29.1 | 30.8 | 28.2 | 20 at ss |
-| −3 dB bandwidth of the whole chain (GHz) | 3.98 | 1.79 | 3.09 | 4.65 | 1.4 at ss |
-| gain / −3 dB bandwidth of the preamplifier (dB / GHz) | 8.6 / 4.99 | 9.7 / 3.76 | 8.7 / 3.44 | 6.9 / 6.92 | 1.4 GHz at ss |
-| supply current (mA) / power (mW) | 1.65 / 2.97 | 1.15 / 1.97 | 1.36 / 2.33 | 2.56 / 4.83 | 3 mW at tt |
+| delay rise / fall (ps) | 225.2 / 224.9 | 288.5 / 281.2 | 292.5 / 292.7 | 181.0 / 186.6 | under 300 |
+| rise − fall (ps) | +0.3 | +7.3 | −0.2 | −5.5 | at most 10 |
+| output eye (UI) | 0.890 | 0.860 | 0.869 | 0.897 | 0.82 at ss |
+| spread of the delay over the 66 edges (ps) | 26.0 | 43.5 | 31.3 | 18.6 | |
+| gain, pad to the self-biased outputs (dB) | 31.3 | 29.2 | 31.1 | 27.9 | 20 at ss |
+| −3 dB bandwidth of the whole chain (GHz) | 4.03 | 1.74 | 3.06 | 4.81 | 1.4 at ss |
+| gain / −3 dB bandwidth of the preamplifier (dB / GHz) | 10.1 / 4.52 | 11.4 / 3.32 | 10.2 / 2.97 | 8.0 / 6.52 | 1.4 GHz at ss |
+| supply current (mA) / power (mW) | 1.95 / **3.50** | 1.40 / 2.39 | 1.59 / 2.72 | 2.95 / 5.58 | 3 mW at tt |
 
-Run: `python3 -m outdrift.run_block benches/blocks/rx.sp --corner CORNER` on the present cell,
-schematic, outside CI. The receiver is a preamplifier with poly loads, a second PMOS pair with
-plain diode loads, a symmetric converter with 1:1 copies, self-biased inverters with low-threshold
-NMOS and weak keepers between their outputs, and one output inverter. The receiver before it gave
+Run: `python3 -m outdrift.run_block benches/blocks/rx.sp --corner CORNER` on fdf49dd, schematic,
+outside CI. The receiver is a preamplifier with poly loads, a second PMOS pair with plain diode
+loads, a symmetric converter with 1:1 copies, self-biased inverters with low-threshold NMOS and
+weak keepers between their outputs, and one output inverter. It draws 3.50 mW at tt, over its
+3 mW share, for its matching at the slow corners (below). The receiver of 77b8637, with a 64 um
+pair, low-threshold diodes and a 29 kohm reference, took 289.7 / 281.7 and 291.4 / 292.1 ps at
+ss_cold and ss_hot, gave −0.2, +8.1, −0.7 and −7.2 ps of rise − fall and drew 2.97 mW at tt. The
+one before that gave
 +2.3, +4.3, +7.1 and −9.6 ps of rise − fall, an eye of 0.873, 0.851, 0.824 and 0.884 UI and a
 delay of up to 356 ps at the slow corners on the same deck; the first receiver gave −9.7, −58.9,
 −15.6 and +38.3 ps of rise − fall (design notes `doc/notes/rx-second-stage-memory.md`,
 `doc/notes/rx-rise-fall-corners.md`, `doc/notes/rx-slow-corners.md`).
 
-Bench `rx_pair` (`benches/rx_pair.sp`, signoff, 50 fixed-seed mismatch samples at tt, 5 rising
-and 5 falling pad edges a sample): each receiver's true output drives a copy of the sdl's input
+Bench `rx_pair` (`benches/rx_pair.sp`, signoff, 50 fixed-seed mismatch samples at each of tt,
+ss_cold, ss_hot and ff_hot, 5 rising and 5 falling pad edges a sample): each receiver's true output drives a copy of the sdl's input
 inverter (0.6/1.43 um, held to `cells/sdl.spice` by `tests/test_rxpair.py`) and the route
 `route_rx_sdl`, and its complementary output the lane's 1/2 um inverter and the same route. Both
 receivers hang on one pad node, which carries both receivers' input loads. The post script
 `python3 -m outdrift.rxpair` pairs each receiver's output edge k with pad edge k and fails on a
-missing, extra or reversed edge. With `signoff sim signoff/outdriftslice.toml rx_pair --corner tt`
-on the present cells, outside CI: rise −21.38 ps, fall +14.72 ps, worst 21.38 ps (sample 26),
-untrimmed, against the row's 25 ps; the former load (a 0.6/1.6 um inverter and 20 fF) gave the
-same within 0.01 ps. With a second driver, pad, line and ODT for the DQS receiver, each receiver
-timed from its own pad gave 21.06 ps, so the shared pad costs about 0.3 ps at the worst sample
-(`doc/notes/rx-pair-load.md`). The margin is thin: the sigma over the 50 samples is 10.6 ps on
-rising and 9.1 ps on falling edges, and another draw of 50 (the two-pad deck with its second link
-placed first in the netlist) gave 29.25 ps worst with 3 samples over 25 ps. The row is judged on
-the fixed seeds, which the specification names, and meets it by 3.6 ps.
+missing, extra or reversed edge. The former load (a 0.6/1.6 um inverter and 20 fF) gave the same
+within 0.01 ps, and a second driver, pad, line and ODT for the DQS receiver moved the worst sample
+by about 0.3 ps (`doc/notes/rx-pair-load.md`, on the receiver before).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| worst of the 50 samples (ps), sample | 14.90, 47 | 20.44, 47 | 20.44, 47 | 14.48, 50 | 25 (row rx_mismatch) |
+| samples over 25 ps | 0 | 0 | 0 | 0 | |
+| sigma, rising / falling edges (ps) | 6.89 / 6.05 | 8.60 / 7.31 | 9.23 / 8.26 | 6.43 / 6.03 | |
+
+Run: `signoff sim signoff/outdriftslice.toml rx_pair --corner CORNER --samples 50` on fdf49dd,
+schematic receivers, untrimmed, outside CI; the row is met at every corner. The receiver before
+(77b8637) gave 21.38, 28.33, 27.54 and 19.75 ps and missed the row at ss_cold and ss_hot, with 4
+and 3 samples over and a sigma of 13.9 and 14.0 ps on rising edges; the design note
+`doc/notes/rx-mismatch-slow-corners.md` gives the cause, the attempts and the fix. Over 300
+fixed-seed samples at tt (`make rx-pair-300`, below) the present receiver gives 19.38 ps worst.
 
 ### Strobe delay line
 
@@ -659,9 +688,10 @@ fine span covers several coarse steps, so the largest step is a fine one. The sw
 schedule repair read the first rising step one code late (`doc/notes/sdl-sweep-schedule.md`).
 
 The circuit fault is `rx_pair_width` (`tests/faults/rx_pair_width.patch`, the receiver's
-preamplifier pair drawn 6.4 um wide instead of 64 um), aimed at bench `rx_pair`: planted in a copy
-and run with `signoff sim ... rx_pair --corner tt`, it gave 44.4 ps of worst mismatch against the
-row's 25 ps. It replaces an earlier fault on the delay line's unit size, which reran the code
+preamplifier pair drawn 9.6 um wide instead of 96 um), aimed at bench `rx_pair`: planted in a copy
+of fdf49dd and run with `signoff sim ... rx_pair --corner CORNER --samples 50`, it gave 38.4,
+64.1, 51.0 and 36.5 ps of worst mismatch at tt, ss_cold, ss_hot and ff_hot against the row's
+25 ps. It replaces an earlier fault on the delay line's unit size, which reran the code
 sweep at every corner.
 
 Deck `benches/blocks/sdl.sp`, codes 0, 1, 2, 127, 128, 129, 254 and 255 at tap 0, then the
@@ -1054,11 +1084,11 @@ at 105 °C with R and C high) and the skewed processes cold at low supply (sf an
 
 | Block and figure | ss −40 °C 1.89 V, RC high | ff 105 °C 1.71 V, RC low | ss −40 °C 1.71 V, RC low | ff 105 °C 1.89 V, RC high | sf −40 °C 1.71 V | fs −40 °C 1.71 V | Target |
 |---|---|---|---|---|---|---|---|
-| rx delay rise / fall (ps) | 249.2 / 244.2 | 199.2 / 201.9 | 270.9 / 264.1 | 211.5 / 218.9 | 252.1 / 245.2 | 235.4 / 232.1 | under 300 |
-| rx rise − fall (ps) | +4.9 | −2.7 | +6.8 | −7.5 | +7.0 | +3.3 | at most 10 |
-| rx output eye (UI) | 0.866 | 0.906 | 0.882 | 0.861 | 0.876 | 0.881 | |
-| rx gain (dB) / bandwidth (GHz) | 34.7 / 3.31 | 25.9 / 4.29 | 25.3 / 1.92 | 31.0 / 4.09 | 28.0 / 2.87 | 30.7 / 3.11 | 20 / 1.4 |
-| rx power (mW) | 2.76 | 3.66 | 2.39 | 3.75 | 2.01 | 2.61 | |
+| rx delay rise / fall (ps) | 246.3 / 241.8 | 198.8 / 199.3 | 273.5 / 267.0 | 204.7 / 212.7 | 251.1 / 243.8 | 233.6 / 230.7 | under 300 |
+| rx rise − fall (ps) | +4.4 | −0.5 | +6.5 | −8.0 | +7.3 | +2.9 | at most 10 |
+| rx output eye (UI) | 0.865 | 0.913 | 0.880 | 0.868 | 0.875 | 0.883 | |
+| rx gain (dB) / bandwidth (GHz) | 35.3 / 3.31 | 25.5 / 4.39 | 24.9 / 1.89 | 30.9 / 4.29 | 28.3 / 2.82 | 30.6 / 3.15 | 20 / 1.4 |
+| rx power (mW) | 3.40 | 4.15 | 2.81 | 4.44 | 2.43 | 3.05 | |
 | txdrv pull-up / pull-down (Ω) | 37.0 / 34.7 | 46.1 / 47.2 | 44.5 / 39.7 | 40.6 / 42.9 | 36.2 / 33.6 | 42.2 / 37.6 | 30 to 65 |
 | txdrv rise − fall delay (ps) | 2.1 | 0.3 | 6.6 | −3.9 | −4.0 | **11.7** | about 10 |
 | odt resistance (Ω) | 43.5 | 37.5 | **33.0** | 49.4 | 37.8 | 37.8 | 36 to 50 |
@@ -1073,7 +1103,8 @@ at 105 °C with R and C high) and the skewed processes cold at low supply (sf an
 | ser8 phase spread (ps), wrong bits at the pad | 0.10, 0 | 0.11, 0 | 0.12, 0 | 0.13, 0 | 0.13, 0 | 0.11, 0 | 10 |
 
 Runs: `python3 -m outdrift.run_block benches/blocks/NAME.sp --corner x_...`, schematic, outside CI.
-The sdl rows are from the present 64-stage cell, the rx rows from the present receiver cell; the
+The sdl rows are from the present 64-stage cell, the rx rows from the present receiver cell (the
+same cell as fdf49dd); the
 phgen rows are from its deck with the stimulus through copies of the delay line's output stage:
 x_sf_cold on the present cells, the ss and ff rows with low or high RC equal to the ss_cold and
 ff_hot runs (the phase generator holds no kit resistor or capacitor), and the divider and
@@ -1242,18 +1273,18 @@ no further run was made for this list except where a run is named with its commi
 | `outdriftslice:spec:flow_setup` | The constraints were checked and the three failing paths traced (phase detector and tracking loop in clk_word, master clamp and thermometer decode in clk250, FIFO write enable in rclk); `signoff sim flow` on 2 cores on fdba77f gave −28.40, −25.03 and −2.18 ns (`flow-setup-paths.md`). No RTL change has been tried | 0 design changes | the RTL fixes listed in the note |
 | `outdriftslice:spec:flow_routed`, `flow_hold`, `flow` | The flow runs outside CI: 0 router violations, 0 antenna nets, hold +0.126 / +0.068 ns, 70.8 CPU min on 2 cores and 58.7 on 4 (fdba77f) | 0 attempts at its CPU | a flow within 12 CPU min, and setup |
 | `cpu_budget` | (1) Section enables in the lane: 1841 against 1826 CPU s, no gain; (2) master at rest in the sdl deck: 283 against 272 s, no gain; (3) the sdl deck's pulse schedule: block decks from 567 to 282–311 CPU s (`lane-routes-cpu.md`); (4) the DQ line cut to one section: 5002 MOSFETs in the lane instead of 6366; (5) each net's wire lumped to vss in the sdl alone, measured at 151 s against 260 s as extracted | 5 | fine units of two codes, fewer coupled wires in the fine sections |
-| `crossed_corners` | The receiver's rise-fall in four steps (`rx-rise-fall-corners.md`), now within 10 ps at all six; a wider data-copy input in the phase generator, tried and not taken (`phgen-rise-fall.md`) | 2 on the missing blocks (phgen 1, rx 1 step series) | ODT at ss −40 °C low R, driver skew at fs −40 °C, the phase generator's quadrature and divider input rise-fall |
-| `eye_budget` | The DQ line's fixed code: at code 32 CI's lane on 947fdf3 gave 0.850 and 0.733 UI at the samplers at ss_cold and ss_hot (`dq-sdl-code.md`); at code 64 on the extraction, 0.820 and 0.729 UI (50a76c0). The code was moved for drift room, not for the eye (`dq-line-code-extracted.md`) | 0 aimed at the eye | 0.827 UI at ss_hot against 0.84 at the receiver output, 0.820 and 0.729 UI at the samplers against 0.80 |
-| `duty_budget` | sdl: (1) tap buffer as two equal inverters; (2) 1.5/6 fine stage; (3) coarse cell capacitor 1.58 µm (`sdl-duty.md`), from 65 ps at ss_cold to 11.2, 13.5, −13.1 ps at code 0 over the taps. Phase generator: 1/2 µm input inverter and twin (fix), then a 1/2.35 µm data-copy input, which met 5 ps but narrowed the samplers' eye by 0.015 to 0.020 UI and was not taken. Receiver: four steps, +8.1 ps at ss_cold on its own deck | 3 on the sdl, 2 on the phase generator, 4 steps on the receiver | the selector tree's unselected taps, the phase generator's clock splits, DQS duty at ff_hot |
+| `crossed_corners` | The receiver's rise-fall in four steps (`rx-rise-fall-corners.md`), within 10 ps at all six, and within −8.0 to +7.3 ps after its matching repair (`rx-mismatch-slow-corners.md`); a wider data-copy input in the phase generator, tried and not taken (`phgen-rise-fall.md`) | 2 on the missing blocks (phgen 1, rx 1 step series) | ODT at ss −40 °C low R, driver skew at fs −40 °C, the phase generator's quadrature and divider input rise-fall |
+| `eye_budget` | The DQ line's fixed code: at code 32 CI's lane on 947fdf3 gave 0.850 and 0.733 UI at the samplers at ss_cold and ss_hot (`dq-sdl-code.md`); at code 64 on the extraction, 0.820 and 0.729 UI (50a76c0). The code was moved for drift room, not for the eye (`dq-line-code-extracted.md`) | 0 aimed at the eye | 0.831 UI at ss_hot against 0.84 at the receiver output, 0.823 and 0.729 UI at the samplers against 0.80 (fdf49dd) |
+| `duty_budget` | sdl: (1) tap buffer as two equal inverters; (2) 1.5/6 fine stage; (3) coarse cell capacitor 1.58 µm (`sdl-duty.md`), from 65 ps at ss_cold to 11.2, 13.5, −13.1 ps at code 0 over the taps. Phase generator: 1/2 µm input inverter and twin (fix), then a 1/2.35 µm data-copy input, which met 5 ps but narrowed the samplers' eye by 0.015 to 0.020 UI and was not taken. Receiver: four steps, +8.1 ps at ss_cold on its own deck, +7.3 ps after its matching repair | 3 on the sdl, 2 on the phase generator, 4 steps on the receiver | the selector tree's unselected taps, the phase generator's clock splits, DQS duty at ff_hot |
 | `sdl_first_edge` | The cause traced to an off unit's plate floating on a node that rests low; the complementary short and the holding PMOS are written as fixes in `sdl-first-edge.md` and not built. The DQ line's parked input gates were removed with the one-section line (0.02 ps match on 134bb71) | 0 on the strobe line's cell | build the complementary short after review, rerun `sdl_quiet.sp` |
 | `sdl_fine_units` | Emulated on the present cell on the faster build, schematic, 978bab0: ff_hot, ss_cold, ss_hot sweeps and step checks at 2 ps (11.93 ps at ss_cold at 2 ps, 12.68 ps at ss_hot at 10 ps, 13.41 ps read at ss_cold at 10 ps) (`sdl-fine-units.md`) | 1 scheme emulated | build, review U1 to U6 |
-| `energy_parts` | The parts' rails moved to their own sources (`lane-energy-sources.md`), a measurement fix; section enables cut the lane's energy from 20.66 to 18.51 pJ/bit | 1 on the delay lines' power | 25.11 mW against 14 mW at tt |
+| `energy_parts` | The parts' rails moved to their own sources (`lane-energy-sources.md`), a measurement fix; section enables cut the lane's energy from 20.66 to 18.51 pJ/bit | 1 on the delay lines' power, 0 on the receivers' | 25.07 mW against 14 mW at tt for the delay lines, 7.19 mW against 6 mW for the receivers |
 | `deser_window` | Not a design fault but runs owed: bisected at tt (20 runs), ss_cold (12) and ss_hot (17, `--jobs 2 --low -60 -80 --high 745 775`), faster build (Samplers and deserialiser) | 3 corners of 4 | ff_hot |
 | `mpd_flip_points` | The detector flop redrawn with its clock phases apart (`sdl-detector-layout.md`): from stuck at both slow corners to +5.9 and +0.3 ps, −28.4 ps at tt | 1 redraw | `mpd_r` at tt, `make detector` on the extraction |
 | `edge_offset_budget` | The thermometer register moved to the next code (four cycles): master inside its zone, edge offset still 20.5 and 35.1 ps against 10 (`logic-supply-step-lag.md`) | 1 | a feed-forward of the offset, or a budget line for one unit a word |
 | `model_sampler_eye` | None recorded beyond the cause named in the pending line (receiver delay independent of pad slope, superposed pulses) | 0 | a slope-dependent receiver delay in the model |
 | `model_figures` | None recorded; deser's window and output delay remain typed in from tt | 0 | measured figures at each corner within the model's CPU line |
-| `ber_margin` | The rate now counts both crossings beside a bit (this datasheet, Model); the figures were not rerun. No design change recorded against it | 0 design changes | 0.235 and 0.230 UI at ss_cold and ff_hot against 0.25 |
+| `ber_margin` | The rate now counts both crossings beside a bit (this datasheet, Model). No design change recorded against it | 0 design changes | 0.230 and 0.230 UI at ss_cold and ff_hot against 0.25 |
 | `loop_dither` | The model's lag and dither printed from the loop state (`model-loop-lag-dither.md`); with the link's drift figures set to zero the loop spreads over 2 codes at 1.80 V | 0 design changes | the dither as distance from the sampling point |
 | `dq_line_match` | The dummy selector's output run beside the DQ line's data tap: from 10 to 14 ps late to 2.10 ps at tt (69b676e) | 1 | the master input dummy's 0.83 fF, the other corners |
 | `sdl:spec:dq_rise_fall` | First run of the row (below, Strobe delay line); no change yet (`sdl-dq-rise-fall.md`) | 0 | trace the cause at ss_cold |
@@ -1287,10 +1318,13 @@ no further run was made for this list except where a run is named with its commi
   2.84 ps late at ss_hot, and 2.04 ps late on the master after 1 µs at ss_hot, against the 2 ps
   aimed at: an off unit's plate floats on a node that rests low (see the strobe delay line). The
   DQ line now matches the strobe data section's first edge within 0.02 ps.
-- The receiver pair meets its 25 ps on the fixed seeds by 3.6 ps; its sigma is 10.6 ps on rising
-  edges, and another draw of 50 reached 29.25 ps.
-- The receiver's delay at ss_hot is 292 ps, 8 ps inside its 300 ps first-cut target, and its
-  rise-fall difference at ss_cold is +8.1 ps against 10 (deck `rx.sp`, schematic).
+- The receiver pair meets its 25 ps on the fixed seeds by 4.6 ps at ss_cold and ss_hot (20.44 ps);
+  its sigma there is 8.6 and 9.2 ps on rising edges.
+- The receiver draws 3.50 mW at tt against its 3 mW share; its delay at ss_hot is 292.7 ps, 7 ps
+  inside its 300 ps first-cut target, and its rise-fall difference at ss_cold is +7.3 ps against
+  10 and −8.0 ps at ff, 105 °C, 1.89 V with R and C high (deck `rx.sp`, schematic).
+- With the present receiver the logic trains the data code at ss_hot two codes lower than before
+  and drift_margin there is 0.221 UI against 0.258 UI before; the cause is not traced (see Model).
 - The NMOS-input sampler does not resolve 50 mV below about 0.7 V of common mode at ss_cold. The
   lane's samplers see full-swing dq and dqb, so the lane does not rely on it.
 - deser has no reset and cannot tell idle from a pause, so the first word of a burst (the previous
@@ -1367,7 +1401,7 @@ code is that of commit fde1c99, with the delay lines from Magic's extraction (`m
 | Target | What it runs | Limit | State |
 |---|---|---|---|
 | `make sweep-taps` | every fine code of the data and edge sections at every coarse tap, extracted strobe line (`benches/sdl_sweep_tap.sp`, one run a tap and corner, `python3 -m outdrift.sweeptap`) | largest step 15 ps | tt taps 0 to 5 run; tt taps 6 and 7, ss_cold, ss_hot and ff_hot not run |
-| `make rx-pair-300` | bench `rx_pair` with 300 mismatch samples at tt (CI runs 50), summary by `python3 -m outdrift.rxpairmc` | worst mismatch 25 ps | run; 31.01 ps worst, missed |
+| `make rx-pair-300` | bench `rx_pair` with 300 mismatch samples at tt (CI runs 50), summary by `python3 -m outdrift.rxpairmc` | worst mismatch 25 ps | run on fdf49dd; 19.38 ps worst, met |
 | `make model-long` | the model's -40 to 105 C ramp over 100 us (ten times CI's rate) up and down, and a 10% supply step (1.71 to 1.89 V and back, 100 ns edge), on block figures measured on the extracted lines (`python3 -m model.long`) | 0.2 UI from the nearer eye edge | not run |
 
 ### Every fine code at every coarse tap
@@ -1399,12 +1433,11 @@ Command: `make rx-pair-300 LONG_JOBS=2`, which runs `signoff sim signoff/outdrif
 --corner tt --samples 300 -j 2` and then `python3 -m outdrift.rxpairmc` over the 300 sample
 folders (worst mismatch and its sample, mean and sigma of the rising and falling mismatch, the
 count over 25 ps), schematic receivers, 300 fixed-seed samples of 5 rising and 5 falling pad
-edges each. The limit is missed: the worst mismatch is **31.01 ps** (sample 107, a rising edge)
-against 25 ps, and 5 of the 300 samples are over 25 ps. The rising mismatch has a mean of
--0.47 ps and a sigma of 10.08 ps, the falling one +0.37 ps and 9.11 ps, so the 50 samples of CI
-(21.38 ps worst) sit near 2 sigma and the worst of 300 near 3 sigma. The samples took 401 CPU s
-in all on the fast build, 104.5 MB peak. The miss stands in `signoff/pending` as
-`rx_mismatch_300`; the row `rx_mismatch` itself is judged on CI's 50 fixed seeds and is met there.
+edges each, run on fdf49dd. The worst mismatch is 19.38 ps (sample 291) against 25 ps, and no
+sample is over 25 ps. The rising mismatch has a mean of −0.55 ps and a sigma of 7.08 ps, the
+falling one +0.59 ps and 6.31 ps. The samples took 480 CPU s in all (FARM_NGSPICE=1), 108.8 MB
+peak. The receiver before (fde1c99) gave 31.01 ps worst, 5 samples over 25 ps, with a sigma of
+10.08 and 9.11 ps.
 
 ### Model drift at ten times the ramp rate and a 10% supply step
 

@@ -33,3 +33,7 @@ one output inverter (design notes "Receiver eye at the slow corners: memory in t
 (`signoff sim signoff/outdriftslice.toml rx_pair --corner tt`, schematic, outside CI), and draws
 2.97 mW at tt (deck `rx.sp`). A second pair of 12 or 14 µm instead of 16 µm gave 22.6 and 23.0 ps,
 so it stays at 16 µm.
+
+The receiver was changed again for its matching at the slow corners (design note "Receiver pair
+mismatch at the slow corners", `doc/notes/rx-mismatch-slow-corners.md`), which gives its present
+figures.

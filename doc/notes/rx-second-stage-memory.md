@@ -22,5 +22,9 @@ The cross pair had also been holding the rise-fall difference at the fast corner
 ff_hot gave −35 ps and ff, 105 °C, 1.71 V gave −68 ps, which the design note "Receiver rise-fall
 difference across corners" takes up.
 
-The present receiver (`cells/rx.spice`) gives 0.863 UI at ss_cold and 0.866 UI at ss_hot on this
+The receiver of 77b8637 gave 0.863 UI at ss_cold and 0.866 UI at ss_hot on this
 deck.
+
+The receiver was changed again for its matching at the slow corners (design note "Receiver pair
+mismatch at the slow corners", `doc/notes/rx-mismatch-slow-corners.md`), which gives its present
+figures.

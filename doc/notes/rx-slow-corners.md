@@ -35,8 +35,12 @@ Attempts, each on the same deck:
    about 13 ps more; the reference resistor, lengthened from 83 to 90 µm, and a smaller second-pair
    tail (24 µm) bring the supply back to 3 mW at tt.
 
-Fix: attempt 3. The present receiver takes 289.7 / 281.7 ps at ss_cold and 291.4 / 292.1 ps at
-ss_hot (rise / fall, deck `rx.sp`, schematic), 2.97 mW at tt. The margin to 300 ps at ss_hot is
+Fix: attempt 3. The receiver of 77b8637 took 289.7 / 281.7 ps at ss_cold and 291.4 / 292.1 ps at
+ss_hot (rise / fall, deck `rx.sp`, schematic), 2.97 mW at tt. The margin to 300 ps at ss_hot was
 8 ps. Per stage at ss_hot (differential crossings, same run): preamplifier 61 ps, second pair
 56 ps, converter 16 ps, self-biased inverters with keepers 95 ps, output inverter 65 ps; the
 keepers make the self-biased stage the slowest.
+
+The receiver was changed again for its matching at the slow corners (design note "Receiver pair
+mismatch at the slow corners", `doc/notes/rx-mismatch-slow-corners.md`), which gives its present
+figures.
