@@ -3,7 +3,7 @@
 * BIAS
 * The reference is (vdd - vsg) over a poly resistor, with no bias port.
 XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 41 uA at tt, a small share of the supply current
-XRB bias vss vss sky130_fd_pr__res_high_po w=1 l=60 $ about 20 kohm, about 41 uA at tt; 90 um (29 kohm) starved the slow corners, whose pair mismatch then passed 25 ps
+XRB bias vss vss sky130_fd_pr__res_high_po w=1 l=60 $ about 20 kohm, about 41 uA at tt; 90 um (29 kohm) left the slow corners about 70% of the tt current, which slowed them and widened their mismatch in time
 Cw_bias bias vss 5f $ bias line to both tails
 
 * PREAMPLIFIER
@@ -12,7 +12,7 @@ Cw_bias bias vss 5f $ bias line to both tails
 * the pad's slow crossing of vref turns each mV left into 1.7 to 1.9 ps at the slow corners
 * (1.4 ps at tt).
 XMT0 tail0 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16x reference, about 660 uA at tt; 35 um took the pair near triode at ff, 105 C with R high (rise-fall -12 ps)
-XM01 a1 in tail0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3 $ standard threshold, saturated with gates near ground; 96 um for matching, 128 um cost 10 ps of delay at ss
+XM01 a1 in tail0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3 $ standard threshold, saturated with gates near ground; 96 um for matching, 128 um cost 11 to 12 ps more delay at ss
 XM02 a2 vref tail0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.3
 XRa1 a1 vss vss sky130_fd_pr__res_high_po w=2 l=8 $ about 1.5 kohm: gain about 3.2 (10.1 dB at tt), outputs near 0.50 V at tt and 0.38 V at ss_cold, where the second pair's headroom ends
 XRa2 a2 vss vss sky130_fd_pr__res_high_po w=2 l=8
@@ -27,7 +27,7 @@ Cw_a2 a2 vss 2f
 * d1 falls when the pad rises. Plain diode loads: a cross-coupled pair on them let the off side
 * sink towards ground on a long run and gave the next edge a pattern-dependent delay.
 XMT tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12x the reference's width, about 330 uA at tt with 0.3 V across it
-XM1 d1 a2 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixth of the preamplifier pair; narrower widened the pair mismatch, 24/0.225 um loaded a1 and a2 and cost 30 ps at ss
+XM1 d1 a2 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a sixth of the preamplifier pair; narrower widened the pair mismatch, 24/0.225 um loaded a1 and a2 and cost 40 ps at ss
 XM2 d2 a1 tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the minimum length; standard threshold, whose mismatch is 0.6 of the low-threshold device's, and d1 near 0.95 V still leaves the second pair 0.55 V
 XM4 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58

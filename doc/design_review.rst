@@ -446,7 +446,7 @@ by hand arithmetic.
        figure.
      - Row rx_mismatch, bench ``rx_pair``, at four corners since K19 (figures there);
        ``tests/test_rxpair.py`` holds the load to ``cells/sdl.spice``. Outside CI, on the receiver
-       before: the stale load gave the same within 0.01 ps, separate pads 0.3 ps more
+       before: the stale load gave the same within 0.01 ps, separate pads 0.3 ps less
        (``doc/notes/rx-pair-load.md``).
    * - K7
      - The measurements made in the sweep's and the receiver pair's control blocks have no tests.
@@ -571,8 +571,21 @@ by hand arithmetic.
      - The master counts votes only on words with valid transitions.
      - Logic bench case ``transitionless_hold`` (passed in ``.ci/run`` on 50a76c0; figures from
        ``signoff sim ... logic`` on 0730e49): all three codes held over 64 words of zeros.
+
+Found by the limits at every corner
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - K19
-     - rx_mismatch ran at tt only; ss_cold and ss_hot gave 28.33 and 27.54 ps.
+     - rx_mismatch ran at tt only; on 77b8637 ss_cold and ss_hot gave 28.33 and 27.54 ps.
      - blocks rx_mismatch
      - Wider pair, more bias, standard-threshold diodes (``rx-mismatch-slow-corners.md``).
      - ``signoff sim ... rx_pair`` on fdf49dd: 20.44 ps worst, four corners.

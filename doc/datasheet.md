@@ -256,7 +256,8 @@ The logic bench (`python3 -m outdrift.logicbench`, bench `logic`) runs the RTL i
 cocotb, closed around the model on the committed tt, ff_hot and ss_cold figures files in
 `tests/cases/` (written by `python3 -m model.figures --corner CORNER --write ...` on ce66ee3,
 from the schematics of that commit; `make figures` now measures them on the extracted delay
-lines, and on the files it wrote on fdf49dd 8 of the 36 cases miss, so the committed files stay:
+lines, and on the files it wrote with the code of b2eff32 (the cells of fdf49dd) 8 of the 36
+cases miss, so the committed files stay:
 `doc/notes/logic-figures-extracted.md` and `logic_figures` in `signoff/pending`). The bench
 plays the DRAM and the controller: it announces each burst with `rd_en` at least 8 words ahead,
 sends the logic's own `tx_d` bytes with an eight-edge preamble and a 16-edge postamble, and hands
@@ -436,10 +437,10 @@ dividers, on the final cells, and gives each block's added share.
 | whole DQ path to the samplers | 25 | −2.9 | 9.3 | 4.5 | −9.8 | `dqpath.sp` |
 | DQS duty error at the divider input, data / edge | 10 | 7.3 / 6.8 | −5.2 / −5.8 | 1.9 / 1.5 | **13.8 / 14.0** | `dqpath.sp` |
 
-Every row is from the present cells, schematic, outside CI (the DQ path deck with the DQ sdl at
-code 32; `phgen.sp` with its stimulus through copies of the delay line's output stage), except the
-DQ path deck's receiver row, which is from the receiver before the present one; the `rx.sp` row is
-from the present receiver on fdf49dd. With the
+Every row is from the cells before the present receiver, schematic, outside CI (the DQ path deck
+with the DQ sdl at code 32; `phgen.sp` with its stimulus through copies of the delay line's output
+stage), except the `rx.sp` row, which is from the present receiver on fdf49dd; the DQ path deck has
+not been run with the present receiver. With the
 32-stage delay line the sdl's own deck gave 23.2 ps at ss_cold, the DQ sdl added +10.6 ps in the
 DQ path at ss_cold, and the DQS duty error at the divider inputs was about −16 ps there: the
 64-stage line meets its share at every corner (`doc/notes/sdl-fine-stages.md`). Still over: the
@@ -492,8 +493,8 @@ where the schematic estimated 3 fF) added about 2 pJ/bit at tt to the schematic'
 (18.71 pJ/bit in CI on 378835c). The serialisers, the phase generator with the samplers and
 deser come in under theirs. The two receivers are 1.19 mW over their 6 mW: each draws 3.50 mW at
 tt on `rx.sp` since the preamplifier and the stages behind it took more current and a wider pair
-for their matching at the slow corners (`doc/notes/rx-mismatch-slow-corners.md`; 2.97 mW and 6.13
-mW in the lane before). The row energy (at most 30 pJ/bit at tt) is met.
+for their matching at the slow corners (`doc/notes/rx-mismatch-slow-corners.md`; 2.97 mW each on
+`rx.sp` and 6.13 mW for the two in the lane before). The row energy (at most 30 pJ/bit at tt) is met.
 
 ### CPU
 
@@ -1281,9 +1282,11 @@ no further run was made for this list except where a run is named with its commi
 | `energy_parts` | The parts' rails moved to their own sources (`lane-energy-sources.md`), a measurement fix; section enables cut the lane's energy from 20.66 to 18.51 pJ/bit | 1 on the delay lines' power, 0 on the receivers' | 25.07 mW against 14 mW at tt for the delay lines, 7.19 mW against 6 mW for the receivers |
 | `deser_window` | Not a design fault but runs owed: bisected at tt (20 runs), ss_cold (12) and ss_hot (17, `--jobs 2 --low -60 -80 --high 745 775`), faster build (Samplers and deserialiser) | 3 corners of 4 | ff_hot |
 | `mpd_flip_points` | The detector flop redrawn with its clock phases apart (`sdl-detector-layout.md`): from stuck at both slow corners to +5.9 and +0.3 ps, −28.4 ps at tt | 1 redraw | `mpd_r` at tt, `make detector` on the extraction |
+| `logic_figures` | `make figures` repaired to measure on the extracted lines; the files it wrote (code of b2eff32, cells of fdf49dd) fail 8 of 36 logic bench cases (`logic-figures-extracted.md`) | 0 | the detector's flip points, or the cases reviewed against the extraction |
 | `edge_offset_budget` | The thermometer register moved to the next code (four cycles): master inside its zone, edge offset still 20.5 and 35.1 ps against 10 (`logic-supply-step-lag.md`) | 1 | a feed-forward of the offset, or a budget line for one unit a word |
 | `model_sampler_eye` | None recorded beyond the cause named in the pending line (receiver delay independent of pad slope, superposed pulses) | 0 | a slope-dependent receiver delay in the model |
 | `model_figures` | None recorded; deser's window and output delay remain typed in from tt | 0 | measured figures at each corner within the model's CPU line |
+| `data_lag_budget` | None recorded beyond finding G2 (no feed-forward of the master's step to the data code, `doc/design_review.rst`) | 0 | 41.9 and 33.4 ps at ss_cold against 25 (fdf49dd) |
 | `ber_margin` | The rate now counts both crossings beside a bit (this datasheet, Model). No design change recorded against it | 0 design changes | 0.230 and 0.230 UI at ss_cold and ff_hot against 0.25 |
 | `loop_dither` | The model's lag and dither printed from the loop state (`model-loop-lag-dither.md`); with the link's drift figures set to zero the loop spreads over 2 codes at 1.80 V | 0 design changes | the dither as distance from the sampling point |
 | `dq_line_match` | The dummy selector's output run beside the DQ line's data tap: from 10 to 14 ps late to 2.10 ps at tt (69b676e) | 1 | the master input dummy's 0.83 fF, the other corners |
@@ -1308,7 +1311,7 @@ no further run was made for this list except where a run is named with its commi
   ss_cold and ss_hot against 10, from the unselected taps' edges in the selector tree; at tap 0 it
   is within 7.0 ps.
 - Rise-fall shares over budget in the DQ path deck (see Budgets): the receiver's +12.9 ps at
-  ss_cold; the phase generator's split, −4.2 to −10.4 ps on the data copy and at the divider inputs
+  ss_cold, with the receiver before the present one (not rerun); the phase generator's split, −4.2 to −10.4 ps on the data copy and at the divider inputs
   at the four corners against 5, with a quadrature error of 9.4 to 17.2 ps against 10 on its own
   deck and up to 22.7 ps at sf, −40 °C; and 14 ps of DQS duty error at the divider inputs at ff_hot
   against 10. These decks were not rerun with the routes.
@@ -1396,7 +1399,8 @@ signoff, at a release or otherwise.
 These sweeps are longer than CI affords and run from the Makefile (`make long`, or one target at a
 time). Every run here is on the fast ngspice build (`FARM_NGSPICE=1`), so its CPU figures are not
 budget figures, with two runs at once (`LONG_JOBS=2`) on a machine shared with other work. The
-code is that of commit fde1c99, with the delay lines from Magic's extraction (`make extracted`).
+code is that of commit fde1c99, with the delay lines from Magic's extraction (`make extracted`),
+except `make rx-pair-300`, run again on fdf49dd with the present receiver.
 
 | Target | What it runs | Limit | State |
 |---|---|---|---|

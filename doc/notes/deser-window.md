@@ -1,7 +1,7 @@
 # deser's window for the edge clocks
 
 deser was said to hand out correct bytes only with the edge clocks 0.1 to 1.1 UI after the data
-clocks, read from the netlist. We measured the window with the deser deck (`benches/blocks/deser.sp`),
+clocks, read from the netlist. The window was measured with the deser deck (`benches/blocks/deser.sp`),
 which runs the phase generator, the eight samplers and deser as transistors through both bursts
 (40 bits, 152 known samples, 11 rclk rises, schematic). Its edge strobe runs `edge_offset` after the
 data strobe (250 ps by default), and the edge samplers' inputs move with it. A run passes when

@@ -1,14 +1,14 @@
 # Lane CPU with the routes and the section enables
 
 The lane bench now loads every route between blocks from `benches/lib/routes.spice`, and the DQ
-delay line runs its data section only. We measured where a lane corner's CPU goes at tt and what
+delay line runs its data section only. This note gives where a lane corner's CPU goes at tt and what
 each lever of the CPU budget gives. The budget is 17 CPU minutes a corner in CI, 3 for the block
 figures and 14 for the transient.
 
 All runs below shared this 8-core machine with three to six other ngspice runs, so every CPU second
 here is 1.4 to 1.6 times what CI measured for the same deck (the sdl block deck took 505 to 548 s
-here against 322 to 341 s in CI). We compare runs made side by side, and give ngspice's time points
-and Newton iterations, which the load does not change.
+here against 322 to 341 s in CI). Only runs made side by side are compared, and ngspice's time points
+and Newton iterations, which the load does not change, are given beside them.
 
 ## Where the time goes
 
@@ -52,7 +52,7 @@ iterations against 3609 and 14827.
 
 Back-end deck. It costs 59 to 70 s here (17 to 24 s in CI), 4512 points set by the samplers' edges.
 Shortening its quiet start would save a few percent, and fewer drift steps would coarsen the
-decision lag, so we left it.
+decision lag, so it stays.
 
 Burst. The first clock edge moved from 2 ns to 0.5 ns and the drain after the last strobe byte from
 5.5 to 4.5 ns. At tt rclk's last fall came 3.2 ns before the old stop (the ss_hot lane needed 3.5 ns
@@ -68,7 +68,7 @@ and 0.5 ps on the deser outputs (`python -m outdrift.wavecompare` on the two run
 crossing of 20 saved nodes). Such a small change already moves the time-step sequence and with it
 every crossing by more than 0.1 ps, so no tolerance or ceiling change passes that test. The ceiling
 does not bind the lane, and in the sdl deck a 50 ps ceiling moved the delays by tens of ps
-(`lane-step-ceiling.md`). We changed neither.
+(`lane-step-ceiling.md`). Neither was changed.
 
 ## Result
 

@@ -9,7 +9,7 @@ its schematic.
 
 `make figures` now takes the drawn lines from Magic's extraction (`make extracted`,
 `build/extracted/lines.spice`) through `python3 -m model.figures --netlist`, as `make
-model-long` does. On fdf49dd it wrote the three files (FARM_NGSPICE=1, outside CI). Their
+model-long` does. With the code of b2eff32 on the cells of fdf49dd it wrote the three files (FARM_NGSPICE=1, outside CI). Their
 receiver figures moved little against the committed ones (the pad-to-output delay by −1.5 to −1.6 ps at tt,
 −0.3 to −0.7 ps at ss_cold and −3.0 to −4.2 ps at ff_hot, the pad slews by under 0.2%), but the strobe line's
 delay at tap 0 rose by 0.6 to 1.0 ns and the master detector's flip points became those of the

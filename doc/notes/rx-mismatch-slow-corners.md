@@ -39,12 +39,13 @@ rise − fall, and, where it came to that, the 50-sample run.
 |---|---|---|
 | none (77b8637) | 12.5 / 13.1 | 2.97 mW at tt, 292 ps at ss_hot |
 | preamplifier pair 96 um | 11.7 / 12.2 | 305 ps at ss_hot |
+| with standard diodes and a 75 um reference, pair 128 um against 96 um | 9.1 / 9.8 against 9.3 / 10.1 | 11 to 12 ps more delay at ss |
 | second-stage diodes and copies 6/0.45 um | 12.4 / 13.2 | 36 ps more delay |
 | converter mirrors 7.8/0.225 um | 12.3 / 13.3 | 12 ps more delay |
-| second pair 24/0.225 um | 12.5 / 13.1 | 39 ps more delay |
+| second pair 24/0.225 um | 12.5 / 13.1 | 39 to 40 ps more delay |
 | preamplifier loads 12 um (gain +2 dB) | 11.2 / 12.0 | 313 ps at ss_hot |
 | low-threshold PMOS in the self-biased inverters | 12.9 / 14.8 | worse |
-| reference resistor 55 um, every tail +25% | 10.3 / 11.3 | 3.61 mW |
+| reference resistor 55 um, every tail about 1.4 times its current | 10.3 / 11.3 | 3.61 mW |
 | standard-threshold diodes and copies | 11.0 / 11.7 | 2 to 5 ps more delay |
 | pair 96 um, loads 10 um, preamplifier tail 45 um | 10.2 / 10.9 | rise − fall −17.8 ps at ff_hot: the pair near triode |
 | pair 96 um, reference 60 um, standard diodes, feedback 5 kohm | 8.5 / 9.4 | 19.9 / 20.0 ps worst of 50; rise − fall −12.1 ps at ff, 105 °C, 1.89 V, R high |
@@ -66,7 +67,7 @@ second-stage diodes and the converter's four copies as standard-threshold NMOS (
 low-threshold device's mismatch at the same size, the diode node near 0.95 V); and the feedback
 resistors at 5 kohm, which buys back 9 ps of the delay.
 
-On the same bench: 14.90, 20.44, 20.44 and 14.48 ps worst at tt, ss_cold, ss_hot and ff_hot, every
+On the same bench, on fdf49dd: 14.90, 20.44, 20.44 and 14.48 ps worst at tt, ss_cold, ss_hot and ff_hot, every
 sample within 25 ps; sigma 6.9, 8.6, 9.2 and 6.4 ps on rising edges. The sensitivity sum is 8.8
 and 9.7 ps at ss_cold and ss_hot; the preamplifier pair is now the largest single share
 (2.6 ps a device at ss_cold), then the second pair and the converter's PMOS mirrors. On `rx.sp`

@@ -29,8 +29,8 @@ reference shrank from 100 to 32 uA.
 
 The receiver with plain second-stage loads, low-threshold self-biased inverters with keepers and
 one output inverter (design notes "Receiver eye at the slow corners: memory in the second stage",
-"Receiver rise-fall difference across corners") gives 21.4 ps worst (sample 26) on the same bench
-(`signoff sim signoff/outdriftslice.toml rx_pair --corner tt`, schematic, outside CI), and draws
+"Receiver rise-fall difference across corners") gave 21.4 ps worst (sample 26) on the same bench
+(`signoff sim signoff/outdriftslice.toml rx_pair --corner tt`, schematic, outside CI), and drew
 2.97 mW at tt (deck `rx.sp`). A second pair of 12 or 14 µm instead of 16 µm gave 22.6 and 23.0 ps,
 so it stays at 16 µm.
 

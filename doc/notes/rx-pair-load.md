@@ -10,7 +10,7 @@ puts the route table's receiver-to-sdl wire on that node.
 
 Fix: each true output drives a copy of that inverter and `{route_rx_sdl}` from
 `benches/lib/routes.spice`, and each complementary output the lane's 1/2 um inverter and the same
-route. We meant to instantiate the sdl's own input stage, but signoff gives a deck only the cell
+route. The sdl's own input stage would be the better load, but signoff gives a deck only the cell
 files of the cells that it instantiates, and a subcircuit of the sdl's file alone was an unknown
 subcircuit to ngspice. Instantiating the whole sdl twice in 50 samples costs far more than the
 receivers. So the inverter stays a copy, and `tests/test_rxpair.py` holds its devices to the
@@ -41,8 +41,8 @@ input only by 0.17 um of PMOS width and the wire was already 20 fF.
 
 ## Shared pad
 
-Both receivers hang on one pad node, which carries both receivers' input loads. We ran the same
-deck with a second driver, pad, line and ODT fed from the same driver input for the DQS receiver,
+Both receivers hang on one pad node, which carries both receivers' input loads. The same deck was run
+with a second driver, pad, line and ODT fed from the same driver input for the DQS receiver,
 placed after the receivers in the netlist so that they draw the same mismatch. Each receiver's
 delay from its own pad then gave 21.06 ps worst (sample 26) against 21.38 ps on the shared pad,
 and no sample moved by more than 1.0 ps. The shared pad crossed vref 0.45 to 0.86 ps later. The

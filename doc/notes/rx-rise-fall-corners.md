@@ -44,14 +44,14 @@ The receiver of 77b8637 gave −0.2, +8.1, −0.7 and −7.2 ps at tt, ss_cold, 
 −2.7 ps at ff, 105 °C, 1.71 V; at the other five crossed corners it gave +4.9, +6.8, −7.5, +7.0 and
 +3.3 ps.
 
-Open: in the DQ path deck (`python3 -m outdrift.path --corner ss_cold`, schematic) the receiver
+Open, on the receiver of 77b8637: in the DQ path deck (`python3 -m outdrift.path --corner ss_cold`, schematic) the receiver
 adds +12.8 ps at ss_cold, over its 10 ps share, against +8.1 ps on its own deck; at ss_hot it adds
-+3.1 ps. The receiver before showed the same gap (+4.3 ps on `rx.sp`, +9.9 ps in the DQ path deck).
++3.1 ps. The receiver before that showed the same gap (+4.3 ps on `rx.sp`, +9.9 ps in the DQ path deck).
 The two decks differ in the pad waveform (a bench source behind 40 Ω with 60 ps edges against the
 lane's driver) and in the load (the sdl's input against a stand-in inverter), and which of the two
 moves ss_cold has not been run apart. Moving the whole receiver by the 3 ps needed would take the
 ff corners past −10 ps on `rx.sp`: the spread from ss_cold to ff, 105 °C, 1.89 V with R and C high
-is 15.6 ps, so the next step is to narrow it, not to move it.
+was 15.6 ps (15.3 ps on the present receiver), so the next step is to narrow it, not to move it.
 
 The receiver was changed again for its matching at the slow corners (design note "Receiver pair
 mismatch at the slow corners", `doc/notes/rx-mismatch-slow-corners.md`), which gives its present

@@ -4,7 +4,7 @@ The architecture gives `sdl_sweep` 12 CPU minutes a corner. CI measured 24 for t
 with all three sections running, in its run of b744661, and the sweep ran 47 to 50 minutes of wall
 time with four at once in its run of b081be5.
 
-## How we measure
+## How it is measured
 
 `cpu_s` is printed by `outdrift.sweep` from the run log: ngspice's analysis time of both pilots
 and the sweep, plus its netlist expansion and parsing. All runs below are
@@ -29,7 +29,7 @@ more before the lines turn off and 4.5 ns after the last segment (371.5 ns). Bot
 
 Codes 0 to 248 of the cut deck read exactly as in the reference. Its first tap segment starts
 while the last codes' edges are still in the line, which moves codes 249 to 255, and its shorter
-segments move the taps. We went back to the reference lengths.
+segments move the taps. The deck went back to the reference lengths.
 
 ## What costs the time
 
@@ -38,7 +38,7 @@ the 10 ps ceiling binds almost everywhere. Each took 3.9 Newton iterations of ab
 thirds of it device load. The 263 ns that step the codes cost about 1860 s of the 2955 s before
 any tap is run, so the code steps alone are two and a half times the budget at this load. The
 ceiling is the lever that would close it, and it moves single steps by ps. The parked master is
-still loaded at every iteration, since the cell keeps its devices. We keep the 0.1 ps check, the
+still loaded at every iteration, since the cell keeps its devices. The deck keeps the 0.1 ps check, the
 10 ps ceiling and the reference lengths, and the sweep misses its 12 minutes: 3130 s at tt and
 2967 s at ss_cold here, 52 and 49 minutes.
 
