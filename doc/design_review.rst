@@ -2,8 +2,10 @@ Design review
 =============
 
 How coverage is marked: the last column names the signoff row, bench, logic bench case or test that
-covers the finding and the run that last ran it. ``.ci/run`` on 50a76c0 is the last whole CI run, on
-a fresh clone of that commit with the stock ngspice build: its lane, ``sdl_sweep`` and ``sdl_code``
+covers the finding and the run that last ran it. ``.ci/run`` on 50a76c0 is the whole CI run that
+most rows cite (the last, on b49faed after the receiver's matching repair, is in the datasheet with
+its lane, model and receiver figures, and row K19 cites it), on a fresh clone of that commit with
+the stock ngspice build: its lane, ``sdl_sweep`` and ``sdl_code``
 benches simulate Magic's extraction of both delay lines ("extraction"), its model bench takes the
 lines' figures from that extraction ("model"), and it ran ``make test`` and the logic bench, whose
 36 cases (the RTL on the model, with the committed schematic figures in ``tests/cases/``) all
@@ -588,7 +590,7 @@ Found by the limits at every corner
      - rx_mismatch ran at tt only; on 77b8637 ss_cold and ss_hot gave 28.33 and 27.54 ps.
      - blocks rx_mismatch
      - Wider pair, more bias, standard-threshold diodes (``rx-mismatch-slow-corners.md``).
-     - ``signoff sim ... rx_pair`` on fdf49dd: 20.44 ps worst, four corners.
+     - Row rx_mismatch, ``.ci/run`` on b49faed: 20.44 ps worst, four corners.
 
 Review of the logic as built
 ----------------------------

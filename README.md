@@ -55,25 +55,25 @@ data section. `rtog` changes on every rclk rise that hands out new samples.
 
 | Figure | Value | Corner | Source | Bits | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | extraction | 128 compared at each | `signoff sim` lane and model on fdf49dd, outside CI |
-| eye height at the DQ receiver pad (row eye_height, at least 110 mV) | 172.9 / 164.6 mV | ss_cold / ss_hot | extraction | 128 | `signoff sim` lane and model on fdf49dd, outside CI |
-| eye width at the DQ receiver output (row eye_width, at least 0.55 UI) | 0.861 / 0.831 UI | ss_cold / ss_hot | extraction | 128 | `signoff sim` lane and model on fdf49dd, outside CI |
-| eye width at the samplers (dq − dqb) | 0.857 / 0.823 / 0.729 / 0.853 UI | tt / ss_cold / ss_hot / ff_hot | extraction | 128 | `signoff sim` lane and model on fdf49dd, outside CI |
-| energy, both supplies, every block of both paths | 20.74 pJ/bit (delay lines 12.54, receivers 3.60, drivers 2.40) | tt | extraction | 128 | `signoff sim` lane and model on fdf49dd, outside CI |
-| model against the lane, eye width at the receiver output | 4.4 / 5.9 / 10.7 / 0.5% | tt / ss_cold / ss_hot / ff_hot | model and extraction | 508 and 128 | `signoff sim` lane and model on fdf49dd, outside CI |
-| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.353 / 0.215 / 0.221 / 0.285 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `signoff sim` lane and model on fdf49dd, outside CI |
-| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `signoff sim` lane and model on fdf49dd, outside CI |
-| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture (stretch row ber_margin, 0.25 UI) | 0.350 / 0.230 / 0.285 / 0.230 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `signoff sim` lane and model on fdf49dd, outside CI |
-| largest delay step of the strobe delay line (row delay_step, at most 15 ps) | 7.04 / 12.93 / 10.80 / 4.12 ps | tt / ss_cold / ss_hot / ff_hot | extraction | every code of the data and edge sections, both ends of the code at every tap, both edges | `.ci/run` on 50a76c0, bench `sdl_sweep` |
-| delay range of the strobe delay line (row delay_range, at least 500 ps) | 1639 ps | ff_hot | extraction | as above | `.ci/run` on 50a76c0, bench `sdl_sweep` |
-| the drawn line alone: data section's range less the coarse step (row fine_overlap of `signoff/sdl.toml`, at least −15 ps) | 1241 / 2334 / 2061 / 630 ps | tt / ss_cold / ss_hot / ff_hot | extraction | codes 0 and 255 at tap 0, code 0 at tap 1 | `.ci/run` on 50a76c0, bench `sdl_code` |
-| strobe / DQ delay line drawn: size, area, DRC, LVS | 626.7 x 43.8 µm, 27 436 µm²; 589.3 x 35.9 µm, 21 172 µm²; zero DRC errors (KLayout and Magic), LVS matched | | layout | | `.ci/run` on 50a76c0, `signoff/sdl.toml` |
-| master detector flip points, `mpd_r` / `mpd_f`, from one UI | -28.4 / -9.4, 5.9 / -1.6, 0.3 / -3.4, -19.7 / -5.5 ps | tt, ss_cold, ss_hot, ff_hot | extraction | 72 strobe periods, master sliding 2 ps a period | `signoff sim` lane and model on fdf49dd, outside CI, bench `model` |
-| DQ-to-DQS receiver delay mismatch, worst of 50 fixed-seed samples (row rx_mismatch, at most 25 ps) | 14.90 / 20.44 / 20.44 / 14.48 ps | tt / ss_cold / ss_hot / ff_hot | schematic | 10 edges a sample | `signoff sim ... rx_pair --samples 50` on fdf49dd, outside CI |
+| PRBS7 bit errors, codes trained by the logic on the model | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | extraction | 128 compared at each | `.ci/run` on b49faed |
+| eye height at the DQ receiver pad (row eye_height, at least 110 mV) | 172.9 / 164.6 mV | ss_cold / ss_hot | extraction | 128 | `.ci/run` on b49faed |
+| eye width at the DQ receiver output (row eye_width, at least 0.55 UI) | 0.861 / 0.831 UI | ss_cold / ss_hot | extraction | 128 | `.ci/run` on b49faed |
+| eye width at the samplers (dq − dqb) | 0.857 / 0.823 / 0.729 / 0.853 UI | tt / ss_cold / ss_hot / ff_hot | extraction | 128 | `.ci/run` on b49faed |
+| energy, both supplies, every block of both paths | 20.74 pJ/bit (delay lines 12.54, receivers 3.60, drivers 2.40) | tt | extraction | 128 | `.ci/run` on b49faed |
+| model against the lane, eye width at the receiver output | 4.4 / 5.9 / 10.7 / 0.5% | tt / ss_cold / ss_hot / ff_hot | model and extraction | 508 and 128 | `.ci/run` on b49faed |
+| sampling point to the nearer eye edge through the ramps and supply steps (drift_margin) | 0.353 / 0.215 / 0.221 / 0.285 UI | tt / ss_cold / ss_hot / ff_hot | model | 62 500 words a ramp | `.ci/run` on b49faed |
+| first burst after 100 µs idle, bit errors | 0 / 0 / 0 / 0 | tt / ss_cold / ss_hot / ff_hot | model | 256 a corner | `.ci/run` on b49faed |
+| margin to a 1e-12 error rate, estimate with 2 ps rms clock jitter, 2 mV rms pad noise and the aperture (stretch row ber_margin, 0.25 UI) | 0.350 / 0.230 / 0.285 / 0.230 UI | tt / ss_cold / ss_hot / ff_hot | model | 1016 | `.ci/run` on b49faed |
+| largest delay step of the strobe delay line (row delay_step, at most 15 ps) | 7.04 / 12.93 / 10.80 / 4.12 ps | tt / ss_cold / ss_hot / ff_hot | extraction | every code of the data and edge sections, both ends of the code at every tap, both edges | `.ci/run` on b49faed, bench `sdl_sweep` |
+| delay range of the strobe delay line (row delay_range, at least 500 ps) | 1639 ps | ff_hot | extraction | as above | `.ci/run` on b49faed, bench `sdl_sweep` |
+| the drawn line alone: data section's range less the coarse step (row fine_overlap of `signoff/sdl.toml`, at least −15 ps) | 1241 / 2334 / 2061 / 630 ps | tt / ss_cold / ss_hot / ff_hot | extraction | codes 0 and 255 at tap 0, code 0 at tap 1 | `.ci/run` on b49faed, bench `sdl_code` |
+| strobe / DQ delay line drawn: size, area, DRC, LVS | 626.7 x 43.8 µm, 27 436 µm²; 589.3 x 35.9 µm, 21 172 µm²; zero DRC errors (KLayout and Magic), LVS matched | | layout | | `.ci/run` on b49faed, `signoff/sdl.toml` |
+| master detector flip points, `mpd_r` / `mpd_f`, from one UI | -28.4 / -9.4, 5.9 / -1.6, 0.3 / -3.4, -19.7 / -5.5 ps | tt, ss_cold, ss_hot, ff_hot | extraction | 72 strobe periods, master sliding 2 ps a period | `.ci/run` on b49faed, bench `model` |
+| DQ-to-DQS receiver delay mismatch, worst of 50 fixed-seed samples (row rx_mismatch, at most 25 ps) | 14.90 / 20.44 / 20.44 / 14.48 ps | tt / ss_cold / ss_hot / ff_hot | schematic | 10 edges a sample | `.ci/run` on b49faed, bench `rx_pair` |
 | DQ line's delay less the strobe line's data section, equal tap and code | 2.10 ps worst | tt | extraction | settled edges of 15 ns at 1 GHz, 6 runs | `python3 -m outdrift.sdldq --netlist` on 69b676e, outside CI |
-| logic bench cases passed, unknown outputs in reset | 36 cases, 0 failures, 0 unknown outputs | tt figures | RTL on the model | | `.ci/run` on 50a76c0 |
-| DQ line loss at 1 GHz, channel pulse against inverse FFT of S21 | 4.09 dB, 0.88% | none | channel model | | `.ci/run` on 50a76c0, bench `channel` |
-| whole CI run, wall time and CPU (stock ngspice, five benches at once) | 66.0 min, 273.7 CPU min | all | | | `.ci/run` on 50a76c0 |
+| logic bench cases passed, unknown outputs in reset | 36 cases, 0 failures, 0 unknown outputs | tt figures | RTL on the model | | `.ci/run` on b49faed |
+| DQ line loss at 1 GHz, channel pulse against inverse FFT of S21 | 4.09 dB, 0.88% | none | channel model | | `.ci/run` on b49faed, bench `channel` |
+| whole CI run, wall time and the benches' printed CPU (stock ngspice, five benches at once) | 57.2 min, 198 CPU min | all | | | `.ci/run` on b49faed |
 
 Every corner's figures, and the rows that each one meets, are in [doc/datasheet.md](doc/datasheet.md).
 A short transient run proves no low error rate, and ngspice's devices carry no noise in transient.

@@ -34,8 +34,8 @@ strobe codes are those that the logic finds on the model at the same corner (see
 route table `benches/lib/routes.spice`, which the lane, the block measurements and the block decks
 include alike. The DQ delay line is the one-section `sdl_dq`, at fixed code 64. The figures are from bench `lane` of `signoff sim signoff/outdriftslice.toml lane model --corner tt,ss_cold,ss_hot,ff_hot` on fdf49dd,
 outside CI, extraction (the ff_hot lane was run again alone after the machine's memory stopped the
-first); the CPU and memory rows are from bench `lane` in `.ci/run` on a fresh clone of 50a76c0, with
-the receiver before the present one, stock ngspice build, five benches at once on one 8-core
+first), and bench `lane` in `.ci/run` on a fresh clone of b49faed gave the same figures to the last printed digit; the
+CPU and memory rows are from that CI run, stock ngspice build, five benches at once on one 8-core
 machine.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
@@ -60,9 +60,9 @@ machine.
 | model against the lane at the receiver output (model_agreement) | 4.4 | 5.9 | 10.7 | 0.5 | % |
 | model's eye at the samplers, less the lane's | 0.066 | 0.010 | 0.133 | 0.062 | UI |
 | UIs simulated in the lane run | 179 | 181 | 181 | 178 |  |
-| CPU, whole bench / block figures / lane run | 1266 / 203 / 1080 | 1121 / 220 / 917 | 1124 / 213 / 925 | 1190 / 194 / 1016 | s |
-| lane run CPU per simulated UI | 6.04 | 5.06 | 5.10 | 5.71 | s |
-| peak memory: largest ngspice / bench process | 4164 / 183 | 4163 / 180 | 4163 / 180 | 4164 / 182 | MB |
+| CPU, whole bench / block figures / lane run | 1044 / 196 / 862 | 992 / 202 / 803 | 943 / 198 / 762 | 1019 / 182 / 857 | s |
+| lane run CPU per simulated UI | 4.82 | 4.44 | 4.21 | 4.81 | s |
+| peak memory: largest ngspice / bench process | 4168 / 183 | 4168 / 183 | 4168 / 180 | 4168 / 179 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
@@ -177,8 +177,8 @@ mean), the master's distance from one UI on the step, and the data code's spread
 of steady traffic.
 
 Runs: bench `model` of `signoff sim signoff/outdriftslice.toml lane model --corner tt,ss_cold,ss_hot,ff_hot` on fdf49dd, outside CI, block figures from the schematics and the delay
-lines' extraction; the CPU and memory rows are from bench `model` in `.ci/run` on a fresh clone of
-50a76c0, with the receiver before the present one, stock ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
+lines' extraction, and bench `model` in `.ci/run` on a fresh clone of b49faed gave the same figures to the last printed
+digit; the CPU and memory rows are from that CI run, stock ngspice build. Ramps are 62 500 words, steps 2000 words, the idle case a 256-bit burst and the
 error-rate estimate a 1016-bit PRBS7 burst.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
@@ -203,8 +203,8 @@ error-rate estimate a 1016-bit PRBS7 burst.
 | model eye at the receiver output | 0.922 | 0.912 | 0.920 | 0.914 | UI |
 | model eye at the samplers | 0.923 | 0.834 | 0.862 | 0.915 | UI |
 | `mpd_r` / `mpd_f` flip offset from one UI | -28.4 / -9.4 | 5.9 / -1.6 | 0.3 / -3.4 | -19.7 / -5.5 | ps |
-| CPU, whole bench | 293 | 344 | 262 | 268 | s |
-| peak memory: largest ngspice / bench process | 1136 / 186 | 1136 / 187 | 1136 / 188 | 1136 / 189 | MB |
+| CPU, whole bench | 321 | 299 | 302 | 253 | s |
+| peak memory: largest ngspice / bench process | 1138 / 185 | 1138 / 186 | 1138 / 187 | 1138 / 189 | MB |
 
 | Row | Limit | Status |
 |---|---|---|
@@ -507,11 +507,12 @@ lane and model benches the peak resident size of their largest child and of thei
 and `.ci/run` lists them at its end. It takes the number of benches at once from the largest
 peak in `signoff/peaks` (a lane, 4310 MB), five on this 24 GB machine.
 
-| Bench, CPU minutes a corner | Budget | CI on 378835c, schematic | CI on 50a76c0, extraction |
-|---|---|---|---|
-| lane | 20 | 14.1 to 15.4 | 18.7 to 21.1 |
-| model | 6 | 3.5 to 4.0 | 4.4 to 5.7 |
-| sdl_sweep | 25 | 20.8 to 21.7 | 30.0 to 31.6 |
+| Bench, CPU minutes a corner | Budget | CI on 378835c, schematic | CI on 50a76c0, extraction | CI on b49faed, extraction |
+|---|---|---|---|---|
+| lane | 20 | 14.1 to 15.4 | 18.7 to 21.1 | 15.7 to 17.4 |
+| model | 6 | 3.5 to 4.0 | 4.4 to 5.7 | 4.2 to 5.4 |
+| sdl_sweep | 25 | 20.8 to 21.7 | 30.0 to 31.6 | **26.2 to 26.8** |
+| rx_pair (four corners), channel and logic, in all | 6 | | 3.3 (rx_pair at tt only) | **6.2** |
 
 The levers, each measured on the stock build:
 
@@ -529,12 +530,18 @@ The levers, each measured on the stock build:
 - Runs in one folder share a `.spiceinit` written once and whole, and a run whose log lacks the
   compatibility mode fails (`doc/notes/spiceinit-race.md`).
 
-- The whole run against the budget: CI on 50a76c0 took 66.0 minutes of wall time, 16 minutes
-  over the 50 aimed at and 6 over the 60-minute hard line, and 273.7 CPU minutes against the
-  table's 290 (which also holds the flow's 12, not run in CI). By bench, the lane took 18.7 to
-  21.1 CPU minutes a corner against 20 (over at tt by 1.1), the sweep 30.0 to 31.6 against 25
-  (over at every corner by 5.0 to 6.6), the model 4.4 to 5.7 against 6; the sweeps start after
-  the lanes, since memory holds CI to five benches at once, and set the wall time.
+- The whole run against the budget: CI on b49faed took 57.2 minutes of wall time, 7.2 minutes
+  over the 50 aimed at and inside the 60-minute hard line; its benches printed 198 CPU minutes in
+  all (faults check and `signoff/sdl.toml` not counted; the run's own CPU total was not measured)
+  against the table's 290 (which also holds the flow's 12, not run in CI). By bench, the lane took
+  15.7 to 17.4 CPU minutes a corner against 20, the sweep 26.2 to 26.8 against 25 (over at every
+  corner by 1.2 to 1.8), the model 4.2 to 5.4 against 6, and rx_pair, now 50 samples at each of
+  four corners (242.7 CPU s), with the channel and the logic bench 6.2 minutes against 6. CI on
+  50a76c0 had taken 66.0 minutes of wall time and 273.7 CPU minutes, its lanes 18.7 to 21.1 and
+  its sweeps 30.0 to 31.6 CPU minutes a corner on the same cells but the receiver; CPU seconds of
+  one deck differ by up to two to one between runs as the machine's load differs. The
+  sweeps start after the lanes, since memory holds CI to five benches at once, and set the wall
+  time.
 - With the delay lines extracted, the lane and the sweep went over their lines: Magic's extraction
   adds 16 436 wire capacitors to the strobe line and 4231 to the DQ line (4038 of the strobe
   line's under 0.01 fF), and on the sdl alone at tt (`sdl_code.sp`) they took 260 s where the same
@@ -1352,21 +1359,25 @@ no further run was made for this list except where a run is named with its commi
 
 ## Run times
 
-`.ci/run` on a fresh clone of commit 50a76c0 (with `../shared` beside it, an empty HOME, CI=true
-and the stock ngspice build), signoff running five benches at once on 8 cores and 24 GB:
-66.0 minutes of wall time and 273.7 CPU minutes (user and system time of the whole run), exit 0.
-Checks and verdicts as printed: spec OPEN (18 of 21 items passed, 2949 s); faults PASS (3 of 3 items passed, 681 s); drc PASS (2 of 2 items passed, 16 s); lvs PASS (2 of 2 items passed, 19 s); pex PASS (2 of 2 items passed, 19 s); spec PASS (2 of 2 items passed, 266 s); faults PASS (1 of 1 items passed, 15 s); outdriftslice OPEN, sdl: PASS.
+`.ci/run` on a fresh clone of commit b49faed (with no `../shared` beside it, an empty HOME,
+CI=true and the stock ngspice build), signoff running five benches at once on 8 cores and 24 GB:
+57.2 minutes of wall time, exit 0; the run's own CPU total was not measured. Checks and verdicts
+as printed: spec OPEN (18 of 21 items passed, 2554 s; the three flow rows, pending); faults PASS
+(3 of 3 items passed, 562 s); drc PASS (2 of 2, 18 s); lvs PASS (2 of 2, 20 s); pex PASS (2 of
+2, 20 s); spec OPEN (2 of 3 items passed, 247 s; dq_rise_fall, pending); faults PASS (1 of 1,
+18 s); outdriftslice OPEN, sdl OPEN. The run before, on 50a76c0, took 66.0 minutes and 273.7 CPU
+minutes.
 The CPU and peak memory that each run printed:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Budget |
 |---|---|---|---|---|---|
-| lane, whole (block figures / transient), CPU s | 1266 / 203 / 1080 | 1121 / 220 / 917 | 1124 / 213 / 925 | 1190 / 194 / 1016 | 1200 |
-| lane, peak MB: ngspice / largest child / bench | 4164 / 4156 / 183 | 4163 / 4155 / 180 | 4163 / 4156 / 180 | 4164 / 4156 / 182 | |
-| model, whole, CPU s | 293 | 344 | 262 | 268 | 360 |
-| model, peak MB: ngspice / largest child / bench | 1136 / 1130 / 186 | 1136 / 1130 / 187 | 1136 / 1130 / 188 | 1136 / 1130 / 189 | |
-| sdl_sweep, CPU s / peak MB | 1895 / 1755 | 1813 / 1755 | 1816 / 1755 | 1800 / 1755 | 1500 |
-| logic with its reset test, CPU s | 187.6 | | | | 300 |
-| rx_pair, one sample, CPU s / peak MB | 1.1 / 104.5 | | | | |
+| lane, whole (block figures / transient), CPU s | 1044 / 196 / 862 | 992 / 202 / 803 | 943 / 198 / 762 | 1019 / 182 / 857 | 1200 |
+| lane, peak MB: ngspice / largest child / bench | 4168 / 4160 / 183 | 4168 / 4160 / 183 | 4168 / 4160 / 180 | 4168 / 4160 / 179 | |
+| model, whole, CPU s | 321 | 299 | 302 | 253 | 360 |
+| model, peak MB: ngspice / largest child / bench | 1138 / 1132 / 185 | 1138 / 1132 / 186 | 1138 / 1132 / 187 | 1138 / 1132 / 189 | |
+| sdl_sweep, CPU s / peak MB | 1605 / 1755 | 1579 / 1755 | 1584 / 1755 | 1573 / 1755 | 1500 |
+| logic with its reset test, CPU s | 129.7 | | | | 300 |
+| rx_pair, 50 samples, CPU s in all / largest sample / peak MB | 60.5 / 1.7 / 108.8 | 57.3 / 1.9 / 108.7 | 53.4 / 1.5 / 108.8 | 71.5 / 2.0 / 108.8 | |
 | channel, CPU s / peak MB | 0.4 / 53.3 | | | | |
 
 The four lanes and the tt sweep ran first, five at once, then the other three sweeps with the
