@@ -345,8 +345,9 @@ def main():
     args = parser.parse_args()
     try:
         if args.netlist:
-            run_block.extracted_environment(args.corner or "tt", args.netlist,
-                                            corners.ROOT / "build" / "figures" / (args.corner or "tt"))
+            corner = args.corner or "tt"
+            run_block.extracted_environment(corner, args.netlist,
+                                            corners.ROOT / "build" / "figures" / corner)
         setting = Setting(args.corner)
         figures = measure(setting)
         if args.netlist:

@@ -125,7 +125,7 @@ def main(argv=None):
             raise ValueError(f"no corner {args.corner}")
         if args.netlist:
             run_block.extracted_environment(args.corner, args.netlist,
-                                  corners.ROOT / "build" / "long" / "model" / args.corner)
+                                            corners.ROOT / "build" / "long" / "model" / args.corner)
         setting = Setting(args.corner, args.config)
         lines = run(setting, args.jobs)
     except bench.FAILURES as error:
